@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError, measure_eye, read_raw, read_wrdata
+from tests.patterns import precode, prbs7
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -28,28 +29,6 @@ LEVEL_LOW   = -0.25            # V, level 0
 CLOCK_HIGH  = 1.0
 CLOCK_EDGE  = 10e-12
 RAMP_UI     = 1.5              # transition length of the ideal pattern
-
-
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(bit)
-        state = ((state << 1) | bit) & 0x7F
-    return np.array(bits, dtype=np.int8)
-
-
-def precode(data, word_bits=None):
-    """b[n] = d[n] xor b[n-1]; with word_bits the carry is dropped at each word start."""
-    coded = np.zeros_like(data)
-    carry = 0
-    for n, bit in enumerate(data):
-        if word_bits and n % word_bits == 0:
-            carry = 0
-        carry = bit ^ carry
-        coded[n] = carry
-    return coded
 
 
 def duo_levels(coded):

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from measure import DataLine, MeasureError, boundary_margin
+from tests.patterns import prbs7
 
 # ------------------------------------------------------------------------------
 # Synthetic boundary
@@ -20,23 +21,13 @@ EDGE       = 30e-12
 STEP       = 1e-12
 
 
-def prbs7(count, seed=0x5A):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(bit)
-        state = ((state << 1) | bit) & 0x7F
-    return np.array(bits)
-
-
 def time_axis():
     return np.arange(0, START + (BITS + 4) * BIT, STEP)
 
 
 def data_line(delay=0.0, name="data", bits=None, fall_delay=0.0):
     """Bits that change at START + k * BIT + delay, falling ones fall_delay later."""
-    bits = prbs7(BITS) if bits is None else bits
+    bits = prbs7(BITS, 0x5A) if bits is None else bits
     corners = [0.0]
     values = [HIGH * bits[0]]
     for k in range(1, BITS):
@@ -104,7 +95,7 @@ def test_falling_edge_is_half_a_period_later():
 
 @pytest.mark.parametrize("late", ["even", "odd"])
 def test_worst_line_both_orders(late):
-    bits = prbs7(BITS)
+    bits = prbs7(BITS, 0x5A)
     delays = {"even": 0.0, "odd": 0.0}
     delays[late] = 0.15 * BIT
     lines = [data_line(delays["even"], "even", bits), data_line(delays["odd"], "odd", bits[::-1])]

@@ -9,6 +9,7 @@ from measure.eye import measure_eye
 from model import taps
 from model.far_end import far_end_pulses
 from model.superpose import TAPS, FarEndPulses, combine, tap_waveforms
+from tests.patterns import precode, prbs7
 
 DT = 1e-12
 UI = 250e-12
@@ -30,24 +31,7 @@ def quiet():
     return {tap: np.zeros(RECORD) for tap in TAPS}
 
 
-def prbs7(count, seed=0x01):
-    state, bits = seed, []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits)
-
-
-def precode(data):
-    coded, carry = [], 0
-    for bit in data:
-        carry ^= int(bit)
-        coded.append(carry)
-    return np.array(coded)
-
-
-DATA = prbs7(381)
+DATA = prbs7(381, 0x01)
 CODED = precode(DATA)
 LEFT = precode(prbs7(381, 0x2B))
 RIGHT = precode(prbs7(381, 0x37))
