@@ -33,7 +33,7 @@ WIRE_DRIVE_F  = 15e-15
 WIRE_CORE_F   = 30e-15
 
 TAPS = ("pre", "main", "post")
-PREDRIVER_SIZE = {"pre": 1, "main": 4, "post": 2}
+PREDRIVER_SIZE = {"pre": 4, "main": 2, "post": 2}
 
 
 class DriverPulseError(RuntimeError):
@@ -104,7 +104,7 @@ def _pwl(events, vdd, inverted):
 
 def _code_nodes(pre, main, post, term):
     bits = []
-    bits += ["code_hi" if (pre >> k) & 1 else "0" for k in range(2, -1, -1)]
+    bits += ["code_hi" if (pre >> k) & 1 else "0" for k in range(4, -1, -1)]
     bits += ["code_hi" if (main >> k) & 1 else "0" for k in range(4, -1, -1)]
     bits += ["code_hi" if (post >> k) & 1 else "0" for k in range(4, -1, -1)]
     bits += ["code_hi" if k < term else "0" for k in range(30, -1, -1)]
@@ -244,7 +244,7 @@ def simulate(header, netlist, workdir, pre, main, post, term, vdd, includes=()):
     The pads drive 50 ohm each into a common node decoupled to vss, which is 100 ohm
     differential. Raises DriverPulseError when ngspice fails or an output is missing.
     """
-    for name, value, top in (("pre", pre, 7), ("main", main, 31), ("post", post, 31), ("term", term, 31)):
+    for name, value, top in (("pre", pre, 31), ("main", main, 31), ("post", post, 31), ("term", term, 31)):
         if int(value) != value or not 0 <= value <= top:
             raise ValueError(f"{name} code {value} is outside 0..{top}")
     if not 1.0 < vdd < 2.5:

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import driver_pulse, lane_deck, launch_delay, words
+from benches import codes as operating, driver_pulse, lane_deck, launch_delay
 from benches.lane_deck import FIRST_CAPTURE, UI, WORD_PERIOD, Aggressor, ClockPlan, Codes, LaneDeck
 from channel import LANE_DELAY
 from measure.eye import measure_eye
@@ -20,19 +20,7 @@ from measure.waveforms import crossing_times, read_raw
 from model import taps as tap_search
 from model.far_end import far_end_pulses
 from model.superpose import TAPS, FarEndPulses, tap_waveforms
-
-# ------------------------------------------------------------------------------
-# Bit budget
-# ------------------------------------------------------------------------------
-
-# The compared window follows the pipeline latency, the cable delay and two
-# whole PRBS7 periods, after which the model shows the start-up tail gone
-# (DR-8). PRBS7 is odd, so each period swaps the bits between the even and
-# odd half-rate paths, and the compared window takes the smaller eye of the
-# two at every corner so far.
-PRBS_PERIOD    = 127
-COMPARED_BITS  = 127
-WARM_UP_BITS   = 2 * PRBS_PERIOD
+from stimulus import words
 
 
 class LaneError(RuntimeError):
@@ -73,12 +61,15 @@ def cpu_seconds():
 # Design constants
 # ------------------------------------------------------------------------------
 
-# Bench clock phases against the first ck250 rising edge, set at tt
-CLOCKS = ClockPlan(ck500=1.26e-9, ck1g=2.19e-9, ck2g=2.185e-9, sample=0.125e-9)
+# Bench clock phases against the first ck250 rising edge, set at tt. The
+# far-end sampling edge sits at the middle of the tt eyes, so the slower
+# corners keep the eye centre clear of the ends of the phase search.
+CLOCKS = ClockPlan(ck500=1.26e-9, ck1g=2.19e-9, ck2g=2.185e-9, sample=0.21e-9)
 
 # Pipeline latency from the first ck250 capture to the far-end sampling edge
-# of bit 0, in UI; fixed by the clock plan and the cable delay
-LATENCY_UI = 19
+# of bit 0, in UI. It is fixed by the clock plan and the cable delay, and the
+# pre tap, which forms the first duo-binary cursor, leads the main tap by one UI.
+LATENCY_UI = 18
 
 # Bench 2 GHz falling crossing, after the first ck250 capture, that sends
 # bit 0 out of the main selector. The aggressors are the same slices on the
@@ -86,27 +77,11 @@ LATENCY_UI = 19
 # corner, plus their skew.
 LAUNCH_EDGE = 3.435e-9
 
-TERM_CODE = 15
-DCC_CODE = 64
-FULL_SCALE = {"pre": 7, "main": 31, "post": 31}
 
 
 # ------------------------------------------------------------------------------
 # Steps
 # ------------------------------------------------------------------------------
-
-def lane_bits():
-    """Word count and windows: the period before the compared one, and the compared one."""
-    sent = WARM_UP_BITS + COMPARED_BITS
-    word_count = -(-sent // 16)
-    return word_count, (WARM_UP_BITS - PRBS_PERIOD, WARM_UP_BITS), (WARM_UP_BITS, WARM_UP_BITS + COMPARED_BITS)
-
-
-def unit_launch(pulses):
-    """Launch pulses at one code step, sample 0 at the middle of the launch edge."""
-    lead = int(round(-pulses.time_s[0] / 1e-12))
-    return {tap: pulses.pulse_v[tap][lead:] / FULL_SCALE[tap] for tap in TAPS}
-
 
 def launch_waveform(pulses, bits, length, skew_samples=0):
     """The pad waveform of a driver at these codes for a bit stream, on the 1 ps grid from launch of bit 0."""
@@ -197,31 +172,18 @@ class Plan:
 
 
 def plan(corner):
-    """Driver pulses, codes chosen by the model, and the bit streams."""
+    """Codes chosen by the model at the corner, the driver at those codes, and the launch time."""
     folder, header, netlist, vdd = corner["folder"], corner["header"], corner["netlist"], corner["vdd"]
-    full = driver_pulse.simulate(header, netlist, folder / "pulse_full", FULL_SCALE["pre"], FULL_SCALE["main"],
-                                 FULL_SCALE["post"], TERM_CODE, vdd)
-    word_count, previous, compared = lane_bits()
-    bit_count = 16 * word_count
-    streams = {name: words.lane_words(seed, word_count, folder / f"words_{name}")
-               for name, seed in (("victim", words.SEED_VICTIM), ("left", words.SEED_AGGRESSOR_LEFT),
-                                  ("right", words.SEED_AGGRESSOR_RIGHT))}
-    coded = {name: np.asarray(stream.coded_bits[:bit_count]) for name, stream in streams.items()}
-    data = np.asarray(streams["victim"].data_bits[:bit_count])
-    length = bit_count * 250 + int(round(40e-9 / 1e-12))
-    unit = far_end_pulses(unit_launch(full), 1e-12, UI, LANE_DELAY)
-    choice = tap_search.choose(unit, coded["victim"], coded["left"], coded["right"], compared, length)
-    codes = Codes(choice.codes["pre"], choice.codes["main"], choice.codes["post"], TERM_CODE, DCC_CODE)
+    chosen_codes = operating.choose(corner)
+    codes = chosen_codes.codes
     chosen = driver_pulse.simulate(header, netlist, folder / "pulse_chosen", codes.pre, codes.main, codes.post,
-                                   TERM_CODE, vdd)
+                                   codes.term, vdd)
     launch = FIRST_CAPTURE + LAUNCH_EDGE + launch_delay.measure(header, netlist, folder / "launch_delay", vdd)
-    stop = FIRST_CAPTURE + (LATENCY_UI + compared[1] + 2) * UI
-    figures = {"source": "schematic", "bits_simulated": bit_count, "code_pre": codes.pre, "code_main": codes.main,
-               "code_post": codes.post, "code_term": codes.term, "aggressor_skew_left_ui": choice.skew_left_ui,
-               "aggressor_skew_right_ui": choice.skew_right_ui}
+    stop = FIRST_CAPTURE + (LATENCY_UI + chosen_codes.compared[1] + 2) * UI
+    figures = {"source": "schematic", "bits_simulated": len(chosen_codes.data)} | operating.figures(chosen_codes)
     figures["launch_ns"] = round(launch * 1e9, 4)
-    return Plan(corner, coded, data, streams["victim"].words[:word_count], previous, compared, length, choice, codes,
-                chosen, launch, stop, figures)
+    return Plan(corner, chosen_codes.coded, chosen_codes.data, chosen_codes.words, chosen_codes.previous,
+                chosen_codes.compared, chosen_codes.length, chosen_codes.choice, codes, chosen, launch, stop, figures)
 
 
 def simulate(lane, behavioural=()):
@@ -295,7 +257,7 @@ def model_comparison(pulses, lane, lane_eye):
                           "right")
     far = sum(victim[tap] + left[tap] + right[tap] for tap in TAPS)
     time = np.arange(lane.length) * 1e-12
-    first_edge = tap_search.nominal_sample(pulses.victim["main"], per_ui) * 1e-12
+    first_edge = tap_search.nominal_sample(pulses, dict.fromkeys(TAPS, 1)) * 1e-12
     clock = (np.mod(time - first_edge, UI) < UI / 2).astype(float)
     model = measure_eye(time, far, time, clock, lane.coded["victim"], lane.data, UI, first_edge - UI / 2, 0,
                         lane.compared, 1, 0.5)

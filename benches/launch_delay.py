@@ -57,8 +57,8 @@ vop op 0 {vdd - 0.4}
 von on 0 {vdd}
 
 xtaps ep en op on ck2gp ck2gn prep pren mainp mainn postp postn vbn vdd 0 tap_retime
-xdrive_pre  prep  pren  outprep  outpren  vbn vdd 0 predriver size=1
-xdrive_main mainp mainn outmainp outmainn vbn vdd 0 predriver size=4
+xdrive_pre  prep  pren  outprep  outpren  vbn vdd 0 predriver size=4
+xdrive_main mainp mainn outmainp outmainn vbn vdd 0 predriver size=2
 xdrive_post postp postn outpostp outpostn vbn vdd 0 predriver size=2
 cwire_prep prep 0 10f
 cwire_pren pren 0 10f
@@ -66,13 +66,13 @@ cwire_mainp mainp 0 10f
 cwire_mainn mainn 0 10f
 cwire_postp postp 0 10f
 cwire_postn postn 0 10f
-* output pairs of the driver as gate loads
-cgate_prep outprep 0 60f
-cgate_pren outpren 0 60f
-cgate_mainp outmainp 0 240f
-cgate_mainn outmainn 0 240f
-cgate_postp outpostp 0 120f
-cgate_postn outpostn 0 120f
+* output pairs of the driver as gate loads, about 2.7 fF per um (76, 36 and 46 um)
+cgate_prep outprep 0 205f
+cgate_pren outpren 0 205f
+cgate_mainp outmainp 0 97f
+cgate_mainn outmainn 0 97f
+cgate_postp outpostp 0 124f
+cgate_postn outpostn 0 124f
 
 .control
 set num_threads=1

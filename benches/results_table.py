@@ -44,6 +44,7 @@ def table(run_folder):
     with values_path.open() as handle:
         values = list(csv.DictReader(handle))
     pending = (ROOT / "signoff" / "pending").read_text()
+    unmeasured = []
     lines = ["| Row | Limit | Worst value | Where | Source | Bits | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows():
         found = [entry for entry in values if entry["row"] == row["name"]]
@@ -51,6 +52,8 @@ def table(run_folder):
         open_row = re.search(rf"(?m)^cotbin:spec:{re.escape(row['name'])}\s", pending)
         status = "stretch, gates nothing" if row.get("stretch") else ("pending" if open_row else "met")
         if not found:
+            if status == "met":
+                unmeasured.append(row["name"])
             lines.append(f"| {row['name']} | {limit(row)} | not measured | | | | {status} |")
             continue
         numbers = [(float(entry["value"]), entry["where"]) for entry in found]
@@ -64,6 +67,9 @@ def table(run_folder):
         source = found[0]["netlist"]
         lines.append(f"| {row['name']} | {limit(row)} | {worst[0]:g} | {worst[1]} | {source} | "
                      f"{bits_of(run_folder, bench)} | {status} |")
+    if unmeasured:
+        raise SystemExit(f"results_table: no value in {values_path} for rows that are not pending: "
+                         + ", ".join(unmeasured))
     return "\n".join(lines)
 
 

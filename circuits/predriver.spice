@@ -3,7 +3,7 @@
 * predriver    CML predriver for one driver steering pair
 * ------------------------------------------------------------------------------
 
-* Scale the cell with size (main 4, post 2, pre 1), never with an instance m. An
+* Scale the cell with size (pre 4, main 2, post 2), never with an instance m. An
 * instance m makes ngspice drop the m of every device inside the cell.
 *
 * The output high level is vdd, not shifted down. The driver pairs need their gates

@@ -3,7 +3,7 @@
 * tx_driver    Three-tap current-mode driver with calibrated loads
 * ------------------------------------------------------------------------------
 
-.subckt tx_driver prep pren mainp mainn postp postn pre2 pre1 pre0 main4 main3 main2 main1 main0
+.subckt tx_driver prep pren mainp mainn postp postn pre4 pre3 pre2 pre1 pre0 main4 main3 main2 main1 main0
 + post4 post3 post2 post1 post0 term30 term29 term28 term27 term26 term25 term24 term23 term22
 + term21 term20 term19 term18 term17 term16 term15 term14 term13 term12 term11 term10 term9
 + term8 term7 term6 term5 term4 term3 term2 term1 term0 vbn_drv txp txn vdd vss
@@ -30,108 +30,143 @@ XB4  bias_drain  vbt  vss  vss  sky130_fd_pr__nfet_01v8  w=12  l=0.5  nf=2  ad=1
 * Each code bit switches the gates of its tail units between vbt and vss, which costs
 * no headroom under the pairs.
 
+* pre code
+XIpre4n    pre4_b      pre4     vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42    $ minimum inverter
+XIpre4p    pre4_b      pre4     vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre4n    vbt         pre4     gate_pre4   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42    $ static, minimum size
+XGpre4p    vbt         pre4_b   gate_pre4   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre4z    gate_pre4   pre4_b   vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42    $ holds the tails off
+XIpre3n    pre3_b      pre3     vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpre3p    pre3_b      pre3     vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre3n    vbt         pre3     gate_pre3   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpre3p    vbt         pre3_b   gate_pre3   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre3z    gate_pre3   pre3_b   vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpre2n    pre2_b      pre2     vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpre2p    pre2_b      pre2     vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre2n    vbt         pre2     gate_pre2   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpre2p    vbt         pre2_b   gate_pre2   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre2z    gate_pre2   pre2_b   vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpre1n    pre1_b      pre1     vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpre1p    pre1_b      pre1     vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre1n    vbt         pre1     gate_pre1   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpre1p    vbt         pre1_b   gate_pre1   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre1z    gate_pre1   pre1_b   vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpre0n    pre0_b      pre0     vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpre0p    pre0_b      pre0     vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre0n    vbt         pre0     gate_pre0   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpre0p    vbt         pre0_b   gate_pre0   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpre0z    gate_pre0   pre0_b   vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+
 * main code
-XImain4n  main4_b     main4    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42      $ minimum inverter
-XImain4p  main4_b     main4    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain4n  vbt         main4    gate_main4  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42      $ static, minimum size
-XGmain4p  vbt         main4_b  gate_main4  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain4z  gate_main4  main4_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42      $ holds the tails off
-XImain3n  main3_b     main3    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XImain3p  main3_b     main3    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain3n  vbt         main3    gate_main3  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGmain3p  vbt         main3_b  gate_main3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain3z  gate_main3  main3_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XImain2n  main2_b     main2    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XImain2p  main2_b     main2    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain2n  vbt         main2    gate_main2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGmain2p  vbt         main2_b  gate_main2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain2z  gate_main2  main2_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XImain1n  main1_b     main1    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XImain1p  main1_b     main1    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain1n  vbt         main1    gate_main1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGmain1p  vbt         main1_b  gate_main1  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain1z  gate_main1  main1_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XImain0n  main0_b     main0    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XImain0p  main0_b     main0    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain0n  vbt         main0    gate_main0  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGmain0p  vbt         main0_b  gate_main0  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGmain0z  gate_main0  main0_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain4n   main4_b     main4    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain4p   main4_b     main4    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain4n   vbt         main4    gate_main4  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGmain4p   vbt         main4_b  gate_main4  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain4z   gate_main4  main4_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain3n   main3_b     main3    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain3p   main3_b     main3    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain3n   vbt         main3    gate_main3  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGmain3p   vbt         main3_b  gate_main3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain3z   gate_main3  main3_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain2n   main2_b     main2    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain2p   main2_b     main2    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain2n   vbt         main2    gate_main2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGmain2p   vbt         main2_b  gate_main2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain2z   gate_main2  main2_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain1n   main1_b     main1    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain1p   main1_b     main1    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain1n   vbt         main1    gate_main1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGmain1p   vbt         main1_b  gate_main1  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain1z   gate_main1  main1_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain0n   main0_b     main0    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XImain0p   main0_b     main0    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain0n   vbt         main0    gate_main0  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGmain0p   vbt         main0_b  gate_main0  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGmain0z   gate_main0  main0_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * post code
-XIpost4n  post4_b     post4    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost4p  post4_b     post4    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost4n  vbt         post4    gate_post4  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGpost4p  vbt         post4_b  gate_post4  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost4z  gate_post4  post4_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost3n  post3_b     post3    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost3p  post3_b     post3    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost3n  vbt         post3    gate_post3  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGpost3p  vbt         post3_b  gate_post3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost3z  gate_post3  post3_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost2n  post2_b     post2    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost2p  post2_b     post2    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost2n  vbt         post2    gate_post2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGpost2p  vbt         post2_b  gate_post2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost2z  gate_post2  post2_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost1n  post1_b     post1    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost1p  post1_b     post1    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost1n  vbt         post1    gate_post1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGpost1p  vbt         post1_b  gate_post1  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost1z  gate_post1  post1_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost0n  post0_b     post0    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpost0p  post0_b     post0    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost0n  vbt         post0    gate_post0  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGpost0p  vbt         post0_b  gate_post0  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpost0z  gate_post0  post0_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-
-* pre code
-XIpre2n  pre2_b     pre2    vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpre2p  pre2_b     pre2    vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpre2n  vbt        pre2    gate_pre2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGpre2p  vbt        pre2_b  gate_pre2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpre2z  gate_pre2  pre2_b  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpre1n  pre1_b     pre1    vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpre1p  pre1_b     pre1    vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpre1n  vbt        pre1    gate_pre1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGpre1p  vbt        pre1_b  gate_pre1  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpre1z  gate_pre1  pre1_b  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpre0n  pre0_b     pre0    vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XIpre0p  pre0_b     pre0    vdd        vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpre0n  vbt        pre0    gate_pre0  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
-XGpre0p  vbt        pre0_b  gate_pre0  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15    ad=0.2436  as=0.2436  pd=2.26  ps=2.26
-XGpre0z  gate_pre0  pre0_b  vss        vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15    ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost4n   post4_b     post4    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost4p   post4_b     post4    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost4n   vbt         post4    gate_post4  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpost4p   vbt         post4_b  gate_post4  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost4z   gate_post4  post4_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost3n   post3_b     post3    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost3p   post3_b     post3    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost3n   vbt         post3    gate_post3  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpost3p   vbt         post3_b  gate_post3  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost3z   gate_post3  post3_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost2n   post2_b     post2    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost2p   post2_b     post2    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost2n   vbt         post2    gate_post2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpost2p   vbt         post2_b  gate_post2  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost2z   gate_post2  post2_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost1n   post1_b     post1    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost1p   post1_b     post1    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost1n   vbt         post1    gate_post1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpost1p   vbt         post1_b  gate_post1  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost1z   gate_post1  post1_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost0n   post0_b     post0    vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XIpost0p   post0_b     post0    vdd         vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost0n   vbt         post0    gate_post0  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+XGpost0p   vbt         post0_b  gate_post0  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15        ad=0.2436  as=0.2436  pd=2.26  ps=2.26
+XGpost0z   gate_post0  post0_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15        ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Tail DACs
 * ------------------------------------------------------------------------------
 
-* main 516 uA a step (16.0 mA at 31), post 258 uA a step (8.0 mA at 31)
-* and pre 571 uA a step (4.0 mA at 7)
-XTmain4  source_main  gate_main4  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=32    $ two units a step
-XTmain3  source_main  gate_main3  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=16
-XTmain2  source_main  gate_main2  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=8
-XTmain1  source_main  gate_main1  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=4
-XTmain0  source_main  gate_main0  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=2
-XTpost4  source_post  gate_post4  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=16    $ one unit a step
-XTpost3  source_post  gate_post3  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=8
-XTpost2  source_post  gate_post2  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=4
-XTpost1  source_post  gate_post1  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16  m=2
-XTpost0  source_post  gate_post0  vss  vss  sky130_fd_pr__nfet_01v8  w=12     l=0.5  nf=2  ad=1.74   as=3.48   pd=12.58  ps=25.16
-XTpre2   source_pre   gate_pre2   vss  vss  sky130_fd_pr__nfet_01v8  w=26.58  l=0.5  nf=4  ad=3.854  as=5.781  pd=27.74  ps=41.61  m=4     $ 2.215 units a step
-XTpre1   source_pre   gate_pre1   vss  vss  sky130_fd_pr__nfet_01v8  w=26.58  l=0.5  nf=4  ad=3.854  as=5.781  pd=27.74  ps=41.61  m=2
-XTpre0   source_pre   gate_pre0   vss  vss  sky130_fd_pr__nfet_01v8  w=26.58  l=0.5  nf=4  ad=3.854  as=5.781  pd=27.74  ps=41.61
+* binary, scaled from the w=12 l=0.5 local unit
+XTpre4    source_pre   gate_pre4   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=0.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=16    $ 1.71 units a step, 13.5 mA at 31: the largest tap
+XTpre3    source_pre   gate_pre3   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=0.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=8
+XTpre2    source_pre   gate_pre2   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=0.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=4
+XTpre1    source_pre   gate_pre1   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=0.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=2
+XTpre0    source_pre   gate_pre0   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=0.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49
+
+XTmain4   source_main  gate_main4  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=0.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=16    $ 0.83 units a step, 6.5 mA at 31
+XTmain3   source_main  gate_main3  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=0.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=8
+XTmain2   source_main  gate_main2  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=0.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=4
+XTmain1   source_main  gate_main1  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=0.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=2
+XTmain0   source_main  gate_main0  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=0.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21
+
+XTpost4   source_post  gate_post4  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=0.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=16    $ 1.05 units a step, 8.5 mA at 31
+XTpost3   source_post  gate_post3  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=0.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=8
+XTpost2   source_post  gate_post2  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=0.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=4
+XTpost1   source_post  gate_post1  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=0.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=2
+XTpost0   source_post  gate_post0  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=0.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3
+
+* Each gate line hangs on a minimum switch, so an edge on the DAC drains kicks it through
+* the overlap capacitance and it takes nanoseconds to recover. The gate caps hold it, so
+* the tail current of one UI does not depend on the edges before it.
+XCpre4    vss          gate_pre4   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=16    $ three times the gate area of its DAC bit
+XCpre3    vss          gate_pre3   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=8
+XCpre2    vss          gate_pre2   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=4
+XCpre1    vss          gate_pre1   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=2
+XCpre0    vss          gate_pre0   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49
+
+XCmain4   vss          gate_main4  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=16
+XCmain3   vss          gate_main3  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=8
+XCmain2   vss          gate_main2  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=4
+XCmain1   vss          gate_main1  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=2
+XCmain0   vss          gate_main0  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21
+
+XCpost4   vss          gate_post4  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=16
+XCpost3   vss          gate_post3  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=8
+XCpost2   vss          gate_post2  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=4
+XCpost1   vss          gate_post1  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=2
+XCpost0   vss          gate_post0  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3
 
 * ------------------------------------------------------------------------------
 * Steering pairs
 * ------------------------------------------------------------------------------
 
-* Main pulls txn down when mainp is high. Pre and post are crossed, so they subtract.
-XMA   txn  mainp  source_main  vss  sky130_fd_pr__nfet_01v8  w=90  l=0.15  nf=18  ad=13.05  as=14.5   pd=95.22  ps=105.8      $ keeps source_main above 0.3 V at the lowest pad
-XMB   txp  mainn  source_main  vss  sky130_fd_pr__nfet_01v8  w=90  l=0.15  nf=18  ad=13.05  as=14.5   pd=95.22  ps=105.8
-XPOA  txp  postp  source_post  vss  sky130_fd_pr__nfet_01v8  w=44  l=0.15  nf=8   ad=6.38   as=7.975  pd=46.32  ps=57.9       $ half of main
-XPOB  txn  postn  source_post  vss  sky130_fd_pr__nfet_01v8  w=44  l=0.15  nf=8   ad=6.38   as=7.975  pd=46.32  ps=57.9
-XPRA  txp  prep   source_pre   vss  sky130_fd_pr__nfet_01v8  w=22  l=0.15  nf=4   ad=3.19   as=4.785  pd=23.16  ps=34.74      $ a quarter of main
-XPRB  txn  pren   source_pre   vss  sky130_fd_pr__nfet_01v8  w=22  l=0.15  nf=4   ad=3.19   as=4.785  pd=23.16  ps=34.74
+* Pre and main pull txn down when their p input is high, so they add. Post is crossed
+* and subtracts.
+XPRA   txn   prep    source_pre   vss  sky130_fd_pr__nfet_01v8  w=76   l=0.15  nf=16  ad=11.02   as=12.4    pd=80.64   ps=90.72    $ widest: the largest tail at about 0.18 mA/um
+XPRB   txp   pren    source_pre   vss  sky130_fd_pr__nfet_01v8  w=76   l=0.15  nf=16  ad=11.02   as=12.4    pd=80.64   ps=90.72
+XMAA   txn   mainp   source_main  vss  sky130_fd_pr__nfet_01v8  w=36   l=0.15  nf=8   ad=5.22    as=6.525   pd=38.32   ps=47.9     $ 0.18 mA/um, light load on the main predriver
+XMAB   txp   mainn   source_main  vss  sky130_fd_pr__nfet_01v8  w=36   l=0.15  nf=8   ad=5.22    as=6.525   pd=38.32   ps=47.9
+XPOA   txp   postp   source_post  vss  sky130_fd_pr__nfet_01v8  w=46   l=0.15  nf=10  ad=6.67    as=8.004   pd=48.9    ps=58.68    $ 0.18 mA/um, crossed
+XPOB   txn   postn   source_post  vss  sky130_fd_pr__nfet_01v8  w=46   l=0.15  nf=10  ad=6.67    as=8.004   pd=48.9    ps=58.68
 
 * ------------------------------------------------------------------------------
 * Loads

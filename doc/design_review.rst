@@ -85,6 +85,26 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - minor
      - ``bias_gen`` sets the tails against a res_high_po replica.
      - ``cml`` bench, rows ``cml_swing_ff`` and ``cml_headroom_ss``.
+   * - DR-15
+     - The pre and post pairs both subtracted, as in NRZ de-emphasis, so the FFE and the cable could not form two equal cursors without a large third one. The first transistor lane gave 38 and 34 mV and 0.15 and 0.14 UI at ss.
+     - serious
+     - The pre and main pairs add and the post pair subtracts. The pre tap is the largest (pre[4:0], 13.5 mA at its top code), main and post have 6.5 and 8.4 mA full scales.
+     - The lane's eye rows at ss, the codes printed at every corner, and the model test in which the old signs give a smaller eye than the chosen codes.
+   * - DR-16
+     - The post tap could not reach 8 dB without taking the pad below its low-level budget.
+     - serious
+     - The three full scales add to at most 28.5 mA, and the post full scale reaches 0.44 of pre plus main at the ss operating codes.
+     - ``driver`` bench at ss, rows ``driver_pad_low`` (at least 0.55 V), ``driver_steered_share`` (at least 0.97) and the de-emphasis rows.
+   * - DR-17
+     - A search over all three codes always returns the top codes, because the eye scales with their common factor.
+     - serious
+     - The pre code is held at its top code, and the model searches main and post over their whole ranges at each corner.
+     - Model tests: doubling all three weights doubles the height and leaves the width, and the search holds pre at its top. The lane prints the codes at every corner.
+   * - DR-18
+     - With the pre tap on, the de-emphasis transition lasts two UI, so the transition level was ambiguous.
+     - moderate
+     - The transition level is the level in the UI in which the main tap changes, on runs of at least four bits.
+     - Known-answer test of the de-emphasis measurement: ideal taps of 14, 6 and 8 mA read 7.36 dB. The ``driver`` bench sweeps the post code with it.
    * - R2-1
      - The trip-code check failed about 5 % of healthy comparators, because two trip codes lie 2 Vos apart and the limit was four sigma.
      - serious
@@ -93,8 +113,8 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - R2-2
      - Three taps leave the eye width below 0.35 UI at ss before duty error and crosstalk.
      - serious
-     - Equalisation of the cable's long tail beside the three taps. Not built yet, because it changes the architecture.
-     - The model confirms the case (see the note below); rows ``eye_upper_width`` and ``eye_lower_width`` stay pending.
+     - The case was wrong in its cause. The width was short because the pre and post taps both subtracted, not because three taps are too few (DR-15).
+     - Answered by DR-15, rows ``eye_upper_width`` and ``eye_lower_width``.
    * - R2-3
      - Six bits could not give the corrector both its range and its step.
      - serious

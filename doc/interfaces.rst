@@ -75,7 +75,17 @@ While the clock is high the pre selector passes E0, the main selector O1 and the
 6 Driver polarity
 -----------------
 
-The main pair pulls ``txn`` down when ``mainp`` is high, so ``txp - txn`` follows the main input. The pre and post pairs are wired the other way round and subtract. Codes are static CMOS levels, and a tap's tail current is its code times its step.
+The pre and main pairs pull ``txn`` down when their ``p`` input is high, so ``txp - txn`` follows both inputs and the two taps add. The post pair is wired the other way round and subtracts. Codes are static CMOS levels, and a tap's tail current is its code times its step. The tap codes are listed below, with their currents at tt.
+
+=====  ===========  ========  ==========  ========================================
+Tap    Code         Step      Code 31     Sign at the pads
+=====  ===========  ========  ==========  ========================================
+pre    pre[4:0]     435 uA    13.5 mA     adds, held at 31 in operation
+main   main[4:0]    210 uA    6.5 mA      adds
+post   post[4:0]    274 uA    8.5 mA      subtracts
+=====  ===========  ========  ==========  ========================================
+
+The three full scales add to 28.5 mA, so no code combination takes a pad below its low level at ss.
 
 7 Ports
 -------
@@ -93,7 +103,7 @@ cml_mux2      ap an bp bn ckp ckn yp yn vbn vdd vss
 cml_clkbuf    ip in op on vbn vdd vss
 dcc           ip in op on code6 code5 code4 code3 code2 code1 code0 vbn vdd vss
 predriver     ip in op on vbn vdd vss
-tx_driver     prep pren mainp mainn postp postn pre2 pre1 pre0 main4 ... main0 post4 ... post0 term30 ... term0 vbn_drv txp txn vdd vss
+tx_driver     prep pren mainp mainn postp postn pre4 ... pre0 main4 ... main0 post4 ... post0 term30 ... term0 vbn_drv txp txn vdd vss
 tx_pad        pad core vdd vss
 ============  ==========================================================================================================
 
@@ -106,6 +116,7 @@ ser16to4      d0 ... d15 ck250 ck500 q0 q1 q2 q3 vdd vss
 ser4to2       a0 a1 a2 a3 ck1gp ck1gn ep en op on vbn vdd vss
 tap_retime    ep en op on ckp ckn prep pren mainp mainn postp postn vbn vdd vss
 clock_tree    ck2g_ip ck2g_in ck1g_ip ck1g_in code6 ... code0 ck2gp ck2gn ck1gp ck1gn vbn vdd vss
+tx_slice      d0 ... d15 ck250 ck500 ck1g_ip ck1g_in ck2g_ip ck2g_in code6 ... code0 pre4 ... pre0 main4 ... main0 post4 ... post0 term30 ... term0 ibias txp txn vdd vss
 ============  ==========================================================================================================
 
 A cml_latch is transparent while ``ckp`` is above ``ckn``; an instance that is transparent in the low phase swaps the two. A cml_mux2 passes ``a`` while ``ckp`` is above ``ckn``.

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# __init__.py    Far-end eye and boundary margin measurement
+# __init__.py    Eye, margin and de-emphasis measurement
 # ------------------------------------------------------------------------------
 
+from measure.deemph import Deemphasis, measure_deemphasis
 from measure.eye import Eye, EyeMeasurement, measure_eye, sampling_edges
 from measure.margins import BoundaryMargin, DataLine, boundary_margin
 from measure.waveforms import MeasureError, Table, crossing_times, read_raw, read_wrdata
@@ -9,12 +10,14 @@ from measure.waveforms import MeasureError, Table, crossing_times, read_raw, rea
 __all__ = [
     "BoundaryMargin",
     "DataLine",
+    "Deemphasis",
     "Eye",
     "EyeMeasurement",
     "MeasureError",
     "Table",
     "boundary_margin",
     "crossing_times",
+    "measure_deemphasis",
     "measure_eye",
     "read_raw",
     "read_wrdata",

@@ -7,19 +7,26 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.superpose import TAPS, shifted, tap_waveforms
+from model.superpose import TAP_SLOT, TAPS, shifted, tap_waveforms
 
 # ------------------------------------------------------------------------------
 # Search space and limits
 # ------------------------------------------------------------------------------
 
-PRE_CODES      = range(0, 8)
-MAIN_CODES     = (31,)
+# The eye scales with the common factor of the three codes, so a free pre code
+# would always end at the top of every range. Pre is held at its top code,
+# which sets the launch current, and main and post are searched (DR-17).
+PRE_CODE       = 31
+MAIN_CODES     = range(0, 32)
 POST_CODES     = range(0, 32)
+CANDIDATES     = tuple(itertools.product((PRE_CODE,), MAIN_CODES, POST_CODES))
+FULL_SCALE     = {"pre": 31, "main": 31, "post": 31}
+
 SKEWS_UI       = (-0.25, -0.125, 0.0, 0.125, 0.25)
 PHASE_STEPS    = 50
 HEIGHT_GOAL_MV = 30.0
 WIDTH_GOAL_UI  = 0.35
+CHUNK          = 32
 
 
 @dataclass(frozen=True)
@@ -34,60 +41,75 @@ class Choice:
     score: float
 
 
+# ------------------------------------------------------------------------------
+# Sampling
+# ------------------------------------------------------------------------------
+
 def levels_of(precoded):
-    """Duo-binary level of each bit, with b[-1] = 0 from reset."""
+    """Duo-binary level y[n] = b[n] + b[n-1] of each bit, with b[-1] = 0 from reset."""
     precoded = np.asarray(precoded, int)
     return precoded + np.concatenate([[0], precoded[:-1]])
 
 
-def nominal_sample(pulse, per_ui):
-    """Index of the first of the two equal cursors of a duo-binary pulse."""
-    pair = pulse[:-per_ui] + pulse[per_ui:]
-    top = np.flatnonzero(pair >= pair.max() - 1e-9 * abs(pair.max()))
-    return int((top[0] + top[-1]) // 2)
+def nominal_sample(pulses, codes):
+    """Sample of bit 0's nominal instant, on the grid of tap_waveforms.
 
-
-def sample_grid(pulses, window, length):
-    """Sample indices [phase, bit] over one UI around each bit's nominal instant.
-
-    Bit n is nominally taken at the first of the main far-end pulse's two
-    equal duo-binary cursors, plus n UI: where the sum of the pulse and the
-    pulse one UI later is largest (the middle, where that sum is flat).
+    The combined victim pulse is p(t) = sum over taps of code * h_tap(t - slot * UI).
+    Bit 0 is taken at the first of its two equal duo-binary cursors, where
+    p(t) + p(t + UI) is largest, and at the middle of that span where it is flat.
     """
     per_ui = pulses.samples_per_ui
-    centre = nominal_sample(pulses.victim["main"], per_ui)
+    lead = per_ui
+    size = lead + max(len(pulses.victim[tap]) + TAP_SLOT[tap] * per_ui for tap in TAPS)
+    pulse = np.zeros(size)
+    for tap in TAPS:
+        start = lead + TAP_SLOT[tap] * per_ui
+        response = np.asarray(pulses.victim[tap], float)
+        pulse[start:start + len(response)] += codes[tap] * response
+
+    pair = pulse[:-per_ui] + pulse[per_ui:]
+    top = np.flatnonzero(pair >= pair.max() - 1e-9 * abs(pair.max()))
+    return int((top[0] + top[-1]) // 2) - lead
+
+
+def sample_grid(pulses, window, length, codes=FULL_SCALE):
+    """Sample indices [phase, bit] over one UI about each bit's nominal instant, and the phases in UI."""
+    per_ui = pulses.samples_per_ui
+    centre = nominal_sample(pulses, codes)
     offsets = np.round(np.linspace(-0.5, 0.5, PHASE_STEPS, endpoint=False) * per_ui).astype(int)
-    bits = np.arange(*window)
-    grid = centre + offsets[:, None] + bits[None, :] * per_ui
+    grid = centre + offsets[:, None] + np.arange(*window)[None, :] * per_ui
     if grid.min() < 0 or grid.max() >= length:
         raise ValueError("the synthesised waveform does not cover the window")
     return grid, offsets / per_ui
 
 
-def _eyes(samples, levels):
-    """Heights (V) and widths (UI fraction of the phase grid) of both eyes, samples [..., phase, bit]."""
-    results = []
+# ------------------------------------------------------------------------------
+# Eyes and margin
+# ------------------------------------------------------------------------------
+
+def eyes(samples, levels):
+    """Height (V) and width (UI) of the upper and lower eye, from samples [..., phase, bit].
+
+    The opening at a phase is min(v | high level) - max(v | low level). The
+    height is the largest opening, and the width is the run of phases about
+    it in which the threshold, midway at that best phase, still lies between both.
+    """
+    phases = np.arange(samples.shape[-2])
+    found = []
     for high, low in ((2, 1), (1, 0)):
         top = samples[..., levels == high].min(axis=-1)
         bottom = samples[..., levels == low].max(axis=-1)
         opening = top - bottom
-        best = opening.argmax(axis=-1)
-        height = np.take_along_axis(opening, best[..., None], -1)[..., 0]
-        threshold = (np.take_along_axis(top, best[..., None], -1) + np.take_along_axis(bottom, best[..., None], -1)) / 2
-        open_at = (top > threshold) & (bottom < threshold)
-        width = np.zeros(height.shape)
-        for index in np.ndindex(height.shape):
-            row = open_at[index]
-            start = stop = best[index]
-            if not row[start]:
-                continue
-            while start > 0 and row[start - 1]:
-                start -= 1
-            while stop < len(row) - 1 and row[stop + 1]:
-                stop += 1
-            width[index] = (stop - start + 1) / len(row)
-        results.append((height, width))
-    return results
+        best = opening.argmax(axis=-1)[..., None]
+        height = np.take_along_axis(opening, best, -1)[..., 0]
+        threshold = (np.take_along_axis(top, best, -1) + np.take_along_axis(bottom, best, -1)) / 2
+
+        closed = (top <= threshold) | (bottom >= threshold)
+        first = np.where(closed & (phases < best), phases, -1).max(axis=-1)
+        stop = np.where(closed & (phases > best), phases, len(phases)).min(axis=-1)
+        width = np.where(height > 0, (stop - first - 1) / len(phases), 0.0)
+        found.append((height, width))
+    return found
 
 
 def score(upper_mv, lower_mv, upper_ui, lower_ui):
@@ -96,42 +118,49 @@ def score(upper_mv, lower_mv, upper_ui, lower_ui):
                               np.asarray(upper_ui) / WIDTH_GOAL_UI, np.asarray(lower_ui) / WIDTH_GOAL_UI])
 
 
-def choose(pulses, victim_bits, left_bits, right_bits, window, length):
-    """Codes that maximise the worst eye margin over the aggressor skews, and that worst skew."""
-    per_ui = pulses.samples_per_ui
-    levels = levels_of(victim_bits)[np.arange(*window)]
-    grid, _ = sample_grid(pulses, window, length)
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
 
+def choose(pulses, victim_bits, left_bits, right_bits, window, length, candidates=CANDIDATES):
+    """Codes that maximise the worst eye margin over the aggressor skews, and that worst skew.
+
+    A candidate's far end is v = sum over taps of code * (victim + left + right),
+    linear in the codes, so each tap's waveforms are sampled once. The tap signs
+    are those of the pulses given. The aggressors take the victim's codes.
+    """
+    per_ui = pulses.samples_per_ui
+    grid, _ = sample_grid(pulses, window, length)
+    levels = levels_of(victim_bits)[np.arange(*window)]
+
+    # samples of each tap
     victim = tap_waveforms(pulses, victim_bits, length)
     base = np.stack([victim[tap][grid] for tap in TAPS])
-    skews = list(itertools.product(SKEWS_UI, SKEWS_UI))
     left = tap_waveforms(pulses, left_bits, length, source="left")
     right = tap_waveforms(pulses, right_bits, length, source="right")
-    crosstalk = []
-    for left_skew, right_skew in skews:
-        left_shift, right_shift = int(round(left_skew * per_ui)), int(round(right_skew * per_ui))
-        crosstalk.append(np.stack([shifted(left[tap], left_shift)[grid] + shifted(right[tap], right_shift)[grid]
-                                   for tap in TAPS]))
-    crosstalk = np.stack(crosstalk)
+    skews = list(itertools.product(SKEWS_UI, SKEWS_UI))
+    crosstalk = np.stack([np.stack([shifted(left[tap], int(round(left_skew * per_ui)))[grid]
+                                    + shifted(right[tap], int(round(right_skew * per_ui)))[grid] for tap in TAPS])
+                          for left_skew, right_skew in skews])
 
-    candidates = list(itertools.product(PRE_CODES, MAIN_CODES, POST_CODES))
-    weights = np.array(candidates, float)
-    best = None
-    for chunk in range(0, len(candidates), 32):
-        part = weights[chunk:chunk + 32]
+    # eyes of every candidate at every skew
+    weights = np.asarray(candidates, float)
+    found = []
+    for start in range(0, len(weights), CHUNK):
+        part = weights[start:start + CHUNK]
         samples = np.einsum("ct,tpb->cpb", part, base)[:, None] + np.einsum("ct,stpb->cspb", part, crosstalk)
-        (upper_v, upper_ui), (lower_v, lower_ui) = _eyes(samples, levels)
-        margin = score(upper_v * 1e3, lower_v * 1e3, upper_ui, lower_ui)
-        smaller = np.minimum(upper_v, lower_v)
-        for offset in range(len(part)):
-            # worst skew, then best codes: the smallest margin decides, and the
-            # smaller eye height breaks a tie where the width saturates
-            keys = [(round(float(margin[offset, index]), 6), float(smaller[offset, index])) for index in range(len(skews))]
-            index = min(range(len(skews)), key=keys.__getitem__)
-            if best is None or keys[index] > best_key:
-                pre, main, post = candidates[chunk + offset]
-                best_key = keys[index]
-                best = Choice({"pre": pre, "main": main, "post": post}, *skews[index],
-                              upper_v[offset, index] * 1e3, lower_v[offset, index] * 1e3,
-                              upper_ui[offset, index], lower_ui[offset, index], float(margin[offset, index]))
-    return best
+        (upper, upper_ui), (lower, lower_ui) = eyes(samples, levels)
+        found.append(np.stack([upper * 1e3, lower * 1e3, upper_ui, lower_ui]))
+    upper_mv, lower_mv, upper_ui, lower_ui = np.concatenate(found, axis=1)
+
+    # The margin is rounded so that the smaller height breaks a tie where the
+    # width saturates. lexsort is stable, so the first of equal keys is kept.
+    margin = np.round(score(upper_mv, lower_mv, upper_ui, lower_ui), 6)
+    smaller = np.minimum(upper_mv, lower_mv)
+    worst = np.lexsort((smaller, margin), axis=-1)[:, 0]
+    rows = np.arange(len(weights))
+    best = int(np.lexsort((-smaller[rows, worst], -margin[rows, worst]))[0])
+
+    at = (best, worst[best])
+    return Choice(dict(zip(TAPS, candidates[best])), *skews[worst[best]], float(upper_mv[at]), float(lower_mv[at]),
+                  float(upper_ui[at]), float(lower_ui[at]), float(margin[at]))

@@ -27,13 +27,13 @@ def inputs(tmp_path_factory):
 @pytest.fixture(scope="module")
 def full_main(inputs):
     return driver_pulse.simulate(inputs / "header.spice", inputs / "cells.spice", inputs / "run31",
-                                 pre=2, main=31, post=12, term=TERM_50_OHM_TT, vdd=1.8)
+                                 pre=31, main=31, post=29, term=TERM_50_OHM_TT, vdd=1.8)
 
 
 @pytest.fixture(scope="module")
 def half_main(inputs):
     return driver_pulse.simulate(inputs / "header.spice", inputs / "cells.spice", inputs / "run16",
-                                 pre=2, main=16, post=12, term=TERM_50_OHM_TT, vdd=1.8)
+                                 pre=31, main=16, post=29, term=TERM_50_OHM_TT, vdd=1.8)
 
 
 def peak(wave):
@@ -51,9 +51,9 @@ def crossing_time(time, wave, fraction):
 # ------------------------------------------------------------------------------
 
 def test_tap_signs(full_main):
-    assert peak(full_main.pulse_v["main"]) > 0.3
-    assert peak(full_main.pulse_v["pre"]) < -0.02
-    assert peak(full_main.pulse_v["post"]) < -0.05
+    assert peak(full_main.pulse_v["pre"]) > 0.5
+    assert peak(full_main.pulse_v["main"]) > 0.25
+    assert peak(full_main.pulse_v["post"]) < -0.3
 
 
 def test_main_peak_scales_with_code(full_main, half_main):
@@ -79,23 +79,24 @@ def test_pulses_keep_launch_order(full_main):
     ui = driver_pulse.UI_S
     centre = delays["main"] + ui / 2
     samples = [np.interp(centre + k * ui, lone_time, lone) for k in range(3)]
-    main_peak = peak(full_main.pulse_v["main"])
-    assert samples[0] < 0
-    assert samples[1] == pytest.approx(main_peak, rel=0.10)
-    assert samples[2] < 0.5 * main_peak
+    peaks = {tap: peak(full_main.pulse_v[tap]) for tap in driver_pulse.TAPS}
+    assert samples[0] == pytest.approx(peaks["pre"], rel=0.10)
+    assert samples[1] == pytest.approx(peaks["main"], rel=0.10)
+    assert samples[2] == pytest.approx(peaks["post"], rel=0.10)
 
     # the lone bit is the sum of the three pulses at their launch offsets
+    largest = max(abs(value) for value in peaks.values())
     total = np.zeros_like(lone)
     steps = int(round(ui / driver_pulse.SAMPLE_S))
     for k, tap in enumerate(driver_pulse.TAPS):
         pulse = full_main.pulse_v[tap]
         shifted = np.concatenate((np.zeros(k * steps), pulse))[:lone.size]
         total[:shifted.size] += shifted
-    assert np.max(np.abs(lone - total)) < 0.03 * main_peak
+    assert np.max(np.abs(lone - total)) < 0.03 * largest
 
 
 def test_supply_currents(full_main):
-    assert 17e-3 < full_main.driver_current_a < 24e-3
+    assert 25e-3 < full_main.driver_current_a < 31e-3
     assert 3e-3 < full_main.predriver_current_a < 9e-3
 
 
@@ -112,7 +113,7 @@ def test_missing_header_fails(inputs, tmp_path):
 def test_code_out_of_range_fails(inputs, tmp_path):
     with pytest.raises(ValueError):
         driver_pulse.simulate(inputs / "header.spice", inputs / "cells.spice", tmp_path / "run",
-                              pre=8, main=31, post=0, term=16, vdd=1.8)
+                              pre=32, main=31, post=0, term=16, vdd=1.8)
 
 
 def test_netlist_without_driver_fails(inputs, tmp_path):

@@ -19,15 +19,15 @@ def deck_with(words, codes=None, aggressors=()):
 
 
 def test_code_bits_are_binary_and_thermometer():
-    bits = Codes(pre=5, main=18, post=1, term=3, dcc=64).bits()
-    assert [bits[f"pre{bit}"] for bit in (2, 1, 0)] == [1, 0, 1]
+    bits = Codes(pre=21, main=18, post=1, term=3, dcc=64).bits()
+    assert [bits[f"pre{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 1, 0, 1]
     assert [bits[f"main{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 0, 1, 0]
     assert [bits[f"post{bit}"] for bit in (4, 3, 2, 1, 0)] == [0, 0, 0, 0, 1]
     assert [bits[f"code{bit}"] for bit in range(6, -1, -1)] == [1, 0, 0, 0, 0, 0, 0]
     assert [bits[f"term{leg}"] for leg in range(31)] == [1, 1, 1] + [0] * 28
 
 
-@pytest.mark.parametrize("codes", [Codes(8, 0, 0, 0), Codes(0, 32, 0, 0), Codes(0, 0, -1, 0), Codes(0, 0, 0, 32),
+@pytest.mark.parametrize("codes", [Codes(32, 0, 0, 0), Codes(0, 32, 0, 0), Codes(0, 0, -1, 0), Codes(0, 0, 0, 32),
                                    Codes(0, 0, 0, 0, dcc=128)])
 def test_codes_out_of_range_fail(codes):
     with pytest.raises(ValueError):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from benches import words
+from stimulus import words
 
 RTL   = words.RTL_DIR
 PATCH = words.ROOT / "tests" / "cases" / "precoder_drops_carry.patch"

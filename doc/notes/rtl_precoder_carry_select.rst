@@ -4,7 +4,7 @@ Precoder carry select warned in Icarus
 1 Failure
 ---------
 
-Reading the carry as ``coded[31]`` inside the ``always_comb`` of ``precoder`` made Icarus print that constant selects in ``always_*`` processes are not fully supported. ``benches/words.py`` rejects any compiler output, so the lane words could not be made.
+Reading the carry as ``coded[31]`` inside the ``always_comb`` of ``precoder`` made Icarus print that constant selects in ``always_*`` processes are not fully supported. ``stimulus/words.py`` rejects any compiler output, so the lane words could not be made.
 
 2 Cause
 -------

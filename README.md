@@ -2,6 +2,8 @@
 
 Cotbin is the transmit slice of a switch line card. It is a 4 Gb/s current-mode NRZ transmitter on SKY130 at 1.8 V that drives one 100 ohm twin-ax lane beside two neighbouring lanes. A duo-binary precoder in the logic and a three-tap FFE in the driver shape the pulse so that the FFE and the cable together give the duo-binary response 1 + z^-1 at the far end, where two slicers and an XOR decode the data. Part of the cable's loss near 2 GHz is used rather than undone.
 
+The cable already makes the first post-cursor a large share of the main cursor, so the FFE does not undo it. The pre and main taps add and the post tap subtracts: the pre tap (13.5 mA at its top code) sets the first duo-binary cursor, the main tap (6.5 mA full scale) raises the second to match it, and the post tap (8.4 mA full scale) cancels the third. The pre code is held at its top code, and the model chooses the main and post codes and the worst aggressor skew at each corner from the driver's transistor pulse responses.
+
 ## 1 Block diagram
 
 The data path is shown below. Widths are per stream and rates are per wire.
@@ -112,6 +114,7 @@ make test
 |---|---|
 | `circuits/` | leaf blocks, one subcircuit a file, and `levels/` |
 | `rtl/` | PRBS7 generator, precoder and 32:16 stage, with Icarus testbenches |
+| `stimulus/` | lane words and bits from the logic in Icarus |
 | `channel/` | coupled RLGC cable, S-parameters, vector fit and SPICE writer |
 | `model/` | superposition model, tap and skew choice |
 | `measure/` | eye, decoding and boundary margins |
