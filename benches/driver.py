@@ -2,16 +2,15 @@
 # driver.py    Output stage bench: termination, steering, swing, de-emphasis
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import resource
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from benches import codes as operating
+from benches.corner import CornerError, environment
 from benches.driver_pulse import (CM_DECOUPLE_F, D_SWING_V, LOAD_OHM, PREDRIVER_SIZE, RAMP_S, REFERENCE_A,
                                   SOURCE_OHM, TAPS, UI_S, WIRE_CORE_F, WIRE_DRIVE_F, WIRE_TAP_F)
 from measure.deemph import WINDOW_UI, measure_deemphasis
@@ -40,21 +39,6 @@ PAIRS = {"pre": ("xpra", "xprb"), "main": ("xmaa", "xmab"), "post": ("xpoa", "xp
 
 class DriverBenchError(RuntimeError):
     pass
-
-
-def environment():
-    """The corner as the sign-off tool gives it to a command bench."""
-    try:
-        return {
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-    except KeyError as missing:
-        raise DriverBenchError(f"{missing} is not set; run the bench through signoff sim or signoff run") from None
 
 
 def cpu_seconds():
@@ -453,6 +437,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DriverBenchError, MeasureError, OSError, ValueError, RuntimeError) as error:
+    except (DriverBenchError, CornerError, MeasureError, OSError, ValueError, RuntimeError) as error:
         print(f"driver: {error}", file=sys.stderr)
         sys.exit(1)

@@ -2,16 +2,15 @@
 # lane.py    Whole transmit lane on transistors at one corner
 # ------------------------------------------------------------------------------
 
-import os
 import resource
 import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from benches import codes as operating, driver_pulse, lane_deck, launch_delay
+from benches.corner import CornerError, environment
 from benches.lane_deck import FIRST_CAPTURE, UI, WORD_PERIOD, Aggressor, ClockPlan, Codes, LaneDeck
 from channel import LANE_DELAY
 from measure.eye import measure_eye
@@ -25,21 +24,6 @@ from stimulus import words
 
 class LaneError(RuntimeError):
     pass
-
-
-def environment():
-    """The corner as the sign-off tool gives it to a command bench."""
-    try:
-        return {
-            "header": Path(os.environ["SIGNOFF_HEADER"]),
-            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-            "folder": Path(os.environ["SIGNOFF_DIR"]),
-            "corner": os.environ["SIGNOFF_CORNER"],
-            "vdd": float(os.environ["SIGNOFF_VDD"]),
-            "temp": float(os.environ["SIGNOFF_TEMP"]),
-        }
-    except KeyError as missing:
-        raise LaneError(f"{missing} is not set; run the bench through signoff sim or signoff run") from None
 
 
 def run_ngspice(deck_path, log_path):
@@ -286,6 +270,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, driver_pulse.DriverPulseError, words.WordsError, OSError, ValueError) as error:
+    except (LaneError, CornerError, driver_pulse.DriverPulseError, words.WordsError, OSError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

@@ -4,7 +4,7 @@ Cotbin design review
 1 Findings on the plan
 ----------------------
 
-The plan was reviewed before circuit design, and a second review of it found three more cases. Each finding below keeps its failing case, its severity, the fix (or the reason there is none yet) and the test or run that covers it. A test named here runs in CI, and a row named here is a row of the sign-off configuration.
+The plan was reviewed before circuit design, and a second review of it found three more cases (R2-1 to R2-3). The first transistor lane showed that the tap signs were wrong (DR-15), and the change of signs was reviewed again, which found DR-16 to DR-18. Each finding below keeps its failing case, its severity, the fix (or the reason there is none yet) and the test or run that covers it. A test named here runs in CI, and a row named here is a row of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +69,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - The driver taps add up to 28 mA, and the pairs did not fully switch at ss.
      - serious
      - Pairs sized for full steering, and a predriver whose swing is 0.85 V below vdd.
-     - Driver bench prints ``steered_share`` (at least 0.97) and ``launch_vppd`` at each corner and temperature, and the de-emphasis rows at ss.
+     - ``driver`` bench at each corner and temperature, row ``driver_steered_share`` (at least 0.97 at ss), ``launch_vppd`` printed, and the de-emphasis rows at ss.
    * - DR-12
      - CI could not finish in 30 minutes.
      - serious
@@ -128,14 +128,4 @@ DR-8 holds for the start-up tail and two periods of warm-up remove it, but the l
 
 A 1.5 % duty error moves every other edge by 0.03 UI, so an ideal duo-binary pattern loses 0.03 UI of width at a 51.5 % clock and keeps 0.97 UI. The plan's figure of 0.94 UI counts the movement twice; it is the width at a 53 % clock. The known-answer test asserts both geometries, and the width budget keeps the larger allowance.
 
-The model confirms R2-2 at tt (``python -m model.width_study``, model, ideal trapezoidal launch pulses with the driver's tap steps, 127 compared bits of PRBS7). The cable alone already gives nearly equal first and second cursors, so the duo-binary target asks the equaliser only to remove the long tail from the third cursor on. A post tap on d[n-1] lands on the second cursor instead, and the search trades that cursor against the tail. The table below gives the smaller eye of the best codes.
-
-=====================================  ============  ===========  ===================  ==================
-Equaliser (40 ps edges, 28 mA)         Height (mV)   Width (UI)   Height, aggressors   Width, aggressors
-=====================================  ============  ===========  ===================  ==================
-pre, main, post (codes 0, 31, 25)      69.7          0.26         28.4                 0.10
-main and four post taps, ideal         146.9         0.68         107.2                0.50
-main and eight post taps, ideal        159.1         0.76         110.5                0.56
-=====================================  ============  ===========  ===================  ==================
-
-Slower launch edges of 80 ps and 120 ps change these figures by a few percent at most. Equalisation of the tail (taps on d[n-2] and later, or an equivalent low-frequency tap) is therefore the lever for both eye rows, and it changes the architecture, so it comes with its own review.
+R2-2 was wrong in its cause. The model had taken the first-cut driver's signs, in which the pre and post taps both subtract, and with those signs it could not make the two duo-binary cursors equal without a large third cursor. With the pre and main taps adding and the post tap subtracting, the same three taps open both eyes beyond 0.35 UI at every corner (DR-15), as the design note on the tap signs shows with the lane's figures before and after the change.

@@ -14,4 +14,4 @@ A schematic transient at tt of the predrivers, driver and pads stopped at 94 ps 
 3 Fix
 -----
 
-``tx_pad`` passes ``rs_int=0`` to both diodes, as the kit's own ``_esd`` wrappers do, so no internal node is made. The runs of ``benches/driver_pulse.py`` and ``benches/driver.sp`` now take 5 ps steps, and gear and trapezoidal integration agree within 3 mV on the pulse responses.
+``tx_pad`` passes ``rs_int=0`` to both diodes, as the kit's own ``_esd`` wrappers do, so no internal node is made. The runs of ``benches/driver_pulse.py`` and of the driver bench then took 5 ps steps, and gear and trapezoidal integration agree within 3 mV on the pulse responses.

@@ -14,4 +14,4 @@ A leg of about 3 kohm does not hide the capacitance at its far end. The switch d
 3 Fix
 -----
 
-The switches are 4 um (about 0.85 kohm, part of the leg resistance) and the legs are 0.69 um wide, which brought the loads to 74 fF a side at tt. The pairs were narrowed to 90, 44 and 22 um, the least that keeps the main tail above its saturation voltage at ss and 105 C, and the tail unit to w=12, l=0.5. The on side still shows about 320 fF at tt in ``benches/driver.sp``, because the conducting pair adds its channel and its tail drains, and this stays open.
+The switches are 4 um (about 0.85 kohm, part of the leg resistance) and the legs are 0.69 um wide, which brought the loads to 74 fF a side at tt. The pairs were narrowed to 90, 44 and 22 um, the least that keeps the main tail above its saturation voltage at ss and 105 C, and the tail unit to w=12, l=0.5. The on side still shows about 320 fF at tt in the driver bench of that time, because the conducting pair adds its channel and its tail drains, and this stays open.

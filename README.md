@@ -97,7 +97,17 @@ The table below gives the rows of the specification and of the project's own rev
 
 <!-- results end -->
 
-## 3 Use
+## 3 Figures
+
+The figures below are committed with their generators, and `make figures` draws them again from the last `signoff run`.
+
+| Figure | Shows | Made by |
+|---|---|---|
+| `doc/figures/channel_loss.png` | differential loss and far-end crosstalk of the fitted cable | `python -m channel.plot_loss` |
+| `doc/figures/lane_eye_tt.png` | far-end eye at tt with both aggressors, schematic, 127 compared bits | `python -m benches.plot_eye` on the tt lane run |
+| `doc/figures/lane_eye_ss.png` | far-end eye at ss with both aggressors, schematic, 127 compared bits | `python -m benches.plot_eye` on the ss lane run |
+
+## 4 Use
 
 The sign-off tool `signoff` must be installed (it is on the project's machines). The project needs it: only a `signoff run` whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The two commands below set up and run the lane at the typical corner, and pass the tests, on a fresh machine with ngspice, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`.
 
@@ -106,9 +116,9 @@ make lane            # CORNER=ss or CORNER=ff for the other corners
 make test
 ```
 
-`make build` makes the Python environment, the fitted cable and the logic. `make test` runs the project's own tests and then `signoff run signoff/cotbin.toml`. CI runs `.ci/run`, which installs what it uses, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
+`make build` makes the Python environment, the fitted cable and the logic, and `make driver` runs the driver bench at one corner. `make test` runs the project's own tests and then `signoff run signoff/cotbin.toml`. CI runs `.ci/run`, which installs what it uses, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
 
-## 4 Tree
+## 5 Tree
 
 | Folder | Contents |
 |---|---|
