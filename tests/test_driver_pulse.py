@@ -97,7 +97,7 @@ def test_pulses_keep_launch_order(full_main):
 
 def test_supply_currents(full_main):
     assert 25e-3 < full_main.driver_current_a < 31e-3
-    assert 3e-3 < full_main.predriver_current_a < 9e-3
+    assert 13e-3 < full_main.predriver_current_a < 26e-3
 
 
 # ------------------------------------------------------------------------------

@@ -23,3 +23,5 @@ The post full scale is 8.5 mA, so the three full scales add to 28.5 mA at tt, an
 The row still depends on the model's main code. At main code 28, 8 dB needs 8.52 mA of post, and the bench at tt and 105 C, where the model chose 28, reads 7.93 dB.
 
 The DAC widths were set with the sign-off tool's simulator settings (ngspice in its HSPICE-compatible mode), where they give 13.50, 6.50 and 8.49 mA at tt. Plain ngspice gives 13.65, 6.59 and 8.45 mA with the same netlist.
+
+The DAC units were later shortened to l=0.3 and the predriver became two stages, which fixed the de-emphasis floor (see the note on it). The span figures of that design are in that note and in the results of the README.

@@ -17,3 +17,5 @@ The vbn_drv line runs its unit at about 0.6 V of overdrive (1.16 V of gate volta
 -----
 
 ``tx_driver`` keeps one vbn_drv unit as its reference and mirrors its current through an lvt PMOS pair (w=48 and 50, l=1) onto a local unit of w=12, l=0.5, which carries the same current at about 0.3 V of saturation voltage. The local diode has 1.4 kohm in its drain, so that it sits near 0.5 V like the tails it sets, and the PMOS output is 4 % wider to make up the lower drain voltages. The interface is unchanged: vbn_drv still drives a w=4, l=0.5 unit. A vbn_drv unit of w=16 in ``bias_gen`` would remove the local mirror and its 0.5 mA.
+
+The local unit and every DAC unit were later shortened to l=0.3 at 0.71 of the width (local unit w=8.5), to cut the drain capacitance on the common sources, as the note on the de-emphasis floor describes.
