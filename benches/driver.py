@@ -426,7 +426,8 @@ def main():
     after_codes = cpu_seconds()
     folder = corner["folder"]
     values = run(folder, deck(corner, codes))
-    figures = {"source": "schematic", **code_figures, **figures_of(values, folder, codes)}
+    figures = {"source": "schematic", "bits_simulated": (CODE_TOP + 1) * len(MAIN_BITS), **code_figures,
+               **figures_of(values, folder, codes)}
     figures["cpu_seconds_codes"] = round(after_codes - start, 1)
     figures["cpu_seconds"] = round(cpu_seconds() - start, 1)
     for name, value in figures.items():

@@ -54,7 +54,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - A 200-bit lane could not hold its latency, cable delay, warm-up and 127 compared bits.
      - serious
      - About 400 bits, a shortened pure delay of 4 UI, and the model on the same finite sequence.
-     - The lane prints the eye of the compared window and of the period before it, row ``eye_window_drift`` (at most 5 %), and ``lane_bits``. The row is missed at tt and ss and stays pending: the start-up tail is gone after two periods, but the odd PRBS7 period swaps the half-rate paths (see the note below).
+     - The lane prints the eye of the compared window and of the period before it, row ``eye_window_drift`` (at most 5 %), and ``lane_bits``. The row is met at every corner since the change of tap signs (1.6 % at worst, at ff).
    * - DR-9
      - The plan allowed 20 mV for crosstalk where two aggressors take 50 mV or more.
      - serious
@@ -124,7 +124,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
 2 Notes on the findings
 -----------------------
 
-DR-8 holds for the start-up tail and two periods of warm-up remove it, but the lane found a second effect. PRBS7 has an odd period, so every bit moves between the even and odd half-rate paths from one period to the next, and the two paths differ by the duty error of the 2 GHz clock and their own latches. Neighbouring periods therefore differ by 6.2 % at tt and 8.7 % at ss, while periods two apart agree within 4 %. The compared window is the smaller of the two, and the row stays open until the duty loop is built.
+DR-8 holds for the start-up tail and two periods of warm-up remove it, but the lane found a second effect. PRBS7 has an odd period, so every bit moves between the even and odd half-rate paths from one period to the next, and the two paths differ by the duty error of the 2 GHz clock and their own latches. With the first driver, neighbouring periods differed by 6.2 % at tt and 8.7 % at ss, while periods two apart agreed within 4 %. With the tap signs of DR-15 the eyes are wide enough that the difference between the two paths costs little, and neighbouring periods agree within 1.6 % at every corner (``signoff run signoff/cotbin.toml``, schematic, 384 bits). The duty loop, when it is built, will remove the rest.
 
 A 1.5 % duty error moves every other edge by 0.03 UI, so an ideal duo-binary pattern loses 0.03 UI of width at a 51.5 % clock and keeps 0.97 UI. The plan's figure of 0.94 UI counts the movement twice; it is the width at a 53 % clock. The known-answer test asserts both geometries, and the width budget keeps the larger allowance.
 

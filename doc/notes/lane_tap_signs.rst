@@ -25,9 +25,9 @@ Corner  Codes (pre,       Upper (mV)   Lower (mV)   Upper (UI)   Lower (UI)
 tt      0, 31, 27         44.0         34.7         0.161        0.129
 ss      0, 31, 27         38.3         33.7         0.150        0.135
 ff      0, 31, 27         42.6         33.7         0.157        0.129
-tt      31, 23, 22        102.0        96.3         0.507        0.547
-ss      31, 23, 24        87.1         94.4         0.458        0.528
-ff      31, 26, 23        106.9        97.0         0.517        0.554
+tt      31, 28, 22        94.4         94.0         0.552        0.591
+ss      31, 22, 23        98.3         101.0        0.475        0.552
+ff      31, 20, 20        97.3         87.5         0.527        0.579
 ======  ================  ===========  ===========  ===========  ===========
 
-The first three rows are the old signs (pre 4 mA and post 8 mA full scale, both subtracting, main 16 mA) and the last three the new ones. The model's deterministic eye on the same bits agrees with the transistors within 17.3 % at every corner after the change.
+The first three rows are the old signs (pre 4 mA and post 8 mA full scale, both subtracting, main 16 mA) and the last three the new ones, with the two-stage predriver of the note on the de-emphasis floor. The model's deterministic eye on the same bits agrees with the transistors within 7.1 % at every corner after the change, against 21.7 % before.

@@ -37,16 +37,16 @@ The table below gives the rows of the specification and of the project's own rev
 
 | Row | Limit | Worst value | Where | Source | Bits | Status |
 |---|---|---|---|---|---|---|
-| lane_errors_tt | at most 0 bits | 0 | ss | schematic | 384 | met |
-| lane_errors | at most 0 bits | 0 | ss | schematic | 384 | met, pending |
-| lane_bits | at least 127 bits | 127 | ss | schematic | 384 | met |
-| eye_upper_height | at least 30 mV | 38.32 | ss | schematic | 384 | met, pending |
-| eye_lower_height | at least 30 mV | 33.66 | ss | schematic | 384 | met, pending |
-| eye_upper_width | at least 0.35 UI | 0.1499 | ss | schematic | 384 | missed, pending |
-| eye_lower_width | at least 0.35 UI | 0.135 | ss | schematic | 384 | missed, pending |
-| energy | at most 44 pJ/bit | 21.424 | ss | schematic | 384 | met, pending |
-| model_agreement_upper | at most 20 % | 21.7 | ss | schematic | 384 | missed, pending |
-| model_agreement_lower | at most 20 % | 13.5 | ss | schematic | 384 | met, pending |
+| lane_errors_tt | at most 0 bits | 0 | tt | schematic | 384 | met |
+| lane_errors | at most 0 bits | 0 | tt | schematic | 384 | met |
+| lane_bits | at least 127 bits | 127 | ff | schematic | 384 | met |
+| eye_upper_height | at least 30 mV | 98.32 | ss | schematic | 384 | met |
+| eye_lower_height | at least 30 mV | 101 | ss | schematic | 384 | met |
+| eye_upper_width | at least 0.35 UI | 0.475 | ss | schematic | 384 | met |
+| eye_lower_width | at least 0.35 UI | 0.5523 | ss | schematic | 384 | met |
+| energy | at most 44 pJ/bit | 33.324 | tt | schematic | 384 | met |
+| model_agreement_upper | at most 20 % | 7.1 | ss | schematic | 384 | met |
+| model_agreement_lower | at most 20 % | 4.9 | tt | schematic | 384 | met |
 | model_db_penalty | at least 6.01 and at most 6.03 dB | not measured | | | | pending |
 | model_eye_upper | at least 30 mV | not measured | | | | pending |
 | model_eye_lower | at least 30 mV | not measured | | | | pending |
@@ -55,11 +55,11 @@ The table below gives the rows of the specification and of the project's own rev
 | stretch_cable_24db_height | at least 30 mV | not measured | | | | stretch, gates nothing |
 | stretch_cable_24db_width | at least 0.35 UI | not measured | | | | stretch, gates nothing |
 | stretch_crosstalk_loss | at most 25 % | not measured | | | | stretch, gates nothing |
-| return_loss | at most -12 dB | not measured | | | | met |
-| deemph_span | at least 8 dB | not measured | | | | pending |
-| deemph_floor | at most 0.01 dB | not measured | | | | pending |
-| deemph_steps | at least 16 steps | not measured | | | | pending |
-| deemph_reversals | at most 0 steps | not measured | | | | pending |
+| return_loss | at most -12 dB | -18.12 | ss temp=105 | schematic | none (no data pattern) | met |
+| deemph_span | at least 8 dB | 8.3857 | ss temp=-40 | schematic | none (no data pattern) | met |
+| deemph_floor | at most 0.01 dB | 0.00525 | ss temp=105 | schematic | none (no data pattern) | met |
+| deemph_steps | at least 16 steps | 31 | ss temp=-40 | schematic | none (no data pattern) | met |
+| deemph_reversals | at most 0 steps | 0 | ss temp=105 | schematic | none (no data pattern) | met |
 | termination_p | at least 45 and at most 55 ohm | not measured | | | | pending |
 | termination_n | at least 45 and at most 55 ohm | not measured | | | | pending |
 | termination_p_mismatch | at least 45 and at most 55 ohm | not measured | | | | pending |
@@ -80,20 +80,22 @@ The table below gives the rows of the specification and of the project's own rev
 | flow_setup_fast | at least 0 ns | not measured | | | | pending |
 | flow_hold_fast | at least 0 ns | not measured | | | | pending |
 | flow_derate | at least 5 % | not measured | | | | pending |
-| tap_order | at most 0 errors | not measured | | | | met |
-| tap_pre_to_main | at least 0.9 and at most 1.1 UI | not measured | | | | met |
-| tap_main_to_post | at least 0.9 and at most 1.1 UI | not measured | | | | met |
+| tap_order | at most 0 errors | 0 | tt | schematic | 60 | met |
+| tap_pre_to_main | at least 0.9 and at most 1.1 UI | 0.999652 | ff | schematic | 60 | met |
+| tap_main_to_post | at least 0.9 and at most 1.1 UI | 0.99588 | ss | schematic | 60 | met |
 | margin_words | at least 25 % | 42.7 | ss | schematic | 384 | met |
-| margin_half | at least 25 % | 45.7 | ss | schematic | 384 | met |
+| margin_half | at least 25 % | 42.4 | ff | schematic | 384 | met |
 | margin_cml | at least 25 % | 34.6 | ss | schematic | 384 | met |
 | margin_half_rate | at least 25 % | 48.8 | ss | schematic | 384 | met |
-| eye_window_drift | at most 5 % | 8.72 | ss | schematic | 384 | missed |
-| cml_swing_ff | at least 0.4 V | not measured | | | | met |
-| cml_headroom_ss | at least 0 V | not measured | | | | met |
-| dcc_range_low | at most 39.5 % | not measured | | | | met |
-| dcc_range_high | at least 60.5 % | not measured | | | | met |
-| dcc_step | at most 0.25 % | not measured | | | | met |
-| cmos_order | at most 0 bits | not measured | | | | met |
+| eye_window_drift | at most 5 % | 1.64 | ff | schematic | 384 | met |
+| driver_steered_share | at least 0.97 | 0.99973 | ss temp=105 | schematic | none (no data pattern) | met |
+| driver_pad_low | at least 0.55 V | 0.6053 | ss temp=-40 | schematic | none (no data pattern) | met |
+| cml_swing_ff | at least 0.4 V | 0.424683 | ff | schematic | 16 | met |
+| cml_headroom_ss | at least 0 V | 0.0613056 | ss temp=105 | schematic | 16 | met |
+| dcc_range_low | at most 39.5 % | 40.8507 | ff | schematic | none (no data pattern) | missed, pending |
+| dcc_range_high | at least 60.5 % | 58.589 | ff | schematic | none (no data pattern) | missed, pending |
+| dcc_step | at most 0.25 % | 0.250873 | ss | schematic | none (no data pattern) | missed, pending |
+| cmos_order | at most 0 bits | 0 | tt | schematic | 224 | met |
 
 <!-- results end -->
 
