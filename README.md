@@ -55,11 +55,11 @@ The table below gives the rows of the specification and of the project's own rev
 | stretch_cable_24db_height | at least 30 mV | not measured | | | | stretch, gates nothing |
 | stretch_cable_24db_width | at least 0.35 UI | not measured | | | | stretch, gates nothing |
 | stretch_crosstalk_loss | at most 25 % | not measured | | | | stretch, gates nothing |
-| return_loss | at most -12 dB | -18.12 | ss temp=105 | schematic | none (no data pattern) | met |
-| deemph_span | at least 8 dB | 8.3857 | ss temp=-40 | schematic | none (no data pattern) | met |
-| deemph_floor | at most 0.01 dB | 0.00525 | ss temp=105 | schematic | none (no data pattern) | met |
-| deemph_steps | at least 16 steps | 31 | ss temp=-40 | schematic | none (no data pattern) | met |
-| deemph_reversals | at most 0 steps | 0 | ss temp=105 | schematic | none (no data pattern) | met |
+| return_loss | at most -12 dB | -18.12 | ss temp=105 | schematic | 416 | met |
+| deemph_span | at least 8 dB | 8.3857 | ss temp=-40 | schematic | 416 | met |
+| deemph_floor | at most 0.01 dB | 0.00525 | ss temp=105 | schematic | 416 | met |
+| deemph_steps | at least 16 steps | 31 | ss temp=-40 | schematic | 416 | met |
+| deemph_reversals | at most 0 steps | 0 | ss temp=105 | schematic | 416 | met |
 | termination_p | at least 45 and at most 55 ohm | not measured | | | | pending |
 | termination_n | at least 45 and at most 55 ohm | not measured | | | | pending |
 | termination_p_mismatch | at least 45 and at most 55 ohm | not measured | | | | pending |
@@ -88,8 +88,8 @@ The table below gives the rows of the specification and of the project's own rev
 | margin_cml | at least 25 % | 34.6 | ss | schematic | 384 | met |
 | margin_half_rate | at least 25 % | 48.8 | ss | schematic | 384 | met |
 | eye_window_drift | at most 5 % | 1.64 | ff | schematic | 384 | met |
-| driver_steered_share | at least 0.97 | 0.99973 | ss temp=105 | schematic | none (no data pattern) | met |
-| driver_pad_low | at least 0.55 V | 0.6053 | ss temp=-40 | schematic | none (no data pattern) | met |
+| driver_steered_share | at least 0.97 | 0.99973 | ss temp=105 | schematic | 416 | met |
+| driver_pad_low | at least 0.55 V | 0.6053 | ss temp=-40 | schematic | 416 | met |
 | cml_swing_ff | at least 0.4 V | 0.424683 | ff | schematic | 16 | met |
 | cml_headroom_ss | at least 0 V | 0.0613056 | ss temp=105 | schematic | 16 | met |
 | dcc_range_low | at most 39.5 % | 40.8507 | ff | schematic | none (no data pattern) | missed, pending |
