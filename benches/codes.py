@@ -44,7 +44,6 @@ class Operating:
 
     codes: Codes
     choice: object
-    full: object                # driver pulses at full scale
     coded: dict                 # precoded bits of the victim and both aggressors
     data: np.ndarray            # victim data bits
     words: list                 # victim 16-bit words
@@ -82,7 +81,7 @@ def choose(corner):
     unit = far_end_pulses(unit_launch(full), 1e-12, UI, LANE_DELAY)
     choice = tap_search.choose(unit, coded["victim"], coded["left"], coded["right"], compared, length)
     codes = Codes(choice.codes["pre"], choice.codes["main"], choice.codes["post"], TERM_CODE, DCC_CODE)
-    return Operating(codes, choice, full, coded, np.asarray(streams["victim"].data_bits[:bit_count]),
+    return Operating(codes, choice, coded, np.asarray(streams["victim"].data_bits[:bit_count]),
                      streams["victim"].words[:word_count], previous, compared, length)
 
 

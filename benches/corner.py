@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import sys
 from pathlib import Path
 
 
@@ -23,3 +24,15 @@ def environment():
         }
     except KeyError as missing:
         raise CornerError(f"{missing} is not set; run the bench through signoff sim or signoff run") from None
+
+
+def report(bench, measure, errors):
+    """Print the figures of measure() as name = value lines, or the error; returns the exit status."""
+    try:
+        figures = measure()
+    except (CornerError, *errors) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from benches import codes as operating
-from benches.corner import CornerError, environment
+from benches.corner import environment, report
 from benches.driver_pulse import (CM_DECOUPLE_F, D_SWING_V, LOAD_OHM, PREDRIVER_SIZE, RAMP_S, REFERENCE_A,
                                   SOURCE_OHM, TAPS, UI_S, WIRE_CORE_F, WIRE_DRIVE_F, WIRE_TAP_F)
 from measure.deemph import WINDOW_UI, measure_deemphasis
@@ -430,14 +430,8 @@ def main():
                **figures_of(values, folder, codes)}
     figures["cpu_seconds_codes"] = round(after_codes - start, 1)
     figures["cpu_seconds"] = round(cpu_seconds() - start, 1)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (DriverBenchError, CornerError, MeasureError, OSError, ValueError, RuntimeError) as error:
-        print(f"driver: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(report("driver", main, (DriverBenchError, MeasureError, OSError, ValueError, RuntimeError)))

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches import codes as operating, driver_pulse, lane_deck, launch_delay
-from benches.corner import CornerError, environment
+from benches.corner import environment, report
 from benches.lane_deck import FIRST_CAPTURE, UI, WORD_PERIOD, Aggressor, ClockPlan, Codes, LaneDeck
 from channel import LANE_DELAY
 from measure.eye import measure_eye
@@ -262,14 +262,8 @@ def main():
     figures = run_lane(corner)
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_seconds"] = round(cpu_seconds() - start + own.ru_utime + own.ru_stime, 1)
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    return 0
+    return figures
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (LaneError, CornerError, driver_pulse.DriverPulseError, words.WordsError, OSError, ValueError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(report("lane", main, (LaneError, driver_pulse.DriverPulseError, words.WordsError, OSError, ValueError)))
