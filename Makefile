@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 
 RTL := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
 
-.PHONY: build venv channel rtl lane driver taps test pytest signoff figures clean
+.PHONY: build venv channel rtl lane budget driver taps test pytest signoff figures clean
 
 build: venv channel rtl
 
@@ -48,6 +48,9 @@ build/rtl/lane_source.vvp: $(RTL)
 lane: build
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
+budget: build
+	$(SIGNOFF) sim $(CONFIG) budget --corner $(CORNER)
+
 driver: build
 	$(SIGNOFF) sim $(CONFIG) driver --corner $(CORNER)
 
@@ -64,6 +67,7 @@ figures: build
 	$(PYTHON) -m channel.plot_loss build/channel doc/figures/channel_loss.png
 	$(PYTHON) -m benches.plot_eye $(RUN)/lane/tt doc/figures/lane_eye_tt.png --title "far-end eye at tt, both aggressors, schematic"
 	$(PYTHON) -m benches.plot_eye $(RUN)/lane/ss doc/figures/lane_eye_ss.png --title "far-end eye at ss, both aggressors, schematic"
+	$(PYTHON) -m benches.plot_budget $(RUN)/budget/ss doc/figures/budget_margin_ss.png --title "budget at ss, model on schematic blocks"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

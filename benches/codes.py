@@ -6,12 +6,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import driver_pulse
+from benches import block_figures
 from benches.lane_deck import UI, Codes
 from channel import LANE_DELAY
-from model import taps as tap_search
-from model.far_end import far_end_pulses
-from model.superpose import TAPS
+from model import budget
 from stimulus import words
 
 # ------------------------------------------------------------------------------
@@ -33,9 +31,8 @@ TAIL_S         = 40e-9          # synthesised record past the last bit
 
 # The termination and corrector codes stay at their tt values until their
 # loops are built.
-FULL_SCALE = tap_search.FULL_SCALE
-TERM_CODE  = 15
-DCC_CODE   = 64
+TERM_CODE  = block_figures.TERM_CODE
+DCC_CODE   = block_figures.DCC_CODE
 
 
 @dataclass
@@ -44,6 +41,8 @@ class Operating:
 
     codes: Codes
     choice: object
+    blocks: object              # block figures the model took
+    pulses: object              # far-end responses to one code step of each tap
     coded: dict                 # precoded bits of the victim and both aggressors
     data: np.ndarray            # victim data bits
     words: list                 # victim 16-bit words
@@ -59,15 +58,9 @@ def lane_bits():
     return word_count, (WARM_UP_BITS - PRBS_PERIOD, WARM_UP_BITS), (WARM_UP_BITS, WARM_UP_BITS + COMPARED_BITS)
 
 
-def unit_launch(pulses):
-    """Launch pulses at one code step, sample 0 at the middle of the launch edge."""
-    lead = int(round(-pulses.time_s[0] / 1e-12))
-    return {tap: pulses.pulse_v[tap][lead:] / FULL_SCALE[tap] for tap in TAPS}
-
-
 def choose(corner):
-    """Driver pulses at full scale through the cable, and the codes the model takes on the lane's own bits."""
-    folder, header, netlist, vdd = corner["folder"], corner["header"], corner["netlist"], corner["vdd"]
+    """Block figures at the corner, and the codes the model takes on the lane's own bits."""
+    folder = corner["folder"]
     word_count, previous, compared = lane_bits()
     bit_count = 16 * word_count
     streams = {name: words.lane_words(seed, word_count, folder / f"words_{name}")
@@ -76,12 +69,11 @@ def choose(corner):
     coded = {name: np.asarray(stream.coded_bits[:bit_count]) for name, stream in streams.items()}
     length = bit_count * int(round(UI / 1e-12)) + int(round(TAIL_S / 1e-12))
 
-    full = driver_pulse.simulate(header, netlist, folder / "pulse_full", FULL_SCALE["pre"], FULL_SCALE["main"],
-                                 FULL_SCALE["post"], TERM_CODE, vdd)
-    unit = far_end_pulses(unit_launch(full), 1e-12, UI, LANE_DELAY)
-    choice = tap_search.choose(unit, coded["victim"], coded["left"], coded["right"], compared, length)
+    blocks, _ = block_figures.measure(corner)
+    pulses = budget.far_end(blocks, delay=LANE_DELAY)
+    choice = budget.choose_codes(pulses, coded, compared, length, blocks.duty_shift_ui)
     codes = Codes(choice.codes["pre"], choice.codes["main"], choice.codes["post"], TERM_CODE, DCC_CODE)
-    return Operating(codes, choice, coded, np.asarray(streams["victim"].data_bits[:bit_count]),
+    return Operating(codes, choice, blocks, pulses, coded, np.asarray(streams["victim"].data_bits[:bit_count]),
                      streams["victim"].words[:word_count], previous, compared, length)
 
 
@@ -89,8 +81,9 @@ def figures(operating):
     """What every bench that uses the codes prints of them."""
     choice = operating.choice
     return {"code_pre": operating.codes.pre, "code_main": operating.codes.main, "code_post": operating.codes.post,
-            "code_term": operating.codes.term, "aggressor_skew_left_ui": choice.skew_left_ui,
-            "aggressor_skew_right_ui": choice.skew_right_ui,
+            "code_term": operating.codes.term, "code_dcc": operating.codes.dcc,
+            "aggressor_skew_left_ui": choice.skew_left_ui, "aggressor_skew_right_ui": choice.skew_right_ui,
+            **operating.blocks.figures(),
             "chosen_model_eye_upper_mv": round(float(choice.eye_upper_mv), 2),
             "chosen_model_eye_lower_mv": round(float(choice.eye_lower_mv), 2),
             "chosen_model_eye_upper_ui": round(float(choice.eye_upper_ui), 4),

@@ -26,6 +26,8 @@ SOURCE_OHM    = 400.0         # cml_mux2 output, ten 4 kohm units
 LOAD_OHM      = 50.0          # each pad to the common node
 CM_DECOUPLE_F = 10e-12
 REFERENCE_A   = 100e-6
+OUTPUT_R_HZ   = 10e6          # output resistance read here
+OUTPUT_C_HZ   = 2e9           # output capacitance read here, the top of the band
 
 # same wire estimates as the slice level
 WIRE_TAP_F    = 10e-15
@@ -51,6 +53,8 @@ class DriverPulses:
     main_step_v: float            # main input alone raised from static_low_v
     edge_s: float                 # 20 to 80 % of that step
     common_mode_v: float
+    output_ohm: float             # differential output resistance, small signal, taps static
+    output_f: float               # differential output capacitance in parallel with it
     driver_current_a: float
     predriver_current_a: float
     codes: dict = field(default_factory=dict)
@@ -149,9 +153,11 @@ def _deck(header, netlist, includes, codes, vdd, waveform_file):
               f"ccoren coren 0 {WIRE_CORE_F}",
               "xpadp padp corep vdd 0 tx_pad",
               "xpadn padn coren vdd 0 tx_pad",
-              f"rloadp padp common {LOAD_OHM}",
-              f"rloadn padn common {LOAD_OHM}",
+              f"rloadp padp common {LOAD_OHM} ac=1e12",
+              f"rloadn padn common {LOAD_OHM} ac=1e12",
               f"ccommon common 0 {CM_DECOUPLE_F}",
+              "iportp 0 padp dc 0 ac 1",
+              "iportn padn 0 dc 0 ac 1",
               "",
               ".control",
               "set num_threads=1",
@@ -161,6 +167,14 @@ def _deck(header, netlist, includes, codes, vdd, waveform_file):
               f"meas tran drv_avg avg i(vdrv) from={start['pre']:.5e} to={stop:.5e}",
               f"meas tran pd_avg avg i(vpd) from={start['pre']:.5e} to={stop:.5e}",
               f"wrdata {waveform_file} vdiff vcm",
+              "* output impedance with the loads open, every tap input static",
+              "* ngspice's ac lin 2 gives a single point, so three are taken and the middle one is unused",
+              f"ac lin 3 {OUTPUT_R_HZ:.3e} {OUTPUT_C_HZ:.3e}",
+              "let zdiff = v(padp) - v(padn)",
+              "let output_r = real(zdiff[0])",
+              "let output_y = imag(1 / zdiff[2])",
+              "echo output_r = $&output_r",
+              "echo output_y = $&output_y",
               "echo driver_pulse_done",
               ".endc",
               ".end"]
@@ -197,7 +211,7 @@ def _run(deck_path, workdir):
         found = _MEASURE.match(line)
         if found:
             measures[found.group(1).lower()] = float(found.group(2))
-    for name in ("drv_avg", "pd_avg"):
+    for name in ("drv_avg", "pd_avg", "output_r", "output_y"):
         if name not in measures:
             raise DriverPulseError(f"measure {name} missing from {log_path}")
     return measures
@@ -290,5 +304,7 @@ def simulate(header, netlist, workdir, pre, main, post, term, vdd, includes=()):
     return DriverPulses(time_s=grid, pulse_v=pulses, lone_time_s=lone_grid, lone_bit_v=lone,
                         static_low_v=static_low,
                         static_high_v=static_high, main_step_v=swing, edge_s=edge,
-                        common_mode_v=common_mode, driver_current_a=-measures["drv_avg"],
+                        common_mode_v=common_mode, output_ohm=measures["output_r"],
+                        output_f=measures["output_y"] / (2 * np.pi * OUTPUT_C_HZ),
+                        driver_current_a=-measures["drv_avg"],
                         predriver_current_a=-measures["pd_avg"], codes=codes, vdd=vdd)

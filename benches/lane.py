@@ -16,7 +16,7 @@ from channel import LANE_DELAY
 from measure.eye import measure_eye
 from measure.margins import DataLine, boundary_margin
 from measure.waveforms import crossing_times, read_raw
-from model import taps as tap_search
+from model import budget
 from model.far_end import far_end_pulses
 from model.superpose import TAPS, FarEndPulses, tap_waveforms
 from stimulus import words
@@ -148,6 +148,7 @@ class Plan:
     compared: tuple
     length: int
     choice: object
+    blocks: object
     codes: Codes
     chosen: object
     launch: float
@@ -167,7 +168,8 @@ def plan(corner):
     figures = {"source": "schematic", "bits_simulated": len(chosen_codes.data)} | operating.figures(chosen_codes)
     figures["launch_ns"] = round(launch * 1e9, 4)
     return Plan(corner, chosen_codes.coded, chosen_codes.data, chosen_codes.words, chosen_codes.previous,
-                chosen_codes.compared, chosen_codes.length, chosen_codes.choice, codes, chosen, launch, stop, figures)
+                chosen_codes.compared, chosen_codes.length, chosen_codes.choice, chosen_codes.blocks, codes, chosen,
+                launch, stop, figures)
 
 
 def simulate(lane, behavioural=()):
@@ -218,7 +220,8 @@ def evaluate(lane, latency_ui=LATENCY_UI):
     figures["launch_error_ps"] = round(launch_error(table, lane) * 1e12, 1)
 
     lead = int(round(-lane.chosen.time_s[0] / 1e-12))
-    model = far_end_pulses({tap: lane.chosen.pulse_v[tap][lead:] for tap in TAPS}, 1e-12, UI, LANE_DELAY)
+    model = far_end_pulses({tap: lane.chosen.pulse_v[tap][lead:] for tap in TAPS}, 1e-12, UI, LANE_DELAY,
+                           output=lane.blocks.output)
     figures |= model_comparison(model, lane, compared)
     np.savez_compressed(folder / "far_end.npz", time=time, far=far, clock=clock, coded=lane.coded["victim"],
                         data=lane.data, latency_ui=LATENCY_UI, t_ref=FIRST_CAPTURE, window=np.array(lane.compared))
@@ -233,18 +236,13 @@ def run_lane(corner, behavioural=()):
 
 
 def model_comparison(pulses, lane, lane_eye):
-    """The model's deterministic eye on the lane's own sequence, against the transistors."""
-    per_ui = pulses.samples_per_ui
-    victim = tap_waveforms(pulses, lane.coded["victim"], lane.length)
-    left = tap_waveforms(pulses, lane.coded["left"], lane.length, int(round(lane.choice.skew_left_ui * per_ui)), "left")
-    right = tap_waveforms(pulses, lane.coded["right"], lane.length, int(round(lane.choice.skew_right_ui * per_ui)),
-                          "right")
-    far = sum(victim[tap] + left[tap] + right[tap] for tap in TAPS)
-    time = np.arange(lane.length) * 1e-12
-    first_edge = tap_search.nominal_sample(pulses, dict.fromkeys(TAPS, 1)) * 1e-12
-    clock = (np.mod(time - first_edge, UI) < UI / 2).astype(float)
-    model = measure_eye(time, far, time, clock, lane.coded["victim"], lane.data, UI, first_edge - UI / 2, 0,
-                        lane.compared, 1, 0.5)
+    """The model's deterministic eye on the lane's own sequence, against the transistors.
+
+    The pulses are the driver's at the lane's codes, so each tap weighs one.
+    """
+    skews = (lane.choice.skew_left_ui, lane.choice.skew_right_ui)
+    model = budget.sequence_eye(pulses, dict.fromkeys(TAPS, 1), lane.coded, lane.data, lane.compared, lane.length,
+                                skews, lane.blocks.duty_shift_ui)
     figures = {"model_eye_upper_mv": round(model.eye_upper_mv, 2), "model_eye_lower_mv": round(model.eye_lower_mv, 2),
                "model_eye_upper_ui": round(model.eye_upper_ui, 4), "model_eye_lower_ui": round(model.eye_lower_ui, 4)}
     for name in ("upper", "lower"):

@@ -37,6 +37,17 @@ def bits_of(run_folder, bench):
     return "none (no data pattern)"
 
 
+def source_of(run_folder, bench, netlist):
+    """Where the bench's figures come from: the netlist, or the model on that netlist's blocks."""
+    for log in sorted(run_folder.glob(f"spec/{bench}/*/*.log")):
+        found = re.search(r"(?m)^\s*source\s*=\s*(\w+)", log.read_text(errors="replace"))
+        if found and found[1] == "model":
+            return f"model on {netlist} blocks"
+        if found:
+            return netlist
+    return netlist
+
+
 def table(run_folder):
     values_path = run_folder / "spec" / "values.csv"
     if not values_path.is_file():
@@ -58,13 +69,13 @@ def table(run_folder):
             continue
         numbers = [(float(entry["value"]), entry["where"]) for entry in found]
         inside = all(row.get("min", -float("inf")) <= value <= row.get("max", float("inf")) for value, _ in numbers)
-        status = ("stretch, gates nothing" if row.get("stretch") else "met" if inside else "missed") + (
+        status = ("met" if inside else "missed") + (", stretch, gates nothing" if row.get("stretch") else "") + (
             ", pending" if open_row else "")
         worst = min(numbers) if "min" in row and "max" not in row else max(numbers)
         if "min" in row and "max" in row:
             middle = (row["min"] + row["max"]) / 2
             worst = max(numbers, key=lambda pair: abs(pair[0] - middle))
-        source = found[0]["netlist"]
+        source = source_of(run_folder, bench, found[0]["netlist"])
         lines.append(f"| {row['name']} | {limit(row)} | {worst[0]:g} | {worst[1]} | {source} | "
                      f"{bits_of(run_folder, bench)} | {status} |")
     if unmeasured:

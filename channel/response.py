@@ -76,18 +76,39 @@ def model_response(variant="18db", delay=None, build_dir=fit.BUILD_DIR):
     return lambda f: model.s_response(f, delay)
 
 
-def far_end_transfer(f, s, launch="victim", load="receiver", observe="victim"):
+def far_end_transfer(f, s, launch="victim", load="receiver", observe="victim", source=None):
     """Differential far-end voltage of `observe` per volt of differential
-    source on `launch`, from an S array s of shape (nf, 12, 12)."""
+    source on `launch`, from an S array s of shape (nf, 12, 12).
+
+    `source` is the reflection of every near-end source against 50 ohm,
+    shape (nf,), or None for matched sources. The launch is given as the
+    wave that the source sends into a matched 50 ohm port, so `source` only
+    changes what the near end does with the waves that come back.
+    """
     gamma = load_reflection(f, load)
-    s_fn = s[:, 6:, :6]
-    s_ff = s[:, 6:, 6:]
     eye = np.eye(6)
-    incident = s_fn @ launch_vector(launch)
-    outgoing = np.linalg.solve(eye - s_ff @ gamma, incident[..., None])[..., 0]
+    if source is None:
+        s_fn = s[:, 6:, :6]
+        s_ff = s[:, 6:, 6:]
+        incident = s_fn @ launch_vector(launch)
+        outgoing = np.linalg.solve(eye - s_ff @ gamma, incident[..., None])[..., 0]
+    else:
+        # b = S a with a = G b + e, so (I - S G) b = S e
+        reflection = np.zeros((len(f), 12, 12), dtype=complex)
+        reflection[:, :6, :6] = np.asarray(source)[:, None, None] * eye
+        reflection[:, 6:, 6:] = gamma
+        launched = np.concatenate([launch_vector(launch), np.zeros(6)])
+        waves = np.linalg.solve(np.eye(12) - s @ reflection, (s @ launched)[..., None])[..., 0]
+        outgoing = waves[:, 6:]
     voltage = 0.5 * (outgoing + (gamma @ outgoing[..., None])[..., 0])
     p, n = cable.PAIRS[observe]
     return voltage[:, p] - voltage[:, n]
+
+
+def source_reflection(f, r_diff_ohm, c_diff_f):
+    """Reflection against 50 ohm of one side of a driver whose differential output is R parallel C."""
+    side = 0.5 * r_diff_ohm / (1 + 1j * np.pi * np.asarray(f, float) * r_diff_ohm * c_diff_f * 2)
+    return (side - cable.Z0_PORT) / (side + cable.Z0_PORT)
 
 
 # ------------------------------------------------------------------------------

@@ -59,12 +59,12 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - The plan allowed 20 mV for crosstalk where two aggressors take 50 mV or more.
      - serious
      - The aggressors are the neighbouring slices, with the victim's launch waveform and the worst skew within +-0.25 UI, chosen by the model.
-     - The lane runs both aggressors; channel test of one aggressor bit against the cable's own S-parameters (within 10 %).
+     - The lane runs both aggressors; channel test of one aggressor bit against the cable's own S-parameters (within 10 %). The ``budget`` bench prints the model's eyes at every corner with and without aggressors, on PRBS7 and at 1e-12 (row ``stretch_crosstalk_loss``, which gates nothing and is missed, as the document on the eye budget explains).
    * - DR-10
      - Eye width had no budget.
      - serious
      - The model chooses the taps against height and width, and prints both widths.
-     - Known-answer test of the eye width with a duty-distorted clock (see the note below), lane and model widths.
+     - Known-answer test of the eye width with a duty-distorted clock (see the note below), lane and model widths, rows ``model_eye_upper_width`` and ``model_eye_lower_width`` on the ``budget`` bench, whose model takes the clock's duty from a transistor run and moves alternate launch edges by it (known-answer test of the width lost to a duty shift).
    * - DR-11
      - The driver taps add up to 28 mA, and the pairs did not fully switch at ss.
      - serious
@@ -74,7 +74,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - CI could not finish in 30 minutes.
      - serious
      - Shortened cable delay, one thread a run, and the CPU seconds of every bench printed by CI.
-     - ``.ci/run`` prints the CPU seconds of each bench run.
+     - ``.ci/run`` prints the CPU seconds of each bench run. The ``budget`` bench prints its own CPU seconds (78 to 90 s).
    * - DR-13
      - The wrong-edge test had no clock to be wrong.
      - minor
@@ -88,7 +88,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-15
      - The pre and post pairs both subtracted, as in NRZ de-emphasis, so the FFE and the cable could not form two equal cursors without a large third one. The first transistor lane gave 38 and 34 mV and 0.15 and 0.14 UI at ss.
      - serious
-     - The pre and main pairs add and the post pair subtracts. The pre tap is the largest (pre[4:0], 13.5 mA at its top code), main and post have 6.5 and 8.4 mA full scales.
+     - The pre and main pairs add and the post pair subtracts. The pre tap is the largest (pre[4:0], 13.5 mA at its top code), main and post have 6.5 and 8.5 mA full scales.
      - The lane's eye rows at ss, the codes printed at every corner, and the model test in which the old signs give a smaller eye than the chosen codes.
    * - DR-16
      - The post tap could not reach 8 dB without taking the pad below its low-level budget.

@@ -58,17 +58,60 @@ def shifted(wave, samples):
     return out
 
 
-def tap_waveforms(pulses, bits, length, skew_samples=0, source="victim"):
+def step_response(pulse, per_ui, length):
+    """s(t) = sum over k >= 0 of p(t - k UI), the response to a lasting bit, over length samples."""
+    size = -(-max(length, len(pulse)) // per_ui) * per_ui
+    wave = np.zeros(size)
+    wave[:len(pulse)] = pulse
+    return np.cumsum(wave.reshape(-1, per_ui), axis=0).reshape(-1)[:length]
+
+
+def delayed(wave, samples):
+    """The waveform delayed by a fraction of a sample or more, linearly interpolated, zero filled."""
+    index = np.arange(len(wave), dtype=float)
+    return np.interp(index - samples, index, wave, left=0.0)
+
+
+def edge_trains(bits, samples_per_ui, length, slot):
+    """Symbol changes c[n] - c[n-1] at each launch edge, split by the parity of the edge index n + slot.
+
+    The symbols are +-1/2 and zero before the first bit and after the last, as in symbol_train.
+    """
+    symbols = np.asarray(bits, float) - 0.5
+    changes = np.diff(np.concatenate([[0.0], symbols, [0.0]]))
+    trains = []
+    for parity in (0, 1):
+        train = np.zeros(length)
+        index = np.arange(len(changes))
+        keep = ((index + slot) % 2 == parity) & (index * samples_per_ui < length)
+        train[index[keep] * samples_per_ui] = changes[keep]
+        trains.append(train)
+    return trains
+
+
+def tap_waveforms(pulses, bits, length, skew_samples=0, source="victim", duty_shift_ui=0.0):
     """The far-end waveform of each tap at one code step, for one bit stream.
 
-    Returns {tap: array}. A code vector then weights and adds them.
+    duty_shift_ui delays every odd launch edge of the half-rate clock, which
+    is how a duty error of the 2 GHz clock reaches the line: each tap's
+    waveform is then the sum of its step response at every edge, each edge
+    at its own time. Returns {tap: array}. A code vector then weights and
+    adds them.
     """
     per_ui = pulses.samples_per_ui
-    train = symbol_train(bits, per_ui, length)
     responses = getattr(pulses, source)
     waves = {}
+    if duty_shift_ui == 0.0:
+        train = symbol_train(bits, per_ui, length)
+        for tap in TAPS:
+            wave = fftconvolve(train, responses[tap])[:length]
+            waves[tap] = shifted(wave, TAP_SLOT[tap] * per_ui + skew_samples)
+        return waves
+
     for tap in TAPS:
-        wave = fftconvolve(train, responses[tap])[:length]
+        step = step_response(np.asarray(responses[tap], float), per_ui, length)
+        even, odd = edge_trains(bits, per_ui, length, TAP_SLOT[tap])
+        wave = fftconvolve(even, step)[:length] + delayed(fftconvolve(odd, step)[:length], duty_shift_ui * per_ui)
         waves[tap] = shifted(wave, TAP_SLOT[tap] * per_ui + skew_samples)
     return waves
 

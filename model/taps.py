@@ -122,22 +122,23 @@ def score(upper_mv, lower_mv, upper_ui, lower_ui):
 # Search
 # ------------------------------------------------------------------------------
 
-def choose(pulses, victim_bits, left_bits, right_bits, window, length, candidates=CANDIDATES):
+def choose(pulses, victim_bits, left_bits, right_bits, window, length, candidates=CANDIDATES, duty_shift_ui=0.0):
     """Codes that maximise the worst eye margin over the aggressor skews, and that worst skew.
 
     A candidate's far end is v = sum over taps of code * (victim + left + right),
     linear in the codes, so each tap's waveforms are sampled once. The tap signs
-    are those of the pulses given. The aggressors take the victim's codes.
+    are those of the pulses given. The aggressors take the victim's codes and
+    share its clock, so its duty error too.
     """
     per_ui = pulses.samples_per_ui
     grid, _ = sample_grid(pulses, window, length)
     levels = levels_of(victim_bits)[np.arange(*window)]
 
     # samples of each tap
-    victim = tap_waveforms(pulses, victim_bits, length)
+    victim = tap_waveforms(pulses, victim_bits, length, duty_shift_ui=duty_shift_ui)
     base = np.stack([victim[tap][grid] for tap in TAPS])
-    left = tap_waveforms(pulses, left_bits, length, source="left")
-    right = tap_waveforms(pulses, right_bits, length, source="right")
+    left = tap_waveforms(pulses, left_bits, length, source="left", duty_shift_ui=duty_shift_ui)
+    right = tap_waveforms(pulses, right_bits, length, source="right", duty_shift_ui=duty_shift_ui)
     skews = list(itertools.product(SKEWS_UI, SKEWS_UI))
     crosstalk = np.stack([np.stack([shifted(left[tap], int(round(left_skew * per_ui)))[grid]
                                     + shifted(right[tap], int(round(right_skew * per_ui)))[grid] for tap in TAPS])

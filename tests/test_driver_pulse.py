@@ -121,3 +121,9 @@ def test_netlist_without_driver_fails(inputs, tmp_path):
     with pytest.raises(driver_pulse.DriverPulseError):
         driver_pulse.simulate(inputs / "header.spice", tmp_path / "partial.spice", tmp_path / "run",
                               pre=0, main=31, post=0, term=16, vdd=1.8)
+
+
+def test_output_impedance_follows_the_termination(full_main):
+    """At the 50 ohm code each side is about 50 ohm, so the pair reads about 100 ohm, not 50 or 200."""
+    assert 85 < full_main.output_ohm < 115
+    assert 50e-15 < full_main.output_f < 1e-12

@@ -1,0 +1,183 @@
+# ------------------------------------------------------------------------------
+# test_budget.py    Known answers of the statistical eye and the budget
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from channel import cable
+from channel.response import far_end_transfer, source_reflection
+from model import budget
+from model.blocks import BlockError, BlockFigures
+from model.statistical import BIN_V, q_of, statistical_eye
+from model.superpose import TAPS, FarEndPulses, tap_waveforms
+from tests.patterns import precode, prbs7
+
+DT = 1e-12
+UI = 250e-12
+PER_UI = 250
+DATA = prbs7(381, 0x01)
+CODED = precode(DATA)
+WINDOW = (254, 381)
+LENGTH = 400 * PER_UI
+MAIN_ONLY = {"pre": 0, "main": 1, "post": 0}
+
+
+def duobinary(height, edge_s=20e-12):
+    """Ideal 1 + z^-1 pulse of two equal cursors with linear edges, no channel."""
+    return budget.ideal_pulses([height, height], edge_s)
+
+
+def quiet_coded():
+    return {"victim": CODED, "left": np.zeros_like(CODED), "right": np.zeros_like(CODED)}
+
+
+def blocks(**change):
+    launch = {tap: np.full(300, 1e-3) for tap in TAPS}
+    figures = dict(source="schematic", dt=DT, launch=launch, edge_s=40e-12, output_ohm=98.0, output_f=0.3e-12,
+                   duty_pct=50.2) | change
+    return BlockFigures(**figures)
+
+
+# ------------------------------------------------------------------------------
+# Penalty and ideal eyes
+# ------------------------------------------------------------------------------
+
+def test_duobinary_penalty_is_6_02_db():
+    assert budget.penalty_db() == pytest.approx(20 * np.log10(2), abs=0.005)
+
+
+def test_nrz_eye_is_the_whole_swing():
+    """A factor of 2 in the level arithmetic shows here: NRZ opens to its swing, duo-binary to half of it."""
+    nrz = statistical_eye(budget.ideal_pulses([0.1]), MAIN_ONLY, rj_s=0, noise_v=0, aggressors=False,
+                          modulation="nrz")
+    pair = statistical_eye(duobinary(0.05), MAIN_ONLY, rj_s=0, noise_v=0, aggressors=False)
+    assert nrz.eye_upper_mv == pytest.approx(100.0, abs=0.2)
+    assert pair.eye_upper_mv == pytest.approx(50.0, abs=0.2)
+    assert pair.eye_lower_mv == pytest.approx(50.0, abs=0.2)
+
+
+@pytest.mark.parametrize("height", [0.03, 0.05])
+def test_statistical_eye_without_noise_equals_the_sequence_eye(height):
+    pulses = duobinary(height, edge_s=60e-12)
+    found = statistical_eye(pulses, MAIN_ONLY, rj_s=0, noise_v=0, aggressors=False)
+    sequence = budget.sequence_eye(pulses, MAIN_ONLY, quiet_coded(), DATA, WINDOW, LENGTH, (0, 0), 0.0,
+                                   aggressors=False)
+    assert found.eye_upper_mv == pytest.approx(sequence.eye_upper_mv, abs=BIN_V * 1e3)
+    assert found.eye_lower_mv == pytest.approx(sequence.eye_lower_mv, abs=BIN_V * 1e3)
+    assert found.eye_upper_ui == pytest.approx(sequence.eye_upper_ui, abs=0.01)
+    assert found.eye_lower_ui == pytest.approx(sequence.eye_lower_ui, abs=0.01)
+
+
+@pytest.mark.parametrize("noise_v", [1e-3, 2e-3])
+def test_noise_closes_the_eye_by_twice_its_tail(noise_v):
+    found = statistical_eye(duobinary(0.05), MAIN_ONLY, rj_s=0, noise_v=noise_v, aggressors=False)
+    expected = 50.0 - 2 * q_of(1e-12) * noise_v * 1e3
+    assert found.eye_upper_mv == pytest.approx(expected, abs=0.2)
+    assert found.eye_lower_mv == pytest.approx(expected, abs=0.2)
+
+
+def test_doubled_noise_closes_the_eye_twice_as_far():
+    single = statistical_eye(duobinary(0.05), MAIN_ONLY, rj_s=0, noise_v=1e-3, aggressors=False)
+    double = statistical_eye(duobinary(0.05), MAIN_ONLY, rj_s=0, noise_v=2e-3, aggressors=False)
+    assert 50.0 - double.eye_upper_mv == pytest.approx(2 * (50.0 - single.eye_upper_mv), abs=0.3)
+
+
+def test_random_jitter_narrows_the_eye_by_twice_its_tail():
+    still = statistical_eye(duobinary(0.05, edge_s=2e-12), MAIN_ONLY, rj_s=0, noise_v=0, aggressors=False)
+    shaken = statistical_eye(duobinary(0.05, edge_s=2e-12), MAIN_ONLY, rj_s=1e-12, noise_v=0, aggressors=False)
+    expected = 2 * q_of(1e-12) * 1e-12 / UI
+    assert still.eye_upper_ui - shaken.eye_upper_ui == pytest.approx(expected, abs=2 / PER_UI)
+
+
+@pytest.mark.parametrize("duty", [0.515, 0.485])
+def test_duty_error_takes_its_shift_from_the_width(duty):
+    """Alternate edges move by 2 * duty - 1 UI either way, and the shared eye loses that much."""
+    shift = 1 - 2 * duty
+    still = statistical_eye(duobinary(0.05, edge_s=2e-12), MAIN_ONLY, rj_s=0, noise_v=0, aggressors=False)
+    skewed = statistical_eye(duobinary(0.05, edge_s=2e-12), MAIN_ONLY, duty_shift_ui=shift, rj_s=0, noise_v=0,
+                             aggressors=False)
+    assert still.eye_upper_ui - skewed.eye_upper_ui == pytest.approx(abs(shift), abs=2 / PER_UI)
+    sequence = budget.sequence_eye(duobinary(0.05, edge_s=2e-12), MAIN_ONLY, quiet_coded(), DATA, WINDOW, LENGTH,
+                                   (0, 0), shift, aggressors=False)
+    assert sequence.eye_upper_ui == pytest.approx(skewed.eye_upper_ui, abs=0.01)
+
+
+def test_odd_edges_move_by_the_duty_shift():
+    """Alternate bits launch rising edges at odd edges only, so the rising crossings move and the falling stay."""
+    pulses = budget.ideal_pulses([0.1], edge_s=2e-12)
+    bits = np.tile([0, 1], 20)
+    plain = tap_waveforms(pulses, bits, 40 * PER_UI)["main"]
+    moved = tap_waveforms(pulses, bits, 40 * PER_UI, duty_shift_ui=0.04)["main"]
+
+    def crossings(wave, rising):
+        above = wave >= 0
+        return np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+
+    assert np.abs(crossings(moved, True) - crossings(plain, True) - 10).max() <= 1
+    assert np.abs(crossings(moved, False) - crossings(plain, False)).max() <= 1
+    assert len(crossings(plain, True)) == 20
+
+
+# ------------------------------------------------------------------------------
+# Output impedance
+# ------------------------------------------------------------------------------
+
+def test_matched_output_changes_nothing():
+    f = np.linspace(1e7, 4e9, 50)
+    s = cable.s_parameters(f)
+    assert np.allclose(source_reflection(f, 100.0, 0.0), 0.0)
+    plain = far_end_transfer(f, s)
+    matched = far_end_transfer(f, s, source=source_reflection(f, 100.0, 0.0))
+    assert np.allclose(plain, matched, rtol=1e-9, atol=1e-12)
+
+
+def test_output_reflection_acts_on_returned_waves_only():
+    """Into a matched far end the wave that comes back is the line's own reflection, which is small in band."""
+    f = np.linspace(0.5e9, 4e9, 50)
+    s = cable.s_parameters(f)
+    plain = far_end_transfer(f, s, load="matched")
+    open_source = far_end_transfer(f, s, load="matched", source=source_reflection(f, 1e6, 0.0))
+    assert np.abs(open_source - plain).max() < 0.05 * np.abs(plain).max()
+    assert np.abs(open_source - plain).max() > 0
+
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+
+def test_block_figures_give_the_duty_shift_with_its_sign():
+    assert blocks(duty_pct=51.5).duty_shift_ui == pytest.approx(-0.03)
+    assert blocks(duty_pct=48.5).duty_shift_ui == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("change", [
+    {"launch": {"pre": np.ones(300), "main": np.ones(300)}},
+    {"launch": {tap: np.full(300, np.nan) for tap in TAPS}},
+    {"launch": {tap: np.zeros(300) for tap in TAPS}},
+    {"edge_s": None},
+    {"edge_s": 40.0},
+    {"output_ohm": float("nan")},
+    {"output_f": -1e-15},
+    {"duty_pct": 0.502},
+    {"source": "guess"},
+])
+def test_missing_or_garbled_block_figure_fails(change):
+    with pytest.raises(BlockError):
+        blocks(**change)
+
+
+def test_block_figures_feed_the_far_end():
+    pulses = budget.far_end(blocks())
+    assert isinstance(pulses, FarEndPulses)
+    assert np.abs(pulses.victim["main"]).max() > np.abs(pulses.left["main"]).max() > 0
+
+
+def test_crosstalk_loss_takes_the_smaller_eyes():
+    class Eyes:
+        def __init__(self, upper, lower):
+            self.eye_upper_mv, self.eye_lower_mv = upper, lower
+
+    assert budget.crosstalk_loss_pct(Eyes(60.0, 50.0), Eyes(45.0, 40.0)) == pytest.approx(20.0)
+    assert budget.crosstalk_loss_pct(Eyes(50.0, 60.0), Eyes(40.0, 45.0)) == pytest.approx(20.0)
+    assert budget.crosstalk_loss_pct(Eyes(0.0, 0.0), Eyes(0.0, 0.0)) == 100.0

@@ -2,7 +2,7 @@
 
 Cotbin is the transmit slice of a switch line card. It is a 4 Gb/s current-mode NRZ transmitter on SKY130 at 1.8 V that drives one 100 ohm twin-ax lane beside two neighbouring lanes. A duo-binary precoder in the logic and a three-tap FFE in the driver shape the pulse so that the FFE and the cable together give the duo-binary response 1 + z^-1 at the far end, where two slicers and an XOR decode the data. Part of the cable's loss near 2 GHz is used rather than undone.
 
-The cable already makes the first post-cursor a large share of the main cursor, so the FFE does not undo it. The pre and main taps add and the post tap subtracts: the pre tap (13.5 mA at its top code) sets the first duo-binary cursor, the main tap (6.5 mA full scale) raises the second to match it, and the post tap (8.4 mA full scale) cancels the third. The pre code is held at its top code, and the model chooses the main and post codes and the worst aggressor skew at each corner from the driver's transistor pulse responses.
+The cable already makes the first post-cursor a large share of the main cursor, so the FFE does not undo it. The pre and main taps add and the post tap subtracts: the pre tap (13.5 mA at its top code) sets the first duo-binary cursor, the main tap (6.5 mA full scale) raises the second to match it, and the post tap (8.5 mA full scale) cancels the third. The pre code is held at its top code, and the model chooses the main and post codes and the worst aggressor skew at each corner from block simulations on transistors at the same corner: the driver's pulse responses, edge rate and output impedance, and the duty of the 2 GHz clock at the selectors.
 
 ## 1 Block diagram
 
@@ -26,7 +26,7 @@ The data path is shown below. Widths are per stream and rates are per wire.
                                                              far end: 100 ohm, 200 fF per side, two slicers, XOR
 ```
 
-Every block of the data path is a hand-written SPICE subcircuit on the kit's devices under `circuits/`, and the levels that join them are under `circuits/levels/`. The logic is SystemVerilog under `rtl/`. The cable is the project's own coupled RLGC model of three pairs, fitted by scikit-rf and written as a SPICE subcircuit at build time (`channel/`). The model that chooses the tap codes and the aggressor skew is under `model/`, and the far-end measurement under `measure/`.
+Every block of the data path is a hand-written SPICE subcircuit on the kit's devices under `circuits/`, and the levels that join them are under `circuits/levels/`. The logic is SystemVerilog under `rtl/`. The cable is the project's own coupled RLGC model of three pairs, fitted by scikit-rf and written as a SPICE subcircuit at build time (`channel/`). The model that chooses the tap codes and the aggressor skew, and that computes the deterministic and statistical eyes of the eye budget, is under `model/`. It is described in the document on the eye budget (`doc/budget.rst`). The far-end measurement is under `measure/`.
 
 ## 2 Results
 
@@ -108,6 +108,7 @@ The figures below are committed with their generators, and `make figures` draws 
 | `doc/figures/channel_loss.png` | differential loss and far-end crosstalk of the fitted cable | `python -m channel.plot_loss` |
 | `doc/figures/lane_eye_tt.png` | far-end eye at tt with both aggressors, schematic, 127 compared bits | `python -m benches.plot_eye` on the tt lane run |
 | `doc/figures/lane_eye_ss.png` | far-end eye at ss with both aggressors, schematic, 127 compared bits | `python -m benches.plot_eye` on the ss lane run |
+| `doc/figures/budget_margin_ss.png` | eye opening against phase (PRBS7 sequence and 1e-12) and bathtub at ss, model on schematic blocks | `python -m benches.plot_budget` on the ss budget run |
 
 ## 4 Use
 
@@ -118,7 +119,7 @@ make lane            # CORNER=ss or CORNER=ff for the other corners
 make test
 ```
 
-`make build` makes the Python environment, the fitted cable and the logic, and `make driver` runs the driver bench at one corner. `make test` runs the project's own tests and then `signoff run signoff/cotbin.toml`. CI runs `.ci/run`, which installs what it uses, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
+`make build` makes the Python environment, the fitted cable and the logic. `make budget` runs the eye budget (block simulations and the model) and `make driver` the driver bench, each at one corner (`CORNER=ss`). `make test` runs the project's own tests and then `signoff run signoff/cotbin.toml`. CI runs `.ci/run`, which installs what it uses, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
 
 ## 5 Tree
 
@@ -128,7 +129,7 @@ make test
 | `rtl/` | PRBS7 generator, precoder and 32:16 stage, with Icarus testbenches |
 | `stimulus/` | lane words and bits from the logic in Icarus |
 | `channel/` | coupled RLGC cable, S-parameters, vector fit and SPICE writer |
-| `model/` | superposition model, tap and skew choice |
+| `model/` | superposition model, tap and skew choice, statistical eye and eye budget |
 | `measure/` | eye, decoding and boundary margins |
 | `benches/` | lane bench, block benches, driver pulse responses, bench-only behavioural blocks |
 | `signoff/` | sign-off configuration, the locked specification table and the pending list |
