@@ -9,9 +9,11 @@ CONFIG  := signoff/cotbin.toml
 
 export PYTHONPATH := $(CURDIR)
 
-RTL := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
+RTL   := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
+LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/cal_search.sv rtl/term_cal.sv \
+         rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
-.PHONY: build venv channel rtl lane budget driver taps test pytest signoff figures clean
+.PHONY: build venv channel rtl lane budget driver taps logic test pytest signoff figures clean
 
 build: venv channel rtl
 
@@ -35,11 +37,15 @@ channel: build/channel/cable.spice
 build/channel/cable.spice: build/venv/.installed $(wildcard channel/*.py)
 	$(PYTHON) -m channel.build build/channel
 
-rtl: build/rtl/lane_source.vvp
+rtl: build/rtl/lane_source.vvp build/rtl/cotbin_logic.vvp
 
 build/rtl/lane_source.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s lane_source $(RTL)
+
+build/rtl/cotbin_logic.vvp: $(LOGIC)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s cotbin_logic $(LOGIC)
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -56,6 +62,9 @@ driver: build
 
 taps: build
 	$(SIGNOFF) sim $(CONFIG) taps --corner $(CORNER)
+
+logic: build
+	$(SIGNOFF) sim $(CONFIG) logic
 
 # ------------------------------------------------------------------------------
 # Figures of the datasheet, from the last signoff run

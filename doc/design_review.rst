@@ -29,7 +29,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - Swapping the duty comparator on alternate steps left a dead zone, and a stuck comparator was never flagged.
      - serious
      - Two searches, straight and swapped, load the mean of the trip codes, with a fail flag at a range end, a wide separation or the step limit.
-     - Open: the loops and the logic bench are not built yet (pending ``dcc_loop``, ``logic``).
+     - ``logic`` bench on the model's decision tables: offsets of +-20 mV and a three-sigma offset calibrate within one code without a flag, stuck high and stuck low are flagged and load the fallback (rows ``logic_failures`` and ``logic_cal_fail_flagged``). The corrector rows on transistors are open (pending ``corrector``).
    * - DR-4
      - A single-pole duty detector left a ripple of 1.25 % of duty, sampled at a fixed phase, and the clock buffers sat outside the loop.
      - serious
@@ -44,12 +44,12 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - The termination range ran out at ff and -40 C.
      - serious
      - Code 0 at least 66 ohm and the top code at most 38 ohm at tt, steps of at most 2.4 %.
-     - ``tx_driver`` meets it at tt (67.0 and 37.4 ohm, largest step 2.13 %, driver bench, schematic). The loop case is open with the loop.
+     - ``tx_driver`` meets it at tt (67.0 and 37.4 ohm, largest step 2.13 %, driver bench, schematic). The ``logic`` bench calibrates on the model's ff, -40 C table (code 4) and on a lot whose resistors are 20 % high at ss and 105 C, which no code brings to 50 ohm and which is flagged.
    * - DR-7
      - One calibration drifted out of 45 to 55 ohm over temperature.
      - serious
      - The termination loop keeps tracking in data mode.
-     - Open with the loop (pending ``term_cal``).
+     - ``logic`` bench case on the model: calibrated at -40 C at ss, tracked to 105 C and back, at most one step a microsecond and 45 to 55 ohm throughout. The termination bench on transistors is open (pending ``termination``).
    * - DR-8
      - A 200-bit lane could not hold its latency, cable delay, warm-up and 127 compared bits.
      - serious
@@ -109,7 +109,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - The trip-code check failed about 5 % of healthy comparators, because two trip codes lie 2 Vos apart and the limit was four sigma.
      - serious
      - The separation limit becomes eight sigma of comparator offset plus two code steps, with a logic case of a three-sigma offset that must calibrate without a flag.
-     - Open: the loops are not built yet (pending ``trip_code_limit``).
+     - The limit is 7 codes for the termination and 38 for the corrector, counted where a code is smallest (ff for the corrector). ``cal_search`` testbench at and one above each limit, and the ``logic`` bench's three-sigma case, which calibrates without a flag.
    * - R2-2
      - Three taps leave the eye width below 0.35 UI at ss before duty error and crosstalk.
      - serious
@@ -119,7 +119,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - Six bits could not give the corrector both its range and its step.
      - serious
      - The corrector code is seven bits wide in the ``dcc`` cell.
-     - ``dcc`` bench, rows ``dcc_range_low``, ``dcc_range_high`` and ``dcc_step``; the register and loop follow with the logic.
+     - ``dcc`` bench, rows ``dcc_range_low``, ``dcc_range_high`` and ``dcc_step``. The DCC register, ``dcc_loop`` and the top's ``dcc_code`` are seven bits wide (``regs_tb``, ``cal_search_tb``, ``logic`` bench).
 
 2 Notes on the findings
 -----------------------

@@ -5,11 +5,13 @@
 import re
 import shutil
 import subprocess
+from functools import partial
 from pathlib import Path
 
 import pytest
 
 from stimulus import words
+from tests.rtl_checks import bench_lines, check_mutation, copy_rtl, edit, flop_count, synthesise
 
 RTL   = words.RTL_DIR
 PATCH = words.ROOT / "tests" / "cases" / "precoder_drops_carry.patch"
@@ -106,9 +108,8 @@ def check_serializer(rtl_dir, work):
     sources = [Path(rtl_dir) / "ser32to16.sv", Path(rtl_dir) / "bench" / "ser32to16_tb.sv"]
     lines = words.run_icarus("ser32to16_tb", sources, work)
 
-    assert lines[-1] == "ser32to16_tb: PASS"
     halves = []
-    for index, text in enumerate(lines[:-1]):
+    for index, text in enumerate(bench_lines(lines, "ser32to16_tb")):
         match = re.fullmatch(r"word (\d+) half ([0-9a-f]{4}) ([0-9a-f]{4})", text)
         assert match, f"unparsed line {text!r}"
         assert int(match.group(1)) == index
@@ -130,32 +131,9 @@ def check_reset(rtl_dir, work):
 
 
 def check_synthesis(rtl_dir, work, top):
-    if shutil.which("yosys") is None:
-        raise AssertionError("yosys is not installed")
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    stat_file = work / f"{top}.stat"
-    files = " ".join(str(source.resolve()) for source in rtl_sources(rtl_dir))
-    script = (f"read_slang {files} --top {top}; synth -top {top}; check -assert; "
-              f"tee -q -o {stat_file} stat; "
-              "select -assert-none t:$dlatch t:$adlatch t:$dlatchsr t:$sr "
-              "t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*")
-    ran = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, timeout=300)
-    log = ran.stdout + ran.stderr
-    (work / f"{top}.log").write_text(log)
-
-    assert ran.returncode == 0, log[-3000:]
-    assert "ERROR" not in log
-    assert not [text for text in log.splitlines() if text.startswith("Warning:")]
-
-    cells = {}
-    for text in stat_file.read_text().splitlines():
-        match = re.fullmatch(r"\s+(\d+)\s+(\$\S+)\s*", text)
-        if match:
-            cells[match.group(2)] = int(match.group(1))
-    assert cells, "no cell counts in the statistics"
-    assert not [name for name in cells if "LATCH" in name.upper() or "_SR_" in name]
-    assert sum(count for name, count in cells.items() if "DFF" in name) == FLOPS[top]
+    _, cells = synthesise(rtl_sources(rtl_dir), work, top, slang_clean=False,
+                          total_required=False)
+    assert flop_count(cells) == FLOPS[top]
 
 
 # ------------------------------------------------------------------------------
@@ -208,18 +186,10 @@ def test_words_fails_without_icarus(tmp_path, monkeypatch):
         words.lane_words(words.SEED_VICTIM, 2, tmp_path)
 
 
-def copy_rtl(tmp_path):
-    shutil.copytree(RTL, tmp_path / "rtl")
-    return tmp_path / "rtl"
-
-
 def test_words_fails_on_unparsed_line(tmp_path):
     copy = copy_rtl(tmp_path)
-    bench = copy / "bench" / "lane_source_tb.sv"
     old = '        $display("lane_source_tb: PASS");'
-    text = bench.read_text()
-    assert text.count(old) == 1
-    bench.write_text(text.replace(old, '        $display("extra line");\n' + old))
+    edit(copy / "bench" / "lane_source_tb.sv", old, '        $display("extra line");\n' + old)
     with pytest.raises(words.WordsError, match="unparsed line"):
         words.lane_words(words.SEED_VICTIM, 2, tmp_path / "run", rtl_dir=copy)
 
@@ -320,28 +290,25 @@ MUTATIONS = {
 }
 
 
+def run_check(check, rtl_dir, work):
+    if check == "prbs":
+        for seed in words.SEEDS:
+            check_prbs(rtl_dir, work, seed)
+    elif check == "precoder":
+        for seed in words.SEEDS:
+            check_precoder(rtl_dir, work, seed)
+    elif check == "serializer":
+        check_serializer(rtl_dir, work)
+    elif check == "reset":
+        check_reset(rtl_dir, work)
+    elif check == "synthesis":
+        check_synthesis(rtl_dir, work, "precoder")
+    else:
+        raise ValueError(f"unknown check {check!r}")
+
+
 @pytest.mark.parametrize("name", sorted(MUTATIONS))
 def test_mutation_is_caught(tmp_path, name):
     file_name, old, new, check = MUTATIONS[name]
-    copy = copy_rtl(tmp_path)
-    path = copy / file_name
-    text = path.read_text()
-    assert text.count(old) == 1, f"mutation {name} no longer matches {file_name}"
-    path.write_text(text.replace(old, new))
-
-    # the mutant must still compile cleanly, so that it fails for its behaviour
-    words.run_icarus("lane_source", rtl_sources(copy), tmp_path / "compile")
-
-    with pytest.raises((AssertionError, words.WordsError)):
-        if check == "prbs":
-            for seed in words.SEEDS:
-                check_prbs(copy, tmp_path / "run", seed)
-        elif check == "precoder":
-            for seed in words.SEEDS:
-                check_precoder(copy, tmp_path / "run", seed)
-        elif check == "serializer":
-            check_serializer(copy, tmp_path / "run")
-        elif check == "reset":
-            check_reset(copy, tmp_path / "run")
-        else:
-            check_synthesis(copy, tmp_path / "run", "precoder")
+    check_mutation(tmp_path, file_name, old, new, "lane_source", rtl_sources,
+                   partial(run_check, check))

@@ -1,0 +1,646 @@
+// ------------------------------------------------------------------------------
+// logic_tb.sv    Bring-up of cotbin_logic on model decision tables
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module logic_tb;
+
+    localparam logic [6:0] SEED    = 7'h7f;
+    localparam real PERIOD_NS      = 4.0;
+    localparam real DECISION_NS    = 1.0;      // comparator delay after a code or swap change
+    localparam real TRACK_NS       = 1000.0;   // one tracking step at most in this time
+
+    localparam int  HEADER         = 5;
+    localparam int  TERM_CODES     = 32;
+    localparam int  DUTY_CODES     = 128;
+    localparam int  TERM_FALLBACK  = 15;
+    localparam int  DUTY_FALLBACK  = 64;
+    localparam int  POLL_LIMIT     = 4000;     // STATUS reads while waiting for a state
+    localparam int  TRACK_POLLS    = 1500;     // 12 us to come within one code
+    localparam int  HOLD_CYCLES    = 500;      // then 2 us more at the new point
+    localparam int  PRBS_CYCLES    = 64;
+
+    localparam logic [2:0] CTRL     = 3'd0;
+    localparam logic [2:0] STATUS   = 3'd1;
+    localparam logic [2:0] TAPS     = 3'd2;
+    localparam logic [2:0] TERM     = 3'd3;
+    localparam logic [2:0] DCC      = 3'd4;
+    localparam logic [2:0] TIMEOUT  = 3'd5;
+    localparam logic [2:0] PRBS_ERR = 3'd6;
+
+    localparam logic [2:0] TERM_CAL = 3'd1;
+    localparam logic [2:0] DATA     = 3'd4;
+
+    localparam logic [31:0] ENABLE       = 32'h01;
+    localparam logic [31:0] START        = 32'h02;
+    localparam logic [31:0] PRBS_ON      = 32'h04;
+    localparam logic [31:0] OVERRIDE     = 32'h08;
+    localparam logic [31:0] INSERT_ERROR = 32'h10;
+
+    // ------------------------------------------------------------------------------
+    // Design
+    // ------------------------------------------------------------------------------
+
+    logic        clock = 1'b0;
+    logic        reset = 1'b1;
+    logic        reg_select = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [2:0]  reg_address = '0;
+    logic [31:0] reg_write_data = '0;
+    logic [31:0] reg_read_data;
+    logic        reg_error;
+    logic [15:0] word_out;
+    logic [15:0] reference_word;
+    logic [4:0]  tap_pre, tap_main, tap_post;
+    logic [30:0] term_legs;
+    logic [6:0]  dcc_code;
+    logic        term_decision = 1'b0;
+    logic        duty_decision = 1'b0;
+    logic        term_swap, duty_swap;
+
+    cotbin_logic #(
+        .SEED (SEED)
+    ) dut (
+        .clock          (clock),
+        .reset          (reset),
+        .reg_select     (reg_select),
+        .reg_write      (reg_write),
+        .reg_address    (reg_address),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (reg_read_data),
+        .reg_error      (reg_error),
+        .word_out       (word_out),
+        .tap_pre        (tap_pre),
+        .tap_main       (tap_main),
+        .tap_post       (tap_post),
+        .term_legs      (term_legs),
+        .dcc_code       (dcc_code),
+        .term_decision  (term_decision),
+        .duty_decision  (duty_decision),
+        .term_swap      (term_swap),
+        .duty_swap      (duty_swap)
+    );
+
+    always #(PERIOD_NS / 2) clock = ~clock;
+
+    // ------------------------------------------------------------------------------
+    // Decision tables
+    // ------------------------------------------------------------------------------
+
+    // Header words: code count, true code, reachable, window low, window high.
+    // Then straight, swapped and value (thousandths of an ohm or a percent) at
+    // every code.
+    logic [31:0] term_words [0:HEADER + 3 * TERM_CODES - 1];
+    logic [31:0] duty_words [0:HEADER + 3 * DUTY_CODES - 1];
+    int          table_loads = 0;
+
+    function automatic int thermometer_code(input logic [30:0] legs);
+        return $countones(legs);
+    endfunction
+
+    function automatic logic [30:0] thermometer(input int code);
+        logic [30:0] legs;
+        for (int leg = 0; leg < 31; leg++)
+            legs[leg] = leg < code;
+        return legs;
+    endfunction
+
+    // Each comparator sees the replica or detector at the code driven out, in
+    // the swap state driven out, and answers after a short delay.
+    function automatic logic term_table_bit(input logic [30:0] legs, input logic swap);
+        if ((^{legs, swap}) === 1'bx)
+            return 1'bx;
+        return term_words[HEADER + 3 * thermometer_code(legs) + int'(swap)][0];
+    endfunction
+
+    function automatic logic duty_table_bit(input logic [6:0] code, input logic swap);
+        if ((^{code, swap}) === 1'bx)
+            return 1'bx;
+        return duty_words[HEADER + 3 * int'(code) + int'(swap)][0];
+    endfunction
+
+    always @(term_legs, term_swap, table_loads)
+        term_decision <= #(DECISION_NS) term_table_bit(term_legs, term_swap);
+
+    always @(dcc_code, duty_swap, table_loads)
+        duty_decision <= #(DECISION_NS) duty_table_bit(dcc_code, duty_swap);
+
+    // A table that cannot be opened, is short or holds a bad header stops the
+    // run, because no check made on it would mean anything.
+    task automatic load_table(input string file, input bit termination);
+        int handle;
+        int codes;
+        int size;
+
+        handle = $fopen(file, "r");
+        if (handle == 0)
+            $fatal(1, "logic_tb: cannot open table %s", file);
+        $fclose(handle);
+
+        codes = termination ? TERM_CODES : DUTY_CODES;
+        size = HEADER + 3 * codes;
+        if (termination) begin
+            for (int word = 0; word < size; word++)
+                term_words[word] = 'x;
+            $readmemh(file, term_words);
+        end else begin
+            for (int word = 0; word < size; word++)
+                duty_words[word] = 'x;
+            $readmemh(file, duty_words);
+        end
+
+        for (int word = 0; word < size; word++)
+            if ((^(termination ? term_words[word] : duty_words[word])) === 1'bx)
+                $fatal(1, "logic_tb: table %s is short or garbled at word %0d", file, word);
+        if (table_word(termination, 0) != codes || table_word(termination, 1) > codes ||
+            table_word(termination, 2) > 1 || table_word(termination, 3) >= table_word(termination, 4))
+            $fatal(1, "logic_tb: table %s has a bad header", file);
+        for (int code = 0; code < codes; code++)
+            if (table_word(termination, HEADER + 3 * code) > 1 ||
+                table_word(termination, HEADER + 3 * code + 1) > 1)
+                $fatal(1, "logic_tb: table %s has a decision other than 0 or 1 at code %0d", file, code);
+
+        table_loads++;
+    endtask
+
+    function automatic int table_word(input bit termination, input int word);
+        return termination ? int'(term_words[word]) : int'(duty_words[word]);
+    endfunction
+
+    // ------------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------------
+
+    int checks = 0;
+    int failures = 0;
+    int cal_fail_flagged = 0;
+    int access_errors = 0;
+
+    task automatic check(input bit passed, input string description);
+        checks++;
+        if (!passed) begin
+            failures++;
+            $display("check failed: %s", description);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Register port
+    // ------------------------------------------------------------------------------
+
+    // The outputs are taken at the same instant as the read data, so that a
+    // tracking step cannot fall between them.
+    logic [30:0] legs_seen;
+    logic [6:0]  dcc_seen;
+
+    task automatic access(input logic write, input logic [2:0] address, input logic [31:0] data,
+                          output logic [31:0] read);
+        @(negedge clock);
+        reg_select     = 1'b1;
+        reg_write      = write;
+        reg_address    = address;
+        reg_write_data = data;
+        #1;
+        read      = reg_read_data;
+        legs_seen = term_legs;
+        dcc_seen  = dcc_code;
+        if (reg_error !== 1'b0)
+            access_errors++;
+        @(negedge clock);
+        reg_select = 1'b0;
+        reg_write  = 1'b0;
+    endtask
+
+    task automatic write_register(input logic [2:0] address, input logic [31:0] data);
+        logic [31:0] ignored;
+        access(1'b1, address, data, ignored);
+    endtask
+
+    task automatic read_register(input logic [2:0] address, output logic [31:0] data);
+        access(1'b0, address, '0, data);
+    endtask
+
+    task automatic wait_for_state(input logic [2:0] state, output bit reached);
+        logic [31:0] status;
+        reached = 1'b0;
+        for (int poll = 0; poll < POLL_LIMIT && !reached; poll++) begin
+            read_register(STATUS, status);
+            reached = status[2:0] == state;
+        end
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Tracking monitor
+    // ------------------------------------------------------------------------------
+
+    bit      watching = 1'b0;
+    int      watched_code;
+    realtime last_step;
+    int      step_faults;
+
+    task automatic start_watch();
+        watched_code = thermometer_code(term_legs);
+        last_step    = $realtime - TRACK_NS;
+        step_faults  = 0;
+        watching     = 1'b1;
+    endtask
+
+    always @(negedge clock) begin
+        if (watching && thermometer_code(term_legs) != watched_code) begin
+            if (thermometer_code(term_legs) - watched_code > 1 ||
+                watched_code - thermometer_code(term_legs) > 1 ||
+                $realtime - last_step < TRACK_NS) begin
+                step_faults++;
+                $display("tracking step from %0d to %0d at %0t, %0.1f ns after the last",
+                         watched_code, thermometer_code(term_legs), $realtime, $realtime - last_step);
+            end
+            watched_code = thermometer_code(term_legs);
+            last_step    = $realtime;
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Reference words
+    // ------------------------------------------------------------------------------
+
+    // The words of lane_source are worked out here once a word, because a
+    // lane_source instance would add about 40 % to the CPU time in Icarus.
+    bit          comparing = 1'b0;
+    int          word_mismatches = 0;
+    bit          reference_strobe;
+    logic [6:0]  reference_state;
+    logic [31:0] reference_data;
+    logic [31:0] reference_coded;
+    logic [15:0] reference_upper;
+    bit          reference_lower;
+
+    always @(posedge clock) begin
+        logic [38:0] run;
+        logic [31:0] fold;
+        logic        carry;
+
+        if (reset) begin
+            reference_strobe = 1'b1;
+            reference_state  = SEED;
+            reference_data   = '0;
+            reference_coded  = '0;
+            reference_word   = '0;
+            reference_upper  = '0;
+            reference_lower  = 1'b0;
+        end else begin
+            reference_lower = reference_strobe;
+            if (reference_strobe) begin
+                reference_word  = reference_coded[15:0];
+                reference_upper = reference_coded[31:16];
+
+                carry = reference_coded[31];
+                for (int bit_index = 0; bit_index < 32; bit_index++) begin
+                    fold[bit_index] = reference_data[bit_index] ^ carry;
+                    carry = fold[bit_index];
+                end
+                reference_coded = fold;
+
+                run[6:0] = reference_state;
+                for (int bit_index = 7; bit_index < 39; bit_index++)
+                    run[bit_index] = run[bit_index - 6] ^ run[bit_index - 7];
+                reference_data  = run[31:0];
+                reference_state = run[38:32];
+            end else begin
+                reference_word = reference_upper;
+            end
+            reference_strobe = ~reference_strobe;
+        end
+    end
+
+    always @(negedge clock)
+        if (comparing && word_out !== reference_word)
+            word_mismatches++;
+
+    // Duo-binary decoding of both streams, d[n] = b[n] xor b[n-1], shows where
+    // a wrong precoded word decodes wrong: bit 0 of the lower half is the
+    // first bit of a word.
+    int   decoded_first = 0;
+    int   decoded_other = 0;
+    logic last_sent     = 1'b0;
+    logic last_expected = 1'b0;
+
+    always @(negedge clock) begin
+        logic sent_before;
+        logic expected_before;
+
+        for (int bit_index = 0; bit_index < 16; bit_index++) begin
+            sent_before     = bit_index == 0 ? last_sent : word_out[bit_index - 1];
+            expected_before = bit_index == 0 ? last_expected : reference_word[bit_index - 1];
+            if (comparing && (word_out[bit_index] ^ sent_before) !== (reference_word[bit_index] ^ expected_before)) begin
+                if (reference_lower && bit_index == 0)
+                    decoded_first++;
+                else
+                    decoded_other++;
+            end
+        end
+        last_sent     = word_out[15];
+        last_expected = reference_word[15];
+    end
+
+    // ------------------------------------------------------------------------------
+    // Calibration result against the tables
+    // ------------------------------------------------------------------------------
+
+    function automatic int distance(input int first, input int second);
+        return first > second ? first - second : second - first;
+    endfunction
+
+    task automatic check_code(input string name, input bit termination, input int code, input bit fail);
+        string loop;
+        int    fallback;
+        int    true_code;
+        int    value;
+        int    low;
+        int    high;
+
+        loop      = termination ? "TERM" : "DCC";
+        fallback  = termination ? TERM_FALLBACK : DUTY_FALLBACK;
+        true_code = table_word(termination, 1);
+        low       = table_word(termination, 3);
+        high      = table_word(termination, 4);
+
+        if (fail) begin
+            check(code == fallback,
+                  $sformatf("%s: %s is %0d, not the fallback %0d", name, loop, code, fallback));
+            return;
+        end
+        value = table_word(termination, HEADER + 3 * code + 2);
+        check(distance(code, true_code) <= 1,
+              $sformatf("%s: %s is %0d, more than one step from the true code %0d", name, loop, code, true_code));
+        check(value >= low && value <= high,
+              $sformatf("%s: %s %0d gives %0.3f, outside %0.3f to %0.3f", name, loop, code,
+                        value / 1000.0, low / 1000.0, high / 1000.0));
+    endtask
+
+    task automatic check_result(input string name, input bit timeout_expected,
+                                input logic [14:0] taps_written, input logic [15:0] timeout_written,
+                                output int term_code, output int duty_code);
+        logic [31:0] status;
+        logic [31:0] data;
+        bit          term_fail;
+        bit          duty_fail;
+
+        term_fail = !table_word(1, 2) || timeout_expected;
+        duty_fail = !table_word(0, 2) || timeout_expected;
+
+        // status
+        read_register(STATUS, status);
+        check(status[2:0] == DATA, $sformatf("%s: STATUS state is %0d, not DATA", name, status[2:0]));
+        check(status[3] == 1'b1, $sformatf("%s: STATUS done is low in DATA", name));
+        check(status[4] == term_fail, $sformatf("%s: term_fail is %0d, expected %0d", name, status[4], term_fail));
+        check(status[5] == duty_fail, $sformatf("%s: duty_fail is %0d, expected %0d", name, status[5], duty_fail));
+        check(status[6] == timeout_expected,
+              $sformatf("%s: term_timeout is %0d, expected %0d", name, status[6], timeout_expected));
+        check(status[7] == timeout_expected,
+              $sformatf("%s: duty_timeout is %0d, expected %0d", name, status[7], timeout_expected));
+        check(status[31:8] == '0, $sformatf("%s: STATUS unused bits read %h", name, status[31:8]));
+        if ((term_fail || duty_fail) && status[4] == term_fail && status[5] == duty_fail)
+            cal_fail_flagged++;
+
+        // termination code
+        read_register(TERM, data);
+        term_code = data[4:0];
+        check(data[31:5] == '0, $sformatf("%s: TERM unused bits read %h", name, data[31:5]));
+        check(legs_seen === thermometer(term_code),
+              $sformatf("%s: term_legs %b are not the thermometer of TERM %0d", name, legs_seen, term_code));
+        check_code(name, 1'b1, term_code, term_fail);
+
+        // corrector code
+        read_register(DCC, data);
+        duty_code = data[6:0];
+        check(data[31:7] == '0, $sformatf("%s: DCC unused bits read %h", name, data[31:7]));
+        check(dcc_seen === data[6:0], $sformatf("%s: dcc_code %0d differs from DCC %0d", name, dcc_seen, data[6:0]));
+        check_code(name, 1'b0, duty_code, duty_fail);
+
+        // taps, step limit and checker
+        read_register(TAPS, data);
+        check(data == {17'b0, taps_written}, $sformatf("%s: TAPS reads %h, written %h", name, data, taps_written));
+        check({tap_post, tap_main, tap_pre} === taps_written,
+              $sformatf("%s: tap outputs %0d %0d %0d, written %0d %0d %0d", name, tap_pre, tap_main, tap_post,
+                        taps_written[4:0], taps_written[9:5], taps_written[14:10]));
+        read_register(TIMEOUT, data);
+        check(data == {16'b0, timeout_written}, $sformatf("%s: TIMEOUT reads %0d, written %0d", name, data, timeout_written));
+        read_register(PRBS_ERR, data);
+        check(data == '0, $sformatf("%s: PRBS_ERR reads %0d on the clean sequence", name, data));
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------------
+
+    // unequal tap codes in every case
+    function automatic logic [14:0] taps_for(input int index);
+        return {5'((20 + 3 * index) % 32), 5'((3 + 5 * index) % 32), 5'(31 - index % 3)};
+    endfunction
+
+    task automatic bring_up(input string name, input int index, input int timeout,
+                            input bit timeout_expected, output int term_code, output int duty_code);
+        logic [14:0] taps_written;
+        bit          reached;
+
+        taps_written = taps_for(index);
+
+        write_register(CTRL, '0);
+        write_register(TIMEOUT, timeout);
+        write_register(TAPS, {17'b0, taps_written});
+        write_register(CTRL, ENABLE | START | PRBS_ON);
+        wait_for_state(DATA, reached);
+        check(reached, $sformatf("%s: STATUS never reached DATA", name));
+
+        check_result(name, timeout_expected, taps_written, 16'(timeout), term_code, duty_code);
+    endtask
+
+    task automatic track(input string name, input string other_file, input string first_file);
+        logic [31:0] status;
+        logic [31:0] data;
+        string       file;
+        int          code;
+        int          true_code;
+        bit          near;
+
+        // there and back
+        start_watch();
+        for (int leg = 0; leg < 2; leg++) begin
+            if (leg == 0)
+                file = other_file;
+            else
+                file = first_file;
+            load_table(file, 1'b1);
+            true_code = table_word(1'b1, 1);
+            near = 1'b0;
+            for (int poll = 0; poll < TRACK_POLLS && !near; poll++) begin
+                read_register(TERM, data);
+                near = distance(data[4:0], true_code) <= 1;
+            end
+            repeat (HOLD_CYCLES) @(posedge clock);
+
+            read_register(STATUS, status);
+            check(status[2:0] == DATA && status[4] == 1'b0,
+                  $sformatf("%s: STATUS %h after tracking on %s", name, status[7:0], file));
+            read_register(TERM, data);
+            code = data[4:0];
+            check(legs_seen === thermometer(code),
+                  $sformatf("%s: term_legs %b are not the thermometer of TERM %0d", name, legs_seen, code));
+            check_code($sformatf("%s on %s", name, file), 1'b1, code, 1'b0);
+        end
+        watching = 1'b0;
+        check(step_faults == 0,
+              $sformatf("%s: %0d tracking steps larger than one code or closer than 1 us", name, step_faults));
+    endtask
+
+    task automatic restart(input string name, input bit timeout_expected, input int timeout,
+                           input string duty_file, input int index);
+        bit reached;
+        int term_code;
+        int duty_code;
+
+        load_table(duty_file, 1'b0);
+        write_register(CTRL, ENABLE | START | PRBS_ON);
+        wait_for_state(TERM_CAL, reached);
+        check(reached, $sformatf("%s: STATUS never showed TERM_CAL after a start in DATA", name));
+        wait_for_state(DATA, reached);
+        check(reached, $sformatf("%s: STATUS never returned to DATA after the restart", name));
+        check_result($sformatf("%s after restart", name), timeout_expected, taps_for(index), 16'(timeout),
+                     term_code, duty_code);
+    endtask
+
+    task automatic prbs(input string name);
+        logic [31:0] data;
+
+        repeat (PRBS_CYCLES) @(posedge clock);
+        read_register(PRBS_ERR, data);
+        check(data == 0, $sformatf("%s: PRBS_ERR reads %0d without an inserted error", name, data));
+
+        write_register(CTRL, ENABLE | PRBS_ON | INSERT_ERROR);
+        read_register(CTRL, data);
+        check(data == (ENABLE | PRBS_ON), $sformatf("%s: CTRL reads %h after insert_error", name, data));
+        repeat (PRBS_CYCLES) @(posedge clock);
+        read_register(PRBS_ERR, data);
+        check(data == 3, $sformatf("%s: PRBS_ERR reads %0d after one inserted error, not 3", name, data));
+
+        repeat (PRBS_CYCLES) @(posedge clock);
+        read_register(PRBS_ERR, data);
+        check(data == 3, $sformatf("%s: PRBS_ERR moved to %0d with no further error", name, data));
+        read_register(STATUS, data);
+        check(data[2:0] == DATA, $sformatf("%s: STATUS left DATA on a CTRL write without start", name));
+    endtask
+
+    task automatic override(input string name, input int duty_found);
+        logic [31:0] data;
+
+        write_register(TERM, 32'd7);
+        write_register(DCC, 32'd100);
+        write_register(CTRL, ENABLE | PRBS_ON | OVERRIDE);
+        read_register(CTRL, data);
+        check(data == (ENABLE | PRBS_ON | OVERRIDE), $sformatf("%s: CTRL reads %h", name, data));
+        read_register(TERM, data);
+        check(data == 7 && legs_seen === thermometer(7),
+              $sformatf("%s: TERM %0d and legs %b under override, written 7", name, data, legs_seen));
+        read_register(DCC, data);
+        check(data == 100 && dcc_seen === 7'd100,
+              $sformatf("%s: DCC %0d and dcc_code %0d under override, written 100", name, data, dcc_seen));
+
+        write_register(CTRL, ENABLE | PRBS_ON);
+        read_register(TERM, data);
+        check(data[31:5] == '0 && legs_seen === thermometer(data[4:0]),
+              $sformatf("%s: TERM %0d and legs %b after override", name, data, legs_seen));
+        read_register(DCC, data);
+        check(data == duty_found && dcc_seen === 7'(duty_found),
+              $sformatf("%s: DCC %0d and dcc_code %0d after override, found %0d", name, data, dcc_seen, duty_found));
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------------
+
+    initial begin
+        string case_file;
+        string kind;
+        string name;
+        string term_file;
+        string duty_file;
+        string second_file;
+        int    handle;
+        int    fields;
+        int    timeout;
+        int    timeout_expected;
+        int    index;
+        int    term_code;
+        int    duty_code;
+
+        if (!$value$plusargs("cases=%s", case_file))
+            $fatal(1, "logic_tb: +cases= is missing");
+        handle = $fopen(case_file, "r");
+        if (handle == 0)
+            $fatal(1, "logic_tb: cannot open %s", case_file);
+
+        // reset, with the first tables in place
+        fields = $fscanf(handle, "%s %s %d %d %s %s %s\n", kind, name, timeout, timeout_expected,
+                         term_file, duty_file, second_file);
+        if (fields != 7)
+            $fatal(1, "logic_tb: the first case of %s is garbled", case_file);
+        load_table(term_file, 1'b1);
+        load_table(duty_file, 1'b0);
+        repeat (2) @(posedge clock);
+        @(negedge clock);
+        reset = 1'b0;
+        comparing = 1'b1;
+
+        index = 0;
+        while (fields == 7) begin
+            if (!(kind == "cal" || kind == "track" || kind == "data") ||
+                timeout_expected < 0 || timeout_expected > 1 || timeout < 1 || timeout > 16'hffff)
+                $fatal(1, "logic_tb: case %s is garbled", name);
+            load_table(term_file, 1'b1);
+            load_table(duty_file, 1'b0);
+            access_errors = 0;
+            bring_up(name, index, timeout, timeout_expected, term_code, duty_code);
+            $display("term_code_%s = %0d", name, term_code);
+            $display("dcc_code_%s = %0d", name, duty_code);
+
+            // Icarus cannot take a string as a case expression.
+            if (kind == "track") begin
+                track(name, second_file, term_file);
+            end else if (kind == "data") begin
+                prbs(name);
+                override(name, duty_code);
+                restart(name, timeout_expected, timeout, second_file, index);
+            end
+            check(access_errors == 0, $sformatf("%s: %0d register accesses raised reg_error", name, access_errors));
+
+            index++;
+            fields = $fscanf(handle, "%s %s %d %d %s %s %s\n", kind, name, timeout, timeout_expected,
+                             term_file, duty_file, second_file);
+            if (fields != 7 && fields != -1)
+                $fatal(1, "logic_tb: case %0d of %s is garbled", index + 1, case_file);
+        end
+        $fclose(handle);
+        $display("cases = %0d", index);
+
+        comparing = 1'b0;
+        check(word_mismatches == 0,
+              $sformatf("word_out differs from lane_source in %0d cycles", word_mismatches));
+        check(decoded_first == 0 && decoded_other == 0,
+              $sformatf("decoded bits differ: %0d first bits of a word, %0d others", decoded_first, decoded_other));
+
+        $display("decoded_errors_first_bit = %0d", decoded_first);
+        $display("decoded_errors_other_bits = %0d", decoded_other);
+        $display("failures = %0d", failures);
+        $display("checks = %0d", checks);
+        $display("cal_fail_flagged = %0d", cal_fail_flagged);
+
+        // The counts carry the verdict, so a failing run still ends normally.
+        if (failures != 0)
+            $display("logic_tb: FAIL");
+        else
+            $display("logic_tb: PASS");
+        $finish(0);
+    end
+
+endmodule

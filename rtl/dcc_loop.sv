@@ -1,0 +1,46 @@
+// ------------------------------------------------------------------------------
+// dcc_loop.sv    Duty-cycle corrector calibration
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module dcc_loop #(
+    parameter int FALLBACK         = 64,    // 50 % at tt
+    parameter int SEPARATION_LIMIT = 38,    // eight sigma of 5 mV at 8 mV per 1 % and 0.141 % a code (ff), plus two
+    parameter int SETTLE_CYCLES    = 16     // the detector's two RC sections settle in about 30 ns
+) (
+    input  logic        clock,
+    input  logic        reset,
+    input  logic        run,
+    input  logic [15:0] step_limit,
+    input  logic        decision,
+    output logic        swap,
+    output logic [6:0]  code,
+    output logic        busy,
+    output logic        finished,
+    output logic        failed,
+    output logic        timed_out
+);
+
+    cal_search #(
+        .N                (7),
+        .FALLBACK         (FALLBACK),
+        .SEPARATION_LIMIT (SEPARATION_LIMIT),
+        .SETTLE_CYCLES    (SETTLE_CYCLES)
+    ) search (
+        .clock         (clock),
+        .reset         (reset),
+        .run           (run),
+        .step_limit    (step_limit),
+        .decision      (decision),
+        .swap          (swap),
+        .code          (code),
+        .busy          (busy),
+        .finished      (finished),
+        .failed        (failed),
+        .timed_out     (timed_out),
+        .trip_straight (),
+        .trip_swapped  ()
+    );
+
+endmodule

@@ -1,0 +1,136 @@
+// ------------------------------------------------------------------------------
+// regs.sv    Control and status registers
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module regs (
+    input  logic        clock,
+    input  logic        reset,
+
+    // register port
+    input  logic        select,
+    input  logic        write,
+    input  logic [2:0]  address,
+    input  logic [31:0] write_data,
+    output logic [31:0] read_data,
+    output logic        access_error,
+
+    // fields out
+    output logic        enable,
+    output logic        prbs_on,
+    output logic        override,
+    output logic        insert_error,
+    output logic        start,
+    output logic [4:0]  tap_pre,
+    output logic [4:0]  tap_main,
+    output logic [4:0]  tap_post,
+    output logic [4:0]  term_written,
+    output logic [6:0]  dcc_written,
+    output logic [15:0] timeout,
+
+    // fields in
+    input  logic [2:0]  state,
+    input  logic        done,
+    input  logic        term_fail,
+    input  logic        duty_fail,
+    input  logic        term_timeout,
+    input  logic        duty_timeout,
+    input  logic [4:0]  term_found,
+    input  logic [6:0]  dcc_found,
+    input  logic [15:0] prbs_errors
+);
+
+    // ------------------------------------------------------------------------------
+    // Register map
+    // ------------------------------------------------------------------------------
+
+    localparam logic [2:0]  CTRL          = 3'd0;
+    localparam logic [2:0]  STATUS        = 3'd1;
+    localparam logic [2:0]  TAPS          = 3'd2;
+    localparam logic [2:0]  TERM          = 3'd3;
+    localparam logic [2:0]  DCC           = 3'd4;
+    localparam logic [2:0]  TIMEOUT       = 3'd5;
+    localparam logic [2:0]  PRBS_ERR      = 3'd6;
+
+    localparam logic [4:0]  PRE_RESET     = 5'd31;    // pre tap held at its top
+    localparam logic [4:0]  TERM_RESET    = 5'd15;    // 50 ohm at tt
+    localparam logic [6:0]  DCC_RESET     = 7'd64;    // 50 % at tt
+    localparam logic [15:0] TIMEOUT_RESET = 16'd64;
+
+    logic writing;
+
+    assign writing = select && write;
+
+    // ------------------------------------------------------------------------------
+    // Decode and read
+    // ------------------------------------------------------------------------------
+
+    // An error is raised only in a cycle with select high.
+    assign access_error = select && (address > PRBS_ERR ||
+                                     (write && (address == STATUS || address == PRBS_ERR)));
+
+    always_comb begin
+        read_data = '0;
+        if (!access_error) begin
+            case (address)
+                CTRL:     read_data[4:0]  = {1'b0, override, prbs_on, 1'b0, enable};
+                STATUS:   read_data[7:0]  = {duty_timeout, term_timeout, duty_fail, term_fail,
+                                             done, state};
+                TAPS:     read_data[14:0] = {tap_post, tap_main, tap_pre};
+                TERM:     read_data[4:0]  = override ? term_written : term_found;
+                DCC:      read_data[6:0]  = override ? dcc_written : dcc_found;
+                TIMEOUT:  read_data[15:0] = timeout;
+                PRBS_ERR: read_data[15:0] = prbs_errors;
+                default:  ;
+            endcase
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Write
+    // ------------------------------------------------------------------------------
+
+    // Start and insert_error are registered, so a single write of enable and
+    // start raises start in the first cycle that already has enable high.
+    always_ff @(posedge clock) begin
+        if (reset) begin
+            enable       <= 1'b0;
+            prbs_on      <= 1'b0;
+            override     <= 1'b0;
+            start        <= 1'b0;
+            insert_error <= 1'b0;
+            tap_pre      <= PRE_RESET;
+            tap_main     <= '0;
+            tap_post     <= '0;
+            term_written <= TERM_RESET;
+            dcc_written  <= DCC_RESET;
+            timeout      <= TIMEOUT_RESET;
+        end else begin
+            start        <= 1'b0;
+            insert_error <= 1'b0;
+
+            if (writing) begin
+                case (address)
+                    CTRL: begin
+                        enable       <= write_data[0];
+                        start        <= write_data[1];
+                        prbs_on      <= write_data[2];
+                        override     <= write_data[3];
+                        insert_error <= write_data[4];
+                    end
+                    TAPS: begin
+                        tap_pre      <= write_data[4:0];
+                        tap_main     <= write_data[9:5];
+                        tap_post     <= write_data[14:10];
+                    end
+                    TERM:    term_written <= write_data[4:0];
+                    DCC:     dcc_written  <= write_data[6:0];
+                    TIMEOUT: timeout      <= write_data[15:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

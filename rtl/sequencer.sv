@@ -1,0 +1,66 @@
+// ------------------------------------------------------------------------------
+// sequencer.sv    Bring-up sequence from calibration to data
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clock,
+    input  logic       reset,
+    input  logic       enable,
+    input  logic       start,
+    input  logic       term_finished,
+    input  logic       duty_finished,
+    output logic       term_run,
+    output logic       duty_run,
+    output logic       term_track,
+    output logic       load_taps,
+    output logic [2:0] state,
+    output logic       done
+);
+
+    localparam logic [2:0] IDLE     = 3'd0;
+    localparam logic [2:0] TERM_CAL = 3'd1;
+    localparam logic [2:0] DUTY_CAL = 3'd2;
+    localparam logic [2:0] TAP_LOAD = 3'd3;
+    localparam logic [2:0] DATA     = 3'd4;
+
+    logic [2:0] next;
+
+    // next state
+    always_comb begin
+        next = state;
+        if (!enable)
+            next = IDLE;
+        else if (start)
+            next = TERM_CAL;
+        else begin
+            case (state)
+                TERM_CAL: if (term_finished) next = DUTY_CAL;
+                DUTY_CAL: if (duty_finished) next = TAP_LOAD;
+                TAP_LOAD: next = DATA;
+                DATA:     next = DATA;
+                default:  next = IDLE;
+            endcase
+        end
+    end
+
+    // state and run pulses
+    always_ff @(posedge clock) begin
+        if (reset) begin
+            state     <= IDLE;
+            term_run  <= 1'b0;
+            duty_run  <= 1'b0;
+            load_taps <= 1'b0;
+        end else begin
+            state     <= next;
+            term_run  <= enable & start;
+            duty_run  <= next == DUTY_CAL && state == TERM_CAL;
+            load_taps <= next == TAP_LOAD;
+        end
+    end
+
+    assign term_track = state == DATA;
+    assign done       = state == DATA;
+
+endmodule

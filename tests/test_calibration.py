@@ -1,0 +1,209 @@
+# ------------------------------------------------------------------------------
+# test_calibration.py    Known answers for the calibration decision tables
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from model import calibration as cal
+
+POINTS = [(corner, temp) for corner in cal.CORNERS for temp in (-40.0, 27.0, 105.0)]
+
+
+def read_words(path):
+    """Words of a table file as $readmemh takes them, comments dropped."""
+    found = []
+    for text in path.read_text().splitlines():
+        found += [int(word, 16) for word in text.split("//")[0].split()]
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Termination
+# ------------------------------------------------------------------------------
+
+def test_range_ends_at_tt():
+    resistance = cal.termination_ohm("tt", 27.0)
+    assert len(resistance) == 32
+    assert resistance[0] == pytest.approx(67.0, abs=1e-9)
+    assert resistance[31] == pytest.approx(37.4, abs=1e-9)
+
+
+def test_range_ends_at_ss_hot():
+    resistance = cal.termination_ohm("ss", 105.0)
+    assert resistance[0] == pytest.approx(79.49, abs=0.01)
+    assert resistance[31] == pytest.approx(44.37, abs=0.01)
+    # the driver bench prints 79.1 and 44.0 there
+    assert resistance[0] == pytest.approx(79.1, abs=0.5)
+    assert resistance[31] == pytest.approx(44.0, abs=0.5)
+
+
+def test_range_ends_at_ff_cold():
+    resistance = cal.termination_ohm("ff", -40.0)
+    assert resistance[0] == pytest.approx(55.04, abs=0.01)
+    assert resistance[31] == pytest.approx(30.72, abs=0.01)
+
+
+def test_body_rises_by_its_coefficient():
+    hot, cold = cal.termination_ohm("tt", 105.0), cal.termination_ohm("tt", -40.0)
+    nominal = cal.termination_ohm("tt", 27.0)
+    assert (hot - cold) / nominal == pytest.approx(np.full(32, 0.0783), abs=2e-4)
+
+
+def test_legs_add_conductance_evenly():
+    conductance = 1.0 / cal.termination_ohm("ss", 27.0)
+    assert np.allclose(np.diff(conductance), np.diff(conductance)[0])
+    assert np.diff(conductance)[0] > 0
+
+
+def test_replica_step_near_50_ohm():
+    resistance = cal.termination_ohm("tt", 27.0)
+    error = cal.termination_error_v(resistance)
+    code = cal.true_code(error)
+    assert code == 14
+    step = error[code - 1] - error[code]
+    assert 8.0e-3 < step < 8.5e-3
+    # a replica of half the ratio halves the step
+    half = cal.termination_error_v(resistance, ratio=42.5)
+    assert half[code - 1] - half[code] == pytest.approx(step / 2, rel=1e-9)
+
+
+def test_replica_signal_sign_and_scale():
+    # 100 uA into 85 x 60 ohm against 85 x 50 ohm
+    assert cal.termination_error_v([60.0, 40.0]) == pytest.approx([0.085, -0.085], abs=1e-12)
+    straight, swapped = cal.decisions(cal.termination_error_v([60.0, 40.0]))
+    assert list(straight) == [1, 0]
+    assert list(swapped) == [0, 1]
+
+
+# ------------------------------------------------------------------------------
+# Corrector
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, step", [("tt", 0.1766), ("ss", 0.2376), ("ff", 0.141)])
+def test_corrector_step(corner, step):
+    duty = cal.corrected_duty_pct(corner)
+    assert len(duty) == 128
+    assert (duty[127] - duty[0]) / 127 == pytest.approx(step, abs=1e-9)
+    assert duty[64] == pytest.approx(50.0, abs=1e-9)
+
+
+def test_detector_sign_and_scale():
+    # 8 mV per 1 % of duty, positive while the duty is low
+    assert cal.duty_error_v([49.0, 51.5]) == pytest.approx([0.008, -0.012], abs=1e-12)
+
+
+def test_input_and_buffer_errors_move_the_true_code():
+    low = cal.table("corrector", "tt", 27.0, input_error_pct=-5.0, buffer_error_pct=0.5)
+    high = cal.table("corrector", "tt", 27.0, input_error_pct=5.0, buffer_error_pct=0.5)
+    assert low.true_code == 90
+    assert high.true_code == 33
+    assert low.values[90] >= 50.0 > low.values[89]
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("corner, temp", POINTS)
+@pytest.mark.parametrize("offset", [0.0, 0.02, -0.02])
+def test_tables_are_monotonic(corner, temp, offset):
+    for loop in cal.LOOPS:
+        result = cal.table(loop, corner, temp, offset_v=offset)
+        assert np.all(np.diff(result.straight) <= 0)
+        assert np.all(np.diff(result.swapped) >= 0)
+        assert np.all(np.diff(result.error_v) < 0)
+
+
+@pytest.mark.parametrize("corner, temp", POINTS)
+def test_true_code_is_the_first_at_or_below_target(corner, temp):
+    result = cal.table("termination", corner, temp)
+    code = result.true_code
+    assert 0 < code < 32
+    assert result.values[code] <= 50.0 < result.values[code - 1]
+    assert result.reachable
+
+
+@pytest.mark.parametrize("loop, step_v", [("termination", 7.57e-3), ("corrector", 8e-3 * 0.1766)])
+@pytest.mark.parametrize("offset", [0.02, -0.02])
+def test_offset_moves_trip_codes_apart(loop, step_v, offset):
+    clean = cal.table(loop, "tt", 27.0)
+    straight_trip, swapped_trip = cal.trip_codes(clean.straight, clean.swapped)
+    assert abs(straight_trip - clean.true_code) <= 1 and abs(swapped_trip - clean.true_code) <= 1
+
+    moved = cal.table(loop, "tt", 27.0, offset_v=offset)
+    straight_moved, swapped_moved = cal.trip_codes(moved.straight, moved.swapped)
+    codes = offset / step_v
+    # a positive offset holds the straight decision high for longer
+    assert straight_moved - straight_trip == pytest.approx(codes, abs=1.0)
+    assert swapped_moved - swapped_trip == pytest.approx(-codes, abs=1.0)
+    assert math.copysign(1, straight_moved - straight_trip) == math.copysign(1, offset)
+
+
+@pytest.mark.parametrize("level, expected", [("high", 1), ("low", 0)])
+def test_stuck_comparator(level, expected):
+    result = cal.table("termination", "tt", 27.0, stuck=level)
+    assert set(result.straight) == set(result.swapped) == {expected}
+    assert not result.reachable
+    assert result.true_code == 14
+
+
+def test_range_beyond_reach():
+    high = cal.table("termination", "ss", 105.0, scale=1.2)
+    assert high.values.min() > 50.0 and high.true_code == 32 and not high.reachable
+    low = cal.table("termination", "ff", -40.0, scale=0.85)
+    assert low.values.max() <= 50.0 and low.true_code == 0 and not low.reachable
+
+
+def test_table_file(tmp_path):
+    path = tmp_path / "term.mem"
+    result = cal.write_table(path, "termination", "ss", 105.0, offset_v=0.005)
+    found = read_words(path)
+    assert len(found) == cal.HEADER_WORDS + 3 * 32
+    assert found[:5] == [32, result.true_code, 1, 45000, 55000]
+    rows = np.array(found[5:]).reshape(32, 3)
+    assert list(rows[:, 0]) == list(result.straight)
+    assert list(rows[:, 1]) == list(result.swapped)
+    assert rows[0, 2] == round(result.values[0] * 1000)
+    assert rows[0, 2] == pytest.approx(79490, abs=10)
+
+
+def test_corrector_table_file(tmp_path):
+    path = tmp_path / "duty.mem"
+    cal.write_table(path, "corrector", "tt", 27.0, stuck="low")
+    found = read_words(path)
+    assert len(found) == cal.HEADER_WORDS + 3 * 128
+    assert found[:5] == [128, 64, 0, 48500, 51500]
+    assert found[5 + 3 * 127 + 2] == round((50 + 63 * 0.1766) * 1000)
+
+
+# ------------------------------------------------------------------------------
+# Garbled arguments
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, options", [
+    (("termination", "nokit", 27.0), {}),
+    (("termination", "tt", 106.0), {}),
+    (("termination", "tt", -41.0), {}),
+    (("termination", "tt", float("nan")), {}),
+    (("termination", "tt", "27"), {}),
+    (("bias", "tt", 27.0), {}),
+    (("corrector", "nokit", 27.0), {}),
+    (("termination", "tt", 27.0), {"offset_v": float("inf")}),
+    (("termination", "tt", 27.0), {"offset_v": 20.0}),
+    (("termination", "tt", 27.0), {"stuck": "sideways"}),
+    (("termination", "tt", 27.0), {"scale": 0.0}),
+    (("corrector", "tt", 27.0), {"input_error_pct": 45.0}),
+])
+def test_garbled_arguments_fail(arguments, options):
+    with pytest.raises(cal.CalibrationError):
+        cal.table(*arguments, **options)
+
+
+def test_garbled_arguments_write_no_file(tmp_path):
+    path = tmp_path / "term.mem"
+    with pytest.raises(cal.CalibrationError):
+        cal.write_table(path, "termination", "nokit", 27.0)
+    assert not path.exists()

@@ -1,0 +1,182 @@
+# ------------------------------------------------------------------------------
+# test_logic_loops.py    Calibration loops in Icarus and Yosys
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from stimulus import words
+from tests.rtl_checks import bench_figures, check_mutation, copy_rtl, edit, flop_count, synthesise
+
+RTL     = words.RTL_DIR
+SOURCES = ("cal_search.sv", "term_cal.sv", "dcc_loop.sv")
+BENCH   = "cal_search_tb"
+
+FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "term_cycles",
+           "duty_cycles", "term_worst_error_codes", "duty_worst_error_codes")
+
+# flip-flops expected after synthesis
+FLOPS = {
+    "term_cal": 58,
+    "dcc_loop": 49,
+}
+
+# steps of a normal calibration: two searches of both range ends and N bits
+TERM_STEPS  = 2 * (5 + 2)
+DUTY_STEPS  = 2 * (7 + 2)
+TERM_SETTLE = 4
+DUTY_SETTLE = 16
+
+
+# ------------------------------------------------------------------------------
+# Checks, shared with the mutation tests
+# ------------------------------------------------------------------------------
+
+def loop_sources(rtl_dir):
+    return [Path(rtl_dir) / name for name in SOURCES]
+
+
+def run_bench(rtl_dir, work):
+    sources = loop_sources(rtl_dir) + [Path(rtl_dir) / "bench" / f"{BENCH}.sv"]
+    lines = words.run_icarus(BENCH, sources, work)
+    return bench_figures(lines, BENCH, FIGURES, values="decimal", extra=True)
+
+
+def check_bench(rtl_dir, work):
+    figures = run_bench(rtl_dir, work)
+    assert figures["failures"] == 0
+    assert figures["checks"] > 5000
+    assert figures["calibrations"] > 500
+
+    # one decision a settle time, and one cycle for the mean
+    assert figures["term_steps"] == TERM_STEPS
+    assert figures["duty_steps"] == DUTY_STEPS
+    assert figures["term_cycles"] == TERM_STEPS * TERM_SETTLE + 1
+    assert figures["duty_cycles"] == DUTY_STEPS * DUTY_SETTLE + 1
+
+    # The mean of two trip codes, rounded down, lies within a code of the zero
+    # crossing, and the offset sweeps come close to that bound.
+    for name in ("term_worst_error_codes", "duty_worst_error_codes"):
+        assert 0.5 < figures[name] <= 1.0 + 1e-6
+    return figures
+
+
+def check_synthesis(rtl_dir, work, top):
+    _, cells = synthesise(loop_sources(rtl_dir), work, top, total_required=False)
+    assert flop_count(cells) == FLOPS[top]
+
+
+def check_every_top(rtl_dir, work):
+    for top in sorted(FLOPS):
+        check_synthesis(rtl_dir, work, top)
+
+
+# ------------------------------------------------------------------------------
+# Tests on the tree
+# ------------------------------------------------------------------------------
+
+def test_loops_bench(tmp_path):
+    figures = check_bench(RTL, tmp_path)
+    print("".join(f"{name} = {value:g}\n" for name, value in figures.items()))
+
+
+@pytest.mark.parametrize("top", sorted(FLOPS))
+def test_synthesis(tmp_path, top):
+    check_synthesis(RTL, tmp_path, top)
+
+
+def test_bench_fails_on_unparsed_line(tmp_path):
+    copy = copy_rtl(tmp_path)
+    old = f'        $display("{BENCH}: PASS");'
+    edit(copy / "bench" / f"{BENCH}.sv", old, '        $display("extra line");\n' + old)
+    with pytest.raises(AssertionError, match="unparsed line"):
+        run_bench(copy, tmp_path / "run")
+
+
+def test_bench_fails_without_source(tmp_path):
+    copy = copy_rtl(tmp_path)
+    (copy / "dcc_loop.sv").unlink()
+    with pytest.raises(words.WordsError):
+        run_bench(copy, tmp_path / "run")
+
+
+# ------------------------------------------------------------------------------
+# Mutations each check must catch
+# ------------------------------------------------------------------------------
+
+MUTATIONS = {
+    "swapped_not_inverted": (
+        "cal_search.sv",
+        "assign decided      = decision ^ swap;",
+        "assign decided      = decision;",
+        "bench"),
+    "sampled_a_cycle_early": (
+        "cal_search.sv",
+        "settle_count == SETTLE_WIDTH'(SETTLE_CYCLES - 1);",
+        "settle_count == SETTLE_WIDTH'(SETTLE_CYCLES - 2);",
+        "bench"),
+    "step_limit_one_late": (
+        "cal_search.sv",
+        "assign out_of_steps = steps >= step_limit;",
+        "assign out_of_steps = steps > step_limit;",
+        "bench"),
+    "mean_rounded_up": (
+        "cal_search.sv",
+        "assign trip_sum   = trip_straight + trip_swapped;",
+        "assign trip_sum   = trip_straight + trip_swapped + 1'b1;",
+        "bench"),
+    "top_wrap_unflagged": (
+        "cal_search.sv",
+        "at_range_end = trip == NO_TRIP;",
+        "at_range_end = 1'b0;",
+        "bench"),
+    "no_separation_limit": (
+        "cal_search.sv",
+        "assign too_far    = separation > SEPARATION_LIMIT;",
+        "assign too_far    = 1'b0;",
+        "bench"),
+    "range_end_ignored": (
+        "cal_search.sv",
+        "if (range_end || too_far) begin",
+        "if (too_far) begin",
+        "bench"),
+    "duty_settle_short": (
+        "dcc_loop.sv",
+        "parameter int SETTLE_CYCLES    = 16",
+        "parameter int SETTLE_CYCLES    = 8",
+        "bench"),
+    "tracking_twice_as_fast": (
+        "term_cal.sv",
+        "assign tick         = period == PERIOD_WIDTH'(TRACK_CYCLES - 1);",
+        "assign tick         = period == PERIOD_WIDTH'(TRACK_CYCLES / 2 - 1);",
+        "bench"),
+    "tracking_swap_not_inverted": (
+        "term_cal.sv",
+        "assign swapped_high = !decision;",
+        "assign swapped_high = decision;",
+        "bench"),
+    "tracking_wraps_at_top": (
+        "term_cal.sv",
+        "if (straight_high && swapped_high && held != 5'd31)",
+        "if (straight_high && swapped_high)",
+        "bench"),
+    "tracking_after_failure": (
+        "term_cal.sv",
+        "assign tracking     = track && !run && !busy && !finished && !failed;",
+        "assign tracking     = track && !run && !busy && !finished;",
+        "bench"),
+    "latch": (
+        "cal_search.sv",
+        "        next_code    = kept | (probe >> 1);\n",
+        "",
+        "synthesis"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(MUTATIONS))
+def test_mutation_is_caught(tmp_path, name):
+    file_name, old, new, check = MUTATIONS[name]
+    top = "dcc_loop" if file_name == "dcc_loop.sv" else "term_cal"
+    checks = {"bench": check_bench, "synthesis": check_every_top}
+    check_mutation(tmp_path, file_name, old, new, top, loop_sources, checks[check])

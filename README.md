@@ -44,17 +44,17 @@ The table below gives the rows of the specification and of the project's own rev
 | eye_lower_height | at least 30 mV | 101 | ss | schematic | 384 | met |
 | eye_upper_width | at least 0.35 UI | 0.475 | ss | schematic | 384 | met |
 | eye_lower_width | at least 0.35 UI | 0.5523 | ss | schematic | 384 | met |
-| energy | at most 44 pJ/bit | 33.324 | tt | schematic | 384 | met |
+| energy | at most 44 pJ/bit | 32.905 | tt | schematic | 384 | met |
 | model_agreement_upper | at most 20 % | 7.1 | ss | schematic | 384 | met |
-| model_agreement_lower | at most 20 % | 4.9 | tt | schematic | 384 | met |
-| model_db_penalty | at least 6.01 and at most 6.03 dB | not measured | | | | pending |
-| model_eye_upper | at least 30 mV | not measured | | | | pending |
-| model_eye_lower | at least 30 mV | not measured | | | | pending |
-| model_eye_upper_width | at least 0.35 UI | not measured | | | | pending |
-| model_eye_lower_width | at least 0.35 UI | not measured | | | | pending |
-| stretch_cable_24db_height | at least 30 mV | not measured | | | | stretch, gates nothing |
-| stretch_cable_24db_width | at least 0.35 UI | not measured | | | | stretch, gates nothing |
-| stretch_crosstalk_loss | at most 25 % | not measured | | | | stretch, gates nothing |
+| model_agreement_lower | at most 20 % | 6.6 | ff | schematic | 384 | met |
+| model_db_penalty | at least 6.01 and at most 6.03 dB | 6.0206 | tt | model on schematic blocks | 384 | met |
+| model_eye_upper | at least 30 mV | 103.33 | ss | model on schematic blocks | 384 | met |
+| model_eye_lower | at least 30 mV | 91.77 | ss | model on schematic blocks | 384 | met |
+| model_eye_upper_width | at least 0.35 UI | 0.5145 | ss | model on schematic blocks | 384 | met |
+| model_eye_lower_width | at least 0.35 UI | 0.5376 | ss | model on schematic blocks | 384 | met |
+| stretch_cable_24db_height | at least 30 mV | 15.6 | ss | model on schematic blocks | 384 | missed, stretch, gates nothing |
+| stretch_cable_24db_width | at least 0.35 UI | 0.164 | ss | model on schematic blocks | 384 | missed, stretch, gates nothing |
+| stretch_crosstalk_loss | at most 25 % | 95.03 | ss | model on schematic blocks | 384 | missed, stretch, gates nothing |
 | return_loss | at most -12 dB | -18.12 | ss temp=105 | schematic | 416 | met |
 | deemph_span | at least 8 dB | 8.3857 | ss temp=-40 | schematic | 416 | met |
 | deemph_floor | at most 0.01 dB | 0.00525 | ss temp=105 | schematic | 416 | met |
@@ -87,7 +87,7 @@ The table below gives the rows of the specification and of the project's own rev
 | margin_half | at least 25 % | 42.4 | ff | schematic | 384 | met |
 | margin_cml | at least 25 % | 34.6 | ss | schematic | 384 | met |
 | margin_half_rate | at least 25 % | 48.8 | ss | schematic | 384 | met |
-| eye_window_drift | at most 5 % | 1.64 | ff | schematic | 384 | met |
+| eye_window_drift | at most 5 % | 2.24 | ff | schematic | 384 | met |
 | driver_steered_share | at least 0.97 | 0.99973 | ss temp=105 | schematic | 416 | met |
 | driver_pad_low | at least 0.55 V | 0.6053 | ss temp=-40 | schematic | 416 | met |
 | cml_swing_ff | at least 0.4 V | 0.424683 | ff | schematic | 16 | met |
@@ -119,14 +119,14 @@ make lane            # CORNER=ss or CORNER=ff for the other corners
 make test
 ```
 
-`make build` makes the Python environment, the fitted cable and the logic. `make budget` runs the eye budget (block simulations and the model) and `make driver` the driver bench, each at one corner (`CORNER=ss`). `make test` runs the project's own tests and then `signoff run signoff/cotbin.toml`. CI runs `.ci/run`, which installs what it uses, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
+`make build` makes the Python environment, the fitted cable and the logic. `make budget` runs the eye budget (block simulations and the model) and `make driver` the driver bench, each at one corner (`CORNER=ss`). `make logic` runs the logic bench and the reset test of the logic top, which is described in the document on the logic (`doc/logic.rst`). `make test` runs the project's own tests and then `signoff run signoff/cotbin.toml`. CI runs `.ci/run`, which installs what it uses, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
 
 ## 5 Tree
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | leaf blocks, one subcircuit a file, and `levels/` |
-| `rtl/` | PRBS7 generator, precoder and 32:16 stage, with Icarus testbenches |
+| `rtl/` | the logic: PRBS7 generator and checker, precoder, 32:16 stage, registers, sequencer, calibration loops and the top `cotbin_logic`, with Icarus testbenches |
 | `stimulus/` | lane words and bits from the logic in Icarus |
 | `channel/` | coupled RLGC cable, S-parameters, vector fit and SPICE writer |
 | `model/` | superposition model, tap and skew choice, statistical eye and eye budget |
@@ -134,4 +134,4 @@ make test
 | `benches/` | lane bench, block benches, driver pulse responses, bench-only behavioural blocks |
 | `signoff/` | sign-off configuration, the locked specification table and the pending list |
 | `tests/` | the project's own tests, inputs in `tests/cases/` |
-| `doc/` | design review, block interfaces, design-failure notes and figures |
+| `doc/` | design review, block interfaces, eye budget, logic, design-failure notes and figures |
