@@ -43,6 +43,8 @@ def source_of(run_folder, bench, netlist):
         found = re.search(r"(?m)^\s*source\s*=\s*(\w+)", log.read_text(errors="replace"))
         if found and found[1] == "model":
             return f"model on {netlist} blocks"
+        if found and found[1] == "rtl":
+            return "RTL in Icarus"
         if found:
             return netlist
     return netlist

@@ -13,17 +13,17 @@ Each figure below comes from the model. The model's inputs come from the schemat
 
 Two short transistor runs at the corner give the model its inputs. They are listed in the table below.
 
-==========================  =============================================================  ===========================================
-Figure                      Run                                                            Use in the model
-==========================  =============================================================  ===========================================
-launch pulse of each tap    ``bias_gen``, three predrivers, ``tx_driver`` and both pads    one code step of each tap, launched into
-                            into 100 ohm, every tap at code 31, termination code 15        the cable
-edge rate                   20 to 80 % of the main tap's step at the pads                  printed with the pulses, which carry it
-output impedance            AC run of the same deck with the loads open: R at 10 MHz,     reflection of the near end for the waves
-                            C from the admittance at 2 GHz                                 that come back from the cable
-duty of the 2 GHz clock     ``clock_tree`` with the corrector at code 64, loaded by        every odd launch edge moves by
-                            ``tap_retime`` and the predrivers                              (1 - 2 D) UI
-==========================  =============================================================  ===========================================
+============================  ==============================================================  ============================================
+Figure                        Run                                                             Use in the model
+============================  ==============================================================  ============================================
+launch pulse of each tap      ``bias_gen``, three predrivers, ``tx_driver`` and both pads     one code step of each tap, launched into the
+                              into 100 ohm, every tap at code 31, termination code 15         cable
+edge rate                     20 to 80 % of the main tap's step at the pads                   printed with the pulses, which carry it
+output impedance              AC run of the same deck with the loads open, R at 10 MHz and    reflection of the near end for the waves that
+                              C from the admittance at 2 GHz                                  come back from the cable
+duty of the 2 GHz clock       ``clock_tree`` with the corrector at code 64, loaded by         every odd launch edge moves by (1 - 2 D) UI
+                              ``tap_retime`` and the predrivers
+============================  ==============================================================  ============================================
 
 A figure that is missing, not finite or outside a plausible range (edge 5 to 200 ps, output 40 to 250 ohm and 0 to 5 pF, duty 40 to 60 %) stops the bench.
 

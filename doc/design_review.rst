@@ -84,7 +84,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - The smallest CML swing is at ff, -40 C, resistors low.
      - minor
      - ``bias_gen`` sets the tails against a res_high_po replica.
-     - ``cml`` bench, rows ``cml_swing_ff`` and ``cml_headroom_ss``.
+     - ``cml`` bench, rows ``cml_swing_ff`` and ``cml_headroom_ss``. The crossed corners found the smallest swing at the low supply instead (0.367 V at ss and 105 C), so row ``cml_swing_ss`` holds it there; it is missed and pending.
    * - DR-15
      - The pre and post pairs both subtracted, as in NRZ de-emphasis, so the FFE and the cable could not form two equal cursors without a large third one. The first transistor lane gave 38 and 34 mV and 0.15 and 0.14 UI at ss.
      - serious

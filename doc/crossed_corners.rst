@@ -1,0 +1,278 @@
+Cotbin crossed corners
+======================
+
+1 Corners
+---------
+
+The sign-off corners pair slow transistors with the hot end, the low supply and high resistors, and fast transistors with the cold end, the high supply and low resistors. The specification's ranges (1.8 V +-5 %, -40 to 105 C, and the kit's resistor and capacitor corners) also allow corners in which the temperature, the supply or the passives move against the transistors. Each block's shortest bench was run once at the four crossed corners in the table below. They are not sign-off corners, and CI still runs tt, ss and ff alone.
+
+The crossed corners are listed below. In SKY130 the resistor and capacitor corners move together.
+
+============  =======  ==========  ========  =====================
+Corner        Process  Supply (V)  Temp (C)  Resistors, capacitors
+============  =======  ==========  ========  =====================
+ss_cold       ss       1.71        -40       high
+ff_hot_low    ff       1.71        105       low
+ss_rc_low     ss       1.80        27        low
+ff_rc_high    ff       1.80        27        high
+============  =======  ==========  ========  =====================
+
+The corners were given as ``[[corner]]`` entries in a scratch configuration, ``signoff/crossed.toml``, which includes ``signoff/cotbin.toml`` and is not kept in the tree. With ``--corner``, the sign-off tool judges every row of a bench at the named corners in place of its own. A row that sweeps temperature (``at``) is run at -40 and 105 C in place of the corner's own temperature, so the driver bench was run a second time at 27 C for the two passive crossings. Every bench run used four cores.
+
+Every transistor figure comes from the schematic with estimated wire loads, because no block is drawn yet. The budget figures come from the model, on driver and clock runs of the schematic at the same corner. The termination and corrector codes stay at their typical values (15 and 64) in those runs, because their loops are not built yet.
+
+2 Results
+---------
+
+The table below gives every row of the benches that were run, with its figure at each crossed corner. Each limit is the row's own, and the corners at which the sign-off configuration holds it are given with it. A figure marked "missed" fails that limit. The stretch rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 17 9 9 9 9
+
+   * - Run
+     - Row
+     - Limit (held at)
+     - ss_cold
+     - ff_hot_low
+     - ss_rc_low
+     - ff_rc_high
+   * - ``signoff sim signoff/crossed.toml taps --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (60 bits)
+     - ``tap_order``
+     - at most 0 errors (tt, ss, ff)
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - ``tap_pre_to_main``
+     - 0.9 to 1.1 UI (tt, ss, ff)
+     - 1.0012
+     - 0.9998
+     - 0.9994
+     - 1.0004
+   * -
+     - ``tap_main_to_post``
+     - 0.9 to 1.1 UI (tt, ss, ff)
+     - 0.9968
+     - 0.9977
+     - 0.9975
+     - 0.9978
+   * - ``signoff sim signoff/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (16 bits)
+     - ``cml_swing_ff``
+     - at least 0.4 V (ff)
+     - 0.384 missed
+     - 0.415
+     - 0.389 missed
+     - 0.416
+   * -
+     - ``cml_headroom_ss``
+     - at least 0 V (ss)
+     - 0.122
+     - 0.016
+     - 0.091
+     - 0.217
+   * - ``signoff sim signoff/crossed.toml cmos --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (224 bits)
+     - ``cmos_order``
+     - at most 0 bits (tt, ss, ff)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``signoff sim signoff/crossed.toml dcc --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (no data pattern)
+     - ``dcc_range_low``
+     - at most 39.5 % (tt, ss, ff)
+     - 38.23
+     - 39.64 missed
+     - 40.76 missed
+     - 37.01
+   * -
+     - ``dcc_range_high``
+     - at least 60.5 % (tt, ss, ff)
+     - 60.98
+     - 59.78 missed
+     - 58.61 missed
+     - 62.25
+   * -
+     - ``dcc_step``
+     - at most 0.25 % (tt, ss, ff)
+     - 0.235
+     - 0.211
+     - 0.182
+     - 0.257 missed
+   * - ``signoff sim signoff/crossed.toml driver --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` for ss_cold (-40 C) and ff_hot_low (105 C), and ``signoff sim signoff/crossed.toml driver --corner ss_rc_low,ff_rc_high --at temp=27 -j 4`` for the passive crossings (416 bits)
+     - ``return_loss``
+     - at most -12 dB (tt, ss, ff)
+     - -18.27
+     - -18.34
+     - -18.17
+     - -18.41
+   * -
+     - ``deemph_span``
+     - at least 8 dB (ss)
+     - 8.386
+     - 8.490
+     - 8.016
+     - 8.291
+   * -
+     - ``deemph_floor``
+     - at most 0.01 dB (ss)
+     - 0.0013
+     - 0.0144 missed
+     - 0.0016
+     - 0.0154 missed
+   * -
+     - ``deemph_steps``
+     - at least 16 steps (ss)
+     - 31
+     - 31
+     - 31
+     - 31
+   * -
+     - ``deemph_reversals``
+     - at most 0 steps (ss)
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - ``driver_steered_share``
+     - at least 0.97 (ss)
+     - 1.0000
+     - 0.9994
+     - 1.0000
+     - 1.0000
+   * -
+     - ``driver_pad_low``
+     - at least 0.55 V (ss)
+     - 0.605
+     - 0.639
+     - 0.689
+     - 0.639
+   * - ``signoff sim signoff/crossed.toml budget --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (384 bits, 127 compared)
+     - ``model_db_penalty``
+     - 6.01 to 6.03 dB (tt, ss, ff)
+     - 6.0206
+     - 6.0206
+     - 6.0206
+     - 6.0206
+   * -
+     - ``model_eye_upper``
+     - at least 30 mV (ss)
+     - 106.8
+     - 95.7
+     - 91.8
+     - 111.9
+   * -
+     - ``model_eye_lower``
+     - at least 30 mV (ss)
+     - 94.4
+     - 81.9
+     - 96.6
+     - 93.8
+   * -
+     - ``model_eye_upper_width``
+     - at least 0.35 UI (ss)
+     - 0.514
+     - 0.511
+     - 0.525
+     - 0.515
+   * -
+     - ``model_eye_lower_width``
+     - at least 0.35 UI (ss)
+     - 0.538
+     - 0.530
+     - 0.556
+     - 0.538
+   * -
+     - ``stretch_cable_24db_height``
+     - at least 30 mV (stretch)
+     - 17.9 missed
+     - 14.4 missed
+     - 16.1 missed
+     - 17.4 missed
+   * -
+     - ``stretch_cable_24db_width``
+     - at least 0.35 UI (stretch)
+     - 0.176 missed
+     - 0.164 missed
+     - 0.172 missed
+     - 0.172 missed
+   * -
+     - ``stretch_crosstalk_loss``
+     - at most 25 % (stretch)
+     - 94.5 missed
+     - 89.9 missed
+     - 82.9 missed
+     - 96.1 missed
+
+The model chose the main and post codes 24/23 at ss_cold, 23/22 at ff_hot_low, 28/22 at ss_rc_low and 25/23 at ff_rc_high, with the pre code at its top, and the driver bench used the same codes. The headroom figures at ss_rc_low and ff_rc_high come from the 27 C runs that the swing row needs, because the headroom row itself sweeps temperature.
+
+The rows that sweep temperature added the points below to the same runs. The first point is the sign-off ss corner. The other five are crossings of their own. Every point gives 31 rising de-emphasis steps and no reversal. The swing row is not judged at these points, but its figure is printed by the same run and is compared with 0.4 V here.
+
+===========================  =========  ========  =========  =========  ==========  ========  =======
+Point                        Swing      Headroom  Return     Span       Floor       Steered   Pad low
+                             (V)        (V)       loss (dB)  (dB)       (dB)        share     (V)
+===========================  =========  ========  =========  =========  ==========  ========  =======
+ss, 1.71 V, 105 C, high      0.367 (a)  0.061     -18.12     8.556      0.0053      0.99973   0.653
+ff, 1.71 V, -40 C, low       0.384 (a)  0.161     -18.34     7.754 (b)  0.0089      1.00000   0.601
+ss, 1.80 V, -40 C, low       0.401      0.125     -18.43     8.861      0.0014      1.00000   0.683
+ss, 1.80 V, 105 C, low       0.370 (a)  0.043     -18.07     8.169      0.0020      0.99902   0.705
+ff, 1.80 V, -40 C, high      0.405      0.262     -18.50     8.253      0.0057      1.00000   0.626
+ff, 1.80 V, 105 C, high      0.463      0.109     -18.25     8.167      0.0310 (b)  0.99995   0.667
+===========================  =========  ========  =========  =========  ==========  ========  =======
+
+(a) below the swing row's 0.4 V. (b) missed.
+
+3 Failures
+----------
+
+No block stops working at a crossed corner. Every bench ran without a simulation error, the tap order and the 16:4 bit order are free of errors, and the CML latch still latches with a clock-to-output delay of 45 to 66 ps. The blocks that miss a row are listed in the table below.
+
+=====================  ==========================  =======================================================
+Block                  Row                         Figure and point
+=====================  ==========================  =======================================================
+cml_latch, bias_gen    ``cml_swing_ff``            0.384 V at ss_cold, 0.389 V at ss_rc_low
+dcc                    ``dcc_range_low``           39.64 % at ff_hot_low, 40.76 % at ss_rc_low
+dcc                    ``dcc_range_high``          59.78 % at ff_hot_low, 58.61 % at ss_rc_low
+dcc                    ``dcc_step``                0.257 % at ff_rc_high
+tx_driver, predriver   ``deemph_floor``            0.0144 dB at ff_hot_low, 0.0154 dB at ff_rc_high,
+                                                   0.0310 dB at ff, 1.80 V, 105 C, resistors high
+tx_driver, predriver   ``deemph_span``             7.754 dB at ff, 1.71 V, -40 C, resistors low
+=====================  ==========================  =======================================================
+
+3.1 CML swing
+~~~~~~~~~~~~~
+
+The swing reference of ``bias_gen`` is two ninths of vdd, 0.38 V at 1.71 V, so at the low supply the target is below 0.4 V whatever the process. In the operating point of the CML deck (scratch runs, schematic) the replica sits 9 mV above its reference at ss_cold and 10 mV above it at ss_rc_low. At ss the latch then loses swing during the hold phase (0.408 V tracked and 0.389 V settled at ss_rc_low), so the hold pair does not keep the whole tail on one side there. The row holds at ff only, where the supply is 1.89 V and the target 0.42 V. With a reference that follows vdd, the smallest swing of the range is at the low supply and at ss. The sign-off ss corner itself reads 0.367 V at 105 C and 0.384 V at -40 C. The case is kept as the project's row ``cml_swing_ss`` (at least 0.4 V at ss, both temperature ends), which is missed and stands in ``signoff/pending`` until ``bias_gen``'s target rises without taking the ss tail headroom below zero. The latch still works there: the taps, 16:4 and lane benches decode without error at ss.
+
+3.2 Corrector range and step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The three corrector rows already miss at the sign-off corners and are pending. The crossed corners show that the resistor corner sets the range and the step more than the transistor corner. Low resistors narrow the range with ss transistors as well as with ff (40.76 % and 58.61 % at ss_rc_low), and high resistors make the step largest with ff transistors as well as with ss (0.257 % at ff_rc_high). Both follow the time constant of the corrector's res_high_po loads and their capacitance, which the resistor and capacitor corner moves directly.
+
+3.3 De-emphasis floor
+~~~~~~~~~~~~~~~~~~~~~
+
+The floor misses at ff wherever the temperature is 27 C or above, and it grows with temperature. At 105 C it is about twice as large with high resistors at 1.8 V as with low resistors at 1.71 V. The post pair carries 4 nA or less at code 0 at these points (operating point of the driver deck, scratch runs, schematic), so the floor is not a static leak. It is the part of the main edge that has not settled in the measured UI, as the design note on the de-emphasis floor found at ss. That note also gives 0.026 dB at ff and 105 C at the sign-off supply. The specification sets the post-tap range at the slow corner, and the row holds at ss, where every crossed point meets it.
+
+3.4 De-emphasis span
+~~~~~~~~~~~~~~~~~~~~
+
+At ff, 1.71 V, -40 C and low resistors the model chose main code 30, against 20 to 28 at every other point. On the typical full scales (13.5, 6.5 and 8.5 mA) main code 30 gives 6.3 mA, so the post full scale is 0.43 of pre plus main, below the 0.44 that 8 dB needs, and the top post code reaches 7.754 dB. The block figures behind the choice were taken at termination code 15, which is about 42 ohm per side with low resistors (84.7 ohm of differential output resistance), so the choice may move once the termination is calibrated. The specification sets the span at the slow corner only. At ss_rc_low, a slow corner for the transistors, the span is 8.016 dB at main code 28, so the margin there is 0.016 dB.
+
+3.5 Narrow margins
+~~~~~~~~~~~~~~~~~~
+
+The CML tail headroom is 0.016 V at ff_hot_low. There the amplifier output of ``bias_gen`` stands at 1.49 V, 0.22 V below vdd and near the top of its range, and its low-threshold output device still feeds the line enough current to hold the replica 64 mV above its 0.38 V reference. The loop has run out of range at ff and 105 C, so the tails carry more than their target and the swing (0.415 V) is larger than the reference sets.
+
+4 Not run
+---------
+
+The items below were not run at the crossed corners.
+
+- The lane, because a lane run is too long for a one-off sweep. Bit errors, the transistor eyes, the boundary margins, the window drift, energy and the model's agreement are therefore unchecked at these corners.
+- The logic bench, which runs on RTL that no corner bears on.
+- The termination and corrector benches, which are not built yet.
+- Mismatch samples, because none of the benches that were run has a row with samples.
+- Other crossings, such as sf and fs, or ss at 1.89 V.
