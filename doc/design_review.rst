@@ -39,7 +39,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - The termination rows never exercised the replica or the comparator.
      - serious
      - Replica, reference, comparator and pad legs in one netlist, and the logic calibrates on their decisions.
-     - Open: the replica and loop are not built yet (pending ``term_replica``, ``term_cal``).
+     - ``termination`` bench at every corner, both temperature ends and eight mismatch samples, rows ``termination_p``, ``termination_n``, their mismatch rows and ``termination_cal_ok``; one step is 8.5 to 9.2 mV. The planted fault ``replica_ten_percent`` must fail ``termination_p``.
    * - DR-6
      - The termination range ran out at ff and -40 C.
      - serious
@@ -49,7 +49,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - One calibration drifted out of 45 to 55 ohm over temperature.
      - serious
      - The termination loop keeps tracking in data mode.
-     - ``logic`` bench case on the model: calibrated at -40 C at ss, tracked to 105 C and back, at most one step a microsecond and 45 to 55 ohm throughout. The termination bench on transistors is open (pending ``termination``).
+     - ``logic`` bench case on the model: calibrated at -40 C at ss, tracked to 105 C and back, at most one step a microsecond and 45 to 55 ohm throughout. The ``termination`` bench records the table at the other temperature end in the same netlist and tracks to it: 49.1 to 50.2 ohm after tracking at every corner.
    * - DR-8
      - A 200-bit lane could not hold its latency, cable delay, warm-up and 127 compared bits.
      - serious

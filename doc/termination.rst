@@ -1,0 +1,34 @@
+Cotbin termination calibration
+==============================
+
+1 Design
+--------
+
+Each pad's termination is a fixed res_high_po part in parallel with 31 thermometer legs, each with its own switch (``tx_driver``). The logic's termination loop sets the thermometer code from the decisions of a clocked comparator that compares a scaled replica of one pad side against a bench reference resistor. The replica, ``term_replica``, copies the fixed part and the 31 legs at 85 times their resistance, at the same code, so its poly heads and switches keep their share of each leg. A mirror of the 100 uA bench reference sinks 1.2 times the reference from the replica and from the reference resistor of 85 x 50 ohm, which stands for an off-chip precision part. The comparator (``comparator``) sees the replica on its positive input and the reference on its negative input, so a decision of 1 means that the pad resistance lies above 50 ohm and the code must rise.
+
+One step near 50 ohm is 8.5 to 9.2 mV at the comparator at every corner, above the 8 mV that the loop's separation limit assumes (DR-5), and the replica sits about 0.51 V below vdd, against about 0.45 V at the pads.
+
+2 Bench
+-------
+
+The termination bench (``signoff sim signoff/cotbin.toml termination``) simulates the replica, the reference, the comparator and both pads' legs in one netlist with the run's mismatch sample. One transient steps the thermometer lines through every code in both swap states with the comparator clocked at 250 MHz, and records each decision. The logic's ``term_cal`` then calibrates on that table in Icarus, and the pad resistance of each side is taken at the found code from a DC sweep at the operating common mode. The bench also records the table at the other temperature end in the same netlist, lets the loop track to it in data mode, and gives the resistance at the tracked code (DR-7).
+
+3 Results
+---------
+
+The found codes and resistances at each corner and temperature end are given in the table below (termination bench, schematic, scratch run of the committed cells at tt, ss and ff).
+
+======  ========  ====  ===========  ==========  =======  =============  ======================
+Corner  Temp (C)  Code  Trip codes   R per side  Step     Tracked code   R after tracking
+======  ========  ====  ===========  ==========  =======  =============  ======================
+tt      -40       15    15, 15       49.43 ohm   8.5 mV   18 at 105 C    49.07 ohm
+tt      105       18    18, 18       49.07 ohm   8.5 mV   15 at -40 C    49.43 ohm
+ss      -40       21    22, 21       50.20 ohm   9.2 mV   24 at 105 C    49.64 ohm
+ss      105       25    25, 25       48.75 ohm   9.2 mV   21 at -40 C    50.20 ohm
+ff      -40       6     7, 6         49.71 ohm   9.1 mV   9 at 105 C     49.98 ohm
+ff      105       10    10, 10       49.09 ohm   9.1 mV   6 at -40 C     49.71 ohm
+======  ========  ====  ===========  ==========  =======  =============  ======================
+
+Over the eight mismatch samples at tt (``signoff sim signoff/cotbin.toml termination --corner tt`` on the committed tree) the positive side lies between 48.44 and 49.59 ohm and the negative side between 48.37 and 49.60 ohm, with no calibration flagged. Every point lies within 45 to 55 ohm with more than 4 ohm to spare. A replica whose fixed units are 11 % short, the planted fault of the sign-off configuration, settles the pads near 56 ohm and misses ``termination_p``.
+
+The comparator behind these decisions has an offset sigma of 1.58 mV over 16 samples at tt and settles within 1.46 ns of its clock edge at every corner and temperature end (comparator deck, schematic).

@@ -135,4 +135,4 @@ make test
 | `benches/` | lane bench, block benches, driver pulse responses, bench-only behavioural blocks |
 | `signoff/` | sign-off configuration, the locked specification table and the pending list |
 | `tests/` | the project's own tests, inputs in `tests/cases/` |
-| `doc/` | design review, block interfaces, eye budget, logic, crossed corners, design-failure notes and figures |
+| `doc/` | design review, block interfaces, eye budget, logic, termination calibration, crossed corners, design-failure notes and figures |
