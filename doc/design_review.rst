@@ -49,7 +49,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - One calibration drifted out of 45 to 55 ohm over temperature.
      - serious
      - The termination loop keeps tracking in data mode.
-     - ``logic`` bench case on the model: calibrated at -40 C at ss, tracked to 105 C and back, at most one step a microsecond and 45 to 55 ohm throughout. The ``termination`` bench records the table at the other temperature end in the same netlist and tracks to it: 49.1 to 50.2 ohm after tracking at every corner.
+     - ``logic`` bench case on the model: calibrated at -40 C at ss, tracked to 105 C and back, at most one step a microsecond and 45 to 55 ohm throughout. The ``termination`` bench records the table at the other temperature end in the same netlist and tracks to it: 48.7 to 49.7 ohm after tracking at every corner (CI run, schematic).
    * - DR-8
      - A 200-bit lane could not hold its latency, cable delay, warm-up and 127 compared bits.
      - serious

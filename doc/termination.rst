@@ -16,19 +16,19 @@ The termination bench (``signoff sim signoff/cotbin.toml termination``) simulate
 3 Results
 ---------
 
-The found codes and resistances at each corner and temperature end are given in the table below (termination bench, schematic, scratch run of the committed cells at tt, ss and ff).
+The found codes and resistances at each corner and temperature end are given in the table below (``signoff run signoff/cotbin.toml`` in ``.ci/run`` on a clean clone, schematic).
 
 ======  ========  ====  ===========  ==========  =======  =============  ======================
 Corner  Temp (C)  Code  Trip codes   R per side  Step     Tracked code   R after tracking
 ======  ========  ====  ===========  ==========  =======  =============  ======================
 tt      -40       15    15, 15       49.43 ohm   8.5 mV   18 at 105 C    49.07 ohm
 tt      105       18    18, 18       49.07 ohm   8.5 mV   15 at -40 C    49.43 ohm
-ss      -40       21    22, 21       50.20 ohm   9.2 mV   24 at 105 C    49.64 ohm
-ss      105       25    25, 25       48.75 ohm   9.2 mV   21 at -40 C    50.20 ohm
-ff      -40       6     7, 6         49.71 ohm   9.1 mV   9 at 105 C     49.98 ohm
-ff      105       10    10, 10       49.09 ohm   9.1 mV   6 at -40 C     49.71 ohm
+ss      -40       22    22, 22       49.30 ohm   9.2 mV   25 at 105 C    48.75 ohm
+ss      105       25    25, 25       48.75 ohm   9.2 mV   22 at -40 C    49.30 ohm
+ff      -40       7     7, 7         48.79 ohm   9.1 mV   10 at 105 C    49.09 ohm
+ff      105       11    11, 11       48.23 ohm   9.1 mV   6 at -40 C     49.71 ohm
 ======  ========  ====  ===========  ==========  =======  =============  ======================
 
-Over the eight mismatch samples at tt (``signoff sim signoff/cotbin.toml termination --corner tt`` on the committed tree) the positive side lies between 48.44 and 49.59 ohm and the negative side between 48.37 and 49.60 ohm, with no calibration flagged. Every point lies within 45 to 55 ohm with more than 4 ohm to spare. A replica whose fixed units are 11 % short, the planted fault of the sign-off configuration, settles the pads near 56 ohm and misses ``termination_p``.
+Over the eight mismatch samples at tt in the same run the positive side lies between 48.44 and 49.59 ohm and the negative side between 48.37 and 49.60 ohm, with no calibration flagged. Every point lies within 45 to 55 ohm with more than 3 ohm to spare. A replica whose fixed units are 11 % short is the planted fault of the sign-off configuration, and the same run's fault check found that it fails ``termination_p``.
 
 The comparator behind these decisions has an offset sigma of 1.58 mV over 16 samples at tt and settles within 1.46 ns of its clock edge at every corner and temperature end (comparator deck, schematic).

@@ -60,12 +60,12 @@ The table below gives the rows of the specification and of the project's own rev
 | deemph_floor | at most 0.01 dB | 0.00525 | ss temp=105 | schematic | 416 | met |
 | deemph_steps | at least 16 steps | 31 | ss temp=-40 | schematic | 416 | met |
 | deemph_reversals | at most 0 steps | 0 | ss temp=105 | schematic | 416 | met |
-| termination_p | at least 45 and at most 55 ohm | not measured | | | | pending |
-| termination_n | at least 45 and at most 55 ohm | not measured | | | | pending |
-| termination_p_mismatch | at least 45 and at most 55 ohm | not measured | | | | pending |
-| termination_n_mismatch | at least 45 and at most 55 ohm | not measured | | | | pending |
-| termination_cal_ok | at most 0 flags | not measured | | | | pending |
-| termination_cal_ok_mismatch | at most 0 flags | not measured | | | | pending |
+| termination_p | at least 45 and at most 55 ohm | 48.231 | ff temp=105 | schematic | none (no data pattern) | met |
+| termination_n | at least 45 and at most 55 ohm | 48.231 | ff temp=105 | schematic | none (no data pattern) | met |
+| termination_p_mismatch | at least 45 and at most 55 ohm | 48.443 | tt sample 8 | schematic | none (no data pattern) | met |
+| termination_n_mismatch | at least 45 and at most 55 ohm | 48.373 | tt sample 8 | schematic | none (no data pattern) | met |
+| termination_cal_ok | at most 0 flags | 0 | tt temp=105 | schematic | none (no data pattern) | met |
+| termination_cal_ok_mismatch | at most 0 flags | 0 | tt sample 8 | schematic | none (no data pattern) | met |
 | duty_error | at most 1.5 % | not measured | | | | pending |
 | duty_error_mismatch | at most 1.5 % | not measured | | | | pending |
 | duty_cal_ok | at most 0 flags | not measured | | | | pending |
@@ -91,11 +91,14 @@ The table below gives the rows of the specification and of the project's own rev
 | driver_steered_share | at least 0.97 | 0.99973 | ss temp=105 | schematic | 416 | met |
 | driver_pad_low | at least 0.55 V | 0.6053 | ss temp=-40 | schematic | 416 | met |
 | cml_swing_ff | at least 0.4 V | 0.424683 | ff | schematic | 16 | met |
-| cml_swing_ss | at least 0.4 V | not measured | | | | pending |
+| cml_swing_ss | at least 0.4 V | 0.367043 | ss temp=105 | schematic | 16 | missed, pending |
 | cml_headroom_ss | at least 0 V | 0.0613056 | ss temp=105 | schematic | 16 | met |
 | dcc_range_low | at most 39.5 % | 40.8507 | ff | schematic | none (no data pattern) | missed, pending |
 | dcc_range_high | at least 60.5 % | 58.589 | ff | schematic | none (no data pattern) | missed, pending |
 | dcc_step | at most 0.25 % | 0.250873 | ss | schematic | none (no data pattern) | missed, pending |
+| comparator_decisions | at most 0 decisions | 0 | tt temp=105 | schematic | none (no data pattern) | met |
+| comparator_settle | at most 3.5 ns | 1.455 | ss temp=105 | schematic | none (no data pattern) | met |
+| comparator_offset_sigma | at most 5 mV | 1.58041 | tt, sigma of 16 samples | schematic | none (no data pattern) | met |
 | cmos_order | at most 0 bits | 0 | tt | schematic | 224 | met |
 
 <!-- results end -->
