@@ -21,7 +21,7 @@ from stimulus import words
 # ------------------------------------------------------------------------------
 
 REFERENCE_A    = 100e-6
-REFERENCE_OHM  = calibration.REPLICA_RATIO * calibration.TARGET_OHM
+REFERENCE_OHM  = calibration.REPLICA_RATIO * calibration.TARGET_OHM   # the precision part off the chip
 CODES          = calibration.TERM_CODES
 TEMPERATURES   = calibration.TEMPERATURES
 PIN_V          = 0.45            # pads pinned this far below vdd, about the operating common mode
@@ -31,13 +31,14 @@ CLOCK_EDGE_S   = 100e-12
 CLOCK_OHM      = 100.0
 FIRST_EDGE_S   = 1e-9            # deciding edge of slot 0, later slots one clock period each
 CHANGE_S       = 0.5e-9          # code or swap change after the edge before, as the logic's flip-flops give it
-READ_S         = CLOCK_S - 0.2e-9  # q read after its deciding edge, before the next
+READ_S         = 3.8e-9          # q read after its deciding edge, before the next
 LINE_RAMP_S    = 200e-12         # select ramp, each thermometer line moves in a fifth of it
 SWAP_RAMP_S    = 100e-12
 MAX_STEP_S     = 1e-9
 STEP_WINDOW    = 1               # codes either side of the crossing step
-SAME_DEVICES_V = 20e-6
-CHECK_RELTOL   = 1e-6
+SAME_DEVICES_V = 20e-6            # largest difference of the replica between the two decks
+BIAS_LINE_V    = 1.1             # about what bias_gen gives
+CHECK_RELTOL   = 1e-6            # for that comparison
 RELTOL         = 1e-3            # ngspice's default
 SETTLED        = (0.1, 0.9)      # share of vdd that q must be beyond to count as settled
 
@@ -114,10 +115,12 @@ def stop_time():
 def deck(corner, temperatures, pads):
     """The pad deck sweeps the pads and the replica in DC, the decision deck runs the comparator.
 
-    The decision deck is the pad deck without its last block, the driver,
-    its pads and their bias, which take no part in the transient and would
-    double its cost. Mismatch is drawn instance by instance in deck order,
-    so both decks give the replica and comparator the same devices.
+    Both decks start alike, up to and with the replica and the reference,
+    and then add their own block: the driver and its pads, or the
+    comparator. Mismatch is drawn instance by instance in deck order, so
+    the replica has the same devices in both, which the bench checks. The
+    driver would double the cost of the transient, and the comparator's
+    latch needs gmin stepping at every DC point at -40 C.
     """
     vdd = corner["vdd"]
     terms = " ".join(f"term{leg}" for leg in range(30, -1, -1))
@@ -141,24 +144,27 @@ def deck(corner, temperatures, pads):
              f"rreference vdd reference_pin {REFERENCE_OHM}",
              "xreference_pad reference_pin rref vdd 0 tx_pad",
              f"xreplica {terms} rref iref cmpp cmpn vdd 0 term_replica",
-             "",
-             "* comparator: a 1 when the replica lies above the reference, which asks for a higher code",
-             f"vclock clock_source 0 PULSE(0 {vdd} {FIRST_EDGE_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.1e} "
-             f"{CLOCK_EDGE_S:.1e} {CLOCK_S / 2 - CLOCK_EDGE_S:.4e} {CLOCK_S:.1e})",
-             f"rclock clock_source clock {CLOCK_OHM}",
-             f"vswap swap 0 dc 0 {pwl(swaps, SWAP_RAMP_S)}",
-             "xcomparator cmpn cmpp swap clock q vdd 0 comparator",
              ""]
     if pads:
+        # The tails are off, so the driver's bias line only needs a level.
+        # bias_gen is left out, because its loop needs gmin stepping at every
+        # DC point at -40 C.
         lines += ["* driver with its tails off, and the pads pinned at the operating common mode",
-                  f"ibias vdd ibias {REFERENCE_A}",
-                  "xbias ibias vbn_cml vbn_drv vdd 0 bias_gen",
+                  f"vbias vbn_drv 0 {BIAS_LINE_V}",
                   *(f"v{pin} {pin} 0 0" for pin in taps.split()),
                   f"xdriver vdd vdd vdd vdd vdd vdd {taps} {terms} vbn_drv corep coren vdd 0 tx_driver",
                   "xpadp padp corep vdd 0 tx_pad",
                   "xpadn padn coren vdd 0 tx_pad",
                   f"vpinp padp 0 {vdd - PIN_V}",
                   "vpinn padn padp 0",
+                  ""]
+    else:
+        lines += ["* comparator: a 1 when the replica lies above the reference, which asks for a higher code",
+                  f"vclock clock_source 0 PULSE(0 {vdd} {FIRST_EDGE_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.1e} "
+                  f"{CLOCK_EDGE_S:.1e} {CLOCK_S / 2 - CLOCK_EDGE_S:.4e} {CLOCK_S:.1e})",
+                  f"rclock clock_source clock {CLOCK_OHM}",
+                  f"vswap swap 0 dc 0 {pwl(swaps, SWAP_RAMP_S)}",
+                  "xcomparator cmpn cmpp swap clock q vdd 0 comparator",
                   ""]
 
     low, high = vdd - PIN_V - PIN_STEP_V / 2, vdd - PIN_V + PIN_STEP_V / 2
@@ -168,24 +174,23 @@ def deck(corner, temperatures, pads):
     else:
         control.append("save v(term_select) v(cmpn) v(cmpp) v(q) v(swap)")
 
-    # Both decks sweep the replica first, alike and to a tight tolerance, so
-    # that the two sweeps can be compared. No DC sweep follows a transient,
-    # which would read wrong currents without a reset.
+    # The replica first, to a tight tolerance, at both ends of the code range
+    # in both decks. No DC analysis follows a transient, which would read
+    # wrong currents without a reset.
     control.append(f"option reltol = {CHECK_RELTOL:.0e}")
     for temp_c in temperatures:
-        control += [f"option temp = {temp_c:g}",
-                    f"dc vselect 0 {CODES - 1} 1",
-                    "let error = v(cmpn) - v(cmpp)",
-                    "let select = v(term_select)",
-                    f"wrdata replica_{'pads_' if pads else ''}{label(temp_c)}.txt select error"]
-    control += [f"option reltol = {RELTOL:.0e}", ""]
+        control.append(f"option temp = {temp_c:g}")
+        for code in (0, CODES - 1):
+            control += [f"alter vselect dc = {code}",
+                        "op",
+                        "let error = v(cmpn) - v(cmpp)",
+                        f"echo replica_{'pads_' if pads else ''}{label(temp_c)}_{code} = $&error"]
+    control += ["alter vselect dc = 0", f"option reltol = {RELTOL:.0e}", ""]
 
     for temp_c in temperatures:
         name = label(temp_c)
         control.append(f"option temp = {temp_c:g}")
         if pads:
-            # The codes are swept inside the pin voltages, which converges in
-            # a tenth of the iterations of the other order.
             control += [f"dc vselect 0 {CODES - 1} 1 vpinp {low:.4f} {high:.4f} {PIN_STEP_V}",
                         "let error = v(cmpn) - v(cmpp)",
                         "let select = v(term_select)",
@@ -201,6 +206,7 @@ def deck(corner, temperatures, pads):
 
 
 _ERROR = re.compile(r"^\s*(error|.*\berror:)|simulation\(s\) aborted|timestep too small|\bfailed\b", re.I | re.M)
+_LINE = re.compile(r"^(replica_\w+) = (\S+)$", re.M)
 
 
 def run_deck(folder, name, text, outputs):
@@ -217,6 +223,12 @@ def run_deck(folder, name, text, outputs):
         raise TerminationBenchError(f"ngspice failed ({done.returncode}) on {deck_path}: " + "; ".join(bad[:5]))
     if "termination_bench_done" not in log_text:
         raise TerminationBenchError(f"ngspice stopped before the end of the control block; see {log_path}")
+    values = {}
+    for name, value in _LINE.findall(log_text):
+        if name in values:
+            raise TerminationBenchError(f"{name} is printed twice in {log_path}")
+        values[name] = float(value)
+    return values
 
 
 # ------------------------------------------------------------------------------
@@ -319,6 +331,29 @@ def decision_table(corner_name, temp_c, sweep, straight, swapped):
                              window=calibration.WINDOW_OHM)
 
 
+def same_devices(pad_error_v, decision_error_v, limit_v=SAME_DEVICES_V):
+    """Both decks must give the same comparator input at the same codes.
+
+    Mismatch moves it by a millivolt or more and the solver by microvolts, so
+    a larger difference means that the decks drew other devices.
+    """
+    pad_error_v, decision_error_v = (np.asarray(error, float) for error in (pad_error_v, decision_error_v))
+    if pad_error_v.shape != decision_error_v.shape or pad_error_v.size == 0:
+        raise MeasureError("the replica checks of the two decks do not pair up")
+    worst = float(np.max(np.abs(pad_error_v - decision_error_v)))
+    if not worst <= limit_v:
+        raise MeasureError(f"the two decks differ by {worst * 1e6:.3f} uV at the comparator, "
+                           "so they did not draw the same devices")
+
+
+def replica_check(values, temp_c, pads):
+    names = [f"replica_{'pads_' if pads else ''}{label(temp_c)}_{code}" for code in (0, CODES - 1)]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"the run printed no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
 # ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
@@ -358,8 +393,11 @@ def run_logic(folder, calibrate, track, rtl_dir=RTL_DIR):
         raise TerminationBenchError(f"missing source {', '.join(missing)}")
     files = []
     for name, result in (("calibrate", calibrate), ("track", track)):
+        # The model's title line would claim a comparator offset of zero.
+        body = calibration.table_text(result).split("\n", 1)[1]
         path = folder / f"table_{name}.mem"
-        path.write_text(calibration.table_text(result))
+        path.write_text(f"// termination decisions at {result.corner}, {result.temp_c:g} C, transistor comparator\n"
+                        + body)
         files.append(f"+{name}={path.name}")
     return parse_logic(words.run_icarus(BENCH_TOP, sources, folder, files))
 
@@ -368,32 +406,11 @@ def run_logic(folder, calibrate, track, rtl_dir=RTL_DIR):
 # Figures
 # ------------------------------------------------------------------------------
 
-def same_devices(pad_error_v, decision_error_v, limit_v=SAME_DEVICES_V):
-    """Both decks must give the same comparator input at every code in the same sweep.
-
-    Mismatch moves it by a millivolt or more and the solver by microvolts, so
-    a larger difference means that the decks drew other devices.
-    """
-    pad_error_v, decision_error_v = (np.asarray(error, float) for error in (pad_error_v, decision_error_v))
-    if pad_error_v.shape != (CODES,) or decision_error_v.shape != (CODES,):
-        raise MeasureError(f"the replica sweeps must hold {CODES} codes")
-    worst = float(np.max(np.abs(pad_error_v - decision_error_v)))
-    if not worst <= limit_v:
-        raise MeasureError(f"the two decks differ by {worst * 1e6:.3f} uV at the comparator, "
-                           "so they did not draw the same devices")
-
-
-def read_point(folder, corner, temp_c):
+def read_point(folder, corner, temp_c, pad_values, decision_values):
     name = label(temp_c)
+    same_devices(replica_check(pad_values, temp_c, True), replica_check(decision_values, temp_c, False))
     table = read_wrdata(folder / f"sweep_{name}.txt")
     sweep = pad_sweep(table["select"], table["i(vpinp)"], table["i(vpinn)"], table["error"], table["common"])
-    replica = []
-    for file_name in (f"replica_pads_{name}.txt", f"replica_{name}.txt"):
-        table = read_wrdata(folder / file_name)
-        if not np.allclose(table["select"], np.arange(CODES), atol=1e-6):
-            raise MeasureError(f"{file_name} does not hold codes 0 to {CODES - 1} in order")
-        replica.append(table["error"])
-    same_devices(*replica)
     table = read_wrdata(folder / f"decisions_{name}.txt")
     edges, reads = decision_times()
     straight, swapped, unsettled = sample_decisions(table["time"], table["v(q)"], table["v(swap)"],
@@ -407,13 +424,14 @@ def measure():
     folder = corner["folder"]
     temperatures = (corner["temp"], other_temperature(corner["temp"]))
     names = [label(temp_c) for temp_c in temperatures]
-    run_deck(folder, "termination_pads", deck(corner, temperatures, pads=True),
-             [f"{kind}_{name}.txt" for name in names for kind in ("sweep", "replica_pads")])
-    run_deck(folder, "termination_decisions", deck(corner, temperatures, pads=False),
-             [f"{kind}_{name}.txt" for name in names for kind in ("replica", "decisions")])
+    pad_values = run_deck(folder, "termination_pads", deck(corner, temperatures, pads=True),
+                          [f"sweep_{name}.txt" for name in names])
+    decision_values = run_deck(folder, "termination_decisions", deck(corner, temperatures, pads=False),
+                               [f"decisions_{name}.txt" for name in names])
 
-    sweep, table, unsettled = read_point(folder, corner, temperatures[0])
-    sweep_tracked, table_tracked, unsettled_tracked = read_point(folder, corner, temperatures[1])
+    sweep, table, unsettled = read_point(folder, corner, temperatures[0], pad_values, decision_values)
+    sweep_tracked, table_tracked, unsettled_tracked = read_point(folder, corner, temperatures[1], pad_values,
+                                                                 decision_values)
     logic = run_logic(folder, table, table_tracked)
 
     code, tracked = logic["term_code"], logic["term_code_tracked"]
@@ -430,7 +448,7 @@ def measure():
             "step_mv": round(min(step_mv(sweep.error_v), step_mv(sweep_tracked.error_v)), 3),
             "replica_code": crossing,
             "pad_code_50": nearest,
-            "common_mode_v": round(corner["vdd"] - float(sweep.common_v[min(crossing, CODES - 1)]), 4),
+            "replica_drop_v": round(corner["vdd"] - float(sweep.common_v[min(crossing, CODES - 1)]), 4),
             "decisions_unsettled": unsettled + unsettled_tracked,
             "temp_tracked_c": temperatures[1],
             "r_p_tracked_ohm": round(float(sweep_tracked.r_p[tracked]), 3),

@@ -18,8 +18,17 @@ XM1      iref      iref      vss       vss       sky130_fd_pr__nfet_01v8     w=4
 XM2      cmpp      iref      vss       vss       sky130_fd_pr__nfet_01v8     w=4  l=5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=6
 XM3      rref      iref      vss       vss       sky130_fd_pr__nfet_01v8     w=4  l=5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=6
 
-* sense line to the comparator, which carries no current
-Rsense   rref      cmpn      sky130_fd_pr__res_generic_m1 w=0.5  l=10
+* ------------------------------------------------------------------------------
+* Kickback filter
+* ------------------------------------------------------------------------------
+
+* The comparator's kickback upsets unequal inputs unequally, and the swap does not
+* cancel that. cmpn is therefore given the replica's resistance and capacitance, which
+* also keeps the reference pin's own capacitance away from it. The sense resistor
+* carries no current.
+XRsense  rref      cmpn      vss       sky130_fd_pr__res_high_po   w=0.35  l=3.3    $ 4.25 kohm, the replica at the crossing
+XCp      cmpp      vss       sky130_fd_pr__cap_mim_m3_1  w=16  l=16    $ 0.5 pF
+XCn      cmpn      vss       sky130_fd_pr__cap_mim_m3_1  w=19  l=19    $ 0.7 pF: XCp and the replica's own
 
 * ------------------------------------------------------------------------------
 * Fixed part
@@ -27,7 +36,7 @@ Rsense   rref      cmpn      sky130_fd_pr__res_generic_m1 w=0.5  l=10
 
 * Fourteen of the pad's 402 ohm units in series stand for 85 times its six in parallel,
 * so the poly heads keep their share of the resistance.
-XF0      vdd       fixed1    vss       sky130_fd_pr__res_high_po   w=5.73  l=5.895    $ 407 ohm each, 85 / 14 / 6 of the pad's fixed part
+XF0      vdd       fixed1    vss       sky130_fd_pr__res_high_po   w=5.73  l=5.895    $ 407 ohm each, 85 / 14 times the pad's 67 ohm
 XF1      fixed1    fixed2    vss       sky130_fd_pr__res_high_po   w=5.73  l=5.895
 XF2      fixed2    fixed3    vss       sky130_fd_pr__res_high_po   w=5.73  l=5.895
 XF3      fixed3    fixed4    vss       sky130_fd_pr__res_high_po   w=5.73  l=5.895
@@ -49,8 +58,7 @@ XF13     fixed13   cmpp      vss       sky130_fd_pr__res_high_po   w=5.73  l=5.8
 * Each leg is 85 times the pad leg of the same code, term0 on first. Five pfets in series
 * stand for the pad switch at 85 times its resistance. A single long pfet would drift 8 to
 * 12 % over temperature against the short pad switch, and the stack drifts about 3 %.
-* The resistors are half the pad's width, which keeps the capacitance on cmpp low enough
-* for the replica to settle within a clock period.
+* The resistors are half the pad's width, which quarters their capacitance on cmpp.
 XI0n     leg0_b    term0     vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42    $ minimum inverter
 XI0p     leg0_b    term0     vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
 XS0a     leg0a     leg0_b    vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.5  l=0.45  ad=0.145  as=0.145  pd=1.58  ps=1.58    $ five in series: 85 times the pad switch
@@ -58,7 +66,7 @@ XS0b     leg0b     leg0_b    leg0a     vdd       sky130_fd_pr__pfet_01v8     w=0
 XS0c     leg0c     leg0_b    leg0b     vdd       sky130_fd_pr__pfet_01v8     w=0.5  l=0.45  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XS0d     leg0d     leg0_b    leg0c     vdd       sky130_fd_pr__pfet_01v8     w=0.5  l=0.45  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XS0e     leg0e     leg0_b    leg0d     vdd       sky130_fd_pr__pfet_01v8     w=0.5  l=0.45  ad=0.145  as=0.145  pd=1.58  ps=1.58
-XR0      leg0e     cmpp      vss       sky130_fd_pr__res_high_po   w=0.35  l=169.1    $ group A, 85 times the 2.06 kohm pad resistor
+XR0      leg0e     cmpp      vss       sky130_fd_pr__res_high_po   w=0.35  l=169.1    $ group A: with its stack, 85 times the pad leg
 
 XI1n     leg1_b    term1     vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 XI1p     leg1_b    term1     vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26
@@ -193,7 +201,7 @@ XS15b    leg15b    leg15_b   leg15a    vdd       sky130_fd_pr__pfet_01v8     w=0
 XS15c    leg15c    leg15_b   leg15b    vdd       sky130_fd_pr__pfet_01v8     w=0.5  l=0.45  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XS15d    leg15d    leg15_b   leg15c    vdd       sky130_fd_pr__pfet_01v8     w=0.5  l=0.45  ad=0.145  as=0.145  pd=1.58  ps=1.58
 XS15e    leg15e    leg15_b   leg15d    vdd       sky130_fd_pr__pfet_01v8     w=0.5  l=0.45  ad=0.145  as=0.145  pd=1.58  ps=1.58
-XR15     leg15e    cmpp      vss       sky130_fd_pr__res_high_po   w=0.35  l=99.4    $ group B, 85 times the 1.21 kohm pad resistor
+XR15     leg15e    cmpp      vss       sky130_fd_pr__res_high_po   w=0.35  l=99.4    $ group B, likewise
 
 XI16n    leg16_b   term16    vss       vss       sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
 XI16p    leg16_b   term16    vdd       vdd       sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26  ps=2.26

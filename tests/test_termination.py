@@ -186,23 +186,33 @@ def test_slots_cover_both_states_and_times_leave_room():
 # ------------------------------------------------------------------------------
 
 def test_same_devices():
-    error = np.linspace(0.15, -0.13, CODES)
+    error = np.array([0.155, -0.141])
     bench.same_devices(error, error + 5e-6)
     with pytest.raises(MeasureError, match="same devices"):
-        bench.same_devices(error, error + np.where(np.arange(CODES) == 7, 1e-3, 0.0))
+        bench.same_devices(error, error + [0.0, 1e-3])
+    with pytest.raises(MeasureError, match="same devices"):
+        bench.same_devices(error + [1e-3, 0.0], error)
     with pytest.raises(MeasureError):
-        bench.same_devices(error, error[:-1])
+        bench.same_devices(error, error[:1])
 
 
-def test_decision_deck_is_the_pad_deck_without_its_last_block(tmp_path):
+def test_replica_check_needs_both_codes():
+    values = {"replica_pads_m40_0": 0.15, "replica_pads_m40_31": -0.14, "replica_m40_0": 0.15}
+    assert bench.replica_check(values, -40.0, True) == [0.15, -0.14]
+    with pytest.raises(MeasureError, match="replica_m40_31"):
+        bench.replica_check(values, -40.0, False)
+
+
+def test_decks_share_everything_up_to_the_replica(tmp_path):
     corner = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    pads = bench.deck(corner, (-40.0, 105.0), pads=True).split(".control")[0].splitlines()[1:]
-    decisions = bench.deck(corner, (-40.0, 105.0), pads=False).split(".control")[0].splitlines()[1:]
-    while decisions and not decisions[-1]:
-        decisions.pop()
-    assert pads[:len(decisions)] == decisions
-    assert not any("tx_driver" in line or "bias_gen" in line for line in decisions)
-    assert any("tx_driver" in line for line in pads[len(decisions):])
+    pads, decisions = (bench.deck(corner, (-40.0, 105.0), pads=pads).split(".control")[0].splitlines()[1:]
+                       for pads in (True, False))
+    shared = next(index for index, line in enumerate(pads) if line.startswith("xreplica")) + 1
+    assert pads[:shared] == decisions[:shared]
+    assert not any("comparator" in line for line in pads)
+    assert not any("tx_driver" in line for line in decisions)
+    assert any(line.startswith("xdriver") for line in pads[shared:])
+    assert any(line.startswith("xcomparator cmpn cmpp") for line in decisions[shared:])
 
 
 # ------------------------------------------------------------------------------
