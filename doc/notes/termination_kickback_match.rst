@@ -14,7 +14,7 @@ The comparator kicks both of its inputs at every clock edge (about -84 mV and +5
 3 Fix
 -----
 
-``cmpn`` is fed through a 4.25 kohm res_high_po, the replica's resistance at the crossing, and both nodes carry MIM capacitance (0.5 pF on ``cmpp`` and 0.7 pF on ``cmpn``, which includes the replica legs' own share), so the two nodes recover alike. The table below compares the two versions at the temperature end where each corner was worst (``signoff sim signoff/cotbin.toml termination``, schematic).
+``cmpn`` is fed through a 4.25 kohm res_high_po, the replica's resistance at the crossing, and both nodes carry MIM capacitance. ``cmpp`` has 0.5 pF besides the legs' own capacitance, and ``cmpn`` has 0.7 pF, which stands for both, so the two nodes recover alike. The table below compares the two versions at the temperature end where each corner was worst (``signoff sim signoff/cotbin.toml termination``, schematic).
 
 ======  ========  ===================  ===================
 Corner  Temp (C)  Before (code, ohm)   After (code, ohm)
