@@ -205,6 +205,64 @@ The table below gives every row of the benches that were run, with its figure at
      - 89.9 missed
      - 82.9 missed
      - 96.1 missed
+   * - ``signoff sim signoff/crossed.toml comparator --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2`` (60 decisions a point, 16 mismatch samples a corner)
+     - ``comparator_decisions``
+     - at most 0 (tt, ss, ff)
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - ``comparator_settle``
+     - at most 3.5 ns (tt, ss, ff)
+     - 1.455
+     - 1.133
+     - 1.307
+     - 0.996
+   * -
+     - ``comparator_offset_sigma``
+     - at most 5 mV (tt)
+     - 1.40
+     - 1.71
+     - 1.51
+     - 1.67
+   * - ``signoff sim signoff/crossed.toml termination --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2`` (32 codes in both swap states a table, 8 mismatch samples a corner)
+     - ``termination_p, termination_n``
+     - 45 to 55 ohm (tt, ss, ff)
+     - 49.64
+     - 49.47
+     - 49.57
+     - 49.17
+   * -
+     - ``termination_p_mismatch, termination_n_mismatch``
+     - 45 to 55 ohm (tt)
+     - 49.25 to 50.28
+     - 49.38 to 50.39
+     - 49.46 to 50.38
+     - 49.35 to 49.69
+   * -
+     - ``termination_cal_ok and its mismatch row``
+     - at most 0 flags (tt, ss, ff)
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - ``termination_step``
+     - at least 8 mV (tt, ss, ff)
+     - 9.241
+     - 8.494
+     - 8.355
+     - 10.059
+   * -
+     - ``termination_tracked_p, termination_tracked_n``
+     - 45 to 55 ohm (tt, ss, ff)
+     - 49.64
+     - 50.06
+     - 50.03
+     - 49.56
+
+The comparator and termination rows that sweep temperature were run at -40 and 105 C at every crossed corner, and the table gives the worse of the two. Their mismatch rows drew eight or sixteen samples at each crossed corner, because with ``--corner`` the samples are drawn at the named corners. Both sides of the termination read the same at every corner point, because the pads are symmetric without mismatch. The found codes lie between 6 and 24, inside the 0 to 31 range with six codes to spare. Five of the eight points land on the code nearest 50 ohm, and three (ff_hot_low, ss_rc_low and ff_rc_high, each at 105 C) land one code above it, where the two trip codes differ by two (for example 11 and 9). One code is about 1.6 % of 50 ohm, and the lowest of these points is 49.17 ohm.
 
 The model chose the main and post codes 24/23 at ss_cold, 23/22 at ff_hot_low, 28/22 at ss_rc_low and 25/23 at ff_rc_high, with the pre code at its top, and the driver bench used the same codes. The headroom figures at ss_rc_low and ff_rc_high come from the 27 C runs that the swing row needs, because the headroom row itself sweeps temperature.
 
@@ -273,6 +331,5 @@ The items below were not run at the crossed corners.
 
 - The lane, because a lane run is too long for a one-off sweep. Bit errors, the transistor eyes, the boundary margins, the window drift, energy and the model's agreement are therefore unchecked at these corners.
 - The logic bench, which runs on RTL that no corner bears on.
-- The termination and corrector benches, which are not built yet.
-- Mismatch samples, because none of the benches that were run has a row with samples.
+- The corrector bench, which is not built yet.
 - Other crossings, such as sf and fs, or ss at 1.89 V.
