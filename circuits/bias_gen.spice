@@ -16,10 +16,13 @@ XM1  vbn_drv vbn_drv vss vss sky130_fd_pr__nfet_01v8 w=1.645 l=0.5 ad=0.477 as=0
 * Swing reference
 * ------------------------------------------------------------------------------
 
-* Nine equal segments give the clock high level one segment below vdd and the
-* swing reference two below (0.2 V and 0.4 V at 1.8 V). The swing is a fixed
-* fraction of vdd, 0.38 V at 1.71 V and 0.42 V at 1.89 V, because the chip has
+* Eight equal segments give the clock high level one segment below vdd and the
+* swing reference two below (0.225 V and 0.45 V at 1.8 V). The swing is a fixed
+* fraction of vdd, 0.43 V at 1.71 V and 0.47 V at 1.89 V, because the chip has
 * no other voltage reference. The loop divides it by the replica load.
+*
+* A loaded latch settles about 7 % below the replica at ss and 105 C, so the
+* reference is a quarter of vdd. Two ninths left 0.367 V there.
 XR2  vdd   top   vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 XR3  top   ref   vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 XR4  ref   div1  vss sky130_fd_pr__res_high_po w=0.69 l=7.38
@@ -27,8 +30,7 @@ XR5  div1  div2  vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 XR6  div2  div3  vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 XR7  div3  div4  vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 XR8  div4  div5  vss sky130_fd_pr__res_high_po w=0.69 l=7.38
-XR9  div5  div6  vss sky130_fd_pr__res_high_po w=0.69 l=7.38
-XR10 div6  vss   vss sky130_fd_pr__res_high_po w=0.69 l=7.38
+XR9  div5  vss   vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 
 * ------------------------------------------------------------------------------
 * Replica of one CML unit, on side
@@ -51,9 +53,10 @@ XM9  ctl     rep     common vss sky130_fd_pr__nfet_01v8     w=8 l=1 ad=2.32 as=2
 XM10 common  vbn_drv vss    vss sky130_fd_pr__nfet_01v8     w=1.645 l=0.5 ad=0.477 as=0.477 pd=3.87 ps=3.87   $ one reference current
 
 * output into a diode of four units
-* The line sits only 0.18 V below vdd at ss and 105 C, so XM11 is wide
-* enough to stay saturated there; it keeps 18 dB of loop gain at that corner.
-XM11 vbn_cml ctl     vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=60 ad=0.6 as=0.6 pd=4.3 ps=4.3
+* The line needs the least gate drive at ff, 1.71 V and 105 C. XM11 is kept
+* narrow so that the amplifier output stays below the top of its range there.
+* At 240 um the loop ran out of range and held the replica 64 mV over its target.
+XM11 vbn_cml ctl     vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=15 ad=0.6 as=0.6 pd=4.3 ps=4.3     $ 60 um: the line near 1 V keeps it saturated
 XM12 vbn_cml vbn_cml vss    vss sky130_fd_pr__nfet_01v8     w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ four units: low line impedance, line pole above the loop
 XC1  ctl     vdd     sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                             $ dominant pole: 45 degrees or more with up to 3 pF on the line
 .ends bias_gen

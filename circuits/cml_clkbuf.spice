@@ -6,8 +6,8 @@
 .subckt cml_clkbuf ip in op on vbn vdd vss
 
 * level shift and loads
-XRC  vdd top vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=16                                  $ whole tail through 2 kohm / 8: output high 0.2 V below vdd
-XRLP top op  vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=8   $ 0.4 V swing at eight units
+XRC  vdd top vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=16                                  $ whole tail through 2 kohm / 8: output high vdd / 8 below vdd
+XRLP top op  vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=8   $ a quarter of vdd at eight units
 XRLN top on  vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=8
 
 * input pair

@@ -10,7 +10,7 @@ XRLP vdd qp vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=6                     
 XRLN vdd qn vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=6
 
 * track pair
-XM1  qn   dp  track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  pd=2.3 ps=2.3   $ steers fully on 0.4 V
+XM1  qn   dp  track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  pd=2.3 ps=2.3   $ steers fully on the D swing
 XM2  qp   dn  track vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  pd=2.3 ps=2.3
 
 * hold pair

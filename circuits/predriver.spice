@@ -8,9 +8,9 @@
 *
 * The output high level is vdd, not shifted down. The driver pairs need their gates
 * as high as possible to keep their tails saturated at the lowest pad level, and
-* 0.85 V of swing holds the off side well below threshold.
+* about 0.95 V of swing holds the off side well below threshold.
 *
-* The selector's 0.4 V swing leaves the input stage's off side conducting, so its
+* The selector's D swing leaves the input stage's off side conducting, so its
 * rising output relaxes for over 100 ps. The output stage sees the full swing, shuts
 * its off side and settles to vdd within about 30 ps, so the driver's common sources
 * stop drawing charge from the pads late in the UI.
@@ -21,7 +21,7 @@
 * Input stage
 * ------------------------------------------------------------------------------
 
-XR1P  vdd     firstn  vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={size}      $ 1.2 kohm, 0.85 V of swing
+XR1P  vdd     firstn  vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={size}      $ 1.2 kohm, about 0.95 V of swing
 XR1N  vdd     firstp  vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={size}
 XM1A  firstn  ip      tail1   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  nf=4  ad=1.74  as=2.61  pd=13.16  ps=19.74  m={size}      $ wide: light load on the selector's 400 ohm
 XM1B  firstp  in      tail1   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  nf=4  ad=1.74  as=2.61  pd=13.16  ps=19.74  m={size}

@@ -304,6 +304,19 @@ tx_driver, predriver   ``deemph_span``             7.754 dB at ff, 1.71 V, -40 C
 
 The swing reference of ``bias_gen`` is two ninths of vdd, 0.38 V at 1.71 V, so at the low supply the target is below 0.4 V whatever the process. In the operating point of the CML deck (scratch runs, schematic) the replica sits 9 mV above its reference at ss_cold and 10 mV above it at ss_rc_low. At ss the latch then loses swing during the hold phase (0.408 V tracked and 0.389 V settled at ss_rc_low), so the hold pair does not keep the whole tail on one side there. The row holds at ff only, where the supply is 1.89 V and the target 0.42 V. With a reference that follows vdd, the smallest swing of the range is at the low supply and at ss. The sign-off ss corner itself reads 0.367 V at 105 C and 0.384 V at -40 C. The case is kept as the project's row ``cml_swing_ss`` (at least 0.4 V at ss, both temperature ends), which is missed and stands in ``signoff/pending`` until ``bias_gen``'s target rises without taking the ss tail headroom below zero. The latch still works there: the taps, 16:4 and lane benches decode without error at ss.
 
+The swing reference has since been raised to a quarter of vdd, and the output device of the bias loop narrowed so that the loop stays in range at ff, 1.71 V and 105 C (the design note on the CML swing at the slow corner). The CML bench then gives the swing and headroom below at the crossed corners (``signoff sim signoff/crossed.toml cml``, schematic, 16 bits). The table above keeps the figures of the two-ninths reference.
+
+==========  =========  ============
+Corner      Swing (V)  Headroom (V)
+==========  =========  ============
+ss_cold     0.429      +0.067
+ff_hot_low  0.412      +0.020
+ss_rc_low   0.439      +0.028
+ff_rc_high  0.448      +0.175
+==========  =========  ============
+
+The headroom row also sweeps temperature, and one swept point misses it: ss, 1.80 V, 105 C and low resistors reads -0.016 V, against +0.043 V with the old reference. That point stands in ``signoff/pending`` as ``crossed_cml_headroom``.
+
 3.2 Corrector range and step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -10,12 +10,12 @@ Every net between two blocks of the slice belongs to one of the classes below. A
 Class   High level                  Low level                   Found at
 ======  ==========================  ==========================  =============================================================
 CMOS    vdd                         0                           words, the 250 MHz and 500 MHz clocks, the 16:4 tree, codes
-D       vdd                         vdd - 0.4 V                 data CML: cmos2cml, cml_latch and cml_mux2 outputs, predriver input
-C       about vdd - 0.2 V           about vdd - 0.6 V           clock CML: dcc and cml_clkbuf outputs, every CML clock input
-P       vdd                         vdd - 0.85 V                predriver outputs into the tx_driver pairs
+D       vdd                         vdd - vdd / 4               data CML: cmos2cml, cml_latch and cml_mux2 outputs, predriver input
+C       about vdd - vdd / 8         about vdd - 3 vdd / 8       clock CML: dcc and cml_clkbuf outputs, every CML clock input
+P       vdd                         about vdd - 0.95 V          predriver outputs into the tx_driver pairs
 ======  ==========================  ==========================  =============================================================
 
-The clock class sits lower than the data class because the clock pair of a latch or selector is stacked under its data pair. Its common mode is dropped in the clock buffer by a shared resistor above the two loads, so the drop costs no current. The clock pairs then switch in triode, which is enough to steer the tail. The predriver widens the swing instead of shifting its high level, because the output pairs need the highest gate level to keep their tails saturated at the lowest pad level. Swing is per side, and differential pairs end in ``p`` and ``n``.
+The clock class sits lower than the data class because the clock pair of a latch or selector is stacked under its data pair. Its common mode is dropped in the clock buffer by a shared resistor above the two loads, so the drop costs no current. The clock pairs then switch in triode, which is enough to steer the tail. The predriver widens the swing instead of shifting its high level, because the output pairs need the highest gate level to keep their tails saturated at the lowest pad level. Swing is per side, and differential pairs end in ``p`` and ``n``. The CML levels are fractions of vdd, because the chip has no other voltage reference (0.225 V and 0.45 V below vdd at 1.8 V for the clock class).
 
 2 Bias
 ------
@@ -25,11 +25,11 @@ The bench feeds a 100 uA reference current into ``ibias`` of ``bias_gen``. ``bia
 ===========  ======================================================  ==========================================
 Line         Unit device                                             Current of the unit
 ===========  ======================================================  ==========================================
-vbn_cml      sky130_fd_pr__nfet_01v8 w=4 l=0.5                       0.4 V over a res_high_po of 4 kohm nominal
+vbn_cml      sky130_fd_pr__nfet_01v8 w=4 l=0.5                       vdd / 4 over a res_high_po of 4 kohm nominal
 vbn_drv      sky130_fd_pr__nfet_01v8 w=4 l=0.5                       258 uA, from the reference, fixed
 ===========  ======================================================  ==========================================
 
-A CML tail of m units carries m times the unit current and has loads of 4 kohm / m, so its swing is 0.4 V per side and follows the load resistor over corners. The unit carries 100 uA at tt. Tails are written as the unit device with ``m=`` inside the cell. A cell is never instantiated with ``m=``, because ngspice then replaces the ``m`` of every device inside it; a cell that comes in sizes takes a ``size`` parameter (the predriver) or is instantiated several times in parallel.
+A CML tail of m units carries m times the unit current and has loads of 4 kohm / m, so its swing is a quarter of vdd per side (0.45 V at 1.8 V) at every corner. The unit carries 112.6 uA at tt. Tails are written as the unit device with ``m=`` inside the cell. A cell is never instantiated with ``m=``, because ngspice then replaces the ``m`` of every device inside it; a cell that comes in sizes takes a ``size`` parameter (the predriver) or is instantiated several times in parallel.
 
 3 Clocks
 --------

@@ -26,3 +26,5 @@ ff, -40 C      39 dB          79 MHz           57 degrees
 =============  =============  ===============  ==============
 
 With 3 pF on the line the margin is still 45 degrees at ff. After a 50 uA step drawn from the line, the line settles within 1 % of the step in 14 ns at tt, 12 ns at ss and -40 C and 11 ns at ff, but in 70 ns at ss and 105 C, where the loop gain is low. A start-up from a 5 ns supply ramp settles in 47 ns at tt and 62 ns at ss and 105 C. Most of that time is the 100 uA reference charging the 2 pF estimate of the driver bias line, which also biases the error amplifier. The loop has no state at zero current. With the line at zero the replica node sits at vdd, which drives the output on. The slow corner remains open until the tail unit of the interface changes (``cml_tail_headroom.rst``).
+
+The output PMOS was later narrowed to 60 um, when the swing reference rose to a quarter of vdd, because the 240 um device held the amplifier at the top of its range at ff, 1.71 V and 105 C. The note on the CML swing at the slow corner gives the loop figures of that version.
