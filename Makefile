@@ -13,7 +13,7 @@ RTL   := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
 LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/cal_search.sv rtl/term_cal.sv \
          rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
-.PHONY: build venv channel rtl lane budget driver taps logic test pytest signoff figures clean
+.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures clean
 
 build: venv channel rtl
 
@@ -65,6 +65,9 @@ taps: build
 
 logic: build
 	$(SIGNOFF) sim $(CONFIG) logic
+
+flow: venv
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # ------------------------------------------------------------------------------
 # Figures of the datasheet, from the last signoff run

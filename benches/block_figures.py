@@ -7,10 +7,10 @@ from model.blocks import BlockFigures
 from model.superpose import TAPS
 from model.taps import FULL_SCALE
 
-# The corrector stays at its typical code until its loop is built, and the
-# termination at its typical 50 ohm code.
+# The corrector stays at its middle code, zero offset, until its loop is
+# built, and the termination at its typical 50 ohm code.
 TERM_CODE = 15
-DCC_CODE  = 64
+DCC_CODE  = 1 << (clock_duty.CODE_BITS - 1)
 
 
 def unit_launch(pulses):

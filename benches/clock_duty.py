@@ -30,7 +30,7 @@ CLOCK_LOW_V    = 0.9
 DATA_SWING_V   = 0.4           # CML data, high level at vdd
 DATA_SOURCE    = 400           # ohm, cml_mux2 output of ser4to2
 REFERENCE_A    = 100e-6
-CODE_BITS      = 7
+CODE_BITS      = 8
 
 # same bias wire estimate as the slice level
 WIRE_BIAS_F    = 50e-15

@@ -50,18 +50,26 @@ class ClockPlan:
         return phase + count * period
 
 
+def code_bits():
+    """Width of the corrector code, kept in the clock duty bench."""
+    # clock_duty imports this module, so the import waits until the first call
+    from benches.clock_duty import CODE_BITS
+    return CODE_BITS
+
+
 @dataclass
 class Codes:
     pre: int
     main: int
     post: int
     term: int
-    dcc: int = 64
+    dcc: int = 128
 
     def bits(self):
         """Static levels of every code pin of tx_slice, by pin name."""
         pins = {}
-        for name, value, width in (("code", self.dcc, 7), ("pre", self.pre, 5), ("main", self.main, 5), ("post", self.post, 5)):
+        for name, value, width in (("code", self.dcc, code_bits()), ("pre", self.pre, 5), ("main", self.main, 5),
+                                   ("post", self.post, 5)):
             if not 0 <= value < 2 ** width:
                 raise ValueError(f"{name} code {value} does not fit {width} bits")
             for bit in range(width):
@@ -194,9 +202,9 @@ def far_end(pairs):
 
 def slice_instance():
     words = " ".join(f"d{bit}" for bit in range(16))
-    codes = " ".join([*(f"code{bit}" for bit in range(6, -1, -1)), *(f"pre{bit}" for bit in range(4, -1, -1)),
-                      *(f"main{bit}" for bit in range(4, -1, -1)), *(f"post{bit}" for bit in range(4, -1, -1)),
-                      *(f"term{leg}" for leg in range(30, -1, -1))])
+    codes = " ".join([*(f"code{bit}" for bit in range(code_bits() - 1, -1, -1)),
+                      *(f"pre{bit}" for bit in range(4, -1, -1)), *(f"main{bit}" for bit in range(4, -1, -1)),
+                      *(f"post{bit}" for bit in range(4, -1, -1)), *(f"term{leg}" for leg in range(30, -1, -1))])
     return f"xslice {words} ck250 ck500 ck1g_ip ck1g_in ck2g_ip ck2g_in {codes} ibias txp txn vdd_ip 0 tx_slice"
 
 

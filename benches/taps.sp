@@ -52,10 +52,10 @@ r2gn src2gn ck2g_in 200
 r1gp src1gp ck1g_ip 200
 r1gn src1gn ck1g_in 200
 
-* corrector at code 64
-vcode6 code6 0 {vdd}
+* corrector at code 128
+vcode7 code7 0 {vdd}
 vcode0 code0 0 0
-xtree ck2g_ip ck2g_in ck1g_ip ck1g_in code6 code0 code0 code0 code0 code0 code0
+xtree ck2g_ip ck2g_in ck1g_ip ck1g_in code7 code0 code0 code0 code0 code0 code0 code0
 + ck2gp ck2gn ck1gp ck1gn vbn vdd 0 clock_tree
 
 * clock pins of a 4:2 stage (ten latches, two selectors) and its wire

@@ -3,7 +3,7 @@
 * dcc    CML clock buffer with a current-steered duty offset
 * ------------------------------------------------------------------------------
 
-.subckt dcc ip in op on code6 code5 code4 code3 code2 code1 code0 vbn vdd vss
+.subckt dcc ip in op on code7 code6 code5 code4 code3 code2 code1 code0 vbn vdd vss
 
 * ------------------------------------------------------------------------------
 * Buffer
@@ -14,7 +14,7 @@
 
 * level shift and loads
 XRC  vdd top vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=16   $ carries the buffer and the whole offset current
-XRLP top op  vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=4   $ 1 kohm at four units: 0.4 V swing, slow edges
+XRLP top op  vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=4   $ 1 kohm at four units: a quarter of vdd, slow edges
 XRLN top on  vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=4
 
 * input pair
@@ -31,17 +31,19 @@ XM3  tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8
 XM4  pbias vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ one unit, tracks the load resistor
 XM5  pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=8 ad=0.3 as=0.3 pd=2.3 ps=2.3   $ lvt: room for the unit below it
 XM6  nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ one eighth of a unit
-XM7  nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=15 ad=0.075 as=0.075 pd=0.8 ps=0.8   $ fifteen cells: 0.9 uA a cell, about 0.18 % of duty a code at tt
+XM7  nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=24 ad=0.075 as=0.075 pd=0.8 ps=0.8   $ 24 cells: 0.62 uA a cell, about 0.14 % of duty a code at tt
 
 * ------------------------------------------------------------------------------
 * Offset DAC
 * ------------------------------------------------------------------------------
 
 * A set bit steers its cells into on, a clear bit into op. The fixed cell
-* always goes to op, so code 64 gives exactly zero offset.
+* always goes to op, so code 128 gives exactly zero offset.
 
 * code complements
-XI6N code6b code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum: static code
+XI7N code7b code7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum: static code
+XI7P code7b code7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI6N code6b code6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI6P code6b code6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XI5N code5b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI5P code5b code5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -56,8 +58,30 @@ XI1P code1b code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 XI0N code0b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI0P code0b code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
+* code line hold
+* The outputs couple into the switch gates, and a moving gate line drags the
+* cell nodes with it. Without a hold capacitor the step from code 191 to 192
+* fell to a tenth of a code, so every line carries 0.5 pF.
+XD7  vss code7  vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 0.5 pF, full while the line is high
+XD7B vss code7b vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD6  vss code6  vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD6B vss code6b vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD5  vss code5  vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD5B vss code5b vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD4  vss code4  vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD4B vss code4b vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD3  vss code3  vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD3B vss code3b vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD2  vss code2  vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD2B vss code2b vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD1  vss code1  vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD1B vss code1b vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD0  vss code0  vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD0B vss code0b vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * current cells, binary weighted
-XC6  cell6 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 ad=0.075 as=0.075 pd=0.8 ps=0.8   $ long: flat current against drain voltage
+XC7  cell7 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=128 ad=0.075 as=0.075 pd=0.8 ps=0.8   $ long: flat current against drain voltage
+XC6  cell6 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=64 ad=0.075 as=0.075 pd=0.8 ps=0.8
 XC5  cell5 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=32 ad=0.075 as=0.075 pd=0.8 ps=0.8
 XC4  cell4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 ad=0.075 as=0.075 pd=0.8 ps=0.8
 XC3  cell3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 ad=0.075 as=0.075 pd=0.8 ps=0.8
@@ -67,6 +91,8 @@ XC0  cell0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145
 XCF  cellf nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * steering switches, one per cell so every cell sees the same drain voltage
+XS7N on code7  cell7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.063 as=0.063 pd=0.72 ps=0.72
+XS7P op code7b cell7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 ad=0.063 as=0.063 pd=0.72 ps=0.72
 XS6N on code6  cell6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.063 as=0.063 pd=0.72 ps=0.72
 XS6P op code6b cell6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=64 ad=0.063 as=0.063 pd=0.72 ps=0.72
 XS5N on code5  cell5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=32 ad=0.063 as=0.063 pd=0.72 ps=0.72

@@ -285,18 +285,19 @@ ff, 1.80 V, 105 C, high      0.463      0.109     -18.25     8.167      0.0310 (
 3 Failures
 ----------
 
-No block stops working at a crossed corner. Every bench ran without a simulation error, the tap order and the 16:4 bit order are free of errors, and the CML latch still latches with a clock-to-output delay of 45 to 66 ps. The blocks that miss a row are listed in the table below.
+No block stops working at a crossed corner. Every bench ran without a simulation error, the tap order and the 16:4 bit order are free of errors, and the CML latch still latches with a clock-to-output delay of 45 to 66 ps. The blocks that missed a row in these runs are listed in the table below. The first four lines were mended later, by the swing reference of ``bias_gen`` and the corrector's eighth bit (sections 3.1 and 3.2), and the CML headroom at one swept point is the miss that the mend brought (section 3.1).
 
 =====================  ==========================  =======================================================
 Block                  Row                         Figure and point
 =====================  ==========================  =======================================================
-cml_latch, bias_gen    ``cml_swing_ff``            0.384 V at ss_cold, 0.389 V at ss_rc_low
-dcc                    ``dcc_range_low``           39.64 % at ff_hot_low, 40.76 % at ss_rc_low
-dcc                    ``dcc_range_high``          59.78 % at ff_hot_low, 58.61 % at ss_rc_low
-dcc                    ``dcc_step``                0.257 % at ff_rc_high
+cml_latch, bias_gen    ``cml_swing_ff``            0.384 V at ss_cold, 0.389 V at ss_rc_low (mended)
+dcc                    ``dcc_range_low``           39.64 % at ff_hot_low, 40.76 % at ss_rc_low (mended)
+dcc                    ``dcc_range_high``          59.78 % at ff_hot_low, 58.61 % at ss_rc_low (mended)
+dcc                    ``dcc_step``                0.257 % at ff_rc_high (mended)
 tx_driver, predriver   ``deemph_floor``            0.0144 dB at ff_hot_low, 0.0154 dB at ff_rc_high,
                                                    0.0310 dB at ff, 1.80 V, 105 C, resistors high
 tx_driver, predriver   ``deemph_span``             7.754 dB at ff, 1.71 V, -40 C, resistors low
+cml_latch, bias_gen    ``cml_headroom_ss``         -0.016 V at ss, 1.80 V, 105 C, resistors low
 =====================  ==========================  =======================================================
 
 3.1 CML swing
@@ -320,7 +321,18 @@ The headroom row also sweeps temperature, and one swept point misses it: ss, 1.8
 3.2 Corrector range and step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The three corrector rows already miss at the sign-off corners and are pending. The crossed corners show that the resistor corner sets the range and the step more than the transistor corner. Low resistors narrow the range with ss transistors as well as with ff (40.76 % and 58.61 % at ss_rc_low), and high resistors make the step largest with ff transistors as well as with ss (0.257 % at ff_rc_high). Both follow the time constant of the corrector's res_high_po loads and their capacitance, which the resistor and capacitor corner moves directly.
+The three corrector rows missed at the sign-off corners with seven code bits. The crossed corners showed that the resistor corner sets the range and the step more than the transistor corner. Low resistors narrowed the range with ss transistors as well as with ff (40.76 % and 58.61 % at ss_rc_low), and high resistors made the step largest with ff transistors as well as with ss (0.257 % at ff_rc_high). Both follow the time constant of the corrector's res_high_po loads and their capacitance, which the resistor and capacitor corner moves directly.
+
+The corrector now has eight code bits at 0.625 of the old cell current (the design note on the corrector's range and step). The same crossed runs then give the figures below (``signoff sim signoff/crossed.toml dcc``, schematic, two periods averaged), and every corrector row is met at all four crossings.
+
+==========  ===========  =============  ================
+Corner      Code 0 (%)   Code 255 (%)   Largest step (%)
+==========  ===========  =============  ================
+ss_cold     30.49        69.22          0.165
+ff_hot_low  32.58        66.98          0.155
+ss_rc_low   34.57        65.21          0.132
+ff_rc_high  28.23        71.22          0.189
+==========  ===========  =============  ================
 
 3.3 De-emphasis floor
 ~~~~~~~~~~~~~~~~~~~~~

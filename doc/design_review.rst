@@ -118,8 +118,8 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - R2-3
      - Six bits could not give the corrector both its range and its step.
      - serious
-     - The corrector code is seven bits wide in the ``dcc`` cell.
-     - ``dcc`` bench, rows ``dcc_range_low``, ``dcc_range_high`` and ``dcc_step``. The DCC register, ``dcc_loop`` and the top's ``dcc_code`` are seven bits wide (``regs_tb``, ``cal_search_tb``, ``logic`` bench).
+     - The corrector code is eight bits wide in the ``dcc`` cell.
+     - ``dcc`` bench, rows ``dcc_range_low``, ``dcc_range_high`` and ``dcc_step``. The DCC register, ``dcc_loop`` and the top's ``dcc_code`` are eight bits wide (``regs_tb``, ``cal_search_tb``, ``logic`` bench).
 
 2 Notes on the findings
 -----------------------

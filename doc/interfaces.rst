@@ -90,7 +90,7 @@ The three full scales add to 28.5 mA, so no code combination takes a pad below i
 7 Ports
 -------
 
-A bus is written bit by bit with its most significant bit first, so ``code[6:0]`` becomes ``code6 ... code0``. The leaf cells have the ports below, in this order.
+A bus is written bit by bit with its most significant bit first, so ``code[7:0]`` becomes ``code7 ... code0``. The leaf cells have the ports below, in this order.
 
 ============  ==========================================================================================================
 Cell          Ports
@@ -101,13 +101,13 @@ cmos2cml      a yp yn vbn vdd vss
 cml_latch     dp dn ckp ckn qp qn vbn vdd vss
 cml_mux2      ap an bp bn ckp ckn yp yn vbn vdd vss
 cml_clkbuf    ip in op on vbn vdd vss
-dcc           ip in op on code6 code5 code4 code3 code2 code1 code0 vbn vdd vss
+dcc           ip in op on code7 code6 code5 code4 code3 code2 code1 code0 vbn vdd vss
 predriver     ip in op on vbn vdd vss
 tx_driver     prep pren mainp mainn postp postn pre4 ... pre0 main4 ... main0 post4 ... post0 term30 ... term0 vbn_drv txp txn vdd vss
 tx_pad        pad core vdd vss
 ============  ==========================================================================================================
 
-The corrector code is seven bits wide, so that one code step stays at most 0.25% of duty over a range of +-8% plus four sigma of comparator offset. The levels have the ports below.
+The corrector code is eight bits wide, so that one code step stays at most 0.25% of duty at the slow corner while the range still covers +-8% plus four sigma of comparator offset at the fast corner. The levels have the ports below.
 
 ============  ==========================================================================================================
 Level         Ports
@@ -115,8 +115,8 @@ Level         Ports
 ser16to4      d0 ... d15 ck250 ck500 q0 q1 q2 q3 vdd vss
 ser4to2       a0 a1 a2 a3 ck1gp ck1gn ep en op on vbn vdd vss
 tap_retime    ep en op on ckp ckn prep pren mainp mainn postp postn vbn vdd vss
-clock_tree    ck2g_ip ck2g_in ck1g_ip ck1g_in code6 ... code0 ck2gp ck2gn ck1gp ck1gn vbn vdd vss
-tx_slice      d0 ... d15 ck250 ck500 ck1g_ip ck1g_in ck2g_ip ck2g_in code6 ... code0 pre4 ... pre0 main4 ... main0 post4 ... post0 term30 ... term0 ibias txp txn vdd vss
+clock_tree    ck2g_ip ck2g_in ck1g_ip ck1g_in code7 ... code0 ck2gp ck2gn ck1gp ck1gn vbn vdd vss
+tx_slice      d0 ... d15 ck250 ck500 ck1g_ip ck1g_in ck2g_ip ck2g_in code7 ... code0 pre4 ... pre0 main4 ... main0 post4 ... post0 term30 ... term0 ibias txp txn vdd vss
 ============  ==========================================================================================================
 
 A cml_latch is transparent while ``ckp`` is above ``ckn``; an instance that is transparent in the low phase swaps the two. A cml_mux2 passes ``a`` while ``ckp`` is above ``ckn``.

@@ -13,15 +13,15 @@ prbs_gen        PRBS7 generator, 32 bits a word                                 
 precoder        duo-binary precoder folded across the word                          32
 ser32to16       32:16 stage, bits 15:0 first                                        32
 prbs_check      self-synchronising PRBS7 checker with an error counter              24
-regs            register block                                                      48
+regs            register block                                                      49
 sequencer       bring-up sequence                                                   6
 cal_search      two binary searches, straight and swapped, and the mean
 term_cal        cal_search for the termination, with tracking in data mode          58
-dcc_loop        cal_search for the corrector                                        49
-cotbin_logic    the top                                                             304
+dcc_loop        cal_search for the corrector                                        53
+cotbin_logic    the top                                                             309
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1586 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1616 cells.
 
 2 Registers
 -----------
@@ -36,7 +36,7 @@ Addr  Name      Access  Bits                                                    
                         [6] term_timeout, [7] duty_timeout
 2     TAPS      rw      [4:0] pre, [9:5] main, [14:10] post                                    31, 0, 0
 3     TERM      rw      [4:0] termination code                                                 15
-4     DCC       rw      [6:0] corrector code                                                   64
+4     DCC       rw      [7:0] corrector code                                                   128
 5     TIMEOUT   rw      [15:0] step limit of each calibration                                  64
 6     PRBS_ERR  r       [15:0] checker error count, saturating                                 0
 ====  ========  ======  =====================================================================  ==============
@@ -63,17 +63,17 @@ Code   State      Action
 
 Each loop searches its code twice, once with the comparator inputs straight and once with them swapped and the decision inverted. A decision of 1 means that the target lies above the code under test (pad resistance above 50 ohm, or duty below 50 %). Each search first tests the two ends of the range and then one bit a step from the top, and its trip code is the first code whose decision is 0. The loop loads the mean of the two trip codes rounded down, because each trip code lies up to one code past its crossing, so the comparator offset cancels and the result lies within one code of the crossing.
 
-The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. A normal calibration takes 14 steps (228 ns) for the termination and 18 steps (1.16 us) for the corrector. The parameters are given in the table below.
+The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. A normal calibration takes 14 steps (228 ns) for the termination and 20 steps (1.28 us) for the corrector. The parameters are given in the table below.
 
 ===========  ====  ========  ==========  ======  ===================================================================
 Loop         Bits  Fallback  Separation  Settle  Reason of the separation limit
 ===========  ====  ========  ==========  ======  ===================================================================
 termination  5     15        7 codes     4       eight sigma of a 5 mV comparator offset at 8 mV a step, plus two
-corrector    7     64        38 codes    16      eight sigma of 5 mV at 8 mV per 1 % of duty and 0.141 % a code
-                                                 (ff, the smallest step), plus two
+corrector    8     128       47 codes    16      eight sigma of 5 mV at 8 mV per 1 % of duty and 0.111 % a code
+                                                 (ff, code 127 to 128, the smallest step), plus two
 ===========  ====  ========  ==========  ======  ===================================================================
 
-The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. The settle times are clock cycles between a code or swap change and the decision. The corrector's two detector sections settle in about 30 ns, and its settle time is 64 ns.
+The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. The settle times are clock cycles between a code or swap change and the decision. The corrector's settle time is 64 ns. Its widest code change, from code 0 to code 255, moves the duty by 44 % at ss, and two detector sections of 5 ns bring that to within half a code (1/550) in about 43 ns.
 
 In data mode the termination loop keeps tracking. Once a microsecond it takes one straight and one swapped decision at its code, and it steps up or down by one only when both agree, so it moves at most one thermometer step per microsecond and holds within the comparator offset of the crossing. A loop that has failed does not track, so a stuck comparator can't walk the fallback code to an end of the range.
 
@@ -85,34 +85,34 @@ The comparator decision is sampled without a synchroniser, so each comparator mu
 5.1 Logic bench
 ~~~~~~~~~~~~~~~
 
-The logic bench (``make logic``) brings the whole top up through its register port on decision tables of the model of the analog side, and checks every register and code against the table's expected code. The model gives the pad resistance against code from the driver bench's figures at tt (67.0 ohm at code 0 and 37.4 ohm at code 31), the sheet factor of res_high_po at each corner and a body coefficient of 5.4e-4 per K. The replica carries 100 uA into 85 times the pad leg against 85 times 50 ohm, which makes one step 8.0 to 8.5 mV near 50 ohm. The corrector's duty moves 0.177, 0.238 and 0.141 % a code at tt, ss and ff, and the detector gives 8 mV per 1 % of duty. Both comparators get an offset as a parameter.
+The logic bench (``make logic``) brings the whole top up through its register port on decision tables of the model of the analog side, and checks every register and code against the table's expected code. The model gives the pad resistance against code from the driver bench's figures at tt (67.0 ohm at code 0 and 37.4 ohm at code 31), the sheet factor of res_high_po at each corner and a body coefficient of 5.4e-4 per K. The replica carries 100 uA into 85 times the pad leg against 85 times 50 ohm, which makes one step 8.0 to 8.5 mV near 50 ohm. The corrector's duty moves 0.144, 0.173 and 0.120 % a code at tt, ss and ff (the mean step from code 0 to code 255), and the detector gives 8 mV per 1 % of duty. Both comparators get an offset as a parameter.
 
-The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 17 cases, 392 checks, 0 failures, 6.1 CPU s).
+The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 17 cases, 392 checks, 0 failures, 5.1 CPU s).
 
 ======  =============  ==============  ============  =============
 Corner  TERM at -40 C  TERM at 105 C   DCC at -40 C  DCC at 105 C
 ======  =============  ==============  ============  =============
-tt      12             16              64            64
-ss      19             24              64            64
-ff      4              8               64            64
+tt      12             16              128           128
+ss      19             24              128           128
+ff      4              8               128           128
 ======  =============  ==============  ============  =============
 
 The other cases of the same run are given in the table below.
 
-==============================  ==================================================  ======  ======  =======
-Case                            Conditions                                          TERM    DCC     Flagged
-==============================  ==================================================  ======  ======  =======
-offset +20 mV, offset -20 mV    tt, both comparators                                13, 13  64, 64  no
-three sigma                     15 mV on both comparators                           14      64      no
-stuck high, stuck low           both comparators                                    15, 15  64, 64  yes
-duty 45 %, duty 55 %            0.5 % buffer error, 20 mV offset                    14, 14  90, 33  no
-range                           resistors 20 % high at ss and 105 C, so no code     15      64      yes
+==============================  ==================================================  ======  ========  =======
+Case                            Conditions                                          TERM    DCC       Flagged
+==============================  ==================================================  ======  ========  =======
+offset +20 mV, offset -20 mV    tt, both comparators                                13, 13  128, 128  no
+three sigma                     15 mV on both comparators                           14      128       no
+stuck high, stuck low           both comparators                                    15, 15  128, 128  yes
+duty 45 %, duty 55 %            0.5 % buffer error, 20 mV offset                    14, 14  159, 90   no
+range                           resistors 20 % high at ss and 105 C, so no code     15      128       yes
                                 reaches 50 ohm
-time-out                        TIMEOUT = 3                                         15      64      yes
-tracking                        ss, calibrated at -40 C, then 105 C and back        19      64      no
-data mode                       PRBS count 0, then 3 after one inserted error,      14      64      no
+time-out                        TIMEOUT = 3                                         15      128       yes
+tracking                        ss, calibrated at -40 C, then 105 C and back        19      128       no
+data mode                       PRBS count 0, then 3 after one inserted error,      14      128       no
                                 override, restart in DATA
-==============================  ==================================================  ======  ======  =======
+==============================  ==================================================  ======  ========  =======
 
 Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
 
@@ -121,7 +121,7 @@ A precoder that drops its carry across the word boundary is a planted fault of t
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 304 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 309 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~
@@ -133,8 +133,8 @@ Testbench       Checks  Main cases
 ==============  ======  ===================================================================================
 prbs_check_tb   120     clean streams of every seed, one flipped bit at each position (3 errors), a flip
                         across the word boundary, enable, clear, saturation
-regs_tb         373     reset values, read back, unused bits, pulses, read-only and out-of-range accesses
-cal_search_tb   10085   843 calibrations: offsets, three sigma, stuck comparators, targets beyond either
+regs_tb         383     reset values, read back, unused bits, pulses, read-only and out-of-range accesses
+cal_search_tb   10301   861 calibrations: offsets, three sigma, stuck comparators, targets beyond either
                         end, separation at and above the limit, step limits, tracking
 sequencer_tb    228     every transition, start in every state, enable low from every state
 ==============  ======  ===================================================================================

@@ -36,9 +36,9 @@ WINDOW_OHM    = (45.0, 55.0)
 # Duty-cycle corrector and detector
 # ------------------------------------------------------------------------------
 
-DUTY_CODES    = 128
-DUTY_MID_CODE = 64
-STEP_PCT      = {"tt": 0.1766, "ss": 0.2376, "ff": 0.141}
+DUTY_CODES    = 256
+DUTY_MID_CODE = 128
+STEP_PCT      = {"tt": 0.1435, "ss": 0.1726, "ff": 0.1198}
 DETECTOR_V    = 8e-3              # per 1 % of duty
 RESIDUAL_PCT  = 1.5
 

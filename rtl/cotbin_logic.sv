@@ -20,7 +20,7 @@ module cotbin_logic #(
     output logic [4:0]  tap_main,
     output logic [4:0]  tap_post,
     output logic [30:0] term_legs,
-    output logic [6:0]  dcc_code,
+    output logic [7:0]  dcc_code,
     input  logic        term_decision,
     input  logic        duty_decision,
     output logic        term_swap,
@@ -45,7 +45,7 @@ module cotbin_logic #(
     logic [4:0]  tap_main_written;
     logic [4:0]  tap_post_written;
     logic [4:0]  term_written;
-    logic [6:0]  dcc_written;
+    logic [7:0]  dcc_written;
     logic [15:0] timeout;
 
     // sequence and loops
@@ -62,7 +62,7 @@ module cotbin_logic #(
     logic        term_timeout;
     logic        duty_timeout;
     logic [4:0]  term_found;
-    logic [6:0]  dcc_found;
+    logic [7:0]  dcc_found;
     logic [4:0]  term_code;
 
     // ------------------------------------------------------------------------------

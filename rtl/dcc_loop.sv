@@ -5,9 +5,9 @@
 `timescale 1ns / 1ps
 
 module dcc_loop #(
-    parameter int FALLBACK         = 64,    // 50 % at tt
-    parameter int SEPARATION_LIMIT = 38,    // eight sigma of 5 mV at 8 mV per 1 % and 0.141 % a code (ff), plus two
-    parameter int SETTLE_CYCLES    = 16     // the detector's two RC sections settle in about 30 ns
+    parameter int FALLBACK         = 128,   // 50 % at tt
+    parameter int SEPARATION_LIMIT = 47,    // eight sigma of 5 mV at 8 mV per 1 % and 0.111 % a code (ff, 127 to 128), plus two
+    parameter int SETTLE_CYCLES    = 16     // two 5 ns sections settle a full-range step to half a code in 43 ns
 ) (
     input  logic        clock,
     input  logic        reset,
@@ -15,7 +15,7 @@ module dcc_loop #(
     input  logic [15:0] step_limit,
     input  logic        decision,
     output logic        swap,
-    output logic [6:0]  code,
+    output logic [7:0]  code,
     output logic        busy,
     output logic        finished,
     output logic        failed,
@@ -23,7 +23,7 @@ module dcc_loop #(
 );
 
     cal_search #(
-        .N                (7),
+        .N                (8),
         .FALLBACK         (FALLBACK),
         .SEPARATION_LIMIT (SEPARATION_LIMIT),
         .SETTLE_CYCLES    (SETTLE_CYCLES)

@@ -26,7 +26,7 @@ module regs (
     output logic [4:0]  tap_main,
     output logic [4:0]  tap_post,
     output logic [4:0]  term_written,
-    output logic [6:0]  dcc_written,
+    output logic [7:0]  dcc_written,
     output logic [15:0] timeout,
 
     // fields in
@@ -37,7 +37,7 @@ module regs (
     input  logic        term_timeout,
     input  logic        duty_timeout,
     input  logic [4:0]  term_found,
-    input  logic [6:0]  dcc_found,
+    input  logic [7:0]  dcc_found,
     input  logic [15:0] prbs_errors
 );
 
@@ -55,7 +55,7 @@ module regs (
 
     localparam logic [4:0]  PRE_RESET     = 5'd31;    // pre tap held at its top
     localparam logic [4:0]  TERM_RESET    = 5'd15;    // 50 ohm at tt
-    localparam logic [6:0]  DCC_RESET     = 7'd64;    // 50 % at tt
+    localparam logic [7:0]  DCC_RESET     = 8'd128;   // 50 % at tt
     localparam logic [15:0] TIMEOUT_RESET = 16'd64;
 
     logic writing;
@@ -79,7 +79,7 @@ module regs (
                                              done, state};
                 TAPS:     read_data[14:0] = {tap_post, tap_main, tap_pre};
                 TERM:     read_data[4:0]  = override ? term_written : term_found;
-                DCC:      read_data[6:0]  = override ? dcc_written : dcc_found;
+                DCC:      read_data[7:0]  = override ? dcc_written : dcc_found;
                 TIMEOUT:  read_data[15:0] = timeout;
                 PRBS_ERR: read_data[15:0] = prbs_errors;
                 default:  ;
@@ -125,7 +125,7 @@ module regs (
                         tap_post     <= write_data[14:10];
                     end
                     TERM:    term_written <= write_data[4:0];
-                    DCC:     dcc_written  <= write_data[6:0];
+                    DCC:     dcc_written  <= write_data[7:0];
                     TIMEOUT: timeout      <= write_data[15:0];
                     default: ;
                 endcase

@@ -82,12 +82,12 @@ def test_replica_signal_sign_and_scale():
 # Corrector
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("corner, step", [("tt", 0.1766), ("ss", 0.2376), ("ff", 0.141)])
+@pytest.mark.parametrize("corner, step", [("tt", 0.1435), ("ss", 0.1726), ("ff", 0.1198)])
 def test_corrector_step(corner, step):
     duty = cal.corrected_duty_pct(corner)
-    assert len(duty) == 128
-    assert (duty[127] - duty[0]) / 127 == pytest.approx(step, abs=1e-9)
-    assert duty[64] == pytest.approx(50.0, abs=1e-9)
+    assert len(duty) == 256
+    assert (duty[255] - duty[0]) / 255 == pytest.approx(step, abs=1e-9)
+    assert duty[128] == pytest.approx(50.0, abs=1e-9)
 
 
 def test_detector_sign_and_scale():
@@ -98,9 +98,9 @@ def test_detector_sign_and_scale():
 def test_input_and_buffer_errors_move_the_true_code():
     low = cal.table("corrector", "tt", 27.0, input_error_pct=-5.0, buffer_error_pct=0.5)
     high = cal.table("corrector", "tt", 27.0, input_error_pct=5.0, buffer_error_pct=0.5)
-    assert low.true_code == 90
-    assert high.true_code == 33
-    assert low.values[90] >= 50.0 > low.values[89]
+    assert low.true_code == 160
+    assert high.true_code == 90
+    assert low.values[160] >= 50.0 > low.values[159]
 
 
 # ------------------------------------------------------------------------------
@@ -126,7 +126,7 @@ def test_true_code_is_the_first_at_or_below_target(corner, temp):
     assert result.reachable
 
 
-@pytest.mark.parametrize("loop, step_v", [("termination", 7.57e-3), ("corrector", 8e-3 * 0.1766)])
+@pytest.mark.parametrize("loop, step_v", [("termination", 7.57e-3), ("corrector", 8e-3 * 0.1435)])
 @pytest.mark.parametrize("offset", [0.02, -0.02])
 def test_offset_moves_trip_codes_apart(loop, step_v, offset):
     clean = cal.table(loop, "tt", 27.0)
@@ -174,9 +174,9 @@ def test_corrector_table_file(tmp_path):
     path = tmp_path / "duty.mem"
     cal.write_table(path, "corrector", "tt", 27.0, stuck="low")
     found = read_words(path)
-    assert len(found) == cal.HEADER_WORDS + 3 * 128
-    assert found[:5] == [128, 64, 0, 48500, 51500]
-    assert found[5 + 3 * 127 + 2] == round((50 + 63 * 0.1766) * 1000)
+    assert len(found) == cal.HEADER_WORDS + 3 * 256
+    assert found[:5] == [256, 128, 0, 48500, 51500]
+    assert found[5 + 3 * 255 + 2] == round((50 + 127 * 0.1435) * 1000)
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import lane_deck
+from benches import clock_duty, lane_deck
 from benches.lane_deck import FIRST_CAPTURE, WORD_PERIOD, ClockPlan, Codes, LaneDeck
 
 
@@ -19,16 +19,16 @@ def deck_with(words, codes=None, aggressors=()):
 
 
 def test_code_bits_are_binary_and_thermometer():
-    bits = Codes(pre=21, main=18, post=1, term=3, dcc=64).bits()
+    bits = Codes(pre=21, main=18, post=1, term=3, dcc=192).bits()
     assert [bits[f"pre{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 1, 0, 1]
     assert [bits[f"main{bit}"] for bit in (4, 3, 2, 1, 0)] == [1, 0, 0, 1, 0]
     assert [bits[f"post{bit}"] for bit in (4, 3, 2, 1, 0)] == [0, 0, 0, 0, 1]
-    assert [bits[f"code{bit}"] for bit in range(6, -1, -1)] == [1, 0, 0, 0, 0, 0, 0]
+    assert [bits[f"code{bit}"] for bit in range(7, -1, -1)] == [1, 1, 0, 0, 0, 0, 0, 0]
     assert [bits[f"term{leg}"] for leg in range(31)] == [1, 1, 1] + [0] * 28
 
 
 @pytest.mark.parametrize("codes", [Codes(32, 0, 0, 0), Codes(0, 32, 0, 0), Codes(0, 0, -1, 0), Codes(0, 0, 0, 32),
-                                   Codes(0, 0, 0, 0, dcc=128)])
+                                   Codes(0, 0, 0, 0, dcc=256), Codes(0, 0, 0, 0, dcc=-1)])
 def test_codes_out_of_range_fail(codes):
     with pytest.raises(ValueError):
         codes.bits()
@@ -38,6 +38,21 @@ def test_code_pins_follow_their_bits():
     lines = lane_deck.code_sources(deck_with([0], Codes(pre=1, main=0, post=0, term=0)))
     assert "rcode_pre0 code_high pre0 1000" in lines
     assert "rcode_pre1 code_low pre1 1000" in lines
+
+
+def test_corrector_width_follows_the_clock_bench():
+    width = clock_duty.CODE_BITS
+    ports = (lane_deck.ROOT / "circuits" / "dcc.spice").read_text().split(".subckt dcc ")[1].splitlines()[0].split()
+    assert [port for port in ports if port.startswith("code")] == [f"code{bit}" for bit in range(width - 1, -1, -1)]
+
+    instance = lane_deck.slice_instance().split()
+    assert [pin for pin in instance if pin.startswith("code")] == [f"code{bit}" for bit in range(width - 1, -1, -1)]
+    top = Codes(0, 0, 0, 0, dcc=2 ** width - 1).bits()
+    assert [top[f"code{bit}"] for bit in range(width)] == [1] * width
+    assert Codes(0, 0, 0, 0).dcc == 2 ** (width - 1)
+
+    with pytest.raises(ValueError, match="outside"):
+        clock_duty.simulate("header.spice", "cells.spice", Path("."), 2 ** width, 1.8)
 
 
 def pwl_edges(line):

@@ -19,8 +19,8 @@ NAMES = ["tt_m40", "timeout"]
 
 
 def bench_lines(**changes):
-    figures = {"term_code_tt_m40": 12, "dcc_code_tt_m40": 65, "term_code_timeout": 15,
-               "dcc_code_timeout": 64, "cases": 2, "decoded_errors_first_bit": 0, "decoded_errors_other_bits": 0,
+    figures = {"term_code_tt_m40": 12, "dcc_code_tt_m40": 129, "term_code_timeout": 15,
+               "dcc_code_timeout": 128, "cases": 2, "decoded_errors_first_bit": 0, "decoded_errors_other_bits": 0,
                "failures": 0, "checks": 40, "cal_fail_flagged": 1}
     end = changes.pop("end", "logic_tb: PASS")
     figures |= changes
@@ -28,7 +28,7 @@ def bench_lines(**changes):
 
 
 def reset_lines():
-    return ["reset_unknown_outputs = 0", "reset_value_mismatches = 0", "reset_register_bits = 304",
+    return ["reset_unknown_outputs = 0", "reset_value_mismatches = 0", "reset_register_bits = 309",
             "logic_reset_tb: PASS"]
 
 
@@ -45,7 +45,7 @@ def test_parser_reads_counts_and_codes():
     figures, misses = logic.parse_bench(bench_lines(), NAMES)
     assert misses == []
     assert figures["checks"] == 40 and figures["cal_fail_flagged"] == 1
-    assert figures["term_code_tt_m40"] == 12 and figures["dcc_code_timeout"] == 64
+    assert figures["term_code_tt_m40"] == 12 and figures["dcc_code_timeout"] == 128
     assert logic.parse_reset(reset_lines())["reset_unknown_outputs"] == 0
 
 
@@ -98,6 +98,9 @@ def test_parser_rejects_inconsistent_counts():
         logic.parse_bench(bench_lines(checks=0), NAMES)
     with pytest.raises(logic.LogicBenchError, match="not a code"):
         logic.parse_bench(bench_lines(term_code_tt_m40=32), NAMES)
+    with pytest.raises(logic.LogicBenchError, match="not a code"):
+        logic.parse_bench(bench_lines(dcc_code_tt_m40=256), NAMES)
+    assert logic.parse_bench(bench_lines(dcc_code_tt_m40=255), NAMES)[0]["dcc_code_tt_m40"] == 255
 
 
 def test_reset_parser_rejects_missing_and_garbled_lines():
@@ -158,7 +161,7 @@ def test_bench_passes_and_prints_every_figure(tmp_path):
             name = logic.point_name(corner, temp)
             true_code = calibration.table("termination", corner, temp).true_code
             assert abs(int(figures[f"term_code_{name}"]) - true_code) <= 1
-            assert abs(int(figures[f"dcc_code_{name}"]) - 64) <= 1
+            assert abs(int(figures[f"dcc_code_{name}"]) - 128) <= 1
     assert figures["term_code_tt_m40"] == "12" and figures["term_code_ss_105"] == "24"
 
     assert (tmp_path / logic.CASE_FILE).is_file()

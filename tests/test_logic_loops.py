@@ -19,12 +19,12 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 # flip-flops expected after synthesis
 FLOPS = {
     "term_cal": 58,
-    "dcc_loop": 49,
+    "dcc_loop": 53,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
 TERM_STEPS  = 2 * (5 + 2)
-DUTY_STEPS  = 2 * (7 + 2)
+DUTY_STEPS  = 2 * (8 + 2)
 TERM_SETTLE = 4
 DUTY_SETTLE = 16
 

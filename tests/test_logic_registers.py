@@ -21,11 +21,11 @@ BENCHES = {
 # flip-flops expected after synthesis
 FLOPS = {
     "prbs_check": 7 + 1 + 16,
-    "regs":       3 + 2 + 15 + 5 + 7 + 16,
+    "regs":       3 + 2 + 15 + 5 + 8 + 16,
 }
 
 PRBS_CHECKS = 120
-REGS_CHECKS = 373
+REGS_CHECKS = 383
 CLEAN_BITS  = 3 * 127 * 32
 
 
@@ -227,10 +227,10 @@ MUTATIONS = {
         "override ? term_written : term_found;",
         "term_found;",
         "regs"),
-    "dcc_six_bits": (
+    "dcc_seven_bits": (
         "regs.sv",
-        "dcc_written  <= write_data[6:0];",
-        "dcc_written  <= {1'b0, write_data[5:0]};",
+        "dcc_written  <= write_data[7:0];",
+        "dcc_written  <= {1'b0, write_data[6:0]};",
         "regs"),
     "taps_swapped": (
         "regs.sv",

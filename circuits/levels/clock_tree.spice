@@ -3,7 +3,7 @@
 * clock_tree    Duty corrector and CML clock buffers
 * ------------------------------------------------------------------------------
 
-.subckt clock_tree ck2g_ip ck2g_in ck1g_ip ck1g_in code6 code5 code4 code3 code2 code1 code0
+.subckt clock_tree ck2g_ip ck2g_in ck1g_ip ck1g_in code7 code6 code5 code4 code3 code2 code1 code0
 + ck2gp ck2gn ck1gp ck1gn vbn vdd vss
 
 * ------------------------------------------------------------------------------
@@ -12,7 +12,7 @@
 
 * Buffers in parallel stand for one wide buffer. An instance m would replace
 * the device counts inside the cell in ngspice, so it is never used here.
-xdcc ck2g_ip ck2g_in dccp dccn code6 code5 code4 code3 code2 code1 code0 vbn vdd vss dcc
+xdcc ck2g_ip ck2g_in dccp dccn code7 code6 code5 code4 code3 code2 code1 code0 vbn vdd vss dcc
 
 xa0 dccp dccn midp midn vbn vdd vss cml_clkbuf
 xa1 dccp dccn midp midn vbn vdd vss cml_clkbuf

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt tx_slice d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck250 ck500
-+ ck1g_ip ck1g_in ck2g_ip ck2g_in code6 code5 code4 code3 code2 code1 code0
++ ck1g_ip ck1g_in ck2g_ip ck2g_in code7 code6 code5 code4 code3 code2 code1 code0
 + pre4 pre3 pre2 pre1 pre0 main4 main3 main2 main1 main0 post4 post3 post2 post1 post0
 + term30 term29 term28 term27 term26 term25 term24 term23 term22 term21 term20 term19 term18 term17
 + term16 term15 term14 term13 term12 term11 term10 term9 term8 term7 term6 term5 term4 term3 term2
@@ -15,7 +15,7 @@
 * ------------------------------------------------------------------------------
 
 xbias ibias vbn_cml vbn_drv vdd vss bias_gen
-xclock ck2g_ip ck2g_in ck1g_ip ck1g_in code6 code5 code4 code3 code2 code1 code0
+xclock ck2g_ip ck2g_in ck1g_ip ck1g_in code7 code6 code5 code4 code3 code2 code1 code0
 + ck2gp ck2gn ck1gp ck1gn vbn_cml vdd vss clock_tree
 
 * ------------------------------------------------------------------------------

@@ -95,7 +95,7 @@ module cal_search_tb;
     logic [15:0] duty_limit = 16'(TIMEOUT);
     logic        duty_decision;
     logic        duty_swap;
-    logic [6:0]  duty_code;
+    logic [7:0]  duty_code;
     logic        duty_busy;
     logic        duty_finished;
     logic        duty_failed;
@@ -176,7 +176,7 @@ module cal_search_tb;
     );
 
     comparator_model #(
-        .N             (7),
+        .N             (8),
         .SETTLE_CYCLES (16)
     ) duty_comparator (
         .clock    (clock),
@@ -213,19 +213,19 @@ module cal_search_tb;
     // ------------------------------------------------------------------------------
 
     function automatic int top_of(input int loop);
-        return loop == TERM ? 31 : 127;
+        return loop == TERM ? 31 : 255;
     endfunction
 
     function automatic int width_of(input int loop);
-        return loop == TERM ? 5 : 7;
+        return loop == TERM ? 5 : 8;
     endfunction
 
     function automatic int fallback_of(input int loop);
-        return loop == TERM ? 15 : 64;
+        return loop == TERM ? 15 : 128;
     endfunction
 
     function automatic int separation_of(input int loop);
-        return loop == TERM ? 7 : 38;
+        return loop == TERM ? 7 : 47;
     endfunction
 
     function automatic int code_of(input int loop);
@@ -488,7 +488,7 @@ module cal_search_tb;
         @(posedge clock);
         @(negedge clock);
         reset = 1'b0;
-        check(term_code == 15 && duty_code == 64 && term_swap === 1'b0 && duty_swap === 1'b0,
+        check(term_code == 15 && duty_code == 128 && term_swap === 1'b0 && duty_swap === 1'b0,
               $sformatf("reset: codes %0d and %0d, swaps %b %b",
                         term_code, duty_code, term_swap, duty_swap));
         check({term_busy, term_finished, term_failed, term_timed_out,
@@ -499,11 +499,11 @@ module cal_search_tb;
         calibrate_near(TERM, 17.3, 0.0, "term normal");
         term_steps  = found_steps;
         term_cycles = found_cycles;
-        calibrate_near(DUTY, 70.6, 0.0, "duty normal");
+        calibrate_near(DUTY, 141.2, 0.0, "duty normal");
         duty_steps  = found_steps;
         duty_cycles = found_cycles;
         check(term_steps == 2 * (5 + 2), $sformatf("term steps %0d", term_steps));
-        check(duty_steps == 2 * (7 + 2), $sformatf("duty steps %0d", duty_steps));
+        check(duty_steps == 2 * (8 + 2), $sformatf("duty steps %0d", duty_steps));
 
         // no offset, 20 mV and three sigma, both signs
         sweep(TERM,  0.0,   0.23, "term");
@@ -511,31 +511,31 @@ module cal_search_tb;
         sweep(TERM, -2.5,   0.23, "term");
         sweep(TERM,  1.875, 0.23, "term");
         sweep(TERM, -1.875, 0.23, "term");
-        sweep(DUTY,  0.0,   2.37, "duty");
-        sweep(DUTY,  14.0,  2.37, "duty");
-        sweep(DUTY, -14.0,  2.37, "duty");
-        sweep(DUTY,  10.6,  2.37, "duty");
-        sweep(DUTY, -10.6,  2.37, "duty");
+        sweep(DUTY,  0.0,   4.73, "duty");
+        sweep(DUTY,  17.4,  4.73, "duty");
+        sweep(DUTY, -17.4,  4.73, "duty");
+        sweep(DUTY,  13.1,  4.73, "duty");
+        sweep(DUTY, -13.1,  4.73, "duty");
 
         // comparator stuck
         calibrate(TERM, 17.3, 0.0, HIGH, TIMEOUT, "term stuck high");
         check(found_failed == 1 && found_code == 15, "term stuck high: no fallback");
         calibrate(TERM, 17.3, 0.0, LOW,  TIMEOUT, "term stuck low");
         check(found_failed == 1 && found_code == 15, "term stuck low: no fallback");
-        calibrate(DUTY, 70.6, 0.0, HIGH, TIMEOUT, "duty stuck high");
-        check(found_failed == 1 && found_code == 64, "duty stuck high: no fallback");
-        calibrate(DUTY, 70.6, 0.0, LOW,  TIMEOUT, "duty stuck low");
-        check(found_failed == 1 && found_code == 64, "duty stuck low: no fallback");
+        calibrate(DUTY, 141.2, 0.0, HIGH, TIMEOUT, "duty stuck high");
+        check(found_failed == 1 && found_code == 128, "duty stuck high: no fallback");
+        calibrate(DUTY, 141.2, 0.0, LOW,  TIMEOUT, "duty stuck low");
+        check(found_failed == 1 && found_code == 128, "duty stuck low: no fallback");
 
         // target out of range
         calibrate(TERM,  33.4, 0.0, HEALTHY, TIMEOUT, "term above the top");
         check(found_failed == 1 && found_code == 15, "term above the top: no fallback");
         calibrate(TERM,  -1.6, 0.0, HEALTHY, TIMEOUT, "term below 0");
         check(found_failed == 1 && found_code == 15, "term below 0: no fallback");
-        calibrate(DUTY, 131.5, 0.0, HEALTHY, TIMEOUT, "duty above the top");
-        check(found_failed == 1 && found_code == 64, "duty above the top: no fallback");
+        calibrate(DUTY, 259.5, 0.0, HEALTHY, TIMEOUT, "duty above the top");
+        check(found_failed == 1 && found_code == 128, "duty above the top: no fallback");
         calibrate(DUTY,  -2.2, 0.0, HEALTHY, TIMEOUT, "duty below 0");
-        check(found_failed == 1 && found_code == 64, "duty below 0: no fallback");
+        check(found_failed == 1 && found_code == 128, "duty below 0: no fallback");
 
         // separation at and beyond the limit
         calibrate(TERM, 15.3,  4.0, HEALTHY, TIMEOUT, "term offset +4");
@@ -547,14 +547,14 @@ module cal_search_tb;
         calibrate(TERM, 15.0,  3.5, HEALTHY, TIMEOUT, "term separation 7");
         check(found_failed == 0 && found_straight - found_swapped == 7,
               "term separation 7: flagged");
-        calibrate(DUTY, 60.5, 19.0, HEALTHY, TIMEOUT, "duty separation 38");
-        check(found_failed == 0 && found_straight - found_swapped == 38,
-              "duty separation 38: flagged");
-        calibrate(DUTY, 60.0, 19.5, HEALTHY, TIMEOUT, "duty separation 39");
-        check(found_failed == 1 && found_straight - found_swapped == 39,
-              "duty separation 39: not flagged");
-        calibrate(DUTY, 60.0, -20.0, HEALTHY, TIMEOUT, "duty offset -20");
-        check(found_failed == 1, "duty offset -20: not flagged");
+        calibrate(DUTY, 120.0, 23.5, HEALTHY, TIMEOUT, "duty separation 47");
+        check(found_failed == 0 && found_straight - found_swapped == 47,
+              "duty separation 47: flagged");
+        calibrate(DUTY, 120.5, 24.0, HEALTHY, TIMEOUT, "duty separation 48");
+        check(found_failed == 1 && found_straight - found_swapped == 48,
+              "duty separation 48: not flagged");
+        calibrate(DUTY, 120.0, -24.0, HEALTHY, TIMEOUT, "duty offset -24");
+        check(found_failed == 1, "duty offset -24: not flagged");
 
         // A comparator that reads 0 at the top code in the range-end test and
         // 1 at every probe after it, the top code among them, must not wrap the
@@ -585,22 +585,22 @@ module cal_search_tb;
         calibrate(TERM, 17.3, 0.0, HEALTHY, 0, "term limit 0");
         check(found_failed == 1 && found_timed_out == 1 && found_code == 15,
               "term limit 0: no time-out");
-        calibrate(DUTY, 70.6, 0.0, HEALTHY, 18, "duty limit 18");
-        check(found_failed == 0 && found_timed_out == 0, "duty limit 18: flagged");
-        calibrate(DUTY, 70.6, 0.0, HEALTHY, 17, "duty limit 17");
-        check(found_failed == 1 && found_timed_out == 1 && found_code == 64,
-              "duty limit 17: no time-out");
-        calibrate(DUTY, 70.6, 0.0, HEALTHY, 3, "duty limit 3");
-        check(found_failed == 1 && found_timed_out == 1 && found_code == 64,
+        calibrate(DUTY, 141.2, 0.0, HEALTHY, 20, "duty limit 20");
+        check(found_failed == 0 && found_timed_out == 0, "duty limit 20: flagged");
+        calibrate(DUTY, 141.2, 0.0, HEALTHY, 19, "duty limit 19");
+        check(found_failed == 1 && found_timed_out == 1 && found_code == 128,
+              "duty limit 19: no time-out");
+        calibrate(DUTY, 141.2, 0.0, HEALTHY, 3, "duty limit 3");
+        check(found_failed == 1 && found_timed_out == 1 && found_code == 128,
               "duty limit 3: no time-out");
 
         // a good run clears the flags of a failed one
         calibrate(TERM, 17.3, 0.0, HEALTHY, 13, "term before clear");
         calibrate_near(TERM, 9.6, 0.0, "term after a time-out");
-        calibrate(DUTY, 70.6, 0.0, LOW, TIMEOUT, "duty before clear");
-        calibrate_near(DUTY, 40.2, 0.0, "duty after a stuck comparator");
-        calibrate(DUTY, 70.6, 0.0, HEALTHY, 17, "duty time-out before clear");
-        calibrate_near(DUTY, 88.9, -6.0, "duty after a time-out");
+        calibrate(DUTY, 141.2, 0.0, LOW, TIMEOUT, "duty before clear");
+        calibrate_near(DUTY, 80.4, 0.0, "duty after a stuck comparator");
+        calibrate(DUTY, 141.2, 0.0, HEALTHY, 19, "duty time-out before clear");
+        calibrate_near(DUTY, 177.8, -7.4, "duty after a time-out");
 
         // a run while busy starts again
         set_comparator(TERM, 8.7, 0.0, HIGH);

@@ -29,7 +29,7 @@ module logic_reset_tb;
     logic [4:0]  tap_main;
     logic [4:0]  tap_post;
     logic [30:0] term_legs;
-    logic [6:0]  dcc_code;
+    logic [7:0]  dcc_code;
     logic        term_swap;
     logic        duty_swap;
     logic [15:0] reference_word;
@@ -128,7 +128,7 @@ module logic_reset_tb;
         output_is("tap_main", tap_main, 64'd0, 5, cycle);
         output_is("tap_post", tap_post, 64'd0, 5, cycle);
         output_is("term_legs", term_legs, LEGS_RESET, 31, cycle);
-        output_is("dcc_code", dcc_code, 64'd64, 7, cycle);
+        output_is("dcc_code", dcc_code, 64'd128, 8, cycle);
         output_is("term_swap", term_swap, 64'd0, 1, cycle);
         output_is("duty_swap", duty_swap, 64'd0, 1, cycle);
 
@@ -161,7 +161,7 @@ module logic_reset_tb;
         register_is_known("registers.tap_main", dut.registers.tap_main, 5, cycle);
         register_is_known("registers.tap_post", dut.registers.tap_post, 5, cycle);
         register_is_known("registers.term_written", dut.registers.term_written, 5, cycle);
-        register_is_known("registers.dcc_written", dut.registers.dcc_written, 7, cycle);
+        register_is_known("registers.dcc_written", dut.registers.dcc_written, 8, cycle);
         register_is_known("registers.timeout", dut.registers.timeout, 16, cycle);
 
         // sequencer
@@ -203,22 +203,22 @@ module logic_reset_tb;
         // corrector search
         register_is_known("duty_loop.search.state", dut.duty_loop.search.state, 2, cycle);
         register_is_known("duty_loop.search.phase", dut.duty_loop.search.phase, 2, cycle);
-        register_is_known("duty_loop.search.probe", dut.duty_loop.search.probe, 7, cycle);
+        register_is_known("duty_loop.search.probe", dut.duty_loop.search.probe, 8, cycle);
         register_is_known("duty_loop.search.settle_count", dut.duty_loop.search.settle_count,
                           $bits(dut.duty_loop.search.settle_count), cycle);
         register_is_known("duty_loop.search.steps", dut.duty_loop.search.steps,
                           $bits(dut.duty_loop.search.steps), cycle);
         register_is_known("duty_loop.search.range_end", dut.duty_loop.search.range_end, 1, cycle);
         register_is_known("duty_loop.search.swap", dut.duty_loop.search.swap, 1, cycle);
-        register_is_known("duty_loop.search.code", dut.duty_loop.search.code, 7, cycle);
+        register_is_known("duty_loop.search.code", dut.duty_loop.search.code, 8, cycle);
         register_is_known("duty_loop.search.busy", dut.duty_loop.search.busy, 1, cycle);
         register_is_known("duty_loop.search.finished", dut.duty_loop.search.finished, 1, cycle);
         register_is_known("duty_loop.search.failed", dut.duty_loop.search.failed, 1, cycle);
         register_is_known("duty_loop.search.timed_out", dut.duty_loop.search.timed_out, 1, cycle);
         register_is_known("duty_loop.search.trip_straight", dut.duty_loop.search.trip_straight,
-                          8, cycle);
+                          9, cycle);
         register_is_known("duty_loop.search.trip_swapped", dut.duty_loop.search.trip_swapped,
-                          8, cycle);
+                          9, cycle);
     endtask
 
     // ------------------------------------------------------------------------------

@@ -13,9 +13,9 @@ module logic_tb;
 
     localparam int  HEADER         = 5;
     localparam int  TERM_CODES     = 32;
-    localparam int  DUTY_CODES     = 128;
+    localparam int  DUTY_CODES     = 256;
     localparam int  TERM_FALLBACK  = 15;
-    localparam int  DUTY_FALLBACK  = 64;
+    localparam int  DUTY_FALLBACK  = 128;
     localparam int  POLL_LIMIT     = 4000;     // STATUS reads while waiting for a state
     localparam int  TRACK_POLLS    = 1500;     // 12 us to come within one code
     localparam int  HOLD_CYCLES    = 500;      // then 2 us more at the new point
@@ -54,7 +54,7 @@ module logic_tb;
     logic [15:0] reference_word;
     logic [4:0]  tap_pre, tap_main, tap_post;
     logic [30:0] term_legs;
-    logic [6:0]  dcc_code;
+    logic [7:0]  dcc_code;
     logic        term_decision = 1'b0;
     logic        duty_decision = 1'b0;
     logic        term_swap, duty_swap;
@@ -114,7 +114,7 @@ module logic_tb;
         return term_words[HEADER + 3 * thermometer_code(legs) + int'(swap)][0];
     endfunction
 
-    function automatic logic duty_table_bit(input logic [6:0] code, input logic swap);
+    function automatic logic duty_table_bit(input logic [7:0] code, input logic swap);
         if ((^{code, swap}) === 1'bx)
             return 1'bx;
         return duty_words[HEADER + 3 * int'(code) + int'(swap)][0];
@@ -192,7 +192,7 @@ module logic_tb;
     // The outputs are taken at the same instant as the read data, so that a
     // tracking step cannot fall between them.
     logic [30:0] legs_seen;
-    logic [6:0]  dcc_seen;
+    logic [7:0]  dcc_seen;
 
     task automatic access(input logic write, input logic [2:0] address, input logic [31:0] data,
                           output logic [31:0] read);
@@ -413,9 +413,9 @@ module logic_tb;
 
         // corrector code
         read_register(DCC, data);
-        duty_code = data[6:0];
-        check(data[31:7] == '0, $sformatf("%s: DCC unused bits read %h", name, data[31:7]));
-        check(dcc_seen === data[6:0], $sformatf("%s: dcc_code %0d differs from DCC %0d", name, dcc_seen, data[6:0]));
+        duty_code = data[7:0];
+        check(data[31:8] == '0, $sformatf("%s: DCC unused bits read %h", name, data[31:8]));
+        check(dcc_seen === data[7:0], $sformatf("%s: dcc_code %0d differs from DCC %0d", name, dcc_seen, data[7:0]));
         check_code(name, 1'b0, duty_code, duty_fail);
 
         // taps, step limit and checker
@@ -535,7 +535,7 @@ module logic_tb;
         logic [31:0] data;
 
         write_register(TERM, 32'd7);
-        write_register(DCC, 32'd100);
+        write_register(DCC, 32'd200);
         write_register(CTRL, ENABLE | PRBS_ON | OVERRIDE);
         read_register(CTRL, data);
         check(data == (ENABLE | PRBS_ON | OVERRIDE), $sformatf("%s: CTRL reads %h", name, data));
@@ -543,15 +543,15 @@ module logic_tb;
         check(data == 7 && legs_seen === thermometer(7),
               $sformatf("%s: TERM %0d and legs %b under override, written 7", name, data, legs_seen));
         read_register(DCC, data);
-        check(data == 100 && dcc_seen === 7'd100,
-              $sformatf("%s: DCC %0d and dcc_code %0d under override, written 100", name, data, dcc_seen));
+        check(data == 200 && dcc_seen === 8'd200,
+              $sformatf("%s: DCC %0d and dcc_code %0d under override, written 200", name, data, dcc_seen));
 
         write_register(CTRL, ENABLE | PRBS_ON);
         read_register(TERM, data);
         check(data[31:5] == '0 && legs_seen === thermometer(data[4:0]),
               $sformatf("%s: TERM %0d and legs %b after override", name, data, legs_seen));
         read_register(DCC, data);
-        check(data == duty_found && dcc_seen === 7'(duty_found),
+        check(data == duty_found && dcc_seen === 8'(duty_found),
               $sformatf("%s: DCC %0d and dcc_code %0d after override, found %0d", name, data, dcc_seen, duty_found));
     endtask
 

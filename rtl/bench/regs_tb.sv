@@ -42,7 +42,7 @@ module regs_tb;
     logic [4:0]  tap_main;
     logic [4:0]  tap_post;
     logic [4:0]  term_written;
-    logic [6:0]  dcc_written;
+    logic [7:0]  dcc_written;
     logic [15:0] timeout;
 
     logic [2:0]  state        = '0;
@@ -52,7 +52,7 @@ module regs_tb;
     logic        term_timeout = 1'b0;
     logic        duty_timeout = 1'b0;
     logic [4:0]  term_found   = 5'd9;
-    logic [6:0]  dcc_found    = 7'd77;
+    logic [7:0]  dcc_found    = 8'd177;
     logic [15:0] prbs_errors  = '0;
 
     int checks        = 0;
@@ -101,7 +101,7 @@ module regs_tb;
     );
 
     // fields out, in one vector
-    function automatic logic [47:0] fields();
+    function automatic logic [48:0] fields();
         return {enable, prbs_on, override, insert_error, start, tap_pre, tap_main, tap_post,
                 term_written, dcc_written, timeout};
     endfunction
@@ -169,7 +169,7 @@ module regs_tb;
                                   input logic [2:0] where);
         logic [31:0] read_value;
         logic        error;
-        logic [47:0] held;
+        logic [48:0] held;
         logic [6:0][31:0] image_before;
         logic [6:0][31:0] image_after;
         read_all(image_before);
@@ -194,7 +194,7 @@ module regs_tb;
     task automatic write_map(input string label, input logic [31:0] control,
                              input logic [4:0] pre, input logic [4:0] main,
                              input logic [4:0] post, input logic [4:0] term,
-                             input logic [6:0] dcc, input logic [15:0] limit,
+                             input logic [7:0] dcc, input logic [15:0] limit,
                              input logic [31:0] unused);
         logic [31:0] taps;
         logic        with_override;
@@ -204,7 +204,7 @@ module regs_tb;
         write_register(CTRL, control | (unused & ~32'h1f));
         write_register(TAPS, taps | (unused & ~32'h7fff));
         write_register(TERM, {27'd0, term} | (unused & ~32'h1f));
-        write_register(DCC, {25'd0, dcc} | (unused & ~32'h7f));
+        write_register(DCC, {24'd0, dcc} | (unused & ~32'hff));
         write_register(TIMEOUT, {16'd0, limit} | (unused & ~32'hffff));
 
         expect_read({label, ", CTRL"}, CTRL, control & 32'h0d);
@@ -268,19 +268,19 @@ module regs_tb;
         expect_read("reset STATUS", STATUS, 32'd0);
         expect_read("reset TAPS", TAPS, 32'd31);
         expect_read("reset TERM without override", TERM, 32'd9);
-        expect_read("reset DCC without override", DCC, 32'd77);
+        expect_read("reset DCC without override", DCC, 32'd177);
         expect_read("reset TIMEOUT", TIMEOUT, 32'd64);
         expect_read("reset PRBS_ERR", PRBS_ERR, 32'd0);
         expect_value("reset fields out", fields(),
-                     {5'b00000, 5'd31, 5'd0, 5'd0, 5'd15, 7'd64, 16'd64});
+                     {5'b00000, 5'd31, 5'd0, 5'd0, 5'd15, 8'd128, 16'd64});
         write_register(CTRL, OVERRIDE);
         expect_read("reset TERM with override", TERM, 32'd15);
-        expect_read("reset DCC with override", DCC, 32'd64);
+        expect_read("reset DCC with override", DCC, 32'd128);
 
         // read back of every rw register
-        write_map("first", ENABLE | OVERRIDE, 5'd5, 5'd17, 5'd26, 5'd23, 7'd101, 16'hbeef, '1);
-        write_map("second", PRBS_ON | OVERRIDE, 5'd22, 5'd9, 5'd3, 5'd6, 7'd38, 16'h4172, '1);
-        write_map("no override", ENABLE | PRBS_ON, 5'd12, 5'd30, 5'd1, 5'd19, 7'd3, 16'h0a05, '0);
+        write_map("first", ENABLE | OVERRIDE, 5'd5, 5'd17, 5'd26, 5'd23, 8'd229, 16'hbeef, '1);
+        write_map("second", PRBS_ON | OVERRIDE, 5'd22, 5'd9, 5'd3, 5'd6, 8'd38, 16'h4172, '1);
+        write_map("no override", ENABLE | PRBS_ON, 5'd12, 5'd30, 5'd1, 5'd19, 8'd131, 16'h0a05, '0);
         write_map("all ones", ENABLE | PRBS_ON | OVERRIDE, '1, '1, '1, '1, '1, '1, '1);
         write_map("all zeros", '0, '0, '0, '0, '0, '0, '0, '0);
 
@@ -299,12 +299,12 @@ module regs_tb;
         prbs_errors = '0;
         write_register(TERM, 32'd21);
         write_register(DCC, 32'd90);
-        for (int k = 0; k < 7; k++) begin
+        for (int k = 0; k < 8; k++) begin
             term_found = (k < 5) ? 5'd1 << k : 5'd0;
-            dcc_found  = 7'd1 << k;
+            dcc_found  = 8'd1 << k;
             write_register(CTRL, '0);
             expect_read($sformatf("TERM found bit %0d", k), TERM, {27'd0, term_found});
-            expect_read($sformatf("DCC found bit %0d", k), DCC, {25'd0, dcc_found});
+            expect_read($sformatf("DCC found bit %0d", k), DCC, {24'd0, dcc_found});
             write_register(CTRL, OVERRIDE);
             expect_read($sformatf("TERM written beside bit %0d", k), TERM, 32'd21);
             expect_read($sformatf("DCC written beside bit %0d", k), DCC, 32'd90);

@@ -10,7 +10,7 @@ module termination_tb;
     localparam real DECISION_NS = 1.0;      // comparator answer after a code or swap change
     localparam int  HEADER      = 5;
     localparam int  TERM_CODES  = 32;
-    localparam int  DUTY_MID    = 64;
+    localparam int  DUTY_MID    = 128;
     localparam int  POLL_LIMIT  = 4000;
     localparam int  TRACK_NS    = 40000;    // 31 tracking steps at one a microsecond, and more
 
@@ -37,7 +37,7 @@ module termination_tb;
     logic [15:0] word_out;
     logic [4:0]  tap_pre, tap_main, tap_post;
     logic [30:0] term_legs;
-    logic [6:0]  dcc_code;
+    logic [7:0]  dcc_code;
     logic        term_decision = 1'b0;
     logic        duty_decision = 1'b0;
     logic        term_swap, duty_swap;
