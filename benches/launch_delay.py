@@ -6,6 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from benches.clock_duty import CODE_BITS
+
 ROOT = Path(__file__).resolve().parent.parent
 HALF_PERIOD = 250e-12
 FIRST_EDGE = 1.0e-9          # first bench falling crossing of the 2 GHz clock
@@ -25,6 +27,7 @@ def deck(header, netlist, vdd):
     edge = 30e-12
     # the lone E bit straddles the rising crossing half a period after a capturing falling edge
     start = FIRST_EDGE + SET_SLOT * period - HALF_PERIOD - edge / 2
+    mid_code = " ".join(["code_high"] + ["code_low"] * (CODE_BITS - 1))
     return f"""* launch delay
 .include "{header}"
 .include "{netlist}"
@@ -45,7 +48,7 @@ vslow ck1g_ip 0 {high}
 vslown ck1g_in 0 {low}
 vcode_high code_high 0 {{vdd}}
 vcode_low code_low 0 0
-xtree ck2g_ip ck2g_in ck1g_ip ck1g_in code_high code_low code_low code_low code_low code_low code_low
+xtree ck2g_ip ck2g_in ck1g_ip ck1g_in {mid_code}
 + ck2gp ck2gn ck1gp ck1gn vbn vdd 0 clock_tree
 
 * E carries one set bit, O stays low, through a selector's 400 ohm

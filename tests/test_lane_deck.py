@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import clock_duty, lane_deck
+from benches import clock_duty, lane_deck, launch_delay
 from benches.lane_deck import FIRST_CAPTURE, WORD_PERIOD, ClockPlan, Codes, LaneDeck
 
 
@@ -53,6 +53,17 @@ def test_corrector_width_follows_the_clock_bench():
 
     with pytest.raises(ValueError, match="outside"):
         clock_duty.simulate("header.spice", "cells.spice", Path("."), 2 ** width, 1.8)
+
+
+def test_launch_deck_gives_the_tree_every_code_pin_at_the_mid_code():
+    ports = (lane_deck.ROOT / "circuits" / "levels" / "clock_tree.spice").read_text()
+    ports = ports.split(".subckt clock_tree ")[1].splitlines()[0].split()
+    codes = [port for port in ports if port.startswith("code")]
+    text = launch_delay.deck("header.spice", "cells.spice", 1.8)
+    instance = text.split("\nxtree ")[1].split("\n+")[0].split()
+    pins = [pin for pin in instance if pin.startswith("code_")]
+    assert len(pins) == len(codes) == clock_duty.CODE_BITS
+    assert pins == ["code_high"] + ["code_low"] * (len(codes) - 1)
 
 
 def pwl_edges(line):
