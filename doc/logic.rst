@@ -85,7 +85,7 @@ The comparator decision is sampled without a synchroniser, so each comparator mu
 5.1 Logic bench
 ~~~~~~~~~~~~~~~
 
-The logic bench (``make logic``) brings the whole top up through its register port on decision tables of the model of the analog side, and checks every register and code against the table's expected code. The model gives the pad resistance against code from the driver bench's figures at tt (67.0 ohm at code 0 and 37.4 ohm at code 31), the sheet factor of res_high_po at each corner and a body coefficient of 5.4e-4 per K. The replica carries 100 uA into 85 times the pad leg against 85 times 50 ohm, which makes one step 8.0 to 8.5 mV near 50 ohm. The corrector's duty moves 0.144, 0.173 and 0.120 % a code at tt, ss and ff (the mean step from code 0 to code 255), and the detector gives 8 mV per 1 % of duty. Both comparators get an offset as a parameter.
+The logic bench (``make logic``) brings the whole top up through its register port on decision tables of the model of the analog side, and checks every register and code against the table's expected code. The model gives the pad resistance against code from the driver bench's figures at tt (67.0 ohm at code 0 and 37.4 ohm at code 31), the sheet factor of res_high_po at each corner and a body coefficient of 5.4e-4 per K. The model's replica carries 100 uA into 85 times the pad leg against 85 times 50 ohm, which makes one step 8.0 to 8.5 mV near 50 ohm. The transistor replica carries 1.2 times the reference through its switch stacks, and gives 8.5 to 9.2 mV (termination bench). The corrector's duty moves 0.144, 0.173 and 0.120 % a code at tt, ss and ff (the mean step from code 0 to code 255), and the detector gives 8 mV per 1 % of duty. Both comparators get an offset as a parameter.
 
 The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 17 cases, 392 checks, 0 failures, 5.1 CPU s).
 
