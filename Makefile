@@ -13,7 +13,7 @@ RTL   := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
 LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/cal_search.sv rtl/term_cal.sv \
          rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
-.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures clean
+.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet clean
 
 build: venv channel rtl
 
@@ -80,6 +80,10 @@ figures: build
 	$(PYTHON) -m benches.plot_eye $(RUN)/lane/tt doc/figures/lane_eye_tt.png --title "far-end eye at tt, both aggressors, schematic"
 	$(PYTHON) -m benches.plot_eye $(RUN)/lane/ss doc/figures/lane_eye_ss.png --title "far-end eye at ss, both aggressors, schematic"
 	$(PYTHON) -m benches.plot_budget $(RUN)/budget/ss doc/figures/budget_margin_ss.png --title "budget at ss, model on schematic blocks"
+
+# RUN may name the run folder or its spec/ folder
+datasheet: venv
+	$(PYTHON) -m benches.datasheet $(patsubst %/spec,%,$(RUN:%/=%)) doc/datasheet.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
