@@ -29,17 +29,17 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - Swapping the duty comparator on alternate steps left a dead zone, and a stuck comparator was never flagged.
      - serious
      - Two searches, straight and swapped, load the mean of the trip codes, with a fail flag at a range end, a wide separation or the step limit.
-     - ``logic`` bench on the model's decision tables: offsets of +-20 mV and a three-sigma offset calibrate within one code without a flag, stuck high and stuck low are flagged and load the fallback (rows ``logic_failures`` and ``logic_cal_fail_flagged``). The corrector rows on transistors are open (pending ``corrector``).
+     - ``logic`` bench on the model's decision tables: offsets of +-20 mV and a three-sigma offset calibrate within one code without a flag, stuck high and stuck low are flagged and load the fallback (rows ``logic_failures`` and ``logic_cal_fail_flagged``). The ``corrector`` bench closes the loop through the logic on transistor decisions in both swap states at every corner, both temperature ends, 45 and 55 % input and eight mismatch samples at 45, 50 and 55 %, rows ``duty_error``, ``duty_error_mismatch``, ``duty_cal_ok`` and ``duty_cal_ok_mismatch``.
    * - DR-4
      - A single-pole duty detector left a ripple of 1.25 % of duty, sampled at a fixed phase, and the clock buffers sat outside the loop.
      - serious
      - A two-pole detector at the selector clock inputs.
-     - Open: the detector is not built yet (pending ``duty_det``).
+     - ``duty_det`` has two RC sections at the selector clock inputs, after the last buffer. Its ripple is at most 0.034 % of duty (row ``duty_det_ripple``). The comparator phase sweep (row ``duty_phase_shift``) and the detector's settling within the loop's settle time (row ``duty_det_settle``) are open and pending.
    * - DR-5
      - The termination rows never exercised the replica or the comparator.
      - serious
      - Replica, reference, comparator and pad legs in one netlist, and the logic calibrates on their decisions.
-     - ``termination`` bench at every corner, both temperature ends and eight mismatch samples, rows ``termination_p``, ``termination_n``, their mismatch rows and ``termination_cal_ok``; one step is 8.5 to 9.2 mV. The planted fault ``replica_ten_percent`` must fail ``termination_p``.
+     - ``termination`` bench at every corner, both temperature ends and eight mismatch samples, rows ``termination_p``, ``termination_n``, their mismatch rows and ``termination_cal_ok``; one step is 8.5 to 9.2 mV (row ``termination_step``). The planted fault ``replica_ten_percent`` must fail ``termination_p``.
    * - DR-6
      - The termination range ran out at ff and -40 C.
      - serious
@@ -49,7 +49,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - One calibration drifted out of 45 to 55 ohm over temperature.
      - serious
      - The termination loop keeps tracking in data mode.
-     - ``logic`` bench case on the model: calibrated at -40 C at ss, tracked to 105 C and back, at most one step a microsecond and 45 to 55 ohm throughout. The ``termination`` bench records the table at the other temperature end in the same netlist and tracks to it: 48.7 to 49.7 ohm after tracking at every corner (CI run, schematic).
+     - ``logic`` bench case on the model: calibrated at -40 C at ss, tracked to 105 C and back, at most one step a microsecond and 45 to 55 ohm throughout. The ``termination`` bench records the table at the other temperature end in the same netlist and tracks to it: 49.6 to 50.3 ohm after tracking at every corner (rows ``termination_tracked_p`` and ``termination_tracked_n``, schematic).
    * - DR-8
      - A 200-bit lane could not hold its latency, cable delay, warm-up and 127 compared bits.
      - serious
@@ -109,7 +109,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - The trip-code check failed about 5 % of healthy comparators, because two trip codes lie 2 Vos apart and the limit was four sigma.
      - serious
      - The separation limit becomes eight sigma of comparator offset plus two code steps, with a logic case of a three-sigma offset that must calibrate without a flag.
-     - The limit is 7 codes for the termination and 38 for the corrector, counted where a code is smallest (ff for the corrector). ``cal_search`` testbench at and one above each limit, and the ``logic`` bench's three-sigma case, which calibrates without a flag.
+     - The limit is 7 codes for the termination and 47 for the corrector, counted where a code is smallest (ff for the corrector). ``cal_search`` testbench at and one above each limit, and the ``logic`` bench's three-sigma case, which calibrates without a flag.
    * - R2-2
      - Three taps leave the eye width below 0.35 UI at ss before duty error and crosstalk.
      - serious

@@ -2,13 +2,14 @@
 // termination_tb.sv    Termination loop on transistor decision tables
 // ------------------------------------------------------------------------------
 
+`include "rtl/bench/decision_table.svh"
+
 `timescale 1ns / 1ps
 
 module termination_tb;
 
     localparam real PERIOD_NS   = 4.0;
     localparam real DECISION_NS = 1.0;      // comparator answer after a code or swap change
-    localparam int  HEADER      = 5;
     localparam int  TERM_CODES  = 32;
     localparam int  DUTY_MID    = 128;
     localparam int  POLL_LIMIT  = 4000;
@@ -69,46 +70,23 @@ module termination_tb;
     // Comparators
     // ------------------------------------------------------------------------------
 
-    // Header words: code count, true code, reachable, window low, window high.
-    // Then straight, swapped and value at every code.
-    logic [31:0] words [0:HEADER + 3 * TERM_CODES - 1];
-    int          table_loads = 0;
+    decision_table #(.CODES (TERM_CODES), .BENCH ("termination_tb")) decisions ();
 
     function automatic logic table_bit(input logic [30:0] legs, input logic swap);
+        logic [31:0] entry;
         if ((^{legs, swap}) === 1'bx)
             return 1'bx;
-        return words[HEADER + 3 * $countones(legs) + int'(swap)][0];
+        entry = decisions.entry($countones(legs), swap);
+        return entry[0];
     endfunction
 
-    always @(term_legs, term_swap, table_loads)
+    always @(term_legs, term_swap, decisions.loads)
         term_decision <= #(DECISION_NS) table_bit(term_legs, term_swap);
 
     // The corrector loop is not under test here. Its comparator answers as
     // one without offset whose crossing lies at the mid code.
     always @(dcc_code, duty_swap)
         duty_decision <= #(DECISION_NS) (int'(dcc_code) < DUTY_MID) ^ duty_swap;
-
-    task automatic load_table(input string file);
-        int handle;
-
-        handle = $fopen(file, "r");
-        if (handle == 0)
-            $fatal(1, "termination_tb: cannot open table %s", file);
-        $fclose(handle);
-
-        for (int word = 0; word < HEADER + 3 * TERM_CODES; word++)
-            words[word] = 'x;
-        $readmemh(file, words);
-        for (int word = 0; word < HEADER + 3 * TERM_CODES; word++)
-            if ((^words[word]) === 1'bx)
-                $fatal(1, "termination_tb: table %s is short or garbled at word %0d", file, word);
-        if (words[0] != TERM_CODES)
-            $fatal(1, "termination_tb: table %s holds %0d codes, not %0d", file, words[0], TERM_CODES);
-        for (int code = 0; code < TERM_CODES; code++)
-            if (words[HEADER + 3 * code] > 1 || words[HEADER + 3 * code + 1] > 1)
-                $fatal(1, "termination_tb: table %s has a decision other than 0 or 1 at code %0d", file, code);
-        table_loads++;
-    endtask
 
     // ------------------------------------------------------------------------------
     // Register port
@@ -156,7 +134,7 @@ module termination_tb;
             $fatal(1, "termination_tb: +track= is missing");
 
         // calibration at the first temperature
-        load_table(calibrate_file);
+        decisions.load(calibrate_file, 1'b0);
         repeat (2) @(posedge clock);
         @(negedge clock);
         reset = 1'b0;
@@ -179,7 +157,7 @@ module termination_tb;
         $display("trip_swapped = %0d", dut.term_loop.search.trip_swapped);
 
         // tracking in data mode at the other temperature
-        load_table(track_file);
+        decisions.load(track_file, 1'b0);
         #(TRACK_NS);
         read_register(STATUS, status);
         read_register(TERM, code);

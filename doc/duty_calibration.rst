@@ -1,0 +1,159 @@
+Cotbin duty-cycle calibration
+=============================
+
+1 Design
+--------
+
+The 2 GHz clock enters the clock tree through the corrector (``dcc``), which offsets its crossing by a current-steered code, and reaches the selector clock inputs of ``tap_retime`` through two stages of ``cml_clkbuf``. The duty detector (``duty_det``) sits on those selector clock inputs, after the last buffer, so every buffer of the tree is inside the loop. Its two outputs feed the comparator (``comparator``), which the logic's ``dcc_loop`` clocks at 250 MHz and swaps between its two searches. The comparator sees ``detn`` on its positive input and ``detp`` on its negative input, so a decision of 1 means that the duty lies below 50 % and the code must rise, as the logic expects.
+
+2 Duty detector
+---------------
+
+2.1 Circuit
+~~~~~~~~~~~
+
+Each side of the clock passes through two RC sections to ground. The detector has no path to either supply, so each output settles at the mean of its clock side, and the difference of the two outputs is proportional to the duty error. The clock tree's buffers shift their output level down by 0.2 V, so the clock's mean lies 0.43 to 0.49 V below vdd at every corner and temperature end, inside the 0.3 to 0.5 V range of the comparator's own rows, and the detector needs no level shift. The devices of each side are given in the table below.
+
+======  ============================  ===========  ==============================================================
+Device  Kit device                    Value        Reason
+======  ============================  ===========  ==============================================================
+XR1     res_high_po w=0.69 l=9.5      5 kohm       the selector inputs see a small resistive load
+XC1     cap_mim_m3_1 24 x 24 um       1.17 pF      linear, and no bias or clock level moves it
+XR2     res_high_po w=0.69 l=20       10 kohm      the source from which the comparator was characterised
+XC2     cap_mim_m3_1 17.2 x 17.2 um   0.60 pF      keeps the comparator's kick on the output small
+======  ============================  ===========  ==============================================================
+
+The comparator's input adds about 80 fF to XC2. The kit's nfet_01v8 gate was tried as the capacitor first and gave almost no channel capacitance in ngspice (the design note "Duty detector capacitors that the MOS models left out").
+
+2.2 Ripple and settling
+~~~~~~~~~~~~~~~~~~~~~~~
+
+At 2 GHz the two sections attenuate the clock's fundamental by the product of their time constants, so the ripple falls with R1 C1 x R2 C2. The settling after a code change is set by the slower pole of the loaded ladder, which R1 C2 moves further out. The resistors and MIM capacitors move the time constants by a factor of 1.8 between ff at -40 C and ss at 105 C, so a ripple below 0.05 % at ff and a settling within 60 ns at ss cannot both be had. The sections are sized for the ripple at ff, which makes them 5.8 and 6.8 ns at tt, longer than the 3 to 5 ns of the architecture, and the duty loop's settle time must rise to 36 cycles (section 2.4).
+
+The detector's figures at each corner and temperature end are given in the table below (``signoff sim signoff/cotbin.toml corrector`` at tt, ss and ff, schematic, 45 % input, run of section 4). The time constants come from an AC run of the ladder with the comparator attached and in reset, the ripple is the peak-to-peak of the differential output at the code nearest the crossing with the comparator clock held low, and the settling is the time after a change from code 0 to the top code until every 2 GHz period's mean stays within a quarter of one corrector step of its final value.
+
+======  ========  =========  =========  =========  ==========  ==========  ===============  ============
+Corner  Temp (C)  R1 C1      R2 C2      R1 C2      Ripple      Settling    Gain             Mean
+======  ========  =========  =========  =========  ==========  ==========  ===============  ============
+tt      -40       5.67 ns    6.69 ns    3.38 ns    0.0198 %    94.5 ns     8.62 mV per 1 %  vdd - 0.451 V
+tt      105       6.08 ns    7.12 ns    3.59 ns    0.0157 %    99.5 ns     8.06 mV per 1 %  vdd - 0.457 V
+ss      -40       7.13 ns    8.32 ns    4.21 ns    0.0122 %    117.0 ns    7.85 mV per 1 %  vdd - 0.432 V
+ss      105       7.65 ns    8.87 ns    4.46 ns    0.0108 %    123.5 ns    6.41 mV per 1 %  vdd - 0.432 V
+ff      -40       4.34 ns    5.18 ns    2.63 ns    0.0336 %    73.0 ns     9.28 mV per 1 %  vdd - 0.474 V
+ff      105       4.65 ns    5.52 ns    2.79 ns    0.0270 %    77.5 ns     9.16 mV per 1 %  vdd - 0.482 V
+======  ========  =========  =========  =========  ==========  ==========  ===============  ============
+
+The largest ripple over all twelve points is 0.0336 % (ff, -40 C, 45 % input), against the 0.05 % of the design review. The gain is the change of the clock's mean difference per 1 % of duty between code 0 and the top code, and the mean is the clock's common mode.
+
+2.3 Load on the clock
+~~~~~~~~~~~~~~~~~~~~~
+
+At 2 GHz the detector loads each clock net with 5.0 kohm at tt (4.2 to 5.8 kohm over the corners) and under 1 fF, because XC1 is a short at that frequency. The selector clock inputs of ``tap_retime`` present 215 fF per side at tt, which is 2.7 mS against the detector's 0.2 mS, and the two are in quadrature. A scratch run of the tree with the seven-bit corrector at code 64 and tt, with and without the detector, moved the clock's crossing by 0.55 ps, its duty by 0.006 % and its swing per side from 0.408 to 0.398 V.
+
+2.4 Settle time of the duty loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The duty loop decides 16 cycles of the 250 MHz clock after each code change, and the comparator's deciding edge then comes 59.5 ns after the code change. The detector settles in 72.5 to 123.5 ns (section 2.2), so ``SETTLE_CYCLES`` of ``dcc_loop`` must rise from 16 to 36, which gives 139.5 ns and makes a calibration of 20 decisions about 3 us long (the design note "Duty detector settling against the loop's settle time"). With 16 cycles the loop still meets its residual at every point of section 4, because the search changes the code by at most half its range once it has left the range ends, and only the first probe follows such a step.
+
+3 Bench
+-------
+
+The corrector bench (``signoff sim signoff/cotbin.toml corrector``) takes the input duty from the row's ``duty_in`` and runs the stages below for each point. Every transistor run of a point uses the run's seed and the same netlist order, and the comparator and detector come first in every deck, so they are the same devices in every run. The bench checks this by reading the four detector capacitors, which mismatch draws, from every deck.
+
+The stages are given in the table below.
+
+=====  =====================================  ==================================================================
+Stage  Simulated on transistors               What it gives
+=====  =====================================  ==================================================================
+1      bias_gen, clock_tree with the          One transient for each code that the searches will read, each from
+       corrector, tap_retime and its          the operating point at that code, in one ngspice process. Each is
+       predrivers, the detector on the        measured over one 2 GHz period 2 ns after its start, the duty from
+       selector clock inputs, the comparator  the crossings of ck2gp - ck2gn and one period of each side sampled
+                                              every 10 ps. The bench clock has the point's duty, the lane's levels
+                                              and edges and 50 ohm per side, as in the clock duty bench.
+2      comparator and detector                One transient for each table entry. The detector starts at the mean
+                                              of the code before it, then sees this code's clock, replayed as its
+                                              mean and ten harmonics, while the comparator runs on the logic's
+                                              250 MHz clock. The code changes 0.5 ns after a logic edge, and q is
+                                              read 0.2 ns before the edge ``SETTLE_CYCLES`` later, as the logic
+                                              samples it. Both swap states are entries of their own.
+3      none (RTL in Icarus)                   ``cotbin_logic`` under ``corrector_tb`` brings the slice up through
+                                              its registers and calibrates on the table. The termination loop
+                                              answers as a comparator without offset.
+4      none                                   The residual duty error, taken from stage 1 at the found code.
+=====  =====================================  ==================================================================
+
+The table starts with every entry unfilled. The testbench fails on the first unfilled entry that the logic samples and names it, with the code held before it, and it lists every entry it reads with that earlier code. The bench then simulates that entry, and the entries on the search paths of the trip codes near the crossing estimated from the duties of stage 1, and runs the logic again until it reads no unfilled entry and every entry it read was simulated from the code that the logic held before it. Nothing that the logic reads is assumed. Stage 1 runs again only for a code that it has not simulated yet.
+
+The only element between two blocks that is not a transistor circuit is the replay of stage 2, an ideal source that repeats the voltage which stage 1 found at the selector clock inputs. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
+
+The detector's figures come from the first table of a point: an AC run of stage 2 for the time constants and the load, a run from code 0 to the top code over three loop settle times for the settling, and a run at the code nearest the crossing with the comparator clock held low for the ripple. A point with ``comparator_phases`` set to 8 repeats stages 2 and 3 with the comparator clock moved by one eighth of a 2 GHz period each time and prints the spread of the residual (``phase_shift_pct``).
+
+The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures and its CPU seconds. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
+
+4 Results
+---------
+
+4.1 Corners
+~~~~~~~~~~~
+
+The found codes, trip codes and residual duty errors at each corner and temperature end are given in the table below (``signoff sim signoff/cotbin.toml corrector``, schematic, eight-bit corrector, ``SETTLE_CYCLES`` of 16). The residual is the duty of ck2gp - ck2gn at the found code less 50 %, and no calibration was flagged.
+
+======  ========  =====  ==========  ==========  ==============  =========
+Corner  Temp (C)  Input  Found code  Trip codes  Residual        Flag
+======  ========  =====  ==========  ==========  ==============  =========
+tt      -40       45 %   172         172, 172    +0.200 %        0
+tt      -40       55 %   86          86, 86      +0.073 %        0
+tt      105       45 %   165         166, 165    -0.152 %        0
+tt      105       55 %   92          92, 92      +0.317 %        0
+ss      -40       45 %   167         167, 167    +0.152 %        0
+ss      -40       55 %   90          90, 90      +0.013 %        0
+ss      105       45 %   161         161, 161    -0.186 %        0
+ss      105       55 %   97          97, 97      +0.549 %        0
+ff      -40       45 %   176         176, 177    +0.151 %        0
+ff      -40       55 %   81          82, 81      -0.077 %        0
+ff      105       45 %   170         170, 170    +0.026 %        0
+ff      105       55 %   90          90, 90      +0.524 %        0
+======  ========  =====  ==========  ==========  ==============  =========
+
+The largest residual is 0.549 % (ss, 105 C, 55 %), against the limit of 1.5 %. The point at 50 % input at tt without mismatch was not rerun with the eight-bit corrector. With the seven-bit corrector it found code 65 with both trip codes at 65 and a residual of +0.166 %. Each trip code is the first code whose decision reads 0, so with no offset the mean of the two lies up to one step above the crossing, and most residuals are positive.
+
+4.2 Mismatch
+~~~~~~~~~~~~
+
+The found codes and residual duty errors of the eight mismatch samples at tt are given in the table below (``signoff sim signoff/cotbin.toml corrector``, schematic, eight-bit corrector, 27 C). Each sample draws the same devices at every input duty, and no calibration was flagged.
+
+======  ===============  ===============  ===============
+Sample  45 % input       50 % input       55 % input
+======  ===============  ===============  ===============
+1       158, -0.048 %    115, -0.041 %    74, +0.078 %
+2       172, -0.022 %    127, +0.451 %    81, +0.110 %
+3       161, -0.030 %    128, +1.087 %    99, +0.176 %
+4       156, +0.052 %    125, +0.005 %    85, +0.206 %
+5       177, -0.091 %    136, -0.047 %    80, +0.101 %
+6       164, -0.016 %    128, +0.469 %    93, +0.228 %
+7       172, +0.339 %    138, +0.175 %    104, +0.309 %
+8       151, +0.072 %    127, +0.355 %    87, +0.266 %
+======  ===============  ===============  ===============
+
+The worst sample is sample 3 at 50 % input, 1.087 % at code 128 with both trip codes at 128. There the corrector's duty steps up by more than 1 % at the carry of bit 7, so no code lies nearer 50 %, and the samples that land on that carry (2, 3, 6 and 8 at 50 %) give the largest residuals. The two trip codes of a calibration lay at most 6 codes apart (sample 2 at 50 %), far inside the separation limit of 47. Mismatch in the tree moves the code found at 50 % input from 115 to 138, about 2 % of duty either way. With the seven-bit corrector the same 24 points gave at most 0.511 %, with a step back of up to 0.78 % at its main carry (the design note "Corrector bench stopped by a carry that steps back").
+
+4.3 Comparator clock phase
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``comparator_phases`` at 8 the bench moves the comparator's clock against the 2 GHz clock in steps of 62.5 ps. The found codes over the eight phases with the seven-bit corrector are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner tt,ss,ff``, schematic, 50 % input, each corner at its own temperature). The sweep has not been repeated with the eight-bit corrector.
+
+======  ========  ===========  ========  =====
+Corner  Temp (C)  Codes found  Spread    Flags
+======  ========  ===========  ========  =====
+tt      27        64, 65       0.205 %   0
+ss      105       64           0         0
+ff      -40       64 to 66     0.326 %   0
+======  ========  ===========  ========  =====
+
+The design review asks for a spread below 0.1 %, which needs the same code at every phase, so the row ``duty_phase_shift`` is not met. A scratch run with the loop at 32 settle cycles found codes 64 to 66 at tt (0.407 %). The comparator and detector, held at one code, give a mean output that moves by -1.1 to +0.8 mV with the phase, in both swap states alike (the design note "Duty loop result that moves with the comparator clock phase").
+
+4.4 CPU time
+~~~~~~~~~~~~
+
+With the eight-bit corrector a point took 98.6 to 162.9 CPU s, at the corners and in the mismatch samples alike, with 18 to 26 codes simulated in the tree, each from its own operating point. With the seven-bit corrector and a stepped tree transient a point took 65.6 to 128.1 CPU s, and a phase sweep of eight phases 355 to 367 CPU s. Every calibration read 20 decisions with the eight-bit corrector and 18 with the seven-bit one.
