@@ -21,7 +21,7 @@ launch pulse of each tap      ``bias_gen``, three predrivers, ``tx_driver`` and 
 edge rate                     20 to 80 % of the main tap's step at the pads                   printed with the pulses, which carry it
 output impedance              AC run of the same deck with the loads open, R at 10 MHz and    reflection of the near end for the waves that
                               C from the admittance at 2 GHz                                  come back from the cable
-duty of the 2 GHz clock       ``clock_tree`` with the corrector at code 64, loaded by         every odd launch edge moves by (1 - 2 D) UI
+duty of the 2 GHz clock       ``clock_tree`` with the corrector at code 128, loaded by        every odd launch edge moves by (1 - 2 D) UI
                               ``tap_retime`` and the predrivers
 ============================  ==============================================================  ============================================
 
@@ -71,38 +71,38 @@ The statistical eyes need codes of their own. The lane's codes maximise the eye 
 3 Results
 ---------
 
-The table below gives the figures of the budget bench at each corner (``signoff sim signoff/cotbin.toml budget``, model on schematic blocks, 384 bits in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise).
+The table below gives the figures of the budget bench at each corner (``signoff run signoff/cotbin.toml`` in the CI run of commit a38ab34, model on schematic blocks, 384 bits in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise).
 
 ================================================  ==============  ==============  ==============
 Figure                                            tt              ss              ff
 ================================================  ==============  ==============  ==============
-operating codes pre/main/post                     31/23/22        31/22/23        31/24/22
-worst aggressor skew left/right (UI)              0.125/-0.25     0.25/-0.25      0.125/-0.25
-edge rate, 20 to 80 % (ps)                        24.3            33.3            18.2
+operating codes pre/main/post                     31/25/23        31/22/23        31/29/22
+worst aggressor skew left/right (UI)              -0.125/-0.25    0.25/-0.25      0.25/0.25
+edge rate, 20 to 80 % (ps)                        23.7            32.9            17.8
 output resistance, differential (ohm)             99.3            111.2           83.7
 output capacitance, differential (fF)             198             224             187
-clock duty at code 64 (%)                         49.974          49.966          49.989
+clock duty at code 128 (%)                        49.989          49.992          49.986
 duo-binary penalty (dB)                           6.0206          6.0206          6.0206
-PRBS7 eyes, both aggressors (mV)                  106.1/92.1      103.3/91.8      102.1/86.1
-PRBS7 eye widths, both aggressors (UI)            0.514/0.535     0.515/0.538     0.515/0.549
-PRBS7 eyes, no aggressor (mV)                     116.8/109.4     117.9/109.8     110.6/104.9
-1e-12 eye at the operating codes, none (mV)       7.2             9.8             4.6
-codes of the estimate, main/post                  23/29           19/29           23/29
-1e-12 eye, no aggressor (mV, UI)                  61.5, 0.296     62.4, 0.288     58.5, 0.300
-1e-12 eye, both aggressors (mV, UI)               7.4, 0.056      3.1, 0.024      7.0, 0.060
-loss from aggressors at 1e-12 (%)                 88.0            95.0            88.0
-24 dB cable, 1e-12 eye, no aggressor (mV, UI)     16.9, 0.176     15.6, 0.164     17.1, 0.172
+PRBS7 eyes, both aggressors (mV)                  112.7/92.0      103.4/91.9      86.4/85.1
+PRBS7 eye widths, both aggressors (UI)            0.525/0.555     0.514/0.537     0.525/0.597
+PRBS7 eyes, no aggressor (mV)                     121.3/114.7     118.0/109.9     102.7/103.0
+1e-12 eye at the operating codes, none (mV)       10.8            9.9             0.0
+codes of the estimate, main/post                  23/29           24/30           23/29
+1e-12 eye, no aggressor (mV, UI)                  61.6, 0.296     60.2, 0.292     58.5, 0.304
+1e-12 eye, both aggressors (mV, UI)               12.0, 0.076     1.3, 0.012      0.0, 0.000
+loss from aggressors at 1e-12 (%)                 80.5            97.8            100.0
+24 dB cable, 1e-12 eye, no aggressor (mV, UI)     17.0, 0.176     15.6, 0.164     17.3, 0.176
 24 dB cable, 1e-12 eye, both aggressors (mV)      0.0             0.0             0.0
-CPU of the bench (s)                              90.1            78.2            86.7
+CPU of the bench (s)                              94.8            93.9            94.9
 ================================================  ==============  ==============  ==============
 
-The deterministic eyes meet the model rows at ss with margin, and the 6.02 dB check holds at every corner. The lane at tt with these codes gives 106.2 and 100.7 mV and 0.511 and 0.537 UI on transistors, within 1.0 and 4.6 % of the model (``signoff sim signoff/cotbin.toml lane --corner tt``, schematic, 384 bits, 127 compared).
+The deterministic eyes meet the model rows at ss with margin, and the 6.02 dB check holds at every corner. The lane at tt with these codes gives 112.7 and 103.2 mV and 0.512 and 0.547 UI on transistors (same CI run, schematic, 384 bits, 127 compared). The figures moved from the previous run because the CML swing reference of ``bias_gen`` rose to a quarter of vdd and the corrector gained its eighth bit. At ff the model now chooses main code 29 in place of 24, and both aggressors close the 1e-12 eye at the estimate codes completely.
 
 4 Stretch estimates
 -------------------
 
 Neither stretch estimate is met. Both gate nothing, and both stay printed with their figures.
 
-The statistical eye is far smaller than the PRBS7 eye, for two reasons. The first is the skin-effect tail. At the operating codes at ss (31/22/23, model on the block figures of the ss budget run) the cursors beyond the duo-binary pair add up to 116 mV at each side and 18.8 mV rms, against 177 mV for the smaller duo-binary cursor, so the eye reaches about 1e-6 at best. Three taps at the launch can't cancel a tail that lasts tens of UI. Codes chosen for the estimate put more weight on the post tap, which takes down the low-frequency gain that feeds the tail, and open a 1e-12 eye of about 60 mV and 0.29 UI without aggressors on the 18 dB cable. The second reason is crosstalk. Two aggressors at the victim's own launch, at -30 dB of far-end crosstalk near 2 GHz, close most of that eye at 1e-12, so the loss from aggressors is 88 to 95 %. On the 24 dB cable the eye at 1e-12 is about 16 mV and 0.16 UI without aggressors and closed with them.
+The statistical eye is far smaller than the PRBS7 eye, for two reasons. The first is the skin-effect tail. At the operating codes at ss (31/22/23, model on the block figures of the ss budget run) the cursors beyond the duo-binary pair add up to 116 mV at each side and 18.8 mV rms, against 177 mV for the smaller duo-binary cursor, so the eye reaches about 1e-6 at best. Three taps at the launch can't cancel a tail that lasts tens of UI. Codes chosen for the estimate put more weight on the post tap, which takes down the low-frequency gain that feeds the tail, and open a 1e-12 eye of about 60 mV and 0.29 UI without aggressors on the 18 dB cable. The second reason is crosstalk. Two aggressors at the victim's own launch, at -30 dB of far-end crosstalk near 2 GHz, close most of that eye at 1e-12, so the loss from aggressors is 80 to 100 % (all of it at ff). On the 24 dB cable the eye at 1e-12 is about 16 mV and 0.16 UI without aggressors and closed with them.
 
 The attempts and their figures are kept in the design note on the stretch estimates. The remedies lie outside the transmit slice: equalisation in the receiver for the tail, and a launch edge or lane spacing that lowers the crosstalk.

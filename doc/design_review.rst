@@ -34,7 +34,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - A single-pole duty detector left a ripple of 1.25 % of duty, sampled at a fixed phase, and the clock buffers sat outside the loop.
      - serious
      - A two-pole detector at the selector clock inputs.
-     - ``duty_det`` has two RC sections at the selector clock inputs, after the last buffer. Its ripple is at most 0.034 % of duty (row ``duty_det_ripple``). The comparator phase sweep (row ``duty_phase_shift``) and the detector's settling within the loop's settle time (row ``duty_det_settle``) are open and pending.
+     - ``duty_det`` has two RC sections at the selector clock inputs, after the last buffer. Its ripple is at most 0.034 % of duty (row ``duty_det_ripple``). A sweep of the comparator's clock phase over eight steps of one 2 GHz period finds the same code at tt and 50 % input (row ``duty_phase_shift``, spread 0 in the CI run). The detector's settling within the loop's settle time (row ``duty_det_settle``) is open and pending.
    * - DR-5
      - The termination rows never exercised the replica or the comparator.
      - serious

@@ -97,7 +97,7 @@ The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct
 4.1 Corners
 ~~~~~~~~~~~
 
-The found codes, trip codes and residual duty errors at each corner and temperature end are given in the table below (``signoff sim signoff/cotbin.toml corrector``, schematic, eight-bit corrector, ``SETTLE_CYCLES`` of 16). The residual is the duty of ck2gp - ck2gn at the found code less 50 %, and no calibration was flagged.
+The found codes, trip codes and residual duty errors at each corner and temperature end are given in the table below (``signoff run signoff/cotbin.toml`` in the CI run of commit a38ab34, schematic, eight-bit corrector, ``SETTLE_CYCLES`` of 16). The residual is the duty of ck2gp - ck2gn at the found code less 50 %, and no calibration was flagged.
 
 ======  ========  =====  ==========  ==========  ==============  =========
 Corner  Temp (C)  Input  Found code  Trip codes  Residual        Flag
@@ -116,12 +116,12 @@ ff      105       45 %   170         170, 170    +0.026 %        0
 ff      105       55 %   90          90, 90      +0.524 %        0
 ======  ========  =====  ==========  ==========  ==============  =========
 
-The largest residual is 0.549 % (ss, 105 C, 55 %), against the limit of 1.5 %. The point at 50 % input at tt without mismatch was not rerun with the eight-bit corrector. With the seven-bit corrector it found code 65 with both trip codes at 65 and a residual of +0.166 %. Each trip code is the first code whose decision reads 0, so with no offset the mean of the two lies up to one step above the crossing, and most residuals are positive.
+The largest residual is 0.549 % (ss, 105 C, 55 %), against the limit of 1.5 %. At 50 % input at tt without mismatch the phase sweep of section 4.3 found code 128 and a residual of -0.022 %. Each trip code is the first code whose decision reads 0, so with no offset the mean of the two lies up to one step above the crossing, and most residuals are positive.
 
 4.2 Mismatch
 ~~~~~~~~~~~~
 
-The found codes and residual duty errors of the eight mismatch samples at tt are given in the table below (``signoff sim signoff/cotbin.toml corrector``, schematic, eight-bit corrector, 27 C). Each sample draws the same devices at every input duty, and no calibration was flagged.
+The found codes and residual duty errors of the eight mismatch samples at tt are given in the table below (the same CI run, schematic, eight-bit corrector, 27 C). Each sample draws the same devices at every input duty, and no calibration was flagged.
 
 ======  ===============  ===============  ===============
 Sample  45 % input       50 % input       55 % input
@@ -141,7 +141,7 @@ The worst sample is sample 3 at 50 % input, 1.087 % at code 128 with both trip c
 4.3 Comparator clock phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With ``comparator_phases`` at 8 the bench moves the comparator's clock against the 2 GHz clock in steps of 62.5 ps. The found codes over the eight phases with the seven-bit corrector are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner tt,ss,ff``, schematic, 50 % input, each corner at its own temperature). The sweep has not been repeated with the eight-bit corrector.
+With ``comparator_phases`` at 8 the bench moves the comparator's clock against the 2 GHz clock in steps of 62.5 ps. The found codes over the eight phases with the seven-bit corrector are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner tt,ss,ff``, schematic, 50 % input, each corner at its own temperature). The eight-bit result follows the table.
 
 ======  ========  ===========  ========  =====
 Corner  Temp (C)  Codes found  Spread    Flags
@@ -151,7 +151,7 @@ ss      105       64           0         0
 ff      -40       64 to 66     0.326 %   0
 ======  ========  ===========  ========  =====
 
-The design review asks for a spread below 0.1 %, which needs the same code at every phase, so the row ``duty_phase_shift`` is not met. A scratch run with the loop at 32 settle cycles found codes 64 to 66 at tt (0.407 %). The comparator and detector, held at one code, give a mean output that moves by -1.1 to +0.8 mV with the phase, in both swap states alike (the design note "Duty loop result that moves with the comparator clock phase").
+The design review asks for a spread below 0.1 %, which needs the same code at every phase, and the seven-bit corrector missed it. With the eight-bit corrector the CI run of commit a38ab34 found code 128 at all eight phases at tt (residual -0.022 %, spread 0, 280.5 CPU s), so the row ``duty_phase_shift`` is met. The phase-dependent offset below is still there. It amounts to about 0.2 to 0.3 % of duty, one to two steps of the eight-bit corrector, so the result can still move by a code where a crossing falls near a code boundary. With the seven-bit corrector a scratch run with the loop at 32 settle cycles found codes 64 to 66 at tt (0.407 %). The comparator and detector, held at one code, give a mean output that moves by -1.1 to +0.8 mV with the phase, in both swap states alike (the design note "Duty loop result that moves with the comparator clock phase").
 
 4.4 CPU time
 ~~~~~~~~~~~~

@@ -28,3 +28,5 @@ The detector is linear, so in a steady state its output mean equals the clock's 
 -----
 
 None yet. The row stays open. The comparator is not part of the detector, so the fix belongs to its input stage, for example a sampling phase that does not overlap the kick or a kick small enough that the swap gates do not conduct outside their state. The duty error itself stays within 0.47 % at every corner and temperature end (``duty_error``), and no calibration was flagged.
+
+With the eight-bit corrector the CI run of commit a38ab34 found code 128 at all eight phases at tt and 50 % input, so the row is met there. The offset itself was not changed, and it is still one to two steps of the eight-bit corrector.
