@@ -261,8 +261,36 @@ The table below gives every row of the benches that were run, with its figure at
      - 50.06
      - 50.03
      - 49.56
+   * - ``signoff sim signoff/crossed.toml corrector --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --at comparator_phases=1 -j 3`` (45 and 55 % input at -40 and 105 C, no data pattern)
+     - ``duty_error``
+     - at most 1.5 % (tt, ss, ff)
+     - 0.549
+     - 0.620
+     - 0.976
+     - 0.336
+   * -
+     - ``duty_cal_ok``
+     - at most 0 flags (tt, ss, ff)
+     - 0
+     - 0
+     - 0
+     - 0
+   * -
+     - ``duty_det_ripple``
+     - at most 0.05 % (tt, ss, ff)
+     - 0.0128
+     - 0.0334
+     - 0.0351
+     - 0.0119
+   * -
+     - ``duty_det_settle``
+     - at most 59.5 ns (tt, ss, ff)
+     - 123.5 missed
+     - 77.5 missed
+     - 75.0 missed
+     - 127.5 missed
 
-The comparator and termination rows that sweep temperature were run at -40 and 105 C at every crossed corner, and the table gives the worse of the two. Their mismatch rows drew eight or sixteen samples at each crossed corner, because with ``--corner`` the samples are drawn at the named corners. Both sides of the termination read the same at every corner point, because the pads are symmetric without mismatch. The found codes lie between 6 and 24, inside the 0 to 31 range with six codes to spare. Five of the eight points land on the code nearest 50 ohm, and three (ff_hot_low, ss_rc_low and ff_rc_high, each at 105 C) land one code above it, where the two trip codes differ by two (for example 11 and 9). One code is about 1.6 % of 50 ohm, and the lowest of these points is 49.17 ohm.
+The corrector's detector settling misses its row at every crossed corner as at the sign-off corners, where it stands in ``signoff/pending`` until the duty loop's settle time rises. Its other rows hold, and the largest residual duty error, 0.976 %, is at ss_rc_low with 55 % input at 105 C. The comparator and termination rows that sweep temperature were run at -40 and 105 C at every crossed corner, and the table gives the worse of the two. Their mismatch rows drew eight or sixteen samples at each crossed corner, because with ``--corner`` the samples are drawn at the named corners. Both sides of the termination read the same at every corner point, because the pads are symmetric without mismatch. The found codes lie between 6 and 24, inside the 0 to 31 range with six codes to spare. Five of the eight points land on the code nearest 50 ohm, and three (ff_hot_low, ss_rc_low and ff_rc_high, each at 105 C) land one code above it, where the two trip codes differ by two (for example 11 and 9). One code is about 1.6 % of 50 ohm, and the lowest of these points is 49.17 ohm.
 
 The model chose the main and post codes 24/23 at ss_cold, 23/22 at ff_hot_low, 28/22 at ss_rc_low and 25/23 at ff_rc_high, with the pre code at its top, and the driver bench used the same codes. The headroom figures at ss_rc_low and ff_rc_high come from the 27 C runs that the swing row needs, because the headroom row itself sweeps temperature.
 
@@ -356,5 +384,5 @@ The items below were not run at the crossed corners.
 
 - The lane, because a lane run is too long for a one-off sweep. Bit errors, the transistor eyes, the boundary margins, the window drift, energy and the model's agreement are therefore unchecked at these corners.
 - The logic bench, which runs on RTL that no corner bears on.
-- The corrector bench, which is not built yet.
+- The corrector bench's mismatch samples and its comparator phase sweep. The corrector rows were run at 45 and 55 % input only.
 - Other crossings, such as sf and fs, or ss at 1.89 V.
