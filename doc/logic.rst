@@ -73,7 +73,7 @@ corrector    8     128       47 codes    16      eight sigma of 5 mV at 8 mV per
                                                  (ff, code 127 to 128, the smallest step), plus two
 ===========  ====  ========  ==========  ======  ===================================================================
 
-The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. The settle times are clock cycles between a code or swap change and the decision. The corrector's settle time is 64 ns. Its widest code change, from code 0 to code 255, moves the duty by 44 % at ss, and two detector sections of 5 ns bring that to within half a code (1/550) in about 43 ns.
+The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. The settle times are clock cycles between a code or swap change and the decision. The corrector's settle time is 64 ns. Its widest code change, from code 0 to code 255, moves the duty by 44 % at ss. Two ideal 5 ns sections would bring that to within half a code (1/550) in about 43 ns, but the detector as built settles to a quarter of a code in 72.5 to 123.5 ns (the document on duty-cycle calibration), so the settle time must rise to 36 cycles. Until then the row ``duty_det_settle`` is pending.
 
 In data mode the termination loop keeps tracking. Once a microsecond it takes one straight and one swapped decision at its code, and it steps up or down by one only when both agree, so it moves at most one thermometer step per microsecond and holds within the comparator offset of the crossing. A loop that has failed does not track, so a stuck comparator can't walk the fallback code to an end of the range.
 

@@ -7,7 +7,7 @@
 module dcc_loop #(
     parameter int FALLBACK         = 128,   // 50 % at tt
     parameter int SEPARATION_LIMIT = 47,    // eight sigma of 5 mV at 8 mV per 1 % and 0.111 % a code (ff, 127 to 128), plus two
-    parameter int SETTLE_CYCLES    = 16     // two 5 ns sections settle a full-range step to half a code in 43 ns
+    parameter int SETTLE_CYCLES    = 16     // short: the detector as built needs up to 124 ns (36 cycles)
 ) (
     input  logic        clock,
     input  logic        reset,
