@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import block_figures
-from benches.lane_deck import UI, Codes
+from benches import block_figures, bringup
+from benches.lane_deck import UI
 from channel import LANE_DELAY
 from model import budget
 from stimulus import words
@@ -25,21 +25,14 @@ COMPARED_BITS  = 127
 WARM_UP_BITS   = 2 * PRBS_PERIOD
 TAIL_S         = 40e-9          # synthesised record past the last bit
 
-# ------------------------------------------------------------------------------
-# Codes outside the tap search
-# ------------------------------------------------------------------------------
-
-# The termination and corrector codes stay at their tt values until their
-# loops are built.
-TERM_CODE  = block_figures.TERM_CODE
-DCC_CODE   = block_figures.DCC_CODE
-
 
 @dataclass
 class Operating:
-    """The model's choice at one corner, with what it was chosen on."""
+    """The codes the logic holds after bring-up at one corner, with what they were chosen on."""
 
-    codes: Codes
+    codes: object               # read back from the logic's registers
+    dump: object                # the register dump at the end of bring-up
+    sweep: object               # pad resistance at every termination code
     choice: object
     blocks: object              # block figures the model took
     pulses: object              # far-end responses to one code step of each tap
@@ -59,7 +52,14 @@ def lane_bits():
 
 
 def choose(corner):
-    """Block figures at the corner, and the codes the model takes on the lane's own bits."""
+    """Bring-up at the corner: both loops on transistor tables, then the model's taps written to TAPS.
+
+    The logic calibrates the termination and the corrector on the decisions
+    of the corner's own comparators, the driver and the clock are simulated
+    at the codes it found, the model chooses the taps on those figures, and
+    the logic is brought up again with TAPS written. Every code comes from
+    the second run's register dump.
+    """
     folder = corner["folder"]
     word_count, previous, compared = lane_bits()
     bit_count = 16 * word_count
@@ -69,19 +69,33 @@ def choose(corner):
     coded = {name: np.asarray(stream.coded_bits[:bit_count]) for name, stream in streams.items()}
     length = bit_count * int(round(UI / 1e-12)) + int(round(TAIL_S / 1e-12))
 
-    blocks, _ = block_figures.measure(corner)
+    # loops on the corner's own tables
+    tables = bringup.tables(corner)
+    logic_folder = folder / "bringup"
+    logic_folder.mkdir(parents=True, exist_ok=True)
+    calibrated = bringup.run_logic(logic_folder, tables)
+    bringup.check_dump(calibrated)
+    found = calibrated.codes
+
+    # taps on the block figures at those codes
+    blocks, _ = block_figures.measure(corner, found.term, found.dcc)
     pulses = budget.far_end(blocks, delay=LANE_DELAY)
     choice = budget.choose_codes(pulses, coded, compared, length, blocks.duty_shift_ui)
-    codes = Codes(choice.codes["pre"], choice.codes["main"], choice.codes["post"], TERM_CODE, DCC_CODE)
-    return Operating(codes, choice, blocks, pulses, coded, np.asarray(streams["victim"].data_bits[:bit_count]),
-                     streams["victim"].words[:word_count], previous, compared, length)
+    taps = tuple(int(choice.codes[tap]) for tap in ("pre", "main", "post"))
+    dump = bringup.run_logic(logic_folder, tables, taps)
+    codes = bringup.check_dump(dump, taps)
+    if (codes.term, codes.dcc) != (found.term, found.dcc):
+        raise bringup.BringupError(f"the second bring-up found term {codes.term} and dcc {codes.dcc}, "
+                                   f"the first {found.term} and {found.dcc}")
+    return Operating(codes, dump, tables.sweep, choice, blocks, pulses, coded,
+                     np.asarray(streams["victim"].data_bits[:bit_count]), streams["victim"].words[:word_count],
+                     previous, compared, length)
 
 
 def figures(operating):
     """What every bench that uses the codes prints of them."""
     choice = operating.choice
-    return {"code_pre": operating.codes.pre, "code_main": operating.codes.main, "code_post": operating.codes.post,
-            "code_term": operating.codes.term, "code_dcc": operating.codes.dcc,
+    return {**bringup.figures(operating.dump, operating.sweep),
             "aggressor_skew_left_ui": choice.skew_left_ui, "aggressor_skew_right_ui": choice.skew_right_ui,
             **operating.blocks.figures(),
             "chosen_model_eye_upper_mv": round(float(choice.eye_upper_mv), 2),

@@ -723,6 +723,7 @@ class Bench:
         self.tree_runs = 0
         self.decision_runs = 0
         self.detector = {}
+        self.table = None
         step = calibration.STEP_PCT.get(corner["corner"], calibration.STEP_PCT["tt"]) * 64 / (CODES / 2)
         self.estimate = CODES / 2 + (50.0 - duty_pct) / step
 
@@ -834,6 +835,7 @@ class Bench:
             stale = sorted({Entry(code, swap, previous) for code, swap, previous in result["reads"]
                             if not table.has(code, swap, previous)}, key=lambda entry: (entry.code, entry.swap))
             if not stale:
+                self.table = table
                 return result
             self.simulate_codes({entry.previous for entry in stale})
             self.decide(table, stale + [entry for entry in self.plan_entries(table, self.waves)

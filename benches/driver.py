@@ -167,7 +167,7 @@ def deck(corner, codes):
               "set wr_singlescale",
               "set wr_vecnames",
               *termination_control(vdd, code_pins),
-              *steering_control(vdd, code_pins),
+              *steering_control(vdd, code_pins, codes.term),
               *return_loss_control(),
               *deemph_control(vdd, codes, stop),
               "echo driver_bench_done",
@@ -221,11 +221,15 @@ def termination_control(vdd, code_pins):
             *(f"alter v{pin} dc = {vdd * value}" for pin, value in code_pins.items())]
 
 
-def steering_control(vdd, code_pins):
-    """Pair currents at the operating codes in both static states, then the pad low level at full scale."""
+def steering_control(vdd, code_pins, term_code):
+    """Pair currents at the operating codes in both static states, then the pad low level at full scale.
+
+    The loads stand at the termination code of the logic's bring-up, except
+    for the pad low level, which is taken at the 55 ohm code.
+    """
     full = [f"alter v{pin} dc = {vdd}" for pin in code_pins]
-    return ["* steady state: post pulls the other pad, loads at the 50 ohm code",
-            "alter vselect dc = $&term_code_50",
+    return ["* steady state: post pulls the other pad, loads at the calibrated code",
+            f"alter vselect dc = {term_code}",
             "op",
             *echo_pairs("steady"),
             *(f"echo predriver_{tap}_swing = $&v(drive_{tap}p) $&v(drive_{tap}n)" for tap in TAPS),
@@ -244,7 +248,7 @@ def steering_control(vdd, code_pins):
             "",
             "* back to the operating codes and the steady state",
             *(f"alter v{pin} dc = {vdd * value}" for pin, value in code_pins.items()),
-            "alter vselect dc = $&term_code_50",
+            f"alter vselect dc = {term_code}",
             "alter vflipp dc = 0",
             "alter vflipn dc = 0"]
 

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import codes as operating, driver_pulse, lane_deck, launch_delay
+from benches import bringup, codes as operating, driver_pulse, lane_deck, launch_delay
 from benches.corner import environment, report
 from benches.lane_deck import FIRST_CAPTURE, UI, WORD_PERIOD, Aggressor, ClockPlan, Codes, LaneDeck
 from channel import LANE_DELAY
@@ -150,6 +150,7 @@ class Plan:
     choice: object
     blocks: object
     codes: Codes
+    dump: object
     chosen: object
     launch: float
     stop: float
@@ -157,19 +158,20 @@ class Plan:
 
 
 def plan(corner):
-    """Codes chosen by the model at the corner, the driver at those codes, and the launch time."""
+    """The codes of the logic's bring-up at the corner, the driver at those codes, and the launch time."""
     folder, header, netlist, vdd = corner["folder"], corner["header"], corner["netlist"], corner["vdd"]
     chosen_codes = operating.choose(corner)
     codes = chosen_codes.codes
     chosen = driver_pulse.simulate(header, netlist, folder / "pulse_chosen", codes.pre, codes.main, codes.post,
                                    codes.term, vdd)
-    launch = FIRST_CAPTURE + LAUNCH_EDGE + launch_delay.measure(header, netlist, folder / "launch_delay", vdd)
+    launch = FIRST_CAPTURE + LAUNCH_EDGE + launch_delay.measure(header, netlist, folder / "launch_delay", vdd,
+                                                                codes.dcc)
     stop = FIRST_CAPTURE + (LATENCY_UI + chosen_codes.compared[1] + 2) * UI
     figures = {"source": "schematic", "bits_simulated": len(chosen_codes.data)} | operating.figures(chosen_codes)
     figures["launch_ns"] = round(launch * 1e9, 4)
     return Plan(corner, chosen_codes.coded, chosen_codes.data, chosen_codes.words, chosen_codes.previous,
-                chosen_codes.compared, chosen_codes.length, chosen_codes.choice, chosen_codes.blocks, codes, chosen,
-                launch, stop, figures)
+                chosen_codes.compared, chosen_codes.length, chosen_codes.choice, chosen_codes.blocks, codes,
+                chosen_codes.dump, chosen, launch, stop, figures)
 
 
 def simulate(lane, behavioural=()):
@@ -181,7 +183,9 @@ def simulate(lane, behavioural=()):
     deck = LaneDeck(lane.corner["header"], lane.corner["netlist"], folder, lane.corner["vdd"], lane.words, lane.codes,
                     CLOCKS, aggressors, lane.stop, LANE_DELAY, behavioural=tuple(behavioural), saved=SAVED)
     deck_path = folder / "lane.sp"
-    deck_path.write_text(lane_deck.text(deck))
+    text = lane_deck.text(deck)
+    bringup.check_deck(text, lane.dump)
+    deck_path.write_text(text)
     before = cpu_seconds()
     run_ngspice(deck_path, folder / "lane.log")
     return round(cpu_seconds() - before, 1)
@@ -264,4 +268,5 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(report("lane", main, (LaneError, driver_pulse.DriverPulseError, words.WordsError, OSError, ValueError)))
+    sys.exit(report("lane", main, (LaneError, bringup.BringupError, driver_pulse.DriverPulseError, words.WordsError,
+                                   OSError, ValueError, RuntimeError)))

@@ -19,7 +19,7 @@ class LaunchDelayError(RuntimeError):
     pass
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, dcc_code):
     """clock_tree and tap_retime at the corner, the tap outputs loaded by the predrivers."""
     levels = "\n".join(f'.include "{ROOT / "circuits" / "levels" / name}.spice"' for name in ("clock_tree", "tap_retime"))
     period = 2 * HALF_PERIOD
@@ -27,7 +27,9 @@ def deck(header, netlist, vdd):
     edge = 30e-12
     # the lone E bit straddles the rising crossing half a period after a capturing falling edge
     start = FIRST_EDGE + SET_SLOT * period - HALF_PERIOD - edge / 2
-    mid_code = " ".join(["code_high"] + ["code_low"] * (CODE_BITS - 1))
+    if not 0 <= dcc_code < 2 ** CODE_BITS:
+        raise LaunchDelayError(f"corrector code {dcc_code} does not fit {CODE_BITS} bits")
+    code_pins = " ".join("code_high" if (dcc_code >> bit) & 1 else "code_low" for bit in range(CODE_BITS - 1, -1, -1))
     return f"""* launch delay
 .include "{header}"
 .include "{netlist}"
@@ -48,7 +50,7 @@ vslow ck1g_ip 0 {high}
 vslown ck1g_in 0 {low}
 vcode_high code_high 0 {{vdd}}
 vcode_low code_low 0 0
-xtree ck2g_ip ck2g_in ck1g_ip ck1g_in {mid_code}
+xtree ck2g_ip ck2g_in ck1g_ip ck1g_in {code_pins}
 + ck2gp ck2gn ck1gp ck1gn vbn vdd 0 clock_tree
 
 * E carries one set bit, O stays low, through a selector's 400 ohm
@@ -88,7 +90,7 @@ echo "main_rise_found = $&main_rise"
 """
 
 
-def measure(header, netlist, folder, vdd):
+def measure(header, netlist, folder, vdd, dcc_code):
     """Delay from the bench's falling crossing to the main selector's rising crossing, seconds.
 
     The lone bit leaves the main selector in the low phase that follows the
@@ -98,7 +100,7 @@ def measure(header, netlist, folder, vdd):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "launch_delay.sp"
-    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), vdd))
+    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), vdd, dcc_code))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "launch_delay.log").write_text(log)

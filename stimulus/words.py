@@ -64,7 +64,7 @@ class LaneWords:
 # Icarus
 # ------------------------------------------------------------------------------
 
-def run_icarus(top, sources, work_dir, plusargs=()):
+def run_icarus(top, sources, work_dir, plusargs=(), parameters=None):
     """Compile and run one testbench, and return its standard output lines."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -76,6 +76,7 @@ def run_icarus(top, sources, work_dir, plusargs=()):
 
     compiled = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(image)]
+        + [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
         + [str(Path(source).resolve()) for source in sources],
         capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
     if compiled.returncode != 0 or compiled.stdout or compiled.stderr:

@@ -55,15 +55,22 @@ def test_corrector_width_follows_the_clock_bench():
         clock_duty.simulate("header.spice", "cells.spice", Path("."), 2 ** width, 1.8)
 
 
-def test_launch_deck_gives_the_tree_every_code_pin_at_the_mid_code():
+@pytest.mark.parametrize("code", [128, 1, 0b10110001])
+def test_launch_deck_gives_the_tree_every_code_pin_at_its_code(code):
     ports = (lane_deck.ROOT / "circuits" / "levels" / "clock_tree.spice").read_text()
     ports = ports.split(".subckt clock_tree ")[1].splitlines()[0].split()
     codes = [port for port in ports if port.startswith("code")]
-    text = launch_delay.deck("header.spice", "cells.spice", 1.8)
+    text = launch_delay.deck("header.spice", "cells.spice", 1.8, code)
     instance = text.split("\nxtree ")[1].split("\n+")[0].split()
     pins = [pin for pin in instance if pin.startswith("code_")]
     assert len(pins) == len(codes) == clock_duty.CODE_BITS
-    assert pins == ["code_high"] + ["code_low"] * (len(codes) - 1)
+    # the tree's code ports run from the top bit down
+    assert int("".join("1" if pin == "code_high" else "0" for pin in pins), 2) == code
+
+
+def test_launch_deck_refuses_a_code_wider_than_the_corrector():
+    with pytest.raises(launch_delay.LaunchDelayError):
+        launch_delay.deck("header.spice", "cells.spice", 1.8, 2 ** clock_duty.CODE_BITS)
 
 
 def pwl_edges(line):

@@ -1,0 +1,217 @@
+// ------------------------------------------------------------------------------
+// bringup_tb.sv    Bring-up of the slice on both transistor tables
+// ------------------------------------------------------------------------------
+
+`include "rtl/bench/decision_table.svh"
+
+`timescale 1ns / 1ps
+
+module bringup_tb #(
+    parameter int CODE_BITS = 8
+);
+
+    localparam real PERIOD_NS   = 4.0;
+    localparam real DECISION_NS = 1.0;      // comparator answer after a code or swap change
+    localparam int  TERM_CODES  = 32;
+    localparam int  DUTY_CODES  = 1 << CODE_BITS;
+    localparam int  POLL_LIMIT  = 8000;
+
+    localparam logic [2:0] CTRL    = 3'd0;
+    localparam logic [2:0] STATUS  = 3'd1;
+    localparam logic [2:0] TAPS    = 3'd2;
+    localparam logic [2:0] TERM    = 3'd3;
+    localparam logic [2:0] DCC     = 3'd4;
+    localparam logic [2:0] TIMEOUT = 3'd5;
+    localparam logic [2:0] DATA    = 3'd4;
+
+    localparam logic [31:0] ENABLE = 32'h01;
+    localparam logic [31:0] START  = 32'h02;
+
+    // ------------------------------------------------------------------------------
+    // Design
+    // ------------------------------------------------------------------------------
+
+    logic                 clock = 1'b0;
+    logic                 reset = 1'b1;
+    logic                 reg_select = 1'b0;
+    logic                 reg_write = 1'b0;
+    logic [2:0]           reg_address = '0;
+    logic [31:0]          reg_write_data = '0;
+    logic [31:0]          reg_read_data;
+    logic                 reg_error;
+    logic [15:0]          word_out;
+    logic [4:0]           tap_pre, tap_main, tap_post;
+    logic [30:0]          term_legs;
+    logic [CODE_BITS-1:0] dcc_code;
+    logic                 term_decision = 1'b0;
+    logic                 duty_decision = 1'b0;
+    logic                 term_swap, duty_swap;
+
+    cotbin_logic dut (
+        .clock          (clock),
+        .reset          (reset),
+        .reg_select     (reg_select),
+        .reg_write      (reg_write),
+        .reg_address    (reg_address),
+        .reg_write_data (reg_write_data),
+        .reg_read_data  (reg_read_data),
+        .reg_error      (reg_error),
+        .word_out       (word_out),
+        .tap_pre        (tap_pre),
+        .tap_main       (tap_main),
+        .tap_post       (tap_post),
+        .term_legs      (term_legs),
+        .dcc_code       (dcc_code),
+        .term_decision  (term_decision),
+        .duty_decision  (duty_decision),
+        .term_swap      (term_swap),
+        .duty_swap      (duty_swap)
+    );
+
+    always #(PERIOD_NS / 2) clock = ~clock;
+
+    // ------------------------------------------------------------------------------
+    // Comparators
+    // ------------------------------------------------------------------------------
+
+    decision_table #(.CODES (TERM_CODES), .BENCH ("bringup_tb")) term_table ();
+    decision_table #(.CODES (DUTY_CODES), .BENCH ("bringup_tb")) duty_table ();
+
+    function automatic logic term_bit(input logic [30:0] legs, input logic swap);
+        logic [31:0] entry;
+        if ((^{legs, swap}) === 1'bx)
+            return 1'bx;
+        entry = term_table.entry($countones(legs), swap);
+        return entry[0];
+    endfunction
+
+    function automatic logic duty_bit(input logic [CODE_BITS-1:0] code, input logic swap);
+        logic [31:0] entry;
+        if ((^{code, swap}) === 1'bx)
+            return 1'bx;
+        entry = duty_table.entry(int'(code), swap);
+        return entry == duty_table.UNFILLED ? 1'bx : entry[0];
+    endfunction
+
+    always @(term_legs, term_swap, term_table.loads)
+        term_decision <= #(DECISION_NS) term_bit(term_legs, term_swap);
+
+    always @(dcc_code, duty_swap, duty_table.loads)
+        duty_decision <= #(DECISION_NS) duty_bit(dcc_code, duty_swap);
+
+    // ------------------------------------------------------------------------------
+    // Search trace
+    // ------------------------------------------------------------------------------
+
+    // Each decision a search takes is printed with the code and swap state
+    // it was taken at. A duty read also names the code held before it,
+    // because the detector settles from there.
+    logic [CODE_BITS-1:0] held_code;
+    logic [CODE_BITS-1:0] prior_code;
+    int                   term_steps = 0;
+    int                   duty_steps = 0;
+
+    always @(posedge clock) begin
+        if (dut.term_loop.search.sampling) begin
+            $display("trace = term %0d %0d %0d %0d", term_steps, $countones(term_legs), term_swap, term_decision);
+            term_steps++;
+        end
+        if (dut.duty_loop.search.sampling) begin
+            if (duty_table.entry(int'(dcc_code), duty_swap) == duty_table.UNFILLED)
+                $fatal(1, "bringup_tb: unfilled duty entry at code %0d, swap %0d", dcc_code, duty_swap);
+            $display("trace = duty %0d %0d %0d %0d %0d", duty_steps, dcc_code, duty_swap, duty_decision,
+                     prior_code);
+            duty_steps++;
+        end
+        if (dcc_code !== held_code) begin
+            prior_code <= held_code;
+            held_code  <= dcc_code;
+        end
+    end
+
+    // ------------------------------------------------------------------------------
+    // Register port
+    // ------------------------------------------------------------------------------
+
+    task automatic access(input logic write, input logic [2:0] address, input logic [31:0] data,
+                          output logic [31:0] read);
+        @(negedge clock);
+        reg_select     = 1'b1;
+        reg_write      = write;
+        reg_address    = address;
+        reg_write_data = data;
+        #1;
+        read = reg_read_data;
+        if (reg_error !== 1'b0)
+            $fatal(1, "bringup_tb: register access to %0d raised reg_error", address);
+        @(negedge clock);
+        reg_select = 1'b0;
+        reg_write  = 1'b0;
+    endtask
+
+    task automatic write_register(input logic [2:0] address, input logic [31:0] data);
+        logic [31:0] ignored;
+        access(1'b1, address, data, ignored);
+    endtask
+
+    task automatic read_register(input logic [2:0] address, output logic [31:0] data);
+        access(1'b0, address, '0, data);
+    endtask
+
+    task automatic dump(input string name, input logic [2:0] address);
+        logic [31:0] value;
+        read_register(address, value);
+        $display("register %0s = %08h", name, value);
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------------
+
+    initial begin
+        string       term_file;
+        string       duty_file;
+        logic [31:0] taps;
+        logic [31:0] status;
+        bit          reached;
+
+        if (!$value$plusargs("term=%s", term_file))
+            $fatal(1, "bringup_tb: +term= is missing");
+        if (!$value$plusargs("duty=%s", duty_file))
+            $fatal(1, "bringup_tb: +duty= is missing");
+        term_table.load(term_file, 1'b0);
+        duty_table.load(duty_file, 1'b1);
+
+        repeat (2) @(posedge clock);
+        @(negedge clock);
+        reset = 1'b0;
+
+        // The sequencer loads the tap outputs from TAPS once both loops
+        // are done, so the model's taps are written before the start.
+        if ($value$plusargs("taps=%h", taps))
+            write_register(TAPS, taps);
+        write_register(CTRL, ENABLE | START);
+
+        reached = 1'b0;
+        for (int poll = 0; poll < POLL_LIMIT && !reached; poll++) begin
+            read_register(STATUS, status);
+            reached = status[2:0] == DATA;
+        end
+        if (!reached)
+            $fatal(1, "bringup_tb: the sequencer never reached DATA");
+
+        $display("trip = term %0d %0d", dut.term_loop.search.trip_straight, dut.term_loop.search.trip_swapped);
+        $display("trip = duty %0d %0d", dut.duty_loop.search.trip_straight, dut.duty_loop.search.trip_swapped);
+        $display("pins = %0d %0d %0d %0d %0d", tap_pre, tap_main, tap_post, $countones(term_legs), dcc_code);
+        dump("CTRL", CTRL);
+        dump("STATUS", STATUS);
+        dump("TAPS", TAPS);
+        dump("TERM", TERM);
+        dump("DCC", DCC);
+        dump("TIMEOUT", TIMEOUT);
+
+        $display("bringup_tb: DONE");
+        $finish(0);
+    end
+
+endmodule
