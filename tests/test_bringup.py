@@ -138,3 +138,19 @@ def test_bringup_with_a_stuck_termination_comparator_stops(tmp_path):
     dump = bringup.run_logic(tmp_path, found)
     with pytest.raises(bringup.BringupError, match="term_fail"):
         bringup.check_dump(dump)
+
+
+# ------------------------------------------------------------------------------
+# The driver bench at the logic's termination code
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("term", [24, 9])
+def test_the_driver_bench_runs_its_operating_points_at_the_logics_termination_code(term):
+    from benches import driver
+
+    corner = {"vdd": 1.71, "header": Path("header.spice"), "netlist": Path("cells.spice"), "folder": Path("."),
+              "corner": "ss", "temp": 105.0}
+    text = driver.deck(corner, Codes(31, 22, 23, term, 128))
+    selects = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.startswith("alter vselect dc")]
+    # steady state and the operating points after it at the code, the pad low level at the 55 ohm code
+    assert selects == [str(term), "$&term_code_55", str(term)]
