@@ -77,13 +77,13 @@ RUN := build/signoff/cotbin/spec
 
 figures: build
 	$(PYTHON) -m channel.plot_loss build/channel doc/figures/channel_loss.png
-	$(PYTHON) -m benches.plot_eye $(RUN)/lane/tt doc/figures/lane_eye_tt.png --title "far-end eye at tt, both aggressors, schematic"
-	$(PYTHON) -m benches.plot_eye $(RUN)/lane/ss doc/figures/lane_eye_ss.png --title "far-end eye at ss, both aggressors, schematic"
-	$(PYTHON) -m benches.plot_budget $(RUN)/budget/ss doc/figures/budget_margin_ss.png --title "budget at ss, model on schematic blocks"
+	$(PYTHON) -m reports.plot_eye $(RUN)/lane/tt doc/figures/lane_eye_tt.png --title "far-end eye at tt, both aggressors, schematic"
+	$(PYTHON) -m reports.plot_eye $(RUN)/lane/ss doc/figures/lane_eye_ss.png --title "far-end eye at ss, both aggressors, schematic"
+	$(PYTHON) -m reports.plot_budget $(RUN)/budget/ss doc/figures/budget_margin_ss.png --title "budget at ss, model on schematic blocks"
 
 # RUN may name the run folder or its spec/ folder
 datasheet: venv
-	$(PYTHON) -m benches.datasheet $(patsubst %/spec,%,$(RUN:%/=%)) doc/datasheet.md
+	$(PYTHON) -m reports.datasheet $(patsubst %/spec,%,$(RUN:%/=%)) doc/datasheet.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

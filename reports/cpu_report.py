@@ -25,7 +25,7 @@ def run_seconds(folder):
 
 def main():
     if len(sys.argv) != 2:
-        print("usage: python -m benches.cpu_report OUT_FOLDER_OF_SIGNOFF_RUN", file=sys.stderr)
+        print("usage: python -m reports.cpu_report OUT_FOLDER_OF_SIGNOFF_RUN", file=sys.stderr)
         return 2
     spec = Path(sys.argv[1]) / "spec"
     runs = sorted(folder for folder in spec.glob("*/*") if folder.is_dir())
