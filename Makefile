@@ -13,7 +13,7 @@ RTL   := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
 LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/cal_search.sv rtl/term_cal.sv \
          rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
-.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet clean
+.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results clean
 
 build: venv channel rtl
 
@@ -70,7 +70,7 @@ flow: venv
 	$(SIGNOFF) sim $(CONFIG) flow
 
 # ------------------------------------------------------------------------------
-# Figures of the datasheet, from the last signoff run
+# Figures, datasheet and results table, from the last signoff run
 # ------------------------------------------------------------------------------
 
 RUN := build/signoff/cotbin/spec
@@ -84,6 +84,9 @@ figures: build
 # RUN may name the run folder or its spec/ folder
 datasheet: venv
 	$(PYTHON) -m reports.datasheet $(patsubst %/spec,%,$(RUN:%/=%)) doc/datasheet.md
+
+results: venv
+	$(PYTHON) -m reports.results_table $(patsubst %/spec,%,$(RUN:%/=%))
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
