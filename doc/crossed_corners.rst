@@ -19,7 +19,7 @@ ff_rc_high    ff       1.80        27        high
 
 The corners were given as ``[[corner]]`` entries in a scratch configuration, ``signoff/crossed.toml``, which includes ``signoff/cotbin.toml`` and is not kept in the tree. With ``--corner``, the sign-off tool judges every row of a bench at the named corners in place of its own. A row that sweeps temperature (``at``) is run at -40 and 105 C in place of the corner's own temperature, so the driver bench was run a second time at 27 C for the two passive crossings. Every bench run used four cores.
 
-Every transistor figure comes from the schematic with estimated wire loads, because no block is drawn yet. The budget figures come from the model, on driver and clock runs of the schematic at the same corner. The termination and corrector codes stay at their typical values (15 and 64) in those runs, because their loops are not built yet.
+Every transistor figure comes from the schematic with estimated wire loads, because no block is drawn yet. The budget figures come from the model, on driver and clock runs of the schematic at the same corner. The taps, CML, 16:4, corrector cell, driver and budget benches hold the termination and corrector codes at their typical values (15, and 64 for the seven-bit corrector of those runs), because they take no code from the loops. The comparator, termination and corrector benches were run after both loops were built, and calibrate on their own decisions.
 
 2 Results
 ---------
@@ -331,9 +331,9 @@ cml_latch, bias_gen    ``cml_headroom_ss``         -0.016 V at ss, 1.80 V, 105 C
 3.1 CML swing
 ~~~~~~~~~~~~~
 
-The swing reference of ``bias_gen`` is two ninths of vdd, 0.38 V at 1.71 V, so at the low supply the target is below 0.4 V whatever the process. In the operating point of the CML deck (scratch runs, schematic) the replica sits 9 mV above its reference at ss_cold and 10 mV above it at ss_rc_low. At ss the latch then loses swing during the hold phase (0.408 V tracked and 0.389 V settled at ss_rc_low), so the hold pair does not keep the whole tail on one side there. The row holds at ff only, where the supply is 1.89 V and the target 0.42 V. With a reference that follows vdd, the smallest swing of the range is at the low supply and at ss. The sign-off ss corner itself reads 0.367 V at 105 C and 0.384 V at -40 C. The case is kept as the project's row ``cml_swing_ss`` (at least 0.4 V at ss, both temperature ends), which is missed and stands in ``signoff/pending`` until ``bias_gen``'s target rises without taking the ss tail headroom below zero. The latch still works there: the taps, 16:4 and lane benches decode without error at ss.
+The swing reference of ``bias_gen`` is two ninths of vdd, 0.38 V at 1.71 V, so at the low supply the target is below 0.4 V whatever the process. In the operating point of the CML deck (scratch runs, schematic) the replica sits 9 mV above its reference at ss_cold and 10 mV above it at ss_rc_low. At ss the latch then loses swing during the hold phase (0.408 V tracked and 0.389 V settled at ss_rc_low), so the hold pair does not keep the whole tail on one side there. The row holds at ff only, where the supply is 1.89 V and the target 0.42 V. With a reference that follows vdd, the smallest swing of the range is at the low supply and at ss. The sign-off ss corner itself reads 0.367 V at 105 C and 0.384 V at -40 C. The case is kept as the project's row ``cml_swing_ss`` (at least 0.4 V at ss, both temperature ends), which was missed and stood in ``signoff/pending`` until ``bias_gen``'s target rose without taking the ss tail headroom below zero. The latch still works there: the taps, 16:4 and lane benches decode without error at ss.
 
-The swing reference has since been raised to a quarter of vdd, and the output device of the bias loop narrowed so that the loop stays in range at ff, 1.71 V and 105 C (the design note on the CML swing at the slow corner). The CML bench then gives the swing and headroom below at the crossed corners (``signoff sim signoff/crossed.toml cml``, schematic, 16 bits). The table above keeps the figures of the two-ninths reference.
+The swing reference has since been raised to a quarter of vdd, and the output device of the bias loop narrowed so that the loop stays in range at ff, 1.71 V and 105 C (the design note on the CML swing at the slow corner). The CML bench then gives the swing and headroom below at the crossed corners (``signoff sim signoff/crossed.toml cml``, schematic, 16 bits). The table above keeps the figures of the two-ninths reference. The row ``cml_swing_ss`` is now met and has left the pending list (0.406 V at ss and 105 C in the CI run of commit a38ab34, schematic, 16 bits).
 
 ==========  =========  ============
 Corner      Swing (V)  Headroom (V)
@@ -370,7 +370,7 @@ The floor misses at ff wherever the temperature is 27 C or above, and it grows w
 3.4 De-emphasis span
 ~~~~~~~~~~~~~~~~~~~~
 
-At ff, 1.71 V, -40 C and low resistors the model chose main code 30, against 20 to 28 at every other point. On the typical full scales (13.5, 6.5 and 8.5 mA) main code 30 gives 6.3 mA, so the post full scale is 0.43 of pre plus main, below the 0.44 that 8 dB needs, and the top post code reaches 7.754 dB. The block figures behind the choice were taken at termination code 15, which is about 42 ohm per side with low resistors (84.7 ohm of differential output resistance), so the choice may move once the termination is calibrated. The specification sets the span at the slow corner only. At ss_rc_low, a slow corner for the transistors, the span is 8.016 dB at main code 28, so the margin there is 0.016 dB.
+At ff, 1.71 V, -40 C and low resistors the model chose main code 30, against 20 to 28 at every other point. On the typical full scales (13.5, 6.5 and 8.5 mA) main code 30 gives 6.3 mA, so the post full scale is 0.43 of pre plus main, below the 0.44 that 8 dB needs, and the top post code reaches 7.754 dB. The block figures behind the choice were taken at termination code 15, which is about 42 ohm per side with low resistors (84.7 ohm of differential output resistance), so the choice may move once the driver and budget benches take the code that the termination loop finds (DR-19). The specification sets the span at the slow corner only. At ss_rc_low, a slow corner for the transistors, the span is 8.016 dB at main code 28, so the margin there is 0.016 dB.
 
 3.5 Narrow margins
 ~~~~~~~~~~~~~~~~~~

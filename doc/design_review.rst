@@ -34,7 +34,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - A single-pole duty detector left a ripple of 1.25 % of duty, sampled at a fixed phase, and the clock buffers sat outside the loop.
      - serious
      - A two-pole detector at the selector clock inputs.
-     - ``duty_det`` has two RC sections at the selector clock inputs, after the last buffer. Its ripple is at most 0.034 % of duty (row ``duty_det_ripple``). A sweep of the comparator's clock phase over eight steps of one 2 GHz period finds the same code at tt and 50 % input (row ``duty_phase_shift``, spread 0 in the CI run). The detector's settling within the loop's settle time (row ``duty_det_settle``) is open and pending.
+     - ``duty_det`` has two RC sections at the selector clock inputs, after the last buffer. Its ripple is at most 0.034 % of duty (row ``duty_det_ripple``). A sweep of the comparator's clock phase over eight steps of one 2 GHz period finds the same code at tt and 50 % input (row ``duty_phase_shift``, spread 0 in the CI run of commit a38ab34). The detector's settling within the loop's settle time (row ``duty_det_settle``) is open and pending.
    * - DR-5
      - The termination rows never exercised the replica or the comparator.
      - serious
@@ -54,7 +54,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - A 200-bit lane could not hold its latency, cable delay, warm-up and 127 compared bits.
      - serious
      - About 400 bits, a shortened pure delay of 4 UI, and the model on the same finite sequence.
-     - The lane prints the eye of the compared window and of the period before it, row ``eye_window_drift`` (at most 5 %), and ``lane_bits``. The row is met at every corner since the change of tap signs (1.6 % at worst, at ff).
+     - The lane prints the eye of the compared window and of the period before it, row ``eye_window_drift`` (at most 5 %), and ``lane_bits``. The row is met at every corner since the change of tap signs (1.81 % at worst, at ff, in the CI run of commit a38ab34).
    * - DR-9
      - The plan allowed 20 mV for crosstalk where two aggressors take 50 mV or more.
      - serious
@@ -74,7 +74,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - CI could not finish in 30 minutes.
      - serious
      - Shortened cable delay, one thread a run, and the CPU seconds of every bench printed by CI.
-     - ``.ci/run`` prints the CPU seconds of each bench run. The ``budget`` bench prints its own CPU seconds (78 to 90 s).
+     - ``.ci/run`` prints the CPU seconds of each bench run. The ``budget`` bench prints its own CPU seconds (93.9 to 94.9 s in the CI run of commit a38ab34).
    * - DR-13
      - The wrong-edge test had no clock to be wrong.
      - minor
@@ -83,8 +83,8 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-14
      - The smallest CML swing is at ff, -40 C, resistors low.
      - minor
-     - ``bias_gen`` sets the tails against a res_high_po replica.
-     - ``cml`` bench, rows ``cml_swing_ff`` and ``cml_headroom_ss``. The crossed corners found the smallest swing at the low supply instead (0.367 V at ss and 105 C), so row ``cml_swing_ss`` holds it there; it is missed and pending.
+     - ``bias_gen`` sets the tails against a res_high_po replica, whose swing reference is a quarter of vdd.
+     - ``cml`` bench, rows ``cml_swing_ff`` and ``cml_headroom_ss``. The crossed corners found the smallest swing at the low supply instead (0.367 V at ss and 105 C with a reference of two ninths of vdd), so row ``cml_swing_ss`` holds it there. The row is met since the reference rose to a quarter of vdd (0.406 V at ss and 105 C in the CI run of commit a38ab34, schematic, 16 bits).
    * - DR-15
      - The pre and post pairs both subtracted, as in NRZ de-emphasis, so the FFE and the cable could not form two equal cursors without a large third one. The first transistor lane gave 38 and 34 mV and 0.15 and 0.14 UI at ss.
      - serious
@@ -124,7 +124,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
 2 Notes on the findings
 -----------------------
 
-DR-8 holds for the start-up tail and two periods of warm-up remove it, but the lane found a second effect. PRBS7 has an odd period, so every bit moves between the even and odd half-rate paths from one period to the next, and the two paths differ by the duty error of the 2 GHz clock and their own latches. With the first driver, neighbouring periods differed by 6.2 % at tt and 8.7 % at ss, while periods two apart agreed within 4 %. With the tap signs of DR-15 the eyes are wide enough that the difference between the two paths costs little, and neighbouring periods agree within 1.6 % at every corner (``signoff run signoff/cotbin.toml``, schematic, 384 bits). The duty loop, when it is built, will remove the rest.
+DR-8 holds for the start-up tail and two periods of warm-up remove it, but the lane found a second effect. PRBS7 has an odd period, so every bit moves between the even and odd half-rate paths from one period to the next, and the two paths differ by the duty error of the 2 GHz clock and their own latches. With the first driver, neighbouring periods differed by 6.2 % at tt and 8.7 % at ss, while periods two apart agreed within 4 %. With the tap signs of DR-15 the eyes are wide enough that the difference between the two paths costs little, and neighbouring periods agree within 1.81 % at every corner (``signoff run signoff/cotbin.toml`` in the CI run of commit a38ab34, schematic, 384 bits). The duty loop is built and holds the residual duty error within 0.549 % at every corner (the document on duty-cycle calibration, section 4.1), but the lane still runs at the fixed corrector code 128 until it takes its codes from the logic (DR-19).
 
 A 1.5 % duty error moves every other edge by 0.03 UI, so an ideal duo-binary pattern loses 0.03 UI of width at a 51.5 % clock and keeps 0.97 UI. The plan's figure of 0.94 UI counts the movement twice; it is the width at a 53 % clock. The known-answer test asserts both geometries, and the width budget keeps the larger allowance.
 

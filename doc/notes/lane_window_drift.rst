@@ -16,4 +16,4 @@ The larger effect is in the slice. PRBS7 has 127 bits, an odd number, so each pe
 3 Fix
 -----
 
-No fix yet. The lane keeps two periods of warm-up, so the compared window is the third period, which carries the smaller eye at tt and ss. The row ``eye_window_drift`` stays in the pending list until the duty loop holds the residual duty error of the 2 GHz clock, and the model takes that error from the corrector bench.
+The lane keeps two periods of warm-up, so the compared window is the third period, which carries the smaller eye at tt and ss. The tap signs of DR-15 (the design note on the tap signs) opened the eyes far enough that the difference between the two paths costs little, and the row ``eye_window_drift`` has been met and out of the pending list since then. The CI run of commit a38ab34 gives 1.81 % at worst, at ff (``signoff run signoff/cotbin.toml``, schematic, 384 bits). The lane still runs at the fixed corrector code 128, so the duty loop's residual, at most 0.549 % at the corners, does not yet reach it (DR-19).

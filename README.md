@@ -113,14 +113,14 @@ The table below gives the rows of the specification and of the project's own rev
 
 ## 3 Figures
 
-The figures below are committed with their generators, and `make figures` draws them again from the last `signoff run`.
+The figures below are committed with their generators, and `make figures` draws them again from the last `signoff run`. The committed lane and budget figures were drawn from the CI run of commit a38ab34, and the cable's from the channel fit, which no sign-off run makes.
 
 | Figure | Shows | Made by |
 |---|---|---|
 | `doc/figures/channel_loss.png` | differential loss and far-end crosstalk of the fitted cable | `python -m channel.plot_loss` |
-| `doc/figures/lane_eye_tt.png` | far-end eye at tt with both aggressors, schematic, 127 compared bits | `python -m reports.plot_eye` on the tt lane run |
-| `doc/figures/lane_eye_ss.png` | far-end eye at ss with both aggressors, schematic, 127 compared bits | `python -m reports.plot_eye` on the ss lane run |
-| `doc/figures/budget_margin_ss.png` | eye opening against phase (PRBS7 sequence and 1e-12) and bathtub at ss, model on schematic blocks | `python -m reports.plot_budget` on the ss budget run |
+| `doc/figures/lane_eye_tt.png` | far-end eye at tt with both aggressors, schematic, 127 compared bits | `python -m reports.plot_eye` on the tt lane run of the CI run of commit a38ab34 |
+| `doc/figures/lane_eye_ss.png` | far-end eye at ss with both aggressors, schematic, 127 compared bits | `python -m reports.plot_eye` on the ss lane run of the CI run of commit a38ab34 |
+| `doc/figures/budget_margin_ss.png` | eye opening against phase (PRBS7 sequence and 1e-12) and bathtub at ss, model on schematic blocks | `python -m reports.plot_budget` on the ss budget run of the CI run of commit a38ab34 |
 
 ## 4 Use
 
