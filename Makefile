@@ -13,7 +13,7 @@ RTL   := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
 LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/cal_search.sv rtl/term_cal.sv \
          rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
-.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results clean
+.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results crossed clean
 
 build: venv channel rtl
 
@@ -87,6 +87,27 @@ datasheet: venv
 
 results: venv
 	$(PYTHON) -m reports.results_table $(patsubst %/spec,%,$(RUN:%/=%))
+
+# ------------------------------------------------------------------------------
+# Crossed corners, each block's shortest bench (not run by test or CI)
+# ------------------------------------------------------------------------------
+
+CROSSED := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+
+# A row that sweeps temperature replaces the corner's own, so the driver runs
+# again at 27 C for the two passive crossings, into a folder of its own.
+crossed: build
+	$(SIGNOFF) sim signoff/crossed.toml taps --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim signoff/crossed.toml cml --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim signoff/crossed.toml cmos --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim signoff/crossed.toml dcc --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim signoff/crossed.toml driver --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim signoff/crossed.toml driver --corner ss_rc_low,ff_rc_high --at temp=27 -j 4 \
+		--out build/signoff/crossed.sim.driver_27c
+	$(SIGNOFF) sim signoff/crossed.toml budget --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim signoff/crossed.toml comparator --corner $(CROSSED) -j 2
+	$(SIGNOFF) sim signoff/crossed.toml termination --corner $(CROSSED) -j 2
+	$(SIGNOFF) sim signoff/crossed.toml corrector --corner $(CROSSED) --samples 0 --at comparator_phases=1 -j 3
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -17,7 +17,9 @@ ss_rc_low     ss       1.80        27        low
 ff_rc_high    ff       1.80        27        high
 ============  =======  ==========  ========  =====================
 
-The corners were given as ``[[corner]]`` entries in a scratch configuration, ``signoff/crossed.toml``, which includes ``signoff/cotbin.toml`` and is not kept in the tree. With ``--corner``, the sign-off tool judges every row of a bench at the named corners in place of its own. A row that sweeps temperature (``at``) is run at -40 and 105 C in place of the corner's own temperature, so the driver bench was run a second time at 27 C for the two passive crossings. Every bench run used four cores.
+The corners are given as ``[[corner]]`` entries in ``signoff/crossed.toml``, which includes ``signoff/cotbin.toml`` and adds nothing else, so its benches and rows are those of the sign-off configuration. With ``--corner``, the sign-off tool judges every row of a bench at the named corners in place of its own. A row that sweeps temperature (``at``) is run at -40 and 105 C in place of the corner's own temperature, so the driver bench was run a second time at 27 C for the two passive crossings. The cores of each run are given with its command in section 2.
+
+``make crossed`` runs every bench of section 2 at the four corners with those commands, and puts the driver's 27 C run in ``build/signoff/crossed.sim.driver_27c`` so that it does not replace the first. The configuration is meant for ``signoff sim`` only. CI calls ``make test``, which names ``signoff/cotbin.toml`` alone, so the crossed corners are never run in CI. The runs of section 2 were made from a scratch configuration with the same four corners before the file was kept in the tree, each on the circuits of its commit, so ``make crossed`` gives the figures of the present circuits.
 
 Every transistor figure comes from the schematic with estimated wire loads, because no block is drawn yet. The budget figures come from the model, on driver and clock runs of the schematic at the same corner. The taps, CML, 16:4, corrector cell, driver and budget benches hold the termination and corrector codes at their typical values (15, and 64 for the seven-bit corrector of those runs), because they take no code from the loops. The comparator, termination and corrector benches were run after both loops were built, and calibrate on their own decisions.
 
