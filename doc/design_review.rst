@@ -1,10 +1,10 @@
 Cotbin design review
 ====================
 
-1 Findings on the plan
-----------------------
+1 Findings
+----------
 
-The plan was reviewed before circuit design, and a second review of it found three more cases (R2-1 to R2-3). The first transistor lane showed that the tap signs were wrong (DR-15), and the change of signs was reviewed again, which found DR-16 to DR-18. Each finding below keeps its failing case, its severity, the fix (or the reason there is none yet) and the test or run that covers it. A test named here runs in CI, and a row named here is a row of the sign-off configuration.
+The plan was reviewed before circuit design, and a second review of it found three more cases (R2-1 to R2-3). The first transistor lane showed that the tap signs were wrong (DR-15), and the change of signs was reviewed again, which found DR-16 to DR-18. The slice with both loops built was then reviewed as a whole (DR-19 to DR-31), and the fixes planned for those findings were reviewed once more, which found DR-32 to DR-36. Each finding below keeps its failing case, its severity, the fix (or the reason there is none yet) and the test or run that covers it. A test named here runs in CI, and a row named here is a row of the sign-off configuration unless it is marked as still to be added. The fixes of DR-19, DR-28, DR-31 and DR-34 are described as designed, and their figures will come from the first CI run that includes them.
 
 .. list-table::
    :header-rows: 1
@@ -120,6 +120,96 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - serious
      - The corrector code is eight bits wide in the ``dcc`` cell.
      - ``dcc`` bench, rows ``dcc_range_low``, ``dcc_range_high`` and ``dcc_step``. The DCC register, ``dcc_loop`` and the top's ``dcc_code`` are eight bits wide (``regs_tb``, ``cal_search_tb``, ``logic`` bench).
+   * - DR-19
+     - The lane and the model ran at termination code 15 and corrector code 128 at every corner, with the tap codes straight from the model, so no lane figure came from a trained slice. At ss and 105 C code 15 is 59.5 ohm a side, where the loop finds code 24 (49.6 ohm), and at ff and -40 C it is 42.5 ohm.
+     - serious
+     - Fixed in this change, as designed. At its own corner and temperature the lane simulates the termination and corrector decision tables on transistors, the logic calibrates on them in Icarus, the driver and clock runs and the model's tap choice take the found codes, the logic writes TAPS, and the deck takes all five codes from the logic's register dump. A set fail flag, or a deck code that differs from the dump, stops the lane. The budget and driver benches take their codes the same way.
+     - The lane prints ``code_pre``, ``code_main``, ``code_post``, ``code_term``, ``code_dcc``, ``term_r_p_ohm``, ``term_r_n_ohm``, ``term_cal_failed`` and ``duty_cal_failed``. Unit tests on canned register dumps, of which a mismatched one must fail. Rows ``lane_errors``, the eye rows and ``energy``.
+   * - DR-20
+     - The logic misses setup by 13.35 ns at the slow corner, in the checker's one-cycle error sum and count, the search's result step and step-limit compare, the comparator decisions that enter the search unregistered, and the register port.
+     - serious
+     - None yet. It belongs to the timing closure of the logic, which is to pipeline the checker on the word strobe, put a two-flop synchroniser on each decision and raise the settle counts to match, split the search's result over two states, register the step-limit compare and both sides of the register port, and hold reset for at least two cycles.
+     - Rows ``flow_setup_slow``, ``flow_setup_fast``, ``flow_hold_slow`` and ``flow_hold_fast`` with the 5 % derate, and the ``logic`` bench and reset test (rows ``logic_failures`` and ``logic_reset_unknown``).
+   * - DR-21
+     - Termination tracking kept running under override, because the replica sees the override code. With TERM written to 7 and override held for 20 us, TERM read 31 (37.4 ohm at tt) after release.
+     - serious
+     - None yet. Tracking is to be frozen while override is set.
+     - A ``logic`` bench case (row ``logic_failures``) that holds override for at least 3 us and releases it, after which TERM lies within one code of the true code and within 45 to 55 ohm.
+   * - DR-22
+     - A start during DUTY_CAL left the old corrector search running, and its finish was taken for the new one. One start offset (324) reached DATA with done set while the corrector code still swept.
+     - moderate
+     - None yet. A start, and enable going low, are to abort both searches, and a finish is to count only when no run is being issued.
+     - A ``logic`` bench case (row ``logic_failures``) that sweeps the start offset across TERM_CAL and DUTY_CAL, after which both searches are idle in DATA.
+   * - DR-23
+     - A tracking step needs the straight and the swapped decision to agree, so tracking rests where the error equals the comparator offset. At ss, calibrated at -40 C and tracked to 105 C, it ends two codes short with a 10 mV offset and three with 15 mV.
+     - moderate
+     - None yet. Tracking is to be shown to hold 45 to 55 ohm at the largest offset that the separation limit accepts. If it does not, the replica gets a code of its own, so that tracking can test the codes beside the pad code in both swap states without moving the pads.
+     - ``logic`` bench tracking cases (row ``logic_failures``) at that offset in both signs.
+   * - DR-24
+     - The corrector bench drives the detector from ideal sources fitted to the clock tree's settled output, which step at each code change, and no run checks that replay against the real tree at ss or ff.
+     - moderate
+     - None yet. The next work on the corrector is to add, at every corner, one transient of the tree, the detector and the comparator on transistors at the found code and one code either side.
+     - A replay-check row of the ``corrector`` bench that counts the decisions that differ from the replayed table, at most 0 (still to be added).
+   * - DR-25
+     - Row ``duty_det_settle`` holds the detector's settling (72.5 to 123.5 ns) against a fixed 59.5 ns, so raising the loop's settle count, as its pending reason proposes, would not change the row, and the loop as built decides before the detector has settled.
+     - moderate
+     - None yet. The bench is to read the wait from the logic and print the margin between the wait and the settling, held at zero or more, and the settle count is to rise to cover the slowest corner and the synchroniser's cycles.
+     - Row ``duty_det_settle`` on that margin, and the ``corrector`` rows rerun at every corner with the new count.
+   * - DR-26
+     - A duty calibration holds only at the temperature where it ran. At ss and 55 % input the loop finds code 97 at 105 C and 90 at -40 C, so a hot calibration leaves +1.22 % cold, and about 1.56 % with the worst mismatch sample, over the 1.5 % row.
+     - moderate
+     - None yet. The duty loop is to track in data mode as the termination loop does, at most one step a microsecond.
+     - ``logic`` bench tracking cases (row ``logic_failures``), and a ``corrector`` row of the residual at one temperature end after calibrating at the other and tracking, at most 1.5 % at every corner (still to be added).
+   * - DR-27
+     - An instance scaled by m draws the mismatch of one device, so bit 7 of the corrector (m=128) gets 3.4 mV of threshold sigma where 0.3 mV is due. The error is pessimistic, but the corrector's carry step, the comparator's sigma and the separation limits rest on it.
+     - minor
+     - None yet. It belongs to the next work on the corrector and the driver, where mult is to be passed with m wherever m stands for parallel devices in a cell under mismatch.
+     - A test of 16 mismatch samples of one m=4 device against four single devices.
+   * - DR-28
+     - The operating taps maximise the 127-bit PRBS7 eye, whose longest run is seven bits. At those codes the 1e-12 eye of random data without aggressors is 9.9 mV at ss and 0 at ff, where codes chosen for random data give 58 to 62 mV.
+     - moderate
+     - Fixed in this change, as designed. The model chooses main and post on the statistical eye of random precoded data at 1e-12 without aggressors, with the stated jitter and noise and both eyes' height and width in view, and the PRBS7 rows are held at those codes.
+     - The ``budget`` bench's figure ``ber_lane_codes_eye_mv``, the 1e-12 eye at the operating codes, which must equal the best eye the search found. The lane's eye rows at ss.
+   * - DR-29
+     - The driver's common sources carry no wire load. The de-emphasis floor moves 0.2 to 0.36 mdB per fF on the main common source and leaves room for 13 to 23 fF, while a drawn 31-unit DAC bus adds 15 to 40 fF to each common source.
+     - serious for layout
+     - None yet. It belongs to the next work on the driver, which is to put estimated wire loads on the three common sources and the pad nets of the schematic, sized from a floor plan of the drawn driver, and hold the drawn buses at or below them (DR-32).
+     - Row ``deemph_floor`` at ss with the estimates, then on the extracted driver.
+   * - DR-30
+     - No run sees supply drop in the driver. The pad low level is 0.605 V at ss against 0.55 V, and 28 mA through 2 ohm of narrow feed to the loads or the tails would take 56 mV, all of the margin.
+     - serious for layout
+     - None yet. The drawn driver is to have supply straps of at most 0.3 ohm a rail, checked by a hand table in its layout note, and the lane and the driver bench are to carry that series resistance on the driver's supplies.
+     - Row ``driver_pad_low`` at ss with 0.3 ohm of supply resistance.
+   * - DR-31
+     - The far-end sampling pulse has four corners a UI, and the steps that ngspice takes after them add about 18 of the lane's 97 points a UI. The launch-delay deck has no step ceiling and takes 31 s.
+     - moderate
+     - Fixed in this change, as designed. The far end samples without breakpoints, at instants computed from the bench's clock plan, and the launch-delay deck has a 5 ps step ceiling. Extraction is to merge parallel devices, because unmerged fingers would raise the lane from about 1080 to 1860 devices.
+     - The lane's eyes within 0.2 mV and its eye centres unchanged against the earlier deck, and the lane's CPU seconds in the CI report.
+   * - DR-32
+     - A 30 fF estimate on the common sources takes the de-emphasis floor to 0.011 to 0.016 dB against 0.01 dB, and the predriver cannot pay for it. A second stage 2.5 times larger bought 3.3 mdB, and enlarging it further would take tt from 35.1 to about 43.7 pJ/bit against 44.
+     - serious
+     - None yet. The floor's margin is to come from the output stage first, with less junction and wiring capacitance on the common sources (for example DAC units drawn with shared drains against the pair sources). The estimate is to come from a floor plan of that arrangement and be at least 15 fF a common source, and the drawn buses are to be held at or below it.
+     - Row ``deemph_floor`` at ss at both temperature ends with the estimate, and row ``energy`` at tt.
+   * - DR-33
+     - With a two-flop synchroniser the termination loop's 4-cycle wait leaves the replica node 3.5 ns to settle, against a time constant of 3 to 3.7 ns, so after the 0 to 31 jump of the range-end test no crossing from code 20 up is seen. At ss the search would end at a range end and load code 15 (59.5 ohm at 105 C), while the bench, which records every code from a settled state, still finds 24.
+     - serious
+     - None yet. The termination loop is to wait at least 6 cycles, and its bench is to record each decision from the code held before it, read at the edge where the synchroniser samples, as the corrector bench does.
+     - A ``termination`` row holding the replica's settling after 0 to 31 and after 31 to 16 at ss and 105 C against the loop's wait (still to be added).
+   * - DR-34
+     - On the statistical eye the best main and post pair has post at its top code at every corner. With post clipped the eye no longer scales with the common factor of the codes, so holding pre at its top is no longer right (at ss, 27/22/31 scores above 31/22/31 on the model's own measure), and the screen ranked pairs on height while the final choice ranked on width.
+     - serious for the codes
+     - Fixed in this change, as designed. Pre is searched too when main or post reaches a range end, the screen ranks on the same score as the final choice, and a chosen code at a range end is printed as such.
+     - A model test in which the chosen codes beat every code of the top post row, and the codes printed at every corner.
+   * - DR-35
+     - A tracking step moves only when the error exceeds the comparator offset, and the separation limits accept larger offsets than the rows can bear. The corrector accepts trip codes 47 apart, an offset of up to about 26 mV, while the case of DR-26 leaves 1.56 % from any offset of 9.6 mV or more.
+     - moderate
+     - None yet. Each loop's tracking is to hold its row at the largest offset that its separation limit accepts, with a three-sigma comparator still calibrating without a flag. The levers are a larger detector gain, a tighter limit or a comparator offset trim.
+     - ``logic`` bench tracking cases (row ``logic_failures``) at that offset in both signs for both loops, and the corrector's temperature case on transistors.
+   * - DR-36
+     - Equal trip codes load the first code past the crossing, where both swap states say down, so tracking flips the code every microsecond. The flip is 1.2 ohm for the termination and over 2 % of duty at the corrector's carry in mismatch sample 3.
+     - minor
+     - None yet. Tracking is to move only after two tracking periods agree, and the lane is to read the register dump at done.
+     - A ``logic`` bench equal-trip case (row ``logic_failures``) in which the code stays steady for 10 us.
 
 2 Notes on the findings
 -----------------------
@@ -129,3 +219,5 @@ DR-8 holds for the start-up tail and two periods of warm-up remove it, but the l
 A 1.5 % duty error moves every other edge by 0.03 UI, so an ideal duo-binary pattern loses 0.03 UI of width at a 51.5 % clock and keeps 0.97 UI. The plan's figure of 0.94 UI counts the movement twice; it is the width at a 53 % clock. The known-answer test asserts both geometries, and the width budget keeps the larger allowance.
 
 R2-2 was wrong in its cause. The model had taken the first-cut driver's signs, in which the pre and post taps both subtract, and with those signs it could not make the two duo-binary cursors equal without a large third cursor. With the pre and main taps adding and the post tap subtracting, the same three taps open both eyes beyond 0.35 UI at every corner (DR-15), as the design note on the tap signs shows with the lane's figures before and after the change.
+
+The review of the calibrated slice also found records that were untrue or missing. The documents now give the CML swing at ss and the window drift as met and both loops as built, the crossed-corner configuration is kept in the tree (the document on crossed corners, section 1), and the README's results table takes each status from the sign-off report's own table. The lane's fixed codes are DR-19.
