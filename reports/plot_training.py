@@ -35,14 +35,14 @@ def main():
             for decision, marker in ((1, "^"), (0, "v")):
                 chosen = (steps["swap"] == swap) & (steps["decision"] == decision)
                 axes.plot(steps["step"][chosen], steps["code"][chosen], marker, color=colour, markersize=4,
-                          linestyle="none", label=f"{label}, {'up' if decision else 'down'}")
+                          linestyle="none", label=f"{label}, comparator {decision}")
         straight, swapped = dump.trips[loop]
         axes.axhline(loaded, color="black", linewidth=0.8, linestyle="--")
         axes.set_title(f"{name}: trips {straight}/{swapped}, code {loaded} loaded", fontsize=9)
         axes.set_xlabel("search step")
         axes.set_ylabel("code")
         axes.grid(True, linewidth=0.3)
-    panels[1].legend(fontsize=6, loc="best")
+    panels[1].legend(fontsize=6, loc="lower right")
     figure.suptitle(f"{arguments.title or 'bring-up'}; TAPS written {codes.pre}/{codes.main}/{codes.post}",
                     fontsize=10)
     figure.tight_layout()
