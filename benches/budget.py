@@ -37,16 +37,16 @@ def measure():
                 for aggressors in (True, False)}
     eye = sequence[True]
 
-    # estimates at the error ratio: the lane's codes, then codes chosen for the estimate
-    lane_codes = budget.estimate(chosen.pulses, codes, skews, shift, aggressors=False)
-    ber_codes, alone = budget.statistical_codes(chosen.pulses, shift)
-    both = budget.estimate(chosen.pulses, ber_codes, skews, shift)
+    # estimates at the error ratio, at the codes chosen on them
+    found = chosen.choice.statistical
+    alone = found.eye
+    both = budget.estimate(chosen.pulses, codes, skews, shift)
     loss_pct = budget.crosstalk_loss_pct(alone, both)
 
     # the cable lengthened to 24 dB
     longer = budget.far_end(blocks, "24db", LANE_DELAY)
-    longer_codes, stretch = budget.statistical_codes(longer, shift)
-    stretch_both = budget.estimate(longer, longer_codes, skews, shift)
+    stretch = budget.statistical_codes(longer, shift)
+    stretch_both = budget.estimate(longer, stretch.codes, skews, shift)
 
     np.savez_compressed(corner["folder"] / "budget_scan.npz",
                         sequence_phases_ui=eye.phases_ui, sequence_upper_mv=eye.upper.opening_mv,
@@ -55,7 +55,7 @@ def measure():
                         bathtub_upper=alone.bathtub_upper, bathtub_lower=alone.bathtub_lower,
                         aggressor_bathtub_upper=both.bathtub_upper, aggressor_bathtub_lower=both.bathtub_lower,
                         ber=alone.ber, lane_codes=[codes[tap] for tap in TAPS],
-                        ber_codes=[ber_codes[tap] for tap in TAPS])
+                        ber_codes=[codes[tap] for tap in TAPS])
 
     figures = {"source": "model", "block_source": blocks.source, "bits_simulated": len(chosen.data),
                "bits_compared": eye.bits_compared, "ber_target": budget.TARGET_BER,
@@ -67,16 +67,18 @@ def measure():
     figures["model_bit_errors"] = eye.bit_errors
     figures |= rounded({"quiet_eye_upper_mv": sequence[False].eye_upper_mv,
                         "quiet_eye_lower_mv": sequence[False].eye_lower_mv}, 2)
-    figures["ber_lane_codes_eye_mv"] = round(min(lane_codes.eye_upper_mv, lane_codes.eye_lower_mv), 2)
-    figures |= {"ber_code_main": ber_codes["main"], "ber_code_post": ber_codes["post"]}
+    figures["ber_lane_codes_eye_mv"] = round(min(alone.eye_upper_mv, alone.eye_lower_mv), 2)
     figures |= rounded({"ber_quiet_eye_mv": min(alone.eye_upper_mv, alone.eye_lower_mv),
                         "ber_eye_mv": min(both.eye_upper_mv, both.eye_lower_mv)}, 2)
     figures |= rounded({"ber_quiet_eye_ui": min(alone.eye_upper_ui, alone.eye_lower_ui),
                         "ber_eye_ui": min(both.eye_upper_ui, both.eye_lower_ui)}, 4)
+    figures["ber_score"] = round(found.score, 4)
     figures["xtalk_loss_pct"] = round(loss_pct, 2)
-    figures |= {"code_24db_main": longer_codes["main"], "code_24db_post": longer_codes["post"]}
-    figures["eye_24db_mv"] = round(min(stretch.eye_upper_mv, stretch.eye_lower_mv), 2)
-    figures["eye_24db_ui"] = round(min(stretch.eye_upper_ui, stretch.eye_lower_ui), 4)
+    figures |= {f"code_24db_{tap}": stretch.codes[tap] for tap in TAPS}
+    figures |= {"code_24db_pre_searched": int(stretch.pre_searched)}
+    figures |= {f"code_24db_{tap}_at_range_end": int(tap in stretch.range_end) for tap in TAPS}
+    figures["eye_24db_mv"] = round(min(stretch.eye.eye_upper_mv, stretch.eye.eye_lower_mv), 2)
+    figures["eye_24db_ui"] = round(min(stretch.eye.eye_upper_ui, stretch.eye.eye_lower_ui), 4)
     figures["eye_24db_aggressors_mv"] = round(min(stretch_both.eye_upper_mv, stretch_both.eye_lower_mv), 2)
     figures["cpu_seconds"] = round(cpu_seconds() - start, 1)
     return figures

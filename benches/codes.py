@@ -10,6 +10,7 @@ from benches import block_figures
 from benches.lane_deck import UI, Codes
 from channel import LANE_DELAY
 from model import budget
+from model.superpose import TAPS
 from stimulus import words
 
 # ------------------------------------------------------------------------------
@@ -80,7 +81,10 @@ def choose(corner):
 def figures(operating):
     """What every bench that uses the codes prints of them."""
     choice = operating.choice
+    found = choice.statistical
     return {"code_pre": operating.codes.pre, "code_main": operating.codes.main, "code_post": operating.codes.post,
+            "code_pre_searched": int(found.pre_searched),
+            **{f"code_{tap}_at_range_end": int(tap in found.range_end) for tap in TAPS},
             "code_term": operating.codes.term, "code_dcc": operating.codes.dcc,
             "aggressor_skew_left_ui": choice.skew_left_ui, "aggressor_skew_right_ui": choice.skew_right_ui,
             **operating.blocks.figures(),

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import itertools
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -22,10 +23,21 @@ NOISE_V       = 1e-3
 TARGET_BER    = 1e-12
 IDEAL_SWING   = 0.1            # V, peak swing of the ideal pulses of the penalty check
 IDEAL_EDGE_S  = 20e-12
-SCREEN_STEP_S = 10e-12         # phase step of the screen of the estimate's codes
-SCREEN_KEEP   = 4
-CURSORS       = 240            # cursors of each phase that the screen keeps, 60 ns of the 64 ns record
-PRECURSORS    = 4
+
+# ------------------------------------------------------------------------------
+# Screen of the tap codes
+# ------------------------------------------------------------------------------
+
+PRE_CODES       = range(0, 32)
+RANGE_ENDS      = (0, 31)
+SCREEN_STEP_S   = 12e-12
+SCREEN_REACH_UI = 0.6          # phases either side of the full-scale centre
+SCREEN_KEEP     = (2, 3)       # candidates judged on the exact distribution, pre held and pre searched
+SCREEN_CHUNK    = 1024
+CURSORS         = 240          # cursors of each phase, 60 ns of the 64 ns record
+PRECURSORS      = 4
+TAIL_BLOCKS     = ((16, 32), (32, 64), (64, 128), (128, 236))
+NEWTON_STEPS    = 3
 
 
 def far_end(blocks, variant="18db", delay=LANE_DELAY):
@@ -34,9 +46,11 @@ def far_end(blocks, variant="18db", delay=LANE_DELAY):
 
 
 def choose_codes(pulses, coded, window, length, duty_shift_ui):
-    """The tap codes and worst aggressor skew on the lane's own bits."""
-    return tap_search.choose(pulses, coded["victim"], coded["left"], coded["right"], window, length,
-                             duty_shift_ui=duty_shift_ui)
+    """Tap codes chosen on random data, and the worst aggressor skew at them on the lane's own bits."""
+    chosen = statistical_codes(pulses, duty_shift_ui)
+    held = tap_search.choose(pulses, coded["victim"], coded["left"], coded["right"], window, length,
+                             candidates=[tuple(chosen.codes[tap] for tap in TAPS)], duty_shift_ui=duty_shift_ui)
+    return replace(held, statistical=chosen)
 
 
 # ------------------------------------------------------------------------------
@@ -118,46 +132,164 @@ def crosstalk_loss_pct(alone, both):
     return (quiet - min(both.eye_upper_mv, both.eye_lower_mv)) / quiet * 100
 
 
-def statistical_codes(pulses, duty_shift_ui):
-    """Main and post codes for the best eye at TARGET_BER without aggressors, pre at its top code.
+# ------------------------------------------------------------------------------
+# Tap codes for random data
+# ------------------------------------------------------------------------------
 
-    Every pair is screened on min(h0, h1) - 2 Q sigma, with the interference
-    taken as Gaussian, over phases within one UI of the full-scale centre.
-    The best few are then judged on the exact distribution, by the same
-    margin as the tap search.
+def screen_cursors(pulses):
+    """Cursors of each tap's unit pulse at the screen's phases about the full-scale centre.
+
+    Returns the signal pair [tap, phase, 2], the near cursors [tap, phase,
+    cursor], the Gram matrix of each tail block [block, phase, tap, tap] and
+    the phase step in UI.
     """
     per_ui = pulses.samples_per_ui
-    length = per_ui + max(len(pulses.victim[tap]) for tap in TAPS) + per_ui
-    centre = per_ui + tap_search.nominal_sample(pulses, tap_search.FULL_SCALE)
     step = int(round(SCREEN_STEP_S / pulses.dt))
+    reach = int(round(SCREEN_REACH_UI * per_ui))
+    lead = (PRECURSORS + 1) * per_ui
+    centre = lead + per_ui + tap_search.nominal_sample(pulses, tap_search.FULL_SCALE)
+    record = max(len(pulses.victim[tap]) for tap in TAPS)
+    length = max(2 * per_ui + record, centre + reach + CURSORS * per_ui)
     kept = np.arange(-PRECURSORS, CURSORS - PRECURSORS)
     rows = []
     for tap in TAPS:
+        # zeros ahead of the launch and past the record, so that every phase has all its cursors
         unit = bit_pulses(pulses.victim, {other: int(other == tap) for other in TAPS}, per_ui, 0.0, length)[0]
+        unit = np.concatenate([np.zeros(lead), unit])
         phases = []
-        for offset in range(-per_ui, per_ui + 1, step):
+        for offset in range(-reach, reach + 1, step):
             values, where = cursors_at(unit, centre + offset, per_ui)
-            if where[0] > kept[0] or where[-1] < kept[-1]:
-                raise ValueError("the pulse record is too short for the screen's cursors")
             phases.append(values[np.isin(where, kept)])
         rows.append(np.stack(phases))
     cursors = np.stack(rows)
-    signal = slice(PRECURSORS, PRECURSORS + 2)
 
-    candidates = np.array([(tap_search.PRE_CODE, main, post) for main, post in
-                           itertools.product(tap_search.MAIN_CODES, tap_search.POST_CODES)], float)
-    combined = np.einsum("ct,tpj->cpj", candidates, cursors)
-    pair = combined[..., signal].min(axis=-1)
-    rest = np.sum(combined ** 2, axis=-1) - np.sum(combined[..., signal] ** 2, axis=-1)
-    screened = (pair - 2 * q_of(TARGET_BER) * np.sqrt(0.25 * rest + NOISE_V ** 2)).max(axis=-1)
+    signal = cursors[..., (kept == 0) | (kept == 1)]
+    near = cursors[..., (kept < TAIL_BLOCKS[0][0]) & (kept != 0) & (kept != 1)]
+    grams = []
+    for first, stop in TAIL_BLOCKS:
+        block = cursors[..., (kept >= first) & (kept < stop)]
+        grams.append(np.einsum("tpj,spj->pts", block, block))
+    return signal, near, np.stack(grams), step / per_ui
 
-    best = None
-    for index in np.argsort(-screened)[:SCREEN_KEEP]:
-        codes = {tap: int(value) for tap, value in zip(TAPS, candidates[index])}
-        eye = statistical_eye(pulses, codes, duty_shift_ui=duty_shift_ui, rj_s=RJ_S, noise_v=NOISE_V,
-                              ber=TARGET_BER, aggressors=False)
-        margin = float(tap_search.score(eye.eye_upper_mv, eye.eye_lower_mv, eye.eye_upper_ui, eye.eye_lower_ui))
-        key = (round(margin, 6), min(eye.eye_upper_mv, eye.eye_lower_mv))
-        if best is None or key > best[0]:
-            best = (key, codes, eye)
-    return best[1], best[2]
+
+def tail_bound(sizes, counts):
+    """Level that the interference and noise exceed with a chance of at most TARGET_BER.
+
+    sizes holds the magnitudes of half-cursors [..., cursor], each standing
+    for counts of equal ones. This is the Chernoff bound, the least over t of
+    (K(t) + ln(1 / TARGET_BER)) / t with K the log moment generating
+    function, found by Newton steps on t from the Gaussian optimum.
+    """
+    log_ratio = -np.log(TARGET_BER)
+    rate = np.sqrt(2 * log_ratio / (sizes ** 2 @ counts + NOISE_V ** 2))
+    for step in range(NEWTON_STEPS + 1):
+        scaled = rate[..., None] * sizes
+        decay = np.exp(-2 * scaled)
+        value = (scaled + np.log1p(decay) - np.log(2)) @ counts + (rate * NOISE_V) ** 2 / 2
+        if step == NEWTON_STEPS:
+            return (value + log_ratio) / rate
+        slope = (1 - decay) / (1 + decay)
+        first = (sizes * slope) @ counts + rate * NOISE_V ** 2
+        second = (sizes ** 2 * (1 - slope ** 2)) @ counts + NOISE_V ** 2
+        rate = np.clip(rate - (rate * first - value - log_ratio) / (rate * second), rate / 4, rate * 4)
+
+
+def screen(cursors, candidates):
+    """Estimated height (mV), width (UI) and score of each candidate's eye at TARGET_BER, no aggressors.
+
+    Both level distributions are bounded by the Chernoff bound of the
+    interference and noise, without random jitter or duty error. Height and
+    width follow the statistical eye's rules: the largest opening, and the
+    span about it in which the threshold, midway at that phase, clears both
+    levels, with its ends interpolated between phases.
+    """
+    signal, near_cursors, grams, step_ui = cursors
+    blocks = np.array([stop - first for first, stop in TAIL_BLOCKS], float)
+    counts = np.concatenate([np.ones(near_cursors.shape[-1]), blocks])
+    weights = np.asarray(candidates, float)
+    found = []
+    for start in range(0, len(weights), SCREEN_CHUNK):
+        part = weights[start:start + SCREEN_CHUNK]
+        first, second = part @ signal[..., 0], part @ signal[..., 1]
+        near = 0.5 * np.abs(np.einsum("nt,tpj->npj", part, near_cursors))
+        tail = 0.5 * np.sqrt(np.einsum("nbps,ns->npb", np.einsum("nt,bpts->nbps", part, grams), part) / blocks)
+        bound = tail_bound(np.concatenate([near, tail], axis=-1), counts)
+        bottom = (first + second) / 2 - bound
+        top = np.abs(first - second) / 2 + bound
+        opening = bottom - top
+
+        rows = np.arange(len(part))
+        best = opening.argmax(axis=1)
+        height = opening[rows, best]
+        threshold = (bottom[rows, best] + top[rows, best]) / 2
+        clearance = np.minimum(bottom - threshold[:, None], threshold[:, None] - top)
+        phases = np.arange(opening.shape[1])
+        closed = clearance <= 0
+        before = np.where(closed & (phases < best[:, None]), phases, -1).max(axis=1)
+        after = np.where(closed & (phases > best[:, None]), phases, len(phases)).min(axis=1)
+
+        def reach(shut, open_phase):
+            inside = (shut >= 0) & (shut < len(phases))
+            shut, open_phase = np.clip(shut, 0, len(phases) - 1), np.clip(open_phase, 0, len(phases) - 1)
+            drop = clearance[rows, open_phase] - clearance[rows, shut]
+            falling = inside & (drop > 0)
+            return np.where(falling, clearance[rows, open_phase] / np.where(falling, drop, 1.0), 0.5)
+
+        span = (after - 1 + reach(after, after - 1)) - (before + 1 - reach(before, before + 1))
+        width = np.where(height > 0, span * step_ui, 0.0)
+        found.append((height * 1e3, width))
+    height_mv, width_ui = (np.concatenate(values) for values in zip(*found))
+    return height_mv, width_ui, tap_search.score(height_mv, height_mv, width_ui, width_ui)
+
+
+@dataclass(frozen=True)
+class RandomChoice:
+    """Codes chosen on the statistical eye of random data, and that eye."""
+
+    codes: dict
+    eye: object
+    score: float
+    pre_searched: bool
+    range_end: tuple        # taps whose code is 0 or 31, pre only when it was searched
+
+
+def random_eye(pulses, codes, duty_shift_ui):
+    """Statistical eye at TARGET_BER without aggressors, and its score on the tap search's measure."""
+    eye = statistical_eye(pulses, codes, duty_shift_ui=duty_shift_ui, rj_s=RJ_S, noise_v=NOISE_V, ber=TARGET_BER,
+                          aggressors=False)
+    return eye, float(tap_search.score(eye.eye_upper_mv, eye.eye_lower_mv, eye.eye_upper_ui, eye.eye_lower_ui))
+
+
+def statistical_codes(pulses, duty_shift_ui):
+    """Tap codes for the best eye at TARGET_BER without aggressors, on the tap search's score.
+
+    Main and post are searched with pre at its top code, because the eye
+    scales with the common factor of the codes. A main or post code at a
+    range end breaks that scaling, so pre is then searched as well. Each
+    search screens every candidate on the estimated score and judges the
+    best few on the exact distribution, and the best judged is kept. The
+    score is rounded so that the smaller height breaks a tie.
+    """
+    cursors = screen_cursors(pulses)
+    judged = {}
+
+    def search(candidates, keep):
+        height, _, margin = screen(cursors, candidates)
+        for index in np.lexsort((-height, -np.round(margin, 6)))[:keep]:
+            codes = tuple(int(code) for code in candidates[index])
+            if codes not in judged:
+                eye, found = random_eye(pulses, dict(zip(TAPS, codes)), duty_shift_ui)
+                judged[codes] = ((round(found, 6), min(eye.eye_upper_mv, eye.eye_lower_mv)), found, eye)
+        return max(judged, key=lambda codes: judged[codes][0])
+
+    held, searched = SCREEN_KEEP
+    codes = search(np.array(list(itertools.product((tap_search.PRE_CODE,), tap_search.MAIN_CODES,
+                                                   tap_search.POST_CODES))), held)
+    pre_searched = codes[1] in RANGE_ENDS or codes[2] in RANGE_ENDS
+    if pre_searched:
+        codes = search(np.array(list(itertools.product(PRE_CODES, tap_search.MAIN_CODES, tap_search.POST_CODES))),
+                       searched)
+
+    _, found, eye = judged[codes]
+    ends = tuple(tap for tap, code in zip(TAPS, codes) if code in RANGE_ENDS and (tap != "pre" or pre_searched))
+    return RandomChoice(dict(zip(TAPS, codes)), eye, found, pre_searched, ends)

@@ -39,6 +39,7 @@ class Choice:
     eye_upper_ui: float
     eye_lower_ui: float
     score: float
+    statistical: object = None      # choice on random data, when the codes came from it
 
 
 # ------------------------------------------------------------------------------

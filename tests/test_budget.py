@@ -2,12 +2,17 @@
 # test_budget.py    Known answers of the statistical eye and the budget
 # ------------------------------------------------------------------------------
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
+from benches import codes as operating
+from benches.lane_deck import Codes
 from channel import cable
 from channel.response import far_end_transfer, source_reflection
 from model import budget
+from model import taps as tap_search
 from model.blocks import BlockError, BlockFigures
 from model.statistical import BIN_V, q_of, statistical_eye
 from model.superpose import TAPS, FarEndPulses, tap_waveforms
@@ -181,3 +186,104 @@ def test_crosstalk_loss_takes_the_smaller_eyes():
     assert budget.crosstalk_loss_pct(Eyes(60.0, 50.0), Eyes(45.0, 40.0)) == pytest.approx(20.0)
     assert budget.crosstalk_loss_pct(Eyes(50.0, 60.0), Eyes(40.0, 45.0)) == pytest.approx(20.0)
     assert budget.crosstalk_loss_pct(Eyes(0.0, 0.0), Eyes(0.0, 0.0)) == 100.0
+
+
+# ------------------------------------------------------------------------------
+# Tap codes for random data
+# ------------------------------------------------------------------------------
+
+COARSE_DT = 5e-12
+COARSE_PER_UI = 50
+RECORD_UI = 8
+CHERNOFF = np.sqrt(2 * np.log(1 / budget.TARGET_BER)) * budget.NOISE_V * 1e3
+
+
+def flat_pulses(pre, main, post):
+    """Victim pulses of flat one-UI cursors in mV per code step, on a 5 ps grid, without aggressors.
+
+    Each tap's pulse starts at its own launch, so the main tap's first cursor
+    lands in the UI of pre's second, and post's first in the UI of pre's third.
+    """
+    def wave(values):
+        samples = np.zeros(RECORD_UI * COARSE_PER_UI)
+        for index, value in enumerate(values):
+            samples[index * COARSE_PER_UI:(index + 1) * COARSE_PER_UI] = value * 1e-3
+        return samples
+
+    quiet = {tap: np.zeros(RECORD_UI * COARSE_PER_UI) for tap in TAPS}
+    return FarEndPulses(COARSE_DT, UI, {"pre": wave(pre), "main": wave(main), "post": wave(post)}, quiet, quiet)
+
+
+# Pre gives 4 P, -2.2 P and P in UI 1 to 3, main -0.8 M and 3.2 M in UI 1
+# and 2, post -2 Q in UI 3. With pre at 31 the pair needs main 48, so main
+# ends at 31 and post stays inside its range. The pair is equal at 55.2 mV
+# with pre 20 and main 31, post 10 clears UI 3, and pre 19 or 21 leaves the
+# pair at 51.2 or 53.0 mV.
+PRE_SEARCHED = ([0, 4.0, -2.2, 1.0], [-0.8, 3.2], [0, -2.0])
+
+# The same with pre's second cursor raised, so that pre at 31 takes main 20
+# and post 20, both inside their ranges, for a pair of 40.0 mV.
+PRE_HELD = ([0, 1.69, -0.31, 1.0], [-0.62, 2.48], [0, -1.55])
+
+
+def driver_pulses():
+    """One-UI launches in the driver's tap ratios (pre 22, main 10.6, post -13 mV a code) through the 18 dB cable."""
+    time = np.arange(80) * COARSE_DT
+    edge = 30e-12
+    pulse = np.clip((time + edge / 2) / edge, 0, 1) - np.clip((time - UI + edge / 2) / edge, 0, 1)
+    launch = {"pre": 22e-3 * pulse, "main": 10.6e-3 * pulse, "post": -13e-3 * pulse}
+    return budget.far_end(blocks(dt=COARSE_DT, launch=launch))
+
+
+def test_screen_without_interference_takes_the_gaussian_bound():
+    cursors = budget.screen_cursors(flat_pulses(*PRE_SEARCHED))
+    height, width, score = budget.screen(cursors, [(20, 31, 10)])
+    assert height[0] == pytest.approx(55.2 - 2 * CHERNOFF, abs=0.01)
+    assert width[0] > 0.5
+    assert score[0] == pytest.approx(height[0] / tap_search.HEIGHT_GOAL_MV)
+
+
+def test_screen_takes_a_lone_cursor_at_its_worst():
+    """Post at 0 leaves 20 mV in UI 3, whose half counts whole against 1e-12, and the noise's bound with ln 2 less."""
+    cursors = budget.screen_cursors(flat_pulses(*PRE_SEARCHED))
+    height, _, _ = budget.screen(cursors, [(20, 31, 0)])
+    noise = np.sqrt(2 * (np.log(1 / budget.TARGET_BER) - np.log(2))) * budget.NOISE_V * 1e3
+    assert height[0] == pytest.approx(55.2 - 20.0 - 2 * noise, abs=0.05)
+
+
+def test_main_at_its_range_end_opens_the_pre_search():
+    found = budget.statistical_codes(flat_pulses(*PRE_SEARCHED), 0.0)
+    assert found.codes == {"pre": 20, "main": 31, "post": 10}
+    assert found.pre_searched
+    assert found.range_end == ("main",)
+    expected = 55.2 - 2 * q_of(budget.TARGET_BER) * budget.NOISE_V * 1e3
+    assert found.eye.eye_upper_mv == pytest.approx(expected, abs=0.2)
+    assert found.eye.eye_lower_mv == pytest.approx(expected, abs=0.2)
+    assert found.score == pytest.approx(min(found.eye.eye_upper_mv, found.eye.eye_lower_mv) / 30.0)
+
+
+def test_codes_inside_their_ranges_hold_pre():
+    found = budget.statistical_codes(flat_pulses(*PRE_HELD), 0.0)
+    assert found.codes == {"pre": 31, "main": 20, "post": 20}
+    assert not found.pre_searched
+    assert found.range_end == ()
+    expected = 40.0 - 2 * q_of(budget.TARGET_BER) * budget.NOISE_V * 1e3
+    assert found.eye.eye_upper_mv == pytest.approx(expected, abs=0.2)
+
+
+def test_random_data_codes_beat_the_top_post_row():
+    """With post clipped at 31 the eye no longer scales with the codes, and a lower pre wins on the same score."""
+    pulses = driver_pulses()
+    found = budget.statistical_codes(pulses, 0.0)
+    assert found.codes["post"] == 31 and found.pre_searched and found.codes["pre"] < 31
+    assert found.score == budget.random_eye(pulses, found.codes, 0.0)[1]
+    row = [budget.random_eye(pulses, {"pre": 31, "main": main, "post": 31}, 0.0)[1] for main in range(32)]
+    assert found.score > max(row)
+
+
+def test_codes_at_a_range_end_are_printed_per_tap():
+    found = budget.RandomChoice({"pre": 20, "main": 31, "post": 20}, None, 1.2, True, ("main",))
+    choice = tap_search.Choice(found.codes, 0.0, 0.0, 60.0, 60.0, 0.5, 0.5, 1.4, statistical=found)
+    figures = operating.figures(SimpleNamespace(codes=Codes(20, 31, 20, 15), choice=choice, blocks=blocks()))
+    assert [figures[f"code_{tap}_at_range_end"] for tap in TAPS] == [0, 1, 0]
+    assert figures["code_pre_searched"] == 1
