@@ -32,7 +32,7 @@ PRE_CODES       = range(0, 32)
 RANGE_ENDS      = (0, 31)
 SCREEN_STEP_S   = 12e-12
 SCREEN_REACH_UI = 0.6          # phases either side of the full-scale centre
-SCREEN_KEEP     = (2, 3)       # candidates judged on the exact distribution, pre held and pre searched
+SCREEN_KEEP     = (2, 3)       # candidates judged on the exact distribution, pre held and searched
 SCREEN_CHUNK    = 1024
 CURSORS         = 240          # cursors of each phase, 60 ns of the 64 ns record
 PRECURSORS      = 4
@@ -263,33 +263,37 @@ def random_eye(pulses, codes, duty_shift_ui):
 def statistical_codes(pulses, duty_shift_ui):
     """Tap codes for the best eye at TARGET_BER without aggressors, on the tap search's score.
 
-    Main and post are searched with pre at its top code, because the eye
-    scales with the common factor of the codes. A main or post code at a
-    range end breaks that scaling, so pre is then searched as well. Each
-    search screens every candidate on the estimated score and judges the
-    best few on the exact distribution, and the best judged is kept. The
-    score is rounded so that the smaller height breaks a tie.
+    Main and post are screened with pre at its top code, because the eye
+    scales with the common factor of the codes. When the best of that screen
+    has main or post at a range end, the scaling no longer holds, and the
+    screen is taken over every pre code as well. The screen ranks on the
+    estimated score, the best few are judged on the exact distribution, and
+    the best judged is kept. The score is rounded so that the smaller height
+    breaks a tie.
     """
     cursors = screen_cursors(pulses)
-    judged = {}
 
-    def search(candidates, keep):
+    def ranked(candidates):
         height, _, margin = screen(cursors, candidates)
-        for index in np.lexsort((-height, -np.round(margin, 6)))[:keep]:
-            codes = tuple(int(code) for code in candidates[index])
-            if codes not in judged:
-                eye, found = random_eye(pulses, dict(zip(TAPS, codes)), duty_shift_ui)
-                judged[codes] = ((round(found, 6), min(eye.eye_upper_mv, eye.eye_lower_mv)), found, eye)
-        return max(judged, key=lambda codes: judged[codes][0])
+        return candidates[np.lexsort((-height, -np.round(margin, 6)))]
 
-    held, searched = SCREEN_KEEP
-    codes = search(np.array(list(itertools.product((tap_search.PRE_CODE,), tap_search.MAIN_CODES,
-                                                   tap_search.POST_CODES))), held)
-    pre_searched = codes[1] in RANGE_ENDS or codes[2] in RANGE_ENDS
+    held = ranked(np.array(list(itertools.product((tap_search.PRE_CODE,), tap_search.MAIN_CODES,
+                                                  tap_search.POST_CODES))))
+    pre_searched = held[0][1] in RANGE_ENDS or held[0][2] in RANGE_ENDS
     if pre_searched:
-        codes = search(np.array(list(itertools.product(PRE_CODES, tap_search.MAIN_CODES, tap_search.POST_CODES))),
-                       searched)
+        every = np.array(list(itertools.product(PRE_CODES, tap_search.MAIN_CODES, tap_search.POST_CODES)))
+        finalists = ranked(every)[:SCREEN_KEEP[1]]
+    else:
+        finalists = held[:SCREEN_KEEP[0]]
 
-    _, found, eye = judged[codes]
-    ends = tuple(tap for tap, code in zip(TAPS, codes) if code in RANGE_ENDS and (tap != "pre" or pre_searched))
-    return RandomChoice(dict(zip(TAPS, codes)), eye, found, pre_searched, ends)
+    best = None
+    for candidate in finalists:
+        codes = dict(zip(TAPS, (int(code) for code in candidate)))
+        eye, found = random_eye(pulses, codes, duty_shift_ui)
+        key = (round(found, 6), min(eye.eye_upper_mv, eye.eye_lower_mv))
+        if best is None or key > best[0]:
+            best = (key, codes, eye, found)
+
+    _, codes, eye, found = best
+    ends = tuple(tap for tap in TAPS if codes[tap] in RANGE_ENDS and (tap != "pre" or pre_searched))
+    return RandomChoice(codes, eye, found, pre_searched, ends)
