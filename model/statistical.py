@@ -217,8 +217,13 @@ def statistical_eye(pulses, codes, skew_left_ui=0.0, skew_right_ui=0.0, duty_shi
             rows.append(np.concatenate(found))
         spread.append(rows)
 
+    # Each cursor widens the interference by up to one bin past its half, so
+    # the grid takes a bin per cursor beyond the spread. Small codes with many
+    # cursors outgrew it otherwise.
     spread_v = 0.5 * max(np.abs(np.stack(rows)).sum(axis=1).max() for rows in spread)
-    top = spread_v + np.abs(signal).max() + TAIL_SIGMA * (noise_v + spread_v / 10) + GUARD_BINS * BIN_V
+    cursor_count = max(len(values) for rows in spread for values in rows)
+    top = (spread_v + np.abs(signal).max() + TAIL_SIGMA * (noise_v + spread_v / 10)
+           + (GUARD_BINS + cursor_count) * BIN_V)
     size = 2 * int(np.ceil(top / BIN_V)) + 1
 
     levels = {name: np.zeros((len(parities), len(worked), size)) for name in ("two", "one", "zero")}

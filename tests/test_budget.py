@@ -281,6 +281,12 @@ def test_random_data_codes_beat_the_top_post_row():
     assert found.score > max(row)
 
 
+def test_small_codes_on_a_long_record_fit_the_grid():
+    """A single main step leaves hundreds of cursors, each widening the distribution by a bin past its half."""
+    eye, _ = budget.random_eye(driver_pulses(), {"pre": 0, "main": 1, "post": 0}, 0.0)
+    assert eye.eye_upper_mv == 0.0 and eye.eye_lower_mv == 0.0
+
+
 def test_codes_at_a_range_end_are_printed_per_tap():
     found = budget.RandomChoice({"pre": 20, "main": 31, "post": 20}, None, 1.2, True, ("main",))
     choice = tap_search.Choice(found.codes, 0.0, 0.0, 60.0, 60.0, 0.5, 0.5, 1.4, statistical=found)
