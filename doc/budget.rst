@@ -51,58 +51,74 @@ With ideal pulses the model reproduces the penalty of duo-binary against NRZ at 
 
 ``make budget CORNER=ss`` runs the bench through ``signoff sim``, and ``signoff run`` runs it at tt, ss and ff. The bench prints the figures below, each once.
 
-===========================  ======================================================================
-Figure                       Meaning
-===========================  ======================================================================
-``source``                   ``model``, and ``block_source`` names where its inputs came from
-``bits_simulated``           bits of the deterministic eye's sequence, of which ``bits_compared``
-                             are measured
-``block_*``                  edge rate, output resistance and capacitance, clock duty
-``code_*``                   the operating codes, the same as the lane's
-``db_penalty_db``            duo-binary penalty against NRZ on ideal pulses
-``eye_*_mv``, ``eye_*_ui``   deterministic eyes with both aggressors; ``quiet_eye_*`` without
-``ber_*``                    statistical eyes at ``ber_target``, assuming ``rj_ps`` and ``noise_mv``
-``xtalk_loss_pct``           loss of the statistical eye height from both aggressors
-``eye_24db_mv``, ``_ui``     statistical eye on the cable lengthened to 24 dB, no aggressor
-===========================  ======================================================================
+===============================  ====================================================================
+Figure                           Meaning
+===============================  ====================================================================
+``source``                       ``model``, and ``block_source`` names where its inputs came from
+``bits_simulated``               bits of the deterministic eye's sequence, of which ``bits_compared``
+                                 are measured
+``block_*``                      edge rate, output resistance and capacitance, clock duty
+``code_*``                       the operating codes, the same as the lane's
+``code_pre_searched``            1 when pre was searched with main and post (section 2.1)
+``code_*_at_range_end``          1 for a code at 0 or 31, pre only when it was searched
+``db_penalty_db``                duo-binary penalty against NRZ on ideal pulses
+``eye_*_mv``, ``eye_*_ui``       deterministic eyes with both aggressors; ``quiet_eye_*`` without
+``ber_*``                        statistical eyes at ``ber_target``, assuming ``rj_ps`` and
+                                 ``noise_mv``; ``ber_score`` is the score of the eye without
+                                 aggressors
+``xtalk_loss_pct``               loss of the statistical eye height from both aggressors
+``code_24db_*``, ``eye_24db_*``  codes and statistical eye on the cable lengthened to 24 dB
+===============================  ====================================================================
 
-The statistical eyes need codes of their own. The lane's codes maximise the eye on PRBS7, whose longest run of equal precoded bits is seven, while random bits at 1e-12 reach runs of forty and more, over which the cable's skin-effect tail adds up. The estimates therefore take the main and post codes that maximise the 1e-12 eye without aggressors, found by a screen of every pair on a Gaussian approximation of the interference and confirmed on the exact distribution of the best four. The lane keeps its own codes, and ``ber_lane_codes_eye_mv`` gives the 1e-12 eye at them.
+2.1 Tap choice
+~~~~~~~~~~~~~~
+
+A line card carries scrambled data, so the operating codes are chosen on the statistical eye of random precoded bits at 1e-12 without aggressors, with 1 ps rms random jitter and 1 mV rms noise. Codes chosen on the lane's PRBS7 window leave that eye almost closed, because precoded PRBS7 has runs of at most seven equal bits while random data reaches runs of forty and more, over which the cable's skin-effect tail adds up.
+
+Every candidate is ranked by the score of the tap search, which is the smallest of both eye heights over 30 mV and both eye widths over 0.35 UI. A tie goes to the larger of the smaller heights. Main and post are searched over codes 0 to 31 with pre at 31, because every term of the eye scales with the common factor of the three codes. When the best main and post pair has either code at 0 or 31, that scaling no longer holds, and all 32 pre codes are searched with main and post.
+
+Each search screens every candidate and judges the best few on the exact distribution. The screen bounds the interference and noise of each level by the Chernoff bound at 1e-12. It takes the 18 cursors nearest the duo-binary pair exactly and the rest of the 240 in four blocks of equal cursors, at phases 12 ps apart within 0.6 UI of the full-scale centre, without jitter or duty error. Its height and width follow the rules of the statistical eye. The best two candidates of the held search, or the best three of the pre search, are then worked out exactly, and the best of those is taken. On 139 codes at ss (model on the block figures of the ss budget run, each code against its exact eye) the screen reads heights 0.2 to 7.1 mV below the exact eye and widths within 0.044 UI of it, with a rank correlation of 0.987.
+
+The worst aggressor skew is then found at the chosen codes, over the 25 skew pairs on the lane's PRBS7 window with both aggressors, so the model's PRBS7 eye rows and the lane are taken at the operating codes. A code at an end of its range is printed as such, because the best code may then lie outside the range. The 24 dB estimate takes its own codes by the same rule.
 
 3 Results
 ---------
 
-The table below gives the figures of the budget bench at each corner (``signoff run signoff/cotbin.toml`` in the CI run of commit a38ab34, model on schematic blocks, 384 bits in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise).
+The table below gives the figures of the budget bench at each corner (``signoff sim signoff/cotbin.toml budget`` at tt, ss and ff on commit 88e16c2, model on schematic blocks, 384 bits simulated in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise).
 
 ================================================  ==============  ==============  ==============
 Figure                                            tt              ss              ff
 ================================================  ==============  ==============  ==============
-operating codes pre/main/post                     31/25/23        31/22/23        31/29/22
-worst aggressor skew left/right (UI)              -0.125/-0.25    0.25/-0.25      0.25/0.25
+operating codes pre/main/post                     26/27/31        24/25/31        25/27/31
+code at a range end                               post            post            post
+worst aggressor skew left/right (UI)              0/-0.25         -0.125/-0.25    -0.25/-0.25
 edge rate, 20 to 80 % (ps)                        23.7            32.9            17.8
 output resistance, differential (ohm)             99.3            111.2           83.7
 output capacitance, differential (fF)             198             224             187
 clock duty at code 128 (%)                        49.989          49.992          49.986
 duo-binary penalty (dB)                           6.0206          6.0206          6.0206
-PRBS7 eyes, both aggressors (mV)                  112.7/92.0      103.4/91.9      86.4/85.1
-PRBS7 eye widths, both aggressors (UI)            0.525/0.555     0.514/0.537     0.525/0.597
-PRBS7 eyes, no aggressor (mV)                     121.3/114.7     118.0/109.9     102.7/103.0
-1e-12 eye at the operating codes, none (mV)       10.8            9.9             0.0
-codes of the estimate, main/post                  23/29           24/30           23/29
-1e-12 eye, no aggressor (mV, UI)                  61.6, 0.296     60.2, 0.292     58.5, 0.304
-1e-12 eye, both aggressors (mV, UI)               12.0, 0.076     1.3, 0.012      0.0, 0.000
-loss from aggressors at 1e-12 (%)                 80.5            97.8            100.0
-24 dB cable, 1e-12 eye, no aggressor (mV, UI)     17.0, 0.176     15.6, 0.164     17.3, 0.176
+PRBS7 eyes, both aggressors (mV)                  64.4/90.1       58.8/77.0       64.4/70.8
+PRBS7 eye widths, both aggressors (UI)            0.552/0.407     0.543/0.385     0.539/0.387
+PRBS7 eyes, no aggressor (mV)                     105.8/105.2     94.8/90.7       93.9/92.0
+1e-12 eye at the operating codes, none (mV, UI)   43.2, 0.396     37.9, 0.392     37.2, 0.392
+score of that eye                                 1.131           1.120           1.120
+1e-12 eye, both aggressors (mV, UI)               0.0, 0.000      0.0, 0.000      0.0, 0.000
+loss from aggressors at 1e-12 (%)                 100.0           100.0           100.0
+24 dB cable, codes pre/main/post                  31/5/30         26/8/31         28/8/31
+24 dB cable, 1e-12 eye, no aggressor (mV, UI)     26.5, 0.192     18.2, 0.200     20.6, 0.204
 24 dB cable, 1e-12 eye, both aggressors (mV)      0.0             0.0             0.0
-CPU of the bench (s)                              94.8            93.9            94.9
+CPU of the bench (s)                              100.6           117.3           101.5
 ================================================  ==============  ==============  ==============
 
-The deterministic eyes meet the model rows at ss with margin, and the 6.02 dB check holds at every corner. The lane at tt with these codes gives 112.7 and 103.2 mV and 0.512 and 0.547 UI on transistors (same CI run, schematic, 384 bits, 127 compared). The figures moved from the previous run because the CML swing reference of ``bias_gen`` rose to a quarter of vdd and the corrector gained its eighth bit. At ff the model now chooses main code 29 in place of 24, and both aggressors close the 1e-12 eye at the estimate codes completely.
+Post ends at its top code at every corner, so pre was searched each time. The deterministic eyes meet the model rows at ss. The lower eye width at ss, 0.385 UI, is the closest to its row of 0.35 UI.
+
+The codes chosen before on the PRBS7 window were 31/25/23, 31/22/23 and 31/29/22 (budget bench on commit 402bf96, model on schematic blocks, same bits and assumptions). At ss they gave PRBS7 eyes of 103.4 and 91.9 mV and 0.514 and 0.537 UI, and a 1e-12 eye of only 9.9 mV without aggressors (10.8 mV at tt, closed at ff). The choice on random data trades PRBS7 eye for a 1e-12 eye of about 40 mV and 0.39 UI. The bench costs about as much as before, although its CPU time follows the load of the shared machine. At ss the former choice took 80.2 s in its first run and 115.9 s when run again on commit 402bf96 beside the new bench, which took 108.3 s there. The lane bench has not been run at the new codes, so its transistor figures are still those of the PRBS7 codes.
 
 4 Stretch estimates
 -------------------
 
 Neither stretch estimate is met. Both gate nothing, and both stay printed with their figures.
 
-The statistical eye is far smaller than the PRBS7 eye, for two reasons. The first is the skin-effect tail. At the operating codes at ss (31/22/23, model on the block figures of the ss budget run) the cursors beyond the duo-binary pair add up to 116 mV at each side and 18.8 mV rms, against 177 mV for the smaller duo-binary cursor, so the eye reaches about 1e-6 at best. Three taps at the launch can't cancel a tail that lasts tens of UI. Codes chosen for the estimate put more weight on the post tap, which takes down the low-frequency gain that feeds the tail, and open a 1e-12 eye of about 60 mV and 0.29 UI without aggressors on the 18 dB cable. The second reason is crosstalk. Two aggressors at the victim's own launch, at -30 dB of far-end crosstalk near 2 GHz, close most of that eye at 1e-12, so the loss from aggressors is 80 to 100 % (all of it at ff). On the 24 dB cable the eye at 1e-12 is about 16 mV and 0.16 UI without aggressors and closed with them.
+The statistical eye is far smaller than the PRBS7 eye, for two reasons. The first is the skin-effect tail. At the former PRBS7 codes at ss (31/22/23, model on the block figures of the ss budget run) the cursors beyond the duo-binary pair add up to 116 mV at each side and 18.8 mV rms, against 177 mV for the smaller duo-binary cursor, so the eye reaches about 1e-6 at best. Three taps at the launch can't cancel a tail that lasts tens of UI. The codes chosen on random data put more weight on the post tap, which takes down the low-frequency gain that feeds the tail, and open a 1e-12 eye of 37 to 43 mV and 0.39 to 0.40 UI without aggressors on the 18 dB cable. The second reason is crosstalk. Two aggressors at the victim's own launch, at -30 dB of far-end crosstalk near 2 GHz, close that eye at 1e-12 at every corner, so the loss from aggressors is 100 %. On the 24 dB cable the eye at 1e-12 is 18 to 27 mV and 0.19 to 0.20 UI without aggressors and closed with them.
 
-The attempts and their figures are kept in the design note on the stretch estimates. The remedies lie outside the transmit slice: equalisation in the receiver for the tail, and a launch edge or lane spacing that lowers the crosstalk.
+The attempts and their figures are kept in the design notes on the stretch estimates and on the tap choice on random data. The remedies lie outside the transmit slice: equalisation in the receiver for the tail, and a launch edge or lane spacing that lowers the crosstalk.
