@@ -221,8 +221,9 @@ def flat_pulses(pre, main, post):
 # pair at 51.2 or 53.0 mV.
 PRE_SEARCHED = ([0, 4.0, -2.2, 1.0], [-0.8, 3.2], [0, -2.0])
 
-# The same with pre's second cursor raised, so that pre at 31 takes main 20
-# and post 20, both inside their ranges, for a pair of 40.0 mV.
+# Pre 1.69, -0.31 and 1.0 mV, main -0.62 and 2.48 mV and post -1.55 mV make
+# the pair equal at 40.0 mV with pre 31, main 20 and post 20, both inside
+# their ranges.
 PRE_HELD = ([0, 1.69, -0.31, 1.0], [-0.62, 2.48], [0, -1.55])
 
 
