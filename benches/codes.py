@@ -10,6 +10,7 @@ from benches import block_figures, bringup
 from benches.lane_deck import UI
 from channel import LANE_DELAY
 from model import budget
+from model.superpose import TAPS
 from stimulus import words
 
 # ------------------------------------------------------------------------------
@@ -95,7 +96,10 @@ def choose(corner):
 def figures(operating):
     """What every bench that uses the codes prints of them."""
     choice = operating.choice
+    found = choice.statistical
     return {**bringup.figures(operating.dump, operating.sweep),
+            "code_pre_searched": int(found.pre_searched),
+            **{f"code_{tap}_at_range_end": int(tap in found.range_end) for tap in TAPS},
             "aggressor_skew_left_ui": choice.skew_left_ui, "aggressor_skew_right_ui": choice.skew_right_ui,
             **operating.blocks.figures(),
             "chosen_model_eye_upper_mv": round(float(choice.eye_upper_mv), 2),
