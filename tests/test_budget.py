@@ -2,13 +2,13 @@
 # test_budget.py    Known answers of the statistical eye and the budget
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from benches import codes as operating
-from benches.lane_deck import Codes
+from benches import bringup, codes as operating
 from channel import cable
 from channel.response import far_end_transfer, source_reflection
 from model import budget
@@ -291,6 +291,9 @@ def test_small_codes_on_a_long_record_fit_the_grid():
 def test_codes_at_a_range_end_are_printed_per_tap():
     found = budget.RandomChoice({"pre": 20, "main": 31, "post": 20}, None, 1.2, True, ("main",))
     choice = tap_search.Choice(found.codes, 0.0, 0.0, 60.0, 60.0, 0.5, 0.5, 1.4, statistical=found)
-    figures = operating.figures(SimpleNamespace(codes=Codes(20, 31, 20, 15), choice=choice, blocks=blocks()))
+    dump = bringup.parse_dump((Path(__file__).parent / "cases" / "bringup_good.log").read_text().splitlines())
+    sweep = SimpleNamespace(r_p=np.full(32, 50.0), r_n=np.full(32, 50.0))
+    figures = operating.figures(SimpleNamespace(codes=dump.codes, dump=dump, sweep=sweep, choice=choice,
+                                                blocks=blocks()))
     assert [figures[f"code_{tap}_at_range_end"] for tap in TAPS] == [0, 1, 0]
     assert figures["code_pre_searched"] == 1
