@@ -24,9 +24,13 @@ No.  Attempt                                              18 dB cable at 1e-12  
 2    main and post codes chosen for the 1e-12 eye: a      58.5 to 62.4 mV and 0.29 to 0.30 UI    15.6 to 17.1 mV and 0.16 to
      Gaussian screen of every pair, the best four on      alone, 3.1 to 7.4 mV with both         0.18 UI alone, closed with
      the exact distribution                               (loss 88 to 95 %)                      both
+3    the operating codes themselves chosen on the         37.2 to 43.2 mV and 0.392 to 0.396 UI  18.2 to 26.5 mV and 0.192 to
+     1e-12 eye, height and width in one score, pre        alone, closed with both (loss 100 %)   0.204 UI alone, closed with
+     searched at a range end (design note on the tap                                             both
+     choice on random data)
 ===  ===================================================  =====================================  ==============================
 
-Attempt 2 is what the bench prints. It raised the post code from 22 or 23 to 29, which takes down the low-frequency gain that feeds the tail. Its first version aligned the screen's cursors to the record rather than to the bit, so rows on either side of a UI boundary paired the wrong cursors, and on the 24 dB cable it kept codes 12/31 with a 4.9 mV eye. With the cursors aligned to the bit it finds 0/27 and about 16 mV.
+Attempt 3 is what the bench prints (budget runs at commit 88e16c2). Because it ranks on width as well as height, its eye alone is lower than that of attempt 2 and about 0.1 UI wider. Attempt 2 It raised the post code from 22 or 23 to 29, which takes down the low-frequency gain that feeds the tail. Its first version aligned the screen's cursors to the record rather than to the bit, so rows on either side of a UI boundary paired the wrong cursors, and on the 24 dB cable it kept codes 12/31 with a 4.9 mV eye. With the cursors aligned to the bit it finds 0/27 and about 16 mV.
 
 4 Analysis
 ----------
