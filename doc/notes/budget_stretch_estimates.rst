@@ -30,7 +30,7 @@ No.  Attempt                                              18 dB cable at 1e-12  
      choice on random data)
 ===  ===================================================  =====================================  ==============================
 
-Attempt 3 is what the bench prints (budget runs at commit 88e16c2). Because it ranks on width as well as height, its eye alone is lower than that of attempt 2 and about 0.1 UI wider. Attempt 2 It raised the post code from 22 or 23 to 29, which takes down the low-frequency gain that feeds the tail. Its first version aligned the screen's cursors to the record rather than to the bit, so rows on either side of a UI boundary paired the wrong cursors, and on the 24 dB cable it kept codes 12/31 with a 4.9 mV eye. With the cursors aligned to the bit it finds 0/27 and about 16 mV.
+Attempt 3 is what the bench prints (budget runs at commit 88e16c2). Because it ranks on width as well as height, its eye alone is lower than that of attempt 2 and about 0.1 UI wider. Attempt 2 raised the post code from 22 or 23 to 29, which takes down the low-frequency gain that feeds the tail. Its first version aligned the screen's cursors to the record rather than to the bit, so rows on either side of a UI boundary paired the wrong cursors, and on the 24 dB cable it kept codes 12/31 with a 4.9 mV eye. With the cursors aligned to the bit it finds 0/27 and about 16 mV.
 
 4 Analysis
 ----------
