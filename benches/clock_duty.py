@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from benches.driver_pulse import PREDRIVER_SIZE, WIRE_DRIVE_F, WIRE_TAP_F
-from benches.lane_deck import CLOCK_EDGE, CLOCK_SOURCE, CODE_SOURCE, ROOT
+from benches.shared import CLOCK_EDGE, CLOCK_SOURCE, CODE_BITS, CODE_SOURCE, ROOT
 from measure.duty import duty_cycle_pct
 from measure.waveforms import MeasureError, read_wrdata
 
@@ -30,7 +30,6 @@ CLOCK_LOW_V    = 0.9
 DATA_SWING_V   = 0.4           # CML data, high level at vdd
 DATA_SOURCE    = 400           # ohm, cml_mux2 output of ser4to2
 REFERENCE_A    = 100e-6
-CODE_BITS      = 8
 
 # same bias wire estimate as the slice level
 WIRE_BIAS_F    = 50e-15

@@ -14,7 +14,7 @@ import numpy as np
 
 from benches import clock_duty
 from benches.corner import environment, report
-from benches.lane_deck import CLOCK_EDGE, CLOCK_SOURCE, CODE_SOURCE, ROOT
+from benches.shared import CLOCK_EDGE, CLOCK_SOURCE, CODE_SOURCE, ROOT
 from measure.duty import duty_cycle_pct
 from measure.waveforms import MeasureError, read_wrdata
 from model import calibration

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+from benches.shared import CLOCK_EDGE, CLOCK_SOURCE, CODE_BITS, CODE_SOURCE, ROOT
 
 # ------------------------------------------------------------------------------
 # Time base
@@ -15,12 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 UI            = 250e-12
 WORD_PERIOD   = 16 * UI
-CLOCK_EDGE    = 30e-12      # 20-80 % of the CML bench clocks is about 18 ps
 CMOS_EDGE     = 100e-12
 WORD_EDGE     = 100e-12
-CLOCK_SOURCE  = 50          # ohm, each clock pin
 WORD_SOURCE   = 100         # ohm, each word bit
-CODE_SOURCE   = 1000        # ohm, each static code bit
 FIRST_CAPTURE = 4e-9        # first rising edge of ck250
 
 # A 5 ps ceiling on the time step moves the eyes by under 0.2 mV against a
@@ -50,13 +47,6 @@ class ClockPlan:
         return phase + count * period
 
 
-def code_bits():
-    """Width of the corrector code, kept in the clock duty bench."""
-    # clock_duty imports this module, so the import waits until the first call
-    from benches.clock_duty import CODE_BITS
-    return CODE_BITS
-
-
 @dataclass
 class Codes:
     pre: int
@@ -68,7 +58,7 @@ class Codes:
     def bits(self):
         """Static levels of every code pin of tx_slice, by pin name."""
         pins = {}
-        for name, value, width in (("code", self.dcc, code_bits()), ("pre", self.pre, 5), ("main", self.main, 5),
+        for name, value, width in (("code", self.dcc, CODE_BITS), ("pre", self.pre, 5), ("main", self.main, 5),
                                    ("post", self.post, 5)):
             if not 0 <= value < 2 ** width:
                 raise ValueError(f"{name} code {value} does not fit {width} bits")
@@ -202,7 +192,7 @@ def far_end(pairs):
 
 def slice_instance():
     words = " ".join(f"d{bit}" for bit in range(16))
-    codes = " ".join([*(f"code{bit}" for bit in range(code_bits() - 1, -1, -1)),
+    codes = " ".join([*(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)),
                       *(f"pre{bit}" for bit in range(4, -1, -1)), *(f"main{bit}" for bit in range(4, -1, -1)),
                       *(f"post{bit}" for bit in range(4, -1, -1)), *(f"term{leg}" for leg in range(30, -1, -1))])
     return f"xslice {words} ck250 ck500 ck1g_ip ck1g_in ck2g_ip ck2g_in {codes} ibias txp txn vdd_ip 0 tx_slice"

@@ -6,9 +6,8 @@ import re
 import subprocess
 from pathlib import Path
 
-from benches.clock_duty import CODE_BITS
+from benches.shared import CODE_BITS, ROOT
 
-ROOT = Path(__file__).resolve().parent.parent
 HALF_PERIOD = 250e-12
 FIRST_EDGE = 1.0e-9          # first bench falling crossing of the 2 GHz clock
 SET_SLOT = 16                # E bit that carries the lone one

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -64,6 +66,12 @@ def test_launch_deck_gives_the_tree_every_code_pin_at_the_mid_code():
     pins = [pin for pin in instance if pin.startswith("code_")]
     assert len(pins) == len(codes) == clock_duty.CODE_BITS
     assert pins == ["code_high"] + ["code_low"] * (len(codes) - 1)
+
+
+def test_lane_deck_loads_no_clock_bench():
+    check = "import sys, benches.lane_deck; sys.exit('benches.clock_duty' in sys.modules)"
+    assert subprocess.run([sys.executable, "-c", check], cwd=lane_deck.ROOT).returncode == 0
+    assert lane_deck.CODE_BITS == clock_duty.CODE_BITS == launch_delay.CODE_BITS
 
 
 def pwl_edges(line):
