@@ -12,6 +12,7 @@ HALF_PERIOD = 250e-12
 FIRST_EDGE = 1.0e-9          # first bench falling crossing of the 2 GHz clock
 SET_SLOT = 16                # E bit that carries the lone one
 STOP = 14e-9
+MAX_STEP = 5e-12             # within 0.1 ps of a 1 ps step at tt
 
 
 class LaunchDelayError(RuntimeError):
@@ -78,7 +79,7 @@ cgate_postn outpostn 0 124f
 
 .control
 set num_threads=1
-tran 1p {STOP:.6e}
+tran 1p {STOP:.6e} 0 {MAX_STEP:.0e}
 let main = v(mainp) - v(mainn)
 meas tran main_rise when main=0 rise=1 from={start - 2 * period:.6e}
 echo "main_rise_found = $&main_rise"

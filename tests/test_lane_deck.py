@@ -68,6 +68,13 @@ def test_launch_deck_gives_the_tree_every_code_pin_at_the_mid_code():
     assert pins == ["code_high"] + ["code_low"] * (len(codes) - 1)
 
 
+def test_launch_deck_has_a_step_ceiling():
+    text = launch_delay.deck("header.spice", "cells.spice", 1.8)
+    step = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text, re.M)
+    assert step, "the launch deck's tran line has no step ceiling"
+    assert float(step[4]) == pytest.approx(5e-12)
+
+
 def test_lane_deck_loads_no_clock_bench():
     check = "import sys, benches.lane_deck; sys.exit('benches.clock_duty' in sys.modules)"
     assert subprocess.run([sys.executable, "-c", check], cwd=lane_deck.ROOT).returncode == 0
