@@ -127,7 +127,7 @@ def boundary_margins(table, word_count):
     return found
 
 
-SAVED = ["v(far_victimp)", "v(far_victimn)", "v(sample_clock)", "i(vdd_ip)", "v(vdd_ip)", "v(txp)", "v(txn)",
+SAVED = ["v(far_victimp)", "v(far_victimn)", "i(vdd_ip)", "v(vdd_ip)", "v(txp)", "v(txn)",
          "v(left_aggressorp)", "v(left_aggressorn)", "v(right_aggressorp)", "v(right_aggressorn)",
          "v(xslice.tap_mainp)", "v(xslice.tap_mainn)",
          *(f"v(d{bit})" for bit in range(16)), "v(xslice.xwide.ck250t)",
@@ -193,7 +193,7 @@ def evaluate(lane, latency_ui=LATENCY_UI):
     table = read_raw(folder / "lane.raw")
     time = table["time"]
     far = table["v(far_victimp)"] - table["v(far_victimn)"]
-    clock = table["v(sample_clock)"]
+    clock = CLOCKS.sampling_clock(time)
 
     def eye(window):
         return measure_eye(time, far, time, clock, lane.coded["victim"], lane.data, UI, FIRST_CAPTURE, latency_ui,

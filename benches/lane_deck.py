@@ -29,7 +29,7 @@ LEVELS = ("ser16to4", "ser4to2", "tap_retime", "clock_tree", "tx_slice")
 
 @dataclass(frozen=True)
 class ClockPlan:
-    """Phases of the bench clocks against the first ck250 rising edge, in seconds.
+    """Phases of the bench clocks and the far-end sampling clock against the first ck250 rising edge, in seconds.
 
     Each is the time of one rising edge of that clock. They are set once at
     the typical corner and never retuned for a corner.
@@ -45,6 +45,38 @@ class ClockPlan:
         phase = FIRST_CAPTURE + getattr(self, name)
         count = np.ceil((start - phase) / period - 1e-9)
         return phase + count * period
+
+    def sampling_clock(self, time):
+        """The far-end sampling clock on the lane's time axis, 0 to 1 V with CLOCK_EDGE ramps.
+
+        The deck carries no source for it, because the corners of a pulse
+        source cut the time step after each one. Sampled on the lane's own
+        points, a crossing is exact only when the points either side of it lie
+        on its ramp, so a coarser axis fails.
+        """
+        time = np.asarray(time, dtype=float)
+        if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+            raise ValueError("the time axis must be one-dimensional, rising and at least two points long")
+
+        # ramps one UI past either end
+        first = FIRST_CAPTURE + self.sample
+        counts = np.arange(np.floor((time[0] - first) / UI) - 1, np.ceil((time[-1] - first) / UI) + 2)
+        rises = first + counts * UI
+        falls = rises + UI / 2
+        half = CLOCK_EDGE / 2
+        corners = np.column_stack((rises - half, rises + half, falls - half, falls + half)).ravel()
+        levels = np.tile([0.0, 1.0, 1.0, 0.0], rises.size)
+
+        # points either side of every crossing
+        crossings = np.sort(np.concatenate((rises, falls)))
+        crossings = crossings[(crossings > time[0]) & (crossings < time[-1])]
+        after = np.searchsorted(time, crossings)
+        gaps = np.maximum(crossings - time[after - 1], time[after] - crossings)
+        if np.any(gaps > half):
+            worst = int(np.argmax(gaps))
+            raise ValueError(f"the time axis has a point {gaps[worst] * 1e12:.1f} ps from the sampling clock's "
+                             f"crossing at {crossings[worst]:.6e} s, beyond its {half * 1e12:.0f} ps half ramp")
+        return np.interp(time, corners, levels)
 
 
 @dataclass
@@ -128,10 +160,6 @@ def clock_sources(deck):
         lines.append(_pulse(f"v{name}n", f"{name}_srcn", "0", cml_low, cml_high, CLOCK_EDGE, period, rise + period / 2))
         lines.append(f"r{name}p {name}_srcp {name}_ip {CLOCK_SOURCE}")
         lines.append(f"r{name}n {name}_srcn {name}_in {CLOCK_SOURCE}")
-
-    # far-end sampling clock, locked to the 2 GHz bench clock
-    lines.append(_pulse("vsample", "sample_clock", "0", 0, 1, CLOCK_EDGE, UI, FIRST_CAPTURE + plan.sample))
-    lines.append("rsample sample_clock 0 1meg")
     return lines
 
 

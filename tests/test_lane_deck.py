@@ -11,7 +11,9 @@ import numpy as np
 import pytest
 
 from benches import clock_duty, lane_deck, launch_delay
-from benches.lane_deck import FIRST_CAPTURE, WORD_PERIOD, ClockPlan, Codes, LaneDeck
+from benches.lane_deck import CLOCK_EDGE, FIRST_CAPTURE, MAX_STEP, UI, WORD_PERIOD, ClockPlan, Codes, LaneDeck
+from measure.waveforms import crossing_times
+from tests import test_eye
 
 
 def deck_with(words, codes=None, aggressors=()):
@@ -102,7 +104,7 @@ def test_a_word_bit_is_launched_half_a_word_before_its_capture():
 def test_clock_edges_sit_at_their_phases():
     lines = lane_deck.clock_sources(deck_with([0]))
     for name, period, phase in (("vck250", 4e-9, 0.0), ("vck500", 2e-9, 1.26e-9), ("vck1gp", 1e-9, 2.19e-9),
-                                ("vck2gp", 0.5e-9, 2.185e-9), ("vsample", 0.25e-9, 0.125e-9)):
+                                ("vck2gp", 0.5e-9, 2.185e-9)):
         line = next(line for line in lines if line.startswith(name + " "))
         low, high, delay, rise, fall, width, every = (float(value) for value in
                                                       re.search(r"pulse\((.*)\)", line)[1].split())
@@ -118,3 +120,68 @@ def test_clock_complement_crosses_half_a_period_later():
     complement = next(line for line in lines if line.startswith("vck2gn "))
     delay = lambda line: float(re.search(r"pulse\((.*)\)", line)[1].split()[2])
     assert (delay(complement) - delay(true)) % 0.5e-9 == pytest.approx(0.25e-9)
+
+
+# ------------------------------------------------------------------------------
+# Far-end sampling clock
+# ------------------------------------------------------------------------------
+
+def uneven_axis(start, stop, seed=7):
+    steps = np.random.default_rng(seed).uniform(0.2e-12, MAX_STEP, int((stop - start) / 0.2e-12))
+    time = start + np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def test_deck_has_no_sampling_source():
+    text = lane_deck.text(deck_with([0]))
+    assert "sample" not in text
+
+
+def test_sampling_clock_crosses_at_the_plan():
+    plan = deck_with([0]).clocks
+    time = uneven_axis(3e-9, 12e-9)
+    clock = plan.sampling_clock(time)
+    rises = crossing_times(time, clock, 0.5, "rising")
+    falls = crossing_times(time, clock, 0.5, "falling")
+
+    # edges at 4.125 ns + k UI, so the first after 3 ns is at 3.125 ns
+    assert plan.rising("sample", UI, time[0]) == pytest.approx(3.125e-9, abs=1e-18)
+    expected = 3.125e-9 + np.arange(rises.size) * UI
+    assert rises.size == 36
+    assert rises == pytest.approx(expected, abs=1e-18)
+    assert falls[falls > rises[0]][:10] == pytest.approx(expected[:10] + UI / 2, abs=1e-18)
+
+
+def test_sampling_clock_is_high_after_its_rising_edge():
+    plan = deck_with([0]).clocks
+    edges = FIRST_CAPTURE + plan.sample + np.arange(4) * UI
+    time = uneven_axis(3e-9, 6e-9)
+    clock = plan.sampling_clock(time)
+    assert np.interp(edges + UI / 4, time, clock) == pytest.approx(np.ones(4))
+    assert np.interp(edges - UI / 4, time, clock) == pytest.approx(np.zeros(4))
+
+
+@pytest.mark.parametrize("sample, centre_ui", [(0.125e-9, 0.0), (0.21e-9, -0.34)])
+def test_sampling_clock_sets_the_eye_centre(sample, centre_ui):
+    # bit n of the pattern is centred on 1.125 ns + n UI, and FIRST_CAPTURE is 16 UI
+    time, volts, coded, data = test_eye.ideal_pattern(0.20, 0.30)
+    plan = ClockPlan(ck500=1.26e-9, ck1g=2.19e-9, ck2g=2.185e-9, sample=sample)
+    result = test_eye.measure(time, volts, coded, data, (time, plan.sampling_clock(time)))
+    assert result.centre_upper_ui == pytest.approx(centre_ui, abs=1e-4)
+    assert result.centre_lower_ui == pytest.approx(centre_ui, abs=1e-4)
+    assert result.eye_upper_ui == pytest.approx(test_eye.HAND_WIDTH_UI, abs=1e-4)
+    assert result.bit_errors == 0
+
+
+def test_sampling_clock_fails_on_a_coarse_axis():
+    plan = deck_with([0]).clocks
+    assert MAX_STEP < CLOCK_EDGE / 2
+    with pytest.raises(ValueError, match="half ramp"):
+        plan.sampling_clock(np.arange(3e-9, 6e-9, 20e-12))
+
+
+@pytest.mark.parametrize("time", [np.array([]), np.array([4e-9]), np.array([4e-9, 3e-9, 5e-9]),
+                                  np.zeros((2, 3))])
+def test_sampling_clock_fails_on_a_bad_axis(time):
+    with pytest.raises(ValueError, match="time axis"):
+        deck_with([0]).clocks.sampling_clock(time)
