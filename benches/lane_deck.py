@@ -49,6 +49,7 @@ class ClockPlan:
     def sampling_clock(self, time):
         """The far-end sampling clock on the lane's time axis, 0 to 1 V with CLOCK_EDGE ramps.
 
+        It stays low until its first rising crossing at FIRST_CAPTURE + sample.
         The deck carries no source for it, because the corners of a pulse
         source cut the time step after each one. Sampled on the lane's own
         points, a crossing is exact only when the points either side of it lie
@@ -58,9 +59,9 @@ class ClockPlan:
         if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
             raise ValueError("the time axis must be one-dimensional, rising and at least two points long")
 
-        # ramps one UI past either end
+        # ramps to one UI past the end
         first = FIRST_CAPTURE + self.sample
-        counts = np.arange(np.floor((time[0] - first) / UI) - 1, np.ceil((time[-1] - first) / UI) + 2)
+        counts = np.arange(max(np.floor((time[0] - first) / UI) - 1, 0), np.ceil((time[-1] - first) / UI) + 2)
         rises = first + counts * UI
         falls = rises + UI / 2
         half = CLOCK_EDGE / 2

@@ -144,12 +144,12 @@ def test_sampling_clock_crosses_at_the_plan():
     rises = crossing_times(time, clock, 0.5, "rising")
     falls = crossing_times(time, clock, 0.5, "falling")
 
-    # edges at 4.125 ns + k UI, so the first after 3 ns is at 3.125 ns
-    assert plan.rising("sample", UI, time[0]) == pytest.approx(3.125e-9, abs=1e-18)
-    expected = 3.125e-9 + np.arange(rises.size) * UI
-    assert rises.size == 36
+    # low until 4.125 ns, then a rising crossing every UI
+    expected = 4.125e-9 + np.arange(rises.size) * UI
+    assert rises.size == 32
     assert rises == pytest.approx(expected, abs=1e-18)
-    assert falls[falls > rises[0]][:10] == pytest.approx(expected[:10] + UI / 2, abs=1e-18)
+    assert falls == pytest.approx(expected[:-1] + UI / 2, abs=1e-18)
+    assert np.all(clock[time < 4.11e-9] == 0)
 
 
 def test_sampling_clock_is_high_after_its_rising_edge():
@@ -163,10 +163,12 @@ def test_sampling_clock_is_high_after_its_rising_edge():
 
 @pytest.mark.parametrize("sample, centre_ui", [(0.125e-9, 0.0), (0.21e-9, -0.34)])
 def test_sampling_clock_sets_the_eye_centre(sample, centre_ui):
-    # bit n of the pattern is centred on 1.125 ns + n UI, and FIRST_CAPTURE is 16 UI
+    # moved by FIRST_CAPTURE, bit n of the pattern is centred on 5.125 ns + n UI
     time, volts, coded, data = test_eye.ideal_pattern(0.20, 0.30)
+    time = time + FIRST_CAPTURE
     plan = ClockPlan(ck500=1.26e-9, ck1g=2.19e-9, ck2g=2.185e-9, sample=sample)
-    result = test_eye.measure(time, volts, coded, data, (time, plan.sampling_clock(time)))
+    result = test_eye.measure(time, volts, coded, data, (time, plan.sampling_clock(time)),
+                              t_ref=test_eye.T_REF + FIRST_CAPTURE)
     assert result.centre_upper_ui == pytest.approx(centre_ui, abs=1e-4)
     assert result.centre_lower_ui == pytest.approx(centre_ui, abs=1e-4)
     assert result.eye_upper_ui == pytest.approx(test_eye.HAND_WIDTH_UI, abs=1e-4)
