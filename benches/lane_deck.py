@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+from benches.shared import CLOCK_EDGE, CLOCK_SOURCE, CODE_BITS, CODE_SOURCE, ROOT
 
 # ------------------------------------------------------------------------------
 # Time base
@@ -15,12 +15,9 @@ ROOT = Path(__file__).resolve().parent.parent
 
 UI            = 250e-12
 WORD_PERIOD   = 16 * UI
-CLOCK_EDGE    = 30e-12      # 20-80 % of the CML bench clocks is about 18 ps
 CMOS_EDGE     = 100e-12
 WORD_EDGE     = 100e-12
-CLOCK_SOURCE  = 50          # ohm, each clock pin
 WORD_SOURCE   = 100         # ohm, each word bit
-CODE_SOURCE   = 1000        # ohm, each static code bit
 FIRST_CAPTURE = 4e-9        # first rising edge of ck250
 
 # A 5 ps ceiling on the time step moves the eyes by under 0.2 mV against a
@@ -32,7 +29,7 @@ LEVELS = ("ser16to4", "ser4to2", "tap_retime", "clock_tree", "tx_slice")
 
 @dataclass(frozen=True)
 class ClockPlan:
-    """Phases of the bench clocks against the first ck250 rising edge, in seconds.
+    """Phases of the bench clocks and the far-end sampling clock against the first ck250 rising edge, in seconds.
 
     Each is the time of one rising edge of that clock. They are set once at
     the typical corner and never retuned for a corner.
@@ -49,12 +46,38 @@ class ClockPlan:
         count = np.ceil((start - phase) / period - 1e-9)
         return phase + count * period
 
+    def sampling_clock(self, time):
+        """The far-end sampling clock on the lane's time axis, 0 to 1 V with CLOCK_EDGE ramps.
 
-def code_bits():
-    """Width of the corrector code, kept in the clock duty bench."""
-    # clock_duty imports this module, so the import waits until the first call
-    from benches.clock_duty import CODE_BITS
-    return CODE_BITS
+        It stays low until its first rising crossing at FIRST_CAPTURE + sample.
+        The deck carries no source for it, because the corners of a pulse
+        source cut the time step after each one. Sampled on the lane's own
+        points, a crossing is exact only when the points either side of it lie
+        on its ramp, so a coarser axis fails.
+        """
+        time = np.asarray(time, dtype=float)
+        if time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+            raise ValueError("the time axis must be one-dimensional, rising and at least two points long")
+
+        # ramps to one UI past the end
+        first = FIRST_CAPTURE + self.sample
+        counts = np.arange(max(np.floor((time[0] - first) / UI) - 1, 0), np.ceil((time[-1] - first) / UI) + 2)
+        rises = first + counts * UI
+        falls = rises + UI / 2
+        half = CLOCK_EDGE / 2
+        corners = np.column_stack((rises - half, rises + half, falls - half, falls + half)).ravel()
+        levels = np.tile([0.0, 1.0, 1.0, 0.0], rises.size)
+
+        # points either side of every crossing
+        crossings = np.sort(np.concatenate((rises, falls)))
+        crossings = crossings[(crossings > time[0]) & (crossings < time[-1])]
+        after = np.searchsorted(time, crossings)
+        gaps = np.maximum(crossings - time[after - 1], time[after] - crossings)
+        if np.any(gaps > half):
+            worst = int(np.argmax(gaps))
+            raise ValueError(f"the time axis has a point {gaps[worst] * 1e12:.1f} ps from the sampling clock's "
+                             f"crossing at {crossings[worst]:.6e} s, beyond its {half * 1e12:.0f} ps half ramp")
+        return np.interp(time, corners, levels)
 
 
 @dataclass
@@ -68,7 +91,7 @@ class Codes:
     def bits(self):
         """Static levels of every code pin of tx_slice, by pin name."""
         pins = {}
-        for name, value, width in (("code", self.dcc, code_bits()), ("pre", self.pre, 5), ("main", self.main, 5),
+        for name, value, width in (("code", self.dcc, CODE_BITS), ("pre", self.pre, 5), ("main", self.main, 5),
                                    ("post", self.post, 5)):
             if not 0 <= value < 2 ** width:
                 raise ValueError(f"{name} code {value} does not fit {width} bits")
@@ -138,10 +161,6 @@ def clock_sources(deck):
         lines.append(_pulse(f"v{name}n", f"{name}_srcn", "0", cml_low, cml_high, CLOCK_EDGE, period, rise + period / 2))
         lines.append(f"r{name}p {name}_srcp {name}_ip {CLOCK_SOURCE}")
         lines.append(f"r{name}n {name}_srcn {name}_in {CLOCK_SOURCE}")
-
-    # far-end sampling clock, locked to the 2 GHz bench clock
-    lines.append(_pulse("vsample", "sample_clock", "0", 0, 1, CLOCK_EDGE, UI, FIRST_CAPTURE + plan.sample))
-    lines.append("rsample sample_clock 0 1meg")
     return lines
 
 
@@ -202,7 +221,7 @@ def far_end(pairs):
 
 def slice_instance():
     words = " ".join(f"d{bit}" for bit in range(16))
-    codes = " ".join([*(f"code{bit}" for bit in range(code_bits() - 1, -1, -1)),
+    codes = " ".join([*(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1)),
                       *(f"pre{bit}" for bit in range(4, -1, -1)), *(f"main{bit}" for bit in range(4, -1, -1)),
                       *(f"post{bit}" for bit in range(4, -1, -1)), *(f"term{leg}" for leg in range(30, -1, -1))])
     return f"xslice {words} ck250 ck500 ck1g_ip ck1g_in ck2g_ip ck2g_in {codes} ibias txp txn vdd_ip 0 tx_slice"
