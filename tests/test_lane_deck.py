@@ -78,7 +78,7 @@ def test_launch_deck_refuses_a_code_wider_than_the_corrector():
 
 
 def test_launch_deck_has_a_step_ceiling():
-    text = launch_delay.deck("header.spice", "cells.spice", 1.8)
+    text = launch_delay.deck("header.spice", "cells.spice", 1.8, 128)
     step = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", text, re.M)
     assert step, "the launch deck's tran line has no step ceiling"
     assert float(step[4]) == pytest.approx(5e-12)
