@@ -4,7 +4,7 @@ Cotbin eye budget
 1 Model
 -------
 
-The budget model computes the far-end eyes of the slice from the responses of its own blocks, simulated on transistors at the same corner. It is the slice's budget tool and the source of the operating tap codes. The lane bench and the driver bench take their codes from the same model, so every bench that uses a code sees the one that ``make budget`` prints.
+The budget model computes the far-end eyes of the slice from the responses of its own blocks, simulated on transistors at the same corner. It is the slice's budget tool and the source of the operating tap codes. The budget, lane and driver benches each run the slice's bring-up at their own corner and temperature (the document on bring-up in the benches), so the model chooses the taps on block figures taken at the termination and corrector codes that the logic found, and every bench takes all five codes from the logic's register dump.
 
 Each figure below comes from the model. The model's inputs come from the schematic of the blocks until the blocks are drawn.
 
@@ -17,11 +17,11 @@ Two short transistor runs at the corner give the model its inputs. They are list
 Figure                        Run                                                             Use in the model
 ============================  ==============================================================  ============================================
 launch pulse of each tap      ``bias_gen``, three predrivers, ``tx_driver`` and both pads     one code step of each tap, launched into the
-                              into 100 ohm, every tap at code 31, termination code 15         cable
+                              into 100 ohm, every tap at code 31, the found termination code  cable
 edge rate                     20 to 80 % of the main tap's step at the pads                   printed with the pulses, which carry it
 output impedance              AC run of the same deck with the loads open, R at 10 MHz and    reflection of the near end for the waves that
                               C from the admittance at 2 GHz                                  come back from the cable
-duty of the 2 GHz clock       ``clock_tree`` with the corrector at code 128, loaded by        every odd launch edge moves by (1 - 2 D) UI
+duty of the 2 GHz clock       ``clock_tree`` with the corrector at the found code, loaded by  every odd launch edge moves by (1 - 2 D) UI
                               ``tap_retime`` and the predrivers
 ============================  ==============================================================  ============================================
 

@@ -168,7 +168,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-28
      - The operating taps maximise the 127-bit PRBS7 eye, whose longest run is seven bits. At those codes the 1e-12 eye of random data without aggressors is 9.9 mV at ss and 0 at ff, where codes chosen for random data give 58 to 62 mV.
      - moderate
-     - Fixed in this change, as designed. The model chooses main and post on the statistical eye of random precoded data at 1e-12 without aggressors, with the stated jitter and noise and both eyes' height and width in view, and the PRBS7 rows are held at those codes.
+     - Fixed. The model chooses the operating codes on the statistical eye of random precoded data at 1e-12 without aggressors, with the stated jitter and noise and both eyes' height and width in one score, and the PRBS7 rows are held at those codes. The budget runs at commit 88e16c2 gave 37.2 to 43.2 mV and 0.392 to 0.396 UI at 1e-12 and PRBS7 eyes of at least 58.8 mV and 0.385 UI (the document on the eye budget, section 3).
      - The ``budget`` bench's figure ``ber_lane_codes_eye_mv``, the 1e-12 eye at the operating codes, which must equal the best eye the search found. The lane's eye rows at ss.
    * - DR-29
      - The driver's common sources carry no wire load. The de-emphasis floor moves 0.2 to 0.36 mdB per fF on the main common source and leaves room for 13 to 23 fF, while a drawn 31-unit DAC bus adds 15 to 40 fF to each common source.
@@ -183,7 +183,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-31
      - The far-end sampling pulse has four corners a UI, and the steps that ngspice takes after them add about 18 of the lane's 97 points a UI. The launch-delay deck has no step ceiling and takes 31 s.
      - moderate
-     - Fixed in this change, as designed. The far end samples without breakpoints, at instants computed from the bench's clock plan, and the launch-delay deck has a 5 ps step ceiling. Extraction is to merge parallel devices, because unmerged fingers would raise the lane from about 1080 to 1860 devices.
+     - Fixed. The far-end sampling source is out of the deck, and the evaluation draws the same clock from the bench's clock plan on the lane's own time axis. The launch-delay deck has a 5 ps step ceiling (64.3 to 13.2 CPU s at tt, delay 0.1 ps later). The lane's time points fell by 15 % at tt and ss, eyes within 0.04 mV and widths within 0.0002 UI of the earlier deck, and the eye centres within 0.00015 UI, which the changed time steps give (the design note on the lane's CPU time, section 4). Extraction is to merge parallel devices, because unmerged fingers would raise the lane from about 1080 to 1860 devices.
      - The lane's eyes within 0.2 mV and its eye centres unchanged against the earlier deck, and the lane's CPU seconds in the CI report.
    * - DR-32
      - A 30 fF estimate on the common sources takes the de-emphasis floor to 0.011 to 0.016 dB against 0.01 dB, and the predriver cannot pay for it. A second stage 2.5 times larger bought 3.3 mdB, and enlarging it further would take tt from 35.1 to about 43.7 pJ/bit against 44.
@@ -198,7 +198,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-34
      - On the statistical eye the best main and post pair has post at its top code at every corner. With post clipped the eye no longer scales with the common factor of the codes, so holding pre at its top is no longer right (at ss, 27/22/31 scores above 31/22/31 on the model's own measure), and the screen ranked pairs on height while the final choice ranked on width.
      - serious for the codes
-     - Fixed in this change, as designed. Pre is searched too when main or post reaches a range end, the screen ranks on the same score as the final choice, and a chosen code at a range end is printed as such.
+     - Fixed. Pre is searched too when main or post reaches a range end, the screen ranks on an estimate of the same score as the final choice, and a chosen code at a range end is printed as such. Post ends at 31 at every corner, so pre is searched at every corner (24 to 26).
      - A model test in which the chosen codes beat every code of the top post row, and the codes printed at every corner.
    * - DR-35
      - A tracking step moves only when the error exceeds the comparator offset, and the separation limits accept larger offsets than the rows can bear. The corrector accepts trip codes 47 apart, an offset of up to about 26 mV, while the case of DR-26 leaves 1.56 % from any offset of 9.6 mV or more.
