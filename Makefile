@@ -80,6 +80,7 @@ figures: build
 	$(PYTHON) -m reports.plot_eye $(RUN)/lane/tt doc/figures/lane_eye_tt.png --title "far-end eye at tt, both aggressors, schematic"
 	$(PYTHON) -m reports.plot_eye $(RUN)/lane/ss doc/figures/lane_eye_ss.png --title "far-end eye at ss, both aggressors, schematic"
 	$(PYTHON) -m reports.plot_budget $(RUN)/budget/ss doc/figures/budget_margin_ss.png --title "budget at ss, model on schematic blocks"
+	$(PYTHON) -m reports.plot_training $(RUN)/lane/ss doc/figures/training_ss.png --title "bring-up of the ss lane, 105 C, schematic decision tables"
 
 # RUN may name the run folder or its spec/ folder
 datasheet: venv

@@ -2,7 +2,7 @@
 
 Cotbin is the transmit slice of a switch line card. It is a 4 Gb/s current-mode NRZ transmitter on SKY130 at 1.8 V that drives one 100 ohm twin-ax lane beside two neighbouring lanes. A duo-binary precoder in the logic and a three-tap FFE in the driver shape the pulse so that the FFE and the cable together give the duo-binary response 1 + z^-1 at the far end, where two slicers and an XOR decode the data. Part of the cable's loss near 2 GHz is used rather than undone.
 
-The cable already makes the first post-cursor a large share of the main cursor, so the FFE does not undo it. The pre and main taps add and the post tap subtracts: the pre tap (13.5 mA at its top code) sets the first duo-binary cursor, the main tap (6.5 mA full scale) raises the second to match it, and the post tap (8.5 mA full scale) cancels the third. The pre code is held at its top code, and the model chooses the main and post codes and the worst aggressor skew at each corner from block simulations on transistors at the same corner: the driver's pulse responses, edge rate and output impedance, and the duty of the 2 GHz clock at the selectors.
+The cable already makes the first post-cursor a large share of the main cursor, so the FFE does not undo it. The pre and main taps add and the post tap subtracts: the pre tap (13.5 mA at its top code) sets the first duo-binary cursor, the main tap (6.5 mA full scale) raises the second to match it, and the post tap (8.5 mA full scale) cancels the third. The slice trains itself at every corner. The logic's bring-up calibrates the termination and the duty-cycle corrector on the decisions of the corner's own transistor comparators, and the model chooses the tap codes for random data at 1e-12 from block simulations on transistors at the found codes: the driver's pulse responses, edge rate and output impedance, and the duty of the 2 GHz clock at the selectors. The pre code stays at its top code unless main or post reaches a range end, and then it is searched too. The taps are written to the logic's TAPS register, and the lane, the eye budget and the driver bench take all five codes from the logic's register dump (the document on bring-up in the benches).
 
 ## 1 Block diagram
 
@@ -148,4 +148,4 @@ make test
 | `reports/` | README results table, datasheet, figures and CPU report, from a sign-off run |
 | `signoff/` | sign-off configuration, the locked specification table and the pending list |
 | `tests/` | the project's own tests, inputs in `tests/cases/` |
-| `doc/` | design review, block interfaces, eye budget, logic, termination calibration, crossed corners, design-failure notes and figures |
+| `doc/` | design review, block interfaces, eye budget, bring-up, logic, termination calibration, crossed corners, design-failure notes and figures |
