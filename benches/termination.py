@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.corner import environment, report
+from benches.shared import CODE_BITS
 from measure.waveforms import MeasureError, read_wrdata
 from model import calibration
 from stimulus import words
@@ -399,7 +400,7 @@ def run_logic(folder, calibrate, track, rtl_dir=RTL_DIR):
         path.write_text(f"// termination decisions at {result.corner}, {result.temp_c:g} C, transistor comparator\n"
                         + body)
         files.append(f"+{name}={path.name}")
-    return parse_logic(words.run_icarus(BENCH_TOP, sources, folder, files))
+    return parse_logic(words.run_icarus(BENCH_TOP, sources, folder, files, {"CODE_BITS": CODE_BITS}))
 
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 `timescale 1ns / 1ps
 
 module corrector_tb #(
-    parameter int CODE_BITS = 7
+    parameter int CODE_BITS = 8
 );
 
     localparam real PERIOD_NS   = 4.0;
@@ -28,44 +28,7 @@ module corrector_tb #(
     // Design
     // ------------------------------------------------------------------------------
 
-    logic                 clock = 1'b0;
-    logic                 reset = 1'b1;
-    logic                 reg_select = 1'b0;
-    logic                 reg_write = 1'b0;
-    logic [2:0]           reg_address = '0;
-    logic [31:0]          reg_write_data = '0;
-    logic [31:0]          reg_read_data;
-    logic                 reg_error;
-    logic [15:0]          word_out;
-    logic [4:0]           tap_pre, tap_main, tap_post;
-    logic [30:0]          term_legs;
-    logic [CODE_BITS-1:0] dcc_code;
-    logic                 term_decision = 1'b0;
-    logic                 duty_decision = 1'b0;
-    logic                 term_swap, duty_swap;
-
-    cotbin_logic dut (
-        .clock          (clock),
-        .reset          (reset),
-        .reg_select     (reg_select),
-        .reg_write      (reg_write),
-        .reg_address    (reg_address),
-        .reg_write_data (reg_write_data),
-        .reg_read_data  (reg_read_data),
-        .reg_error      (reg_error),
-        .word_out       (word_out),
-        .tap_pre        (tap_pre),
-        .tap_main       (tap_main),
-        .tap_post       (tap_post),
-        .term_legs      (term_legs),
-        .dcc_code       (dcc_code),
-        .term_decision  (term_decision),
-        .duty_decision  (duty_decision),
-        .term_swap      (term_swap),
-        .duty_swap      (duty_swap)
-    );
-
-    always #(PERIOD_NS / 2) clock = ~clock;
+    `include "rtl/bench/logic_instance.svh"
 
     // ------------------------------------------------------------------------------
     // Comparators
@@ -117,30 +80,7 @@ module corrector_tb #(
     // Register port
     // ------------------------------------------------------------------------------
 
-    task automatic access(input logic write, input logic [2:0] address, input logic [31:0] data,
-                          output logic [31:0] read);
-        @(negedge clock);
-        reg_select     = 1'b1;
-        reg_write      = write;
-        reg_address    = address;
-        reg_write_data = data;
-        #1;
-        read = reg_read_data;
-        if (reg_error !== 1'b0)
-            $fatal(1, "corrector_tb: register access to %0d raised reg_error", address);
-        @(negedge clock);
-        reg_select = 1'b0;
-        reg_write  = 1'b0;
-    endtask
-
-    task automatic write_register(input logic [2:0] address, input logic [31:0] data);
-        logic [31:0] ignored;
-        access(1'b1, address, data, ignored);
-    endtask
-
-    task automatic read_register(input logic [2:0] address, output logic [31:0] data);
-        access(1'b0, address, '0, data);
-    endtask
+    `include "rtl/bench/register_port.svh"
 
     // ------------------------------------------------------------------------------
     // Run
