@@ -64,7 +64,27 @@ The lane, the budget bench and the driver bench print the figures below with the
    * - ``term_trip_straight``, ``term_trip_swapped``, ``duty_trip_straight``, ``duty_trip_swapped``
      - trip codes of both searches
 
-4 Cost
+4 Results
+---------
+
+The table below gives the bring-up of each lane run in the CI run of commit 14feb98 (``bash .ci/run`` on a clean clone, ``signoff run signoff/cotbin.toml``). The decisions come from the schematic at the corner's own temperature, the logic is the RTL in Icarus, and the lane figures are from the schematic with 384 bits simulated and 127 compared. The training trace of the ss lane is ``doc/figures/training_ss.png``.
+
+=========================================  ==============  ==============  ==============
+Figure                                     tt, 27 C        ss, 105 C       ff, -40 C
+=========================================  ==============  ==============  ==============
+termination trips, straight/swapped        17/15           25/24           7/5
+termination code (TERM)                    16              24              6
+pad resistance at that code (ohm a side)   49.462          49.643          49.711
+corrector trips, straight/swapped          128/128         128/128         130/129
+corrector code (DCC)                       128             128             129
+clock duty at that code (%)                49.989          49.992          50.119
+taps pre/main/post (TAPS)                  26/27/31        25/26/31        25/27/31
+fail and time-out flags                    none            none            none
+=========================================  ==============  ==============  ==============
+
+At ss and 105 C the termination bench's own calibration in the same run also found code 24, and at ff and -40 C code 6. The driver bench ran its own bring-up at both temperature ends of every corner and found termination codes 14 and 17 at tt, 21 and 24 at ss, and 6 and 9 at ff.
+
+5 Cost
 ------
 
-The bring-up raised the budget bench at tt from 92.4 CPU s (CI run of a38ab34) to 208.5 CPU s (``signoff sim signoff/cotbin.toml budget --corner tt``, schematic). Most of the difference is the corrector's tree and decision runs, about 100 s, and the termination decks at one temperature take about 15 s. Both Icarus runs together take about a second. That run found termination code 16 (trips 17 and 15, 49.46 ohm per side), corrector code 128 (trips 128 and 128), and the taps 31, 25 and 23.
+In the CI run of commit 14feb98 the lane spent 302 to 314 CPU s outside its whole-lane transient, against about 120 s before the bring-up (the design note on the lane's CPU time, section 4), so the bring-up, its block runs and the two Icarus runs add about 190 CPU s a lane. Most of it is the corrector's tree and decision runs. The budget bench took 284.7 to 289.4 CPU s, and the driver bench spent 251.0 to 276.0 CPU s on its codes.

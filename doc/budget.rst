@@ -84,35 +84,36 @@ The worst aggressor skew is then found at the chosen codes, over the 25 skew pai
 3 Results
 ---------
 
-The table below gives the figures of the budget bench at each corner (``signoff sim signoff/cotbin.toml budget`` at tt, ss and ff on commit 88e16c2, model on schematic blocks, 384 bits simulated in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise).
+The table below gives the figures of the budget bench at each corner in the CI run of commit 14feb98 (``signoff run signoff/cotbin.toml``, model on schematic blocks taken at the codes of the corner's own bring-up, 384 bits simulated in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise).
 
 ================================================  ==============  ==============  ==============
 Figure                                            tt              ss              ff
 ================================================  ==============  ==============  ==============
-operating codes pre/main/post                     26/27/31        24/25/31        25/27/31
+operating codes pre/main/post                     26/27/31        25/26/31        25/27/31
 code at a range end                               post            post            post
-worst aggressor skew left/right (UI)              0/-0.25         -0.125/-0.25    -0.25/-0.25
-edge rate, 20 to 80 % (ps)                        23.7            32.9            17.8
-output resistance, differential (ohm)             99.3            111.2           83.7
-output capacitance, differential (fF)             198             224             187
-clock duty at code 128 (%)                        49.989          49.992          49.986
+termination and corrector codes                   16, 128         24, 128         6, 129
+worst aggressor skew left/right (UI)              -0.25/-0.25     -0.25/-0.25     -0.25/-0.25
+edge rate, 20 to 80 % (ps)                        23.6            31.4            18.6
+output resistance, differential (ohm)             97.5            97.3            97.0
+output capacitance, differential (fF)             196             207             196
+clock duty at the corrector code (%)              49.989          49.992          50.119
 duo-binary penalty (dB)                           6.0206          6.0206          6.0206
-PRBS7 eyes, both aggressors (mV)                  64.4/90.1       58.8/77.0       64.4/70.8
-PRBS7 eye widths, both aggressors (UI)            0.552/0.407     0.543/0.385     0.539/0.387
-PRBS7 eyes, no aggressor (mV)                     105.8/105.2     94.8/90.7       93.9/92.0
-1e-12 eye at the operating codes, none (mV, UI)   43.2, 0.396     37.9, 0.392     37.2, 0.392
-score of that eye                                 1.131           1.120           1.120
+PRBS7 eyes, both aggressors (mV)                  75.3/82.5       64.3/73.0       71.7/78.6
+PRBS7 eye widths, both aggressors (UI)            0.520/0.393     0.529/0.383     0.533/0.388
+PRBS7 eyes, no aggressor (mV)                     104.6/103.9     93.0/89.7       102.7/101.0
+1e-12 eye at the operating codes, none (mV, UI)   42.7, 0.396     37.2, 0.392     40.8, 0.388
+score of that eye                                 1.131           1.120           1.109
 1e-12 eye, both aggressors (mV, UI)               0.0, 0.000      0.0, 0.000      0.0, 0.000
 loss from aggressors at 1e-12 (%)                 100.0           100.0           100.0
-24 dB cable, codes pre/main/post                  31/5/30         26/8/31         28/8/31
-24 dB cable, 1e-12 eye, no aggressor (mV, UI)     26.5, 0.192     18.2, 0.200     20.6, 0.204
+24 dB cable, codes pre/main/post                  31/5/30         31/4/30         26/13/31
+24 dB cable, 1e-12 eye, no aggressor (mV, UI)     26.4, 0.188     24.3, 0.184     20.5, 0.212
 24 dB cable, 1e-12 eye, both aggressors (mV)      0.0             0.0             0.0
-CPU of the bench (s)                              100.6           117.3           101.5
+CPU of the bench with its bring-up (s)            289.2           284.7           289.4
 ================================================  ==============  ==============  ==============
 
-Post ends at its top code at every corner, so pre was searched each time. The deterministic eyes meet the model rows at ss. The lower eye width at ss, 0.385 UI, is the closest to its row of 0.35 UI.
+Post ends at its top code at every corner, so pre was searched each time. The deterministic eyes meet the model rows at ss. The lower eye width at ss, 0.383 UI, is the closest to its row of 0.35 UI, and the lane on transistors gives 0.382 UI there in the same run.
 
-The codes chosen before on the PRBS7 window were 31/25/23, 31/22/23 and 31/29/22 (budget bench on commit 402bf96, model on schematic blocks, same bits and assumptions). At ss they gave PRBS7 eyes of 103.4 and 91.9 mV and 0.514 and 0.537 UI, and a 1e-12 eye of only 9.9 mV without aggressors (10.8 mV at tt, closed at ff). The choice on random data trades PRBS7 eye for a 1e-12 eye of about 40 mV and 0.39 UI. The bench costs about as much as before, although its CPU time follows the load of the shared machine. At ss the former choice took 80.2 s in its first run and 115.9 s when run again on commit 402bf96 beside the new bench, which took 108.3 s there. The lane bench has not been run at the new codes, so its transistor figures are still those of the PRBS7 codes.
+The codes chosen before on the PRBS7 window were 31/25/23, 31/22/23 and 31/29/22 (budget bench on commit 402bf96, model on schematic blocks, same bits and assumptions). At ss they gave PRBS7 eyes of 103.4 and 91.9 mV and 0.514 and 0.537 UI, and a 1e-12 eye of only 9.9 mV without aggressors (10.8 mV at tt, closed at ff). The choice on random data trades PRBS7 eye for a 1e-12 eye of about 40 mV and 0.39 UI. Without the bring-up the choice on random data costs about as much as the former one, and the CPU of the table above is mostly the bring-up's (the document on bring-up in the benches, section 5). The lane at these codes decodes without error at every corner in the same CI run, with eyes of at least 64.1 mV and 0.382 UI at ss.
 
 4 Stretch estimates
 -------------------

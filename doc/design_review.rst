@@ -4,7 +4,7 @@ Cotbin design review
 1 Findings
 ----------
 
-The plan was reviewed before circuit design, and a second review of it found three more cases (R2-1 to R2-3). The first transistor lane showed that the tap signs were wrong (DR-15), and the change of signs was reviewed again, which found DR-16 to DR-18. The slice with both loops built was then reviewed as a whole (DR-19 to DR-31), and the fixes planned for those findings were reviewed once more, which found DR-32 to DR-36. Each finding below keeps its failing case, its severity, the fix (or the reason there is none yet) and the test or run that covers it. A test named here runs in CI, and a row named here is a row of the sign-off configuration unless it is marked as still to be added. The fixes of DR-19, DR-28, DR-31 and DR-34 are described as designed, and their figures will come from the first CI run that includes them.
+The plan was reviewed before circuit design, and a second review of it found three more cases (R2-1 to R2-3). The first transistor lane showed that the tap signs were wrong (DR-15), and the change of signs was reviewed again, which found DR-16 to DR-18. The slice with both loops built was then reviewed as a whole (DR-19 to DR-31), and the fixes planned for those findings were reviewed once more, which found DR-32 to DR-36. Each finding below keeps its failing case, its severity, the fix (or the reason there is none yet) and the test or run that covers it. A test named here runs in CI, and a row named here is a row of the sign-off configuration unless it is marked as still to be added. The figures of the fixes of DR-19, DR-28 and DR-34 come from the CI run of commit 14feb98.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-19
      - The lane and the model ran at termination code 15 and corrector code 128 at every corner, with the tap codes straight from the model, so no lane figure came from a trained slice. At ss and 105 C code 15 is 59.5 ohm a side, where the loop finds code 24 (49.6 ohm), and at ff and -40 C it is 42.5 ohm.
      - serious
-     - Fixed in this change, as designed. At its own corner and temperature the lane simulates the termination and corrector decision tables on transistors, the logic calibrates on them in Icarus, the driver and clock runs and the model's tap choice take the found codes, the logic writes TAPS, and the deck takes all five codes from the logic's register dump. A set fail flag, or a deck code that differs from the dump, stops the lane. The budget and driver benches take their codes the same way.
+     - Fixed. At its own corner and temperature the lane simulates the termination and corrector decision tables on transistors, the logic calibrates on them in Icarus, the driver and clock runs and the model's tap choice take the found codes, the logic writes TAPS, and the deck takes all five codes from the logic's register dump. A set fail flag, or a deck code that differs from the dump, stops the lane. The budget and driver benches take their codes the same way. In the CI run of commit 14feb98 the lane ran termination codes 16, 24 and 6 at tt, ss and ff (49.46 to 49.71 ohm a side) and corrector codes 128, 128 and 129, with no flag (the document on bring-up in the benches, section 4).
      - The lane prints ``code_pre``, ``code_main``, ``code_post``, ``code_term``, ``code_dcc``, ``term_r_p_ohm``, ``term_r_n_ohm``, ``term_cal_failed`` and ``duty_cal_failed``. Unit tests on canned register dumps, of which a mismatched one must fail. Rows ``lane_errors``, the eye rows and ``energy``.
    * - DR-20
      - The logic misses setup by 13.35 ns at the slow corner, in the checker's one-cycle error sum and count, the search's result step and step-limit compare, the comparator decisions that enter the search unregistered, and the register port.
@@ -168,7 +168,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-28
      - The operating taps maximise the 127-bit PRBS7 eye, whose longest run is seven bits. At those codes the 1e-12 eye of random data without aggressors is 9.9 mV at ss and 0 at ff, where codes chosen for random data give 58 to 62 mV.
      - moderate
-     - Fixed. The model chooses the operating codes on the statistical eye of random precoded data at 1e-12 without aggressors, with the stated jitter and noise and both eyes' height and width in one score, and the PRBS7 rows are held at those codes. The budget runs at commit 88e16c2 gave 37.2 to 43.2 mV and 0.392 to 0.396 UI at 1e-12 and PRBS7 eyes of at least 58.8 mV and 0.385 UI (the document on the eye budget, section 3).
+     - Fixed. The model chooses the operating codes on the statistical eye of random precoded data at 1e-12 without aggressors, with the stated jitter and noise and both eyes' height and width in one score, and the PRBS7 rows are held at those codes. In the CI run of commit 14feb98 the operating codes give 37.2 to 42.7 mV and 0.388 to 0.396 UI at 1e-12, and PRBS7 eyes of at least 64.3 mV and 0.383 UI in the model and 64.1 mV and 0.382 UI on transistors at ss (the document on the eye budget, section 3).
      - The ``budget`` bench's figure ``ber_lane_codes_eye_mv``, the 1e-12 eye at the operating codes, which must equal the best eye the search found. The lane's eye rows at ss.
    * - DR-29
      - The driver's common sources carry no wire load. The de-emphasis floor moves 0.2 to 0.36 mdB per fF on the main common source and leaves room for 13 to 23 fF, while a drawn 31-unit DAC bus adds 15 to 40 fF to each common source.
@@ -214,10 +214,10 @@ The plan was reviewed before circuit design, and a second review of it found thr
 2 Notes on the findings
 -----------------------
 
-DR-8 holds for the start-up tail and two periods of warm-up remove it, but the lane found a second effect. PRBS7 has an odd period, so every bit moves between the even and odd half-rate paths from one period to the next, and the two paths differ by the duty error of the 2 GHz clock and their own latches. With the first driver, neighbouring periods differed by 6.2 % at tt and 8.7 % at ss, while periods two apart agreed within 4 %. With the tap signs of DR-15 the eyes are wide enough that the difference between the two paths costs little, and neighbouring periods agree within 1.81 % at every corner (``signoff run signoff/cotbin.toml`` in the CI run of commit a38ab34, schematic, 384 bits). The duty loop is built and holds the residual duty error within 0.549 % at every corner (the document on duty-cycle calibration, section 4.1), but the lane still runs at the fixed corrector code 128 until it takes its codes from the logic (DR-19).
+DR-8 holds for the start-up tail and two periods of warm-up remove it, but the lane found a second effect. PRBS7 has an odd period, so every bit moves between the even and odd half-rate paths from one period to the next, and the two paths differ by the duty error of the 2 GHz clock and their own latches. With the first driver, neighbouring periods differed by 6.2 % at tt and 8.7 % at ss, while periods two apart agreed within 4 %. With the tap signs of DR-15 the eyes are wide enough that the difference between the two paths costs little, and neighbouring periods agree within 1.81 % at every corner (``signoff run signoff/cotbin.toml`` in the CI run of commit a38ab34, schematic, 384 bits). The duty loop is built and holds the residual duty error within 0.549 % at every corner (the document on duty-cycle calibration, section 4.1), and the lane runs at the corrector code that the duty loop finds at its corner (DR-19). In the CI run of commit 14feb98, with the taps chosen for random data, neighbouring periods agree within 1.63 %.
 
 A 1.5 % duty error moves every other edge by 0.03 UI, so an ideal duo-binary pattern loses 0.03 UI of width at a 51.5 % clock and keeps 0.97 UI. The plan's figure of 0.94 UI counts the movement twice; it is the width at a 53 % clock. The known-answer test asserts both geometries, and the width budget keeps the larger allowance.
 
 R2-2 was wrong in its cause. The model had taken the first-cut driver's signs, in which the pre and post taps both subtract, and with those signs it could not make the two duo-binary cursors equal without a large third cursor. With the pre and main taps adding and the post tap subtracting, the same three taps open both eyes beyond 0.35 UI at every corner (DR-15), as the design note on the tap signs shows with the lane's figures before and after the change.
 
-The review of the calibrated slice also found records that were untrue or missing. The documents now give the CML swing at ss and the window drift as met and both loops as built, the crossed-corner configuration is kept in the tree (the document on crossed corners, section 1), and the README's results table takes each status from the sign-off report's own table. The lane's fixed codes are DR-19.
+The review of the calibrated slice also found records that were untrue or missing. The documents now give the CML swing at ss and the window drift as met and both loops as built, the crossed-corner configuration is kept in the tree (the document on crossed corners, section 1), and the README's results table takes each status from the sign-off report's own table. The lane's fixed codes were DR-19, and the open findings stand in the pending list with the rows or cases that will cover them.

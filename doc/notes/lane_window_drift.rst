@@ -16,4 +16,4 @@ The larger effect is in the slice. PRBS7 has 127 bits, an odd number, so each pe
 3 Fix
 -----
 
-The lane keeps two periods of warm-up, so the compared window is the third period, which carries the smaller eye at tt and ss. The tap signs of DR-15 (the design note on the tap signs) opened the eyes far enough that the difference between the two paths costs little, and the row ``eye_window_drift`` has been met and out of the pending list since then. The CI run of commit a38ab34 gives 1.81 % at worst, at ff (``signoff run signoff/cotbin.toml``, schematic, 384 bits). The lane still runs at the fixed corrector code 128, so the duty loop's residual, at most 0.549 % at the corners, does not yet reach it (DR-19).
+The lane keeps two periods of warm-up, so the compared window is the third period, which carries the smaller eye at tt and ss. The tap signs of DR-15 (the design note on the tap signs) opened the eyes far enough that the difference between the two paths costs little, and the row ``eye_window_drift`` has been met and out of the pending list since then. The CI run of commit a38ab34 gives 1.81 % at worst, at ff (``signoff run signoff/cotbin.toml``, schematic, 384 bits). The lane now runs at the corrector code that the duty loop finds at its corner (DR-19), and the CI run of commit 14feb98 gives 1.63 % at worst, at ss, with the taps chosen for random data.
