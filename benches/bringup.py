@@ -11,7 +11,6 @@ import numpy as np
 from benches import corrector, termination
 from benches.clock_duty import CODE_BITS
 from benches.lane_deck import CODE_SOURCE, Codes
-from model import calibration
 from stimulus import words
 
 RTL_DIR       = words.RTL_DIR
@@ -195,8 +194,7 @@ def duty_decisions(corner):
 def tables(corner):
     sweep, term_table, unsettled = termination_decisions(corner)
     bench = duty_decisions(corner)
-    term_text = (f"// termination decisions at {corner['corner']}, {corner['temp']:g} C, transistor comparator\n"
-                 + calibration.table_text(term_table).split("\n", 1)[1])
+    term_text = termination.table_text(term_table)
     duty_text = bench.table.text(corner["corner"], corner["temp"], DUTY_IN_PCT)
     return Tables(term_text, duty_text, bench.table, sweep, unsettled, bench)
 

@@ -385,6 +385,15 @@ def parse_logic(lines):
     return found
 
 
+def table_text(result):
+    """The logic's table of a transistor decision run, titled as such.
+
+    The model's title line would claim a comparator offset of zero.
+    """
+    body = calibration.table_text(result).split("\n", 1)[1]
+    return f"// termination decisions at {result.corner}, {result.temp_c:g} C, transistor comparator\n" + body
+
+
 def run_logic(folder, calibrate, track, rtl_dir=RTL_DIR):
     """Calibrate cotbin_logic on one table and let it track to the other."""
     rtl_dir = Path(rtl_dir)
@@ -394,11 +403,8 @@ def run_logic(folder, calibrate, track, rtl_dir=RTL_DIR):
         raise TerminationBenchError(f"missing source {', '.join(missing)}")
     files = []
     for name, result in (("calibrate", calibrate), ("track", track)):
-        # The model's title line would claim a comparator offset of zero.
-        body = calibration.table_text(result).split("\n", 1)[1]
         path = folder / f"table_{name}.mem"
-        path.write_text(f"// termination decisions at {result.corner}, {result.temp_c:g} C, transistor comparator\n"
-                        + body)
+        path.write_text(table_text(result))
         files.append(f"+{name}={path.name}")
     return parse_logic(words.run_icarus(BENCH_TOP, sources, folder, files, {"CODE_BITS": CODE_BITS}))
 
