@@ -95,8 +95,8 @@ PLOTS = [
     ("lane_eye_ss.png", "far-end eye at ss with both aggressors", "lane/ss"),
     ("budget_margin_ss.png", "eye opening against phase and bathtub at ss", "budget/ss"),
     ("lane_eye_ff.png", "far-end eye at ff with both aggressors", "lane/ff"),
-    ("training_termination.png", "training of the termination loop, code against step", "termination"),
-    ("training_corrector.png", "training of the duty-cycle corrector loop, code against step", "corrector"),
+    ("training_ss.png", "bring-up of the ss lane, both loops' codes against search step, the codes loaded and the "
+     "taps written", "lane/ss"),
 ]
 OTHER_PLOTS = {"channel_loss.png": "differential loss and far-end crosstalk of the fitted cable (channel fit, "
                                    "from no sign-off run)"}
