@@ -10,7 +10,7 @@ CONFIG  := signoff/cotbin.toml
 export PYTHONPATH := $(CURDIR)
 
 RTL   := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
-LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/cal_search.sv rtl/term_cal.sv \
+LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/synchroniser.sv rtl/cal_search.sv rtl/term_cal.sv \
          rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
 .PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results crossed clean

@@ -14,6 +14,7 @@ import numpy as np
 
 from benches import clock_duty
 from benches.corner import environment, report
+from benches import shared
 from benches.shared import CLOCK_EDGE, CLOCK_SOURCE, CODE_SOURCE, ROOT
 from measure.duty import duty_cycle_pct
 from measure.waveforms import MeasureError, read_wrdata
@@ -58,8 +59,7 @@ FINAL_PERIODS   = 8                       # one logic period at the end of the s
 
 SOURCE          = "schematic"
 RTL_DIR         = ROOT / "rtl"
-LOGIC_SOURCES   = ("prbs_gen.sv", "precoder.sv", "ser32to16.sv", "prbs_check.sv", "regs.sv", "sequencer.sv",
-                   "cal_search.sv", "term_cal.sv", "dcc_loop.sv", "cotbin_logic.sv")
+LOGIC_SOURCES   = shared.LOGIC_SOURCES
 BENCH_TOP       = "corrector_tb"
 UNFILLED        = 0xF
 LEVELS          = clock_duty.LEVELS

@@ -10,14 +10,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from benches import shared
 from benches.corner import CornerError, report
 from model import calibration
 from stimulus import words
 
 RTL_DIR       = words.RTL_DIR
-LOGIC_SOURCES = ("prbs_gen.sv", "precoder.sv", "ser32to16.sv", "lane_source.sv", "prbs_check.sv",
-                 "regs.sv", "sequencer.sv", "cal_search.sv", "term_cal.sv", "dcc_loop.sv",
-                 "cotbin_logic.sv")
+LOGIC_SOURCES = shared.LOGIC_SOURCES
 BENCH_TOP     = "logic_tb"
 RESET_TOP     = "logic_reset_tb"
 CASE_FILE     = "cases.txt"

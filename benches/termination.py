@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.corner import environment, report
+from benches import shared
 from benches.shared import CODE_BITS
 from measure.waveforms import MeasureError, read_wrdata
 from model import calibration
@@ -44,8 +45,7 @@ RELTOL         = 1e-3            # ngspice's default
 SETTLED        = (0.1, 0.9)      # share of vdd that q must be beyond to count as settled
 
 RTL_DIR        = words.RTL_DIR
-LOGIC_SOURCES  = ("prbs_gen.sv", "precoder.sv", "ser32to16.sv", "prbs_check.sv", "regs.sv", "sequencer.sv",
-                  "cal_search.sv", "term_cal.sv", "dcc_loop.sv", "cotbin_logic.sv")
+LOGIC_SOURCES  = shared.LOGIC_SOURCES
 BENCH_TOP      = "termination_tb"
 LOGIC_NAMES    = ("term_code", "term_fail", "trip_straight", "trip_swapped", "term_code_tracked")
 

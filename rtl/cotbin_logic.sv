@@ -64,6 +64,8 @@ module cotbin_logic #(
     logic [4:0]  term_found;
     logic [7:0]  dcc_found;
     logic [4:0]  term_code;
+    logic        term_decided;
+    logic        duty_decided;
 
     // ------------------------------------------------------------------------------
     // Word path
@@ -185,13 +187,27 @@ module cotbin_logic #(
     // Calibration loops
     // ------------------------------------------------------------------------------
 
+    synchroniser term_sync (
+        .clock (clock),
+        .reset (reset),
+        .in    (term_decision),
+        .out   (term_decided)
+    );
+
+    synchroniser duty_sync (
+        .clock (clock),
+        .reset (reset),
+        .in    (duty_decision),
+        .out   (duty_decided)
+    );
+
     term_cal term_loop (
         .clock      (clock),
         .reset      (reset),
         .run        (term_run),
         .track      (term_track),
         .step_limit (timeout),
-        .decision   (term_decision),
+        .decision   (term_decided),
         .swap       (term_swap),
         .code       (term_found),
         .busy       (),
@@ -205,7 +221,7 @@ module cotbin_logic #(
         .reset      (reset),
         .run        (duty_run),
         .step_limit (timeout),
-        .decision   (duty_decision),
+        .decision   (duty_decided),
         .swap       (duty_swap),
         .code       (dcc_found),
         .busy       (),
