@@ -25,8 +25,12 @@ NOMINAL_C       = calibration.NOMINAL_C
 DEFAULT_TIMEOUT = 64
 SHORT_TIMEOUT   = 3         # below any search, so both loops time out
 OFFSET_V        = 0.020
-THREE_SIGMA_V   = 0.015     # 5 mV comparator offset sigma
+THREE_SIGMA_V   = 3 * calibration.OFFSET_SIGMA_V
 HIGH_LOT        = 1.2       # R(31) at ss, 105 C goes above 50 ohm
+BEYOND_PCT      = 10.0      # input and buffer error each, 20 % in all, past the corrector's 18.4 % at tt
+TRACK_INPUT_PCT = 5.0       # 55 % input, as in the duty temperature case
+LOOP_FILES      = {"termination": "term_cal.sv", "corrector": "dcc_loop.sv"}
+LIMIT_PATTERN   = re.compile(r"parameter\s+int\s+SEPARATION_LIMIT\s*=\s*(\d+)")
 
 FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (-?\d+)")
 
@@ -62,11 +66,37 @@ def term(corner="tt", temp_c=NOMINAL_C, **options):
     return {"loop": "termination", "corner": corner, "temp_c": temp_c} | options
 
 
-def duty(corner="tt", **options):
-    return {"loop": "corrector", "corner": corner, "temp_c": NOMINAL_C} | options
+def duty(corner="tt", temp_c=NOMINAL_C, **options):
+    return {"loop": "corrector", "corner": corner, "temp_c": temp_c} | options
 
 
-def cases():
+def separation_limits(rtl_dir=RTL_DIR):
+    """Separation limit of each loop, as the RTL sets it."""
+    limits = {}
+    for loop, name in LOOP_FILES.items():
+        path = Path(rtl_dir) / name
+        if not path.is_file():
+            raise LogicBenchError(f"missing source {path}")
+        found = LIMIT_PATTERN.findall(path.read_text())
+        if len(found) != 1:
+            raise LogicBenchError(f"{name} gives {len(found)} separation limits, not one")
+        limits[loop] = int(found[0])
+    return limits
+
+
+def tracking_offsets(limits):
+    """Largest offset of each sign that calibrates at the cold end of the tracking cases."""
+    cold = calibration.TEMPERATURES[0]
+    return {(loop, sign): calibration.largest_offset_v(loop, "ss", cold, limits[loop], sign,
+                                                       **({} if loop == "termination"
+                                                          else {"input_error_pct": TRACK_INPUT_PCT}))
+            for loop in calibration.LOOPS for sign in (1.0, -1.0)}
+
+
+def cases(limits=None):
+    limits = separation_limits() if limits is None else limits
+    offsets = tracking_offsets(limits)
+    cold, hot = calibration.TEMPERATURES
     listed = [Case("cal", point_name(corner, temp), term(corner, temp), duty(corner))
               for corner in calibration.CORNERS for temp in calibration.TEMPERATURES]
 
@@ -86,7 +116,26 @@ def cases():
         Case("cal", "range_high", term("ss", 105.0, scale=HIGH_LOT), duty("ss")),
         Case("track", "track_ss", term("ss", -40.0), duty("ss"), second=term("ss", 105.0)),
         Case("cal", "timeout", term(), duty(), timeout=SHORT_TIMEOUT, timeout_expected=True),
+        Case("cal", "duty_beyond_range", term(), duty(input_error_pct=BEYOND_PCT, buffer_error_pct=BEYOND_PCT)),
     ]
+
+    # mode changes
+    listed += [
+        Case("override", "override_held", term(), duty()),
+        Case("restart", "restart_sweep", term(), duty()),
+        Case("steady", "equal_trips", term(), duty()),
+    ]
+
+    # tracking from one temperature end to the other at the largest accepted offset
+    for sign, label in ((1.0, "plus"), (-1.0, "minus")):
+        offset = offsets[("termination", sign)]
+        listed.append(Case("track_term", f"track_term_{label}", term("ss", cold, offset_v=offset), duty("ss"),
+                           second=term("ss", hot, offset_v=offset)))
+    for sign, label in ((1.0, "plus"), (-1.0, "minus")):
+        offset = offsets[("corrector", sign)]
+        listed.append(Case("track_duty", f"track_duty_{label}", term("ss"),
+                           duty("ss", temp_c=cold, input_error_pct=TRACK_INPUT_PCT, offset_v=offset),
+                           second=duty("ss", temp_c=hot, input_error_pct=TRACK_INPUT_PCT, offset_v=offset)))
 
     # checker, override and a restart in data mode
     listed.append(Case("data", "data_mode", term(), duty(), second=duty(input_error_pct=5.0)))
@@ -109,7 +158,8 @@ def write_cases(folder, listed):
                 files.append("-")
                 continue
             file_name = f"{case.name}_{role}.mem"
-            calibration.write_table(folder / file_name, **options)
+            result = calibration.write_table(folder / file_name, **options)
+            calibration.write_input(folder / f"{case.name}_{role}.input", result)
             files.append(file_name)
         lines.append(f"{case.kind} {case.name} {case.timeout} {int(case.timeout_expected)} {' '.join(files)}")
     path = folder / CASE_FILE
@@ -148,9 +198,12 @@ def figure_lines(lines, top, allowed):
 def parse_bench(lines, names):
     """Counts of logic_tb, the codes it found in each named case, and the failed checks."""
     codes = {f"{loop}_code_{name}" for name in names for loop in ("term", "dcc")}
+    codes |= {f"misses_{name}" for name in names}
+    tracked = {f"tracked_code_{name}" for name in names}
     counts = ("cases", "failures", "checks", "cal_fail_flagged", "decoded_errors_first_bit",
               "decoded_errors_other_bits")
-    figures, passed, misses = figure_lines(lines, BENCH_TOP, lambda name: name in counts or name in codes)
+    figures, passed, misses = figure_lines(lines, BENCH_TOP,
+                                           lambda name: name in counts or name in codes or name in tracked)
 
     missing = [name for name in counts if name not in figures] + sorted(codes - set(figures))
     if missing:
@@ -163,9 +216,12 @@ def parse_bench(lines, names):
     if passed and figures["checks"] < 1:
         raise LogicBenchError(f"{BENCH_TOP} passed with checks = {figures['checks']}")
     term_limit, duty_limit = calibration.TERM_CODES, calibration.DUTY_CODES
-    for name in codes:
+    for name in codes | (tracked & set(figures)):
         limit = term_limit if name.startswith("term") else duty_limit
-        if not 0 <= figures[name] < limit:
+        if name.startswith("misses_"):
+            if not 0 <= figures[name] <= figures["failures"]:
+                raise LogicBenchError(f"{name} = {figures[name]} is not a count of the failures")
+        elif not 0 <= figures[name] < limit:
             raise LogicBenchError(f"{name} = {figures[name]} is not a code")
     return figures, misses
 
@@ -200,10 +256,25 @@ def cpu_seconds():
     return sum(item.ru_utime + item.ru_stime for item in usage)
 
 
+def dead_band_figures(limits):
+    """Largest accepted offset and the worst residual that tracking leaves, from the model at every corner."""
+    figures = {}
+    for loop, prefix, scale in (("termination", "term", 1e3), ("corrector", "duty", 1e3)):
+        options = {} if loop == "termination" else {"input_error_pct": TRACK_INPUT_PCT}
+        rows = [row for corner in calibration.CORNERS for sign in (1.0, -1.0)
+                for row in calibration.dead_band(loop, corner, limits[loop], sign, **options)]
+        figures[f"{prefix}_separation_limit_codes"] = limits[loop]
+        figures[f"{prefix}_largest_offset_uv"] = round(max(abs(row["offset_v"]) for row in rows) * 1e6)
+        unit = "milliohm" if loop == "termination" else "milli_pct"
+        figures[f"{prefix}_tracked_residual_{unit}"] = round(max(abs(row["residual"]) for row in rows) * scale)
+    return figures
+
+
 def run(folder, rtl_dir=RTL_DIR, listed=None):
     """Write the tables, run both testbenches in folder and return the figures."""
     start = cpu_seconds()
-    listed = cases() if listed is None else listed
+    limits = separation_limits(rtl_dir)
+    listed = cases(limits) if listed is None else listed
     names = [case.name for case in listed]
     if len(set(names)) != len(names):
         raise LogicBenchError("two cases share a name")
@@ -225,6 +296,10 @@ def run(folder, rtl_dir=RTL_DIR, listed=None):
     for name in names:
         figures[f"term_code_{name}"] = bench[f"term_code_{name}"]
         figures[f"dcc_code_{name}"] = bench[f"dcc_code_{name}"]
+        figures[f"misses_{name}"] = bench[f"misses_{name}"]
+        if f"tracked_code_{name}" in bench:
+            figures[f"tracked_code_{name}"] = bench[f"tracked_code_{name}"]
+    figures |= dead_band_figures(limits)
     figures["cpu_seconds"] = round(cpu_seconds() - start, 1)
     return figures
 

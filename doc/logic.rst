@@ -14,10 +14,11 @@ precoder        duo-binary precoder folded across the word                      
 ser32to16       32:16 stage, bits 15:0 first                                        32
 prbs_check      self-synchronising PRBS7 checker with an error counter              24
 regs            register block                                                      49
-sequencer       bring-up sequence                                                   6
-cal_search      two binary searches, straight and swapped, and the mean
-term_cal        cal_search for the termination, with tracking in data mode          58
-dcc_loop        cal_search for the corrector                                        53
+sequencer       bring-up sequence                                                   7
+synchroniser    two flip-flops on one comparator decision                           2
+cal_search      two binary searches, straight and swapped, the mean, and tracking
+term_cal        cal_search for the termination                                      72
+dcc_loop        cal_search for the corrector                                        94
 cotbin_logic    the top                                                             309
 ==============  ==================================================================  ===========
 
@@ -55,29 +56,76 @@ Code   State      Action
 1      TERM_CAL   runs the termination loop until it finishes
 2      DUTY_CAL   runs the corrector loop until it finishes
 3      TAP_LOAD   loads the tap outputs from TAPS for one cycle, clears the checker
-4      DATA       done; the checker counts if prbs_on is set, and the termination tracks
+4      DATA       done; the checker counts if prbs_on is set, and both loops track
 =====  =========  ======================================================================
 
 4 Calibration loops
 -------------------
 
+4.1 Search
+~~~~~~~~~~
+
 Each loop searches its code twice, once with the comparator inputs straight and once with them swapped and the decision inverted. A decision of 1 means that the target lies above the code under test (pad resistance above 50 ohm, or duty below 50 %). Each search first tests the two ends of the range and then one bit a step from the top, and its trip code is the first code whose decision is 0. The loop loads the mean of the two trip codes rounded down, because each trip code lies up to one code past its crossing, so the comparator offset cancels and the result lies within one code of the crossing.
 
-The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. A normal calibration takes 14 steps (228 ns) for the termination and 20 steps (1.28 us) for the corrector. The parameters are given in the table below.
+The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. The result takes two cycles after the last decision. The sum and the difference of the two trip codes are registered in the first, and the separation compare and the choice between the mean and the fallback are made in the second. The step count is compared with TIMEOUT every cycle into a register, which the search reads only at a decision, at least one cycle after the count last changed. No cycle therefore holds more than one add or compare of 8 or 9 bits between registers, which DR-20 asks of the slow corner (sky130_fd_sc_hd, ss_100C_1v60, 4 ns, 5 % derate). The parameters of both loops are given in the table below.
 
-===========  ====  ========  ==========  ======  ===================================================================
-Loop         Bits  Fallback  Separation  Settle  Reason of the separation limit
-===========  ====  ========  ==========  ======  ===================================================================
-termination  5     15        7 codes     4       eight sigma of a 5 mV comparator offset at 8 mV a step, plus two
-corrector    8     128       47 codes    16      eight sigma of 5 mV at 8 mV per 1 % of duty and 0.111 % a code
-                                                 (ff, code 127 to 128, the smallest step), plus two
-===========  ====  ========  ==========  ======  ===================================================================
+===========  ====  ========  ==========  =============  ======================================================
+Loop         Bits  Fallback  Separation  SETTLE_CYCLES  Reason of the separation limit
+===========  ====  ========  ==========  =============  ======================================================
+termination  5     15        7 codes     8              eight sigma of a 5 mV comparator offset at 8 mV a
+                                                        step, plus two
+corrector    8     128       47 codes    40             eight sigma of 5 mV at 8 mV per 1 % of duty and
+                                                        0.111 % a code (ff, code 127 to 128), plus two
+===========  ====  ========  ==========  =============  ======================================================
 
-The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. The settle times are clock cycles between a code or swap change and the decision. The corrector's settle time is 64 ns. Its widest code change, from code 0 to code 255, moves the duty by 44 % at ss. Two ideal 5 ns sections would bring that to within half a code (1/550) in about 43 ns, but the detector as built settles to a quarter of a code in 72.5 to 123.5 ns (the document on duty-cycle calibration), so the settle time must rise to 36 cycles. Until then the row ``duty_det_settle`` is pending.
+The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. A normal calibration takes 14 decisions and 114 cycles (456 ns) for the termination and 20 decisions and 802 cycles (3.21 us) for the corrector.
 
-In data mode the termination loop keeps tracking. Once a microsecond it takes one straight and one swapped decision at its code, and it steps up or down by one only when both agree, so it moves at most one thermometer step per microsecond and holds within the comparator offset of the crossing. A loop that has failed does not track, so a stuck comparator can't walk the fallback code to an end of the range.
+4.2 Settle time and the synchroniser
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The comparator decision is sampled without a synchroniser, so each comparator must be clocked from the logic's 250 MHz clock and settle within its period.
+Each comparator decision reaches its loop through ``synchroniser`` (``STAGES`` = 2). A code or swap change launched at clock edge 0 is followed by the decision that the synchroniser's first stage samples at edge W = ``SETTLE_CYCLES`` - ``STAGES``, and that is the decision the loop acts on, at edge ``SETTLE_CYCLES``. The comparator made that decision at its own edge W - 1 and must have settled within the following 4 ns. The next code or swap change is launched at edge ``SETTLE_CYCLES``, so every step of the search and of tracking takes exactly ``SETTLE_CYCLES`` cycles. The wait of both loops is given in the table below, with the code or swap change taken to reach the analog side 0.5 ns after edge 0.
+
+===========  =============  ==  ===============  ==================  ========================================
+Loop         SETTLE_CYCLES  W   Comparator edge  Input settled for   Slowest settling it must cover
+===========  =============  ==  ===============  ==================  ========================================
+termination  8              6   5                19.5 ns             replica, 3.0 to 3.7 ns time constant,
+                                                                     5.3 time constants at the slowest
+corrector    40             38  37               147.5 ns            detector, 72.5 to 123.5 ns to a quarter
+                                                                     code after code 0 to 255
+===========  =============  ==  ===============  ==================  ========================================
+
+Both counts hold the comparator's 3.5 ns from its edge to a settled decision inside the cycle before edge W. The termination needs at least 6 cycles of settling and the corrector at least 36 with the comparator (the design note "Duty detector settling against the loop's settle time"), and the corrector keeps two cycles more, 24 ns, above its slowest detector.
+
+4.3 Tracking
+~~~~~~~~~~~~
+
+Both loops track in DATA. Once a microsecond (``TRACK_CYCLES`` = 250) a loop takes one straight and one swapped decision at its code, each after its own ``SETTLE_CYCLES``. The period says up when both decisions ask for a higher code, down when both ask for a lower one, and hold otherwise. The loop steps by one code only when two periods in a row say the same, and it then starts afresh, so it moves at most one code in 2 us and never past either end of its range. After a step up, and after a calibration, a step down is refused for ``REST_PERIODS`` = 32 periods. The code below was then just seen to lie under the crossing, and stepping back onto it is what toggled the code when the two trip codes were equal (DR-36). With equal trip codes and no offset the code therefore rests for 32 us at the calibrated code, steps down for two periods and returns, so it spends 2 us of every 34 us one code below the crossing (the design note "Tracking toggles between two codes at equal trip codes").
+
+Tracking is frozen while override is set, because the replica and the detector then see the written codes. The period and the agreement start afresh at the release, so the first step can come 2 us after it. A loop whose calibration failed does not track, so a stuck comparator can't walk the fallback code to an end of the range. A start, or enable going low, aborts a search in progress, which then returns to its fallback code with busy low and no finish, and the sequencer takes a finish only when no run pulse is being issued to that loop, so a finish of a replaced search is never taken for the new one (DR-21, DR-22).
+
+4.4 Dead band
+~~~~~~~~~~~~~
+
+With an offset, tracking rests where the straight and the swapped decision disagree, up to the offset away from the crossing. The largest offset that each separation limit accepts, and the residual that tracking leaves after the model's table changes from one temperature end to the other, are given in the table below for a positive offset (the negative offset gives the same codes). The figures come from the model of the analog side (``model/calibration.py``, run with the logic bench of section 5.1), with the corrector at 55 % input and a duty drift of 7 steps of 0.173 % over -40 to 105 C at every corner, as the transistor loop found at ss.
+
+===========  ======  ==============  ===============  ===========  =========  =========  =============
+Loop         Corner  From, to (C)    Largest offset   Calibrated   At rest    True code  Residual
+===========  ======  ==============  ===============  ===========  =========  =========  =============
+termination  tt      -40, 105        30.79 mV         12           12         16         +3.448 ohm
+termination  tt      105, -40        29.30 mV         16           16         12         -4.152 ohm
+termination  ss      -40, 105        26.85 mV         19           20         24         +2.621 ohm
+termination  ss      105, -40        25.03 mV         23           23         19         -3.681 ohm
+termination  ff      -40, 105        36.51 mV         4            4          8          +3.996 ohm
+termination  ff      105, -40        33.96 mV         8            8          4          -4.296 ohm
+corrector    tt      -40, 105        27.24 mV         89           89         98         -1.246 %
+corrector    tt      105, -40        27.18 mV         98           98         90         +1.253 %
+corrector    ss      -40, 105        32.85 mV         96           96         103        -1.173 %
+corrector    ss      105, -40        32.85 mV         103          103        96         +1.243 %
+corrector    ff      -40, 105        22.61 mV         82           82         92         -1.161 %
+corrector    ff      105, -40        22.70 mV         92           92         82         +1.245 %
+===========  ======  ==============  ===============  ===========  =========  =========  =============
+
+Both rows hold on the model, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %. A three-sigma offset (15 mV) calibrates without a flag at every corner. At these offsets the corrector's dead band (2.8 to 4.1 % of duty) is wider than the whole drift over temperature (1.21 %), so tracking does not move the corrector code at all, and its residual is the calibration residual plus the drift. The transistor sample with the largest mismatch residual (+0.34 %, DR-26) would bring this to about 1.59 %, over the 1.5 % row. No separation limit can close that gap while it still accepts three sigma, because the dead band in codes is set by the limit alone. A limit of 10 codes keeps the dead band within 0.99 % of duty, and accepting three sigma within it needs a detector gain of about 34 mV per 1 % of duty, or a comparator trimmed to an offset sigma of about 1.2 mV at the present 8 mV per 1 %.
 
 5 Verification
 --------------

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// cal_search.sv    Offset-cancelling calibration by two binary searches
+// cal_search.sv    Offset-cancelling calibration search and data-mode tracking
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -8,11 +8,15 @@ module cal_search #(
     parameter int N                = 5,     // code width
     parameter int FALLBACK         = 15,    // 50 ohm at tt
     parameter int SEPARATION_LIMIT = 7,     // eight sigma of 5 mV at 8 mV a step, plus two
-    parameter int SETTLE_CYCLES    = 4      // replica and comparator, 16 ns
+    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken
+    parameter int TRACK_CYCLES     = 250,   // 1 us tracking period
+    parameter int REST_PERIODS     = 32    // periods before a step down from a confirmed code
 ) (
     input  logic         clock,
     input  logic         reset,
     input  logic         run,
+    input  logic         abort,
+    input  logic         track,
     input  logic [15:0]  step_limit,
     input  logic         decision,
     output logic         swap,
@@ -27,29 +31,52 @@ module cal_search #(
 
     localparam int SETTLE_WIDTH = SETTLE_CYCLES > 1 ? $clog2(SETTLE_CYCLES) : 1;
     localparam int STEP_WIDTH   = $clog2(2 * (N + 2) + 1);
+    localparam int PERIOD_WIDTH = $clog2(TRACK_CYCLES);
+    localparam int REST_WIDTH   = $clog2(REST_PERIODS + 1);
 
     localparam logic [N-1:0] TOP_CODE    = '1;
     localparam logic [N-1:0] FIRST_PROBE = 1 << (N - 1);
     localparam logic [N:0]   NO_TRIP     = 1 << N;
 
-    localparam logic [1:0] IDLE   = 2'd0;
-    localparam logic [1:0] SETTLE = 2'd1;
-    localparam logic [1:0] FINISH = 2'd2;
+    localparam logic [1:0] IDLE    = 2'd0;
+    localparam logic [1:0] SETTLE  = 2'd1;
+    localparam logic [1:0] MEASURE = 2'd2;
+    localparam logic [1:0] CHOOSE  = 2'd3;
 
     localparam logic [1:0] LOW_END  = 2'd0;
     localparam logic [1:0] HIGH_END = 2'd1;
     localparam logic [1:0] BITS     = 2'd2;
 
+    localparam logic [1:0] WAIT     = 2'd0;
+    localparam logic [1:0] STRAIGHT = 2'd1;
+    localparam logic [1:0] SWAPPED  = 2'd2;
+
+    localparam logic [1:0] HOLD = 2'd0;
+    localparam logic [1:0] UP   = 2'd1;
+    localparam logic [1:0] DOWN = 2'd2;
+
+    // search
     logic [1:0]              state;
     logic [1:0]              phase;
     logic [N-1:0]            probe;
     logic [SETTLE_WIDTH-1:0] settle_count;
     logic [STEP_WIDTH-1:0]   steps;
+    logic                    limit_reached;
     logic                    range_end;
+
+    // result
+    logic [N+1:0] trip_sum;
+    logic [N+1:0] difference;
+
+    // tracking
+    logic [PERIOD_WIDTH-1:0] period;
+    logic [1:0]              track_phase;
+    logic                    straight_high;
+    logic [1:0]              last_verdict;
+    logic [REST_WIDTH-1:0]   rest;
 
     logic         decided;
     logic         sampling;
-    logic         out_of_steps;
     logic         last_probe;
     logic [N-1:0] kept;
     logic         search_done;
@@ -58,11 +85,10 @@ module cal_search #(
     logic [1:0]   next_phase;
     logic [N-1:0] next_probe;
     logic [N-1:0] next_code;
-
-    logic [N+1:0] trip_sum;
-    logic [N:0]   separation;
-    logic [N-1:0] mean;
     logic         too_far;
+    logic         tracking;
+    logic         tick;
+    logic [1:0]   verdict;
 
     // ------------------------------------------------------------------------------
     // One step of the search
@@ -70,11 +96,10 @@ module cal_search #(
 
     // The swapped search inverts what the comparator says, so a 1 always
     // means that the target lies above the code under test.
-    assign decided      = decision ^ swap;
-    assign sampling     = state == SETTLE && settle_count == SETTLE_WIDTH'(SETTLE_CYCLES - 1);
-    assign out_of_steps = steps >= step_limit;
-    assign last_probe   = probe[0];
-    assign kept         = decided ? code : code & ~probe;
+    assign decided    = decision ^ swap;
+    assign sampling   = settle_count == SETTLE_WIDTH'(SETTLE_CYCLES - 1);
+    assign last_probe = probe[0];
+    assign kept       = decided ? code : code & ~probe;
 
     // range ends, then one bit a step from the top
     always_comb begin
@@ -109,23 +134,39 @@ module cal_search #(
                     trip         = {1'b0, kept} + 1'b1;
                     // A comparator that said 0 at the top code and 1 at every
                     // probe since would otherwise wrap the mean to code 0.
-                    at_range_end = trip == NO_TRIP;
+                    at_range_end = &kept;
                 end
             end
         endcase
     end
 
     // ------------------------------------------------------------------------------
-    // Result
+    // Result over two states
     // ------------------------------------------------------------------------------
 
     // Each trip code is the first code past its crossing, so both lie up to one
     // code high. The mean is rounded down to take that back.
-    assign trip_sum   = trip_straight + trip_swapped;
-    assign mean       = trip_sum[N:1];
-    assign separation = trip_straight > trip_swapped ? trip_straight - trip_swapped
-                                                     : trip_swapped - trip_straight;
-    assign too_far    = separation > SEPARATION_LIMIT;
+    assign too_far = $signed(difference) > $signed((N+2)'(SEPARATION_LIMIT))
+                  || $signed(difference) < -$signed((N+2)'(SEPARATION_LIMIT));
+
+    // ------------------------------------------------------------------------------
+    // Tracking verdict
+    // ------------------------------------------------------------------------------
+
+    // Tracking stays off after a failed calibration, so the fallback code
+    // holds instead of following a comparator that could not be trusted.
+    assign tracking = track && !failed && state == IDLE && !run && !abort;
+    assign tick     = period == PERIOD_WIDTH'(TRACK_CYCLES - 1);
+
+    // straight high and swapped inverted high ask for a higher code
+    always_comb begin
+        if (straight_high && !decision)
+            verdict = UP;
+        else if (!straight_high && decision)
+            verdict = DOWN;
+        else
+            verdict = HOLD;
+    end
 
     // ------------------------------------------------------------------------------
     // Sequence
@@ -138,7 +179,10 @@ module cal_search #(
             probe         <= '0;
             settle_count  <= '0;
             steps         <= '0;
+            limit_reached <= 1'b0;
             range_end     <= 1'b0;
+            trip_sum      <= '0;
+            difference    <= '0;
             swap          <= 1'b0;
             code          <= N'(FALLBACK);
             busy          <= 1'b0;
@@ -147,8 +191,17 @@ module cal_search #(
             timed_out     <= 1'b0;
             trip_straight <= '0;
             trip_swapped  <= '0;
+            period        <= '0;
+            track_phase   <= WAIT;
+            straight_high <= 1'b0;
+            last_verdict  <= HOLD;
+            rest          <= '0;
         end else begin
             finished <= 1'b0;
+
+            // Registered compare of the step count. It is read only at a
+            // sampling edge, at least one cycle after steps last changed.
+            limit_reached <= step_limit[15:STEP_WIDTH] == '0 && steps >= step_limit[STEP_WIDTH-1:0];
 
             // start, or restart when busy
             if (run) begin
@@ -176,11 +229,21 @@ module cal_search #(
                     busy  <= 1'b1;
                 end
 
+            // abort a search, with no finish
+            end else if (abort && state != IDLE) begin
+                state        <= IDLE;
+                settle_count <= '0;
+                swap         <= 1'b0;
+                code         <= N'(FALLBACK);
+                busy         <= 1'b0;
+                failed       <= 1'b0;
+                timed_out    <= 1'b0;
+
             // settle, then one decision
             end else if (state == SETTLE && !sampling) begin
                 settle_count <= settle_count + 1'b1;
 
-            end else if (sampling) begin
+            end else if (state == SETTLE) begin
                 settle_count <= '0;
                 if (search_done)
                     range_end <= range_end | at_range_end;
@@ -188,8 +251,8 @@ module cal_search #(
                 if (search_done && swap) begin
                     trip_swapped <= trip;
                     swap         <= 1'b0;
-                    state        <= FINISH;
-                end else if (out_of_steps) begin
+                    state        <= MEASURE;
+                end else if (limit_reached) begin
                     state     <= IDLE;
                     swap      <= 1'b0;
                     code      <= N'(FALLBACK);
@@ -210,17 +273,84 @@ module cal_search #(
                     steps <= steps + 1'b1;
                 end
 
+            // sum and difference of the two trip codes
+            end else if (state == MEASURE) begin
+                trip_sum   <= trip_straight + trip_swapped;
+                difference <= trip_straight - trip_swapped;
+                state      <= CHOOSE;
+
             // mean of the two trip codes, or the fallback
-            end else if (state == FINISH) begin
-                state    <= IDLE;
-                busy     <= 1'b0;
-                finished <= 1'b1;
+            end else if (state == CHOOSE) begin
+                state        <= IDLE;
+                busy         <= 1'b0;
+                finished     <= 1'b1;
+                last_verdict <= HOLD;
+                rest         <= REST_WIDTH'(REST_PERIODS);
                 if (range_end || too_far) begin
                     code   <= N'(FALLBACK);
                     failed <= 1'b1;
                 end else begin
-                    code <= mean;
+                    code <= trip_sum[N:1];
                 end
+            end
+
+            // ------------------------------------------------------------------------------
+            // Tracking in data mode
+            // ------------------------------------------------------------------------------
+
+            if (!tracking) begin
+                period       <= '0;
+                track_phase  <= WAIT;
+                last_verdict <= HOLD;
+                if (state == IDLE && !run) begin
+                    swap         <= 1'b0;
+                    settle_count <= '0;
+                end
+            end else begin
+                period <= tick ? '0 : period + 1'b1;
+                if (tick && rest != '0)
+                    rest <= rest - 1'b1;
+
+                case (track_phase)
+                    // one straight and one swapped decision a period
+                    WAIT: begin
+                        settle_count <= '0;
+                        if (tick)
+                            track_phase <= STRAIGHT;
+                    end
+
+                    STRAIGHT: begin
+                        settle_count <= settle_count + 1'b1;
+                        if (sampling) begin
+                            straight_high <= decision;
+                            swap          <= 1'b1;
+                            settle_count  <= '0;
+                            track_phase   <= SWAPPED;
+                        end
+                    end
+
+                    // Step only when two periods in a row agree. A step down
+                    // waits out the rest after a step up or a calibration,
+                    // because the code below was then seen to lie under the
+                    // crossing, and stepping onto it would toggle.
+                    default: begin
+                        settle_count <= settle_count + 1'b1;
+                        if (sampling) begin
+                            last_verdict <= verdict;
+                            if (verdict == UP && last_verdict == UP && code != TOP_CODE) begin
+                                code         <= code + 1'b1;
+                                last_verdict <= HOLD;
+                                rest         <= REST_WIDTH'(REST_PERIODS);
+                            end else if (verdict == DOWN && last_verdict == DOWN && code != '0 && rest == '0) begin
+                                code         <= code - 1'b1;
+                                last_verdict <= HOLD;
+                            end
+                            swap         <= 1'b0;
+                            settle_count <= '0;
+                            track_phase  <= WAIT;
+                        end
+                    end
+                endcase
             end
         end
     end

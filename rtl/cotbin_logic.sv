@@ -53,7 +53,9 @@ module cotbin_logic #(
     logic        done;
     logic        term_run;
     logic        duty_run;
-    logic        term_track;
+    logic        abort;
+    logic        track;
+    logic        loops_track;
     logic        load_taps;
     logic        term_finished;
     logic        duty_finished;
@@ -177,7 +179,8 @@ module cotbin_logic #(
         .duty_finished (duty_finished),
         .term_run      (term_run),
         .duty_run      (duty_run),
-        .term_track    (term_track),
+        .abort         (abort),
+        .track         (track),
         .load_taps     (load_taps),
         .state         (state),
         .done          (done)
@@ -186,6 +189,10 @@ module cotbin_logic #(
     // ------------------------------------------------------------------------------
     // Calibration loops
     // ------------------------------------------------------------------------------
+
+    // Both loops freeze under override, because the replica and the detector
+    // then see the written codes rather than the loops' own.
+    assign loops_track = track && !override;
 
     synchroniser term_sync (
         .clock (clock),
@@ -205,7 +212,8 @@ module cotbin_logic #(
         .clock      (clock),
         .reset      (reset),
         .run        (term_run),
-        .track      (term_track),
+        .abort      (abort),
+        .track      (loops_track),
         .step_limit (timeout),
         .decision   (term_decided),
         .swap       (term_swap),
@@ -220,6 +228,8 @@ module cotbin_logic #(
         .clock      (clock),
         .reset      (reset),
         .run        (duty_run),
+        .abort      (abort),
+        .track      (loops_track),
         .step_limit (timeout),
         .decision   (duty_decided),
         .swap       (duty_swap),

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// dcc_loop.sv    Duty-cycle corrector calibration
+// dcc_loop.sv    Duty-cycle corrector calibration and tracking
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -7,11 +7,15 @@
 module dcc_loop #(
     parameter int FALLBACK         = 128,   // 50 % at tt
     parameter int SEPARATION_LIMIT = 47,    // eight sigma of 5 mV at 8 mV per 1 % and 0.111 % a code (ff, 127 to 128), plus two
-    parameter int SETTLE_CYCLES    = 16     // short: the detector as built needs up to 124 ns (36 cycles)
+    parameter int SETTLE_CYCLES    = 40,    // detector up to 123.5 ns (36 cycles with the comparator), synchroniser 2, margin 2
+    parameter int TRACK_CYCLES     = 250,   // 1 us, one step moves an edge by about 1 ps
+    parameter int REST_PERIODS     = 32
 ) (
     input  logic        clock,
     input  logic        reset,
     input  logic        run,
+    input  logic        abort,
+    input  logic        track,
     input  logic [15:0] step_limit,
     input  logic        decision,
     output logic        swap,
@@ -26,11 +30,15 @@ module dcc_loop #(
         .N                (8),
         .FALLBACK         (FALLBACK),
         .SEPARATION_LIMIT (SEPARATION_LIMIT),
-        .SETTLE_CYCLES    (SETTLE_CYCLES)
+        .SETTLE_CYCLES    (SETTLE_CYCLES),
+        .TRACK_CYCLES     (TRACK_CYCLES),
+        .REST_PERIODS     (REST_PERIODS)
     ) search (
         .clock         (clock),
         .reset         (reset),
         .run           (run),
+        .abort         (abort),
+        .track         (track),
         .step_limit    (step_limit),
         .decision      (decision),
         .swap          (swap),

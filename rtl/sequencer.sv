@@ -13,7 +13,8 @@ module sequencer (
     input  logic       duty_finished,
     output logic       term_run,
     output logic       duty_run,
-    output logic       term_track,
+    output logic       abort,
+    output logic       track,
     output logic       load_taps,
     output logic [2:0] state,
     output logic       done
@@ -35,9 +36,11 @@ module sequencer (
         else if (start)
             next = TERM_CAL;
         else begin
+            // A finish in the cycle of a run pulse comes from the search that
+            // the run replaces, so it is not taken.
             case (state)
-                TERM_CAL: if (term_finished) next = DUTY_CAL;
-                DUTY_CAL: if (duty_finished) next = TAP_LOAD;
+                TERM_CAL: if (term_finished && !term_run) next = DUTY_CAL;
+                DUTY_CAL: if (duty_finished && !duty_run) next = TAP_LOAD;
                 TAP_LOAD: next = DATA;
                 DATA:     next = DATA;
                 default:  next = IDLE;
@@ -45,22 +48,24 @@ module sequencer (
         end
     end
 
-    // state and run pulses
+    // state, run pulses and abort
     always_ff @(posedge clock) begin
         if (reset) begin
             state     <= IDLE;
             term_run  <= 1'b0;
             duty_run  <= 1'b0;
+            abort     <= 1'b0;
             load_taps <= 1'b0;
         end else begin
             state     <= next;
             term_run  <= enable & start;
+            abort     <= !enable || start;
             duty_run  <= next == DUTY_CAL && state == TERM_CAL;
             load_taps <= next == TAP_LOAD;
         end
     end
 
-    assign term_track = state == DATA;
-    assign done       = state == DATA;
+    assign track = state == DATA;
+    assign done  = state == DATA;
 
 endmodule

@@ -207,3 +207,57 @@ def test_garbled_arguments_write_no_file(tmp_path):
     with pytest.raises(cal.CalibrationError):
         cal.write_table(path, "termination", "nokit", 27.0)
     assert not path.exists()
+
+
+# ------------------------------------------------------------------------------
+# Clocked comparator inputs and tracking
+# ------------------------------------------------------------------------------
+
+def test_detector_pole_settles_a_full_step_in_its_time():
+    remaining = (cal.DUTY_CODES - 1) * math.exp(-cal.DETECTOR_SETTLE_NS / cal.DETECTOR_TAU_NS)
+    assert remaining == pytest.approx(0.25, rel=1e-9)
+    assert cal.settle_tau_ns("termination") == 3.7
+
+
+def test_duty_drifts_seven_steps_over_temperature_at_ss():
+    cold = cal.table("corrector", "ss", -40.0, input_error_pct=5.0)
+    hot = cal.table("corrector", "ss", 105.0, input_error_pct=5.0)
+    assert hot.true_code - cold.true_code == 7
+
+
+@pytest.mark.parametrize("loop", cal.LOOPS)
+@pytest.mark.parametrize("offset", [0.0, 0.012, -0.012])
+def test_input_words_give_the_table_decisions(tmp_path, loop, offset):
+    result = cal.table(loop, "ss", 105.0, offset_v=offset)
+    path = tmp_path / "table.input"
+    cal.write_input(path, result)
+    found = read_words(path)
+    codes = result.codes
+    assert found[:4] == [codes, round(cal.settle_tau_ns(loop) * 1e3), 0, cal.word(offset * 1e6)]
+    signed = [value - (1 << 32) if value >= 1 << 31 else value for value in found[4:]]
+    assert len(signed) == 2 * codes
+    assert [int(value > 0) for value in signed[0::2]] == list(result.straight)
+    assert [int(value > 0) for value in signed[1::2]] == list(result.swapped)
+
+
+def test_stuck_comparator_input_header(tmp_path):
+    path = tmp_path / "table.input"
+    cal.write_input(path, cal.table("termination", "tt", 27.0, stuck="low"))
+    assert read_words(path)[2] == 2
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tracking_at_the_largest_accepted_offset_holds_both_rows(sign):
+    for corner in cal.CORNERS:
+        for row in cal.dead_band("termination", corner, 7, sign):
+            assert abs(row["offset_v"]) > 3 * cal.OFFSET_SIGMA_V
+            assert cal.WINDOW_OHM[0] <= 50.0 + row["residual"] <= cal.WINDOW_OHM[1]
+        for row in cal.dead_band("corrector", corner, 47, sign, input_error_pct=5.0):
+            assert abs(row["offset_v"]) > 3 * cal.OFFSET_SIGMA_V
+            assert abs(row["residual"]) <= cal.RESIDUAL_PCT
+
+
+def test_tracking_rests_at_the_first_code_past_the_crossing():
+    result = cal.table("termination", "tt", 27.0)
+    assert cal.tracked_code(result, result.true_code, rest=True) == result.true_code
+    assert cal.tracked_code(result, result.true_code - 3) == result.true_code

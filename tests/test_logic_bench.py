@@ -145,13 +145,13 @@ def test_bench_passes_and_prints_every_figure(tmp_path):
     assert not [name for name in expected if name not in figures]
 
     listed = logic.cases()
-    fail_cases = [case for case in listed if case.timeout_expected or case.term.get("stuck")
-                  or case.duty.get("stuck") or case.term.get("scale", 1.0) != 1.0]
+    fail_cases = [case for case in listed if case.timeout_expected
+                  or not calibration.table(**case.term).reachable or not calibration.table(**case.duty).reachable]
     assert figures["source"] == "rtl"
     assert int(figures["cases"]) == len(listed)
     assert int(figures["failures"]) == 0
     assert int(figures["checks"]) >= 20 * len(listed)
-    assert int(figures["cal_fail_flagged"]) == len(fail_cases) == 4
+    assert int(figures["cal_fail_flagged"]) == len(fail_cases) == 5
     assert int(figures["reset_unknown_outputs"]) == 0
     assert 0 < float(figures["cpu_seconds"]) < 60
 
@@ -203,10 +203,10 @@ def test_bench_fails_on_a_short_table(tmp_path, monkeypatch):
 def test_swapped_decision_left_uninverted_fails(tmp_path, capsys):
     copy = copy_rtl(tmp_path)
     path = copy / "cal_search.sv"
-    old = "assign decided      = decision ^ swap;"
+    old = "assign decided    = decision ^ swap;"
     text = path.read_text()
     assert text.count(old) == 1, "the planted fault no longer matches cal_search.sv"
-    path.write_text(text.replace(old, "assign decided      = decision;"))
+    path.write_text(text.replace(old, "assign decided    = decision;"))
 
     listed = [case for case in logic.cases() if case.name in ("tt_m40", "offset_plus_20mv")]
     figures = logic.run(tmp_path / "run", rtl_dir=copy, listed=listed)
@@ -214,6 +214,21 @@ def test_swapped_decision_left_uninverted_fails(tmp_path, capsys):
     named = capsys.readouterr().err
     assert "check failed: tt_m40: term_fail is 1, expected 0" in named
     assert "check failed: offset_plus_20mv: duty_fail is 1, expected 0" in named
+
+
+@pytest.mark.parametrize("file_name, settle, case", [("term_cal.sv", 4, "ss_105"), ("dcc_loop.sv", 16, "duty_45")])
+def test_short_settle_count_fails_on_the_clocked_comparator(tmp_path, capsys, file_name, settle, case):
+    """The settle counts before the synchroniser, 4 and 16 cycles, decide on an input still settling."""
+    copy = copy_rtl(tmp_path)
+    path = copy / file_name
+    text = path.read_text()
+    old = re.search(r"parameter int SETTLE_CYCLES\s+= \d+", text).group(0)
+    path.write_text(text.replace(old, f"parameter int SETTLE_CYCLES    = {settle}"))
+
+    listed = [item for item in logic.cases() if item.name == case]
+    figures = logic.run(tmp_path / "run", rtl_dir=copy, listed=listed)
+    assert figures["failures"] > 0
+    assert f"check failed: {case}" in capsys.readouterr().err
 
 
 def test_dropped_precoder_carry_errs_only_at_the_first_bit_of_a_word(tmp_path):

@@ -18,15 +18,15 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 58,
-    "dcc_loop": 53,
+    "term_cal": 72,
+    "dcc_loop": 94,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
 TERM_STEPS  = 2 * (5 + 2)
 DUTY_STEPS  = 2 * (8 + 2)
-TERM_SETTLE = 4
-DUTY_SETTLE = 16
+TERM_SETTLE = 8
+DUTY_SETTLE = 40
 
 
 # ------------------------------------------------------------------------------
@@ -49,11 +49,11 @@ def check_bench(rtl_dir, work):
     assert figures["checks"] > 5000
     assert figures["calibrations"] > 500
 
-    # one decision a settle time, and one cycle for the mean
+    # one decision a settle time, and two cycles for the result
     assert figures["term_steps"] == TERM_STEPS
     assert figures["duty_steps"] == DUTY_STEPS
-    assert figures["term_cycles"] == TERM_STEPS * TERM_SETTLE + 1
-    assert figures["duty_cycles"] == DUTY_STEPS * DUTY_SETTLE + 1
+    assert figures["term_cycles"] == TERM_STEPS * TERM_SETTLE + 2
+    assert figures["duty_cycles"] == DUTY_STEPS * DUTY_SETTLE + 2
 
     # The mean of two trip codes, rounded down, lies within a code of the zero
     # crossing, and the offset sweeps come close to that bound.
@@ -108,8 +108,8 @@ def test_bench_fails_without_source(tmp_path):
 MUTATIONS = {
     "swapped_not_inverted": (
         "cal_search.sv",
-        "assign decided      = decision ^ swap;",
-        "assign decided      = decision;",
+        "assign decided    = decision ^ swap;",
+        "assign decided    = decision;",
         "bench"),
     "sampled_a_cycle_early": (
         "cal_search.sv",
@@ -118,23 +118,23 @@ MUTATIONS = {
         "bench"),
     "step_limit_one_late": (
         "cal_search.sv",
-        "assign out_of_steps = steps >= step_limit;",
-        "assign out_of_steps = steps > step_limit;",
+        "steps >= step_limit[STEP_WIDTH-1:0];",
+        "steps > step_limit[STEP_WIDTH-1:0];",
         "bench"),
     "mean_rounded_up": (
         "cal_search.sv",
-        "assign trip_sum   = trip_straight + trip_swapped;",
-        "assign trip_sum   = trip_straight + trip_swapped + 1'b1;",
+        "trip_sum   <= trip_straight + trip_swapped;",
+        "trip_sum   <= trip_straight + trip_swapped + 1'b1;",
         "bench"),
     "top_wrap_unflagged": (
         "cal_search.sv",
-        "at_range_end = trip == NO_TRIP;",
+        "at_range_end = &kept;",
         "at_range_end = 1'b0;",
         "bench"),
     "no_separation_limit": (
         "cal_search.sv",
-        "assign too_far    = separation > SEPARATION_LIMIT;",
-        "assign too_far    = 1'b0;",
+        "assign too_far = $signed(difference)",
+        "assign too_far = 1'b0 && $signed(difference)",
         "bench"),
     "range_end_ignored": (
         "cal_search.sv",
@@ -143,28 +143,43 @@ MUTATIONS = {
         "bench"),
     "duty_settle_short": (
         "dcc_loop.sv",
-        "parameter int SETTLE_CYCLES    = 16",
-        "parameter int SETTLE_CYCLES    = 8",
+        "parameter int SETTLE_CYCLES    = 40",
+        "parameter int SETTLE_CYCLES    = 38",
         "bench"),
     "tracking_twice_as_fast": (
-        "term_cal.sv",
-        "assign tick         = period == PERIOD_WIDTH'(TRACK_CYCLES - 1);",
-        "assign tick         = period == PERIOD_WIDTH'(TRACK_CYCLES / 2 - 1);",
+        "cal_search.sv",
+        "assign tick     = period == PERIOD_WIDTH'(TRACK_CYCLES - 1);",
+        "assign tick     = period == PERIOD_WIDTH'(TRACK_CYCLES / 2 - 1);",
         "bench"),
     "tracking_swap_not_inverted": (
-        "term_cal.sv",
-        "assign swapped_high = !decision;",
-        "assign swapped_high = decision;",
+        "cal_search.sv",
+        "if (straight_high && !decision)",
+        "if (straight_high && decision)",
         "bench"),
     "tracking_wraps_at_top": (
-        "term_cal.sv",
-        "if (straight_high && swapped_high && held != 5'd31)",
-        "if (straight_high && swapped_high)",
+        "cal_search.sv",
+        "verdict == UP && last_verdict == UP && code != TOP_CODE",
+        "verdict == UP && last_verdict == UP",
         "bench"),
     "tracking_after_failure": (
-        "term_cal.sv",
-        "assign tracking     = track && !run && !busy && !finished && !failed;",
-        "assign tracking     = track && !run && !busy && !finished;",
+        "cal_search.sv",
+        "assign tracking = track && !failed && state == IDLE",
+        "assign tracking = track && state == IDLE",
+        "bench"),
+    "tracking_on_one_period": (
+        "cal_search.sv",
+        "verdict == UP && last_verdict == UP && code != TOP_CODE",
+        "verdict == UP && code != TOP_CODE",
+        "bench"),
+    "tracking_without_rest": (
+        "cal_search.sv",
+        "code != '0 && rest == '0",
+        "code != '0",
+        "bench"),
+    "abort_ignored": (
+        "cal_search.sv",
+        "end else if (abort && state != IDLE) begin",
+        "end else if (1'b0) begin",
         "bench"),
     "latch": (
         "cal_search.sv",

@@ -16,7 +16,7 @@ DESIGN_SOURCES = ("prbs_gen.sv", "precoder.sv", "ser32to16.sv", "prbs_check.sv",
                   "sequencer.sv", "cal_search.sv", "term_cal.sv", "dcc_loop.sv",
                   "cotbin_logic.sv")
 
-SEQUENCER_FLOPS      = 3 + 3
+SEQUENCER_FLOPS      = 3 + 4
 MIN_SEQUENCER_CHECKS = 200
 
 # The corrector's busy flag has no load in the top, and synthesis drops it.

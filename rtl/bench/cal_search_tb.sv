@@ -10,7 +10,7 @@
 
 module comparator_model #(
     parameter int N             = 5,
-    parameter int SETTLE_CYCLES = 4
+    parameter int SETTLE_CYCLES = 8
 ) (
     input  logic         clock,
     input  logic         swap,
@@ -68,6 +68,7 @@ module cal_search_tb;
     localparam real PERIOD_NS    = 4.0;
     localparam int  CYCLE_LIMIT  = 2000;
     localparam int  TRACK_CYCLES = 250;
+    localparam int  REST_PERIODS = 32;
     localparam int  TIMEOUT      = 64;
 
     localparam int  TERM = 0;
@@ -81,6 +82,7 @@ module cal_search_tb;
     logic        reset = 1'b1;
 
     logic        term_run   = 1'b0;
+    logic        term_abort = 1'b0;
     logic        term_track = 1'b0;
     logic [15:0] term_limit = 16'(TIMEOUT);
     logic        term_decision;
@@ -92,6 +94,8 @@ module cal_search_tb;
     logic        term_timed_out;
 
     logic        duty_run   = 1'b0;
+    logic        duty_abort = 1'b0;
+    logic        duty_track = 1'b0;
     logic [15:0] duty_limit = 16'(TIMEOUT);
     logic        duty_decision;
     logic        duty_swap;
@@ -131,6 +135,12 @@ module cal_search_tb;
     int jumps;
     int early_moves;
     int swap_highs;
+    bit duty_watching    = 1'b0;
+    int duty_last_code   = 128;
+    int duty_last_change = 0;
+    int duty_moves;
+    int duty_jumps;
+    int duty_early_moves;
 
     // ------------------------------------------------------------------------------
     // Loops and comparators
@@ -140,6 +150,7 @@ module cal_search_tb;
         .clock      (clock),
         .reset      (reset),
         .run        (term_run),
+        .abort      (term_abort),
         .track      (term_track),
         .step_limit (term_limit),
         .decision   (term_decision),
@@ -155,6 +166,8 @@ module cal_search_tb;
         .clock      (clock),
         .reset      (reset),
         .run        (duty_run),
+        .abort      (duty_abort),
+        .track      (duty_track),
         .step_limit (duty_limit),
         .decision   (duty_decision),
         .swap       (duty_swap),
@@ -167,7 +180,7 @@ module cal_search_tb;
 
     comparator_model #(
         .N             (5),
-        .SETTLE_CYCLES (4)
+        .SETTLE_CYCLES (8)
     ) term_comparator (
         .clock    (clock),
         .swap     (term_swap),
@@ -177,7 +190,7 @@ module cal_search_tb;
 
     comparator_model #(
         .N             (8),
-        .SETTLE_CYCLES (16)
+        .SETTLE_CYCLES (40)
     ) duty_comparator (
         .clock    (clock),
         .swap     (duty_swap),
@@ -190,8 +203,9 @@ module cal_search_tb;
     always @(posedge clock)
         cycle <= cycle + 1;
 
-    // One step a period at most, never more than one code. Every change of
-    // the code restarts the interval, the result of a calibration included.
+    // One step in two periods at most, since two periods must agree, and
+    // never more than one code. Every change of the code restarts the
+    // interval, the result of a calibration included.
     always @(negedge clock) begin
         if (watching && term_swap)
             swap_highs++;
@@ -200,11 +214,22 @@ module cal_search_tb;
                 moves++;
                 if (term_code != last_code + 1 && term_code != last_code - 1)
                     jumps++;
-                if (cycle - last_change < TRACK_CYCLES)
+                if (cycle - last_change < 2 * TRACK_CYCLES)
                     early_moves++;
             end
             last_code   = term_code;
             last_change = cycle;
+        end
+        if (duty_code != duty_last_code) begin
+            if (duty_watching) begin
+                duty_moves++;
+                if (duty_code != duty_last_code + 1 && duty_code != duty_last_code - 1)
+                    duty_jumps++;
+                if (cycle - duty_last_change < 2 * TRACK_CYCLES)
+                    duty_early_moves++;
+            end
+            duty_last_code   = duty_code;
+            duty_last_change = cycle;
         end
     end
 
@@ -613,23 +638,22 @@ module cal_search_tb;
         check(term_busy === 1'b1, "restart: not busy");
         calibrate_near(TERM, 8.7, 0.0, "term restarted");
 
-        // tracking up by three codes and back
+        // tracking up by three codes and back, the way down after the rest
         calibrate_near(TERM, 14.4, 0.0, "term before tracking");
         term_comparator.trip = 17.4;
         start_watch();
         term_track = 1'b1;
-        wait_cycles(6 * TRACK_CYCLES);
-        check(term_code == 17 || term_code == 18,
-              $sformatf("tracking up: code %0d for T 17.4", term_code));
-        check_watch("tracking up", 3, 7);
+        wait_cycles(10 * TRACK_CYCLES);
+        check(term_code == 18, $sformatf("tracking up: code %0d for T 17.4", term_code));
+        check_watch("tracking up", 3, 3);
         check(swap_highs > 0, "tracking up: swap never asserted");
 
         term_comparator.trip = 14.4;
         start_watch();
-        wait_cycles(6 * TRACK_CYCLES);
+        wait_cycles((REST_PERIODS + 12) * TRACK_CYCLES);
         check(term_code == 14 || term_code == 15,
               $sformatf("tracking down: code %0d for T 14.4", term_code));
-        check_watch("tracking down", 3, 7);
+        check_watch("tracking down", 3, 5);
 
         // track low holds
         term_track = 1'b0;
@@ -637,7 +661,7 @@ module cal_search_tb;
         held = term_code;
         term_comparator.trip = 20.4;
         start_watch();
-        wait_cycles(6 * TRACK_CYCLES);
+        wait_cycles(10 * TRACK_CYCLES);
         check(term_code == held, $sformatf("track low: code %0d, held %0d", term_code, held));
         check_watch("track low", 0, 0);
         check(swap_highs == 0, "track low: swap asserted");
@@ -646,7 +670,7 @@ module cal_search_tb;
         calibrate_near(TERM, 10.3, 1.875, "term before offset tracking");
         term_comparator.trip = 13.3;
         term_track = 1'b1;
-        wait_cycles(6 * TRACK_CYCLES);
+        wait_cycles(10 * TRACK_CYCLES);
         start_watch();
         wait_cycles(3 * TRACK_CYCLES);
         check_watch("offset tracking", 0, 0);
@@ -658,29 +682,92 @@ module cal_search_tb;
         // a calibration while track is high
         calibrate_near(TERM, 20.2, 0.0, "term with track high");
 
+        // Equal trip codes rest at the first code past the crossing for the
+        // rest, then step down once and back up.
+        calibrate_near(TERM, 14.5, 0.0, "term equal trips");
+        check(found_straight == found_swapped, "term equal trips: trip codes differ");
+        start_watch();
+        wait_cycles((REST_PERIODS - 2) * TRACK_CYCLES);
+        check(term_code == found_code, $sformatf("equal trips: code %0d, found %0d", term_code, found_code));
+        check_watch("equal trips, resting", 0, 0);
+        start_watch();
+        wait_cycles(10 * TRACK_CYCLES);
+        check(term_code == found_code, $sformatf("equal trips: code %0d after the probe", term_code));
+        check_watch("equal trips, probe below", 2, 2);
+
         // ends of the range
         calibrate_near(TERM, 29.6, 0.0, "term before the top");
         term_comparator.trip = 36.0;
         start_watch();
-        wait_cycles(8 * TRACK_CYCLES);
+        wait_cycles(10 * TRACK_CYCLES);
         check(term_code == 31, $sformatf("tracking to the top: code %0d", term_code));
         check_watch("tracking to the top", 1, 1);
 
         calibrate_near(TERM, 1.3, 0.0, "term before the bottom");
         term_comparator.trip = -5.0;
         start_watch();
-        wait_cycles(8 * TRACK_CYCLES);
+        wait_cycles((REST_PERIODS + 10) * TRACK_CYCLES);
         check(term_code == 0, $sformatf("tracking to the bottom: code %0d", term_code));
         check_watch("tracking to the bottom", 2, 2);
 
         // no tracking after a failed calibration
         calibrate(TERM, 33.4, 0.0, HEALTHY, TIMEOUT, "term failed before tracking");
         start_watch();
-        wait_cycles(6 * TRACK_CYCLES);
+        wait_cycles(10 * TRACK_CYCLES);
         check(term_code == 15, $sformatf("tracking after a failure: code %0d", term_code));
         check_watch("tracking after a failure", 0, 0);
         check(swap_highs == 0, "tracking after a failure: swap asserted");
         term_track = 1'b0;
+
+        // duty tracking up by four codes with an offset, then held under track low
+        calibrate_near(DUTY, 120.3, 5.2, "duty before tracking");
+        duty_comparator.trip = 130.3;
+        duty_moves       = 0;
+        duty_jumps       = 0;
+        duty_early_moves = 0;
+        duty_watching    = 1'b1;
+        duty_track       = 1'b1;
+        wait_cycles(20 * TRACK_CYCLES);
+        duty_watching = 1'b0;
+        check(loop_decision(130.3, 5.2, HEALTHY, 1'b0, duty_code)
+              != loop_decision(130.3, 5.2, HEALTHY, 1'b1, duty_code),
+              $sformatf("duty tracking: code %0d outside the dead band", duty_code));
+        check(duty_moves >= 1 && duty_jumps == 0 && duty_early_moves == 0,
+              $sformatf("duty tracking: %0d moves, %0d jumps, %0d early", duty_moves, duty_jumps, duty_early_moves));
+        duty_track = 1'b0;
+        @(negedge clock);
+        held = duty_code;
+        duty_comparator.trip = 160.3;
+        wait_cycles(10 * TRACK_CYCLES);
+        check(duty_code == held, $sformatf("duty track low: code %0d, held %0d", duty_code, held));
+
+        // an abort stops either search with no finish and the fallback code
+        for (int loop = TERM; loop <= DUTY; loop++) begin
+            int finishes;
+            set_comparator(loop, loop == TERM ? 17.3 : 141.2, 0.0, HEALTHY);
+            @(negedge clock);
+            drive_run(loop, 1'b1);
+            @(negedge clock);
+            drive_run(loop, 1'b0);
+            wait_cycles(loop == TERM ? 37 : 411);
+            if (loop == TERM)
+                term_abort = 1'b1;
+            else
+                duty_abort = 1'b1;
+            @(negedge clock);
+            term_abort = 1'b0;
+            duty_abort = 1'b0;
+            finishes = 0;
+            for (int wait_cycle = 0; wait_cycle < 1000; wait_cycle++) begin
+                finishes += finished_of(loop);
+                @(negedge clock);
+            end
+            check(busy_of(loop) === 1'b0 && finishes == 0 && code_of(loop) == fallback_of(loop)
+                  && failed_of(loop) === 1'b0 && swap_of(loop) === 1'b0,
+                  $sformatf("abort of loop %0d: busy %b, %0d finishes, code %0d, failed %b", loop,
+                            busy_of(loop), finishes, code_of(loop), failed_of(loop)));
+            calibrate_near(loop, loop == TERM ? 17.3 : 141.2, 0.0, "after an abort");
+        end
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);

@@ -168,19 +168,10 @@ module logic_reset_tb;
         register_is_known("bring_up.state", dut.bring_up.state, 3, cycle);
         register_is_known("bring_up.term_run", dut.bring_up.term_run, 1, cycle);
         register_is_known("bring_up.duty_run", dut.bring_up.duty_run, 1, cycle);
+        register_is_known("bring_up.abort", dut.bring_up.abort, 1, cycle);
         register_is_known("bring_up.load_taps", dut.bring_up.load_taps, 1, cycle);
 
-        // termination tracking
-        register_is_known("term_loop.held", dut.term_loop.held, 5, cycle);
-        register_is_known("term_loop.period", dut.term_loop.period,
-                          $bits(dut.term_loop.period), cycle);
-        register_is_known("term_loop.track_state", dut.term_loop.track_state, 2, cycle);
-        register_is_known("term_loop.settle_count", dut.term_loop.settle_count,
-                          $bits(dut.term_loop.settle_count), cycle);
-        register_is_known("term_loop.track_swap", dut.term_loop.track_swap, 1, cycle);
-        register_is_known("term_loop.straight_high", dut.term_loop.straight_high, 1, cycle);
-
-        // termination search
+        // termination search and tracking
         register_is_known("term_loop.search.state", dut.term_loop.search.state, 2, cycle);
         register_is_known("term_loop.search.phase", dut.term_loop.search.phase, 2, cycle);
         register_is_known("term_loop.search.probe", dut.term_loop.search.probe, 5, cycle);
@@ -188,19 +179,27 @@ module logic_reset_tb;
                           $bits(dut.term_loop.search.settle_count), cycle);
         register_is_known("term_loop.search.steps", dut.term_loop.search.steps,
                           $bits(dut.term_loop.search.steps), cycle);
+        register_is_known("term_loop.search.limit_reached", dut.term_loop.search.limit_reached, 1, cycle);
         register_is_known("term_loop.search.range_end", dut.term_loop.search.range_end, 1, cycle);
+        register_is_known("term_loop.search.trip_sum", dut.term_loop.search.trip_sum, 7, cycle);
+        register_is_known("term_loop.search.difference", dut.term_loop.search.difference, 7, cycle);
         register_is_known("term_loop.search.swap", dut.term_loop.search.swap, 1, cycle);
         register_is_known("term_loop.search.code", dut.term_loop.search.code, 5, cycle);
         register_is_known("term_loop.search.busy", dut.term_loop.search.busy, 1, cycle);
         register_is_known("term_loop.search.finished", dut.term_loop.search.finished, 1, cycle);
         register_is_known("term_loop.search.failed", dut.term_loop.search.failed, 1, cycle);
         register_is_known("term_loop.search.timed_out", dut.term_loop.search.timed_out, 1, cycle);
-        register_is_known("term_loop.search.trip_straight", dut.term_loop.search.trip_straight,
-                          6, cycle);
-        register_is_known("term_loop.search.trip_swapped", dut.term_loop.search.trip_swapped,
-                          6, cycle);
+        register_is_known("term_loop.search.trip_straight", dut.term_loop.search.trip_straight, 6, cycle);
+        register_is_known("term_loop.search.trip_swapped", dut.term_loop.search.trip_swapped, 6, cycle);
+        register_is_known("term_loop.search.period", dut.term_loop.search.period,
+                          $bits(dut.term_loop.search.period), cycle);
+        register_is_known("term_loop.search.track_phase", dut.term_loop.search.track_phase, 2, cycle);
+        register_is_known("term_loop.search.straight_high", dut.term_loop.search.straight_high, 1, cycle);
+        register_is_known("term_loop.search.last_verdict", dut.term_loop.search.last_verdict, 2, cycle);
+        register_is_known("term_loop.search.rest", dut.term_loop.search.rest,
+                          $bits(dut.term_loop.search.rest), cycle);
 
-        // corrector search
+        // corrector search and tracking
         register_is_known("duty_loop.search.state", dut.duty_loop.search.state, 2, cycle);
         register_is_known("duty_loop.search.phase", dut.duty_loop.search.phase, 2, cycle);
         register_is_known("duty_loop.search.probe", dut.duty_loop.search.probe, 8, cycle);
@@ -208,17 +207,25 @@ module logic_reset_tb;
                           $bits(dut.duty_loop.search.settle_count), cycle);
         register_is_known("duty_loop.search.steps", dut.duty_loop.search.steps,
                           $bits(dut.duty_loop.search.steps), cycle);
+        register_is_known("duty_loop.search.limit_reached", dut.duty_loop.search.limit_reached, 1, cycle);
         register_is_known("duty_loop.search.range_end", dut.duty_loop.search.range_end, 1, cycle);
+        register_is_known("duty_loop.search.trip_sum", dut.duty_loop.search.trip_sum, 10, cycle);
+        register_is_known("duty_loop.search.difference", dut.duty_loop.search.difference, 10, cycle);
         register_is_known("duty_loop.search.swap", dut.duty_loop.search.swap, 1, cycle);
         register_is_known("duty_loop.search.code", dut.duty_loop.search.code, 8, cycle);
         register_is_known("duty_loop.search.busy", dut.duty_loop.search.busy, 1, cycle);
         register_is_known("duty_loop.search.finished", dut.duty_loop.search.finished, 1, cycle);
         register_is_known("duty_loop.search.failed", dut.duty_loop.search.failed, 1, cycle);
         register_is_known("duty_loop.search.timed_out", dut.duty_loop.search.timed_out, 1, cycle);
-        register_is_known("duty_loop.search.trip_straight", dut.duty_loop.search.trip_straight,
-                          9, cycle);
-        register_is_known("duty_loop.search.trip_swapped", dut.duty_loop.search.trip_swapped,
-                          9, cycle);
+        register_is_known("duty_loop.search.trip_straight", dut.duty_loop.search.trip_straight, 9, cycle);
+        register_is_known("duty_loop.search.trip_swapped", dut.duty_loop.search.trip_swapped, 9, cycle);
+        register_is_known("duty_loop.search.period", dut.duty_loop.search.period,
+                          $bits(dut.duty_loop.search.period), cycle);
+        register_is_known("duty_loop.search.track_phase", dut.duty_loop.search.track_phase, 2, cycle);
+        register_is_known("duty_loop.search.straight_high", dut.duty_loop.search.straight_high, 1, cycle);
+        register_is_known("duty_loop.search.last_verdict", dut.duty_loop.search.last_verdict, 2, cycle);
+        register_is_known("duty_loop.search.rest", dut.duty_loop.search.rest,
+                          $bits(dut.duty_loop.search.rest), cycle);
     endtask
 
     // ------------------------------------------------------------------------------

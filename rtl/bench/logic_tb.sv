@@ -8,17 +8,24 @@ module logic_tb;
 
     localparam logic [6:0] SEED    = 7'h7f;
     localparam real PERIOD_NS      = 4.0;
-    localparam real DECISION_NS    = 1.0;      // comparator delay after a code or swap change
+    localparam real LAUNCH_NS      = 0.5;      // code or swap edge to the analog side
+    localparam real DECISION_NS    = 3.5;      // comparator edge to a settled decision
     localparam real TRACK_NS       = 1000.0;   // one tracking step at most in this time
 
     localparam int  HEADER         = 5;
+    localparam int  INPUT_HEADER   = 4;
     localparam int  TERM_CODES     = 32;
     localparam int  DUTY_CODES     = 256;
     localparam int  TERM_FALLBACK  = 15;
     localparam int  DUTY_FALLBACK  = 128;
     localparam int  POLL_LIMIT     = 4000;     // STATUS reads while waiting for a state
-    localparam int  TRACK_POLLS    = 1500;     // 12 us to come within one code
-    localparam int  HOLD_CYCLES    = 500;      // then 2 us more at the new point
+    localparam int  PERIOD_CYCLES  = 250;      // tracking period of both loops
+    localparam int  REST_PERIODS   = 32;       // before a step down from a confirmed code
+    localparam int  STEADY_CYCLES  = 2500;     // 10 us with no step
+    localparam int  OVERRIDE_CYCLES = 1000;    // 4 us under override
+    localparam int  RELEASE_CYCLES = 1500;     // 6 us after the release
+    localparam int  RESTART_SPAN   = 960;      // cycles of TERM_CAL and DUTY_CAL after a start
+    localparam int  RESTART_STEP   = 67;
     localparam int  PRBS_CYCLES    = 64;
 
     localparam logic [2:0] CTRL     = 3'd0;
@@ -95,6 +102,11 @@ module logic_tb;
     logic [31:0] duty_words [0:HEADER + 3 * DUTY_CODES - 1];
     int          table_loads = 0;
 
+    // Header words: code count, time constant in ps, stuck level, offset in
+    // uV. Then the straight and swapped comparator input in uV at every code.
+    logic [31:0] term_inputs [0:INPUT_HEADER + 2 * TERM_CODES - 1];
+    logic [31:0] duty_inputs [0:INPUT_HEADER + 2 * DUTY_CODES - 1];
+
     function automatic int thermometer_code(input logic [30:0] legs);
         return $countones(legs);
     endfunction
@@ -105,26 +117,6 @@ module logic_tb;
             legs[leg] = leg < code;
         return legs;
     endfunction
-
-    // Each comparator sees the replica or detector at the code driven out, in
-    // the swap state driven out, and answers after a short delay.
-    function automatic logic term_table_bit(input logic [30:0] legs, input logic swap);
-        if ((^{legs, swap}) === 1'bx)
-            return 1'bx;
-        return term_words[HEADER + 3 * thermometer_code(legs) + int'(swap)][0];
-    endfunction
-
-    function automatic logic duty_table_bit(input logic [7:0] code, input logic swap);
-        if ((^{code, swap}) === 1'bx)
-            return 1'bx;
-        return duty_words[HEADER + 3 * int'(code) + int'(swap)][0];
-    endfunction
-
-    always @(term_legs, term_swap, table_loads)
-        term_decision <= #(DECISION_NS) term_table_bit(term_legs, term_swap);
-
-    always @(dcc_code, duty_swap, table_loads)
-        duty_decision <= #(DECISION_NS) duty_table_bit(dcc_code, duty_swap);
 
     // A table that cannot be opened, is short or holds a bad header stops the
     // run, because no check made on it would mean anything.
@@ -161,12 +153,134 @@ module logic_tb;
                 table_word(termination, HEADER + 3 * code + 1) > 1)
                 $fatal(1, "logic_tb: table %s has a decision other than 0 or 1 at code %0d", file, code);
 
+        load_inputs({file.substr(0, file.len() - 5), ".input"}, termination);
         table_loads++;
     endtask
 
     function automatic int table_word(input bit termination, input int word);
         return termination ? int'(term_words[word]) : int'(duty_words[word]);
     endfunction
+
+    function automatic int input_word(input bit termination, input int word);
+        return termination ? int'($signed(term_inputs[word])) : int'($signed(duty_inputs[word]));
+    endfunction
+
+    // The inputs must give, once settled, exactly the decisions of the table.
+    task automatic load_inputs(input string file, input bit termination);
+        int handle;
+        int codes;
+        int size;
+        int stuck;
+        bit straight;
+        bit swapped;
+
+        handle = $fopen(file, "r");
+        if (handle == 0)
+            $fatal(1, "logic_tb: cannot open comparator inputs %s", file);
+        $fclose(handle);
+
+        codes = termination ? TERM_CODES : DUTY_CODES;
+        size = INPUT_HEADER + 2 * codes;
+        if (termination) begin
+            for (int word = 0; word < size; word++)
+                term_inputs[word] = 'x;
+            $readmemh(file, term_inputs);
+        end else begin
+            for (int word = 0; word < size; word++)
+                duty_inputs[word] = 'x;
+            $readmemh(file, duty_inputs);
+        end
+
+        for (int word = 0; word < size; word++)
+            if ((^(termination ? term_inputs[word] : duty_inputs[word])) === 1'bx)
+                $fatal(1, "logic_tb: comparator inputs %s are short or garbled at word %0d", file, word);
+        stuck = input_word(termination, 2);
+        if (input_word(termination, 0) != codes || input_word(termination, 1) <= 0 || stuck < 0 || stuck > 2)
+            $fatal(1, "logic_tb: comparator inputs %s have a bad header", file);
+        for (int code = 0; code < codes; code++) begin
+            straight = stuck == 0 ? input_word(termination, INPUT_HEADER + 2 * code) > 0 : stuck == 1;
+            swapped  = stuck == 0 ? input_word(termination, INPUT_HEADER + 2 * code + 1) > 0 : stuck == 1;
+            if (straight != table_word(termination, HEADER + 3 * code) ||
+                swapped != table_word(termination, HEADER + 3 * code + 1))
+                $fatal(1, "logic_tb: comparator inputs %s disagree with the table at code %0d", file, code);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Clocked comparators
+    // ------------------------------------------------------------------------------
+
+    // Each comparator input follows its code and swap state through one pole,
+    // the replica's 3.7 ns or the detector's 17.8 ns, so that a full-range
+    // step reaches a quarter code in 123.5 ns. The comparator decides at each
+    // rising edge on the input at that instant, and the decision is valid
+    // 3.5 ns later, so the synchroniser's first stage takes it at the next edge.
+    logic [8:0] term_seen;
+    logic [8:0] duty_seen;
+    real        term_start_v  = 0.0;
+    real        term_target_v = 0.0;
+    realtime    term_start_ns = 0.0;
+    real        duty_start_v  = 0.0;
+    real        duty_target_v = 0.0;
+    realtime    duty_start_ns = 0.0;
+    bit         term_started  = 1'b0;
+    bit         duty_started  = 1'b0;
+
+    always @(term_legs, term_swap)
+        term_seen <= #(LAUNCH_NS) ((^{term_legs, term_swap}) === 1'bx) ? 'x
+                                  : {3'b0, 5'(thermometer_code(term_legs)), term_swap};
+
+    always @(dcc_code, duty_swap)
+        duty_seen <= #(LAUNCH_NS) {dcc_code, duty_swap};
+
+    function automatic real input_target(input bit termination, input logic [8:0] seen);
+        int code;
+        code = int'(seen[8:1]);
+        return input_word(termination, INPUT_HEADER + 2 * code + int'(seen[0])) * 1.0e-6;
+    endfunction
+
+    function automatic real lagged(input real start_v, input real target_v, input realtime start_ns,
+                                   input bit termination);
+        real tau_ns;
+        tau_ns = input_word(termination, 1) * 1.0e-3;
+        return target_v + (start_v - target_v) * $exp(-($realtime - start_ns) / tau_ns);
+    endfunction
+
+    always @(term_seen, table_loads) begin
+        if (table_loads > 0 && (^term_seen) !== 1'bx) begin
+            term_start_v  = term_started ? lagged(term_start_v, term_target_v, term_start_ns, 1'b1)
+                                         : input_target(1'b1, term_seen);
+            term_start_ns = $realtime;
+            term_target_v = input_target(1'b1, term_seen);
+            term_started  = 1'b1;
+        end
+    end
+
+    always @(duty_seen, table_loads) begin
+        if (table_loads > 0 && (^duty_seen) !== 1'bx) begin
+            duty_start_v  = duty_started ? lagged(duty_start_v, duty_target_v, duty_start_ns, 1'b0)
+                                         : input_target(1'b0, duty_seen);
+            duty_start_ns = $realtime;
+            duty_target_v = input_target(1'b0, duty_seen);
+            duty_started  = 1'b1;
+        end
+    end
+
+    function automatic logic comparator(input bit termination, input bit started, input real start_v,
+                                        input real target_v, input realtime start_ns);
+        int stuck;
+        stuck = input_word(termination, 2);
+        if (!started)
+            return 1'bx;
+        if (stuck != 0)
+            return stuck == 1;
+        return lagged(start_v, target_v, start_ns, termination) > 0.0;
+    endfunction
+
+    always @(posedge clock) begin
+        term_decision <= #(DECISION_NS) comparator(1'b1, term_started, term_start_v, term_target_v, term_start_ns);
+        duty_decision <= #(DECISION_NS) comparator(1'b0, duty_started, duty_start_v, duty_target_v, duty_start_ns);
+    end
 
     // ------------------------------------------------------------------------------
     // Checks
@@ -234,30 +348,60 @@ module logic_tb;
     // Tracking monitor
     // ------------------------------------------------------------------------------
 
+    // Both codes are watched in every case, calibration aside.
     bit      watching = 1'b0;
-    int      watched_code;
-    realtime last_step;
+    int      watched_term;
+    int      watched_duty;
+    realtime term_step_ns;
+    realtime duty_step_ns;
     int      step_faults;
+    int      term_steps;
+    int      duty_steps;
+    string   first_fault;
 
     task automatic start_watch();
-        watched_code = thermometer_code(term_legs);
-        last_step    = $realtime - TRACK_NS;
+        watched_term = thermometer_code(term_legs);
+        watched_duty = int'(dcc_code);
+        term_step_ns = $realtime - TRACK_NS;
+        duty_step_ns = $realtime - TRACK_NS;
         step_faults  = 0;
+        term_steps   = 0;
+        duty_steps   = 0;
+        first_fault  = "";
         watching     = 1'b1;
     endtask
 
-    always @(negedge clock) begin
-        if (watching && thermometer_code(term_legs) != watched_code) begin
-            if (thermometer_code(term_legs) - watched_code > 1 ||
-                watched_code - thermometer_code(term_legs) > 1 ||
-                $realtime - last_step < TRACK_NS) begin
-                step_faults++;
-                $display("tracking step from %0d to %0d at %0t, %0.1f ns after the last",
-                         watched_code, thermometer_code(term_legs), $realtime, $realtime - last_step);
-            end
-            watched_code = thermometer_code(term_legs);
-            last_step    = $realtime;
+    task automatic note_step(input string loop, input int from, input int to, inout realtime last_ns);
+        if (to - from > 1 || from - to > 1 || $realtime - last_ns < TRACK_NS) begin
+            if (step_faults == 0)
+                first_fault = $sformatf("%s from %0d to %0d at %0t ns, %0.1f ns after the last",
+                                        loop, from, to, $realtime, $realtime - last_ns);
+            step_faults++;
         end
+        last_ns = $realtime;
+    endtask
+
+    always @(negedge clock) begin
+        if (watching && thermometer_code(term_legs) != watched_term) begin
+            note_step("TERM", watched_term, thermometer_code(term_legs), term_step_ns);
+            watched_term = thermometer_code(term_legs);
+            term_steps++;
+        end
+        if (watching && int'(dcc_code) != watched_duty) begin
+            note_step("DCC", watched_duty, int'(dcc_code), duty_step_ns);
+            watched_duty = int'(dcc_code);
+            duty_steps++;
+        end
+    end
+
+    // rises of done, for a restart that must finish once
+    int   done_rises = 0;
+    logic done_before = 1'b0;
+
+    always @(posedge clock) begin
+        if (dut.done === 1'b1 && done_before !== 1'b1)
+            done_rises++;
+        done_before = dut.done;
     end
 
     // ------------------------------------------------------------------------------
@@ -351,7 +495,8 @@ module logic_tb;
         return first > second ? first - second : second - first;
     endfunction
 
-    task automatic check_code(input string name, input bit termination, input int code, input bit fail);
+    task automatic check_code(input string name, input bit termination, input int code, input bit fail,
+                              input bit near_required = 1'b1);
         string loop;
         int    fallback;
         int    true_code;
@@ -371,8 +516,9 @@ module logic_tb;
             return;
         end
         value = table_word(termination, HEADER + 3 * code + 2);
-        check(distance(code, true_code) <= 1,
-              $sformatf("%s: %s is %0d, more than one step from the true code %0d", name, loop, code, true_code));
+        if (near_required)
+            check(distance(code, true_code) <= 1,
+                  $sformatf("%s: %s is %0d, more than one step from the true code %0d", name, loop, code, true_code));
         check(value >= low && value <= high,
               $sformatf("%s: %s %0d gives %0.3f, outside %0.3f to %0.3f", name, loop, code,
                         value / 1000.0, low / 1000.0, high / 1000.0));
@@ -456,42 +602,145 @@ module logic_tb;
         check_result(name, timeout_expected, taps_written, 16'(timeout), term_code, duty_code);
     endtask
 
-    task automatic track(input string name, input string other_file, input string first_file);
+    // Within a code of the true code only with no offset, because an offset
+    // leaves tracking at rest anywhere inside its dead band.
+    task automatic track(input string name, input bit termination, input int legs, input string other_file,
+                         input string first_file);
         logic [31:0] status;
         logic [31:0] data;
         string       file;
         int          code;
-        int          true_code;
-        bit          near;
+        int          periods;
 
-        // there and back
+        // there, and back if asked, each leg two periods a step and the rest first on the way down
         start_watch();
-        for (int leg = 0; leg < 2; leg++) begin
+        for (int leg = 0; leg < legs; leg++) begin
             if (leg == 0)
                 file = other_file;
             else
                 file = first_file;
-            load_table(file, 1'b1);
-            true_code = table_word(1'b1, 1);
-            near = 1'b0;
-            for (int poll = 0; poll < TRACK_POLLS && !near; poll++) begin
-                read_register(TERM, data);
-                near = distance(data[4:0], true_code) <= 1;
-            end
-            repeat (HOLD_CYCLES) @(posedge clock);
+            code = termination ? thermometer_code(term_legs) : int'(dcc_code);
+            load_table(file, termination);
+            periods = 2 * distance(code, table_word(termination, 1)) + 4;
+            if (table_word(termination, 1) < code)
+                periods += REST_PERIODS;
+            repeat (periods * PERIOD_CYCLES) @(posedge clock);
 
             read_register(STATUS, status);
-            check(status[2:0] == DATA && status[4] == 1'b0,
+            check(status[2:0] == DATA && status[5:4] == 2'b00,
                   $sformatf("%s: STATUS %h after tracking on %s", name, status[7:0], file));
-            read_register(TERM, data);
-            code = data[4:0];
-            check(legs_seen === thermometer(code),
-                  $sformatf("%s: term_legs %b are not the thermometer of TERM %0d", name, legs_seen, code));
-            check_code($sformatf("%s on %s", name, file), 1'b1, code, 1'b0);
+            read_register(termination ? TERM : DCC, data);
+            code = termination ? int'(data[4:0]) : int'(data[7:0]);
+            if (termination)
+                check(legs_seen === thermometer(code),
+                      $sformatf("%s: term_legs %b are not the thermometer of TERM %0d", name, legs_seen, code));
+            else
+                check(dcc_seen === 8'(code), $sformatf("%s: dcc_code %0d differs from DCC %0d", name, dcc_seen, code));
+            check_code($sformatf("%s on %s", name, file), termination, code, 1'b0,
+                       input_word(termination, 3) == 0);
+            if (leg == 0)
+                $display("tracked_code_%s = %0d", name, code);
         end
         watching = 1'b0;
         check(step_faults == 0,
-              $sformatf("%s: %0d tracking steps larger than one code or closer than 1 us", name, step_faults));
+              $sformatf("%s: %0d tracking steps larger than one code or closer than 1 us, first %s",
+                        name, step_faults, first_fault));
+    endtask
+
+    // Override held for 4 us, in which neither loop may move, then released.
+    task automatic override_held(input string name, input int term_found, input int duty_found);
+        logic [31:0] data;
+
+        start_watch();
+        write_register(TERM, 32'd7);
+        write_register(DCC, 32'd200);
+        write_register(CTRL, ENABLE | PRBS_ON | OVERRIDE);
+        repeat (OVERRIDE_CYCLES) @(posedge clock);
+        read_register(TERM, data);
+        check(data == 7 && legs_seen === thermometer(7),
+              $sformatf("%s: TERM %0d and legs %b under override, written 7", name, data, legs_seen));
+        read_register(DCC, data);
+        check(data == 200 && dcc_seen === 8'd200,
+              $sformatf("%s: DCC %0d and dcc_code %0d under override, written 200", name, data, dcc_seen));
+        check(int'(dut.term_found) == term_found && int'(dut.dcc_found) == duty_found,
+              $sformatf("%s: the loops moved to %0d and %0d under override, found %0d and %0d", name,
+                        dut.term_found, dut.dcc_found, term_found, duty_found));
+
+        write_register(CTRL, ENABLE | PRBS_ON);
+        repeat (RELEASE_CYCLES) @(posedge clock);
+        read_register(TERM, data);
+        check(data[31:5] == '0 && legs_seen === thermometer(data[4:0]),
+              $sformatf("%s: TERM %0d and legs %b after override", name, data, legs_seen));
+        check_code($sformatf("%s after release", name), 1'b1, int'(data[4:0]), 1'b0);
+        read_register(DCC, data);
+        check(data[31:8] == '0 && dcc_seen === data[7:0],
+              $sformatf("%s: DCC %0d and dcc_code %0d after override", name, data, dcc_seen));
+        check_code($sformatf("%s after release", name), 1'b0, int'(data[7:0]), 1'b0);
+        watching = 1'b0;
+    endtask
+
+    // After the last start both searches must be idle in DATA with the
+    // calibrated codes, and done must have risen exactly once.
+    task automatic check_restart(input string name, input int term_found, input int duty_found);
+        logic [31:0] status;
+        logic [31:0] data;
+        bit          reached;
+
+        wait_for_state(DATA, reached);
+        check(reached, $sformatf("%s: STATUS never reached DATA", name));
+        repeat (PRBS_CYCLES) @(posedge clock);
+        check(dut.term_loop.busy === 1'b0 && dut.duty_loop.busy === 1'b0,
+              $sformatf("%s: busy %b %b in DATA", name, dut.term_loop.busy, dut.duty_loop.busy));
+        check(done_rises == 1, $sformatf("%s: done rose %0d times after the last start", name, done_rises));
+        read_register(STATUS, status);
+        check(status[2:0] == DATA && status[7:4] == 4'b0000,
+              $sformatf("%s: STATUS %h in DATA", name, status[7:0]));
+        read_register(TERM, data);
+        check(data == term_found, $sformatf("%s: TERM %0d, calibrated %0d", name, data, term_found));
+        read_register(DCC, data);
+        check(data == duty_found, $sformatf("%s: DCC %0d, calibrated %0d", name, data, duty_found));
+    endtask
+
+    task automatic restart_sweep(input string name, input int term_found, input int duty_found);
+        logic [31:0] status;
+
+        // a second start at every offset across TERM_CAL and DUTY_CAL
+        for (int offset = 0; offset < RESTART_SPAN; offset += RESTART_STEP) begin
+            write_register(CTRL, ENABLE | START | PRBS_ON);
+            repeat (offset) @(posedge clock);
+            done_rises = 0;
+            write_register(CTRL, ENABLE | START | PRBS_ON);
+            check_restart($sformatf("%s, start again after %0d cycles", name, offset), term_found, duty_found);
+        end
+
+        // enable low in each search
+        for (int offset = 60; offset < RESTART_SPAN; offset += 480) begin
+            write_register(CTRL, ENABLE | START | PRBS_ON);
+            repeat (offset) @(posedge clock);
+            write_register(CTRL, PRBS_ON);
+            repeat (4) @(posedge clock);
+            read_register(STATUS, status);
+            check(status[2:0] == 3'd0 && dut.term_loop.busy === 1'b0 && dut.duty_loop.busy === 1'b0,
+                  $sformatf("%s: state %0d, busy %b %b after enable low at %0d cycles", name, status[2:0],
+                            dut.term_loop.busy, dut.duty_loop.busy, offset));
+            done_rises = 0;
+            write_register(CTRL, ENABLE | START | PRBS_ON);
+            check_restart($sformatf("%s, enable low after %0d cycles", name, offset), term_found, duty_found);
+        end
+    endtask
+
+    // Equal trip codes on both loops, and neither code moves for 10 us.
+    task automatic steady(input string name);
+        check(dut.term_loop.search.trip_straight == dut.term_loop.search.trip_swapped &&
+              dut.duty_loop.search.trip_straight == dut.duty_loop.search.trip_swapped,
+              $sformatf("%s: trip codes %0d, %0d and %0d, %0d are not equal", name,
+                        dut.term_loop.search.trip_straight, dut.term_loop.search.trip_swapped,
+                        dut.duty_loop.search.trip_straight, dut.duty_loop.search.trip_swapped));
+        start_watch();
+        repeat (STEADY_CYCLES) @(posedge clock);
+        watching = 1'b0;
+        check(term_steps == 0 && duty_steps == 0,
+              $sformatf("%s: %0d TERM and %0d DCC steps in 10 us", name, term_steps, duty_steps));
     endtask
 
     task automatic restart(input string name, input bit timeout_expected, input int timeout,
@@ -573,6 +822,7 @@ module logic_tb;
         int    index;
         int    term_code;
         int    duty_code;
+        int    case_failures;
 
         if (!$value$plusargs("cases=%s", case_file))
             $fatal(1, "logic_tb: +cases= is missing");
@@ -594,25 +844,38 @@ module logic_tb;
 
         index = 0;
         while (fields == 7) begin
-            if (!(kind == "cal" || kind == "track" || kind == "data") ||
+            if (!(kind == "cal" || kind == "track" || kind == "track_term" || kind == "track_duty" || kind == "override" ||
+                  kind == "restart" || kind == "steady" || kind == "data") ||
                 timeout_expected < 0 || timeout_expected > 1 || timeout < 1 || timeout > 16'hffff)
                 $fatal(1, "logic_tb: case %s is garbled", name);
             load_table(term_file, 1'b1);
             load_table(duty_file, 1'b0);
             access_errors = 0;
+            case_failures = failures;
             bring_up(name, index, timeout, timeout_expected, term_code, duty_code);
             $display("term_code_%s = %0d", name, term_code);
             $display("dcc_code_%s = %0d", name, duty_code);
 
             // Icarus cannot take a string as a case expression.
             if (kind == "track") begin
-                track(name, second_file, term_file);
+                track(name, 1'b1, 2, second_file, term_file);
+            end else if (kind == "track_term") begin
+                track(name, 1'b1, 1, second_file, term_file);
+            end else if (kind == "track_duty") begin
+                track(name, 1'b0, 1, second_file, duty_file);
+            end else if (kind == "override") begin
+                override_held(name, term_code, duty_code);
+            end else if (kind == "restart") begin
+                restart_sweep(name, term_code, duty_code);
+            end else if (kind == "steady") begin
+                steady(name);
             end else if (kind == "data") begin
                 prbs(name);
                 override(name, duty_code);
                 restart(name, timeout_expected, timeout, second_file, index);
             end
             check(access_errors == 0, $sformatf("%s: %0d register accesses raised reg_error", name, access_errors));
+            $display("misses_%s = %0d", name, failures - case_failures);
 
             index++;
             fields = $fscanf(handle, "%s %s %d %d %s %s %s\n", kind, name, timeout, timeout_expected,

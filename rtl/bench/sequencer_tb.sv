@@ -22,7 +22,8 @@ module sequencer_tb;
     logic       duty_finished = 1'b0;
     logic       term_run;
     logic       duty_run;
-    logic       term_track;
+    logic       abort;
+    logic       track;
     logic       load_taps;
     logic [2:0] state;
     logic       done;
@@ -40,7 +41,8 @@ module sequencer_tb;
         .duty_finished (duty_finished),
         .term_run      (term_run),
         .duty_run      (duty_run),
-        .term_track    (term_track),
+        .abort         (abort),
+        .track         (track),
         .load_taps     (load_taps),
         .state         (state),
         .done          (done)
@@ -83,7 +85,7 @@ module sequencer_tb;
                            input logic want_term_run, want_duty_run, want_load);
         logic [7:0] seen;
         logic [7:0] want;
-        seen = {state, term_run, duty_run, load_taps, term_track, done};
+        seen = {state, term_run, duty_run, load_taps, track, done};
         want = {want_state, want_term_run, want_duty_run, want_load,
                 want_state == DATA, want_state == DATA};
         checks++;
@@ -107,6 +109,13 @@ module sequencer_tb;
         duty_finished = df;
         @(negedge clock);
         compare(name, want_state, want_term_run, want_duty_run, want_load);
+
+        // abort follows start and enable low one cycle later
+        checks++;
+        if (abort !== (!en || st)) begin
+            failures++;
+            $display("%s: abort %b with enable %b and start %b", name, abort, en, st);
+        end
     endtask
 
     // from IDLE along the normal path
@@ -170,6 +179,17 @@ module sequencer_tb;
         step("duty_cal to tap_load again", 1, 0, 0, 1, TAP_LOAD, 0, 0, 1);
         step("data again", 1, 0, 0, 0, DATA, 0, 0, 0);
 
+        // a finish in the cycle of a run pulse belongs to the search it replaces
+        reach(IDLE);
+        step("stale finish, start", 1, 1, 0, 0, TERM_CAL, 1, 0, 0);
+        step("stale term_finished with the run pulse", 1, 0, 1, 0, TERM_CAL, 0, 0, 0);
+        step("term_cal to duty_cal after a stale finish", 1, 0, 1, 0, DUTY_CAL, 0, 1, 0);
+        step("stale duty_finished with the run pulse", 1, 0, 0, 1, DUTY_CAL, 0, 0, 0);
+        step("duty_cal to tap_load after a stale finish", 1, 0, 0, 1, TAP_LOAD, 0, 0, 1);
+        reach(DATA);
+        step("restart in data", 1, 1, 0, 0, TERM_CAL, 1, 0, 0);
+        step("stale term_finished after a restart", 1, 0, 1, 0, TERM_CAL, 0, 0, 0);
+
         // start in a calibration
         reach(TERM_CAL);
         step("start in term_cal", 1, 1, 0, 0, TERM_CAL, 1, 0, 0);
@@ -210,11 +230,11 @@ module sequencer_tb;
         reach(DATA);
         step("data after reset", 1, 0, 0, 0, DATA, 0, 0, 0);
 
-        // pulses in the script: 18 term_run, 11 duty_run, 8 load_taps
+        // pulses in the script: 21 term_run, 13 duty_run, 10 load_taps
         checks++;
-        if (pulses != 37) begin
+        if (pulses != 44) begin
             failures++;
-            $display("pulse count %0d, expected 37", pulses);
+            $display("pulse count %0d, expected 44", pulses);
         end
 
         $display("checks = %0d", checks);
