@@ -29,6 +29,7 @@ THREE_SIGMA_V   = 3 * calibration.OFFSET_SIGMA_V
 HIGH_LOT        = 1.2       # R(31) at ss, 105 C goes above 50 ohm
 BEYOND_PCT      = 10.0      # input and buffer error each, 20 % in all, past the corrector's 18.4 % at tt
 TRACK_INPUT_PCT = 5.0       # 55 % input, as in the duty temperature case
+NEAR_PROBE_PCT  = -0.5      # crossing 3.5 codes above code 128, the probe right after code 255
 LOOP_FILES      = {"termination": "term_cal.sv", "corrector": "dcc_loop.sv"}
 LIMIT_PATTERN   = re.compile(r"parameter\s+int\s+SEPARATION_LIMIT\s*=\s*(\d+)")
 
@@ -117,6 +118,7 @@ def cases(limits=None):
         Case("track", "track_ss", term("ss", -40.0), duty("ss"), second=term("ss", 105.0)),
         Case("cal", "timeout", term(), duty(), timeout=SHORT_TIMEOUT, timeout_expected=True),
         Case("cal", "duty_beyond_range", term(), duty(input_error_pct=BEYOND_PCT, buffer_error_pct=BEYOND_PCT)),
+        Case("cal", "duty_after_full_step", term(), duty(input_error_pct=NEAR_PROBE_PCT)),
     ]
 
     # mode changes
@@ -259,14 +261,14 @@ def cpu_seconds():
 def dead_band_figures(limits):
     """Largest accepted offset and the worst residual that tracking leaves, from the model at every corner."""
     figures = {}
-    for loop, prefix, scale in (("termination", "term", 1e3), ("corrector", "duty", 1e3)):
+    for loop, prefix in (("termination", "term"), ("corrector", "duty")):
         options = {} if loop == "termination" else {"input_error_pct": TRACK_INPUT_PCT}
         rows = [row for corner in calibration.CORNERS for sign in (1.0, -1.0)
                 for row in calibration.dead_band(loop, corner, limits[loop], sign, **options)]
         figures[f"{prefix}_separation_limit_codes"] = limits[loop]
         figures[f"{prefix}_largest_offset_uv"] = round(max(abs(row["offset_v"]) for row in rows) * 1e6)
         unit = "milliohm" if loop == "termination" else "milli_pct"
-        figures[f"{prefix}_tracked_residual_{unit}"] = round(max(abs(row["residual"]) for row in rows) * scale)
+        figures[f"{prefix}_tracked_residual_{unit}"] = round(max(abs(row["residual"]) for row in rows) * 1e3)
     return figures
 
 

@@ -28,7 +28,7 @@ The comparator's input adds about 80 fF to XC2. The kit's nfet_01v8 gate was tri
 2.2 Ripple and settling
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-At 2 GHz the two sections attenuate the clock's fundamental by the product of their time constants, so the ripple falls with R1 C1 x R2 C2. The settling after a code change is set by the slower pole of the loaded ladder, which R1 C2 moves further out. The resistors and MIM capacitors move the time constants by a factor of 1.8 between ff at -40 C and ss at 105 C, so a ripple below 0.05 % at ff and a settling within 60 ns at ss cannot both be had. The sections are sized for the ripple at ff, which makes them 5.8 and 6.8 ns at tt, longer than the 3 to 5 ns of the architecture, and the duty loop's settle time must rise to 36 cycles (section 2.4).
+At 2 GHz the two sections attenuate the clock's fundamental by the product of their time constants, so the ripple falls with R1 C1 x R2 C2. The settling after a code change is set by the slower pole of the loaded ladder, which R1 C2 moves further out. The resistors and MIM capacitors move the time constants by a factor of 1.8 between ff at -40 C and ss at 105 C, so a ripple below 0.05 % at ff and a settling within 60 ns at ss cannot both be had. The sections are sized for the ripple at ff, which makes them 5.8 and 6.8 ns at tt, longer than the 3 to 5 ns of the architecture, and the duty loop waits 40 cycles (section 2.4).
 
 The detector's figures at each corner and temperature end are given in the table below (``signoff sim signoff/cotbin.toml corrector`` at tt, ss and ff, schematic, 45 % input, run of section 4). The time constants come from an AC run of the ladder with the comparator attached and in reset, the ripple is the peak-to-peak of the differential output at the code nearest the crossing with the comparator clock held low, and the settling is the time after a change from code 0 to the top code until every 2 GHz period's mean stays within a quarter of one corrector step of its final value.
 
@@ -53,7 +53,14 @@ At 2 GHz the detector loads each clock net with 5.0 kohm at tt (4.2 to 5.8 kohm 
 2.4 Settle time of the duty loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The duty loop decides 16 cycles of the 250 MHz clock after each code change, and the comparator's deciding edge then comes 59.5 ns after the code change. The detector settles in 72.5 to 123.5 ns (section 2.2), so ``SETTLE_CYCLES`` of ``dcc_loop`` must rise from 16 to 36, which gives 139.5 ns and makes a calibration of 20 decisions about 3 us long (the design note "Duty detector settling against the loop's settle time"). With 16 cycles the loop still meets its residual at every point of section 4, because the search changes the code by at most half its range once it has left the range ends, and only the first probe follows such a step.
+The duty loop's ``SETTLE_CYCLES`` is 40 cycles of the 250 MHz clock. The decision it acts on is the one that the synchroniser's first stage samples 38 cycles after a code change, which the comparator made at the edge before, 147.5 ns after the code reached the detector. The detector settles in 72.5 to 123.5 ns (section 2.2), so the wait covers the slowest corner with 24 ns to spare, and a calibration of 20 decisions takes 802 cycles (3.21 us). The wait must be at least 36 cycles of settling and comparator and the synchroniser's two (the design note "Duty detector settling against the loop's settle time"). The results of section 4 were taken with the earlier 16 cycles and no synchroniser, with which the loop still met its residual at every point, because the search changes the code by at most half its range once it has left the range ends and only the first probe follows such a step.
+
+2.5 Tracking in data mode
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In DATA the duty loop tracks as the termination loop does, with the same wait. Once a microsecond it takes one straight and one swapped decision at its code, and it steps by one code only when two periods in a row agree, so it moves an edge by about 1 ps at most every 2 us. A step down waits 32 periods after a step up or a calibration, so that equal trip codes do not toggle the code. Tracking is frozen under override and stays off after a failed calibration. The transistor loop at ss and 55 % input finds code 90 at -40 C and 97 at 105 C, so without tracking a calibration made at one end leaves 1.2 % at the other (DR-26).
+
+At the largest offset that the separation limit of 47 codes accepts (22.6 to 32.9 mV on the model of the analog side), the dead band spans 2.8 to 4.1 % of duty, wider than that drift, so tracking leaves the code where the calibration put it. The model then gives a residual of at most 1.253 % after the temperature has moved from one end to the other, which holds the 1.5 % row with the model's duty alone. With the transistor sample of the largest mismatch residual (+0.34 %) the sum would be about 1.59 %. Closing that needs a separation limit of about 10 codes together with a detector gain of about 34 mV per 1 % of duty, or a comparator offset sigma of about 1.2 mV, so that three sigma still calibrates without a flag (the logic document, section 4.4).
 
 3 Bench
 -------

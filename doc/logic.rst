@@ -17,12 +17,12 @@ regs            register block                                                  
 sequencer       bring-up sequence                                                   7
 synchroniser    two flip-flops on one comparator decision                           2
 cal_search      two binary searches, straight and swapped, the mean, and tracking
-term_cal        cal_search for the termination                                      72
-dcc_loop        cal_search for the corrector                                        94
-cotbin_logic    the top                                                             309
+term_cal        cal_search for the termination                                      69
+dcc_loop        cal_search for the corrector                                        91
+cotbin_logic    the top                                                             362
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1616 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1982 cells.
 
 2 Registers
 -----------
@@ -99,14 +99,14 @@ Both counts hold the comparator's 3.5 ns from its edge to a settled decision ins
 4.3 Tracking
 ~~~~~~~~~~~~
 
-Both loops track in DATA. Once a microsecond (``TRACK_CYCLES`` = 250) a loop takes one straight and one swapped decision at its code, each after its own ``SETTLE_CYCLES``. The period says up when both decisions ask for a higher code, down when both ask for a lower one, and hold otherwise. The loop steps by one code only when two periods in a row say the same, and it then starts afresh, so it moves at most one code in 2 us and never past either end of its range. After a step up, and after a calibration, a step down is refused for ``REST_PERIODS`` = 32 periods. The code below was then just seen to lie under the crossing, and stepping back onto it is what toggled the code when the two trip codes were equal (DR-36). With equal trip codes and no offset the code therefore rests for 32 us at the calibrated code, steps down for two periods and returns, so it spends 2 us of every 34 us one code below the crossing (the design note "Tracking toggles between two codes at equal trip codes").
+Both loops track in DATA. Once a microsecond (``TRACK_CYCLES`` = 250) a loop takes one straight and one swapped decision at its code, each after its own ``SETTLE_CYCLES``. The period says up when both decisions ask for a higher code, down when both ask for a lower one, and hold otherwise. The loop steps by one code only when two periods in a row say the same, and it then starts afresh, so it moves at most one code in 2 us and never past either end of its range. After a step up, and after a calibration, a step down is refused for ``REST_PERIODS`` = 32 periods. The code below was then just seen to lie under the crossing, and stepping back onto it is what toggled the code when the two trip codes were equal (DR-36). With equal trip codes and no offset the code therefore rests for 32 us at the calibrated code, steps down for two periods and returns, so it spends 2 us of about every 35 us one code below the crossing (the design note "Tracking toggles between two codes at equal trip codes").
 
 Tracking is frozen while override is set, because the replica and the detector then see the written codes. The period and the agreement start afresh at the release, so the first step can come 2 us after it. A loop whose calibration failed does not track, so a stuck comparator can't walk the fallback code to an end of the range. A start, or enable going low, aborts a search in progress, which then returns to its fallback code with busy low and no finish, and the sequencer takes a finish only when no run pulse is being issued to that loop, so a finish of a replaced search is never taken for the new one (DR-21, DR-22).
 
 4.4 Dead band
 ~~~~~~~~~~~~~
 
-With an offset, tracking rests where the straight and the swapped decision disagree, up to the offset away from the crossing. The largest offset that each separation limit accepts, and the residual that tracking leaves after the model's table changes from one temperature end to the other, are given in the table below for a positive offset (the negative offset gives the same codes). The figures come from the model of the analog side (``model/calibration.py``, run with the logic bench of section 5.1), with the corrector at 55 % input and a duty drift of 7 steps of 0.173 % over -40 to 105 C at every corner, as the transistor loop found at ss.
+With an offset, tracking rests where the straight and the swapped decision disagree, up to the offset away from the crossing. The largest offset that each separation limit accepts, and the residual that tracking leaves after the model's table changes from one temperature end to the other, are given in the table below for a positive offset (the negative offset gives the same codes). The figures come from the model of the analog side, printed by the logic bench of section 5.1, with the corrector at 55 % input and a duty drift of 7 steps of 0.173 % over -40 to 105 C at every corner, as the transistor loop found at ss.
 
 ===========  ======  ==============  ===============  ===========  =========  =========  =============
 Loop         Corner  From, to (C)    Largest offset   Calibrated   At rest    True code  Residual
@@ -133,9 +133,11 @@ Both rows hold on the model, the termination within 45.70 to 54.00 ohm and the d
 5.1 Logic bench
 ~~~~~~~~~~~~~~~
 
-The logic bench (``make logic``) brings the whole top up through its register port on decision tables of the model of the analog side, and checks every register and code against the table's expected code. The model gives the pad resistance against code from the driver bench's figures at tt (67.0 ohm at code 0 and 37.4 ohm at code 31), the sheet factor of res_high_po at each corner and a body coefficient of 5.4e-4 per K. The model's replica carries 100 uA into 85 times the pad leg against 85 times 50 ohm, which makes one step 8.0 to 8.5 mV near 50 ohm. The transistor replica carries 1.2 times the reference through its switch stacks, and gives 8.5 to 9.2 mV (termination bench). The corrector's duty moves 0.144, 0.173 and 0.120 % a code at tt, ss and ff (the mean step from code 0 to code 255), and the detector gives 8 mV per 1 % of duty. Both comparators get an offset as a parameter.
+The logic bench (``make logic``) brings the whole top up through its register port on decision tables of the model of the analog side, and checks every register and code against the table's expected code. The model gives the pad resistance against code from the driver bench's figures at tt (67.0 ohm at code 0 and 37.4 ohm at code 31), the sheet factor of res_high_po at each corner and a body coefficient of 5.4e-4 per K. The model's replica carries 100 uA into 85 times the pad leg against 85 times 50 ohm, which makes one step 8.0 to 8.5 mV near 50 ohm. The transistor replica carries 1.2 times the reference through its switch stacks, and gives 8.5 to 9.2 mV (termination bench). The corrector's duty moves 0.144, 0.173 and 0.120 % a code at tt, ss and ff (the mean step from code 0 to code 255), and the detector gives 8 mV per 1 % of duty. Both comparators get an offset as a parameter. The corrector's duty drifts by -0.0083 % per K before correction, 7 steps at ss over the temperature range, as the transistor loop found at 55 % input (DR-26).
 
-The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 17 cases, 392 checks, 0 failures, 5.1 CPU s).
+The comparators are clocked on the rising edge of the logic clock and settle as the transistor circuits do. A code or swap change reaches the analog side 0.5 ns after its edge, and the comparator input then follows it through one pole, 3.7 ns for the replica and 17.8 ns for the detector, which brings a change from code 0 to code 255 to a quarter code in 123.5 ns. Each comparator decides on its input at its edge, and the decision appears 3.5 ns later, so it reaches the synchroniser's first stage at the next edge. A loop that waited less than section 4.2 gives decides on an input still settling. The bench refuses any table whose comparator inputs, once settled, do not give the table's own decisions.
+
+The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 25 cases, 690 checks, 0 failures, 49.2 CPU s).
 
 ======  =============  ==============  ============  =============
 Corner  TERM at -40 C  TERM at 105 C   DCC at -40 C  DCC at 105 C
@@ -157,12 +159,25 @@ duty 45 %, duty 55 %            0.5 % buffer error, 20 mV offset                
 range                           resistors 20 % high at ss and 105 C, so no code     15      128       yes
                                 reaches 50 ohm
 time-out                        TIMEOUT = 3                                         15      128       yes
-tracking                        ss, calibrated at -40 C, then 105 C and back        19      128       no
+duty beyond range               10 % input and 10 % buffer error, past the          14      128       yes
+                                corrector's 18.4 % at tt
+tracking                        ss, calibrated at -40 C, then 105 C and back,       19, 24  128       no
+                                TERM 24 at 105 C
+override held                   TERM 7 and DCC 200 under override for 4 us, then    14      128       no
+                                6 us after the release
+restart sweep                   a second start 0 to 938 cycles after the first,     14      128       no
+                                every 67 cycles, and enable low 60 and 540 cycles
+                                after a start
+equal trips                     tt, no offset, both codes steady for 10 us          14      128       no
+termination tracking at the     ss, +26.85 mV and -26.85 mV, calibrated at -40 C,   19, 20  128       no
+largest offset                  then 105 C (true code 24)
+corrector tracking at the       ss, 55 % input, +32.85 mV and -32.85 mV,            21      96, 96    no
+largest offset                  calibrated at -40 C, then 105 C (true code 103)
 data mode                       PRBS count 0, then 3 after one inserted error,      14      128       no
                                 override, restart in DATA
 ==============================  ==================================================  ======  ========  =======
 
-Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
+Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. A tracking case with an offset is held to the row alone, since tracking rests anywhere in its dead band, and every tracking step is checked to be one code and at least 1 us after the last. After each start of the restart sweep both searches must be idle in DATA with the codes of the first calibration, and done must have risen exactly once. The bench prints the failed checks of each case as ``misses_`` followed by the case's name, the code each tracking case reached as ``tracked_code_``, and the figures of section 4.4. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
 
 A precoder that drops its carry across the word boundary is a planted fault of the sign-off configuration. With it, the bench's word check fails, and every decoded error lies on the first bit of a word (``decoded_errors_first_bit`` above 0, ``decoded_errors_other_bits`` 0).
 
@@ -182,7 +197,9 @@ Testbench       Checks  Main cases
 prbs_check_tb   120     clean streams of every seed, one flipped bit at each position (3 errors), a flip
                         across the word boundary, enable, clear, saturation
 regs_tb         383     reset values, read back, unused bits, pulses, read-only and out-of-range accesses
-cal_search_tb   10301   861 calibrations: offsets, three sigma, stuck comparators, targets beyond either
-                        end, separation at and above the limit, step limits, tracking
-sequencer_tb    228     every transition, start in every state, enable low from every state
+cal_search_tb   10361   865 calibrations: offsets, three sigma, stuck comparators, targets beyond either
+                        end, separation at and above the limit, step limits, tracking of both loops,
+                        equal trip codes through the rest and the probe below, aborts
+sequencer_tb    386     every transition, start in every state, enable low from every state, finishes
+                        in the cycle of a run pulse, abort
 ==============  ======  ===================================================================================

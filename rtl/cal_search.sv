@@ -10,7 +10,7 @@ module cal_search #(
     parameter int SEPARATION_LIMIT = 7,     // eight sigma of 5 mV at 8 mV a step, plus two
     parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken
     parameter int TRACK_CYCLES     = 250,   // 1 us tracking period
-    parameter int REST_PERIODS     = 32    // periods before a step down from a confirmed code
+    parameter int REST_PERIODS     = 32     // periods before a step down from a confirmed code
 ) (
     input  logic         clock,
     input  logic         reset,
@@ -65,8 +65,8 @@ module cal_search #(
     logic                    range_end;
 
     // result
-    logic [N+1:0] trip_sum;
-    logic [N+1:0] difference;
+    logic [N-1:0] mean;
+    logic [N:0]   difference;
 
     // tracking
     logic [PERIOD_WIDTH-1:0] period;
@@ -85,6 +85,7 @@ module cal_search #(
     logic [1:0]   next_phase;
     logic [N-1:0] next_probe;
     logic [N-1:0] next_code;
+    logic [N:0]   trip_sum;
     logic         too_far;
     logic         tracking;
     logic         tick;
@@ -144,10 +145,13 @@ module cal_search #(
     // Result over two states
     // ------------------------------------------------------------------------------
 
-    // Each trip code is the first code past its crossing, so both lie up to one
-    // code high. The mean is rounded down to take that back.
-    assign too_far = $signed(difference) > $signed((N+2)'(SEPARATION_LIMIT))
-                  || $signed(difference) < -$signed((N+2)'(SEPARATION_LIMIT));
+    // Sum of the two trip codes without their top bit, which is set only at a
+    // range end, where the fallback is loaded.
+    assign trip_sum = {1'b0, trip_straight[N-1:0]} + {1'b0, trip_swapped[N-1:0]};
+
+    // separation beyond the limit
+    assign too_far = $signed(difference) > $signed((N+1)'(SEPARATION_LIMIT))
+                  || $signed(difference) < -$signed((N+1)'(SEPARATION_LIMIT));
 
     // ------------------------------------------------------------------------------
     // Tracking verdict
@@ -181,7 +185,7 @@ module cal_search #(
             steps         <= '0;
             limit_reached <= 1'b0;
             range_end     <= 1'b0;
-            trip_sum      <= '0;
+            mean          <= '0;
             difference    <= '0;
             swap          <= 1'b0;
             code          <= N'(FALLBACK);
@@ -273,10 +277,12 @@ module cal_search #(
                     steps <= steps + 1'b1;
                 end
 
-            // sum and difference of the two trip codes
+            // Mean and difference of the two trip codes. Each trip code is the
+            // first code past its crossing, so both lie up to one code high, and
+            // the mean is rounded down to take that back.
             end else if (state == MEASURE) begin
-                trip_sum   <= trip_straight + trip_swapped;
-                difference <= trip_straight - trip_swapped;
+                mean       <= trip_sum[N:1];
+                difference <= trip_straight[N-1:0] - trip_swapped[N-1:0];
                 state      <= CHOOSE;
 
             // mean of the two trip codes, or the fallback
@@ -290,7 +296,7 @@ module cal_search #(
                     code   <= N'(FALLBACK);
                     failed <= 1'b1;
                 end else begin
-                    code <= trip_sum[N:1];
+                    code <= mean;
                 end
             end
 

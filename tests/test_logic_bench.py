@@ -21,7 +21,7 @@ NAMES = ["tt_m40", "timeout"]
 def bench_lines(**changes):
     figures = {"term_code_tt_m40": 12, "dcc_code_tt_m40": 129, "term_code_timeout": 15,
                "dcc_code_timeout": 128, "cases": 2, "decoded_errors_first_bit": 0, "decoded_errors_other_bits": 0,
-               "failures": 0, "checks": 40, "cal_fail_flagged": 1}
+               "failures": 0, "checks": 40, "cal_fail_flagged": 1, "misses_tt_m40": 0, "misses_timeout": 0}
     end = changes.pop("end", "logic_tb: PASS")
     figures |= changes
     return [f"{name} = {value}" for name, value in figures.items() if value is not None] + [end]
@@ -50,7 +50,7 @@ def test_parser_reads_counts_and_codes():
 
 
 @pytest.mark.parametrize("name", ["checks", "failures", "cal_fail_flagged", "cases", "term_code_timeout",
-                                  "dcc_code_tt_m40"])
+                                  "dcc_code_tt_m40", "misses_tt_m40"])
 def test_parser_rejects_a_missing_line(name):
     with pytest.raises(logic.LogicBenchError, match="did not print"):
         logic.parse_bench(bench_lines(**{name: None}), NAMES)
@@ -100,6 +100,10 @@ def test_parser_rejects_inconsistent_counts():
         logic.parse_bench(bench_lines(term_code_tt_m40=32), NAMES)
     with pytest.raises(logic.LogicBenchError, match="not a code"):
         logic.parse_bench(bench_lines(dcc_code_tt_m40=256), NAMES)
+    with pytest.raises(logic.LogicBenchError, match="not a count of the failures"):
+        logic.parse_bench(bench_lines(misses_timeout=1), NAMES)
+    with pytest.raises(logic.LogicBenchError, match="not a code"):
+        logic.parse_bench(bench_lines(tracked_code_timeout=256), NAMES)
     assert logic.parse_bench(bench_lines(dcc_code_tt_m40=255), NAMES)[0]["dcc_code_tt_m40"] == 255
 
 
@@ -216,14 +220,14 @@ def test_swapped_decision_left_uninverted_fails(tmp_path, capsys):
     assert "check failed: offset_plus_20mv: duty_fail is 1, expected 0" in named
 
 
-@pytest.mark.parametrize("file_name, settle, case", [("term_cal.sv", 4, "ss_105"), ("dcc_loop.sv", 16, "duty_45")])
+@pytest.mark.parametrize("file_name, settle, case", [("term_cal.sv", 4, "ss_105"), ("dcc_loop.sv", 16, "duty_after_full_step")])
 def test_short_settle_count_fails_on_the_clocked_comparator(tmp_path, capsys, file_name, settle, case):
     """The settle counts before the synchroniser, 4 and 16 cycles, decide on an input still settling."""
     copy = copy_rtl(tmp_path)
     path = copy / file_name
     text = path.read_text()
     old = re.search(r"parameter int SETTLE_CYCLES\s+= \d+", text).group(0)
-    path.write_text(text.replace(old, f"parameter int SETTLE_CYCLES    = {settle}"))
+    path.write_text(text.replace(old, f"parameter int SETTLE_CYCLES = {settle}"))
 
     listed = [item for item in logic.cases() if item.name == case]
     figures = logic.run(tmp_path / "run", rtl_dir=copy, listed=listed)

@@ -18,8 +18,8 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 72,
-    "dcc_loop": 94,
+    "term_cal": 69,
+    "dcc_loop": 91,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
@@ -123,8 +123,8 @@ MUTATIONS = {
         "bench"),
     "mean_rounded_up": (
         "cal_search.sv",
-        "trip_sum   <= trip_straight + trip_swapped;",
-        "trip_sum   <= trip_straight + trip_swapped + 1'b1;",
+        "{1'b0, trip_straight[N-1:0]} + {1'b0, trip_swapped[N-1:0]};",
+        "{1'b0, trip_straight[N-1:0]} + {1'b0, trip_swapped[N-1:0]} + 1'b1;",
         "bench"),
     "top_wrap_unflagged": (
         "cal_search.sv",
@@ -143,8 +143,8 @@ MUTATIONS = {
         "bench"),
     "duty_settle_short": (
         "dcc_loop.sv",
-        "parameter int SETTLE_CYCLES    = 40",
-        "parameter int SETTLE_CYCLES    = 38",
+        "parameter int SETTLE_CYCLES = 40",
+        "parameter int SETTLE_CYCLES = 38",
         "bench"),
     "tracking_twice_as_fast": (
         "cal_search.sv",

@@ -13,14 +13,15 @@ from tests.rtl_checks import (bench_figures, cell_counts, check_mutation, copy_r
 RTL = words.RTL_DIR
 
 DESIGN_SOURCES = ("prbs_gen.sv", "precoder.sv", "ser32to16.sv", "prbs_check.sv", "regs.sv",
-                  "sequencer.sv", "cal_search.sv", "term_cal.sv", "dcc_loop.sv",
+                  "sequencer.sv", "synchroniser.sv", "cal_search.sv", "term_cal.sv", "dcc_loop.sv",
                   "cotbin_logic.sv")
 
 SEQUENCER_FLOPS      = 3 + 4
 MIN_SEQUENCER_CHECKS = 200
 
-# The corrector's busy flag has no load in the top, and synthesis drops it.
-UNLOADED_FLOPS       = 1
+# Both loops' busy flags and the top bits of their trip codes have no load in
+# the top, and synthesis drops them.
+UNLOADED_FLOPS       = 2 + 4
 
 SEQUENCER_COUNTS     = ("checks", "failures")
 RESET_COUNTS         = ("reset_unknown_outputs", "reset_value_mismatches",

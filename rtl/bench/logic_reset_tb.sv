@@ -171,6 +171,10 @@ module logic_reset_tb;
         register_is_known("bring_up.abort", dut.bring_up.abort, 1, cycle);
         register_is_known("bring_up.load_taps", dut.bring_up.load_taps, 1, cycle);
 
+        // synchronisers
+        register_is_known("term_sync.stage", dut.term_sync.stage, 2, cycle);
+        register_is_known("duty_sync.stage", dut.duty_sync.stage, 2, cycle);
+
         // termination search and tracking
         register_is_known("term_loop.search.state", dut.term_loop.search.state, 2, cycle);
         register_is_known("term_loop.search.phase", dut.term_loop.search.phase, 2, cycle);
@@ -181,8 +185,8 @@ module logic_reset_tb;
                           $bits(dut.term_loop.search.steps), cycle);
         register_is_known("term_loop.search.limit_reached", dut.term_loop.search.limit_reached, 1, cycle);
         register_is_known("term_loop.search.range_end", dut.term_loop.search.range_end, 1, cycle);
-        register_is_known("term_loop.search.trip_sum", dut.term_loop.search.trip_sum, 7, cycle);
-        register_is_known("term_loop.search.difference", dut.term_loop.search.difference, 7, cycle);
+        register_is_known("term_loop.search.mean", dut.term_loop.search.mean, 5, cycle);
+        register_is_known("term_loop.search.difference", dut.term_loop.search.difference, 6, cycle);
         register_is_known("term_loop.search.swap", dut.term_loop.search.swap, 1, cycle);
         register_is_known("term_loop.search.code", dut.term_loop.search.code, 5, cycle);
         register_is_known("term_loop.search.busy", dut.term_loop.search.busy, 1, cycle);
@@ -209,8 +213,8 @@ module logic_reset_tb;
                           $bits(dut.duty_loop.search.steps), cycle);
         register_is_known("duty_loop.search.limit_reached", dut.duty_loop.search.limit_reached, 1, cycle);
         register_is_known("duty_loop.search.range_end", dut.duty_loop.search.range_end, 1, cycle);
-        register_is_known("duty_loop.search.trip_sum", dut.duty_loop.search.trip_sum, 10, cycle);
-        register_is_known("duty_loop.search.difference", dut.duty_loop.search.difference, 10, cycle);
+        register_is_known("duty_loop.search.mean", dut.duty_loop.search.mean, 8, cycle);
+        register_is_known("duty_loop.search.difference", dut.duty_loop.search.difference, 9, cycle);
         register_is_known("duty_loop.search.swap", dut.duty_loop.search.swap, 1, cycle);
         register_is_known("duty_loop.search.code", dut.duty_loop.search.code, 8, cycle);
         register_is_known("duty_loop.search.busy", dut.duty_loop.search.busy, 1, cycle);

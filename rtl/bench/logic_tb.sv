@@ -348,7 +348,7 @@ module logic_tb;
     // Tracking monitor
     // ------------------------------------------------------------------------------
 
-    // Both codes are watched in every case, calibration aside.
+    // steps of both codes while watching
     bit      watching = 1'b0;
     int      watched_term;
     int      watched_duty;
@@ -438,16 +438,18 @@ module logic_tb;
                 reference_word  = reference_coded[15:0];
                 reference_upper = reference_coded[31:16];
 
+                // Prefix xor by doubling, then the carry into every bit.
+                // Whole-word steps keep the reference cheap in Icarus.
                 carry = reference_coded[31];
-                for (int bit_index = 0; bit_index < 32; bit_index++) begin
-                    fold[bit_index] = reference_data[bit_index] ^ carry;
-                    carry = fold[bit_index];
-                end
-                reference_coded = fold;
+                fold  = reference_data;
+                for (int shift = 1; shift < 32; shift = 2 * shift)
+                    fold = fold ^ (fold << shift);
+                reference_coded = fold ^ {32{carry}};
 
-                run[6:0] = reference_state;
-                for (int bit_index = 7; bit_index < 39; bit_index++)
-                    run[bit_index] = run[bit_index - 6] ^ run[bit_index - 7];
+                // six bits a step, each from the two seven and six bits before
+                run = {32'b0, reference_state};
+                for (int low = 7; low < 39; low += 6)
+                    run = run | ((((run >> (low - 6)) ^ (run >> (low - 7))) & 39'h3f) << low);
                 reference_data  = run[31:0];
                 reference_state = run[38:32];
             end else begin
@@ -470,18 +472,26 @@ module logic_tb;
     logic last_expected = 1'b0;
 
     always @(negedge clock) begin
-        logic sent_before;
-        logic expected_before;
+        logic [15:0] mismatch;
+        logic        sent_before;
+        logic        expected_before;
 
-        for (int bit_index = 0; bit_index < 16; bit_index++) begin
-            sent_before     = bit_index == 0 ? last_sent : word_out[bit_index - 1];
-            expected_before = bit_index == 0 ? last_expected : reference_word[bit_index - 1];
-            if (comparing && (word_out[bit_index] ^ sent_before) !== (reference_word[bit_index] ^ expected_before)) begin
-                if (reference_lower && bit_index == 0)
-                    decoded_first++;
-                else
-                    decoded_other++;
+        // whole words at once, and bit by bit only when a bit is unknown
+        mismatch = (word_out ^ {word_out[14:0], last_sent}) ^ (reference_word ^ {reference_word[14:0], last_expected});
+        if (comparing && (^mismatch) === 1'bx) begin
+            for (int bit_index = 0; bit_index < 16; bit_index++) begin
+                sent_before     = bit_index == 0 ? last_sent : word_out[bit_index - 1];
+                expected_before = bit_index == 0 ? last_expected : reference_word[bit_index - 1];
+                if ((word_out[bit_index] ^ sent_before) !== (reference_word[bit_index] ^ expected_before)) begin
+                    if (reference_lower && bit_index == 0)
+                        decoded_first++;
+                    else
+                        decoded_other++;
+                end
             end
+        end else if (comparing && mismatch != '0) begin
+            decoded_first += int'(reference_lower && mismatch[0]);
+            decoded_other += $countones(mismatch) - int'(reference_lower && mismatch[0]);
         end
         last_sent     = word_out[15];
         last_expected = reference_word[15];
