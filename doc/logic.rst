@@ -67,7 +67,7 @@ Code   State      Action
 
 Each loop searches its code twice, once with the comparator inputs straight and once with them swapped and the decision inverted. A decision of 1 means that the target lies above the code under test (pad resistance above 50 ohm, or duty below 50 %). Each search first tests the two ends of the range and then one bit a step from the top, and its trip code is the first code whose decision is 0. The loop loads the mean of the two trip codes rounded down, because each trip code lies up to one code past its crossing, so the comparator offset cancels and the result lies within one code of the crossing.
 
-The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. The result takes two cycles after the last decision. The sum and the difference of the two trip codes are registered in the first, and the separation compare and the choice between the mean and the fallback are made in the second. The step count is compared with TIMEOUT every cycle into a register, which the search reads only at a decision, at least one cycle after the count last changed. No cycle therefore holds more than one add or compare of 8 or 9 bits between registers, which DR-20 asks of the slow corner (sky130_fd_sc_hd, ss_100C_1v60, 4 ns, 5 % derate). The parameters of both loops are given in the table below.
+The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. The result takes two cycles after the last decision. The mean and the difference of the two trip codes are registered in the first, and the separation compare and the choice between the mean and the fallback are made in the second. The step count is compared with TIMEOUT every cycle into a register, which the search reads only at a decision, at least one cycle after the count last changed. No path from a register to a register then holds more than one add or compare of at most 8 bits and its carry, as DR-20 asks for the slow corner (sky130_fd_sc_hd, ss_100C_1v60, 4 ns with a 5 % derate). The flow's timing rows were not run for this change. The parameters of both loops are given in the table below.
 
 ===========  ====  ========  ==========  =============  ======================================================
 Loop         Bits  Fallback  Separation  SETTLE_CYCLES  Reason of the separation limit
@@ -135,9 +135,9 @@ Both rows hold on the model, the termination within 45.70 to 54.00 ohm and the d
 
 The logic bench (``make logic``) brings the whole top up through its register port on decision tables of the model of the analog side, and checks every register and code against the table's expected code. The model gives the pad resistance against code from the driver bench's figures at tt (67.0 ohm at code 0 and 37.4 ohm at code 31), the sheet factor of res_high_po at each corner and a body coefficient of 5.4e-4 per K. The model's replica carries 100 uA into 85 times the pad leg against 85 times 50 ohm, which makes one step 8.0 to 8.5 mV near 50 ohm. The transistor replica carries 1.2 times the reference through its switch stacks, and gives 8.5 to 9.2 mV (termination bench). The corrector's duty moves 0.144, 0.173 and 0.120 % a code at tt, ss and ff (the mean step from code 0 to code 255), and the detector gives 8 mV per 1 % of duty. Both comparators get an offset as a parameter. The corrector's duty drifts by -0.0083 % per K before correction, 7 steps at ss over the temperature range, as the transistor loop found at 55 % input (DR-26).
 
-The comparators are clocked on the rising edge of the logic clock and settle as the transistor circuits do. A code or swap change reaches the analog side 0.5 ns after its edge, and the comparator input then follows it through one pole, 3.7 ns for the replica and 17.8 ns for the detector, which brings a change from code 0 to code 255 to a quarter code in 123.5 ns. Each comparator decides on its input at its edge, and the decision appears 3.5 ns later, so it reaches the synchroniser's first stage at the next edge. A loop that waited less than section 4.2 gives decides on an input still settling. The bench refuses any table whose comparator inputs, once settled, do not give the table's own decisions.
+The comparators are clocked on the rising edge of the logic clock and settle as the transistor circuits do. A code or swap change reaches the analog side 0.5 ns after its edge, and the comparator input then follows it through one pole, 3.7 ns for the replica and 17.8 ns for the detector, which brings a change from code 0 to code 255 to a quarter code in 123.5 ns. Each comparator decides on its input at its edge, and the decision appears 3.5 ns later, so it reaches the synchroniser's first stage at the next edge. A loop that waited less than section 4.2 gives decides on an input still settling, and the project's tests require the bench to fail with the termination loop at 4 cycles (case ss at 105 C) and the corrector at 16 cycles (case duty after a full step). The bench refuses any table whose comparator inputs, once settled, do not give the table's own decisions.
 
-The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 25 cases, 690 checks, 0 failures, 49.2 CPU s).
+The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 26 cases, 711 checks, 0 failures, 38.4 CPU s).
 
 ======  =============  ==============  ============  =============
 Corner  TERM at -40 C  TERM at 105 C   DCC at -40 C  DCC at 105 C
@@ -161,6 +161,8 @@ range                           resistors 20 % high at ss and 105 C, so no code 
 time-out                        TIMEOUT = 3                                         15      128       yes
 duty beyond range               10 % input and 10 % buffer error, past the          14      128       yes
                                 corrector's 18.4 % at tt
+duty after a full step          -0.5 % input error, so the crossing lies 3.5 codes  14      132       no
+                                above code 128, the probe that follows code 255
 tracking                        ss, calibrated at -40 C, then 105 C and back,       19, 24  128       no
                                 TERM 24 at 105 C
 override held                   TERM 7 and DCC 200 under override for 4 us, then    14      128       no
@@ -184,7 +186,7 @@ A precoder that drops its carry across the word boundary is a planted fault of t
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 309 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 366 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~

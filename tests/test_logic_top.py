@@ -213,8 +213,8 @@ MUTATIONS = {
         "sequencer"),
     "track_in_tap_load": (
         "sequencer.sv",
-        "    assign term_track = state == DATA;",
-        "    assign term_track = state == DATA || state == TAP_LOAD;",
+        "    assign track = state == DATA;",
+        "    assign track = state == DATA || state == TAP_LOAD;",
         "sequencer"),
     "tap_reset_missing": (
         "cotbin_logic.sv",

@@ -14,4 +14,4 @@ The first logic bench with the clocked comparators, a rest of 256 tracking perio
 3 Fix
 -----
 
-The rest is 32 periods, and the four tracking cases at the largest accepted offset go from one temperature end to the other only, while the tracking case without offset still goes there and back. The offset is found by bisection. The bench then took 49.2 CPU s for 25 cases. The waits of each tracking leg are worked out from the table's true code, two periods a code and four more, with the rest added on the way down.
+The rest is 32 periods, and the four tracking cases at the largest accepted offset go from one temperature end to the other only, while the tracking case without offset still goes there and back. The offset is found by bisection. The bench then took 49.2 CPU s for 25 cases, and 59.2 s once a 26th case was added. The testbench's own reference of the lane source and its duo-binary decoding then worked bit by bit in loops, and doing both a whole word at a time brought the 26 cases to 38.4 CPU s. The waits of each tracking leg are worked out from the table's true code, two periods a code and four more, with the rest added on the way down.
