@@ -47,7 +47,7 @@ Writing start or insert_error as 1 gives a one-cycle pulse, and both read 0. TER
 3 Bring-up
 ----------
 
-The sequencer runs the states below in order. Reset, or enable low, returns it to IDLE. A start in any later state recalibrates from the beginning.
+The sequencer runs the states below in order. Reset, or enable low, returns it to IDLE. A start in any later state recalibrates from the beginning. A start and enable low also abort a search in progress (section 4.3).
 
 =====  =========  ======================================================================
 Code   State      Action
@@ -106,7 +106,7 @@ Tracking is frozen while override is set, because the replica and the detector t
 4.4 Dead band
 ~~~~~~~~~~~~~
 
-With an offset, tracking rests where the straight and the swapped decision disagree, up to the offset away from the crossing. The largest offset that each separation limit accepts, and the residual that tracking leaves after the model's table changes from one temperature end to the other, are given in the table below for a positive offset (the negative offset gives the same codes). The figures come from the model of the analog side, printed by the logic bench of section 5.1, with the corrector at 55 % input and a duty drift of 7 steps of 0.173 % over -40 to 105 C at every corner, as the transistor loop found at ss.
+With an offset, tracking rests where the straight and the swapped decision disagree, up to the offset away from the crossing. The largest offset that each separation limit accepts, and the residual that tracking leaves after the model's table changes from one temperature end to the other, are given in the table below for a positive offset (the negative offset gives the same codes). The figures come from the model of the analog side with no circuit simulated, and ``signoff sim signoff/cotbin.toml logic`` prints their worst cases with the run of section 5.1. The corrector runs at 55 % input with a duty drift of 7 steps of 0.173 % over -40 to 105 C at every corner, as the transistor loop found at ss.
 
 ===========  ======  ==============  ===============  ===========  =========  =========  =============
 Loop         Corner  From, to (C)    Largest offset   Calibrated   At rest    True code  Residual
@@ -137,7 +137,7 @@ The logic bench (``make logic``) brings the whole top up through its register po
 
 The comparators are clocked on the rising edge of the logic clock and settle as the transistor circuits do. A code or swap change reaches the analog side 0.5 ns after its edge, and the comparator input then follows it through one pole, 3.7 ns for the replica and 17.8 ns for the detector, which brings a change from code 0 to code 255 to a quarter code in 123.5 ns. Each comparator decides on its input at its edge, and the decision appears 3.5 ns later, so it reaches the synchroniser's first stage at the next edge. A loop that waited less than section 4.2 gives decides on an input still settling, and the project's tests require the bench to fail with the termination loop at 4 cycles (case ss at 105 C) and the corrector at 16 cycles (case duty after a full step). The bench refuses any table whose comparator inputs, once settled, do not give the table's own decisions.
 
-The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 26 cases, 711 checks, 0 failures, 38.4 CPU s).
+The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 26 cases, 711 checks, 0 failures, 41.3 CPU s).
 
 ======  =============  ==============  ============  =============
 Corner  TERM at -40 C  TERM at 105 C   DCC at -40 C  DCC at 105 C
