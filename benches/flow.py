@@ -2,7 +2,6 @@
 # flow.py    Stock OpenROAD flow on the logic: routing and slack
 # ------------------------------------------------------------------------------
 
-import argparse
 import json
 import os
 import re
@@ -235,20 +234,17 @@ def keep_reports(work, folder):
         shutil.copy(reports / f"6_final_{corner}.rpt", Path(folder) / f"6_final_{corner}.rpt")
 
 
-def measure(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m benches.flow")
-    parser.add_argument("--finished", action="store_true",
-                        help="read the reports of the last flow run under build/flow instead of running it")
-    options = parser.parse_args(arguments)
-
+def measure():
+    """Run the flow from a clean work folder and read every figure from that run."""
     start, wall = cpu_seconds(), time.monotonic()
-    if options.finished:
-        print(f"flow: reading the finished run in {WORK_DIR}, not running the flow", file=sys.stderr)
-    else:
-        subprocess.run(["sh", str(SCRIPT)], cwd=ROOT, check=True)
 
-    figures = {"finished_run": int(options.finished)}
-    figures |= figures_of(WORK_DIR)
+    # run.sh empties its work folder too, but FLOW_WORK could point it
+    # elsewhere, so the bench names the folder and empties it itself.
+    if WORK_DIR.exists():
+        shutil.rmtree(WORK_DIR)
+    subprocess.run(["sh", str(SCRIPT)], cwd=ROOT, check=True, env=os.environ | {"FLOW_WORK": str(WORK_DIR)})
+
+    figures = figures_of(WORK_DIR)
     if "SIGNOFF_DIR" in os.environ:
         keep_reports(WORK_DIR, os.environ["SIGNOFF_DIR"])
     figures["wall_seconds"] = round(time.monotonic() - wall, 1)
@@ -257,5 +253,6 @@ def measure(arguments=None):
 
 
 if __name__ == "__main__":
-    sys.exit(report("flow", lambda: measure(sys.argv[1:]),
-                    (FlowBenchError, OSError, ValueError, subprocess.SubprocessError)))
+    if sys.argv[1:]:
+        sys.exit(f"flow: the bench takes no arguments and always runs the flow, not {' '.join(sys.argv[1:])}")
+    sys.exit(report("flow", measure, (FlowBenchError, OSError, ValueError, subprocess.SubprocessError)))

@@ -90,4 +90,4 @@ The repair also left two small misses at the slow corner, besides the three kind
 4 Running
 ---------
 
-``make flow`` runs the bench through ``signoff sim``. The bench runs ``flow/run.sh`` and prints the figures above, each read from the flow's own outputs: the final path report of each corner (written at the end of the flow, one file a corner, each path tagged with its corner), the detailed router's log, the final constraints for the derate and the final metrics for the cell count and the core area. ``python -m benches.flow --finished`` reads the reports of the last run under ``build/flow/`` without running the flow again and prints ``finished_run = 1``. A missing report, figure or line, a path of the other corner, or a slack whose sign disagrees with its verdict stops the bench.
+``make flow`` runs the bench through ``signoff sim``. The bench runs ``flow/run.sh`` and prints the figures above, each read from the flow's own outputs: the final path report of each corner (written at the end of the flow, one file a corner, each path tagged with its corner), the detailed router's log, the final constraints for the derate and the final metrics for the cell count and the core area. The bench empties ``build/flow/`` and runs the flow there every time, so no figure of an earlier run can be printed, and it refuses any argument. A missing report, figure or line, a path of the other corner, or a slack whose sign disagrees with its verdict stops the bench.

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import json
+import subprocess
+import sys
 
 import pytest
 
@@ -168,16 +170,21 @@ def test_size_with_a_missing_or_wrong_metric_fails(changes, message):
         flow.design_size(size_metrics(**changes))
 
 
-def test_finished_run_read_whole(tmp_path):
-    reports, logs, results = (tmp_path / part / flow.STAGE for part in ("reports", "logs", "results"))
+def write_run(work, setup_slow=0.31):
+    """The outputs of one complete flow run under work."""
+    reports, logs, results = (work / part / flow.STAGE for part in ("reports", "logs", "results"))
     for folder in (reports, logs, results):
         folder.mkdir(parents=True)
-    (reports / "6_final_slow.rpt").write_text(corner_report("slow", 0.31, 0.12))
+    (reports / "6_final_slow.rpt").write_text(corner_report("slow", setup_slow, 0.12))
     (reports / "6_final_fast.rpt").write_text(corner_report("fast", 2.2, 0.05))
     (logs / flow.ROUTE_LOG).write_text(route_log(8, 0) + "CPU time: user 100.5 sys 2.5 (99%).\n")
     (logs / flow.METRICS).write_text(json.dumps(size_metrics()))
     (results / flow.FINAL_SDC).write_text(SDC)
+    return reports
 
+
+def test_run_read_whole(tmp_path):
+    reports = write_run(tmp_path)
     figures = flow.figures_of(tmp_path)
     assert figures["route_violations"] == 0
     assert figures["setup_slack_slow_ns"] == 0.31 and figures["hold_slack_slow_ns"] == 0.12
@@ -188,3 +195,46 @@ def test_finished_run_read_whole(tmp_path):
     (reports / "6_final_fast.rpt").unlink()
     with pytest.raises(flow.FlowBenchError, match="missing .*6_final_fast.rpt"):
         flow.figures_of(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# The bench always runs the flow
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def earlier_run(tmp_path, monkeypatch):
+    """A work folder that holds a complete earlier run, and a flow script that must not be started for real."""
+    work = tmp_path / "work"
+    write_run(work, setup_slow=-9.0)
+    monkeypatch.setattr(flow, "WORK_DIR", work)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    return work
+
+
+def test_bench_reads_the_run_it_started(earlier_run, monkeypatch):
+    started = []
+
+    def run(command, cwd, check, env):
+        assert command == ["sh", str(flow.SCRIPT)] and check
+        assert env["FLOW_WORK"] == str(earlier_run) and not earlier_run.exists()
+        started.append(command)
+        write_run(earlier_run, setup_slow=0.5)
+
+    monkeypatch.setattr(flow.subprocess, "run", run)
+    figures = flow.measure()
+    assert len(started) == 1
+    assert figures["setup_slack_slow_ns"] == 0.5
+    assert "finished_run" not in figures
+
+
+def test_bench_never_falls_back_on_an_earlier_run(earlier_run, monkeypatch):
+    monkeypatch.setattr(flow.subprocess, "run", lambda command, cwd, check, env: None)
+    with pytest.raises(flow.FlowBenchError, match="missing"):
+        flow.measure()
+
+
+def test_bench_refuses_arguments():
+    ran = subprocess.run([sys.executable, "-m", "benches.flow", "--finished"], cwd=flow.ROOT,
+                         capture_output=True, text=True, timeout=60)
+    assert ran.returncode != 0
+    assert "takes no arguments" in ran.stderr and ran.stdout == ""
