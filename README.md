@@ -127,14 +127,26 @@ The figures below are committed with their generators, and `make figures` draws 
 
 ## 4 Use
 
-The sign-off tool `signoff` must be installed (it is on the project's machines). The project needs it: only a `signoff run` whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. The two commands below set up and run the lane at the typical corner, and pass the tests, on a fresh machine with ngspice, Icarus Verilog, Yosys and the SKY130 kit under `$PDK_ROOT`.
+The tools below must be on the machine before anything is built, and CI installs none of them.
+
+| Tool | Used for |
+|---|---|
+| ngspice | every transistor bench |
+| Icarus Verilog (`iverilog`, `vvp`) | the logic bench, the calibration testbenches and the lane's words |
+| Yosys with its slang front end | the synthesis checks of the tests and the flow's synthesis |
+| OpenROAD and the OpenROAD flow's make tree under `$FLOW_HOME` | the flow bench (`flow/run.sh`) |
+| KLayout | the flow's final GDS |
+| `signoff` | every bench run and the sign-off |
+| the SKY130 kit under `$PDK_ROOT` | device models, and the sky130_fd_sc_hd library for the flow |
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the pending list. `.ci/run` installs the Debian packages it lists (make, python3, python3-venv, git and patch) when they are missing, and `make build` installs the Python packages of `requirements.txt` into `build/venv`. `.ci/run` then checks that every tool of the table is present, and stops with a message naming the first one that is missing before `make test` starts. The two commands below set up and run the lane at the typical corner, and pass the tests.
 
 ```
 make lane            # CORNER=ss or CORNER=ff for the other corners
 make test
 ```
 
-`make build` makes the Python environment, the fitted cable and the logic. `make flow` runs the logic through the stock OpenROAD flow, `make datasheet` writes `doc/datasheet.md` from the last sign-off run, and `make results` the results table of section 2. `make budget` runs the eye budget (block simulations and the model) and `make driver` the driver bench, each at one corner (`CORNER=ss`). `make logic` runs the logic bench and the reset test of the logic top, which is described in the document on the logic (`doc/logic.rst`). `make crossed` runs each block's shortest bench at the crossed corners of the specification's ranges (`signoff/crossed.toml`, described in the document on crossed corners, `doc/crossed_corners.rst`), which CI never runs. `make test` runs the project's own tests and then `signoff run signoff/cotbin.toml`. CI runs `.ci/run`, which installs what it uses, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
+`make build` makes the Python environment, the fitted cable and the logic. `make flow` runs the logic through the stock OpenROAD flow, `make datasheet` writes `doc/datasheet.md` from the last sign-off run, and `make results` the results table of section 2. `make budget` runs the eye budget (block simulations and the model) and `make driver` the driver bench, each at one corner (`CORNER=ss`). `make logic` runs the logic bench and the reset test of the logic top, which is described in the document on the logic (`doc/logic.rst`). `make crossed` runs each block's shortest bench at the crossed corners of the specification's ranges (`signoff/crossed.toml`, described in the document on crossed corners, `doc/crossed_corners.rst`), which CI never runs. `make test` runs the project's own tests and then `signoff run signoff/cotbin.toml`. CI runs `.ci/run`, which checks the tools, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
 
 ## 5 Tree
 
