@@ -37,11 +37,11 @@ START_SETTLE_S  = 2e-9                    # from each code's own operating point
 CODE_PERIODS    = 1
 START_LEVEL_V   = 0.4                     # below vdd, about the clock's mean on either side
 
-LOGIC_PERIOD_S  = 4e-9                    # the logic's 250 MHz clock, which also clocks the comparator
+LOGIC_PERIOD_S  = shared.CLOCK_PERIOD_NS * 1e-9   # also clocks the comparator
 LOGIC_EDGE_S    = 100e-12
 LOGIC_OHM       = 100.0
-CHANGE_S        = 0.5e-9                  # code after the logic edge, as its flip-flops give it
-READ_BEFORE_S   = 0.2e-9                  # q read this long before the sampling edge
+CHANGE_S        = shared.LAUNCH_NS * 1e-9
+READ_BEFORE_S   = 0.2e-9                  # q read this long before the synchroniser's sampling edge
 SAMPLE_S        = 10e-12                  # replayed clock, 50 points a period
 JUMP_S          = 20e-12
 HARMONICS       = 10                      # up to 20 GHz
@@ -55,10 +55,12 @@ LOAD_HZ         = 2e9
 QUARTER_STEP    = 0.25
 PHASES_DEFAULT  = 1
 RIPPLE_PERIODS  = 4
+SETTLE_RUN      = 48                      # logic periods, 1.5 times the slowest settling seen (ss, 105 C)
 FINAL_PERIODS   = 8                       # one logic period at the end of the settling run
 
 SOURCE          = "schematic"
-RTL_DIR         = ROOT / "rtl"
+RTL_DIR         = shared.RTL_DIR
+LOOP_FILE       = "dcc_loop.sv"
 LOGIC_SOURCES   = shared.LOGIC_SOURCES
 BENCH_TOP       = "corrector_tb"
 UNFILLED        = 0xF
@@ -94,23 +96,22 @@ def code_ports(text):
 
 
 def loop_parameters(text):
-    """Width, fallback code and settle cycles of the duty loop from dcc_loop.sv."""
+    """Width and fallback code of the duty loop from dcc_loop.sv."""
     found = {}
     for name, pattern in (("width", r"\.N\s*\(\s*(\d+)\s*\)"),
-                          ("fallback", r"parameter\s+int\s+FALLBACK\s*=\s*(\d+)"),
-                          ("settle", r"parameter\s+int\s+SETTLE_CYCLES\s*=\s*(\d+)")):
+                          ("fallback", r"parameter\s+int\s+FALLBACK\s*=\s*(\d+)")):
         matches = re.findall(pattern, text)
         if len(matches) != 1:
             raise CorrectorBenchError(f"dcc_loop.sv gives {len(matches)} values of its {name}, not one")
         found[name] = int(matches[0])
-    if found["settle"] < 1:
-        raise CorrectorBenchError("dcc_loop.sv settles for no cycle")
     return found
 
 
-def design():
+def design(rtl_dir=RTL_DIR):
+    """The loop's width, fallback code and wait, checked against the cell."""
     ports = code_ports(DCC_CELL.read_text())
-    loop = loop_parameters((RTL_DIR / "dcc_loop.sv").read_text())
+    loop = loop_parameters((Path(rtl_dir) / LOOP_FILE).read_text())
+    loop["wait"] = shared.loop_wait(LOOP_FILE, rtl_dir)
     if len(ports) != CODE_BITS or loop["width"] != CODE_BITS:
         raise CorrectorBenchError(f"the code is {CODE_BITS} bits in clock_duty, {len(ports)} at the dcc cell "
                                   f"and {loop['width']} in dcc_loop")
@@ -149,31 +150,12 @@ def phase_count():
 # ------------------------------------------------------------------------------
 
 def search_path(trip, codes=CODES):
-    """Codes that one search reads when every code below trip decides 1."""
-    top, probe = codes - 1, codes // 2
-    path = [0, top]
-    if trip == 0 or trip >= codes:
-        return path[:1] if trip == 0 else path
-    code = probe
-    while probe:
-        path.append(code)
-        kept = code if code < trip else code & ~probe
-        probe >>= 1
-        code = kept | probe
-    return path
+    return shared.search_path(trip, codes)
 
 
 def previous_code(code, swap, fallback, last_straight, codes=CODES):
     """Code held before this one on a search path, so the detector starts from it."""
-    top = codes - 1
-    if code == 0:
-        return fallback if swap == 0 else last_straight
-    if code == top:
-        return 0
-    if code == codes // 2:
-        return top
-    probe = code & -code
-    return (code & ~(3 * probe)) | (2 * probe)
+    return shared.previous_code(code, swap, fallback, last_straight, codes)
 
 
 def crossing_estimate(duties, codes=CODES):
@@ -368,6 +350,11 @@ def sin_vector(amplitude, phase_deg, harmonic):
     return f"[ 0 {amplitude:.8f} {harmonic / PERIOD_S:.6e} 0 0 {phase_deg:.6f} ]"
 
 
+def read_time(first_edge, wait_cycles):
+    """When q is read: just before the edge at which the synchroniser samples it after the wait."""
+    return first_edge + wait_cycles * LOGIC_PERIOD_S - READ_BEFORE_S
+
+
 def decision_start(phase_s):
     """First logic edge, and the time at which the new code reaches the detector."""
     start = 1.5e-9
@@ -379,7 +366,7 @@ def echo_parts(name, vector):
             f"let part = imag({vector})", f"echo {name}_imag = $&part"]
 
 
-def decision_deck(corner, entries, waves, settle_cycles, phase_s, extra=()):
+def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=()):
     """One transient for each entry, each from the previous code's settled mean.
 
     extra holds (name, from_code, to_code, clock_on, cycles) runs for the
@@ -387,7 +374,7 @@ def decision_deck(corner, entries, waves, settle_cycles, phase_s, extra=()):
     """
     vdd = corner["vdd"]
     first_edge, start = decision_start(phase_s)
-    runs = [(f"entry{index}", entry.previous, entry.code, entry.swap, True, settle_cycles)
+    runs = [(f"entry{index}", entry.previous, entry.code, entry.swap, True, wait_cycles)
             for index, entry in enumerate(entries)]
     runs += [(name, before, after, 0, clock_on, cycles) for name, before, after, clock_on, cycles in extra]
 
@@ -538,7 +525,8 @@ def ripple_pct(time, detp, detn, stop_s, gain_v_per_pct, periods=RIPPLE_PERIODS)
     if gain_v_per_pct <= 0:
         raise MeasureError("the detector gain is not positive")
     start = stop_s - periods * PERIOD_S
-    if time[0] > start or time[-1] < stop_s:
+    # The deck writes its stop time to seven digits, which can land a rounding below stop_s.
+    if time[0] > start or time[-1] < stop_s * (1 - 1e-6):
         raise MeasureError("the ripple run is shorter than its window")
     grid = np.linspace(start, stop_s, periods * 100 + 1)
     difference = np.interp(grid, time, detp - detn)
@@ -757,18 +745,19 @@ class Bench:
 
     def decide(self, table, entries, phase_s, detector=False):
         extra = []
+        wait = self.loop["wait"].cycles
         if detector:
             nearest = min(self.waves, key=lambda code: abs(code - self.estimate))
-            extra = [("settle", 0, CODES - 1, False, 3 * self.loop["settle"]),
-                     ("ripple", nearest, nearest, False, self.loop["settle"])]
+            extra = [("settle", 0, CODES - 1, False, SETTLE_RUN),
+                     ("ripple", nearest, nearest, False, wait)]
         name = f"decisions{self.decision_runs}"
         self.decision_runs += 1
         outputs = [f"entry{index}.txt" for index in range(len(entries))] + [f"{run[0]}.txt" for run in extra]
-        values = run_deck(self.folder, name, decision_deck(self.corner, entries, self.waves, self.loop["settle"],
-                                                           phase_s, extra), outputs)
+        values = run_deck(self.folder, name, decision_deck(self.corner, entries, self.waves, wait, phase_s, extra),
+                          outputs)
         self.check_devices(values)
         first_edge, start = decision_start(phase_s)
-        read_s = first_edge + self.loop["settle"] * LOGIC_PERIOD_S - READ_BEFORE_S
+        read_s = read_time(first_edge, wait)
         for index, entry in enumerate(entries):
             data = read_wrdata(self.folder / f"entry{index}.txt")
             table.add(entry.code, entry.swap, entry.previous,
@@ -797,10 +786,14 @@ class Bench:
         data = read_wrdata(self.folder / "ripple.txt")
         ripple = ripple_pct(data["time"], data["v(detp)"], data["v(detn)"], first_edge + cycles * LOGIC_PERIOD_S,
                             gain)
+        wait = self.loop["wait"]
         self.detector = {"detector_tau1_ns": round(first * 1e9, 3),
                          "detector_tau2_ns": round(second * 1e9, 3),
                          "detector_tau12_ns": round(cross * 1e9, 3),
                          "detector_settle_ns": round(settle * 1e9, 2),
+                         "wait_cycles": wait.cycles,
+                         "wait_ns": wait.ns,
+                         "detector_margin_ns": round(wait.margin_ns(settle * 1e9), 2),
                          "detector_ripple_pct": round(ripple, 4),
                          "detector_gain_mv_per_pct": round(gain * 1e3, 3),
                          "detector_load_ohm": round(1 / load.real, 0) if load.real > 0 else 0.0,
@@ -885,5 +878,5 @@ def measure():
 
 
 if __name__ == "__main__":
-    sys.exit(report("corrector", measure, (CorrectorBenchError, MeasureError, OSError, ValueError,
+    sys.exit(report("corrector", measure, (CorrectorBenchError, MeasureError, shared.WaitError, OSError, ValueError,
                                            subprocess.SubprocessError)))

@@ -148,6 +148,15 @@ def copy_rtl(work):
     return copy
 
 
+def set_parameter(path, name, value):
+    """Give the one `parameter int name` of a source the default value, written as given."""
+    text = path.read_text()
+    pattern = rf"(\bparameter\s+int\s+{name}\s*=\s*)\d+"
+    if len(re.findall(pattern, text)) != 1:
+        raise AssertionError(f"{path.name} does not declare {name} once")
+    path.write_text(re.sub(pattern, lambda found: found.group(1) + value, text))
+
+
 def edit(path, old, new):
     """Replace old, which must occur exactly once in the file, by new."""
     text = path.read_text()

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from benches import corrector as bench
+from tests.rtl_checks import copy_rtl, set_parameter
 from measure.waveforms import MeasureError
 
 CODES = bench.CODES
@@ -39,11 +40,19 @@ def test_code_ports_with_a_gap_fail():
 def test_loop_parameters_read_once():
     text = ("parameter int FALLBACK = 64,\nparameter int SETTLE_CYCLES = 32\n"
             "cal_search #(.N (8), .FALLBACK (FALLBACK))")
-    assert bench.loop_parameters(text) == {"width": 8, "fallback": 64, "settle": 32}
+    assert bench.loop_parameters(text) == {"width": 8, "fallback": 64}
     with pytest.raises(bench.CorrectorBenchError):
-        bench.loop_parameters(text.replace("SETTLE_CYCLES = 32", "SETTLE_CYCLE = 32"))
+        bench.loop_parameters(text.replace("FALLBACK = 64", "FALLBACKS = 64"))
     with pytest.raises(bench.CorrectorBenchError):
         bench.loop_parameters(text + "\n.N (7)")
+
+
+def test_design_takes_the_wait_from_the_logic(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    set_parameter(rtl / "dcc_loop.sv", "SETTLE_CYCLES", "40")
+    wait = bench.design(rtl)["wait"]
+    assert (wait.cycles, wait.ns) == (38, 152.0)
+    assert bench.read_time(1e-9, wait.cycles) == pytest.approx(1e-9 + 38 * 4e-9 - bench.READ_BEFORE_S)
 
 
 def test_point_from_the_environment(monkeypatch):
@@ -181,6 +190,14 @@ def test_ripple_known_amplitude():
         bench.ripple_pct(time, 1.4 + ripple, 1.4 - ripple, 30e-9, gain)
 
 
+@pytest.mark.parametrize("wait", range(1, 61))
+def test_ripple_run_ends_where_the_deck_stops_it(wait):
+    first_edge, _ = bench.decision_start(0.0)
+    stop = first_edge + wait * bench.LOGIC_PERIOD_S
+    time = np.linspace(0, float(f"{stop:.6e}"), 4001)
+    assert bench.ripple_pct(time, 1.4 + 0 * time, 1.4 + 0 * time, stop, 8e-3) == 0.0
+
+
 def test_settle_time_known_exponential():
     tau, final, band, start = 10e-9, 0.1, 0.1e-3, 1.5e-9
     time = np.linspace(0, 200e-9, 200001)
@@ -262,7 +279,11 @@ def test_parse_logic_garbled_fails(lines):
 # Testbench on tables with a known answer
 # ------------------------------------------------------------------------------
 
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+@pytest.fixture
+def icarus():
+    """A test that cannot run the testbench fails."""
+    missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
+    assert not missing, f"{', '.join(missing)} is not installed"
 
 
 CROSSING = CODES // 2 + 6
@@ -287,8 +308,7 @@ def test_table_marks_unfilled_and_conflicting_entries():
         table.text("tt", 27, 50)
 
 
-@needs_icarus
-def test_logic_on_a_full_table(tmp_path):
+def test_logic_on_a_full_table(tmp_path, icarus):
     path = tmp_path / "table.mem"
     path.write_text(table_with_crossing(CROSSING, 1).text("tt", 27, 50))
     found = bench.run_logic(tmp_path, path)
@@ -298,15 +318,13 @@ def test_logic_on_a_full_table(tmp_path):
     assert found["reads"][0] == (0, 0, CODES // 2)
 
 
-@needs_icarus
-def test_logic_stops_on_an_unfilled_entry(tmp_path):
+def test_logic_stops_on_an_unfilled_entry(tmp_path, icarus):
     path = tmp_path / "table.mem"
     path.write_text(table_with_crossing(CROSSING, 1, fill=[0, CODES - 1, CODES // 2]).text("tt", 27, 50))
     assert bench.run_logic(tmp_path, path) == {"missing": (CODES // 2 + CODES // 4, 0, CODES // 2)}
 
 
-@needs_icarus
-def test_logic_rejects_a_garbled_table(tmp_path):
+def test_logic_rejects_a_garbled_table(tmp_path, icarus):
     path = tmp_path / "table.mem"
     text = table_with_crossing(CROSSING, 1).text("tt", 27, 50).splitlines()
     text[10] = "3 0 0"
