@@ -161,6 +161,7 @@ class Tables:
     sweep: object
     term_unsettled: int
     duty_bench: object
+    term_trip: int
 
 
 def subfolder(corner, name):
@@ -172,13 +173,9 @@ def subfolder(corner, name):
 def termination_decisions(corner):
     """Pad sweep and comparator decisions of the termination at the corner's temperature."""
     corner = subfolder(corner, "termination")
-    folder, temps = corner["folder"], (corner["temp"],)
-    name = termination.label(corner["temp"])
-    pads = termination.run_deck(folder, "termination_pads", termination.deck(corner, temps, pads=True),
-                                [f"sweep_{name}.txt"])
-    decisions = termination.run_deck(folder, "termination_decisions", termination.deck(corner, temps, pads=False),
-                                     [f"decisions_{name}.txt"])
-    return termination.read_point(folder, corner, corner["temp"], pads, decisions)
+    point = termination.run_point(corner, (corner["temp"],))
+    table, trip = termination.calibration_table(corner["corner"], point, corner["temp"])
+    return point.sweeps[corner["temp"]], table, point.unsettled, trip
 
 
 def duty_decisions(corner):
@@ -192,11 +189,11 @@ def duty_decisions(corner):
 
 
 def tables(corner):
-    sweep, term_table, unsettled = termination_decisions(corner)
+    sweep, term_table, unsettled, trip = termination_decisions(corner)
     bench = duty_decisions(corner)
     term_text = termination.table_text(term_table)
     duty_text = bench.table.text(corner["corner"], corner["temp"], DUTY_IN_PCT)
-    return Tables(term_text, duty_text, bench.table, sweep, unsettled, bench)
+    return Tables(term_text, duty_text, bench.table, sweep, unsettled, bench, trip)
 
 
 # ------------------------------------------------------------------------------
@@ -217,7 +214,10 @@ def run_logic(folder, found, taps=None, rtl_dir=RTL_DIR):
     (folder / f"{BENCH_TOP}_{'taps' if taps else 'codes'}.log").write_text("\n".join(lines) + "\n")
     dump = parse_dump(lines)
 
-    # every duty decision read must have been simulated from the code held before it
+    # every decision read must have been simulated from the code held before it
+    if dump.trips["term"][0] != found.term_trip:
+        raise BringupError(f"the termination's straight search ended at trip code {dump.trips['term'][0]}, and "
+                           f"the swapped search's first decision was taken after the end of trip {found.term_trip}")
     for loop, step, code, swap, _, *prior in dump.trace:
         if loop == "duty" and not found.duty_table.has(code, swap, prior[0]):
             raise BringupError(f"duty step {step} read code {code}, swap {swap} after code {prior[0]}, "

@@ -28,23 +28,28 @@ CODES          = calibration.TERM_CODES
 TEMPERATURES   = calibration.TEMPERATURES
 PIN_V          = 0.45            # pads pinned this far below vdd, about the operating common mode
 PIN_STEP_V     = 0.02
-CLOCK_S        = 4e-9            # logic clock, 250 MHz
+CLOCK_S        = shared.CLOCK_PERIOD_NS * 1e-9
 CLOCK_EDGE_S   = 100e-12
 CLOCK_OHM      = 100.0
-FIRST_EDGE_S   = 1e-9            # deciding edge of slot 0, later slots one clock period each
-CHANGE_S       = 0.5e-9          # code or swap change after the edge before, as the logic's flip-flops give it
-READ_S         = 3.8e-9          # q read after its deciding edge, before the next
+FIRST_EDGE_S   = 1e-9            # launch edge of each run's change
+CHANGE_S       = shared.LAUNCH_NS * 1e-9
+READ_BEFORE_S  = 0.2e-9          # q read this long before the synchroniser's sampling edge
 LINE_RAMP_S    = 200e-12         # select ramp, each thermometer line moves in a fifth of it
 SWAP_RAMP_S    = 100e-12
 MAX_STEP_S     = 1e-9
+SETTLE_STEP_S  = 50e-12          # ceiling of the settling runs
+SETTLE_RUN     = 12              # logic periods, over 12 time constants of the replica node
+FINAL_S        = 4e-9            # end of a settling run, whose mean is its final value
+SETTLE_STEPS   = {"rise": (0, CODES - 1), "fall": (CODES - 1, CODES // 2)}   # range-end check, first probe
 STEP_WINDOW    = 1               # codes either side of the crossing step
-SAME_DEVICES_V = 20e-6            # largest difference of the replica between the two decks
+SAME_DEVICES_V = 20e-6           # largest difference of the replica between the two decks
 BIAS_LINE_V    = 1.1             # about what bias_gen gives
 CHECK_RELTOL   = 1e-6            # for that comparison
 RELTOL         = 1e-3            # ngspice's default
 SETTLED        = (0.1, 0.9)      # share of vdd that q must be beyond to count as settled
 
 RTL_DIR        = words.RTL_DIR
+LOOP_FILE      = "term_cal.sv"
 LOGIC_SOURCES  = shared.LOGIC_SOURCES
 BENCH_TOP      = "termination_tb"
 LOGIC_NAMES    = ("term_code", "term_fail", "trip_straight", "trip_swapped", "term_code_tracked")
@@ -71,114 +76,121 @@ def label(temp_c):
     return f"m{-temp_c:g}" if temp_c < 0 else f"{temp_c:g}"
 
 
+def loop_design(rtl_dir=RTL_DIR):
+    """Fallback code and wait of the termination loop, read from the logic."""
+    fallback = shared.parameter(Path(rtl_dir) / LOOP_FILE, "FALLBACK")
+    if not 0 <= fallback < CODES:
+        raise TerminationBenchError(f"fallback code {fallback} is not a code")
+    return fallback, shared.loop_wait(LOOP_FILE, rtl_dir)
+
+
 # ------------------------------------------------------------------------------
-# Stimulus
+# Entries
 # ------------------------------------------------------------------------------
 
-def slots():
-    """Code and swap state of each slot: codes rising with the inputs straight, then falling swapped.
+@dataclass(frozen=True, order=True)
+class Entry:
+    """A decision at code and swap, taken after a change from the code and swap held before it."""
 
-    Each slot lasts one clock period, so a code settles for less than the
-    logic allows. The two passes run in opposite directions, so what is left
-    of each step leans one way in the straight pass and the other way in the
-    swapped one, and cancels in the mean of the trip codes.
+    code: int
+    swap: int
+    previous: int
+    previous_swap: int
+
+
+def calibration_entries(fallback):
+    """Every decision that a search can read, each after the code that the search holds before it.
+
+    The top code is read first from code 0 and, when the crossing lies at
+    the top, again as the last probe. The swapped search starts at code 0
+    from wherever the straight search ended, so that entry is taken from
+    every code a straight search can end on.
     """
-    return [(code, 0) for code in range(CODES)] + [(code, 1) for code in range(CODES - 1, -1, -1)]
+    top = CODES - 1
+    entries = [Entry(code, 0, shared.previous_code(code, 0, fallback, None, CODES), 0) for code in range(CODES)]
+    entries += [Entry(code, 1, shared.previous_code(code, 1, fallback, None, CODES), 1) for code in range(1, CODES)]
+    entries += [Entry(top, swap, top - 1, swap) for swap in (0, 1)]
+    entries += [Entry(0, 1, last, 0) for last in shared.last_codes(CODES)]
+    return entries
 
 
-def decision_times(count=None):
-    """Deciding clock edge of each slot, and the time its q is read."""
-    count = len(slots()) if count is None else count
-    edges = FIRST_EDGE_S + np.arange(count) * CLOCK_S
-    return edges, edges + READ_S
+def tracking_entries():
+    """Tracking decides straight on a code held for a microsecond, then swapped after the swap alone changes."""
+    return [Entry(code, 0, code, 0) for code in range(CODES)] + [Entry(code, 1, code, 0) for code in range(CODES)]
 
 
-def pwl(levels, ramp):
-    """PWL text of a level per slot, each change ramped from just after the edge before its own."""
-    edges, _ = decision_times(len(levels))
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        if levels[index] != levels[index - 1]:
-            start = edges[index - 1] + CHANGE_S
-            points += [(start, levels[index - 1]), (start + ramp, levels[index])]
-    return "PWL(" + " ".join(f"{time:.5e} {value:.5f}" for time, value in points) + ")"
+def search_end(decided, codes=CODES, top_again=None):
+    """Trip code and last code of cal_search on decided, where 1 means that the target lies above the code.
+
+    top_again is the decision at the top code when the last probe reads it
+    again, which can differ from the first because the code before differs.
+    """
+    top = codes - 1
+    if not decided[0]:
+        return 0, 0
+    if decided[top]:
+        return codes, top
+    probe = codes // 2
+    code = probe
+    while True:
+        bit = decided[code] if code != top or top_again is None else top_again
+        kept = code if bit else code & ~probe
+        if probe == 1:
+            return kept + 1, code
+        probe >>= 1
+        code = kept | probe
 
 
-def stop_time():
-    _, reads = decision_times()
-    return reads[-1] + CLOCK_S / 20
+def read_time(wait_cycles):
+    return FIRST_EDGE_S + wait_cycles * CLOCK_S - READ_BEFORE_S
+
+
+def entry_stop(wait_cycles):
+    return FIRST_EDGE_S + wait_cycles * CLOCK_S + CLOCK_S / 20
+
+
+def settle_stop():
+    return FIRST_EDGE_S + CHANGE_S + SETTLE_RUN * CLOCK_S
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(corner, temperatures, pads):
-    """The pad deck sweeps the pads and the replica in DC, the decision deck runs the comparator.
+def shared_lines(corner, header):
+    """Both decks alike up to and with the replica and the reference.
 
-    Both decks start alike, up to and with the replica and the reference,
-    and then add their own block: the driver and its pads, or the
-    comparator. Mismatch is drawn instance by instance in deck order, so
-    the replica has the same devices in both, which the bench checks. The
-    driver would double the cost of the transient, and the comparator's
-    latch needs gmin stepping at every DC point at -40 C.
+    Mismatch is drawn instance by instance in deck order, so the replica
+    has the same devices in both, which the bench checks.
     """
     vdd = corner["vdd"]
     terms = " ".join(f"term{leg}" for leg in range(30, -1, -1))
-    taps = " ".join(f"{tap}{bit}" for tap in ("pre", "main", "post") for bit in range(4, -1, -1))
-    codes = [code for code, _ in slots()]
-    swaps = [swap * vdd for _, swap in slots()]
+    return [header,
+            f".include {corner['header'].resolve()}",
+            f".include {corner['netlist'].resolve()}",
+            "",
+            f"vdd vdd 0 {vdd}",
+            "",
+            "* thermometer code: the held code from one select voltage, and a step on top of it",
+            "vselect term_select select_step dc 0",
+            *(f"bterm{leg} term{leg} 0 v = {vdd} * min(max((v(term_select) - {leg + 0.5}) * 5 + 0.5, 0), 1)"
+              for leg in range(30, -1, -1)),
+            "",
+            "* replica against the precision reference part, which is ideal",
+            f"iref vdd iref {REFERENCE_A}",
+            f"rreference vdd reference_pin {REFERENCE_OHM}",
+            "xreference_pad reference_pin rref vdd 0 tx_pad",
+            f"xreplica {terms} rref iref cmpp cmpn vdd 0 term_replica",
+            ""]
 
-    lines = [f"* termination bench, {'pads' if pads else 'decisions'}",
-             f".include {corner['header'].resolve()}",
-             f".include {corner['netlist'].resolve()}",
-             "",
-             f"vdd vdd 0 {vdd}",
-             "",
-             "* thermometer code from one select voltage, swept in DC and stepped in the transient",
-             f"vselect term_select 0 dc 0 {pwl(codes, LINE_RAMP_S)}",
-             *(f"bterm{leg} term{leg} 0 v = {vdd} * min(max((v(term_select) - {leg + 0.5}) * 5 + 0.5, 0), 1)"
-               for leg in range(30, -1, -1)),
-             "",
-             "* replica against the precision reference part, which is ideal",
-             f"iref vdd iref {REFERENCE_A}",
-             f"rreference vdd reference_pin {REFERENCE_OHM}",
-             "xreference_pad reference_pin rref vdd 0 tx_pad",
-             f"xreplica {terms} rref iref cmpp cmpn vdd 0 term_replica",
-             ""]
-    if pads:
-        # The tails are off, so the driver's bias line only needs a level.
-        # bias_gen is left out, because its loop needs gmin stepping at every
-        # DC point at -40 C.
-        lines += ["* driver with its tails off, and the pads pinned at the operating common mode",
-                  f"vbias vbn_drv 0 {BIAS_LINE_V}",
-                  *(f"v{pin} {pin} 0 0" for pin in taps.split()),
-                  f"xdriver vdd vdd vdd vdd vdd vdd {taps} {terms} vbn_drv corep coren vdd 0 tx_driver",
-                  "xpadp padp corep vdd 0 tx_pad",
-                  "xpadn padn coren vdd 0 tx_pad",
-                  f"vpinp padp 0 {vdd - PIN_V}",
-                  "vpinn padn padp 0",
-                  ""]
-    else:
-        lines += ["* comparator: a 1 when the replica lies above the reference, which asks for a higher code",
-                  f"vclock clock_source 0 PULSE(0 {vdd} {FIRST_EDGE_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.1e} "
-                  f"{CLOCK_EDGE_S:.1e} {CLOCK_S / 2 - CLOCK_EDGE_S:.4e} {CLOCK_S:.1e})",
-                  f"rclock clock_source clock {CLOCK_OHM}",
-                  f"vswap swap 0 dc 0 {pwl(swaps, SWAP_RAMP_S)}",
-                  "xcomparator cmpn cmpp swap clock q vdd 0 comparator",
-                  ""]
 
-    low, high = vdd - PIN_V - PIN_STEP_V / 2, vdd - PIN_V + PIN_STEP_V / 2
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    if pads:
-        control.append("save v(term_select) i(vpinp) i(vpinn) v(cmpn) v(cmpp)")
-    else:
-        control.append("save v(term_select) v(cmpn) v(cmpp) v(q) v(swap)")
+def replica_checks(temperatures, pads):
+    """The replica at both ends of the code range, to a tight tolerance, before any transient.
 
-    # The replica first, to a tight tolerance, at both ends of the code range
-    # in both decks. No DC analysis follows a transient, which would read
-    # wrong currents without a reset.
-    control.append(f"option reltol = {CHECK_RELTOL:.0e}")
+    No DC analysis follows a transient, which would read wrong currents
+    without a reset.
+    """
+    control = [f"option reltol = {CHECK_RELTOL:.0e}"]
     for temp_c in temperatures:
         control.append(f"option temp = {temp_c:g}")
         for code in (0, CODES - 1):
@@ -186,22 +198,117 @@ def deck(corner, temperatures, pads):
                         "op",
                         "let error = v(cmpn) - v(cmpp)",
                         f"echo replica_{'pads_' if pads else ''}{label(temp_c)}_{code} = $&error"]
-    control += ["alter vselect dc = 0", f"option reltol = {RELTOL:.0e}", ""]
+    return control + ["alter vselect dc = 0", f"option reltol = {RELTOL:.0e}", ""]
 
+
+def deck(corner, temperatures):
+    """The pad deck: the pads and the replica swept in DC.
+
+    The driver's tails are off, so its bias line only needs a level.
+    bias_gen is left out, because its loop needs gmin stepping at every DC
+    point at -40 C.
+    """
+    vdd = corner["vdd"]
+    terms = " ".join(f"term{leg}" for leg in range(30, -1, -1))
+    taps = " ".join(f"{tap}{bit}" for tap in ("pre", "main", "post") for bit in range(4, -1, -1))
+    lines = shared_lines(corner, "* termination bench, pads")
+    lines += ["vstep select_step 0 0",
+              "",
+              "* driver with its tails off, and the pads pinned at the operating common mode",
+              f"vbias vbn_drv 0 {BIAS_LINE_V}",
+              *(f"v{pin} {pin} 0 0" for pin in taps.split()),
+              f"xdriver vdd vdd vdd vdd vdd vdd {taps} {terms} vbn_drv corep coren vdd 0 tx_driver",
+              "xpadp padp corep vdd 0 tx_pad",
+              "xpadn padn coren vdd 0 tx_pad",
+              f"vpinp padp 0 {vdd - PIN_V}",
+              "vpinn padn padp 0",
+              ""]
+
+    low, high = vdd - PIN_V - PIN_STEP_V / 2, vdd - PIN_V + PIN_STEP_V / 2
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "save v(term_select) i(vpinp) i(vpinn) v(cmpn) v(cmpp)", *replica_checks(temperatures, True)]
     for temp_c in temperatures:
-        name = label(temp_c)
-        control.append(f"option temp = {temp_c:g}")
-        if pads:
-            control += [f"dc vselect 0 {CODES - 1} 1 vpinp {low:.4f} {high:.4f} {PIN_STEP_V}",
-                        "let error = v(cmpn) - v(cmpp)",
-                        "let select = v(term_select)",
-                        "let common = v(cmpp)",
-                        f"wrdata sweep_{name}.txt select i(vpinp) i(vpinn) error common"]
-        else:
-            control += [f"tran 10p {stop_time():.5e} 0 {MAX_STEP_S:.0e}",
-                        "let error = v(cmpn) - v(cmpp)",
-                        f"wrdata decisions_{name}.txt v(q) v(swap) v(term_select) error"]
-        control.append("")
+        control += [f"option temp = {temp_c:g}",
+                    f"dc vselect 0 {CODES - 1} 1 vpinp {low:.4f} {high:.4f} {PIN_STEP_V}",
+                    "let error = v(cmpn) - v(cmpp)",
+                    "let select = v(term_select)",
+                    "let common = v(cmpp)",
+                    f"wrdata sweep_{label(temp_c)}.txt select i(vpinp) i(vpinn) error common",
+                    ""]
+    control += ["echo termination_bench_done", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+@dataclass(frozen=True)
+class Run:
+    """One transient of the decision deck."""
+
+    name: str
+    temp_c: float
+    entry: Entry
+    clock_on: bool
+    stop_s: float
+    max_step_s: float
+
+
+def decision_plan(temperatures, fallback, wait_cycles):
+    """Calibration entries and the settling steps at the first temperature, tracking entries at the second."""
+    first, *others = temperatures
+    runs = [Run(f"entry_{label(first)}_{index}", first, entry, True, entry_stop(wait_cycles), MAX_STEP_S)
+            for index, entry in enumerate(calibration_entries(fallback))]
+    for temp_c in others:
+        runs += [Run(f"entry_{label(temp_c)}_{index}", temp_c, entry, True, entry_stop(wait_cycles), MAX_STEP_S)
+                 for index, entry in enumerate(tracking_entries())]
+    runs += [Run(f"settle_{label(first)}_{name}", first, Entry(after, 0, before, 0), False, settle_stop(),
+                 SETTLE_STEP_S) for name, (before, after) in SETTLE_STEPS.items()]
+    return runs
+
+
+def decision_deck(corner, temperatures, runs):
+    """The decision deck: one transient a run, each from the operating point at the code held before it.
+
+    The comparator's latch needs gmin stepping at every DC point at -40 C,
+    so it stays out of the pad deck's sweep.
+    """
+    vdd = corner["vdd"]
+    change = FIRST_EDGE_S + CHANGE_S
+    lines = shared_lines(corner, "* termination bench, decisions")
+    lines += ["* step to the next code, launched after the first clock edge",
+              f"vgate gate 0 dc 0 PWL(0 0 {change:.5e} 0 {change + LINE_RAMP_S:.5e} 1)",
+              "vjump jump 0 dc 0",
+              "bstep select_step 0 v = v(gate) * v(jump)",
+              "",
+              "* swap state before and after the change",
+              f"vswap_gate swap_gate 0 dc 0 PWL(0 0 {change:.5e} 0 {change + SWAP_RAMP_S:.5e} 1)",
+              "vswap_from swap_from 0 dc 0",
+              "vswap_to swap_to 0 dc 0",
+              "bswap swap 0 v = v(swap_from) + v(swap_gate) * (v(swap_to) - v(swap_from))",
+              "",
+              "* comparator on the logic's clock: a 1 when the replica lies above the reference",
+              f"vclock clock_pulse 0 PULSE(0 {vdd} {FIRST_EDGE_S - CLOCK_EDGE_S / 2:.4e} {CLOCK_EDGE_S:.1e} "
+              f"{CLOCK_EDGE_S:.1e} {CLOCK_S / 2 - CLOCK_EDGE_S:.4e} {CLOCK_S:.1e})",
+              "vclock_on clock_on 0 dc 1",
+              "bclock clock_source 0 v = v(clock_pulse) * v(clock_on)",
+              f"rclock clock_source clock {CLOCK_OHM}",
+              "xcomparator cmpn cmpp swap clock q vdd 0 comparator",
+              ""]
+
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "save v(term_select) v(cmpn) v(cmpp) v(q) v(swap)", *replica_checks(temperatures, False)]
+    temp_c = None
+    for run in runs:
+        if run.temp_c != temp_c:
+            temp_c = run.temp_c
+            control.append(f"option temp = {temp_c:g}")
+        entry = run.entry
+        control += [f"alter vselect dc = {entry.previous}",
+                    f"alter vjump dc = {entry.code - entry.previous}",
+                    f"alter vswap_from dc = {entry.previous_swap * vdd:.4f}",
+                    f"alter vswap_to dc = {entry.swap * vdd:.4f}",
+                    f"alter vclock_on dc = {1 if run.clock_on else 0}",
+                    f"tran 10p {run.stop_s:.5e} 0 {run.max_step_s:.0e}",
+                    "let error = v(cmpn) - v(cmpp)",
+                    f"wrdata {run.name}.txt v(q) v(swap) v(term_select) error"]
     control += ["echo termination_bench_done", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -289,37 +396,85 @@ def step_mv(error_v, window=STEP_WINDOW):
     return float(np.min(steps[first:last + 1])) * 1e3
 
 
-def sample_decisions(time, q, swap, select, vdd, edges, reads, expected):
-    """Comparator output at each read time, checked against the slot it belongs to.
-
-    expected holds the code and swap state of each slot, which the select and
-    swap sources must show at the deciding edge. Returns the straight and
-    swapped outputs at every code and the count of outputs not yet settled.
-    """
+def entry_decision(time, q, swap, select, vdd, entry, read_s):
+    """Comparator output at the read time, and whether it had settled, after the entry's own change."""
     time, q, swap, select = (np.asarray(column, float) for column in (time, q, swap, select))
     if len({column.shape for column in (time, q, swap, select)}) != 1 or time.ndim != 1 or time.size < 2:
         raise MeasureError("the transient columns differ in length")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("the transient time does not increase")
-    if reads[-1] > time[-1] or edges[0] < time[0]:
-        raise MeasureError(f"the transient ends at {time[-1]:.3e} s, before the last read at {reads[-1]:.3e} s")
-    codes = np.array([code for code, _ in expected])
-    swaps = np.array([state for _, state in expected])
-    seen_codes = np.interp(edges, time, select)
-    seen_swaps = np.interp(edges, time, swap) / vdd
-    if np.any(np.abs(seen_codes - codes) > 1e-3) or np.any(np.abs(seen_swaps - swaps) > 1e-3):
-        raise MeasureError("the code or swap state at a deciding edge is not that of its slot")
+    if not time[0] <= read_s <= time[-1]:
+        raise MeasureError(f"the transient ends at {time[-1]:.3e} s, before its read at {read_s:.3e} s")
+    before = (select[0], swap[0] / vdd)
+    after = (float(np.interp(read_s, time, select)), float(np.interp(read_s, time, swap)) / vdd)
+    if (abs(before[0] - entry.previous) > 1e-3 or abs(before[1] - entry.previous_swap) > 1e-3
+            or abs(after[0] - entry.code) > 1e-3 or abs(after[1] - entry.swap) > 1e-3):
+        raise MeasureError(f"the run of code {entry.code}, swap {entry.swap} after code {entry.previous}, "
+                           f"swap {entry.previous_swap} went from {before[0]:.3f}, {before[1]:.3f} "
+                           f"to {after[0]:.3f}, {after[1]:.3f}")
+    level = float(np.interp(read_s, time, q)) / vdd
+    return int(level > 0.5), not SETTLED[0] < level < SETTLED[1]
 
-    level = np.interp(reads, time, q) / vdd
-    unsettled = int(np.sum((level > SETTLED[0]) & (level < SETTLED[1])))
-    decided = (level > 0.5).astype(int)
-    straight = np.zeros(CODES, int)
-    swapped = np.zeros(CODES, int)
-    straight[codes[swaps == 0]] = decided[swaps == 0]
-    swapped[codes[swaps == 1]] = decided[swaps == 1]
-    if sorted(codes[swaps == 0]) != list(range(CODES)) or sorted(codes[swaps == 1]) != list(range(CODES)):
-        raise MeasureError("the slots do not cover every code in both swap states")
-    return straight, swapped, unsettled
+
+def calibration_bits(found, fallback):
+    """Straight and swapped decisions that the searches read, and the straight search's trip code.
+
+    Code 0 of the swapped search is taken after the code on which the
+    straight search ends on these decisions. The logic's table holds one
+    decision a code, so a search that reads the top code twice and gets two
+    answers cannot be replayed.
+    """
+    top = CODES - 1
+    bits = []
+    last = None
+    for swap in (0, 1):
+        decided = np.array([found[Entry(code, swap, shared.previous_code(code, swap, fallback, last, CODES),
+                                        swap if code else 0)] for code in range(CODES)], int)
+        again = found[Entry(top, swap, top - 1, swap)]
+        straight = decided ^ swap
+        trip, end = search_end(straight, top_again=again ^ swap)
+        if trip >= top and not straight[top] and again != decided[top]:
+            raise TerminationBenchError(f"the top code decides {decided[top]} after code 0 and {again} after code "
+                                        f"{top - 1} in swap state {swap}, which one table cannot hold")
+        if swap == 0:
+            last, straight_trip = end, trip
+        bits.append(decided)
+    return bits[0], bits[1], straight_trip
+
+
+def tracking_bits(found):
+    straight = np.array([found[Entry(code, 0, code, 0)] for code in range(CODES)], int)
+    swapped = np.array([found[Entry(code, 1, code, 0)] for code in range(CODES)], int)
+    return straight, swapped
+
+
+def half_step_v(error_v, code):
+    """Half the smaller step of the comparator input on either side of code."""
+    error_v = np.asarray(error_v, float)
+    steps = error_v[:-1] - error_v[1:]
+    near = steps[max(code - 1, 0):min(code, len(steps) - 1) + 1]
+    if near.size == 0 or np.any(near <= 0):
+        raise MeasureError(f"the comparator input does not fall on either side of code {code}")
+    return float(np.min(near)) / 2
+
+
+def settle_time(time, error, start_s, band_v, final_s=FINAL_S):
+    """Time from start_s after which error stays within band_v of its final value, the mean of its last final_s."""
+    time, error = np.asarray(time, float), np.asarray(error, float)
+    if time.shape != error.shape or time.ndim != 1 or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("the settling run's columns are garbled")
+    if not band_v > 0:
+        raise MeasureError("the settling band is not positive")
+    if time[0] > start_s or time[-1] - start_s < 2 * final_s:
+        raise MeasureError("the settling run is shorter than twice its end window")
+    end = time >= time[-1] - final_s
+    final_v = np.trapezoid(error[end], time[end]) / (time[end][-1] - time[end][0])
+    outside = np.flatnonzero((time >= start_s) & (np.abs(error - final_v) > band_v))
+    if outside.size == 0:
+        return 0.0
+    if end[outside[-1]]:
+        raise MeasureError("the replica has not settled by the end of its run")
+    return float(time[outside[-1] + 1] - start_s)
 
 
 def decision_table(corner_name, temp_c, sweep, straight, swapped):
@@ -413,16 +568,56 @@ def run_logic(folder, calibrate, track, rtl_dir=RTL_DIR):
 # Figures
 # ------------------------------------------------------------------------------
 
-def read_point(folder, corner, temp_c, pad_values, decision_values):
-    name = label(temp_c)
-    same_devices(replica_check(pad_values, temp_c, True), replica_check(decision_values, temp_c, False))
-    table = read_wrdata(folder / f"sweep_{name}.txt")
-    sweep = pad_sweep(table["select"], table["i(vpinp)"], table["i(vpinn)"], table["error"], table["common"])
-    table = read_wrdata(folder / f"decisions_{name}.txt")
-    edges, reads = decision_times()
-    straight, swapped, unsettled = sample_decisions(table["time"], table["v(q)"], table["v(swap)"],
-                                                    table["v(term_select)"], corner["vdd"], edges, reads, slots())
-    return sweep, decision_table(corner["corner"], temp_c, sweep, straight, swapped), unsettled
+@dataclass
+class Point:
+    """Sweeps and decisions of both decks at one corner."""
+
+    fallback: int
+    wait: shared.Wait
+    sweeps: dict
+    found: dict
+    unsettled: int
+    settling: dict
+
+
+def run_point(corner, temperatures, rtl_dir=RTL_DIR):
+    """Both decks: the pads swept at every temperature, every decision, and the settling at the first."""
+    folder = corner["folder"]
+    fallback, wait = loop_design(rtl_dir)
+    runs = decision_plan(temperatures, fallback, wait.cycles)
+    pad_values = run_deck(folder, "termination_pads", deck(corner, temperatures),
+                          [f"sweep_{label(temp_c)}.txt" for temp_c in temperatures])
+    decision_values = run_deck(folder, "termination_decisions", decision_deck(corner, temperatures, runs),
+                               [f"{run.name}.txt" for run in runs])
+
+    sweeps = {}
+    for temp_c in temperatures:
+        same_devices(replica_check(pad_values, temp_c, True), replica_check(decision_values, temp_c, False))
+        table = read_wrdata(folder / f"sweep_{label(temp_c)}.txt")
+        sweeps[temp_c] = pad_sweep(table["select"], table["i(vpinp)"], table["i(vpinn)"], table["error"],
+                                   table["common"])
+
+    found = {temp_c: {} for temp_c in temperatures}
+    settling, unsettled = {}, 0
+    for run in runs:
+        table = read_wrdata(folder / f"{run.name}.txt")
+        if run.clock_on:
+            decided, settled = entry_decision(table["time"], table["v(q)"], table["v(swap)"],
+                                              table["v(term_select)"], corner["vdd"], run.entry,
+                                              read_time(wait.cycles))
+            found[run.temp_c][run.entry] = decided
+            unsettled += not settled
+        else:
+            band = half_step_v(sweeps[run.temp_c].error_v, run.entry.code)
+            settling[run.name.rsplit("_", 1)[1]] = settle_time(table["time"], table["error"],
+                                                               FIRST_EDGE_S + CHANGE_S, band)
+    return Point(fallback, wait, sweeps, found, unsettled, settling)
+
+
+def calibration_table(corner_name, point, temp_c):
+    """The logic's table at temp_c from the decisions that the searches read, and the trip code planned."""
+    straight, swapped, trip = calibration_bits(point.found[temp_c], point.fallback)
+    return decision_table(corner_name, temp_c, point.sweeps[temp_c], straight, swapped), trip
 
 
 def measure():
@@ -430,20 +625,21 @@ def measure():
     corner = environment()
     folder = corner["folder"]
     temperatures = (corner["temp"], other_temperature(corner["temp"]))
-    names = [label(temp_c) for temp_c in temperatures]
-    pad_values = run_deck(folder, "termination_pads", deck(corner, temperatures, pads=True),
-                          [f"sweep_{name}.txt" for name in names])
-    decision_values = run_deck(folder, "termination_decisions", deck(corner, temperatures, pads=False),
-                               [f"decisions_{name}.txt" for name in names])
-
-    sweep, table, unsettled = read_point(folder, corner, temperatures[0], pad_values, decision_values)
-    sweep_tracked, table_tracked, unsettled_tracked = read_point(folder, corner, temperatures[1], pad_values,
-                                                                 decision_values)
+    point = run_point(corner, temperatures)
+    sweep, sweep_tracked = (point.sweeps[temp_c] for temp_c in temperatures)
+    table, trip = calibration_table(corner["corner"], point, temperatures[0])
+    table_tracked = decision_table(corner["corner"], temperatures[1], sweep_tracked,
+                                   *tracking_bits(point.found[temperatures[1]]))
     logic = run_logic(folder, table, table_tracked)
+    if logic["trip_straight"] != trip:
+        raise TerminationBenchError(f"the logic's straight search ended at trip code {logic['trip_straight']}, "
+                                    f"and the swapped search's first decision was taken after the end of trip {trip}")
 
     code, tracked = logic["term_code"], logic["term_code_tracked"]
     crossing = crossing_code(sweep.error_v)
     nearest = int(np.argmin(np.abs((sweep.r_p + sweep.r_n) / 2 - calibration.TARGET_OHM)))
+    rise, fall = (point.settling[name] * 1e9 for name in SETTLE_STEPS)
+    wait = point.wait
     return {"source": "schematic",
             "temp_c": corner["temp"],
             "r_p_ohm": round(float(sweep.r_p[code]), 3),
@@ -456,7 +652,13 @@ def measure():
             "replica_code": crossing,
             "pad_code_50": nearest,
             "replica_drop_v": round(corner["vdd"] - float(sweep.common_v[min(crossing, CODES - 1)]), 4),
-            "decisions_unsettled": unsettled + unsettled_tracked,
+            "decisions_simulated": sum(len(found) for found in point.found.values()),
+            "decisions_unsettled": point.unsettled,
+            "wait_cycles": wait.cycles,
+            "wait_ns": wait.ns,
+            "replica_settle_rise_ns": round(rise, 3),
+            "replica_settle_fall_ns": round(fall, 3),
+            "replica_margin_ns": round(min(wait.margin_ns(rise), wait.margin_ns(fall)), 3),
             "temp_tracked_c": temperatures[1],
             "r_p_tracked_ohm": round(float(sweep_tracked.r_p[tracked]), 3),
             "r_n_tracked_ohm": round(float(sweep_tracked.r_n[tracked]), 3),

@@ -13,12 +13,57 @@ One step near 50 ohm is 8.5 to 9.2 mV at the comparator at every corner, above t
 2 Bench
 -------
 
-The termination bench (``signoff sim signoff/cotbin.toml termination``) runs two decks with the run's mismatch sample. Both are written alike up to and including the replica, so ngspice draws the same replica devices in each, and the bench checks that the replica's voltages agree at codes 0 and 31. The first deck sweeps the pads and the replica in DC. Its driver has every tail off, so a fixed 1.1 V stands for the driver's bias line, and ``bias_gen``, whose loop needs gmin stepping at every DC point at -40 C, is left out. In the second, one transient steps the thermometer lines through every code in both swap states with the comparator clocked at 250 MHz, and records each decision. The logic's ``term_cal`` then calibrates on that table in Icarus, and the pad resistance of each side is taken at the found code from a DC sweep at the operating common mode. The bench also records the table at the other temperature end in the same netlist, lets the loop track to it in data mode, and gives the resistance at the tracked code (DR-7).
+2.1 Decks
+~~~~~~~~~
+
+The termination bench (``signoff sim signoff/cotbin.toml termination``) runs two decks with the run's mismatch sample. Both are written alike up to and including the replica, so ngspice draws the same replica devices in each, and the bench checks that the replica's voltages agree at codes 0 and 31. The first deck sweeps the pads and the replica in DC. Its driver has every tail off, so a fixed 1.1 V stands for the driver's bias line, and ``bias_gen``, whose loop needs gmin stepping at every DC point at -40 C, is left out. The second deck runs the comparator on the logic's 250 MHz clock and records every decision that the loop can read, each in a transient of its own. The logic's ``term_cal`` then calibrates on those decisions in Icarus, and the pad resistance of each side is taken at the found code from the DC sweep at the operating common mode. The bench also records the decisions at the other temperature end in the same netlist, lets the loop track to them in data mode, and gives the resistance at the tracked code (DR-7).
+
+2.2 Decisions at the loop's wait
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each decision transient starts from the operating point at the code and swap state held before the decision. The new code and swap state are launched 0.5 ns after a clock edge, as the logic's flip-flops give them, and the comparator's output is read 0.2 ns before the edge at which the synchroniser's first stage samples it. That edge comes W cycles after the launch, where W is ``SETTLE_CYCLES`` of ``term_cal`` less ``STAGES`` of the synchroniser, both read from the logic sources at every run. The decision read is therefore the one that the comparator took one clock period before that edge, and no decision is taken from a settled code.
+
+At the calibration temperature every decision is taken after the code that the search holds before it. The first straight decision follows the fallback code 15, the top code follows code 0, the mid code follows the top code, and each later probe follows the probe before it. The top code is also taken after code 30, because the last probe reads it again when the crossing lies at the top. Code 0 of the swapped search follows the code on which the straight search ended, so it is taken after each of the 17 codes on which a straight search can end, and the bench keeps the one that the straight decisions lead to. The bench stops with an error if the logic's straight trip code differs from the one it planned on, or if the two readings of the top code differ where a search reads both. At the other temperature end the decisions are taken as tracking reads them: the straight decision on a code held for a microsecond, and the swapped decision after the swap state alone has changed. An output that lies between 10 % and 90 % of vdd at its read is counted as unsettled.
+
+2.3 Replica settling
+~~~~~~~~~~~~~~~~~~~~
+
+Two more transients at the calibration temperature step the code from 0 to 31, the search's range-end check, and from 31 to 16, its first probe. The comparator clock is held low in both, because its kickback at every edge is larger than the band. The settling time runs from the launch of the code until the comparator input stays within half a step of its final value, and the step is the smaller change of the input in the DC sweep between the code about which the comparator decides and its neighbours. The margin is the wait less the 0.5 ns launch, less one clock period for the comparator, and less the settling. The comparator takes the whole period because it decides on the edge before the synchroniser samples, and its output needs up to 3.5 ns of that period (row ``comparator_settle``). The row ``termination_replica_settle`` holds the smaller of the two margins at zero or more at ss and 105 C, where the replica's time constant is longest.
+
+The bench's figures on the loop's timing are given in the table below.
+
+=========================  ======================================================================
+Figure                     Meaning
+=========================  ======================================================================
+wait_cycles, wait_ns       clock cycles and ns from the launch edge to the synchroniser's sample
+replica_settle_rise_ns     replica settling after the step from code 0 to 31
+replica_settle_fall_ns     replica settling after the step from code 31 to 16
+replica_margin_ns          the smaller margin of the two steps
+decisions_simulated        decision transients of both temperature ends
+decisions_unsettled        comparator outputs between 10 % and 90 % of vdd at their read
+=========================  ======================================================================
 
 3 Results
 ---------
 
-The found codes and resistances at each corner and temperature end are given in the table below (``signoff sim signoff/cotbin.toml termination`` on the schematic, every corner and the eight mismatch samples at tt). The loop's result is the mean of the two trip codes, rounded down.
+3.1 Decisions at the loop's wait
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``SETTLE_CYCLES`` of 4 and two synchroniser stages the wait is two cycles (8 ns), and the comparator decides 3.5 ns after each code change. The results at ss are given in the table below (``signoff sim signoff/cotbin.toml termination --corner ss --samples 0``, schematic, 146 decisions at each temperature end, none unsettled, about 250 CPU s a point).
+
+========  ====  ==========  ====  ==========  ==========  =========  ===========  ==================
+Temp (C)  Code  Trip codes  Flag  R per side  Rise (ns)   Fall (ns)  Margin (ns)  Tracked code, R
+========  ====  ==========  ====  ==========  ==========  =========  ===========  ==================
+-40       15    32, 32      1     56.37 ohm   18.325      16.275     -14.825      15, 59.48 ohm
+105       15    32, 32      1     59.48 ohm   18.075      15.925     -14.575      15, 56.37 ohm
+========  ====  ==========  ====  ==========  ==========  =========  ===========  ==================
+
+Both searches stop at the top range end, because the replica has not come down to the reference by the time the top code is decided after code 0, so the loop flags the calibration and keeps the fallback code. The rows ``termination_p``, ``termination_n``, ``termination_cal_ok``, ``termination_tracked_p``, ``termination_tracked_n`` and ``termination_replica_settle`` miss at ss (the design note "Termination search misled by an unsettled replica"). The replica's settling calls for a wait of at least 6 cycles after the synchroniser. The tt and ff corners were not run with these decisions.
+
+3.2 Decisions from settled codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the synchroniser, the bench recorded every decision from a settled code, one clock period after stepping through the codes in order. The found codes and resistances of that bench at each corner and temperature end are given in the table below (``signoff sim signoff/cotbin.toml termination`` on the schematic, every corner and the eight mismatch samples at tt). They show where the crossing lies, not what the loop finds at its wait. The loop's result is the mean of the two trip codes, rounded down.
 
 ======  ========  ====  ===========  ==========  =======  =============  ======================
 Corner  Temp (C)  Code  Trip codes   R per side  Step     Tracked code   R after tracking

@@ -7,7 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from benches import bringup
+from benches import bringup, termination
 from benches.lane_deck import Codes, code_sources
 from model import calibration
 
@@ -117,7 +117,7 @@ def model_tables(term_stuck=None):
     term = calibration.table("termination", "ss", 105, stuck=term_stuck)
     duty = calibration.table("corrector", "ss", 105, input_error_pct=3.0)
     return SimpleNamespace(term_text=calibration.table_text(term), duty_text=calibration.table_text(duty),
-                           duty_table=EveryEntry()), term, duty
+                           duty_table=EveryEntry(), term_trip=termination.search_end(term.straight)[0]), term, duty
 
 
 def test_bringup_on_model_tables_finds_both_codes_and_writes_the_taps(tmp_path):

@@ -2,14 +2,17 @@
 # test_termination.py    Known answers for the termination bench
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import shared
 from benches import termination as bench
 from measure.waveforms import MeasureError
 from model import calibration
+from tests.rtl_checks import copy_rtl, set_parameter
 
 CODES = bench.CODES
 VDD = 1.8
@@ -114,71 +117,189 @@ def test_step_rejects_an_input_that_does_not_fall():
 
 
 # ------------------------------------------------------------------------------
-# Decisions from the transient
+# Entries and searches
 # ------------------------------------------------------------------------------
 
-def transient(decided, swap_inverted=False, levels=None, end_early=False):
-    """Waveforms as the decision deck writes them: q holds each slot's decision until the next edge."""
-    slots = bench.slots()
-    edges, reads = bench.decision_times()
-    time = np.arange(0.0, bench.stop_time(), 20e-12)
+FALLBACK = bench.loop_design()[0]
+WAIT = 2
+
+
+def search_reads(decided_straight, decided_swapped, fallback=FALLBACK):
+    """(code, swap, previous, previous swap) of every decision that both searches read."""
+    reads, held = [], (fallback, 0)
+    for swap, decided in ((0, decided_straight), (1, decided_swapped)):
+        trip, _ = bench.search_end(decided)
+        for code in shared.search_path(trip, CODES) if trip < CODES or decided[CODES - 1] else []:
+            reads.append((code, swap) + held)
+            held = (code, swap)
+    return reads
+
+
+def monotonic(trip):
+    return (np.arange(CODES) < trip).astype(int)
+
+
+def test_loop_design_reads_the_loop(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    set_parameter(rtl / "term_cal.sv", "SETTLE_CYCLES", "8")
+    set_parameter(rtl / "term_cal.sv", "FALLBACK", "12")
+    fallback, wait = bench.loop_design(rtl)
+    assert (fallback, wait.cycles) == (12, 6)
+
+
+def test_search_end_follows_the_search_path():
+    for trip in range(CODES + 1):
+        assert bench.search_end(monotonic(trip)) == (trip, shared.search_path(trip, CODES)[-1])
+
+
+def test_calibration_entries_hold_every_read_of_both_searches():
+    entries = set(bench.calibration_entries(FALLBACK))
+    for trip_straight in range(CODES + 1):
+        for trip_swapped in (0, 9, 24, CODES):
+            for read in search_reads(monotonic(trip_straight), monotonic(trip_swapped)):
+                assert bench.Entry(*read) in entries, read
+    assert len(entries) == 2 * CODES + 1 + len(shared.last_codes(CODES))
+
+
+def test_tracking_entries_change_only_the_swap():
+    entries = bench.tracking_entries()
+    assert sorted((entry.code, entry.swap) for entry in entries) == [(code, swap) for code in range(CODES)
+                                                                     for swap in (0, 1)]
+    assert all(entry.previous == entry.code and entry.previous_swap == 0 for entry in entries)
+
+
+def found_from(straight_of, swapped_of, entries):
+    """Decisions of every entry, each a function of the entry."""
+    return {entry: (straight_of if entry.swap == 0 else swapped_of)(entry) for entry in entries}
+
+
+def test_calibration_bits_take_each_decision_after_its_own_previous_code():
+    crossing = 24
+
+    # The replica has not come down from code 0 by the time code 31 is decided.
+    def straight_of(entry):
+        return int(entry.code < crossing or (entry.code == CODES - 1 and entry.previous == 0))
+
+    # nor has it risen from the top code by the time code 0 is decided
+    def swapped_of(entry):
+        return int(entry.code >= crossing or (entry.code == 0 and entry.previous == CODES - 1))
+
+    found = found_from(straight_of, swapped_of, bench.calibration_entries(FALLBACK))
+    straight, swapped, trip = bench.calibration_bits(found, FALLBACK)
+    assert trip == CODES and straight[CODES - 1] == 1
+    assert swapped[0] == 1
+    assert found[bench.Entry(0, 1, 1, 0)] == 0
+    assert list(swapped[1:]) == list((np.arange(1, CODES) >= crossing).astype(int))
+
+
+def test_swapped_start_after_the_end_of_the_straight_search():
+    found = found_from(lambda entry: int(entry.code < 11), lambda entry: int(entry.code >= 11 or entry.previous == 11),
+                       bench.calibration_entries(FALLBACK))
+    straight, swapped, trip = bench.calibration_bits(found, FALLBACK)
+    assert (trip, shared.search_path(trip, CODES)[-1]) == (11, 11)
+    assert swapped[0] == 1
+
+
+def test_top_code_read_twice():
+    def straight_of(entry):
+        return int(entry.code < CODES - 1 or entry.previous == CODES - 2)
+
+    entries = bench.calibration_entries(FALLBACK)
+    found = found_from(lambda entry: int(entry.code < CODES - 1), lambda entry: 1, entries)
+    assert bench.calibration_bits(found, FALLBACK)[2] == CODES - 1
+    with pytest.raises(bench.TerminationBenchError, match="one table cannot hold"):
+        bench.calibration_bits(found_from(straight_of, lambda entry: 1, entries), FALLBACK)
+
+
+def test_tracking_bits():
+    found = found_from(lambda entry: int(entry.code < 7), lambda entry: int(entry.code >= 6), bench.tracking_entries())
+    straight, swapped = bench.tracking_bits(found)
+    assert list(straight) == list(monotonic(7)) and list(swapped) == list(1 - monotonic(6))
+
+
+# ------------------------------------------------------------------------------
+# Decision runs
+# ------------------------------------------------------------------------------
+
+def entry_run(entry, level=1.0, end_early=False, swap_inverted=False, wait=WAIT):
+    """Waveforms as the decision deck writes them for one entry."""
+    stop = bench.entry_stop(wait)
+    time = np.arange(0.0, stop, 20e-12)
     if end_early:
-        time = time[time < reads[-1] - 1e-9]
-    slot = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(slots) - 1)
-    changed = np.searchsorted(edges + bench.CHANGE_S, time, side="right")
-    setting = np.clip(changed, 0, len(slots) - 1)
-    select = np.array([slots[index][0] for index in setting], float)
-    swap = VDD * np.array([slots[index][1] ^ swap_inverted for index in setting], float)
-    q_levels = np.asarray(decided, float) if levels is None else np.asarray(levels, float)
-    q = VDD * q_levels[slot]
-    q[time < edges[0]] = 0.0
+        time = time[time < bench.read_time(wait) - 1e-9]
+    change = bench.FIRST_EDGE_S + bench.CHANGE_S
+    after = time >= change
+    select = np.where(after, entry.code, entry.previous).astype(float)
+    swap_after = entry.swap ^ swap_inverted
+    swap = VDD * np.where(after, swap_after, entry.previous_swap).astype(float)
+    q = np.where(time >= bench.FIRST_EDGE_S + (wait - 1) * bench.CLOCK_S + 1e-9, VDD * level, 0.0)
     return time, q, swap, select
 
 
-def test_decisions_known_table():
-    true_straight = (np.arange(CODES) < 14).astype(int)
-    true_swapped = (np.arange(CODES) >= 13).astype(int)
-    decided = [true_straight[code] if swap == 0 else true_swapped[code] for code, swap in bench.slots()]
-    edges, reads = bench.decision_times()
-    straight, swapped, unsettled = bench.sample_decisions(*transient(decided), VDD, edges, reads, bench.slots())
-    assert list(straight) == list(true_straight)
-    assert list(swapped) == list(true_swapped)
-    assert unsettled == 0
-    assert calibration.trip_codes(straight, swapped) == (14, 13)
+def test_entry_decision_is_read_before_the_synchroniser_samples():
+    entry = bench.Entry(31, 0, 0, 0)
+    assert bench.read_time(WAIT) == pytest.approx(bench.FIRST_EDGE_S + WAIT * bench.CLOCK_S - bench.READ_BEFORE_S)
+    assert bench.entry_decision(*entry_run(entry), VDD, entry, bench.read_time(WAIT)) == (1, True)
+    assert bench.entry_decision(*entry_run(entry, level=0.0), VDD, entry, bench.read_time(WAIT)) == (0, True)
+    assert bench.entry_decision(*entry_run(entry, level=0.5), VDD, entry, bench.read_time(WAIT))[1] is False
 
 
-def test_decisions_reject_a_swap_of_the_wrong_sense():
-    decided = [1] * len(bench.slots())
-    edges, reads = bench.decision_times()
-    with pytest.raises(MeasureError, match="swap"):
-        bench.sample_decisions(*transient(decided, swap_inverted=True), VDD, edges, reads, bench.slots())
-
-
-def test_decisions_count_unsettled_outputs():
-    levels = np.ones(len(bench.slots()))
-    levels[[3, 40]] = 0.5
-    edges, reads = bench.decision_times()
-    _, _, unsettled = bench.sample_decisions(*transient(None, levels=levels), VDD, edges, reads, bench.slots())
-    assert unsettled == 2
-
-
-def test_decisions_reject_a_short_transient():
-    edges, reads = bench.decision_times()
+def test_entry_decision_rejects_the_wrong_change_or_a_short_run():
+    entry = bench.Entry(16, 1, 31, 1)
+    with pytest.raises(MeasureError, match="went from"):
+        bench.entry_decision(*entry_run(entry, swap_inverted=True), VDD, entry, bench.read_time(WAIT))
+    with pytest.raises(MeasureError, match="went from"):
+        bench.entry_decision(*entry_run(entry), VDD, bench.Entry(16, 1, 0, 1), bench.read_time(WAIT))
     with pytest.raises(MeasureError, match="ends"):
-        bench.sample_decisions(*transient([0] * len(bench.slots()), end_early=True), VDD, edges, reads,
-                               bench.slots())
+        bench.entry_decision(*entry_run(entry, end_early=True), VDD, entry, bench.read_time(WAIT))
 
 
-def test_slots_cover_both_states_and_times_leave_room():
-    slots = bench.slots()
-    assert sorted(slots) == [(code, swap) for code in range(CODES) for swap in (0, 1)]
-    assert [code for code, _ in slots[:CODES]] == list(range(CODES))
-    assert [code for code, _ in slots[CODES:]] == list(range(CODES - 1, -1, -1))
-    edges, reads = bench.decision_times()
-    assert np.allclose(np.diff(edges), bench.CLOCK_S)
-    assert np.all(reads < np.append(edges[1:], np.inf)) and reads[-1] < bench.stop_time()
-    times = [float(word) for word in bench.pwl([0, 1, 1, 2], 1e-10)[4:-1].split()[0::2]]
-    assert times == sorted(times)
+def test_plan_runs_calibration_and_settling_at_the_first_temperature():
+    runs = bench.decision_plan((105.0, -40.0), FALLBACK, WAIT)
+    names = [run.name for run in runs]
+    assert len(names) == len(set(names))
+    hot = [run for run in runs if run.temp_c == 105.0 and run.clock_on]
+    cold = [run for run in runs if run.temp_c == -40.0]
+    assert {run.entry for run in hot} == set(bench.calibration_entries(FALLBACK))
+    assert {run.entry for run in cold} == set(bench.tracking_entries())
+    settling = [run for run in runs if not run.clock_on]
+    assert [(run.entry.previous, run.entry.code, run.temp_c) for run in settling] == [(0, 31, 105.0), (31, 16, 105.0)]
+    assert all(run.stop_s == pytest.approx(bench.entry_stop(WAIT)) for run in hot + cold)
+
+
+# ------------------------------------------------------------------------------
+# Replica settling
+# ------------------------------------------------------------------------------
+
+def test_settle_time_known_exponential():
+    tau, start, final, band = 3.5e-9, 1.5e-9, -0.12, 4e-3
+    time = np.arange(0.0, start + 80e-9, 10e-12)
+    error = np.where(time < start, 0.14, final + (0.14 - final) * np.exp(-(time - start) / tau))
+    settle = bench.settle_time(time, error, start, band)
+    assert settle == pytest.approx(tau * np.log((0.14 - final) / band), abs=20e-12)
+    assert bench.settle_time(time, -error, start, band) == pytest.approx(settle, abs=1e-15)
+
+
+def test_settle_time_fails_when_the_run_ends_unsettled():
+    time = np.arange(0.0, 20e-9, 10e-12)
+    error = 0.1 * np.exp(-time / 20e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        bench.settle_time(time, error, 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="shorter"):
+        bench.settle_time(time[:100], error[:100], 0.0, 1e-3)
+    with pytest.raises(MeasureError, match="band"):
+        bench.settle_time(time, error, 0.0, 0.0)
+
+
+def test_half_step_takes_the_smaller_step_beside_the_code():
+    error = 0.1 - 0.009 * np.arange(CODES)
+    error[17:] -= 0.002
+    assert bench.half_step_v(error, 16) == pytest.approx(0.0045)
+    assert bench.half_step_v(error, 17) == pytest.approx(0.0045)
+    assert bench.half_step_v(error, CODES - 1) == pytest.approx(0.0045)
+    error[16] = error[15]
+    with pytest.raises(MeasureError):
+        bench.half_step_v(error, 16)
 
 
 # ------------------------------------------------------------------------------
@@ -205,14 +326,25 @@ def test_replica_check_needs_both_codes():
 
 def test_decks_share_everything_up_to_the_replica(tmp_path):
     corner = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    pads, decisions = (bench.deck(corner, (-40.0, 105.0), pads=pads).split(".control")[0].splitlines()[1:]
-                       for pads in (True, False))
-    shared = next(index for index, line in enumerate(pads) if line.startswith("xreplica")) + 1
-    assert pads[:shared] == decisions[:shared]
+    temperatures = (-40.0, 105.0)
+    runs = bench.decision_plan(temperatures, FALLBACK, WAIT)
+    pads, decisions = (text.split(".control")[0].splitlines()[1:]
+                       for text in (bench.deck(corner, temperatures), bench.decision_deck(corner, temperatures, runs)))
+    shared_end = next(index for index, line in enumerate(pads) if line.startswith("xreplica")) + 1
+    assert pads[:shared_end] == decisions[:shared_end]
     assert not any("comparator" in line for line in pads)
     assert not any("tx_driver" in line for line in decisions)
-    assert any(line.startswith("xdriver") for line in pads[shared:])
-    assert any(line.startswith("xcomparator cmpn cmpp") for line in decisions[shared:])
+    assert any(line.startswith("xdriver") for line in pads[shared_end:])
+    assert any(line.startswith("xcomparator cmpn cmpp") for line in decisions[shared_end:])
+
+
+def test_decision_deck_runs_each_entry_from_its_previous_code(tmp_path):
+    corner = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    runs = [bench.Run("entry_105_0", 105.0, bench.Entry(16, 1, 31, 0), True, bench.entry_stop(WAIT), 1e-9)]
+    control = bench.decision_deck(corner, (105.0,), runs).split(".control")[1].splitlines()
+    tran = next(index for index, line in enumerate(control) if line.startswith("tran"))
+    assert control[tran - 5:tran] == ["alter vselect dc = 31", "alter vjump dc = -15", "alter vswap_from dc = 0.0000",
+                                      f"alter vswap_to dc = {VDD:.4f}", "alter vclock_on dc = 1"]
 
 
 # ------------------------------------------------------------------------------
@@ -294,3 +426,24 @@ def test_logic_needs_its_sources(tmp_path):
     table = calibration.table("termination", "tt", -40.0)
     with pytest.raises(bench.TerminationBenchError, match="missing source"):
         bench.run_logic(tmp_path, table, table, rtl_dir=Path(tmp_path) / "nowhere")
+
+
+def test_logic_trip_agrees_with_the_planned_search(tmp_path):
+    cold = calibration.table("termination", "tt", -40.0)
+    hot = calibration.table("termination", "tt", 105.0)
+    found = found_from(lambda entry: cold.straight[entry.code], lambda entry: cold.swapped[entry.code],
+                       bench.calibration_entries(FALLBACK))
+    straight, swapped, trip = bench.calibration_bits(found, FALLBACK)
+    logic = bench.run_logic(tmp_path, replace(cold, straight=straight, swapped=swapped), hot)
+    assert logic["trip_straight"] == trip
+
+
+def test_logic_fails_a_search_that_reads_an_unsettled_top_code(tmp_path):
+    cold = calibration.table("termination", "ss", 105.0)
+    found = found_from(lambda entry: int(cold.straight[entry.code] or (entry.code == CODES - 1 and entry.previous == 0)),
+                       lambda entry: cold.swapped[entry.code], bench.calibration_entries(FALLBACK))
+    straight, swapped, trip = bench.calibration_bits(found, FALLBACK)
+    table = replace(cold, straight=straight, swapped=swapped)
+    logic = bench.run_logic(tmp_path, table, table)
+    assert logic["trip_straight"] == trip == CODES
+    assert logic["term_fail"] == 1 and logic["term_code"] == FALLBACK
