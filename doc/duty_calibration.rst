@@ -50,10 +50,12 @@ The largest ripple over all twelve points is 0.0336 % (ff, -40 C, 45 % input), a
 
 At 2 GHz the detector loads each clock net with 5.0 kohm at tt (4.2 to 5.8 kohm over the corners) and under 1 fF, because XC1 is a short at that frequency. The selector clock inputs of ``tap_retime`` present 215 fF per side at tt, which is 2.7 mS against the detector's 0.2 mS, and the two are in quadrature. A scratch run of the tree with the seven-bit corrector at code 64 and tt, with and without the detector, moved the clock's crossing by 0.55 ps, its duty by 0.006 % and its swing per side from 0.408 to 0.398 V.
 
-2.4 Settle time of the duty loop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+2.4 Wait of the duty loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The duty loop decides 16 cycles of the 250 MHz clock after each code change, and the comparator's deciding edge then comes 59.5 ns after the code change. The detector settles in 72.5 to 123.5 ns (section 2.2), so ``SETTLE_CYCLES`` of ``dcc_loop`` must rise from 16 to 36, which gives 139.5 ns and makes a calibration of 20 decisions about 3 us long (the design note "Duty detector settling against the loop's settle time"). With 16 cycles the loop still meets its residual at every point of section 4, because the search changes the code by at most half its range once it has left the range ends, and only the first probe follows such a step.
+The duty loop acts on the decision that the synchroniser's first stage samples W cycles of the 250 MHz clock after a code change, where W is ``SETTLE_CYCLES`` of ``dcc_loop`` less ``STAGES`` of the synchroniser. The comparator takes that decision on the edge one period earlier, so the detector must have settled by the wait less the 0.5 ns in which the logic's flip-flops launch the code, less one clock period. The comparator needs up to 3.5 ns of that period (row ``comparator_settle``). The bench reads both parameters from the logic sources at every run and prints the wait and the margin of the detector's settling against it (``detector_margin_ns``), which the row ``duty_det_settle`` holds at zero or more.
+
+With ``SETTLE_CYCLES`` of 16 and two synchroniser stages the wait is 14 cycles (56 ns), and the comparator decides 51.5 ns after the code change. The detector settles in 72.5 to 123.5 ns (section 2.2), so the margin is negative at every corner, and ``SETTLE_CYCLES`` must rise to cover the slowest corner with the synchroniser's cycles. At ss and 105 C, 123.5 ns of settling needs a wait of at least 32 cycles, so ``SETTLE_CYCLES`` of at least 34 (the design note "Duty detector settling against the loop's settle time"). The loop still meets its residual at the points of section 4.5, because the search changes the code by at most half its range once it has left the range ends, and only the first probe follows such a step.
 
 3 Bench
 -------
@@ -75,8 +77,9 @@ Stage  Simulated on transistors               What it gives
                                               of the code before it, then sees this code's clock, replayed as its
                                               mean and ten harmonics, while the comparator runs on the logic's
                                               250 MHz clock. The code changes 0.5 ns after a logic edge, and q is
-                                              read 0.2 ns before the edge ``SETTLE_CYCLES`` later, as the logic
-                                              samples it. Both swap states are entries of their own.
+                                              read 0.2 ns before the edge at which the synchroniser's first stage
+                                              samples it after the loop's wait (section 2.4). Both swap states
+                                              are entries of their own.
 3      none (RTL in Icarus)                   ``cotbin_logic`` under ``corrector_tb`` brings the slice up through
                                               its registers and calibrates on the table. The termination loop
                                               answers as a comparator without offset.
@@ -87,9 +90,9 @@ The table starts with every entry unfilled. The testbench fails on the first unf
 
 The only element between two blocks that is not a transistor circuit is the replay of stage 2, an ideal source that repeats the voltage which stage 1 found at the selector clock inputs. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
 
-The detector's figures come from the first table of a point: an AC run of stage 2 for the time constants and the load, a run from code 0 to the top code over three loop settle times for the settling, and a run at the code nearest the crossing with the comparator clock held low for the ripple. A point with ``comparator_phases`` set to 8 repeats stages 2 and 3 with the comparator clock moved by one eighth of a 2 GHz period each time and prints the spread of the residual (``phase_shift_pct``).
+The detector's figures come from the first table of a point: an AC run of stage 2 for the time constants and the load, a run from code 0 to the top code over 48 clock periods (192 ns) for the settling, and a run at the code nearest the crossing with the comparator clock held low for the ripple, which is taken over the four 2 GHz periods before the synchroniser's sampling edge. A point with ``comparator_phases`` set to 8 repeats stages 2 and 3 with the comparator clock moved by one eighth of a 2 GHz period each time and prints the spread of the residual (``phase_shift_pct``).
 
-The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures and its CPU seconds. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
+The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures, the loop's wait (``wait_cycles``, ``wait_ns``), the detector's margin against it and its CPU seconds. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
 
 4 Results
 ---------
@@ -97,7 +100,7 @@ The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct
 4.1 Corners
 ~~~~~~~~~~~
 
-The found codes, trip codes and residual duty errors at each corner and temperature end are given in the table below (``signoff run signoff/cotbin.toml`` in the CI run of commit a38ab34, schematic, eight-bit corrector, ``SETTLE_CYCLES`` of 16). The residual is the duty of ck2gp - ck2gn at the found code less 50 %, and no calibration was flagged.
+The found codes, trip codes and residual duty errors at each corner and temperature end are given in the table below (``signoff run signoff/cotbin.toml`` in the CI run of commit a38ab34, schematic, eight-bit corrector, ``SETTLE_CYCLES`` of 16, each decision read at the edge ``SETTLE_CYCLES`` after the code change, before the logic had a synchroniser). The residual is the duty of ck2gp - ck2gn at the found code less 50 %, and no calibration was flagged.
 
 ======  ========  =====  ==========  ==========  ==============  =========
 Corner  Temp (C)  Input  Found code  Trip codes  Residual        Flag
@@ -157,3 +160,20 @@ The design review asks for a spread below 0.1 %, which needs the same code at ev
 ~~~~~~~~~~~~
 
 With the eight-bit corrector a point took 98.6 to 162.9 CPU s, at the corners and in the mismatch samples alike, with 18 to 26 codes simulated in the tree, each from its own operating point. With the seven-bit corrector and a stepped tree transient a point took 65.6 to 128.1 CPU s, and a phase sweep of eight phases 355 to 367 CPU s. Every calibration read 20 decisions with the eight-bit corrector and 18 with the seven-bit one.
+
+4.5 Decisions at the synchroniser's sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the decisions read where the synchroniser samples them, 14 cycles after each code change, the results at ss are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0``, schematic, eight-bit corrector, ``SETTLE_CYCLES`` of 16, two synchroniser stages, 20 decisions read a point). No calibration was flagged, and both trip codes were equal at every point.
+
+========  =====  ==========  ==========  ===========  ============  ========
+Temp (C)  Input  Found code  Residual    Settling     Margin        CPU
+========  =====  ==========  ==========  ===========  ============  ========
+-40       45 %   167         +0.152 %    117.0 ns     -65.5 ns      136.4 s
+-40       55 %   90          +0.013 %    115.0 ns     -63.5 ns      139.3 s
+105       45 %   160         -0.414 %    123.5 ns     -72.0 ns      173.8 s
+105       55 %   97          +0.549 %    122.5 ns     -71.0 ns      155.9 s
+========  =====  ==========  ==========  ===========  ============  ========
+
+The row ``duty_det_settle`` misses at every point, by up to 72.0 ns at 105 C and 45 % input. The residual still meets its 1.5 % row. Against section 4.1, only the point at 105 C and 45 % input moved, from code 161 to 160, with every decision now read 8 ns earlier after its code change. The tt and ff corners and the mismatch samples were not run with this read.
+
