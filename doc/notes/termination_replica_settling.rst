@@ -4,7 +4,7 @@ Termination search misled by an unsettled replica
 1 Failure
 ---------
 
-With the decisions taken at the loop's own wait, the termination loop at ss ends both searches at the top range end (trip codes 32 and 32), flags the calibration and loads the fallback code 15. The pads are then 59.483 ohm at 105 C and 56.366 ohm at -40 C, against 45 to 55 ohm (``signoff sim signoff/cotbin.toml termination --corner ss --samples 0``, schematic, 146 decisions at each temperature end). The bench that recorded every decision from a settled code found code 24 at 105 C and code 21 at -40 C in the same corner.
+With the decisions taken at the loop's own wait, the termination loop at ss ends both searches at the top range end (trip codes 32 and 32), flags the calibration and loads the fallback code 15. The pads are then 59.483 ohm at 105 C and 56.366 ohm at -40 C, against 45 to 55 ohm (``signoff sim signoff/cotbin.toml termination --corner ss --samples 0``, schematic, 146 decisions at each temperature end). The bench that recorded every decision from a settled code found code 24 at 105 C and code 21 at -40 C in the same corner. At tt and 105 C, with the crossing at code 18, the loop fails in the same way (``--corner tt``, 52.36 ohm, flagged).
 
 2 Cause
 -------
