@@ -60,7 +60,7 @@ tt      -40       15    15, 15      0     49.43 ohm   15.275     13.425     -11.
 tt      105       15    32, 32      1     52.36 ohm   15.175     12.975     -11.675      15, 49.43 ohm
 ======  ========  ====  ==========  ====  ==========  =========  =========  ===========  =================
 
-Wherever the crossing lies at code 18 or above, both searches stop at the top range end, because the replica has not come down to the reference by the time the top code is decided after code 0. The loop then flags the calibration and keeps the fallback code, and tracking stays off. At tt and -40 C, with the crossing at code 15, the loop lands on code 15, one code from the code nearest 50 ohm. The rows ``termination_p``, ``termination_n``, ``termination_tracked_p`` and ``termination_tracked_n`` miss at ss, and ``termination_cal_ok`` and ``termination_replica_settle`` miss at ss and tt (the design note "Termination search misled by an unsettled replica"). The replica's settling calls for a wait of at least 6 cycles after the synchroniser. The ff corner and the mismatch samples were not run with these decisions.
+At the three points whose crossing lies at code 18 or above, both searches stop at the top range end, because the replica has not come down to the reference by the time the top code is decided after code 0. The loop then flags the calibration and keeps the fallback code, and tracking stays off. At tt and -40 C, with the crossing at code 15, the loop lands on code 15, one code from the code nearest 50 ohm. The rows ``termination_p``, ``termination_n``, ``termination_tracked_p`` and ``termination_tracked_n`` miss at ss, and ``termination_cal_ok`` and ``termination_replica_settle`` miss at ss and tt (the design note "Termination search misled by an unsettled replica"). The replica's settling calls for a wait of at least 6 cycles after the synchroniser. The ff corner and the mismatch samples were not run with these decisions.
 
 3.2 Decisions from settled codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
