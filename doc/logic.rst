@@ -78,7 +78,7 @@ corrector    8     128       47 codes    40             eight sigma of 5 mV at 8
                                                         0.111 % a code (ff, code 127 to 128), plus two
 ===========  ====  ========  ==========  =============  ======================================================
 
-The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. A normal calibration takes 14 decisions and 114 cycles (456 ns) for the termination and 20 decisions and 802 cycles (3.21 us) for the corrector.
+The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. A normal calibration takes 14 decisions and 142 cycles (568 ns) for the termination and 20 decisions and 802 cycles (3.21 us) for the corrector.
 
 4.2 Settle time and the synchroniser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -88,13 +88,13 @@ Each comparator decision reaches its loop through ``synchroniser`` (``STAGES`` =
 ===========  =============  ==  ===============  ==================  ========================================
 Loop         SETTLE_CYCLES  W   Comparator edge  Input settled for   Slowest settling it must cover
 ===========  =============  ==  ===============  ==================  ========================================
-termination  8              6   5                19.5 ns             replica, 3.0 to 3.7 ns time constant,
-                                                                     5.3 time constants at the slowest
+termination  10             8   7                27.5 ns             replica, 18.3 ns to half a step after
+                                                                     code 0 to 31 at ss and -40 C
 corrector    40             38  37               147.5 ns            detector, 72.5 to 123.5 ns to a quarter
                                                                      code after code 0 to 255
 ===========  =============  ==  ===============  ==================  ========================================
 
-Both counts hold the comparator's 3.5 ns from its edge to a settled decision inside the cycle before edge W. The termination needs at least 6 cycles of settling and the corrector at least 36 with the comparator (the design note "Duty detector settling against the loop's settle time"), and the corrector keeps two cycles more, 24 ns, above its slowest detector.
+Both counts hold the comparator's 3.5 ns from its edge to a settled decision inside the cycle before edge W. The termination needs at least 6 cycles of settling and the corrector at least 36 with the comparator (the design notes "Termination search misled by an unsettled replica" and "Duty detector settling against the loop's settle time"). Each keeps two cycles more above its slowest settling, 9.2 ns for the replica and 24 ns for the detector, so a slower sample of the replica or the detector than the schematic's still decides on a settled input.
 
 4.3 Tracking
 ~~~~~~~~~~~~

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import shared
 from stimulus import words
 from tests.rtl_checks import bench_figures, check_mutation, copy_rtl, edit, flop_count, synthesise
 
@@ -25,8 +26,8 @@ FLOPS = {
 # steps of a normal calibration: two searches of both range ends and N bits
 TERM_STEPS  = 2 * (5 + 2)
 DUTY_STEPS  = 2 * (8 + 2)
-TERM_SETTLE = 8
-DUTY_SETTLE = 40
+TERM_SETTLE = shared.loop_wait("term_cal.sv").settle_cycles
+DUTY_SETTLE = shared.loop_wait("dcc_loop.sv").settle_cycles
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,8 @@
 # test_wait.py    Loop waits read from the logic sources
 # ------------------------------------------------------------------------------
 
+import re
+
 import pytest
 
 from benches import shared
@@ -51,10 +53,9 @@ def test_missing_parameter_fails(rtl, file_name, name):
 def test_unparsable_parameter_fails(rtl, value):
     path = rtl / "dcc_loop.sv"
     text = path.read_text()
-    start = text.index("SETTLE_CYCLES")
-    end = start + len("SETTLE_CYCLES    = 16")
-    assert text[start:end].replace(" ", "") == "SETTLE_CYCLES=16"
-    path.write_text(text[:start] + f"SETTLE_CYCLES = {value}" + text[end:])
+    written = re.search(r"SETTLE_CYCLES *= *\d+", text)
+    assert written, "no SETTLE_CYCLES in dcc_loop.sv"
+    path.write_text(text[:written.start()] + f"SETTLE_CYCLES = {value}" + text[written.end():])
     with pytest.raises(shared.WaitError):
         shared.loop_wait("dcc_loop.sv", rtl)
 
