@@ -58,32 +58,66 @@ module regs (
     localparam logic [7:0]  DCC_RESET     = 8'd128;   // 50 % at tt
     localparam logic [15:0] TIMEOUT_RESET = 16'd64;
 
-    logic writing;
+    logic        port_select;
+    logic        port_write;
+    logic [2:0]  port_address;
+    logic [31:0] port_write_data;
+    logic        writing;
+    logic        refused;
+    logic [31:0] field_data;
 
-    assign writing = select && write;
+    // ------------------------------------------------------------------------------
+    // Port registers
+    // ------------------------------------------------------------------------------
+
+    // Every access is taken into registers at the edge that samples it, and
+    // is decoded in the cycle after, so no path runs from port to port.
+    always_ff @(posedge clock) begin
+        if (reset) begin
+            port_select <= 1'b0;
+            port_write  <= 1'b0;
+        end else begin
+            port_select <= select;
+            port_write  <= write;
+        end
+        port_address    <= address;
+        port_write_data <= write_data;
+    end
+
+    assign writing = port_select && port_write;
 
     // ------------------------------------------------------------------------------
     // Decode and read
     // ------------------------------------------------------------------------------
 
-    // An error is raised only in a cycle with select high.
-    assign access_error = select && (address > PRBS_ERR ||
-                                     (write && (address == STATUS || address == PRBS_ERR)));
+    assign refused = port_address > PRBS_ERR ||
+                     (port_write && (port_address == STATUS || port_address == PRBS_ERR));
 
     always_comb begin
-        read_data = '0;
-        if (!access_error) begin
-            case (address)
-                CTRL:     read_data[4:0]  = {1'b0, override, prbs_on, 1'b0, enable};
-                STATUS:   read_data[7:0]  = {duty_timeout, term_timeout, duty_fail, term_fail,
-                                             done, state};
-                TAPS:     read_data[14:0] = {tap_post, tap_main, tap_pre};
-                TERM:     read_data[4:0]  = override ? term_written : term_found;
-                DCC:      read_data[7:0]  = override ? dcc_written : dcc_found;
-                TIMEOUT:  read_data[15:0] = timeout;
-                PRBS_ERR: read_data[15:0] = prbs_errors;
-                default:  ;
-            endcase
+        field_data = '0;
+        case (port_address)
+            CTRL:     field_data[4:0]  = {1'b0, override, prbs_on, 1'b0, enable};
+            STATUS:   field_data[7:0]  = {duty_timeout, term_timeout, duty_fail, term_fail,
+                                          done, state};
+            TAPS:     field_data[14:0] = {tap_post, tap_main, tap_pre};
+            TERM:     field_data[4:0]  = override ? term_written : term_found;
+            DCC:      field_data[7:0]  = override ? dcc_written : dcc_found;
+            TIMEOUT:  field_data[15:0] = timeout;
+            PRBS_ERR: field_data[15:0] = prbs_errors;
+            default:  ;
+        endcase
+    end
+
+    // Read data holds the last access, and a refused access reads 0. The
+    // error is high for the one cycle after the access that raised it.
+    always_ff @(posedge clock) begin
+        if (reset) begin
+            read_data    <= '0;
+            access_error <= 1'b0;
+        end else begin
+            access_error <= port_select && refused;
+            if (port_select)
+                read_data <= refused ? '0 : field_data;
         end
     end
 
@@ -111,22 +145,22 @@ module regs (
             insert_error <= 1'b0;
 
             if (writing) begin
-                case (address)
+                case (port_address)
                     CTRL: begin
-                        enable       <= write_data[0];
-                        start        <= write_data[1];
-                        prbs_on      <= write_data[2];
-                        override     <= write_data[3];
-                        insert_error <= write_data[4];
+                        enable       <= port_write_data[0];
+                        start        <= port_write_data[1];
+                        prbs_on      <= port_write_data[2];
+                        override     <= port_write_data[3];
+                        insert_error <= port_write_data[4];
                     end
                     TAPS: begin
-                        tap_pre      <= write_data[4:0];
-                        tap_main     <= write_data[9:5];
-                        tap_post     <= write_data[14:10];
+                        tap_pre      <= port_write_data[4:0];
+                        tap_main     <= port_write_data[9:5];
+                        tap_post     <= port_write_data[14:10];
                     end
-                    TERM:    term_written <= write_data[4:0];
-                    DCC:     dcc_written  <= write_data[7:0];
-                    TIMEOUT: timeout      <= write_data[15:0];
+                    TERM:    term_written <= port_write_data[4:0];
+                    DCC:     dcc_written  <= port_write_data[7:0];
+                    TIMEOUT: timeout      <= port_write_data[15:0];
                     default: ;
                 endcase
             end

@@ -18,15 +18,20 @@ BENCHES = {
     "regs_tb":       ("regs.sv",),
 }
 
-# flip-flops expected after synthesis
+# Flip-flops expected after synthesis. The checker's pipeline adds the
+# mismatch bits, four partial sums, the word sum and two valid flags. The
+# register port adds select, write, address, the 16 write-data bits that are
+# used, the 16 read-data bits that are not held at 0, and the error.
 FLOPS = {
-    "prbs_check": 7 + 1 + 16,
-    "regs":       3 + 2 + 15 + 5 + 8 + 16,
+    "prbs_check": 7 + 1 + 16 + 32 + 4 * 4 + 6 + 2,
+    "regs":       3 + 2 + 15 + 5 + 8 + 16 + 1 + 1 + 3 + 16 + 16 + 1,
 }
 
-PRBS_CHECKS = 120
-REGS_CHECKS = 383
-CLEAN_BITS  = 3 * 127 * 32
+PRBS_CHECKS   = 126
+REGS_CHECKS   = 411
+CLEAN_BITS    = 3 * 127 * 32
+COUNT_LATENCY = 3     # strobes from a word's own to its count
+READ_LATENCY  = 2     # cycles from the sampling edge to the read data
 
 
 # ------------------------------------------------------------------------------
@@ -71,7 +76,8 @@ def check_prbs_bench(rtl_dir, work):
     figures = run_bench(rtl_dir, work, "prbs_check_tb", (
         "checks", "failures", "unknown_cycles", "clean_bits", "clean_errors",
         "single_flip_errors_min", "single_flip_errors_max", "boundary_flip_errors",
-        "cleared_flip_errors", "strobe_cleared_flip_errors", "saturated_count"))
+        "cleared_flip_errors", "strobe_cleared_flip_errors", "saturated_count",
+        "count_latency_words", "dropped_flip_errors"))
 
     clean = [int(bit) for bit in prbs7(6 * 32)]
     single = {self_sync_errors(clean, [64 + position]) for position in range(32)}
@@ -86,15 +92,18 @@ def check_prbs_bench(rtl_dir, work):
     assert figures["cleared_flip_errors"] == self_sync_errors(clean, [2]) == 2
     assert figures["strobe_cleared_flip_errors"] == 2
     assert figures["saturated_count"] == 0xFFFF
+    assert figures["count_latency_words"] == COUNT_LATENCY
+    assert figures["dropped_flip_errors"] == 0
 
 
 def check_regs_bench(rtl_dir, work):
     figures = run_bench(rtl_dir, work, "regs_tb", (
         "checks", "failures", "unknown_cycles", "start_pulse_cycles",
-        "insert_error_pulse_cycles"))
+        "insert_error_pulse_cycles", "read_latency_cycles"))
     assert figures["checks"] == REGS_CHECKS
     assert figures["start_pulse_cycles"] == 1
     assert figures["insert_error_pulse_cycles"] == 1
+    assert figures["read_latency_cycles"] == READ_LATENCY
 
 
 def check_synthesis(rtl_dir, work, top):
@@ -180,8 +189,8 @@ MUTATIONS = {
         "prbs_check"),
     "history_dropped": (
         "prbs_check.sv",
-        "history <= data[31:25];",
-        "history <= '0;",
+        "history        <= data[31:25];",
+        "history        <= '0;",
         "prbs_check"),
     "first_bits_checked": (
         "prbs_check.sv",
@@ -206,8 +215,18 @@ MUTATIONS = {
         "prbs_check"),
     "enable_ignored": (
         "prbs_check.sv",
-        "            if (enable)\n",
-        "            if (1'b1)\n",
+        "word_mismatch <= enable ? mismatch : '0;",
+        "word_mismatch <= mismatch;",
+        "prbs_check"),
+    "clear_keeps_pipeline": (
+        "prbs_check.sv",
+        "            word_valid     <= 1'b0;\n",
+        "",
+        "prbs_check"),
+    "stage_skipped": (
+        "prbs_check.sv",
+        "            word_valid     <= partial_valid;",
+        "            word_valid     <= primed;",
         "prbs_check"),
     "start_held": (
         "regs.sv",
@@ -229,8 +248,8 @@ MUTATIONS = {
         "regs"),
     "dcc_seven_bits": (
         "regs.sv",
-        "dcc_written  <= write_data[7:0];",
-        "dcc_written  <= {1'b0, write_data[6:0]};",
+        "dcc_written  <= port_write_data[7:0];",
+        "dcc_written  <= {1'b0, port_write_data[6:0]};",
         "regs"),
     "taps_swapped": (
         "regs.sv",
@@ -239,13 +258,23 @@ MUTATIONS = {
         "regs"),
     "status_writable": (
         "regs.sv",
-        "(write && (address == STATUS || address == PRBS_ERR))",
-        "(write && address == PRBS_ERR)",
+        "(port_write && (port_address == STATUS || port_address == PRBS_ERR))",
+        "(port_write && port_address == PRBS_ERR)",
         "regs"),
     "error_reads_data": (
         "regs.sv",
-        "        if (!access_error) begin\n",
-        "        if (1'b1) begin\n",
+        "read_data <= refused ? '0 : field_data;",
+        "read_data <= field_data;",
+        "regs"),
+    "read_on_raw_select": (
+        "regs.sv",
+        "            if (port_select)\n",
+        "            if (select)\n",
+        "regs"),
+    "error_held": (
+        "regs.sv",
+        "access_error <= port_select && refused;",
+        "access_error <= refused;",
         "regs"),
     "timeout_reset": (
         "regs.sv",

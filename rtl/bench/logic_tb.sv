@@ -189,8 +189,10 @@ module logic_tb;
     // Register port
     // ------------------------------------------------------------------------------
 
-    // The outputs are taken at the same instant as the read data, so that a
-    // tracking step cannot fall between them.
+    // The outputs are taken in the cycle whose fields the read data holds,
+    // so that a tracking step cannot fall between them. The port is
+    // registered on both sides, so the data is taken two cycles after the
+    // sampling edge.
     logic [30:0] legs_seen;
     logic [7:0]  dcc_seen;
 
@@ -201,15 +203,15 @@ module logic_tb;
         reg_write      = write;
         reg_address    = address;
         reg_write_data = data;
-        #1;
-        read      = reg_read_data;
-        legs_seen = term_legs;
-        dcc_seen  = dcc_code;
-        if (reg_error !== 1'b0)
-            access_errors++;
         @(negedge clock);
         reg_select = 1'b0;
         reg_write  = 1'b0;
+        legs_seen  = term_legs;
+        dcc_seen   = dcc_code;
+        @(negedge clock);
+        read = reg_read_data;
+        if (reg_error !== 1'b0)
+            access_errors++;
     endtask
 
     task automatic write_register(input logic [2:0] address, input logic [31:0] data);

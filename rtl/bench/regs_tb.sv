@@ -6,7 +6,8 @@
 
 module regs_tb;
 
-    localparam real PERIOD_NS = 4.0;
+    localparam real PERIOD_NS    = 4.0;
+    localparam int  READ_LATENCY = 2;          // cycles from the sampling edge to the data
 
     localparam logic [2:0] CTRL     = 3'd0;
     localparam logic [2:0] STATUS   = 3'd1;
@@ -62,6 +63,9 @@ module regs_tb;
     int insert_cycles = 0;
     int start_pulse   = -1;
     int insert_pulse  = -1;
+    int read_latency  = -1;
+    int error_latency = -1;
+    int error_cycles  = -1;
 
     // ------------------------------------------------------------------------------
     // Register block
@@ -129,8 +133,9 @@ module regs_tb;
         end
     endtask
 
-    // Each access starts and ends at a negative edge. The combinational
-    // outputs are sampled 1 ns after the request, before the rising edge.
+    // Each access starts and ends at a negative edge. The request is held
+    // for one cycle, and the read data and error are taken READ_LATENCY
+    // cycles after the edge that samples it.
     task automatic access(input logic is_write, input logic [2:0] where,
                           input logic [31:0] value, output logic [31:0] read_value,
                           output logic error);
@@ -138,13 +143,37 @@ module regs_tb;
         write      = is_write;
         address    = where;
         write_data = value;
-        #1;
-        read_value = read_data;
-        error      = access_error;
         @(negedge clock);
         select     = 1'b0;
         write      = 1'b0;
         write_data = '0;
+        repeat (READ_LATENCY - 1)
+            @(negedge clock);
+        read_value = read_data;
+        error      = access_error;
+    endtask
+
+    // One read, with the read data and the error watched at every negative
+    // edge after the request. Returns the cycles until the data showed, and
+    // the cycles that the error was high.
+    task automatic time_access(input logic is_write, input logic [2:0] where,
+                               input logic [31:0] wanted, output int latency,
+                               output int errors);
+        latency    = -1;
+        errors     = 0;
+        select     = 1'b1;
+        write      = is_write;
+        address    = where;
+        write_data = '1;
+        for (int cycle = 1; cycle <= 4; cycle++) begin
+            @(negedge clock);
+            select     = 1'b0;
+            write      = 1'b0;
+            write_data = '0;
+            if (latency < 0 && read_data === wanted)
+                latency = cycle;
+            errors += access_error;
+        end
     endtask
 
     task automatic write_register(input logic [2:0] where, input logic [31:0] value);
@@ -224,12 +253,12 @@ module regs_tb;
         expect_value({label, ", timeout"}, timeout, limit);
     endtask
 
-    // One access, then start and insert_error watched for six cycles
+    // One access, then a read of CTRL right behind it, so that the read
+    // samples the fields in the cycle that has the pulses. Start and
+    // insert_error are watched for seven cycles.
     task automatic watch_pulses(input string label, input logic is_write,
                                 input logic [2:0] where, input logic [31:0] value,
                                 input int wanted_start, input int wanted_insert);
-        logic [31:0] read_value;
-        logic        error;
         start_cycles  = 0;
         insert_cycles = 0;
         select        = 1'b1;
@@ -237,17 +266,26 @@ module regs_tb;
         address       = where;
         write_data    = value;
         @(negedge clock);
-        select        = 1'b0;
         write         = 1'b0;
+        address       = CTRL;
         write_data    = '0;
 
-        // first cycle after the write, with CTRL read back
+        // nothing yet in the cycle after the sampling edge
+        expect_value({label, ", start before decode"}, start, 1'b0);
+        expect_value({label, ", insert_error before decode"}, insert_error, 1'b0);
+        @(negedge clock);
+        select        = 1'b0;
+
+        // first cycle after the access is decoded
         expect_value({label, ", start"}, start, wanted_start);
         expect_value({label, ", insert_error"}, insert_error, wanted_insert);
         if (wanted_start != 0)
             expect_value({label, ", enable beside start"}, enable, value[0]);
-        access(1'b0, CTRL, '0, read_value, error);
-        expect_value({label, ", start and insert_error read"}, read_value & 32'h12, 32'd0);
+        @(negedge clock);
+
+        // CTRL as read in that cycle
+        expect_value({label, ", start and insert_error read"}, read_data & 32'h12, 32'd0);
+        expect_value({label, ", CTRL read error"}, access_error, 1'b0);
 
         repeat (5) @(negedge clock);
         expect_value({label, ", start cycles"}, start_cycles, wanted_start);
@@ -328,15 +366,15 @@ module regs_tb;
         write      = 1'b1;
         address    = TAPS;
         write_data = 32'h5678;
-        #1;
+        repeat (READ_LATENCY)
+            @(negedge clock);
         expect_value("error without select", access_error, 1'b0);
-        @(negedge clock);
         write      = 1'b0;
         expect_read("TAPS after a write without select", TAPS, 32'h1234);
         address    = UNUSED;
-        #1;
+        repeat (READ_LATENCY)
+            @(negedge clock);
         expect_value("address 7 without select", access_error, 1'b0);
-        @(negedge clock);
 
         // refused accesses
         {duty_timeout, term_timeout, duty_fail, term_fail, done, state} = 8'h5a;
@@ -351,12 +389,23 @@ module regs_tb;
         expect_read("STATUS after refusals", STATUS, 32'h5a);
         expect_read("PRBS_ERR after refusals", PRBS_ERR, 32'h3c96);
 
+        // read latency, and an error high for one cycle
+        write_register(TIMEOUT, 32'h0000_1357);
+        expect_read("STATUS before the timed read", STATUS, 32'h5a);
+        time_access(1'b0, TIMEOUT, 32'h0000_1357, read_latency, error_cycles);
+        expect_value("read latency", read_latency, READ_LATENCY);
+        expect_value("error cycles of a read", error_cycles, 0);
+        time_access(1'b1, UNUSED, 32'd0, error_latency, error_cycles);
+        expect_value("refused write latency", error_latency, READ_LATENCY);
+        expect_value("error cycles of a refused write", error_cycles, 1);
+
         // figures
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("unknown_cycles = %0d", unknown);
         $display("start_pulse_cycles = %0d", start_pulse);
         $display("insert_error_pulse_cycles = %0d", insert_pulse);
+        $display("read_latency_cycles = %0d", read_latency);
 
         if (failures != 0 || unknown != 0)
             $fatal(1, "regs_tb: FAIL");
