@@ -17,11 +17,14 @@ module synchroniser #(
     // first stage may go metastable. Nothing but the second stage reads it.
     logic [STAGES-1:0] stage;
 
+    // The first stage has no reset, so no gate stands between the pin and
+    // its D input. It samples the pin in every cycle, reset included.
     always_ff @(posedge clock) begin
+        stage[0] <= in;
         if (reset)
-            stage <= '0;
+            stage[STAGES-1:1] <= '0;
         else
-            stage <= {stage[STAGES-2:0], in};
+            stage[STAGES-1:1] <= stage[STAGES-2:0];
     end
 
     assign out = stage[STAGES-1];

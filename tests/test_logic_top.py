@@ -6,15 +6,15 @@ from pathlib import Path
 
 import pytest
 
+from benches.shared import LOGIC_SOURCES
 from stimulus import words
 from tests.rtl_checks import (bench_figures, cell_counts, check_mutation, copy_rtl, flop_count,
                               synthesise)
 
 RTL = words.RTL_DIR
 
-DESIGN_SOURCES = ("prbs_gen.sv", "precoder.sv", "ser32to16.sv", "prbs_check.sv", "regs.sv",
-                  "sequencer.sv", "cal_search.sv", "term_cal.sv", "dcc_loop.sv",
-                  "cotbin_logic.sv")
+# the Makefile's LOGIC list; the reset run adds lane_source as its reference
+DESIGN_SOURCES = tuple(name for name in LOGIC_SOURCES if name != "lane_source.sv")
 
 SEQUENCER_FLOPS      = 3 + 3
 MIN_SEQUENCER_CHECKS = 200

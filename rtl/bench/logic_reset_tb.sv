@@ -150,6 +150,22 @@ module logic_reset_tb;
         register_is_known("verifier.history", dut.verifier.history, 7, cycle);
         register_is_known("verifier.primed", dut.verifier.primed, 1, cycle);
         register_is_known("verifier.error_count", dut.verifier.error_count, 16, cycle);
+        register_is_known("verifier.word_mismatch", dut.verifier.word_mismatch, 32, cycle);
+        register_is_known("verifier.partial_errors",
+                          {dut.verifier.partial_errors[0], dut.verifier.partial_errors[1],
+                           dut.verifier.partial_errors[2], dut.verifier.partial_errors[3]}, 16, cycle);
+        register_is_known("verifier.word_errors", dut.verifier.word_errors, 6, cycle);
+        register_is_known("verifier.partial_valid", dut.verifier.partial_valid, 1, cycle);
+        register_is_known("verifier.word_valid", dut.verifier.word_valid, 1, cycle);
+
+        // register port; bits 31:16 of the write data and read data have no
+        // load or are held at 0, and synthesis drops them
+        register_is_known("registers.port_select", dut.registers.port_select, 1, cycle);
+        register_is_known("registers.port_write", dut.registers.port_write, 1, cycle);
+        register_is_known("registers.port_address", dut.registers.port_address, 3, cycle);
+        register_is_known("registers.port_write_data", dut.registers.port_write_data[15:0], 16, cycle);
+        register_is_known("registers.read_data", dut.registers.read_data[15:0], 16, cycle);
+        register_is_known("registers.access_error", dut.registers.access_error, 1, cycle);
 
         // registers
         register_is_known("registers.enable", dut.registers.enable, 1, cycle);
@@ -169,6 +185,10 @@ module logic_reset_tb;
         register_is_known("bring_up.term_run", dut.bring_up.term_run, 1, cycle);
         register_is_known("bring_up.duty_run", dut.bring_up.duty_run, 1, cycle);
         register_is_known("bring_up.load_taps", dut.bring_up.load_taps, 1, cycle);
+
+        // synchronisers
+        register_is_known("term_sync.stage", dut.term_sync.stage, 2, cycle);
+        register_is_known("duty_sync.stage", dut.duty_sync.stage, 2, cycle);
 
         // termination tracking
         register_is_known("term_loop.held", dut.term_loop.held, 5, cycle);
