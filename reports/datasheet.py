@@ -363,9 +363,9 @@ def sv_number(text, constants, where):
 
 
 def case_body(text, marker, where):
-    """Text of the first case (address) ... endcase after marker."""
+    """Text of the first case on the address (or its port register) after marker."""
     start = text.find(marker)
-    found = re.search(r"case\s*\(address\)(.*?)endcase", text[start:], re.S) if start >= 0 else None
+    found = re.search(r"case\s*\((?:port_)?address\)(.*?)endcase", text[start:], re.S) if start >= 0 else None
     if not found:
         raise DatasheetError(f"{where}: no case (address) after '{marker}'")
     return found[1]
@@ -385,7 +385,7 @@ def register_map(path):
         statement = " ".join(statement.split())
         if not statement or statement.startswith("default"):
             continue
-        found = re.fullmatch(r"(\w+): read_data\[(\d+):(\d+)\] = (.+)", statement)
+        found = re.fullmatch(r"(\w+): (?:read|field)_data\[(\d+):(\d+)\] = (.+)", statement)
         if not found or found[1] not in constants:
             raise DatasheetError(f"{where}: read statement not understood: {statement}")
         reads[found[1]] = (int(found[2]), int(found[3]), found[4])
@@ -399,7 +399,8 @@ def register_map(path):
         if re.fullmatch(r"end", line):
             label = None
             continue
-        found = re.fullmatch(r"(?:(\w+):\s*)?(begin|(\w+)\s*<=\s*write_data\[(\d+)(?::(\d+))?\];)", line)
+        found = re.fullmatch(r"(?:(\w+):\s*)?(begin|(\w+)\s*<=\s*(?:port_)?write_data\[(\d+)(?::(\d+))?\];)",
+                             line)
         if not found or (found[1] is None and label is None) or (found[1] is not None and label is not None):
             raise DatasheetError(f"{where}: write line not understood: {line}")
         register = found[1] or label
@@ -412,13 +413,14 @@ def register_map(path):
         low = int(found[5]) if found[5] else high
         writes.setdefault(register, []).append((found[3], high, low))
 
-    # reset values
-    reset_block = re.search(r"if\s*\(reset\)\s*begin(.*?)end\s+else", text, re.S)
-    if not reset_block:
+    # reset values, from every reset branch
+    reset_blocks = list(re.finditer(r"if\s*\(reset\)\s*begin(.*?)end\s+else", text, re.S))
+    if not reset_blocks:
         raise DatasheetError(f"{where}: no reset branch")
     resets = {}
-    for found in re.finditer(r"(\w+)\s*<=\s*([^;]+);", reset_block[1]):
-        resets[found[1]] = sv_number(found[2], constants, where)
+    for reset_block in reset_blocks:
+        for found in re.finditer(r"(\w+)\s*<=\s*([^;]+);", reset_block[1]):
+            resets[found[1]] = sv_number(found[2], constants, where)
 
     registers = []
     for name, (high, low, expression) in reads.items():
