@@ -18,6 +18,10 @@ endif
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES      = $(addprefix $(COTBIN_ROOT)/, $(COTBIN_SOURCES))
 
+# No adder map, so ABC builds each adder for speed. The kit's full adder
+# cells chain into a ripple carry of about 1 ns a bit at the slow corner.
+export ADDER_MAP_FILE =
+
 # The flow drops SDC_FILE after placement, so the clock-tree hook reads the
 # constraints again under a name of its own.
 export SDC_FILE              = $(COTBIN_ROOT)/flow/cotbin.sdc
@@ -44,6 +48,11 @@ export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.60
+
+# Inputs only: each output is driven by its own register or gate. A port
+# buffer behind a word register takes about 0.25 ns of the 0.9 ns that the
+# 16:4 tree leaves at the slow corner.
+export BUFFER_PORTS_ARGS = -inputs
 
 # Port budgets count from the mean clock arrival, which exists only once the
 # tree is built, so timing repair runs in the clock-tree hook instead.
