@@ -49,6 +49,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 4
 export PLACE_DENSITY     = 0.60
 
+# The word outputs sit together on one edge (flow/io.tcl).
+export IO_CONSTRAINTS = $(COTBIN_ROOT)/flow/io.tcl
+
 # Inputs only: each output is driven by its own register or gate. A port
 # buffer behind a word register takes about 0.25 ns of the 0.9 ns that the
 # 16:4 tree leaves at the slow corner.
