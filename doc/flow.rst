@@ -16,10 +16,17 @@ SLOW_LIB_FILES           sky130_fd_sc_hd__ss_100C_1v60           below the slice
 FAST_LIB_FILES           sky130_fd_sc_hd__ff_n40C_1v95           above the slice's 1.89 V, at -40 C
 CORE_UTILIZATION         40 %                                    core sized from the synthesised cell area
 PLACE_DENSITY            0.60                                    platform default
+BUFFER_PORTS_ARGS        -inputs                                 outputs driven by their own registers or
+                                                                 gates, because a port buffer behind a word
+                                                                 register takes about 0.25 ns of the 0.9 ns
+                                                                 left at the slow corner
 SETUP_SLACK_MARGIN       0.05 ns
 HOLD_SLACK_MARGIN        0.05 ns
 SKIP_CTS_REPAIR_TIMING   1                                       repair runs after the port delays move to the
                                                                  built tree (section 2)
+ADDER_MAP_FILE           empty                                   ABC builds each adder for speed, where the
+                                                                 kit's full adder cells would ripple at about
+                                                                 1 ns a bit at the slow corner
 NUM_CORES                2
 =======================  ======================================  ===============================================
 
@@ -35,7 +42,7 @@ Ports                                       Max (ns)    Min (ns)    Reason
 ==========================================  ==========  ==========  ====================================================
 reset, reg_select, reg_write, reg_address,  1.2 in      0.1 in      register host on the same clock, 30 % of the
 reg_write_data                                                      period for its launch and wiring
-reg_read_data, reg_error                    1.2 out     0.0 out     reads are combinational and taken by the host at
+reg_read_data, reg_error                    1.2 out     0.0 out     driven from registers and taken by the host at
                                                                     the next edge
 term_decision, duty_decision                3.5 in      0.1 in      the comparator's clock-to-decision limit in the
                                                                     specification table
@@ -47,45 +54,49 @@ dcc_code, term_swap, duty_swap                                      four settle 
 
 Inputs are driven by a buf_2. The word outputs are loaded with 20 fF and the other outputs with 10 fF.
 
-The generator and the precoder load only on the word strobe, which is a register that toggles every clock cycle, and their loads in the precoder, the 32:16 stage and the checker also take a new word only on the strobe. Paths from the generator and precoder registers to those registers therefore get two cycles for setup, with hold kept at the launch edge. The upper half of the 32:16 stage and the checker's own registers are not starting points of the exception, because the lower half takes the upper half in the cycle after each strobe, and a clear of the checker or a pending inserted error can come in any cycle.
+The register port is registered on both sides, so its budgets start and end at the port registers of the register block, and no path runs from a port to a port or from a port to a field in one cycle.
+
+Each comparator decision enters through a two-flop synchroniser, and near balance the comparator resolves at any time relative to the edge. The path from the decision pin to the first stage (``stage[0]`` of ``term_sync`` and ``duty_sync``) is therefore treated as asynchronous. It has no hold check, and its setup is replaced by a bound without clock latency of the 3.5 ns budget plus one period, so that a decision settled within its budget reaches the first stage within one period after it. OpenSTA counts the reference pin's clock arrival into the input delay even under that bound, so the bound is pessimistic by the tree's latency. The path from the first stage to the second is timed as usual.
+
+The generator and the precoder load only on the word strobe, which is a register that toggles every clock cycle, and their loads in the precoder, the 32:16 stage and the checker also take a new word only on the strobe. Paths from the generator and precoder registers to those registers therefore get two cycles for setup, with hold kept at the launch edge. The upper half of the 32:16 stage is not a starting point of the exception, because the lower half takes the upper half in the cycle after each strobe.
+
+The registers named in these exceptions are found as the drivers of their nets, because synthesis does not name every flip-flop after its register. A count of registers other than the expected one stops the flow.
+
+The checker's pipeline stages are starting points too. The mismatch bits, the partial sums and the word's sum load on the strobe alone, and a clear leaves them as they are. The count loads on the strobe only when the word's sum belongs to a word taken since the last clear. A clear in any other cycle zeroes the count, but the next strobe can't load it, so the count's path to itself still has two cycles. The checker's history and its valid flags are not starting points, because a clear or a pending inserted error reaches them in any cycle.
 
 3 Results
 ---------
 
-The figures of one run of the flow bench (``signoff sim signoff/cotbin.toml flow``, RTL with the seven-bit corrector code) are given in the table below. The slack figures are the worst setup and hold paths of each corner's final report, after extraction. The violation count is the detailed router's after its last iteration. The cell count leaves out the 539 tap cells and the fill cells.
+The figures of one run of the flow bench (``signoff sim signoff/cotbin.toml flow``, RTL with the pipelined checker, the registered register port and the decision synchronisers, and the search as it stood before its result step was split) are given in the table below. The slack figures are the worst setup and hold paths of each corner's final report, after extraction. The violation count is the detailed router's after its last iteration. The cell count leaves out the 672 tap cells and the fill cells.
 
 ============================  ==================  ========================
 Figure                        Value               Specification
 ============================  ==================  ========================
 route_violations              0                   at most 0
-setup_slack_slow_ns           -13.498 ns          at least 0
-hold_slack_slow_ns            0.564 ns            at least 0
-setup_slack_fast_ns           -1.177 ns           at least 0
-hold_slack_fast_ns            0.214 ns            at least 0
+setup_slack_slow_ns           -1.854 ns           at least 0
+hold_slack_slow_ns            0.331 ns            at least 0
+setup_slack_fast_ns           0.620 ns            at least 0
+hold_slack_fast_ns            0.135 ns            at least 0
 derate_pct                    5 %                 at least 5 %
-cell_count                    2540
-core_area_um2                 41853 um2
+cell_count                    2787
+core_area_um2                 50171 um2
 ============================  ==================  ========================
 
-The run took 1077 s of wall time and 1757 CPU seconds, with two threads. Routing and hold are clean at both corners. Setup fails at both corners. The three kinds of path behind the failures are given in the table below, with the worst slack of each in the same run.
+The run took 943 s of wall time and 1565 CPU seconds, with two threads. Routing and hold are clean at both corners, and setup is met at the fast corner. At the slow corner 67 endpoints miss setup, all of them registers of the two searches (``cal_search`` in ``term_loop`` and ``duty_loop``). The two kinds of path behind them are given in the table below, with the worst slack of each in the same run, read from the run's extracted database by OpenSTA with the same constraints.
 
-================================================  ============  ============  ===================================
-Paths                                             Slow (ns)     Fast (ns)     Cause
-================================================  ============  ============  ===================================
-flip_pending and the checker's registers to its   -13.50        -1.18         word error count in one cycle
-error count
-term_decision and duty_decision to the searches   -3.36         -0.91         decision used before any register
-reg_address and registers to reg_read_data and    -0.98         met           combinational register read
-reg_error
-================================================  ============  ============  ===================================
+==================================================  ============  ============  ==============================
+Paths                                               Slow (ns)     Fast (ns)     Cause
+==================================================  ============  ============  ==============================
+trip codes to the search's code and fail flag       -1.854        met           mean, separation and choice
+(``duty_loop.search.trip_straight[1]`` to                                       in one state
+``duty_loop.search.code[5]``)
+step count and TIMEOUT to the search's registers    -0.889        met           step-limit compare in the
+(``duty_loop.search.steps[0]`` to ``steps[4]``,                                 same cycle as the step
+``registers.timeout[0]`` to ``term_loop.search.busy``
+at -0.323)
+==================================================  ============  ============  ==============================
 
-The checker sums the 32 mismatch bits of a word one bit after another and adds the sum to its 16-bit count in the same cycle. Yosys maps this to 13 full adders and 6 half adders in series, and the path from ``flip_pending`` takes 17.1 ns from its clock edge at the slow corner. The path can't take two cycles as written, because an inserted error or a clear can reach the checker between strobes. An adder tree would still put five full adders in series ahead of the 16-bit add, about 5 ns at the slow corner by the delays above, so the count needs a pipeline stage, or inputs that change only on the strobe so that the whole checker can take two cycles.
-
-Each comparator decision passes the swap XOR, the kept-code select, the trip increment and the range-end compare before it reaches the search registers, about 3.4 ns at the slow corner. The comparator may take 3.5 ns of the 4 ns period, which leaves the logic about 0.4 ns. The logic needs a register on each decision pin, whose extra cycle the settle counts can absorb. With the comparator's measured 1.46 ns in place of its limit, the same paths would still miss by about 1.3 ns at the slow corner.
-
-Register reads are combinational. At the slow corner the read takes 2.5 ns from ``reg_address`` to ``reg_read_data``, and 3.6 ns from the clock edge at a register (``override``, through the TERM and DCC selects). A host that launches the address and takes the data within one period leaves them 1.5 ns and 2.7 ns. Registered read data, or a read that takes two cycles, would remove the miss.
-
-The repair also left two small misses at the slow corner, besides the three kinds above: register writes from ``reg_address`` (-0.30 ns) and ``word_out`` (-0.03 ns, a flip-flop and its output buffer against the 0.9 ns that the 16:4 tree allows). An earlier run, which held the code outputs to half a period, met both, so these two move with the repair's choices.
+The termination search's result step misses by 1.668 ns (``term_loop.search.trip_swapped[1]`` to ``term_loop.search.code[3]``). Outside the searches, the worst setup paths at the slow corner are the word outputs (``word_out[0]`` and ``word_out[3]``, 0.05 ns of slack) and the enables of the checker's partial sums from the word strobe (0.29 ns). The checker, the register port and the decisions, which missed by up to 13.5 ns, 0.98 ns and 3.36 ns in the run before these changes, meet at both corners.
 
 4 Running
 ---------

@@ -12,21 +12,36 @@ Module          Function                                                        
 prbs_gen        PRBS7 generator, 32 bits a word                                     39
 precoder        duo-binary precoder folded across the word                          32
 ser32to16       32:16 stage, bits 15:0 first                                        32
-prbs_check      self-synchronising PRBS7 checker with an error counter              24
-regs            register block                                                      49
+prbs_check      self-synchronising PRBS7 checker, pipelined on the word strobe      81
+regs            register block, registered on both sides of its port                87
 sequencer       bring-up sequence                                                   6
+synchroniser    two flip-flops on a comparator decision, one for each loop          2
 cal_search      two binary searches, straight and swapped, and the mean
 term_cal        cal_search for the termination, with tracking in data mode          58
 dcc_loop        cal_search for the corrector                                        53
-cotbin_logic    the top                                                             309
+cotbin_logic    the top                                                             407
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1616 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1763 cells.
+
+Every register takes ``reset`` synchronously from the port, except the first stage of each synchroniser and the register port's address and write data, which take their inputs in every cycle. The host must hold ``reset`` high for at least two clock cycles. One rising edge with reset high is enough for every register today (the reset test applies exactly one), so the rule leaves one cycle of margin.
 
 2 Registers
 -----------
 
-The register port takes an access in a cycle with ``reg_select`` high. Reads are combinational. The registers are given in the table below.
+The register port takes an access in a cycle with ``reg_select`` high, and it can take one in every cycle. The port is registered on both sides. ``reg_select``, ``reg_write``, ``reg_address`` and ``reg_write_data`` are taken into registers at the rising edge that samples the access, the access is decoded in the cycle after it, and ``reg_read_data`` and ``reg_error`` are driven from registers. The read latency is two cycles. The timing of one access is given in the table below, counted in rising edges from the edge that samples ``reg_select`` high (edge 0).
+
+=====  ==========================================================================
+Edge   Event
+=====  ==========================================================================
+0      the access is taken into the port registers
+1      a write reaches its field, and a start or insert_error pulse begins
+1      ``reg_read_data`` and ``reg_error`` are loaded from the fields as they
+       stand in the cycle before this edge
+2      the host takes ``reg_read_data`` and ``reg_error``
+=====  ==========================================================================
+
+A read sampled at edge 1 or later returns the value of a write sampled at edge 0. ``reg_read_data`` holds the data of the last access until the next one, and ``reg_error`` is high for the one cycle after edge 1. The registers are given in the table below.
 
 ====  ========  ======  =====================================================================  ==============
 Addr  Name      Access  Bits                                                                   Reset
@@ -42,6 +57,8 @@ Addr  Name      Access  Bits                                                    
 ====  ========  ======  =====================================================================  ==============
 
 Writing start or insert_error as 1 gives a one-cycle pulse, and both read 0. TERM and DCC read the written code while override is set and the loop's code otherwise, and the slice gets the same code. An inserted error inverts bit 0 of the next word that the checker takes, which the self-synchronising rule counts three times. A write to STATUS or PRBS_ERR, and any access to address 7, changes nothing, reads 0 and raises ``reg_error``.
+
+The checker is pipelined in four stages, each a register that loads on the word strobe: the word's mismatch bits, four partial sums of eight bits each, the word's sum, and the count. PRBS_ERR latency is therefore three words. A word's errors reach the count at the third strobe after the one that takes the word, six clock cycles later, and a read of PRBS_ERR adds the two cycles of the register port. A clear zeroes the count at once and empties the pipeline, so no word taken before the clear is counted after it.
 
 3 Bring-up
 ----------
@@ -77,7 +94,7 @@ The limit is counted in codes at the corner where a code is smallest, so that a 
 
 In data mode the termination loop keeps tracking. Once a microsecond it takes one straight and one swapped decision at its code, and it steps up or down by one only when both agree, so it moves at most one thermometer step per microsecond and holds within the comparator offset of the crossing. A loop that has failed does not track, so a stuck comparator can't walk the fallback code to an end of the range.
 
-The comparator decision is sampled without a synchroniser, so each comparator must be clocked from the logic's 250 MHz clock and settle within its period.
+Each comparator decision enters through a two-flop synchroniser (``term_sync`` and ``duty_sync``), because near balance the comparator can resolve at any time relative to the clock edge. The search sees a decision two cycles after the edge at which the first stage takes it, and a decision that settles too late for that edge reaches it one cycle later.
 
 5 Verification
 --------------
@@ -121,7 +138,7 @@ A precoder that drops its carry across the word boundary is a planted fault of t
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 309 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 407 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~
@@ -131,9 +148,11 @@ Each module has a self-checking Icarus testbench that the project's tests run, a
 ==============  ======  ===================================================================================
 Testbench       Checks  Main cases
 ==============  ======  ===================================================================================
-prbs_check_tb   120     clean streams of every seed, one flipped bit at each position (3 errors), a flip
-                        across the word boundary, enable, clear, saturation
-regs_tb         383     reset values, read back, unused bits, pulses, read-only and out-of-range accesses
+prbs_check_tb   126     clean streams of every seed, PRBS_ERR latency in words, one flipped bit at each
+                        position (3 errors), a flip across the word boundary, enable, clear, a clear with
+                        a flipped word at each stage of the pipeline, saturation
+regs_tb         411     reset values, read back, unused bits, pulses and their read back, read-only and
+                        out-of-range accesses, read latency, one-cycle error
 cal_search_tb   10301   861 calibrations: offsets, three sigma, stuck comparators, targets beyond either
                         end, separation at and above the limit, step limits, tracking
 sequencer_tb    228     every transition, start in every state, enable low from every state
