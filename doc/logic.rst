@@ -12,22 +12,36 @@ Module          Function                                                        
 prbs_gen        PRBS7 generator, 32 bits a word                                     39
 precoder        duo-binary precoder folded across the word                          32
 ser32to16       32:16 stage, bits 15:0 first                                        32
-prbs_check      self-synchronising PRBS7 checker with an error counter              24
-regs            register block                                                      49
+prbs_check      self-synchronising PRBS7 checker, pipelined on the word strobe      81
+regs            register block, registered on both sides of its port                87
 sequencer       bring-up sequence                                                   7
-synchroniser    two flip-flops on one comparator decision                           2
+synchroniser    two flip-flops on a comparator decision, one for each loop          2
 cal_search      two binary searches, straight and swapped, the mean, and tracking
-term_cal        cal_search for the termination                                      69
-dcc_loop        cal_search for the corrector                                        91
-cotbin_logic    the top                                                             362
+term_cal        cal_search for the termination, with tracking in data mode          69
+dcc_loop        cal_search for the corrector, with tracking in data mode            91
+cotbin_logic    the top                                                             407
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1982 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1763 cells.
+
+Every register takes ``reset`` synchronously from the port, except the first stage of each synchroniser and the register port's address and write data, which take their inputs in every cycle. The host must hold ``reset`` high for at least two clock cycles. One rising edge with reset high is enough for every register today (the reset test applies exactly one), so the rule leaves one cycle of margin.
 
 2 Registers
 -----------
 
-The register port takes an access in a cycle with ``reg_select`` high. Reads are combinational. The registers are given in the table below.
+The register port takes an access in a cycle with ``reg_select`` high, and it can take one in every cycle. The port is registered on both sides. ``reg_select``, ``reg_write``, ``reg_address`` and ``reg_write_data`` are taken into registers at the rising edge that samples the access, the access is decoded in the cycle after it, and ``reg_read_data`` and ``reg_error`` are driven from registers. The read latency is two cycles. The timing of one access is given in the table below, counted in rising edges from the edge that samples ``reg_select`` high (edge 0).
+
+=====  ==========================================================================
+Edge   Event
+=====  ==========================================================================
+0      the access is taken into the port registers
+1      a write reaches its field, and a start or insert_error pulse begins
+1      ``reg_read_data`` and ``reg_error`` are loaded from the fields as they
+       stand in the cycle before this edge
+2      the host takes ``reg_read_data`` and ``reg_error``
+=====  ==========================================================================
+
+A read sampled at edge 1 or later returns the value of a write sampled at edge 0. ``reg_read_data`` holds the data of the last access until the next one, and ``reg_error`` is high for the one cycle after edge 1. The registers are given in the table below.
 
 ====  ========  ======  =====================================================================  ==============
 Addr  Name      Access  Bits                                                                   Reset
@@ -43,6 +57,8 @@ Addr  Name      Access  Bits                                                    
 ====  ========  ======  =====================================================================  ==============
 
 Writing start or insert_error as 1 gives a one-cycle pulse, and both read 0. TERM and DCC read the written code while override is set and the loop's code otherwise, and the slice gets the same code. An inserted error inverts bit 0 of the next word that the checker takes, which the self-synchronising rule counts three times. A write to STATUS or PRBS_ERR, and any access to address 7, changes nothing, reads 0 and raises ``reg_error``.
+
+The checker is pipelined in four stages, each a register that loads on the word strobe: the word's mismatch bits, four partial sums of eight bits each, the word's sum, and the count. PRBS_ERR latency is therefore three words. A word's errors reach the count at the third strobe after the one that takes the word, six clock cycles later, and a read of PRBS_ERR adds the two cycles of the register port. A clear zeroes the count at once and empties the pipeline, so no word taken before the clear is counted after it.
 
 3 Bring-up
 ----------
@@ -127,6 +143,8 @@ corrector    ff      105, -40        22.70 mV         92           92         82
 
 Both rows hold on the model, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %. A three-sigma offset (15 mV) calibrates without a flag at every corner. At these offsets the corrector's dead band (2.8 to 4.1 % of duty) is wider than the whole drift over temperature (1.21 %), so tracking does not move the corrector code at all, and its residual is the calibration residual plus the drift. The transistor sample with the largest mismatch residual (+0.34 %, DR-26) would bring this to about 1.59 %, over the 1.5 % row. No separation limit can close that gap while it still accepts three sigma, because the dead band in codes is set by the limit alone. A limit of 10 codes keeps the dead band within 0.99 % of duty, and accepting three sigma within it needs a detector gain of about 34 mV per 1 % of duty, or a comparator trimmed to an offset sigma of about 1.2 mV at the present 8 mV per 1 %.
 
+A decision that settles too late for the first stage's edge reaches the loop one cycle later, as with any asynchronous input, so the counts above do not rely on it.
+
 5 Verification
 --------------
 
@@ -186,7 +204,7 @@ A precoder that drops its carry across the word boundary is a planted fault of t
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 366 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 407 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~
@@ -196,9 +214,11 @@ Each module has a self-checking Icarus testbench that the project's tests run, a
 ==============  ======  ===================================================================================
 Testbench       Checks  Main cases
 ==============  ======  ===================================================================================
-prbs_check_tb   120     clean streams of every seed, one flipped bit at each position (3 errors), a flip
-                        across the word boundary, enable, clear, saturation
-regs_tb         383     reset values, read back, unused bits, pulses, read-only and out-of-range accesses
+prbs_check_tb   126     clean streams of every seed, PRBS_ERR latency in words, one flipped bit at each
+                        position (3 errors), a flip across the word boundary, enable, clear, a clear with
+                        a flipped word at each stage of the pipeline, saturation
+regs_tb         411     reset values, read back, unused bits, pulses and their read back, read-only and
+                        out-of-range accesses, read latency, one-cycle error
 cal_search_tb   10361   865 calibrations: offsets, three sigma, stuck comparators, targets beyond either
                         end, separation at and above the limit, step limits, tracking of both loops,
                         equal trip codes through the rest and the probe below, aborts
