@@ -133,18 +133,18 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-21
      - Termination tracking kept running under override, because the replica sees the override code. With TERM written to 7 and override held for 20 us, TERM read 31 (37.4 ohm at tt) after release.
      - serious
-     - None yet. Tracking is to be frozen while override is set.
+     - Fixed. Tracking of both loops is frozen while override is set, and its period and agreement start afresh at the release. In the logic bench case ``override_held`` override is held for 4 us and released, and 6 us later TERM reads 14 on the model at tt and 27 C, within one code of the calibrated code and inside 45 to 55 ohm (the logic document, section 4.3).
      - A ``logic`` bench case (row ``logic_failures``) that holds override for at least 3 us and releases it, after which TERM lies within one code of the true code and within 45 to 55 ohm.
    * - DR-22
      - A start during DUTY_CAL left the old corrector search running, and its finish was taken for the new one. One start offset (324) reached DATA with done set while the corrector code still swept.
      - moderate
-     - None yet. A start, and enable going low, are to abort both searches, and a finish is to count only when no run is being issued.
+     - Fixed. A start, or enable going low, aborts a search in progress, which returns to its fallback code with busy low and no finish, and the sequencer takes a finish only when no run pulse is being issued to that loop. The logic bench case ``restart_sweep`` issues a second start 0 to 938 cycles after the first in steps of 67 and drops enable at 60 and 540 cycles, and every time both searches end idle in DATA with TERM 14 and DCC 128 and done rises once.
      - A ``logic`` bench case (row ``logic_failures``) that sweeps the start offset across TERM_CAL and DUTY_CAL, after which both searches are idle in DATA.
    * - DR-23
      - A tracking step needs the straight and the swapped decision to agree, so tracking rests where the error equals the comparator offset. At ss, calibrated at -40 C and tracked to 105 C, it ends two codes short with a 10 mV offset and three with 15 mV.
      - moderate
-     - None yet. Tracking is to be shown to hold 45 to 55 ohm at the largest offset that the separation limit accepts. If it does not, the replica gets a code of its own, so that tracking can test the codes beside the pad code in both swap states without moving the pads.
-     - ``logic`` bench tracking cases (row ``logic_failures``) at that offset in both signs.
+     - Shown on the model. At the largest offset that the separation limit of 7 codes accepts (25.0 to 36.5 mV over the corners), tracking from one temperature end's table to the other's leaves 45.70 to 54.00 ohm, so the replica keeps the pad code. The largest offset and its residual at every corner are in the logic document, section 4.4.
+     - ``logic`` bench cases ``track_term_plus`` and ``track_term_minus`` (row ``logic_failures``) at that offset in both signs.
    * - DR-24
      - The corrector bench drives the detector from ideal sources fitted to the clock tree's settled output, which step at each code change, and no run checks that replay against the real tree at ss or ff.
      - moderate
@@ -153,12 +153,12 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-25
      - Row ``duty_det_settle`` holds the detector's settling (72.5 to 123.5 ns) against a fixed 59.5 ns, so raising the loop's settle count, as its pending reason proposes, would not change the row, and the loop as built decides before the detector has settled.
      - moderate
-     - None yet. The bench is to read the wait from the logic and print the margin between the wait and the settling, held at zero or more, and the settle count is to rise to cover the slowest corner and the synchroniser's cycles.
+     - Fixed. The corrector bench reads ``SETTLE_CYCLES`` of ``dcc_loop`` and the synchroniser's ``STAGES`` from the logic sources and prints the detector's margin against that wait, less the 0.5 ns launch and one clock period for the comparator. The duty loop waits 40 cycles, so the detector has 147.5 ns against its slowest 123.5 ns at ss, and the bench reads each decision where the synchroniser samples (the document on duty-cycle calibration, section 2.4).
      - Row ``duty_det_settle`` on that margin, and the ``corrector`` rows rerun at every corner with the new count.
    * - DR-26
      - A duty calibration holds only at the temperature where it ran. At ss and 55 % input the loop finds code 97 at 105 C and 90 at -40 C, so a hot calibration leaves +1.22 % cold, and about 1.56 % with the worst mismatch sample, over the 1.5 % row.
      - moderate
-     - None yet. The duty loop is to track in data mode as the termination loop does, at most one step a microsecond.
+     - Partly fixed. The duty loop tracks in data mode as the termination loop does, one decision pair a microsecond and a step only when two periods agree. The corrector's temperature case on transistors is not built yet, and the model's dead band leaves the code in place over the whole drift (DR-35).
      - ``logic`` bench tracking cases (row ``logic_failures``), and a ``corrector`` row of the residual at one temperature end after calibrating at the other and tracking, at most 1.5 % at every corner (still to be added).
    * - DR-27
      - An instance scaled by m draws the mismatch of one device, so bit 7 of the corrector (m=128) gets 3.4 mV of threshold sigma where 0.3 mV is due. The error is pessimistic, but the corrector's carry step, the comparator's sigma and the separation limits rest on it.
@@ -193,8 +193,8 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-33
      - With a two-flop synchroniser the termination loop's 4-cycle wait leaves the replica node 3.5 ns to settle, against a time constant of 3 to 3.7 ns, so after the 0 to 31 jump of the range-end test no crossing from code 20 up is seen. At ss the search would end at a range end and load code 15 (59.5 ohm at 105 C), while the bench, which records every code from a settled state, still finds 24.
      - serious
-     - None yet. The termination loop is to wait at least 6 cycles, and its bench is to record each decision from the code held before it, read at the edge where the synchroniser samples, as the corrector bench does.
-     - A ``termination`` row holding the replica's settling after 0 to 31 and after 31 to 16 at ss and 105 C against the loop's wait (still to be added).
+     - Fixed. The termination loop waits 10 cycles, so the replica has 27.5 ns before the comparator's edge against 18.3 ns of settling at ss. The termination bench takes each decision in its own transient from the code held before it on the search path and reads it where the synchroniser samples, and a trip code of the logic that differs from the bench's plan stops the bench (the document on termination, and the design note "Termination search misled by an unsettled replica").
+     - Row ``termination_replica_settle``, the replica's margin after 0 to 31 and after 31 to 16 at ss and 105 C against the loop's wait, at least 0 ns.
    * - DR-34
      - On the statistical eye the best main and post pair has post at its top code at every corner. With post clipped the eye no longer scales with the common factor of the codes, so holding pre at its top is no longer right (at ss, 27/22/31 scores above 31/22/31 on the model's own measure), and the screen ranked pairs on height while the final choice ranked on width.
      - serious for the codes
@@ -203,13 +203,13 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-35
      - A tracking step moves only when the error exceeds the comparator offset, and the separation limits accept larger offsets than the rows can bear. The corrector accepts trip codes 47 apart, an offset of up to about 26 mV, while the case of DR-26 leaves 1.56 % from any offset of 9.6 mV or more.
      - moderate
-     - None yet. Each loop's tracking is to hold its row at the largest offset that its separation limit accepts, with a three-sigma comparator still calibrating without a flag. The levers are a larger detector gain, a tighter limit or a comparator offset trim.
-     - ``logic`` bench tracking cases (row ``logic_failures``) at that offset in both signs for both loops, and the corrector's temperature case on transistors.
+     - Partly fixed. On the model both rows hold at the largest accepted offset, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %, and a three-sigma comparator calibrates without a flag. With the transistor sample of the largest mismatch residual (+0.34 %) the duty would reach about 1.59 %. No separation limit that accepts three sigma closes that, so it needs a detector gain of about 34 mV per 1 % of duty with a 10-code limit, or a comparator trimmed to about 1.2 mV of offset sigma, which belongs to the next work on the corrector (the logic document, section 4.4).
+     - ``logic`` bench cases ``track_term_plus``, ``track_term_minus``, ``track_duty_plus`` and ``track_duty_minus`` (row ``logic_failures``), and the corrector's temperature case on transistors (still to be added).
    * - DR-36
      - Equal trip codes load the first code past the crossing, where both swap states say down, so tracking flips the code every microsecond. The flip is 1.2 ohm for the termination and over 2 % of duty at the corrector's carry in mismatch sample 3.
      - minor
-     - None yet. Tracking is to move only after two tracking periods agree, and the lane is to read the register dump at done.
-     - A ``logic`` bench equal-trip case (row ``logic_failures``) in which the code stays steady for 10 us.
+     - Fixed in part. Tracking moves only after two periods agree, and a step down waits 32 periods after a step up or a calibration. With equal trip codes the code stays at the calibrated code for 32 us and then visits the code below for 2 us, so it still leaves the crossing 2 us in about 35 us. Removing that visit needs the replica to have a code of its own. The lane reads the register dump at done (DR-19).
+     - ``logic`` bench case ``equal_trips`` (row ``logic_failures``), in which both codes stay steady for 10 us.
 
 2 Notes on the findings
 -----------------------

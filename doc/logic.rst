@@ -17,12 +17,12 @@ regs            register block, registered on both sides of its port            
 sequencer       bring-up sequence                                                   7
 synchroniser    two flip-flops on a comparator decision, one for each loop          2
 cal_search      two binary searches, straight and swapped, the mean, and tracking
-term_cal        cal_search for the termination, with tracking in data mode          69
+term_cal        cal_search for the termination, with tracking in data mode          70
 dcc_loop        cal_search for the corrector, with tracking in data mode            91
-cotbin_logic    the top                                                             407
+cotbin_logic    the top                                                             457
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 1763 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2126 cells.
 
 Every register takes ``reset`` synchronously from the port, except the first stage of each synchroniser and the register port's address and write data, which take their inputs in every cycle. The host must hold ``reset`` high for at least two clock cycles. One rising edge with reset high is enough for every register today (the reset test applies exactly one), so the rule leaves one cycle of margin.
 
@@ -204,7 +204,7 @@ A precoder that drops its carry across the word boundary is a planted fault of t
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 407 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 461 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~

@@ -19,7 +19,7 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 69,
+    "term_cal": 70,
     "dcc_loop": 91,
 }
 
