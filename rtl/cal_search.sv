@@ -8,7 +8,7 @@ module cal_search #(
     parameter int N                = 5,     // code width
     parameter int FALLBACK         = 15,    // 50 ohm at tt
     parameter int SEPARATION_LIMIT = 7,     // eight sigma of 5 mV at 8 mV a step, plus two
-    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken
+    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken, 2 at least
     parameter int TRACK_CYCLES     = 250,   // 1 us tracking period
     parameter int REST_PERIODS     = 32     // periods before a step down from a confirmed code
 ) (
@@ -33,6 +33,10 @@ module cal_search #(
     localparam int STEP_WIDTH   = $clog2(2 * (N + 2) + 1);
     localparam int PERIOD_WIDTH = $clog2(TRACK_CYCLES);
     localparam int REST_WIDTH   = $clog2(REST_PERIODS + 1);
+    localparam int LOW_BITS     = (N + 1) / 2;
+    localparam int HIGH_BITS    = N - LOW_BITS;
+
+    localparam logic [SETTLE_WIDTH-1:0] BEFORE_SAMPLE = SETTLE_WIDTH'(SETTLE_CYCLES - 2);
 
     localparam logic [N-1:0] TOP_CODE    = '1;
     localparam logic [N-1:0] FIRST_PROBE = 1 << (N - 1);
@@ -60,13 +64,27 @@ module cal_search #(
     logic [1:0]              phase;
     logic [N-1:0]            probe;
     logic [SETTLE_WIDTH-1:0] settle_count;
+    logic                    sampling;
     logic [STEP_WIDTH-1:0]   steps;
     logic                    limit_reached;
     logic                    range_end;
 
-    // result
-    logic [N-1:0] mean;
-    logic [N:0]   difference;
+    // candidates for the next decision
+    logic [N:0]   trip_if_high;
+    logic [N:0]   trip_if_low;
+    logic         top_if_high;
+    logic         top_if_low;
+    logic [N-1:0] code_up;
+    logic [N-1:0] code_down;
+
+    // result, low half first
+    logic                upper_half;
+    logic [LOW_BITS-1:0] sum_low;
+    logic [LOW_BITS-1:0] difference_low;
+    logic                sum_carry;
+    logic                borrow;
+    logic [N-1:0]        mean;
+    logic [N:0]          difference;
 
     // tracking
     logic [PERIOD_WIDTH-1:0] period;
@@ -76,7 +94,6 @@ module cal_search #(
     logic [REST_WIDTH-1:0]   rest;
 
     logic         decided;
-    logic         sampling;
     logic         last_probe;
     logic [N-1:0] kept;
     logic         search_done;
@@ -85,7 +102,8 @@ module cal_search #(
     logic [1:0]   next_phase;
     logic [N-1:0] next_probe;
     logic [N-1:0] next_code;
-    logic [N:0]   trip_sum;
+    logic [HIGH_BITS:0] sum_high;
+    logic [HIGH_BITS:0] difference_high;
     logic         too_far;
     logic         tracking;
     logic         tick;
@@ -98,7 +116,6 @@ module cal_search #(
     // The swapped search inverts what the comparator says, so a 1 always
     // means that the target lies above the code under test.
     assign decided    = decision ^ swap;
-    assign sampling   = settle_count == SETTLE_WIDTH'(SETTLE_CYCLES - 1);
     assign last_probe = probe[0];
     assign kept       = decided ? code : code & ~probe;
 
@@ -132,22 +149,27 @@ module cal_search #(
             default: begin
                 if (last_probe) begin
                     search_done  = 1'b1;
-                    trip         = {1'b0, kept} + 1'b1;
+                    trip         = decided ? trip_if_high : trip_if_low;
                     // A comparator that said 0 at the top code and 1 at every
                     // probe since would otherwise wrap the mean to code 0.
-                    at_range_end = &kept;
+                    at_range_end = decided ? top_if_high : top_if_low;
                 end
             end
         endcase
     end
 
     // ------------------------------------------------------------------------------
-    // Result over two states
+    // Result over three cycles
     // ------------------------------------------------------------------------------
 
-    // Sum of the two trip codes without their top bit, which is set only at a
-    // range end, where the fallback is loaded.
-    assign trip_sum = {1'b0, trip_straight[N-1:0]} + {1'b0, trip_swapped[N-1:0]};
+    // Sum and difference of the two trip codes without their top bit, which
+    // is set only at a range end, where the fallback is loaded. Each half
+    // takes a cycle of its own, because a full-width add misses the slow
+    // corner.
+    assign sum_high        = {1'b0, trip_straight[N-1:LOW_BITS]} + {1'b0, trip_swapped[N-1:LOW_BITS]}
+                           + (HIGH_BITS+1)'(sum_carry);
+    assign difference_high = {1'b0, trip_straight[N-1:LOW_BITS]} - {1'b0, trip_swapped[N-1:LOW_BITS]}
+                           - (HIGH_BITS+1)'(borrow);
 
     // separation beyond the limit
     assign too_far = $signed(difference) > $signed((N+1)'(SEPARATION_LIMIT))
@@ -182,9 +204,21 @@ module cal_search #(
             phase         <= LOW_END;
             probe         <= '0;
             settle_count  <= '0;
+            sampling      <= 1'b0;
             steps         <= '0;
             limit_reached <= 1'b0;
             range_end     <= 1'b0;
+            trip_if_high  <= '0;
+            trip_if_low   <= '0;
+            top_if_high   <= 1'b0;
+            top_if_low    <= 1'b0;
+            code_up       <= '0;
+            code_down     <= '0;
+            upper_half    <= 1'b0;
+            sum_low       <= '0;
+            difference_low <= '0;
+            sum_carry     <= 1'b0;
+            borrow        <= 1'b0;
             mean          <= '0;
             difference    <= '0;
             swap          <= 1'b0;
@@ -207,11 +241,22 @@ module cal_search #(
             // sampling edge, at least one cycle after steps last changed.
             limit_reached <= step_limit[15:STEP_WIDTH] == '0 && steps >= step_limit[STEP_WIDTH-1:0];
 
+            // Candidates for the next decision. Code and probe hold for the
+            // whole settle count, so each is ready a cycle after they change.
+            trip_if_high <= {1'b0, code} + 1'b1;
+            trip_if_low  <= {1'b0, code & ~probe} + 1'b1;
+            top_if_high  <= &code;
+            top_if_low   <= &(code & ~probe);
+            code_up      <= code + 1'b1;
+            code_down    <= code - 1'b1;
+
             // start, or restart when busy
             if (run) begin
                 phase         <= LOW_END;
                 probe         <= '0;
                 settle_count  <= '0;
+                sampling      <= 1'b0;
+                upper_half    <= 1'b0;
                 steps         <= STEP_WIDTH'(1);
                 range_end     <= 1'b0;
                 swap          <= 1'b0;
@@ -237,6 +282,8 @@ module cal_search #(
             end else if (abort && state != IDLE) begin
                 state        <= IDLE;
                 settle_count <= '0;
+                sampling     <= 1'b0;
+                upper_half   <= 1'b0;
                 swap         <= 1'b0;
                 code         <= N'(FALLBACK);
                 busy         <= 1'b0;
@@ -246,9 +293,11 @@ module cal_search #(
             // settle, then one decision
             end else if (state == SETTLE && !sampling) begin
                 settle_count <= settle_count + 1'b1;
+                sampling     <= settle_count == BEFORE_SAMPLE;
 
             end else if (state == SETTLE) begin
                 settle_count <= '0;
+                sampling     <= 1'b0;
                 if (search_done)
                     range_end <= range_end | at_range_end;
 
@@ -280,9 +329,15 @@ module cal_search #(
             // Mean and difference of the two trip codes. Each trip code is the
             // first code past its crossing, so both lie up to one code high, and
             // the mean is rounded down to take that back.
+            end else if (state == MEASURE && !upper_half) begin
+                {sum_carry, sum_low}   <= {1'b0, trip_straight[LOW_BITS-1:0]} + {1'b0, trip_swapped[LOW_BITS-1:0]};
+                {borrow, difference_low} <= {1'b0, trip_straight[LOW_BITS-1:0]} - {1'b0, trip_swapped[LOW_BITS-1:0]};
+                upper_half             <= 1'b1;
+
             end else if (state == MEASURE) begin
-                mean       <= trip_sum[N:1];
-                difference <= trip_straight[N-1:0] - trip_swapped[N-1:0];
+                mean       <= {sum_high, sum_low[LOW_BITS-1:1]};
+                difference <= {difference_high, difference_low};
+                upper_half <= 1'b0;
                 state      <= CHOOSE;
 
             // mean of the two trip codes, or the fallback
@@ -311,6 +366,7 @@ module cal_search #(
                 if (state == IDLE && !run) begin
                     swap         <= 1'b0;
                     settle_count <= '0;
+                    sampling     <= 1'b0;
                 end
             end else begin
                 period <= tick ? '0 : period + 1'b1;
@@ -321,16 +377,19 @@ module cal_search #(
                     // one straight and one swapped decision a period
                     WAIT: begin
                         settle_count <= '0;
+                        sampling     <= 1'b0;
                         if (tick)
                             track_phase <= STRAIGHT;
                     end
 
                     STRAIGHT: begin
                         settle_count <= settle_count + 1'b1;
+                        sampling     <= settle_count == BEFORE_SAMPLE;
                         if (sampling) begin
                             straight_high <= decision;
                             swap          <= 1'b1;
                             settle_count  <= '0;
+                            sampling      <= 1'b0;
                             track_phase   <= SWAPPED;
                         end
                     end
@@ -341,18 +400,20 @@ module cal_search #(
                     // crossing, and stepping onto it would toggle.
                     default: begin
                         settle_count <= settle_count + 1'b1;
+                        sampling     <= settle_count == BEFORE_SAMPLE;
                         if (sampling) begin
                             last_verdict <= verdict;
                             if (verdict == UP && last_verdict == UP && code != TOP_CODE) begin
-                                code         <= code + 1'b1;
+                                code         <= code_up;
                                 last_verdict <= HOLD;
                                 rest         <= REST_WIDTH'(REST_PERIODS);
                             end else if (verdict == DOWN && last_verdict == DOWN && code != '0 && rest == '0) begin
-                                code         <= code - 1'b1;
+                                code         <= code_down;
                                 last_verdict <= HOLD;
                             end
                             swap         <= 1'b0;
                             settle_count <= '0;
+                            sampling     <= 1'b0;
                             track_phase  <= WAIT;
                         end
                     end

@@ -19,8 +19,8 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 70,
-    "dcc_loop": 91,
+    "term_cal": 95,
+    "dcc_loop": 127,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
@@ -50,11 +50,11 @@ def check_bench(rtl_dir, work):
     assert figures["checks"] > 5000
     assert figures["calibrations"] > 500
 
-    # one decision a settle time, and two cycles for the result
+    # one decision a settle time, and three cycles for the result
     assert figures["term_steps"] == TERM_STEPS
     assert figures["duty_steps"] == DUTY_STEPS
-    assert figures["term_cycles"] == TERM_STEPS * TERM_SETTLE + 2
-    assert figures["duty_cycles"] == DUTY_STEPS * DUTY_SETTLE + 2
+    assert figures["term_cycles"] == TERM_STEPS * TERM_SETTLE + 3
+    assert figures["duty_cycles"] == DUTY_STEPS * DUTY_SETTLE + 3
 
     # The mean of two trip codes, rounded down, lies within a code of the zero
     # crossing, and the offset sweeps come close to that bound.
@@ -114,8 +114,8 @@ MUTATIONS = {
         "bench"),
     "sampled_a_cycle_early": (
         "cal_search.sv",
-        "settle_count == SETTLE_WIDTH'(SETTLE_CYCLES - 1);",
-        "settle_count == SETTLE_WIDTH'(SETTLE_CYCLES - 2);",
+        "BEFORE_SAMPLE = SETTLE_WIDTH'(SETTLE_CYCLES - 2);",
+        "BEFORE_SAMPLE = SETTLE_WIDTH'(SETTLE_CYCLES - 3);",
         "bench"),
     "step_limit_one_late": (
         "cal_search.sv",
@@ -124,12 +124,12 @@ MUTATIONS = {
         "bench"),
     "mean_rounded_up": (
         "cal_search.sv",
-        "{1'b0, trip_straight[N-1:0]} + {1'b0, trip_swapped[N-1:0]};",
-        "{1'b0, trip_straight[N-1:0]} + {1'b0, trip_swapped[N-1:0]} + 1'b1;",
+        "{1'b0, trip_straight[LOW_BITS-1:0]} + {1'b0, trip_swapped[LOW_BITS-1:0]};",
+        "{1'b0, trip_straight[LOW_BITS-1:0]} + {1'b0, trip_swapped[LOW_BITS-1:0]} + 1'b1;",
         "bench"),
     "top_wrap_unflagged": (
         "cal_search.sv",
-        "at_range_end = &kept;",
+        "at_range_end = decided ? top_if_high : top_if_low;",
         "at_range_end = 1'b0;",
         "bench"),
     "no_separation_limit": (
