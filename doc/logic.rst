@@ -22,7 +22,7 @@ dcc_loop        cal_search for the corrector, with tracking in data mode        
 cotbin_logic    the top                                                             518
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2231 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2239 cells.
 
 Every register takes ``reset`` synchronously from the port, except the first stage of each synchroniser and the register port's address and write data, which take their inputs in every cycle. The host must hold ``reset`` high for at least two clock cycles. One rising edge with reset high is enough for every register today (the reset test applies exactly one), so the rule leaves one cycle of margin.
 
@@ -204,7 +204,7 @@ A precoder that drops its carry across the word boundary is a planted fault of t
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 543 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 526 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~

@@ -72,10 +72,9 @@ module cal_search #(
     // candidates for the next decision
     logic [N:0]   trip_if_high;
     logic [N:0]   trip_if_low;
+    logic [N-1:0] code_down;
     logic         top_if_high;
     logic         top_if_low;
-    logic [N-1:0] code_up;
-    logic [N-1:0] code_down;
 
     // result, low half first
     logic                upper_half;
@@ -118,6 +117,10 @@ module cal_search #(
     assign decided    = decision ^ swap;
     assign last_probe = probe[0];
     assign kept       = decided ? code : code & ~probe;
+
+    // The top bit of a trip code is set only past the top code.
+    assign top_if_high = trip_if_high[N];
+    assign top_if_low  = trip_if_low[N];
 
     // range ends, then one bit a step from the top
     always_comb begin
@@ -210,9 +213,6 @@ module cal_search #(
             range_end     <= 1'b0;
             trip_if_high  <= '0;
             trip_if_low   <= '0;
-            top_if_high   <= 1'b0;
-            top_if_low    <= 1'b0;
-            code_up       <= '0;
             code_down     <= '0;
             upper_half    <= 1'b0;
             sum_low       <= '0;
@@ -245,9 +245,6 @@ module cal_search #(
             // whole settle count, so each is ready a cycle after they change.
             trip_if_high <= {1'b0, code} + 1'b1;
             trip_if_low  <= {1'b0, code & ~probe} + 1'b1;
-            top_if_high  <= &code;
-            top_if_low   <= &(code & ~probe);
-            code_up      <= code + 1'b1;
             code_down    <= code - 1'b1;
 
             // start, or restart when busy
@@ -404,7 +401,7 @@ module cal_search #(
                         if (sampling) begin
                             last_verdict <= verdict;
                             if (verdict == UP && last_verdict == UP && code != TOP_CODE) begin
-                                code         <= code_up;
+                                code         <= trip_if_high[N-1:0];
                                 last_verdict <= HOLD;
                                 rest         <= REST_WIDTH'(REST_PERIODS);
                             end else if (verdict == DOWN && last_verdict == DOWN && code != '0 && rest == '0) begin
