@@ -13,23 +13,23 @@ prbs_gen        PRBS7 generator, 32 bits a word                                 
 precoder        duo-binary precoder folded across the word                          32
 ser32to16       32:16 stage, bits 15:0 first                                        32
 prbs_check      self-synchronising PRBS7 checker, pipelined on the word strobe      81
-regs            register block, registered on both sides of its port                87
+regs            register block, registered on both sides of its port                100
 sequencer       bring-up sequence                                                   7
 synchroniser    two flip-flops on a comparator decision, one for each loop          2
 cal_search      two binary searches, straight and swapped, the mean, and tracking
-term_cal        cal_search for the termination, with tracking in data mode          95
-dcc_loop        cal_search for the corrector, with tracking in data mode            127
-cotbin_logic    the top                                                             518
+term_cal        cal_search for the termination, with tracking in data mode          98
+dcc_loop        cal_search for the corrector, with tracking in data mode            130
+cotbin_logic    the top                                                             537
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2239 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2264 cells.
 
 Every register takes ``reset`` synchronously from the port, except the first stage of each synchroniser and the register port's address and write data, which take their inputs in every cycle. The host must hold ``reset`` high for at least two clock cycles. One rising edge with reset high is enough for every register today (the reset test applies exactly one), so the rule leaves one cycle of margin.
 
 2 Registers
 -----------
 
-The register port takes an access in a cycle with ``reg_select`` high, and it can take one in every cycle. The port is registered on both sides. ``reg_select``, ``reg_write``, ``reg_address`` and ``reg_write_data`` are taken into registers at the rising edge that samples the access, the access is decoded in the cycle after it, and ``reg_read_data`` and ``reg_error`` are driven from registers. The read latency is two cycles. The timing of one access is given in the table below, counted in rising edges from the edge that samples ``reg_select`` high (edge 0).
+The register port takes an access in a cycle with ``reg_select`` high, and it can take one in every cycle. The port is registered on both sides. ``reg_select``, ``reg_write``, ``reg_address`` and ``reg_write_data`` are taken into registers at the rising edge that samples the access, the access is decoded in the cycle after it, and ``reg_read_data`` and ``reg_error`` are driven from registers. The read latency is two cycles. TERM and DCC read the codes in use as they stood one cycle before the decode, because those two are registered after the override select. The timing of one access is given in the table below, counted in rising edges from the edge that samples ``reg_select`` high (edge 0).
 
 =====  ==========================================================================
 Edge   Event
@@ -204,7 +204,7 @@ A precoder that drops its carry across the word boundary is a planted fault of t
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 526 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 545 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~

@@ -72,7 +72,7 @@ module cal_search #(
     // candidates for the next decision
     logic [N:0]   trip_if_high;
     logic [N:0]   trip_if_low;
-    logic [N-1:0] code_down;
+    logic [N:0]   code_down;
     logic         top_if_high;
     logic         top_if_low;
 
@@ -91,6 +91,8 @@ module cal_search #(
     logic                    straight_high;
     logic [1:0]              last_verdict;
     logic [REST_WIDTH-1:0]   rest;
+    logic                    rest_over;
+    logic                    track_allowed;
 
     logic         decided;
     logic         last_probe;
@@ -184,7 +186,7 @@ module cal_search #(
 
     // Tracking stays off after a failed calibration, so the fallback code
     // holds instead of following a comparator that could not be trusted.
-    assign tracking = track && !failed && state == IDLE && !run && !abort;
+    assign tracking = track_allowed && !run && !abort;
     assign tick     = period == PERIOD_WIDTH'(TRACK_CYCLES - 1);
 
     // straight high and swapped inverted high ask for a higher code
@@ -214,6 +216,8 @@ module cal_search #(
             trip_if_high  <= '0;
             trip_if_low   <= '0;
             code_down     <= '0;
+            track_allowed <= 1'b0;
+            rest_over     <= 1'b1;
             upper_half    <= 1'b0;
             sum_low       <= '0;
             difference_low <= '0;
@@ -245,7 +249,13 @@ module cal_search #(
             // whole settle count, so each is ready a cycle after they change.
             trip_if_high <= {1'b0, code} + 1'b1;
             trip_if_low  <= {1'b0, code & ~probe} + 1'b1;
-            code_down    <= code - 1'b1;
+            code_down    <= {1'b0, code} - 1'b1;
+
+            // Tracking's enable and rest are registered. Each is read at a
+            // tracking decision, at least a settle count after it changed,
+            // and a run or an abort stops tracking in its own cycle.
+            track_allowed <= track && !failed && state == IDLE && !run && !abort;
+            rest_over     <= rest == '0;
 
             // start, or restart when busy
             if (run) begin
@@ -400,12 +410,12 @@ module cal_search #(
                         sampling     <= settle_count == BEFORE_SAMPLE;
                         if (sampling) begin
                             last_verdict <= verdict;
-                            if (verdict == UP && last_verdict == UP && code != TOP_CODE) begin
+                            if (verdict == UP && last_verdict == UP && !top_if_high) begin
                                 code         <= trip_if_high[N-1:0];
                                 last_verdict <= HOLD;
                                 rest         <= REST_WIDTH'(REST_PERIODS);
-                            end else if (verdict == DOWN && last_verdict == DOWN && code != '0 && rest == '0) begin
-                                code         <= code_down;
+                            end else if (verdict == DOWN && last_verdict == DOWN && !code_down[N] && rest_over) begin
+                                code         <= code_down[N-1:0];
                                 last_verdict <= HOLD;
                             end
                             swap         <= 1'b0;

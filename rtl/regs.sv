@@ -65,6 +65,8 @@ module regs (
     logic        writing;
     logic        refused;
     logic [31:0] field_data;
+    logic [4:0]  term_read;
+    logic [7:0]  dcc_read;
 
     // ------------------------------------------------------------------------------
     // Port registers
@@ -100,8 +102,8 @@ module regs (
             STATUS:   field_data[7:0]  = {duty_timeout, term_timeout, duty_fail, term_fail,
                                           done, state};
             TAPS:     field_data[14:0] = {tap_post, tap_main, tap_pre};
-            TERM:     field_data[4:0]  = override ? term_written : term_found;
-            DCC:      field_data[7:0]  = override ? dcc_written : dcc_found;
+            TERM:     field_data[4:0]  = term_read;
+            DCC:      field_data[7:0]  = dcc_read;
             TIMEOUT:  field_data[15:0] = timeout;
             PRBS_ERR: field_data[15:0] = prbs_errors;
             default:  ;
@@ -109,12 +111,19 @@ module regs (
     end
 
     // Read data holds the last access, and a refused access reads 0. The
-    // error is high for the one cycle after the access that raised it.
+    // error is high for the one cycle after the access that raised it. The
+    // codes in use are registered first, because the override select and
+    // the read select in one cycle miss the slow corner, so a read shows
+    // them as they stood a cycle before its decode.
     always_ff @(posedge clock) begin
         if (reset) begin
             read_data    <= '0;
             access_error <= 1'b0;
+            term_read    <= TERM_RESET;
+            dcc_read     <= DCC_RESET;
         end else begin
+            term_read    <= override ? term_written : term_found;
+            dcc_read     <= override ? dcc_written : dcc_found;
             access_error <= port_select && refused;
             if (port_select)
                 read_data <= refused ? '0 : field_data;

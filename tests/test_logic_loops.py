@@ -19,8 +19,8 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 95,
-    "dcc_loop": 127,
+    "term_cal": 98,
+    "dcc_loop": 130,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
@@ -159,23 +159,23 @@ MUTATIONS = {
         "bench"),
     "tracking_wraps_at_top": (
         "cal_search.sv",
-        "verdict == UP && last_verdict == UP && code != TOP_CODE",
+        "verdict == UP && last_verdict == UP && !top_if_high",
         "verdict == UP && last_verdict == UP",
         "bench"),
     "tracking_after_failure": (
         "cal_search.sv",
-        "assign tracking = track && !failed && state == IDLE",
-        "assign tracking = track && state == IDLE",
+        "track_allowed <= track && !failed && state == IDLE",
+        "track_allowed <= track && state == IDLE",
         "bench"),
     "tracking_on_one_period": (
         "cal_search.sv",
-        "verdict == UP && last_verdict == UP && code != TOP_CODE",
-        "verdict == UP && code != TOP_CODE",
+        "verdict == UP && last_verdict == UP && !top_if_high",
+        "verdict == UP && !top_if_high",
         "bench"),
     "tracking_without_rest": (
         "cal_search.sv",
-        "code != '0 && rest == '0",
-        "code != '0",
+        "!code_down[N] && rest_over",
+        "!code_down[N]",
         "bench"),
     "abort_ignored": (
         "cal_search.sv",

@@ -21,10 +21,11 @@ BENCHES = {
 # Flip-flops expected after synthesis. The checker's pipeline adds the
 # mismatch bits, four partial sums, the word sum and two valid flags. The
 # register port adds select, write, address, the 16 write-data bits that are
-# used, the 16 read-data bits that are not held at 0, and the error.
+# used, the 16 read-data bits that are not held at 0, the error, and the
+# termination and corrector codes as read.
 FLOPS = {
     "prbs_check": 7 + 1 + 16 + 32 + 4 * 4 + 6 + 2,
-    "regs":       3 + 2 + 15 + 5 + 8 + 16 + 1 + 1 + 3 + 16 + 16 + 1,
+    "regs":       3 + 2 + 15 + 5 + 8 + 16 + 1 + 1 + 3 + 16 + 16 + 1 + 5 + 8,
 }
 
 PRBS_CHECKS   = 126
