@@ -48,6 +48,7 @@ LOGIC_SOURCES = tuple(makefile_list("LOGIC"))
 
 RTL_DIR         = ROOT / "rtl"
 SYNCHRONISER    = "synchroniser.sv"
+SEARCH          = "cal_search.sv"
 CLOCK_PERIOD_NS = 4.0       # logic clock, 250 MHz
 LAUNCH_NS       = 0.5       # code or swap after its clock edge, as the logic's flip-flops give it
 
@@ -84,7 +85,7 @@ def parameter(path, name):
     if not path.is_file():
         raise WaitError(f"missing {path}")
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.S)
-    values = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*([^,;)]*)", text)
+    values = re.findall(rf"\b(?:parameter|localparam)\s+int\s+{name}\s*=\s*([^,;)]*)", text)
     if len(values) != 1:
         raise WaitError(f"{path.name} declares {name} {len(values)} times, not once")
     value = values[0].strip()
@@ -94,14 +95,14 @@ def parameter(path, name):
 
 
 def loop_wait(loop_file, rtl_dir=RTL_DIR):
-    """The wait of the loop in loop_file, from its SETTLE_CYCLES less the synchroniser's STAGES."""
+    """The wait of the loop in loop_file: its SETTLE_CYCLES less the synchroniser's STAGES and the search's decision register."""
     rtl_dir = Path(rtl_dir)
     settle = parameter(rtl_dir / loop_file, "SETTLE_CYCLES")
-    stages = parameter(rtl_dir / SYNCHRONISER, "STAGES")
+    stages = parameter(rtl_dir / SYNCHRONISER, "STAGES") + parameter(rtl_dir / SEARCH, "DECISION_REGISTERS")
     if stages < 1:
-        raise WaitError(f"the synchroniser has {stages} stages")
+        raise WaitError(f"the synchroniser and the search register the decision {stages} times")
     if settle - stages < 1:
-        raise WaitError(f"{loop_file} settles for {settle} cycles, which the synchroniser's {stages} stages use up")
+        raise WaitError(f"{loop_file} settles for {settle} cycles, which the decision's {stages} registers use up")
     return Wait(cycles=settle - stages, settle_cycles=settle, stages=stages)
 
 

@@ -153,7 +153,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-25
      - Row ``duty_det_settle`` holds the detector's settling (72.5 to 123.5 ns) against a fixed 59.5 ns, so raising the loop's settle count, as its pending reason proposes, would not change the row, and the loop as built decides before the detector has settled.
      - moderate
-     - Fixed. The corrector bench reads ``SETTLE_CYCLES`` of ``dcc_loop`` and the synchroniser's ``STAGES`` from the logic sources and prints the detector's margin against that wait, less the 0.5 ns launch and one clock period for the comparator. The duty loop waits 40 cycles, so the detector has 147.5 ns against its slowest 123.5 ns at ss, and the bench reads each decision where the synchroniser samples (the document on duty-cycle calibration, section 2.4).
+     - Fixed. The corrector bench reads ``SETTLE_CYCLES`` of ``dcc_loop``, the synchroniser's ``STAGES`` and the search's ``DECISION_REGISTERS`` from the logic sources and prints the detector's margin against that wait, less the 0.5 ns launch and one clock period for the comparator. The duty loop's decision is sampled 38 cycles after a code change, so the detector has 147.5 ns against its slowest 123.5 ns at ss, and the bench reads each decision where the synchroniser samples (the document on duty-cycle calibration, section 2.4).
      - Row ``duty_det_settle`` on that margin, and the ``corrector`` rows rerun at every corner with the new count.
    * - DR-26
      - A duty calibration holds only at the temperature where it ran. At ss and 55 % input the loop finds code 97 at 105 C and 90 at -40 C, so a hot calibration leaves +1.22 % cold, and about 1.56 % with the worst mismatch sample, over the 1.5 % row.
@@ -193,7 +193,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-33
      - With a two-flop synchroniser the termination loop's 4-cycle wait leaves the replica node 3.5 ns to settle, against a time constant of 3 to 3.7 ns, so after the 0 to 31 jump of the range-end test no crossing from code 20 up is seen. At ss the search would end at a range end and load code 15 (59.5 ohm at 105 C), while the bench, which records every code from a settled state, still finds 24.
      - serious
-     - Fixed. The termination loop waits 10 cycles, so the replica has 27.5 ns before the comparator's edge against 18.3 ns of settling at ss. The termination bench takes each decision in its own transient from the code held before it on the search path and reads it where the synchroniser samples, and a trip code of the logic that differs from the bench's plan stops the bench (the document on termination, and the design note "Termination search misled by an unsettled replica").
+     - Fixed. The termination loop's decision is sampled 8 cycles after a code change, so the replica has 27.5 ns before the comparator's edge against 18.3 ns of settling at ss. The termination bench takes each decision in its own transient from the code held before it on the search path and reads it where the synchroniser samples, and a trip code of the logic that differs from the bench's plan stops the bench (the document on termination, and the design note "Termination search misled by an unsettled replica").
      - Row ``termination_replica_settle``, the replica's margin after 0 to 31 and after 31 to 16 at ss and 105 C against the loop's wait, at least 0 ns.
    * - DR-34
      - On the statistical eye the best main and post pair has post at its top code at every corner. With post clipped the eye no longer scales with the common factor of the codes, so holding pre at its top is no longer right (at ss, 27/22/31 scores above 31/22/31 on the model's own measure), and the screen ranked pairs on height while the final choice ranked on width.

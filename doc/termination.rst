@@ -21,7 +21,7 @@ The termination bench (``signoff sim signoff/cotbin.toml termination``) runs two
 2.2 Decisions at the loop's wait
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each decision transient starts from the operating point at the code and swap state held before the decision. The new code and swap state are launched 0.5 ns after a clock edge, as the logic's flip-flops give them, and the comparator's output is read 0.2 ns before the edge at which the synchroniser's first stage samples it. That edge comes W cycles after the launch, where W is ``SETTLE_CYCLES`` of ``term_cal`` less ``STAGES`` of the synchroniser, both read from the logic sources at every run. The decision read is therefore the one that the comparator took one clock period before that edge, and no decision is taken from a settled code.
+Each decision transient starts from the operating point at the code and swap state held before the decision. The new code and swap state are launched 0.5 ns after a clock edge, as the logic's flip-flops give them, and the comparator's output is read 0.2 ns before the edge at which the synchroniser's first stage samples it. That edge comes W cycles after the launch, where W is ``SETTLE_CYCLES`` of ``term_cal`` less ``STAGES`` of the synchroniser and less the search's decision register (``DECISION_REGISTERS`` of ``cal_search``), all three read from the logic sources at every run. The decision read is therefore the one that the comparator took one clock period before that edge, and no decision is taken from a settled code.
 
 At the calibration temperature every decision is taken after the code that the search holds before it. The first straight decision follows the fallback code 15, the top code follows code 0, the mid code follows the top code, and each later probe follows the probe before it. The top code is also taken after code 30, because the last probe reads it again when the crossing lies at the top. Code 0 of the swapped search follows the code on which the straight search ended, so it is taken after each of the 17 codes on which a straight search can end, and the bench keeps the one that the straight decisions lead to. The bench stops with an error if the logic's straight trip code differs from the one it planned on, or if the two readings of the top code differ where a search reads both. At the other temperature end the decisions are taken as tracking reads them: the straight decision on a code held for a microsecond, and the swapped decision after the swap state alone has changed. An output that lies between 10 % and 90 % of vdd at its read is counted as unsettled.
 

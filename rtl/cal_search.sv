@@ -8,7 +8,7 @@ module cal_search #(
     parameter int N                = 5,     // code width
     parameter int FALLBACK         = 15,    // 50 ohm at tt
     parameter int SEPARATION_LIMIT = 7,     // eight sigma of 5 mV at 8 mV a step, plus two
-    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken, 2 at least
+    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken, 3 at least
     parameter int TRACK_CYCLES     = 250,   // 1 us tracking period
     parameter int REST_PERIODS     = 32     // periods before a step down from a confirmed code
 ) (
@@ -28,6 +28,10 @@ module cal_search #(
     output logic [N:0]   trip_straight,
     output logic [N:0]   trip_swapped
 );
+
+    // The synchronised decision is registered once more, with the swap
+    // taken out, before the search acts on it.
+    localparam int DECISION_REGISTERS = 1;
 
     localparam int SETTLE_WIDTH = SETTLE_CYCLES > 1 ? $clog2(SETTLE_CYCLES) : 1;
     localparam int STEP_WIDTH   = $clog2(2 * (N + 2) + 1);
@@ -72,6 +76,7 @@ module cal_search #(
     // candidates for the next decision
     logic [N:0]   trip_if_high;
     logic [N:0]   trip_if_low;
+    logic [N-1:0] kept_if_low;
     logic [N:0]   code_down;
     logic         top_if_high;
     logic         top_if_low;
@@ -114,11 +119,8 @@ module cal_search #(
     // One step of the search
     // ------------------------------------------------------------------------------
 
-    // The swapped search inverts what the comparator says, so a 1 always
-    // means that the target lies above the code under test.
-    assign decided    = decision ^ swap;
     assign last_probe = probe[0];
-    assign kept       = decided ? code : code & ~probe;
+    assign kept       = decided ? code : kept_if_low;
 
     // The top bit of a trip code is set only past the top code.
     assign top_if_high = trip_if_high[N];
@@ -191,9 +193,9 @@ module cal_search #(
 
     // straight high and swapped inverted high ask for a higher code
     always_comb begin
-        if (straight_high && !decision)
+        if (straight_high && decided)
             verdict = UP;
-        else if (!straight_high && decision)
+        else if (!straight_high && !decided)
             verdict = DOWN;
         else
             verdict = HOLD;
@@ -215,6 +217,8 @@ module cal_search #(
             range_end     <= 1'b0;
             trip_if_high  <= '0;
             trip_if_low   <= '0;
+            kept_if_low   <= '0;
+            decided       <= 1'b0;
             code_down     <= '0;
             track_allowed <= 1'b0;
             rest_over     <= 1'b1;
@@ -247,14 +251,21 @@ module cal_search #(
 
             // Candidates for the next decision. Code and probe hold for the
             // whole settle count, so each is ready a cycle after they change.
+            // Both take two cycles to settle after a change.
             trip_if_high <= {1'b0, code} + 1'b1;
-            trip_if_low  <= {1'b0, code & ~probe} + 1'b1;
+            kept_if_low  <= code & ~probe;
+            trip_if_low  <= {1'b0, kept_if_low} + 1'b1;
             code_down    <= {1'b0, code} - 1'b1;
 
             // Tracking's enable and rest are registered. Each is read at a
             // tracking decision, at least a settle count after it changed,
             // and a run or an abort stops tracking in its own cycle.
             track_allowed <= track && !failed && state == IDLE && !run && !abort;
+
+            // The swapped search and tracking's swapped decision invert what
+            // the comparator says, so a 1 always means that the target lies
+            // above the code under test. The swap holds for the whole wait.
+            decided <= decision ^ swap;
             rest_over     <= rest == '0;
 
             // start, or restart when busy
@@ -393,7 +404,7 @@ module cal_search #(
                         settle_count <= settle_count + 1'b1;
                         sampling     <= settle_count == BEFORE_SAMPLE;
                         if (sampling) begin
-                            straight_high <= decision;
+                            straight_high <= decided;
                             swap          <= 1'b1;
                             settle_count  <= '0;
                             sampling      <= 1'b0;

@@ -7,7 +7,7 @@
 module dcc_loop #(
     parameter int FALLBACK = 128,          // 50 % at tt
     parameter int SEPARATION_LIMIT = 47,   // eight sigma of 5 mV at 8 mV per 1 % and 0.111 % a code (ff, 127 to 128), plus two
-    parameter int SETTLE_CYCLES = 40,      // detector up to 123.5 ns (36 cycles with the comparator), synchroniser 2, margin 2
+    parameter int SETTLE_CYCLES = 41,      // detector up to 123.5 ns (36 cycles with the comparator), decision registers 3, margin 2
     parameter int TRACK_CYCLES = 250,      // 1 us, one step moves an edge by about 1 ps
     parameter int REST_PERIODS = 32        // no step down for 32 us after a step up
 ) (

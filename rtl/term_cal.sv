@@ -7,7 +7,7 @@
 module term_cal #(
     parameter int FALLBACK = 15,          // 50 ohm at tt
     parameter int SEPARATION_LIMIT = 7,   // eight sigma of 5 mV at 8 mV a step, plus two
-    parameter int SETTLE_CYCLES = 10,     // replica 18.3 ns at ss and the comparator, 8 ns spare, synchroniser 2
+    parameter int SETTLE_CYCLES = 11,     // replica 18.3 ns at ss and the comparator, 8 ns spare, decision registers 3
     parameter int TRACK_CYCLES = 250,     // 1 us period, one leg in two periods at most
     parameter int REST_PERIODS = 32       // no step down for 32 us after a step up
 ) (

@@ -49,7 +49,7 @@ def test_loop_parameters_read_once():
 
 def test_design_takes_the_wait_from_the_logic(tmp_path):
     rtl = copy_rtl(tmp_path)
-    set_parameter(rtl / "dcc_loop.sv", "SETTLE_CYCLES", "40")
+    set_parameter(rtl / "dcc_loop.sv", "SETTLE_CYCLES", "41")
     wait = bench.design(rtl)["wait"]
     assert (wait.cycles, wait.ns) == (38, 152.0)
     assert bench.read_time(1e-9, wait.cycles) == pytest.approx(1e-9 + 38 * 4e-9 - bench.READ_BEFORE_S)

@@ -207,10 +207,10 @@ def test_bench_fails_on_a_short_table(tmp_path, monkeypatch):
 def test_swapped_decision_left_uninverted_fails(tmp_path, capsys):
     copy = copy_rtl(tmp_path)
     path = copy / "cal_search.sv"
-    old = "assign decided    = decision ^ swap;"
+    old = "decided <= decision ^ swap;"
     text = path.read_text()
     assert text.count(old) == 1, "the planted fault no longer matches cal_search.sv"
-    path.write_text(text.replace(old, "assign decided    = decision;"))
+    path.write_text(text.replace(old, "decided <= decision;"))
 
     listed = [case for case in logic.cases() if case.name in ("tt_m40", "offset_plus_20mv")]
     figures = logic.run(tmp_path / "run", rtl_dir=copy, listed=listed)

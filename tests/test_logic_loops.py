@@ -19,8 +19,8 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 98,
-    "dcc_loop": 130,
+    "term_cal": 104,
+    "dcc_loop": 139,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
@@ -109,8 +109,8 @@ def test_bench_fails_without_source(tmp_path):
 MUTATIONS = {
     "swapped_not_inverted": (
         "cal_search.sv",
-        "assign decided    = decision ^ swap;",
-        "assign decided    = decision;",
+        "decided <= decision ^ swap;",
+        "decided <= decision;",
         "bench"),
     "sampled_a_cycle_early": (
         "cal_search.sv",
@@ -144,8 +144,8 @@ MUTATIONS = {
         "bench"),
     "duty_settle_short": (
         "dcc_loop.sv",
-        "parameter int SETTLE_CYCLES = 40",
-        "parameter int SETTLE_CYCLES = 38",
+        "parameter int SETTLE_CYCLES = 41",
+        "parameter int SETTLE_CYCLES = 39",
         "bench"),
     "tracking_twice_as_fast": (
         "cal_search.sv",
@@ -154,8 +154,8 @@ MUTATIONS = {
         "bench"),
     "tracking_swap_not_inverted": (
         "cal_search.sv",
-        "if (straight_high && !decision)",
-        "if (straight_high && decision)",
+        "if (straight_high && decided)",
+        "if (straight_high && !decided)",
         "bench"),
     "tracking_wraps_at_top": (
         "cal_search.sv",

@@ -141,7 +141,7 @@ def monotonic(trip):
 
 def test_loop_design_reads_the_loop(tmp_path):
     rtl = copy_rtl(tmp_path)
-    set_parameter(rtl / "term_cal.sv", "SETTLE_CYCLES", "8")
+    set_parameter(rtl / "term_cal.sv", "SETTLE_CYCLES", "9")
     set_parameter(rtl / "term_cal.sv", "FALLBACK", "12")
     fallback, wait = bench.loop_design(rtl)
     assert (fallback, wait.cycles) == (12, 6)

@@ -24,15 +24,17 @@ def test_wait_follows_the_sources(rtl, loop_file):
     set_parameter(rtl / loop_file, "SETTLE_CYCLES", "9")
     set_parameter(rtl / "synchroniser.sv", "STAGES", "3")
     wait = shared.loop_wait(loop_file, rtl)
-    assert (wait.cycles, wait.settle_cycles, wait.stages) == (6, 9, 3)
-    assert wait.ns == 6 * shared.CLOCK_PERIOD_NS
+    assert (wait.cycles, wait.settle_cycles, wait.stages) == (5, 9, 4)
+    assert wait.ns == 5 * shared.CLOCK_PERIOD_NS
 
 
 def test_wait_of_the_present_logic():
     for loop_file in ("term_cal.sv", "dcc_loop.sv"):
         wait = shared.loop_wait(loop_file)
         settle = shared.parameter(shared.RTL_DIR / loop_file, "SETTLE_CYCLES")
-        assert wait.cycles == settle - shared.parameter(shared.RTL_DIR / shared.SYNCHRONISER, "STAGES")
+        registers = (shared.parameter(shared.RTL_DIR / shared.SYNCHRONISER, "STAGES")
+                     + shared.parameter(shared.RTL_DIR / shared.SEARCH, "DECISION_REGISTERS"))
+        assert wait.cycles == settle - registers
 
 
 def test_margin_takes_the_launch_and_a_comparator_period():
@@ -41,7 +43,8 @@ def test_margin_takes_the_launch_and_a_comparator_period():
     assert shared.Wait(cycles=14, settle_cycles=16, stages=2).margin_ns(0.0) == pytest.approx(51.5)
 
 
-@pytest.mark.parametrize("file_name, name", [("term_cal.sv", "SETTLE_CYCLES"), ("synchroniser.sv", "STAGES")])
+@pytest.mark.parametrize("file_name, name", [("term_cal.sv", "SETTLE_CYCLES"), ("synchroniser.sv", "STAGES"),
+                                             ("cal_search.sv", "DECISION_REGISTERS")])
 def test_missing_parameter_fails(rtl, file_name, name):
     path = rtl / file_name
     path.write_text(path.read_text().replace(name, f"{name}_RENAMED"))

@@ -16,4 +16,4 @@ The loop's ``SETTLE_CYCLES`` of 4 less the synchroniser's two stages leaves a wa
 
 The fix lies in ``term_cal``, whose ``SETTLE_CYCLES`` must rise until the row ``termination_replica_settle`` holds a margin of zero or more at ss and 105 C. With the settling above, that needs a wait of at least 6 cycles after the synchroniser, so ``SETTLE_CYCLES`` of at least 8. The benches read the new count from the logic and need no change.
 
-``term_cal`` now has ``SETTLE_CYCLES`` of 10, a wait of 8 cycles, which leaves the replica 27.5 ns before the comparator's edge and about 9 ns above the slowest settling measured at ss. The figures of the row at that count come from the CI run that the logic document names.
+``term_cal`` now has ``SETTLE_CYCLES`` of 11, a wait of 8 cycles after the two synchroniser stages and the search's decision register, which leaves the replica 27.5 ns before the comparator's edge and about 9 ns above the slowest settling measured at ss. The figures of the row at that count come from the CI run that the logic document names.
