@@ -55,7 +55,7 @@ At 2 GHz the detector loads each clock net with 5.0 kohm at tt (4.2 to 5.8 kohm 
 
 The duty loop acts on the decision that the synchroniser's first stage samples W cycles of the 250 MHz clock after a code change, where W is ``SETTLE_CYCLES`` of ``dcc_loop`` less ``STAGES`` of the synchroniser and less the one register (``DECISION_REGISTERS`` of ``cal_search``) in which the search takes the synchronised decision. The comparator takes that decision on the edge one period earlier, so the detector must have settled by the wait less the 0.5 ns in which the logic's flip-flops launch the code, less one clock period. The comparator needs up to 3.5 ns of that period (row ``comparator_settle``). The bench reads the three parameters from the logic sources at every run and prints the wait and the margin of the detector's settling against it (``detector_margin_ns``), which the row ``duty_det_settle`` holds at zero or more.
 
-With ``SETTLE_CYCLES`` of 41, two synchroniser stages and the decision register the wait is 38 cycles (152 ns), and the comparator decides at the edge before, 147.5 ns after the code reached the detector. The detector settles in 72.5 to 123.5 ns (section 2.2), so the wait covers the slowest corner with 24 ns to spare, and a calibration of 20 decisions takes 823 cycles (3.29 us). The results of section 4 were taken with the earlier 16 cycles and no synchroniser, with which the loop still met its residual at every point, because the search changes the code by at most half its range once it has left the range ends and only the first probe follows such a step.
+With ``SETTLE_CYCLES`` of 41, two synchroniser stages and the decision register the wait is 38 cycles (152 ns), and the comparator decides at the edge before, 147.5 ns after the code reached the detector. The detector settles in 72.5 to 123.5 ns (section 2.2), so the wait covers the slowest corner with 24 ns to spare, and a calibration of 20 decisions takes 824 cycles (3.30 us). The results of section 4 were taken with the earlier 16 cycles and no synchroniser, with which the loop still met its residual at every point, because the search changes the code by at most half its range once it has left the range ends and only the first probe follows such a step.
 
 2.5 Tracking in data mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -8,7 +8,7 @@ module cal_search #(
     parameter int N                = 5,     // code width
     parameter int FALLBACK         = 15,    // 50 ohm at tt
     parameter int SEPARATION_LIMIT = 7,     // eight sigma of 5 mV at 8 mV a step, plus two
-    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken, 3 at least
+    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken, 4 at least
     parameter int TRACK_CYCLES     = 250,   // 1 us tracking period
     parameter int REST_PERIODS     = 32     // periods before a step down from a confirmed code
 ) (
@@ -77,12 +77,16 @@ module cal_search #(
     logic [N:0]   trip_if_high;
     logic [N:0]   trip_if_low;
     logic [N-1:0] kept_if_low;
+    logic [2*N+2:0] outcome_if_high;
+    logic [2*N+2:0] outcome_if_low;
     logic [N:0]   code_down;
     logic         top_if_high;
     logic         top_if_low;
 
     // result, low half first
     logic                upper_half;
+    logic                judged;
+    logic                reject;
     logic [LOW_BITS-1:0] sum_low;
     logic [LOW_BITS-1:0] difference_low;
     logic                sum_carry;
@@ -92,6 +96,7 @@ module cal_search #(
 
     // tracking
     logic [PERIOD_WIDTH-1:0] period;
+    logic                    tick;
     logic [1:0]              track_phase;
     logic                    straight_high;
     logic [1:0]              last_verdict;
@@ -101,7 +106,6 @@ module cal_search #(
 
     logic         decided;
     logic         last_probe;
-    logic [N-1:0] kept;
     logic         search_done;
     logic         at_range_end;
     logic [N:0]   trip;
@@ -112,7 +116,6 @@ module cal_search #(
     logic [HIGH_BITS:0] difference_high;
     logic         too_far;
     logic         tracking;
-    logic         tick;
     logic [1:0]   verdict;
 
     // ------------------------------------------------------------------------------
@@ -120,48 +123,64 @@ module cal_search #(
     // ------------------------------------------------------------------------------
 
     assign last_probe = probe[0];
-    assign kept       = decided ? code : kept_if_low;
 
     // The top bit of a trip code is set only past the top code.
     assign top_if_high = trip_if_high[N];
     assign top_if_low  = trip_if_low[N];
 
-    // range ends, then one bit a step from the top
-    always_comb begin
-        search_done  = 1'b0;
-        at_range_end = 1'b0;
-        trip         = '0;
-        next_phase   = phase;
-        next_probe   = probe >> 1;
-        next_code    = kept | (probe >> 1);
+    // Outcome of one decision of the search: done, at a range end, the trip
+    // code and the next code, in that order.
+    function automatic logic [2*N+2:0] outcome(input logic high);
+        logic         done;
+        logic         at_end;
+        logic [N:0]   trip_code;
+        logic [N-1:0] code_next;
+        done      = 1'b0;
+        at_end    = 1'b0;
+        trip_code = '0;
+        code_next = (high ? code : kept_if_low) | (probe >> 1);
         case (phase)
             LOW_END: begin
-                next_phase = HIGH_END;
-                next_code  = TOP_CODE;
-                if (!decided) begin
-                    search_done  = 1'b1;
-                    at_range_end = 1'b1;
+                code_next = TOP_CODE;
+                if (!high) begin
+                    done   = 1'b1;
+                    at_end = 1'b1;
                 end
             end
             HIGH_END: begin
-                next_phase = BITS;
-                next_probe = FIRST_PROBE;
-                next_code  = FIRST_PROBE;
-                if (decided) begin
-                    search_done  = 1'b1;
-                    at_range_end = 1'b1;
-                    trip         = NO_TRIP;
+                code_next = FIRST_PROBE;
+                if (high) begin
+                    done      = 1'b1;
+                    at_end    = 1'b1;
+                    trip_code = NO_TRIP;
                 end
             end
             default: begin
                 if (last_probe) begin
-                    search_done  = 1'b1;
-                    trip         = decided ? trip_if_high : trip_if_low;
+                    done      = 1'b1;
+                    trip_code = high ? trip_if_high : trip_if_low;
                     // A comparator that said 0 at the top code and 1 at every
                     // probe since would otherwise wrap the mean to code 0.
-                    at_range_end = decided ? top_if_high : top_if_low;
+                    at_end    = high ? top_if_high : top_if_low;
                 end
             end
+        endcase
+        return {done, at_end, trip_code, code_next};
+    endfunction
+
+    assign {search_done, at_range_end, trip, next_code} = decided ? outcome_if_high : outcome_if_low;
+
+    // range ends, then one bit a step from the top
+    always_comb begin
+        next_phase = phase;
+        next_probe = probe >> 1;
+        case (phase)
+            LOW_END:  next_phase = HIGH_END;
+            HIGH_END: begin
+                next_phase = BITS;
+                next_probe = FIRST_PROBE;
+            end
+            default:  ;
         endcase
     end
 
@@ -189,7 +208,6 @@ module cal_search #(
     // Tracking stays off after a failed calibration, so the fallback code
     // holds instead of following a comparator that could not be trusted.
     assign tracking = track_allowed && !run && !abort;
-    assign tick     = period == PERIOD_WIDTH'(TRACK_CYCLES - 1);
 
     // straight high and swapped inverted high ask for a higher code
     always_comb begin
@@ -218,11 +236,15 @@ module cal_search #(
             trip_if_high  <= '0;
             trip_if_low   <= '0;
             kept_if_low   <= '0;
+            outcome_if_high <= '0;
+            outcome_if_low  <= '0;
             decided       <= 1'b0;
             code_down     <= '0;
             track_allowed <= 1'b0;
             rest_over     <= 1'b1;
             upper_half    <= 1'b0;
+            judged        <= 1'b0;
+            reject        <= 1'b0;
             sum_low       <= '0;
             difference_low <= '0;
             sum_carry     <= 1'b0;
@@ -238,6 +260,7 @@ module cal_search #(
             trip_straight <= '0;
             trip_swapped  <= '0;
             period        <= '0;
+            tick          <= 1'b0;
             track_phase   <= WAIT;
             straight_high <= 1'b0;
             last_verdict  <= HOLD;
@@ -251,10 +274,15 @@ module cal_search #(
 
             // Candidates for the next decision. Code and probe hold for the
             // whole settle count, so each is ready a cycle after they change.
-            // Both take two cycles to settle after a change.
+            // The lower trip code takes two cycles after a change.
             trip_if_high <= {1'b0, code} + 1'b1;
             kept_if_low  <= code & ~probe;
             trip_if_low  <= {1'b0, kept_if_low} + 1'b1;
+
+            // Both outcomes of the coming decision, ready three cycles after
+            // a change of code, probe or phase.
+            outcome_if_high <= outcome(1'b1);
+            outcome_if_low  <= outcome(1'b0);
             code_down    <= {1'b0, code} - 1'b1;
 
             // Tracking's enable and rest are registered. Each is read at a
@@ -275,6 +303,7 @@ module cal_search #(
                 settle_count  <= '0;
                 sampling      <= 1'b0;
                 upper_half    <= 1'b0;
+                judged        <= 1'b0;
                 steps         <= STEP_WIDTH'(1);
                 range_end     <= 1'b0;
                 swap          <= 1'b0;
@@ -302,6 +331,7 @@ module cal_search #(
                 settle_count <= '0;
                 sampling     <= 1'b0;
                 upper_half   <= 1'b0;
+                judged       <= 1'b0;
                 swap         <= 1'b0;
                 code         <= N'(FALLBACK);
                 busy         <= 1'b0;
@@ -359,13 +389,18 @@ module cal_search #(
                 state      <= CHOOSE;
 
             // mean of the two trip codes, or the fallback
+            end else if (state == CHOOSE && !judged) begin
+                reject <= range_end || too_far;
+                judged <= 1'b1;
+
             end else if (state == CHOOSE) begin
+                judged       <= 1'b0;
                 state        <= IDLE;
                 busy         <= 1'b0;
                 finished     <= 1'b1;
                 last_verdict <= HOLD;
                 rest         <= REST_WIDTH'(REST_PERIODS);
-                if (range_end || too_far) begin
+                if (reject) begin
                     code   <= N'(FALLBACK);
                     failed <= 1'b1;
                 end else begin
@@ -379,6 +414,7 @@ module cal_search #(
 
             if (!tracking) begin
                 period       <= '0;
+                tick         <= 1'b0;
                 track_phase  <= WAIT;
                 last_verdict <= HOLD;
                 if (state == IDLE && !run) begin
@@ -387,7 +423,9 @@ module cal_search #(
                     sampling     <= 1'b0;
                 end
             end else begin
+                // The period's last cycle is flagged a cycle ahead.
                 period <= tick ? '0 : period + 1'b1;
+                tick   <= !tick && period == PERIOD_WIDTH'(TRACK_CYCLES - 2);
                 if (tick && rest != '0)
                     rest <= rest - 1'b1;
 

@@ -19,8 +19,8 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 104,
-    "dcc_loop": 139,
+    "term_cal": 131,
+    "dcc_loop": 178,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
@@ -50,11 +50,11 @@ def check_bench(rtl_dir, work):
     assert figures["checks"] > 5000
     assert figures["calibrations"] > 500
 
-    # one decision a settle time, and three cycles for the result
+    # one decision a settle time, and four cycles for the result
     assert figures["term_steps"] == TERM_STEPS
     assert figures["duty_steps"] == DUTY_STEPS
-    assert figures["term_cycles"] == TERM_STEPS * TERM_SETTLE + 3
-    assert figures["duty_cycles"] == DUTY_STEPS * DUTY_SETTLE + 3
+    assert figures["term_cycles"] == TERM_STEPS * TERM_SETTLE + 4
+    assert figures["duty_cycles"] == DUTY_STEPS * DUTY_SETTLE + 4
 
     # The mean of two trip codes, rounded down, lies within a code of the zero
     # crossing, and the offset sweeps come close to that bound.
@@ -129,8 +129,8 @@ MUTATIONS = {
         "bench"),
     "top_wrap_unflagged": (
         "cal_search.sv",
-        "at_range_end = decided ? top_if_high : top_if_low;",
-        "at_range_end = 1'b0;",
+        "at_end    = high ? top_if_high : top_if_low;",
+        "at_end    = 1'b0;",
         "bench"),
     "no_separation_limit": (
         "cal_search.sv",
@@ -139,8 +139,8 @@ MUTATIONS = {
         "bench"),
     "range_end_ignored": (
         "cal_search.sv",
-        "if (range_end || too_far) begin",
-        "if (too_far) begin",
+        "reject <= range_end || too_far;",
+        "reject <= too_far;",
         "bench"),
     "duty_settle_short": (
         "dcc_loop.sv",
@@ -149,8 +149,8 @@ MUTATIONS = {
         "bench"),
     "tracking_twice_as_fast": (
         "cal_search.sv",
-        "assign tick     = period == PERIOD_WIDTH'(TRACK_CYCLES - 1);",
-        "assign tick     = period == PERIOD_WIDTH'(TRACK_CYCLES / 2 - 1);",
+        "tick   <= !tick && period == PERIOD_WIDTH'(TRACK_CYCLES - 2);",
+        "tick   <= !tick && period == PERIOD_WIDTH'(TRACK_CYCLES / 2 - 2);",
         "bench"),
     "tracking_swap_not_inverted": (
         "cal_search.sv",
@@ -184,7 +184,7 @@ MUTATIONS = {
         "bench"),
     "latch": (
         "cal_search.sv",
-        "        next_code    = kept | (probe >> 1);\n",
+        "        next_probe = probe >> 1;\n",
         "",
         "synthesis"),
 }
