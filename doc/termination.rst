@@ -49,18 +49,16 @@ decisions_unsettled        comparator outputs between 10 % and 90 % of vdd at th
 3.1 Decisions at the loop's wait
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With ``SETTLE_CYCLES`` of 4 and two synchroniser stages the wait is two cycles (8 ns), and the comparator decides 3.5 ns after each code change. The results at ss and tt are given in the table below (``signoff sim signoff/cotbin.toml termination --corner ss --samples 0``, and the same with ``--corner tt``, schematic, 146 decisions at each temperature end, none unsettled, 249.7 to 295.1 CPU s a point). The rise and fall columns are the replica's settling after the steps from 0 to 31 and from 31 to 16.
+The loop's decision is sampled 8 cycles (32 ns) after each code change, so the comparator decides 27.5 ns after the code reaches the replica. The results at ss are given in the table below (``signoff sim signoff/cotbin.toml termination --corner ss --samples 0``, run on the logic with ``SETTLE_CYCLES`` of 10 and no decision register, which gives the same wait as the present 11 cycles with the register, schematic, 146 decisions at each temperature end, none unsettled, 610 to 636 CPU s a point). The rise and fall columns are the replica's settling after the steps from 0 to 31 and from 31 to 16. The tracked column is the code and resistance after tracking to the other temperature end.
 
 ======  ========  ====  ==========  ====  ==========  =========  =========  ===========  =================
 Corner  Temp (C)  Code  Trip codes  Flag  R per side  Rise (ns)  Fall (ns)  Margin (ns)  Tracked code, R
 ======  ========  ====  ==========  ====  ==========  =========  =========  ===========  =================
-ss      -40       15    32, 32      1     56.37 ohm   18.325     16.275     -14.825      15, 59.48 ohm
-ss      105       15    32, 32      1     59.48 ohm   18.075     15.925     -14.575      15, 56.37 ohm
-tt      -40       15    15, 15      0     49.43 ohm   15.275     13.425     -11.775      16, 51.21 ohm
-tt      105       15    32, 32      1     52.36 ohm   15.175     12.975     -11.675      15, 49.43 ohm
+ss      -40       21    21, 22      0     50.20 ohm   18.325     16.275     9.175        23, 50.57 ohm
+ss      105       24    24, 24      0     49.64 ohm   18.075     15.925     9.425        20, 51.13 ohm
 ======  ========  ====  ==========  ====  ==========  =========  =========  ===========  =================
 
-At the three points whose crossing lies at code 18 or above, both searches stop at the top range end, because the replica has not come down to the reference by the time the top code is decided after code 0. The loop then flags the calibration and keeps the fallback code, and tracking stays off. At tt and -40 C, with the crossing at code 15, the loop lands on code 15, one code from the code nearest 50 ohm. The rows ``termination_p``, ``termination_n``, ``termination_tracked_p`` and ``termination_tracked_n`` miss at ss, and ``termination_cal_ok`` and ``termination_replica_settle`` miss at ss and tt (the design note "Termination search misled by an unsettled replica"). The replica's settling calls for a wait of at least 6 cycles after the synchroniser. The ff corner and the mismatch samples were not run with these decisions.
+Every termination row of the bench is met at ss, ``termination_replica_settle`` with 9.425 ns at 105 C. The other corners and the mismatch samples run in CI. With the earlier wait of two cycles (8 ns) the replica had not come down to the reference by the time the top code was decided after code 0, so both searches stopped at the top range end at ss and at tt and 105 C, and the loop kept its fallback code with the fail flag set (the design note "Termination search misled by an unsettled replica").
 
 3.2 Decisions from settled codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

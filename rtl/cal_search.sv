@@ -71,6 +71,11 @@ module cal_search #(
     logic                    sampling;
     logic [STEP_WIDTH-1:0]   steps;
     logic                    limit_reached;
+    logic                    limit_small;
+    logic [STEP_WIDTH-1:0]   limit_low;
+    logic                    steps_above;
+    logic                    steps_level;
+    logic                    steps_low_reached;
     logic                    range_end;
 
     // candidates for the next decision
@@ -232,6 +237,11 @@ module cal_search #(
             sampling      <= 1'b0;
             steps         <= '0;
             limit_reached <= 1'b0;
+            limit_small   <= 1'b0;
+            limit_low     <= '0;
+            steps_above   <= 1'b0;
+            steps_level   <= 1'b0;
+            steps_low_reached <= 1'b0;
             range_end     <= 1'b0;
             trip_if_high  <= '0;
             trip_if_low   <= '0;
@@ -268,9 +278,15 @@ module cal_search #(
         end else begin
             finished <= 1'b0;
 
-            // Registered compare of the step count. It is read only at a
-            // sampling edge, at least one cycle after steps last changed.
-            limit_reached <= step_limit[15:STEP_WIDTH] == '0 && steps >= step_limit[STEP_WIDTH-1:0];
+            // Step count against TIMEOUT, in three registered stages with
+            // the count's two low bits apart. It is read only at a sampling
+            // edge, at least two cycles after steps last changed.
+            limit_small       <= step_limit[15:STEP_WIDTH] == '0;
+            limit_low         <= step_limit[STEP_WIDTH-1:0];
+            steps_above       <= steps[STEP_WIDTH-1:2] > limit_low[STEP_WIDTH-1:2];
+            steps_level       <= steps[STEP_WIDTH-1:2] == limit_low[STEP_WIDTH-1:2];
+            steps_low_reached <= steps[1:0] >= limit_low[1:0];
+            limit_reached     <= limit_small && (steps_above || (steps_level && steps_low_reached));
 
             // Candidates for the next decision. Code and probe hold for the
             // whole settle count, so each is ready a cycle after they change.

@@ -19,8 +19,8 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 131,
-    "dcc_loop": 178,
+    "term_cal": 139,
+    "dcc_loop": 187,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
@@ -119,8 +119,8 @@ MUTATIONS = {
         "bench"),
     "step_limit_one_late": (
         "cal_search.sv",
-        "steps >= step_limit[STEP_WIDTH-1:0];",
-        "steps > step_limit[STEP_WIDTH-1:0];",
+        "steps[1:0] >= limit_low[1:0];",
+        "steps[1:0] > limit_low[1:0];",
         "bench"),
     "mean_rounded_up": (
         "cal_search.sv",

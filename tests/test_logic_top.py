@@ -23,8 +23,10 @@ MIN_SEQUENCER_CHECKS = 200
 # the top, and the mean drops bit 0 of each low-half sum, so synthesis removes
 # them. Bit 0 of the code below equals bit 0 of the code above, and four bits
 # of the prepared outcomes equal other registers (the top bit of the upper
-# trip code is that outcome's range-end flag), and these are merged.
-UNLOADED_FLOPS       = 2 + 4 + 2 + 2 + 4
+# trip code is that outcome's range-end flag), and these are merged. The
+# termination loop's copy of the low TIMEOUT bits equals the corrector's low
+# four, and is merged too.
+UNLOADED_FLOPS       = 2 + 4 + 2 + 2 + 4 + 4
 
 SEQUENCER_COUNTS     = ("checks", "failures")
 RESET_COUNTS         = ("reset_unknown_outputs", "reset_value_mismatches",

@@ -209,6 +209,12 @@ module logic_reset_tb;
         register_is_known("term_loop.search.code_down", dut.term_loop.search.code_down, 6, cycle);
         register_is_known("term_loop.search.track_allowed", dut.term_loop.search.track_allowed, 1, cycle);
         register_is_known("term_loop.search.decided", dut.term_loop.search.decided, 1, cycle);
+        register_is_known("term_loop.search.limit_small", dut.term_loop.search.limit_small, 1, cycle);
+        register_is_known("term_loop.search.limit_low", dut.term_loop.search.limit_low,
+                          $bits(dut.term_loop.search.limit_low), cycle);
+        register_is_known("term_loop.search.steps_above", dut.term_loop.search.steps_above, 1, cycle);
+        register_is_known("term_loop.search.steps_level", dut.term_loop.search.steps_level, 1, cycle);
+        register_is_known("term_loop.search.steps_low_reached", dut.term_loop.search.steps_low_reached, 1, cycle);
         register_is_known("term_loop.search.outcome_if_high", dut.term_loop.search.outcome_if_high, 13, cycle);
         register_is_known("term_loop.search.outcome_if_low", dut.term_loop.search.outcome_if_low, 13, cycle);
         register_is_known("term_loop.search.judged", dut.term_loop.search.judged, 1, cycle);
@@ -255,6 +261,12 @@ module logic_reset_tb;
         register_is_known("duty_loop.search.code_down", dut.duty_loop.search.code_down, 9, cycle);
         register_is_known("duty_loop.search.track_allowed", dut.duty_loop.search.track_allowed, 1, cycle);
         register_is_known("duty_loop.search.decided", dut.duty_loop.search.decided, 1, cycle);
+        register_is_known("duty_loop.search.limit_small", dut.duty_loop.search.limit_small, 1, cycle);
+        register_is_known("duty_loop.search.limit_low", dut.duty_loop.search.limit_low,
+                          $bits(dut.duty_loop.search.limit_low), cycle);
+        register_is_known("duty_loop.search.steps_above", dut.duty_loop.search.steps_above, 1, cycle);
+        register_is_known("duty_loop.search.steps_level", dut.duty_loop.search.steps_level, 1, cycle);
+        register_is_known("duty_loop.search.steps_low_reached", dut.duty_loop.search.steps_low_reached, 1, cycle);
         register_is_known("duty_loop.search.outcome_if_high", dut.duty_loop.search.outcome_if_high, 19, cycle);
         register_is_known("duty_loop.search.outcome_if_low", dut.duty_loop.search.outcome_if_low, 19, cycle);
         register_is_known("duty_loop.search.judged", dut.duty_loop.search.judged, 1, cycle);
