@@ -128,7 +128,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-20
      - The logic misses setup by 13.35 ns at the slow corner, in the checker's one-cycle error sum and count, the search's result step and step-limit compare, the comparator decisions that enter the search unregistered, and the register port.
      - serious
-     - None yet. It belongs to the timing closure of the logic, which is to pipeline the checker on the word strobe, put a two-flop synchroniser on each decision and raise the settle counts to match, split the search's result over two states, register the step-limit compare and both sides of the register port, and hold reset for at least two cycles.
+     - Fixed in the logic. The checker is pipelined in four stages on the word strobe (PRBS_ERR lags the data by three words), each decision passes a two-flop synchroniser whose first stage is constrained as an asynchronous input, the register port is registered on both sides, and reset must be held for at least two cycles. The search registers the decision once more and prepares both outcomes of each decision during the wait, its result takes four cycles with the trip codes' halves apart, and its step-limit compare and tracking's enable, rest and period end are registered. The slack figures are in the document on the logic flow, and the design note "Search registers missing setup at the slow corner" gives the runs on the way.
      - Rows ``flow_setup_slow``, ``flow_setup_fast``, ``flow_hold_slow`` and ``flow_hold_fast`` with the 5 % derate, and the ``logic`` bench and reset test (rows ``logic_failures`` and ``logic_reset_unknown``).
    * - DR-21
      - Termination tracking kept running under override, because the replica sees the override code. With TERM written to 7 and override held for 20 us, TERM read 31 (37.4 ohm at tt) after release.

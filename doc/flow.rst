@@ -67,36 +67,22 @@ The checker's pipeline stages are starting points too. The mismatch bits, the pa
 3 Results
 ---------
 
-The figures of one run of the flow bench (``signoff sim signoff/cotbin.toml flow``, RTL with the pipelined checker, the registered register port and the decision synchronisers, and the search as it stood before its result step was split) are given in the table below. The slack figures are the worst setup and hold paths of each corner's final report, after extraction. The violation count is the detailed router's after its last iteration. The cell count leaves out the 672 tap cells and the fill cells.
+The figures of one run of the flow bench (``signoff sim signoff/cotbin.toml flow``, the logic of the commit that added the three-stage step-limit compare to the search) are given in the table below. The slack figures are the worst setup and hold paths of each corner's final report, after extraction. The violation count is the detailed router's after its last iteration. The cell count leaves out the 873 tap cells and the fill cells.
 
 ============================  ==================  ========================
 Figure                        Value               Specification
 ============================  ==================  ========================
 route_violations              0                   at most 0
-setup_slack_slow_ns           -1.854 ns           at least 0
-hold_slack_slow_ns            0.331 ns            at least 0
-setup_slack_fast_ns           0.620 ns            at least 0
-hold_slack_fast_ns            0.135 ns            at least 0
+setup_slack_slow_ns           0.069 ns            at least 0
+hold_slack_slow_ns            0.316 ns            at least 0
+setup_slack_fast_ns           0.633 ns            at least 0
+hold_slack_fast_ns            0.131 ns            at least 0
 derate_pct                    5 %                 at least 5 %
-cell_count                    2787
-core_area_um2                 50171 um2
+cell_count                    3315
+core_area_um2                 67515 um2
 ============================  ==================  ========================
 
-The run took 943 s of wall time and 1565 CPU seconds, with two threads. Routing and hold are clean at both corners, and setup is met at the fast corner. At the slow corner 67 endpoints miss setup, all of them registers of the two searches (``cal_search`` in ``term_loop`` and ``duty_loop``). The two kinds of path behind them are given in the table below, with the worst slack of each in the same run, read from the run's extracted database by OpenSTA with the same constraints.
-
-==================================================  ============  ============  ==============================
-Paths                                               Slow (ns)     Fast (ns)     Cause
-==================================================  ============  ============  ==============================
-trip codes to the search's code and fail flag       -1.854        met           mean, separation and choice
-(``duty_loop.search.trip_straight[1]`` to                                       in one state
-``duty_loop.search.code[5]``)
-step count and TIMEOUT to the search's registers    -0.889        met           step-limit compare in the
-(``duty_loop.search.steps[0]`` to ``steps[4]``,                                 same cycle as the step
-``registers.timeout[0]`` to ``term_loop.search.busy``
-at -0.323)
-==================================================  ============  ============  ==============================
-
-The termination search's result step misses by 1.668 ns (``term_loop.search.trip_swapped[1]`` to ``term_loop.search.code[3]``). Outside the searches, the worst setup paths at the slow corner are the word outputs (``word_out[0]`` and ``word_out[3]``, 0.05 ns of slack) and the enables of the checker's partial sums from the word strobe (0.29 ns). The checker, the register port and the decisions, which missed by up to 13.5 ns, 0.98 ns and 3.36 ns in the run before these changes, meet at both corners.
+The run took 1062 s of wall time and 1745 CPU seconds, with two threads. Every row is met at both corners. The setup margin at the slow corner is small, and the paths that set it lie in the searches, from the registered decision through the search's branch priority into the probe and code registers (-0.02 ns after global routing, met after detailed routing and the final repair). Four runs on the way missed setup at the slow corner by 1.85, 1.24, 0.46 and 0.45 ns, all in the searches, and the changes that closed them are given in the design note "Search registers missing setup at the slow corner". The checker, the register port and the decisions, which missed by up to 13.5 ns, 0.98 ns and 3.36 ns before the pipeline, the port registers and the synchroniser, meet at both corners.
 
 4 Running
 ---------

@@ -422,6 +422,13 @@ def register_map(path):
         for found in re.finditer(r"(\w+)\s*<=\s*([^;]+);", reset_block[1]):
             resets[found[1]] = sv_number(found[2], constants, where)
 
+    # registers that a read takes in place of ports, each loaded once outside reset
+    loads = {}
+    outside_reset = re.sub(r"if\s*\(reset\)\s*begin.*?end\s+else", "", text, flags=re.S)
+    for found in re.finditer(r"(\w+)\s*<=\s*([^;]+);", outside_reset):
+        if found[1] not in widths:
+            loads.setdefault(found[1], []).append(" ".join(found[2].split()))
+
     registers = []
     for name, (high, low, expression) in reads.items():
         fields = writes.get(name, [])
@@ -430,6 +437,10 @@ def register_map(path):
             if field not in resets:
                 raise DatasheetError(f"{where}: field {field} has no reset value")
             reset |= resets[field] << field_low
+        names = re.findall(r"\b[a-z_]\w*\b", re.sub(r"\d*'[bdh][0-9a-fA-F_]+", "", expression))
+        for field in names:
+            if field not in widths and len(loads.get(field, [])) == 1:
+                expression = re.sub(rf"\b{field}\b", f"({loads[field][0]})", expression)
         read_fields = re.findall(r"\b[a-z_]\w*\b", re.sub(r"\d*'[bdh][0-9a-fA-F_]+", "", expression))
         for field in read_fields:
             if field not in widths:
