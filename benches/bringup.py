@@ -171,9 +171,12 @@ def subfolder(corner, name):
 
 
 def termination_decisions(corner):
-    """Pad sweep and comparator decisions of the termination at the corner's temperature."""
+    """Pad sweep and the comparator decisions that the termination's searches read, at the corner's temperature.
+
+    The replica's settling is the termination bench's own figure and is not run here.
+    """
     corner = subfolder(corner, "termination")
-    point = termination.run_point(corner, (corner["temp"],))
+    point = termination.run_point(corner, (corner["temp"],), settle=False)
     table, trip = termination.calibration_table(corner["corner"], point, corner["temp"])
     return point.sweeps[corner["temp"]], table, point.unsettled, trip
 

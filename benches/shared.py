@@ -137,7 +137,3 @@ def previous_code(code, swap, fallback, last_straight, codes):
     probe = code & -code
     return (code & ~(3 * probe)) | (2 * probe)
 
-
-def last_codes(codes):
-    """Every code on which a straight search can end, so the swapped search can start from it."""
-    return sorted({search_path(trip, codes)[-1] for trip in range(codes + 1)})

@@ -47,6 +47,8 @@ BIAS_LINE_V    = 1.1             # about what bias_gen gives
 CHECK_RELTOL   = 1e-6            # for that comparison
 RELTOL         = 1e-3            # ngspice's default
 SETTLED        = (0.1, 0.9)      # share of vdd that q must be beyond to count as settled
+UNFILLED       = 0xF             # table word of an entry not simulated
+ROUND_LIMIT    = 8               # decision decks a point may take
 
 RTL_DIR        = words.RTL_DIR
 LOOP_FILE      = "term_cal.sv"
@@ -77,11 +79,12 @@ def label(temp_c):
 
 
 def loop_design(rtl_dir=RTL_DIR):
-    """Fallback code and wait of the termination loop, read from the logic."""
+    """Fallback code, separation limit and wait of the termination loop, read from the logic."""
     fallback = shared.parameter(Path(rtl_dir) / LOOP_FILE, "FALLBACK")
     if not 0 <= fallback < CODES:
         raise TerminationBenchError(f"fallback code {fallback} is not a code")
-    return fallback, shared.loop_wait(LOOP_FILE, rtl_dir)
+    separation_limit = shared.parameter(Path(rtl_dir) / LOOP_FILE, "SEPARATION_LIMIT")
+    return fallback, separation_limit, shared.loop_wait(LOOP_FILE, rtl_dir)
 
 
 # ------------------------------------------------------------------------------
@@ -98,47 +101,136 @@ class Entry:
     previous_swap: int
 
 
-def calibration_entries(fallback):
-    """Every decision that a search can read, each after the code that the search holds before it.
-
-    The top code is read first from code 0 and, when the crossing lies at
-    the top, again as the last probe. The swapped search starts at code 0
-    from wherever the straight search ended, so that entry is taken from
-    every code a straight search can end on.
-    """
-    top = CODES - 1
-    entries = [Entry(code, 0, shared.previous_code(code, 0, fallback, None, CODES), 0) for code in range(CODES)]
-    entries += [Entry(code, 1, shared.previous_code(code, 1, fallback, None, CODES), 1) for code in range(1, CODES)]
-    entries += [Entry(top, swap, top - 1, swap) for swap in (0, 1)]
-    entries += [Entry(0, 1, last, 0) for last in shared.last_codes(CODES)]
-    return entries
+def predicted_decision(error_v, entry):
+    """Comparator output on a settled replica, from the DC sweep: straight 1 above the reference, swapped 0."""
+    return int(error_v[entry.code] > 0) ^ entry.swap
 
 
-def tracking_entries():
-    """Tracking decides straight on a code held for a microsecond, then swapped after the swap alone changes."""
-    return [Entry(code, 0, code, 0) for code in range(CODES)] + [Entry(code, 1, code, 0) for code in range(CODES)]
+def calibration_walk(decide, fallback, codes=CODES):
+    """Entries that both searches of cal_search read on decide, in order, and the two trip codes.
 
-
-def search_end(decided, codes=CODES, top_again=None):
-    """Trip code and last code of cal_search on decided, where 1 means that the target lies above the code.
-
-    top_again is the decision at the top code when the last probe reads it
-    again, which can differ from the first because the code before differs.
+    decide gives the comparator output of an entry. Each entry holds the
+    code and swap in use before it, so the top code is read after code 0
+    and, when every probe says 1, again after code 30 as the last probe.
     """
     top = codes - 1
-    if not decided[0]:
-        return 0, 0
-    if decided[top]:
-        return codes, top
-    probe = codes // 2
-    code = probe
+    reads, trips = [], []
+    held = (fallback, 0)
+    for swap in (0, 1):
+        code, probe, phase = 0, codes // 2, "low end"
+        while True:
+            entry = Entry(code, swap, *held)
+            reads.append(entry)
+            held = (code, swap)
+            high = decide(entry) ^ swap
+
+            # range ends, then one bit a step from the top
+            if phase == "low end":
+                if not high:
+                    trip = 0
+                    break
+                code, phase = top, "high end"
+            elif phase == "high end":
+                if high:
+                    trip = codes
+                    break
+                code, phase = probe, "bits"
+            else:
+                kept = code if high else code & ~probe
+                if probe == 1:
+                    trip = kept + 1
+                    break
+                probe >>= 1
+                code = kept | probe
+        trips.append(trip)
+    return reads, tuple(trips)
+
+
+def calibrated_code(trips, fallback, separation_limit, codes=CODES):
+    """Code that the calibration loads, and whether it failed: the mean of the trip codes rounded down."""
+    straight, swapped = trips
+    if {straight, swapped} & {0, codes} or abs(straight - swapped) > separation_limit:
+        return fallback, True
+    return (straight + swapped) // 2, False
+
+
+def tracking_walk(decide, start, codes=CODES):
+    """Entries that tracking reads from start on decide, and the codes it visits in order.
+
+    The walk follows the code for as long as the verdicts ask for a step,
+    whatever the time that steps and rests take, and stops where it holds
+    or comes back to a code already visited. A testbench that tracks for a
+    limited time reads a part of these entries.
+    """
+    reads, visited = [], [start]
+    code = start
     while True:
-        bit = decided[code] if code != top or top_again is None else top_again
-        kept = code if bit else code & ~probe
-        if probe == 1:
-            return kept + 1, code
-        probe >>= 1
-        code = kept | probe
+        straight, swapped = Entry(code, 0, code, 0), Entry(code, 1, code, 0)
+        reads += [straight, swapped]
+        high_straight, high_swapped = decide(straight), decide(swapped) ^ 1
+        if high_straight and high_swapped and code < codes - 1:
+            code += 1
+        elif not high_straight and not high_swapped and code > 0:
+            code -= 1
+        else:
+            break
+        if code in visited:
+            break
+        visited.append(code)
+    return reads, visited
+
+
+@dataclass(frozen=True)
+class Reads:
+    """What the logic reads at one point on given decisions."""
+
+    calibration: list
+    trips: tuple
+    code: int
+    failed: bool
+    tracking: list = ()
+    visited: list = ()
+
+
+def logic_reads(decide_at, temperatures, fallback, separation_limit):
+    """Both searches at the first temperature and, when there is a second, tracking there from the calibrated code.
+
+    Tracking stays off after a failed calibration.
+    """
+    first, *others = temperatures
+    calibration, trips = calibration_walk(decide_at(first), fallback)
+    code, failed = calibrated_code(trips, fallback, separation_limit)
+    if not others or failed:
+        return Reads(calibration, trips, code, failed)
+    tracking, visited = tracking_walk(decide_at(others[0]), code)
+    return Reads(calibration, trips, code, failed, tracking, visited)
+
+
+def fill_decisions(reads_of, simulate, round_limit):
+    """Decisions of everything that reads_of names, simulated in rounds until it names nothing new.
+
+    reads_of takes the decisions found so far and gives (temperature,
+    entry) pairs. simulate takes the deck's index and the missing pairs and
+    gives their decisions.
+    """
+    def missing(found):
+        return [read for read in dict.fromkeys(reads_of(found)) if read not in found]
+
+    found = {}
+    for deck_index in range(round_limit):
+        wanted = missing(found)
+        if not wanted:
+            return found
+        decided = simulate(deck_index, wanted)
+        absent = [read for read in wanted if read not in decided]
+        if absent:
+            raise TerminationBenchError(f"decision deck {deck_index} gave no decision for {absent[0]}")
+        found.update(decided)
+    wanted = missing(found)
+    if wanted:
+        raise TerminationBenchError(f"the logic still reads {len(wanted)} decisions not simulated after "
+                                    f"{round_limit} decision decks, first {wanted[0]}")
+    return found
 
 
 def read_time(wait_cycles):
@@ -251,17 +343,18 @@ class Run:
     max_step_s: float
 
 
-def decision_plan(temperatures, fallback, wait_cycles):
-    """Calibration entries and the settling steps at the first temperature, tracking entries at the second."""
-    first, *others = temperatures
-    runs = [Run(f"entry_{label(first)}_{index}", first, entry, True, entry_stop(wait_cycles), MAX_STEP_S)
-            for index, entry in enumerate(calibration_entries(fallback))]
-    for temp_c in others:
-        runs += [Run(f"entry_{label(temp_c)}_{index}", temp_c, entry, True, entry_stop(wait_cycles), MAX_STEP_S)
-                 for index, entry in enumerate(tracking_entries())]
-    runs += [Run(f"settle_{label(first)}_{name}", first, Entry(after, 0, before, 0), False, settle_stop(),
-                 SETTLE_STEP_S) for name, (before, after) in SETTLE_STEPS.items()]
-    return runs
+def entry_runs(reads, first_index, wait_cycles):
+    """One run for each (temperature, entry), grouped by temperature in the order given, numbered on from first_index."""
+    order = list(dict.fromkeys(temp_c for temp_c, _ in reads))
+    reads = sorted(reads, key=lambda read: order.index(read[0]))
+    return [Run(f"entry_{label(temp_c)}_{first_index + index}", temp_c, entry, True, entry_stop(wait_cycles),
+                MAX_STEP_S) for index, (temp_c, entry) in enumerate(reads)]
+
+
+def settle_runs(temp_c):
+    """The range-end check and the first probe, with the comparator clock held low."""
+    return [Run(f"settle_{label(temp_c)}_{name}", temp_c, Entry(after, 0, before, 0), False, settle_stop(),
+                SETTLE_STEP_S) for name, (before, after) in SETTLE_STEPS.items()]
 
 
 def decision_deck(corner, temperatures, runs):
@@ -416,36 +509,21 @@ def entry_decision(time, q, swap, select, vdd, entry, read_s):
     return int(level > 0.5), not SETTLED[0] < level < SETTLED[1]
 
 
-def calibration_bits(found, fallback):
-    """Straight and swapped decisions that the searches read, and the straight search's trip code.
+def table_columns(found, reads, codes=CODES):
+    """Straight and swapped columns of the logic's table, with the decisions read and UNFILLED elsewhere.
 
-    Code 0 of the swapped search is taken after the code on which the
-    straight search ends on these decisions. The logic's table holds one
-    decision a code, so a search that reads the top code twice and gets two
-    answers cannot be replayed.
+    The table holds one decision a code and swap state, so a search that
+    reads the top code twice and gets two answers cannot be replayed.
     """
-    top = CODES - 1
-    bits = []
-    last = None
-    for swap in (0, 1):
-        decided = np.array([found[Entry(code, swap, shared.previous_code(code, swap, fallback, last, CODES),
-                                        swap if code else 0)] for code in range(CODES)], int)
-        again = found[Entry(top, swap, top - 1, swap)]
-        straight = decided ^ swap
-        trip, end = search_end(straight, top_again=again ^ swap)
-        if trip >= top and not straight[top] and again != decided[top]:
-            raise TerminationBenchError(f"the top code decides {decided[top]} after code 0 and {again} after code "
-                                        f"{top - 1} in swap state {swap}, which one table cannot hold")
-        if swap == 0:
-            last, straight_trip = end, trip
-        bits.append(decided)
-    return bits[0], bits[1], straight_trip
-
-
-def tracking_bits(found):
-    straight = np.array([found[Entry(code, 0, code, 0)] for code in range(CODES)], int)
-    swapped = np.array([found[Entry(code, 1, code, 0)] for code in range(CODES)], int)
-    return straight, swapped
+    columns = np.full((2, codes), UNFILLED, int)
+    for entry in reads:
+        decided = found[entry]
+        held = columns[entry.swap, entry.code]
+        if held != UNFILLED and held != decided:
+            raise TerminationBenchError(f"code {entry.code} decides {held} and {decided} in swap state {entry.swap} "
+                                        "on two reads, which one table cannot hold")
+        columns[entry.swap, entry.code] = decided
+    return columns[0], columns[1]
 
 
 def half_step_v(error_v, code):
@@ -540,13 +618,25 @@ def parse_logic(lines):
     return found
 
 
+def check_walks(logic, reads):
+    """The logic must end where the walks that chose the simulated decisions end."""
+    planned = {"trip_swapped": reads.trips[1], "term_code": reads.code, "term_fail": int(reads.failed)}
+    wrong = [f"{name} {logic[name]}, planned {value}" for name, value in planned.items() if logic[name] != value]
+    tracked = reads.visited or [reads.code]
+    if logic["term_code_tracked"] not in tracked:
+        wrong.append(f"term_code_tracked {logic['term_code_tracked']}, not among the codes {tracked} of the walk")
+    if wrong:
+        raise TerminationBenchError("the logic left the walks that chose the decisions: " + "; ".join(wrong))
+
+
 def table_text(result):
     """The logic's table of a transistor decision run, titled as such.
 
     The model's title line would claim a comparator offset of zero.
     """
     body = calibration.table_text(result).split("\n", 1)[1]
-    return f"// termination decisions at {result.corner}, {result.temp_c:g} C, transistor comparator\n" + body
+    return (f"// termination decisions at {result.corner}, {result.temp_c:g} C, transistor comparator\n"
+            f"// {UNFILLED:x} marks an entry off the walks of the logic, which the testbench must not read\n" + body)
 
 
 def run_logic(folder, calibrate, track, rtl_dir=RTL_DIR):
@@ -568,56 +658,118 @@ def run_logic(folder, calibrate, track, rtl_dir=RTL_DIR):
 # Figures
 # ------------------------------------------------------------------------------
 
+class DecisionDecks:
+    """Decision decks of one point in turn, each checked against the pad deck's replica."""
+
+    def __init__(self, corner, temperatures, sweeps, pad_values, wait, settle):
+        self.corner = corner
+        self.temperatures = temperatures
+        self.sweeps = sweeps
+        self.pad_values = pad_values
+        self.wait = wait
+        self.settle = settle
+        self.entries = 0
+        self.unsettled = 0
+        self.settling = {}
+
+    def simulate(self, deck_index, missing):
+        """Decisions of the missing (temperature, entry) pairs, and the settling runs in the first deck."""
+        folder, wait = self.corner["folder"], self.wait
+        runs = entry_runs(missing, self.entries, wait.cycles)
+        self.entries += len(runs)
+        if self.settle and deck_index == 0:
+            runs += settle_runs(self.temperatures[0])
+        values = run_deck(folder, f"termination_decisions_{deck_index}",
+                          decision_deck(self.corner, self.temperatures, runs), [f"{run.name}.txt" for run in runs])
+        for temp_c in self.temperatures:
+            same_devices(replica_check(self.pad_values, temp_c, True), replica_check(values, temp_c, False))
+
+        decided = {}
+        for run in runs:
+            table = read_wrdata(folder / f"{run.name}.txt")
+            if run.clock_on:
+                decision, settled = entry_decision(table["time"], table["v(q)"], table["v(swap)"],
+                                                   table["v(term_select)"], self.corner["vdd"], run.entry,
+                                                   read_time(wait.cycles))
+                decided[(run.temp_c, run.entry)] = decision
+                self.unsettled += not settled
+            else:
+                band = half_step_v(self.sweeps[run.temp_c].error_v, run.entry.code)
+                self.settling[run.name.rsplit("_", 1)[1]] = settle_time(table["time"], table["error"],
+                                                                        FIRST_EDGE_S + CHANGE_S, band)
+        return decided
+
+
 @dataclass
 class Point:
-    """Sweeps and decisions of both decks at one corner."""
+    """Sweeps, the decisions simulated and what the logic reads of them at one corner."""
 
     fallback: int
     wait: shared.Wait
     sweeps: dict
     found: dict
+    reads: Reads
     unsettled: int
     settling: dict
 
 
-def run_point(corner, temperatures, rtl_dir=RTL_DIR):
-    """Both decks: the pads swept at every temperature, every decision, and the settling at the first."""
+def predicted_or_found(found, sweeps):
+    """A decider for each temperature: the decision simulated where there is one, the sweep's prediction elsewhere."""
+    def decider(temp_c):
+        def decide(entry):
+            if (temp_c, entry) in found:
+                return found[(temp_c, entry)]
+            return predicted_decision(sweeps[temp_c].error_v, entry)
+        return decide
+    return decider
+
+
+def read_pairs(reads, temperatures):
+    first, *others = temperatures
+    return [(first, entry) for entry in reads.calibration] + [(others[0], entry) for entry in reads.tracking]
+
+
+def run_point(corner, temperatures, settle=True, rtl_dir=RTL_DIR):
+    """The pads swept at every temperature, then the decisions that the logic reads, and the settling if asked for.
+
+    The walks of the logic are first taken on decisions predicted from the
+    sweep. Each decision deck simulates what they read and no deck has yet,
+    and the walks are taken again on the decisions found.
+    """
     folder = corner["folder"]
-    fallback, wait = loop_design(rtl_dir)
-    runs = decision_plan(temperatures, fallback, wait.cycles)
+    fallback, separation_limit, wait = loop_design(rtl_dir)
     pad_values = run_deck(folder, "termination_pads", deck(corner, temperatures),
                           [f"sweep_{label(temp_c)}.txt" for temp_c in temperatures])
-    decision_values = run_deck(folder, "termination_decisions", decision_deck(corner, temperatures, runs),
-                               [f"{run.name}.txt" for run in runs])
-
     sweeps = {}
     for temp_c in temperatures:
-        same_devices(replica_check(pad_values, temp_c, True), replica_check(decision_values, temp_c, False))
         table = read_wrdata(folder / f"sweep_{label(temp_c)}.txt")
         sweeps[temp_c] = pad_sweep(table["select"], table["i(vpinp)"], table["i(vpinn)"], table["error"],
                                    table["common"])
 
-    found = {temp_c: {} for temp_c in temperatures}
-    settling, unsettled = {}, 0
-    for run in runs:
-        table = read_wrdata(folder / f"{run.name}.txt")
-        if run.clock_on:
-            decided, settled = entry_decision(table["time"], table["v(q)"], table["v(swap)"],
-                                              table["v(term_select)"], corner["vdd"], run.entry,
-                                              read_time(wait.cycles))
-            found[run.temp_c][run.entry] = decided
-            unsettled += not settled
-        else:
-            band = half_step_v(sweeps[run.temp_c].error_v, run.entry.code)
-            settling[run.name.rsplit("_", 1)[1]] = settle_time(table["time"], table["error"],
-                                                               FIRST_EDGE_S + CHANGE_S, band)
-    return Point(fallback, wait, sweeps, found, unsettled, settling)
+    def walk(found):
+        return logic_reads(predicted_or_found(found, sweeps), temperatures, fallback, separation_limit)
+
+    decks = DecisionDecks(corner, temperatures, sweeps, pad_values, wait, settle)
+    found = fill_decisions(lambda found: read_pairs(walk(found), temperatures), decks.simulate, ROUND_LIMIT)
+    if settle and set(decks.settling) != set(SETTLE_STEPS):
+        raise TerminationBenchError("the decision decks ran without the settling runs")
+    return Point(fallback, wait, sweeps, found, walk(found), decks.unsettled, decks.settling)
+
+
+def decisions_at(point, temp_c):
+    return {entry: decided for (temp, entry), decided in point.found.items() if temp == temp_c}
 
 
 def calibration_table(corner_name, point, temp_c):
     """The logic's table at temp_c from the decisions that the searches read, and the trip code planned."""
-    straight, swapped, trip = calibration_bits(point.found[temp_c], point.fallback)
-    return decision_table(corner_name, temp_c, point.sweeps[temp_c], straight, swapped), trip
+    straight, swapped = table_columns(decisions_at(point, temp_c), point.reads.calibration)
+    return decision_table(corner_name, temp_c, point.sweeps[temp_c], straight, swapped), point.reads.trips[0]
+
+
+def tracking_table(corner_name, point, temp_c):
+    """The logic's table at temp_c from the decisions that tracking reads."""
+    straight, swapped = table_columns(decisions_at(point, temp_c), point.reads.tracking)
+    return decision_table(corner_name, temp_c, point.sweeps[temp_c], straight, swapped)
 
 
 def measure():
@@ -628,12 +780,12 @@ def measure():
     point = run_point(corner, temperatures)
     sweep, sweep_tracked = (point.sweeps[temp_c] for temp_c in temperatures)
     table, trip = calibration_table(corner["corner"], point, temperatures[0])
-    table_tracked = decision_table(corner["corner"], temperatures[1], sweep_tracked,
-                                   *tracking_bits(point.found[temperatures[1]]))
+    table_tracked = tracking_table(corner["corner"], point, temperatures[1])
     logic = run_logic(folder, table, table_tracked)
     if logic["trip_straight"] != trip:
         raise TerminationBenchError(f"the logic's straight search ended at trip code {logic['trip_straight']}, "
                                     f"and the swapped search's first decision was taken after the end of trip {trip}")
+    check_walks(logic, point.reads)
 
     code, tracked = logic["term_code"], logic["term_code_tracked"]
     crossing = crossing_code(sweep.error_v)
@@ -652,7 +804,7 @@ def measure():
             "replica_code": crossing,
             "pad_code_50": nearest,
             "replica_drop_v": round(corner["vdd"] - float(sweep.common_v[min(crossing, CODES - 1)]), 4),
-            "decisions_simulated": sum(len(found) for found in point.found.values()),
+            "decisions_simulated": len(point.found),
             "decisions_unsettled": point.unsettled,
             "wait_cycles": wait.cycles,
             "wait_ns": wait.ns,

@@ -2,6 +2,7 @@
 # test_bringup.py    Register dump of the bring-up and the lane's codes
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -10,6 +11,7 @@ import pytest
 from benches import bringup, termination
 from benches.lane_deck import Codes, code_sources
 from model import calibration
+from stimulus import words
 
 CASES = Path(__file__).parent / "cases"
 GOOD  = Codes(31, 22, 23, 24, 161)
@@ -113,11 +115,22 @@ class EveryEntry:
         return True
 
 
-def model_tables(term_stuck=None):
+def term_reads(term):
+    """The termination searches on a model table, and the table with their reads alone."""
+    fallback = termination.loop_design()[0]
+    reads, trips = termination.calibration_walk(
+        lambda entry: int((term.swapped if entry.swap else term.straight)[entry.code]), fallback)
+    found = {entry: int((term.swapped if entry.swap else term.straight)[entry.code]) for entry in reads}
+    straight, swapped = termination.table_columns(found, reads)
+    return reads, trips, replace(term, straight=straight, swapped=swapped)
+
+
+def model_tables(term_stuck=None, term_text=None):
     term = calibration.table("termination", "ss", 105, stuck=term_stuck)
     duty = calibration.table("corrector", "ss", 105, input_error_pct=3.0)
-    return SimpleNamespace(term_text=calibration.table_text(term), duty_text=calibration.table_text(duty),
-                           duty_table=EveryEntry(), term_trip=termination.search_end(term.straight)[0]), term, duty
+    _, trips, _ = term_reads(term)
+    return SimpleNamespace(term_text=term_text or calibration.table_text(term),
+                           duty_text=calibration.table_text(duty), duty_table=EveryEntry(), term_trip=trips[0]), term, duty
 
 
 def test_bringup_on_model_tables_finds_both_codes_and_writes_the_taps(tmp_path):
@@ -131,6 +144,26 @@ def test_bringup_on_model_tables_finds_both_codes_and_writes_the_taps(tmp_path):
     assert steps["step"].tolist() == list(range(len(steps["step"])))
     assert set(steps["swap"].tolist()) == {0, 1}
     assert len(bringup.trace_arrays(dump, "duty")["code"]) > 8
+
+
+def test_bringup_reads_only_the_termination_entries_of_the_walk(tmp_path):
+    _, term, _ = model_tables()
+    reads, _, partial = term_reads(term)
+    found, _, _ = model_tables(term_text=termination.table_text(partial))
+    dump = bringup.run_logic(tmp_path, found)
+    steps = bringup.trace_arrays(dump, "term")
+    assert list(zip(steps["code"], steps["swap"])) == [(entry.code, entry.swap) for entry in reads]
+    assert dump.codes == bringup.run_logic(tmp_path, model_tables()[0]).codes
+
+
+def test_bringup_fails_on_reading_a_termination_entry_not_simulated(tmp_path):
+    _, term, _ = model_tables()
+    reads, _, partial = term_reads(term)
+    straight = partial.straight.copy()
+    straight[reads[-1 - len([entry for entry in reads if entry.swap])].code] = termination.UNFILLED
+    found, _, _ = model_tables(term_text=termination.table_text(replace(partial, straight=straight)))
+    with pytest.raises(words.WordsError, match="unfilled termination entry"):
+        bringup.run_logic(tmp_path, found)
 
 
 def test_bringup_with_a_stuck_termination_comparator_stops(tmp_path):

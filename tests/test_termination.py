@@ -4,6 +4,7 @@
 
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -12,6 +13,7 @@ from benches import shared
 from benches import termination as bench
 from measure.waveforms import MeasureError
 from model import calibration
+from stimulus import words
 from tests.rtl_checks import copy_rtl, set_parameter
 
 CODES = bench.CODES
@@ -120,101 +122,205 @@ def test_step_rejects_an_input_that_does_not_fall():
 # Entries and searches
 # ------------------------------------------------------------------------------
 
-FALLBACK = bench.loop_design()[0]
+FALLBACK, SEPARATION, _ = bench.loop_design()
 WAIT = 2
-
-
-def search_reads(decided_straight, decided_swapped, fallback=FALLBACK):
-    """(code, swap, previous, previous swap) of every decision that both searches read."""
-    reads, held = [], (fallback, 0)
-    for swap, decided in ((0, decided_straight), (1, decided_swapped)):
-        trip, _ = bench.search_end(decided)
-        for code in shared.search_path(trip, CODES) if trip < CODES or decided[CODES - 1] else []:
-            reads.append((code, swap) + held)
-            held = (code, swap)
-    return reads
+TOP = CODES - 1
 
 
 def monotonic(trip):
     return (np.arange(CODES) < trip).astype(int)
 
 
+def deciding(trip_straight, trip_swapped):
+    """Comparator outputs of a search pair whose trip codes are given."""
+    return lambda entry: int(entry.code < (trip_swapped if entry.swap else trip_straight)) ^ entry.swap
+
+
+def path_reads(trip_straight, trip_swapped, fallback=FALLBACK):
+    """Every read of both searches along the paths of their trip codes, each after the code held before it."""
+    reads, held = [], (fallback, 0)
+    for swap, trip in ((0, trip_straight), (1, trip_swapped)):
+        for code in shared.search_path(trip, CODES):
+            reads.append(bench.Entry(code, swap, *held))
+            held = (code, swap)
+    return reads
+
+
 def test_loop_design_reads_the_loop(tmp_path):
     rtl = copy_rtl(tmp_path)
     set_parameter(rtl / "term_cal.sv", "SETTLE_CYCLES", "9")
     set_parameter(rtl / "term_cal.sv", "FALLBACK", "12")
-    fallback, wait = bench.loop_design(rtl)
-    assert (fallback, wait.cycles) == (12, 6)
+    set_parameter(rtl / "term_cal.sv", "SEPARATION_LIMIT", "5")
+    fallback, separation, wait = bench.loop_design(rtl)
+    assert (fallback, separation, wait.cycles) == (12, 5, 6)
 
 
-def test_search_end_follows_the_search_path():
-    for trip in range(CODES + 1):
-        assert bench.search_end(monotonic(trip)) == (trip, shared.search_path(trip, CODES)[-1])
+def test_predicted_decision_follows_the_sweep():
+    error = 0.1 - 0.008 * np.arange(CODES)
+    crossing = bench.crossing_code(error)
+    for code in range(CODES):
+        assert bench.predicted_decision(error, bench.Entry(code, 0, 0, 0)) == int(code < crossing)
+        assert bench.predicted_decision(error, bench.Entry(code, 1, 0, 1)) == int(code >= crossing)
 
 
-def test_calibration_entries_hold_every_read_of_both_searches():
-    entries = set(bench.calibration_entries(FALLBACK))
+def test_calibration_walk_reads_exactly_the_search_paths():
     for trip_straight in range(CODES + 1):
-        for trip_swapped in (0, 9, 24, CODES):
-            for read in search_reads(monotonic(trip_straight), monotonic(trip_swapped)):
-                assert bench.Entry(*read) in entries, read
-    assert len(entries) == 2 * CODES + 1 + len(shared.last_codes(CODES))
+        for trip_swapped in (0, 1, 9, 24, TOP, CODES):
+            reads, trips = bench.calibration_walk(deciding(trip_straight, trip_swapped), FALLBACK)
+            assert reads == path_reads(trip_straight, trip_swapped)
+            assert trips == (trip_straight, trip_swapped)
 
 
-def test_tracking_entries_change_only_the_swap():
-    entries = bench.tracking_entries()
-    assert sorted((entry.code, entry.swap) for entry in entries) == [(code, swap) for code in range(CODES)
-                                                                     for swap in (0, 1)]
-    assert all(entry.previous == entry.code and entry.previous_swap == 0 for entry in entries)
+def test_calibration_walk_holds_the_codes_that_previous_code_names():
+    for trip in range(1, CODES):
+        reads, _ = bench.calibration_walk(deciding(trip, trip), FALLBACK)
+        last = next(entry for entry in reads if entry.swap == 1).previous
+        for entry in reads:
+            if entry.code == TOP and entry.previous == TOP - 1:
+                continue
+            assert entry.previous == shared.previous_code(entry.code, entry.swap, FALLBACK, last, CODES)
+            assert entry.previous_swap == (entry.swap if entry.code else 0)
 
 
-def found_from(straight_of, swapped_of, entries):
-    """Decisions of every entry, each a function of the entry."""
-    return {entry: (straight_of if entry.swap == 0 else swapped_of)(entry) for entry in entries}
+def test_calibration_walk_reads_the_top_code_again_as_the_last_probe():
+    reads, trips = bench.calibration_walk(deciding(TOP, CODES), FALLBACK)
+    straight = [entry for entry in reads if entry.swap == 0]
+    assert straight[1] == bench.Entry(TOP, 0, 0, 0) and straight[-1] == bench.Entry(TOP, 0, TOP - 1, 0)
+    assert trips == (TOP, CODES)
 
 
-def test_calibration_bits_take_each_decision_after_its_own_previous_code():
-    crossing = 24
+def test_calibration_walk_follows_the_answer_after_the_code_held():
+    # the replica has not come down from code 0 by the time code 31 is decided
+    def decide(entry):
+        return int(entry.code < 24 or (entry.code == TOP and entry.previous == 0)) ^ entry.swap
 
-    # The replica has not come down from code 0 by the time code 31 is decided.
-    def straight_of(entry):
-        return int(entry.code < crossing or (entry.code == CODES - 1 and entry.previous == 0))
-
-    # nor has it risen from the top code by the time code 0 is decided
-    def swapped_of(entry):
-        return int(entry.code >= crossing or (entry.code == 0 and entry.previous == CODES - 1))
-
-    found = found_from(straight_of, swapped_of, bench.calibration_entries(FALLBACK))
-    straight, swapped, trip = bench.calibration_bits(found, FALLBACK)
-    assert trip == CODES and straight[CODES - 1] == 1
-    assert swapped[0] == 1
-    assert found[bench.Entry(0, 1, 1, 0)] == 0
-    assert list(swapped[1:]) == list((np.arange(1, CODES) >= crossing).astype(int))
+    reads, trips = bench.calibration_walk(decide, FALLBACK)
+    assert trips == (CODES, CODES)
+    assert reads == [bench.Entry(0, 0, FALLBACK, 0), bench.Entry(TOP, 0, 0, 0),
+                     bench.Entry(0, 1, TOP, 0), bench.Entry(TOP, 1, 0, 1)]
 
 
-def test_swapped_start_after_the_end_of_the_straight_search():
-    found = found_from(lambda entry: int(entry.code < 11), lambda entry: int(entry.code >= 11 or entry.previous == 11),
-                       bench.calibration_entries(FALLBACK))
-    straight, swapped, trip = bench.calibration_bits(found, FALLBACK)
-    assert (trip, shared.search_path(trip, CODES)[-1]) == (11, 11)
-    assert swapped[0] == 1
+@pytest.mark.parametrize("trips, planned", [((24, 24), (24, False)), ((21, 22), (21, False)), ((25, 24), (24, False)),
+                                            ((0, 3), (FALLBACK, True)), ((30, CODES), (FALLBACK, True)),
+                                            ((20, 20 - SEPARATION), (20 - (SEPARATION + 1) // 2, False)),
+                                            ((20, 19 - SEPARATION), (FALLBACK, True))])
+def test_calibrated_code(trips, planned):
+    assert bench.calibrated_code(trips, FALLBACK, SEPARATION) == planned
+
+
+def tracking_reads(codes):
+    return [bench.Entry(code, swap, code, 0) for code in codes for swap in (0, 1)]
+
+
+def test_tracking_walk_steps_down_to_the_crossing_and_stops_on_a_code_visited():
+    reads, visited = bench.tracking_walk(deciding(20, 20), 24)
+    assert visited == [24, 23, 22, 21, 20, 19]
+    assert reads == tracking_reads(visited)
+
+
+def test_tracking_walk_holds_where_the_two_decisions_disagree():
+    reads, visited = bench.tracking_walk(deciding(20, 21), 17)
+    assert visited == [17, 18, 19, 20]
+    assert reads == tracking_reads(visited)
+    assert bench.tracking_walk(deciding(CODES, CODES), TOP) == (tracking_reads([TOP]), [TOP])
+    assert bench.tracking_walk(deciding(0, 0), 0) == (tracking_reads([0]), [0])
+
+
+def test_logic_reads_track_only_after_a_good_calibration():
+    decide_at = {105.0: deciding(24, 24), -40.0: deciding(21, 21)}.get
+    reads = bench.logic_reads(decide_at, (105.0, -40.0), FALLBACK, SEPARATION)
+    assert (reads.trips, reads.code, reads.failed) == ((24, 24), 24, False)
+    assert reads.visited == [24, 23, 22, 21, 20]
+    assert bench.logic_reads(decide_at, (105.0,), FALLBACK, SEPARATION).tracking == ()
+    failed = bench.logic_reads({105.0: deciding(CODES, CODES)}.get, (105.0, -40.0), FALLBACK, SEPARATION)
+    assert (failed.code, failed.failed, failed.tracking) == (FALLBACK, True, ())
+
+
+def test_table_columns_hold_the_reads_and_mark_the_rest():
+    reads, _ = bench.calibration_walk(deciding(11, 12), FALLBACK)
+    found = {entry: deciding(11, 12)(entry) for entry in reads}
+    straight, swapped = bench.table_columns(found, reads)
+    for swap, column in ((0, straight), (1, swapped)):
+        read = {entry.code for entry in reads if entry.swap == swap}
+        for code in range(CODES):
+            wanted = deciding(11, 12)(bench.Entry(code, swap, 0, 0)) if code in read else bench.UNFILLED
+            assert column[code] == wanted
 
 
 def test_top_code_read_twice():
-    def straight_of(entry):
-        return int(entry.code < CODES - 1 or entry.previous == CODES - 2)
-
-    entries = bench.calibration_entries(FALLBACK)
-    found = found_from(lambda entry: int(entry.code < CODES - 1), lambda entry: 1, entries)
-    assert bench.calibration_bits(found, FALLBACK)[2] == CODES - 1
+    reads, _ = bench.calibration_walk(deciding(TOP, CODES), FALLBACK)
+    found = {entry: deciding(TOP, CODES)(entry) for entry in reads}
+    assert bench.table_columns(found, reads)[0][TOP] == 0
+    found[bench.Entry(TOP, 0, TOP - 1, 0)] = 1
     with pytest.raises(bench.TerminationBenchError, match="one table cannot hold"):
-        bench.calibration_bits(found_from(straight_of, lambda entry: 1, entries), FALLBACK)
+        bench.table_columns(found, reads)
 
 
-def test_tracking_bits():
-    found = found_from(lambda entry: int(entry.code < 7), lambda entry: int(entry.code >= 6), bench.tracking_entries())
-    straight, swapped = bench.tracking_bits(found)
-    assert list(straight) == list(monotonic(7)) and list(swapped) == list(1 - monotonic(6))
+# ------------------------------------------------------------------------------
+# Decisions in rounds
+# ------------------------------------------------------------------------------
+
+TEMPERATURES = (105.0, -40.0)
+
+
+def sweeps_crossing_at(crossings):
+    return {temp_c: SimpleNamespace(error_v=0.008 * (crossing - np.arange(CODES)) - 0.004)
+            for temp_c, crossing in crossings.items()}
+
+
+def rounds(true_crossings, predicted_crossings, round_limit=bench.ROUND_LIMIT):
+    """fill_decisions on decisions of given crossings and predictions of others, and the pairs each deck got."""
+    sweeps = sweeps_crossing_at(predicted_crossings)
+    decks = []
+
+    def reads_of(found):
+        reads = bench.logic_reads(bench.predicted_or_found(found, sweeps), TEMPERATURES, FALLBACK, SEPARATION)
+        return bench.read_pairs(reads, TEMPERATURES)
+
+    def simulate(deck_index, missing):
+        assert deck_index == len(decks)
+        decks.append(list(missing))
+        return {(temp_c, entry): deciding(true_crossings[temp_c], true_crossings[temp_c])(entry)
+                for temp_c, entry in missing}
+
+    found = bench.fill_decisions(reads_of, simulate, round_limit)
+    return found, decks, sweeps
+
+
+def test_sweeps_of_the_rounds_cross_where_asked():
+    sweeps = sweeps_crossing_at({105.0: 24, -40.0: 21})
+    assert [bench.crossing_code(sweeps[temp_c].error_v) for temp_c in TEMPERATURES] == [24, 21]
+
+
+def test_a_good_prediction_takes_one_deck_of_the_reads_alone():
+    found, decks, _ = rounds({105.0: 24, -40.0: 21}, {105.0: 24, -40.0: 21})
+    calibration = path_reads(24, 24)
+    tracking = tracking_reads([24, 23, 22, 21, 20])
+    assert decks == [[(105.0, entry) for entry in calibration] + [(-40.0, entry) for entry in tracking]]
+    assert len(found) == len(calibration) + len(tracking) == 24
+
+
+def test_a_wrong_prediction_asks_for_what_the_logic_reads_next():
+    found, decks, sweeps = rounds({105.0: 19, -40.0: 21}, {105.0: 24, -40.0: 21})
+    assert len(decks) >= 2
+    first = {read for read in decks[0]}
+    assert all(read not in first for deck in decks[1:] for read in deck)
+    final = bench.logic_reads(bench.predicted_or_found(found, sweeps), TEMPERATURES, FALLBACK, SEPARATION)
+    assert final.calibration == path_reads(19, 19) and final.visited == [19, 20, 21]
+    assert set(bench.read_pairs(final, TEMPERATURES)) <= set(found)
+
+
+def test_the_round_limit_fails():
+    with pytest.raises(bench.TerminationBenchError, match="after 1 decision decks"):
+        rounds({105.0: 19, -40.0: 21}, {105.0: 24, -40.0: 21}, round_limit=1)
+
+
+def test_a_deck_that_leaves_out_a_decision_fails():
+    def reads_of(found):
+        return [(105.0, bench.Entry(0, 0, FALLBACK, 0))]
+
+    with pytest.raises(bench.TerminationBenchError, match="no decision"):
+        bench.fill_decisions(reads_of, lambda deck_index, missing: {}, bench.ROUND_LIMIT)
 
 
 # ------------------------------------------------------------------------------
@@ -254,17 +360,20 @@ def test_entry_decision_rejects_the_wrong_change_or_a_short_run():
         bench.entry_decision(*entry_run(entry, end_early=True), VDD, entry, bench.read_time(WAIT))
 
 
-def test_plan_runs_calibration_and_settling_at_the_first_temperature():
-    runs = bench.decision_plan((105.0, -40.0), FALLBACK, WAIT)
-    names = [run.name for run in runs]
-    assert len(names) == len(set(names))
-    hot = [run for run in runs if run.temp_c == 105.0 and run.clock_on]
-    cold = [run for run in runs if run.temp_c == -40.0]
-    assert {run.entry for run in hot} == set(bench.calibration_entries(FALLBACK))
-    assert {run.entry for run in cold} == set(bench.tracking_entries())
-    settling = [run for run in runs if not run.clock_on]
-    assert [(run.entry.previous, run.entry.code, run.temp_c) for run in settling] == [(0, 31, 105.0), (31, 16, 105.0)]
-    assert all(run.stop_s == pytest.approx(bench.entry_stop(WAIT)) for run in hot + cold)
+def test_entry_runs_group_the_temperatures_and_number_on():
+    reads = [(105.0, bench.Entry(0, 0, FALLBACK, 0)), (-40.0, bench.Entry(20, 0, 20, 0)),
+             (105.0, bench.Entry(31, 0, 0, 0))]
+    runs = bench.entry_runs(reads, 14, WAIT)
+    assert [(run.name, run.temp_c, run.entry) for run in runs] == [
+        ("entry_105_14", 105.0, reads[0][1]), ("entry_105_15", 105.0, reads[2][1]), ("entry_m40_16", -40.0, reads[1][1])]
+    assert all(run.clock_on and run.stop_s == pytest.approx(bench.entry_stop(WAIT)) for run in runs)
+
+
+def test_settle_runs_step_the_range_end_and_the_first_probe_without_a_clock():
+    runs = bench.settle_runs(105.0)
+    assert [(run.entry.previous, run.entry.code, run.temp_c) for run in runs] == [(0, 31, 105.0), (31, 16, 105.0)]
+    assert [run.name for run in runs] == ["settle_105_rise", "settle_105_fall"]
+    assert not any(run.clock_on for run in runs)
 
 
 # ------------------------------------------------------------------------------
@@ -327,7 +436,7 @@ def test_replica_check_needs_both_codes():
 def test_decks_share_everything_up_to_the_replica(tmp_path):
     corner = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     temperatures = (-40.0, 105.0)
-    runs = bench.decision_plan(temperatures, FALLBACK, WAIT)
+    runs = bench.entry_runs([(-40.0, bench.Entry(0, 0, FALLBACK, 0))], 0, WAIT) + bench.settle_runs(-40.0)
     pads, decisions = (text.split(".control")[0].splitlines()[1:]
                        for text in (bench.deck(corner, temperatures), bench.decision_deck(corner, temperatures, runs)))
     shared_end = next(index for index, line in enumerate(pads) if line.startswith("xreplica")) + 1
@@ -428,22 +537,65 @@ def test_logic_needs_its_sources(tmp_path):
         bench.run_logic(tmp_path, table, table, rtl_dir=Path(tmp_path) / "nowhere")
 
 
-def test_logic_trip_agrees_with_the_planned_search(tmp_path):
+def model_decider(table):
+    return lambda entry: int((table.swapped if entry.swap else table.straight)[entry.code])
+
+
+def walked_tables(cold, hot, decide=None):
+    """Both tables with only the entries that the walks read, and the walks."""
+    decide_at = {-40.0: decide or model_decider(cold), 105.0: model_decider(hot)}.get
+    reads = bench.logic_reads(decide_at, (-40.0, 105.0), FALLBACK, SEPARATION)
+    tables = []
+    for table, temp_c, entries in ((cold, -40.0, reads.calibration), (hot, 105.0, reads.tracking)):
+        straight, swapped = bench.table_columns({entry: decide_at(temp_c)(entry) for entry in entries}, entries)
+        tables.append(replace(table, straight=straight, swapped=swapped))
+    return tables, reads
+
+
+def test_logic_agrees_with_the_walks_on_tables_of_their_reads_alone(tmp_path):
+    cold = calibration.table("termination", "tt", -40.0, offset_v=0.003)
+    hot = calibration.table("termination", "tt", 105.0, offset_v=0.003)
+    (cold_read, hot_read), reads = walked_tables(cold, hot)
+    assert np.count_nonzero(cold_read.straight != bench.UNFILLED) < CODES // 2
+    logic = bench.run_logic(tmp_path, cold_read, hot_read)
+    assert logic["trip_straight"] == reads.trips[0]
+    bench.check_walks(logic, reads)
+    assert logic == bench.run_logic(tmp_path, cold, hot)
+
+
+@pytest.mark.parametrize("table_name", ["calibrate", "track"])
+def test_logic_fails_on_reading_an_entry_not_simulated(tmp_path, table_name):
     cold = calibration.table("termination", "tt", -40.0)
     hot = calibration.table("termination", "tt", 105.0)
-    found = found_from(lambda entry: cold.straight[entry.code], lambda entry: cold.swapped[entry.code],
-                       bench.calibration_entries(FALLBACK))
-    straight, swapped, trip = bench.calibration_bits(found, FALLBACK)
-    logic = bench.run_logic(tmp_path, replace(cold, straight=straight, swapped=swapped), hot)
-    assert logic["trip_straight"] == trip
+    (cold_read, hot_read), reads = walked_tables(cold, hot)
+    entry = reads.calibration[5] if table_name == "calibrate" else reads.tracking[-1]
+    table = cold_read if table_name == "calibrate" else hot_read
+    column = (table.swapped if entry.swap else table.straight).copy()
+    column[entry.code] = bench.UNFILLED
+    table = replace(table, **{"swapped" if entry.swap else "straight": column})
+    tables = (table, hot_read) if table_name == "calibrate" else (cold_read, table)
+    with pytest.raises(words.WordsError, match=f"unfilled termination entry at code {entry.code}, swap {entry.swap}"):
+        bench.run_logic(tmp_path, *tables)
+
+
+def test_check_walks_stops_a_logic_that_ends_elsewhere():
+    reads = bench.Reads([], (24, 24), 24, False, [], [24, 23, 22, 21, 20])
+    logic = {"trip_straight": 24, "trip_swapped": 24, "term_code": 24, "term_fail": 0, "term_code_tracked": 20}
+    bench.check_walks(logic, reads)
+    for name, value in (("trip_swapped", 25), ("term_code", 23), ("term_fail", 1), ("term_code_tracked", 19)):
+        with pytest.raises(bench.TerminationBenchError, match=name):
+            bench.check_walks(logic | {name: value}, reads)
 
 
 def test_logic_fails_a_search_that_reads_an_unsettled_top_code(tmp_path):
     cold = calibration.table("termination", "ss", 105.0)
-    found = found_from(lambda entry: int(cold.straight[entry.code] or (entry.code == CODES - 1 and entry.previous == 0)),
-                       lambda entry: cold.swapped[entry.code], bench.calibration_entries(FALLBACK))
-    straight, swapped, trip = bench.calibration_bits(found, FALLBACK)
-    table = replace(cold, straight=straight, swapped=swapped)
-    logic = bench.run_logic(tmp_path, table, table)
-    assert logic["trip_straight"] == trip == CODES
-    assert logic["term_fail"] == 1 and logic["term_code"] == FALLBACK
+
+    def decide(entry):
+        return int(model_decider(cold)(entry) or (entry.code == CODES - 1 and entry.previous == 0 and not entry.swap))
+
+    (table, track), reads = walked_tables(cold, cold, decide)
+    assert reads.failed and reads.tracking == ()
+    assert np.all(track.straight == bench.UNFILLED) and np.all(track.swapped == bench.UNFILLED)
+    logic = bench.run_logic(tmp_path, table, track)
+    assert logic["trip_straight"] == reads.trips[0] == CODES
+    assert logic["term_fail"] == 1 and logic["term_code"] == logic["term_code_tracked"] == FALLBACK

@@ -45,7 +45,7 @@ module bringup_tb #(
         if ((^{legs, swap}) === 1'bx)
             return 1'bx;
         entry = term_table.entry($countones(legs), swap);
-        return entry[0];
+        return entry == term_table.UNFILLED ? 1'bx : entry[0];
     endfunction
 
     function automatic logic duty_bit(input logic [CODE_BITS-1:0] code, input logic swap);
@@ -76,6 +76,9 @@ module bringup_tb #(
 
     always @(posedge clock) begin
         if (dut.term_loop.search.sampling) begin
+            if (term_table.entry($countones(term_legs), term_swap) == term_table.UNFILLED)
+                $fatal(1, "bringup_tb: unfilled termination entry at code %0d, swap %0d", $countones(term_legs),
+                       term_swap);
             $display("trace = term %0d %0d %0d %0d", term_steps, $countones(term_legs), term_swap, term_decision);
             term_steps++;
         end
@@ -119,7 +122,7 @@ module bringup_tb #(
             $fatal(1, "bringup_tb: +term= is missing");
         if (!$value$plusargs("duty=%s", duty_file))
             $fatal(1, "bringup_tb: +duty= is missing");
-        term_table.load(term_file, 1'b0);
+        term_table.load(term_file, 1'b1);
         duty_table.load(duty_file, 1'b1);
 
         repeat (2) @(posedge clock);

@@ -42,11 +42,17 @@ module termination_tb #(
         if ((^{legs, swap}) === 1'bx)
             return 1'bx;
         entry = decisions.entry($countones(legs), swap);
-        return entry[0];
+        return entry == decisions.UNFILLED ? 1'bx : entry[0];
     endfunction
 
     always @(term_legs, term_swap, decisions.loads)
         term_decision <= #(DECISION_NS) table_bit(term_legs, term_swap);
+
+    // A decision that the bench did not simulate must never be read.
+    always @(posedge clock)
+        if (dut.term_loop.search.sampling && decisions.entry($countones(term_legs), term_swap) == decisions.UNFILLED)
+            $fatal(1, "termination_tb: unfilled termination entry at code %0d, swap %0d", $countones(term_legs),
+                   term_swap);
 
     // The corrector loop is not under test here. Its comparator answers as
     // one without offset whose crossing lies at the mid code.
@@ -76,7 +82,7 @@ module termination_tb #(
             $fatal(1, "termination_tb: +track= is missing");
 
         // calibration at the first temperature
-        decisions.load(calibrate_file, 1'b0);
+        decisions.load(calibrate_file, 1'b1);
         repeat (2) @(posedge clock);
         @(negedge clock);
         reset = 1'b0;
@@ -99,7 +105,7 @@ module termination_tb #(
         $display("trip_swapped = %0d", dut.term_loop.search.trip_swapped);
 
         // tracking in data mode at the other temperature
-        decisions.load(track_file, 1'b0);
+        decisions.load(track_file, 1'b1);
         #(TRACK_NS);
         read_register(STATUS, status);
         read_register(TERM, code);
