@@ -6,7 +6,7 @@ Cotbin bring-up in the benches
 
 Every bench that uses an operating code runs the slice's own bring-up at its corner and temperature first, so that the lane, the eye budget and the driver bench see exactly the codes that the logic wrote. The order is that of the architecture document, section 5 (Model and codes).
 
-1. The termination decks of the termination bench run at the bench's own temperature: the pad sweep gives each side's resistance at every code, and the decision deck gives the transistor comparator's decision at every code in both swap states.
+1. The termination decks of the termination bench run at the bench's own temperature. The pad sweep gives each side's resistance at every code, and the decision decks give the transistor comparator's decisions that the two searches read, without the replica settling runs. Every other entry of the table is marked unfilled.
 2. The corrector bench's calibration runs at 50 % input, because the bench clocks are square. It simulates the clock tree at the codes that the logic reads, and the comparator's decision on the detector output settled from the code held before.
 3. ``bringup_tb`` brings ``cotbin_logic`` up on both tables in Icarus: enable and start, the termination search, the duty search, the tap load and DATA.
 4. The driver at full scale and the clock duty at the selector inputs are simulated at the termination and corrector codes just found, and the model chooses the taps on those block figures.
@@ -41,7 +41,7 @@ The second bring-up must find the same termination and corrector codes as the fi
      - printed
      - none
 
-A bench stops with an error when the dump is short or garbled, when bring-up did not end in DATA, when a fail or time-out flag is set, when the taps read back otherwise than written, and when a deck drives a code other than the dump's. Each duty decision that the logic read must have been simulated from the code held before it. The tests of these cases use canned dumps in ``tests/cases/`` (a good one and one with the termination fail flag set) and the testbench on the model's tables.
+A bench stops with an error when the dump is short or garbled, when bring-up did not end in DATA, when a fail or time-out flag is set, when the taps read back otherwise than written, and when a deck drives a code other than the dump's. Each duty decision that the logic read must have been simulated from the code held before it, and ``bringup_tb`` stops with ``$fatal`` when either search samples an unfilled entry. The tests of these cases use canned dumps in ``tests/cases/`` (a good one and one with the termination fail flag set) and the testbench on the model's tables.
 
 3 Figures printed
 -----------------

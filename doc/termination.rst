@@ -16,16 +16,25 @@ One step near 50 ohm is 8.5 to 9.2 mV at the comparator at every corner, above t
 2.1 Decks
 ~~~~~~~~~
 
-The termination bench (``signoff sim signoff/cotbin.toml termination``) runs two decks with the run's mismatch sample. Both are written alike up to and including the replica, so ngspice draws the same replica devices in each, and the bench checks that the replica's voltages agree at codes 0 and 31. The first deck sweeps the pads and the replica in DC. Its driver has every tail off, so a fixed 1.1 V stands for the driver's bias line, and ``bias_gen``, whose loop needs gmin stepping at every DC point at -40 C, is left out. The second deck runs the comparator on the logic's 250 MHz clock and records every decision that the loop can read, each in a transient of its own. The logic's ``term_cal`` then calibrates on those decisions in Icarus, and the pad resistance of each side is taken at the found code from the DC sweep at the operating common mode. The bench also records the decisions at the other temperature end in the same netlist, lets the loop track to them in data mode, and gives the resistance at the tracked code (DR-7).
+The termination bench (``signoff sim signoff/cotbin.toml termination``) runs a pad deck and one or more decision decks with the run's mismatch sample. Every deck is written alike up to and including the replica, so ngspice draws the same replica devices in each, and the bench checks in every decision deck that the replica's voltages agree with the pad deck at codes 0 and 31. The first deck sweeps the pads and the replica in DC. Its driver has every tail off, so a fixed 1.1 V stands for the driver's bias line, and ``bias_gen``, whose loop needs gmin stepping at every DC point at -40 C, is left out. The decision decks run the comparator on the logic's 250 MHz clock, each decision in a transient of its own, and only for the decisions that the loop reads (section 2.3). The logic's ``term_cal`` then calibrates on those decisions in Icarus, and the pad resistance of each side is taken at the found code from the DC sweep at the operating common mode. The bench also records the decisions at the other temperature end in the same netlist, lets the loop track to them in data mode, and gives the resistance at the tracked code (DR-7).
 
 2.2 Decisions at the loop's wait
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each decision transient starts from the operating point at the code and swap state held before the decision. The new code and swap state are launched 0.5 ns after a clock edge, as the logic's flip-flops give them, and the comparator's output is read 0.2 ns before the edge at which the synchroniser's first stage samples it. That edge comes W cycles after the launch, where W is ``SETTLE_CYCLES`` of ``term_cal`` less ``STAGES`` of the synchroniser and less the search's decision register (``DECISION_REGISTERS`` of ``cal_search``), all three read from the logic sources at every run. The decision read is therefore the one that the comparator took one clock period before that edge, and no decision is taken from a settled code.
 
-At the calibration temperature every decision is taken after the code that the search holds before it. The first straight decision follows the fallback code 15, the top code follows code 0, the mid code follows the top code, and each later probe follows the probe before it. The top code is also taken after code 30, because the last probe reads it again when the crossing lies at the top. Code 0 of the swapped search follows the code on which the straight search ended, so it is taken after each of the 17 codes on which a straight search can end, and the bench keeps the one that the straight decisions lead to. The bench stops with an error if the logic's straight trip code differs from the one it planned on, or if the two readings of the top code differ where a search reads both. At the other temperature end the decisions are taken as tracking reads them: the straight decision on a code held for a microsecond, and the swapped decision after the swap state alone has changed. An output that lies between 10 % and 90 % of vdd at its read is counted as unsettled.
+At the calibration temperature every decision is taken after the code that the search holds before it. The first straight decision follows the fallback code 15, the top code follows code 0, the mid code follows the top code, and each later probe follows the probe before it. The top code is read again after code 30 when every probe says 1, because the last probe then lands on it. Code 0 of the swapped search follows the code on which the straight search ended. At the other temperature end the decisions are taken as tracking reads them: the straight decision on a code held for a microsecond, and the swapped decision after the swap state alone has changed. An output that lies between 10 % and 90 % of vdd at its read is counted as unsettled.
 
-2.3 Replica settling
+2.3 Decisions simulated
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A decision transient costs about 2.5 CPU s, so the bench simulates only the decisions that the logic reads. The DC sweep predicts each decision from the sign of the comparator input at its code. The bench then walks the logic on these predictions: the straight search from the fallback code, the swapped search from the code on which the straight search ended, and, in the termination bench, tracking at the other temperature end from the calibrated code. The calibrated code is the mean of the two trip codes rounded down, or the fallback code when a search ends at a range end or the trip codes lie more than ``SEPARATION_LIMIT`` apart, in which case tracking stays off. Tracking is walked one code at a time while a period's straight and swapped decisions agree on a direction, until the code holds or returns to a code already visited, so the walk holds every code that the testbench can reach in its 40 us.
+
+The first decision deck simulates every decision that these walks read. The walks are then taken again on the simulated decisions, with predictions only where nothing was simulated, and a further deck simulates any decision read but not yet simulated. This repeats until the walks read nothing new. The bench fails after 8 decision decks. The termination bench places the two settling runs in its first deck, and the bring-up leaves them out.
+
+The logic's tables hold the decisions that the final walks read, and every other entry holds the word f, which the testbench loads as a partial table. ``termination_tb`` and ``bringup_tb`` stop with ``$fatal`` when the termination search samples an entry that holds f, so a read of a decision that was not simulated fails the bench. The bench also stops with an error if the logic's trip codes, found code or fail flag differ from those of the walks, if the tracked code is not one that the tracking walk visited, or if the two readings of the top code differ where a search reads both.
+
+2.4 Replica settling
 ~~~~~~~~~~~~~~~~~~~~
 
 Two more transients at the calibration temperature step the code from 0 to 31, the search's range-end check, and from 31 to 16, its first probe. The comparator clock is held low in both, because its kickback at every edge is larger than the band. The settling time runs from the launch of the code until the comparator input stays within half a step of its final value, and the step is the smaller change of the input in the DC sweep between the code about which the comparator decides and its neighbours. The margin is the wait less the 0.5 ns launch, less one clock period for the comparator, and less the settling. The comparator takes the whole period because it decides on the edge before the synchroniser samples, and its output needs up to 3.5 ns of that period (row ``comparator_settle``). The row ``termination_replica_settle`` holds the smaller of the two margins at zero or more at ss and 105 C, where the replica's time constant is longest.
@@ -39,7 +48,7 @@ wait_cycles, wait_ns       clock cycles and ns from the launch edge to the synch
 replica_settle_rise_ns     replica settling after the step from code 0 to 31
 replica_settle_fall_ns     replica settling after the step from code 31 to 16
 replica_margin_ns          the smaller margin of the two steps
-decisions_simulated        decision transients of both temperature ends
+decisions_simulated        decision transients of all decision decks
 decisions_unsettled        comparator outputs between 10 % and 90 % of vdd at their read
 =========================  ======================================================================
 
@@ -49,7 +58,7 @@ decisions_unsettled        comparator outputs between 10 % and 90 % of vdd at th
 3.1 Decisions at the loop's wait
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop's decision is sampled 8 cycles (32 ns) after each code change, so the comparator decides 27.5 ns after the code reaches the replica. The results at ss are given in the table below (``signoff sim signoff/cotbin.toml termination --corner ss --samples 0``, run on the logic with ``SETTLE_CYCLES`` of 10 and no decision register, which gives the same wait as the present 11 cycles with the register, schematic, 146 decisions at each temperature end, none unsettled, 610 to 636 CPU s a point). The rise and fall columns are the replica's settling after the steps from 0 to 31 and from 31 to 16. The tracked column is the code and resistance after tracking to the other temperature end.
+The loop's decision is sampled 8 cycles (32 ns) after each code change, so the comparator decides 27.5 ns after the code reaches the replica. The results at ss are given in the table below (``signoff sim signoff/cotbin.toml termination --corner ss --samples 0 -j 2``, schematic, one decision deck a point with 24 decisions at 105 C and 22 at -40 C, none unsettled, 147.4 and 141.8 CPU s). The last run that simulated all 146 decisions a point gave the same figures in every column and took 825.0 and 824.1 CPU s, and each decision read in the new run equals the one in that run's table. The rise and fall columns are the replica's settling after the steps from 0 to 31 and from 31 to 16. The tracked column is the code and resistance after tracking to the other temperature end.
 
 ======  ========  ====  ==========  ====  ==========  =========  =========  ===========  =================
 Corner  Temp (C)  Code  Trip codes  Flag  R per side  Rise (ns)  Fall (ns)  Margin (ns)  Tracked code, R
