@@ -13,6 +13,7 @@ from benches import codes as operating
 from benches.corner import environment, report
 from benches.driver_pulse import (CM_DECOUPLE_F, D_SWING_V, LOAD_OHM, PREDRIVER_SIZE, RAMP_S, REFERENCE_A,
                                   SOURCE_OHM, TAPS, UI_S, WIRE_CORE_F, WIRE_DRIVE_F, WIRE_TAP_F)
+from benches.shared import DRIVER_SUPPLY_OHM
 from measure.deemph import WINDOW_UI, measure_deemphasis
 from measure.waveforms import MeasureError, check_waveform, read_wrdata
 
@@ -102,6 +103,8 @@ def deck(corner, codes):
              "",
              "* supplies and bias",
              f"vdrv vdd_drv 0 {vdd}",
+             f"rstrap_vdd vdd_drv vdd_strap {DRIVER_SUPPLY_OHM}",
+             f"rstrap_vss vss_strap 0 {DRIVER_SUPPLY_OHM}",
              f"vpd vdd_pd 0 {vdd}",
              f"vaux vdd 0 {vdd}",
              f"iref vdd ibias {REFERENCE_A}",
@@ -138,7 +141,7 @@ def deck(corner, codes):
     lines += ["* driver, pads and 100 ohm differential, the loads open in the AC runs",
               "xdrv drive_prep drive_pren drive_mainp drive_mainn drive_postp drive_postn",
               f"+ {' '.join(code_pins)}",
-              f"+ {' '.join(terms)} vbn_drv corep coren vdd_drv 0 tx_driver",
+              f"+ {' '.join(terms)} vbn_drv corep coren vdd_strap vss_strap tx_driver",
               f"ccorep corep 0 {WIRE_CORE_F}",
               f"ccoren coren 0 {WIRE_CORE_F}",
               "xpadp padp corep vdd 0 tx_pad",

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.shared import DRIVER_SUPPLY_OHM
+
 # ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
@@ -126,6 +128,8 @@ def _deck(header, netlist, includes, codes, vdd, waveform_file):
     lines += [f".include {Path(item).resolve()}" for item in includes]
     lines += ["",
               f"vdrv  vdd_drv  0  {vdd}",
+              f"rstrap_vdd  vdd_drv    vdd_strap  {DRIVER_SUPPLY_OHM}",
+              f"rstrap_vss  vss_strap  0          {DRIVER_SUPPLY_OHM}",
               f"vpd   vdd_pd   0  {vdd}",
               f"vaux  vdd      0  {vdd}",
               f"vcode code_hi  0  {vdd}",
@@ -148,7 +152,7 @@ def _deck(header, netlist, includes, codes, vdd, waveform_file):
     code_nodes = " ".join(_code_nodes(codes["pre"], codes["main"], codes["post"], codes["term"]))
     lines += ["xdrv drive_prep drive_pren drive_mainp drive_mainn drive_postp drive_postn",
               f"+ {code_nodes}",
-              "+ vbn_drv corep coren vdd_drv 0 tx_driver",
+              "+ vbn_drv corep coren vdd_strap vss_strap tx_driver",
               f"ccorep corep 0 {WIRE_CORE_F}",
               f"ccoren coren 0 {WIRE_CORE_F}",
               "xpadp padp corep vdd 0 tx_pad",

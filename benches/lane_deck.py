@@ -2,12 +2,13 @@
 # lane_deck.py    Bench sources and deck of the whole lane
 # ------------------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from benches.shared import CLOCK_EDGE, CLOCK_SOURCE, CODE_BITS, CODE_SOURCE, ROOT
+from benches.shared import CLOCK_EDGE, CLOCK_SOURCE, CODE_BITS, CODE_SOURCE, DRIVER_SUPPLY_OHM, ROOT
 
 # ------------------------------------------------------------------------------
 # Time base
@@ -216,6 +217,39 @@ def far_end(pairs):
 
 
 # ------------------------------------------------------------------------------
+# Driver supply straps
+# ------------------------------------------------------------------------------
+
+_DRIVER_SUPPLIES = re.compile(r"^(\+ .*) vdd vss tx_driver$", re.M)
+
+
+def strapped_slice(text):
+    """tx_slice with the driver's vdd and vss pins each behind DRIVER_SUPPLY_OHM.
+
+    The slice cell stays as it will be drawn, so the deck includes a copy in
+    which the driver instance has its own supply nodes.
+    """
+    found = _DRIVER_SUPPLIES.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"tx_slice has {len(found)} tx_driver instances on vdd and vss, not one")
+    straps = f"rstrap_vdd vdd vdd_driver {DRIVER_SUPPLY_OHM}\nrstrap_vss vss_driver vss {DRIVER_SUPPLY_OHM}"
+    return _DRIVER_SUPPLIES.sub(lambda match: f"{match[1]} vdd_driver vss_driver tx_driver\n{straps}", text)
+
+
+def level_files(folder):
+    """Level netlists of the lane, tx_slice as its strapped copy written to folder."""
+    files = []
+    for name in LEVELS:
+        path = ROOT / "circuits" / "levels" / f"{name}.spice"
+        if name == "tx_slice":
+            copy = Path(folder) / "tx_slice_strapped.spice"
+            copy.write_text(strapped_slice(path.read_text()))
+            path = copy
+        files.append(path)
+    return files
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
@@ -228,7 +262,7 @@ def slice_instance():
 
 
 def text(deck):
-    levels = [f'.include "{ROOT / "circuits" / "levels" / name}.spice"' for name in LEVELS]
+    levels = [f'.include "{path}"' for path in level_files(deck.folder)]
     behavioural = [f'.include "{ROOT / "benches" / "behavioural" / name}.spice"' for name in deck.behavioural]
     lines = [
         "* lane",

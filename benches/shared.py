@@ -13,6 +13,11 @@ CLOCK_EDGE    = 30e-12      # 20-80 % of the CML bench clocks is about 18 ps
 CLOCK_SOURCE  = 50          # ohm, each clock pin
 CODE_SOURCE   = 1000        # ohm, each static code bit
 
+# The driver's vdd and vss pins reach the slice's rails through straps that
+# capacitance-only extraction never sees, so every bench of the driver carries
+# this in series with each pin (drawn straps are held at or below it).
+DRIVER_SUPPLY_OHM = 0.3
+
 
 # ------------------------------------------------------------------------------
 # Logic sources

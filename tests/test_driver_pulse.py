@@ -2,11 +2,13 @@
 # test_driver_pulse.py    Pulse responses of the output stage at tt
 # ------------------------------------------------------------------------------
 
+import types
 
 import numpy as np
 import pytest
 
-from benches import driver_pulse, kit
+from benches import driver, driver_pulse, kit
+from benches.shared import DRIVER_SUPPLY_OHM
 
 CELLS = ("bias_gen", "predriver", "tx_driver", "tx_pad")
 TERM_50_OHM_TT = 15
@@ -127,3 +129,27 @@ def test_output_impedance_follows_the_termination(full_main):
     """At the 50 ohm code each side is about 50 ohm, so the pair reads about 100 ohm, not 50 or 200."""
     assert 85 < full_main.output_ohm < 115
     assert 50e-15 < full_main.output_f < 1e-12
+
+
+# ------------------------------------------------------------------------------
+# Supply straps
+# ------------------------------------------------------------------------------
+
+def strapped(text):
+    """Strap resistors of the deck and the supply pins of its tx_driver instance."""
+    lines = text.splitlines()
+    straps = {line.split()[0]: line.split()[1:] for line in lines if line.startswith("rstrap_")}
+    instance = next(line for line in lines if line.endswith(" tx_driver")).split()
+    return straps, instance[-3:-1]
+
+
+def test_both_driver_decks_put_the_straps_in_the_supplies(tmp_path):
+    codes = types.SimpleNamespace(pre=31, main=24, post=10, term=15)
+    corner = {"vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    pulse_deck, _, _ = driver_pulse._deck("header.spice", "cells.spice", (), vars(codes), 1.8, "wave.txt")
+    for text in (pulse_deck, driver.deck(corner, codes)):
+        straps, pins = strapped(text)
+        assert pins == ["vdd_strap", "vss_strap"]
+        assert sorted(straps) == ["rstrap_vdd", "rstrap_vss"]
+        assert straps["rstrap_vdd"] == ["vdd_drv", "vdd_strap", str(DRIVER_SUPPLY_OHM)]
+        assert straps["rstrap_vss"] == ["vss_strap", "0", str(DRIVER_SUPPLY_OHM)]

@@ -12,13 +12,14 @@ import pytest
 
 from benches import clock_duty, lane_deck, launch_delay
 from benches.lane_deck import CLOCK_EDGE, FIRST_CAPTURE, MAX_STEP, UI, WORD_PERIOD, ClockPlan, Codes, LaneDeck
+from benches.shared import DRIVER_SUPPLY_OHM
 from measure.waveforms import crossing_times
 from tests import test_eye
 
 
-def deck_with(words, codes=None, aggressors=()):
+def deck_with(words, codes=None, aggressors=(), folder=Path(".")):
     plan = ClockPlan(ck500=1.26e-9, ck1g=2.19e-9, ck2g=2.185e-9, sample=0.125e-9)
-    return LaneDeck(Path("header.spice"), Path("cells.spice"), Path("."), 1.8, words, codes or Codes(0, 31, 0, 15),
+    return LaneDeck(Path("header.spice"), Path("cells.spice"), folder, 1.8, words, codes or Codes(0, 31, 0, 15),
                     plan, list(aggressors), 100e-9, 1e-9)
 
 
@@ -139,9 +140,10 @@ def uneven_axis(start, stop, seed=7):
     return time[time <= stop]
 
 
-def test_deck_has_no_sampling_source():
-    text = lane_deck.text(deck_with([0]))
+def test_deck_has_no_sampling_source(tmp_path):
+    text = lane_deck.text(deck_with([0], folder=tmp_path))
     assert "sample" not in text
+
 
 
 def test_sampling_clock_crosses_at_the_plan():
@@ -194,3 +196,33 @@ def test_sampling_clock_fails_on_a_coarse_axis():
 def test_sampling_clock_fails_on_a_bad_axis(time):
     with pytest.raises(ValueError, match="time axis"):
         deck_with([0]).clocks.sampling_clock(time)
+
+
+# ------------------------------------------------------------------------------
+# Driver supply straps
+# ------------------------------------------------------------------------------
+
+def test_driver_supplies_pass_through_the_straps(tmp_path):
+    text = lane_deck.text(deck_with([0], folder=tmp_path))
+    copy = tmp_path / "tx_slice_strapped.spice"
+    assert f'.include "{copy}"' in text
+    assert "circuits/levels/tx_slice.spice" not in text
+
+    strapped = copy.read_text()
+    instance = strapped.split("\nxdriver ")[1].split("tx_driver")[0].split()
+    assert instance[-2:] == ["vdd_driver", "vss_driver"]
+    assert f"rstrap_vdd vdd vdd_driver {DRIVER_SUPPLY_OHM}" in strapped.splitlines()
+    assert f"rstrap_vss vss_driver vss {DRIVER_SUPPLY_OHM}" in strapped.splitlines()
+    assert DRIVER_SUPPLY_OHM == pytest.approx(0.3)
+
+    # every other cell of the slice stays on the slice's own rails
+    original = (lane_deck.ROOT / "circuits" / "levels" / "tx_slice.spice").read_text()
+    assert strapped.count(" vdd vss ") == original.count(" vdd vss ") - 1
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_strapped_slice_needs_exactly_one_driver(count):
+    line = "+ term1 term0 vbn_drv corep coren vdd vss tx_driver\n"
+    text = ".subckt tx_slice a vdd vss\nxdriver a\n" + line * count + ".ends tx_slice\n"
+    with pytest.raises(ValueError, match="tx_driver instances"):
+        lane_deck.strapped_slice(text)
