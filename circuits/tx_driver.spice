@@ -165,12 +165,29 @@ XCpost0   vss          gate_post0  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l
 
 * Pre and main pull txn down when their p input is high, so they add. Post is crossed
 * and subtracts.
-XPRA   txn   prep    source_pre   vss  sky130_fd_pr__nfet_01v8  w=76   l=0.15  nf=16  ad=11.02   as=12.4    pd=80.64   ps=90.72    $ widest: the largest tail at about 0.18 mA/um
-XPRB   txp   pren    source_pre   vss  sky130_fd_pr__nfet_01v8  w=76   l=0.15  nf=16  ad=11.02   as=12.4    pd=80.64   ps=90.72
-XMAA   txn   mainp   source_main  vss  sky130_fd_pr__nfet_01v8  w=36   l=0.15  nf=8   ad=5.22    as=6.525   pd=38.32   ps=47.9     $ 0.18 mA/um, light load on the main predriver
-XMAB   txp   mainn   source_main  vss  sky130_fd_pr__nfet_01v8  w=36   l=0.15  nf=8   ad=5.22    as=6.525   pd=38.32   ps=47.9
-XPOA   txp   postp   source_post  vss  sky130_fd_pr__nfet_01v8  w=46   l=0.15  nf=10  ad=6.67    as=8.004   pd=48.9    ps=58.68    $ 0.18 mA/um, crossed
-XPOB   txn   postn   source_post  vss  sky130_fd_pr__nfet_01v8  w=46   l=0.15  nf=10  ad=6.67    as=8.004   pd=48.9    ps=58.68
+*
+* Each pair is drawn interdigitated in pairs of fingers (AABB) with its source strips
+* outside, and its two end strips are the drains of the DAC units beside it. Those two
+* strips are counted once, in the DAC units' ad, so each pair carries only its inner
+* source strips.
+XPRA   txn   prep    source_pre   vss  sky130_fd_pr__nfet_01v8  w=76   l=0.15  nf=16  ad=11.02   as=11.02   pd=80.64   ps=80.64    $ widest: the largest tail at about 0.18 mA/um
+XPRB   txp   pren    source_pre   vss  sky130_fd_pr__nfet_01v8  w=76   l=0.15  nf=16  ad=11.02   as=11.02   pd=80.64   ps=80.64
+XMAA   txn   mainp   source_main  vss  sky130_fd_pr__nfet_01v8  w=27   l=0.15  nf=6   ad=3.915   as=3.915   pd=28.74   ps=28.74    $ 0.24 mA/um: light load on the main predriver, sets the floor
+XMAB   txp   mainn   source_main  vss  sky130_fd_pr__nfet_01v8  w=27   l=0.15  nf=6   ad=3.915   as=3.915   pd=28.74   ps=28.74
+XPOA   txp   postp   source_post  vss  sky130_fd_pr__nfet_01v8  w=46   l=0.15  nf=10  ad=6.67    as=6.67    pd=48.9    ps=48.9     $ 0.18 mA/um, crossed
+XPOB   txn   postn   source_post  vss  sky130_fd_pr__nfet_01v8  w=46   l=0.15  nf=10  ad=6.67    as=6.67    pd=48.9    ps=48.9
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+
+* From the floor plan of the drawn driver, not extracted. The drawn buses must stay at
+* or below these.
+CWpre    source_pre   vss  43f     $ two 44 um rows: li1 on 78 strips and 95 um of metal1 bus
+CWmain   source_main  vss  20f     $ one 42 um row: li1 on 37 strips and 42 um of metal1 bus
+CWpost   source_post  vss  25f     $ one 45 um row: li1 on 41 strips and 45 um of metal1 bus
+CWtxp    txp          vss  28f     $ drain strips and buses, 50 um of metal4 to the loads, load bus
+CWtxn    txn          vss  28f
 
 * ------------------------------------------------------------------------------
 * Loads
