@@ -183,7 +183,7 @@ XPOB   txn   postn   source_post  vss  sky130_fd_pr__nfet_01v8  w=46   l=0.15  n
 
 * From the floor plan of the drawn driver, not extracted. The drawn buses must stay at
 * or below these.
-CWpre    source_pre   vss  43f     $ two 44 um rows: li1 on 78 strips and 95 um of metal1 bus
+CWpre    source_pre   vss  45f     $ two 44 um rows: li1 on 78 strips and 95 um of metal1 bus
 CWmain   source_main  vss  20f     $ one 42 um row: li1 on 37 strips and 42 um of metal1 bus
 CWpost   source_post  vss  25f     $ one 45 um row: li1 on 41 strips and 45 um of metal1 bus
 CWtxp    txp          vss  28f     $ drain strips and buses, 50 um of metal4 to the loads, load bus
