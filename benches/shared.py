@@ -13,10 +13,9 @@ CLOCK_EDGE    = 30e-12      # 20-80 % of the CML bench clocks is about 18 ps
 CLOCK_SOURCE  = 50          # ohm, each clock pin
 CODE_SOURCE   = 1000        # ohm, each static code bit
 
-# The driver's vdd and vss pins reach the slice's rails through straps that
-# capacitance-only extraction never sees, so every bench of the driver carries
-# this in series with each pin (drawn straps are held at or below it).
-DRIVER_SUPPLY_OHM = 0.3
+# Extraction gives capacitance only, so the benches of the driver put this in
+# series with each of its supply pins. The drawn straps must stay at or below it.
+DRIVER_SUPPLY_OHM = 0.3     # ohm
 
 
 # ------------------------------------------------------------------------------
