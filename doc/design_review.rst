@@ -173,12 +173,12 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-29
      - The driver's common sources carry no wire load. The de-emphasis floor moves 0.2 to 0.36 mdB per fF on the main common source and leaves room for 13 to 23 fF, while a drawn 31-unit DAC bus adds 15 to 40 fF to each common source.
      - serious for layout
-     - None yet. It belongs to the next work on the driver, which is to put estimated wire loads on the three common sources and the pad nets of the schematic, sized from a floor plan of the drawn driver, and hold the drawn buses at or below them (DR-32).
+     - Fixed in the schematic. The driver carries 45, 20 and 25 fF on the pre, main and post common sources and 28 fF on each pad net, from a floor plan with the DAC drains shared against the pair sources and the gate lines off the source buses (the document on the output driver, section 2). The drawn buses must stay at or below these. With them the floor is 0.00659 dB at ss and 105 C and 0.00037 dB at -40 C (section 4 of the same document).
      - Row ``deemph_floor`` at ss with the estimates, then on the extracted driver.
    * - DR-30
      - No run sees supply drop in the driver. The pad low level is 0.605 V at ss against 0.55 V, and 28 mA through 2 ohm of narrow feed to the loads or the tails would take 56 mV, all of the margin.
      - serious for layout
-     - None yet. The drawn driver is to have supply straps of at most 0.3 ohm a rail, checked by a hand table in its layout note, and the lane and the driver bench are to carry that series resistance on the driver's supplies.
+     - Fixed in the benches. The driver bench, the driver pulse deck and the lane deck carry 0.3 ohm in series with the driver's vdd and vss, and the pad low level is 0.6517 V at ss and -40 C. The straps take 2 to 3 % off the tails, because ``vbn_drv`` is referred to the slice's ground (the design note on the tail ground strap). The hand table of the drawn straps is still to come with the layout.
      - Row ``driver_pad_low`` at ss with 0.3 ohm of supply resistance.
    * - DR-31
      - The far-end sampling pulse has four corners a UI, and the steps that ngspice takes after them add about 18 of the lane's 97 points a UI. The launch-delay deck has no step ceiling and takes 31 s.
@@ -188,7 +188,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-32
      - A 30 fF estimate on the common sources takes the de-emphasis floor to 0.011 to 0.016 dB against 0.01 dB, and the predriver cannot pay for it. A second stage 2.5 times larger bought 3.3 mdB, and enlarging it further would take tt from 35.1 to about 43.7 pJ/bit against 44.
      - serious
-     - None yet. The floor's margin is to come from the output stage first, with less junction and wiring capacitance on the common sources (for example DAC units drawn with shared drains against the pair sources). The estimate is to come from a floor plan of that arrangement and be at least 15 fF a common source, and the drawn buses are to be held at or below it.
+     - Fixed in the schematic, in the output stage. Shared strips took 0.5 mdB off the floor, and a main pair of 27 um instead of 36 um, a lighter load on the main predriver, took about 3 mdB at a cost of about 4 % of the main tail at ss and 105 C (the design note on the floor with the wire loads). No predriver was enlarged, and the lane at tt draws 34.729 pJ/bit. The floor is 0.00659 dB at ss and 105 C with the estimates of DR-29.
      - Row ``deemph_floor`` at ss at both temperature ends with the estimate, and row ``energy`` at tt.
    * - DR-33
      - With a two-flop synchroniser the termination loop's 4-cycle wait leaves the replica node 3.5 ns to settle, against a time constant of 3 to 3.7 ns, so after the 0 to 31 jump of the range-end test no crossing from code 20 up is seen. At ss the search would end at a range end and load code 15 (59.5 ohm at 105 C), while the bench, which records every code from a settled state, still finds 24.
