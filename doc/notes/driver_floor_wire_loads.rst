@@ -42,11 +42,11 @@ loads, shared strips, main pair 0.8 times, pre pair 0.9 times  0.00847      9.52
 loads, shared strips, main pair 0.8 times, main gate caps 0.5  0.00825      9.41         5.021
 no loads, every gate cap 0.5                                   0.00687      9.27         5.204
 no loads, main pair 0.6 times                                  0.00357      9.75         4.561
-the fix (loads of the floor plan, main pair 27 um, nf=6)        0.00773      9.44         4.987
+the fix, main pair 27 um at nf=6, 43 fF on source_pre          0.00773      9.44         4.987
 =============================================================  ===========  ===========  =============
 
 Shared strips are worth only 0.5 mdB, because a row of fingers carries about one common-source strip for every two gates however the pair and the DAC are arranged, so only the pair's two end strips are saved. The narrower main pair is the lever. Its cost is the main tail current in the state where every pair pulls one pad, where the DAC sits at the edge of saturation at ss and 105 C (5.204 mA at full width, 4.942 mA at 0.75, 4.561 mA at 0.6). The gate caps were left alone, because they keep the tail current of one UI independent of the edges before it.
 
-The fix takes the main pair to 27 um a side (0.75 times, nf=6 at the former 4.5 um fingers), counts the shared strips, and puts the estimates of the floor plan in the driver document (45, 20 and 25 fF on the common sources, 28 fF on each pad net). In the same deck the fix gives 0.00773 dB at ss and 105 C (main code 26), 0.0082 dB at main code 24 and 0.0070 dB at main code 28, and 0.00022 dB at ss and -40 C (codes 26/27/31, termination code 21). At tt and 27 C the narrower pair takes 2 % off the main tail (5.428 to 5.318 mA, codes 26/26/31, termination code 15).
+The fix takes the main pair to 27 um a side (0.75 times, nf=6 at the former 4.5 um fingers), counts the shared strips, and puts the estimates of the floor plan in the driver document (45, 20 and 25 fF on the common sources, 28 fF on each pad net). In the same deck, with 43 fF on ``source_pre`` before the shared strips' junction was added to it, the fix gives 0.00773 dB at ss and 105 C (main code 26), 0.0082 dB at main code 24 and 0.0070 dB at main code 28, and 0.00022 dB at ss and -40 C (codes 26/27/31, termination code 21). At tt and 27 C the narrower pair takes 2 % off the main tail (5.428 to 5.318 mA, codes 26/26/31, termination code 15).
 
 The figures of the driver bench with its own bring-up are given in the driver document, section 4.
