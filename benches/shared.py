@@ -13,6 +13,10 @@ CLOCK_EDGE    = 30e-12      # 20-80 % of the CML bench clocks is about 18 ps
 CLOCK_SOURCE  = 50          # ohm, each clock pin
 CODE_SOURCE   = 1000        # ohm, each static code bit
 
+# Extraction gives capacitance only, so the benches of the driver put this in
+# series with each of its supply pins. The drawn straps must stay at or below it.
+DRIVER_SUPPLY_OHM = 0.3     # ohm
+
 
 # ------------------------------------------------------------------------------
 # Logic sources
