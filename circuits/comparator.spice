@@ -49,14 +49,14 @@ XM16  tail   vdd    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.5  ad=0.122 
 * kept weak, because at w=1 the comparator made wrong decisions at ss, -40 C.
 
 * input pair
-XM17  dp     gatep  tail   vss  sky130_fd_pr__nfet_01v8  w=8    l=1    ad=2.320 as=2.320 pd=16.6 ps=16.6 m=2  $ 16 um2 each: the largest share of the offset
-XM18  dn     gaten  tail   vss  sky130_fd_pr__nfet_01v8  w=8    l=1    ad=2.320 as=2.320 pd=16.6 ps=16.6 m=2
+XM17  dp     gatep  tail   vss  sky130_fd_pr__nfet_01v8  w=8    l=1    ad=2.320 as=2.320 pd=16.6 ps=16.6 m=2 mult=2  $ 16 um2 each: the largest share of the offset
+XM18  dn     gaten  tail   vss  sky130_fd_pr__nfet_01v8  w=8    l=1    ad=2.320 as=2.320 pd=16.6 ps=16.6 m=2 mult=2
 
 * latch, op falls when gatep is the higher input
-XM19  op     on     dp     vss  sky130_fd_pr__nfet_01v8  w=2    l=0.6  ad=0.580 as=0.580 pd=4.58 ps=4.58 m=2  $ long: the next largest share of the offset
-XM20  on     op     dn     vss  sky130_fd_pr__nfet_01v8  w=2    l=0.6  ad=0.580 as=0.580 pd=4.58 ps=4.58 m=2
-XM21  op     on     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.3  ad=0.290 as=0.290 pd=2.58 ps=2.58 m=2
-XM22  on     op     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.3  ad=0.290 as=0.290 pd=2.58 ps=2.58 m=2
+XM19  op     on     dp     vss  sky130_fd_pr__nfet_01v8  w=2    l=0.6  ad=0.580 as=0.580 pd=4.58 ps=4.58 m=2 mult=2  $ long: the next largest share of the offset
+XM20  on     op     dn     vss  sky130_fd_pr__nfet_01v8  w=2    l=0.6  ad=0.580 as=0.580 pd=4.58 ps=4.58 m=2 mult=2
+XM21  op     on     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.3  ad=0.290 as=0.290 pd=2.58 ps=2.58 m=2 mult=2
+XM22  on     op     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.3  ad=0.290 as=0.290 pd=2.58 ps=2.58 m=2 mult=2
 
 * reset to vdd while ck is low
 XM23  dp     cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.3  ad=0.487 as=0.487 pd=3.94 ps=3.94  $ long: w=0.84 l=0.15 gave a larger offset
