@@ -94,7 +94,7 @@ corrector    8     128       47 codes    40             eight sigma of 5 mV at 8
                                                         0.111 % a code (ff, code 127 to 128), plus two
 ===========  ====  ========  ==========  =============  ======================================================
 
-The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. A normal calibration takes 14 decisions and 158 cycles (632 ns) for the termination and 20 decisions and 824 cycles (3.30 us) for the corrector. ``SETTLE_CYCLES`` must be 4 at least, because the outcomes are ready three cycles after a change.
+The limit is counted in codes at the corner where a code is smallest, so that a healthy comparator never trips it at any corner. Its 5 mV sigma is the limit of the row ``comparator_offset_sigma``, not a measured figure. The comparator measures 1.20 mV over 16 samples at tt on the schematic, and 1.58 mV before ``mult`` was passed with the ``m`` of its paired devices (``signoff sim signoff/cotbin.toml comparator --corner tt``). A normal calibration takes 14 decisions and 158 cycles (632 ns) for the termination and 20 decisions and 824 cycles (3.30 us) for the corrector. ``SETTLE_CYCLES`` must be 4 at least, because the outcomes are ready three cycles after a change.
 
 4.2 Settle time and the synchroniser
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -141,7 +141,7 @@ corrector    ff      -40, 105        22.61 mV         82           82         92
 corrector    ff      105, -40        22.70 mV         92           92         82         +1.245 %
 ===========  ======  ==============  ===============  ===========  =========  =========  =============
 
-Both rows hold on the model, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %. A three-sigma offset (15 mV) calibrates without a flag at every corner. At these offsets the corrector's dead band (2.8 to 4.1 % of duty) is wider than the whole drift over temperature (1.21 %), so tracking does not move the corrector code at all, and its residual is the calibration residual plus the drift. The transistor sample with the largest mismatch residual (+0.34 %, DR-26) would bring this to about 1.59 %, over the 1.5 % row. No separation limit can close that gap while it still accepts three sigma, because the dead band in codes is set by the limit alone. A limit of 10 codes keeps the dead band within 0.99 % of duty, and accepting three sigma within it needs a detector gain of about 34 mV per 1 % of duty, or a comparator trimmed to an offset sigma of about 1.2 mV at the present 8 mV per 1 %.
+Both rows hold on the model, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %. A three-sigma offset (15 mV) calibrates without a flag at every corner. At these offsets the corrector's dead band (2.8 to 4.1 % of duty) is wider than the whole drift over temperature (1.21 %), so tracking does not move the corrector code at all, and its residual is the calibration residual plus the drift. The transistor sample with the largest mismatch residual (+0.34 %, DR-26) would bring this to about 1.59 %, over the 1.5 % row. No separation limit can close that gap while it still accepts three sigma, because the dead band in codes is set by the limit alone. A limit of 10 codes keeps the dead band within 0.99 % of duty, and accepting three sigma within it needs a detector gain of about 34 mV per 1 % of duty, or a comparator trimmed to an offset sigma of about 1.2 mV at the present 8 mV per 1 %. The untrimmed comparator now measures about that (section 4.1), but 16 samples leave its sigma uncertain by about 18 %, and the limit of 47 codes still rests on 5 mV, so this alone does not close the gap.
 
 A decision that settles too late for the first stage's edge reaches the loop one cycle later, as with any asynchronous input, so the counts above do not rely on it.
 

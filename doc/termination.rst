@@ -78,4 +78,4 @@ ff      105       9     10, 9        49.98 ohm   9.1 mV   6 at -40 C     49.71 o
 
 Every point lands on the code nearest 50 ohm. Over the eight mismatch samples at tt in the same run the positive side lies between 49.43 and 50.51 ohm and the negative side between 49.44 and 50.61 ohm, with no calibration flagged and one step of 8.6 to 8.8 mV. The rows ``termination_step`` (at least 8 mV) and ``termination_tracked_p`` and ``termination_tracked_n`` (45 to 55 ohm after tracking) hold these figures in the sign-off configuration. A replica whose fixed units are 11 % short is the planted fault of the sign-off configuration, and fails ``termination_p``.
 
-The comparator behind these decisions has an offset sigma of 1.58 mV over 16 samples at tt and settles within 1.46 ns of its clock edge at every corner and temperature end (comparator deck, schematic).
+The comparator behind these decisions has an offset sigma of 1.20 mV over 16 samples at tt (``signoff sim signoff/cotbin.toml comparator --corner tt``, schematic) and settles within 1.46 ns of its clock edge at every corner and temperature end (comparator deck, schematic). Before ``mult`` was passed with the ``m`` of its paired devices, each of them drew the mismatch of a single device, and the same 16 samples gave 1.58 mV.

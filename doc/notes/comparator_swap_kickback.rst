@@ -26,4 +26,4 @@ larger devices, XM16            1.8              2.1             0.45
 
 Two other fixes were tried and dropped. A 200 fF MIM capacitor on each gate node, with XM16, brought the half sum to 0.04 mV but the straight offset to 2.3 mV (16 samples), and the charge that it holds is shared between the two inputs at every swap. A w=1 always-on device brought the half sum to 0.08 mV but made wrong decisions at ss, -40 C.
 
-The committed cell has an offset sigma of 1.6 mV over the 16 samples of ``comparator_offset_sigma`` and a half sum of 0.48 mV sigma (``signoff sim signoff/cotbin.toml comparator``, schematic). It still kicks its inputs, by -84 mV and +53 mV of common mode at tt through 10 kohm and 0.5 pF, so a source must recover from that within the settle time of its loop.
+The figures of the table were drawn while every ``m=2`` device still had the mismatch of one device (the design note "Mismatch of devices scaled by m"), so they are pessimistic. The committed cell, with ``mult`` passed with ``m``, has an offset sigma of 1.20 mV over the 16 samples of ``comparator_offset_sigma`` and a half sum of 0.48 mV sigma (``signoff sim signoff/cotbin.toml comparator --corner tt``, schematic). Without ``mult`` the same samples gave 1.58 mV and 0.48 mV. It still kicks its inputs, by -84 mV and +53 mV of common mode at tt through 10 kohm and 0.5 pF, so a source must recover from that within the settle time of its loop.
