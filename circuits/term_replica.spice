@@ -14,7 +14,7 @@
 * Both branches carry 1.2 times the reference, so that the smallest step near 50 ohm
 * (a 3.1 kohm leg at tt and -40 C) stays above 8 mV. The replica then sits about 0.51 V
 * below vdd at the crossing, against 0.45 V at the pads.
-XM1      iref      iref      vss       vss       sky130_fd_pr__nfet_01v8     w=4  l=5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=5 mult=5    $ long and wide: the outputs differ by 0.5 % sigma
+XM1      iref      iref      vss       vss       sky130_fd_pr__nfet_01v8     w=4  l=5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=5 mult=5    $ long and wide: the outputs differ by 0.2 % sigma
 XM2      cmpp      iref      vss       vss       sky130_fd_pr__nfet_01v8     w=4  l=5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=6 mult=6
 XM3      rref      iref      vss       vss       sky130_fd_pr__nfet_01v8     w=4  l=5  ad=1.16  as=1.16  pd=8.58  ps=8.58  m=6 mult=6
 
