@@ -146,7 +146,7 @@ Sample  45 % input       50 % input       55 % input
 8       151, +0.072 %    127, +0.355 %    87, +0.266 %
 ======  ===============  ===============  ===============
 
-The worst sample is sample 3 at 50 % input, 1.087 % at code 128 with both trip codes at 128. There the corrector's duty steps up by more than 1 % at the carry of bit 7, so no code lies nearer 50 %, and the samples that land on that carry (2, 3, 6 and 8 at 50 %) give the largest residuals. The two trip codes of a calibration lay at most 6 codes apart (sample 2 at 50 %), far inside the separation limit of 47. Mismatch in the tree moves the code found at 50 % input from 115 to 138, about 2 % of duty either way. With the seven-bit corrector the same 24 points gave at most 0.511 %, with a step back of up to 0.78 % at its main carry (the design note "Corrector bench stopped by a carry that steps back").
+The worst sample is sample 3 at 50 % input, 1.087 % at code 128 with both trip codes at 128. There the corrector's duty steps up by more than 1 % at the carry of bit 7, so no code lies nearer 50 %, and the samples that land on that carry (2, 3, 6 and 8 at 50 %) give the largest residuals. The two trip codes of a calibration lay at most 6 codes apart (sample 2 at 50 %), far inside the separation limit of 47. Mismatch in the tree moves the code found at 50 % input from 115 to 138, about 2 % of duty either way. With the seven-bit corrector the same 24 points gave at most 0.511 %, with a step back of up to 0.78 % at its main carry (the design note "Corrector bench stopped by a carry that steps back"). The table was drawn while every device written with ``m`` had the mismatch of one device. With ``mult`` passed with ``m`` in ``dcc`` and ``comparator``, the eight samples at 45 % input give residuals of -0.094 to +0.281 % with no calibration flagged, against -0.091 to +0.161 % without ``mult`` on the present logic (``signoff sim signoff/cotbin.toml corrector --corner tt --at duty_in=45``, schematic, the design note "Mismatch of devices scaled by m"). The 50 and 55 % columns have not been run again.
 
 4.3 Comparator clock phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
