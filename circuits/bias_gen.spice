@@ -38,7 +38,7 @@ XR9  div5  vss   vss sky130_fd_pr__res_high_po w=0.69 l=7.38
 
 XR11 vdd   rep   vss sky130_fd_pr__res_high_po w=0.69 l=7.38                                            $ one 4 kohm load unit
 XM3  rep   vdd   rsrc  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ data device of one unit
-XM4  rsrc  top   rtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ clock device of one unit at the clock high level
+XM4  rsrc  top   rtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58           $ clock device of one unit at the clock high level, 3 um as in the cells
 XM5  rtail vbn_cml vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ unit tail
 
 * ------------------------------------------------------------------------------

@@ -18,8 +18,11 @@ XM3  qn   qp  hold  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  p
 XM4  qp   qn  hold  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  pd=2.3 ps=2.3
 
 * clock pair
-XM5  track ckp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  pd=2.3 ps=2.3   $ switches in triode, replicated in bias_gen
-XM6  hold  ckn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  pd=2.3 ps=2.3
+* The pair is 3 um per unit, wider than the data pairs, because the tail dips
+* at the clock crossing where each side carries half the tail. At 2 um the tail
+* left its saturation there at ss, 1.8 V, 105 C with low resistors.
+XM5  track ckp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=6 ad=0.45 as=0.45 pd=3.3 ps=3.3   $ switches in triode, replicated in bias_gen
+XM6  hold  ckn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=6 ad=0.45 as=0.45 pd=3.3 ps=3.3
 
 * tail
 XM7  tail vbn vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.5  m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ six units
