@@ -315,7 +315,7 @@ ff, 1.80 V, 105 C, high      0.463      0.109     -18.25     8.167      0.0310 (
 3 Failures
 ----------
 
-No block stops working at a crossed corner. Every bench ran without a simulation error, the tap order and the 16:4 bit order are free of errors, and the CML latch still latches with a clock-to-output delay of 45 to 66 ps. The blocks that missed a row in these runs are listed in the table below. The first four lines were mended later, by the swing reference of ``bias_gen`` and the corrector's eighth bit (sections 3.1 and 3.2), and the CML headroom at one swept point is the miss that the mend brought (section 3.1).
+No block stops working at a crossed corner. Every bench ran without a simulation error, the tap order and the 16:4 bit order are free of errors, and the CML latch still latches with a clock-to-output delay of 45 to 66 ps. The blocks that missed a row in these runs are listed in the table below. The first four lines were mended later, by the swing reference of ``bias_gen`` and the corrector's eighth bit (sections 3.1 and 3.2). The CML headroom at one swept point is the miss that the new swing reference brought, and it was mended by wider clock pairs (section 3.1).
 
 =====================  ==========================  =======================================================
 Block                  Row                         Figure and point
@@ -327,7 +327,7 @@ dcc                    ``dcc_step``                0.257 % at ff_rc_high (mended
 tx_driver, predriver   ``deemph_floor``            0.0144 dB at ff_hot_low, 0.0154 dB at ff_rc_high,
                                                    0.0310 dB at ff, 1.80 V, 105 C, resistors high
 tx_driver, predriver   ``deemph_span``             7.754 dB at ff, 1.71 V, -40 C, resistors low
-cml_latch, bias_gen    ``cml_headroom_ss``         -0.016 V at ss, 1.80 V, 105 C, resistors low
+cml_latch, bias_gen    ``cml_headroom_ss``         -0.016 V at ss, 1.80 V, 105 C, resistors low (mended)
 =====================  ==========================  =======================================================
 
 3.1 CML swing
@@ -335,18 +335,22 @@ cml_latch, bias_gen    ``cml_headroom_ss``         -0.016 V at ss, 1.80 V, 105 C
 
 The swing reference of ``bias_gen`` is two ninths of vdd, 0.38 V at 1.71 V, so at the low supply the target is below 0.4 V whatever the process. In the operating point of the CML deck (scratch runs, schematic) the replica sits 9 mV above its reference at ss_cold and 10 mV above it at ss_rc_low. At ss the latch then loses swing during the hold phase (0.408 V tracked and 0.389 V settled at ss_rc_low), so the hold pair does not keep the whole tail on one side there. The row holds at ff only, where the supply is 1.89 V and the target 0.42 V. With a reference that follows vdd, the smallest swing of the range is at the low supply and at ss. The sign-off ss corner itself reads 0.367 V at 105 C and 0.384 V at -40 C. The case is kept as the project's row ``cml_swing_ss`` (at least 0.4 V at ss, both temperature ends), which was missed and stood in ``signoff/pending`` until ``bias_gen``'s target rose without taking the ss tail headroom below zero. The latch still works there: the taps, 16:4 and lane benches decode without error at ss.
 
-The swing reference has since been raised to a quarter of vdd, and the output device of the bias loop narrowed so that the loop stays in range at ff, 1.71 V and 105 C (the design note on the CML swing at the slow corner). The CML bench then gives the swing and headroom below at the crossed corners (``signoff sim signoff/crossed.toml cml``, schematic, 16 bits). The table above keeps the figures of the two-ninths reference. The row ``cml_swing_ss`` is now met and has left the pending list (0.406 V at ss and 105 C in the CI run of commit a38ab34, schematic, 16 bits).
+The swing reference has since been raised to a quarter of vdd, and the output device of the bias loop narrowed so that the loop stays in range at ff, 1.71 V and 105 C (the design note on the CML swing at the slow corner). The row ``cml_swing_ss`` is now met and has left the pending list (0.406 V at ss and 105 C in the CI run of commit a38ab34, schematic, 16 bits). The table above keeps the figures of the two-ninths reference.
 
-==========  =========  ============
-Corner      Swing (V)  Headroom (V)
-==========  =========  ============
-ss_cold     0.429      +0.067
-ff_hot_low  0.412      +0.020
-ss_rc_low   0.439      +0.028
-ff_rc_high  0.448      +0.175
-==========  =========  ============
+The higher reference took the headroom row below zero at one swept point, ss, 1.80 V, 105 C and low resistors, which read -0.016 V against +0.043 V with the old reference. The tail of a latch dips at the clock crossing, where each clock device carries half the tail. The clock pairs of ``cml_latch``, ``cml_mux2`` and the replica in ``bias_gen`` were therefore widened from 2 um to 3 um per unit, and ``cml_clkbuf`` from eight to ten units, so that its output still settles in the half period with the larger load (the design note on the CML tail out of saturation, section 4). Every crossed point now meets both CML rows.
 
-The headroom row also sweeps temperature, and one swept point misses it: ss, 1.80 V, 105 C and low resistors reads -0.016 V, against +0.043 V with the old reference. That point stands in ``signoff/pending`` as ``crossed_cml_headroom``.
+The CML bench gives the figures below at the crossed corners, before the wider clock pairs (commit 110bef1) and after them (``signoff sim signoff/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high``, schematic, 16 bits). Swing and headroom are given at the corner's own temperature, and the last two columns give the headroom row's point at 105 C, the lower of its two temperatures at every corner.
+
+==========  =========  =========  ==========  ==========  ==========  ==========
+Corner      Swing      Swing      Headroom    Headroom    Headroom    Headroom
+            before     after      before      after       105 C       105 C
+            (V)        (V)        (V)         (V)         before (V)  after (V)
+==========  =========  =========  ==========  ==========  ==========  ==========
+ss_cold     0.429      0.428      +0.067      +0.106      +0.012      +0.062
+ff_hot_low  0.412      0.414      +0.020      +0.071      +0.020      +0.071
+ss_rc_low   0.439      0.441      +0.028      +0.081      -0.016      +0.045
+ff_rc_high  0.448      0.446      +0.175      +0.215      +0.128      +0.174
+==========  =========  =========  ==========  ==========  ==========  ==========
 
 3.2 Corrector range and step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -377,7 +381,7 @@ At ff, 1.71 V, -40 C and low resistors the model chose main code 30, against 20 
 3.5 Narrow margins
 ~~~~~~~~~~~~~~~~~~
 
-The CML tail headroom is 0.016 V at ff_hot_low. There the amplifier output of ``bias_gen`` stands at 1.49 V, 0.22 V below vdd and near the top of its range, and its low-threshold output device still feeds the line enough current to hold the replica 64 mV above its 0.38 V reference. The loop has run out of range at ff and 105 C, so the tails carry more than their target and the swing (0.415 V) is larger than the reference sets.
+The CML tail headroom is 0.016 V at ff_hot_low. There the amplifier output of ``bias_gen`` stands at 1.49 V, 0.22 V below vdd and near the top of its range, and its low-threshold output device still feeds the line enough current to hold the replica 64 mV above its 0.38 V reference. The loop has run out of range at ff and 105 C, so the tails carry more than their target and the swing (0.415 V) is larger than the reference sets. With the present reference, the narrower output device and the 3 um clock pairs the headroom there is +0.071 V (section 3.1).
 
 4 Not run
 ---------

@@ -89,3 +89,5 @@ With the 240 um device the same runs gave 66 degrees at tt, and 48 degrees at ff
 ------------
 
 When the headroom row is swept over temperature at the crossed corners, one point stays below zero: ss, 1.80 V, 105 C and low resistors gives -0.016 V (before +0.043 V), with a swing of 0.417 V (before 0.370 V). The low resistors raise the unit current there to 127 uA, and the higher supply raises the target by 5 %. A reference that is a fixed fraction of vdd cannot meet both this point and 0.4 V at ss, 1.71 V and 105 C. The first needs at most about 125 uA and the second at least about 90 uA, a ratio of 1.38, while the resistor corner and the supply alone give 1.40. Holding that point needs more room in the latch. The lowest tail voltage of every run is found at the clock crossing, where both clock devices carry half the tail and the tail node dips by about 0.08 V. A scratch run with the latch's clock pair at 3 um per unit in place of 2 um (same ``bias_gen``, schematic, 16 bits) gave a headroom of +0.051 V at ss, 1.71 V and 105 C, +0.026 V at ss, 1.80 V, 105 C and low resistors and +0.060 V at ff, 1.71 V, 105 C and low resistors, with a swing of 0.403 V at ss and 105 C. That change adds half again to the clock load of every latch, so it was not made here.
+
+The point was mended later with 3 um clock pairs in the latch, the selector and the replica, and a clock buffer of ten units to drive them. It now reads +0.045 V with a swing of 0.422 V, and ss, 1.71 V and 105 C keeps 0.409 V of swing (CML tail out of saturation on the interface unit, section 4).

@@ -39,3 +39,48 @@ ff, -40 C      0.963          126.1 uA         +0.269            0.424
 =============  =============  ===============  ================  ==================
 
 The interface was then revised, and every tail on ``vbn_cml`` (the CML cells, ``cmos2cml``, ``predriver`` and the replica) now uses the w=4 unit. The committed cells give a headroom of +0.169 V at tt, +0.072 V at ss and 105 C and +0.269 V at ff (``signoff sim signoff/cotbin.toml cml``, schematic, 16 bits).
+
+4 Clock crossing at the crossed corners
+---------------------------------------
+
+After the swing reference rose to a quarter of vdd, the headroom row swept over temperature at the crossed corners read -0.016 V at ss, 1.80 V, 105 C and low resistors (``signoff sim signoff/crossed.toml cml --corner ss_rc_low -j 2``, schematic, 16 bits). The unit carries 127 uA there. The lowest tail voltage of every run falls at the clock crossing, where each clock device carries half the tail from a gate at the crossing level, and the tail node dips about 0.08 V below its level in either phase. The selector has the same stack and read -0.015 V at that point.
+
+A wider clock pair needs less gate-source voltage at half the tail, but it also loads the clock buffer. In the block bench one buffer of eight units drives four latches and a selector (68 um of clock gate per side at 2 um per unit). With 3 um pairs the buffer output no longer settled in the 250 ps half period at ss. The clock low level at the latch rose from 1.078 V to 1.110 V at ss, 1.71 V and 105 C, so the track-side clock device conducted more in hold and the settled swing fell to 0.389 V.
+
+Each variant below was run on the CML deck at the operating points of the row (scratch runs, schematic, 16 bits). The clock pair width applies to the latch, the selector and the replica in ``bias_gen`` unless the line says otherwise.
+
+==============================================  =========  =============  =============  ==========================
+Variant                                         Swing ss,  Headroom ss,   Headroom ss,   Result
+                                                1.71 V,    1.80 V, 105    1.71 V,
+                                                105 C (V)  C, low R (V)   105 C (V)
+==============================================  =========  =============  =============  ==========================
+2 um, buffer of eight units (as built)          0.406      -0.016         +0.012         headroom missed
+3 um in the latch only, replica and selector 2  0.403      +0.026         +0.051         selector at -0.018 V
+2.5 um, buffer of eight units                   0.399      +0.017         +0.040         swing missed
+3 um, buffer of eight units                     0.389      +0.040         +0.060         swing missed
+4 um, buffer of eight units                     0.371      +0.073         +0.089         swing missed
+2 um low-threshold device, buffer of eight      0.404      +0.089         +0.109         swing 0.393 V at ff,
+                                                                                         1.71 V, 105 C, low R
+2.5 um, buffer of ten units                     0.416      +0.017         +0.039         met
+3 um, buffer of ten units, input 10 units       0.410      +0.040         +0.059         met
+3 um, buffer of ten units, input 16 um          0.409      +0.045         +0.062         met, kept
+3 um, buffer of twelve units                    0.421      +0.041         +0.059         met
+==============================================  =========  =============  =============  ==========================
+
+The low-threshold pair gave the most room without extra load, but it leaks in hold at ff and 105 C and took the crossed ff_hot_low point below the 0.4 V of the swing row. Of the met variants, 3 um with ten buffer units leaves 9 mV of swing and 45 mV of headroom at the two limiting points for 25 % more buffer current.
+
+The clock pairs of ``cml_latch`` and ``cml_mux2`` are now 3 um per unit, and the replica clock device in ``bias_gen`` is 3 um as well, so the replica is still one unit stack of the cells. ``cml_clkbuf`` has ten units with its level-shift resistor and loads scaled to match, so its output levels are unchanged. Its input pair stays at 16 um per side, so the corrector and the buffers before it see the same load as before. The buffer tail has no data device above it and keeps +0.062 V of headroom at ss, 1.80 V, 105 C and low resistors with the narrower input. The slice has nine clock buffers, which add 18 units, about 2.0 mA at tt.
+
+The committed cells give the figures below (``signoff sim signoff/cotbin.toml cml --corner tt``, ``ss`` and ``ff``, and ``signoff sim signoff/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high``, schematic, 16 bits). Every point is at 105 C, where the headroom of each corner is lowest.
+
+=====================================  ==============  ==============  ==============  ==============  =============
+Point                                  Swing before    Swing after     Headroom        Headroom        Clock to
+                                       (V)             (V)             before (V)      after (V)       output (ps)
+=====================================  ==============  ==============  ==============  ==============  =============
+tt, 1.80 V, 105 C                      0.436           0.438           +0.068          +0.117          57.9
+ss, 1.71 V, 105 C                      0.406           0.409           +0.012          +0.062          66.2
+ff, 1.89 V, 105 C                      0.463           0.465           +0.116          +0.167          49.5
+ss, 1.80 V, 105 C, low resistors       0.417           0.422           -0.016          +0.045          51.7
+ff, 1.71 V, 105 C, low resistors       0.412           0.414           +0.020          +0.071          50.7
+ff, 1.80 V, 105 C, high resistors      0.448           0.448           +0.128          +0.174          63.3
+=====================================  ==============  ==============  ==============  ==============  =============
