@@ -18,10 +18,9 @@ XM3  qn   qp  hold  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  p
 XM4  qp   qn  hold  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=6 ad=0.3  as=0.3  pd=2.3 ps=2.3
 
 * clock pair
-* The pair is 3 um per unit, wider than the data pairs, because the tail dips
-* at the clock crossing where each side carries half the tail. At 2 um the tail
-* left its saturation there at ss, 1.8 V, 105 C with low resistors.
-XM5  track ckp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=6 ad=0.45 as=0.45 pd=3.3 ps=3.3   $ switches in triode, replicated in bias_gen
+* The tail dips at the clock crossing, where each side carries half of it. At
+* 2 um per unit it left saturation there at ss, 1.8 V, 105 C and low resistors.
+XM5  track ckp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=6 ad=0.45 as=0.45 pd=3.3 ps=3.3   $ 3 um: tail room at the crossing, replicated in bias_gen
 XM6  hold  ckn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 m=6 ad=0.45 as=0.45 pd=3.3 ps=3.3
 
 * tail
