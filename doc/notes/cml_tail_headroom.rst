@@ -84,3 +84,34 @@ ss, 1.80 V, 105 C, low resistors       0.417           0.422           -0.016   
 ff, 1.71 V, 105 C, low resistors       0.412           0.414           +0.020          +0.071          50.7
 ff, 1.80 V, 105 C, high resistors      0.448           0.448           +0.128          +0.174          63.3
 =====================================  ==============  ==============  ==============  ==============  =============
+
+The wider clock pairs and the stronger buffers change the clock load of every latch and selector in the slice, so the lane was run at ss on the cells before and after the change (``signoff sim signoff/cotbin.toml lane --corner ss --samples 0 -j 1``, schematic, 127 bits compared). The run before reproduced the last full CI run at ss. The figures are listed below.
+
+==========================  ==============  ==============  ===============
+Row                         Before          After           Limit
+==========================  ==============  ==============  ===============
+``lane_errors``             0               0               at most 0
+``eye_upper_height``        70.51 mV        63.79 mV        at least 30 mV
+``eye_lower_height``        84.26 mV        79.48 mV        at least 30 mV
+``eye_upper_width``         0.4821 UI       0.4929 UI       at least 0.35
+``eye_lower_width``         0.3855 UI       0.3827 UI       at least 0.35
+``energy``                  28.447 pJ/bit   28.891 pJ/bit   at most 44
+``eye_window_drift``        2.38 %          1.93 %          at most 5 %
+==========================  ==============  ==============  ===============
+
+Every row stays met, but the eye heights fall by 6.7 mV and 4.8 mV. The duty search ended at corrector code 128 in place of 129 (block duty 49.994 % against 50.215 %), the model chose pre code 25 in place of 26, and the model's own eye on the lane sequence fell by a similar amount (76.10 mV to 68.91 mV upper, 84.02 mV to 77.28 mV lower). The share of each of these in the loss was not separated.
+
+The other benches that hold these cells were run once at ss after the change (``signoff sim signoff/cotbin.toml``, schematic). Every row below is met.
+
+==========================================  ==================================================
+Bench and run                               Figures at ss
+==========================================  ==================================================
+``taps`` (60 bits)                          tap order 0 errors, 1.00008 UI and 0.99604 UI
+``cmos`` (224 bits)                         0 bits out of order
+``dcc`` (two periods averaged)              27.76 % at code 0, 71.89 % at code 255,
+                                            largest step 0.192 %
+``corrector --samples 0 --at                largest duty error 0.583 % (55 % input, 105 C),
+comparator_phases=1``                       ripple at most 0.0126 %
+==========================================  ==================================================
+
+The corrector's phase-shift row was not measured in that run, because its 50 % point needs the comparator phase sweep that ``--at comparator_phases=1`` leaves out. The driver and budget benches were not run after the change.
