@@ -101,7 +101,7 @@ Row                         Before          After           Limit
 
 Every row stays met, but the eye heights fall by 6.7 mV and 4.8 mV. The duty search ended at corrector code 128 in place of 129 (block duty 49.994 % against 50.215 %), the model chose pre code 25 in place of 26, and the model's own eye on the lane sequence fell by a similar amount (76.10 mV to 68.91 mV upper, 84.02 mV to 77.28 mV lower). The share of each of these in the loss was not separated.
 
-The other benches that hold these cells were run once at ss after the change (``signoff sim signoff/cotbin.toml``, schematic). Every row below is met.
+The other benches that hold these cells were run once at ss after the change (``signoff sim signoff/cotbin.toml``, schematic). Every row of these benches is met, and their figures are listed below.
 
 ==========================================  ==================================================
 Bench and run                               Figures at ss
@@ -110,8 +110,8 @@ Bench and run                               Figures at ss
 ``cmos`` (224 bits)                         0 bits out of order
 ``dcc`` (two periods averaged)              27.76 % at code 0, 71.89 % at code 255,
                                             largest step 0.192 %
-``corrector --samples 0 --at                largest duty error 0.583 % (55 % input, 105 C),
-comparator_phases=1``                       ripple at most 0.0126 %
+``corrector`` (one comparator phase)        largest duty error 0.583 % (55 % input, 105 C),
+                                            ripple at most 0.0126 %
 ==========================================  ==================================================
 
-The corrector's phase-shift row was not measured in that run, because its 50 % point needs the comparator phase sweep that ``--at comparator_phases=1`` leaves out. The driver and budget benches were not run after the change.
+The corrector was run with ``--samples 0 --at comparator_phases=1``. Its phase-shift row was not measured in that run, because its 50 % point needs the comparator phase sweep that the option leaves out. The driver and budget benches were not run after the change.
