@@ -16,6 +16,7 @@ from benches import clock_duty
 from benches.corner import environment, report
 from benches import shared
 from benches.shared import CLOCK_EDGE, CLOCK_SOURCE, CODE_SOURCE, ROOT
+from benches.termination import TerminationBenchError, other_temperature
 from measure.duty import duty_cycle_pct
 from measure.waveforms import MeasureError, read_wrdata
 from model import calibration
@@ -57,6 +58,9 @@ PHASES_DEFAULT  = 1
 RIPPLE_PERIODS  = 4
 SETTLE_RUN      = 48                      # logic periods, 1.5 times the slowest settling seen (ss, 105 C)
 FINAL_PERIODS   = 8                       # one logic period at the end of the settling run
+CHECK_SPAN      = 1                       # codes either side of the found code in the replay check
+HELD_WAITS      = 2                       # a tracking read needs its code held this many waits
+QUIET_PERIODS   = 3                       # tracking periods past the rest that end a still code
 
 SOURCE          = "schematic"
 RTL_DIR         = shared.RTL_DIR
@@ -112,6 +116,9 @@ def design(rtl_dir=RTL_DIR):
     ports = code_ports(DCC_CELL.read_text())
     loop = loop_parameters((Path(rtl_dir) / LOOP_FILE).read_text())
     loop["wait"] = shared.loop_wait(LOOP_FILE, rtl_dir)
+    for key, name in (("separation", "SEPARATION_LIMIT"), ("track_cycles", "TRACK_CYCLES"),
+                      ("rest_periods", "REST_PERIODS")):
+        loop[key] = shared.parameter(Path(rtl_dir) / LOOP_FILE, name)
     if len(ports) != CODE_BITS or loop["width"] != CODE_BITS:
         raise CorrectorBenchError(f"the code is {CODE_BITS} bits in clock_duty, {len(ports)} at the dcc cell "
                                   f"and {loop['width']} in dcc_loop")
@@ -143,6 +150,46 @@ def phase_count():
     if not (count == int(count) if np.isfinite(count) else False) or not 1 <= count <= 64:
         raise CorrectorBenchError(f"SIGNOFF_COMPARATOR_PHASES = {text!r} is not a count of 1 to 64")
     return int(count)
+
+
+def offset_switch():
+    """Whether the point puts the separation limit's offset on the comparator; signoff gives 0 or 1 as a float."""
+    text = os.environ.get("SIGNOFF_COMPARATOR_OFFSET", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        value = float("nan")
+    if value not in (0.0, 1.0):
+        raise CorrectorBenchError(f"SIGNOFF_COMPARATOR_OFFSET = {text!r} is neither 0 nor 1")
+    return value == 1.0
+
+
+def limit_offset_v(separation, low, high, gain_v_per_pct):
+    """Comparator input offset that puts the two trip codes separation codes apart.
+
+    low and high are the waves at the ends of the span that the two trip
+    codes take around the crossing. The straight search trips where the
+    duty error equals the offset and the swapped one where it equals minus
+    the offset, so the offset is half the detector's change over the span.
+    """
+    span = high.code - low.code
+    if span != separation:
+        raise CorrectorBenchError(f"the offset span runs over {span} codes, not the separation limit {separation}")
+    if not gain_v_per_pct > 0 or not high.duty_pct > low.duty_pct:
+        raise MeasureError("the detector gain or the corrector's duty over the offset span is not positive")
+    return (high.duty_pct - low.duty_pct) * gain_v_per_pct / 2
+
+
+def offset_span(estimate, separation, codes=CODES):
+    """Codes at both ends of a span of separation codes centred on the crossing estimate."""
+    low = int(np.floor(estimate - separation / 2 + 0.5))
+    low = min(max(low, 0), codes - 1 - separation)
+    return low, low + separation
+
+
+def detector_gain(low, high):
+    """Change of the clock's mean difference per 1 % of duty between two waves."""
+    return ((high.mean_p - high.mean_n) - (low.mean_p - low.mean_n)) / (high.duty_pct - low.duty_pct)
 
 
 # ------------------------------------------------------------------------------
@@ -185,22 +232,70 @@ def planned_codes(estimate, codes=CODES, span=SPAN_CODES):
 
 
 # ------------------------------------------------------------------------------
+# Tracking at the other temperature end
+# ------------------------------------------------------------------------------
+
+def duty_slope(duties):
+    """Duty per code of a straight line through the simulated duties."""
+    known = np.array(sorted(duties), float)
+    values = np.array([duties[code] for code in sorted(duties)], float)
+    if known.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{known.size} simulated duties give no slope")
+    slope = float(np.polyfit(known, values, 1)[0])
+    if not slope > 0:
+        raise MeasureError(f"the duty falls with the code over {known.size} simulated codes")
+    return slope
+
+
+def tracked_estimate(duties, slope, codes=CODES):
+    """Crossing from the simulated code nearest 50 %, on the slope of the calibration's temperature."""
+    if not duties or not slope > 0:
+        raise MeasureError("no simulated duty or slope to place the tracked crossing")
+    code = min(duties, key=lambda item: (abs(duties[item] - 50.0), item))
+    return float(np.clip(code + (50.0 - duties[code]) / slope, 0, codes - 1))
+
+
+def walk_codes(start, estimate, dead_band=0.0, codes=CODES):
+    """Codes that tracking from start will hold if the crossing lies within a code of the estimate.
+
+    A code is left while its error exceeds the comparator's dead band, so
+    the walk passes every code more than a code and the dead band from the
+    estimate, and reaches the first code after them.
+    """
+    direction = 1 if estimate > start else -1
+    walked = [start]
+    while abs(walked[-1] - estimate) > 1 + dead_band and 0 <= walked[-1] + direction < codes:
+        walked.append(walked[-1] + direction)
+    return walked
+
+
+def tracking_entries(code):
+    """Straight on a code held for a period, then swapped after the swap alone changes."""
+    return [Entry(code, 0, code), Entry(code, 1, code, True)]
+
+
+# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
-def common_lines(corner, includes):
-    """Header, cells and the comparator and detector, which come first in both decks.
+def common_lines(corner, includes, offset_v=0.0):
+    """Header, cells and the comparator and detector, which come first in every deck.
 
     Mismatch is drawn instance by instance in deck order, so the comparator
     and detector get the same devices in every deck of a run.
     """
+    if offset_v:
+        comparator = [f"voffset cmpp detn dc {offset_v:.6e}",
+                      "xcomparator cmpp detp swap cmpck q vdd 0 comparator"]
+    else:
+        comparator = ["xcomparator detn detp swap cmpck q vdd 0 comparator"]
     return ["* corrector bench",
             f".include {corner['header'].resolve()}",
             f".include {corner['netlist'].resolve()}",
             *(f".include {Path(item).resolve()}" for item in includes),
             "",
             "* comparator and detector: a 1 while the duty lies below 50 %, which asks for a higher code",
-            "xcomparator detn detp swap cmpck q vdd 0 comparator",
+            *comparator,
             "xdet ck2gp ck2gn detp detn vdd 0 duty_det",
             "cq q 0 10f",
             "",
@@ -217,6 +312,11 @@ def logic_clock(vdd, first_edge):
 
 
 DETECTOR_CAPS = ("xc1p", "xc1n", "xc2p", "xc2n")
+
+
+def temperature_option(corner):
+    """The other temperature end, set in the control block over the header's."""
+    return [f"option temp = {corner['option_temp']:g}"] if "option_temp" in corner else []
 
 
 def device_check():
@@ -249,47 +349,65 @@ def bench_clocks(vdd, duty_pct):
     return lines
 
 
-def tree_deck(corner, codes, duty_pct):
-    vdd = corner["vdd"]
+def bias_and_clocks(vdd, duty_pct):
+    return ["* bias",
+            f"iref vdd ibias {clock_duty.REFERENCE_A}",
+            "rref vdd ibias 10meg",
+            "xbias ibias vbn_cml vbn_drv vdd 0 bias_gen",
+            f"cwire_vbn_cml vbn_cml 0 {clock_duty.WIRE_BIAS_F}",
+            "",
+            "* bench clocks",
+            *bench_clocks(vdd, duty_pct)]
+
+
+def tree_lines(vdd):
     names = " ".join(f"code{bit}" for bit in range(CODE_BITS - 1, -1, -1))
+    return ["* clock tree, its selectors and their predrivers",
+            f"xclock ck2g_ip ck2g_in ck1g_ip ck1g_in {names} ck2gp ck2gn ck1gp ck1gn vbn_cml vdd 0 clock_tree",
+            *clock_duty._data_sources(vdd),
+            "xtaps evenp evenn oddp oddn ck2gp ck2gn tap_prep tap_pren tap_mainp tap_mainn tap_postp tap_postn",
+            "+ vbn_cml vdd 0 tap_retime",
+            *clock_duty._predrivers()]
+
+
+def detector_start(levels):
+    return ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in
+                             zip(("xdet.midp", "xdet.midn", "detp", "detn"), levels))
+
+
+def tree_deck(corner, codes, duty_pct):
+    """One transient for each code from its own operating point.
+
+    The tree runs without the comparator offset of an offset point, because
+    only the decisions read it and the tree's clock does not move with it.
+    """
+    vdd = corner["vdd"]
     lines = common_lines(corner, LEVELS)
     lines += [f"* codes in order: {' '.join(str(code) for code in codes)}",
               "vswap swap 0 0",
               *logic_clock(vdd, FIRST_RISE_S),
               "",
-              "* bias",
-              f"iref vdd ibias {clock_duty.REFERENCE_A}",
-              "rref vdd ibias 10meg",
-              "xbias ibias vbn_cml vbn_drv vdd 0 bias_gen",
-              f"cwire_vbn_cml vbn_cml 0 {clock_duty.WIRE_BIAS_F}",
-              "",
-              "* bench clocks",
-              *bench_clocks(vdd, duty_pct),
+              *bias_and_clocks(vdd, duty_pct),
               "",
               "* corrector code, set before each code's transient",
               *(f"vcode{bit} code_source{bit} 0 dc {level:.4f}" for bit, level in enumerate(code_levels(codes[0], vdd))),
               *(f"rcode{bit} code_source{bit} code{bit} {CODE_SOURCE}" for bit in range(CODE_BITS)),
               "",
-              "* clock tree, its selectors and their predrivers",
-              f"xclock ck2g_ip ck2g_in ck1g_ip ck1g_in {names} ck2gp ck2gn ck1gp ck1gn vbn_cml vdd 0 clock_tree",
-              *clock_duty._data_sources(vdd),
-              "xtaps evenp evenn oddp oddn ck2gp ck2gn tap_prep tap_pren tap_mainp tap_mainn tap_postp tap_postn",
-              "+ vbn_cml vdd 0 tap_retime",
-              *clock_duty._predrivers(),
+              *tree_lines(vdd),
               "",
               "* Each code starts from its own operating point, because the corrector's cells",
               "* take far longer than a code's transient to recover from a code change. The",
               "* detector starts at the clock's mean. From the operating point, with one",
               "* clock side high and the other low, its settling current would pull the",
               "* clock's crossing for tens of nanoseconds.",
-              ".ic " + " ".join(f"v({node})={vdd - START_LEVEL_V:.4f}"
-                                for node in ("xdet.midp", "xdet.midn", "detp", "detn")),
+              detector_start([vdd - START_LEVEL_V] * 4),
               "",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
               "option klu",
+              *temperature_option(corner),
               *device_check(),
               "save ck2gp ck2gn"]
     for index, code in enumerate(codes):
@@ -298,6 +416,89 @@ def tree_deck(corner, codes, duty_pct):
                   f"wrdata tree{index}.txt v(ck2gp) v(ck2gn)"]
     lines += [f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Replay check: the tree, detector and comparator in one transient
+# ------------------------------------------------------------------------------
+
+def check_entries(found, codes=CODES, span=CHECK_SPAN):
+    """The code the check starts at with the swap clear, and its decisions in order, each after the one before.
+
+    The straight decisions walk up through the codes and the swapped ones
+    walk back down, so the swap changes once and alone, as in tracking.
+    """
+    checked = [code for code in range(found - span, found + span + 1) if 0 <= code < codes]
+    states = [(code, 0) for code in checked] + [(code, 1) for code in reversed(checked)]
+    entries, before = [], (found, 0)
+    for code, swap in states:
+        entries.append(Entry(code, swap, before[0], swap != before[1]))
+        before = (code, swap)
+    return found, entries
+
+
+def check_times(count, wait_cycles, phase_s):
+    """Change and read times of a chain of decisions, each code held for exactly the wait.
+
+    Every change falls on a 2 GHz source rising crossing, as the start of a
+    replayed entry does, so the comparator clock meets the clock at the same
+    phase in both.
+    """
+    periods = int(np.ceil((START_SETTLE_S - FIRST_RISE_S) / PERIOD_S - 1e-9))
+    start = FIRST_RISE_S + periods * PERIOD_S
+    hold = wait_cycles * LOGIC_PERIOD_S
+    changes = [start + index * hold for index in range(count)]
+    first_edge = start - CHANGE_S + phase_s
+    reads = [read_time(first_edge + index * hold, wait_cycles) for index in range(count)]
+    return first_edge, changes, reads
+
+
+def stepped_source(name, levels, changes, edge_s=LOGIC_EDGE_S):
+    """A PWL source that holds each level from its change time, ramping over edge_s."""
+    points = [f"0 {levels[0]:.4f}"]
+    for level, before, time in zip(levels[1:], levels[:-1], changes[1:]):
+        if level != before:
+            points += [f"{time:.6e} {before:.4f}", f"{time + edge_s:.6e} {level:.4f}"]
+    return f"{name} PWL({' '.join(points)})"
+
+
+def check_deck(corner, start_code, entries, waves, wait_cycles, phase_s, duty_pct, offset_v=0.0):
+    """The chain of check decisions in one transient, the detector started settled at start_code."""
+    vdd = corner["vdd"]
+    first_edge, changes, reads = check_times(len(entries), wait_cycles, phase_s)
+    codes = [start_code] + [entry.code for entry in entries]
+    swaps = [0] + [entry.swap for entry in entries]
+    times = [0.0] + changes
+    start = waves[start_code]
+    lines = common_lines(corner, LEVELS, offset_v)
+    lines += [f"* codes in order: {' '.join(str(code) for code in codes)}",
+              stepped_source("vswap swap 0", [swap * vdd for swap in swaps], times),
+              *logic_clock(vdd, first_edge),
+              "",
+              *bias_and_clocks(vdd, duty_pct),
+              "",
+              "* corrector code, each launched after a logic edge",
+              *(stepped_source(f"vcode{bit} code_source{bit} 0", [code_levels(code, vdd)[bit] for code in codes], times)
+                for bit in range(CODE_BITS)),
+              *(f"rcode{bit} code_source{bit} code{bit} {CODE_SOURCE}" for bit in range(CODE_BITS)),
+              "",
+              *tree_lines(vdd),
+              "",
+              "* detector settled at the first code, at the means that the tree run found there",
+              detector_start([start.mean_p, start.mean_n, start.mean_p, start.mean_n]),
+              "",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option klu",
+              *temperature_option(corner),
+              *device_check(),
+              "save q detp detn",
+              f"tran 1p {reads[-1] + LOGIC_PERIOD_S / 4:.6e} 0 {TREE_MAX_STEP_S:.0e}",
+              "wrdata check.txt v(q) v(detp) v(detn)",
+              f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", reads
 
 
 @dataclass(frozen=True)
@@ -320,9 +521,12 @@ class Wave:
 
 @dataclass(frozen=True, order=True)
 class Entry:
+    """A decision at code and swap after the change from previous; swap_change when the swap changed with it."""
+
     code: int
     swap: int
     previous: int
+    swap_change: bool = False
 
 
 def fourier(points, harmonics=HARMONICS):
@@ -366,20 +570,29 @@ def echo_parts(name, vector):
             f"let part = imag({vector})", f"echo {name}_imag = $&part"]
 
 
-def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=()):
+def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=(), offset_v=0.0):
     """One transient for each entry, each from the previous code's settled mean.
 
     extra holds (name, from_code, to_code, clock_on, cycles) runs for the
-    detector figures.
+    detector figures. An entry whose swap changes with it takes the swap
+    from the other state at the change.
     """
     vdd = corner["vdd"]
     first_edge, start = decision_start(phase_s)
-    runs = [(f"entry{index}", entry.previous, entry.code, entry.swap, True, wait_cycles)
+    runs = [(f"entry{index}", entry.previous, entry.code, entry.swap, True, wait_cycles,
+             1 - entry.swap if entry.swap_change else entry.swap)
             for index, entry in enumerate(entries)]
-    runs += [(name, before, after, 0, clock_on, cycles) for name, before, after, clock_on, cycles in extra]
+    runs += [(name, before, after, 0, clock_on, cycles, 0) for name, before, after, clock_on, cycles in extra]
+    swap_steps = any(run[3] != run[6] for run in runs)
+    if swap_steps:
+        swap_lines = ["vswap_from swap_from 0 dc 0",
+                      "vswap_to swap_to 0 dc 0",
+                      "bswap swap 0 v = v(swap_from) + v(gate) * (v(swap_to) - v(swap_from))"]
+    else:
+        swap_lines = ["vswap swap 0 0"]
 
-    lines = common_lines(corner, ())
-    lines += ["vswap swap 0 0",
+    lines = common_lines(corner, (), offset_v)
+    lines += [*swap_lines,
               *logic_clock(vdd, first_edge),
               "",
               "* each run's clock, replayed from the tree transient: the previous code's mean,",
@@ -395,8 +608,9 @@ def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=()):
                   f"bck2g{side} ck2g{side}_replay 0 v = v(previous{side}) + v(gate) * "
                   f"(v(mean{side}) - v(previous{side}) + v(h{HARMONICS}{side}))"]
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *device_check()]
-    for index, (name, before, after, swap, clock_on, cycles) in enumerate(runs):
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *temperature_option(corner),
+               *device_check()]
+    for index, (name, before, after, swap, clock_on, cycles, swap_from) in enumerate(runs):
         stop = first_edge + cycles * LOGIC_PERIOD_S
         for side in ("p", "n"):
             mean, settings = replay_settings(getattr(waves[after], side), start)
@@ -413,8 +627,11 @@ def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=()):
                         f"ac lin 1 {LOAD_HZ:.3e} {LOAD_HZ:.3e}",
                         "let load = -i(vacp) / v(ck2gp)",
                         *echo_parts("ac_load", "load")]
-        control += [f"alter vswap dc = {swap * vdd:.4f}",
-                    f"alter vclock_on dc = {1 if clock_on else 0}",
+        if swap_steps:
+            control += [f"alter vswap_from dc = {swap_from * vdd:.4f}", f"alter vswap_to dc = {swap * vdd:.4f}"]
+        else:
+            control.append(f"alter vswap dc = {swap * vdd:.4f}")
+        control += [f"alter vclock_on dc = {1 if clock_on else 0}",
                     f"tran 2p {stop:.6e} 0 {DECIDE_MAX_S:.0e}",
                     f"wrdata {name}.txt v(q) v(detp) v(detn)"]
     control += [f"echo {DONE}", ".endc", ".end"]
@@ -590,8 +807,11 @@ def worst(values, key=abs):
 # ------------------------------------------------------------------------------
 
 LOGIC_NAMES = ("dcc_code", "duty_fail", "trip_straight", "trip_swapped", "reads")
+TRACK_NAMES = ("dcc_code_tracked", "track_steps", "track_reads", "track_us")
 _READ = re.compile(r"read = (\d+) (\d+) (\d+)")
+_TRACK = re.compile(r"track = (\d+) (\d+) (\d+)")
 _MISSING = re.compile(r"unfilled entry at code (\d+), swap (\d+), after code (\d+)")
+_MISSING_TRACK = re.compile(r"unfilled tracking entry at code (\d+), swap (\d+), held (\d+) cycles")
 
 
 @dataclass
@@ -628,43 +848,76 @@ class Table:
         return "\n".join(lines) + "\n"
 
 
-def parse_logic(lines, codes=CODES):
-    """The testbench's results, or the entry it read unfilled."""
+def parse_logic(lines, codes=CODES, tracking=False):
+    """The testbench's results, or the entry it read unfilled.
+
+    A tracking run adds its tracked code and lists every tracking read with
+    the cycles its code had been held.
+    """
     text = "\n".join(lines)
     missing = _MISSING.search(text)
     if missing:
         return {"missing": tuple(int(value) for value in missing.groups())}
+    missing = _MISSING_TRACK.search(text)
+    if missing:
+        if not tracking:
+            raise CorrectorBenchError(f"{BENCH_TOP} read a tracking entry without a tracking table")
+        return {"missing_track": tuple(int(value) for value in missing.groups())}
     if not lines or lines[-1] != f"{BENCH_TOP}: DONE":
         raise CorrectorBenchError(f"{BENCH_TOP} did not end with its end line:\n" + text)
-    found, reads = {}, []
+    names = LOGIC_NAMES + (TRACK_NAMES if tracking else ())
+    found, listed = {}, {"reads": [], "track_reads": []}
     for line in lines[:-1]:
-        read = _READ.fullmatch(line)
-        if read:
-            reads.append(tuple(int(value) for value in read.groups()))
-            continue
-        match = re.fullmatch(r"([a-z_]+) = (\d+)", line)
-        if match is None or match.group(1) not in LOGIC_NAMES or match.group(1) in found:
-            raise CorrectorBenchError(f"unparsed or repeated line from {BENCH_TOP}: {line!r}")
-        found[match.group(1)] = int(match.group(2))
-    missing_names = [name for name in LOGIC_NAMES if name not in found]
+        for pattern, key in ((_READ, "reads"), (_TRACK, "track_reads")):
+            read = pattern.fullmatch(line)
+            if read:
+                listed[key].append(tuple(int(value) for value in read.groups()))
+                break
+        else:
+            match = re.fullmatch(r"([a-z_]+) = (\d+)", line)
+            if match is None or match.group(1) not in names or match.group(1) in found:
+                raise CorrectorBenchError(f"unparsed or repeated line from {BENCH_TOP}: {line!r}")
+            found[match.group(1)] = int(match.group(2))
+    missing_names = [name for name in names if name not in found]
     if missing_names:
         raise CorrectorBenchError(f"{BENCH_TOP} did not print {', '.join(missing_names)}")
-    if found["reads"] != len(reads) or not reads:
-        raise CorrectorBenchError(f"{BENCH_TOP} counted {found['reads']} reads and listed {len(reads)}")
-    if not 0 <= found["dcc_code"] < codes or found["duty_fail"] not in (0, 1):
-        raise CorrectorBenchError(f"dcc_code {found['dcc_code']} or duty_fail {found['duty_fail']} is out of range")
+    if listed["track_reads"] and not tracking:
+        raise CorrectorBenchError(f"{BENCH_TOP} listed tracking reads without a tracking table")
+    for key in ("reads", "track_reads") if tracking else ("reads",):
+        if found[key] != len(listed[key]) or not listed[key]:
+            raise CorrectorBenchError(f"{BENCH_TOP} counted {found[key]} {key.replace('_', ' ')} "
+                                      f"and listed {len(listed[key])}")
+    codes_found = ("dcc_code", "dcc_code_tracked") if tracking else ("dcc_code",)
+    if any(not 0 <= found[name] < codes for name in codes_found) or found["duty_fail"] not in (0, 1):
+        raise CorrectorBenchError(f"a code or duty_fail {found['duty_fail']} is out of range: "
+                                  + ", ".join(f"{name} = {found[name]}" for name in codes_found))
     for name in ("trip_straight", "trip_swapped"):
         if not 0 <= found[name] <= codes:
             raise CorrectorBenchError(f"{name} = {found[name]} is not a trip code")
-    for code, swap, previous in reads:
+    for code, swap, previous in listed["reads"]:
         if not (0 <= code < codes and swap in (0, 1) and 0 <= previous < codes):
             raise CorrectorBenchError(f"read of code {code}, swap {swap} after {previous} is out of range")
-    found["reads"] = reads
+    for code, swap, _ in listed["track_reads"]:
+        if not (0 <= code < codes and swap in (0, 1)):
+            raise CorrectorBenchError(f"tracking read of code {code}, swap {swap} is out of range")
+    found["reads"] = listed["reads"]
+    if tracking:
+        found["track_reads"] = listed["track_reads"]
     return found
 
 
-def run_logic(folder, table_path, rtl_dir=RTL_DIR):
-    """Compile and run the testbench; an unfilled read ends it with a failure that names the entry."""
+def tracking_bound_us(track_cycles, rest_periods, codes=CODES, quiet=QUIET_PERIODS):
+    """Microseconds in which tracking can cross the whole code range at two periods a step, after the rest."""
+    periods = 2 * (codes - 1) + rest_periods + quiet
+    return int(np.ceil(periods * track_cycles * LOGIC_PERIOD_S * 1e6 - 1e-9))
+
+
+def run_logic(folder, table_path, rtl_dir=RTL_DIR, track_path=None, track_us=None):
+    """Compile and run the testbench; an unfilled read ends it with a failure that names the entry.
+
+    With a tracking table the logic goes on to track in DATA on it for up
+    to track_us microseconds.
+    """
     rtl_dir = Path(rtl_dir)
     sources = [rtl_dir / name for name in LOGIC_SOURCES] + [rtl_dir / "bench" / f"{BENCH_TOP}.sv"]
     missing = [str(path) for path in sources + [rtl_dir / "bench" / "decision_table.svh"] if not path.is_file()]
@@ -678,11 +931,16 @@ def run_logic(folder, table_path, rtl_dir=RTL_DIR):
                                   capture_output=True, text=True, cwd=rtl_dir.parent)
         if compiled.returncode != 0 or compiled.stdout or compiled.stderr:
             raise CorrectorBenchError(f"iverilog failed on {BENCH_TOP}:\n{compiled.stdout}{compiled.stderr}")
-    ran = subprocess.run(["vvp", "-n", str(image), f"+table={table_path.name}"], capture_output=True, text=True,
-                         cwd=folder)
+    arguments = [f"+table={table_path.name}"]
+    if track_path is not None:
+        if track_path.parent != table_path.parent:
+            raise CorrectorBenchError("the calibration and tracking tables must share a folder")
+        arguments += [f"+track={track_path.name}", f"+track_us={track_us}"]
+    ran = subprocess.run(["vvp", "-n", str(image.resolve()), *arguments], capture_output=True, text=True,
+                         cwd=table_path.parent)
     lines = ran.stdout.splitlines()
-    result = parse_logic(lines + ran.stderr.splitlines())
-    if "missing" in result:
+    result = parse_logic(lines + ran.stderr.splitlines(), tracking=track_path is not None)
+    if "missing" in result or "missing_track" in result:
         if ran.returncode == 0:
             raise CorrectorBenchError(f"{BENCH_TOP} read an unfilled entry and still passed")
         return result
@@ -701,11 +959,14 @@ ROUND_LIMIT = 40
 class Bench:
     """One point: the tree at the codes the logic reads, and the comparator's decisions on them."""
 
-    def __init__(self, corner, duty_pct, loop):
+    def __init__(self, corner, duty_pct, loop, offset_v=0.0, fit=True):
         self.corner = corner
         self.folder = corner["folder"]
         self.duty_pct = duty_pct
         self.loop = loop
+        self.offset_v = offset_v
+        self.fit = fit
+        self.table_path = None
         self.waves = {}
         self.devices = None
         self.tree_runs = 0
@@ -738,7 +999,11 @@ class Bench:
             if table["time"][-1] < tree_stop() * (1 - 1e-6):
                 raise MeasureError(f"the tree transient of code {code} ended at {table['time'][-1]:.4e} s")
             self.waves[code] = settled_wave(table["time"], table["v(ck2gp)"], table["v(ck2gn)"], code)
-        self.estimate = crossing_estimate({code: wave.duty_pct for code, wave in self.waves.items()})
+        if self.fit:
+            self.estimate = crossing_estimate(self.duties())
+
+    def duties(self):
+        return {code: wave.duty_pct for code, wave in self.waves.items()}
 
     def last_straight(self):
         return search_path(int(np.ceil(self.estimate)))[-1]
@@ -753,8 +1018,8 @@ class Bench:
         name = f"decisions{self.decision_runs}"
         self.decision_runs += 1
         outputs = [f"entry{index}.txt" for index in range(len(entries))] + [f"{run[0]}.txt" for run in extra]
-        values = run_deck(self.folder, name, decision_deck(self.corner, entries, self.waves, wait, phase_s, extra),
-                          outputs)
+        values = run_deck(self.folder, name, decision_deck(self.corner, entries, self.waves, wait, phase_s, extra,
+                                                           self.offset_v), outputs)
         self.check_devices(values)
         first_edge, start = decision_start(phase_s)
         read_s = read_time(first_edge, wait)
@@ -829,11 +1094,88 @@ class Bench:
                             if not table.has(code, swap, previous)}, key=lambda entry: (entry.code, entry.swap))
             if not stale:
                 self.table = table
+                self.table_path = path
                 return result
             self.simulate_codes({entry.previous for entry in stale})
             self.decide(table, stale + [entry for entry in self.plan_entries(table, self.waves)
                                         if entry not in stale], phase_s)
         raise CorrectorBenchError(f"the logic still read unfilled entries after {ROUND_LIMIT} rounds")
+
+    def replay_check(self, result, phase_s):
+        """Decisions of the tree, detector and comparator in one transient against the replayed ones."""
+        start, entries = check_entries(result["dcc_code"])
+        self.simulate_codes({start} | {entry.code for entry in entries})
+        text, reads = check_deck(self.corner, start, entries, self.waves, self.loop["wait"].cycles, phase_s,
+                                 self.duty_pct, self.offset_v)
+        self.check_devices(run_deck(self.folder, "check", text, ["check.txt"]))
+        data = read_wrdata(self.folder / "check.txt")
+        if data["time"][-1] < reads[-1]:
+            raise MeasureError(f"the check transient ended at {data['time'][-1]:.4e} s, before its last read")
+        transistor = [decision(data["time"], data["v(q)"], read_s, self.corner["vdd"]) for read_s in reads]
+
+        # Replayed decisions come from the calibration's table where it holds
+        # them; an entry after another code or with a swap change is simulated.
+        replayed, missing = {}, []
+        for entry in entries:
+            held = self.table.decided.get((entry.code, entry.swap), {})
+            if entry.previous in held and not entry.swap_change:
+                replayed[entry] = held[entry.previous]
+            else:
+                missing.append(entry)
+        if missing:
+            table = Table(CODES)
+            self.decide(table, missing, phase_s)
+            replayed.update({entry: table.decided[(entry.code, entry.swap)][entry.previous] for entry in missing})
+
+        lines = ["code swap previous swap_change transistor replayed"]
+        lines += [f"{entry.code} {entry.swap} {entry.previous} {int(entry.swap_change)} {value} {replayed[entry]}"
+                  for entry, value in zip(entries, transistor)]
+        (self.folder / "check_decisions.txt").write_text("\n".join(lines) + "\n")
+        return {"replay_differ": sum(value != replayed[entry] for entry, value in zip(entries, transistor)),
+                "replay_decisions": len(entries),
+                "replay_simulated": len(missing)}
+
+    def track(self, result, phase_s):
+        """The tree and detector at the other temperature end, and the logic tracking on their decisions."""
+        other = other_temperature(self.corner["temp"])
+        folder = self.folder / "tracked"
+        folder.mkdir(exist_ok=True)
+        corner = {**self.corner, "temp": other, "option_temp": other, "folder": folder}
+        tracked = Bench(corner, self.duty_pct, self.loop, self.offset_v, fit=False)
+        slope = duty_slope(self.duties())
+        dead_band = abs(self.offset_v) / (slope * detector_gain(self.waves[0], self.waves[CODES - 1]))
+        bound = tracking_bound_us(self.loop["track_cycles"], self.loop["rest_periods"])
+        held = HELD_WAITS * self.loop["wait"].cycles
+        table = Table(CODES)
+        path = self.folder / "table_tracked.mem"
+        code = result["dcc_code"]
+        for _ in range(ROUND_LIMIT):
+            tracked.simulate_codes({code})
+            tracked.estimate = tracked_estimate(tracked.duties(), slope)
+            plan = [item for item in walk_codes(code, tracked.estimate, dead_band) if not table.has(item, 0)]
+            if plan:
+                tracked.simulate_codes(plan)
+                tracked.decide(table, [entry for item in plan for entry in tracking_entries(item)], phase_s)
+            path.write_text(table.text(corner["corner"], other, self.duty_pct))
+            found = run_logic(self.folder, self.table_path, track_path=path, track_us=bound)
+            if "missing" in found:
+                raise CorrectorBenchError(f"the tracking run read unfilled calibration entry {found['missing']}")
+            if "missing_track" in found:
+                code, _, cycles = found["missing_track"]
+                if cycles < held:
+                    raise CorrectorBenchError(f"tracking read code {code} {cycles} cycles after it changed, "
+                                              f"under the {held} its settled entry needs")
+                continue
+            same = {name: found[name] for name in LOGIC_NAMES} == {name: result[name] for name in LOGIC_NAMES}
+            if not same:
+                raise CorrectorBenchError("the logic calibrated differently in its tracking run")
+            short = [read for read in found["track_reads"] if read[2] < held]
+            if short:
+                raise CorrectorBenchError(f"tracking read {short[0][:2]} {short[0][2]} cycles after a change, "
+                                          f"under the {held} its settled entry needs")
+            tracked.table = table
+            return tracked, found
+        raise CorrectorBenchError(f"tracking still read unfilled entries after {ROUND_LIMIT} rounds")
 
 
 def measure():
@@ -842,15 +1184,38 @@ def measure():
     loop = design()
     duty_pct = input_duty()
     phases = phase_count()
+    offset = offset_switch()
     bench = Bench(corner, duty_pct, loop)
     bench.simulate_codes({0, CODES - 1, CODES // 2, loop["fallback"]} | planned_codes(bench.estimate))
+
+    offset_figures = {}
+    if offset:
+        low, high = offset_span(bench.estimate, loop["separation"])
+        bench.simulate_codes({low, high})
+        bench.offset_v = limit_offset_v(loop["separation"], bench.waves[low], bench.waves[high],
+                                        detector_gain(bench.waves[0], bench.waves[CODES - 1]))
+        offset_figures = {"offset_span_low": low,
+                          "offset_span_high": high,
+                          "offset_step_pct": round((bench.waves[high].duty_pct - bench.waves[low].duty_pct)
+                                                   / loop["separation"], 4)}
 
     results = []
     for index in range(phases):
         result = bench.calibrate(index * PERIOD_S / phases, detector=index == 0)
         bench.simulate_codes({result["dcc_code"]})
         results.append((result, bench.waves[result["dcc_code"]].duty_pct - 50.0))
+
+        # replay check and tracking on the first phase's calibration
+        if index == 0:
+            mark = cpu_seconds()
+            replay = bench.replay_check(result, 0.0)
+            replay["replay_cpu_seconds"] = round(cpu_seconds() - mark, 1)
+            mark = cpu_seconds()
+            tracked, tracking = bench.track(result, 0.0)
+            track_cpu = round(cpu_seconds() - mark, 1)
     result, residual = results[0]
+    code_tracked = tracking["dcc_code_tracked"]
+    residual_tracked = tracked.waves[code_tracked].duty_pct - 50.0
 
     figures = {"source": SOURCE,
                "temp_c": corner["temp"],
@@ -863,6 +1228,19 @@ def measure():
                "trip_swapped": result["trip_swapped"],
                "decisions_read": len(result["reads"]),
                **bench.detector,
+               "comparator_offset_mv": round(bench.offset_v * 1e3, 3),
+               **offset_figures,
+               **replay,
+               "temp_tracked_c": tracked.corner["temp"],
+               "dcc_code_tracked": code_tracked,
+               "duty_tracked_residual_pct": round(residual_tracked, 4),
+               "duty_tracked_error_pct": round(abs(residual_tracked), 4),
+               "track_steps": tracking["track_steps"],
+               "track_us": tracking["track_us"],
+               "track_decisions_read": len(tracking["track_reads"]),
+               "tracked_tree_codes": len(tracked.waves),
+               "tracked_decisions": sum(len(found) for found in tracked.table.decided.values()),
+               "track_cpu_seconds": track_cpu,
                "tree_codes": len(bench.waves),
                "tree_runs": bench.tree_runs,
                "decision_runs": bench.decision_runs}
@@ -879,4 +1257,4 @@ def measure():
 
 if __name__ == "__main__":
     sys.exit(report("corrector", measure, (CorrectorBenchError, MeasureError, shared.WaitError, OSError, ValueError,
-                                           subprocess.SubprocessError)))
+                                           TerminationBenchError, subprocess.SubprocessError)))

@@ -15,6 +15,7 @@ module corrector_tb #(
     localparam int  TERM_MID    = 16;
     localparam int  POLL_LIMIT  = 8000;
     localparam int  DUTY_CODES  = 1 << CODE_BITS;
+    localparam int  QUIET       = 3;        // tracking periods past the rest before a still code ends a run
 
     localparam logic [2:0] CTRL   = 3'd0;
     localparam logic [2:0] STATUS = 3'd1;
@@ -58,12 +59,28 @@ module corrector_tb #(
 
     // The detector settles from the code held before, so each read names it,
     // and the bench checks that its decision was simulated from that code.
+    // A tracking read names how long its code has been held instead, because
+    // its entry is simulated from that code already settled.
     logic [CODE_BITS-1:0] held_code;
     logic [CODE_BITS-1:0] prior_code;
+    int                   held_cycles = 0;
     int                   reads = 0;
+    int                   track_reads = 0;
+    int                   track_steps = 0;
+    bit                   tracking_table = 1'b0;
+    bit                   stepped_down = 1'b0;
+    bit                   returned = 1'b0;
 
     always @(posedge clock) begin
-        if (dut.duty_loop.search.sampling) begin
+        if (dut.duty_loop.search.sampling && dut.duty_loop.search.tracking) begin
+            if (!tracking_table)
+                $fatal(1, "corrector_tb: tracking read at code %0d before the tracking table was loaded", dcc_code);
+            if (decisions.entry(int'(dcc_code), duty_swap) == decisions.UNFILLED)
+                $fatal(1, "corrector_tb: unfilled tracking entry at code %0d, swap %0d, held %0d cycles",
+                       dcc_code, duty_swap, held_cycles);
+            $display("track = %0d %0d %0d", dcc_code, duty_swap, held_cycles);
+            track_reads++;
+        end else if (dut.duty_loop.search.sampling) begin
             if (decisions.entry(int'(dcc_code), duty_swap) == decisions.UNFILLED)
                 $fatal(1, "corrector_tb: unfilled entry at code %0d, swap %0d, after code %0d",
                        dcc_code, duty_swap, prior_code);
@@ -71,8 +88,16 @@ module corrector_tb #(
             reads++;
         end
         if (dcc_code !== held_code) begin
-            prior_code <= held_code;
-            held_code  <= dcc_code;
+            prior_code  <= held_code;
+            held_code   <= dcc_code;
+            held_cycles <= 1;
+            if (tracking_table) begin
+                track_steps++;
+                returned     <= returned || (stepped_down && dcc_code > held_code);
+                stepped_down <= stepped_down || dcc_code < held_code;
+            end
+        end else begin
+            held_cycles <= held_cycles + 1;
         end
     end
 
@@ -88,12 +113,18 @@ module corrector_tb #(
 
     initial begin
         string       table_file;
+        string       track_file;
+        int          track_us;
+        bit          track;
         logic [31:0] status;
         logic [31:0] code;
         bit          reached;
 
         if (!$value$plusargs("table=%s", table_file))
             $fatal(1, "corrector_tb: +table= is missing");
+        track = $value$plusargs("track=%s", track_file);
+        if (track && !($value$plusargs("track_us=%d", track_us) && track_us > 0))
+            $fatal(1, "corrector_tb: +track= needs a positive +track_us=");
         decisions.load(table_file, 1'b1);
 
         repeat (2) @(posedge clock);
@@ -108,6 +139,13 @@ module corrector_tb #(
         end
         if (!reached)
             $fatal(1, "corrector_tb: the sequencer never reached DATA");
+
+        // The tracking table is loaded as soon as DATA is seen, a period
+        // before the first tracking decision.
+        if (track) begin
+            decisions.load(track_file, 1'b1);
+            tracking_table = 1'b1;
+        end
         if (status[4] || status[6])
             $fatal(1, "corrector_tb: the termination loop failed on its model comparator");
 
@@ -119,6 +157,32 @@ module corrector_tb #(
         $display("trip_straight = %0d", dut.duty_loop.search.trip_straight);
         $display("trip_swapped = %0d", dut.duty_loop.search.trip_swapped);
         $display("reads = %0d", reads);
+
+        // Tracking in data mode at the other temperature. A step up after a
+        // step down starts the loop's probe of the code below, which repeats
+        // from then on, and a code held past the rest can no longer move, so
+        // either ends the run early.
+        if (track) begin
+            int tracked_us;
+            int still_cycles;
+            bit settled;
+            still_cycles = (dut.duty_loop.REST_PERIODS + QUIET) * dut.duty_loop.TRACK_CYCLES;
+            settled = 1'b0;
+            for (tracked_us = 0; tracked_us < track_us && !settled; tracked_us++) begin
+                #(1000.0);
+                settled = returned || held_cycles >= still_cycles;
+            end
+            if (!settled)
+                $fatal(1, "corrector_tb: tracking still moved after %0d us", track_us);
+            read_register(STATUS, status);
+            read_register(DCC, code);
+            if (status[2:0] != DATA)
+                $fatal(1, "corrector_tb: the sequencer left DATA while tracking");
+            $display("dcc_code_tracked = %0d", code[CODE_BITS-1:0]);
+            $display("track_steps = %0d", track_steps);
+            $display("track_reads = %0d", track_reads);
+            $display("track_us = %0d", tracked_us);
+        end
 
         $display("corrector_tb: DONE");
         $finish(0);
