@@ -334,3 +334,223 @@ def test_logic_rejects_a_garbled_table(tmp_path, icarus):
     path.write_text("\n".join(text[:40]) + "\n")
     with pytest.raises(bench.CorrectorBenchError):
         bench.run_logic(tmp_path, path)
+
+
+# ------------------------------------------------------------------------------
+# Offset point at the separation limit
+# ------------------------------------------------------------------------------
+
+def wave_at(code, duty, swing=0.4):
+    """A wave whose mean difference follows the duty as a clock of the given swing per side would."""
+    grid = np.zeros(round(PERIOD / bench.SAMPLE_S) + 1)
+    difference = swing * 2 * (duty - 50) / 100
+    return bench.Wave(code, duty, grid + VDD - 0.4 + difference / 2, grid + VDD - 0.4 - difference / 2)
+
+
+def test_design_reads_the_tracking_parameters(tmp_path):
+    rtl = copy_rtl(tmp_path)
+    set_parameter(rtl / "dcc_loop.sv", "SEPARATION_LIMIT", "31")
+    set_parameter(rtl / "dcc_loop.sv", "REST_PERIODS", "16")
+    loop = bench.design(rtl)
+    assert (loop["separation"], loop["rest_periods"], loop["track_cycles"]) == (31, 16, 250)
+
+
+def test_offset_switch(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_COMPARATOR_OFFSET", raising=False)
+    assert bench.offset_switch() is False
+    monkeypatch.setenv("SIGNOFF_COMPARATOR_OFFSET", "1.0")
+    assert bench.offset_switch() is True
+    for text in ("0.5", "yes", "2"):
+        monkeypatch.setenv("SIGNOFF_COMPARATOR_OFFSET", text)
+        with pytest.raises(bench.CorrectorBenchError):
+            bench.offset_switch()
+
+
+def test_offset_at_the_limit_known_answer():
+    low, high = wave_at(73, 46.0), wave_at(120, 54.0)
+    gain = bench.detector_gain(low, high)
+    assert gain == pytest.approx(8e-3, rel=1e-9)
+    # 8 % of duty over the span at 8 mV per 1 %, half of it either side
+    assert bench.limit_offset_v(47, low, high, gain) == pytest.approx(32e-3, rel=1e-9)
+    with pytest.raises(bench.CorrectorBenchError):
+        bench.limit_offset_v(46, low, high, gain)
+    with pytest.raises(MeasureError):
+        bench.limit_offset_v(47, wave_at(73, 54.0), wave_at(120, 46.0), gain)
+
+
+def test_offset_span_centred_and_inside_the_range():
+    assert bench.offset_span(96.4, 47) == (73, 120)
+    assert bench.offset_span(10.0, 47) == (0, 47)
+    assert bench.offset_span(250.0, 47) == (CODES - 48, CODES - 1)
+
+
+def test_offset_source_only_when_set():
+    corner = {"header": bench.ROOT / "h.spice", "netlist": bench.ROOT / "n.spice", "vdd": VDD}
+    plain = bench.common_lines(corner, ())
+    assert "xcomparator detn detp swap cmpck q vdd 0 comparator" in plain
+    assert not any(line.startswith("voffset") for line in plain)
+    offset = bench.common_lines(corner, (), 0.026)
+    assert "voffset cmpp detn dc 2.600000e-02" in offset
+    assert "xcomparator cmpp detp swap cmpck q vdd 0 comparator" in offset
+
+
+# ------------------------------------------------------------------------------
+# Replay check
+# ------------------------------------------------------------------------------
+
+def test_check_entries_walk_up_and_back_with_one_swap_change():
+    start, entries = bench.check_entries(96)
+    assert start == 96
+    assert [(entry.code, entry.swap, entry.previous) for entry in entries] == [
+        (95, 0, 96), (96, 0, 95), (97, 0, 96), (97, 1, 97), (96, 1, 97), (95, 1, 96)]
+    assert [entry.swap_change for entry in entries] == [False, False, False, True, False, False]
+    _, top = bench.check_entries(CODES - 1)
+    assert [(entry.code, entry.swap) for entry in top] == [(CODES - 2, 0), (CODES - 1, 0), (CODES - 1, 1),
+                                                         (CODES - 2, 1)]
+
+
+@pytest.mark.parametrize("phase", [0.0, PERIOD / 8 * 3])
+def test_check_times_hold_each_code_for_the_wait(phase):
+    first_edge, changes, reads = bench.check_times(6, 38, phase)
+    hold = 38 * bench.LOGIC_PERIOD_S
+    assert changes[0] >= bench.START_SETTLE_S
+    # every change on a 2 GHz source rising crossing, launched after a logic edge
+    for change in changes:
+        assert np.mod(change - bench.FIRST_RISE_S + 1e-13, PERIOD) == pytest.approx(1e-13, abs=1e-15)
+        assert np.mod(change - bench.CHANGE_S + phase - first_edge + 1e-13, bench.LOGIC_PERIOD_S) == \
+            pytest.approx(1e-13, abs=1e-15)
+    assert np.diff(changes) == pytest.approx([hold] * 5)
+    # the same read as a replayed entry, counted from its own change
+    replayed_edge, replayed_start = bench.decision_start(phase)
+    replayed_read = bench.read_time(replayed_edge, 38) - replayed_start
+    assert [read - change for read, change in zip(reads, changes)] == pytest.approx([replayed_read] * 6)
+    assert all(read < after for read, after in zip(reads, changes[1:]))
+
+
+def test_stepped_source():
+    line = bench.stepped_source("vcode0 a 0", [0.0, 1.8, 1.8, 0.0], [0.0, 1e-9, 2e-9, 3e-9], 1e-10)
+    assert line == ("vcode0 a 0 PWL(0 0.0000 1.000000e-09 0.0000 1.100000e-09 1.8000 "
+                    "3.000000e-09 1.8000 3.100000e-09 0.0000)")
+    assert bench.stepped_source("v b 0", [1.0, 1.0], [0.0, 1e-9]) == "v b 0 PWL(0 1.0000)"
+
+
+def test_swap_steps_only_in_decks_that_need_them():
+    corner = {"header": bench.ROOT / "h.spice", "netlist": bench.ROOT / "n.spice", "vdd": VDD, "option_temp": -40}
+    waves = {code: wave_at(code, 50 + 0.2 * (code - 96)) for code in (95, 96)}
+    plain = bench.decision_deck({key: corner[key] for key in ("header", "netlist", "vdd")}, [bench.Entry(96, 1, 95)],
+                                waves, 38, 0.0)
+    assert "vswap swap 0 0" in plain and "bswap" not in plain
+    tracking = bench.decision_deck(corner, bench.tracking_entries(96), waves, 38, 0.0)
+    assert "vswap swap 0 0" not in tracking
+    assert "option temp = -40" in tracking
+    lines = tracking.splitlines()
+    assert lines.index("alter vswap_to dc = 1.8000") > lines.index("alter vswap_from dc = 0.0000")
+    assert "bswap swap 0 v = v(swap_from) + v(gate) * (v(swap_to) - v(swap_from))" in lines
+
+
+# ------------------------------------------------------------------------------
+# Tracking plan
+# ------------------------------------------------------------------------------
+
+def test_other_temperature_ends():
+    assert bench.other_temperature(105.0) == -40
+    assert bench.other_temperature(-40.0) == 105
+    assert bench.other_temperature(27.0) == 105
+
+
+def test_duty_slope_and_tracked_estimate():
+    line = {code: 50.0 + 0.173 * (code - 90.4) for code in (0, 64, 96, 128, 255)}
+    slope = bench.duty_slope(line)
+    assert slope == pytest.approx(0.173)
+    assert bench.tracked_estimate({97: line[96] + 0.173}, slope) == pytest.approx(90.4)
+    assert bench.tracked_estimate({97: 80.0, 90: 50.1, 200: 50.2}, 0.2) == pytest.approx(89.5)
+    with pytest.raises(MeasureError):
+        bench.duty_slope({5: 50.0})
+    with pytest.raises(MeasureError):
+        bench.tracked_estimate({}, 0.2)
+
+
+def test_walk_codes_down_up_and_in_the_dead_band():
+    assert bench.walk_codes(97, 89.6) == [97, 96, 95, 94, 93, 92, 91, 90]
+    assert bench.walk_codes(90, 96.4) == [90, 91, 92, 93, 94, 95, 96]
+    assert bench.walk_codes(97, 96.6) == [97]
+    assert bench.walk_codes(97, 89.6, dead_band=23.5) == [97]
+    assert bench.walk_codes(97, 80.0, dead_band=10.0) == [97, 96, 95, 94, 93, 92, 91]
+    assert bench.walk_codes(3, 0.0) == [3, 2, 1]
+    assert bench.walk_codes(CODES - 2, CODES - 1 + 5.0) == [CODES - 2, CODES - 1]
+
+
+def test_tracking_entries_and_bound():
+    assert bench.tracking_entries(93) == [bench.Entry(93, 0, 93), bench.Entry(93, 1, 93, True)]
+    # 255 steps of two periods, the rest and three quiet periods, a microsecond each
+    assert bench.tracking_bound_us(250, 32) == 2 * 255 + 32 + 3
+    assert bench.tracking_bound_us(125, 32) == int(np.ceil((2 * 255 + 35) / 2))
+
+
+TRACKED = GOOD[:-1] + ["track = 97 0 338", "track = 97 1 379", "dcc_code_tracked = 90", "track_steps = 9",
+                       "track_reads = 2", "track_us = 49", "corrector_tb: DONE"]
+
+
+def test_parse_logic_with_tracking():
+    found = bench.parse_logic(TRACKED, tracking=True)
+    assert (found["dcc_code"], found["dcc_code_tracked"], found["track_us"]) == (70, 90, 49)
+    assert found["track_reads"] == [(97, 0, 338), (97, 1, 379)]
+    missing = bench.parse_logic(GOOD[:-1] + ["track = 97 0 338",
+                                             "FATAL: corrector_tb: unfilled tracking entry at code 96, swap 0, "
+                                             "held 458 cycles"], tracking=True)
+    assert missing == {"missing_track": (96, 0, 458)}
+    with pytest.raises(bench.CorrectorBenchError):
+        bench.parse_logic(TRACKED)
+    with pytest.raises(bench.CorrectorBenchError):
+        bench.parse_logic(GOOD, tracking=True)
+
+
+@pytest.mark.parametrize("lines", [[line for line in TRACKED if not line.startswith("track_us")],
+                                   [line.replace("track_reads = 2", "track_reads = 3") for line in TRACKED],
+                                   [line.replace("dcc_code_tracked = 90", f"dcc_code_tracked = {CODES}")
+                                    for line in TRACKED],
+                                   [line.replace("track = 97 1 379", "track = 97 2 379") for line in TRACKED]])
+def test_parse_logic_tracking_garbled_fails(lines):
+    with pytest.raises(bench.CorrectorBenchError):
+        bench.parse_logic(lines, tracking=True)
+
+
+# ------------------------------------------------------------------------------
+# Testbench tracking on tables with a known answer
+# ------------------------------------------------------------------------------
+
+def tracking_table(crossing, offset_codes=0, fill=None):
+    table = bench.Table(CODES)
+    for code in range(CODES) if fill is None else fill:
+        table.add(code, 0, code, int(code < crossing + offset_codes))
+        table.add(code, 1, code, int(code >= crossing - offset_codes))
+    return table
+
+
+def run_tracking(folder, calibration, tracking):
+    table_path, track_path = folder / "table.mem", folder / "tracked.mem"
+    table_path.write_text(calibration.text("tt", 105, 55))
+    track_path.write_text(tracking.text("tt", -40, 55))
+    return bench.run_logic(folder, table_path, track_path=track_path, track_us=bench.tracking_bound_us(250, 32))
+
+
+def test_tracking_walks_down_to_the_crossing(tmp_path, icarus):
+    found = run_tracking(tmp_path, table_with_crossing(CROSSING, 0), tracking_table(CROSSING - 3))
+    assert (found["dcc_code"], found["dcc_code_tracked"]) == (CROSSING, CROSSING - 3)
+    codes = [code for code, _, _ in found["track_reads"]]
+    assert min(codes) == CROSSING - 4 and max(codes) == CROSSING
+    assert min(held for _, _, held in found["track_reads"]) >= 2 * 38
+    assert found["track_us"] < bench.tracking_bound_us(250, 32)
+
+
+def test_tracking_holds_inside_the_dead_band(tmp_path, icarus):
+    found = run_tracking(tmp_path, table_with_crossing(CROSSING, 0), tracking_table(CROSSING - 3, 5))
+    assert (found["dcc_code_tracked"], found["track_steps"]) == (CROSSING, 0)
+    assert {code for code, _, _ in found["track_reads"]} == {CROSSING}
+
+
+def test_tracking_stops_on_an_unfilled_entry(tmp_path, icarus):
+    found = run_tracking(tmp_path, table_with_crossing(CROSSING, 0),
+                         tracking_table(CROSSING - 3, fill=range(CROSSING - 1, CROSSING + 1)))
+    assert found["missing_track"][:2] == (CROSSING - 2, 0)
+    assert found["missing_track"][2] >= 2 * 38
