@@ -91,6 +91,12 @@ Stage  Simulated on transistors               What it gives
                                               its registers and calibrates on the table. The termination loop
                                               answers as a comparator without offset.
 4      none                                   The residual duty error, taken from stage 1 at the found code.
+5      bias_gen, clock_tree with the          The replay check (section 5.1): one transient of the tree, the
+       corrector, tap_retime and its          detector and the comparator together at the found code and one code
+       predrivers, the detector, the          either side, in both swap states, and the replayed decisions that
+       comparator                             it is compared with.
+6      as stages 1 and 2, at the other        The tracking entries that the logic reads in DATA (section 5.2),
+       temperature end                        filled in rounds as in stage 3, and the tracked code's residual.
 =====  =====================================  ==================================================================
 
 The table starts with every entry unfilled. The testbench fails on the first unfilled entry that the logic samples and names it, with the code held before it, and it lists every entry it reads with that earlier code. The bench then simulates that entry, and the entries on the search paths of the trip codes near the crossing estimated from the duties of stage 1, and runs the logic again until it reads no unfilled entry and every entry it read was simulated from the code that the logic held before it. Nothing that the logic reads is assumed. Stage 1 runs again only for a code that it has not simulated yet.
@@ -99,7 +105,7 @@ The only element between two blocks that is not a transistor circuit is the repl
 
 The detector's figures come from the first table of a point: an AC run of stage 2 for the time constants and the load, a run from code 0 to the top code over 48 clock periods (192 ns) for the settling, and a run at the code nearest the crossing with the comparator clock held low for the ripple, which is taken over the four 2 GHz periods before the synchroniser's sampling edge. A point with ``comparator_phases`` set to 8 repeats stages 2 and 3 with the comparator clock moved by one eighth of a 2 GHz period each time and prints the spread of the residual (``phase_shift_pct``).
 
-The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures, the loop's wait (``wait_cycles``, ``wait_ns``), the detector's margin against it and its CPU seconds. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
+The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures, the loop's wait (``wait_cycles``, ``wait_ns``), the detector's margin against it, the figures of stages 5 and 6 and its CPU seconds. Stages 5 and 6 run once a point, on the calibration of the first comparator phase. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
 
 4 Results
 ---------
@@ -184,3 +190,41 @@ Temp (C)  Input  Found code  Residual    Settling     Margin        CPU
 
 The row ``duty_det_settle`` misses at every point, by up to 72.0 ns at 105 C and 45 % input. The residual still meets its 1.5 % row. Against section 4.1, only the point at 105 C and 45 % input moved, from code 161 to 160, with every decision now read 8 ns earlier after its code change. The phase point of the same run (``comparator_phases`` of 8, 50 % input, ss, 105 C) found code 128 at all eight phases, a residual of -0.017 % and a spread of 0, in 370.7 CPU s, so ``duty_phase_shift`` holds at ss too. The tt and ff corners and the mismatch samples were not run with this read.
 
+5 Replay check and tracking over temperature
+--------------------------------------------
+
+5.1 Replay check
+~~~~~~~~~~~~~~~~
+
+Stage 2 drives the detector from an ideal replay of the tree's settled clock, so the replay check runs the tree, the detector and the comparator together on transistors, with no source between the tree and the detector. It is one transient of the stage 1 circuit at the tree's own 5 ps step ceiling, with the comparator on the logic's clock. The transient starts from the operating point at the found code, with the detector's four nodes at the means that stage 1 found at that code, so the detector starts settled. It then takes six decisions in a chain: the straight decisions at the code below the found code, the found code and the code above, and then the swapped decisions in the reverse order, so the swap changes once and alone, at the code above. Every change is launched 0.5 ns after a logic edge on a 2 GHz source rising crossing, as a replayed entry starts, and each code is held for the loop's wait of 38 cycles. Each decision is therefore read 0.2 ns before the synchroniser's sampling edge, as in stage 2, after the code before it was held for a whole wait, which covers the detector's settling (row ``duty_det_settle``).
+
+Each decision is compared with the replayed decision at the same code and swap, taken after the same code. It comes from the calibration's table where the table holds that entry and is simulated in stage 2 otherwise, which includes every entry with the swap change. The bench prints ``replay_differ`` (the decisions that differ) and ``replay_decisions``, and the row ``duty_replay`` holds ``replay_differ`` at 0.
+
+The decisions of the check at ss and 55 % input are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2 --out /work/runs/corrector/runs/ss55``, schematic). Each cell gives the transistor decision and the replayed one, where a 1 asks for a higher code before the swap is taken out.
+
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
+Temp (C)  Found  Below, 0     Found, 0     Above, 0     Above, 1     Found, 1     Below, 1     Differ
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
+-40       90     0 / 1        1 / 1        0 / 0        1 / 1        1 / 0        1 / 0        3
+105       96     1 / 1        0 / 0        0 / 0        1 / 1        0 / 0        0 / 0        0
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
+
+The row misses at -40 C with 3 of 6 decisions. At codes 89 and 90 the comparator's output alternates from one logic edge to the next during the whole wait, in the check and in the replayed entries alike, so the decision that the synchroniser samples depends on the phase of that alternation and not on the clock alone (the design note "Duty decisions that toggle next to the crossing"). The detector difference over the 2 GHz period before the sampling edge was +0.008 mV at code 89, +1.23 mV at code 90 and +2.52 mV at code 91. At 105 C the six decisions agreed.
+
+5.2 Tracking over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the calibration at the point's temperature, stage 6 simulates the tree and the detector at the other end of the temperature range (-40 C for 105 C, 105 C for -40 C and 27 C) and lets the logic track in DATA on their decisions. A tracking period reads a straight decision at a code held for at least a period, and then a swapped decision after the swap alone has changed, so each tracking entry is replayed from its own code already settled, with the swap stepping from 0 to 1 at the change for the swapped one. ``corrector_tb`` loads this table (``+track=``) as soon as the sequencer reaches DATA, lists every tracking read with the cycles for which its code had been held, and stops on an unfilled tracking entry as it does in calibration. The bench checks that every tracking read came at least two waits after its code changed. It fills the entries in rounds, planning ahead only the codes that the walk from the calibrated code towards the crossing estimated at the other temperature must pass.
+
+The testbench tracks for up to 545 us, which covers the whole code range at two periods a step after the rest, and stops earlier once the code can no longer move. That is the case when the code has stood for the rest and three periods more, or when a step up follows a step down, after which the loop only repeats its visit to the code below every 35 us or so (DR-36). The tracked code is the one held at that point, and its residual is taken from the tree at the other temperature.
+
+The results at ss and 55 % input are given in the table below (the same run as section 5.1, schematic). The bench prints them as ``temp_tracked_c``, ``dcc_code_tracked``, ``duty_tracked_residual_pct`` and ``duty_tracked_error_pct``, and the row ``duty_tracked_error`` holds the last at 1.5 % or less.
+
+=============  ==========  =============  ============  ============  =====  ========  ==============
+Calibrated at  Found code  Tracked to     Tracked code  Residual      Steps  Time      Entries
+=============  ==========  =============  ============  ============  =====  ========  ==============
+-40 C          90          105 C          96            +0.3317 %     6      48 us     7 codes, 14
+105 C          96          -40 C          90            +0.0130 %     6      78 us     7 codes, 14
+=============  ==========  =============  ============  ============  =====  ========  ==============
+
+Both points reach the code that a calibration at the other temperature finds (section 5.1), so tracking removes the drift of DR-26 here. Each walk held 7 codes at the other temperature and read 94 and 154 tracking decisions, from 14 simulated entries.
