@@ -285,7 +285,11 @@ def common_lines(corner, includes, offset_v=0.0):
     and detector get the same devices in every deck of a run.
     """
     if offset_v:
-        comparator = [f"voffset cmpp detn dc {offset_v:.6e}",
+        # The comparator swaps its inputs ahead of its pair, so a fixed source
+        # on an input pin would be swapped with the signal and act as a
+        # detector offset. The source turns over with the swap, which leaves a
+        # fixed offset at the pair, as the comparator's own offset is.
+        comparator = [f"boffset cmpp detn v = {offset_v:.6e} * (1 - 2 * v(swap) / {corner['vdd']})",
                       "xcomparator cmpp detp swap cmpck q vdd 0 comparator"]
     else:
         comparator = ["xcomparator detn detp swap cmpck q vdd 0 comparator"]
@@ -1113,8 +1117,8 @@ class Bench:
             raise MeasureError(f"the check transient ended at {data['time'][-1]:.4e} s, before its last read")
         transistor = [decision(data["time"], data["v(q)"], read_s, self.corner["vdd"]) for read_s in reads]
 
-        # Replayed decisions come from the calibration's table where it holds
-        # them; an entry after another code or with a swap change is simulated.
+        # A replayed decision that the calibration's table lacks, and every
+        # one with a swap change, is simulated here.
         replayed, missing = {}, []
         for entry in entries:
             held = self.table.decided.get((entry.code, entry.swap), {})

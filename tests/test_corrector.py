@@ -390,7 +390,7 @@ def test_offset_source_only_when_set():
     assert "xcomparator detn detp swap cmpck q vdd 0 comparator" in plain
     assert not any(line.startswith("voffset") for line in plain)
     offset = bench.common_lines(corner, (), 0.026)
-    assert "voffset cmpp detn dc 2.600000e-02" in offset
+    assert f"boffset cmpp detn v = 2.600000e-02 * (1 - 2 * v(swap) / {VDD})" in offset
     assert "xcomparator cmpp detp swap cmpck q vdd 0 comparator" in offset
 
 
