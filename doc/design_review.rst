@@ -148,8 +148,8 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-24
      - The corrector bench drives the detector from ideal sources fitted to the clock tree's settled output, which step at each code change, and no run checks that replay against the real tree at ss or ff.
      - moderate
-     - None yet. The next work on the corrector is to add, at every corner, one transient of the tree, the detector and the comparator on transistors at the found code and one code either side.
-     - A replay-check row of the ``corrector`` bench that counts the decisions that differ from the replayed table, at most 0 (still to be added).
+     - Check built, row missed. The corrector bench runs one transient of the tree, the detector and the comparator on transistors at the found code and one code either side in both swap states, each decision after the code before it held for the loop's wait, and counts the decisions that differ from the replayed ones. At ss and 55 % input 3 of 6 differ at -40 C and none at 105 C, because next to the crossing the comparator's answer alternates from one edge to the next (the document on duty-cycle calibration, section 5.1).
+     - Row ``duty_replay`` of the ``corrector`` bench, at most 0 decisions that differ.
    * - DR-25
      - Row ``duty_det_settle`` holds the detector's settling (72.5 to 123.5 ns) against a fixed 59.5 ns, so raising the loop's settle count, as its pending reason proposes, would not change the row, and the loop as built decides before the detector has settled.
      - moderate
@@ -158,8 +158,8 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-26
      - A duty calibration holds only at the temperature where it ran. At ss and 55 % input the loop finds code 97 at 105 C and 90 at -40 C, so a hot calibration leaves +1.22 % cold, and about 1.56 % with the worst mismatch sample, over the 1.5 % row.
      - moderate
-     - Partly fixed. The duty loop tracks in data mode as the termination loop does, one decision pair a microsecond and a step only when two periods agree. The corrector's temperature case on transistors is not built yet, and the model's dead band leaves the code in place over the whole drift (DR-35).
-     - ``logic`` bench tracking cases (row ``logic_failures``), and a ``corrector`` row of the residual at one temperature end after calibrating at the other and tracking, at most 1.5 % at every corner (still to be added).
+     - Fixed at ss and 55 % input. The duty loop tracks in data mode as the termination loop does, one decision pair a microsecond and a step only when two periods agree. The corrector bench calibrates at one temperature end and lets the logic track on the decisions of the tree and detector at the other, and at ss and 55 % input it reaches code 96 at 105 C (+0.3317 %) from -40 C and code 90 at -40 C (+0.0130 %) from 105 C (the document on duty-cycle calibration, section 5.2). The tt and ff corners are not run yet.
+     - ``logic`` bench tracking cases (row ``logic_failures``), and row ``duty_tracked_error`` of the ``corrector`` bench, at most 1.5 % at every corner.
    * - DR-27
      - An instance scaled by m draws the mismatch of one device, so bit 7 of the corrector (m=128) gets 3.4 mV of threshold sigma where 0.3 mV is due. The error is pessimistic, but the corrector's carry step, the comparator's sigma and the separation limits rest on it.
      - minor
@@ -204,7 +204,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - A tracking step moves only when the error exceeds the comparator offset, and the separation limits accept larger offsets than the rows can bear. The corrector accepts trip codes 47 apart, an offset of up to about 26 mV, while the case of DR-26 leaves 1.56 % from any offset of 9.6 mV or more.
      - moderate
      - Partly fixed. On the model both rows hold at the largest accepted offset, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %, and a three-sigma comparator calibrates without a flag. With the transistor sample of the largest mismatch residual (+0.34 %) the duty would reach about 1.59 %. No separation limit that accepts three sigma closes that, so it needs a detector gain of about 34 mV per 1 % of duty with a 10-code limit, or a comparator trimmed to about 1.2 mV of offset sigma, which belongs to the next work on the corrector (the logic document, section 4.4).
-     - ``logic`` bench cases ``track_term_plus``, ``track_term_minus``, ``track_duty_plus`` and ``track_duty_minus`` (row ``logic_failures``), and the corrector's temperature case on transistors (still to be added).
+     - ``logic`` bench cases ``track_term_plus``, ``track_term_minus``, ``track_duty_plus`` and ``track_duty_minus`` (row ``logic_failures``), and row ``duty_tracked_error_offset`` of the ``corrector`` bench at ss and 55 % input, calibrated at 105 C and tracked to -40 C, where an offset of 34.93 mV gave trip codes 40 apart and a tracked residual of 1.2156 % without mismatch (the document on duty-cycle calibration, section 5.3).
    * - DR-36
      - Equal trip codes load the first code past the crossing, where both swap states say down, so tracking flips the code every microsecond. The flip is 1.2 ohm for the termination and over 2 % of duty at the corrector's carry in mismatch sample 3.
      - minor

@@ -71,9 +71,9 @@ The corrector bench (``signoff sim signoff/cotbin.toml corrector``) takes the in
 
 The stages are given in the table below.
 
-=====  =====================================  ==================================================================
+=====  =====================================  =========================================================================
 Stage  Simulated on transistors               What it gives
-=====  =====================================  ==================================================================
+=====  =====================================  =========================================================================
 1      bias_gen, clock_tree with the          One transient for each code that the searches will read, each from
        corrector, tap_retime and its          the operating point at that code, in one ngspice process. Each is
        predrivers, the detector on the        measured over one 2 GHz period 2 ns after its start, the duty from
@@ -97,7 +97,7 @@ Stage  Simulated on transistors               What it gives
        comparator                             it is compared with.
 6      as stages 1 and 2, at the other        The tracking entries that the logic reads in DATA (section 5.2),
        temperature end                        filled in rounds as in stage 3, and the tracked code's residual.
-=====  =====================================  ==================================================================
+=====  =====================================  =========================================================================
 
 The table starts with every entry unfilled. The testbench fails on the first unfilled entry that the logic samples and names it, with the code held before it, and it lists every entry it reads with that earlier code. The bench then simulates that entry, and the entries on the search paths of the trip codes near the crossing estimated from the duties of stage 1, and runs the logic again until it reads no unfilled entry and every entry it read was simulated from the code that the logic held before it. Nothing that the logic reads is assumed. Stage 1 runs again only for a code that it has not simulated yet.
 
@@ -220,11 +220,48 @@ The testbench tracks for up to 545 us, which covers the whole code range at two 
 
 The results at ss and 55 % input are given in the table below (the same run as section 5.1, schematic). The bench prints them as ``temp_tracked_c``, ``dcc_code_tracked``, ``duty_tracked_residual_pct`` and ``duty_tracked_error_pct``, and the row ``duty_tracked_error`` holds the last at 1.5 % or less.
 
-=============  ==========  =============  ============  ============  =====  ========  ==============
-Calibrated at  Found code  Tracked to     Tracked code  Residual      Steps  Time      Entries
-=============  ==========  =============  ============  ============  =====  ========  ==============
--40 C          90          105 C          96            +0.3317 %     6      48 us     7 codes, 14
-105 C          96          -40 C          90            +0.0130 %     6      78 us     7 codes, 14
-=============  ==========  =============  ============  ============  =====  ========  ==============
+=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
+Calibrated at  Found code  Tracked to  Tracked code  Residual    Steps  Time    Codes held  Entries
+=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
+-40 C          90          105 C       96            +0.3317 %   6      48 us   7           14
+105 C          96          -40 C       90            +0.0130 %   6      78 us   7           14
+=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
 
-Both points reach the code that a calibration at the other temperature finds (section 5.1), so tracking removes the drift of DR-26 here. Each walk held 7 codes at the other temperature and read 94 and 154 tracking decisions, from 14 simulated entries.
+Both points reach the code that a calibration at the other temperature finds (section 5.1), so tracking removes the drift of DR-26 here. The two walks read 94 and 154 tracking decisions. Each walk ended on a code at which the straight and the swapped decision disagree, so the code then stood still, and the run ended after the rest and three periods more.
+
+5.3 Offset at the separation limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A point with ``comparator_offset`` set to 1 puts on the comparator the largest input offset that the loop's separation limit accepts (DR-35). The bench reads ``SEPARATION_LIMIT`` of ``dcc_loop`` (47 codes), simulates the tree at the two ends of a span of 47 codes centred on its first estimate of the crossing, and takes the offset as half the detector's change over that span, the duty change times the detector gain of section 2.2. The offset is a B source on the comparator's positive input pin whose sign turns over with the swap line, because the comparator swaps its pins ahead of its pair, and a fixed source there would act as an error of the detector (the design note "Offset source swapped with the signal"). It is on in every decision and in the check, and the tree runs without it. The bench prints the offset as ``comparator_offset_mv``, and the row ``duty_tracked_error_offset`` holds the tracked residual of the point at ss, 55 % input, calibrated at 105 C and tracked to -40 C, at 1.5 % or less.
+
+The figures of that point are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 --at temp=105 --at comparator_offset=1 --at comparator_phases=1 -j 1 --out /work/runs/corrector/runs/ss55_offset``, schematic).
+
+================================  ==================================
+Figure                            Value
+================================  ==================================
+Offset span                       codes 68 to 115, 0.2287 % a code
+Offset                            34.93 mV
+Trip codes                        117 and 77, 40 apart, no flag
+Found code, residual at 105 C     97, +0.5493 %
+Tracking at -40 C                 no step in 35 us, 68 decisions read
+Tracked code, residual at -40 C   97, +1.2156 %
+Replay check                      0 of 6 decisions differ
+================================  ==================================
+
+The tracked residual meets the 1.5 % row. The design review expected about 1.56 to 1.59 %, which includes the +0.34 % of the worst mismatch sample, and this point has no mismatch. The dead band of about 20 codes either side of the crossing is far wider than the 7 codes that the crossing moves between 105 C and -40 C, so tracking leaves the calibrated code in place, as the model showed (section 2.5). The trip codes lay 40 codes apart and not 47, because the span was centred on the first estimate, 5 codes below the crossing, where the corrector's duty rises more slowly. The offset at which the trip codes reach 47 codes apart at this point would be about 41 mV, which was not run.
+
+5.4 CPU time
+~~~~~~~~~~~~
+
+The replay check adds most of the cost of a point, because its transient holds six codes for the loop's wait of 152 ns each at the tree's own step ceiling (the design note "Replay check cut off by the bench time-out"). The CPU time of the points at ss and 55 % input before and after the two stages is given in the table below (the baseline is ``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2`` before this change, schematic).
+
+=========================  ==========  ==========  ============  ==========
+Point                      Before      After       Replay check  Tracking
+=========================  ==========  ==========  ============  ==========
+-40 C                      225.3 s     1868.2 s    1558.9 s      84.7 s
+105 C                      220.0 s     1881.8 s    1556.1 s      99.9 s
+105 C, eight phases        1192.1 s    2220.1 s    1187.0 s      80.8 s
+105 C, offset              not run     1375.4 s    1054.9 s      14.1 s
+=========================  ==========  ==========  ============  ==========
+
+The check's CPU time for the same transient length ranged from 1054.9 to 1558.9 s, and the two slowest points ran while the machine was most heavily loaded. The tracking stage costs 14 to 100 s, of which the tree at the other temperature takes about 6 s a code. At about 1 600 s more a point, the 37 corrector points of a sign-off run would add about 16 CPU hours, which the CI time does not allow, so the points at which the check runs are still to be chosen. The eight-phase point at ss and 55 % input spread by 0.2176 % over its phases (codes 96 and 97) before and after this change.

@@ -4,7 +4,7 @@ Replay check cut off by the bench time-out
 1 Failure
 ---------
 
-The first run of the corrector bench with its replay check (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2``, schematic) lost both temperature points. Each was stopped by the sign-off tool's time-out of 30 minutes a run, the 105 C point in the tracking stage after its check transient had taken 26 minutes of wall time, and the -40 C point still inside its check transient.
+The first run of the corrector bench with its replay check (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2``, schematic) lost both temperature points. Each was stopped by the sign-off tool's time-out of 30 minutes a run, the 105 C point while it simulated the replayed decisions after a check transient of 26 minutes of wall time, and the -40 C point still inside its check transient.
 
 2 Cause
 -------
@@ -14,4 +14,4 @@ The check holds each of its six codes for the loop's wait of 38 cycles (152 ns),
 3 Fix
 -----
 
-The corrector bench now has ``minutes = 60`` in the sign-off configuration. The cost of the check stays, and it is given with the figures of the run in section 5 of the duty calibration document.
+The corrector bench now has ``minutes = 60`` in the sign-off configuration. The cost of the check stays, about 1 050 to 1 560 CPU s a point at ss, and it is given in section 5.4 of the duty calibration document.
