@@ -71,9 +71,9 @@ The corrector bench (``signoff sim signoff/cotbin.toml corrector``) takes the in
 
 The stages are given in the table below.
 
-=====  =====================================  ==================================================================
+=====  =====================================  =========================================================================
 Stage  Simulated on transistors               What it gives
-=====  =====================================  ==================================================================
+=====  =====================================  =========================================================================
 1      bias_gen, clock_tree with the          One transient for each code that the searches will read, each from
        corrector, tap_retime and its          the operating point at that code, in one ngspice process. Each is
        predrivers, the detector on the        measured over one 2 GHz period 2 ns after its start, the duty from
@@ -91,7 +91,13 @@ Stage  Simulated on transistors               What it gives
                                               its registers and calibrates on the table. The termination loop
                                               answers as a comparator without offset.
 4      none                                   The residual duty error, taken from stage 1 at the found code.
-=====  =====================================  ==================================================================
+5      bias_gen, clock_tree with the          The replay check (section 5.1): one transient of the tree, the
+       corrector, tap_retime and its          detector and the comparator together at the found code and one code
+       predrivers, the detector, the          either side, in both swap states, and the replayed decisions that
+       comparator                             it is compared with.
+6      as stages 1 and 2, at the other        The tracking entries that the logic reads in DATA (section 5.2),
+       temperature end                        filled in rounds as in stage 3, and the tracked code's residual.
+=====  =====================================  =========================================================================
 
 The table starts with every entry unfilled. The testbench fails on the first unfilled entry that the logic samples and names it, with the code held before it, and it lists every entry it reads with that earlier code. The bench then simulates that entry, and the entries on the search paths of the trip codes near the crossing estimated from the duties of stage 1, and runs the logic again until it reads no unfilled entry and every entry it read was simulated from the code that the logic held before it. Nothing that the logic reads is assumed. Stage 1 runs again only for a code that it has not simulated yet.
 
@@ -99,7 +105,7 @@ The only element between two blocks that is not a transistor circuit is the repl
 
 The detector's figures come from the first table of a point: an AC run of stage 2 for the time constants and the load, a run from code 0 to the top code over 48 clock periods (192 ns) for the settling, and a run at the code nearest the crossing with the comparator clock held low for the ripple, which is taken over the four 2 GHz periods before the synchroniser's sampling edge. A point with ``comparator_phases`` set to 8 repeats stages 2 and 3 with the comparator clock moved by one eighth of a 2 GHz period each time and prints the spread of the residual (``phase_shift_pct``).
 
-The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures, the loop's wait (``wait_cycles``, ``wait_ns``), the detector's margin against it and its CPU seconds. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
+The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures, the loop's wait (``wait_cycles``, ``wait_ns``), the detector's margin against it, the figures of stages 5 and 6 and its CPU seconds. Stages 5 and 6 run once a point, on the calibration of the first comparator phase. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
 
 4 Results
 ---------
@@ -184,3 +190,78 @@ Temp (C)  Input  Found code  Residual    Settling     Margin        CPU
 
 The row ``duty_det_settle`` misses at every point, by up to 72.0 ns at 105 C and 45 % input. The residual still meets its 1.5 % row. Against section 4.1, only the point at 105 C and 45 % input moved, from code 161 to 160, with every decision now read 8 ns earlier after its code change. The phase point of the same run (``comparator_phases`` of 8, 50 % input, ss, 105 C) found code 128 at all eight phases, a residual of -0.017 % and a spread of 0, in 370.7 CPU s, so ``duty_phase_shift`` holds at ss too. The tt and ff corners and the mismatch samples were not run with this read.
 
+5 Replay check and tracking over temperature
+--------------------------------------------
+
+5.1 Replay check
+~~~~~~~~~~~~~~~~
+
+Stage 2 drives the detector from an ideal replay of the tree's settled clock, so the replay check runs the tree, the detector and the comparator together on transistors, with no source between the tree and the detector. It is one transient of the stage 1 circuit at the tree's own 5 ps step ceiling, with the comparator on the logic's clock. The transient starts from the operating point at the found code, with the detector's four nodes at the means that stage 1 found at that code, so the detector starts settled. It then takes six decisions in a chain: the straight decisions at the code below the found code, the found code and the code above, and then the swapped decisions in the reverse order, so the swap changes once and alone, at the code above. Every change is launched 0.5 ns after a logic edge on a 2 GHz source rising crossing, as a replayed entry starts, and each code is held for the loop's wait of 38 cycles. Each decision is therefore read 0.2 ns before the synchroniser's sampling edge, as in stage 2, after the code before it was held for a whole wait, which covers the detector's settling (row ``duty_det_settle``).
+
+Each decision is compared with the replayed decision at the same code and swap, taken after the same code. It comes from the calibration's table where the table holds that entry and is simulated in stage 2 otherwise, which includes every entry with the swap change. The bench prints ``replay_differ`` (the decisions that differ) and ``replay_decisions``, and the row ``duty_replay`` holds ``replay_differ`` at 0.
+
+The decisions of the check at ss and 55 % input are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2 --out /work/runs/corrector/runs/ss55``, schematic). Each cell gives the transistor decision and the replayed one, where a 1 asks for a higher code before the swap is taken out.
+
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
+Temp (C)  Found  Below, 0     Found, 0     Above, 0     Above, 1     Found, 1     Below, 1     Differ
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
+-40       90     0 / 1        1 / 1        0 / 0        1 / 1        1 / 0        1 / 0        3
+105       96     1 / 1        0 / 0        0 / 0        1 / 1        0 / 0        0 / 0        0
+========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
+
+The row misses at -40 C with 3 of 6 decisions. At codes 89 and 90 the comparator's output alternates from one logic edge to the next during the whole wait, in the check and in the replayed entries alike, so the decision that the synchroniser samples depends on the phase of that alternation and not on the clock alone (the design note "Duty decisions that toggle next to the crossing"). The detector difference over the 2 GHz period before the sampling edge was +0.008 mV at code 89, +1.23 mV at code 90 and +2.52 mV at code 91. At 105 C the six decisions agreed.
+
+5.2 Tracking over temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the calibration at the point's temperature, stage 6 simulates the tree and the detector at the other end of the temperature range (-40 C for 105 C, 105 C for -40 C and 27 C) and lets the logic track in DATA on their decisions. A tracking period reads a straight decision at a code held for at least a period, and then a swapped decision after the swap alone has changed, so each tracking entry is replayed from its own code already settled, with the swap stepping from 0 to 1 at the change for the swapped one. ``corrector_tb`` loads this table (``+track=``) as soon as the sequencer reaches DATA, lists every tracking read with the cycles for which its code had been held, and stops on an unfilled tracking entry as it does in calibration. The bench checks that every tracking read came at least two waits after its code changed. It fills the entries in rounds, planning ahead only the codes that the walk from the calibrated code towards the crossing estimated at the other temperature must pass.
+
+The testbench tracks for up to 545 us, which covers the whole code range at two periods a step after the rest, and stops earlier once the code can no longer move. That is the case when the code has stood for the rest and three periods more, or when a step up follows a step down, after which the loop only repeats its visit to the code below every 35 us or so (DR-36). The tracked code is the one held at that point, and its residual is taken from the tree at the other temperature.
+
+The results at ss and 55 % input are given in the table below (the same run as section 5.1, schematic). The bench prints them as ``temp_tracked_c``, ``dcc_code_tracked``, ``duty_tracked_residual_pct`` and ``duty_tracked_error_pct``, and the row ``duty_tracked_error`` holds the last at 1.5 % or less.
+
+=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
+Calibrated at  Found code  Tracked to  Tracked code  Residual    Steps  Time    Codes held  Entries
+=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
+-40 C          90          105 C       96            +0.3317 %   6      48 us   7           14
+105 C          96          -40 C       90            +0.0130 %   6      78 us   7           14
+=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
+
+Both points reach the code that a calibration at the other temperature finds (section 5.1), so tracking removes the drift of DR-26 here. The two walks read 94 and 154 tracking decisions. Each walk ended on a code at which the straight and the swapped decision disagree, so the code then stood still, and the run ended after the rest and three periods more.
+
+5.3 Offset at the separation limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A point with ``comparator_offset`` set to 1 puts on the comparator the largest input offset that the loop's separation limit accepts (DR-35). The bench reads ``SEPARATION_LIMIT`` of ``dcc_loop`` (47 codes), simulates the tree at the two ends of a span of 47 codes centred on its first estimate of the crossing, and takes the offset as half the detector's change over that span, the duty change times the detector gain of section 2.2. The offset is a B source on the comparator's positive input pin whose sign turns over with the swap line, because the comparator swaps its pins ahead of its pair, and a fixed source there would act as an error of the detector (the design note "Offset source swapped with the signal"). It is on in every decision and in the check, and the tree runs without it. The bench prints the offset as ``comparator_offset_mv``, and the row ``duty_tracked_error_offset`` holds the tracked residual of the point at ss, 55 % input, calibrated at 105 C and tracked to -40 C, at 1.5 % or less.
+
+The figures of that point are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 --at temp=105 --at comparator_offset=1 --at comparator_phases=1 -j 1 --out /work/runs/corrector/runs/ss55_offset``, schematic).
+
+================================  ==================================
+Figure                            Value
+================================  ==================================
+Offset span                       codes 68 to 115, 0.2287 % a code
+Offset                            34.93 mV
+Trip codes                        117 and 77, 40 apart, no flag
+Found code, residual at 105 C     97, +0.5493 %
+Tracking at -40 C                 no step in 35 us, 68 decisions read
+Tracked code, residual at -40 C   97, +1.2156 %
+Replay check                      0 of 6 decisions differ
+================================  ==================================
+
+The tracked residual meets the 1.5 % row. The design review expected about 1.56 to 1.59 %, which includes the +0.34 % of the worst mismatch sample, and this point has no mismatch. The dead band of about 20 codes either side of the crossing is far wider than the 7 codes that the crossing moves between 105 C and -40 C, so tracking leaves the calibrated code in place, as the model showed (section 2.5). The trip codes lay 40 codes apart and not 47, because the span was centred on the first estimate, 5 codes below the crossing, where the corrector's duty rises more slowly. The offset at which the trip codes reach 47 codes apart at this point would be about 41 mV, which was not run.
+
+5.4 CPU time
+~~~~~~~~~~~~
+
+The replay check adds most of the cost of a point, because its transient holds six codes for the loop's wait of 152 ns each at the tree's own step ceiling (the design note "Replay check cut off by the bench time-out"). The CPU time of the points at ss and 55 % input before and after the two stages is given in the table below (the baseline is ``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2`` before this change, schematic).
+
+=========================  ==========  ==========  ============  ==========
+Point                      Before      After       Replay check  Tracking
+=========================  ==========  ==========  ============  ==========
+-40 C                      225.3 s     1868.2 s    1558.9 s      84.7 s
+105 C                      220.0 s     1881.8 s    1556.1 s      99.9 s
+105 C, eight phases        1192.1 s    2220.1 s    1187.0 s      80.8 s
+105 C, offset              not run     1375.4 s    1054.9 s      14.1 s
+=========================  ==========  ==========  ============  ==========
+
+The check's CPU time for the same transient length ranged from 1054.9 to 1558.9 s, and the two slowest points ran while the machine was most heavily loaded. The tracking stage costs 14 to 100 s, of which the tree at the other temperature takes about 6 s a code. At about 1 600 s more a point, the 37 corrector points of a sign-off run would add about 16 CPU hours, which the CI time does not allow, so the points at which the check runs are still to be chosen. The eight-phase point at ss and 55 % input spread by 0.2176 % over its phases (codes 96 and 97) before and after this change.
