@@ -55,6 +55,8 @@ AC_HZ           = 10e6
 LOAD_HZ         = 2e9
 QUARTER_STEP    = 0.25
 PHASES_DEFAULT  = 1
+REPLAY_DUTY_IN  = 55.0                    # one replay check a corner, where the first run found
+REPLAY_TEMP_C   = -40.0                   # decisions that differ from the replayed ones
 RIPPLE_PERIODS  = 4
 SETTLE_RUN      = 48                      # logic periods, 1.5 times the slowest settling seen (ss, 105 C)
 FINAL_PERIODS   = 8                       # one logic period at the end of the settling run
@@ -1182,6 +1184,26 @@ class Bench:
         raise CorrectorBenchError(f"tracking still read unfilled entries after {ROUND_LIMIT} rounds")
 
 
+def replay_point(corner, duty_pct, offset):
+    """The one point of a corner that takes the replay check."""
+    return not offset and duty_pct == REPLAY_DUTY_IN and corner["temp"] == REPLAY_TEMP_C
+
+
+def tracked_results(tracked, tracking, cpu):
+    code = tracking["dcc_code_tracked"]
+    residual = tracked.waves[code].duty_pct - 50.0
+    return {"temp_tracked_c": tracked.corner["temp"],
+            "dcc_code_tracked": code,
+            "duty_tracked_residual_pct": round(residual, 4),
+            "duty_tracked_error_pct": round(abs(residual), 4),
+            "track_steps": tracking["track_steps"],
+            "track_us": tracking["track_us"],
+            "track_decisions_read": len(tracking["track_reads"]),
+            "tracked_tree_codes": len(tracked.waves),
+            "tracked_decisions": sum(len(found) for found in tracked.table.decided.values()),
+            "track_cpu_seconds": cpu}
+
+
 def measure():
     start = cpu_seconds()
     corner = environment()
@@ -1209,17 +1231,20 @@ def measure():
         bench.simulate_codes({result["dcc_code"]})
         results.append((result, bench.waves[result["dcc_code"]].duty_pct - 50.0))
 
-        # replay check and tracking on the first phase's calibration
+        # Replay check and tracking on the first phase's calibration. A replay
+        # transient costs about 1550 CPU s, so it is taken once a corner.
+        # Tracking needs a temperature end to start from.
         if index == 0:
-            mark = cpu_seconds()
-            replay = bench.replay_check(result, 0.0)
-            replay["replay_cpu_seconds"] = round(cpu_seconds() - mark, 1)
-            mark = cpu_seconds()
-            tracked, tracking = bench.track(result, 0.0)
-            track_cpu = round(cpu_seconds() - mark, 1)
+            replay, tracked_figures = {}, {}
+            if replay_point(corner, duty_pct, offset):
+                mark = cpu_seconds()
+                replay = bench.replay_check(result, 0.0)
+                replay["replay_cpu_seconds"] = round(cpu_seconds() - mark, 1)
+            if corner["temp"] in calibration.TEMPERATURES:
+                mark = cpu_seconds()
+                tracked, tracking = bench.track(result, 0.0)
+                tracked_figures = tracked_results(tracked, tracking, round(cpu_seconds() - mark, 1))
     result, residual = results[0]
-    code_tracked = tracking["dcc_code_tracked"]
-    residual_tracked = tracked.waves[code_tracked].duty_pct - 50.0
 
     figures = {"source": SOURCE,
                "temp_c": corner["temp"],
@@ -1235,16 +1260,7 @@ def measure():
                "comparator_offset_mv": round(bench.offset_v * 1e3, 3),
                **offset_figures,
                **replay,
-               "temp_tracked_c": tracked.corner["temp"],
-               "dcc_code_tracked": code_tracked,
-               "duty_tracked_residual_pct": round(residual_tracked, 4),
-               "duty_tracked_error_pct": round(abs(residual_tracked), 4),
-               "track_steps": tracking["track_steps"],
-               "track_us": tracking["track_us"],
-               "track_decisions_read": len(tracking["track_reads"]),
-               "tracked_tree_codes": len(tracked.waves),
-               "tracked_decisions": sum(len(found) for found in tracked.table.decided.values()),
-               "track_cpu_seconds": track_cpu,
+               **tracked_figures,
                "tree_codes": len(bench.waves),
                "tree_runs": bench.tree_runs,
                "decision_runs": bench.decision_runs}

@@ -554,3 +554,11 @@ def test_tracking_stops_on_an_unfilled_entry(tmp_path, icarus):
                          tracking_table(CROSSING - 3, fill=range(CROSSING - 1, CROSSING + 1)))
     assert found["missing_track"][:2] == (CROSSING - 2, 0)
     assert found["missing_track"][2] >= 2 * 38
+
+
+def test_replay_taken_once_a_corner():
+    cold = {"temp": -40.0}
+    assert bench.replay_point(cold, 55.0, False)
+    assert not bench.replay_point(cold, 45.0, False)
+    assert not bench.replay_point({"temp": 105.0}, 55.0, False)
+    assert not bench.replay_point(cold, 55.0, True)
