@@ -198,7 +198,7 @@ The row ``duty_det_settle`` misses at every point, by up to 72.0 ns at 105 C and
 
 Stage 2 drives the detector from an ideal replay of the tree's settled clock, so the replay check runs the tree, the detector and the comparator together on transistors, with no source between the tree and the detector. It is one transient of the stage 1 circuit at the tree's own 5 ps step ceiling, with the comparator on the logic's clock. The transient starts from the operating point at the found code, with the detector's four nodes at the means that stage 1 found at that code, so the detector starts settled. It then takes six decisions in a chain: the straight decisions at the code below the found code, the found code and the code above, and then the swapped decisions in the reverse order, so the swap changes once and alone, at the code above. Every change is launched 0.5 ns after a logic edge on a 2 GHz source rising crossing, as a replayed entry starts, and each code is held for the loop's wait of 38 cycles. Each decision is therefore read 0.2 ns before the synchroniser's sampling edge, as in stage 2, after the code before it was held for a whole wait, which covers the detector's settling (row ``duty_det_settle``).
 
-Each decision is compared with the replayed decision at the same code and swap, taken after the same code. It comes from the calibration's table where the table holds that entry and is simulated in stage 2 otherwise, which includes every entry with the swap change. The bench prints ``replay_differ`` (the decisions that differ) and ``replay_decisions``, and the row ``duty_replay`` holds ``replay_differ`` at 0.
+Each decision is compared with the replayed decision at the same code and swap, taken after the same code. It comes from the calibration's table where the table holds that entry and is simulated in stage 2 otherwise, which includes every entry with the swap change. The bench prints ``replay_differ`` (the decisions that differ) and ``replay_decisions``, and the row ``duty_replay`` holds ``replay_differ`` at 0. The check costs about 1 550 CPU s (section 5.4), so it is taken once a corner, at 55 % input and -40 C, the point at which the first run below found decisions that differ. The row stands in ``signoff/pending`` while that miss remains.
 
 The decisions of the check at ss and 55 % input are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2 --out /work/runs/corrector/runs/ss55``, schematic). Each cell gives the transistor decision and the replayed one, where a 1 asks for a higher code before the swap is taken out.
 
@@ -214,7 +214,7 @@ The row misses at -40 C with 3 of 6 decisions. At codes 89 and 90 the comparator
 5.2 Tracking over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After the calibration at the point's temperature, stage 6 simulates the tree and the detector at the other end of the temperature range (-40 C for 105 C, 105 C for -40 C and 27 C) and lets the logic track in DATA on their decisions. A tracking period reads a straight decision at a code held for at least a period, and then a swapped decision after the swap alone has changed, so each tracking entry is replayed from its own code already settled, with the swap stepping from 0 to 1 at the change for the swapped one. ``corrector_tb`` loads this table (``+track=``) as soon as the sequencer reaches DATA, lists every tracking read with the cycles for which its code had been held, and stops on an unfilled tracking entry as it does in calibration. The bench checks that every tracking read came at least two waits after its code changed. It fills the entries in rounds, planning ahead only the codes that the walk from the calibrated code towards the crossing estimated at the other temperature must pass.
+After a calibration at either end of the temperature range, stage 6 simulates the tree and the detector at the other end (-40 C for 105 C, 105 C for -40 C) and lets the logic track in DATA on their decisions. A tracking period reads a straight decision at a code held for at least a period, and then a swapped decision after the swap alone has changed, so each tracking entry is replayed from its own code already settled, with the swap stepping from 0 to 1 at the change for the swapped one. ``corrector_tb`` loads this table (``+track=``) as soon as the sequencer reaches DATA, lists every tracking read with the cycles for which its code had been held, and stops on an unfilled tracking entry as it does in calibration. The bench checks that every tracking read came at least two waits after its code changed. It fills the entries in rounds, planning ahead only the codes that the walk from the calibrated code towards the crossing estimated at the other temperature must pass.
 
 The testbench tracks for up to 545 us, which covers the whole code range at two periods a step after the rest, and stops earlier once the code can no longer move. That is the case when the code has stood for the rest and three periods more, or when a step up follows a step down, after which the loop only repeats its visit to the code below every 35 us or so (DR-36). The tracked code is the one held at that point, and its residual is taken from the tree at the other temperature.
 
@@ -264,4 +264,4 @@ Point                      Before      After       Replay check  Tracking
 105 C, offset              not run     1375.4 s    1054.9 s      14.1 s
 =========================  ==========  ==========  ============  ==========
 
-The check's CPU time for the same transient length ranged from 1054.9 to 1558.9 s, and the two slowest points ran while the machine was most heavily loaded. The tracking stage costs 14 to 100 s, of which the tree at the other temperature takes about 6 s a code. At about 1 600 s more a point, the 37 corrector points of a sign-off run would add about 16 CPU hours, which the CI time does not allow, so the points at which the check runs are still to be chosen. The eight-phase point at ss and 55 % input spread by 0.2176 % over its phases (codes 96 and 97) before and after this change.
+The check's CPU time for the same transient length ranged from 1054.9 to 1558.9 s, and the two slowest points ran while the machine was most heavily loaded. The tracking stage costs 14 to 100 s, of which the tree at the other temperature takes about 6 s a code. At about 1 600 s more a point, the 37 corrector points of a sign-off run would add about 16 CPU hours, which the CI time does not allow. The check therefore runs at one point a corner (section 5.1), and tracking only at the temperature ends, which leaves the mismatch samples and the phase point at 27 C without it. The eight-phase point at ss and 55 % input spread by 0.2176 % over its phases (codes 96 and 97) before and after this change.
