@@ -149,7 +149,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - The corrector bench drives the detector from ideal sources fitted to the clock tree's settled output, which step at each code change, and no run checks that replay against the real tree at ss or ff.
      - moderate
      - Check built, row missed. The corrector bench runs one transient of the tree, the detector and the comparator on transistors at the found code and one code either side in both swap states, each decision after the code before it held for the loop's wait, and counts the decisions that differ from the replayed ones. At ss and 55 % input 3 of 6 differ at -40 C and none at 105 C, because next to the crossing the comparator's answer alternates from one edge to the next (the document on duty-cycle calibration, section 5.1).
-     - Row ``duty_replay`` of the ``corrector`` bench, at most 0 decisions that differ.
+     - Row ``duty_replay`` of the ``corrector`` bench, at most 0 decisions that differ, taken once a corner at 55 % input and -40 C because one check costs about 1 550 CPU s.
    * - DR-25
      - Row ``duty_det_settle`` holds the detector's settling (72.5 to 123.5 ns) against a fixed 59.5 ns, so raising the loop's settle count, as its pending reason proposes, would not change the row, and the loop as built decides before the detector has settled.
      - moderate
