@@ -398,11 +398,11 @@ The items below were not run at the crossed corners.
 
 The corrector bench, with its replay check and tracking over temperature, was run at two crossed corners (``signoff sim signoff/crossed.toml corrector --corner ss_cold,ff_hot_low --samples 0 -j 2``, schematic, commit 2b11105). The rows ``duty_error``, ``duty_cal_ok``, ``duty_det_ripple``, ``duty_det_settle`` and ``duty_tracked_error`` are met at both. The largest residual is 0.7359 % (ff_hot_low, 105 C, 55 % input), the largest tracked residual is 0.5831 % and the smallest detector margin is 24 ns. The results that miss are given in the table below.
 
-=========================  ==============================================================================
-Row                        Figure and point
-=========================  ==============================================================================
-``duty_replay``            2 of 6 decisions differ at 55 % input and -40 C, at ss_cold and at ff_hot_low
-``duty_tracked_error_...``  1.513 % at ff_hot_low, 30.198 mV offset, calibrated at 105 C, tracked to -40 C
-=========================  ==============================================================================
+=============================  ==============================================================================
+Row                            Figure and point
+=============================  ==============================================================================
+``duty_replay``                2 of 6 decisions differ at 55 % input and -40 C, at ss_cold and at ff_hot_low
+``duty_tracked_error_offset``  1.513 % at ff_hot_low, 30.198 mV offset, calibrated at 105 C, tracked to -40 C
+=============================  ==============================================================================
 
 The replay check misses as it does at ss, because the comparator's decision alternates near balance (the design note "Comparator kick memory near balance"). The offset case at ff_hot_low is the dead band of DR-35 and stands in ``signoff/pending`` as ``crossed_duty_tracked_offset``. At ss_cold the same case gives 1.2351 % with 32.275 mV. The phase-sweep points were stopped after their start and were not run. The corners ss_rc_low and ff_rc_high were not run with the corrector.
