@@ -114,7 +114,10 @@ crossed: build
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: build pytest signoff
+# The tests take about ten minutes on one core, so they run beside the
+# sign-off run instead of ahead of it.
+test: build
+	$(MAKE) --no-print-directory --output-sync=target -j2 pytest signoff
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
