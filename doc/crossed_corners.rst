@@ -405,4 +405,4 @@ Row                            Figure and point
 ``duty_tracked_error_offset``  1.513 % at ff_hot_low, 30.198 mV offset, calibrated at 105 C, tracked to -40 C
 =============================  ==============================================================================
 
-The replay check misses as it does at ss, because the comparator's decision alternates near balance (the design note "Comparator kick memory near balance"). The offset case at ff_hot_low is the dead band of DR-35 and stands in ``signoff/pending`` as ``crossed_duty_tracked_offset``. At ss_cold the same case gives 1.2351 % with 32.275 mV. The phase-sweep points were stopped after their start and were not run. The corners ss_rc_low and ff_rc_high were not run with the corrector.
+The replay check misses as it does at ss, because the comparator's decision alternates near balance (the design note "Comparator kick that remembers the last decision"). The offset case at ff_hot_low is the dead band of DR-35 and stands in ``signoff/pending`` as ``crossed_duty_tracked_offset``. At ss_cold the same case gives 1.2351 % with 32.275 mV. The phase-sweep points were stopped after their start and were not run. The corners ss_rc_low and ff_rc_high were not run with the corrector.
