@@ -332,6 +332,12 @@ def device_check():
     return lines
 
 
+def tree_control(corner):
+    """Start of the control block of every deck with the clock tree."""
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
+            *temperature_option(corner), *device_check()]
+
+
 def tree_stop():
     return START_SETTLE_S + (CODE_PERIODS + 1.25) * PERIOD_S
 
@@ -408,13 +414,7 @@ def tree_deck(corner, codes, duty_pct):
               "* clock's crossing for tens of nanoseconds.",
               detector_start([vdd - START_LEVEL_V] * 4),
               "",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option klu",
-              *temperature_option(corner),
-              *device_check(),
+              *tree_control(corner),
               "save ck2gp ck2gn"]
     for index, code in enumerate(codes):
         lines += [*(f"alter vcode{bit} dc = {level:.4f}" for bit, level in enumerate(code_levels(code, vdd))),
@@ -493,13 +493,7 @@ def check_deck(corner, start_code, entries, waves, wait_cycles, phase_s, duty_pc
               "* detector settled at the first code, at the means that the tree run found there",
               detector_start([start.mean_p, start.mean_n, start.mean_p, start.mean_n]),
               "",
-              ".control",
-              "set num_threads=1",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "option klu",
-              *temperature_option(corner),
-              *device_check(),
+              *tree_control(corner),
               "save q detp detn",
               f"tran 1p {reads[-1] + LOGIC_PERIOD_S / 4:.6e} 0 {TREE_MAX_STEP_S:.0e}",
               "wrdata check.txt v(q) v(detp) v(detn)",
