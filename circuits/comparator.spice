@@ -12,17 +12,36 @@
 XM1   swapb  swap   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM2   swapb  swap   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* straight while swap is low
-XM3   gatep  swapb  inp    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM4   gatep  swap   inp    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ carries alone near vdd, wide so that the gates settle in half a period
-XM5   gaten  swapb  inn    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM6   gaten  swap   inn    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+* The swap gates conduct only while ck is low, so the pair's kick during
+* evaluation stays on the gate nodes and is undone by the reset instead of
+* flowing into the source. Through a 10 kohm source that kick shifted the next
+* decision by about 1 mV against the last one.
 
-* crossed while swap is high
-XM7   gatep  swap   inn    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM8   gatep  swapb  inn    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
-XM9   gaten  swap   inp    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM10  gaten  swapb  inp    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+* straight while swap and ck are low
+XM3   gatep  straight   inp    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM4   gatep  straightb  inp    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ carries alone near vdd, wide so that the gates settle in half a period
+XM5   gaten  straight   inn    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM6   gaten  straightb  inn    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+
+* crossed while swap is high and ck is low
+XM7   gatep  crossed    inn    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM8   gatep  crossedb   inn    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+XM9   gaten  crossed    inp    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM10  gaten  crossedb   inp    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
+
+* straightb = nand(ckb, swapb), crossedb = nand(ckb, swap)
+XM41  straightb  ckb    mid3   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM42  mid3       swapb  vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM43  straightb  ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM44  straightb  swapb  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM45  straight   straightb vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM46  straight   straightb vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM47  crossedb   ckb    mid4   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM48  mid4       swap   vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM49  crossedb   ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM50  crossedb   swap   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM51  crossed    crossedb vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM52  crossed    crossedb vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Clock buffer
@@ -30,8 +49,15 @@ XM10  gaten  swapb  inp    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 
 
 XM11  ckb    ck     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: sets the load on the logic clock
 XM12  ckb    ck     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM13  cki    ckb    vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
-XM14  cki    ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+
+* two more inversions ahead of cki, so the swap gates open before the tail
+* turns on
+XM53  ckc    ckb    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM54  ckc    ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM55  ckd    ckc    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM56  ckd    ckc    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM13  cki    ckd    vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XM14  cki    ckd    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
 * StrongARM stage, evaluates while ck is high
@@ -63,6 +89,11 @@ XM23  dp     cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.3  ad=0.487 
 XM24  dn     cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.3  ad=0.487 as=0.487 pd=3.94 ps=3.94
 XM25  op     cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.3  ad=0.487 as=0.487 pd=3.94 ps=3.94
 XM26  on     cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.3  ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* equalise both sides in reset, so that the last decision leaves no
+* difference behind at ss and -40 C, where the reset does not finish
+XM57  dp     cki    dn     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XM58  op     cki    on     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Set-reset latch and output
