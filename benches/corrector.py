@@ -46,6 +46,7 @@ READ_BEFORE_S   = 0.2e-9                  # q read this long before the synchron
 SAMPLE_S        = 10e-12                  # replayed clock, 50 points a period
 JUMP_S          = 20e-12
 HARMONICS       = 10                      # up to 20 GHz
+RIPPLE_HARMONICS = 3                      # the detector passes the third at under 1 uV
 DECIDE_MAX_S    = 50e-12
 SETTLED         = (0.1, 0.9)              # share of vdd that q must be beyond
 
@@ -280,21 +281,24 @@ def tracking_entries(code):
 # Decks
 # ------------------------------------------------------------------------------
 
-def common_lines(corner, includes, offset_v=0.0):
+def common_lines(corner, includes, offset_v=0.0, pins=("detn", "detp")):
     """Header, cells and the comparator and detector, which come first in every deck.
 
     Mismatch is drawn instance by instance in deck order, so the comparator
-    and detector get the same devices in every deck of a run.
+    and detector get the same devices in every deck of a run. pins are the
+    nodes at the comparator's inputs, the detector's outputs unless a deck
+    puts sources between them.
     """
+    positive, negative = pins
     if offset_v:
         # The comparator swaps its inputs ahead of its pair, so a fixed source
         # on an input pin would be swapped with the signal and act as a
         # detector offset. The source turns over with the swap, which leaves a
         # fixed offset at the pair, as the comparator's own offset is.
-        comparator = [f"boffset cmpp detn v = {offset_v:.6e} * (1 - 2 * v(swap) / {corner['vdd']})",
-                      "xcomparator cmpp detp swap cmpck q vdd 0 comparator"]
+        comparator = [f"boffset cmpp {positive} v = {offset_v:.6e} * (1 - 2 * v(swap) / {corner['vdd']})",
+                      f"xcomparator cmpp {negative} swap cmpck q vdd 0 comparator"]
     else:
-        comparator = ["xcomparator detn detp swap cmpck q vdd 0 comparator"]
+        comparator = [f"xcomparator {positive} {negative} swap cmpck q vdd 0 comparator"]
     return ["* corrector bench",
             f".include {corner['header'].resolve()}",
             f".include {corner['netlist'].resolve()}",
@@ -332,9 +336,15 @@ def device_check():
     return lines
 
 
+# With the comparator's swap gated by its clock, the first operating point of
+# every deck with the tree failed gmin stepping. One teraohm a node (1.8 pA at
+# most) lets it converge (design note "Operating point of the gated swap").
+SHUNT_OPTION = "option rshunt=1e12"
+
+
 def tree_control(corner):
     """Start of the control block of every deck with the clock tree."""
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu",
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option klu", SHUNT_OPTION,
             *temperature_option(corner), *device_check()]
 
 
@@ -570,6 +580,39 @@ def echo_parts(name, vector):
             f"let part = imag({vector})", f"echo {name}_imag = $&part"]
 
 
+def ripple_transfer(harmonics=RIPPLE_HARMONICS):
+    """The detector's transfer at each harmonic of the clock, kept as control variables.
+
+    The positive side's transfer serves both sides, whose ladders are drawn
+    alike; the comparator's input load is that of its reset phase.
+    """
+    lines = []
+    for harmonic in range(1, harmonics + 1):
+        frequency = harmonic / PERIOD_S
+        lines += [f"ac lin 1 {frequency:.6e} {frequency:.6e}",
+                  "let transfer = v(detp) / v(ck2gp)",
+                  "let size = mag(transfer)",
+                  "let angle = 180 / pi * ph(transfer)",
+                  f'set size{harmonic} = "$&size"',
+                  f'set angle{harmonic} = "$&angle"']
+    return lines
+
+
+def ripple_alters(side, settings, harmonics=RIPPLE_HARMONICS):
+    """The ripple sources at one comparator pin: each input harmonic through the detector, or none."""
+    lines = []
+    for harmonic in range(1, harmonics + 1):
+        frequency = harmonic / PERIOD_S
+        if settings is None:
+            lines.append(f"alter @vr{harmonic}{side}[sin] = [ 0 0 {frequency:.6e} 0 0 0 ]")
+            continue
+        amplitude, phase = settings[harmonic - 1]
+        lines += [f"let size = {amplitude:.8f} * $size{harmonic}",
+                  f"let angle = {phase:.6f} + $angle{harmonic}",
+                  f"alter @vr{harmonic}{side}[sin] = [ 0 $&size {frequency:.6e} 0 0 $&angle ]"]
+    return lines
+
+
 def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=(), offset_v=0.0):
     """One transient for each entry, each from the previous code's settled mean.
 
@@ -591,12 +634,13 @@ def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=(), offset
     else:
         swap_lines = ["vswap swap 0 0"]
 
-    lines = common_lines(corner, (), offset_v)
+    lines = common_lines(corner, (), offset_v, pins=("ripn", "ripp"))
     lines += [*swap_lines,
               *logic_clock(vdd, first_edge),
               "",
               "* each run's clock, replayed from the tree transient: the previous code's mean,",
-              "* then from the start time this code's mean and harmonics",
+              "* then from the start time this code's mean, and its harmonics in the detector",
+              "* runs alone",
               f"vgate gate 0 PWL(0 0 {start - JUMP_S:.6e} 0 {start:.6e} 1)",
               "vacp ck2gp ck2gp_replay dc 0 ac 1",
               "vacn ck2gn ck2gn_replay dc 0"]
@@ -607,16 +651,31 @@ def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=(), offset
                     f"SIN(0 0 {harmonic / PERIOD_S:.6e} 0 0 0)" for harmonic in range(1, HARMONICS + 1)),
                   f"bck2g{side} ck2g{side}_replay 0 v = v(previous{side}) + v(gate) * "
                   f"(v(mean{side}) - v(previous{side}) + v(h{HARMONICS}{side}))"]
+    lines += ["",
+              "* An entry feeds the detector the clock's mean alone and adds the clock's",
+              "* ripple, through the detector's own transfer, in series with each comparator",
+              "* pin. At the entries' step ceiling the harmonics fed into the detector left",
+              "* about 1 mV of error in its output (design note \"Replayed decisions biased",
+              "* by their step ceiling\")."]
+    for side in ("p", "n"):
+        lines += [*(f"vr{harmonic}{side} r{harmonic}{side} {f'r{harmonic - 1}{side}' if harmonic > 1 else '0'} "
+                    f"SIN(0 0 {harmonic / PERIOD_S:.6e} 0 0 0)" for harmonic in range(1, RIPPLE_HARMONICS + 1)),
+                  f"brip{side} rip{side} det{side} v = v(gate) * v(r{RIPPLE_HARMONICS}{side})"]
 
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *temperature_option(corner),
-               *device_check()]
+    entry_names = {f"entry{index}" for index in range(len(entries))}
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", SHUNT_OPTION,
+               *temperature_option(corner), *device_check()]
     for index, (name, before, after, swap, clock_on, cycles, swap_from) in enumerate(runs):
         stop = first_edge + cycles * LOGIC_PERIOD_S
+        is_entry = name in entry_names
+        replays = {}
         for side in ("p", "n"):
             mean, settings = replay_settings(getattr(waves[after], side), start)
+            replays[side] = settings
             control += [f"alter vprevious{side} dc = {getattr(waves[before], f'mean_{side}'):.8f}",
                         f"alter vmean{side} dc = {mean:.8f}",
-                        *(f"alter @vh{harmonic}{side}[sin] = {sin_vector(amplitude, phase, harmonic)}"
+                        *(f"alter @vh{harmonic}{side}[sin] = "
+                          f"{sin_vector(0.0 if is_entry else amplitude, phase, harmonic)}"
                           for harmonic, (amplitude, phase) in enumerate(settings, 1))]
         if index == 0:
             control += [f"ac lin 1 {AC_HZ:.3e} {AC_HZ:.3e}",
@@ -626,7 +685,10 @@ def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=(), offset
                         *echo_parts("ac_out", "out"),
                         f"ac lin 1 {LOAD_HZ:.3e} {LOAD_HZ:.3e}",
                         "let load = -i(vacp) / v(ck2gp)",
-                        *echo_parts("ac_load", "load")]
+                        *echo_parts("ac_load", "load"),
+                        *ripple_transfer()]
+        for side in ("p", "n"):
+            control += ripple_alters(side, replays[side] if is_entry else None)
         if swap_steps:
             control += [f"alter vswap_from dc = {swap_from * vdd:.4f}", f"alter vswap_to dc = {swap * vdd:.4f}"]
         else:

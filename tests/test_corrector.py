@@ -562,3 +562,39 @@ def test_replay_taken_once_a_corner():
     assert not bench.replay_point(cold, 45.0, False)
     assert not bench.replay_point({"temp": 105.0}, 55.0, False)
     assert not bench.replay_point(cold, 55.0, True)
+
+
+# ------------------------------------------------------------------------------
+# Ripple at the comparator's pins
+# ------------------------------------------------------------------------------
+
+def square_wave_at(code, duty, swing=0.4):
+    """One period of a clock of the given duty and swing per side, on the replay's grid."""
+    time = np.arange(round(PERIOD / bench.SAMPLE_S) + 1) * bench.SAMPLE_S
+    high = np.where(np.mod(time, PERIOD) < duty / 100 * PERIOD, 1.0, -1.0)
+    return bench.Wave(code, duty, VDD - 0.4 + swing / 2 * high, VDD - 0.4 - swing / 2 * high)
+
+
+def sin_amplitude(line):
+    return line.split("= [")[1].split()[1]
+
+
+def test_entries_feed_the_mean_and_add_the_ripple_at_the_pins():
+    corner = {"header": bench.ROOT / "h.spice", "netlist": bench.ROOT / "n.spice", "vdd": VDD}
+    waves = {code: square_wave_at(code, 50 + 0.2 * (code - 96)) for code in (95, 96)}
+    text = bench.decision_deck(corner, [bench.Entry(96, 0, 95)], waves, 38, 0.0,
+                               extra=[("ripple", 96, 96, True, 38)])
+    lines = text.splitlines()
+    assert "xcomparator ripn ripp swap cmpck q vdd 0 comparator" in lines
+    assert f"bripp ripp detp v = v(gate) * v(r{bench.RIPPLE_HARMONICS}p)" in lines
+    first, second = (index for index, line in enumerate(lines) if line.startswith("tran "))
+    entry, extra = lines[:first], lines[first:second]
+    # the entry: no harmonics into the detector, each one's ripple at the pins
+    assert all(float(sin_amplitude(line)) == 0 for line in entry if line.startswith("alter @vh"))
+    assert sum(line.startswith("alter @vr") and sin_amplitude(line) == "$&size" for line in entry) == \
+        2 * bench.RIPPLE_HARMONICS
+    first_size = next(index for index, line in enumerate(entry) if line.startswith("let size = ") and "* $size1" in line)
+    assert entry.index('set size1 = "$&size"') < first_size
+    # the detector's own runs: harmonics into the detector, no ripple at the pins
+    assert any(line.startswith("alter @vh1p") and float(sin_amplitude(line)) > 0.1 for line in extra)
+    assert all(sin_amplitude(line) == "0" for line in extra if line.startswith("alter @vr"))

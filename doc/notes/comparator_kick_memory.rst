@@ -60,9 +60,9 @@ analysis CPU time of the bench               204 s       407 s
 
 The three rows of the comparator are met. The offset of one state grew by about a fifth, most likely from the charge that the swap gates inject as they open onto the held gate nodes, while the half sum that the loops keep fell to less than a third. The CPU time of the second run was taken on a more heavily loaded machine.
 
-5 Recommended fix
------------------
+5 Fix
+-----
 
-The comparator should gate its swap gates with the clock and equalise ``dp``, ``dn``, ``op`` and ``on`` in reset. The cell in the tree is not changed yet, because the benches below have not been run with it. In the scratch runs this brings the alternation threshold from +-1.2 mV at tt and +-1.5 mV at ss and -40 C down to +-0.2 mV at tt, -0.15 and +0.05 mV at ss and -40 C and +-0.3 mV at ss and 105 C, and the shift at the detector from 1.07 mV to 0.15 mV or less. The detector, its settling and the wait of the duty loop stay as they are. Code 90 of the replay check (+1.23 mV) would then hold one answer through the wait. Code 89 (+0.008 mV) still lies inside the remaining band, so its decision can still alternate, and the replay check agrees by design only where the crossing lies more than about 0.3 mV from a code.
+The comparator gates its swap gates with the clock and equalises ``dp``, ``dn``, ``op`` and ``on`` in reset. In the scratch runs this brings the alternation threshold from +-1.2 mV at tt and +-1.5 mV at ss and -40 C down to +-0.2 mV at tt, -0.15 and +0.05 mV at ss and -40 C and +-0.3 mV at ss and 105 C, and the shift at the detector from 1.07 mV to 0.15 mV or less. The detector, its settling and the wait of the duty loop stay as they are.
 
-The termination loop uses the same cell, and its reference node was matched to the replica node's recovery from the kick (the design note "Termination that landed below 50 ohm"). The corrector and termination benches must be run again at every corner with the new cell, together with the replay check at ss, -40 C and 55 % input and the phase sweep at tt, which none of the scratch runs covered.
+The termination loop uses the same cell, and its reference node was matched to the replica node's recovery from the kick (the design note "Termination that landed below 50 ohm"). The termination bench at tt, ss and ff met every row with the new cell (the document on termination, section 3.1). The corrector bench first stopped on the operating point of its decks with the tree (the design note "Operating point of the gated swap"). Once that was mended, its replayed decisions no longer alternated, and the replay check showed that the replay itself stood about one code step above the transistor loop, which the design note "Replayed decisions biased by their step ceiling" follows up.
