@@ -406,3 +406,19 @@ Row                            Figure and point
 =============================  ==============================================================================
 
 The replay check misses as it does at ss, because the comparator's decision alternates near balance (the design note "Comparator kick that remembers the last decision"). The offset case at ff_hot_low is the dead band of DR-35 and stands in ``signoff/pending`` as ``crossed_duty_tracked_offset``. At ss_cold the same case gives 1.2351 % with 32.275 mV. The phase-sweep points were stopped after their start and were not run. The corners ss_rc_low and ff_rc_high were not run with the corrector.
+
+6 Comparator with its swap gated by the clock
+---------------------------------------------
+
+The comparator and termination benches were run again at the four crossed corners once the comparator's swap was gated by its clock (``signoff sim signoff/crossed.toml comparator --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 -j 2``, and the same for ``termination``, schematic). Every row of both benches is met at every crossed corner. The figures are given in the table below, each at -40 and 105 C, because both benches sweep the temperature.
+
+==========  ===================================  ==========================================
+Corner      Comparator settling, -40 and 105 C   Termination code and R a side, -40; 105 C
+==========  ===================================  ==========================================
+ss_cold     1.638, 1.723 ns                      21, 50.20 ohm; 24, 49.64 ohm
+ff_hot_low  1.366, 1.246 ns                      6, 50.06 ohm; 10, 49.47 ohm
+ss_rc_low   1.437, 1.503 ns                      6, 50.03 ohm; 10, 49.57 ohm
+ff_rc_high  1.113, 1.100 ns                      20, 49.56 ohm; 23, 49.17 ohm
+==========  ===================================  ==========================================
+
+The termination figures at ss_cold equal those at the sign-off corner ss, because the two corners differ only in the temperature, which the bench sweeps. The tracked resistances lay between 49.465 and 51.129 ohm over the eight points and the replica's margin between 9.575 and 14.475 ns. The comparator decided every one of its 60 decisions right at each point. The corrector bench was not run again at the crossed corners with the gated swap and the replay at the comparator pins, so section 5 still gives the comparator before the change, and the lane, driver and budget benches were not run again at the crossed corners after the driver's wire and supply estimates.

@@ -34,7 +34,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - A single-pole duty detector left a ripple of 1.25 % of duty, sampled at a fixed phase, and the clock buffers sat outside the loop.
      - serious
      - A two-pole detector at the selector clock inputs.
-     - ``duty_det`` has two RC sections at the selector clock inputs, after the last buffer. Its ripple is at most 0.034 % of duty (row ``duty_det_ripple``). A sweep of the comparator's clock phase over eight steps of one 2 GHz period finds the same code at tt and 50 % input (row ``duty_phase_shift``, spread 0 in the CI run of commit a38ab34). The detector's settling within the loop's settle time (row ``duty_det_settle``) is open and pending.
+     - ``duty_det`` has two RC sections at the selector clock inputs, after the last buffer. Its ripple is at most 0.034 % of duty (row ``duty_det_ripple``). A sweep of the comparator's clock phase over eight steps of one 2 GHz period finds the same code at tt and 50 % input (row ``duty_phase_shift``, spread 0 in the CI run of commit a38ab34, and again in the CI rehearsal of commit 09e9a66 at code 129, once the replay's integration error that had moved with the phase was removed). The detector's settling within the loop's settle time (row ``duty_det_settle``) is open and pending.
    * - DR-5
      - The termination rows never exercised the replica or the comparator.
      - serious
@@ -148,7 +148,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-24
      - The corrector bench drives the detector from ideal sources fitted to the clock tree's settled output, which step at each code change, and no run checks that replay against the real tree at ss or ff.
      - moderate
-     - Check built, row missed. The corrector bench runs one transient of the tree, the detector and the comparator on transistors at the found code and one code either side in both swap states, each decision after the code before it held for the loop's wait, and counts the decisions that differ from the replayed ones. At ss and 55 % input 3 of 6 differ at -40 C and none at 105 C, because next to the crossing the comparator's answer alternates from one edge to the next (the document on duty-cycle calibration, section 5.1).
+     - Check built, row missed. The corrector bench runs one transient of the tree, the detector and the comparator on transistors at the found code and one code either side in both swap states, each decision after the code before it held for the loop's wait, and counts the decisions that differ from the replayed ones. At ss and 55 % input 3 of 6 differ at -40 C and none at 105 C, because next to the crossing the comparator's answer alternates from one edge to the next (the document on duty-cycle calibration, section 5.1). With the comparator's swap gated by its clock the decisions no longer alternate, and the replayed entries now feed the detector the clock's mean and add its ripple at the comparator's pins, because harmonics integrated at the entries' 50 ps step had left about 1 mV of error (the design note "Replayed decisions biased by their step ceiling"). In the CI rehearsal of commit 09e9a66, 0 of 6 differ at tt and ff and 1 of 6 at ss, at the found code, where the check and the replay read -0.040 and -0.121 mV at the detector; the tree decks' 2 ns of settling leave errors of that size.
      - Row ``duty_replay`` of the ``corrector`` bench, at most 0 decisions that differ, taken once a corner at 55 % input and -40 C because one check costs about 1 550 CPU s.
    * - DR-25
      - Row ``duty_det_settle`` holds the detector's settling (72.5 to 123.5 ns) against a fixed 59.5 ns, so raising the loop's settle count, as its pending reason proposes, would not change the row, and the loop as built decides before the detector has settled.
@@ -163,7 +163,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-27
      - An instance scaled by m draws the mismatch of one device, so bit 7 of the corrector (m=128) gets 3.4 mV of threshold sigma where 0.3 mV is due. The error is pessimistic, but the corrector's carry step, the comparator's sigma and the separation limits rest on it.
      - minor
-     - Fixed in ``dcc``, ``comparator`` and ``term_replica``, where mult is now passed with every m, each a count of parallel devices. With mismatch off the currents are unchanged. The comparator's offset sigma fell from 1.58 to 1.20 mV over its 16 samples at tt (schematic, the design note "Mismatch of devices scaled by m"). ``bias_gen``, ``cml_clkbuf``, ``cml_latch``, ``cml_mux2``, ``cmos2cml``, ``predriver`` and ``tx_driver`` still carry m without mult.
+     - Fixed in ``dcc``, ``comparator`` and ``term_replica``, where mult is now passed with every m, each a count of parallel devices. With mismatch off the currents are unchanged. The comparator's offset sigma fell from 1.58 to 1.20 mV over its 16 samples at tt (schematic, the design note "Mismatch of devices scaled by m"). With the swap gated by the clock, which the replay check needed (DR-24), the same samples give 1.456 mV. ``bias_gen``, ``cml_clkbuf``, ``cml_latch``, ``cml_mux2``, ``cmos2cml``, ``predriver`` and ``tx_driver`` still carry m without mult.
      - The ``mult`` bench, 16 samples of 16 pairs of one m=4 device against four single devices, rows ``mult_sigma_ratio`` (mean ratio of the two current sigmas, 0.8 to 1.25) and ``mult_current`` (current ratio without mismatch, 0.999 to 1.001).
    * - DR-28
      - The operating taps maximise the 127-bit PRBS7 eye, whose longest run is seven bits. At those codes the 1e-12 eye of random data without aggressors is 9.9 mV at ss and 0 at ff, where codes chosen for random data give 58 to 62 mV.

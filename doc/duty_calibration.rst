@@ -101,7 +101,7 @@ Stage  Simulated on transistors               What it gives
 
 The table starts with every entry unfilled. The testbench fails on the first unfilled entry that the logic samples and names it, with the code held before it, and it lists every entry it reads with that earlier code. The bench then simulates that entry, and the entries on the search paths of the trip codes near the crossing estimated from the duties of stage 1, and runs the logic again until it reads no unfilled entry and every entry it read was simulated from the code that the logic held before it. Nothing that the logic reads is assumed. Stage 1 runs again only for a code that it has not simulated yet.
 
-The only element between two blocks that is not a transistor circuit is the replay of stage 2, an ideal source that repeats the voltage which stage 1 found at the selector clock inputs. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
+The only element between two blocks that is not a transistor circuit is the replay of stage 2, an ideal source that repeats the voltage which stage 1 found at the selector clock inputs. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. A decision's entry feeds the detector the mean alone and adds the ripple in series with each comparator pin: the first three harmonics of that side's replayed clock, each scaled and turned by the detector's transfer at its frequency, which the deck takes from a small-signal analysis before its first entry. Fed into the detector at the entries' 50 ps step ceiling, the harmonics had left about 1 mV of error at its output, which also moved with the comparator's clock phase (the design note "Replayed decisions biased by their step ceiling"). The runs that measure the detector's ripple and settling still feed it the whole series. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
 
 The detector's figures come from the first table of a point: an AC run of stage 2 for the time constants and the load, a run from code 0 to the top code over 48 clock periods (192 ns) for the settling, and a run at the code nearest the crossing with the comparator clock held low for the ripple, which is taken over the four 2 GHz periods before the synchroniser's sampling edge. A point with ``comparator_phases`` set to 8 repeats stages 2 and 3 with the comparator clock moved by one eighth of a 2 GHz period each time and prints the spread of the residual (``phase_shift_pct``).
 
@@ -169,6 +169,8 @@ ff      -40       64 to 66     0.326 %   0
 
 The design review asks for a spread below 0.1 %, which needs the same code at every phase, and the seven-bit corrector missed it. With the eight-bit corrector the CI run of commit a38ab34 found code 128 at all eight phases at tt (residual -0.022 %, spread 0, 280.5 CPU s), so the row ``duty_phase_shift`` is met. The phase-dependent offset below is still there. It amounts to about 0.2 to 0.3 % of duty, one to two steps of the eight-bit corrector, so the result can still move by a code where a crossing falls near a code boundary. With the seven-bit corrector a scratch run with the loop at 32 settle cycles found codes 64 to 66 at tt (0.407 %). The comparator and detector, held at one code, give a mean output that moves by -1.1 to +0.8 mV with the phase, in both swap states alike (the design note "Duty loop result that moves with the comparator clock phase").
 
+That offset came from the replay, not from the circuit. The replayed harmonics were integrated at the entries' 50 ps step ceiling, and the comparator's clock edges set the time grid, so the error at the detector's output, about 1 mV, moved with the clock phase (the design note "Replayed decisions biased by their step ceiling"). With the comparator's swap gated by its clock and the ripple added at the comparator's pins, the CI rehearsal of commit 09e9a66 found code 129 at all eight phases at tt and 50 % input (residual +0.1432 %, spread 0, 918.5 CPU s, schematic), where the same point had found codes 128 and 129 (0.1642 %) with the gated swap and the earlier replay.
+
 4.4 CPU time
 ~~~~~~~~~~~~
 
@@ -210,6 +212,8 @@ Temp (C)  Found  Below, 0     Found, 0     Above, 0     Above, 1     Found, 1   
 ========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
 
 The row misses at -40 C with 3 of 6 decisions. At codes 89 and 90 the comparator's output alternates from one logic edge to the next during the whole wait, in the check and in the replayed entries alike, so the decision that the synchroniser samples depends on the phase of that alternation and not on the clock alone (the design note "Duty decisions that toggle next to the crossing"). The detector difference over the 2 GHz period before the sampling edge was +0.008 mV at code 89, +1.23 mV at code 90 and +2.52 mV at code 91. At 105 C the six decisions agreed.
+
+That run had the comparator before its swap was gated by its clock. With the gated swap the decisions no longer alternate, and the check then showed that the replayed detector stood about a code step above the transistor loop, because the replay's harmonics were integrated at a coarse step (section 3 and the design note "Replayed decisions biased by their step ceiling"). With the ripple added at the comparator's pins, the CI rehearsal of commit 09e9a66 gave 0 of 6 at tt (code 86) and ff (code 82) and 1 of 6 at ss (code 90, straight), where the check read -0.040 mV at the detector and the replay -0.121 mV, with the comparator's threshold between them. The tree decks' 2 ns of settling leave errors of that size, and the row stays in ``signoff/pending``.
 
 5.2 Tracking over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

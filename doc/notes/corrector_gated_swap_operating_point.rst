@@ -16,4 +16,4 @@ Other remedies were tried on the same decks. A Newton iteration limit of 400 (``
 3 Fix
 -----
 
-Every deck of the corrector bench with the comparator in it sets ``option rshunt=1e12``, one teraohm from each node to ground. It draws at most 1.8 pA from a node and gives a gate node of the comparator, held while the clock is high, a time constant of about 0.25 s against a 2 ns evaluation. On the cell before this change, the first transient of the tt deck gave the same clock at the selector inputs with and without the shunt, within 0.1 uV. With it all five scratch decks converged in the first gmin stepping, for the cell as built and for the cell with the stacks turned round. The bench still stops on any "failed" line. The cell keeps the clock device next to the output in each nand, because the clock is the late input.
+Every deck of the corrector bench with the comparator in it sets ``option rshunt=1e12``, one teraohm from each node to ground. It draws at most 1.8 pA from a node and gives a gate node of the comparator, held while the clock is high, a time constant of about 0.25 s against a 2 ns evaluation. On the cell before this change, the first transient of the tt deck gave the same clock at the selector inputs with and without the shunt, within 0.1 uV. With it all five scratch decks converged in the first gmin stepping, for the cell as built and for the cell with the stacks turned round. The scratch decks ran in ngspice's own mode, without the HSPICE-compatible mode that the sign-off tool sets, and the sign-off run of the corrector at tt, ss and ff with the shunt then ran every point to its end. The bench still stops on any "failed" line. The cell keeps the clock device next to the output in each nand, because the clock is the late input.

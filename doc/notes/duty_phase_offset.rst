@@ -32,3 +32,8 @@ None yet. The row stays open. The comparator is not part of the detector, so the
 With the eight-bit corrector the CI run of commit a38ab34 found code 128 at all eight phases at tt and 50 % input, so the row is met there. The offset itself was not changed, and it is still one to two steps of the eight-bit corrector.
 
 With the synchroniser and the 38-cycle wait of the duty loop the row misses again. The phase point (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=50 --at comparator_phases=8``, schematic, 20 decisions a calibration) found codes 128 and 129 at 27 C, a spread of 0.1619 % with a step of 0.1761 % there, and codes 128 to 130 at -40 C (0.3051 %). At 105 C it found 128 and 129 (0.1803 %). One code step at tt is larger than the 0.1 % limit, so the row can hold only where no crossing falls near a code boundary, and the phase-dependent offset still decides that. The row stands in ``signoff/pending`` until the comparator's input stage or a gain stage ahead of it (DR-35) takes the offset down.
+
+4 Cause found later
+-------------------
+
+The offset was an error of the replay, not of the comparator or the detector. Each replayed entry fed the clock's harmonics into the detector at a 50 ps step ceiling, and the comparator's clock edges set the time grid, so the integration error at the detector's output, about 1 mV, moved with the clock phase (the design note "Replayed decisions biased by their step ceiling"). Once the entries fed the detector the clock's mean and added the ripple at the comparator's pins, the CI rehearsal of commit 09e9a66 found code 129 at all eight phases at tt and 50 % input (schematic), and the row ``duty_phase_shift`` is met.
