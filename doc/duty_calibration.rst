@@ -134,6 +134,25 @@ ff      105       55 %   90          90, 90      +0.524 %        0
 
 The largest residual is 0.549 % (ss, 105 C, 55 %), against the limit of 1.5 %. At 50 % input at tt without mismatch the phase sweep of section 4.3 found code 128 and a residual of -0.022 %. Each trip code is the first code whose decision reads 0, so with no offset the mean of the two lies up to one step above the crossing, and most residuals are positive.
 
+With the synchroniser, the 38-cycle wait, the comparator's swap gated by its clock and the ripple added at the comparator's pins, the CI rehearsal of commit 09e9a66 (``bash .ci/run`` on a clean clone, schematic) gave the figures in the table below. No calibration was flagged. The largest residual is 0.5506 % (ss, 105 C, 55 %), and the tracked residuals of section 5.2 lie within 0.4827 %.
+
+======  ========  =====  ==========  ==========  ==============  =========
+Corner  Temp (C)  Input  Found code  Trip codes  Residual        Flag
+======  ========  =====  ==========  ==========  ==============  =========
+tt      -40       45 %   171         171, 172    +0.0859 %       0
+tt      -40       55 %   86          86, 86      -0.0147 %       0
+tt      105       45 %   164         164, 164    -0.3118 %       0
+tt      105       55 %   93          93, 93      +0.4297 %       0
+ss      -40       45 %   167         167, 167    +0.1253 %       0
+ss      -40       55 %   90          90, 90      +0.0047 %       0
+ss      105       45 %   161         161, 161    -0.1140 %       0
+ss      105       55 %   97          97, 97      +0.5506 %       0
+ff      -40       45 %   175         175, 175    +0.0937 %       0
+ff      -40       55 %   82          82, 82      -0.0360 %       0
+ff      105       45 %   167         167, 167    -0.3904 %       0
+ff      105       55 %   90          90, 90      +0.4827 %       0
+======  ========  =====  ==========  ==========  ==============  =========
+
 4.2 Mismatch
 ~~~~~~~~~~~~
 
