@@ -580,6 +580,13 @@ def echo_parts(name, vector):
             f"let part = imag({vector})", f"echo {name}_imag = $&part"]
 
 
+def sin_chain(prefix, side, harmonics):
+    """SIN sources in series, one a harmonic of the clock, their sum at node prefix + harmonics + side."""
+    return [f"v{prefix}{harmonic}{side} {prefix}{harmonic}{side} "
+            f"{f'{prefix}{harmonic - 1}{side}' if harmonic > 1 else '0'} SIN(0 0 {harmonic / PERIOD_S:.6e} 0 0 0)"
+            for harmonic in range(1, harmonics + 1)]
+
+
 def ripple_transfer(harmonics=RIPPLE_HARMONICS):
     """The detector's transfer at each harmonic of the clock, kept as control variables.
 
@@ -647,8 +654,7 @@ def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=(), offset
     for side in ("p", "n"):
         lines += [f"vprevious{side} previous{side} 0 dc 0",
                   f"vmean{side} mean{side} 0 dc 0",
-                  *(f"vh{harmonic}{side} h{harmonic}{side} {f'h{harmonic - 1}{side}' if harmonic > 1 else '0'} "
-                    f"SIN(0 0 {harmonic / PERIOD_S:.6e} 0 0 0)" for harmonic in range(1, HARMONICS + 1)),
+                  *sin_chain("h", side, HARMONICS),
                   f"bck2g{side} ck2g{side}_replay 0 v = v(previous{side}) + v(gate) * "
                   f"(v(mean{side}) - v(previous{side}) + v(h{HARMONICS}{side}))"]
     lines += ["",
@@ -658,16 +664,14 @@ def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=(), offset
               "* about 1 mV of error in its output (design note \"Replayed decisions biased",
               "* by their step ceiling\")."]
     for side in ("p", "n"):
-        lines += [*(f"vr{harmonic}{side} r{harmonic}{side} {f'r{harmonic - 1}{side}' if harmonic > 1 else '0'} "
-                    f"SIN(0 0 {harmonic / PERIOD_S:.6e} 0 0 0)" for harmonic in range(1, RIPPLE_HARMONICS + 1)),
+        lines += [*sin_chain("r", side, RIPPLE_HARMONICS),
                   f"brip{side} rip{side} det{side} v = v(gate) * v(r{RIPPLE_HARMONICS}{side})"]
 
-    entry_names = {f"entry{index}" for index in range(len(entries))}
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", SHUNT_OPTION,
                *temperature_option(corner), *device_check()]
     for index, (name, before, after, swap, clock_on, cycles, swap_from) in enumerate(runs):
         stop = first_edge + cycles * LOGIC_PERIOD_S
-        is_entry = name in entry_names
+        is_entry = index < len(entries)
         replays = {}
         for side in ("p", "n"):
             mean, settings = replay_settings(getattr(waves[after], side), start)

@@ -30,11 +30,11 @@ XM9   gaten  crossed    inp    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.
 XM10  gaten  crossedb   inp    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
 * straightb = nand(ckb, swapb), crossedb = nand(ckb, swap)
-XM41  straightb  ckb    mid3   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM41  straightb  ckb    mid3   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stacked pair twice the minimum: pulls down as one minimum nfet
 XM42  mid3       swapb  vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM43  straightb  ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM43  straightb  ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ logic only: drives two gate lines
 XM44  straightb  swapb  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM45  straight   straightb vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM45  straight   straightb vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: two small nfet gates
 XM46  straight   straightb vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM47  crossedb   ckb    mid4   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM48  mid4       swap   vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -52,7 +52,7 @@ XM12  ckb    ck     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 
 
 * two more inversions ahead of cki, so the swap gates open before the tail
 * turns on
-XM53  ckc    ckb    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XM53  ckc    ckb    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: delay only
 XM54  ckc    ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM55  ckd    ckc    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM56  ckd    ckc    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -92,7 +92,7 @@ XM26  on     cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.3  ad=0.487 
 
 * equalise both sides in reset, so that the last decision leaves no
 * difference behind at ss and -40 C, where the reset does not finish
-XM57  dp     cki    dn     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
+XM57  dp     cki    dn     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58  $ w=1: took dp - dn from 6.7 to 0.4 mV at ss, -40 C
 XM58  op     cki    on     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
