@@ -17,7 +17,7 @@ HEADER = ["Row", "Limit", "Worst value", "Where", "Source", "Bits", "Status"]
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 # benches that drive no data pattern, and so print no bit count
-NO_DATA_PATTERN = {"comparator", "corrector", "dcc", "flow", "logic", "termination"}
+NO_DATA_PATTERN = {"comparator", "corrector", "dcc", "flow", "logic", "mult", "termination"}
 
 
 class ResultsError(Exception):
