@@ -12,34 +12,39 @@
 XM1   swapb  swap   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM2   swapb  swap   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* The swap gates conduct only while ck is low, so the pair's kick during
-* evaluation stays on the gate nodes and is undone by the reset instead of
-* flowing into the source. Through a 10 kohm source that kick shifted the next
-* decision by about 1 mV against the last one.
+* The swap gates conduct only in a window of the reset, from about 1 ns after
+* ck falls until ck rises. The pair's gates hold the kick of the evaluation
+* until the reset has equalised both sides, so it does not flow into the
+* source. Opened at the falling edge of ck, they left about 0.2 mV of the
+* last decision at the pins through 10 kohm and 0.5 pF at ss, -40 C.
 
-* straight while swap and ck are low
+* straight while swap is low, in the window
 XM3   gatep  straight   inp    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM4   gatep  straightb  inp    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ carries alone near vdd, wide so that the gates settle in half a period
 XM5   gaten  straight   inn    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM6   gaten  straightb  inn    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
-* crossed while swap is high and ck is low
+* crossed while swap is high, in the window
 XM7   gatep  crossed    inn    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM8   gatep  crossedb   inn    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 XM9   gaten  crossed    inp    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM10  gaten  crossedb   inp    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 
-* straightb = nand(ckb, swapb), crossedb = nand(ckb, swap)
-XM41  straightb  ckb    mid3   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ stacked pair twice the minimum: pulls down as one minimum nfet
-XM42  mid3       swapb  vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM43  straightb  ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ logic only: drives two gate lines
-XM44  straightb  swapb  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* straightb = nand(ckb, late, swapb), crossedb = nand(ckb, late, swap)
+XM41  straightb  ckb    mid3   vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10  $ stack of three at three times the minimum: pulls down as one minimum nfet
+XM42  mid3       swapb  mid5   vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XM59  mid5       late   vss    vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XM43  straightb  ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ wide: closes the swap gates 75 ps ahead of cki at ff
+XM44  straightb  swapb  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ logic only: drives two gate lines
+XM60  straightb  late   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM45  straight   straightb vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: two small nfet gates
 XM46  straight   straightb vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM47  crossedb   ckb    mid4   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM48  mid4       swap   vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XM49  crossedb   ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM47  crossedb   ckb    mid4   vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XM48  mid4       swap   mid6   vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XM61  mid6       late   vss    vss  sky130_fd_pr__nfet_01v8  w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+XM49  crossedb   ckb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XM50  crossedb   swap   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM62  crossedb   late   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM51  crossed    crossedb vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM52  crossed    crossedb vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -58,6 +63,15 @@ XM55  ckd    ckc    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 
 XM56  ckd    ckc    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM13  cki    ckd    vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XM14  cki    ckd    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
+
+* window delay: late rises about 0.7 ns after cki falls, through the slow
+* rise of latec and the slow fall of lated, and falls soon after cki rises
+XM63  latec  cki    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: light load on cki
+XM64  latec  cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ l=1: with XM65, opens the window 1.2 to 1.3 ns after ck falls at ss
+XM65  lated  latec  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long: slow fall of lated
+XM66  lated  latec  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XM67  late   lated  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: sharpens the edge into both nands
+XM68  late   lated  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * StrongARM stage, evaluates while ck is high
