@@ -2,6 +2,7 @@
 # test_comparator_bench.py    Known answers for the comparator bench
 # ------------------------------------------------------------------------------
 
+import math
 import re
 import shutil
 import subprocess
@@ -13,11 +14,17 @@ TESTS   = Path(__file__).resolve().parent
 DECK    = TESTS.parent / "benches" / "blocks" / "comparator.sp"
 IDEAL   = TESTS / "cases" / "comparator_ideal.spice"
 FIGURES = ("decision_errors", "decisions", "settle_ns", "offset_mv", "offset_swapped_mv",
-           "swap_residual_mv", "offset_range_misses")
+           "swap_residual_mv", "offset_range_misses", "kick_shift_high_mv", "kick_shift_low_mv",
+           "kick_reads", "kick_wrong_decisions")
 PERIOD  = 4.0              # ns, the settling figure of a wrong or missing decision
 
+# A kick current I into the higher pin for the 2 ns of ck high in each 4 ns
+# period, through 10 kohm and 0.5 pF on each pin, settles to 2 I R a / (1 + a)
+# at the pins before the rising edge, with a = exp(-2 ns / 5 ns).
+SETTLED = 2 * 10e3 * 1e-3 * math.exp(-0.4) / (1 + math.exp(-0.4))      # mV per uA
 
-def run_bench(folder, **settings):
+
+def run_bench(folder, deck_edits=(), **settings):
     """The bench deck at 1.8 V on the behavioural comparator with these settings."""
     cell = IDEAL.read_text().splitlines()
     for index, line in enumerate(cell):
@@ -26,7 +33,11 @@ def run_bench(folder, **settings):
                 line, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", line)
                 assert count == 1, name
             cell[index] = line
-    title, rest = DECK.read_text().split("\n", 1)
+    text = DECK.read_text()
+    for old, new in deck_edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    title, rest = text.split("\n", 1)
     netlist = folder / "bench.sp"
     netlist.write_text("\n".join([title, ".param vdd=1.8", *cell, rest]))
 
@@ -44,6 +55,8 @@ def passed(run, figures):
     assert set(figures) == set(FIGURES)
     assert figures["decisions"] == 60
     assert figures["offset_range_misses"] == 0
+    assert figures["kick_reads"] == 4
+    assert figures["kick_wrong_decisions"] == 0
 
 
 # ------------------------------------------------------------------------------
@@ -80,6 +93,34 @@ def test_offset_above_one_millivolt_misses_the_small_inputs(tmp_path):
     assert figures["offset_swapped_mv"] == pytest.approx(-3.0, abs=0.1)
 
 
+def test_comparator_without_kick_leaves_no_shift(tmp_path):
+    run, figures = run_bench(tmp_path, offset="0.6m")
+    passed(run, figures)
+    assert figures["kick_shift_high_mv"] == pytest.approx(0.0, abs=0.002)
+    assert figures["kick_shift_low_mv"] == pytest.approx(0.0, abs=0.002)
+
+
+def test_larger_kick_of_the_swapped_state_is_reported(tmp_path):
+    run, figures = run_bench(tmp_path, kick="25n", kick_swapped="50n")
+    passed(run, figures)
+    assert figures["kick_shift_high_mv"] == pytest.approx(0.05 * SETTLED, rel=0.03)
+    assert figures["kick_shift_low_mv"] == pytest.approx(-0.05 * SETTLED, rel=0.03)
+
+
+def test_larger_kick_of_the_straight_state_is_reported_with_its_sign(tmp_path):
+    run, figures = run_bench(tmp_path, kick="-50n", kick_swapped="25n")
+    passed(run, figures)
+    assert figures["kick_shift_high_mv"] == pytest.approx(-0.05 * SETTLED, rel=0.03)
+    assert figures["kick_shift_low_mv"] == pytest.approx(0.05 * SETTLED, rel=0.03)
+
+
+def test_pin_read_that_finds_no_value_fails_the_run(tmp_path):
+    # a read after the end of the transient leaves the meas unset
+    run, figures = run_bench(tmp_path, deck_edits=[("find pins at=$tread_at", "find pins at=1")])
+    assert run.returncode != 0
+    assert figures["kick_reads"] == 0
+
+
 def test_large_negative_offset_misses_every_negative_input(tmp_path):
     run, figures = run_bench(tmp_path, offset="-12.5m")
     passed(run, figures)
@@ -109,3 +150,4 @@ def test_broken_comparator_fails_the_run(tmp_path, settings, errors):
         assert figures["decision_errors"] > 0
     else:
         assert figures["decision_errors"] == errors
+        assert figures["kick_wrong_decisions"] > 0

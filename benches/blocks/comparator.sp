@@ -11,6 +11,7 @@
 .param tfirst = 2n       $ first rising crossing of ck
 .param tedge  = 100p
 .param nedges = 5
+.param nkick  = 6        $ decisions ahead of the shift's read
 .param tgrid  = 1p
 .param tstop  = {tfirst + nedges * tclk}
 
@@ -22,6 +23,7 @@
 .csparam tedge  = {tedge}
 .csparam tgrid  = {tgrid}
 .csparam tstop  = {tstop}
+.csparam nkick  = {nkick}
 
 * ------------------------------------------------------------------------------
 * Supply, clock and swap
@@ -75,6 +77,13 @@ let lower = 0
 let upper = 0
 let trial = 0
 let step = 0
+let tread = tfirst + nkick * tclk - tedge
+let tkick = tread + tedge / 2
+let kick_shift = vector(4)
+let held = 0
+let kick_reads = 0
+let kick_wrong = 0
+let index = 0
 
 * ------------------------------------------------------------------------------
 * Decisions and settling
@@ -204,6 +213,48 @@ foreach state 0 1
 end
 
 * ------------------------------------------------------------------------------
+* Shift left at the pins by the last decision
+* ------------------------------------------------------------------------------
+
+* 3 mV above and below the trip point that the offset search found in each
+* swap state is held through the same 10 kohm and 0.5 pF, so that a sample's
+* own offset cannot turn the decisions. The shift is the pin difference just
+* before the rising edge that follows nkick decisions, less the difference of
+* the sources. Each read starts from a value that no pin difference can take,
+* because a failed meas keeps its old value.
+foreach state 0 1
+  let level = $state * supply
+  alter vswap dc = $&level
+  foreach side 0.003 -0.003
+    let held = trips[$state] + $side
+    let plus = supply - 0.4 + held / 2
+    let minus = supply - 0.4 - held / 2
+    alter @vinp[pulse] = [ $&plus $&plus $&tflip $&tedge $&tedge $&twidth $&tperiod ]
+    alter @vinn[pulse] = [ $&minus $&minus $&tflip $&tedge $&tedge $&twidth $&tperiod ]
+    set tread_at = $&tread
+    tran $&tgrid $&tkick 0 20p
+    let pins = v(inp) - v(inn) - v(srcp) + v(srcn)
+    let pins_read = 10
+    let q_read = 10
+    meas tran pins_read find pins at=$tread_at
+    meas tran q_read find v(q) at=$tread_at
+    if abs(pins_read) < 1
+      let kick_reads = kick_reads + 1
+    end
+    let expected = abs(($side gt 0) - $state)
+    if abs(q_read) < 10
+      if (q_read gt vmid) ne expected
+        let kick_wrong = kick_wrong + 1
+      end
+    else
+      let kick_wrong = kick_wrong + 1
+    end
+    let kick_shift[$&index] = pins_read
+    let index = index + 1
+  end
+end
+
+* ------------------------------------------------------------------------------
 * Report
 * ------------------------------------------------------------------------------
 
@@ -213,6 +264,18 @@ let settle_ns = floor(1e4 * settle / 1n + 0.5) / 1e4
 let offset_mv = floor(1e5 * trips[0] + 0.5) / 100
 let offset_swapped_mv = floor(1e5 * trips[1] + 0.5) / 100
 let swap_residual_mv = floor(1e5 * (trips[0] + trips[1]) / 2 + 0.5) / 100
+
+* the larger of the two swap states, with its sign
+let high = kick_shift[0]
+if abs(kick_shift[2]) > abs(high)
+  let high = kick_shift[2]
+end
+let low = kick_shift[1]
+if abs(kick_shift[3]) > abs(low)
+  let low = kick_shift[3]
+end
+let kick_shift_high_mv = floor(1e7 * high + 0.5) / 1e4
+let kick_shift_low_mv = floor(1e7 * low + 0.5) / 1e4
 echo "source = schematic"
 echo decision_errors = $&decision_errors
 echo decisions = $&decisions
@@ -221,8 +284,20 @@ echo offset_mv = $&offset_mv
 echo offset_swapped_mv = $&offset_swapped_mv
 echo swap_residual_mv = $&swap_residual_mv
 echo offset_range_misses = $&misses
+echo kick_shift_high_mv = $&kick_shift_high_mv
+echo kick_shift_low_mv = $&kick_shift_low_mv
+echo kick_reads = $&kick_reads
+echo kick_wrong_decisions = $&kick_wrong
 if misses > 0
   echo an offset search found an end of its range decided the wrong way
+  quit 1
+end
+if kick_reads < 4
+  echo a read of the pins ahead of the edge found no value
+  quit 1
+end
+if kick_wrong > 0
+  echo a decision ahead of the read disagreed with the held input
   quit 1
 end
 rusage time
