@@ -58,20 +58,20 @@ decisions_unsettled        comparator outputs between 10 % and 90 % of vdd at th
 3.1 Decisions at the loop's wait
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The loop's decision is sampled 8 cycles (32 ns) after each code change, so the comparator decides 27.5 ns after the code reaches the replica. The results at every corner are given in the table below (``signoff sim signoff/cotbin.toml termination --corner ss,tt,ff --samples 0 -j 2``, schematic, with the comparator whose swap is gated by its clock, one decision deck a point with 22 to 26 decisions, none unsettled, 87.5 to 109.4 CPU s a point). The rise and fall columns are the replica's settling after the steps from 0 to 31 and from 31 to 16. The tracked column is the code and resistance after tracking to the other temperature end.
+The loop's decision is sampled 8 cycles (32 ns) after each code change, so the comparator decides 27.5 ns after the code reaches the replica. The results at every corner are given in the table below (``signoff sim signoff/cotbin.toml termination --corner tt --samples 0 -j 2``, then ss and ff, schematic, with the comparator whose swap gates conduct in a window after its reset, one decision deck a point with 22 to 24 decisions, none unsettled, 73.9 to 101.8 CPU s a point). The rise and fall columns are the replica's settling after the steps from 0 to 31 and from 31 to 16. The tracked column is the code and resistance after tracking to the other temperature end.
 
 ======  ========  ====  ==========  ====  ==========  =========  =========  ===========  =================
 Corner  Temp (C)  Code  Trip codes  Flag  R per side  Rise (ns)  Fall (ns)  Margin (ns)  Tracked code, R
 ======  ========  ====  ==========  ====  ==========  =========  =========  ===========  =================
-tt      -40       14    14, 15      0     50.25 ohm   14.875     13.275     12.625       18, 49.07 ohm
+tt      -40       15    15, 15      0     49.43 ohm   14.875     13.275     12.625       17, 50.12 ohm
 tt      105       18    18, 18      0     49.07 ohm   14.925     12.875     12.575       14, 50.25 ohm
-ss      -40       21    21, 21      0     50.20 ohm   18.025     16.075     9.475        23, 50.57 ohm
-ss      105       24    24, 24      0     49.64 ohm   17.925     15.825     9.575        20, 51.13 ohm
+ss      -40       21    22, 21      0     50.20 ohm   18.025     16.075     9.475        23, 50.57 ohm
+ss      105       24    24, 24      0     49.64 ohm   17.925     15.825     9.575        21, 50.20 ohm
 ff      -40       6     6, 6        0     49.71 ohm   13.025     11.075     14.475       8, 50.91 ohm
 ff      105       9     9, 9        0     49.98 ohm   12.925     10.425     14.575       5, 50.67 ohm
 ======  ========  ====  ==========  ====  ==========  =========  =========  ===========  =================
 
-Every termination row of the bench is met at these corners, ``termination_replica_settle`` with 9.475 ns at ss and -40 C, the smallest margin. The mismatch samples run in CI. Against the comparator before the gated swap (ss, the same command at ss alone), the codes at ss are unchanged, the swapped trip code at -40 C moved from 22 to 21, and the settling times fell by 0.1 to 0.3 ns. With the earlier wait of two cycles (8 ns) the replica had not come down to the reference by the time the top code was decided after code 0, so both searches stopped at the top range end at ss and at tt and 105 C, and the loop kept its fallback code with the fail flag set (the design note "Termination search misled by an unsettled replica").
+Every termination row of the bench is met at these corners, ``termination_replica_settle`` with 9.475 ns at ss and -40 C, the smallest margin. The mismatch samples run in CI. Against the comparator whose swap gates conducted whenever its clock was low (the design note "Comparator swap window after the reset"), the code at tt and -40 C moved from 14 to 15 (50.25 to 49.43 ohm), the straight trip code at ss and -40 C from 21 to 22, and the tracked code at ss and 105 C from 20 to 21 (51.13 to 50.20 ohm). The replica's settling times and the codes at ff are unchanged. With the earlier wait of two cycles (8 ns) the replica had not come down to the reference by the time the top code was decided after code 0, so both searches stopped at the top range end at ss and at tt and 105 C, and the loop kept its fallback code with the fail flag set (the design note "Termination search misled by an unsettled replica").
 
 3.2 Decisions from settled codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -91,4 +91,4 @@ ff      105       9     10, 9        49.98 ohm   9.1 mV   6 at -40 C     49.71 o
 
 Every point lands on the code nearest 50 ohm. Over the eight mismatch samples at tt in the same run the positive side lies between 49.43 and 50.51 ohm and the negative side between 49.44 and 50.61 ohm, with no calibration flagged and one step of 8.6 to 8.8 mV. The rows ``termination_step`` (at least 8 mV) and ``termination_tracked_p`` and ``termination_tracked_n`` (45 to 55 ohm after tracking) hold these figures in the sign-off configuration. A replica whose fixed units are 11 % short is the planted fault of the sign-off configuration, and fails ``termination_p``.
 
-The comparator behind these decisions, with its swap gated by its clock, has an offset sigma of 1.456 mV over 16 samples at tt and settles within 1.282 ns of its clock edge at tt at both temperature ends (``signoff sim signoff/cotbin.toml comparator --corner tt -j 8``, schematic). The other corners run in CI. Before the gated swap the same 16 samples gave 1.196 mV, and the cell settled within 1.46 ns at every corner and temperature end. Before ``mult`` was passed with the ``m`` of its paired devices, each of them drew the mismatch of a single device, and the same 16 samples gave 1.58 mV.
+The comparator behind these decisions, with its swap gates conducting in a window after its reset, has an offset sigma of 1.488 mV over 16 samples at tt and settles within 1.344 ns of its clock edge at tt, 2.146 ns at ss and 1.014 ns at ff, at both temperature ends (``signoff sim signoff/cotbin.toml comparator --corner tt -j 2``, then ss and ff with ``--samples 0``, schematic). With the swap gated by the clock alone the same 16 samples gave 1.456 mV and the cell settled within 1.282 ns at tt, and before that 1.196 mV and 1.46 ns at every corner and temperature end. Before ``mult`` was passed with the ``m`` of its paired devices, each of them drew the mismatch of a single device, and the same 16 samples gave 1.58 mV.

@@ -16,7 +16,7 @@ At ss and -40 C a second memory lies in the comparator itself. The reset does no
 3 Attempts
 ----------
 
-Every attempt was judged on the same scratch sweep of the fixed input difference over +-0.05 to +-3 mV. The alternation threshold is the smallest difference from which every larger one, in the same sign, gave 38 decisions that all agree with the input. The shift is the difference before the 38th edge less the input, with 3 mV held on the input, and it has the same size and the opposite sign for -3 mV. The power is that of the comparator from vdd at 3 mV. The results are given in the table below (scratch runs under ``/work/runs/kick/runs``, each named after the label in parentheses with its corner and temperature, schematic, 38 decisions an input point, 28 points a sweep).
+Every attempt was judged on the same scratch sweep of the fixed input difference over +-0.05 to +-3 mV. The alternation threshold is the smallest difference from which every larger one, in the same sign, gave 38 decisions that all agree with the input. The shift is the difference before the 38th edge less the input, with 3 mV held on the input, and it has the same size and the opposite sign for -3 mV. The power is that of the comparator from vdd at 3 mV. The results are given in the table below (scratch decks run with ``ngspice -b`` outside the repository, one deck for each input point, label in parentheses, corner and temperature, each holding the detector driven from DC sources and the comparator with that label's change, schematic, 38 decisions an input point, 28 points a sweep).
 
 ===========================================  ======  ========  ==============  ===========  ======
 Comparator and detector                      Corner  Temp (C)  Threshold (mV)  Shift        Power
@@ -66,3 +66,5 @@ The three rows of the comparator are met. The offset of one state grew by about 
 The comparator gates its swap gates with the clock and equalises ``dp``, ``dn``, ``op`` and ``on`` in reset. In the scratch runs this brings the alternation threshold from +-1.2 mV at tt and +-1.5 mV at ss and -40 C down to +-0.2 mV at tt, -0.15 and +0.05 mV at ss and -40 C and +-0.3 mV at ss and 105 C, and the shift at the detector from 1.07 mV to 0.15 mV or less. The detector, its settling and the wait of the duty loop stay as they are.
 
 The termination loop uses the same cell, and its reference node was matched to the replica node's recovery from the kick (the design note "Termination that landed below 50 ohm"). The termination bench at tt, ss and ff met every row with the new cell (the document on termination, section 3.1). The corrector bench first stopped on the operating point of its decks with the tree (the design note "Operating point of the gated swap"). Once that was mended, its replayed decisions no longer alternated, and the replay check showed that the replay itself stood about one code step above the transistor loop, which the design note "Replayed decisions biased by their step ceiling" follows up.
+
+The gated swap still opened about 0.1 ns before the reset began and left about 0.2 mV of the last decision at the pins through 10 kohm and 0.5 pF at -40 C. The swap gates now conduct only in a window after the reset has equalised both sides (the design note "Comparator swap window after the reset").
