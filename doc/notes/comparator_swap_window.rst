@@ -102,7 +102,7 @@ worst shift at the pins, 3 mV held             0.216 mV          0.0240 mV
 
 Every comparator row is met at every corner. The settling time grew most at ss and -40 C, where the window is shortest and the gate nodes follow the stiff source of the decision test for 0.93 ns instead of about 2 ns. The worst shift before is the scratch figure of section 1, and after it is the bench's.
 
-The bench now runs four more transients of 26 ns a run, and the cell holds ten more devices. Run side by side on the same machine load, one run at tt and -40 C took 17.3 s of analysis time against 10.7 s before, with 28016 time points against 22368. The whole tt bench took 1408.5 s over its 18 runs against 182.0 s before, but the run after the change met a load of about 16 on 8 cores, against about 4 to 10 before, so those totals are not comparable.
+The bench now runs four more transients of 26 ns a run, about a quarter more simulated time, and the cell holds ten more devices. The deck of one run at tt and -40 C was run side by side before and after the change, twice at different machine loads, and took 17.3 and 28.5 s of analysis time against 10.7 and 21.3 s before. In the second pair the earlier deck with the new cell took 26.4 s, so most of the increase comes from the cell's new devices. The whole tt bench took 1408.5 s over its 18 runs against 182.0 s before, but the run after the change met a load of about 16 on 8 cores, against about 4 to 10 before, so those two totals are not comparable.
 
 3.4 Termination
 ~~~~~~~~~~~~~~~
