@@ -12,11 +12,11 @@
 XM1   swapb  swap   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XM2   swapb  swap   vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* The swap gates conduct only in a window of the reset, from about 1 ns after
-* ck falls until ck rises. The pair's gates hold the kick of the evaluation
-* until the reset has equalised both sides, so it does not flow into the
-* source. Opened at the falling edge of ck, they left about 0.2 mV of the
-* last decision at the pins through 10 kohm and 0.5 pF at ss, -40 C.
+* The swap gates conduct only in a window of the reset, from 0.7 to 1.4 ns
+* after ck falls until ck rises. The pair's gates hold the kick of the
+* evaluation until the reset has equalised both sides, so it does not flow
+* into the source. Opened at the falling edge of ck, they left about 0.2 mV of
+* the last decision at the pins through 10 kohm and 0.5 pF at ss, -40 C.
 
 * straight while swap is low, in the window
 XM3   gatep  straight   inp    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -64,10 +64,11 @@ XM56  ckd    ckc    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 
 XM13  cki    ckd    vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 ad=0.290 as=0.290 pd=2.58 ps=2.58
 XM14  cki    ckd    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58
 
-* window delay: late rises about 0.7 ns after cki falls, through the slow
-* rise of latec and the slow fall of lated, and falls soon after cki rises
+* window delay: the swap gates open 0.5 to 1.1 ns after cki falls, through
+* the slow rise of latec and the slow fall of lated, and late falls soon
+* after cki rises
 XM63  latec  cki    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: light load on cki
-XM64  latec  cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ l=1: with XM65, opens the window 1.2 to 1.3 ns after ck falls at ss
+XM64  latec  cki    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ l=1: with XM65, opens the window 1.25 to 1.35 ns after ck falls at ss
 XM65  lated  latec  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1    ad=0.122 as=0.122 pd=1.42 ps=1.42  $ long: slow fall of lated
 XM66  lated  latec  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XM67  late   lated  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: sharpens the edge into both nands
