@@ -6,15 +6,15 @@ Comparator swap window after the reset
 
 With its swap gates driven from nand(``ckb``, ``swapb``) and nand(``ckb``, ``swap``), the comparator still carried part of each decision into the next. With 3 mV held through 10 kohm and 0.5 pF on each pin, the pin difference just before the next rising edge lay 0.05 to 0.22 mV from the held difference, always towards the other answer and most at -40 C. Through the duty detector at ss and -40 C the decisions alternated from one edge to the next between -0.15 and +0.05 mV (the design note "Comparator kick that remembers the last decision"), and both readings of the replay check at code 90 lay inside that band.
 
-The shift of that cell is given in the table below (scratch decks of the comparator alone, run with ``ngspice -b`` outside the repository, schematic, 3 mV held at vdd - 0.45 V, read before the eighth rising edge after 7 decisions). The shift with -3 mV held has the same size and the opposite sign.
+The shift of that cell is given in the table below (scratch decks of the comparator alone, run with ``ngspice -b`` outside the repository, schematic, 3 mV held at vdd - 0.45 V, read before the eighth rising edge after 7 decisions). The shift with -3 mV held has the opposite sign and the same size within 0.005 mV.
 
 ======  ========  ==============  ===============
 Corner  Temp (C)  Swap low (mV)   Swap high (mV)
 ======  ========  ==============  ===============
 tt      -40       -0.209          -0.212
 tt      105       -0.090          -0.093
-ss      -40       -0.211          -0.216
-ss      105       -0.146          -0.150
+ss      -40       -0.210          -0.215
+ss      105       -0.145          -0.149
 ff      -40       -0.176          -0.176
 ff      105       -0.048          -0.049
 ======  ========  ==============  ===============
@@ -97,10 +97,10 @@ settling at ff, -40 and 105 C                  0.941, 0.988 ns   0.966, 1.014 ns
 offset sigma (``comparator_offset_sigma``)     1.456 mV          1.488 mV
 offset sigma, swapped                          1.55 mV           1.48 mV
 swap residual sigma                            0.14 mV           0.16 mV
-worst shift at the pins, 3 mV held             0.216 mV          0.0240 mV
+worst shift at the pins, 3 mV held             0.220 mV          0.0240 mV
 =============================================  ================  ================
 
-Every comparator row is met at every corner. The settling time grew most at ss and -40 C, where the window is shortest and the gate nodes follow the stiff source of the decision test for 0.93 ns instead of about 2 ns. The worst shift before is the scratch figure of section 1, and after it is the bench's.
+Every comparator row is met at every corner. The settling time grew most at ss and -40 C, where the window is shortest and the gate nodes follow the stiff source of the decision test for 0.93 ns instead of about 2 ns. The worst shift before comes from the scratch decks of section 1 (ss, -40 C, swap high, -3 mV held), and after it is the bench's.
 
 The bench now runs four more transients of 26 ns a run, about a quarter more simulated time, and the cell holds ten more devices. The deck of one run at tt and -40 C was run side by side before and after the change, twice at different machine loads, and took 17.3 and 28.5 s of analysis time against 10.7 and 21.3 s before. In the second pair the earlier deck with the new cell took 26.4 s, so most of the increase comes from the cell's new devices. The whole tt bench took 1408.5 s over its 18 runs against 182.0 s before, but the run after the change met a load of about 16 on 8 cores, against about 4 to 10 before, so those two totals are not comparable.
 
