@@ -24,7 +24,7 @@ ff      105       -0.048          -0.049
 
 The swap gates conducted whenever ck was low, so they opened about 0.1 ns before ``cki`` fell and the reset began. The pair's gate nodes then still held about 32 mV of differential kick from the evaluation, and part of it flowed into the source before the reset had returned both sides to vdd.
 
-In scratch copies of the cell a third nand input was driven from an ideal source, so that the swap gates opened at a set time after the falling crossing of ck and closed when ck rose (3 mV held, swap low, read after 7 decisions). At ss and -40 C the shift was -0.023 mV for an opening at 0.5 ns and -0.006 to -0.009 mV for openings from 0.75 to 1.5 ns. At ss and 105 C it was -0.008 to -0.015 mV from 0.5 ns on. At ff and -40 C it was -0.036 mV at 0.25 ns and -0.012 mV from 0.35 ns on, and at ff and 105 C within 0.02 mV from 0.25 ns on. The ideal source is a scratch aid only, and the cell builds its delay from its own devices.
+In scratch copies of the cell a third nand input was driven from an ideal source, so that the swap gates opened at a set time after the falling crossing of ck and closed when ck rose (3 mV held, swap low, read after 7 decisions). At ss and -40 C the shift was -0.023 mV for an opening at 0.5 ns and -0.006 to -0.009 mV for openings from 0.75 to 1.5 ns. At ss and 105 C it was -0.008 to -0.015 mV from 0.5 ns on. At ff and -40 C it was -0.036 mV at 0.25 ns and -0.012 mV from 0.35 ns on, and at ff and 105 C within 0.021 mV from 0.25 ns on. The ideal source is a scratch aid only, and the cell builds its delay from its own devices.
 
 3 Fix
 -----
@@ -62,7 +62,7 @@ ff      -40       +0.0007     -0.0003     +0.0115      -0.0119      0.0115, -0.0
 ff      105       +0.0001     +0.0004     -0.0004      -0.0004      -0.0004, -0.0004
 ======  ========  ==========  ==========  ===========  ===========  ===============
 
-All figures are in mV, and both rows are met at every corner and temperature end. In the 16 mismatch samples at tt the same figures lie between -0.099 and +0.121 mV, but each sample gives nearly the same figure for +3 and -3 mV (0.1212 and 0.1209 mV in the largest). That part is a fixed difference at the pins, most likely from unequal charge injection of the swap gates, and the offset search, which reads through the same source, already counts it in the offset. It is not carried from one decision to the next, and the rows stand at the corners only.
+All figures are in mV, and both rows are met at every corner and temperature end. In the 16 mismatch samples at tt the same figures lie between -0.099 and +0.121 mV. Most of that is a fixed difference at the pins, the same for +3 and -3 mV in one swap state and different in the other, most likely from unequal charge injection of the swap gates, and the offset search, which reads through the same source, already counts it in the offset. Half the difference between the +3 and -3 mV figures of one swap state, which is the part that a decision carries into the next, stays within 0.017 mV in every sample. The rows stand at the corners only.
 
 3.2 Alternation band
 ~~~~~~~~~~~~~~~~~~~~
