@@ -85,7 +85,7 @@ The shift columns give the detector's difference before the 38th edge less the i
 3.3 Comparator rows
 ~~~~~~~~~~~~~~~~~~~
 
-The comparator rows before and after the window are given in the table below (``signoff sim signoff/cotbin.toml comparator --corner tt -j 2``, 16 mismatch samples, then ss and ff, schematic). The rows before come from the cell at commit ab6a9a0, run in this same session.
+The comparator rows before and after the window are given in the table below (``signoff sim signoff/cotbin.toml comparator --corner tt -j 2``, 16 mismatch samples, then ss and ff, schematic). The figures before come from the cell at commit ab6a9a0, run with the same commands.
 
 =============================================  ================  ================
 Figure                                         Before            After
