@@ -42,7 +42,7 @@ ff      -40       0.183 ns    0.739 ns      2.113 ns       1.37 ns      75 ps
 ff      105       0.184 ns    0.815 ns      2.124 ns       1.31 ns      74 ps
 ======  ========  ==========  ============  =============  ===========  ===================
 
-The same scratch decks at the other ends of the supply range (ss at 1.89 V, ff at 1.71 V, each at -40 and 105 C) opened the window 0.94 to 1.14 ns after ck fell, kept it open for 1.03 to 1.19 ns, closed it 83 to 105 ps ahead of ``cki``, and left a shift of 0.021 mV or less.
+The same scratch decks at the other ends of the supply range (ss at 1.89 V, ff at 1.71 V, each at -40 and 105 C) opened the window 0.94 to 1.14 ns after ck fell, kept it open for 1.03 to 1.19 ns, closed it 83 to 105 ps ahead of ``cki``, and left a shift of 0.021 mV or less. The comparator bench at the crossed corner ff_hot_low (ff at 1.71 V, ``signoff sim signoff/crossed.toml comparator --corner ff_hot_low --samples 0 -j 2``, schematic) met every comparator row at -40 and 105 C, with rows of -0.019 mV (+3 mV held) and +0.0092 mV (-3 mV held) at 105 C and settling within 1.428 ns.
 
 Shorter delays were tried at ss and -40 C in the comparator bench's own deck: with l=0.7 in both slow stages the settling time was 1.934 ns and the shift -0.0176 mV, and with l=0.5 1.850 ns and -0.0113 mV, against 2.146 ns and -0.0225 mV with l=1. The shorter delays open the window 0.48 ns after ck falls at ff and -40 C (l=0.5), close to the 0.35 ns from which the ideal opening kept the shift small there. l=1 keeps the larger margin at ff, and its settling still meets ``comparator_settle``.
 
