@@ -37,6 +37,24 @@ PAIR_DEVICE   = "sky130_fd_pr__nfet_01v8"
 # pair devices of tx_driver, A on the side its p input pulls down
 PAIRS = {"pre": ("xpra", "xprb"), "main": ("xmaa", "xmab"), "post": ("xpoa", "xpob")}
 
+# ------------------------------------------------------------------------------
+# Runs each corner reads
+# ------------------------------------------------------------------------------
+
+# The de-emphasis, steering and pad low rows stand at the slow corner alone,
+# because the specification sets the post-tap range there. Elsewhere in the
+# sign-off set a row reads the return loss only, so the post-code sweep, the
+# termination sweep and the static states are left out. signoff sim --corner
+# holds every row of the bench at the corner it names, so a corner outside
+# the sign-off set (a crossed corner) runs them all.
+SLOW_CORNERS    = ("ss",)
+SIGNOFF_CORNERS = ("tt", "ss", "ff")
+
+
+def slow_rows_read(corner_name):
+    """True where a row reads the post-code sweep, the steering states and the pad low level."""
+    return corner_name in SLOW_CORNERS or corner_name not in SIGNOFF_CORNERS
+
 
 class DriverBenchError(RuntimeError):
     pass
@@ -90,7 +108,7 @@ def echo_pairs(state):
     return lines
 
 
-def deck(corner, codes):
+def deck(corner, codes, slow_rows):
     vdd = corner["vdd"]
     code_pins = {**code_bits("pre", codes.pre), **code_bits("main", codes.main), **code_bits("post", codes.post)}
     terms = [f"term{leg}" for leg in range(30, -1, -1)]
@@ -165,14 +183,19 @@ def deck(corner, codes):
               ".model pin sw vt=0.5 vh=0.1 ron=1e-3 roff=1e15",
               ""]
 
+    if slow_rows:
+        analyses = [*termination_control(vdd, code_pins),
+                    *steering_control(vdd, code_pins, codes.term),
+                    *return_loss_control(),
+                    *deemph_control(vdd, codes, stop)]
+    else:
+        analyses = [f"alter vselect dc = {codes.term}",
+                    *return_loss_control()]
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              *termination_control(vdd, code_pins),
-              *steering_control(vdd, code_pins, codes.term),
-              *return_loss_control(),
-              *deemph_control(vdd, codes, stop),
+              *analyses,
               "echo driver_bench_done",
               ".endc",
               ".end"]
@@ -316,10 +339,13 @@ def run(folder, text):
         stale.unlink()
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log_text = log_path.read_text(errors="replace")
+    return parse_log(log_path.read_text(errors="replace"), done.returncode, log_path)
+
+
+def parse_log(log_text, returncode, log_path):
     bad = [found.group(0).strip() for found in _ERROR.finditer(log_text)]
-    if done.returncode != 0 or bad:
-        raise DriverBenchError(f"ngspice failed ({done.returncode}) on {deck_path}: " + "; ".join(bad[:5]))
+    if returncode != 0 or bad:
+        raise DriverBenchError(f"ngspice failed ({returncode}) on {log_path}: " + "; ".join(bad[:5]))
     if "driver_bench_done" not in log_text:
         raise DriverBenchError(f"ngspice stopped before the end of the control block; see {log_path}")
     values = {}
@@ -337,6 +363,8 @@ def need(values, name, count=1):
     if name not in values or len(values[name]) != count:
         raise DriverBenchError(f"the run printed no {name} with {count} value(s)")
     found = values[name]
+    if not np.all(np.isfinite(found)):
+        raise DriverBenchError(f"the run printed {name} = {found}")
     return found[0] if count == 1 else found
 
 
@@ -414,13 +442,15 @@ def deemphasis(folder, codes):
             "pad_delay_ps": round(float(np.max(delays)) * 1e12, 1)}
 
 
-def figures_of(values, folder, codes):
-    figures = termination(values)
+def figures_of(values, folder, codes, slow_rows):
+    figures = {"rl_worst_db": round(need(values, "rl_worst_db"), 3)}
+    if not slow_rows:
+        return figures
+    figures |= termination(values)
     figures |= steering(values)
     figures["pad_low_v"] = round(float(min(need(values, "pad_full_scale", 2))), 4)
     launch_max, launch_min, supply = need(values, "operating_launch", 3)
     figures["launch_vppd"] = round(launch_max - launch_min, 4)
-    figures["rl_worst_db"] = round(need(values, "rl_worst_db"), 3)
     figures |= deemphasis(folder, codes)
     figures["driver_current_ma"] = round(-supply * 1e3, 3)
     return figures
@@ -429,12 +459,15 @@ def figures_of(values, folder, codes):
 def main():
     start = cpu_seconds()
     corner = environment()
+    slow_rows = slow_rows_read(corner["corner"])
     codes, code_figures = operating.operating_codes(corner)
     after_codes = cpu_seconds()
     folder = corner["folder"]
-    values = run(folder, deck(corner, codes))
-    figures = {"source": "schematic", "bits_simulated": (CODE_TOP + 1) * len(MAIN_BITS), **code_figures,
-               **figures_of(values, folder, codes)}
+    values = run(folder, deck(corner, codes, slow_rows))
+    figures = {"source": "schematic"}
+    if slow_rows:
+        figures["bits_simulated"] = (CODE_TOP + 1) * len(MAIN_BITS)
+    figures |= {**code_figures, **figures_of(values, folder, codes, slow_rows)}
     figures["cpu_seconds_codes"] = round(after_codes - start, 1)
     figures["cpu_seconds"] = round(cpu_seconds() - start, 1)
     return figures

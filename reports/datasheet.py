@@ -736,9 +736,12 @@ class Sheet:
                 raise DatasheetError(f"{folder}: no figure {name}")
             return figure(figures[name])
 
+        # the driver bench sweeps the termination only where the slow rows are read
         span = [[folder_text(folder), f"{need(figures, 'term_r0_ohm', folder)} ohm",
                  f"{need(figures, 'term_r31_ohm', folder)} ohm", need(figures, "term_code_50", folder)]
-                for folder, figures in driver.items()]
+                for folder, figures in driver.items() if "term_r0_ohm" in figures]
+        if not span:
+            raise DatasheetError(f"{self.run}/spec/driver: no run swept the termination")
         found = [[folder_text(folder), need(figures, "term_code", folder),
                   f"{need(figures, 'r_p_ohm', folder)} / {need(figures, 'r_n_ohm', folder)} ohm",
                   "no" if need(figures, "cal_failed", folder) == "0" else "yes"]
@@ -761,8 +764,8 @@ class Sheet:
             "### 6.1 Termination",
             "",
             "Each pad is terminated by a fixed res_high_po part in parallel with 31 thermometer legs, set by the "
-            "5-bit TERM code (0 to 31). The range of the code at each driver run is given in the table below "
-            "(driver bench, resistance per side).",
+            "5-bit TERM code (0 to 31). The range of the code is given in the table below for each driver run "
+            "that sweeps it, which is every run at the slow corner (driver bench, resistance per side).",
             "",
             table(["Corner", "Code 0", "Code 31", "Code nearest 50 ohm"], span),
             "",

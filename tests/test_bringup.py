@@ -183,7 +183,7 @@ def test_the_driver_bench_runs_its_operating_points_at_the_logics_termination_co
 
     corner = {"vdd": 1.71, "header": Path("header.spice"), "netlist": Path("cells.spice"), "folder": Path("."),
               "corner": "ss", "temp": 105.0}
-    text = driver.deck(corner, Codes(31, 22, 23, term, 128))
+    text = driver.deck(corner, Codes(31, 22, 23, term, 128), True)
     selects = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.startswith("alter vselect dc")]
     # steady state and the operating points after it at the code, the pad low level at the 55 ohm code
     assert selects == [str(term), "$&term_code_55", str(term)]

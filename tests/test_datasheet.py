@@ -43,6 +43,7 @@ BENCHES = {
                   "ber_target": 1e-12, "rj_ps": 1.5, "noise_mv": 0.5},
     "driver/ss_temp_105": {"source": "schematic", "bits_simulated": 416, "term_r0_ohm": 79.5,
                            "term_r31_ohm": 44.25, "term_code_50": 24, "driver_current_ma": 24.5},
+    "driver/tt_temp_105": {"source": "schematic", "rl_worst_db": -18.0},
     "termination/ss_temp_105": {"source": "schematic", "term_code": 25, "r_p_ohm": 48.75, "r_n_ohm": 49.25,
                                 "cal_failed": 0},
     "dcc/ss": {"source": "schematic", "duty_code0_pct": 31.5, "duty_code255_pct": 69.25, "step_max_pct": 0.165},
@@ -120,6 +121,7 @@ def test_calibration_and_energy_from_bench_figures(run):
     status, text = generate(run)
     assert status == 0
     assert "| ss, 105 C | 79.5 ohm | 44.25 ohm | 24 |" in text
+    assert "| tt, 105 C |" not in text
     assert "| ss, 105 C | 25 | 48.75 / 49.25 ohm | no |" in text
     assert "| ss | 31.5 % at 0 | 69.25 % at 255 | 0.165 % |" in text
     assert "| tt | 31.5 pJ/bit |" in text

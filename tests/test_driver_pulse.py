@@ -147,7 +147,7 @@ def test_both_driver_decks_put_the_straps_in_the_supplies(tmp_path):
     codes = types.SimpleNamespace(pre=31, main=24, post=10, term=15)
     corner = {"vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
     pulse_deck, _, _ = driver_pulse._deck("header.spice", "cells.spice", (), vars(codes), 1.8, "wave.txt")
-    for text in (pulse_deck, driver.deck(corner, codes)):
+    for text in (pulse_deck, driver.deck(corner, codes, True), driver.deck(corner, codes, False)):
         straps, pins = strapped(text)
         assert pins == ["vdd_strap", "vss_strap"]
         assert sorted(straps) == ["rstrap_vdd", "rstrap_vss"]
