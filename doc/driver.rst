@@ -120,3 +120,48 @@ rl_worst_db                -18.144          -17.917
 =========================  ===============  ===============
 
 The lane at tt and 27 C (codes 25/27/31, termination code 16) has no errors over the 127 compared bits, eyes of 59.36 and 84.66 mV and 0.5266 and 0.3938 UI, and 34.729 pJ/bit against the 44 pJ/bit of row ``energy`` (35.242 pJ/bit in the CI run of commit 14feb98). No predriver was changed.
+
+5 Bench runs
+------------
+
+The driver bench runs at each corner only what a row reads there. The de-emphasis, steering and pad low rows stand at ss alone, because the specification sets the post-tap range at the slow corner, and the return loss stands at every corner. The bench takes the rule from its corner name. At ss, and at any corner outside the sign-off set (tt, ss and ff), it runs the whole deck. The crossed corners are outside the set, so ``make crossed`` keeps every driver figure. ``signoff sim --corner`` holds every row of the bench at the corner it names, so at tt and ff it lists the slow rows as not measured. ``signoff run`` holds them at ss only. The runs at each corner are listed in the table below.
+
+==============  ==============================================================  ============  ====================================
+Corner          Runs                                                            Bits          Figures the rows read
+==============  ==============================================================  ============  ====================================
+ss, crossed     termination sweep (64 DC points), three operating points,       416           rl_worst_db, deemph_span_db,
+                two AC runs, 32 post-code transients of 13 bits                               deemph_floor_db, deemph_steps,
+                                                                                              deemph_reversals, steered_share,
+                                                                                              pad_low_v
+tt, ff          two AC runs at the operating codes and termination code         none          rl_worst_db
+==============  ==============================================================  ============  ====================================
+
+Every point first runs the slice's bring-up to find its codes (the document on bring-up in the benches), which the lane and the eye budget share and which is unchanged. The CPU seconds of each point before the cut (commit ab6a9a0) and after it (commit b6d935b) are given in the table below, as printed by the bench (``cpu_seconds``, with ``cpu_seconds_codes`` for the bring-up). Each is a ``signoff sim signoff/cotbin.toml driver --corner C -j 2`` run on the schematic, on a machine shared with other runs. The reference deck of the CPU budget (``signoff sim signoff/cotbin.toml cmos --corner tt -j 1``) took 58.6 CPU s while the last runs after the cut were running, so L was about 1348 s there.
+
+============  ==============  ==============  ==============  ==============
+Point         Before, all     Before, codes   After, all      After, codes
+============  ==============  ==============  ==============  ==============
+tt, -40 C     235.6           170.7           187.5           185.9
+tt, 105 C     208.5           157.6           182.1           181.1
+ss, -40 C     218.3           159.2           236.7           176.6
+ss, 105 C     206.8           158.9           219.7           171.9
+ff, -40 C     290.2           195.7           209.6           207.6
+ff, 105 C     248.2           184.3           197.5           195.8
+sum           1407.6          1026.4          1233.1          1118.9
+============  ==============  ==============  ==============  ==============
+
+Outside the bring-up the six points took 381.2 CPU s before the cut and 114.2 CPU s after it. The bring-up ran the same decks in both runs, and its time rose by 12 to 24 s a point with the load on the machine. In units of that session the bench took 0.91 L after the cut, of which the bring-up took 0.83 L, so the bring-up is now the bench's cost. Every figure printed at ss is the same before and after the cut at both temperature ends, the figures read by the rows included, as given in the table below. At tt and ff the return loss is the same as well.
+
+===================  ============  ============  ============
+Figure               ss, -40 C     ss, 105 C     Row limit
+===================  ============  ============  ============
+rl_worst_db          -17.783       -17.616       at most -12
+deemph_span_db       9.623         9.1247        at least 8
+deemph_floor_db      0.00014       0.00658       at most 0.01
+deemph_steps         31            31            at least 16
+deemph_reversals     0             0             at most 0
+steered_share        1.0           0.99928       at least 0.97
+pad_low_v            0.6517        0.6799        at least 0.55
+===================  ============  ============  ============
+
+The codes were 25/27/31 with termination code 21 at -40 C and 26/29/31 with code 24 at 105 C. The cause and the parts of the deck are given in the design note on driver runs that no row reads.
