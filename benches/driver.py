@@ -41,12 +41,13 @@ PAIRS = {"pre": ("xpra", "xprb"), "main": ("xmaa", "xmab"), "post": ("xpoa", "xp
 # Runs each corner reads
 # ------------------------------------------------------------------------------
 
-# The de-emphasis, steering and pad low rows stand at the slow corner alone,
-# because the specification sets the post-tap range there. Elsewhere in the
-# sign-off set a row reads the return loss only, so the post-code sweep, the
-# termination sweep and the static states are left out. signoff sim --corner
-# holds every row of the bench at the corner it names, so a corner outside
-# the sign-off set (a crossed corner) runs them all.
+# The de-emphasis rows stand at the slow corner alone, because the
+# specification sets the post-tap range there, and the steering and pad low
+# rows follow them. Elsewhere in the sign-off set a row reads the return loss
+# only, so the post-code sweep, the termination sweep and the static states
+# are left out. signoff sim --corner holds every row of the bench at the
+# corner it names, so a corner outside the sign-off set (a crossed corner)
+# runs them all.
 SLOW_CORNERS    = ("ss",)
 SIGNOFF_CORNERS = ("tt", "ss", "ff")
 

@@ -124,7 +124,7 @@ The lane at tt and 27 C (codes 25/27/31, termination code 16) has no errors over
 5 Bench runs
 ------------
 
-The driver bench runs at each corner only what a row reads there. The de-emphasis, steering and pad low rows stand at ss alone, because the specification sets the post-tap range at the slow corner, and the return loss stands at every corner. The bench takes the rule from its corner name. At ss, and at any corner outside the sign-off set (tt, ss and ff), it runs the whole deck. The crossed corners are outside the set, so ``make crossed`` keeps every driver figure. ``signoff sim --corner`` holds every row of the bench at the corner it names, so at tt and ff it lists the slow rows as not measured. ``signoff run`` holds them at ss only. The runs at each corner are listed in the table below.
+The driver bench runs at each corner only what a row reads there. The de-emphasis rows stand at ss alone, because the specification sets the post-tap range at the slow corner, and so do the steering and pad low rows of the design review. The return loss stands at every corner. The bench takes the rule from its corner name. At ss, and at any corner outside the sign-off set (tt, ss and ff), it runs the whole deck. The crossed corners are outside the set, so ``make crossed`` keeps every driver figure. ``signoff sim --corner`` holds every row of the bench at the corner it names, so at tt and ff it lists the slow rows as not measured. ``signoff run`` holds them at ss only. The runs at each corner are listed in the table below.
 
 ==============  ==============================================================  ============  ====================================
 Corner          Runs                                                            Bits          Figures the rows read

@@ -9,7 +9,7 @@ In a CI rehearsal on the measuring machine (``bash .ci/run``) the driver bench t
 2 Cause
 -------
 
-Every point ran the whole deck: the termination sweep, three static operating points, the two AC runs of the return loss and one 13-bit transient for each of the 32 post codes. Only the return loss is read at tt and ff. The de-emphasis, steering and pad low rows stand at ss alone, because the specification sets the post-tap range at the slow corner. The deck took 48 to 95 CPU s a point, nearly all of it in the transients, and the bring-up that chooses the codes took 158 to 196 CPU s a point on top (``signoff sim signoff/cotbin.toml driver --corner C -j 2`` at tt, ss and ff, schematic, commit ab6a9a0, on a machine shared with other runs).
+Every point ran the whole deck: the termination sweep, three static operating points, the two AC runs of the return loss and one 13-bit transient for each of the 32 post codes. Only the return loss is read at tt and ff. The de-emphasis rows stand at ss alone, because the specification sets the post-tap range at the slow corner, and so do the steering and pad low rows of the design review. The deck took 48 to 95 CPU s a point, nearly all of it in the transients, and the bring-up that chooses the codes took 158 to 196 CPU s a point on top (``signoff sim signoff/cotbin.toml driver --corner C -j 2`` at tt, ss and ff, schematic, commit ab6a9a0, on a machine shared with other runs).
 
 3 Fix
 -----
