@@ -165,3 +165,5 @@ pad_low_v            0.6517        0.6799        at least 0.55
 ===================  ============  ============  ============
 
 The codes were 25/27/31 with termination code 21 at -40 C and 26/29/31 with code 24 at 105 C. The cause and the parts of the deck are given in the design note on driver runs that no row reads.
+
+The planted fault with the post pair uncrossed is still caught after the cut. On a copy of the tree at commit b6d935b with its patch applied, ``signoff sim signoff/cotbin.toml budget --corner ss -j 1`` reads ``model_eye_upper`` at -0.72 mV against at least 30 mV (model on schematic blocks, 384 bits, 127 compared). The driver bench at ss stops on the same copy, because its runs of ones no longer sit above its runs of zeros, so none of its rows is measured there.
