@@ -8,7 +8,7 @@ module cal_search #(
     parameter int N                = 5,     // code width
     parameter int FALLBACK         = 15,    // 50 ohm at tt
     parameter int SEPARATION_LIMIT = 7,     // eight sigma of 5 mV at 8 mV a step, plus two
-    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken, 4 at least
+    parameter int SETTLE_CYCLES    = 11,    // cycles from a code or swap change to the decision taken, 4 at least (term_cal sets 11, dcc_loop 41)
     parameter int TRACK_CYCLES     = 250,   // 1 us tracking period
     parameter int REST_PERIODS     = 32     // periods before a step down from a confirmed code
 ) (
@@ -16,6 +16,7 @@ module cal_search #(
     input  logic         reset,
     input  logic         run,
     input  logic         abort,
+    input  logic         abort_fails,
     input  logic         track,
     input  logic [15:0]  step_limit,
     input  logic         decision,
@@ -341,7 +342,10 @@ module cal_search #(
                     busy  <= 1'b1;
                 end
 
-            // abort a search, with no finish
+            // Abort a search with no finish, or with abort_fails as failed
+            // and with a finish. The flag rides on the data of this branch
+            // rather than on a branch of its own, because the decision's path
+            // through the branch priority sets the slow corner's setup margin.
             end else if (abort && state != IDLE) begin
                 state        <= IDLE;
                 settle_count <= '0;
@@ -351,7 +355,8 @@ module cal_search #(
                 swap         <= 1'b0;
                 code         <= N'(FALLBACK);
                 busy         <= 1'b0;
-                failed       <= 1'b0;
+                finished     <= abort_fails;
+                failed       <= abort_fails;
                 timed_out    <= 1'b0;
 
             // settle, then one decision

@@ -54,6 +54,7 @@ module cotbin_logic #(
     logic        term_run;
     logic        duty_run;
     logic        abort;
+    logic        abort_fails;
     logic        track;
     logic        loops_track;
     logic        load_taps;
@@ -175,11 +176,13 @@ module cotbin_logic #(
         .reset         (reset),
         .enable        (enable),
         .start         (start),
+        .override      (override),
         .term_finished (term_finished),
         .duty_finished (duty_finished),
         .term_run      (term_run),
         .duty_run      (duty_run),
         .abort         (abort),
+        .abort_fails   (abort_fails),
         .track         (track),
         .load_taps     (load_taps),
         .state         (state),
@@ -209,35 +212,37 @@ module cotbin_logic #(
     );
 
     term_cal term_loop (
-        .clock      (clock),
-        .reset      (reset),
-        .run        (term_run),
-        .abort      (abort),
-        .track      (loops_track),
-        .step_limit (timeout),
-        .decision   (term_decided),
-        .swap       (term_swap),
-        .code       (term_found),
-        .busy       (),
-        .finished   (term_finished),
-        .failed     (term_fail),
-        .timed_out  (term_timeout)
+        .clock       (clock),
+        .reset       (reset),
+        .run         (term_run),
+        .abort       (abort),
+        .abort_fails (abort_fails),
+        .track       (loops_track),
+        .step_limit  (timeout),
+        .decision    (term_decided),
+        .swap        (term_swap),
+        .code        (term_found),
+        .busy        (),
+        .finished    (term_finished),
+        .failed      (term_fail),
+        .timed_out   (term_timeout)
     );
 
     dcc_loop duty_loop (
-        .clock      (clock),
-        .reset      (reset),
-        .run        (duty_run),
-        .abort      (abort),
-        .track      (loops_track),
-        .step_limit (timeout),
-        .decision   (duty_decided),
-        .swap       (duty_swap),
-        .code       (dcc_found),
-        .busy       (),
-        .finished   (duty_finished),
-        .failed     (duty_fail),
-        .timed_out  (duty_timeout)
+        .clock       (clock),
+        .reset       (reset),
+        .run         (duty_run),
+        .abort       (abort),
+        .abort_fails (abort_fails),
+        .track       (loops_track),
+        .step_limit  (timeout),
+        .decision    (duty_decided),
+        .swap        (duty_swap),
+        .code        (dcc_found),
+        .busy        (),
+        .finished    (duty_finished),
+        .failed      (duty_fail),
+        .timed_out   (duty_timeout)
     );
 
     // ------------------------------------------------------------------------------

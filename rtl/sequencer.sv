@@ -9,11 +9,13 @@ module sequencer (
     input  logic       reset,
     input  logic       enable,
     input  logic       start,
+    input  logic       override,
     input  logic       term_finished,
     input  logic       duty_finished,
     output logic       term_run,
     output logic       duty_run,
     output logic       abort,
+    output logic       abort_fails,
     output logic       track,
     output logic       load_taps,
     output logic [2:0] state,
@@ -27,6 +29,8 @@ module sequencer (
     localparam logic [2:0] DATA     = 3'd4;
 
     logic [2:0] next;
+    logic       calibrating;
+    logic       overridden;
 
     // next state
     always_comb begin
@@ -48,20 +52,28 @@ module sequencer (
         end
     end
 
+    // Override in a calibration makes the loops see the written codes, so
+    // the search in progress is aborted as failed. Its finish then moves the
+    // sequence on, as after any failed calibration.
+    assign calibrating = state == TERM_CAL || state == DUTY_CAL;
+    assign overridden  = enable && !start && override && calibrating;
+
     // state, run pulses and abort
     always_ff @(posedge clock) begin
         if (reset) begin
-            state     <= IDLE;
-            term_run  <= 1'b0;
-            duty_run  <= 1'b0;
-            abort     <= 1'b0;
-            load_taps <= 1'b0;
+            state       <= IDLE;
+            term_run    <= 1'b0;
+            duty_run    <= 1'b0;
+            abort       <= 1'b0;
+            abort_fails <= 1'b0;
+            load_taps   <= 1'b0;
         end else begin
-            state     <= next;
-            term_run  <= enable & start;
-            abort     <= !enable || start;
-            duty_run  <= next == DUTY_CAL && state == TERM_CAL;
-            load_taps <= next == TAP_LOAD;
+            state       <= next;
+            term_run    <= enable & start;
+            abort       <= !enable || start || overridden;
+            abort_fails <= overridden;
+            duty_run    <= next == DUTY_CAL && state == TERM_CAL;
+            load_taps   <= next == TAP_LOAD;
         end
     end
 

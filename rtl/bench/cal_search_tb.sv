@@ -81,10 +81,11 @@ module cal_search_tb;
     logic        clock = 1'b0;
     logic        reset = 1'b1;
 
-    logic        term_run   = 1'b0;
-    logic        term_abort = 1'b0;
-    logic        term_track = 1'b0;
-    logic [15:0] term_limit = 16'(TIMEOUT);
+    logic        term_run         = 1'b0;
+    logic        term_abort       = 1'b0;
+    logic        term_abort_fails = 1'b0;
+    logic        term_track       = 1'b0;
+    logic [15:0] term_limit       = 16'(TIMEOUT);
     logic        term_decision;
     logic        term_swap;
     logic [4:0]  term_code;
@@ -93,10 +94,11 @@ module cal_search_tb;
     logic        term_failed;
     logic        term_timed_out;
 
-    logic        duty_run   = 1'b0;
-    logic        duty_abort = 1'b0;
-    logic        duty_track = 1'b0;
-    logic [15:0] duty_limit = 16'(TIMEOUT);
+    logic        duty_run         = 1'b0;
+    logic        duty_abort       = 1'b0;
+    logic        duty_abort_fails = 1'b0;
+    logic        duty_track       = 1'b0;
+    logic [15:0] duty_limit       = 16'(TIMEOUT);
     logic        duty_decision;
     logic        duty_swap;
     logic [7:0]  duty_code;
@@ -147,35 +149,37 @@ module cal_search_tb;
     // ------------------------------------------------------------------------------
 
     term_cal term (
-        .clock      (clock),
-        .reset      (reset),
-        .run        (term_run),
-        .abort      (term_abort),
-        .track      (term_track),
-        .step_limit (term_limit),
-        .decision   (term_decision),
-        .swap       (term_swap),
-        .code       (term_code),
-        .busy       (term_busy),
-        .finished   (term_finished),
-        .failed     (term_failed),
-        .timed_out  (term_timed_out)
+        .clock       (clock),
+        .reset       (reset),
+        .run         (term_run),
+        .abort       (term_abort),
+        .abort_fails (term_abort_fails),
+        .track       (term_track),
+        .step_limit  (term_limit),
+        .decision    (term_decision),
+        .swap        (term_swap),
+        .code        (term_code),
+        .busy        (term_busy),
+        .finished    (term_finished),
+        .failed      (term_failed),
+        .timed_out   (term_timed_out)
     );
 
     dcc_loop duty (
-        .clock      (clock),
-        .reset      (reset),
-        .run        (duty_run),
-        .abort      (duty_abort),
-        .track      (duty_track),
-        .step_limit (duty_limit),
-        .decision   (duty_decision),
-        .swap       (duty_swap),
-        .code       (duty_code),
-        .busy       (duty_busy),
-        .finished   (duty_finished),
-        .failed     (duty_failed),
-        .timed_out  (duty_timed_out)
+        .clock       (clock),
+        .reset       (reset),
+        .run         (duty_run),
+        .abort       (duty_abort),
+        .abort_fails (duty_abort_fails),
+        .track       (duty_track),
+        .step_limit  (duty_limit),
+        .decision    (duty_decision),
+        .swap        (duty_swap),
+        .code        (duty_code),
+        .busy        (duty_busy),
+        .finished    (duty_finished),
+        .failed      (duty_failed),
+        .timed_out   (duty_timed_out)
     );
 
     comparator_model #(
@@ -767,6 +771,59 @@ module cal_search_tb;
                   $sformatf("abort of loop %0d: busy %b, %0d finishes, code %0d, failed %b", loop,
                             busy_of(loop), finishes, code_of(loop), failed_of(loop)));
             calibrate_near(loop, loop == TERM ? 17.3 : 141.2, 0.0, "after an abort");
+        end
+
+        // An abort with abort_fails stops either search as failed, with one
+        // finish and the fallback code. Abort_fails alone, or with an abort
+        // of an idle loop, changes nothing.
+        for (int loop = TERM; loop <= DUTY; loop++) begin
+            int finishes;
+            int held;
+            set_comparator(loop, loop == TERM ? 17.3 : 141.2, 0.0, HEALTHY);
+            @(negedge clock);
+            drive_run(loop, 1'b1);
+            @(negedge clock);
+            drive_run(loop, 1'b0);
+            term_abort_fails = 1'b1;
+            duty_abort_fails = 1'b1;
+            wait_cycles(loop == TERM ? 70 : 412);
+            if (loop == TERM)
+                term_abort = 1'b1;
+            else
+                duty_abort = 1'b1;
+            @(negedge clock);
+            term_abort = 1'b0;
+            duty_abort = 1'b0;
+            finishes = 0;
+            for (int wait_cycle = 0; wait_cycle < 1000; wait_cycle++) begin
+                finishes += finished_of(loop);
+                @(negedge clock);
+            end
+            check(busy_of(loop) === 1'b0 && finishes == 1 && code_of(loop) == fallback_of(loop)
+                  && failed_of(loop) === 1'b1 && timed_out_of(loop) === 1'b0 && swap_of(loop) === 1'b0,
+                  $sformatf("failing abort of loop %0d: busy %b, %0d finishes, code %0d, failed %b, timed out %b",
+                            loop, busy_of(loop), finishes, code_of(loop), failed_of(loop), timed_out_of(loop)));
+
+            // an abort of the idle loop leaves its flag and code
+            if (loop == TERM)
+                term_abort = 1'b1;
+            else
+                duty_abort = 1'b1;
+            @(negedge clock);
+            term_abort = 1'b0;
+            duty_abort = 1'b0;
+            held = finished_of(loop);
+            wait_cycles(2);
+            check(held == 0 && finished_of(loop) === 1'b0 && failed_of(loop) === 1'b1
+                  && code_of(loop) == fallback_of(loop),
+                  $sformatf("idle abort of loop %0d: finished %b, failed %b, code %0d", loop,
+                            finished_of(loop), failed_of(loop), code_of(loop)));
+
+            // abort_fails without an abort, through a whole calibration
+            calibrate_near(loop, loop == TERM ? 17.3 : 141.2, 0.0, "abort_fails alone");
+            term_abort_fails = 1'b0;
+            duty_abort_fails = 1'b0;
+            calibrate_near(loop, loop == TERM ? 17.3 : 141.2, 0.0, "after a failing abort");
         end
 
         $display("checks = %0d", checks);

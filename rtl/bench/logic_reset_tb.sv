@@ -187,6 +187,7 @@ module logic_reset_tb;
         register_is_known("bring_up.term_run", dut.bring_up.term_run, 1, cycle);
         register_is_known("bring_up.duty_run", dut.bring_up.duty_run, 1, cycle);
         register_is_known("bring_up.abort", dut.bring_up.abort, 1, cycle);
+        register_is_known("bring_up.abort_fails", dut.bring_up.abort_fails, 1, cycle);
         register_is_known("bring_up.load_taps", dut.bring_up.load_taps, 1, cycle);
 
         // synchronisers

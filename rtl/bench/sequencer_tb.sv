@@ -18,11 +18,13 @@ module sequencer_tb;
     logic       reset         = 1'b1;
     logic       enable        = 1'b0;
     logic       start         = 1'b0;
+    logic       override      = 1'b0;
     logic       term_finished = 1'b0;
     logic       duty_finished = 1'b0;
     logic       term_run;
     logic       duty_run;
     logic       abort;
+    logic       abort_fails;
     logic       track;
     logic       load_taps;
     logic [2:0] state;
@@ -37,11 +39,13 @@ module sequencer_tb;
         .reset         (reset),
         .enable        (enable),
         .start         (start),
+        .override      (override),
         .term_finished (term_finished),
         .duty_finished (duty_finished),
         .term_run      (term_run),
         .duty_run      (duty_run),
         .abort         (abort),
+        .abort_fails   (abort_fails),
         .track         (track),
         .load_taps     (load_taps),
         .state         (state),
@@ -103,6 +107,9 @@ module sequencer_tb;
     task automatic step(input string name, input logic en, st, tf, df,
                         input logic [2:0] want_state,
                         input logic want_term_run, want_duty_run, want_load);
+        logic [2:0] from_state;
+        logic       want_fails;
+        from_state    = state;
         enable        = en;
         start         = st;
         term_finished = tf;
@@ -110,11 +117,14 @@ module sequencer_tb;
         @(negedge clock);
         compare(name, want_state, want_term_run, want_duty_run, want_load);
 
-        // abort follows start and enable low one cycle later
+        // Abort follows start and enable low one cycle later, and override
+        // in a calibration, which alone makes the abort a failure.
+        want_fails = en && !st && override && (from_state === TERM_CAL || from_state === DUTY_CAL);
         checks++;
-        if (abort !== (!en || st)) begin
+        if (abort !== (!en || st || want_fails) || abort_fails !== want_fails) begin
             failures++;
-            $display("%s: abort %b with enable %b and start %b", name, abort, en, st);
+            $display("%s: abort %b abort_fails %b with enable %b, start %b and override %b in state %0d",
+                     name, abort, abort_fails, en, st, override, from_state);
         end
     endtask
 
@@ -221,6 +231,31 @@ module sequencer_tb;
         step("enable low with start in data", 0, 1, 1, 1, IDLE, 0, 0, 0);
         step("idle after enable low", 1, 0, 1, 1, IDLE, 0, 0, 0);
 
+        // Override aborts a calibration as failed, and each finish then
+        // moves the sequence on. A start or enable low aborts without a
+        // failure, and override outside a calibration aborts nothing.
+        reach(IDLE);
+        override = 1'b1;
+        step("override in idle", 1, 0, 0, 0, IDLE, 0, 0, 0);
+        step("override, start", 1, 1, 0, 0, TERM_CAL, 1, 0, 0);
+        step("override in term_cal", 1, 0, 0, 0, TERM_CAL, 0, 0, 0);
+        step("override, term_finished", 1, 0, 1, 0, DUTY_CAL, 0, 1, 0);
+        step("override in duty_cal", 1, 0, 0, 0, DUTY_CAL, 0, 0, 0);
+        step("override, duty_finished", 1, 0, 0, 1, TAP_LOAD, 0, 0, 1);
+        step("override in tap_load", 1, 0, 0, 0, DATA, 0, 0, 0);
+        step("override in data", 1, 0, 0, 0, DATA, 0, 0, 0);
+        step("override, start in data", 1, 1, 0, 0, TERM_CAL, 1, 0, 0);
+        step("override after the start", 1, 0, 0, 0, TERM_CAL, 0, 0, 0);
+        step("override, start in term_cal", 1, 1, 0, 0, TERM_CAL, 1, 0, 0);
+        step("override, enable low in term_cal", 0, 0, 0, 0, IDLE, 0, 0, 0);
+        override = 1'b0;
+        reach(TERM_CAL);
+        step("term_cal after override", 1, 0, 0, 0, TERM_CAL, 0, 0, 0);
+        override = 1'b1;
+        step("override set in term_cal", 1, 0, 0, 0, TERM_CAL, 0, 0, 0);
+        override = 1'b0;
+        step("override cleared in term_cal", 1, 0, 0, 0, TERM_CAL, 0, 0, 0);
+
         // reset from data, then a full sequence
         reach(DATA);
         reset = 1'b1;
@@ -230,11 +265,11 @@ module sequencer_tb;
         reach(DATA);
         step("data after reset", 1, 0, 0, 0, DATA, 0, 0, 0);
 
-        // pulses in the script: 21 term_run, 13 duty_run, 10 load_taps
+        // pulses in the script: 25 term_run, 14 duty_run, 11 load_taps
         checks++;
-        if (pulses != 44) begin
+        if (pulses != 50) begin
             failures++;
-            $display("pulse count %0d, expected 44", pulses);
+            $display("pulse count %0d, expected 50", pulses);
         end
 
         $display("checks = %0d", checks);
