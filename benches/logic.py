@@ -30,6 +30,7 @@ HIGH_LOT        = 1.2       # R(31) at ss, 105 C goes above 50 ohm
 BEYOND_PCT      = 10.0      # input and buffer error each, 20 % in all, past the corrector's 18.4 % at tt
 TRACK_INPUT_PCT = 5.0       # 55 % input, as in the duty temperature case
 NEAR_PROBE_PCT  = -0.5      # crossing 3.5 codes above code 128, the probe right after code 255
+OVERRIDE_KINDS  = ("override_start", "override_term", "override_duty")
 LOOP_FILES      = {"termination": "term_cal.sv", "corrector": "dcc_loop.sv"}
 LIMIT_PATTERN   = re.compile(r"parameter\s+int\s+SEPARATION_LIMIT\s*=\s*(\d+)")
 
@@ -120,6 +121,13 @@ def cases(limits=None):
         Case("cal", "duty_beyond_range", term(), duty(input_error_pct=BEYOND_PCT, buffer_error_pct=BEYOND_PCT)),
         Case("cal", "duty_after_full_step", term(), duty(input_error_pct=NEAR_PROBE_PCT)),
     ]
+
+    # Override written with the start, and held over one decision of each
+    # search, at ss, 27 C and 55 % input, where a clean run gives TERM 21 and
+    # DCC 101. Every search that it meets must fail.
+    listed += [Case(kind, name, term("ss"), duty("ss", input_error_pct=TRACK_INPUT_PCT))
+               for kind, name in zip(OVERRIDE_KINDS, ("override_at_start", "override_in_term_search",
+                                                      "override_in_duty_search"))]
 
     # mode changes
     listed += [

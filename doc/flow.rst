@@ -48,8 +48,10 @@ term_decision, duty_decision                3.5 in      0.1 in      the comparat
                                                                     specification table
 word_out                                    1.0 out     -1.0 out    taken by the 16:4 tree on the falling edge, a
                                             (fall)      (fall)      quarter of the word clear of it on both sides
-tap_pre, tap_main, tap_post, term_legs,     0.0 out     0.0 out     settled within one period, so that three of the
-dcc_code, term_swap, duty_swap                                      four settle cycles of the termination loop remain
+tap_pre, tap_main, tap_post, term_legs,     0.0 out     0.0 out     settled within one period, so that 6 cycles
+dcc_code, term_swap, duty_swap                                      remain before the comparator edge whose decision
+                                                                    the termination loop takes (11 settle cycles,
+                                                                    41 for the corrector)
 ==========================================  ==========  ==========  ====================================================
 
 Inputs are driven by a buf_2. The word outputs are loaded with 20 fF and the other outputs with 10 fF.

@@ -94,9 +94,11 @@ set_false_path -hold -from $decisions -to $first_stages
 set_output_delay {*}$outside -clock_fall -max [expr {0.25 * $period}] $words
 set_output_delay {*}$outside -clock_fall -min [expr {-0.25 * $period}] $words
 
-# A code or swap change is followed by at least four settle cycles before
-# the next decision. Holding it to one period leaves the replica and the
-# comparator three of them.
+# The loops wait 11 (termination) and 41 (corrector) settle cycles after a
+# code or swap change, and the comparator edge whose decision they take
+# comes 7 and 37 cycles after the change. Holding the change to one period
+# leaves the replica at least 6 cycles. These ports have no multicycle
+# path, so no constraint value depends on the counts.
 set_output_delay {*}$outside -max 0.0 $codes
 set_output_delay {*}$outside -min 0.0 $codes
 

@@ -149,13 +149,13 @@ def test_bench_passes_and_prints_every_figure(tmp_path):
     assert not [name for name in expected if name not in figures]
 
     listed = logic.cases()
-    fail_cases = [case for case in listed if case.timeout_expected
+    fail_cases = [case for case in listed if case.timeout_expected or case.kind in logic.OVERRIDE_KINDS
                   or not calibration.table(**case.term).reachable or not calibration.table(**case.duty).reachable]
     assert figures["source"] == "rtl"
     assert int(figures["cases"]) == len(listed)
     assert int(figures["failures"]) == 0
     assert int(figures["checks"]) >= 20 * len(listed)
-    assert int(figures["cal_fail_flagged"]) == len(fail_cases) == 5
+    assert int(figures["cal_fail_flagged"]) == len(fail_cases) == 8
     assert int(figures["reset_unknown_outputs"]) == 0
     assert 0 < float(figures["cpu_seconds"]) < 60
 
@@ -167,6 +167,13 @@ def test_bench_passes_and_prints_every_figure(tmp_path):
             assert abs(int(figures[f"term_code_{name}"]) - true_code) <= 1
             assert abs(int(figures[f"dcc_code_{name}"]) - 128) <= 1
     assert figures["term_code_tt_m40"] == "12" and figures["term_code_ss_105"] == "24"
+
+    # override during a calibration leaves the fallback codes of the searches it met
+    assert (figures["term_code_override_at_start"], figures["dcc_code_override_at_start"]) == ("15", "128")
+    assert (figures["term_code_override_in_term_search"], figures["dcc_code_override_in_term_search"]) == \
+        ("15", "128")
+    assert (figures["term_code_override_in_duty_search"], figures["dcc_code_override_in_duty_search"]) == \
+        ("21", "128")
 
     assert (tmp_path / logic.CASE_FILE).is_file()
     assert (tmp_path / "tt_m40_term.mem").is_file()
@@ -218,6 +225,24 @@ def test_swapped_decision_left_uninverted_fails(tmp_path, capsys):
     named = capsys.readouterr().err
     assert "check failed: tt_m40: term_fail is 1, expected 0" in named
     assert "check failed: offset_plus_20mv: duty_fail is 1, expected 0" in named
+
+
+def test_override_in_a_search_left_unflagged_fails(tmp_path, capsys):
+    """With override ignored in a calibration, a search reads the written code and finishes clean."""
+    copy = copy_rtl(tmp_path)
+    path = copy / "sequencer.sv"
+    old = "assign overridden  = enable && !start && override && calibrating;"
+    text = path.read_text()
+    assert text.count(old) == 1, "the planted fault no longer matches sequencer.sv"
+    path.write_text(text.replace(old, "assign overridden  = 1'b0;"))
+
+    listed = [case for case in logic.cases() if case.kind in logic.OVERRIDE_KINDS]
+    figures = logic.run(tmp_path / "run", rtl_dir=copy, listed=listed)
+    assert figures["failures"] > 0
+    assert figures["misses_override_in_term_search"] > 0 and figures["misses_override_in_duty_search"] > 0
+    named = capsys.readouterr().err
+    assert "check failed: override_in_term_search: term_fail is 0, expected 1" in named
+    assert "check failed: override_in_duty_search: duty_fail is 0, expected 1" in named
 
 
 @pytest.mark.parametrize("file_name, settle, case", [("term_cal.sv", 4, "ss_105"), ("dcc_loop.sv", 16, "duty_after_full_step")])

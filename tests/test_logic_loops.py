@@ -182,6 +182,16 @@ MUTATIONS = {
         "end else if (abort && state != IDLE) begin",
         "end else if (1'b0) begin",
         "bench"),
+    "failing_abort_unflagged": (
+        "cal_search.sv",
+        "                failed       <= abort_fails;",
+        "                failed       <= 1'b0;",
+        "bench"),
+    "failing_abort_without_finish": (
+        "cal_search.sv",
+        "                finished     <= abort_fails;",
+        "                finished     <= 1'b0;",
+        "bench"),
     "latch": (
         "cal_search.sv",
         "        next_probe = probe >> 1;\n",

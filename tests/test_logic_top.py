@@ -16,7 +16,7 @@ RTL = words.RTL_DIR
 # the Makefile's LOGIC list; the reset run adds lane_source as its reference
 DESIGN_SOURCES = tuple(name for name in LOGIC_SOURCES if name != "lane_source.sv")
 
-SEQUENCER_FLOPS      = 3 + 4
+SEQUENCER_FLOPS      = 3 + 5
 MIN_SEQUENCER_CHECKS = 200
 
 # Both loops' busy flags and the top bits of their trip codes have no load in
@@ -215,6 +215,21 @@ MUTATIONS = {
         "sequencer.sv",
         "            duty_run  <= next == DUTY_CAL && state == TERM_CAL;",
         "            duty_run  <= 1'b0;",
+        "sequencer"),
+    "override_abort_missing": (
+        "sequencer.sv",
+        "    assign overridden  = enable && !start && override && calibrating;",
+        "    assign overridden  = 1'b0;",
+        "sequencer"),
+    "override_abort_in_data": (
+        "sequencer.sv",
+        "    assign calibrating = state == TERM_CAL || state == DUTY_CAL;",
+        "    assign calibrating = state == TERM_CAL || state == DUTY_CAL || state == DATA;",
+        "sequencer"),
+    "override_fails_a_restart": (
+        "sequencer.sv",
+        "    assign overridden  = enable && !start && override && calibrating;",
+        "    assign overridden  = enable && override && calibrating;",
         "sequencer"),
     "track_in_tap_load": (
         "sequencer.sv",

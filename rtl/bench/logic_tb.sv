@@ -27,6 +27,11 @@ module logic_tb;
     localparam int  RESTART_SPAN   = 960;      // cycles of TERM_CAL and DUTY_CAL after a start
     localparam int  RESTART_STEP   = 67;
     localparam int  PRBS_CYCLES    = 64;
+    localparam int  TERM_SETTLE    = 11;       // SETTLE_CYCLES of each loop, one decision
+    localparam int  DUTY_SETTLE    = 41;
+    localparam int  TERM_MIDDLE    = 11;       // step of the swapped search's second bit, both loops
+    localparam int  DUTY_MIDDLE    = 14;
+    localparam int  SEARCH_LIMIT   = 2000;     // cycles to wait for that step
 
     localparam logic [2:0] CTRL     = 3'd0;
     localparam logic [2:0] STATUS   = 3'd1;
@@ -538,14 +543,15 @@ module logic_tb;
 
     task automatic check_result(input string name, input bit timeout_expected,
                                 input logic [14:0] taps_written, input logic [15:0] timeout_written,
-                                output int term_code, output int duty_code);
+                                output int term_code, output int duty_code,
+                                input bit term_aborted = 1'b0, input bit duty_aborted = 1'b0);
         logic [31:0] status;
         logic [31:0] data;
         bit          term_fail;
         bit          duty_fail;
 
-        term_fail = !table_word(1, 2) || timeout_expected;
-        duty_fail = !table_word(0, 2) || timeout_expected;
+        term_fail = !table_word(1, 2) || timeout_expected || term_aborted;
+        duty_fail = !table_word(0, 2) || timeout_expected || duty_aborted;
 
         // status
         read_register(STATUS, status);
@@ -612,6 +618,75 @@ module logic_tb;
         check(reached, $sformatf("%s: STATUS never reached DATA", name));
 
         check_result(name, timeout_expected, taps_written, 16'(timeout), term_code, duty_code);
+    endtask
+
+    // Override during a calibration, either written with the start or held
+    // over one decision in the middle of a search, must fail that search with
+    // its fallback code. The sequence then goes on, and a search that starts
+    // while override is still set fails too. The written codes differ from
+    // the fallback codes and from the true codes.
+    task automatic override_bring_up(input string name, input int index, input int timeout, input string kind,
+                                     output int term_code, output int duty_code);
+        logic [14:0] taps_written;
+        logic [31:0] data;
+        bit          reached;
+        bit          term_aborted;
+        bit          duty_aborted;
+        int          settle;
+        int          middle;
+        int          waited;
+
+        taps_written = taps_for(index);
+        term_aborted = kind != "override_duty";
+        duty_aborted = 1'b1;
+
+        write_register(CTRL, '0);
+        write_register(TIMEOUT, timeout);
+        write_register(TAPS, {17'b0, taps_written});
+        write_register(TERM, 32'd7);
+        write_register(DCC, 32'd200);
+
+        if (kind == "override_start") begin
+            write_register(CTRL, ENABLE | START | PRBS_ON | OVERRIDE);
+            wait_for_state(DATA, reached);
+            check(reached, $sformatf("%s: STATUS never reached DATA", name));
+            check(int'(dut.term_found) == TERM_FALLBACK && int'(dut.dcc_found) == DUTY_FALLBACK,
+                  $sformatf("%s: the loops hold %0d and %0d under override, not the fallback codes", name,
+                            dut.term_found, dut.dcc_found));
+            read_register(TERM, data);
+            check(data == 7 && legs_seen === thermometer(7),
+                  $sformatf("%s: TERM %0d and legs %b under override, written 7", name, data, legs_seen));
+            read_register(DCC, data);
+            check(data == 200 && dcc_seen === 8'd200,
+                  $sformatf("%s: DCC %0d and dcc_code %0d under override, written 200", name, data, dcc_seen));
+        end else begin
+            settle = kind == "override_term" ? TERM_SETTLE : DUTY_SETTLE;
+            middle = kind == "override_term" ? TERM_MIDDLE : DUTY_MIDDLE;
+            write_register(CTRL, ENABLE | START | PRBS_ON);
+            waited = 0;
+            while (waited < SEARCH_LIMIT &&
+                   !(kind == "override_term" ? dut.term_loop.search.busy === 1'b1 && dut.term_loop.search.steps == middle
+                                             : dut.duty_loop.search.busy === 1'b1 && dut.duty_loop.search.steps == middle)) begin
+                @(posedge clock);
+                waited++;
+            end
+            check(waited < SEARCH_LIMIT, $sformatf("%s: the search never reached step %0d", name, middle));
+            write_register(CTRL, ENABLE | PRBS_ON | OVERRIDE);
+            repeat (settle) @(posedge clock);
+        end
+
+        write_register(CTRL, ENABLE | PRBS_ON);
+        wait_for_state(DATA, reached);
+        check(reached, $sformatf("%s: STATUS never reached DATA", name));
+        check_result(name, 1'b0, taps_written, 16'(timeout), term_code, duty_code, term_aborted, duty_aborted);
+
+        // a failed loop does not track, so its fallback code stays
+        repeat (4 * PERIOD_CYCLES) @(posedge clock);
+        read_register(TERM, data);
+        check(!term_aborted || data == TERM_FALLBACK,
+              $sformatf("%s: TERM moved from the fallback to %0d after override", name, data));
+        read_register(DCC, data);
+        check(data == DUTY_FALLBACK, $sformatf("%s: DCC moved from the fallback to %0d after override", name, data));
     endtask
 
     // Within a code of the true code only with no offset, because an offset
@@ -857,6 +932,7 @@ module logic_tb;
         index = 0;
         while (fields == 7) begin
             if (!(kind == "cal" || kind == "track" || kind == "track_term" || kind == "track_duty" || kind == "override" ||
+                  kind == "override_start" || kind == "override_term" || kind == "override_duty" ||
                   kind == "restart" || kind == "steady" || kind == "data") ||
                 timeout_expected < 0 || timeout_expected > 1 || timeout < 1 || timeout > 16'hffff)
                 $fatal(1, "logic_tb: case %s is garbled", name);
@@ -864,7 +940,10 @@ module logic_tb;
             load_table(duty_file, 1'b0);
             access_errors = 0;
             case_failures = failures;
-            bring_up(name, index, timeout, timeout_expected, term_code, duty_code);
+            if (kind == "override_start" || kind == "override_term" || kind == "override_duty")
+                override_bring_up(name, index, timeout, kind, term_code, duty_code);
+            else
+                bring_up(name, index, timeout, timeout_expected, term_code, duty_code);
             $display("term_code_%s = %0d", name, term_code);
             $display("dcc_code_%s = %0d", name, duty_code);
 
