@@ -124,7 +124,7 @@ def cases(limits=None):
 
     # Override written with the start, and held over one decision of each
     # search, at ss, 27 C and 55 % input, where a clean run gives TERM 21 and
-    # DCC 101. Every search that it meets must fail.
+    # DCC 100. Every search that it meets must fail.
     listed += [Case(kind, name, term("ss"), duty("ss", input_error_pct=TRACK_INPUT_PCT))
                for kind, name in zip(OVERRIDE_KINDS, ("override_at_start", "override_in_term_search",
                                                       "override_in_duty_search"))]

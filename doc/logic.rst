@@ -14,15 +14,15 @@ precoder        duo-binary precoder folded across the word                      
 ser32to16       32:16 stage, bits 15:0 first                                        32
 prbs_check      self-synchronising PRBS7 checker, pipelined on the word strobe      81
 regs            register block, registered on both sides of its port                100
-sequencer       bring-up sequence                                                   7
+sequencer       bring-up sequence                                                   8
 synchroniser    two flip-flops on a comparator decision, one for each loop          2
 cal_search      two binary searches, straight and swapped, the mean, and tracking
 term_cal        cal_search for the termination, with tracking in data mode          139
 dcc_loop        cal_search for the corrector, with tracking in data mode            187
-cotbin_logic    the top                                                             631
+cotbin_logic    the top                                                             632
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2396 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2432 cells.
 
 Every register takes ``reset`` synchronously from the port, except the first stage of each synchroniser and the register port's address and write data, which take their inputs in every cycle. The host must hold ``reset`` high for at least two clock cycles. One rising edge with reset high is enough for every register today (the reset test applies exactly one), so the rule leaves one cycle of margin.
 
@@ -56,21 +56,21 @@ Addr  Name      Access  Bits                                                    
 6     PRBS_ERR  r       [15:0] checker error count, saturating                                 0
 ====  ========  ======  =====================================================================  ==============
 
-Writing start or insert_error as 1 gives a one-cycle pulse, and both read 0. TERM and DCC read the written code while override is set and the loop's code otherwise, and the slice gets the same code. An inserted error inverts bit 0 of the next word that the checker takes, which the self-synchronising rule counts three times. A write to STATUS or PRBS_ERR, and any access to address 7, changes nothing, reads 0 and raises ``reg_error``.
+Writing start or insert_error as 1 gives a one-cycle pulse, and both read 0. TERM and DCC read the written code while override is set and the loop's code otherwise, and the slice gets the same code. Override set during a calibration fails that calibration (section 4.3). An inserted error inverts bit 0 of the next word that the checker takes, which the self-synchronising rule counts three times. A write to STATUS or PRBS_ERR, and any access to address 7, changes nothing, reads 0 and raises ``reg_error``.
 
 The checker is pipelined in four stages, each a register that loads on the word strobe: the word's mismatch bits, four partial sums of eight bits each, the word's sum, and the count. PRBS_ERR latency is therefore three words. A word's errors reach the count at the third strobe after the one that takes the word, six clock cycles later, and a read of PRBS_ERR adds the two cycles of the register port. A clear zeroes the count at once and empties the pipeline, so no word taken before the clear is counted after it.
 
 3 Bring-up
 ----------
 
-The sequencer runs the states below in order. Reset, or enable low, returns it to IDLE. A start in any later state recalibrates from the beginning. A start and enable low also abort a search in progress (section 4.3).
+The sequencer runs the states below in order. Reset, or enable low, returns it to IDLE. A start in any later state recalibrates from the beginning. A start and enable low also abort a search in progress (section 4.3). Override set in TERM_CAL or DUTY_CAL fails the calibration in progress, and the sequence goes on to the next state as after any failed calibration.
 
 =====  =========  ======================================================================
 Code   State      Action
 =====  =========  ======================================================================
 0      IDLE       waits for start with enable set
-1      TERM_CAL   runs the termination loop until it finishes
-2      DUTY_CAL   runs the corrector loop until it finishes
+1      TERM_CAL   runs the termination loop until it finishes or fails
+2      DUTY_CAL   runs the corrector loop until it finishes or fails
 3      TAP_LOAD   loads the tap outputs from TAPS for one cycle, clears the checker
 4      DATA       done; the checker counts if prbs_on is set, and both loops track
 =====  =========  ======================================================================
@@ -88,9 +88,9 @@ The loop sets its fail flag and loads its fallback code when a search ends at a 
 ===========  ====  ========  ==========  =============  ======================================================
 Loop         Bits  Fallback  Separation  SETTLE_CYCLES  Reason of the separation limit
 ===========  ====  ========  ==========  =============  ======================================================
-termination  5     15        7 codes     8              eight sigma of a 5 mV comparator offset at 8 mV a
+termination  5     15        7 codes     11             eight sigma of a 5 mV comparator offset at 8 mV a
                                                         step, plus two
-corrector    8     128       47 codes    40             eight sigma of 5 mV at 8 mV per 1 % of duty and
+corrector    8     128       47 codes    41             eight sigma of 5 mV at 8 mV per 1 % of duty and
                                                         0.111 % a code (ff, code 127 to 128), plus two
 ===========  ====  ========  ==========  =============  ======================================================
 
@@ -118,6 +118,8 @@ Both counts hold the comparator's 3.5 ns from its edge to a settled decision ins
 Both loops track in DATA. Once a microsecond (``TRACK_CYCLES`` = 250) a loop takes one straight and one swapped decision at its code, each after its own ``SETTLE_CYCLES``. The period says up when both decisions ask for a higher code, down when both ask for a lower one, and hold otherwise. The loop steps by one code only when two periods in a row say the same, and it then starts afresh, so it moves at most one code in 2 us and never past either end of its range. After a step up, and after a calibration, a step down is refused for ``REST_PERIODS`` = 32 periods. The code below was then just seen to lie under the crossing, and stepping back onto it is what toggled the code when the two trip codes were equal (DR-36). With equal trip codes and no offset the code therefore rests for 32 us at the calibrated code, steps down for two periods and returns, so it spends 2 us of about every 35 us one code below the crossing (the design note "Tracking toggles between two codes at equal trip codes").
 
 Tracking is frozen while override is set, because the replica and the detector then see the written codes. The period and the agreement start afresh at the release, so the first step can come 2 us after it. A loop whose calibration failed does not track, so a stuck comparator can't walk the fallback code to an end of the range. A start, or enable going low, aborts a search in progress, which then returns to its fallback code with busy low and no finish, and the sequencer takes a finish only when no run pulse is being issued to that loop, so a finish of a replaced search is never taken for the new one (DR-21, DR-22).
+
+Override set in TERM_CAL or DUTY_CAL aborts the search in progress as failed, because the replica and the detector then see the written codes, and every later decision of the search would be taken on them (DR-40). The sequencer registers the abort together with ``abort_fails`` one cycle after override is set, and in the next cycle the loop loads its fallback code, sets its fail flag and gives its finish. A decision taken on a written code needs at least three more cycles through the synchroniser and the decision register, so none reaches the search. The sequencer takes that finish as it takes any failed calibration, and goes on to DUTY_CAL after the termination loop and to TAP_LOAD and DATA after the corrector. A search that starts while override is still set fails in the same way, so a start written with override set fails both loops, and so does override held from the termination search into DUTY_CAL. The sequence then ends in DATA with done set and the fail flags readable in STATUS, and the failed loops hold their fallback codes without tracking until the next start. The timeout flags stay low. A start or enable going low in the same cycle takes precedence and aborts with no flag, and override in IDLE, TAP_LOAD or DATA aborts nothing.
 
 4.4 Dead band
 ~~~~~~~~~~~~~
@@ -155,7 +157,7 @@ The logic bench (``make logic``) brings the whole top up through its register po
 
 The comparators are clocked on the rising edge of the logic clock and settle as the transistor circuits do. A code or swap change reaches the analog side 0.5 ns after its edge, and the comparator input then follows it through one pole, 3.7 ns for the replica and 17.8 ns for the detector, which brings a change from code 0 to code 255 to a quarter code in 123.5 ns. Each comparator decides on its input at its edge, and the decision appears 3.5 ns later, so it reaches the synchroniser's first stage at the next edge. A loop that waited less than section 4.2 gives decides on an input still settling, and the project's tests require the bench to fail with the termination loop at 4 cycles (case ss at 105 C) and the corrector at 16 cycles (case duty after a full step). The bench refuses any table whose comparator inputs, once settled, do not give the table's own decisions.
 
-The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 26 cases, 711 checks, 0 failures, 41.3 CPU s).
+The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 29 cases, 781 checks, 0 failures, 8 calibrations flagged as expected, 18.9 CPU s).
 
 ======  =============  ==============  ============  =============
 Corner  TERM at -40 C  TERM at 105 C   DCC at -40 C  DCC at 105 C
@@ -181,6 +183,13 @@ duty beyond range               10 % input and 10 % buffer error, past the      
                                 corrector's 18.4 % at tt
 duty after a full step          -0.5 % input error, so the crossing lies 3.5 codes  14      132       no
                                 above code 128, the probe that follows code 255
+override at the start           ss, 27 C, 55 % input, override written with the     15      128       yes
+                                start and released in DATA
+override in the termination     the same, override held for 11 cycles over the      15      128       yes
+search                          second bit of the swapped termination search, so
+                                the corrector starts under it too
+override in the corrector       the same, override held for 41 cycles over the      21      128       yes
+search                          second bit of the swapped corrector search
 tracking                        ss, calibrated at -40 C, then 105 C and back,       19, 24  128       no
                                 TERM 24 at 105 C
 override held                   TERM 7 and DCC 200 under override for 4 us, then    14      128       no
@@ -197,14 +206,14 @@ data mode                       PRBS count 0, then 3 after one inserted error,  
                                 override, restart in DATA
 ==============================  ==================================================  ======  ========  =======
 
-Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. A tracking case with an offset is held to the row alone, since tracking rests anywhere in its dead band, and every tracking step is checked to be one code and at least 1 us after the last. After each start of the restart sweep both searches must be idle in DATA with the codes of the first calibration, and done must have risen exactly once. The bench prints the failed checks of each case as ``misses_`` followed by the case's name, the code each tracking case reached as ``tracked_code_``, and the figures of section 4.4. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
+Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. A tracking case with an offset is held to the row alone, since tracking rests anywhere in its dead band, and every tracking step is checked to be one code and at least 1 us after the last. After each start of the restart sweep both searches must be idle in DATA with the codes of the first calibration, and done must have risen exactly once. The bench prints the failed checks of each case as ``misses_`` followed by the case's name, the code each tracking case reached as ``tracked_code_``, and the figures of section 4.4. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The override cases write TERM 7 and DCC 200, check that the pins carry them while override is set, and check after the release that every failed loop holds its fallback code for 4 us. Override is set about two cycles into the wait of the decision it covers and held for that loop's settle count. The RTL before override failed a calibration gave TERM 23 and DCC 82 with no flag in these cases, where a clean start at the same point gives 21 and 100 (the design note "Override during a calibration loaded a wrong code"). The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
 
 A precoder that drops its carry across the word boundary is a planted fault of the sign-off configuration. With it, the bench's word check fails, and every decoded error lies on the first bit of a word (``decoded_errors_first_bit`` above 0, ``decoded_errors_other_bits`` 0).
 
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 647 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 648 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~
@@ -219,9 +228,11 @@ prbs_check_tb   126     clean streams of every seed, PRBS_ERR latency in words, 
                         a flipped word at each stage of the pipeline, saturation
 regs_tb         411     reset values, read back, unused bits, pulses and their read back, read-only and
                         out-of-range accesses, read latency, one-cycle error
-cal_search_tb   10361   865 calibrations: offsets, three sigma, stuck comparators, targets beyond either
+cal_search_tb   10413   869 calibrations: offsets, three sigma, stuck comparators, targets beyond either
                         end, separation at and above the limit, step limits, tracking of both loops,
-                        equal trip codes through the rest and the probe below, aborts
-sequencer_tb    386     every transition, start in every state, enable low from every state, finishes
-                        in the cycle of a run pulse, abort
+                        equal trip codes through the rest and the probe below, aborts with and without
+                        the fail flag, abort_fails alone
+sequencer_tb    443     every transition, start in every state, enable low from every state, finishes
+                        in the cycle of a run pulse, abort, override in every state and with a start or
+                        enable low
 ==============  ======  ===================================================================================

@@ -208,13 +208,13 @@ MUTATIONS = {
         "sequencer"),
     "load_taps_two_cycles": (
         "sequencer.sv",
-        "            load_taps <= next == TAP_LOAD;",
-        "            load_taps <= next == TAP_LOAD || state == TAP_LOAD;",
+        "            load_taps   <= next == TAP_LOAD;",
+        "            load_taps   <= next == TAP_LOAD || state == TAP_LOAD;",
         "sequencer"),
     "duty_run_missing": (
         "sequencer.sv",
-        "            duty_run  <= next == DUTY_CAL && state == TERM_CAL;",
-        "            duty_run  <= 1'b0;",
+        "            duty_run    <= next == DUTY_CAL && state == TERM_CAL;",
+        "            duty_run    <= 1'b0;",
         "sequencer"),
     "override_abort_missing": (
         "sequencer.sv",
