@@ -331,7 +331,6 @@ module cal_search #(
                 trip_swapped  <= '0;
                 if (step_limit == '0) begin
                     state     <= IDLE;
-                    steps     <= '0;
                     code      <= N'(FALLBACK);
                     busy      <= 1'b0;
                     finished  <= 1'b1;
@@ -367,6 +366,11 @@ module cal_search #(
             end else if (state == SETTLE) begin
                 settle_count <= '0;
                 sampling     <= 1'b0;
+
+                // Every decision counts, the last one and a time-out too, so
+                // the count's enable does not wait for the decision. Nothing
+                // reads the count after the last decision before a new run.
+                steps <= steps + 1'b1;
                 if (search_done)
                     range_end <= range_end | at_range_end;
 
@@ -387,12 +391,10 @@ module cal_search #(
                     swap          <= 1'b1;
                     code          <= '0;
                     phase         <= LOW_END;
-                    steps         <= steps + 1'b1;
                 end else begin
                     code  <= next_code;
                     probe <= next_probe;
                     phase <= next_phase;
-                    steps <= steps + 1'b1;
                 end
 
             // Mean and difference of the two trip codes. Each trip code is the

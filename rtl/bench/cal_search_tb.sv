@@ -419,7 +419,7 @@ module cal_search_tb;
                                        : int'(duty.search.trip_straight);
         found_swapped   = loop == TERM ? int'(term.search.trip_swapped)
                                        : int'(duty.search.trip_swapped);
-        found_steps     = loop == TERM ? int'(term.search.steps) : int'(duty.search.steps);
+        found_steps     = (loop == TERM ? int'(term.search.steps) : int'(duty.search.steps)) - 1;
 
         check(finished_of(loop) === 1'b1,
               $sformatf("%s: no finished pulse within %0d cycles", name, CYCLE_LIMIT));
