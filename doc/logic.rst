@@ -22,7 +22,7 @@ dcc_loop        cal_search for the corrector, with tracking in data mode        
 cotbin_logic    the top                                                             632
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2432 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2399 cells.
 
 Every register takes ``reset`` synchronously from the port, except the first stage of each synchroniser and the register port's address and write data, which take their inputs in every cycle. The host must hold ``reset`` high for at least two clock cycles. One rising edge with reset high is enough for every register today (the reset test applies exactly one), so the rule leaves one cycle of margin.
 
@@ -83,7 +83,7 @@ Code   State      Action
 
 Each loop searches its code twice, once with the comparator inputs straight and once with them swapped and the decision inverted. A decision of 1 means that the target lies above the code under test (pad resistance above 50 ohm, or duty below 50 %). Each search first tests the two ends of the range and then one bit a step from the top, and its trip code is the first code whose decision is 0. The loop loads the mean of the two trip codes rounded down, because each trip code lies up to one code past its crossing, so the comparator offset cancels and the result lies within one code of the crossing.
 
-The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. The result takes four cycles after the last decision. The sum and the difference of the low halves of the two trip codes are registered in the first cycle with their carry and borrow, the high halves follow in the second, the separation compare and the range-end flag are registered in the third, and the choice between the mean and the fallback is made in the fourth. The decision step itself reads only registers prepared during the wait. The decision arrives registered with the swap taken out, the sampling flag is registered a cycle ahead of its edge, and both possible outcomes of the decision (done, range end, trip code and next code) are registered from the code, the probe and the phase, as are both possible trip codes (the lower one over two cycles), both range-end flags and the codes one above and one below the present code are registered in every cycle, because the code and the probe hold for the whole wait. The step count is compared with TIMEOUT in three registered stages (TIMEOUT taken into the loop, the count's upper and lower bits compared apart, then the flag), which the search reads only at a decision, at least two cycles after the count last changed. No path from a register to a register then holds more than one add or compare of at most 5 bits and its carry, or an 8-bit increment, as DR-20 asks for the slow corner (sky130_fd_sc_hd, ss_100C_1v60, 4 ns with a 5 % derate). The flow's figures are given in the document on the logic flow. The parameters of both loops are given in the table below.
+The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. The result takes four cycles after the last decision. The sum and the difference of the low halves of the two trip codes are registered in the first cycle with their carry and borrow, the high halves follow in the second, the separation compare and the range-end flag are registered in the third, and the choice between the mean and the fallback is made in the fourth. The decision step itself reads only registers prepared during the wait. The decision arrives registered with the swap taken out, the sampling flag is registered a cycle ahead of its edge, and both possible outcomes of the decision (done, range end, trip code and next code) are registered from the code, the probe and the phase, as are both possible trip codes (the lower one over two cycles), both range-end flags and the codes one above and one below the present code are registered in every cycle, because the code and the probe hold for the whole wait. The step count is compared with TIMEOUT in three registered stages (TIMEOUT taken into the loop, the count's upper and lower bits compared apart, then the flag), which the search reads only at a decision, at least two cycles after the count last changed. The count advances at every decision, the last one and a time-out included, so its enable does not depend on the decision. No path from a register to a register then holds more than one add or compare of at most 5 bits and its carry, or an 8-bit increment, as DR-20 asks for the slow corner (sky130_fd_sc_hd, ss_100C_1v60, 4 ns with a 5 % derate). The flow's figures are given in the document on the logic flow. The parameters of both loops are given in the table below.
 
 ===========  ====  ========  ==========  =============  ======================================================
 Loop         Bits  Fallback  Separation  SETTLE_CYCLES  Reason of the separation limit
@@ -119,7 +119,7 @@ Both loops track in DATA. Once a microsecond (``TRACK_CYCLES`` = 250) a loop tak
 
 Tracking is frozen while override is set, because the replica and the detector then see the written codes. The period and the agreement start afresh at the release, so the first step can come 2 us after it. A loop whose calibration failed does not track, so a stuck comparator can't walk the fallback code to an end of the range. A start, or enable going low, aborts a search in progress, which then returns to its fallback code with busy low and no finish, and the sequencer takes a finish only when no run pulse is being issued to that loop, so a finish of a replaced search is never taken for the new one (DR-21, DR-22).
 
-Override set in TERM_CAL or DUTY_CAL aborts the search in progress as failed, because the replica and the detector then see the written codes, and every later decision of the search would be taken on them (DR-40). The sequencer registers the abort together with ``abort_fails`` one cycle after override is set, and in the next cycle the loop loads its fallback code, sets its fail flag and gives its finish. A decision taken on a written code needs at least three more cycles through the synchroniser and the decision register, so none reaches the search. The sequencer takes that finish as it takes any failed calibration, and goes on to DUTY_CAL after the termination loop and to TAP_LOAD and DATA after the corrector. A search that starts while override is still set fails in the same way, so a start written with override set fails both loops, and so does override held from the termination search into DUTY_CAL. The sequence then ends in DATA with done set and the fail flags readable in STATUS, and the failed loops hold their fallback codes without tracking until the next start. The timeout flags stay low. A start or enable going low in the same cycle takes precedence and aborts with no flag, and override in IDLE, TAP_LOAD or DATA aborts nothing.
+Override set in TERM_CAL or DUTY_CAL aborts the search in progress as failed, because the replica and the detector then see the written codes, and a decision taken then answers for the written code instead of the probe (DR-40). The sequencer registers the abort together with ``abort_fails`` one cycle after override is set, and in the next cycle the loop loads its fallback code, sets its fail flag and gives its finish. A decision taken on a written code needs at least three more cycles through the synchroniser and the decision register, so none reaches the search. The sequencer takes that finish as it takes any failed calibration, and goes on to DUTY_CAL after the termination loop and to TAP_LOAD and DATA after the corrector. A search that starts while override is still set fails in the same way, so a start written with override set fails both loops, and so does override held from the termination search into DUTY_CAL. The sequence then ends in DATA with done set and the fail flags readable in STATUS, and the failed loops hold their fallback codes without tracking until the next start. The timeout flags stay low. A start or enable going low in the same cycle takes precedence and aborts with no flag, and override in IDLE, TAP_LOAD or DATA aborts nothing.
 
 4.4 Dead band
 ~~~~~~~~~~~~~
@@ -206,7 +206,7 @@ data mode                       PRBS count 0, then 3 after one inserted error,  
                                 override, restart in DATA
 ==============================  ==================================================  ======  ========  =======
 
-Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. A tracking case with an offset is held to the row alone, since tracking rests anywhere in its dead band, and every tracking step is checked to be one code and at least 1 us after the last. After each start of the restart sweep both searches must be idle in DATA with the codes of the first calibration, and done must have risen exactly once. The bench prints the failed checks of each case as ``misses_`` followed by the case's name, the code each tracking case reached as ``tracked_code_``, and the figures of section 4.4. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The override cases write TERM 7 and DCC 200, check that the pins carry them while override is set, and check after the release that every failed loop holds its fallback code for 4 us. Override is set about two cycles into the wait of the decision it covers and held for that loop's settle count. The RTL before override failed a calibration gave TERM 23 and DCC 82 with no flag in these cases, where a clean start at the same point gives 21 and 100 (the design note "Override during a calibration loaded a wrong code"). The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
+Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. A tracking case with an offset is held to the row alone, since tracking rests anywhere in its dead band, and every tracking step is checked to be one code and at least 1 us after the last. After each start of the restart sweep both searches must be idle in DATA with the codes of the first calibration, and done must have risen exactly once. The bench prints the failed checks of each case as ``misses_`` followed by the case's name, the code each tracking case reached as ``tracked_code_``, and the figures of section 4.4. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The override cases write TERM 7 and DCC 200, check that the pins carry them while override is set, and check after the release that every failed loop holds its fallback code for 4 us. Override is set about two cycles into the wait of the decision it covers and held for that loop's settle count. The RTL of commit ab6a9a0, in which override only froze tracking, gave TERM 23 and DCC 82 with no flag in the two cases held over a decision, where a clean start at the same point gives 21 and 100 (the design note "Override during a calibration loaded a wrong code"). The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
 
 A precoder that drops its carry across the word boundary is a planted fault of the sign-off configuration. With it, the bench's word check fails, and every decoded error lies on the first bit of a word (``decoded_errors_first_bit`` above 0, ``decoded_errors_other_bits`` 0).
 

@@ -107,6 +107,7 @@ module cal_search #(
     logic                    straight_high;
     logic [1:0]              last_verdict;
     logic [REST_WIDTH-1:0]   rest;
+    logic [REST_WIDTH-1:0]   rest_down;
     logic                    rest_over;
     logic                    track_allowed;
 
@@ -253,6 +254,7 @@ module cal_search #(
             code_down     <= '0;
             track_allowed <= 1'b0;
             rest_over     <= 1'b1;
+            rest_down     <= '1;
             upper_half    <= 1'b0;
             judged        <= 1'b0;
             reject        <= 1'b0;
@@ -311,7 +313,12 @@ module cal_search #(
             // the comparator says, so a 1 always means that the target lies
             // above the code under test. The swap holds for the whole wait.
             decided <= decision ^ swap;
-            rest_over     <= rest == '0;
+
+            // The rest's end and its count down are registered too. The rest
+            // changes only at a tick, at a step up and at a calibration's
+            // end, never in the cycle before a tick.
+            rest_over <= rest == '0;
+            rest_down <= rest - 1'b1;
 
             // start, or restart when busy
             if (run) begin
@@ -449,8 +456,8 @@ module cal_search #(
                 // The period's last cycle is flagged a cycle ahead.
                 period <= tick ? '0 : period + 1'b1;
                 tick   <= !tick && period == PERIOD_WIDTH'(TRACK_CYCLES - 2);
-                if (tick && rest != '0)
-                    rest <= rest - 1'b1;
+                if (tick && !rest_over)
+                    rest <= rest_down;
 
                 case (track_phase)
                     // one straight and one swapped decision a period

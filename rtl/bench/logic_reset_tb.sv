@@ -245,6 +245,8 @@ module logic_reset_tb;
         register_is_known("term_loop.search.last_verdict", dut.term_loop.search.last_verdict, 2, cycle);
         register_is_known("term_loop.search.rest", dut.term_loop.search.rest,
                           $bits(dut.term_loop.search.rest), cycle);
+        register_is_known("term_loop.search.rest_down", dut.term_loop.search.rest_down,
+                          $bits(dut.term_loop.search.rest_down), cycle);
 
         // corrector search and tracking
         register_is_known("duty_loop.search.state", dut.duty_loop.search.state, 2, cycle);
@@ -297,6 +299,8 @@ module logic_reset_tb;
         register_is_known("duty_loop.search.last_verdict", dut.duty_loop.search.last_verdict, 2, cycle);
         register_is_known("duty_loop.search.rest", dut.duty_loop.search.rest,
                           $bits(dut.duty_loop.search.rest), cycle);
+        register_is_known("duty_loop.search.rest_down", dut.duty_loop.search.rest_down,
+                          $bits(dut.duty_loop.search.rest_down), cycle);
     endtask
 
     // ------------------------------------------------------------------------------
