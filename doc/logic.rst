@@ -17,12 +17,12 @@ regs            register block, registered on both sides of its port            
 sequencer       bring-up sequence                                                   8
 synchroniser    two flip-flops on a comparator decision, one for each loop          2
 cal_search      two binary searches, straight and swapped, the mean, and tracking
-term_cal        cal_search for the termination, with tracking in data mode          139
-dcc_loop        cal_search for the corrector, with tracking in data mode            187
-cotbin_logic    the top                                                             632
+term_cal        cal_search for the termination, with tracking in data mode          145
+dcc_loop        cal_search for the corrector, with tracking in data mode            193
+cotbin_logic    the top                                                             644
 ==============  ==================================================================  ===========
 
-The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2399 cells.
+The flip-flop counts come from Yosys synthesis of each module alone, as the project's tests run it. The top has 2419 cells.
 
 Every register takes ``reset`` synchronously from the port, except the first stage of each synchroniser and the register port's address and write data, which take their inputs in every cycle. The host must hold ``reset`` high for at least two clock cycles. One rising edge with reset high is enough for every register today (the reset test applies exactly one), so the rule leaves one cycle of margin.
 
@@ -83,7 +83,7 @@ Code   State      Action
 
 Each loop searches its code twice, once with the comparator inputs straight and once with them swapped and the decision inverted. A decision of 1 means that the target lies above the code under test (pad resistance above 50 ohm, or duty below 50 %). Each search first tests the two ends of the range and then one bit a step from the top, and its trip code is the first code whose decision is 0. The loop loads the mean of the two trip codes rounded down, because each trip code lies up to one code past its crossing, so the comparator offset cancels and the result lies within one code of the crossing.
 
-The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. The result takes four cycles after the last decision. The sum and the difference of the low halves of the two trip codes are registered in the first cycle with their carry and borrow, the high halves follow in the second, the separation compare and the range-end flag are registered in the third, and the choice between the mean and the fallback is made in the fourth. The decision step itself reads only registers prepared during the wait. The decision arrives registered with the swap taken out, the sampling flag is registered a cycle ahead of its edge, and both possible outcomes of the decision (done, range end, trip code and next code) are registered from the code, the probe and the phase, as are both possible trip codes (the lower one over two cycles), both range-end flags and the codes one above and one below the present code are registered in every cycle, because the code and the probe hold for the whole wait. The step count is compared with TIMEOUT in three registered stages (TIMEOUT taken into the loop, the count's upper and lower bits compared apart, then the flag), which the search reads only at a decision, at least two cycles after the count last changed. The count advances at every decision, the last one and a time-out included, so its enable does not depend on the decision. No path from a register to a register then holds more than one add or compare of at most 5 bits and its carry, or an 8-bit increment, as DR-20 asks for the slow corner (sky130_fd_sc_hd, ss_100C_1v60, 4 ns with a 5 % derate). The flow's figures are given in the document on the logic flow. The parameters of both loops are given in the table below.
+The loop sets its fail flag and loads its fallback code when a search ends at a range end, when the two trip codes lie further apart than the separation limit, or when the loop uses more steps than TIMEOUT allows. A time-out also sets the loop's time-out flag. The result takes four cycles after the last decision. The sum and the difference of the low halves of the two trip codes are registered in the first cycle with their carry and borrow, the high halves follow in the second, the separation compare and the range-end flag are registered in the third, and the choice between the mean and the fallback is made in the fourth. The decision step itself reads only registers prepared during the wait. The decision arrives registered with the swap taken out, the sampling flag is registered a cycle ahead of its edge, and both possible outcomes of the decision (done, range end, trip code and next code) are registered from the code, the probe and the phase, as are both possible trip codes (the lower one over two cycles), both range-end flags and the codes one above and one below the present code are registered in every cycle, because the code and the probe hold for the whole wait. The step count is compared with TIMEOUT in three registered stages (TIMEOUT taken into the loop, the count's upper and lower bits compared apart, then the flag), which the search reads only at a decision, at least two cycles after the count last changed. The count advances at every decision, the last one and a time-out included, so its enable does not depend on the decision. Tracking's rest has its end and its count down registered, so a tick only selects the count down. No path from a register to a register then holds more than one add or compare of at most 5 bits and its carry, or an 8-bit increment, as DR-20 asks for the slow corner (sky130_fd_sc_hd, ss_100C_1v60, 4 ns with a 5 % derate). The flow's figures are given in the document on the logic flow. The parameters of both loops are given in the table below.
 
 ===========  ====  ========  ==========  =============  ======================================================
 Loop         Bits  Fallback  Separation  SETTLE_CYCLES  Reason of the separation limit
@@ -213,7 +213,7 @@ A precoder that drops its carry across the word boundary is a planted fault of t
 5.2 Reset test
 ~~~~~~~~~~~~~~
 
-The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 648 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
+The reset test applies one reset edge from power-up and then, for 40 cycles, compares every output of the top and 660 register bits of its modules against X and Z, and the outputs against their reset values bit by bit. It prints ``reset_unknown_outputs = 0`` and ``reset_value_mismatches = 0``.
 
 5.3 Block testbenches
 ~~~~~~~~~~~~~~~~~~~~~

@@ -19,8 +19,8 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 139,
-    "dcc_loop": 187,
+    "term_cal": 145,
+    "dcc_loop": 193,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
