@@ -69,22 +69,22 @@ The checker's pipeline stages are starting points too. The mismatch bits, the pa
 3 Results
 ---------
 
-The figures of one run of the flow bench (``signoff sim signoff/cotbin.toml flow``, the logic of the commit that added the three-stage step-limit compare to the search) are given in the table below. The slack figures are the worst setup and hold paths of each corner's final report, after extraction. The violation count is the detailed router's after its last iteration. The cell count leaves out the 873 tap cells and the fill cells.
+The figures of one run of the flow bench (``signoff sim signoff/cotbin.toml flow``, the logic of commit 55ea34f, in which override fails a calibration in progress) are given in the table below. The slack figures are the worst setup and hold paths of each corner's final report, after extraction. The violation count is the detailed router's after its last iteration. The cell count leaves out the 931 tap cells and the fill cells.
 
 ============================  ==================  ========================
 Figure                        Value               Specification
 ============================  ==================  ========================
 route_violations              0                   at most 0
-setup_slack_slow_ns           0.069 ns            at least 0
-hold_slack_slow_ns            0.316 ns            at least 0
-setup_slack_fast_ns           0.633 ns            at least 0
-hold_slack_fast_ns            0.131 ns            at least 0
+setup_slack_slow_ns           0.046 ns            at least 0
+hold_slack_slow_ns            0.309 ns            at least 0
+setup_slack_fast_ns           0.624 ns            at least 0
+hold_slack_fast_ns            0.126 ns            at least 0
 derate_pct                    5 %                 at least 5 %
-cell_count                    3315
-core_area_um2                 67515 um2
+cell_count                    3351
+core_area_um2                 68946 um2
 ============================  ==================  ========================
 
-The run took 1062 s of wall time and 1745 CPU seconds, with two threads. Every row is met at both corners. The setup margin at the slow corner is small, and the paths that set it lie in the searches, from the registered decision through the search's branch priority into the probe and code registers (-0.02 ns after global routing, met after detailed routing and the final repair). Four runs on the way missed setup at the slow corner by 1.85, 1.24, 0.46 and 0.45 ns, all in the searches, and the changes that closed them are given in the design note "Search registers missing setup at the slow corner". The checker, the register port and the decisions, which missed by up to 13.5 ns, 0.98 ns and 3.36 ns before the pipeline, the port registers and the synchroniser, meet at both corners.
+The run took 590 s of wall time and 881 CPU seconds, with two threads. Every row is met at both corners. The setup margin at the slow corner is small, and the worst path runs from the 32:16 stage's register to ``word_out[3]``. Two runs on the way to this logic missed setup at the slow corner, by 0.050 ns at the search's step count and by 0.097 ns at tracking's rest counter, on paths whose logic the abort had not changed, and the changes that closed them are given in the design note "Step count and tracking rest missing setup at the slow corner". Four earlier runs missed by 1.85, 1.24, 0.46 and 0.45 ns, all in the searches, and the changes that closed them are given in the design note "Search registers missing setup at the slow corner". The checker, the register port and the decisions, which missed by up to 13.5 ns, 0.98 ns and 3.36 ns before the pipeline, the port registers and the synchroniser, meet at both corners.
 
 4 Running
 ---------
