@@ -8,7 +8,7 @@ module cal_search #(
     parameter int N                = 5,     // code width
     parameter int FALLBACK         = 15,    // 50 ohm at tt
     parameter int SEPARATION_LIMIT = 7,     // eight sigma of 5 mV at 8 mV a step, plus two
-    parameter int SETTLE_CYCLES    = 8,     // cycles from a code or swap change to the decision taken, 4 at least
+    parameter int SETTLE_CYCLES    = 11,    // cycles from a code or swap change to the decision taken, 4 at least (term_cal sets 11, dcc_loop 41)
     parameter int TRACK_CYCLES     = 250,   // 1 us tracking period
     parameter int REST_PERIODS     = 32     // periods before a step down from a confirmed code
 ) (
@@ -16,6 +16,7 @@ module cal_search #(
     input  logic         reset,
     input  logic         run,
     input  logic         abort,
+    input  logic         abort_fails,
     input  logic         track,
     input  logic [15:0]  step_limit,
     input  logic         decision,
@@ -106,6 +107,7 @@ module cal_search #(
     logic                    straight_high;
     logic [1:0]              last_verdict;
     logic [REST_WIDTH-1:0]   rest;
+    logic [REST_WIDTH-1:0]   rest_down;
     logic                    rest_over;
     logic                    track_allowed;
 
@@ -252,6 +254,7 @@ module cal_search #(
             code_down     <= '0;
             track_allowed <= 1'b0;
             rest_over     <= 1'b1;
+            rest_down     <= '1;
             upper_half    <= 1'b0;
             judged        <= 1'b0;
             reject        <= 1'b0;
@@ -310,7 +313,12 @@ module cal_search #(
             // the comparator says, so a 1 always means that the target lies
             // above the code under test. The swap holds for the whole wait.
             decided <= decision ^ swap;
-            rest_over     <= rest == '0;
+
+            // The rest's end and its count down are registered too. The rest
+            // changes only at a tick, at a step up and at a calibration's
+            // end, never in the cycle before a tick.
+            rest_over <= rest == '0;
+            rest_down <= rest - 1'b1;
 
             // start, or restart when busy
             if (run) begin
@@ -330,7 +338,6 @@ module cal_search #(
                 trip_swapped  <= '0;
                 if (step_limit == '0) begin
                     state     <= IDLE;
-                    steps     <= '0;
                     code      <= N'(FALLBACK);
                     busy      <= 1'b0;
                     finished  <= 1'b1;
@@ -341,7 +348,10 @@ module cal_search #(
                     busy  <= 1'b1;
                 end
 
-            // abort a search, with no finish
+            // Abort a search with no finish, or with abort_fails as failed
+            // and with a finish. The flag rides on the data of this branch
+            // rather than on a branch of its own, because the decision's path
+            // through the branch priority sets the slow corner's setup margin.
             end else if (abort && state != IDLE) begin
                 state        <= IDLE;
                 settle_count <= '0;
@@ -351,7 +361,8 @@ module cal_search #(
                 swap         <= 1'b0;
                 code         <= N'(FALLBACK);
                 busy         <= 1'b0;
-                failed       <= 1'b0;
+                finished     <= abort_fails;
+                failed       <= abort_fails;
                 timed_out    <= 1'b0;
 
             // settle, then one decision
@@ -362,6 +373,11 @@ module cal_search #(
             end else if (state == SETTLE) begin
                 settle_count <= '0;
                 sampling     <= 1'b0;
+
+                // Every decision counts, the last one and a time-out too, so
+                // the count's enable does not wait for the decision. Nothing
+                // reads the count after the last decision before a new run.
+                steps <= steps + 1'b1;
                 if (search_done)
                     range_end <= range_end | at_range_end;
 
@@ -382,12 +398,10 @@ module cal_search #(
                     swap          <= 1'b1;
                     code          <= '0;
                     phase         <= LOW_END;
-                    steps         <= steps + 1'b1;
                 end else begin
                     code  <= next_code;
                     probe <= next_probe;
                     phase <= next_phase;
-                    steps <= steps + 1'b1;
                 end
 
             // Mean and difference of the two trip codes. Each trip code is the
@@ -442,8 +456,8 @@ module cal_search #(
                 // The period's last cycle is flagged a cycle ahead.
                 period <= tick ? '0 : period + 1'b1;
                 tick   <= !tick && period == PERIOD_WIDTH'(TRACK_CYCLES - 2);
-                if (tick && rest != '0)
-                    rest <= rest - 1'b1;
+                if (tick && !rest_over)
+                    rest <= rest_down;
 
                 case (track_phase)
                     // one straight and one swapped decision a period

@@ -19,8 +19,8 @@ FIGURES = ("checks", "failures", "calibrations", "term_steps", "duty_steps", "te
 
 # flip-flops expected after synthesis
 FLOPS = {
-    "term_cal": 139,
-    "dcc_loop": 187,
+    "term_cal": 145,
+    "dcc_loop": 193,
 }
 
 # steps of a normal calibration: two searches of both range ends and N bits
@@ -181,6 +181,16 @@ MUTATIONS = {
         "cal_search.sv",
         "end else if (abort && state != IDLE) begin",
         "end else if (1'b0) begin",
+        "bench"),
+    "failing_abort_unflagged": (
+        "cal_search.sv",
+        "                failed       <= abort_fails;",
+        "                failed       <= 1'b0;",
+        "bench"),
+    "failing_abort_without_finish": (
+        "cal_search.sv",
+        "                finished     <= abort_fails;",
+        "                finished     <= 1'b0;",
         "bench"),
     "latch": (
         "cal_search.sv",

@@ -187,6 +187,7 @@ module logic_reset_tb;
         register_is_known("bring_up.term_run", dut.bring_up.term_run, 1, cycle);
         register_is_known("bring_up.duty_run", dut.bring_up.duty_run, 1, cycle);
         register_is_known("bring_up.abort", dut.bring_up.abort, 1, cycle);
+        register_is_known("bring_up.abort_fails", dut.bring_up.abort_fails, 1, cycle);
         register_is_known("bring_up.load_taps", dut.bring_up.load_taps, 1, cycle);
 
         // synchronisers
@@ -244,6 +245,8 @@ module logic_reset_tb;
         register_is_known("term_loop.search.last_verdict", dut.term_loop.search.last_verdict, 2, cycle);
         register_is_known("term_loop.search.rest", dut.term_loop.search.rest,
                           $bits(dut.term_loop.search.rest), cycle);
+        register_is_known("term_loop.search.rest_down", dut.term_loop.search.rest_down,
+                          $bits(dut.term_loop.search.rest_down), cycle);
 
         // corrector search and tracking
         register_is_known("duty_loop.search.state", dut.duty_loop.search.state, 2, cycle);
@@ -296,6 +299,8 @@ module logic_reset_tb;
         register_is_known("duty_loop.search.last_verdict", dut.duty_loop.search.last_verdict, 2, cycle);
         register_is_known("duty_loop.search.rest", dut.duty_loop.search.rest,
                           $bits(dut.duty_loop.search.rest), cycle);
+        register_is_known("duty_loop.search.rest_down", dut.duty_loop.search.rest_down,
+                          $bits(dut.duty_loop.search.rest_down), cycle);
     endtask
 
     // ------------------------------------------------------------------------------
