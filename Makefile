@@ -98,17 +98,17 @@ CROSSED := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 # A row that sweeps temperature replaces the corner's own, so the driver runs
 # again at 27 C for the two passive crossings, into a folder of its own.
 crossed: build
-	$(SIGNOFF) sim signoff/crossed.toml taps --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml cml --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml cmos --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml dcc --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml driver --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml driver --corner ss_rc_low,ff_rc_high --at temp=27 -j 4 \
+	$(SIGNOFF) sim corners/crossed.toml taps --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml cml --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml cmos --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml dcc --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml driver --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml driver --corner ss_rc_low,ff_rc_high --at temp=27 -j 4 \
 		--out build/signoff/crossed.sim.driver_27c
-	$(SIGNOFF) sim signoff/crossed.toml budget --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml comparator --corner $(CROSSED) -j 2
-	$(SIGNOFF) sim signoff/crossed.toml termination --corner $(CROSSED) -j 2
-	$(SIGNOFF) sim signoff/crossed.toml corrector --corner $(CROSSED) --samples 0 --at comparator_phases=1 -j 3
+	$(SIGNOFF) sim corners/crossed.toml budget --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml comparator --corner $(CROSSED) -j 2
+	$(SIGNOFF) sim corners/crossed.toml termination --corner $(CROSSED) -j 2
+	$(SIGNOFF) sim corners/crossed.toml corrector --corner $(CROSSED) --samples 0 --at comparator_phases=1 -j 3
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -17,9 +17,9 @@ ss_rc_low     ss       1.80        27        low
 ff_rc_high    ff       1.80        27        high
 ============  =======  ==========  ========  =====================
 
-The corners are given as ``[[corner]]`` entries in ``signoff/crossed.toml``, which includes ``signoff/cotbin.toml`` and adds nothing else, so its benches and rows are those of the sign-off configuration. With ``--corner``, the sign-off tool judges every row of a bench at the named corners in place of its own. A row that sweeps temperature (``at``) is run at -40 and 105 C in place of the corner's own temperature, so the driver bench was run a second time at 27 C for the two passive crossings. The cores of each run are given with its command in section 2.
+The corners are given as ``[[corner]]`` entries in ``corners/crossed.toml``, which includes ``signoff/cotbin.toml`` and adds nothing else, so its benches and rows are those of the sign-off configuration. With ``--corner``, the sign-off tool judges every row of a bench at the named corners in place of its own. A row that sweeps temperature (``at``) is run at -40 and 105 C in place of the corner's own temperature, so the driver bench was run a second time at 27 C for the two passive crossings. The cores of each run are given with its command in section 2.
 
-``make crossed`` runs every bench of section 2 at the four corners with those commands, and puts the driver's 27 C run in ``build/signoff/crossed.sim.driver_27c`` so that it does not replace the first. The configuration is meant for ``signoff sim`` only. CI calls ``make test``, which names ``signoff/cotbin.toml`` alone, so the crossed corners are never run in CI. The runs of section 2 were made from a scratch configuration with the same four corners before the file was kept in the tree, each on the circuits of its commit, so ``make crossed`` gives the figures of the present circuits.
+``make crossed`` runs every bench of section 2 at the four corners with those commands, and puts the driver's 27 C run in ``build/signoff/crossed.sim.driver_27c`` so that it does not replace the first. The configuration is meant for ``signoff sim`` only. CI calls ``make test``, which runs every configuration in ``signoff/``, and this one is kept in ``corners/`` so that CI never runs it. The runs of section 2 were made from a scratch configuration with the same four corners before the file was kept in the tree, each on the circuits of its commit, so ``make crossed`` gives the figures of the present circuits.
 
 Every transistor figure comes from the schematic with estimated wire loads, because no block is drawn yet. The budget figures come from the model, on driver and clock runs of the schematic at the same corner. The taps, CML, 16:4, corrector cell, driver and budget benches hold the termination and corrector codes at their typical values (15, and 64 for the seven-bit corrector of those runs), because they take no code from the loops. The comparator, termination and corrector benches were run after both loops were built, and calibrate on their own decisions.
 
@@ -39,7 +39,7 @@ The table below gives every row of the benches that were run, with its figure at
      - ff_hot_low
      - ss_rc_low
      - ff_rc_high
-   * - ``signoff sim signoff/crossed.toml taps --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (60 bits)
+   * - ``signoff sim corners/crossed.toml taps --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (60 bits)
      - ``tap_order``
      - at most 0 errors (tt, ss, ff)
      - 0
@@ -60,7 +60,7 @@ The table below gives every row of the benches that were run, with its figure at
      - 0.9977
      - 0.9975
      - 0.9978
-   * - ``signoff sim signoff/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (16 bits)
+   * - ``signoff sim corners/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (16 bits)
      - ``cml_swing_ff``
      - at least 0.4 V (ff)
      - 0.384 missed
@@ -74,14 +74,14 @@ The table below gives every row of the benches that were run, with its figure at
      - 0.016
      - 0.091
      - 0.217
-   * - ``signoff sim signoff/crossed.toml cmos --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (224 bits)
+   * - ``signoff sim corners/crossed.toml cmos --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (224 bits)
      - ``cmos_order``
      - at most 0 bits (tt, ss, ff)
      - 0
      - 0
      - 0
      - 0
-   * - ``signoff sim signoff/crossed.toml dcc --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (no data pattern)
+   * - ``signoff sim corners/crossed.toml dcc --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (no data pattern)
      - ``dcc_range_low``
      - at most 39.5 % (tt, ss, ff)
      - 38.23
@@ -102,7 +102,7 @@ The table below gives every row of the benches that were run, with its figure at
      - 0.211
      - 0.182
      - 0.257 missed
-   * - ``signoff sim signoff/crossed.toml driver --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` for ss_cold (-40 C) and ff_hot_low (105 C), and ``signoff sim signoff/crossed.toml driver --corner ss_rc_low,ff_rc_high --at temp=27 -j 4`` for the passive crossings (416 bits)
+   * - ``signoff sim corners/crossed.toml driver --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` for ss_cold (-40 C) and ff_hot_low (105 C), and ``signoff sim corners/crossed.toml driver --corner ss_rc_low,ff_rc_high --at temp=27 -j 4`` for the passive crossings (416 bits)
      - ``return_loss``
      - at most -12 dB (tt, ss, ff)
      - -18.27
@@ -151,7 +151,7 @@ The table below gives every row of the benches that were run, with its figure at
      - 0.639
      - 0.689
      - 0.639
-   * - ``signoff sim signoff/crossed.toml budget --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (384 bits, 127 compared)
+   * - ``signoff sim corners/crossed.toml budget --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4`` (384 bits, 127 compared)
      - ``model_db_penalty``
      - 6.01 to 6.03 dB (tt, ss, ff)
      - 6.0206
@@ -207,7 +207,7 @@ The table below gives every row of the benches that were run, with its figure at
      - 89.9 missed
      - 82.9 missed
      - 96.1 missed
-   * - ``signoff sim signoff/crossed.toml comparator --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2`` (60 decisions a point, 16 mismatch samples a corner)
+   * - ``signoff sim corners/crossed.toml comparator --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2`` (60 decisions a point, 16 mismatch samples a corner)
      - ``comparator_decisions``
      - at most 0 (tt, ss, ff)
      - 0
@@ -228,7 +228,7 @@ The table below gives every row of the benches that were run, with its figure at
      - 1.71
      - 1.51
      - 1.67
-   * - ``signoff sim signoff/crossed.toml termination --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2`` (32 codes in both swap states a table, 8 mismatch samples a corner)
+   * - ``signoff sim corners/crossed.toml termination --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 2`` (32 codes in both swap states a table, 8 mismatch samples a corner)
      - ``termination_p, termination_n``
      - 45 to 55 ohm (tt, ss, ff)
      - 49.64
@@ -263,7 +263,7 @@ The table below gives every row of the benches that were run, with its figure at
      - 50.06
      - 50.03
      - 49.56
-   * - ``signoff sim signoff/crossed.toml corrector --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --at comparator_phases=1 -j 3`` (45 and 55 % input at -40 and 105 C, no data pattern)
+   * - ``signoff sim corners/crossed.toml corrector --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --at comparator_phases=1 -j 3`` (45 and 55 % input at -40 and 105 C, no data pattern)
      - ``duty_error``
      - at most 1.5 % (tt, ss, ff)
      - 0.549
@@ -339,7 +339,7 @@ The swing reference has since been raised to a quarter of vdd, and the output de
 
 The higher reference took the headroom row below zero at one swept point, ss, 1.80 V, 105 C and low resistors, which read -0.016 V against +0.043 V with the old reference. The tail of a latch dips at the clock crossing, where each clock device carries half the tail. The clock pairs of ``cml_latch``, ``cml_mux2`` and the replica in ``bias_gen`` were therefore widened from 2 um to 3 um per unit, and ``cml_clkbuf`` from eight to ten units, so that its output still settles in the half period with the larger load (the design note on the CML tail out of saturation, section 4). Every crossed point now meets both CML rows.
 
-The CML bench gives the figures below at the crossed corners, before the wider clock pairs (commit 110bef1) and after them (``signoff sim signoff/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high``, schematic, 16 bits). Swing and headroom are given at the corner's own temperature, and the last two columns give the headroom row's point at 105 C, the lower of its two temperatures at every corner.
+The CML bench gives the figures below at the crossed corners, before the wider clock pairs (commit 110bef1) and after them (``signoff sim corners/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high``, schematic, 16 bits). Swing and headroom are given at the corner's own temperature, and the last two columns give the headroom row's point at 105 C, the lower of its two temperatures at every corner.
 
 ==========  =========  =========  ==========  ==========  ==========  ==========
 Corner      Swing      Swing      Headroom    Headroom    Headroom    Headroom
@@ -357,7 +357,7 @@ ff_rc_high  0.448      0.446      +0.175      +0.215      +0.128      +0.174
 
 The three corrector rows missed at the sign-off corners with seven code bits. The crossed corners showed that the resistor corner sets the range and the step more than the transistor corner. Low resistors narrowed the range with ss transistors as well as with ff (40.76 % and 58.61 % at ss_rc_low), and high resistors made the step largest with ff transistors as well as with ss (0.257 % at ff_rc_high). Both follow the time constant of the corrector's res_high_po loads and their capacitance, which the resistor and capacitor corner moves directly.
 
-The corrector now has eight code bits at 0.625 of the old cell current (the design note on the corrector's range and step). The same crossed runs then give the figures below (``signoff sim signoff/crossed.toml dcc``, schematic, two periods averaged), and every corrector row is met at all four crossings.
+The corrector now has eight code bits at 0.625 of the old cell current (the design note on the corrector's range and step). The same crossed runs then give the figures below (``signoff sim corners/crossed.toml dcc``, schematic, two periods averaged), and every corrector row is met at all four crossings.
 
 ==========  ===========  =============  ================
 Corner      Code 0 (%)   Code 255 (%)   Largest step (%)
@@ -396,7 +396,7 @@ The items below were not run at the crossed corners.
 5 Duty loop with tracking
 -------------------------
 
-The corrector bench, with its replay check and tracking over temperature, was run at two crossed corners (``signoff sim signoff/crossed.toml corrector --corner ss_cold,ff_hot_low --samples 0 -j 2``, schematic, commit 2b11105). The rows ``duty_error``, ``duty_cal_ok``, ``duty_det_ripple``, ``duty_det_settle`` and ``duty_tracked_error`` are met at both. The largest residual is 0.7359 % (ff_hot_low, 105 C, 55 % input), the largest tracked residual is 0.5831 % and the smallest detector margin is 24 ns. The results that miss are given in the table below.
+The corrector bench, with its replay check and tracking over temperature, was run at two crossed corners (``signoff sim corners/crossed.toml corrector --corner ss_cold,ff_hot_low --samples 0 -j 2``, schematic, commit 2b11105). The rows ``duty_error``, ``duty_cal_ok``, ``duty_det_ripple``, ``duty_det_settle`` and ``duty_tracked_error`` are met at both. The largest residual is 0.7359 % (ff_hot_low, 105 C, 55 % input), the largest tracked residual is 0.5831 % and the smallest detector margin is 24 ns. The results that miss are given in the table below.
 
 =============================  ==============================================================================
 Row                            Figure and point
@@ -410,7 +410,7 @@ The replay check misses as it does at ss, because the comparator's decision alte
 6 Comparator with its swap gated by the clock
 ---------------------------------------------
 
-The comparator and termination benches were run again at the four crossed corners once the comparator's swap was gated by its clock (``signoff sim signoff/crossed.toml comparator --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 -j 2``, and the same for ``termination``, schematic). Every row of both benches is met at every crossed corner. The figures are given in the table below, each at -40 and 105 C, because both benches sweep the temperature.
+The comparator and termination benches were run again at the four crossed corners once the comparator's swap was gated by its clock (``signoff sim corners/crossed.toml comparator --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 -j 2``, and the same for ``termination``, schematic). Every row of both benches is met at every crossed corner. The figures are given in the table below, each at -40 and 105 C, because both benches sweep the temperature.
 
 ==========  ===================================  ==========================================
 Corner      Comparator settling, -40 and 105 C   Termination code and R a side, -40; 105 C

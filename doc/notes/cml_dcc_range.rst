@@ -57,7 +57,7 @@ Code   tt (%)      ss (%)      ff (%)
 255    68.14       71.83       65.12
 =====  ==========  ==========  ==========
 
-The range and step at the sign-off corners and at the crossed corners are given below. The crossed corners were run once with ``signoff sim signoff/crossed.toml dcc --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4``, with the crossed-corner configuration that Cotbin crossed corners, section 1, describes. The bench measures 35 codes (both ends, the middle and both sides of every carry of the upper four bits).
+The range and step at the sign-off corners and at the crossed corners are given below. The crossed corners were run once with ``signoff sim corners/crossed.toml dcc --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4``, with the crossed-corner configuration that Cotbin crossed corners, section 1, describes. The bench measures 35 codes (both ends, the middle and both sides of every carry of the upper four bits).
 
 ==========  ==========  ==========  ===============  ======================
 Corner      Code 0 (%)  Code 255    Largest step     Smallest step (%)

@@ -43,7 +43,7 @@ The interface was then revised, and every tail on ``vbn_cml`` (the CML cells, ``
 4 Clock crossing at the crossed corners
 ---------------------------------------
 
-After the swing reference rose to a quarter of vdd, the headroom row swept over temperature at the crossed corners read -0.016 V at ss, 1.80 V, 105 C and low resistors (``signoff sim signoff/crossed.toml cml --corner ss_rc_low -j 2``, schematic, 16 bits). The unit carries 127 uA there. The lowest tail voltage of every run falls at the clock crossing, where each clock device carries half the tail from a gate at the crossing level, and the tail node dips about 0.08 V below its level in either phase. The selector has the same stack and read -0.015 V at that point.
+After the swing reference rose to a quarter of vdd, the headroom row swept over temperature at the crossed corners read -0.016 V at ss, 1.80 V, 105 C and low resistors (``signoff sim corners/crossed.toml cml --corner ss_rc_low -j 2``, schematic, 16 bits). The unit carries 127 uA there. The lowest tail voltage of every run falls at the clock crossing, where each clock device carries half the tail from a gate at the crossing level, and the tail node dips about 0.08 V below its level in either phase. The selector has the same stack and read -0.015 V at that point.
 
 A wider clock pair needs less gate-source voltage at half the tail, but it also loads the clock buffer. In the block bench one buffer of eight units drives four latches and a selector (68 um of clock gate per side at 2 um per unit). With 3 um pairs the buffer output no longer settled in the 250 ps half period at ss. The clock low level at the latch rose from 1.078 V to 1.110 V at ss, 1.71 V and 105 C, so the track-side clock device conducted more in hold and the settled swing fell to 0.389 V.
 
@@ -71,7 +71,7 @@ The low-threshold pair gave the most room without extra load, but it leaks in ho
 
 The clock pairs of ``cml_latch`` and ``cml_mux2`` are now 3 um per unit, and the replica clock device in ``bias_gen`` is 3 um as well, so the replica is still one unit stack of the cells. ``cml_clkbuf`` has ten units with its level-shift resistor and loads scaled to match, so its output levels are unchanged. Its input pair stays at 16 um per side, so the corrector and the buffers before it see the same load as before. The buffer tail has no data device above it and keeps +0.062 V of headroom at ss, 1.80 V, 105 C and low resistors with the narrower input. The slice has nine clock buffers, which add 18 units, about 2.0 mA at tt.
 
-The committed cells give the figures below (``signoff sim signoff/cotbin.toml cml --corner tt``, ``ss`` and ``ff``, and ``signoff sim signoff/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high``, schematic, 16 bits). Every point is at 105 C, where the headroom of each corner is lowest.
+The committed cells give the figures below (``signoff sim signoff/cotbin.toml cml --corner tt``, ``ss`` and ``ff``, and ``signoff sim corners/crossed.toml cml --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high``, schematic, 16 bits). Every point is at 105 C, where the headroom of each corner is lowest.
 
 =====================================  ==============  ==============  ==============  ==============  =============
 Point                                  Swing before    Swing after     Headroom        Headroom        Clock to

@@ -152,7 +152,7 @@ make lane            # CORNER=ss or CORNER=ff for the other corners
 make test
 ```
 
-`make build` makes the Python environment, the fitted cable and the logic. `make flow` runs the logic through the stock OpenROAD flow, `make datasheet` writes `doc/datasheet.md` from the last sign-off run, and `make results` the results table of section 2. `make budget` runs the eye budget (block simulations and the model) and `make driver` the driver bench, each at one corner (`CORNER=ss`). `make logic` runs the logic bench and the reset test of the logic top, which is described in the document on the logic (`doc/logic.rst`). `make crossed` runs each block's shortest bench at the crossed corners of the specification's ranges (`signoff/crossed.toml`, described in the document on crossed corners, `doc/crossed_corners.rst`), which CI never runs. `make test` runs the project's own tests and `signoff run signoff/cotbin.toml` side by side, and fails if either fails. CI runs `.ci/run`, which checks the tools, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
+`make build` makes the Python environment, the fitted cable and the logic. `make flow` runs the logic through the stock OpenROAD flow, `make datasheet` writes `doc/datasheet.md` from the last sign-off run, and `make results` the results table of section 2. `make budget` runs the eye budget (block simulations and the model) and `make driver` the driver bench, each at one corner (`CORNER=ss`). `make logic` runs the logic bench and the reset test of the logic top, which is described in the document on the logic (`doc/logic.rst`). `make crossed` runs each block's shortest bench at the crossed corners of the specification's ranges (`corners/crossed.toml`, described in the document on crossed corners, `doc/crossed_corners.rst`), which CI never runs. `make test` runs the project's own tests and `signoff run signoff/cotbin.toml` side by side, and fails if either fails. CI runs `.ci/run`, which checks the tools, calls `make test`, prints `signoff/pending` and the CPU seconds of every bench run.
 
 ## 5 Tree
 
