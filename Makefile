@@ -14,6 +14,7 @@ LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/synchroniser.
          rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
 .PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results crossed clean
+.PHONY: $(NAMES:%=signoff-%)
 
 build: venv channel rtl
 
@@ -114,16 +115,43 @@ crossed: build
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Every configuration in signoff/, less the locked limits that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NAMES   := $(CONFIGS:signoff/%.toml=%)
+
 # The tests take about ten minutes on one core, so they run beside the
-# sign-off run instead of ahead of it.
+# sign-off runs instead of ahead of them. The verdicts are printed again at
+# the end because the runs' own logs interleave in the CI log.
 test: build
-	$(MAKE) --no-print-directory --output-sync=target -j2 pytest signoff
+	@status=0; \
+	$(MAKE) --no-print-directory --output-sync=target -j$(words pytest $(NAMES)) pytest signoff || status=$$?; \
+	echo; echo "== Verdict of each configuration"; \
+	for name in $(NAMES); do \
+		printf '%-16s %s\n' "$$name" "$$(tail -n 1 build/signoff/$$name.log 2>/dev/null || echo 'no log')"; \
+	done; \
+	exit $$status
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
+signoff: $(NAMES:%=signoff-%)
+
+# Each run goes to its own folder. Its commit and tree state are taken before
+# the run and its CPU time (signoff and every tool under it) by GNU time. Both
+# files move into the folder after the run, because signoff empties the folder
+# first and a later run of its own must not find them.
+signoff-%: build
+	@mkdir -p build/signoff
+	@rm -f build/signoff/$*.source build/signoff/$*.cpu
+	$(PYTHON) -m reports.run_source build/signoff/$*.source
+	@status=0; \
+	/usr/bin/time -o build/signoff/$*.cpu -f 'user_seconds = %U\nsystem_seconds = %S' \
+		$(SIGNOFF) run signoff/$*.toml --out build/signoff/$* -j $$(nproc) >build/signoff/$*.log 2>&1 || status=$$?; \
+	cat build/signoff/$*.log; \
+	mv build/signoff/$*.source build/signoff/$*/source.txt || status=1; \
+	mv build/signoff/$*.cpu build/signoff/$*/cpu.txt || status=1; \
+	tail -n 1 build/signoff/$*.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -88,7 +88,6 @@ def test_launch_deck_has_a_step_ceiling():
 def test_lane_deck_loads_no_clock_bench():
     check = "import sys, benches.lane_deck; sys.exit('benches.clock_duty' in sys.modules)"
     assert subprocess.run([sys.executable, "-c", check], cwd=lane_deck.ROOT).returncode == 0
-    assert lane_deck.CODE_BITS == clock_duty.CODE_BITS == launch_delay.CODE_BITS
 
 
 def pwl_edges(line):

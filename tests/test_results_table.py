@@ -2,13 +2,12 @@
 # test_results_table.py    README results table on a canned sign-off run
 # ------------------------------------------------------------------------------
 
-import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from reports import results_table
+from reports import results_table, run_source
 
 CASE = Path(__file__).resolve().parent / "cases" / "results_run"
 
@@ -37,10 +36,10 @@ EXPECTED = """\
 
 
 @pytest.fixture
-def case(tmp_path, monkeypatch):
-    monkeypatch.setattr(results_table, "git_state", lambda: ("0123abcd" * 5, True))
+def case(tmp_path):
     run = tmp_path / "run"
     shutil.copytree(CASE, run)
+    (run / run_source.NAME).write_text(run_source.text("0123abcd" * 5, True))
     readme = tmp_path / "README.md"
     readme.write_text(README)
     return run, readme
@@ -70,20 +69,41 @@ def test_canned_run_gives_the_known_table(case):
     assert "old table" not in text
 
 
-def test_table_names_the_run_commit_and_tree(case, monkeypatch):
+def test_table_names_the_commit_that_was_run(case):
     status, text = generate(case)
     assert status == 0
-    assert f"`{case[0]}` (SIGNOFF OPEN) at commit {'0123abcd' * 5}, with a clean tree." in text
-    monkeypatch.setattr(results_table, "git_state", lambda: ("4567" * 10, False))
+    assert f"from the sign-off run of commit {'0123abcd' * 5} (SIGNOFF OPEN), made on a clean tree." in text
+    assert str(case[0]) not in text
+    (case[0] / run_source.NAME).write_text(run_source.text("4567" * 10, False))
     status, text = generate(case)
     assert status == 0
-    assert f"at commit {'4567' * 10}, with uncommitted changes in the tree." in text
+    assert f"of commit {'4567' * 10} (SIGNOFF OPEN), made on uncommitted changes in the tree." in text
 
 
-def test_git_state_of_this_tree():
-    commit, clean = results_table.git_state()
-    assert re.fullmatch(r"[0-9a-f]{40}", commit)
-    assert isinstance(clean, bool)
+def test_run_without_its_commit_fails(case, capsys):
+    (case[0] / run_source.NAME).unlink()
+    assert generate(case) == (1, README)
+    assert "source.txt is missing" in capsys.readouterr().err
+
+
+def test_garbled_commit_record_fails(case, capsys):
+    (case[0] / run_source.NAME).write_text("commit = HEAD\ntree = clean\n")
+    assert generate(case) == (1, README)
+    assert "does not hold a commit" in capsys.readouterr().err
+
+
+def test_mult_rows_come_from_the_kit_devices(tmp_path):
+    log = tmp_path / "spec" / "mult" / "tt" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("source = kit_devices\nsigma_ratio = 1.04\n")
+    assert results_table.source_of(tmp_path, "mult", ["configured"]) == "ngspice on the kit's devices"
+    log.write_text("source = schematic\n")
+    assert results_table.source_of(tmp_path, "mult", ["schematic"]) == "schematic"
+
+
+def test_mult_bench_names_the_kit_devices():
+    deck = (results_table.ROOT / "benches" / "blocks" / "mult.sp").read_text()
+    assert 'echo "source = kit_devices"' in deck
 
 
 # ------------------------------------------------------------------------------

@@ -116,7 +116,7 @@ let scaled_sigma_pct = floor(1e4 * 100 * scaled_sigma + 0.5) / 1e4
 let singles_sigma_pct = floor(1e4 * 100 * singles_sigma + 0.5) / 1e4
 let sigma_ratio = floor(1e4 * sigma_ratio + 0.5) / 1e4
 let current_ratio = floor(1e6 * scaled_mean / singles_mean + 0.5) / 1e6
-echo "source = schematic"
+echo "source = kit_devices"
 echo scaled_current_ua = $&scaled_current_ua
 echo singles_current_ua = $&singles_current_ua
 echo scaled_sigma_pct = $&scaled_sigma_pct
