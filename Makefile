@@ -13,7 +13,7 @@ RTL   := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
 LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/synchroniser.sv rtl/cal_search.sv rtl/term_cal.sv \
          rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
-.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results crossed clean
+.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results crossed reference clean
 .PHONY: $(NAMES:%=signoff-%)
 
 build: venv channel rtl
@@ -131,6 +131,10 @@ test: build
 	done; \
 	exit $$status
 
+# Frozen reference deck, whose CPU seconds R set the unit L = 23 R
+reference: venv
+	$(PYTHON) -m reports.reference_cpu build/reference
+
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
@@ -145,7 +149,7 @@ signoff-%: build
 	@rm -f build/signoff/$*.source build/signoff/$*.cpu
 	$(PYTHON) -m reports.run_source build/signoff/$*.source
 	@status=0; \
-	/usr/bin/time -o build/signoff/$*.cpu -f 'user_seconds = %U\nsystem_seconds = %S' \
+	env time -o build/signoff/$*.cpu -f 'user_seconds = %U\nsystem_seconds = %S' \
 		$(SIGNOFF) run signoff/$*.toml --out build/signoff/$* -j $$(nproc) >build/signoff/$*.log 2>&1 || status=$$?; \
 	cat build/signoff/$*.log; \
 	mv build/signoff/$*.source build/signoff/$*/source.txt || status=1; \

@@ -541,7 +541,7 @@ class Sheet:
         if netlist == "configured":
             if not isinstance(kind, str):
                 raise DatasheetError(f"{self.run}/spec/{bench}: the bench prints no source for row {row['name']}")
-            return kind
+            return "ngspice on the kit's devices" if kind == "kit_devices" else kind
         return netlist
 
     def bits(self, bench):

@@ -175,7 +175,9 @@ def test_reference_deck_is_frozen():
     deck = (reference_cpu.DECK / "reference.sp").read_text()
     assert deck.startswith("* reference.sp\n")
     assert "set num_threads=1" in deck
-    assert "/opt/" not in (reference_cpu.DECK / "header.spice").read_text()
+    header = (reference_cpu.DECK / "header.spice").read_text()
+    assert ".include $PDK_ROOT/sky130A/libs.tech/combined/corners/tt.spice" in header
+    assert not re.search(r"(?m)^\.include /", header)
 
 
 def _fake_kit(tmp_path):

@@ -37,8 +37,9 @@ def timer(netlist, commands, work):
     """OpenSTA on the netlist at the slow corner with the constraints read."""
     if shutil.which("sta") is None:
         raise AssertionError("sta is not installed")
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / \
-        "sky130_fd_sc_hd" / "lib" / SLOW
+    if not os.environ.get("PDK_ROOT"):
+        raise AssertionError("PDK_ROOT is not set, so the timer has no Liberty")
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / SLOW
     script = work / "timer.tcl"
     script.write_text("\n".join([
         f"read_liberty {library}",
