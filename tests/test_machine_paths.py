@@ -15,10 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # paths relative to the tree do not match.
 MACHINE = re.compile(r"(?<![\w.$}~:/-])/(work|tmp|root|home|opt|usr|mnt|var|srv|scratch)(?=/|\b)")
 
-# file, line pattern, reason
+# file, line pattern, reason; each folder name is bracketed so that this
+# file does not match itself
 ALLOWED = [
-    (None, r"^#!/usr/bin/env \w+$", "the first line of a script names its interpreter"),
-    ("flow/cotbin.sdc", r"^source /opt/signoff/sdc\.tcl$", "signoff documents its SDC helper at this path"),
+    (None, r"^#!/(?:usr)/bin/env \w+$", "the first line of a script names its interpreter"),
+    ("flow/cotbin.sdc", r"^source /(?:opt)/signoff/sdc\.tcl$", "signoff documents its SDC helper at this path"),
 ]
 
 
