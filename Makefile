@@ -120,8 +120,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 NAMES   := $(CONFIGS:signoff/%.toml=%)
 
 # The tests take about ten minutes on one core, so they run beside the
-# sign-off runs instead of ahead of them. The verdicts are printed again at
-# the end because the runs' own logs interleave in the CI log.
+# sign-off runs instead of ahead of them. Each run's last line is printed
+# again at the end, below the long logs of the runs.
 test: build
 	@status=0; \
 	$(MAKE) --no-print-directory --output-sync=target -j$(words pytest $(NAMES)) pytest signoff || status=$$?; \
@@ -144,7 +144,7 @@ signoff: $(NAMES:%=signoff-%)
 # the run and its CPU time (signoff and every tool under it) by GNU time. Both
 # files move into the folder after the run, because signoff empties the folder
 # first and a later run of its own must not find them.
-signoff-%: build
+$(NAMES:%=signoff-%): signoff-%: build
 	@mkdir -p build/signoff
 	@rm -f build/signoff/$*.source build/signoff/$*.cpu
 	$(PYTHON) -m reports.run_source build/signoff/$*.source

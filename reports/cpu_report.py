@@ -115,8 +115,7 @@ def report(reference, folders, write=print):
             total = measured
         else:
             other = total - measured
-            name = f"signoff {folder.name}"
-            groups[name] = groups.get(name, 0.0) + other
+            groups[f"{folder.name}: signoff and its tools"] = other
             write(f"{'':4s}{'signoff and its own tools (DRC, LVS, extraction)':52s} {other:9.1f} s")
         whole += total
         write(f"{'':4s}{'total':52s} {total:9.1f} s {total / unit:6.2f} L")
