@@ -25,6 +25,7 @@ PATTERNS = (re.compile(r"(?m)^cpu_seconds = ([0-9.eE+-]+)"),
 BUDGETS = {"lane": 4.5, "corrector": 2.5, "driver": 1.0, "termination": 1.0, "budget": 1.0, "flow": 1.0}
 DRIVER_DRAWN = 1.5
 REST = 1.5
+DRAWN_CELLS = ("tx_driver", "cml_mux2")
 WHOLE, WHOLE_DRAWN = 11.0, 13.0
 
 
@@ -86,7 +87,7 @@ def report(reference, folders, write=print):
     unit = UNIT * seconds
     write(f"Reference deck: R = {seconds:.1f} CPU s (ngspice), L = {UNIT} R = {unit:.1f} CPU s")
 
-    groups, problems, drawn = {}, 0, False
+    groups, problems, drawn = {}, 0, set()
     whole = seconds
     for folder in folders:
         write("")
@@ -106,7 +107,7 @@ def report(reference, folders, write=print):
             measured += figure
             groups[group] = groups.get(group, 0.0) + figure
             write(f"{'':4s}{label:52s} {figure:9.1f} s")
-        drawn = drawn or any(is_drawn(folder, cell) for cell in ("tx_driver", "cml_mux2"))
+        drawn |= {cell for cell in DRAWN_CELLS if is_drawn(folder, cell)}
         try:
             total = total_seconds(folder)
         except CpuError as error:
@@ -124,7 +125,7 @@ def report(reference, folders, write=print):
     write(f"{'Share of each bench':36s} {'CPU s':>9s} {'L':>7s} {'budget L':>9s}")
     write(RULE)
     for group, budget in BUDGETS.items():
-        if group == "driver" and drawn:
+        if group == "driver" and "tx_driver" in drawn:
             budget = DRIVER_DRAWN
         figure = groups.pop(group, 0.0)
         write(f"{group:36s} {figure:9.1f} {figure / unit:7.2f} {budget:9.1f}")

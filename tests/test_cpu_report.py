@@ -92,7 +92,15 @@ def test_both_configurations_are_listed(runs):
     assert figures(out[start:], "signoff and its own tools (DRC, LVS, extraction)") == [115.0]
     assert figures(out[start:], "total") == [115.0, 0.5]
     assert figures(out, "whole run") == [945.0, round(945 / 230, 2), 13.0]
+    assert figures(out, "driver") == [69.0, 0.3, 1.0]
+
+
+def test_drawn_driver_takes_its_drawn_budget(runs):
+    (runs[1] / "netlists" / "tx_driver.schematic.spice").rename(runs[1] / "netlists" / "tx_driver.spice")
+    problems, out = lines(runs[0], [runs[1]])
+    assert problems == 0
     assert figures(out, "driver") == [69.0, 0.3, 1.5]
+    assert figures(out, "whole run")[-1] == 13.0
 
 
 def test_configurations_in_either_order(runs):
