@@ -13,7 +13,8 @@ RTL   := rtl/prbs_gen.sv rtl/precoder.sv rtl/ser32to16.sv rtl/lane_source.sv
 LOGIC := $(RTL) rtl/prbs_check.sv rtl/regs.sv rtl/sequencer.sv rtl/synchroniser.sv rtl/cal_search.sv rtl/term_cal.sv \
          rtl/dcc_loop.sv rtl/cotbin_logic.sv
 
-.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results crossed clean
+.PHONY: build venv channel rtl lane budget driver taps logic flow test pytest signoff figures datasheet results crossed reference clean
+.PHONY: $(NAMES:%=signoff-%)
 
 build: venv channel rtl
 
@@ -98,32 +99,63 @@ CROSSED := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
 # A row that sweeps temperature replaces the corner's own, so the driver runs
 # again at 27 C for the two passive crossings, into a folder of its own.
 crossed: build
-	$(SIGNOFF) sim signoff/crossed.toml taps --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml cml --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml cmos --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml dcc --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml driver --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml driver --corner ss_rc_low,ff_rc_high --at temp=27 -j 4 \
+	$(SIGNOFF) sim corners/crossed.toml taps --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml cml --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml cmos --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml dcc --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml driver --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml driver --corner ss_rc_low,ff_rc_high --at temp=27 -j 4 \
 		--out build/signoff/crossed.sim.driver_27c
-	$(SIGNOFF) sim signoff/crossed.toml budget --corner $(CROSSED) -j 4
-	$(SIGNOFF) sim signoff/crossed.toml comparator --corner $(CROSSED) -j 2
-	$(SIGNOFF) sim signoff/crossed.toml termination --corner $(CROSSED) -j 2
-	$(SIGNOFF) sim signoff/crossed.toml corrector --corner $(CROSSED) --samples 0 --at comparator_phases=1 -j 3
+	$(SIGNOFF) sim corners/crossed.toml budget --corner $(CROSSED) -j 4
+	$(SIGNOFF) sim corners/crossed.toml comparator --corner $(CROSSED) -j 2
+	$(SIGNOFF) sim corners/crossed.toml termination --corner $(CROSSED) -j 2
+	$(SIGNOFF) sim corners/crossed.toml corrector --corner $(CROSSED) --samples 0 --at comparator_phases=1 -j 3
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# Every configuration in signoff/, less the locked limits that they include
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+NAMES   := $(CONFIGS:signoff/%.toml=%)
+
 # The tests take about ten minutes on one core, so they run beside the
-# sign-off run instead of ahead of it.
+# sign-off runs instead of ahead of them. Each run's last line is printed
+# again at the end, below the long logs of the runs.
 test: build
-	$(MAKE) --no-print-directory --output-sync=target -j2 pytest signoff
+	@status=0; \
+	$(MAKE) --no-print-directory --output-sync=target -j$(words pytest $(NAMES)) pytest signoff || status=$$?; \
+	echo; echo "== Verdict of each configuration"; \
+	for name in $(NAMES); do \
+		printf '%-16s %s\n' "$$name" "$$(tail -n 1 build/signoff/$$name.log 2>/dev/null || echo 'no log')"; \
+	done; \
+	exit $$status
+
+# Frozen reference deck, whose CPU seconds R set the unit L = 23 R
+reference: venv
+	$(PYTHON) -m reports.reference_cpu build/reference
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
-	$(SIGNOFF) run $(CONFIG) -j $$(nproc)
+signoff: $(NAMES:%=signoff-%)
+
+# Each run goes to its own folder. Its commit and tree state are taken before
+# the run and its CPU time (signoff and every tool under it) by GNU time. Both
+# files move into the folder after the run, because signoff empties the folder
+# first and a later run of its own must not find them.
+$(NAMES:%=signoff-%): signoff-%: build
+	@mkdir -p build/signoff
+	@rm -f build/signoff/$*.source build/signoff/$*.cpu
+	$(PYTHON) -m reports.run_source build/signoff/$*.source
+	@status=0; \
+	env time -o build/signoff/$*.cpu -f 'user_seconds = %U\nsystem_seconds = %S' \
+		$(SIGNOFF) run signoff/$*.toml --out build/signoff/$* -j $$(nproc) >build/signoff/$*.log 2>&1 || status=$$?; \
+	cat build/signoff/$*.log; \
+	mv build/signoff/$*.source build/signoff/$*/source.txt || status=1; \
+	mv build/signoff/$*.cpu build/signoff/$*/cpu.txt || status=1; \
+	tail -n 1 build/signoff/$*.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
