@@ -9,7 +9,7 @@
 * Driver line
 * ------------------------------------------------------------------------------
 
-XR1  ibias   vbn_drv vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=4                                    $ isolates the reference pin from the line
+XR1  ibias   vbn_drv vss sky130_fd_pr__res_high_po w=0.69 l=7.38 m=4 mult=4                             $ isolates the reference pin from the line
 XM1  vbn_drv vbn_drv vss vss sky130_fd_pr__nfet_01v8 w=1.645 l=0.5 ad=0.477 as=0.477 pd=3.87 ps=3.87   $ a w=4 l=0.5 unit then carries 2.58 times the reference
 
 * ------------------------------------------------------------------------------
@@ -56,7 +56,7 @@ XM10 common  vbn_drv vss    vss sky130_fd_pr__nfet_01v8     w=1.645 l=0.5 ad=0.4
 * The line needs the least gate drive at ff, 1.71 V and 105 C. XM11 is kept
 * narrow so that the amplifier output stays below the top of its range there.
 * At 240 um the loop ran out of range and held the replica 64 mV over its target.
-XM11 vbn_cml ctl     vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=15 ad=0.6 as=0.6 pd=4.3 ps=4.3     $ 60 um: the line near 1 V keeps it saturated
-XM12 vbn_cml vbn_cml vss    vss sky130_fd_pr__nfet_01v8     w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ four units: low line impedance, line pole above the loop
+XM11 vbn_cml ctl     vdd    vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 m=15 mult=15 ad=0.6 as=0.6 pd=4.3 ps=4.3     $ 60 um: the line near 1 V keeps it saturated
+XM12 vbn_cml vbn_cml vss    vss sky130_fd_pr__nfet_01v8     w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ four units: low line impedance, line pole above the loop
 XC1  ctl     vdd     sky130_fd_pr__cap_mim_m3_1 w=36 l=36                                             $ dominant pole: 45 degrees or more with up to 3 pF on the line
 .ends bias_gen

@@ -36,9 +36,9 @@ XM10  gaten  pass   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 ad=0.487 
 XM11  yn     gaten  common vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58  $ wide: the on side carries the tail with little drop
 XM12  yp     gatep  common vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 ad=1.160 as=1.160 pd=8.58 ps=8.58
 XM13  common vdd    tail   vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15 ad=0.580 as=0.580 pd=4.58 ps=4.58  $ always on: holds the tail near the bias_gen replica tail
-XM14  tail   vbn    vss    vss  sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.160 as=1.160 pd=8.58 ps=8.58 m=2  $ two units of vbn_cml
+XM14  tail   vbn    vss    vss  sky130_fd_pr__nfet_01v8  w=4    l=0.5  ad=1.160 as=1.160 pd=8.58 ps=8.58 m=2 mult=2  $ two units of vbn_cml
 
-XR1   vdd    yp     vss  sky130_fd_pr__res_high_po  w=0.69 l=7.38 m=2  $ two 4 kohm units: the D swing at two unit currents
-XR2   vdd    yn     vss  sky130_fd_pr__res_high_po  w=0.69 l=7.38 m=2
+XR1   vdd    yp     vss  sky130_fd_pr__res_high_po  w=0.69 l=7.38 m=2 mult=2  $ two 4 kohm units: the D swing at two unit currents
+XR2   vdd    yn     vss  sky130_fd_pr__res_high_po  w=0.69 l=7.38 m=2 mult=2
 
 .ends cmos2cml

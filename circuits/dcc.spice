@@ -87,8 +87,8 @@ XC4  cell4 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=16 mult=16 ad=0.075
 XC3  cell3 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=8 mult=8 ad=0.075 as=0.075 pd=0.8 ps=0.8
 XC2  cell2 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=4 mult=4 ad=0.075 as=0.075 pd=0.8 ps=0.8
 XC1  cell1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=2 mult=2 ad=0.075 as=0.075 pd=0.8 ps=0.8
-XC0  cell0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCF  cellf nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC0  cell0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCF  cellf nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 m=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * steering switches, one per cell so every cell sees the same drain voltage
 XS7N on code7  cell7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=128 mult=128 ad=0.063 as=0.063 pd=0.72 ps=0.72
@@ -105,8 +105,8 @@ XS2N on code2  cell2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.0
 XS2P op code2b cell2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 mult=4 ad=0.063 as=0.063 pd=0.72 ps=0.72
 XS1N on code1  cell1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.063 as=0.063 pd=0.72 ps=0.72
 XS1P op code1b cell1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 mult=2 ad=0.063 as=0.063 pd=0.72 ps=0.72
-XS0N on code0  cell0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS0P op code0b cell0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSF  op vdd    cellf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSFD on vss    cellf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ off, balances the drain load
+XS0N on code0  cell0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS0P op code0b cell0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSF  op vdd    cellf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSFD on vss    cellf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 mult=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ off, balances the drain load
 .ends dcc

@@ -21,20 +21,20 @@
 * Input stage
 * ------------------------------------------------------------------------------
 
-XR1P  vdd     firstn  vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={size}      $ 1.2 kohm, about 0.95 V of swing
-XR1N  vdd     firstp  vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={size}
-XM1A  firstn  ip      tail1   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  nf=4  ad=1.74  as=2.61  pd=13.16  ps=19.74  m={size}      $ wide: light load on the selector's 400 ohm
-XM1B  firstp  in      tail1   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  nf=4  ad=1.74  as=2.61  pd=13.16  ps=19.74  m={size}
-XT1   tail1   vbn     vss     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5         ad=1.16  as=1.16  pd=8.58   ps=8.58   m={8*size}    $ eight vbn_cml units a size step
+XR1P  vdd     firstn  vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={size} mult={size}        $ 1.2 kohm, about 0.95 V of swing
+XR1N  vdd     firstp  vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={size} mult={size}
+XM1A  firstn  ip      tail1   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  nf=4  ad=1.74  as=2.61  pd=13.16  ps=19.74  m={size} mult={size}        $ wide: light load on the selector's 400 ohm
+XM1B  firstp  in      tail1   vss  sky130_fd_pr__nfet_01v8  w=12  l=0.15  nf=4  ad=1.74  as=2.61  pd=13.16  ps=19.74  m={size} mult={size}
+XT1   tail1   vbn     vss     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5         ad=1.16  as=1.16  pd=8.58   ps=8.58   m={8*size} mult={8*size}    $ eight vbn_cml units a size step
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
 
-XR2P  vdd     on      vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={2*size}    $ twice the input stage: faster rise, same swing
-XR2N  vdd     op      vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={2*size}
-XM2A  on      firstp  tail2   vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2  ad=0.58  as=1.16  pd=4.58   ps=9.16   m={2*size}    $ narrow: full input swing, light load on the input stage
-XM2B  op      firstn  tail2   vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2  ad=0.58  as=1.16  pd=4.58   ps=9.16   m={2*size}
-XT2   tail2   vbn     vss     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5         ad=1.16  as=1.16  pd=8.58   ps=8.58   m={16*size}
+XR2P  vdd     on      vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={2*size} mult={2*size}    $ twice the input stage: faster rise, same swing
+XR2N  vdd     op      vss     sky130_fd_pr__res_high_po  w=1.41  l=4                                                   m={2*size} mult={2*size}
+XM2A  on      firstp  tail2   vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2  ad=0.58  as=1.16  pd=4.58   ps=9.16   m={2*size} mult={2*size}    $ narrow: full input swing, light load on the input stage
+XM2B  op      firstn  tail2   vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15  nf=2  ad=0.58  as=1.16  pd=4.58   ps=9.16   m={2*size} mult={2*size}
+XT2   tail2   vbn     vss     vss  sky130_fd_pr__nfet_01v8  w=4   l=0.5         ad=1.16  as=1.16  pd=8.58   ps=8.58   m={16*size} mult={16*size}
 
 .ends predriver

@@ -120,43 +120,43 @@ XGpost0z   gate_post0  post0_b  vss         vss  sky130_fd_pr__nfet_01v8  w=0.42
 * is drawn from the pad and sets the de-emphasis floor. Every unit and the local
 * unit have fingers of 3 to 5 um and at least 7 um in all, so they share one model
 * bin both in plain ngspice and in its HSPICE-compatible mode.
-XTpre4    source_pre   gate_pre4   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66   m=16    $ 1.72 units a step, 13.5 mA at 31: the largest tap
-XTpre3    source_pre   gate_pre3   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66   m=8
-XTpre2    source_pre   gate_pre2   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66   m=4
-XTpre1    source_pre   gate_pre1   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66   m=2
+XTpre4    source_pre   gate_pre4   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66   m=16 mult=16    $ 1.72 units a step, 13.5 mA at 31: the largest tap
+XTpre3    source_pre   gate_pre3   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66   m=8 mult=8
+XTpre2    source_pre   gate_pre2   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66   m=4 mult=4
+XTpre1    source_pre   gate_pre1   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66   m=2 mult=2
 XTpre0    source_pre   gate_pre0   vss  vss  sky130_fd_pr__nfet_01v8  w=14.61  l=0.3   nf=4   ad=2.118    as=3.178    pd=15.77   ps=23.66
 
-XTmain4   source_main  gate_main4  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32   m=16    $ 0.83 units a step, 6.5 mA at 31
-XTmain3   source_main  gate_main3  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32   m=8
-XTmain2   source_main  gate_main2  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32   m=4
-XTmain1   source_main  gate_main1  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32   m=2
+XTmain4   source_main  gate_main4  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32   m=16 mult=16    $ 0.83 units a step, 6.5 mA at 31
+XTmain3   source_main  gate_main3  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32   m=8 mult=8
+XTmain2   source_main  gate_main2  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32   m=4 mult=4
+XTmain1   source_main  gate_main1  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32   m=2 mult=2
 XTmain0   source_main  gate_main0  vss  vss  sky130_fd_pr__nfet_01v8  w=7.08   l=0.3   nf=2   ad=1.027    as=2.053    pd=7.66    ps=15.32
 
-XTpost4   source_post  gate_post4  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92   m=16    $ 1.05 units a step, 8.5 mA at 31
-XTpost3   source_post  gate_post3  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92   m=8
-XTpost2   source_post  gate_post2  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92   m=4
-XTpost1   source_post  gate_post1  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92   m=2
+XTpost4   source_post  gate_post4  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92   m=16 mult=16    $ 1.05 units a step, 8.5 mA at 31
+XTpost3   source_post  gate_post3  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92   m=8 mult=8
+XTpost2   source_post  gate_post2  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92   m=4 mult=4
+XTpost1   source_post  gate_post1  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92   m=2 mult=2
 XTpost0   source_post  gate_post0  vss  vss  sky130_fd_pr__nfet_01v8  w=8.88   l=0.3   nf=2   ad=1.288    as=2.575    pd=9.46    ps=18.92
 
 * Each gate line hangs on a minimum switch, so an edge on the DAC drains kicks it through
 * the overlap capacitance and it takes nanoseconds to recover. The gate caps hold it, so
 * the tail current of one UI does not depend on the edges before it.
-XCpre4    vss          gate_pre4   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=16    $ about seven times the gate area of its DAC bit
-XCpre3    vss          gate_pre3   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=8
-XCpre2    vss          gate_pre2   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=4
-XCpre1    vss          gate_pre1   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=2
+XCpre4    vss          gate_pre4   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=16 mult=16    $ about seven times the gate area of its DAC bit
+XCpre3    vss          gate_pre3   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=8 mult=8
+XCpre2    vss          gate_pre2   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=4 mult=4
+XCpre1    vss          gate_pre1   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49   m=2 mult=2
 XCpre0    vss          gate_pre0   vss  vss  sky130_fd_pr__nfet_01v8  w=20.5   l=1.5   nf=4   ad=2.972    as=4.459    pd=21.66   ps=32.49
 
-XCmain4   vss          gate_main4  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=16
-XCmain3   vss          gate_main3  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=8
-XCmain2   vss          gate_main2  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=4
-XCmain1   vss          gate_main1  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=2
+XCmain4   vss          gate_main4  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=16 mult=16
+XCmain3   vss          gate_main3  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=8 mult=8
+XCmain2   vss          gate_main2  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=4 mult=4
+XCmain1   vss          gate_main1  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21      m=2 mult=2
 XCmain0   vss          gate_main0  vss  vss  sky130_fd_pr__nfet_01v8  w=9.92   l=1.5   nf=2   ad=1.438    as=2.877    pd=10.5    ps=21
 
-XCpost4   vss          gate_post4  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=16
-XCpost3   vss          gate_post3  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=8
-XCpost2   vss          gate_post2  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=4
-XCpost1   vss          gate_post1  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=2
+XCpost4   vss          gate_post4  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=16 mult=16
+XCpost3   vss          gate_post3  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=8 mult=8
+XCpost2   vss          gate_post2  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=4 mult=4
+XCpost1   vss          gate_post1  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3    m=2 mult=2
 XCpost0   vss          gate_post0  vss  vss  sky130_fd_pr__nfet_01v8  w=12.57  l=1.5   nf=2   ad=1.823    as=3.645    pd=13.15   ps=26.3
 
 * ------------------------------------------------------------------------------
