@@ -6,6 +6,8 @@ Mismatch of devices scaled by m
 
 Every device written with ``m`` in the corrector, the comparator and the termination replica drew the mismatch of a single device. Bit 7 of the corrector (``m=128``) got 3.4 mV of threshold sigma where 0.3 mV is due (DR-27), the comparator's input pair and latch (``m=2``) drew twice the variance that is due, and the replica's mirror outputs (``m=5`` and ``m=6``) differed by 0.48 % sigma instead of 0.20 % (scratch op deck of 64 mirrors at tt). The error is pessimistic, so no row passed falsely, but the comparator's offset sigma and the corrector's mismatch samples rested on it.
 
+The first fix covered those three cells only. ``bias_gen``, ``cml_clkbuf``, ``cml_latch``, ``cml_mux2``, ``cmos2cml``, ``predriver`` and ``tx_driver`` still passed ``m`` without ``mult`` (DR-39). Seven clock buffers sit inside the duty loop, so their pairs (``m=8``) drew 2.8 times and their loads (``m=10``) 3.2 times the sigma that is due, and the corrector's mismatch samples rested on them. The ``mult`` bench tests one device of its own, so it could not see a cell without ``mult``.
+
 2 Cause
 -------
 
@@ -14,9 +16,36 @@ The kit's device subcircuits divide their mismatch draw by the square root of ``
 3 Fix
 -----
 
-Wherever ``m`` stands for parallel devices in ``dcc``, ``comparator`` and ``term_replica``, ``mult`` is passed with the same value, resistors included. No instance there has an ``m`` that is not a parallel count. ``duty_det`` has only ``m=1`` resistors and unscaled MIM capacitors, so it is unchanged.
+Wherever ``m`` stands for parallel devices, ``mult`` is passed with the same value, resistors included. The first fix did so in ``dcc``, ``comparator`` and ``term_replica``. Every other cell under ``circuits`` now does too, with the instances given in the table below. No size and no ``m`` was changed.
+
+============  ===================================================================  ==================
+Cell          Instances given ``mult``                                             ``m`` and ``mult``
+============  ===================================================================  ==================
+bias_gen      XR1, XM12                                                            4
+bias_gen      XM11                                                                 15
+cml_clkbuf    XRC                                                                  20
+cml_clkbuf    XRLP, XRLN, XM3                                                      10
+cml_clkbuf    XM1, XM2                                                             8
+cml_latch     XRLP, XRLN, XM1 to XM7                                               6
+cml_mux2      XRLP, XRLN, XM1 to XM7                                               10
+cmos2cml      XM14, XR1, XR2                                                       2
+predriver     XR1P, XR1N, XM1A, XM1B                                               ``{size}``
+predriver     XT1                                                                  ``{8*size}``
+predriver     XR2P, XR2N, XM2A, XM2B                                               ``{2*size}``
+predriver     XT2                                                                  ``{16*size}``
+tx_driver     tail units XTpre1 to 4, XTmain1 to 4, XTpost1 to 4                  2, 4, 8, 16
+tx_driver     gate capacitors XCpre1 to 4, XCmain1 to 4, XCpost1 to 4             2, 4, 8, 16
+dcc           XC0, XCF, XS0N, XS0P, XSF, XSFD                                      1
+duty_det      XR1P, XR1N, XR2P, XR2N                                               1
+============  ===================================================================  ==================
+
+Every ``m`` in the cells is a count of parallel devices. The predriver's counts are expressions of its ``size`` parameter, and ``mult`` carries the same expression. The driver's gate capacitors are nfets with source and drain at ``vss``, counted by ``m`` like the tail units they hold, and they take ``mult`` as well. The instances written with ``m=1`` in ``dcc`` and ``duty_det`` take ``mult=1``, the kit's default, so they draw as before and the rule below holds without exceptions. No instance of a project cell carries ``m`` in ``circuits`` or its levels, because an instance ``m`` replaces the counts inside the cell (the design note "Instance multiplier dropped the inner device counts").
 
 With mismatch off, an nfet with ``m=4 mult=4`` carries exactly the current of ``m=4`` alone and of four single devices at tt, and the same holds for ``res_high_po`` and for the AC current of ``cap_mim_m3_1`` (scratch op and AC deck). The comparator's nominal figures at both temperature ends did not move, nor did the corrector's nominal points at 45 % input.
+
+The same holds for the second pass. A scratch operating-point deck at tt without mismatch, holding ``bias_gen``, ``cml_clkbuf``, ``cml_latch``, ``cml_mux2``, ``cmos2cml``, ``predriver`` (size 2), ``tx_driver`` (pre and post taps on, main off, 15 legs on), ``duty_det`` and ``dcc`` (code 170), gave the same 1380 node voltages and branch currents to twelve digits with the cells before and after, the supply current (32.859 mA) included.
+
+The netlist test ``test_netlists`` reads every ``.spice`` file under ``circuits`` and its levels, joins continuation lines, drops comments and reads parameter names in either case. It fails on any instance whose ``m`` and ``mult`` differ (one without the other, or unequal values once braces, spaces and number formats are set aside), and on any ``m`` on an instance of a project cell. A line it cannot read (a continuation with nothing before it, an open brace, a parameter given twice or without a value, a word after the parameters, or an element kind that takes no ``m``) fails the test rather than being skipped. Its known answers are a small netlist of the project's own, with ``m=4`` alone, ``M=4`` with ``mult=2`` on a continuation line, ``mult=2`` alone, ``m=2`` with ``MULT=2`` on a continuation line and an ``m=8`` inside a comment, of which exactly the first three are flagged, and a garbled netlist (``m=`` without a value) that must be refused. On the cells before the second pass it flags 74 instances in nine cells, and it flags none after. ``signoff`` does not check ``mult``.
 
 The ``mult`` bench holds 16 pairs of one ``m=4`` device and four singles in each run, the corrector's current cell (w=0.5 l=2 at about 0.6 uA a device). The results are given in the table below (``signoff sim signoff/cotbin.toml mult``, tt, 16 samples of 16 pairs, kit devices). The run without ``mult`` is a scratch copy of the bench with ``mult`` taken off its ``m=4`` device.
 
