@@ -173,6 +173,21 @@ Sample  45 % input       50 % input       55 % input
 
 The worst sample is sample 3 at 50 % input, 1.087 % at code 128 with both trip codes at 128. There the corrector's duty steps up by more than 1 % at the carry of bit 7, so no code lies nearer 50 %, and the samples that land on that carry (2, 3, 6 and 8 at 50 %) give the largest residuals. The two trip codes of a calibration lay at most 6 codes apart (sample 2 at 50 %), far inside the separation limit of 47. Mismatch in the tree moves the code found at 50 % input from 115 to 138, about 2 % of duty either way. With the seven-bit corrector the same 24 points gave at most 0.511 %, with a step back of up to 0.78 % at its main carry (the design note "Corrector bench stopped by a carry that steps back"). The table was drawn while every device written with ``m`` had the mismatch of one device. With ``mult`` passed with ``m`` in ``dcc`` and ``comparator``, the eight samples at 45 % input give residuals of -0.094 to +0.281 % with no calibration flagged, against -0.091 to +0.161 % without ``mult`` on the present logic (``signoff sim signoff/cotbin.toml corrector --corner tt --at duty_in=45``, schematic, the design note "Mismatch of devices scaled by m"). The 50 and 55 % columns have not been run again.
 
+With ``mult`` passed with every ``m`` in every cell, the clock tree's buffers included, the eight samples at 50 % input give the found codes and residuals in the table below, against the same command on the tree just before that change (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 8 --at duty_in=50``, schematic, eight-bit corrector, 27 C, on commit ab6a9a0 and with the cells of commit 7381455, the design note "Mismatch of devices scaled by m"). No calibration was flagged, and the two trip codes lay at most 3 codes apart in both runs. The worst residual fell from 0.2678 % (sample 1) to 0.0840 % (sample 4), and the codes found now spread over 120 to 136 instead of 113 to 147. The 45 and 55 % inputs have not been run with every cell covered.
+
+======  ===============  ===============
+Sample  Before           After
+======  ===============  ===============
+1       117, +0.2678 %   122, +0.0318 %
+2       137, +0.0258 %   133, +0.0278 %
+3       127, +0.1255 %   128, +0.0232 %
+4       125, +0.0015 %   126, +0.0840 %
+5       121, -0.0055 %   125, +0.0734 %
+6       147, +0.1213 %   136, -0.0317 %
+7       113, +0.0046 %   120, -0.0391 %
+8       139, +0.0311 %   133, -0.0135 %
+======  ===============  ===============
+
 4.3 Comparator clock phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
