@@ -110,7 +110,7 @@ Sample  Positive side     Negative side
 8       49.552 ohm        49.439 ohm
 ======  ================  ================
 
-The corrector's samples at 50 % input are given in the table below as the found code and the residual duty error, with the column of the CI run of commit a38ab34 (the document on duty-cycle calibration, section 4.2), which was drawn before the synchroniser, the gated comparator and the first pass. No calibration was flagged in any of the three runs. The codes found spread over 113 to 147 before and 120 to 136 after, a sigma of 11.8 and 5.7 codes, so the spread is about halved. The two trip codes lay at most 3 codes apart in both runs.
+The corrector's samples at 50 % input are given in the table below as the found code and the residual duty error, with the column of the CI run of commit a38ab34 (the document on duty-cycle calibration, section 4.2), which was drawn before the synchroniser, the gated comparator and the first pass. No calibration was flagged in any of the three runs. Every figure that the same two runs print for the nominal points at both temperature ends, the eight comparator phases and the offset case is the same before and after, CPU time aside (code 129 with +0.1274 % at -40 C and +0.164 % at 105 C). The codes found spread over 113 to 147 before and 120 to 136 after, a sigma of 11.8 and 5.7 codes, so the spread is about halved. The two trip codes lay at most 3 codes apart in both runs.
 
 ======  ==================  ==================  ==================
 Sample  CI run of a38ab34   Before              After
