@@ -163,7 +163,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-27
      - An instance scaled by m draws the mismatch of one device, so bit 7 of the corrector (m=128) gets 3.4 mV of threshold sigma where 0.3 mV is due. The error is pessimistic, but the corrector's carry step, the comparator's sigma and the separation limits rest on it.
      - minor
-     - Fixed in ``dcc``, ``comparator`` and ``term_replica``, where mult is now passed with every m, each a count of parallel devices. With mismatch off the currents are unchanged. The comparator's offset sigma fell from 1.58 to 1.20 mV over its 16 samples at tt (schematic, the design note "Mismatch of devices scaled by m"). With the swap gated by the clock, which the replay check needed (DR-24), the same samples give 1.456 mV. ``bias_gen``, ``cml_clkbuf``, ``cml_latch``, ``cml_mux2``, ``cmos2cml``, ``predriver`` and ``tx_driver`` still carry m without mult.
+     - Fixed in ``dcc``, ``comparator`` and ``term_replica``, where mult is now passed with every m, each a count of parallel devices. With mismatch off the currents are unchanged. The comparator's offset sigma fell from 1.58 to 1.20 mV over its 16 samples at tt (schematic, the design note "Mismatch of devices scaled by m"). With the swap gated by the clock, which the replay check needed (DR-24), the same samples give 1.456 mV. Every other cell now passes mult with every m as well (DR-39).
      - The ``mult`` bench, 16 samples of 16 pairs of one m=4 device against four single devices, rows ``mult_sigma_ratio`` (mean ratio of the two current sigmas, 0.8 to 1.25) and ``mult_current`` (current ratio without mismatch, 0.999 to 1.001).
    * - DR-28
      - The operating taps maximise the 127-bit PRBS7 eye, whose longest run is seven bits. At those codes the 1e-12 eye of random data without aggressors is 9.9 mV at ss and 0 at ff, where codes chosen for random data give 58 to 62 mV.
