@@ -56,14 +56,21 @@ AC_HZ           = 10e6
 LOAD_HZ         = 2e9
 QUARTER_STEP    = 0.25
 PHASES_DEFAULT  = 1
-REPLAY_DUTY_IN  = 55.0                    # one replay check a corner, where the first run found
-REPLAY_TEMP_C   = -40.0                   # decisions that differ from the replayed ones
 RIPPLE_PERIODS  = 4
 SETTLE_RUN      = 48                      # logic periods, 1.5 times the slowest settling seen (ss, 105 C)
 FINAL_PERIODS   = 8                       # one logic period at the end of the settling run
-CHECK_SPAN      = 1                       # codes either side of the found code in the replay check
 HELD_WAITS      = 2                       # a tracking read needs its code held this many waits
 QUIET_PERIODS   = 3                       # tracking periods past the rest that end a still code
+
+# Prediction of the decisions
+DECISION_GUARD_V = 1.0e-3                 # ripple at the pins, kick memory and settling left after the wait
+MODEL_SPREAD     = 0.35                   # relative error of a bit's weight in the duty model
+SPREAD_LIMIT     = 4.0                    # the model is given up past this spread
+OFFSET_BOUND_V   = 1.0e-3                 # comparator's own offset without mismatch, either swap state
+OFFSET_SIGMA_V   = 1.55e-3                # larger of the two swap states, comparator bench at tt, 16 samples
+OFFSET_SIGMAS    = 5.0                    # bound of a mismatch sample's comparator offset
+CHECK_BAND_V     = 0.5e-3                 # decisions this close to balance are checked on transistors
+CHECK_FIRST_EDGE_S = 3.5e-9               # first comparator edge of a check, after the detector is connected
 
 SOURCE          = "schematic"
 RTL_DIR         = shared.RTL_DIR
@@ -167,27 +174,30 @@ def offset_switch():
     return value == 1.0
 
 
-def limit_offset_v(separation, low, high, gain_v_per_pct):
-    """Comparator input offset that puts the two trip codes separation codes apart.
+def separation_offset(inputs, low, separation):
+    """Range of bench offsets that put the swapped trip at low and the straight trip separation codes above it.
 
-    low and high are the waves at the ends of the span that the two trip
-    codes take around the crossing. The straight search trips where the
-    duty error equals the offset and the swapped one where it equals minus
-    the offset, so the offset is half the detector's change over the span.
+    inputs maps codes to the detector input (detn - detp), which falls as
+    the code rises. The swapped search trips at the first code whose input
+    falls below the offset, the straight search at the first code whose
+    input falls to minus the offset. The range is empty where no offset
+    gives that pair.
     """
-    span = high.code - low.code
-    if span != separation:
-        raise CorrectorBenchError(f"the offset span runs over {span} codes, not the separation limit {separation}")
-    if not gain_v_per_pct > 0 or not high.duty_pct > low.duty_pct:
-        raise MeasureError("the detector gain or the corrector's duty over the offset span is not positive")
-    return (high.duty_pct - low.duty_pct) * gain_v_per_pct / 2
+    high = low + separation
+    needed = [code for code in (low - 1, low, high - 1, high) if code not in inputs]
+    if needed or low < 1:
+        raise CorrectorBenchError(f"the offset span at codes {low} to {high} lacks codes {needed}")
+    bottom = max(inputs[low], -inputs[high - 1])
+    top = min(inputs[low - 1], -inputs[high])
+    return bottom, top
 
 
-def offset_span(estimate, separation, codes=CODES):
-    """Codes at both ends of a span of separation codes centred on the crossing estimate."""
-    low = int(np.floor(estimate - separation / 2 + 0.5))
-    low = min(max(low, 0), codes - 1 - separation)
-    return low, low + separation
+def separation_lows(crossing, separation, codes=CODES):
+    """Swapped trip codes to try, the span centred on the crossing first."""
+    centre = int(np.floor(crossing - separation / 2 + 0.5))
+    centre = min(max(centre, 1), codes - 1 - separation)
+    lows = [centre, centre - 1, centre + 1]
+    return [low for low in lows if 1 <= low and low + separation <= codes - 1]
 
 
 def detector_gain(low, high):
@@ -232,6 +242,188 @@ def planned_codes(estimate, codes=CODES, span=SPAN_CODES):
     for trip in range(max(centre - span, 1), min(centre + span, codes - 1) + 1):
         wanted.update(search_path(trip, codes))
     return wanted
+
+
+# ------------------------------------------------------------------------------
+# Prediction of the decisions
+# ------------------------------------------------------------------------------
+
+class ModelMiss(MeasureError):
+    pass
+
+
+class DutyModel:
+    """Detector input (detn - detp) at every code, from the codes simulated on the tree.
+
+    Each simulated code n bounds the input at code c by the slope from
+    code 0 to the top code times (c - n), give or take the spread times the
+    slope times the weight of the bits in which c and n differ (c xor n).
+    A bit's weight may differ from the straight line by the local slope of
+    the corrector and by mismatch, and a carry changes many bits at once, so
+    the bound is taken over the bits and not over the code distance. The
+    prediction is the intersection over all simulated codes.
+    """
+
+    def __init__(self, codes=CODES, spread=MODEL_SPREAD, slope=None):
+        self.codes = codes
+        self.spread = spread
+        self.fixed_slope = slope
+        self.inputs = {}
+        self.misses = []
+
+    def slope(self):
+        if self.fixed_slope is not None:
+            return self.fixed_slope
+        top = self.codes - 1
+        if 0 not in self.inputs or top not in self.inputs:
+            raise MeasureError("the duty model needs code 0 and the top code")
+        slope = (self.inputs[top] - self.inputs[0]) / top
+        if not slope < 0:
+            raise MeasureError("the detector input does not fall from code 0 to the top code")
+        return slope
+
+    def bounds(self, code, slope=None):
+        """Lowest and highest input at code; a simulated code gives its own."""
+        if code in self.inputs:
+            return self.inputs[code], self.inputs[code]
+        if not self.inputs:
+            raise MeasureError("the duty model has no simulated code")
+        slope = self.slope() if slope is None else slope
+        low, high = -np.inf, np.inf
+        for node, value in self.inputs.items():
+            centre = value + slope * (code - node)
+            half = self.spread * abs(slope) * (code ^ node)
+            low, high = max(low, centre - half), min(high, centre + half)
+        if low > high:
+            raise ModelMiss(f"the simulated codes leave no input at code {code} within a spread of {self.spread:g}")
+        return float(low), float(high)
+
+    def add(self, code, value):
+        """Takes a simulated code in, and returns how far it lay outside its prediction."""
+        miss = 0.0
+        try:
+            low, high = self.bounds(code)
+            miss = max(low - value, value - high, 0.0)
+        except MeasureError:
+            pass
+        self.inputs[code] = float(value)
+        if miss > 0:
+            self.misses.append((code, miss))
+        return miss
+
+    def consistent(self):
+        """Whether every simulated code lies within the bounds that the others give, on the slope of them all."""
+        try:
+            slope = self.slope()
+        except MeasureError:
+            return True
+        for code, value in self.inputs.items():
+            others = DutyModel(self.codes, self.spread)
+            others.inputs = {node: item for node, item in self.inputs.items() if node != code}
+            if not others.inputs:
+                continue
+            try:
+                low, high = others.bounds(code, slope)
+            except ModelMiss:
+                return False
+            if not low <= value <= high:
+                return False
+        return True
+
+    def widen(self, factor=1.5, limit=SPREAD_LIMIT):
+        """Widens the spread until every simulated code agrees with the others."""
+        while not self.consistent():
+            self.spread *= factor
+            if self.spread > limit:
+                raise MeasureError(f"the duty model needs a spread above {limit:g} to hold its simulated codes")
+
+    def crossing(self, level_v=0.0):
+        """Code at which the input falls through level_v between simulated codes, or from the nearest one."""
+        known = sorted(self.inputs)
+        for low, high in zip(known, known[1:]):
+            above, below = self.inputs[low] - level_v, self.inputs[high] - level_v
+            if above > 0 >= below:
+                return low + (high - low) * above / (above - below)
+        nearest = min(known, key=lambda code: (abs(self.inputs[code] - level_v), code))
+        return float(np.clip(nearest - (self.inputs[nearest] - level_v) / self.slope(), 0, self.codes - 1))
+
+
+class Guard:
+    """Decides which decisions are predicted, and bounds the comparator's own offset from the simulated ones.
+
+    A straight decision reads 1 when detn - detp plus the offset is
+    positive, a swapped one when detp - detn plus the offset is. bias is the
+    bench's own offset source, which turns over with the swap and so adds
+    alike to both states. A decision is predicted when every input within
+    the model's bounds, the offset's bounds and the guard decides alike.
+    """
+
+    def __init__(self, offset_bound_v, guard_v=DECISION_GUARD_V, bias_v=0.0):
+        self.prior = offset_bound_v
+        self.low = [-offset_bound_v, -offset_bound_v]
+        self.high = [offset_bound_v, offset_bound_v]
+        self.guard = guard_v
+        self.bias = bias_v
+
+    def predict(self, swap, low_v, high_v):
+        """1 or 0, or None near balance."""
+        sign = 1 if swap == 0 else -1
+        least, most = sorted((sign * low_v, sign * high_v))
+        if least + self.bias + self.low[swap] > self.guard:
+            return 1
+        if most + self.bias + self.high[swap] < -self.guard:
+            return 0
+        return None
+
+    def learn(self, swap, input_v, value):
+        """Narrows the offset's bounds on one simulated decision; fails if they no longer meet."""
+        sign = 1 if swap == 0 else -1
+        edge = -sign * input_v - self.bias
+        if value:
+            self.low[swap] = max(self.low[swap], edge - self.guard)
+        else:
+            self.high[swap] = min(self.high[swap], edge + self.guard)
+        if self.low[swap] > self.high[swap]:
+            raise MeasureError(f"a simulated decision of {value} at {input_v * 1e3:+.3f} mV, swap {swap}, leaves no "
+                               f"comparator offset within the guard of {self.guard * 1e3:g} mV")
+
+
+def offset_bound(header_text):
+    """Bound of the comparator's own offset: a mismatch sample's is drawn, the nominal cell's is small."""
+    mismatch = re.search(r"MC_MM_SWITCH\s*=\s*(\S+)", header_text)
+    if mismatch is None:
+        raise CorrectorBenchError("the model header does not set MC_MM_SWITCH")
+    return OFFSET_SIGMAS * OFFSET_SIGMA_V if float(mismatch.group(1)) else OFFSET_BOUND_V
+
+
+@dataclass(frozen=True)
+class Level:
+    """Means of both clock sides at a code that the detector starts a decision from."""
+
+    mean_p: float
+    mean_n: float
+
+
+def start_level(waves, code):
+    """Means at a simulated code, or interpolated between the nearest simulated codes either side.
+
+    The detector settles from this level for the loop's whole wait, so an
+    error of a few millivolts is gone by the read (row duty_det_settle).
+    """
+    if code in waves:
+        return Level(waves[code].mean_p, waves[code].mean_n)
+    known = sorted(waves)
+    if not known:
+        raise MeasureError("no simulated code to start a decision from")
+    below = [item for item in known if item < code]
+    above = [item for item in known if item > code]
+    if not below or not above:
+        nearest = (below or above)[-1 if below else 0]
+        return Level(waves[nearest].mean_p, waves[nearest].mean_n)
+    low, high = below[-1], above[0]
+    share = (code - low) / (high - low)
+    return Level(*(float(getattr(waves[low], name) + share * (getattr(waves[high], name) - getattr(waves[low], name)))
+                   for name in ("mean_p", "mean_n")))
 
 
 # ------------------------------------------------------------------------------
@@ -281,7 +473,7 @@ def tracking_entries(code):
 # Decks
 # ------------------------------------------------------------------------------
 
-def common_lines(corner, includes, offset_v=0.0, pins=("detn", "detp")):
+def common_lines(corner, includes, offset_v=0.0, pins=("detn", "detp"), inputs=("ck2gp", "ck2gn")):
     """Header, cells and the comparator and detector, which come first in every deck.
 
     Mismatch is drawn instance by instance in deck order, so the comparator
@@ -306,7 +498,7 @@ def common_lines(corner, includes, offset_v=0.0, pins=("detn", "detp")):
             "",
             "* comparator and detector: a 1 while the duty lies below 50 %, which asks for a higher code",
             *comparator,
-            "xdet ck2gp ck2gn detp detn vdd 0 duty_det",
+            f"xdet {inputs[0]} {inputs[1]} detp detn vdd 0 duty_det",
             "cq q 0 10f",
             "",
             f"vdd vdd 0 {corner['vdd']}"]
@@ -435,80 +627,107 @@ def tree_deck(corner, codes, duty_pct):
 
 
 # ------------------------------------------------------------------------------
-# Replay check: the tree, detector and comparator in one transient
+# Near-balance check: the tree, detector and comparator in one transient
 # ------------------------------------------------------------------------------
 
-def check_entries(found, codes=CODES, span=CHECK_SPAN):
-    """The code the check starts at with the swap clear, and its decisions in order, each after the one before.
+def check_times(phase_s):
+    """First comparator edge, the swap's change after it, and the reads of the straight and swapped decisions."""
+    first_edge = CHECK_FIRST_EDGE_S + phase_s
+    reads = [first_edge + index * LOGIC_PERIOD_S + LOGIC_PERIOD_S - READ_BEFORE_S for index in (0, 1)]
+    return first_edge, first_edge + CHANGE_S, reads
 
-    The straight decisions walk up through the codes and the swapped ones
-    walk back down, so the swap changes once and alone, as in tracking.
+
+def ripple_mean_time(wave):
+    """Time into the wave's period at which the detector's first node, in its periodic state, is at its mean.
+
+    The first section integrates the clock's ripple, so the node's ripple
+    is the running sum of the clock less its mean, and it passes its mean
+    twice a period. The earlier of the two is taken.
     """
-    checked = [code for code in range(found - span, found + span + 1) if 0 <= code < codes]
-    states = [(code, 0) for code in checked] + [(code, 1) for code in reversed(checked)]
-    entries, before = [], (found, 0)
-    for code, swap in states:
-        entries.append(Entry(code, swap, before[0], swap != before[1]))
-        before = (code, swap)
-    return found, entries
+    ripple = np.cumsum(wave.p[:-1] - wave.mean_p)
+    ripple -= ripple.mean()
+    crossings = np.flatnonzero(np.diff(np.sign(ripple)) != 0)
+    if crossings.size < 2:
+        raise MeasureError(f"the clock at code {wave.code} has no ripple to place the detector's connection")
+    index = crossings[0]
+    share = ripple[index] / (ripple[index] - ripple[index + 1])
+    return float((index + share) * SAMPLE_S)
 
 
-def check_times(count, wait_cycles, phase_s):
-    """Change and read times of a chain of decisions, each code held for exactly the wait.
+def connect_time(wave):
+    """When the check connects the detector: inside the tree run's measured period, with its first node at its mean."""
+    first = FIRST_RISE_S + np.floor((START_SETTLE_S + CODE_PERIODS * PERIOD_S - FIRST_RISE_S) / PERIOD_S + 1e-9) \
+        * PERIOD_S
+    return first + ripple_mean_time(wave)
 
-    Every change falls on a 2 GHz source rising crossing, as the start of a
-    replayed entry does, so the comparator clock meets the clock at the same
-    phase in both.
+
+def check_deck(corner, wave, phase_s, duty_pct, offset_v=0.0, output="check.txt"):
+    """Both swap states at one code, from its operating point with the detector at that code's means.
+
+    From the operating point, with one clock side high and the other low,
+    the tree kicked a preset detector by about 5 mV, which its slow pole
+    keeps for tens of nanoseconds. The detector therefore holds its preset
+    until the tree's clock has settled, and is connected when its first
+    node's periodic state passes the preset mean. The comparator keeps no
+    memory of its last decision, so the swapped decision follows the
+    straight one in the same transient. The swap changes 0.5 ns after the
+    first edge, as the logic launches it.
     """
-    periods = int(np.ceil((START_SETTLE_S - FIRST_RISE_S) / PERIOD_S - 1e-9))
-    start = FIRST_RISE_S + periods * PERIOD_S
-    hold = wait_cycles * LOGIC_PERIOD_S
-    changes = [start + index * hold for index in range(count)]
-    first_edge = start - CHANGE_S + phase_s
-    reads = [read_time(first_edge + index * hold, wait_cycles) for index in range(count)]
-    return first_edge, changes, reads
-
-
-def stepped_source(name, levels, changes, edge_s=LOGIC_EDGE_S):
-    """A PWL source that holds each level from its change time, ramping over edge_s."""
-    points = [f"0 {levels[0]:.4f}"]
-    for level, before, time in zip(levels[1:], levels[:-1], changes[1:]):
-        if level != before:
-            points += [f"{time:.6e} {before:.4f}", f"{time + edge_s:.6e} {level:.4f}"]
-    return f"{name} PWL({' '.join(points)})"
-
-
-def check_deck(corner, start_code, entries, waves, wait_cycles, phase_s, duty_pct, offset_v=0.0):
-    """The chain of check decisions in one transient, the detector started settled at start_code."""
     vdd = corner["vdd"]
-    first_edge, changes, reads = check_times(len(entries), wait_cycles, phase_s)
-    codes = [start_code] + [entry.code for entry in entries]
-    swaps = [0] + [entry.swap for entry in entries]
-    times = [0.0] + changes
-    start = waves[start_code]
-    lines = common_lines(corner, LEVELS, offset_v)
-    lines += [f"* codes in order: {' '.join(str(code) for code in codes)}",
-              stepped_source("vswap swap 0", [swap * vdd for swap in swaps], times),
+    first_edge, change, reads = check_times(phase_s)
+    connect = connect_time(wave)
+    if not connect < first_edge - LOGIC_PERIOD_S / 8:
+        raise CorrectorBenchError(f"the check connects its detector at {connect:.4e} s, too close to its first edge")
+    lines = common_lines(corner, LEVELS, offset_v, inputs=("detinp", "detinn"))
+    lines += [f"* code {wave.code}, straight and then swapped",
+              f"vswap swap 0 PWL(0 0 {change:.6e} 0 {change + LOGIC_EDGE_S:.6e} {vdd:.4f})",
               *logic_clock(vdd, first_edge),
               "",
               *bias_and_clocks(vdd, duty_pct),
               "",
-              "* corrector code, each launched after a logic edge",
-              *(stepped_source(f"vcode{bit} code_source{bit} 0", [code_levels(code, vdd)[bit] for code in codes], times)
-                for bit in range(CODE_BITS)),
+              "* corrector code",
+              *(f"vcode{bit} code_source{bit} 0 dc {level:.4f}" for bit, level in enumerate(code_levels(wave.code, vdd))),
               *(f"rcode{bit} code_source{bit} code{bit} {CODE_SOURCE}" for bit in range(CODE_BITS)),
               "",
               *tree_lines(vdd),
               "",
-              "* detector settled at the first code, at the means that the tree run found there",
-              detector_start([start.mean_p, start.mean_n, start.mean_p, start.mean_n]),
+              "* detector held at the means that the tree run found at this code, then connected",
+              f"vconnect connect 0 PWL(0 0 {connect:.6e} 0 {connect + 1e-12:.6e} 1)",
+              ".model connection sw(vt=0.5 vh=0 ron=1 roff=1e12)",
+              "sconnectp ck2gp detinp connect 0 connection",
+              "sconnectn ck2gn detinn connect 0 connection",
+              detector_start([wave.mean_p, wave.mean_n, wave.mean_p, wave.mean_n]),
+              f".ic v(detinp)={wave.mean_p:.4f} v(detinn)={wave.mean_n:.4f}",
               "",
               *tree_control(corner),
               "save q detp detn",
-              f"tran 1p {reads[-1] + LOGIC_PERIOD_S / 4:.6e} 0 {TREE_MAX_STEP_S:.0e}",
-              "wrdata check.txt v(q) v(detp) v(detn)",
+              f"tran 1p {reads[-1] + READ_BEFORE_S / 2:.6e} 0 {TREE_MAX_STEP_S:.0e}",
+              f"wrdata {output} v(q) v(detp) v(detn)",
               f"echo {DONE}", ".endc", ".end"]
     return "\n".join(lines) + "\n", reads
+
+
+def near_balance(reads, table, inputs, band_v=CHECK_BAND_V):
+    """Entries read within band_v of the input at which their swap state's decisions change.
+
+    The change lies between the largest input that read 0 and the smallest
+    that read 1, in the sense of that state, so both entries that bound it
+    are always taken.
+    """
+    chosen = set()
+    for swap in (0, 1):
+        sign = 1 if swap == 0 else -1
+        entries = {(code, swap) for code, read_swap, _ in reads if read_swap == swap}
+        values = {entry: table.value(*entry) for entry in entries}
+        zeros = [sign * inputs[code] for (code, _), value in values.items() if value == 0 and code in inputs]
+        ones = [sign * inputs[code] for (code, _), value in values.items() if value == 1 and code in inputs]
+        if not zeros or not ones:
+            continue
+        low, high = sorted((max(zeros), min(ones)))
+        for code, _ in entries:
+            if code in inputs and low - band_v <= sign * inputs[code] <= high + band_v:
+                chosen.add((code, swap))
+    return sorted(chosen)
 
 
 @dataclass(frozen=True)
@@ -676,7 +895,7 @@ def decision_deck(corner, entries, waves, wait_cycles, phase_s, extra=(), offset
         for side in ("p", "n"):
             mean, settings = replay_settings(getattr(waves[after], side), start)
             replays[side] = settings
-            control += [f"alter vprevious{side} dc = {getattr(waves[before], f'mean_{side}'):.8f}",
+            control += [f"alter vprevious{side} dc = {getattr(start_level(waves, before), f'mean_{side}'):.8f}",
                         f"alter vmean{side} dc = {mean:.8f}",
                         *(f"alter @vh{harmonic}{side}[sin] = "
                           f"{sin_vector(0.0 if is_entry else amplitude, phase, harmonic)}"
@@ -882,27 +1101,42 @@ _MISSING_TRACK = re.compile(r"unfilled tracking entry at code (\d+), swap (\d+),
 
 @dataclass
 class Table:
-    """Comparator decisions at (code, swap), each kept for the code that the detector settled from."""
+    """Comparator decisions at (code, swap), each simulated one kept for the code that the detector settled from.
+
+    Entries away from balance hold the prediction instead, which does not
+    depend on the code before.
+    """
 
     codes: int
     decided: dict = field(default_factory=dict)
+    predicted: dict = field(default_factory=dict)
 
     def add(self, code, swap, previous, value):
         self.decided.setdefault((code, swap), {})[previous] = value
 
     def has(self, code, swap, previous=None):
+        if (code, swap) in self.predicted and (code, swap) not in self.decided:
+            return True
         found = self.decided.get((code, swap), {})
         return bool(found) if previous is None else previous in found
 
+    def simulated(self, code, swap):
+        return bool(self.decided.get((code, swap)))
+
     def value(self, code, swap):
-        """The decision, which must not depend on the code before it."""
+        """The decision, which must not depend on the code before it, nor differ from its prediction."""
         found = self.decided.get((code, swap))
+        predicted = self.predicted.get((code, swap))
         if not found:
-            return UNFILLED
+            return UNFILLED if predicted is None else predicted
         if len(set(found.values())) != 1:
             raise CorrectorBenchError(f"the decision at code {code}, swap {swap} depends on the code before it: "
                                       f"{found}")
-        return next(iter(found.values()))
+        value = next(iter(found.values()))
+        if predicted is not None and predicted != value:
+            raise CorrectorBenchError(f"the decision at code {code}, swap {swap} was predicted {predicted} and "
+                                      f"simulated {value}")
+        return value
 
     def text(self, corner_name, temp_c, duty_pct):
         lines = [f"// corrector decisions at {corner_name}, {temp_c:g} C, {duty_pct:g} % in, transistor comparator",
@@ -1020,27 +1254,46 @@ def run_logic(folder, table_path, rtl_dir=RTL_DIR, track_path=None, track_us=Non
 # ------------------------------------------------------------------------------
 
 ROUND_LIMIT = 40
+CPU_PARTS   = ("tree", "decisions", "detector", "checks", "logic")
 
 
 class Bench:
-    """One point: the tree at the codes the logic reads, and the comparator's decisions on them."""
+    """One point: the tree at the codes the logic reads, and the comparator's decisions near balance."""
 
-    def __init__(self, corner, duty_pct, loop, offset_v=0.0, fit=True):
+    def __init__(self, corner, duty_pct, loop, offset_v=0.0, fit=True, model=None, cpu=None):
         self.corner = corner
         self.folder = corner["folder"]
         self.duty_pct = duty_pct
         self.loop = loop
-        self.offset_v = offset_v
         self.fit = fit
         self.table_path = None
         self.waves = {}
         self.devices = None
         self.tree_runs = 0
         self.decision_runs = 0
+        self.decisions_simulated = 0
         self.detector = {}
         self.table = None
+        self.model = DutyModel() if model is None else model
+        self.guard = Guard(offset_bound(Path(corner["header"]).read_text()), bias_v=offset_v)
+        self.cpu = dict.fromkeys(CPU_PARTS, 0.0) if cpu is None else cpu
         step = calibration.STEP_PCT.get(corner["corner"], calibration.STEP_PCT["tt"]) * 64 / (CODES / 2)
         self.estimate = CODES / 2 + (50.0 - duty_pct) / step
+
+    @property
+    def offset_v(self):
+        return self.guard.bias
+
+    @offset_v.setter
+    def offset_v(self, value):
+        self.guard.bias = value
+
+    def timed(self, part, work, *args, **kwargs):
+        mark = cpu_seconds()
+        try:
+            return work(*args, **kwargs)
+        finally:
+            self.cpu[part] += cpu_seconds() - mark
 
     def check_devices(self, values):
         devices = detector_devices(values)
@@ -1049,8 +1302,12 @@ class Bench:
         else:
             same_devices(self.devices, devices)
 
+    def input_v(self, code):
+        """Detector input at a simulated code, as the comparator's straight state sees it."""
+        return self.waves[code].mean_n - self.waves[code].mean_p
+
     def simulate_codes(self, codes):
-        """The tree at each new code, each from its own operating point."""
+        """The tree at each new code, each from its own operating point, each checked against the model."""
         codes = sorted(set(int(code) for code in codes) - set(self.waves),
                        key=lambda code: (abs(code - self.estimate), code))
         if not codes:
@@ -1058,57 +1315,83 @@ class Bench:
         name = f"clock{self.tree_runs}"
         self.tree_runs += 1
         outputs = [f"tree{index}.txt" for index in range(len(codes))]
-        values = run_deck(self.folder, name, tree_deck(self.corner, codes, self.duty_pct), outputs)
+        values = self.timed("tree", run_deck, self.folder, name, tree_deck(self.corner, codes, self.duty_pct), outputs)
         self.check_devices(values)
         for code, output in zip(codes, outputs):
             table = read_wrdata(self.folder / output)
             if table["time"][-1] < tree_stop() * (1 - 1e-6):
                 raise MeasureError(f"the tree transient of code {code} ended at {table['time'][-1]:.4e} s")
             self.waves[code] = settled_wave(table["time"], table["v(ck2gp)"], table["v(ck2gn)"], code)
-        if self.fit:
-            self.estimate = crossing_estimate(self.duties())
+            self.model.add(code, self.input_v(code))
+        self.model.widen()
+        if self.fit and 0 in self.waves and CODES - 1 in self.waves:
+            self.estimate = self.model.crossing()
 
     def duties(self):
         return {code: wave.duty_pct for code, wave in self.waves.items()}
 
-    def last_straight(self):
-        return search_path(int(np.ceil(self.estimate)))[-1]
+    def crossings(self):
+        """Codes at which the straight and the swapped search are expected to trip."""
+        return [self.model.crossing(-self.offset_v), self.model.crossing(self.offset_v)]
 
-    def decide(self, table, entries, phase_s, detector=False):
-        extra = []
+    def last_straight(self):
+        return search_path(int(np.ceil(self.crossings()[0])))[-1]
+
+    def predict(self, table):
+        """Fills every entry that the model and the guard decide, and clears the rest."""
+        table.predicted = {}
+        for code in range(CODES):
+            try:
+                low, high = self.model.bounds(code)
+            except ModelMiss:
+                continue
+            for swap in (0, 1):
+                value = self.guard.predict(swap, low, high)
+                if value is not None:
+                    table.predicted[(code, swap)] = value
+
+    def decide(self, table, entries, phase_s):
+        """Replayed decisions of the entries, each from the code before it, and the offset bounds they give."""
         wait = self.loop["wait"].cycles
-        if detector:
-            nearest = min(self.waves, key=lambda code: abs(code - self.estimate))
-            extra = [("settle", 0, CODES - 1, False, SETTLE_RUN),
-                     ("ripple", nearest, nearest, False, wait)]
         name = f"decisions{self.decision_runs}"
         self.decision_runs += 1
-        outputs = [f"entry{index}.txt" for index in range(len(entries))] + [f"{run[0]}.txt" for run in extra]
-        values = run_deck(self.folder, name, decision_deck(self.corner, entries, self.waves, wait, phase_s, extra,
-                                                           self.offset_v), outputs)
+        outputs = [f"entry{index}.txt" for index in range(len(entries))]
+        values = self.timed("decisions", run_deck, self.folder, name,
+                            decision_deck(self.corner, entries, self.waves, wait, phase_s, (), self.offset_v), outputs)
         self.check_devices(values)
-        first_edge, start = decision_start(phase_s)
+        first_edge, _ = decision_start(phase_s)
         read_s = read_time(first_edge, wait)
         for index, entry in enumerate(entries):
             data = read_wrdata(self.folder / f"entry{index}.txt")
-            table.add(entry.code, entry.swap, entry.previous,
-                      decision(data["time"], data["v(q)"], read_s, self.corner["vdd"]))
-        if detector:
-            self.detector_figures(values, extra, start, first_edge)
+            value = decision(data["time"], data["v(q)"], read_s, self.corner["vdd"])
+            table.add(entry.code, entry.swap, entry.previous, value)
+            self.guard.learn(entry.swap, self.input_v(entry.code), value)
+        self.decisions_simulated += len(entries)
+
+    def detector_runs(self, phase_s):
+        """AC, settling and ripple runs of the detector, at the points whose rows read them."""
+        wait = self.loop["wait"].cycles
+        nearest = min(self.waves, key=lambda code: (abs(code - self.estimate), code))
+        extra = [("settle", 0, CODES - 1, False, SETTLE_RUN), ("ripple", nearest, nearest, False, wait)]
+        values = self.timed("detector", run_deck, self.folder, "detector",
+                            decision_deck(self.corner, [], self.waves, wait, phase_s, extra, self.offset_v),
+                            [f"{run[0]}.txt" for run in extra])
+        self.check_devices(values)
+        first_edge, start = decision_start(phase_s)
+        self.detector_figures(values, extra, start, first_edge)
 
     def detector_figures(self, values, extra, start, first_edge):
         names = [f"ac_{part}_{kind}" for part in ("mid", "out", "load") for kind in ("real", "imag")]
         missing = [name for name in names if name not in values]
         if missing:
-            raise CorrectorBenchError(f"the decision deck printed no {', '.join(missing)}")
+            raise CorrectorBenchError(f"the detector deck printed no {', '.join(missing)}")
         mid = complex(values["ac_mid_real"], values["ac_mid_imag"])
         out = complex(values["ac_out_real"], values["ac_out_imag"])
         load = complex(values["ac_load_real"], values["ac_load_imag"])
         first, second, cross = time_constants(mid, out)
 
         low, high = self.waves[0], self.waves[CODES - 1]
-        swing_low, swing_high = low.mean_p - low.mean_n, high.mean_p - high.mean_n
-        gain = (swing_high - swing_low) / (high.duty_pct - low.duty_pct)
+        gain = detector_gain(low, high)
         step_pct = (high.duty_pct - low.duty_pct) / (CODES - 1)
 
         data = read_wrdata(self.folder / "settle.txt")
@@ -1122,84 +1405,110 @@ class Bench:
                          "detector_tau2_ns": round(second * 1e9, 3),
                          "detector_tau12_ns": round(cross * 1e9, 3),
                          "detector_settle_ns": round(settle * 1e9, 2),
-                         "wait_cycles": wait.cycles,
-                         "wait_ns": wait.ns,
                          "detector_margin_ns": round(wait.margin_ns(settle * 1e9), 2),
                          "detector_ripple_pct": round(ripple, 4),
                          "detector_gain_mv_per_pct": round(gain * 1e3, 3),
                          "detector_load_ohm": round(1 / load.real, 0) if load.real > 0 else 0.0,
                          "detector_load_ff": round(load.imag / (2 * np.pi * LOAD_HZ) * 1e15, 2),
-                         "detector_common_v": round(self.corner["vdd"] - (low.mean_p + low.mean_n) / 2, 4),
-                         "corrector_step_pct": round(step_pct, 4)}
+                         "detector_common_v": round(self.corner["vdd"] - (low.mean_p + low.mean_n) / 2, 4)}
 
-    def plan_entries(self, table, codes):
+    def path_codes(self):
+        """Codes on the search paths of the trip codes next to both expected trips."""
+        wanted = set()
+        for crossing in self.crossings():
+            wanted |= planned_codes(crossing)
+        return wanted
+
+    def unknown(self, table, codes):
+        return {code for code in codes if not all(table.has(code, swap) for swap in (0, 1))}
+
+    def planned_entries(self, table):
+        """Entries on the expected paths at simulated codes that are neither simulated nor predicted."""
         entries = []
-        for code in sorted(codes):
+        for code in sorted(self.path_codes() & set(self.waves)):
             for swap in (0, 1):
-                previous = previous_code(code, swap, self.loop["fallback"], self.last_straight())
-                if not table.has(code, swap) and previous in self.waves:
-                    entries.append(Entry(code, swap, previous))
+                if not table.has(code, swap):
+                    entries.append(Entry(code, swap, previous_code(code, swap, self.loop["fallback"],
+                                                                   self.last_straight())))
         return entries
 
-    def calibrate(self, phase_s, detector=False):
+    def calibrate(self, phase_s):
+        """The logic's searches on simulated decisions near balance and predicted ones elsewhere.
+
+        The logic stops on an entry that is neither, and the bench simulates
+        the tree at its code, or the decision where the tree is there, and
+        runs the logic again until every entry it read was predicted or was
+        simulated from the code that it held before.
+        """
         table = Table(CODES)
         path = self.folder / f"table_{len(list(self.folder.glob('table_*.mem')))}.mem"
         for _ in range(ROUND_LIMIT):
+            self.predict(table)
             path.write_text(table.text(self.corner["corner"], self.corner["temp"], self.duty_pct))
-            result = run_logic(self.folder, path)
+            result = self.timed("logic", run_logic, self.folder, path)
             if "missing" in result:
                 code, swap, previous = result["missing"]
-                # A miss means that the estimate was off, so the next plan is wider
-                self.simulate_codes({code, previous} | planned_codes(self.estimate, span=2 * SPAN_CODES))
-                entries = self.plan_entries(table, self.waves)
-                entries = [entry for entry in entries if (entry.code, entry.swap) != (code, swap)]
-                self.decide(table, [Entry(code, swap, previous)] + entries, phase_s, detector)
-                detector = False
+                if code not in self.waves:
+                    self.simulate_codes({code} | self.unknown(table, self.path_codes()))
+                    continue
+                missed = Entry(code, swap, previous)
+                self.decide(table, [missed] + [entry for entry in self.planned_entries(table)
+                                               if (entry.code, entry.swap) != (code, swap)], phase_s)
                 continue
             stale = sorted({Entry(code, swap, previous) for code, swap, previous in result["reads"]
                             if not table.has(code, swap, previous)}, key=lambda entry: (entry.code, entry.swap))
             if not stale:
+                for code, swap, _ in result["reads"]:
+                    table.value(code, swap)
                 self.table = table
                 self.table_path = path
                 return result
-            self.simulate_codes({entry.previous for entry in stale})
-            self.decide(table, stale + [entry for entry in self.plan_entries(table, self.waves)
-                                        if entry not in stale], phase_s)
+            self.decide(table, stale, phase_s)
         raise CorrectorBenchError(f"the logic still read unfilled entries after {ROUND_LIMIT} rounds")
 
-    def replay_check(self, result, phase_s):
-        """Decisions of the tree, detector and comparator in one transient against the replayed ones."""
-        start, entries = check_entries(result["dcc_code"])
-        self.simulate_codes({start} | {entry.code for entry in entries})
-        text, reads = check_deck(self.corner, start, entries, self.waves, self.loop["wait"].cycles, phase_s,
-                                 self.duty_pct, self.offset_v)
-        self.check_devices(run_deck(self.folder, "check", text, ["check.txt"]))
-        data = read_wrdata(self.folder / "check.txt")
-        if data["time"][-1] < reads[-1]:
-            raise MeasureError(f"the check transient ended at {data['time'][-1]:.4e} s, before its last read")
-        transistor = [decision(data["time"], data["v(q)"], read_s, self.corner["vdd"]) for read_s in reads]
+    def separation_offset(self):
+        """The bench offset that puts the two trip codes the separation limit apart, around the crossing."""
+        separation = self.loop["separation"]
+        for _ in range(3):
+            crossing = self.model.crossing()
+            near = {int(np.floor(crossing)), int(np.floor(crossing)) + 1}
+            if near <= set(self.waves):
+                break
+            self.simulate_codes(near)
+        crossing = self.model.crossing()
+        for low in separation_lows(crossing, separation):
+            self.simulate_codes({low - 1, low, low + separation - 1, low + separation})
+            inputs = {code: self.input_v(code) for code in self.waves}
+            bottom, top = separation_offset(inputs, low, separation)
+            if bottom < top:
+                self.offset_v = (bottom + top) / 2
+                return {"offset_crossing": round(crossing, 2),
+                        "offset_span_low": low,
+                        "offset_span_high": low + separation,
+                        "offset_window_mv": round((top - bottom) * 1e3, 3)}
+        raise CorrectorBenchError(f"no offset puts the trip codes {separation} codes apart around code {crossing:.1f}")
 
-        # A replayed decision that the calibration's table lacks, and every
-        # one with a swap change, is simulated here.
-        replayed, missing = {}, []
-        for entry in entries:
-            held = self.table.decided.get((entry.code, entry.swap), {})
-            if entry.previous in held and not entry.swap_change:
-                replayed[entry] = held[entry.previous]
-            else:
-                missing.append(entry)
-        if missing:
-            table = Table(CODES)
-            self.decide(table, missing, phase_s)
-            replayed.update({entry: table.decided[(entry.code, entry.swap)][entry.previous] for entry in missing})
-
-        lines = ["code swap previous swap_change transistor replayed"]
-        lines += [f"{entry.code} {entry.swap} {entry.previous} {int(entry.swap_change)} {value} {replayed[entry]}"
-                  for entry, value in zip(entries, transistor)]
-        (self.folder / "check_decisions.txt").write_text("\n".join(lines) + "\n")
-        return {"replay_differ": sum(value != replayed[entry] for entry, value in zip(entries, transistor)),
-                "replay_decisions": len(entries),
-                "replay_simulated": len(missing)}
+    def check(self, table, reads, phase_s, name):
+        """Transistor decisions of the tree, detector and comparator at every entry read near balance."""
+        inputs = {code: self.input_v(code) for code in self.waves}
+        chosen = near_balance(reads, table, inputs)
+        lines, differ = ["code swap input_mv table transistor"], 0
+        for code in sorted({code for code, _ in chosen}):
+            text, reads_s = check_deck(self.corner, self.waves[code], phase_s, self.duty_pct, self.offset_v,
+                                       f"check_{name}_{code}.txt")
+            values = self.timed("checks", run_deck, self.folder, f"check_{name}_{code}", text,
+                                [f"check_{name}_{code}.txt"])
+            self.check_devices(values)
+            data = read_wrdata(self.folder / f"check_{name}_{code}.txt")
+            for swap, read_s in zip((0, 1), reads_s):
+                if (code, swap) not in chosen:
+                    continue
+                transistor = decision(data["time"], data["v(q)"], read_s, self.corner["vdd"])
+                held = table.value(code, swap)
+                differ += transistor != held
+                lines.append(f"{code} {swap} {inputs[code] * 1e3:+.4f} {held} {transistor}")
+        (self.folder / f"check_{name}.txt").write_text("\n".join(lines) + "\n")
+        return differ, len(chosen)
 
     def track(self, result, phase_s):
         """The tree and detector at the other temperature end, and the logic tracking on their decisions."""
@@ -1207,7 +1516,8 @@ class Bench:
         folder = self.folder / "tracked"
         folder.mkdir(exist_ok=True)
         corner = {**self.corner, "temp": other, "option_temp": other, "folder": folder}
-        tracked = Bench(corner, self.duty_pct, self.loop, self.offset_v, fit=False)
+        model = DutyModel(spread=self.model.spread, slope=self.model.slope())
+        tracked = Bench(corner, self.duty_pct, self.loop, self.offset_v, fit=False, model=model, cpu=self.cpu)
         slope = duty_slope(self.duties())
         dead_band = abs(self.offset_v) / (slope * detector_gain(self.waves[0], self.waves[CODES - 1]))
         bound = tracking_bound_us(self.loop["track_cycles"], self.loop["rest_periods"])
@@ -1215,22 +1525,30 @@ class Bench:
         table = Table(CODES)
         path = self.folder / "table_tracked.mem"
         code = result["dcc_code"]
+        pending = {code}
         for _ in range(ROUND_LIMIT):
-            tracked.simulate_codes({code})
+            tracked.simulate_codes(pending)
             tracked.estimate = tracked_estimate(tracked.duties(), slope)
-            plan = [item for item in walk_codes(code, tracked.estimate, dead_band) if not table.has(item, 0)]
-            if plan:
-                tracked.simulate_codes(plan)
-                tracked.decide(table, [entry for item in plan for entry in tracking_entries(item)], phase_s)
+            tracked.predict(table)
+            plan = tracked.unknown(table, walk_codes(code, tracked.estimate, dead_band)) | tracked.unknown(table,
+                                                                                                         pending)
+            tracked.simulate_codes(plan)
+            tracked.predict(table)
+            entries = [entry for item in sorted(plan) for entry in tracking_entries(item)
+                       if not table.has(entry.code, entry.swap)]
+            if entries:
+                tracked.decide(table, entries, phase_s)
+                tracked.predict(table)
             path.write_text(table.text(corner["corner"], other, self.duty_pct))
-            found = run_logic(self.folder, self.table_path, track_path=path, track_us=bound)
+            found = self.timed("logic", run_logic, self.folder, self.table_path, track_path=path, track_us=bound)
             if "missing" in found:
                 raise CorrectorBenchError(f"the tracking run read unfilled calibration entry {found['missing']}")
             if "missing_track" in found:
-                code, _, cycles = found["missing_track"]
+                missed, _, cycles = found["missing_track"]
                 if cycles < held:
-                    raise CorrectorBenchError(f"tracking read code {code} {cycles} cycles after it changed, "
+                    raise CorrectorBenchError(f"tracking read code {missed} {cycles} cycles after it changed, "
                                               f"under the {held} its settled entry needs")
+                pending = {missed}
                 continue
             same = {name: found[name] for name in LOGIC_NAMES} == {name: result[name] for name in LOGIC_NAMES}
             if not same:
@@ -1239,14 +1557,12 @@ class Bench:
             if short:
                 raise CorrectorBenchError(f"tracking read {short[0][:2]} {short[0][2]} cycles after a change, "
                                           f"under the {held} its settled entry needs")
+            for item, swap, _ in found["track_reads"]:
+                table.value(item, swap)
+            tracked.simulate_codes({found["dcc_code_tracked"]})
             tracked.table = table
             return tracked, found
         raise CorrectorBenchError(f"tracking still read unfilled entries after {ROUND_LIMIT} rounds")
-
-
-def replay_point(corner, duty_pct, offset):
-    """The one point of a corner that takes the replay check."""
-    return not offset and duty_pct == REPLAY_DUTY_IN and corner["temp"] == REPLAY_TEMP_C
 
 
 def tracked_results(tracked, tracking, cpu):
@@ -1260,7 +1576,7 @@ def tracked_results(tracked, tracking, cpu):
             "track_us": tracking["track_us"],
             "track_decisions_read": len(tracking["track_reads"]),
             "tracked_tree_codes": len(tracked.waves),
-            "tracked_decisions": sum(len(found) for found in tracked.table.decided.values()),
+            "tracked_decisions_simulated": tracked.decisions_simulated,
             "track_cpu_seconds": cpu}
 
 
@@ -1272,38 +1588,40 @@ def measure():
     phases = phase_count()
     offset = offset_switch()
     bench = Bench(corner, duty_pct, loop)
-    bench.simulate_codes({0, CODES - 1, CODES // 2, loop["fallback"]} | planned_codes(bench.estimate))
+    mismatch = bench.guard.prior > OFFSET_BOUND_V
+
+    # The detector's rows stand at the corner points, and the near-balance
+    # checks at those and at the offset point.
+    corner_point = not mismatch and not offset and phases == 1
+    check_point = not mismatch and phases == 1
+    bench.simulate_codes({0, CODES - 1, CODES // 2})
 
     offset_figures = {}
     if offset:
-        low, high = offset_span(bench.estimate, loop["separation"])
-        bench.simulate_codes({low, high})
-        bench.offset_v = limit_offset_v(loop["separation"], bench.waves[low], bench.waves[high],
-                                        detector_gain(bench.waves[0], bench.waves[CODES - 1]))
-        offset_figures = {"offset_span_low": low,
-                          "offset_span_high": high,
-                          "offset_step_pct": round((bench.waves[high].duty_pct - bench.waves[low].duty_pct)
-                                                   / loop["separation"], 4)}
+        offset_figures = bench.separation_offset()
+    if corner_point:
+        bench.detector_runs(0.0)
 
-    results = []
+    results, checks, tracked_figures = [], {}, {}
     for index in range(phases):
-        result = bench.calibrate(index * PERIOD_S / phases, detector=index == 0)
+        result = bench.calibrate(index * PERIOD_S / phases)
         bench.simulate_codes({result["dcc_code"]})
         results.append((result, bench.waves[result["dcc_code"]].duty_pct - 50.0))
+        if index:
+            continue
 
-        # Replay check and tracking on the first phase's calibration. A replay
-        # transient costs about 1550 CPU s, so it is taken once a corner.
-        # Tracking needs a temperature end to start from.
-        if index == 0:
-            replay, tracked_figures = {}, {}
-            if replay_point(corner, duty_pct, offset):
-                mark = cpu_seconds()
-                replay = bench.replay_check(result, 0.0)
-                replay["replay_cpu_seconds"] = round(cpu_seconds() - mark, 1)
-            if corner["temp"] in calibration.TEMPERATURES:
-                mark = cpu_seconds()
-                tracked, tracking = bench.track(result, 0.0)
-                tracked_figures = tracked_results(tracked, tracking, round(cpu_seconds() - mark, 1))
+        differ = decisions = 0
+        if check_point:
+            differ, decisions = bench.check(bench.table, result["reads"], 0.0, "calibration")
+        if corner["temp"] in calibration.TEMPERATURES:
+            mark = cpu_seconds()
+            tracked, tracking = bench.track(result, 0.0)
+            if check_point:
+                found = tracked.check(tracked.table, tracking["track_reads"], 0.0, "tracking")
+                differ, decisions = differ + found[0], decisions + found[1]
+            tracked_figures = tracked_results(tracked, tracking, round(cpu_seconds() - mark, 1))
+        if check_point:
+            checks = {"replay_differ": differ, "replay_decisions": decisions}
     result, residual = results[0]
 
     figures = {"source": SOURCE,
@@ -1315,15 +1633,23 @@ def measure():
                "dcc_code": result["dcc_code"],
                "trip_straight": result["trip_straight"],
                "trip_swapped": result["trip_swapped"],
+               "trip_distance": result["trip_straight"] - result["trip_swapped"],
                "decisions_read": len(result["reads"]),
+               "wait_cycles": loop["wait"].cycles,
+               "wait_ns": loop["wait"].ns,
+               "corrector_step_pct": round((bench.waves[CODES - 1].duty_pct - bench.waves[0].duty_pct) / (CODES - 1),
+                                           4),
                **bench.detector,
                "comparator_offset_mv": round(bench.offset_v * 1e3, 3),
                **offset_figures,
-               **replay,
+               **checks,
                **tracked_figures,
                "tree_codes": len(bench.waves),
-               "tree_runs": bench.tree_runs,
-               "decision_runs": bench.decision_runs}
+               "decisions_simulated": bench.decisions_simulated,
+               "model_spread": round(bench.model.spread, 3),
+               "model_misses": len(bench.model.misses),
+               "guard_mv": round(bench.guard.guard * 1e3, 3),
+               "offset_bound_mv": round(bench.guard.prior * 1e3, 3)}
     if phases > 1:
         residuals = [value for _, value in results]
         figures["phase_shift_pct"] = round(max(residuals) - min(residuals), 4)
@@ -1331,6 +1657,8 @@ def measure():
         figures["phase_code_low"] = min(item["dcc_code"] for item, _ in results)
         figures["phase_code_high"] = max(item["dcc_code"] for item, _ in results)
         figures["phase_failed"] = sum(item["duty_fail"] for item, _ in results)
+    for part in CPU_PARTS:
+        figures[f"cpu_{part}_seconds"] = round(bench.cpu[part], 1)
     figures["cpu_seconds"] = round(cpu_seconds() - start, 1)
     return figures
 

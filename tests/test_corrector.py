@@ -366,22 +366,38 @@ def test_offset_switch(monkeypatch):
             bench.offset_switch()
 
 
-def test_offset_at_the_limit_known_answer():
-    low, high = wave_at(73, 46.0), wave_at(120, 54.0)
-    gain = bench.detector_gain(low, high)
-    assert gain == pytest.approx(8e-3, rel=1e-9)
-    # 8 % of duty over the span at 8 mV per 1 %, half of it either side
-    assert bench.limit_offset_v(47, low, high, gain) == pytest.approx(32e-3, rel=1e-9)
+def falling_inputs(step_v=1.5e-3, crossing=96.3, codes=range(40, 160)):
+    """Detector inputs that fall by step_v a code and cross zero at crossing."""
+    return {code: step_v * (crossing - code) for code in codes}
+
+
+def test_offset_at_the_separation_limit_known_answer():
+    inputs = falling_inputs()
+    # swapped trip at 73: input below the offset first at 73; straight trip at 120
+    bottom, top = bench.separation_offset(inputs, 73, 47)
+    assert bottom == pytest.approx(max(inputs[73], -inputs[119]), abs=1e-12)
+    assert top == pytest.approx(min(inputs[72], -inputs[120]), abs=1e-12)
+    assert bottom < top
+    offset = (bottom + top) / 2
+    swapped = min(code for code in inputs if inputs[code] < offset)
+    straight = min(code for code in inputs if inputs[code] + offset <= 0)
+    assert (swapped, straight) == (73, 120)
+    # off centre by five codes, no offset gives both trips
+    bottom, top = bench.separation_offset(inputs, 68, 47)
+    assert bottom >= top
+
+
+def test_offset_at_the_separation_limit_needs_its_codes():
+    inputs = falling_inputs()
+    del inputs[119]
     with pytest.raises(bench.CorrectorBenchError):
-        bench.limit_offset_v(46, low, high, gain)
-    with pytest.raises(MeasureError):
-        bench.limit_offset_v(47, wave_at(73, 54.0), wave_at(120, 46.0), gain)
+        bench.separation_offset(inputs, 73, 47)
 
 
-def test_offset_span_centred_and_inside_the_range():
-    assert bench.offset_span(96.4, 47) == (73, 120)
-    assert bench.offset_span(10.0, 47) == (0, 47)
-    assert bench.offset_span(250.0, 47) == (CODES - 48, CODES - 1)
+def test_separation_lows_centred_and_inside_the_range():
+    assert bench.separation_lows(96.3, 47) == [73, 72, 74]
+    assert bench.separation_lows(10.0, 47) == [1, 2]
+    assert max(bench.separation_lows(250.0, 47)) + 47 <= CODES - 1
 
 
 def test_offset_source_only_when_set():
@@ -395,43 +411,57 @@ def test_offset_source_only_when_set():
 
 
 # ------------------------------------------------------------------------------
-# Replay check
+# Near-balance check
 # ------------------------------------------------------------------------------
 
-def test_check_entries_walk_up_and_back_with_one_swap_change():
-    start, entries = bench.check_entries(96)
-    assert start == 96
-    assert [(entry.code, entry.swap, entry.previous) for entry in entries] == [
-        (95, 0, 96), (96, 0, 95), (97, 0, 96), (97, 1, 97), (96, 1, 97), (95, 1, 96)]
-    assert [entry.swap_change for entry in entries] == [False, False, False, True, False, False]
-    _, top = bench.check_entries(CODES - 1)
-    assert [(entry.code, entry.swap) for entry in top] == [(CODES - 2, 0), (CODES - 1, 0), (CODES - 1, 1),
-                                                         (CODES - 2, 1)]
-
-
 @pytest.mark.parametrize("phase", [0.0, PERIOD / 8 * 3])
-def test_check_times_hold_each_code_for_the_wait(phase):
-    first_edge, changes, reads = bench.check_times(6, 38, phase)
-    hold = 38 * bench.LOGIC_PERIOD_S
-    assert changes[0] >= bench.START_SETTLE_S
-    # every change on a 2 GHz source rising crossing, launched after a logic edge
-    for change in changes:
-        assert np.mod(change - bench.FIRST_RISE_S + 1e-13, PERIOD) == pytest.approx(1e-13, abs=1e-15)
-        assert np.mod(change - bench.CHANGE_S + phase - first_edge + 1e-13, bench.LOGIC_PERIOD_S) == \
-            pytest.approx(1e-13, abs=1e-15)
-    assert np.diff(changes) == pytest.approx([hold] * 5)
-    # the same read as a replayed entry, counted from its own change
-    replayed_edge, replayed_start = bench.decision_start(phase)
-    replayed_read = bench.read_time(replayed_edge, 38) - replayed_start
-    assert [read - change for read, change in zip(reads, changes)] == pytest.approx([replayed_read] * 6)
-    assert all(read < after for read, after in zip(reads, changes[1:]))
+def test_check_times_read_straight_then_swapped(phase):
+    first_edge, change, reads = bench.check_times(phase)
+    assert first_edge >= bench.START_SETTLE_S + PERIOD
+    assert first_edge < change < first_edge + bench.LOGIC_PERIOD_S / 2
+    assert reads == pytest.approx([first_edge + bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S,
+                                   first_edge + 2 * bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S])
 
 
-def test_stepped_source():
-    line = bench.stepped_source("vcode0 a 0", [0.0, 1.8, 1.8, 0.0], [0.0, 1e-9, 2e-9, 3e-9], 1e-10)
-    assert line == ("vcode0 a 0 PWL(0 0.0000 1.000000e-09 0.0000 1.100000e-09 1.8000 "
-                    "3.000000e-09 1.8000 3.100000e-09 0.0000)")
-    assert bench.stepped_source("v b 0", [1.0, 1.0], [0.0, 1e-9]) == "v b 0 PWL(0 1.0000)"
+def test_check_deck_starts_settled_at_its_code():
+    corner = {"header": bench.ROOT / "h.spice", "netlist": bench.ROOT / "n.spice", "vdd": VDD}
+    wave = wave_at(97, 50.1)
+    text, reads = bench.check_deck(corner, square_wave_at(97, 50.1), 0.0, 55.0, output="check_a.txt")
+    wave = square_wave_at(97, 50.1)
+    lines = text.splitlines()
+    assert "vcode0 code_source0 0 dc 1.8000" in lines and "vcode1 code_source1 0 dc 0.0000" in lines
+    start = next(line for line in lines if line.startswith(".ic "))
+    assert f"v(detp)={wave.mean_p:.4f}" in start and f"v(detn)={wave.mean_n:.4f}" in start
+    assert any(line.startswith("vswap swap 0 PWL(0 0 ") and line.endswith(" 1.8000)") for line in lines)
+    assert "wrdata check_a.txt v(q) v(detp) v(detn)" in lines
+    assert not any(line.startswith("bck2g") for line in lines)
+    assert len(reads) == 2
+
+
+def check_table(values):
+    table = bench.Table(CODES)
+    for (code, swap), value in values.items():
+        table.add(code, swap, code, value)
+    return table
+
+
+def test_near_balance_takes_both_sides_of_each_change():
+    inputs = {code: 1.3e-3 * (96.4 - code) for code in range(90, 100)}
+    # straight: 1 up to 96, 0 from 97; swapped: its own sense, 0 below 96
+    values = {(code, 0): int(code <= 96) for code in (94, 95, 96, 97, 98)}
+    values.update({(code, 1): int(code >= 96) for code in (95, 96, 97)})
+    reads = [(code, swap, 0) for code, swap in values]
+    chosen = bench.near_balance(reads, check_table(values), inputs)
+    assert chosen == [(95, 1), (96, 0), (96, 1), (97, 0)]
+    # a wider band takes the next codes too
+    wider = bench.near_balance(reads, check_table(values), inputs, band_v=1.5e-3)
+    assert (95, 0) in wider and (98, 0) in wider and (94, 0) not in wider
+
+
+def test_near_balance_skips_a_state_without_a_change():
+    inputs = {code: 1.3e-3 * (96.4 - code) for code in range(90, 100)}
+    values = {(code, 0): 1 for code in (94, 95)}
+    assert bench.near_balance([(code, 0, 0) for code in (94, 95)], check_table(values), inputs) == []
 
 
 def test_swap_steps_only_in_decks_that_need_them():
@@ -556,14 +586,6 @@ def test_tracking_stops_on_an_unfilled_entry(tmp_path, icarus):
     assert found["missing_track"][2] >= 2 * 38
 
 
-def test_replay_taken_once_a_corner():
-    cold = {"temp": -40.0}
-    assert bench.replay_point(cold, 55.0, False)
-    assert not bench.replay_point(cold, 45.0, False)
-    assert not bench.replay_point({"temp": 105.0}, 55.0, False)
-    assert not bench.replay_point(cold, 55.0, True)
-
-
 # ------------------------------------------------------------------------------
 # Ripple at the comparator's pins
 # ------------------------------------------------------------------------------
@@ -598,3 +620,179 @@ def test_entries_feed_the_mean_and_add_the_ripple_at_the_pins():
     # the detector's own runs: harmonics into the detector, no ripple at the pins
     assert any(line.startswith("alter @vh1p") and float(sin_amplitude(line)) > 0.1 for line in extra)
     assert all(sin_amplitude(line) == "0" for line in extra if line.startswith("alter @vr"))
+
+
+# ------------------------------------------------------------------------------
+# Prediction of the decisions
+# ------------------------------------------------------------------------------
+
+SLOPE_V = -0.4 / (CODES - 1)
+
+
+def line_model(codes=(0, CODES - 1), spread=0.35):
+    model = bench.DutyModel(spread=spread)
+    for code in codes:
+        model.add(code, 0.2 + SLOPE_V * code)
+    return model
+
+
+def test_model_bounds_known_answer():
+    model = line_model()
+    low, high = model.bounds(128)
+    centre = 0.2 + SLOPE_V * 128
+    # code 255 differs from 128 in bits worth 127, code 0 in bits worth 128
+    assert (low, high) == pytest.approx((centre - 0.35 * abs(SLOPE_V) * 127, centre + 0.35 * abs(SLOPE_V) * 127))
+    assert model.bounds(0) == (0.2, 0.2)
+    assert model.crossing() == pytest.approx(127.5)
+    assert model.crossing(0.1) == pytest.approx(63.75)
+
+
+def test_model_bounds_follow_the_bits_across_a_carry():
+    model = line_model((0, 127, 128, CODES - 1))
+    # one bit from code 128, but seven from code 127 and its carry
+    low, high = model.bounds(129)
+    assert high - low == pytest.approx(2 * 0.35 * abs(SLOPE_V) * 1)
+    low, high = model.bounds(126)
+    assert high - low == pytest.approx(2 * 0.35 * abs(SLOPE_V) * 1)
+    low, high = model.bounds(120)
+    assert high - low == pytest.approx(2 * 0.35 * abs(SLOPE_V) * 7)
+
+
+def test_model_check_that_misses_widens_the_spread():
+    model = line_model((0, 128, CODES - 1))
+    # 129 differs from 128 in one bit, so its bound is 0.35 of a step wide either side
+    miss = model.add(129, 0.2 + SLOPE_V * 130)
+    assert miss == pytest.approx(0.65 * abs(SLOPE_V))
+    assert model.misses == [(129, miss)]
+    assert not model.consistent()
+    model.widen()
+    assert model.consistent() and model.spread == pytest.approx(0.35 * 1.5 ** 3)
+
+
+def test_model_widening_has_a_limit():
+    model = line_model()
+    model.add(128, 0.2 + SLOPE_V * 20)
+    with pytest.raises(MeasureError):
+        model.widen(limit=1.0)
+
+
+def test_model_needs_both_range_ends_and_a_falling_input():
+    model = bench.DutyModel()
+    model.add(128, 0.0)
+    with pytest.raises(MeasureError):
+        model.bounds(100)
+    rising = bench.DutyModel()
+    rising.add(0, -0.2)
+    rising.add(CODES - 1, 0.2)
+    with pytest.raises(MeasureError):
+        rising.bounds(100)
+
+
+def test_guard_predicts_far_and_simulates_near_balance():
+    guard = bench.Guard(1e-3)
+    assert guard.predict(0, 5e-3, 6e-3) == 1
+    assert guard.predict(0, -6e-3, -5e-3) == 0
+    # swapped: the comparator sees minus the detector input
+    assert guard.predict(1, 5e-3, 6e-3) == 0
+    assert guard.predict(1, -6e-3, -5e-3) == 1
+    # inside guard and offset, or a range that spans balance, goes to simulation
+    assert guard.predict(0, 1.5e-3, 1.5e-3) is None
+    assert guard.predict(0, -1.9e-3, -1.9e-3) is None
+    assert guard.predict(0, -10e-3, 10e-3) is None
+    assert guard.predict(0, 2.1e-3, 2.1e-3) == 1
+
+
+def test_guard_learns_the_offset_and_fails_on_a_contradiction():
+    guard = bench.Guard(5e-3)
+    assert guard.predict(0, 4e-3, 4e-3) is None
+    guard.learn(0, -0.5e-3, 1)            # offset above 0.5 mV less the guard
+    assert guard.low[0] == pytest.approx(-0.5e-3)
+    guard.learn(0, -2.0e-3, 0)
+    assert guard.high[0] == pytest.approx(3.0e-3)
+    assert guard.predict(0, 4e-3, 4e-3) == 1
+    assert guard.predict(0, -4.1e-3, -4.1e-3) == 0
+    assert guard.low[1] == -5e-3          # the other state keeps its bound
+    with pytest.raises(MeasureError):
+        guard.learn(0, 3.0e-3, 0)
+
+
+def test_guard_bias_turns_over_with_the_swap_at_the_pins():
+    guard = bench.Guard(0.1e-3, bias_v=30e-3)
+    # with 30 mV of bench offset both states read 1 until the input passes it
+    assert guard.predict(0, -25e-3, -25e-3) == 1
+    assert guard.predict(1, 25e-3, 25e-3) == 1
+    assert guard.predict(0, -35e-3, -35e-3) == 0
+    assert guard.predict(1, 35e-3, 35e-3) == 0
+
+
+def test_offset_bound_from_the_header():
+    assert bench.offset_bound(".param MC_MM_SWITCH=0\n") == bench.OFFSET_BOUND_V
+    assert bench.offset_bound(".param MC_MM_SWITCH=1\n") == pytest.approx(5 * 1.55e-3)
+    with pytest.raises(bench.CorrectorBenchError):
+        bench.offset_bound(".param mismatch_factor=1\n")
+
+
+def test_start_level_interpolates_between_simulated_codes():
+    waves = {code: wave_at(code, 45 + 0.04 * code) for code in (0, 100, CODES - 1)}
+    level = bench.start_level(waves, 50)
+    assert level.mean_p == pytest.approx((waves[0].mean_p + waves[100].mean_p) / 2)
+    assert level.mean_n == pytest.approx((waves[0].mean_n + waves[100].mean_n) / 2)
+    assert bench.start_level(waves, 100) == bench.Level(waves[100].mean_p, waves[100].mean_n)
+    with pytest.raises(MeasureError):
+        bench.start_level({}, 5)
+
+
+def test_table_takes_simulated_entries_over_predictions_and_checks_them():
+    table = bench.Table(CODES)
+    table.predicted = {(10, 0): 1, (11, 0): 1}
+    table.add(11, 0, 3, 1)
+    assert table.has(10, 0, 99) and table.has(11, 0, 3) and not table.has(11, 0, 4)
+    assert table.value(10, 0) == 1 and table.value(12, 0) == bench.UNFILLED
+    table.add(10, 0, 5, 0)
+    with pytest.raises(bench.CorrectorBenchError):
+        table.value(10, 0)
+
+
+def bench_at(tmp_path, mismatch=0):
+    header = tmp_path / "header.spice"
+    header.write_text(f".param MC_MM_SWITCH={mismatch}\n")
+    corner = {"header": header, "folder": tmp_path, "corner": "tt", "temp": 27.0, "vdd": VDD}
+    loop = {"fallback": 128, "wait": None}
+    return bench.Bench(corner, 50.0, loop)
+
+
+def test_bench_predicts_only_away_from_balance(tmp_path):
+    point = bench_at(tmp_path)
+    for code in (0, 99, 101, 102, CODES - 1):
+        point.model.add(code, 1.3e-3 * (101.4 - code))
+    table = bench.Table(CODES)
+    point.predict(table)
+    # 101 and 102 lie within the guard and the offset bound of balance
+    assert (101, 0) not in table.predicted and (102, 0) not in table.predicted
+    assert table.predicted[(99, 0)] == 1 and table.predicted[(99, 1)] == 0
+    assert (100, 0) not in table.predicted
+    assert table.predicted[(0, 0)] == 1 and table.predicted[(CODES - 1, 0)] == 0
+    mismatch = bench_at(tmp_path, 1)
+    mismatch.model = point.model
+    wide = bench.Table(CODES)
+    mismatch.predict(wide)
+    assert (99, 0) not in wide.predicted and len(wide.predicted) < len(table.predicted)
+
+
+def test_ripple_mean_time_of_a_square_clock():
+    # a clock high for the first half period: its integral peaks mid-period and passes its mean at a quarter
+    wave = square_wave_at(96, 50.0)
+    assert bench.ripple_mean_time(wave) == pytest.approx(PERIOD / 4, abs=bench.SAMPLE_S)
+    late = square_wave_at(96, 40.0)
+    assert bench.ripple_mean_time(late) == pytest.approx(0.2 * PERIOD, abs=bench.SAMPLE_S)
+    flat = bench.Wave(96, 50.0, np.full(51, 1.4), np.full(51, 1.4))
+    with pytest.raises(MeasureError):
+        bench.ripple_mean_time(flat)
+
+
+def test_model_of_one_code_on_a_given_slope():
+    model = bench.DutyModel(slope=SLOPE_V)
+    model.add(90, 1e-3)
+    assert model.consistent()
+    low, high = model.bounds(91)
+    assert (low + high) / 2 == pytest.approx(1e-3 + SLOPE_V)
