@@ -71,6 +71,7 @@ OFFSET_SIGMA_V   = 1.55e-3                # larger of the two swap states, compa
 OFFSET_SIGMAS    = 5.0                    # bound of a mismatch sample's comparator offset
 CHECK_BAND_V     = 0.5e-3                 # decisions this close to balance are checked on transistors
 CHECK_FIRST_EDGE_S = 3.5e-9               # first comparator edge of a check, after the detector is connected
+SWAPPED_PERIODS  = 2                      # reset windows that take in the swap before the swapped decision
 
 SOURCE          = "schematic"
 RTL_DIR         = shared.RTL_DIR
@@ -633,7 +634,7 @@ def tree_deck(corner, codes, duty_pct):
 def check_times(phase_s):
     """First comparator edge, the swap's change after it, and the reads of the straight and swapped decisions."""
     first_edge = CHECK_FIRST_EDGE_S + phase_s
-    reads = [first_edge + index * LOGIC_PERIOD_S + LOGIC_PERIOD_S - READ_BEFORE_S for index in (0, 1)]
+    reads = [first_edge + periods * LOGIC_PERIOD_S - READ_BEFORE_S for periods in (1, SWAPPED_PERIODS + 1)]
     return first_edge, first_edge + CHANGE_S, reads
 
 
@@ -645,9 +646,9 @@ def ripple_mean_time(wave):
     twice a period. The earlier of the two is taken.
     """
     ripple = np.cumsum(wave.p[:-1] - wave.mean_p)
-    ripple -= ripple.mean()
+    ripple = np.append(ripple - ripple.mean(), ripple[0] - ripple.mean())
     crossings = np.flatnonzero(np.diff(np.sign(ripple)) != 0)
-    if crossings.size < 2:
+    if crossings.size < 2 or np.ptp(ripple) < 1e-6:
         raise MeasureError(f"the clock at code {wave.code} has no ripple to place the detector's connection")
     index = crossings[0]
     share = ripple[index] / (ripple[index] - ripple[index + 1])
@@ -671,7 +672,10 @@ def check_deck(corner, wave, phase_s, duty_pct, offset_v=0.0, output="check.txt"
     node's periodic state passes the preset mean. The comparator keeps no
     memory of its last decision, so the swapped decision follows the
     straight one in the same transient. The swap changes 0.5 ns after the
-    first edge, as the logic launches it.
+    first edge, as the logic launches it, and the swapped decision is taken
+    two periods later. The swap gates conduct for under a nanosecond a
+    period, and at the offset point, where the swap turns the bench's
+    offset of about 38 mV over, one window left 1.7 mV at the gates.
     """
     vdd = corner["vdd"]
     first_edge, change, reads = check_times(phase_s)
@@ -1343,7 +1347,7 @@ class Bench:
         for code in range(CODES):
             try:
                 low, high = self.model.bounds(code)
-            except ModelMiss:
+            except MeasureError:
                 continue
             for swap in (0, 1):
                 value = self.guard.predict(swap, low, high)
@@ -1476,17 +1480,25 @@ class Bench:
                 break
             self.simulate_codes(near)
         crossing = self.model.crossing()
+        windows = {}
         for low in separation_lows(crossing, separation):
             self.simulate_codes({low - 1, low, low + separation - 1, low + separation})
             inputs = {code: self.input_v(code) for code in self.waves}
             bottom, top = separation_offset(inputs, low, separation)
             if bottom < top:
-                self.offset_v = (bottom + top) / 2
-                return {"offset_crossing": round(crossing, 2),
-                        "offset_span_low": low,
-                        "offset_span_high": low + separation,
-                        "offset_window_mv": round((top - bottom) * 1e3, 3)}
-        raise CorrectorBenchError(f"no offset puts the trip codes {separation} codes apart around code {crossing:.1f}")
+                windows[low] = (bottom, top)
+        if not windows:
+            raise CorrectorBenchError(f"no offset puts the trip codes {separation} codes apart around code "
+                                      f"{crossing:.1f}")
+
+        # the widest range leaves the most room for the comparator's own offset
+        low = max(windows, key=lambda item: (windows[item][1] - windows[item][0], -item))
+        bottom, top = windows[low]
+        self.offset_v = (bottom + top) / 2
+        return {"offset_crossing": round(crossing, 2),
+                "offset_span_low": low,
+                "offset_span_high": low + separation,
+                "offset_window_mv": round((top - bottom) * 1e3, 3)}
 
     def check(self, table, reads, phase_s, name):
         """Transistor decisions of the tree, detector and comparator at every entry read near balance."""

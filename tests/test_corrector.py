@@ -419,8 +419,9 @@ def test_check_times_read_straight_then_swapped(phase):
     first_edge, change, reads = bench.check_times(phase)
     assert first_edge >= bench.START_SETTLE_S + PERIOD
     assert first_edge < change < first_edge + bench.LOGIC_PERIOD_S / 2
+    # the swapped decision after two reset windows with the new swap
     assert reads == pytest.approx([first_edge + bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S,
-                                   first_edge + 2 * bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S])
+                                   first_edge + 3 * bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S])
 
 
 def test_check_deck_starts_settled_at_its_code():
@@ -796,3 +797,13 @@ def test_model_of_one_code_on_a_given_slope():
     assert model.consistent()
     low, high = model.bounds(91)
     assert (low + high) / 2 == pytest.approx(1e-3 + SLOPE_V)
+
+
+def test_ripple_mean_time_across_the_period_end():
+    # the clock rises a third into the period, so one crossing of its integral lies at the wrap
+    wave = square_wave_at(96, 50.0)
+    shift = round(PERIOD / 3 / bench.SAMPLE_S)
+    moved = bench.Wave(96, 50.0, np.append(np.roll(wave.p[:-1], shift), np.roll(wave.p[:-1], shift)[0]),
+                       np.append(np.roll(wave.n[:-1], shift), np.roll(wave.n[:-1], shift)[0]))
+    assert bench.ripple_mean_time(moved) == pytest.approx(PERIOD / 4 + shift * bench.SAMPLE_S - PERIOD / 2,
+                                                         abs=bench.SAMPLE_S)
