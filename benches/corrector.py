@@ -51,6 +51,7 @@ DECIDE_MAX_S    = 50e-12
 SETTLED         = (0.1, 0.9)              # share of vdd that q must be beyond
 
 SPAN_CODES      = 1                       # trip codes either side of the estimate filled ahead
+LOOKAHEAD_CODES = 4                       # codes of those paths simulated ahead, from the expected trips
 SAME_DEVICES    = 1e-9                    # relative, between the two decks' detector capacitors
 AC_HZ           = 10e6
 LOAD_HZ         = 2e9
@@ -71,7 +72,7 @@ OFFSET_SIGMA_V   = 1.55e-3                # larger of the two swap states, compa
 OFFSET_SIGMAS    = 5.0                    # bound of a mismatch sample's comparator offset
 CHECK_BAND_V     = 0.5e-3                 # decisions this close to balance are checked on transistors
 CHECK_FIRST_EDGE_S = 3.5e-9               # first comparator edge of a check, after the detector is connected
-SWAPPED_PERIODS  = 2                      # reset windows that take in the swap before the swapped decision
+OFFSET_PERIODS   = 2                      # reset windows that take in the swap under the bench offset
 
 SOURCE          = "schematic"
 RTL_DIR         = shared.RTL_DIR
@@ -376,6 +377,10 @@ class Guard:
             return 0
         return None
 
+    def thresholds(self):
+        """Inputs, in the sense of each swap state, between which its decisions change."""
+        return tuple((-self.bias - self.high[swap], -self.bias - self.low[swap]) for swap in (0, 1))
+
     def learn(self, swap, input_v, value):
         """Narrows the offset's bounds on one simulated decision; fails if they no longer meet."""
         sign = 1 if swap == 0 else -1
@@ -631,10 +636,10 @@ def tree_deck(corner, codes, duty_pct):
 # Near-balance check: the tree, detector and comparator in one transient
 # ------------------------------------------------------------------------------
 
-def check_times(phase_s):
+def check_times(phase_s, swapped_periods=1):
     """First comparator edge, the swap's change after it, and the reads of the straight and swapped decisions."""
     first_edge = CHECK_FIRST_EDGE_S + phase_s
-    reads = [first_edge + periods * LOGIC_PERIOD_S - READ_BEFORE_S for periods in (1, SWAPPED_PERIODS + 1)]
+    reads = [first_edge + periods * LOGIC_PERIOD_S - READ_BEFORE_S for periods in (1, swapped_periods + 1)]
     return first_edge, first_edge + CHANGE_S, reads
 
 
@@ -673,12 +678,14 @@ def check_deck(corner, wave, phase_s, duty_pct, offset_v=0.0, output="check.txt"
     memory of its last decision, so the swapped decision follows the
     straight one in the same transient. The swap changes 0.5 ns after the
     first edge, as the logic launches it, and the swapped decision is taken
-    two periods later. The swap gates conduct for under a nanosecond a
-    period, and at the offset point, where the swap turns the bench's
-    offset of about 38 mV over, one window left 1.7 mV at the gates.
+    at the next edge, or two periods later at the offset point. The swap
+    gates conduct for under a nanosecond a period, and where the swap turns
+    the bench's offset of about 38 mV over, one window left 1.7 mV at the
+    gates, against under 0.05 mV for the few millivolts near balance
+    without it.
     """
     vdd = corner["vdd"]
-    first_edge, change, reads = check_times(phase_s)
+    first_edge, change, reads = check_times(phase_s, OFFSET_PERIODS if offset_v else 1)
     connect = connect_time(wave)
     if not connect < first_edge - LOGIC_PERIOD_S / 8:
         raise CorrectorBenchError(f"the check connects its detector at {connect:.4e} s, too close to its first edge")
@@ -711,12 +718,12 @@ def check_deck(corner, wave, phase_s, duty_pct, offset_v=0.0, output="check.txt"
     return "\n".join(lines) + "\n", reads
 
 
-def near_balance(reads, table, inputs, band_v=CHECK_BAND_V):
+def near_balance(reads, table, inputs, band_v=CHECK_BAND_V, limits=((-np.inf, np.inf), (-np.inf, np.inf))):
     """Entries read within band_v of the input at which their swap state's decisions change.
 
     The change lies between the largest input that read 0 and the smallest
-    that read 1, in the sense of that state, so both entries that bound it
-    are always taken.
+    that read 1, in the sense of that state, and within that state's limits
+    (the bounds of the comparator's offset) where they are narrower.
     """
     chosen = set()
     for swap in (0, 1):
@@ -728,6 +735,8 @@ def near_balance(reads, table, inputs, band_v=CHECK_BAND_V):
         if not zeros or not ones:
             continue
         low, high = sorted((max(zeros), min(ones)))
+        if max(low, limits[swap][0]) <= min(high, limits[swap][1]):
+            low, high = max(low, limits[swap][0]), min(high, limits[swap][1])
         for code, _ in entries:
             if code in inputs and low - band_v <= sign * inputs[code] <= high + band_v:
                 chosen.add((code, swap))
@@ -1416,11 +1425,11 @@ class Bench:
                          "detector_load_ff": round(load.imag / (2 * np.pi * LOAD_HZ) * 1e15, 2),
                          "detector_common_v": round(self.corner["vdd"] - (low.mean_p + low.mean_n) / 2, 4)}
 
-    def path_codes(self):
-        """Codes on the search paths of the trip codes next to both expected trips."""
+    def path_codes(self, near=None):
+        """Codes on the search paths of the trip codes next to both expected trips, or those within near codes."""
         wanted = set()
         for crossing in self.crossings():
-            wanted |= planned_codes(crossing)
+            wanted |= {code for code in planned_codes(crossing) if near is None or abs(code - crossing) <= near}
         return wanted
 
     def unknown(self, table, codes):
@@ -1453,7 +1462,7 @@ class Bench:
             if "missing" in result:
                 code, swap, previous = result["missing"]
                 if code not in self.waves:
-                    self.simulate_codes({code} | self.unknown(table, self.path_codes()))
+                    self.simulate_codes({code} | self.unknown(table, self.path_codes(LOOKAHEAD_CODES)))
                     continue
                 missed = Entry(code, swap, previous)
                 self.decide(table, [missed] + [entry for entry in self.planned_entries(table)
@@ -1503,7 +1512,7 @@ class Bench:
     def check(self, table, reads, phase_s, name):
         """Transistor decisions of the tree, detector and comparator at every entry read near balance."""
         inputs = {code: self.input_v(code) for code in self.waves}
-        chosen = near_balance(reads, table, inputs)
+        chosen = near_balance(reads, table, inputs, limits=self.guard.thresholds())
         lines, differ = ["code swap input_mv table transistor"], 0
         for code in sorted({code for code, _ in chosen}):
             text, reads_s = check_deck(self.corner, self.waves[code], phase_s, self.duty_pct, self.offset_v,
@@ -1660,6 +1669,7 @@ def measure():
                "decisions_simulated": bench.decisions_simulated,
                "model_spread": round(bench.model.spread, 3),
                "model_misses": len(bench.model.misses),
+               "model_worst_miss_mv": round(max((miss for _, miss in bench.model.misses), default=0.0) * 1e3, 3),
                "guard_mv": round(bench.guard.guard * 1e3, 3),
                "offset_bound_mv": round(bench.guard.prior * 1e3, 3)}
     if phases > 1:

@@ -67,6 +67,9 @@ At the largest offset that the separation limit of 47 codes accepts (22.6 to 32.
 3 Bench
 -------
 
+3.1 Stages
+~~~~~~~~~~
+
 The corrector bench (``signoff sim signoff/cotbin.toml corrector``) takes the input duty from the row's ``duty_in`` and runs the stages below for each point. Every transistor run of a point uses the run's seed and the same netlist order, and the comparator and detector come first in every deck, so they are the same devices in every run. The bench checks this by reading the four detector capacitors, which mismatch draws, from every deck.
 
 The stages are given in the table below.
@@ -74,38 +77,81 @@ The stages are given in the table below.
 =====  =====================================  =========================================================================
 Stage  Simulated on transistors               What it gives
 =====  =====================================  =========================================================================
-1      bias_gen, clock_tree with the          One transient for each code that the searches will read, each from
-       corrector, tap_retime and its          the operating point at that code, in one ngspice process. Each is
+1      bias_gen, clock_tree with the          One transient for each simulated code, each from the operating point
+       corrector, tap_retime and its          at that code, and several codes to one ngspice process. Each is
        predrivers, the detector on the        measured over one 2 GHz period 2 ns after its start, the duty from
        selector clock inputs, the comparator  the crossings of ck2gp - ck2gn and one period of each side sampled
                                               every 10 ps. The bench clock has the point's duty, the lane's levels
                                               and edges and 50 ohm per side, as in the clock duty bench.
-2      comparator and detector                One transient for each table entry. The detector starts at the mean
-                                              of the code before it, then sees this code's clock, replayed as its
-                                              mean and ten harmonics, while the comparator runs on the logic's
+2      comparator and detector                One transient for each decision simulated near balance (section 3.2).
+                                              The detector starts at the mean of the code before it, then sees
+                                              this code's clock mean, while the comparator runs on the logic's
                                               250 MHz clock. The code changes 0.5 ns after a logic edge, and q is
                                               read 0.2 ns before the edge at which the synchroniser's first stage
-                                              samples it after the loop's wait (section 2.4). Both swap states
-                                              are entries of their own.
+                                              samples it after the loop's wait (section 2.4).
 3      none (RTL in Icarus)                   ``cotbin_logic`` under ``corrector_tb`` brings the slice up through
                                               its registers and calibrates on the table. The termination loop
                                               answers as a comparator without offset.
 4      none                                   The residual duty error, taken from stage 1 at the found code.
-5      bias_gen, clock_tree with the          The replay check (section 5.1): one transient of the tree, the
-       corrector, tap_retime and its          detector and the comparator together at the found code and one code
-       predrivers, the detector, the          either side, in both swap states, and the replayed decisions that
-       comparator                             it is compared with.
-6      as stages 1 and 2, at the other        The tracking entries that the logic reads in DATA (section 5.2),
-       temperature end                        filled in rounds as in stage 3, and the tracked code's residual.
+5      as stage 1                             The near-balance checks (section 5.1): each decision read within
+                                              0.5 mV of balance, taken again on the tree, the detector and the
+                                              comparator together.
+6      as stages 1, 2 and 5, at the other     The tracking entries that the logic reads in DATA (section 5.2), and
+       temperature end                        the tracked code's residual.
 =====  =====================================  =========================================================================
 
-The table starts with every entry unfilled. The testbench fails on the first unfilled entry that the logic samples and names it, with the code held before it, and it lists every entry it reads with that earlier code. The bench then simulates that entry, and the entries on the search paths of the trip codes near the crossing estimated from the duties of stage 1, and runs the logic again until it reads no unfilled entry and every entry it read was simulated from the code that the logic held before it. Nothing that the logic reads is assumed. Stage 1 runs again only for a code that it has not simulated yet.
+Stage 1 starts with code 0, the top code and the mid code. The testbench fails on the first entry that the logic samples while it is neither simulated nor predicted, names it with the code held before it, and lists every entry it reads with that earlier code. Where the tree has not been simulated at that code, the bench simulates it, together with the codes on the search paths of the trip codes next to the trips that the model expects. Where it has, the bench simulates the decision, together with the other undecided entries on those paths. It then runs the logic again until it reads no unfilled entry and every simulated entry it read was simulated from the code that the logic held before it. Nothing that the logic reads near balance is assumed. Stage 1 runs again only for a code that it has not simulated yet.
 
-The only element between two blocks that is not a transistor circuit is the replay of stage 2, an ideal source that repeats the voltage which stage 1 found at the selector clock inputs. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. A decision's entry feeds the detector the mean alone and adds the ripple in series with each comparator pin: the first three harmonics of that side's replayed clock, each scaled and turned by the detector's transfer at its frequency, which the deck takes from a small-signal analysis before its first entry. Fed into the detector at the entries' 50 ps step ceiling, the harmonics had left about 1 mV of error at its output, which also moved with the comparator's clock phase (the design note "Replayed decisions biased by their step ceiling"). The runs that measure the detector's ripple and settling still feed it the whole series. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
+3.2 Decisions predicted and simulated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector's figures come from the first table of a point: an AC run of stage 2 for the time constants and the load, a run from code 0 to the top code over 48 clock periods (192 ns) for the settling, and a run at the code nearest the crossing with the comparator clock held low for the ripple, which is taken over the four 2 GHz periods before the synchroniser's sampling edge. A point with ``comparator_phases`` set to 8 repeats stages 2 and 3 with the comparator clock moved by one eighth of a 2 GHz period each time and prints the spread of the residual (``phase_shift_pct``).
+The comparator sees the detector's output difference ``detn - detp``, which settles at the difference of the clock's two means, ``mean_n - mean_p``, after the loop's wait. The bench keeps that input for every simulated code and predicts it at every other code from a model of the corrector. Each simulated code n bounds the input at code c by the line from code 0 to the top code, moved to pass through n, give or take a spread of 0.35 of that slope times the weight of the bits in which c and n differ (c xor n). The bit weights rather than the code distance carry the error, because a carry changes many bits at once, and a corrector whose main carry steps by 1 % of duty has its top bit about 5 % off its nominal weight. The spread also covers a local slope up to about a third away from the mean slope. The prediction at c is the intersection of the bounds that every simulated code gives.
 
-The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures, the loop's wait (``wait_cycles``, ``wait_ns``), the detector's margin against it, the figures of stages 5 and 6 and its CPU seconds. Stages 5 and 6 run once a point, on the calibration of the first comparator phase. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
+Every newly simulated code is first compared with the bounds that the codes simulated before it give. A code outside its bounds counts as a miss (``model_misses``), and the spread then grows by half until every simulated code lies within the bounds of the others. The bench fails once the spread would pass 4.
+
+A decision at code c in one swap state is predicted when every input within the model's bounds decides alike, with the comparator's own offset anywhere within its bounds and with a guard of 1 mV on top. The guard covers the clock's ripple at the comparator pins (0.31 mV peak to peak at most, ff and -40 C in section 2.2), the kick that a decision leaves for the next (0.2 mV at most in the comparator's scratch runs) and the detector's settling left after the wait (a quarter corrector step, 0.33 mV at most, row ``duty_det_settle``). The comparator's own offset starts bounded at 1 mV without mismatch, about ten times the cell's offset, and at five sigma, 7.75 mV, in a mismatch sample (1.55 mV, the larger sigma of the two swap states on the comparator bench). Each simulated decision then narrows that bound in its own swap state, to within the guard of the inputs on either side of its change, and a decision that leaves no offset within the bounds stops the bench. A predicted entry that is later simulated must agree with its prediction, or the bench stops. The offset point's bench offset adds to both swap states and is known exactly, so it moves the prediction and not the bound.
+
+The logic's tables hold the simulated decisions, the predicted ones, and f for every entry that is neither. Every decision read near balance is therefore a simulated one, taken from the code held before it, and the logic's walks are taken again until they read nothing new, as in the termination bench (the termination document, section 2.3).
+
+The previous code of a simulated entry sets only the detector's start. Where that code was predicted and not simulated, the detector starts at the means interpolated between the simulated codes either side, which differ by a few millivolts at most, and the wait settles that to a few microvolts.
+
+3.3 Replayed decisions
+~~~~~~~~~~~~~~~~~~~~~~
+
+A simulated decision replays the tree's clock into the detector from ideal sources, because a transient of the tree for every decision and the loop's whole wait would cost about 200 CPU s a decision. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. A decision's entry feeds the detector the mean alone and adds the ripple in series with each comparator pin: the first three harmonics of that side's replayed clock, each scaled and turned by the detector's transfer at its frequency, which the deck takes from a small-signal analysis before its first entry. Fed into the detector at the entries' 50 ps step ceiling, the harmonics had left about 1 mV of error at its output, which also moved with the comparator's clock phase (the design note "Replayed decisions biased by their step ceiling"). The runs that measure the detector's ripple and settling still feed it the whole series. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd in stage 1, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
+
+The ideal sources of the decision decks are given in the table below. Every other element of these decks is the comparator and the detector as drawn.
+
+==========================================  =========================================================================
+Source                                      What it stands for
+==========================================  =========================================================================
+``vdd``                                     the supply, at the corner's vdd
+``vclock``, ``vclock_on``, ``bclock``       the logic's 250 MHz clock into the comparator, through 100 ohm
+                                            (``rclock``), held low in the ripple run
+``vswap`` or ``vswap_from``, ``vswap_to``,  the logic's swap line, which a tracking entry steps with its code
+``bswap``
+``vgate``                                   the code's launch, 0.5 ns after a logic edge, a 20 ps ramp from the
+                                            previous code's replay to this one's
+``vprevious{p,n}``, ``vmean{p,n}``          the clock's mean at the previous code and at this code, from stage 1
+``vh1{p,n}`` to ``vh10{p,n}``               the clock's harmonics, zero in an entry, on in the detector's settling
+                                            and ripple runs
+``bck2g{p,n}``                              the clock tree's output at ``ck2gp`` and ``ck2gn``, the sum of the above
+``vacp``, ``vacn``                          0 V in series with the detector's inputs, the AC drive and the current
+                                            sense of the small-signal analysis
+``vr1{p,n}`` to ``vr3{p,n}``, ``brip{p,n}`` the clock's ripple that the detector passes, in series with each
+                                            comparator pin, switched with ``vgate``
+``boffset``                                 at the offset point only, the comparator input offset at the separation
+                                            limit, turning over with the swap (section 5.3)
+==========================================  =========================================================================
+
+The tree and check decks hold the bench's own sources only: the 2 GHz and 1 GHz bench clocks through 50 ohm per side, the bias reference current, the code lines and data levels through their source resistors, the supply, the swap line and the logic's clock, and at the offset point ``boffset``. The check decks add the switch that connects the detector (section 5.1).
+
+3.4 Detector figures and outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's figures come from a deck of their own at the corner points, the twelve points whose rows read them: an AC run for the time constants and the load, a run from code 0 to the top code over 48 clock periods (192 ns) for the settling, and a run at the simulated code nearest the crossing with the comparator clock held low for the ripple, which is taken over the four 2 GHz periods before the synchroniser's sampling edge. A point with ``comparator_phases`` set to 8 calibrates again with the comparator clock moved by one eighth of a 2 GHz period each time, on the same tree runs and predictions, and prints the spread of the residual (``phase_shift_pct``).
+
+The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes and their distance (``trip_distance``), the loop's wait (``wait_cycles``, ``wait_ns``), the detector's figures and its margin against the wait, the figures of stages 5 and 6, the codes and decisions it simulated (``tree_codes``, ``decisions_simulated``), the model's spread and misses, the guard and the offset bound, and its CPU seconds in all and split into the tree, the decisions, the detector runs, the checks and the logic. Stages 5 and 6 run on the calibration of the first comparator phase. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
 
 4 Results
 ---------

@@ -419,9 +419,11 @@ def test_check_times_read_straight_then_swapped(phase):
     first_edge, change, reads = bench.check_times(phase)
     assert first_edge >= bench.START_SETTLE_S + PERIOD
     assert first_edge < change < first_edge + bench.LOGIC_PERIOD_S / 2
-    # the swapped decision after two reset windows with the new swap
     assert reads == pytest.approx([first_edge + bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S,
-                                   first_edge + 3 * bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S])
+                                   first_edge + 2 * bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S])
+    # under the bench offset, after two reset windows with the new swap
+    _, _, later = bench.check_times(phase, 2)
+    assert later[1] == pytest.approx(first_edge + 3 * bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S)
 
 
 def test_check_deck_starts_settled_at_its_code():
@@ -457,6 +459,18 @@ def test_near_balance_takes_both_sides_of_each_change():
     # a wider band takes the next codes too
     wider = bench.near_balance(reads, check_table(values), inputs, band_v=1.5e-3)
     assert (95, 0) in wider and (98, 0) in wider and (94, 0) not in wider
+
+
+def test_near_balance_within_the_offset_bounds():
+    inputs = {code: 2.2e-3 * (96.2 - code) for code in range(90, 100)}
+    values = {(code, 0): int(code <= 96) for code in (95, 96, 97)}
+    reads = [(code, 0, 0) for code, _ in values]
+    # the change lies between +0.44 and -1.76 mV, and within +-1 mV by the offset's bounds
+    assert bench.near_balance(reads, check_table(values), inputs) == [(96, 0), (97, 0)]
+    limits = ((-1e-3, 1e-3), (-1e-3, 1e-3))
+    assert bench.near_balance(reads, check_table(values), inputs, limits=limits) == [(96, 0)]
+    guard = bench.Guard(1e-3, bias_v=2e-3)
+    assert [list(item) for item in guard.thresholds()] == [pytest.approx([-3e-3, -1e-3])] * 2
 
 
 def test_near_balance_skips_a_state_without_a_change():
