@@ -591,7 +591,8 @@ def tree_lines(vdd):
 
 
 def detector_start(levels):
-    return ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in
+    """Detector nodes preset with .ic, to the microvolt, because the check compares them at 0.1 mV."""
+    return ".ic " + " ".join(f"v({node})={level:.7f}" for node, level in
                              zip(("xdet.midp", "xdet.midn", "detp", "detn"), levels))
 
 
@@ -644,13 +645,14 @@ def check_times(phase_s, swapped_periods=1):
 
 
 def ripple_mean_time(wave):
-    """Time into the wave's period at which the detector's first node, in its periodic state, is at its mean.
+    """Time into the wave's period at which the detector's first nodes, in their periodic state, are at their means.
 
-    The first section integrates the clock's ripple, so the node's ripple
-    is the running sum of the clock less its mean, and it passes its mean
-    twice a period. The earlier of the two is taken.
+    The first section integrates the clock's ripple, so the difference of
+    its two nodes ripples as the running sum of the clock's difference less
+    its mean, and it passes its mean twice a period. The earlier of the two
+    is taken.
     """
-    ripple = np.cumsum(wave.p[:-1] - wave.mean_p)
+    ripple = np.cumsum((wave.p[:-1] - wave.mean_p) - (wave.n[:-1] - wave.mean_n))
     ripple = np.append(ripple - ripple.mean(), ripple[0] - ripple.mean())
     crossings = np.flatnonzero(np.diff(np.sign(ripple)) != 0)
     if crossings.size < 2 or np.ptp(ripple) < 1e-6:
@@ -708,7 +710,7 @@ def check_deck(corner, wave, phase_s, duty_pct, offset_v=0.0, output="check.txt"
               "sconnectp ck2gp detinp connect 0 connection",
               "sconnectn ck2gn detinn connect 0 connection",
               detector_start([wave.mean_p, wave.mean_n, wave.mean_p, wave.mean_n]),
-              f".ic v(detinp)={wave.mean_p:.4f} v(detinn)={wave.mean_n:.4f}",
+              f".ic v(detinp)={wave.mean_p:.7f} v(detinn)={wave.mean_n:.7f}",
               "",
               *tree_control(corner),
               "save q detp detn",
