@@ -51,7 +51,7 @@ DECIDE_MAX_S    = 50e-12
 SETTLED         = (0.1, 0.9)              # share of vdd that q must be beyond
 
 SPAN_CODES      = 1                       # trip codes either side of the estimate filled ahead
-LOOKAHEAD_CODES = 4                       # codes of those paths simulated ahead, from the expected trips
+LOOKAHEAD_CODES = 2                       # codes of those paths simulated ahead, from the expected trips
 SAME_DEVICES    = 1e-9                    # relative, between the two decks' detector capacitors
 AC_HZ           = 10e6
 LOAD_HZ         = 2e9
@@ -1553,8 +1553,11 @@ class Bench:
             tracked.simulate_codes(pending)
             tracked.estimate = tracked_estimate(tracked.duties(), slope)
             tracked.predict(table)
-            plan = tracked.unknown(table, walk_codes(code, tracked.estimate, dead_band)) | tracked.unknown(table,
-                                                                                                         pending)
+            # the walk and the code past its end, where a step down after a step up visits
+            walk = walk_codes(code, tracked.estimate, dead_band)
+            ahead = walk[-1] + (1 if tracked.estimate > code else -1)
+            walk += [ahead] if 0 <= ahead < CODES and len(walk) > 1 else []
+            plan = tracked.unknown(table, walk) | tracked.unknown(table, pending)
             tracked.simulate_codes(plan)
             tracked.predict(table)
             entries = [entry for item in sorted(plan) for entry in tracking_entries(item)
