@@ -72,7 +72,6 @@ OFFSET_SIGMA_V   = 1.55e-3                # larger of the two swap states, compa
 OFFSET_SIGMAS    = 5.0                    # bound of a mismatch sample's comparator offset
 CHECK_BAND_V     = 0.5e-3                 # decisions this close to balance are checked on transistors
 CHECK_FIRST_EDGE_S = 3.5e-9               # first comparator edge of a check, after the detector is connected
-OFFSET_PERIODS   = 2                      # reset windows that take in the swap under the bench offset
 
 SOURCE          = "schematic"
 RTL_DIR         = shared.RTL_DIR
@@ -637,11 +636,10 @@ def tree_deck(corner, codes, duty_pct):
 # Near-balance check: the tree, detector and comparator in one transient
 # ------------------------------------------------------------------------------
 
-def check_times(phase_s, swapped_periods=1):
-    """First comparator edge, the swap's change after it, and the reads of the straight and swapped decisions."""
+def check_times(phase_s):
+    """First comparator edge of a check, and the read of its decision."""
     first_edge = CHECK_FIRST_EDGE_S + phase_s
-    reads = [first_edge + periods * LOGIC_PERIOD_S - READ_BEFORE_S for periods in (1, swapped_periods + 1)]
-    return first_edge, first_edge + CHANGE_S, reads
+    return first_edge, first_edge + LOGIC_PERIOD_S - READ_BEFORE_S
 
 
 def ripple_mean_time(wave):
@@ -669,31 +667,26 @@ def connect_time(wave):
     return first + ripple_mean_time(wave)
 
 
-def check_deck(corner, wave, phase_s, duty_pct, offset_v=0.0, output="check.txt"):
-    """Both swap states at one code, from its operating point with the detector at that code's means.
+def check_deck(corner, wave, swaps, phase_s, duty_pct, offset_v=0.0, name="check"):
+    """Decisions at one code, from its operating point with the detector at that code's means, one run a swap state.
 
     From the operating point, with one clock side high and the other low,
     the tree kicked a preset detector by about 5 mV, which its slow pole
     keeps for tens of nanoseconds. The detector therefore holds its preset
     until the tree's clock has settled, and is connected when its first
-    node's periodic state passes the preset mean. The comparator keeps no
-    memory of its last decision, so the swapped decision follows the
-    straight one in the same transient. The swap changes 0.5 ns after the
-    first edge, as the logic launches it, and the swapped decision is taken
-    at the next edge, or two periods later at the offset point. The swap
-    gates conduct for under a nanosecond a period, and where the swap turns
-    the bench's offset of about 38 mV over, one window left 1.7 mV at the
-    gates, against under 0.05 mV for the few millivolts near balance
-    without it.
+    nodes' periodic difference passes its mean. Each swap state runs from
+    its own operating point, because a swap change connects gate nodes that
+    hold the last state's input to the other pins, which kicked the
+    detector by 8 mV under the offset point's 40 mV.
     """
     vdd = corner["vdd"]
-    first_edge, change, reads = check_times(phase_s, OFFSET_PERIODS if offset_v else 1)
+    first_edge, read = check_times(phase_s)
     connect = connect_time(wave)
     if not connect < first_edge - LOGIC_PERIOD_S / 8:
         raise CorrectorBenchError(f"the check connects its detector at {connect:.4e} s, too close to its first edge")
     lines = common_lines(corner, LEVELS, offset_v, inputs=("detinp", "detinn"))
-    lines += [f"* code {wave.code}, straight and then swapped",
-              f"vswap swap 0 PWL(0 0 {change:.6e} 0 {change + LOGIC_EDGE_S:.6e} {vdd:.4f})",
+    lines += [f"* code {wave.code}",
+              "vswap swap 0 dc 0",
               *logic_clock(vdd, first_edge),
               "",
               *bias_and_clocks(vdd, duty_pct),
@@ -713,11 +706,15 @@ def check_deck(corner, wave, phase_s, duty_pct, offset_v=0.0, output="check.txt"
               f".ic v(detinp)={wave.mean_p:.7f} v(detinn)={wave.mean_n:.7f}",
               "",
               *tree_control(corner),
-              "save q detp detn",
-              f"tran 1p {reads[-1] + READ_BEFORE_S / 2:.6e} 0 {TREE_MAX_STEP_S:.0e}",
-              f"wrdata {output} v(q) v(detp) v(detn)",
-              f"echo {DONE}", ".endc", ".end"]
-    return "\n".join(lines) + "\n", reads
+              "save q detp detn"]
+    outputs = []
+    for swap in swaps:
+        outputs.append(f"{name}_{swap}.txt")
+        lines += [f"alter vswap dc = {swap * vdd:.4f}",
+                  f"tran 1p {read + READ_BEFORE_S / 2:.6e} 0 {TREE_MAX_STEP_S:.0e}",
+                  f"wrdata {outputs[-1]} v(q) v(detp) v(detn)"]
+    lines += [f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", read, outputs
 
 
 def near_balance(reads, table, inputs, band_v=CHECK_BAND_V, limits=((-np.inf, np.inf), (-np.inf, np.inf))):
@@ -1517,15 +1514,14 @@ class Bench:
         chosen = near_balance(reads, table, inputs, limits=self.guard.thresholds())
         lines, differ = ["code swap input_mv table transistor"], 0
         for code in sorted({code for code, _ in chosen}):
-            text, reads_s = check_deck(self.corner, self.waves[code], phase_s, self.duty_pct, self.offset_v,
-                                       f"check_{name}_{code}.txt")
-            values = self.timed("checks", run_deck, self.folder, f"check_{name}_{code}", text,
-                                [f"check_{name}_{code}.txt"])
+            swaps = [swap for swap in (0, 1) if (code, swap) in chosen]
+            deck = f"check_{name}_{code}"
+            text, read_s, outputs = check_deck(self.corner, self.waves[code], swaps, phase_s, self.duty_pct,
+                                               self.offset_v, deck)
+            values = self.timed("checks", run_deck, self.folder, deck, text, outputs)
             self.check_devices(values)
-            data = read_wrdata(self.folder / f"check_{name}_{code}.txt")
-            for swap, read_s in zip((0, 1), reads_s):
-                if (code, swap) not in chosen:
-                    continue
+            for swap, output in zip(swaps, outputs):
+                data = read_wrdata(self.folder / output)
                 transistor = decision(data["time"], data["v(q)"], read_s, self.corner["vdd"])
                 held = table.value(code, swap)
                 differ += transistor != held

@@ -415,30 +415,34 @@ def test_offset_source_only_when_set():
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("phase", [0.0, PERIOD / 8 * 3])
-def test_check_times_read_straight_then_swapped(phase):
-    first_edge, change, reads = bench.check_times(phase)
+def test_check_time_reads_the_first_decision(phase):
+    first_edge, read = bench.check_times(phase)
     assert first_edge >= bench.START_SETTLE_S + PERIOD
-    assert first_edge < change < first_edge + bench.LOGIC_PERIOD_S / 2
-    assert reads == pytest.approx([first_edge + bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S,
-                                   first_edge + 2 * bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S])
-    # under the bench offset, after two reset windows with the new swap
-    _, _, later = bench.check_times(phase, 2)
-    assert later[1] == pytest.approx(first_edge + 3 * bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S)
+    assert read == pytest.approx(first_edge + bench.LOGIC_PERIOD_S - bench.READ_BEFORE_S)
 
 
-def test_check_deck_starts_settled_at_its_code():
+def test_check_deck_starts_settled_at_its_code_in_each_swap_state():
     corner = {"header": bench.ROOT / "h.spice", "netlist": bench.ROOT / "n.spice", "vdd": VDD}
-    wave = wave_at(97, 50.1)
-    text, reads = bench.check_deck(corner, square_wave_at(97, 50.1), 0.0, 55.0, output="check_a.txt")
     wave = square_wave_at(97, 50.1)
+    text, read, outputs = bench.check_deck(corner, wave, [0, 1], 0.0, 55.0, name="check_a")
     lines = text.splitlines()
+    assert outputs == ["check_a_0.txt", "check_a_1.txt"]
     assert "vcode0 code_source0 0 dc 1.8000" in lines and "vcode1 code_source1 0 dc 0.0000" in lines
-    start = next(line for line in lines if line.startswith(".ic "))
-    assert f"v(detp)={wave.mean_p:.4f}" in start and f"v(detn)={wave.mean_n:.4f}" in start
-    assert any(line.startswith("vswap swap 0 PWL(0 0 ") and line.endswith(" 1.8000)") for line in lines)
-    assert "wrdata check_a.txt v(q) v(detp) v(detn)" in lines
-    assert not any(line.startswith("bck2g") for line in lines)
-    assert len(reads) == 2
+    start = next(line for line in lines if line.startswith(".ic v(xdet"))
+    assert f"v(detp)={wave.mean_p:.7f}" in start and f"v(detn)={wave.mean_n:.7f}" in start
+    # the detector sits behind switches that close inside the measured period, before the first edge
+    assert "xdet detinp detinn detp detn vdd 0 duty_det" in lines
+    assert "sconnectp ck2gp detinp connect 0 connection" in lines
+    connect = bench.connect_time(wave)
+    assert bench.START_SETTLE_S < connect < bench.check_times(0.0)[0]
+    # one run from its own operating point for each swap state, no swap change inside a run
+    runs = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert len(runs) == 2
+    assert lines[runs[0] - 1] == "alter vswap dc = 0.0000" and lines[runs[1] - 1] == "alter vswap dc = 1.8000"
+    assert "wrdata check_a_1.txt v(q) v(detp) v(detn)" in lines
+    assert not any(line.startswith("bck2g") or "PWL" in line and line.startswith("vswap") for line in lines)
+    _, _, single = bench.check_deck(corner, wave, [1], 0.0, 55.0, name="check_b")
+    assert single == ["check_b_1.txt"]
 
 
 def check_table(values):
