@@ -71,6 +71,9 @@ OFFSET_BOUND_V   = 1.0e-3                 # comparator's own offset without mism
 OFFSET_SIGMA_V   = 1.55e-3                # larger of the two swap states, comparator bench at tt, 16 samples
 OFFSET_SIGMAS    = 5.0                    # bound of a mismatch sample's comparator offset
 CHECK_BAND_V     = 0.5e-3                 # decisions this close to balance are checked on transistors
+RAMP_V           = 8e-3                   # either side, past the five-sigma bound of a sample's offset
+RAMP_PERIODS     = 64                     # 0.25 mV a decision
+RAMP_MARGIN_V    = 0.5e-3                 # a ramp step, and the kick memory the ramp can carry
 CHECK_FIRST_EDGE_S = 3.5e-9               # first comparator edge of a check, after the detector is connected
 
 SOURCE          = "schematic"
@@ -375,6 +378,13 @@ class Guard:
         if most + self.bias + self.high[swap] < -self.guard:
             return 0
         return None
+
+    def measured(self, swap, low_v, high_v):
+        """Narrows the offset's bounds in one swap state to a measured range."""
+        self.low[swap], self.high[swap] = max(self.low[swap], low_v), min(self.high[swap], high_v)
+        if self.low[swap] > self.high[swap]:
+            raise MeasureError(f"the measured offset of {low_v * 1e3:+.2f} to {high_v * 1e3:+.2f} mV in swap state "
+                               f"{swap} lies outside its bound of {self.prior * 1e3:g} mV")
 
     def thresholds(self):
         """Inputs, in the sense of each swap state, between which its decisions change."""
@@ -798,6 +808,76 @@ def sin_vector(amplitude, phase_deg, harmonic):
 def read_time(first_edge, wait_cycles):
     """When q is read: just before the edge at which the synchroniser samples it after the wait."""
     return first_edge + wait_cycles * LOGIC_PERIOD_S - READ_BEFORE_S
+
+
+def ramp_times(periods=RAMP_PERIODS):
+    """First logic edge of the offset ramp, the ramp's end, and the read of each edge's decision."""
+    first_edge, _ = decision_start(0.0)
+    reads = [first_edge + (index + 1) * LOGIC_PERIOD_S - READ_BEFORE_S for index in range(periods)]
+    return first_edge, first_edge + periods * LOGIC_PERIOD_S, reads
+
+
+def ramp_deck(corner, level_v, ramp_v=RAMP_V, periods=RAMP_PERIODS):
+    """The comparator's offset in each swap state, from a slow ramp at its pins over a detector held at one level.
+
+    Both detector inputs sit at the clock's mean near the crossing, so the
+    detector's outputs settle equal and the comparator sees the ramp, which
+    rises by a fixed step each logic period.
+    """
+    vdd = corner["vdd"]
+    first_edge, end, reads = ramp_times(periods)
+    lines = common_lines(corner, (), 0.0, pins=("rampn", "rampp"))
+    lines += ["vswap swap 0 dc 0",
+              *logic_clock(vdd, first_edge),
+              "",
+              "* both clock inputs at the clock's mean, and the ramp at the comparator's pins",
+              f"vinp ck2gp 0 dc {level_v:.7f}",
+              f"vinn ck2gn 0 dc {level_v:.7f}",
+              f"vramp ramp 0 PWL(0 {-ramp_v:.6e} {first_edge:.6e} {-ramp_v:.6e} {end:.6e} {ramp_v:.6e})",
+              "brampn rampn detn v = v(ramp) / 2",
+              "brampp rampp detp v = -v(ramp) / 2",
+              "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", SHUNT_OPTION,
+              *temperature_option(corner), *device_check(), "save q ramp"]
+    for swap in (0, 1):
+        lines += [f"alter vswap dc = {swap * vdd:.4f}",
+                  f"tran 2p {reads[-1] + READ_BEFORE_S / 2:.6e} 0 {DECIDE_MAX_S:.0e}",
+                  f"wrdata ramp_{swap}.txt v(q) v(ramp)"]
+    lines += [f"echo {DONE}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", reads
+
+
+def ramp_offset(inputs_v, decisions, swap, margin_v=RAMP_MARGIN_V):
+    """Bounds of the comparator's own offset in one swap state from its decisions on a rising input.
+
+    A straight decision reads 1 once the input passes minus the offset, a
+    swapped one reads 0 once it passes the offset. decisions holds None
+    where q had not settled. The offset lies between the last input before
+    the first decision that left the start value and the first input after
+    the last decision that had not reached the end value.
+    """
+    inputs_v, decisions = np.asarray(inputs_v, float), list(decisions)
+    if inputs_v.size != len(decisions) or inputs_v.size < 2 or np.any(np.diff(inputs_v) <= 0):
+        raise MeasureError("the offset ramp's inputs and decisions do not pair up or do not rise")
+    start, end = (0, 1) if swap == 0 else (1, 0)
+    if decisions[0] != start or decisions[-1] != end:
+        raise MeasureError(f"the comparator's decision in swap state {swap} did not change over the ramp of "
+                           f"{inputs_v[0] * 1e3:+.2f} to {inputs_v[-1] * 1e3:+.2f} mV")
+    first = next(index for index, value in enumerate(decisions) if value != start)
+    last = max(index for index, value in enumerate(decisions) if value != end)
+    sign = -1 if swap == 0 else 1
+    low, high = sorted((sign * inputs_v[first - 1], sign * inputs_v[last + 1]))
+    return float(low - margin_v), float(high + margin_v)
+
+
+def ramp_decision(time, q, read_s, vdd):
+    """A ramp's decision, or None where q is between the levels, as it can be right at the offset."""
+    try:
+        return decision(time, q, read_s, vdd)
+    except MeasureError as error:
+        if "when the logic reads it" in str(error):
+            return None
+        raise
 
 
 def decision_start(phase_s):
@@ -1424,6 +1504,25 @@ class Bench:
                          "detector_load_ff": round(load.imag / (2 * np.pi * LOAD_HZ) * 1e15, 2),
                          "detector_common_v": round(self.corner["vdd"] - (low.mean_p + low.mean_n) / 2, 4)}
 
+    def measure_offset(self):
+        """The comparator's own offset in both swap states, measured once on a ramp at its pins."""
+        nearest = min(self.waves, key=lambda code: (abs(code - self.estimate), code))
+        level = (self.waves[nearest].mean_p + self.waves[nearest].mean_n) / 2
+        text, reads = ramp_deck(self.corner, level)
+        values = self.timed("decisions", run_deck, self.folder, "offset", text, ["ramp_0.txt", "ramp_1.txt"])
+        self.check_devices(values)
+        figures = {}
+        for swap in (0, 1):
+            data = read_wrdata(self.folder / f"ramp_{swap}.txt")
+            # the gates take the input in before each edge, so each decision reads the ramp there
+            inputs = np.interp(np.array(reads) + READ_BEFORE_S - LOGIC_PERIOD_S - LOGIC_EDGE_S, data["time"],
+                               data["v(ramp)"])
+            decisions = [ramp_decision(data["time"], data["v(q)"], read_s, self.corner["vdd"]) for read_s in reads]
+            low, high = ramp_offset(inputs, decisions, swap)
+            self.guard.measured(swap, low, high)
+            figures[f"comparator_own_offset{swap}_mv"] = round((low + high) / 2 * 1e3, 3)
+        return figures
+
     def path_codes(self, near=None):
         """Codes on the search paths of the trip codes next to both expected trips, or those within near codes."""
         wanted = set()
@@ -1619,6 +1718,8 @@ def measure():
     bench.simulate_codes({0, CODES - 1, CODES // 2})
 
     offset_figures = {}
+    if mismatch:
+        offset_figures = bench.measure_offset()
     if offset:
         offset_figures = bench.separation_offset()
     if corner_point:

@@ -825,3 +825,65 @@ def test_ripple_mean_time_across_the_period_end():
                        np.append(np.roll(wave.n[:-1], shift), np.roll(wave.n[:-1], shift)[0]))
     assert bench.ripple_mean_time(moved) == pytest.approx(PERIOD / 4 + shift * bench.SAMPLE_S - PERIOD / 2,
                                                          abs=bench.SAMPLE_S)
+
+
+# ------------------------------------------------------------------------------
+# Offset of a mismatch sample's comparator
+# ------------------------------------------------------------------------------
+
+RAMP = np.linspace(-8e-3, 8e-3, 65)[1:]
+
+
+def test_ramp_offset_known_answer_in_both_states():
+    # straight: reads 1 once the input passes -1.3 mV, so the offset is +1.3 mV
+    straight = [int(value > -1.3e-3) for value in RAMP]
+    low, high = bench.ramp_offset(RAMP, straight, 0, margin_v=0.0)
+    assert low < 1.3e-3 < high and high - low == pytest.approx(0.25e-3)
+    # swapped: reads 0 once the input passes its offset of -2.1 mV
+    swapped = [int(value < -2.1e-3) for value in RAMP]
+    low, high = bench.ramp_offset(RAMP, swapped, 1, margin_v=0.0)
+    assert low < -2.1e-3 < high and high - low == pytest.approx(0.25e-3)
+    assert bench.ramp_offset(RAMP, straight, 0)[0] == pytest.approx(bench.ramp_offset(RAMP, straight, 0, 0.0)[0]
+                                                                     - bench.RAMP_MARGIN_V)
+
+
+def test_ramp_offset_widens_over_toggling_and_unsettled_reads():
+    toggling = [int(value > -1.3e-3) for value in RAMP]
+    index = toggling.index(1)
+    toggling[index + 1] = 0
+    toggling[index - 2] = None
+    low, high = bench.ramp_offset(RAMP, toggling, 0, margin_v=0.0)
+    assert high - low == pytest.approx(5 * 0.25e-3)
+    assert low < 1.3e-3 < high
+
+
+def test_ramp_offset_without_a_change_or_garbled_fails():
+    with pytest.raises(MeasureError):
+        bench.ramp_offset(RAMP, [1] * RAMP.size, 0)
+    with pytest.raises(MeasureError):
+        bench.ramp_offset(RAMP, [int(value > 0) for value in RAMP], 1)
+    with pytest.raises(MeasureError):
+        bench.ramp_offset(RAMP[::-1], [int(value > 0) for value in RAMP], 0)
+    with pytest.raises(MeasureError):
+        bench.ramp_offset(RAMP[:-1], [int(value > 0) for value in RAMP], 0)
+
+
+def test_guard_takes_a_measured_offset():
+    guard = bench.Guard(7.75e-3)
+    guard.measured(0, 1.0e-3, 1.75e-3)
+    assert (guard.low[0], guard.high[0]) == (1.0e-3, 1.75e-3) and guard.low[1] == -7.75e-3
+    with pytest.raises(MeasureError):
+        guard.measured(1, 9e-3, 10e-3)
+
+
+def test_ramp_deck_holds_the_detector_and_ramps_the_pins():
+    corner = {"header": bench.ROOT / "h.spice", "netlist": bench.ROOT / "n.spice", "vdd": VDD}
+    text, reads = bench.ramp_deck(corner, 1.35)
+    lines = text.splitlines()
+    assert "xcomparator rampn rampp swap cmpck q vdd 0 comparator" in lines
+    assert "vinp ck2gp 0 dc 1.3500000" in lines and "vinn ck2gn 0 dc 1.3500000" in lines
+    assert "brampn rampn detn v = v(ramp) / 2" in lines and "brampp rampp detp v = -v(ramp) / 2" in lines
+    assert len(reads) == bench.RAMP_PERIODS
+    assert np.diff(reads) == pytest.approx([bench.LOGIC_PERIOD_S] * (bench.RAMP_PERIODS - 1))
+    assert [line for line in lines if line.startswith("alter vswap")] == ["alter vswap dc = 0.0000",
+                                                                         "alter vswap dc = 1.8000"]
