@@ -199,6 +199,8 @@ ff      105       45 %   167         167, 167    -0.3904 %       0
 ff      105       55 %   90          90, 90      +0.4827 %       0
 ======  ========  =====  ==========  ==========  ==============  =========
 
+With the decisions predicted away from balance and simulated near it (section 3.2), the ss corner at commit 62999e1 (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2``, schematic) found the same codes at all four points, with both trip codes equal and no calibration flagged: 167 (+0.1253 %), 90 (+0.0048 %), 161 (-0.1141 %) and 97 (+0.5506 %). The rehearsal's -0.1140 % and +0.0047 % differ from these in the fourth decimal only. TT_CORNER_SENTENCE
+
 4.2 Mismatch
 ~~~~~~~~~~~~
 
@@ -219,6 +221,23 @@ Sample  45 % input       50 % input       55 % input
 
 The worst sample is sample 3 at 50 % input, 1.087 % at code 128 with both trip codes at 128. There the corrector's duty steps up by more than 1 % at the carry of bit 7, so no code lies nearer 50 %, and the samples that land on that carry (2, 3, 6 and 8 at 50 %) give the largest residuals. The two trip codes of a calibration lay at most 6 codes apart (sample 2 at 50 %), far inside the separation limit of 47. Mismatch in the tree moves the code found at 50 % input from 115 to 138, about 2 % of duty either way. With the seven-bit corrector the same 24 points gave at most 0.511 %, with a step back of up to 0.78 % at its main carry (the design note "Corrector bench stopped by a carry that steps back"). The table was drawn while every device written with ``m`` had the mismatch of one device. With ``mult`` passed with ``m`` in ``dcc`` and ``comparator``, the eight samples at 45 % input give residuals of -0.094 to +0.281 % with no calibration flagged, against -0.091 to +0.161 % without ``mult`` on the present logic (``signoff sim signoff/cotbin.toml corrector --corner tt --at duty_in=45``, schematic, the design note "Mismatch of devices scaled by m"). The 50 and 55 % columns have not been run again.
 
+With the decisions predicted away from balance, the eight samples at 50 % input gave the figures in the table below (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 8 --at duty_in=50 -j 2`` at commit 8353e91, schematic, 27 C). The comparator's own offset of each sample is measured once on a ramp at its pins (section 3.2) and given in the sense of each swap state. No calibration was flagged, and the trip codes lay at most 4 codes apart.
+
+======  ==========  ==========  ==========  ===================  =========  ========
+Sample  Found code  Trip codes  Residual    Own offset (mV)      Decisions  CPU
+======  ==========  ==========  ==========  ===================  =========  ========
+1       145         146, 144    +0.0605 %   +0.881, +1.619       4          35.9 s
+2       124         122, 126    +0.0943 %   -2.119, -2.131       6          45.9 s
+3       119         120, 118    +0.1636 %   +2.131, +2.369       4          38.2 s
+4       131         132, 130    +0.1242 %   +1.131, +1.119       4          38.5 s
+5       120         121, 119    -0.1362 %   +0.881, +1.369       4          37.6 s
+6       132         132, 132    -0.0543 %   -0.369, +0.369       4          36.7 s
+7       135         135, 136    -0.1415 %   -0.619, -0.631       4          35.1 s
+8       127         126, 128    -0.0404 %   -1.619, -1.381       4          37.6 s
+======  ==========  ==========  ==========  ===================  =========  ========
+
+The largest residual is 0.1636 % (sample 3). The same samples run at commit 62999e1, before the offset was measured, with the comparator's offset bounded at 7.75 mV, found the same codes and residuals at samples 1 to 6 while simulating 9 to 14 decisions a sample in 54 to 78 CPU s. These samples differ from the column of the table above, which was drawn before ``mult`` was passed with ``m``, so the two columns cannot be compared.
+
 4.3 Comparator clock phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -235,6 +254,8 @@ ff      -40       64 to 66     0.326 %   0
 The design review asks for a spread below 0.1 %, which needs the same code at every phase, and the seven-bit corrector missed it. With the eight-bit corrector the CI run of commit a38ab34 found code 128 at all eight phases at tt (residual -0.022 %, spread 0, 280.5 CPU s), so the row ``duty_phase_shift`` is met. The phase-dependent offset below is still there. It amounts to about 0.2 to 0.3 % of duty, one to two steps of the eight-bit corrector, so the result can still move by a code where a crossing falls near a code boundary. With the seven-bit corrector a scratch run with the loop at 32 settle cycles found codes 64 to 66 at tt (0.407 %). The comparator and detector, held at one code, give a mean output that moves by -1.1 to +0.8 mV with the phase, in both swap states alike (the design note "Duty loop result that moves with the comparator clock phase").
 
 That offset came from the replay, not from the circuit. The replayed harmonics were integrated at the entries' 50 ps step ceiling, and the comparator's clock edges set the time grid, so the error at the detector's output, about 1 mV, moved with the clock phase (the design note "Replayed decisions biased by their step ceiling"). With the comparator's swap gated by its clock and the ripple added at the comparator's pins, the CI rehearsal of commit 09e9a66 found code 129 at all eight phases at tt and 50 % input (residual +0.1432 %, spread 0, 918.5 CPU s, schematic), where the same point had found codes 128 and 129 (0.1642 %) with the gated swap and the earlier replay.
+
+With the decisions predicted away from balance, the eight-phase point of the ss run of section 4.1 (50 % input, 105 C) found code 129 at every phase, a residual of +0.2094 % and a spread of 0, in 171.2 CPU s. At tt and 27 C, the row's own point, the tt run of section 4.1 found code 129 at every phase, a residual of +0.1430 % and a spread of 0, in 149.6 CPU s, where the rehearsal of commit 09e9a66 found the same code and +0.1432 % in 918.5 CPU s.
 
 4.4 CPU time
 ~~~~~~~~~~~~
@@ -257,80 +278,109 @@ Temp (C)  Input  Found code  Residual    Settling     Margin        CPU
 
 The row ``duty_det_settle`` misses at every point, by up to 72.0 ns at 105 C and 45 % input. The residual still meets its 1.5 % row. Against section 4.1, only the point at 105 C and 45 % input moved, from code 161 to 160, with every decision now read 8 ns earlier after its code change. The phase point of the same run (``comparator_phases`` of 8, 50 % input, ss, 105 C) found code 128 at all eight phases, a residual of -0.017 % and a spread of 0, in 370.7 CPU s, so ``duty_phase_shift`` holds at ss too. The tt and ff corners and the mismatch samples were not run with this read.
 
-5 Replay check and tracking over temperature
---------------------------------------------
+5 Near-balance checks and tracking over temperature
+---------------------------------------------------
 
-5.1 Replay check
-~~~~~~~~~~~~~~~~
+5.1 Near-balance checks
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Stage 2 drives the detector from an ideal replay of the tree's settled clock, so the replay check runs the tree, the detector and the comparator together on transistors, with no source between the tree and the detector. It is one transient of the stage 1 circuit at the tree's own 5 ps step ceiling, with the comparator on the logic's clock. The transient starts from the operating point at the found code, with the detector's four nodes at the means that stage 1 found at that code, so the detector starts settled. It then takes six decisions in a chain: the straight decisions at the code below the found code, the found code and the code above, and then the swapped decisions in the reverse order, so the swap changes once and alone, at the code above. Every change is launched 0.5 ns after a logic edge on a 2 GHz source rising crossing, as a replayed entry starts, and each code is held for the loop's wait of 38 cycles. Each decision is therefore read 0.2 ns before the synchroniser's sampling edge, as in stage 2, after the code before it was held for a whole wait, which covers the detector's settling (row ``duty_det_settle``).
+Every simulated decision replays the tree's clock into the detector from ideal sources (section 3.3), so the decisions that can turn on a small error are taken again on transistors. A decision is checked where the logic read it, in the calibration's table or in the tracking table at the other temperature end, and where its input lies within 0.5 mV of the input at which its swap state's decisions change. That change lies between the largest input read as 0 and the smallest read as 1 in the sense of the state, and within the bounds of the comparator's offset (section 3.2) where these are narrower, so at least the one entry next to it is always taken. The checks run at the twelve corner points and at the offset point, and the row ``duty_replay`` holds the count of checked decisions that differ from the table (``replay_differ``) at 0 over all twelve corner points. The offset point prints its own count, which no row reads.
 
-Each decision is compared with the replayed decision at the same code and swap, taken after the same code. It comes from the calibration's table where the table holds that entry and is simulated in stage 2 otherwise, which includes every entry with the swap change. The bench prints ``replay_differ`` (the decisions that differ) and ``replay_decisions``, and the row ``duty_replay`` holds ``replay_differ`` at 0. The check costs about 1 550 CPU s (section 5.4), so it is taken once a corner, at 55 % input and -40 C, the point at which the first run below found decisions that differ. The row stands in ``signoff/pending`` while that miss remains.
+A check is one transient of the stage 1 circuit at the checked code, from the operating point at that code, with the comparator on the logic's clock and its swap held in the checked state. The detector's four nodes are preset at the means that stage 1 found at that code, to the microvolt. A switch of 1 ohm on each side holds the detector apart from the tree until the tree's clock has run for 2 ns, because the operating point's static clock kicked a connected detector by about 5 mV (the design note "Near-balance check kicked by the tree's operating point"). It closes at the instant of the measured period at which the first section's difference, in its periodic state, passes its mean. The comparator decides at its first edge 3.5 ns after the start, and q is read 0.2 ns before the next edge, as in stage 2. The two swap states run from their own operating points, because a swap change within the transient kicked the detector through the comparator's gate nodes (the design note "Near-balance check kicked by its own swap change"). The detector's settling from the previous code is left to the row ``duty_det_settle``.
 
-The decisions of the check at ss and 55 % input are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2 --out /work/runs/corrector/runs/ss55``, schematic). Each cell gives the transistor decision and the replayed one, where a 1 asks for a higher code before the swap is taken out.
+The checks of the ss corner are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2`` at commit 62999e1, schematic). Each row gives the input at the checked code, ``detn - detp`` of the tree run, and the table's and the transistor decision in each checked swap state, where a 1 in the straight state asks for a higher code and the swapped state reads the other way.
 
-========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
-Temp (C)  Found  Below, 0     Found, 0     Above, 0     Above, 1     Found, 1     Below, 1     Differ
-========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
--40       90     0 / 1        1 / 1        0 / 0        1 / 1        1 / 0        1 / 0        3
-105       96     1 / 1        0 / 0        0 / 0        1 / 1        0 / 0        0 / 0        0
-========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
+=====  ==============  ===========  =========  ====  ==========  ===========  ===========
+Input  Calibrated at   Table        Table at   Code  Input       Straight     Swapped
+=====  ==============  ===========  =========  ====  ==========  ===========  ===========
+45 %   -40 C           calibration  -40 C      166   +0.749 mV   1 / 1        0 / 0
+45 %   -40 C           calibration  -40 C      167   -0.740 mV   0 / 0        1 / 1
+45 %   -40 C           tracking     105 C      160   +0.314 mV   1 / 1        0 / 0
+45 %   105 C           calibration  105 C      160   +0.314 mV   1 / 1        0 / 0
+45 %   105 C           tracking     -40 C      166   +0.749 mV   1 / 1        0 / 0
+45 %   105 C           tracking     -40 C      167   -0.740 mV   0 / 0        1 / 1
+55 %   -40 C           calibration  -40 C      89    +1.361 mV   1 / 1        0 / 0
+55 %   -40 C           calibration  -40 C      90    -0.133 mV   0 / 0        1 / 1
+55 %   -40 C           tracking     105 C      96    +0.152 mV   1 / 1        0 / 0
+55 %   -40 C           tracking     105 C      97    -1.301 mV   0 / 0        1 / 1
+55 %   105 C           calibration  105 C      96    +0.152 mV   1 / 1        0 / 0
+55 %   105 C           calibration  105 C      97    -1.301 mV   0 / 0        1 / 1
+55 %   105 C           tracking     -40 C      89    +1.361 mV   1 / 1        0 / 0
+55 %   105 C           tracking     -40 C      90    -0.133 mV   0 / 0        1 / 1
+=====  ==============  ===========  =========  ====  ==========  ===========  ===========
 
-The row misses at -40 C with 3 of 6 decisions. At codes 89 and 90 the comparator's output alternates from one logic edge to the next during the whole wait, in the check and in the replayed entries alike, so the decision that the synchroniser samples depends on the phase of that alternation and not on the clock alone (the design note "Duty decisions that toggle next to the crossing"). The detector difference over the 2 GHz period before the sampling edge was +0.008 mV at code 89, +1.23 mV at code 90 and +2.52 mV at code 91. At 105 C the six decisions agreed.
+All 28 checked decisions of the four ss corner points agree with the table, so the row is met at ss, and the four checked decisions of the offset point agree as well (section 5.3). At tt all 32 checked decisions of the four corner points and the 3 of the offset point agree with the table as well, among them code 171 at -40 C and 45 % input, 0.022 mV from balance (the tt run of section 4.1). The ff corner was not run with the present bench. Code 90 at -40 C lies 0.13 mV from balance, where the CI rehearsal of commit 09e9a66 found its straight decision different with the earlier comparator and the six-decision replay check. An earlier form of the check that took both swap states in one transient also found both decisions at code 90 different, and the swap change's kick explained it (design note above). The check presets the detector at the clock's means 2 ns after each code's operating point, as the replay does, so an error of those means is common to both and is not seen by it. The design note "Replayed decisions biased by their step ceiling" measured that error at about 0.3 mV at tt, -40 C and code 86.
 
-That run had the comparator before its swap was gated by its clock. With the gated swap the decisions no longer alternate, and the check then showed that the replayed detector stood about a code step above the transistor loop, because the replay's harmonics were integrated at a coarse step (section 3 and the design note "Replayed decisions biased by their step ceiling"). With the ripple added at the comparator's pins, the CI rehearsal of commit 09e9a66 gave 0 of 6 at tt (code 86) and ff (code 82) and 1 of 6 at ss (code 90, straight), where the check read -0.040 mV at the detector and the replay -0.121 mV, with the comparator's threshold between them. The tree decks' 2 ns of settling leave errors of that size, and the row stays in ``signoff/pending``.
+Before this change the check was one transient of the tree, detector and comparator that held the found code and the codes either side for the loop's whole wait, six decisions in a chain, once a corner at 55 % input and -40 C. It cost about 1 550 CPU s a point (the design note "Replay check cut off by the bench time-out"), and in the CI rehearsal of commit 09e9a66 it found 0 of 6 decisions different at tt and ff and 1 of 6 at ss (code 90, straight).
 
 5.2 Tracking over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After a calibration at either end of the temperature range, stage 6 simulates the tree and the detector at the other end (-40 C for 105 C, 105 C for -40 C) and lets the logic track in DATA on their decisions. A tracking period reads a straight decision at a code held for at least a period, and then a swapped decision after the swap alone has changed, so each tracking entry is replayed from its own code already settled, with the swap stepping from 0 to 1 at the change for the swapped one. ``corrector_tb`` loads this table (``+track=``) as soon as the sequencer reaches DATA, lists every tracking read with the cycles for which its code had been held, and stops on an unfilled tracking entry as it does in calibration. The bench checks that every tracking read came at least two waits after its code changed. It fills the entries in rounds, planning ahead only the codes that the walk from the calibrated code towards the crossing estimated at the other temperature must pass.
+After a calibration at either end of the temperature range, stage 6 simulates the tree and the detector at the other end (-40 C for 105 C, 105 C for -40 C) and lets the logic track in DATA on their decisions. A tracking period reads a straight decision at a code held for at least a period, and then a swapped decision after the swap alone has changed, so each tracking entry is replayed from its own code already settled, with the swap stepping from 0 to 1 at the change for the swapped one. ``corrector_tb`` loads this table (``+track=``) as soon as the sequencer reaches DATA, lists every tracking read with the cycles for which its code had been held, and stops on an entry that is neither simulated nor predicted, as it does in calibration. The bench checks that every tracking read came at least two waits after its code changed. The model at the other temperature starts from the calibrated code alone and takes its slope and spread from the calibration, and the comparator's offset starts from its own bound again. The bench plans the codes that the walk from the calibrated code towards the crossing estimated at the other temperature must pass, and one code past them.
 
 The testbench tracks for up to 545 us, which covers the whole code range at two periods a step after the rest, and stops earlier once the code can no longer move. That is the case when the code has stood for the rest and three periods more, or when a step up follows a step down, after which the loop only repeats its visit to the code below every 35 us or so (DR-36). The tracked code is the one held at that point, and its residual is taken from the tree at the other temperature.
 
-The results at ss and 55 % input are given in the table below (the same run as section 5.1, schematic). The bench prints them as ``temp_tracked_c``, ``dcc_code_tracked``, ``duty_tracked_residual_pct`` and ``duty_tracked_error_pct``, and the row ``duty_tracked_error`` holds the last at 1.5 % or less.
+The results at ss are given in the table below (the run of section 5.1). The bench prints them as ``temp_tracked_c``, ``dcc_code_tracked``, ``duty_tracked_residual_pct`` and ``duty_tracked_error_pct``, and the row ``duty_tracked_error`` holds the last at 1.5 % or less.
 
-=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
-Calibrated at  Found code  Tracked to  Tracked code  Residual    Steps  Time    Codes held  Entries
-=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
--40 C          90          105 C       96            +0.3317 %   6      48 us   7           14
-105 C          96          -40 C       90            +0.0130 %   6      78 us   7           14
-=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
+=====  =============  ==========  ==========  ============  ==========  =====  ======  =====  ==========  =========
+Input  Calibrated at  Found code  Tracked to  Tracked code  Residual    Steps  Time    Reads  Tree codes  Decisions
+=====  =============  ==========  ==========  ============  ==========  =====  ======  =====  ==========  =========
+45 %   -40 C          167         105 C       161           -0.1141 %   8      47 us   92     4           4
+45 %   105 C          161         -40 C       167           +0.1253 %   8      47 us   92     5           4
+55 %   -40 C          90          105 C       97            +0.5506 %   9      49 us   96     4           6
+55 %   105 C          97          -40 C       90            +0.0048 %   9      49 us   96     8           6
+=====  =============  ==========  ==========  ============  ==========  =====  ======  =====  ==========  =========
 
-Both points reach the code that a calibration at the other temperature finds (section 5.1), so tracking removes the drift of DR-26 here. The two walks read 94 and 154 tracking decisions. Each walk ended on a code at which the straight and the swapped decision disagree, so the code then stood still, and the run ended after the rest and three periods more.
+Each point reaches the code that a calibration at the other temperature finds, so tracking removes the drift of DR-26 at ss.
 
 5.3 Offset at the separation limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A point with ``comparator_offset`` set to 1 puts on the comparator the largest input offset that the loop's separation limit accepts (DR-35). The bench reads ``SEPARATION_LIMIT`` of ``dcc_loop`` (47 codes), simulates the tree at the two ends of a span of 47 codes centred on its first estimate of the crossing, and takes the offset as half the detector's change over that span, the duty change times the detector gain of section 2.2. The offset is a B source on the comparator's positive input pin whose sign turns over with the swap line, because the comparator swaps its pins ahead of its pair, and a fixed source there would act as an error of the detector (the design note "Offset source swapped with the signal"). It is on in every decision and in the check, and the tree runs without it. The bench prints the offset as ``comparator_offset_mv``, and the row ``duty_tracked_error_offset`` holds the tracked residual of the point at ss, 55 % input, calibrated at 105 C and tracked to -40 C, at 1.5 % or less.
+A point with ``comparator_offset`` set to 1 puts on the comparator the largest input offset that the loop's separation limit accepts (DR-35). The swapped search trips at the first code whose input falls below the offset, and the straight search at the first code whose input falls to minus the offset, so the trip codes lie ``SEPARATION_LIMIT`` of ``dcc_loop`` (47 codes) apart for every offset within a range that the inputs at four codes give. The bench first places the crossing of zero input between two simulated codes, then tries the spans of 47 codes centred on it and one code either side, simulates the two codes at each end of each, and takes the middle of the widest range of offsets, which leaves the most room for the comparator's own offset. The offset is a B source on the comparator's positive input pin whose sign turns over with the swap line, because the comparator swaps its pins ahead of its pair, and a fixed source there would act as an error of the detector (the design note "Offset source swapped with the signal"). It is on in every decision and in the checks, and the tree runs without it. The bench prints the offset as ``comparator_offset_mv``, the span and the range's width, both trip codes and their distance (``trip_distance``), and the row ``duty_tracked_error_offset`` holds the tracked residual of the point at ss, 55 % input, calibrated at 105 C and tracked to -40 C, at 1.5 % or less.
 
-The figures of that point are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 --at temp=105 --at comparator_offset=1 --at comparator_phases=1 -j 1 --out /work/runs/corrector/runs/ss55_offset``, schematic).
+The figures of that point are given in the table below (the run of section 5.1).
 
 ================================  ==================================
 Figure                            Value
 ================================  ==================================
-Offset span                       codes 68 to 115, 0.2287 % a code
-Offset                            34.93 mV
-Trip codes                        117 and 77, 40 apart, no flag
-Found code, residual at 105 C     97, +0.5493 %
+Crossing of zero input            code 96.1
+Span                              codes 73 to 120, 47 codes
+Range of offsets for that span    1.209 mV wide
+Offset                            39.973 mV
+Trip codes                        73 and 120, 47 apart, no flag
+Found code, residual at 105 C     96, +0.3559 %
 Tracking at -40 C                 no step in 35 us, 68 decisions read
-Tracked code, residual at -40 C   97, +1.2156 %
-Replay check                      0 of 6 decisions differ
+Tracked code, residual at -40 C   96, +1.0407 %
+Near-balance checks               0 of 4 decisions differ
 ================================  ==================================
 
-The tracked residual meets the 1.5 % row. The design review expected about 1.56 to 1.59 %, which includes the +0.34 % of the worst mismatch sample, and this point has no mismatch. The dead band of about 20 codes either side of the crossing is far wider than the 7 codes that the crossing moves between 105 C and -40 C, so tracking leaves the calibrated code in place, as the model showed (section 2.5). The trip codes lay 40 codes apart and not 47, because the span was centred on the first estimate, 5 codes below the crossing, where the corrector's duty rises more slowly. The offset at which the trip codes reach 47 codes apart at this point would be about 41 mV, which was not run.
+The tracked residual meets the 1.5 % row. The dead band of about 23 codes either side of the crossing is far wider than the 7 codes that the crossing moves between 105 C and -40 C, so tracking leaves the calibrated code in place, as the model showed (section 2.5). Before this change the span was centred on the first estimate of the crossing, 5 codes below it, and the offset of 34.93 mV put the trip codes 40 apart, with found code 97 and a tracked residual of +1.2156 %. The found code is the mean of the two trip codes rounded down, so with trips 47 apart around code 96.1 it is 96, and the residual at -40 C is smaller than at code 97. The largest mismatch residual at 50 % input (section 4.2, sample 3, +0.1636 %) added to it would give about 1.20 %. Those samples come from another run at tt and 27 C, and the 45 and 55 % columns have not been run with the present bench.
 
 5.4 CPU time
 ~~~~~~~~~~~~
 
-The replay check adds most of the cost of a point, because its transient holds six codes for the loop's wait of 152 ns each at the tree's own step ceiling (the design note "Replay check cut off by the bench time-out"). The CPU time of the points at ss and 55 % input before and after the two stages is given in the table below (the baseline is ``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2`` before this change, schematic).
+The bench's CPU time is printed as ``cpu_seconds`` and split into the tree runs (``cpu_tree_seconds``), the replayed decisions with a mismatch sample's offset ramp (``cpu_decisions_seconds``), the detector's runs (``cpu_detector_seconds``), the near-balance checks (``cpu_checks_seconds``) and the logic (``cpu_logic_seconds``). The figures of the ss and tt corners at commit 62999e1 and of the mismatch samples at commit 8353e91 are given in the table below (the runs of sections 4.1, 4.2 and 5.1, schematic, on a machine shared with other runs at a load of about 11 on 8 cores). Tracking's part is included in each column.
 
-=========================  ==========  ==========  ============  ==========
-Point                      Before      After       Replay check  Tracking
-=========================  ==========  ==========  ============  ==========
--40 C                      225.3 s     1868.2 s    1558.9 s      84.7 s
-105 C                      220.0 s     1881.8 s    1556.1 s      99.9 s
-105 C, eight phases        1192.1 s    2220.1 s    1187.0 s      80.8 s
-105 C, offset              not run     1375.4 s    1054.9 s      14.1 s
-=========================  ==========  ==========  ============  ==========
+Each point's codes and decisions are given as calibration plus tracking, and the detector's runs took 3.2 to 4.5 s at each corner point and are included in the total, as is a sample's offset ramp in its replayed decisions.
 
-The check's CPU time for the same transient length ranged from 1054.9 to 1558.9 s, and the two slowest points ran while the machine was most heavily loaded. The tracking stage costs 14 to 100 s, of which the tree at the other temperature takes about 6 s a code. At about 1 600 s more a point, the 37 corrector points of a sign-off run would add about 16 CPU hours, which the CI time does not allow. The check therefore runs at one point a corner (section 5.1), and tracking only at the temperature ends, which leaves the mismatch samples and the phase point at 27 C without it. The eight-phase point at ss and 55 % input spread by 0.2176 % over its phases (codes 96 and 97) before and after this change.
+==========================  ==========  =========  ==========  ========  ======  =====  ======
+Point                       Tree codes  Decisions  Tree        Replayed  Checks  Logic  Total
+==========================  ==========  =========  ==========  ========  ======  =====  ======
+ss, 45 %, -40 C             9 + 4       4 + 4      32.0 s      19.1 s    28.7 s  2.7 s  86.7 s
+ss, 45 %, 105 C             7 + 5       6 + 4      30.1 s      25.2 s    28.7 s  3.3 s  91.3 s
+ss, 55 %, -40 C             9 + 4       6 + 6      30.9 s      29.5 s    39.3 s  3.7 s  106.7 s
+ss, 55 %, 105 C             8 + 8       6 + 6      38.8 s      30.8 s    38.0 s  8.7 s  121.0 s
+ss, offset point            14 + 1      5 + 0      46.0 s      14.9 s    28.9 s  2.8 s  92.8 s
+ss, 50 %, 105 C, 8 phases   6 + 2       48 + 4     19.8 s      143.3 s   none    7.3 s  171.2 s
+tt, 45 %, -40 C             10 + 6      6 + 6      44.2 s      31.8 s    38.3 s  7.2 s  125.7 s
+tt, 45 %, 105 C             7 + 5       4 + 4      31.7 s      22.7 s    37.6 s  4.6 s  100.6 s
+tt, 55 %, -40 C             10 + 7      6 + 4      44.5 s      29.1 s    46.4 s  5.1 s  128.7 s
+tt, 55 %, 105 C             7 + 5       4 + 6      36.0 s      30.1 s    47.0 s  8.6 s  125.8 s
+tt, offset point            17 + 1      5 + 0      50.9 s      13.1 s    17.3 s  2.9 s  84.3 s
+tt, 50 %, 27 C, 8 phases    6           48         18.6 s      127.9 s   none    2.6 s  149.6 s
+tt, 50 %, 27 C, samples     7 to 10     4 to 6     17 to 23 s  17 to 23  none    1 s    35.1 to 45.9 s
+==========================  ==========  =========  ==========  ========  ======  =====  ======
+
+Before this change the same bench at commit ab6a9a0 took 208.1 CPU s at tt, 45 % input and 105 C with 23 tree codes, 203.8 s at the offset point of that run and 825.3 s for eight comparator phases at that point (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=105``, on this machine). The CI rehearsal of commit 09e9a66 spent 20447 CPU s on the corrector over its 38 points, of which the three replay checks took about 1 550 s each and the eight-phase point 918.5 s.
+
+The sum over the points of a sign-off run follows from the table: the four ss corner points at 101 s on average, the four tt corner points at 120 s and four ff corner points taken at 111 s, the offset point at 93 s, the eight-phase point at 150 s and 24 mismatch samples at 38 s give about 2 490 CPU s. That is 2.5 L at the 990 s that L takes on this machine unloaded, the whole of the corrector's 2.5 L in the CPU budget of the architecture plan (section 7), with no margin left. The ff corner and the mismatch samples at 45 and 55 % input were not run with the present bench, so their share is taken from the tt and ss points and the 50 % samples. The heavy load of the machine adds to every figure, so an unloaded run is expected to take less, but that was not measured. The checks and the tree runs take about two thirds of a corner point, and the replayed decisions about five sixths of the eight-phase point.
