@@ -222,23 +222,6 @@ def previous_code(code, swap, fallback, last_straight, codes=CODES):
     return shared.previous_code(code, swap, fallback, last_straight, codes)
 
 
-def crossing_estimate(duties, codes=CODES):
-    """Code at which a straight line through the simulated duties reaches 50 %, within the range.
-
-    The corrector need not be monotonic with mismatch (the seven-bit cell's
-    main carry stepped back by 0.78 % at tt), so the estimate that plans the
-    next codes is a fit and not an interpolation.
-    """
-    known = np.array(sorted(duties), float)
-    values = np.array([duties[code] for code in sorted(duties)], float)
-    if known.size < 2 or not np.all(np.isfinite(values)):
-        raise MeasureError(f"{known.size} simulated duties cannot place the crossing")
-    slope, offset = np.polyfit(known, values, 1)
-    if not slope > 0:
-        raise MeasureError(f"the duty falls with the code over {known.size} simulated codes")
-    return float(np.clip((50.0 - offset) / slope, 0, codes - 1))
-
-
 def planned_codes(estimate, codes=CODES, span=SPAN_CODES):
     """Codes on the search paths of every trip code near the estimate."""
     centre = int(round(estimate))

@@ -93,15 +93,9 @@ def test_previous_code_follows_every_path():
     assert bench.previous_code(0, 1, 64, 71) == 71
 
 
-def test_crossing_estimate_and_plan():
-    line = {code: 50.0 + 0.177 * (code - 70) for code in (0, 32, 64, 96, 127)}
-    assert bench.crossing_estimate(line, 128) == pytest.approx(70.0, abs=1e-6)
-    stepped_back = {**line, 63: line[64] - 0.177, 64: line[64] - 0.78}
-    assert bench.crossing_estimate(stepped_back, 128) == pytest.approx(70.0, abs=2.0)
+def test_planned_codes_cover_the_paths_near_the_estimate():
     assert {0, 127, 64, 96, 80, 72, 68, 70, 71, 69}.issubset(bench.planned_codes(70.0, 128, 1))
-    for garbled in ({64: 50.0}, {0: 60.0, 127: 40.0}, {0: 40.0, 127: float("nan")}):
-        with pytest.raises(MeasureError):
-            bench.crossing_estimate(garbled, 128)
+    assert 66 not in bench.planned_codes(70.0, 128, 1)
 
 
 # ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@ Corrector bench over its CPU budget
 1 Failure
 ---------
 
-In the CI rehearsal of commit 09e9a66 the corrector bench took 20447 of the run's 35834 CPU s, where the plan's budget (section 7) gives it 2.5 L over all its runs, about 2500 s on the machine of that run, or about 65 s a point over its 38 points. A corner point took about 200 to 260 CPU s, a point with the replay check about 1 900 s, and the eight-phase point about 2 200 s.
+In the CI rehearsal of commit 09e9a66 the corrector bench took 20447 of the run's 35834 CPU s, where the CPU budget of the architecture plan (section 7) gives it 2.5 L over all its runs, about 2500 s on the machine of that run, or about 65 s a point over its 38 points. A corner point took about 200 to 260 CPU s, a point with the replay check about 1 900 s, and the eight-phase point about 2 200 s.
 
 2 Cause
 -------
