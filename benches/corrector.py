@@ -74,7 +74,7 @@ CHECK_BAND_V     = 0.5e-3                 # decisions this close to balance are 
 RAMP_V           = 8e-3                   # either side, past the five-sigma bound of a sample's offset
 RAMP_PERIODS     = 64                     # 0.25 mV a decision
 RAMP_MARGIN_V    = 0.5e-3                 # a ramp step, and the kick memory the ramp can carry
-CHECK_FIRST_EDGE_S = 3.5e-9               # first comparator edge of a check, after the detector is connected
+CHECK_EDGE_S     = 3.5e-9                 # first comparator edge of a check, after the detector is connected
 
 SOURCE          = "schematic"
 RTL_DIR         = shared.RTL_DIR
@@ -631,7 +631,7 @@ def tree_deck(corner, codes, duty_pct):
 
 def check_times(phase_s):
     """First comparator edge of a check, and the read of its decision."""
-    first_edge = CHECK_FIRST_EDGE_S + phase_s
+    first_edge = CHECK_EDGE_S + phase_s
     return first_edge, first_edge + LOGIC_PERIOD_S - READ_BEFORE_S
 
 
