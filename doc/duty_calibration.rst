@@ -62,7 +62,7 @@ With ``SETTLE_CYCLES`` of 41, two synchroniser stages and the decision register 
 
 In DATA the duty loop tracks as the termination loop does, with the same wait. Once a microsecond it takes one straight and one swapped decision at its code, and it steps by one code only when two periods in a row agree, so it moves an edge by about 1 ps at most every 2 us. A step down waits 32 periods after a step up or a calibration, so that equal trip codes do not toggle the code. Tracking is frozen under override and stays off after a failed calibration. The transistor loop at ss and 55 % input finds code 90 at -40 C and 97 at 105 C, so without tracking a calibration made at one end leaves 1.2 % at the other (DR-26).
 
-At the largest offset that the separation limit of 47 codes accepts (22.6 to 32.9 mV on the model of the analog side), the dead band spans 2.8 to 4.1 % of duty, wider than that drift, so tracking leaves the code where the calibration put it. The model then gives a residual of at most 1.253 % after the temperature has moved from one end to the other, which holds the 1.5 % row with the model's duty alone. With the transistor sample of the largest mismatch residual (+0.34 %) the sum would be about 1.59 %. Closing that needs a separation limit of about 10 codes together with a detector gain of about 34 mV per 1 % of duty, or a comparator offset sigma of about 1.2 mV, so that three sigma still calibrates without a flag (the logic document, section 4.4).
+At the largest offset that the separation limit of 47 codes accepts (22.6 to 32.9 mV on the model of the analog side), the dead band spans 2.8 to 4.1 % of duty, wider than that drift, so tracking leaves the code where the calibration put it. The model then gives a residual of at most 1.253 % after the temperature has moved from one end to the other, which holds the 1.5 % row with the model's duty alone. On transistors the point at the limit leaves +1.0407 % at ss after tracking (section 5.3), and the largest residual of the mismatch samples at 50 % input (+0.1636 %, section 4.2) would add up to about 1.20 %, inside the 1.5 % row. The samples at 45 and 55 % input have not been run with the present cells. A narrower dead band needs a separation limit of about 10 codes together with a detector gain of about 34 mV per 1 % of duty, or a comparator offset sigma of about 1.2 mV, so that three sigma still calibrates without a flag (the logic document, section 4.4).
 
 3 Bench
 -------
