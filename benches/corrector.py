@@ -196,6 +196,13 @@ def separation_offset(inputs, low, separation):
     return bottom, top
 
 
+def widest(windows):
+    """The span whose range of offsets is widest, which leaves the most room for the comparator's own offset."""
+    if not windows:
+        raise MeasureError("no span gives a range of offsets")
+    return max(sorted(windows), key=lambda low: windows[low][1] - windows[low][0])
+
+
 def separation_lows(crossing, separation, codes=CODES):
     """Swapped trip codes to try, the span centred on the crossing first."""
     centre = int(np.floor(crossing - separation / 2 + 0.5))
@@ -1581,8 +1588,7 @@ class Bench:
             raise CorrectorBenchError(f"no offset puts the trip codes {separation} codes apart around code "
                                       f"{crossing:.1f}")
 
-        # the widest range leaves the most room for the comparator's own offset
-        low = max(windows, key=lambda item: (windows[item][1] - windows[item][0], -item))
+        low = widest(windows)
         bottom, top = windows[low]
         self.offset_v = (bottom + top) / 2
         return {"offset_crossing": round(crossing, 2),

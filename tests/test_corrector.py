@@ -881,3 +881,12 @@ def test_ramp_deck_holds_the_detector_and_ramps_the_pins():
     assert np.diff(reads) == pytest.approx([bench.LOGIC_PERIOD_S] * (bench.RAMP_PERIODS - 1))
     assert [line for line in lines if line.startswith("alter vswap")] == ["alter vswap dc = 0.0000",
                                                                          "alter vswap dc = 1.8000"]
+
+
+def test_widest_offset_range_in_both_orders():
+    narrow, wide = (1.0e-3, 1.2e-3), (0.5e-3, 1.5e-3)
+    assert bench.widest({73: narrow, 72: wide}) == 72
+    assert bench.widest({72: narrow, 73: wide}) == 73
+    assert bench.widest({74: wide, 73: wide}) == 73
+    with pytest.raises(MeasureError):
+        bench.widest({})
