@@ -199,7 +199,7 @@ ff      105       45 %   167         167, 167    -0.3904 %       0
 ff      105       55 %   90          90, 90      +0.4827 %       0
 ======  ========  =====  ==========  ==========  ==============  =========
 
-With the decisions predicted away from balance and simulated near it (section 3.2), the ss corner at commit 62999e1 (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2``, schematic) found the same codes at all four points, with both trip codes equal and no calibration flagged: 167 (+0.1253 %), 90 (+0.0048 %), 161 (-0.1141 %) and 97 (+0.5506 %). The rehearsal's -0.1140 % and +0.0047 % differ from these in the fourth decimal only. TT_CORNER_SENTENCE
+With the decisions predicted away from balance and simulated near it (section 3.2), the ss corner at commit 62999e1 (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2``, schematic) found the same codes at all four points, with both trip codes equal and no calibration flagged: 167 (+0.1253 %), 90 (+0.0048 %), 161 (-0.1141 %) and 97 (+0.5506 %). The rehearsal's -0.1140 % and +0.0047 % differ from these in the fourth decimal only. The tt corner at the same commit (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 -j 2``, schematic) found 171 (+0.0869 %), 86 (-0.0147 %), 164 (-0.3118 %) and 93 (+0.4501 %), with both trip codes equal at every point and no calibration flagged. Codes 86 and 164 and their residuals match the rehearsal. At 45 % input and -40 C the rehearsal had trip codes 171 and 172 and +0.0859 %, and at 55 % input and 105 C +0.4297 % at code 93. Both points moved with the comparator cell merged since the rehearsal, whose swap gates now conduct in a window of the reset, and not with the bench: the bench before this change (commit 2bcb845, the same cells) found 171 with trips 171 and 171 at +0.0869 %, and 93 at +0.4501 %, at those two points (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=-40 --at comparator_phases=1`` and the same at 55 % and 105 C, schematic). The comparator loads the clock through the detector, and in a tree deck of code 93 alone, run in ngspice's own mode, the present cell read +0.4027 % and the rehearsal's +0.3726 %.
 
 4.2 Mismatch
 ~~~~~~~~~~~~
