@@ -381,6 +381,6 @@ tt, 50 %, 27 C, 8 phases    6           48         18.6 s      127.9 s   none   
 tt, 50 %, 27 C, samples     7 to 10     4 to 6     17 to 23 s  17 to 23  none    1 s    35.1 to 45.9 s
 ==========================  ==========  =========  ==========  ========  ======  =====  ======
 
-Before this change the same bench at commit ab6a9a0 took 208.1 CPU s at tt, 45 % input and 105 C with 23 tree codes, 203.8 s at the offset point of that run and 825.3 s for eight comparator phases at that point (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=105``, on this machine). The CI rehearsal of commit 09e9a66 spent 20447 CPU s on the corrector over its 38 points, of which the three replay checks took about 1 550 s each and the eight-phase point 918.5 s.
+Before this change the same bench at commit ab6a9a0 took 208.1 CPU s at tt, 45 % input and 105 C with 23 tree codes, 203.8 s at the offset point of that run and 825.3 s for eight comparator phases at that point (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=105``, on this machine). With the present comparator cell (commit 2bcb845) the same bench took 208.6 s at tt, 45 % input and -40 C (20 tree codes) and 220.1 s at 55 % input and 105 C (23 tree codes), where the cut bench takes 125.7 and 125.8 s with the same codes and residuals (section 4.1). The CI rehearsal of commit 09e9a66 spent 20447 CPU s on the corrector over its 38 points, of which the three replay checks took about 1 550 s each and the eight-phase point 918.5 s.
 
 The sum over the points of a sign-off run follows from the table: the four ss corner points at 101 s on average, the four tt corner points at 120 s and four ff corner points taken at 111 s, the offset point at 93 s, the eight-phase point at 150 s and 24 mismatch samples at 38 s give about 2 490 CPU s. That is 2.5 L at the 990 s that L takes on this machine unloaded, the whole of the corrector's 2.5 L in the CPU budget of the architecture plan (section 7), with no margin left. The ff corner and the mismatch samples at 45 and 55 % input were not run with the present bench, so their share is taken from the tt and ss points and the 50 % samples. The heavy load of the machine adds to every figure, so an unloaded run is expected to take less, but that was not measured. The checks and the tree runs take about two thirds of a corner point, and the replayed decisions about five sixths of the eight-phase point.
