@@ -109,7 +109,7 @@ The comparator sees the detector's output difference ``detn - detp``, which sett
 
 Every newly simulated code is first compared with the bounds that the codes simulated before it give. A code outside its bounds counts as a miss (``model_misses``), and the spread then grows by half until every simulated code lies within the bounds of the others. The bench fails once the spread would pass 4.
 
-A decision at code c in one swap state is predicted when every input within the model's bounds decides alike, with the comparator's own offset anywhere within its bounds and with a guard of 1 mV on top. The guard covers the clock's ripple at the comparator pins (0.31 mV peak to peak at most, ff and -40 C in section 2.2), the kick that a decision leaves for the next (0.2 mV at most in the comparator's scratch runs) and the detector's settling left after the wait (a quarter corrector step, 0.33 mV at most, row ``duty_det_settle``). The comparator's own offset starts bounded at 1 mV without mismatch, about ten times the cell's offset, and at five sigma, 7.75 mV, in a mismatch sample (1.55 mV, the larger sigma of the two swap states on the comparator bench). Each simulated decision then narrows that bound in its own swap state, to within the guard of the inputs on either side of its change, and a decision that leaves no offset within the bounds stops the bench. A predicted entry that is later simulated must agree with its prediction, or the bench stops. The offset point's bench offset adds to both swap states and is known exactly, so it moves the prediction and not the bound.
+A decision at code c in one swap state is predicted when every input within the model's bounds decides alike, with the comparator's own offset anywhere within its bounds and with a guard of 1 mV on top. The guard covers the clock's ripple at the comparator pins (0.31 mV peak to peak at most, ff and -40 C in section 2.2), the kick that a decision leaves for the next (0.2 mV at most in the comparator's scratch runs) and the detector's settling left after the wait (a quarter corrector step, 0.33 mV at most, row ``duty_det_settle``). The comparator's own offset starts bounded at 1 mV without mismatch, about ten times the cell's offset, and at five sigma, 7.75 mV, in a mismatch sample (1.55 mV, the larger sigma of the two swap states on the comparator bench). A mismatch sample then measures its offset once in each swap state on a ramp at the comparator's pins. Both detector inputs are held at the clock's mean near the crossing, and a differential ramp from -8 to +8 mV over 64 logic periods, 0.25 mV a decision, sits in series with the pins. The offset lies between the inputs on either side of the decisions' change, and the bound adds 0.5 mV to either end for the ramp's step and the kick memory. Each simulated decision then narrows that bound in its own swap state, to within the guard of the inputs on either side of its change, and a decision that leaves no offset within the bounds stops the bench. A predicted entry that is later simulated must agree with its prediction, or the bench stops. The offset point's bench offset adds to both swap states and is known exactly, so it moves the prediction and not the bound.
 
 The logic's tables hold the simulated decisions, the predicted ones, and f for every entry that is neither. Every decision read near balance is therefore a simulated one, taken from the code held before it, and the logic's walks are taken again until they read nothing new, as in the termination bench (the termination document, section 2.3).
 
@@ -120,7 +120,7 @@ The previous code of a simulated entry sets only the detector's start. Where tha
 
 A simulated decision replays the tree's clock into the detector from ideal sources, because a transient of the tree for every decision and the loop's whole wait would cost about 200 CPU s a decision. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. A decision's entry feeds the detector the mean alone and adds the ripple in series with each comparator pin: the first three harmonics of that side's replayed clock, each scaled and turned by the detector's transfer at its frequency, which the deck takes from a small-signal analysis before its first entry. Fed into the detector at the entries' 50 ps step ceiling, the harmonics had left about 1 mV of error at its output, which also moved with the comparator's clock phase (the design note "Replayed decisions biased by their step ceiling"). The runs that measure the detector's ripple and settling still feed it the whole series. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd in stage 1, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
 
-The ideal sources of the decision decks are given in the table below. Every other element of these decks is the comparator and the detector as drawn.
+The ideal sources of the decision decks and of a mismatch sample's offset ramp are given in the table below. Every other element of these decks is the comparator and the detector as drawn.
 
 ==========================================  =========================================================================
 Source                                      What it stands for
@@ -142,6 +142,9 @@ Source                                      What it stands for
                                             comparator pin, switched with ``vgate``
 ``boffset``                                 at the offset point only, the comparator input offset at the separation
                                             limit, turning over with the swap (section 5.3)
+``vinp``, ``vinn``                          in a mismatch sample's offset ramp, the clock's mean near the crossing
+                                            on both detector inputs
+``vramp``, ``brampn``, ``brampp``           in that ramp, the differential ramp in series with the comparator pins
 ==========================================  =========================================================================
 
 The tree and check decks hold the bench's own sources only: the 2 GHz and 1 GHz bench clocks through 50 ohm per side, the bias reference current, the code lines and data levels through their source resistors, the supply, the swap line and the logic's clock, and at the offset point ``boffset``. The check decks add the switch that connects the detector (section 5.1).
