@@ -202,7 +202,7 @@ ff      105       45 %   167         167, 167    -0.3904 %       0
 ff      105       55 %   90          90, 90      +0.4827 %       0
 ======  ========  =====  ==========  ==========  ==============  =========
 
-With the decisions predicted away from balance and simulated near it (section 3.2), the ss corner at commit 62999e1 (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2``, schematic) found the same codes at all four points, with both trip codes equal and no calibration flagged: 167 (+0.1253 %), 90 (+0.0048 %), 161 (-0.1141 %) and 97 (+0.5506 %). The rehearsal's -0.1140 % and +0.0047 % differ from these in the fourth decimal only. The tt corner at the same commit (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 -j 2``, schematic) found 171 (+0.0869 %), 86 (-0.0147 %), 164 (-0.3118 %) and 93 (+0.4501 %), with both trip codes equal at every point and no calibration flagged. Codes 86 and 164 and their residuals match the rehearsal. At 45 % input and -40 C the rehearsal had trip codes 171 and 172 and +0.0859 %, and at 55 % input and 105 C +0.4297 % at code 93. Both points moved with the comparator cell merged since the rehearsal, whose swap gates now conduct in a window of the reset, and not with the bench: the bench before this change (commit 2bcb845, the same cells) found 171 with trips 171 and 171 at +0.0869 %, and 93 at +0.4501 %, at those two points (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=-40 --at comparator_phases=1`` and the same at 55 % and 105 C, schematic). The comparator loads the clock through the detector, and in a tree deck of code 93 alone, run in ngspice's own mode, the present cell read +0.4027 % and the rehearsal's +0.3726 %.
+With the decisions predicted away from balance and simulated near it (section 3.2), the ss corner at commit 62999e1 (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2``, schematic) found the same codes at all four points, with both trip codes equal and no calibration flagged: 167 (+0.1253 %), 90 (+0.0048 %), 161 (-0.1141 %) and 97 (+0.5506 %). The rehearsal's -0.1140 % and +0.0047 % differ from these in the fourth decimal only. The tt corner at the same commit (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 -j 2``, schematic) found 171 (+0.0869 %), 86 (-0.0147 %), 164 (-0.3118 %) and 93 (+0.4501 %), with both trip codes equal at every point and no calibration flagged. Codes 86 and 164 and their residuals match the rehearsal. At 45 % input and -40 C the rehearsal had trip codes 171 and 172 and +0.0859 %, and at 55 % input and 105 C +0.4297 % at code 93. Both points moved with the comparator cell merged since the rehearsal, whose swap gates now conduct in a window of the reset, and not with the bench: the bench before this change (commit 2bcb845, the same cells) found 171 with trips 171 and 171 at +0.0869 %, and 93 at +0.4501 %, at those two points (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=-40 --at comparator_phases=1`` and the same at 55 % and 105 C, schematic). The comparator loads the clock through the detector, and in a tree deck of code 93 alone, run in ngspice's own mode, the present cell read +0.4027 % and the rehearsal's +0.3726 %. The ff corner at commit 3e0111e (``signoff sim signoff/cotbin.toml corrector --corner ff --samples 0 -j 2``, schematic) found 175 (+0.0936 %), 82 (-0.0260 %), 167 (-0.3696 %) and 90 (+0.4804 %), the rehearsal's codes, with both trip codes equal and no flag. Its residuals lie within 0.021 % of the rehearsal's, the size of the move that the comparator cell made at tt. At 45 % input and 105 C, where the residual moved most (-0.3696 % against -0.3904 %), the bench before this change on the same cells found 167 at -0.3696 % as well, and tracked to 175 at +0.0936 % as the cut bench does (``signoff sim signoff/cotbin.toml corrector --corner ff --samples 0 --at duty_in=45 --at temp=105 --at comparator_phases=1`` at commit 2bcb845, schematic, 221.5 CPU s against 108.1 s).
 
 4.2 Mismatch
 ~~~~~~~~~~~~
@@ -312,7 +312,7 @@ Input  Calibrated at   Table        Table at   Code  Input       Straight     Sw
 55 %   105 C           tracking     -40 C      90    -0.133 mV   0 / 0        1 / 1
 =====  ==============  ===========  =========  ====  ==========  ===========  ===========
 
-All 28 checked decisions of the four ss corner points agree with the table, so the row is met at ss, and the four checked decisions of the offset point agree as well (section 5.3). At tt all 32 checked decisions of the four corner points and the 3 of the offset point agree with the table as well, among them code 171 at -40 C and 45 % input, 0.022 mV from balance (the tt run of section 4.1). The ff corner was not run with the present bench. Code 90 at -40 C lies 0.13 mV from balance, where the CI rehearsal of commit 09e9a66 found its straight decision different with the earlier comparator and the six-decision replay check. An earlier form of the check that took both swap states in one transient also found both decisions at code 90 different, and the swap change's kick explained it (design note above). The check presets the detector at the clock's means 2 ns after each code's operating point, as the replay does, so an error of those means is common to both and is not seen by it. The design note "Replayed decisions biased by their step ceiling" measured that error at about 0.3 mV at tt, -40 C and code 86.
+All 28 checked decisions of the four ss corner points agree with the table, so the row is met at ss, and the four checked decisions of the offset point agree as well (section 5.3). At tt all 32 checked decisions of the four corner points and the 3 of the offset point agree with the table as well, among them code 171 at -40 C and 45 % input, 0.022 mV from balance (the tt run of section 4.1). At ff all 32 checked decisions of the four corner points and the 4 of the offset point agree (the ff run of section 4.1), so ``duty_replay`` is met at all twelve corner points. Code 90 at -40 C lies 0.13 mV from balance, where the CI rehearsal of commit 09e9a66 found its straight decision different with the earlier comparator and the six-decision replay check. An earlier form of the check that took both swap states in one transient also found both decisions at code 90 different, and the swap change's kick explained it (design note above). The check presets the detector at the clock's means 2 ns after each code's operating point, as the replay does, so an error of those means is common to both and is not seen by it. The design note "Replayed decisions biased by their step ceiling" measured that error at about 0.3 mV at tt, -40 C and code 86.
 
 Before this change the check was one transient of the tree, detector and comparator that held the found code and the codes either side for the loop's whole wait, six decisions in a chain, once a corner at 55 % input and -40 C. It cost about 1 550 CPU s a point (the design note "Replay check cut off by the bench time-out"), and in the CI rehearsal of commit 09e9a66 it found 0 of 6 decisions different at tt and ff and 1 of 6 at ss (code 90, straight).
 
@@ -362,7 +362,7 @@ The tracked residual meets the 1.5 % row. The dead band of about 23 codes either
 5.4 CPU time
 ~~~~~~~~~~~~
 
-The bench's CPU time is printed as ``cpu_seconds`` and split into the tree runs (``cpu_tree_seconds``), the replayed decisions with a mismatch sample's offset ramp (``cpu_decisions_seconds``), the detector's runs (``cpu_detector_seconds``), the near-balance checks (``cpu_checks_seconds``) and the logic (``cpu_logic_seconds``). The figures of the ss and tt corners at commit 62999e1 and of the mismatch samples at commit 8353e91 are given in the table below (the runs of sections 4.1, 4.2 and 5.1, schematic, on a machine shared with other runs at a load of about 11 on 8 cores). Tracking's part is included in each column.
+The bench's CPU time is printed as ``cpu_seconds`` and split into the tree runs (``cpu_tree_seconds``), the replayed decisions with a mismatch sample's offset ramp (``cpu_decisions_seconds``), the detector's runs (``cpu_detector_seconds``), the near-balance checks (``cpu_checks_seconds``) and the logic (``cpu_logic_seconds``). The figures of the ss and tt corners at commit 62999e1, of the ff corner at commit 3e0111e and of the mismatch samples at commit 8353e91 are given in the table below (the runs of sections 4.1, 4.2 and 5.1, schematic, on a machine shared with other runs at a load of about 11 on 8 cores). Tracking's part is included in each column.
 
 Each point's codes and decisions are given as calibration plus tracking, and the detector's runs took 3.2 to 4.5 s at each corner point and are included in the total, as is a sample's offset ramp in its replayed decisions.
 
@@ -381,9 +381,15 @@ tt, 55 %, -40 C             10 + 7      6 + 4      44.5 s      29.1 s    46.4 s 
 tt, 55 %, 105 C             7 + 5       4 + 6      36.0 s      30.1 s    47.0 s  8.6 s  125.8 s
 tt, offset point            17 + 1      5 + 0      50.9 s      13.1 s    17.3 s  2.9 s  84.3 s
 tt, 50 %, 27 C, 8 phases    6           48         18.6 s      127.9 s   none    2.6 s  149.6 s
+ff, 45 %, -40 C             10 + 5      6 + 6      35.6 s      30.6 s    35.4 s  6.7 s  112.3 s
+ff, 45 %, 105 C             9 + 9       6 + 4      40.2 s      25.2 s    35.1 s  4.0 s  108.1 s
+ff, 55 %, -40 C             11 + 4      6 + 4      35.4 s      25.9 s    34.1 s  4.8 s  105.7 s
+ff, 55 %, 105 C             9 + 8       4 + 6      37.2 s      27.6 s    35.1 s  7.0 s  111.2 s
+ff, offset point            17 + 1      4 + 0      40.8 s      8.3 s     16.9 s  1.9 s  68.0 s
+ff, 50 %, -40 C, 8 phases   6 + 2       48 + 4     21.4 s      154.6 s   none    5.5 s  182.1 s
 tt, 50 %, 27 C, samples     7 to 10     4 to 6     17 to 23 s  17 to 23  none    1 s    35.1 to 45.9 s
 ==========================  ==========  =========  ==========  ========  ======  =====  ======
 
 Before this change the same bench at commit ab6a9a0 took 208.1 CPU s at tt, 45 % input and 105 C with 23 tree codes, 203.8 s at the offset point of that run and 825.3 s for eight comparator phases at that point (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=105``, on this machine). With the present comparator cell (commit 2bcb845) the same bench took 208.6 s at tt, 45 % input and -40 C (20 tree codes) and 220.1 s at 55 % input and 105 C (23 tree codes), where the cut bench takes 125.7 and 125.8 s with the same codes and residuals (section 4.1). The CI rehearsal of commit 09e9a66 spent 20447 CPU s on the corrector over its 38 points, of which the three replay checks took about 1 550 s each and the eight-phase point 918.5 s.
 
-The sum over the points of a sign-off run follows from the table: the four ss corner points at 101 s on average, the four tt corner points at 120 s and four ff corner points taken at 111 s, the offset point at 93 s, the eight-phase point at 150 s and 24 mismatch samples at 38 s give about 2 490 CPU s. That is 2.5 L at the 990 s that L takes on this machine unloaded, the whole of the corrector's 2.5 L in the CPU budget of the architecture plan (section 7), with no margin left. The ff corner and the mismatch samples at 45 and 55 % input were not run with the present bench, so their share is taken from the tt and ss points and the 50 % samples. The heavy load of the machine adds to every figure, so an unloaded run is expected to take less, but that was not measured. The checks and the tree runs take about two thirds of a corner point, and the replayed decisions about five sixths of the eight-phase point.
+The sum over the points of a sign-off run follows from the table: the twelve corner points take 1 324 s, the offset point at ss 93 s, the eight-phase point at tt 150 s, and 24 mismatch samples at the 38 s of those at 50 % input 917 s, about 2 480 CPU s in all. That is 2.5 L at the 990 s that L takes on this machine unloaded, the whole of the corrector's 2.5 L in the CPU budget of the architecture plan (section 7), with no margin left. The mismatch samples at 45 and 55 % input were not run with the present bench, so their share is taken from the samples at 50 %. The heavy load of the machine adds to every figure, so an unloaded run is expected to take less, but that was not measured. The checks and the tree runs take about two thirds of a corner point, and the replayed decisions about five sixths of the eight-phase point.
