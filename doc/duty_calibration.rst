@@ -287,7 +287,7 @@ The row ``duty_det_settle`` misses at every point, by up to 72.0 ns at 105 C and
 5.1 Near-balance checks
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Every simulated decision replays the tree's clock into the detector from ideal sources (section 3.3), so the decisions that can turn on a small error are taken again on transistors. A decision is checked where the logic read it, in the calibration's table or in the tracking table at the other temperature end, and where its input lies within 0.5 mV of the input at which its swap state's decisions change. That change lies between the largest input read as 0 and the smallest read as 1 in the sense of the state, and within the bounds of the comparator's offset (section 3.2) where these are narrower, so at least the one entry next to it is always taken. The checks run at the twelve corner points and at the offset point, and the row ``duty_replay`` holds the count of checked decisions that differ from the table (``replay_differ``) at 0 over all twelve corner points. The offset point prints its own count, which no row reads.
+Every simulated decision replays the tree's clock into the detector from ideal sources (section 3.3), so the decisions that can turn on a small error are taken again on transistors. A decision is checked where the logic read it, in the calibration's table or in the tracking table at the other temperature end, and where its input lies within 0.5 mV of the input at which its swap state's decisions change. That change lies between the largest input read as 0 and the smallest read as 1 in the sense of the state, and within the bounds of the comparator's offset (section 3.2) where these are narrower, so at least the one entry next to it is always taken. The checks run at the twelve corner points and at the offset point, and the row ``duty_replay`` holds the count of checked decisions that differ from the table (``replay_differ``) at 0 over all twelve corner points. The bench prints the count of checks as ``replay_decisions`` and lists each check with its input and both decisions in the run's folder. The offset point prints its own count, which no row reads.
 
 A check is one transient of the stage 1 circuit at the checked code, from the operating point at that code, with the comparator on the logic's clock and its swap held in the checked state. The detector's four nodes are preset at the means that stage 1 found at that code, to the microvolt. A switch of 1 ohm on each side holds the detector apart from the tree until the tree's clock has run for 2 ns, because the operating point's static clock kicked a connected detector by about 5 mV (the design note "Near-balance check kicked by the tree's operating point"). It closes at the instant of the measured period at which the first section's difference, in its periodic state, passes its mean. The comparator decides at its first edge 3.5 ns after the start, and q is read 0.2 ns before the next edge, as in stage 2. The two swap states run from their own operating points, because a swap change within the transient kicked the detector through the comparator's gate nodes (the design note "Near-balance check kicked by its own swap change"). The detector's settling from the previous code is left to the row ``duty_det_settle``.
 

@@ -14,4 +14,4 @@ Each check starts from the operating point at its code with the detector preset 
 3 Fix
 -----
 
-The check holds the detector at its preset until the tree's clock has run for 2 ns, and then connects it through a switch of 1 ohm on each side. It connects at the instant of the tree run's measured period at which the first section's node, in its periodic state, passes its mean, so the preset matches the running ladder. At code 164 the detector difference then stayed within -0.40 to -0.45 mV up to the second read at 11.3 ns, and both checked decisions agreed with the table.
+The check holds the detector at its preset until the tree's clock has run for 2 ns, and then connects it through a switch of 1 ohm on each side. It connects at the instant of the tree run's measured period at which the first section's node, in its periodic state, passes its mean, so the preset matches the running ladder. At code 164 the detector difference then stayed within -0.40 to -0.45 mV over the 11 ns of that check, and both checked decisions agreed with the table.
