@@ -122,30 +122,30 @@ A simulated decision replays the tree's clock into the detector from ideal sourc
 
 The ideal sources of the decision decks and of a mismatch sample's offset ramp are given in the table below. Every other element of these decks is the comparator and the detector as drawn.
 
-==========================================  =========================================================================
-Source                                      What it stands for
-==========================================  =========================================================================
-``vdd``                                     the supply, at the corner's vdd
-``vclock``, ``vclock_on``, ``bclock``       the logic's 250 MHz clock into the comparator, through 100 ohm
-                                            (``rclock``), held low in the ripple run
-``vswap`` or ``vswap_from``, ``vswap_to``,  the logic's swap line, which a tracking entry steps with its code
+============================================  =========================================================================
+Source                                        What it stands for
+============================================  =========================================================================
+``vdd``                                       the supply, at the corner's vdd
+``vclock``, ``vclock_on``, ``bclock``         the logic's 250 MHz clock into the comparator, through 100 ohm
+                                              (``rclock``), held low in the ripple run
+``vswap`` or ``vswap_from``, ``vswap_to``,    the logic's swap line, which a tracking entry steps with its code
 ``bswap``
-``vgate``                                   the code's launch, 0.5 ns after a logic edge, a 20 ps ramp from the
-                                            previous code's replay to this one's
-``vprevious{p,n}``, ``vmean{p,n}``          the clock's mean at the previous code and at this code, from stage 1
-``vh1{p,n}`` to ``vh10{p,n}``               the clock's harmonics, zero in an entry, on in the detector's settling
-                                            and ripple runs
-``bck2g{p,n}``                              the clock tree's output at ``ck2gp`` and ``ck2gn``, the sum of the above
-``vacp``, ``vacn``                          0 V in series with the detector's inputs, the AC drive and the current
-                                            sense of the small-signal analysis
-``vr1{p,n}`` to ``vr3{p,n}``, ``brip{p,n}`` the clock's ripple that the detector passes, in series with each
-                                            comparator pin, switched with ``vgate``
-``boffset``                                 at the offset point only, the comparator input offset at the separation
-                                            limit, turning over with the swap (section 5.3)
-``vinp``, ``vinn``                          in a mismatch sample's offset ramp, the clock's mean near the crossing
-                                            on both detector inputs
-``vramp``, ``brampn``, ``brampp``           in that ramp, the differential ramp in series with the comparator pins
-==========================================  =========================================================================
+``vgate``                                     the code's launch, 0.5 ns after a logic edge, a 20 ps ramp from the
+                                              previous code's replay to this one's
+``vprevious{p,n}``, ``vmean{p,n}``            the clock's mean at the previous code and at this code, from stage 1
+``vh1{p,n}`` to ``vh10{p,n}``                 the clock's harmonics, zero in an entry, on in the detector's settling
+                                              and ripple runs
+``bck2g{p,n}``                                the clock tree's output at ``ck2gp`` and ``ck2gn``, the sum of the above
+``vacp``, ``vacn``                            0 V in series with the detector's inputs, the AC drive and the current
+                                              sense of the small-signal analysis
+``vr1{p,n}`` to ``vr3{p,n}``, ``brip{p,n}``   the clock's ripple that the detector passes, in series with each
+                                              comparator pin, switched with ``vgate``
+``boffset``                                   at the offset point only, the comparator input offset at the separation
+                                              limit, turning over with the swap (section 5.3)
+``vinp``, ``vinn``                            in a mismatch sample's offset ramp, the clock's mean near the crossing
+                                              on both detector inputs
+``vramp``, ``brampn``, ``brampp``             in that ramp, the differential ramp in series with the comparator pins
+============================================  =========================================================================
 
 The tree and check decks hold the bench's own sources only: the 2 GHz and 1 GHz bench clocks through 50 ohm per side, the bias reference current, the code lines and data levels through their source resistors, the supply, the swap line and the logic's clock, and at the offset point ``boffset``. The check decks add the switch that connects the detector (section 5.1).
 
@@ -294,7 +294,7 @@ A check is one transient of the stage 1 circuit at the checked code, from the op
 The checks of the ss corner are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2`` at commit 62999e1, schematic). Each row gives the input at the checked code, ``detn - detp`` of the tree run, and the table's and the transistor decision in each checked swap state, where a 1 in the straight state asks for a higher code and the swapped state reads the other way.
 
 =====  ==============  ===========  =========  ====  ==========  ===========  ===========
-Input  Calibrated at   Table        Table at   Code  Input       Straight     Swapped
+Duty   Calibrated at   Table        Table at   Code  Input       Straight     Swapped
 =====  ==============  ===========  =========  ====  ==========  ===========  ===========
 45 %   -40 C           calibration  -40 C      166   +0.749 mV   1 / 1        0 / 0
 45 %   -40 C           calibration  -40 C      167   -0.740 mV   0 / 0        1 / 1
@@ -326,7 +326,7 @@ The testbench tracks for up to 545 us, which covers the whole code range at two 
 The results at ss are given in the table below (the run of section 5.1). The bench prints them as ``temp_tracked_c``, ``dcc_code_tracked``, ``duty_tracked_residual_pct`` and ``duty_tracked_error_pct``, and the row ``duty_tracked_error`` holds the last at 1.5 % or less.
 
 =====  =============  ==========  ==========  ============  ==========  =====  ======  =====  ==========  =========
-Input  Calibrated at  Found code  Tracked to  Tracked code  Residual    Steps  Time    Reads  Tree codes  Decisions
+Duty   Calibrated at  Found code  Tracked to  Tracked code  Residual    Steps  Time    Reads  Tree codes  Decisions
 =====  =============  ==========  ==========  ============  ==========  =====  ======  =====  ==========  =========
 45 %   -40 C          167         105 C       161           -0.1141 %   8      47 us   92     4           4
 45 %   105 C          161         -40 C       167           +0.1253 %   8      47 us   92     5           4
