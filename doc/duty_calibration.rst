@@ -62,10 +62,13 @@ With ``SETTLE_CYCLES`` of 41, two synchroniser stages and the decision register 
 
 In DATA the duty loop tracks as the termination loop does, with the same wait. Once a microsecond it takes one straight and one swapped decision at its code, and it steps by one code only when two periods in a row agree, so it moves an edge by about 1 ps at most every 2 us. A step down waits 32 periods after a step up or a calibration, so that equal trip codes do not toggle the code. Tracking is frozen under override and stays off after a failed calibration. The transistor loop at ss and 55 % input finds code 90 at -40 C and 97 at 105 C, so without tracking a calibration made at one end leaves 1.2 % at the other (DR-26).
 
-At the largest offset that the separation limit of 47 codes accepts (22.6 to 32.9 mV on the model of the analog side), the dead band spans 2.8 to 4.1 % of duty, wider than that drift, so tracking leaves the code where the calibration put it. The model then gives a residual of at most 1.253 % after the temperature has moved from one end to the other, which holds the 1.5 % row with the model's duty alone. With the transistor sample of the largest mismatch residual (+0.34 %) the sum would be about 1.59 %. Closing that needs a separation limit of about 10 codes together with a detector gain of about 34 mV per 1 % of duty, or a comparator offset sigma of about 1.2 mV, so that three sigma still calibrates without a flag (the logic document, section 4.4).
+At the largest offset that the separation limit of 47 codes accepts (22.6 to 32.9 mV on the model of the analog side), the dead band spans 2.8 to 4.1 % of duty, wider than that drift, so tracking leaves the code where the calibration put it. The model then gives a residual of at most 1.253 % after the temperature has moved from one end to the other, which holds the 1.5 % row with the model's duty alone. On transistors the point at the limit leaves +1.0407 % at ss after tracking (section 5.3), and the largest residual of the mismatch samples at 50 % input (+0.1636 %, section 4.2) would add up to about 1.20 %, inside the 1.5 % row. The samples at 45 and 55 % input have not been run with the present cells. A narrower dead band needs a separation limit of about 10 codes together with a detector gain of about 34 mV per 1 % of duty, or a comparator offset sigma of about 1.2 mV, so that three sigma still calibrates without a flag (the logic document, section 4.4).
 
 3 Bench
 -------
+
+3.1 Stages
+~~~~~~~~~~
 
 The corrector bench (``signoff sim signoff/cotbin.toml corrector``) takes the input duty from the row's ``duty_in`` and runs the stages below for each point. Every transistor run of a point uses the run's seed and the same netlist order, and the comparator and detector come first in every deck, so they are the same devices in every run. The bench checks this by reading the four detector capacitors, which mismatch draws, from every deck.
 
@@ -74,38 +77,84 @@ The stages are given in the table below.
 =====  =====================================  =========================================================================
 Stage  Simulated on transistors               What it gives
 =====  =====================================  =========================================================================
-1      bias_gen, clock_tree with the          One transient for each code that the searches will read, each from
-       corrector, tap_retime and its          the operating point at that code, in one ngspice process. Each is
+1      bias_gen, clock_tree with the          One transient for each simulated code, each from the operating point
+       corrector, tap_retime and its          at that code, and several codes to one ngspice process. Each is
        predrivers, the detector on the        measured over one 2 GHz period 2 ns after its start, the duty from
        selector clock inputs, the comparator  the crossings of ck2gp - ck2gn and one period of each side sampled
                                               every 10 ps. The bench clock has the point's duty, the lane's levels
                                               and edges and 50 ohm per side, as in the clock duty bench.
-2      comparator and detector                One transient for each table entry. The detector starts at the mean
-                                              of the code before it, then sees this code's clock, replayed as its
-                                              mean and ten harmonics, while the comparator runs on the logic's
+2      comparator and detector                One transient for each decision simulated near balance (section 3.2).
+                                              The detector starts at the mean of the code before it, then sees
+                                              this code's clock mean, while the comparator runs on the logic's
                                               250 MHz clock. The code changes 0.5 ns after a logic edge, and q is
                                               read 0.2 ns before the edge at which the synchroniser's first stage
-                                              samples it after the loop's wait (section 2.4). Both swap states
-                                              are entries of their own.
+                                              samples it after the loop's wait (section 2.4).
 3      none (RTL in Icarus)                   ``cotbin_logic`` under ``corrector_tb`` brings the slice up through
                                               its registers and calibrates on the table. The termination loop
                                               answers as a comparator without offset.
 4      none                                   The residual duty error, taken from stage 1 at the found code.
-5      bias_gen, clock_tree with the          The replay check (section 5.1): one transient of the tree, the
-       corrector, tap_retime and its          detector and the comparator together at the found code and one code
-       predrivers, the detector, the          either side, in both swap states, and the replayed decisions that
-       comparator                             it is compared with.
-6      as stages 1 and 2, at the other        The tracking entries that the logic reads in DATA (section 5.2),
-       temperature end                        filled in rounds as in stage 3, and the tracked code's residual.
+5      as stage 1                             The near-balance checks (section 5.1): each decision read within
+                                              0.5 mV of balance, taken again on the tree, the detector and the
+                                              comparator together.
+6      as stages 1, 2 and 5, at the other     The tracking entries that the logic reads in DATA (section 5.2), and
+       temperature end                        the tracked code's residual.
 =====  =====================================  =========================================================================
 
-The table starts with every entry unfilled. The testbench fails on the first unfilled entry that the logic samples and names it, with the code held before it, and it lists every entry it reads with that earlier code. The bench then simulates that entry, and the entries on the search paths of the trip codes near the crossing estimated from the duties of stage 1, and runs the logic again until it reads no unfilled entry and every entry it read was simulated from the code that the logic held before it. Nothing that the logic reads is assumed. Stage 1 runs again only for a code that it has not simulated yet.
+Stage 1 starts with code 0, the top code and the mid code. The testbench fails on the first entry that the logic samples while it is neither simulated nor predicted, names it with the code held before it, and lists every entry it reads with that earlier code. Where the tree has not been simulated at that code, the bench simulates it, together with the codes on the search paths of the trip codes next to the trips that the model expects. Where it has, the bench simulates the decision, together with the other undecided entries on those paths. It then runs the logic again until it reads no unfilled entry and every simulated entry it read was simulated from the code that the logic held before it. Nothing that the logic reads near balance is assumed. Stage 1 runs again only for a code that it has not simulated yet.
 
-The only element between two blocks that is not a transistor circuit is the replay of stage 2, an ideal source that repeats the voltage which stage 1 found at the selector clock inputs. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. A decision's entry feeds the detector the mean alone and adds the ripple in series with each comparator pin: the first three harmonics of that side's replayed clock, each scaled and turned by the detector's transfer at its frequency, which the deck takes from a small-signal analysis before its first entry. Fed into the detector at the entries' 50 ps step ceiling, the harmonics had left about 1 mV of error at its output, which also moved with the comparator's clock phase (the design note "Replayed decisions biased by their step ceiling"). The runs that measure the detector's ripple and settling still feed it the whole series. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
+3.2 Decisions predicted and simulated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The detector's figures come from the first table of a point: an AC run of stage 2 for the time constants and the load, a run from code 0 to the top code over 48 clock periods (192 ns) for the settling, and a run at the code nearest the crossing with the comparator clock held low for the ripple, which is taken over the four 2 GHz periods before the synchroniser's sampling edge. A point with ``comparator_phases`` set to 8 repeats stages 2 and 3 with the comparator clock moved by one eighth of a 2 GHz period each time and prints the spread of the residual (``phase_shift_pct``).
+The comparator sees the detector's output difference ``detn - detp``, which settles at the difference of the clock's two means, ``mean_n - mean_p``, after the loop's wait. The bench keeps that input for every simulated code and predicts it at every other code from a model of the corrector. Each simulated code n bounds the input at code c by the line from code 0 to the top code, moved to pass through n, give or take a spread of 0.35 of that slope times the weight of the bits in which c and n differ (c xor n). The bit weights rather than the code distance carry the error, because a carry changes many bits at once, and a corrector whose main carry steps by 1 % of duty has its top bit about 5 % off its nominal weight. The spread also covers a local slope up to about a third away from the mean slope. The prediction at c is the intersection of the bounds that every simulated code gives.
 
-The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes, the detector's figures, the loop's wait (``wait_cycles``, ``wait_ns``), the detector's margin against it, the figures of stages 5 and 6 and its CPU seconds. Stages 5 and 6 run once a point, on the calibration of the first comparator phase. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
+Every newly simulated code is first compared with the bounds that the codes simulated before it give. A code outside its bounds counts as a miss (``model_misses``), and the spread then grows by half until every simulated code lies within the bounds of the others. The bench fails once the spread would pass 4.
+
+A decision at code c in one swap state is predicted when every input within the model's bounds decides alike, with the comparator's own offset anywhere within its bounds and with a guard of 1 mV on top. The guard covers the clock's ripple at the comparator pins (0.31 mV peak to peak at most, ff and -40 C in section 2.2), the kick that a decision leaves for the next (0.2 mV at most in the comparator's scratch runs) and the detector's settling left after the wait (a quarter corrector step, 0.33 mV at most, row ``duty_det_settle``). The comparator's own offset starts bounded at 1 mV without mismatch, about ten times the cell's offset, and at five sigma, 7.75 mV, in a mismatch sample (1.55 mV, the larger sigma of the two swap states on the comparator bench). A mismatch sample then measures its offset once in each swap state on a ramp at the comparator's pins. Both detector inputs are held at the clock's mean near the crossing, and a differential ramp from -8 to +8 mV over 64 logic periods, 0.25 mV a decision, sits in series with the pins. The offset lies between the inputs on either side of the decisions' change, and the bound adds 0.5 mV to either end for the ramp's step and the kick memory. Each simulated decision then narrows that bound in its own swap state, to within the guard of the inputs on either side of its change, and a decision that leaves no offset within the bounds stops the bench. A predicted entry that is later simulated must agree with its prediction, or the bench stops. The offset point's bench offset adds to both swap states and is known exactly, so it moves the prediction and not the bound.
+
+The logic's tables hold the simulated decisions, the predicted ones, and f for every entry that is neither. Every decision read near balance is therefore a simulated one, taken from the code held before it, and the logic's walks are taken again until they read nothing new, as in the termination bench (the termination document, section 2.3).
+
+The previous code of a simulated entry sets only the detector's start. Where that code was predicted and not simulated, the detector starts at the means interpolated between the simulated codes either side, which differ by a few millivolts at most, and the wait settles that to a few microvolts.
+
+3.3 Replayed decisions
+~~~~~~~~~~~~~~~~~~~~~~
+
+A simulated decision replays the tree's clock into the detector from ideal sources, because a transient of the tree for every decision and the loop's whole wait would cost about 200 CPU s a decision. The replay is a Fourier series because a sampled source put a breakpoint at every sample and made each decision cost 14 s (the design note "Cost of the corrector bench's decisions"). Its mean equals that of the samples exactly, and the detector attenuates its first harmonic by a factor of more than 3000. A decision's entry feeds the detector the mean alone and adds the ripple in series with each comparator pin: the first three harmonics of that side's replayed clock, each scaled and turned by the detector's transfer at its frequency, which the deck takes from a small-signal analysis before its first entry. Fed into the detector at the entries' 50 ps step ceiling, the harmonics had left about 1 mV of error at its output, which also moved with the comparator's clock phase (the design note "Replayed decisions biased by their step ceiling"). The runs that measure the detector's ripple and settling still feed it the whole series. Each code of stage 1 starts from its own operating point, because the eight-bit corrector recovers from a code change far more slowly than a nanosecond, which the loop's settle time covers and a stepped transient did not (the design note "Corrector codes read too early in a stepped transient"). The detector's nodes start at 0.4 V below vdd in stage 1, because its settling from the operating point pulled the clock's crossing for tens of nanoseconds (the design note "Clock duty pulled by the detector after the operating point").
+
+The ideal sources of the decision decks and of a mismatch sample's offset ramp are given in the table below. Every other element of these decks is the comparator and the detector as drawn.
+
+============================================  =========================================================================
+Source                                        What it stands for
+============================================  =========================================================================
+``vdd``                                       the supply, at the corner's vdd
+``vclock``, ``vclock_on``, ``bclock``         the logic's 250 MHz clock into the comparator, through 100 ohm
+                                              (``rclock``), held low in the ripple run
+``vswap`` or ``vswap_from``, ``vswap_to``,    the logic's swap line, which a tracking entry steps with its code
+``bswap``
+``vgate``                                     the code's launch, 0.5 ns after a logic edge, a 20 ps ramp from the
+                                              previous code's replay to this one's
+``vprevious{p,n}``, ``vmean{p,n}``            the clock's mean at the previous code and at this code, from stage 1
+``vh1{p,n}`` to ``vh10{p,n}``                 the clock's harmonics, zero in an entry, on in the detector's settling
+                                              and ripple runs
+``bck2g{p,n}``                                the clock tree's output at ``ck2gp`` and ``ck2gn``, the sum of the above
+``vacp``, ``vacn``                            0 V in series with the detector's inputs, the AC drive and the current
+                                              sense of the small-signal analysis
+``vr1{p,n}`` to ``vr3{p,n}``, ``brip{p,n}``   the clock's ripple that the detector passes, in series with each
+                                              comparator pin, switched with ``vgate``
+``boffset``                                   at the offset point only, the comparator input offset at the separation
+                                              limit, turning over with the swap (section 5.3)
+``vinp``, ``vinn``                            in a mismatch sample's offset ramp, the clock's mean near the crossing
+                                              on both detector inputs
+``vramp``, ``brampn``, ``brampp``             in that ramp, the differential ramp in series with the comparator pins
+============================================  =========================================================================
+
+The tree and check decks hold the bench's own sources only: the 2 GHz and 1 GHz bench clocks through 50 ohm per side, the bias reference current, the code lines and data levels through their source resistors, the supply, the swap line and the logic's clock, and at the offset point ``boffset``. The check decks add the switch that connects the detector (section 5.1).
+
+3.4 Detector figures and outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's figures come from a deck of their own at the corner points, the twelve points whose rows read them: an AC run for the time constants and the load, a run from code 0 to the top code over 48 clock periods (192 ns) for the settling, and a run at the simulated code nearest the crossing with the comparator clock held low for the ripple, which is taken over the four 2 GHz periods before the synchroniser's sampling edge. A point with ``comparator_phases`` set to 8 calibrates again with the comparator clock moved by one eighth of a 2 GHz period each time, on the same tree runs and predictions, and prints the spread of the residual (``phase_shift_pct``).
+
+The bench prints ``duty_error_pct`` (the absolute residual), ``duty_residual_pct``, ``cal_failed``, ``dcc_code``, both trip codes and their distance (``trip_distance``), the loop's wait (``wait_cycles``, ``wait_ns``), the detector's figures and its margin against the wait, the figures of stages 5 and 6, the codes and decisions it simulated (``tree_codes``, ``decisions_simulated``), the model's spread and misses, the guard and the offset bound, and its CPU seconds in all and split into the tree, the decisions, the detector runs, the checks and the logic. Stages 5 and 6 run on the calibration of the first comparator phase. A missing or garbled output of any stage, an error line of ngspice, an unsettled comparator output or an unparsed line of the testbench ends the run with an error.
 
 4 Results
 ---------
@@ -153,6 +202,8 @@ ff      105       45 %   167         167, 167    -0.3904 %       0
 ff      105       55 %   90          90, 90      +0.4827 %       0
 ======  ========  =====  ==========  ==========  ==============  =========
 
+With the decisions predicted away from balance and simulated near it (section 3.2), the ss corner at commit 62999e1 (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2``, schematic) found the same codes at all four points, with both trip codes equal and no calibration flagged: 167 (+0.1253 %), 90 (+0.0048 %), 161 (-0.1141 %) and 97 (+0.5506 %). The rehearsal's -0.1140 % and +0.0047 % differ from these in the fourth decimal only. The tt corner at the same commit (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 -j 2``, schematic) found 171 (+0.0869 %), 86 (-0.0147 %), 164 (-0.3118 %) and 93 (+0.4501 %), with both trip codes equal at every point and no calibration flagged. Codes 86 and 164 and their residuals match the rehearsal. At 45 % input and -40 C the rehearsal had trip codes 171 and 172 and +0.0859 %, and at 55 % input and 105 C +0.4297 % at code 93. Both points moved with the comparator cell merged since the rehearsal, whose swap gates now conduct in a window of the reset, and not with the bench: the bench before this change (commit 2bcb845, the same cells) found 171 with trips 171 and 171 at +0.0869 %, and 93 at +0.4501 %, at those two points (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=-40 --at comparator_phases=1`` and the same at 55 % and 105 C, schematic). The comparator loads the clock through the detector, and in a tree deck of code 93 alone, run in ngspice's own mode, the present cell read +0.4027 % and the rehearsal's +0.3726 %. The ff corner at commit 3e0111e (``signoff sim signoff/cotbin.toml corrector --corner ff --samples 0 -j 2``, schematic) found 175 (+0.0936 %), 82 (-0.0260 %), 167 (-0.3696 %) and 90 (+0.4804 %), the rehearsal's codes, with both trip codes equal and no flag. Its residuals lie within 0.021 % of the rehearsal's, the size of the move that the comparator cell made at tt. At 45 % input and 105 C, where the residual moved most (-0.3696 % against -0.3904 %), the bench before this change on the same cells found 167 at -0.3696 % as well, and tracked to 175 at +0.0936 % as the cut bench does (``signoff sim signoff/cotbin.toml corrector --corner ff --samples 0 --at duty_in=45 --at temp=105 --at comparator_phases=1`` at commit 2bcb845, schematic, 221.5 CPU s against 108.1 s).
+
 4.2 Mismatch
 ~~~~~~~~~~~~
 
@@ -175,7 +226,7 @@ The worst sample is sample 3 at 50 % input, 1.087 % at code 128 with both trip c
 
 With ``mult`` passed with every ``m`` in every cell, the clock tree's buffers included, the eight samples at 50 % input give the found codes and residuals in the table below, against the same command on the tree just before that change (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 8 --at duty_in=50``, schematic, eight-bit corrector, 27 C, on commit ab6a9a0 and with the cells of commit 7381455, the design note "Mismatch of devices scaled by m"). No calibration was flagged, and the two trip codes lay at most 3 codes apart in both runs. The worst residual fell from 0.2678 % (sample 1) to 0.0840 % (sample 4), and the codes found now spread over 120 to 136 instead of 113 to 147. The 45 and 55 % inputs have not been run with every cell covered.
 
-======  ===============  ===============
+======  ===============  ========
 Sample  Before           After
 ======  ===============  ===============
 1       117, +0.2678 %   122, +0.0318 %
@@ -187,6 +238,23 @@ Sample  Before           After
 7       113, +0.0046 %   120, -0.0391 %
 8       139, +0.0311 %   133, -0.0135 %
 ======  ===============  ===============
+=======
+With the decisions predicted away from balance, the eight samples at 50 % input gave the figures in the table below (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 8 --at duty_in=50 -j 2`` at commit 8353e91, on the cells before ``mult`` was passed in every cell, schematic, 27 C). The comparator's own offset of each sample is measured once on a ramp at its pins (section 3.2) and given in the sense of each swap state. No calibration was flagged, and the trip codes lay at most 4 codes apart.
+
+======  ==========  ==========  ==========  ===================  =========  ========
+Sample  Found code  Trip codes  Residual    Own offset (mV)      Decisions  CPU
+======  ==========  ==========  ==========  ===================  =========  ========
+1       145         146, 144    +0.0605 %   +0.881, +1.619       4          35.9 s
+2       124         122, 126    +0.0943 %   -2.119, -2.131       6          45.9 s
+3       119         120, 118    +0.1636 %   +2.131, +2.369       4          38.2 s
+4       131         132, 130    +0.1242 %   +1.131, +1.119       4          38.5 s
+5       120         121, 119    -0.1362 %   +0.881, +1.369       4          37.6 s
+6       132         132, 132    -0.0543 %   -0.369, +0.369       4          36.7 s
+7       135         135, 136    -0.1415 %   -0.619, -0.631       4          35.1 s
+8       127         126, 128    -0.0404 %   -1.619, -1.381       4          37.6 s
+======  ==========  ==========  ==========  ===================  =========  ========
+
+The largest residual is 0.1636 % (sample 3). The same samples run at commit 62999e1, before the offset was measured, with the comparator's offset bounded at 7.75 mV, found the same codes and residuals at samples 1 to 6 while simulating 9 to 14 decisions a sample in 54 to 78 CPU s. These samples differ from the column of the table above, which was drawn before ``mult`` was passed with ``m``, so the two columns cannot be compared.
 
 4.3 Comparator clock phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -204,6 +272,8 @@ ff      -40       64 to 66     0.326 %   0
 The design review asks for a spread below 0.1 %, which needs the same code at every phase, and the seven-bit corrector missed it. With the eight-bit corrector the CI run of commit a38ab34 found code 128 at all eight phases at tt (residual -0.022 %, spread 0, 280.5 CPU s), so the row ``duty_phase_shift`` is met. The phase-dependent offset below is still there. It amounts to about 0.2 to 0.3 % of duty, one to two steps of the eight-bit corrector, so the result can still move by a code where a crossing falls near a code boundary. With the seven-bit corrector a scratch run with the loop at 32 settle cycles found codes 64 to 66 at tt (0.407 %). The comparator and detector, held at one code, give a mean output that moves by -1.1 to +0.8 mV with the phase, in both swap states alike (the design note "Duty loop result that moves with the comparator clock phase").
 
 That offset came from the replay, not from the circuit. The replayed harmonics were integrated at the entries' 50 ps step ceiling, and the comparator's clock edges set the time grid, so the error at the detector's output, about 1 mV, moved with the clock phase (the design note "Replayed decisions biased by their step ceiling"). With the comparator's swap gated by its clock and the ripple added at the comparator's pins, the CI rehearsal of commit 09e9a66 found code 129 at all eight phases at tt and 50 % input (residual +0.1432 %, spread 0, 918.5 CPU s, schematic), where the same point had found codes 128 and 129 (0.1642 %) with the gated swap and the earlier replay.
+
+With the decisions predicted away from balance, the eight-phase point of the ss run of section 4.1 (50 % input, 105 C) found code 129 at every phase, a residual of +0.2094 % and a spread of 0, in 171.2 CPU s. At tt and 27 C, the row's own point, the tt run of section 4.1 found code 129 at every phase, a residual of +0.1430 % and a spread of 0, in 149.6 CPU s, where the rehearsal of commit 09e9a66 found the same code and +0.1432 % in 918.5 CPU s.
 
 4.4 CPU time
 ~~~~~~~~~~~~
@@ -226,80 +296,115 @@ Temp (C)  Input  Found code  Residual    Settling     Margin        CPU
 
 The row ``duty_det_settle`` misses at every point, by up to 72.0 ns at 105 C and 45 % input. The residual still meets its 1.5 % row. Against section 4.1, only the point at 105 C and 45 % input moved, from code 161 to 160, with every decision now read 8 ns earlier after its code change. The phase point of the same run (``comparator_phases`` of 8, 50 % input, ss, 105 C) found code 128 at all eight phases, a residual of -0.017 % and a spread of 0, in 370.7 CPU s, so ``duty_phase_shift`` holds at ss too. The tt and ff corners and the mismatch samples were not run with this read.
 
-5 Replay check and tracking over temperature
---------------------------------------------
+5 Near-balance checks and tracking over temperature
+---------------------------------------------------
 
-5.1 Replay check
-~~~~~~~~~~~~~~~~
+5.1 Near-balance checks
+~~~~~~~~~~~~~~~~~~~~~~~
 
-Stage 2 drives the detector from an ideal replay of the tree's settled clock, so the replay check runs the tree, the detector and the comparator together on transistors, with no source between the tree and the detector. It is one transient of the stage 1 circuit at the tree's own 5 ps step ceiling, with the comparator on the logic's clock. The transient starts from the operating point at the found code, with the detector's four nodes at the means that stage 1 found at that code, so the detector starts settled. It then takes six decisions in a chain: the straight decisions at the code below the found code, the found code and the code above, and then the swapped decisions in the reverse order, so the swap changes once and alone, at the code above. Every change is launched 0.5 ns after a logic edge on a 2 GHz source rising crossing, as a replayed entry starts, and each code is held for the loop's wait of 38 cycles. Each decision is therefore read 0.2 ns before the synchroniser's sampling edge, as in stage 2, after the code before it was held for a whole wait, which covers the detector's settling (row ``duty_det_settle``).
+Every simulated decision replays the tree's clock into the detector from ideal sources (section 3.3), so the decisions that can turn on a small error are taken again on transistors. A decision is checked where the logic read it, in the calibration's table or in the tracking table at the other temperature end, and where its input lies within 0.5 mV of the input at which its swap state's decisions change. That change lies between the largest input read as 0 and the smallest read as 1 in the sense of the state, and within the bounds of the comparator's offset (section 3.2) where these are narrower, so at least the one entry next to it is always taken. The checks run at the twelve corner points and at the offset point, and the row ``duty_replay`` holds the count of checked decisions that differ from the table (``replay_differ``) at 0 over all twelve corner points. The bench prints the count of checks as ``replay_decisions`` and lists each check with its input and both decisions in the run's folder. The offset point prints its own count, which no row reads.
 
-Each decision is compared with the replayed decision at the same code and swap, taken after the same code. It comes from the calibration's table where the table holds that entry and is simulated in stage 2 otherwise, which includes every entry with the swap change. The bench prints ``replay_differ`` (the decisions that differ) and ``replay_decisions``, and the row ``duty_replay`` holds ``replay_differ`` at 0. The check costs about 1 550 CPU s (section 5.4), so it is taken once a corner, at 55 % input and -40 C, the point at which the first run below found decisions that differ. The row stands in ``signoff/pending`` while that miss remains.
+A check is one transient of the stage 1 circuit at the checked code, from the operating point at that code, with the comparator on the logic's clock and its swap held in the checked state. The detector's four nodes are preset at the means that stage 1 found at that code, to the microvolt. A switch of 1 ohm on each side holds the detector apart from the tree until the tree's clock has run for 2 ns, because the operating point's static clock kicked a connected detector by about 5 mV (the design note "Near-balance check kicked by the tree's operating point"). It closes at the instant of the measured period at which the first section's difference, in its periodic state, passes its mean. The comparator decides at its first edge 3.5 ns after the start, and q is read 0.2 ns before the next edge, as in stage 2. The two swap states run from their own operating points, because a swap change within the transient kicked the detector through the comparator's gate nodes (the design note "Near-balance check kicked by its own swap change"). The detector's settling from the previous code is left to the row ``duty_det_settle``.
 
-The decisions of the check at ss and 55 % input are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2 --out /work/runs/corrector/runs/ss55``, schematic). Each cell gives the transistor decision and the replayed one, where a 1 asks for a higher code before the swap is taken out.
+The checks of the ss corner are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 -j 2`` at commit 62999e1, schematic). Each row gives the input at the checked code, ``detn - detp`` of the tree run, and the table's and the transistor decision in each checked swap state, where a 1 in the straight state asks for a higher code and the swapped state reads the other way.
 
-========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
-Temp (C)  Found  Below, 0     Found, 0     Above, 0     Above, 1     Found, 1     Below, 1     Differ
-========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
--40       90     0 / 1        1 / 1        0 / 0        1 / 1        1 / 0        1 / 0        3
-105       96     1 / 1        0 / 0        0 / 0        1 / 1        0 / 0        0 / 0        0
-========  =====  ===========  ===========  ===========  ===========  ===========  ===========  ======
+=====  ==============  ===========  =========  ====  ==========  ===========  ===========
+Duty   Calibrated at   Table        Table at   Code  Input       Straight     Swapped
+=====  ==============  ===========  =========  ====  ==========  ===========  ===========
+45 %   -40 C           calibration  -40 C      166   +0.749 mV   1 / 1        0 / 0
+45 %   -40 C           calibration  -40 C      167   -0.740 mV   0 / 0        1 / 1
+45 %   -40 C           tracking     105 C      160   +0.314 mV   1 / 1        0 / 0
+45 %   105 C           calibration  105 C      160   +0.314 mV   1 / 1        0 / 0
+45 %   105 C           tracking     -40 C      166   +0.749 mV   1 / 1        0 / 0
+45 %   105 C           tracking     -40 C      167   -0.740 mV   0 / 0        1 / 1
+55 %   -40 C           calibration  -40 C      89    +1.361 mV   1 / 1        0 / 0
+55 %   -40 C           calibration  -40 C      90    -0.133 mV   0 / 0        1 / 1
+55 %   -40 C           tracking     105 C      96    +0.152 mV   1 / 1        0 / 0
+55 %   -40 C           tracking     105 C      97    -1.301 mV   0 / 0        1 / 1
+55 %   105 C           calibration  105 C      96    +0.152 mV   1 / 1        0 / 0
+55 %   105 C           calibration  105 C      97    -1.301 mV   0 / 0        1 / 1
+55 %   105 C           tracking     -40 C      89    +1.361 mV   1 / 1        0 / 0
+55 %   105 C           tracking     -40 C      90    -0.133 mV   0 / 0        1 / 1
+=====  ==============  ===========  =========  ====  ==========  ===========  ===========
 
-The row misses at -40 C with 3 of 6 decisions. At codes 89 and 90 the comparator's output alternates from one logic edge to the next during the whole wait, in the check and in the replayed entries alike, so the decision that the synchroniser samples depends on the phase of that alternation and not on the clock alone (the design note "Duty decisions that toggle next to the crossing"). The detector difference over the 2 GHz period before the sampling edge was +0.008 mV at code 89, +1.23 mV at code 90 and +2.52 mV at code 91. At 105 C the six decisions agreed.
+All 28 checked decisions of the four ss corner points agree with the table, so the row is met at ss, and the four checked decisions of the offset point agree as well (section 5.3). At tt all 32 checked decisions of the four corner points and the 3 of the offset point agree with the table as well, among them code 171 at -40 C and 45 % input, 0.022 mV from balance (the tt run of section 4.1). At ff all 32 checked decisions of the four corner points and the 4 of the offset point agree (the ff run of section 4.1), so ``duty_replay`` is met at all twelve corner points. Code 90 at -40 C lies 0.13 mV from balance, where the CI rehearsal of commit 09e9a66 found its straight decision different with the earlier comparator and the six-decision replay check. An earlier form of the check that took both swap states in one transient also found both decisions at code 90 different, and the swap change's kick explained it (design note above). The check presets the detector at the clock's means 2 ns after each code's operating point, as the replay does, so an error of those means is common to both and is not seen by it. The design note "Replayed decisions biased by their step ceiling" measured that error at about 0.3 mV at tt, -40 C and code 86.
 
-That run had the comparator before its swap was gated by its clock. With the gated swap the decisions no longer alternate, and the check then showed that the replayed detector stood about a code step above the transistor loop, because the replay's harmonics were integrated at a coarse step (section 3 and the design note "Replayed decisions biased by their step ceiling"). With the ripple added at the comparator's pins, the CI rehearsal of commit 09e9a66 gave 0 of 6 at tt (code 86) and ff (code 82) and 1 of 6 at ss (code 90, straight), where the check read -0.040 mV at the detector and the replay -0.121 mV, with the comparator's threshold between them. The tree decks' 2 ns of settling leave errors of that size, and the row stays in ``signoff/pending``.
+Before this change the check was one transient of the tree, detector and comparator that held the found code and the codes either side for the loop's whole wait, six decisions in a chain, once a corner at 55 % input and -40 C. It cost about 1 550 CPU s a point (the design note "Replay check cut off by the bench time-out"), and in the CI rehearsal of commit 09e9a66 it found 0 of 6 decisions different at tt and ff and 1 of 6 at ss (code 90, straight).
 
 5.2 Tracking over temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After a calibration at either end of the temperature range, stage 6 simulates the tree and the detector at the other end (-40 C for 105 C, 105 C for -40 C) and lets the logic track in DATA on their decisions. A tracking period reads a straight decision at a code held for at least a period, and then a swapped decision after the swap alone has changed, so each tracking entry is replayed from its own code already settled, with the swap stepping from 0 to 1 at the change for the swapped one. ``corrector_tb`` loads this table (``+track=``) as soon as the sequencer reaches DATA, lists every tracking read with the cycles for which its code had been held, and stops on an unfilled tracking entry as it does in calibration. The bench checks that every tracking read came at least two waits after its code changed. It fills the entries in rounds, planning ahead only the codes that the walk from the calibrated code towards the crossing estimated at the other temperature must pass.
+After a calibration at either end of the temperature range, stage 6 simulates the tree and the detector at the other end (-40 C for 105 C, 105 C for -40 C) and lets the logic track in DATA on their decisions. A tracking period reads a straight decision at a code held for at least a period, and then a swapped decision after the swap alone has changed, so each tracking entry is replayed from its own code already settled, with the swap stepping from 0 to 1 at the change for the swapped one. ``corrector_tb`` loads this table (``+track=``) as soon as the sequencer reaches DATA, lists every tracking read with the cycles for which its code had been held, and stops on an entry that is neither simulated nor predicted, as it does in calibration. The bench checks that every tracking read came at least two waits after its code changed. The model at the other temperature starts from the calibrated code alone and takes its slope and spread from the calibration, and the comparator's offset starts from its own bound again. The bench plans the codes that the walk from the calibrated code towards the crossing estimated at the other temperature must pass, and one code past them.
 
 The testbench tracks for up to 545 us, which covers the whole code range at two periods a step after the rest, and stops earlier once the code can no longer move. That is the case when the code has stood for the rest and three periods more, or when a step up follows a step down, after which the loop only repeats its visit to the code below every 35 us or so (DR-36). The tracked code is the one held at that point, and its residual is taken from the tree at the other temperature.
 
-The results at ss and 55 % input are given in the table below (the same run as section 5.1, schematic). The bench prints them as ``temp_tracked_c``, ``dcc_code_tracked``, ``duty_tracked_residual_pct`` and ``duty_tracked_error_pct``, and the row ``duty_tracked_error`` holds the last at 1.5 % or less.
+The results at ss are given in the table below (the run of section 5.1). The bench prints them as ``temp_tracked_c``, ``dcc_code_tracked``, ``duty_tracked_residual_pct`` and ``duty_tracked_error_pct``, and the row ``duty_tracked_error`` holds the last at 1.5 % or less.
 
-=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
-Calibrated at  Found code  Tracked to  Tracked code  Residual    Steps  Time    Codes held  Entries
-=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
--40 C          90          105 C       96            +0.3317 %   6      48 us   7           14
-105 C          96          -40 C       90            +0.0130 %   6      78 us   7           14
-=============  ==========  ==========  ============  ==========  =====  ======  ==========  =======
+=====  =============  ==========  ==========  ============  ==========  =====  ======  =====  ==========  =========
+Duty   Calibrated at  Found code  Tracked to  Tracked code  Residual    Steps  Time    Reads  Tree codes  Decisions
+=====  =============  ==========  ==========  ============  ==========  =====  ======  =====  ==========  =========
+45 %   -40 C          167         105 C       161           -0.1141 %   8      47 us   92     4           4
+45 %   105 C          161         -40 C       167           +0.1253 %   8      47 us   92     5           4
+55 %   -40 C          90          105 C       97            +0.5506 %   9      49 us   96     4           6
+55 %   105 C          97          -40 C       90            +0.0048 %   9      49 us   96     8           6
+=====  =============  ==========  ==========  ============  ==========  =====  ======  =====  ==========  =========
 
-Both points reach the code that a calibration at the other temperature finds (section 5.1), so tracking removes the drift of DR-26 here. The two walks read 94 and 154 tracking decisions. Each walk ended on a code at which the straight and the swapped decision disagree, so the code then stood still, and the run ended after the rest and three periods more.
+Each point reaches the code that a calibration at the other temperature finds, so tracking removes the drift of DR-26 at ss.
 
 5.3 Offset at the separation limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A point with ``comparator_offset`` set to 1 puts on the comparator the largest input offset that the loop's separation limit accepts (DR-35). The bench reads ``SEPARATION_LIMIT`` of ``dcc_loop`` (47 codes), simulates the tree at the two ends of a span of 47 codes centred on its first estimate of the crossing, and takes the offset as half the detector's change over that span, the duty change times the detector gain of section 2.2. The offset is a B source on the comparator's positive input pin whose sign turns over with the swap line, because the comparator swaps its pins ahead of its pair, and a fixed source there would act as an error of the detector (the design note "Offset source swapped with the signal"). It is on in every decision and in the check, and the tree runs without it. The bench prints the offset as ``comparator_offset_mv``, and the row ``duty_tracked_error_offset`` holds the tracked residual of the point at ss, 55 % input, calibrated at 105 C and tracked to -40 C, at 1.5 % or less.
+A point with ``comparator_offset`` set to 1 puts on the comparator the largest input offset that the loop's separation limit accepts (DR-35). The swapped search trips at the first code whose input falls below the offset, and the straight search at the first code whose input falls to minus the offset, so the trip codes lie ``SEPARATION_LIMIT`` of ``dcc_loop`` (47 codes) apart for every offset within a range that the inputs at four codes give. The bench first places the crossing of zero input between two simulated codes, then tries the spans of 47 codes centred on it and one code either side, simulates the two codes at each end of each, and takes the middle of the widest range of offsets, which leaves the most room for the comparator's own offset. The offset is a B source on the comparator's positive input pin whose sign turns over with the swap line, because the comparator swaps its pins ahead of its pair, and a fixed source there would act as an error of the detector (the design note "Offset source swapped with the signal"). It is on in every decision and in the checks, and the tree runs without it. The bench prints the offset as ``comparator_offset_mv``, the span and the range's width, both trip codes and their distance (``trip_distance``), and the row ``duty_tracked_error_offset`` holds the tracked residual of the point at ss, 55 % input, calibrated at 105 C and tracked to -40 C, at 1.5 % or less.
 
-The figures of that point are given in the table below (``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 --at temp=105 --at comparator_offset=1 --at comparator_phases=1 -j 1 --out /work/runs/corrector/runs/ss55_offset``, schematic).
+The figures of that point are given in the table below (the run of section 5.1).
 
 ================================  ==================================
 Figure                            Value
 ================================  ==================================
-Offset span                       codes 68 to 115, 0.2287 % a code
-Offset                            34.93 mV
-Trip codes                        117 and 77, 40 apart, no flag
-Found code, residual at 105 C     97, +0.5493 %
+Crossing of zero input            code 96.1
+Span                              codes 73 to 120, 47 codes
+Range of offsets for that span    1.209 mV wide
+Offset                            39.973 mV
+Trip codes                        73 and 120, 47 apart, no flag
+Found code, residual at 105 C     96, +0.3559 %
 Tracking at -40 C                 no step in 35 us, 68 decisions read
-Tracked code, residual at -40 C   97, +1.2156 %
-Replay check                      0 of 6 decisions differ
+Tracked code, residual at -40 C   96, +1.0407 %
+Near-balance checks               0 of 4 decisions differ
 ================================  ==================================
 
-The tracked residual meets the 1.5 % row. The design review expected about 1.56 to 1.59 %, which includes the +0.34 % of the worst mismatch sample, and this point has no mismatch. The dead band of about 20 codes either side of the crossing is far wider than the 7 codes that the crossing moves between 105 C and -40 C, so tracking leaves the calibrated code in place, as the model showed (section 2.5). The trip codes lay 40 codes apart and not 47, because the span was centred on the first estimate, 5 codes below the crossing, where the corrector's duty rises more slowly. The offset at which the trip codes reach 47 codes apart at this point would be about 41 mV, which was not run.
+The tracked residual meets the 1.5 % row. The dead band of about 23 codes either side of the crossing is far wider than the 7 codes that the crossing moves between 105 C and -40 C, so tracking leaves the calibrated code in place, as the model showed (section 2.5). Before this change the span was centred on the first estimate of the crossing, 5 codes below it, and the offset of 34.93 mV put the trip codes 40 apart, with found code 97 and a tracked residual of +1.2156 %. The found code is the mean of the two trip codes rounded down, so with trips 47 apart around code 96.1 it is 96, and the residual at -40 C is smaller than at code 97. The largest mismatch residual at 50 % input (section 4.2, sample 3, +0.1636 %) added to it would give about 1.20 %. Those samples come from another run at tt and 27 C, and the 45 and 55 % columns have not been run with the present bench.
 
 5.4 CPU time
 ~~~~~~~~~~~~
 
-The replay check adds most of the cost of a point, because its transient holds six codes for the loop's wait of 152 ns each at the tree's own step ceiling (the design note "Replay check cut off by the bench time-out"). The CPU time of the points at ss and 55 % input before and after the two stages is given in the table below (the baseline is ``signoff sim signoff/cotbin.toml corrector --corner ss --samples 0 --at duty_in=55 -j 2`` before this change, schematic).
+The bench's CPU time is printed as ``cpu_seconds`` and split into the tree runs (``cpu_tree_seconds``), the replayed decisions with a mismatch sample's offset ramp (``cpu_decisions_seconds``), the detector's runs (``cpu_detector_seconds``), the near-balance checks (``cpu_checks_seconds``) and the logic (``cpu_logic_seconds``). The figures of the ss and tt corners at commit 62999e1, of the ff corner at commit 3e0111e and of the mismatch samples at commit 8353e91 are given in the table below (the runs of sections 4.1, 4.2 and 5.1, schematic, on a machine shared with other runs at a load of about 11 on 8 cores). Tracking's part is included in each column.
 
-=========================  ==========  ==========  ============  ==========
-Point                      Before      After       Replay check  Tracking
-=========================  ==========  ==========  ============  ==========
--40 C                      225.3 s     1868.2 s    1558.9 s      84.7 s
-105 C                      220.0 s     1881.8 s    1556.1 s      99.9 s
-105 C, eight phases        1192.1 s    2220.1 s    1187.0 s      80.8 s
-105 C, offset              not run     1375.4 s    1054.9 s      14.1 s
-=========================  ==========  ==========  ============  ==========
+Each point's codes and decisions are given as calibration plus tracking, and the detector's runs took 3.2 to 4.5 s at each corner point and are included in the total, as is a sample's offset ramp in its replayed decisions.
 
-The check's CPU time for the same transient length ranged from 1054.9 to 1558.9 s, and the two slowest points ran while the machine was most heavily loaded. The tracking stage costs 14 to 100 s, of which the tree at the other temperature takes about 6 s a code. At about 1 600 s more a point, the 37 corrector points of a sign-off run would add about 16 CPU hours, which the CI time does not allow. The check therefore runs at one point a corner (section 5.1), and tracking only at the temperature ends, which leaves the mismatch samples and the phase point at 27 C without it. The eight-phase point at ss and 55 % input spread by 0.2176 % over its phases (codes 96 and 97) before and after this change.
+==========================  ==========  =========  ==========  ========  ======  =====  ======
+Point                       Tree codes  Decisions  Tree        Replayed  Checks  Logic  Total
+==========================  ==========  =========  ==========  ========  ======  =====  ======
+ss, 45 %, -40 C             9 + 4       4 + 4      32.0 s      19.1 s    28.7 s  2.7 s  86.7 s
+ss, 45 %, 105 C             7 + 5       6 + 4      30.1 s      25.2 s    28.7 s  3.3 s  91.3 s
+ss, 55 %, -40 C             9 + 4       6 + 6      30.9 s      29.5 s    39.3 s  3.7 s  106.7 s
+ss, 55 %, 105 C             8 + 8       6 + 6      38.8 s      30.8 s    38.0 s  8.7 s  121.0 s
+ss, offset point            14 + 1      5 + 0      46.0 s      14.9 s    28.9 s  2.8 s  92.8 s
+ss, 50 %, 105 C, 8 phases   6 + 2       48 + 4     19.8 s      143.3 s   none    7.3 s  171.2 s
+tt, 45 %, -40 C             10 + 6      6 + 6      44.2 s      31.8 s    38.3 s  7.2 s  125.7 s
+tt, 45 %, 105 C             7 + 5       4 + 4      31.7 s      22.7 s    37.6 s  4.6 s  100.6 s
+tt, 55 %, -40 C             10 + 7      6 + 4      44.5 s      29.1 s    46.4 s  5.1 s  128.7 s
+tt, 55 %, 105 C             7 + 5       4 + 6      36.0 s      30.1 s    47.0 s  8.6 s  125.8 s
+tt, offset point            17 + 1      5 + 0      50.9 s      13.1 s    17.3 s  2.9 s  84.3 s
+tt, 50 %, 27 C, 8 phases    6           48         18.6 s      127.9 s   none    2.6 s  149.6 s
+ff, 45 %, -40 C             10 + 5      6 + 6      35.6 s      30.6 s    35.4 s  6.7 s  112.3 s
+ff, 45 %, 105 C             9 + 9       6 + 4      40.2 s      25.2 s    35.1 s  4.0 s  108.1 s
+ff, 55 %, -40 C             11 + 4      6 + 4      35.4 s      25.9 s    34.1 s  4.8 s  105.7 s
+ff, 55 %, 105 C             9 + 8       4 + 6      37.2 s      27.6 s    35.1 s  7.0 s  111.2 s
+ff, offset point            17 + 1      4 + 0      40.8 s      8.3 s     16.9 s  1.9 s  68.0 s
+ff, 50 %, -40 C, 8 phases   6 + 2       48 + 4     21.4 s      154.6 s   none    5.5 s  182.1 s
+tt, 50 %, 27 C, samples     7 to 10     4 to 6     17 to 23 s  17 to 23  none    1 s    35.1 to 45.9 s
+==========================  ==========  =========  ==========  ========  ======  =====  ======
+
+Before this change the same bench at commit ab6a9a0 took 208.1 CPU s at tt, 45 % input and 105 C with 23 tree codes, 203.8 s at the offset point of that run and 825.3 s for eight comparator phases at that point (``signoff sim signoff/cotbin.toml corrector --corner tt --samples 0 --at duty_in=45 --at temp=105``, on this machine). With the present comparator cell (commit 2bcb845) the same bench took 208.6 s at tt, 45 % input and -40 C (20 tree codes) and 220.1 s at 55 % input and 105 C (23 tree codes), where the cut bench takes 125.7 and 125.8 s with the same codes and residuals (section 4.1). The CI rehearsal of commit 09e9a66 spent 20447 CPU s on the corrector over its 38 points, of which the three replay checks took about 1 550 s each and the eight-phase point 918.5 s.
+
+The sum over the points of a sign-off run follows from the table: the twelve corner points take 1 324 s, the offset point at ss 93 s, the eight-phase point at tt 150 s, and 24 mismatch samples at the 38 s of those at 50 % input 917 s, about 2 480 CPU s in all. That is 2.5 L at the 990 s that L takes on this machine unloaded, the whole of the corrector's 2.5 L in the CPU budget of the architecture plan (section 7), with no margin left. The mismatch samples at 45 and 55 % input were not run with the present bench, so their share is taken from the samples at 50 %. The heavy load of the machine adds to every figure, so an unloaded run is expected to take less, but that was not measured. The checks and the tree runs take about two thirds of a corner point, and the replayed decisions about five sixths of the eight-phase point.
