@@ -4,7 +4,7 @@ Cotbin design review
 1 Findings
 ----------
 
-The plan was reviewed before circuit design, and a second review of it found three more cases (R2-1 to R2-3). The first transistor lane showed that the tap signs were wrong (DR-15), and the change of signs was reviewed again, which found DR-16 to DR-18. The slice with both loops built was then reviewed as a whole (DR-19 to DR-31), and the fixes planned for those findings were reviewed once more, which found DR-32 to DR-36. Each finding below keeps its failing case, its severity, the fix (or the reason there is none yet) and the test or run that covers it. A test named here runs in CI, and a row named here is a row of the sign-off configuration unless it is marked as still to be added. The figures of the fixes of DR-19, DR-28 and DR-34 come from the CI run of commit 14feb98.
+The plan was reviewed before circuit design, and a second review of it found three more cases (R2-1 to R2-3). The first transistor lane showed that the tap signs were wrong (DR-15), and the change of signs was reviewed again, which found DR-16 to DR-18. The slice with both loops built was then reviewed as a whole (DR-19 to DR-31), and the fixes planned for those findings were reviewed once more, which found DR-32 to DR-36. The slice before layout was reviewed again, which found DR-37 to DR-49, and the changes made for them were reviewed once more, which found DR-50 to DR-59. Each finding below keeps its failing case, its severity, the fix (or the reason there is none yet) and the test or run that covers it. A test named here runs in CI, and a row named here is a row of the sign-off configuration unless it is marked as still to be added. The figures of the fixes of DR-19, DR-28 and DR-34 come from the CI run of commit 14feb98.
 
 .. list-table::
    :header-rows: 1
@@ -210,6 +210,121 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - minor
      - Fixed in part. Tracking moves only after two periods agree, and a step down waits 32 periods after a step up or a calibration. With equal trip codes the code stays at the calibrated code for 32 us and then visits the code below for 2 us, so it still leaves the crossing 2 us in about 35 us. Removing that visit needs the replica to have a code of its own. The lane reads the register dump at done (DR-19).
      - ``logic`` bench case ``equal_trips`` (row ``logic_failures``), in which both codes stay steady for 10 us.
+   * - DR-37
+     - The comparator's swap gates reopen when ck falls, about 100 ps before cki starts the reset, while the input pair's gates still hold about 32 mV of evaluation kick, so at ss and -40 C the last decision leaves about 0.18 mV at the pins before the next, and the decision at code 90 depends on the one before it.
+     - serious
+     - Fixed. The swap gates conduct only in a window that opens after cki has fallen and the reset has equalised both sides, from a three-inverter delay on cki, and closes when ck rises, ahead of cki. The window opens 0.74 to 1.35 ns after ck falls and lasts 0.84 to 1.37 ns over the corners, and the shift that a decision leaves at the pins is at most 0.0240 mV (the design note "Comparator swap window after the reset").
+     - Rows ``comparator_kick_shift_high`` and ``comparator_kick_shift_low`` at every corner and both temperature ends, and ``duty_replay`` at the 12 corner points of the corrector.
+   * - DR-38
+     - Every decision deck drives the detector from the clock's ideal mean and adds the ripple at the comparator pins, and the transistor check ran at one point a corner, so the offset case, the tracked tables, the 105 C calibrations and the mismatch samples were never checked.
+     - serious
+     - Fixed. Every decision of the calibration, tracking and offset tables that lies within 0.5 mV of where its swap state's decisions change is taken again in a short transient of the tree, the detector and the comparator together, from that code's operating point with the detector preset, at every corner point and at the offset case. The document on duty-cycle calibration lists every source in the decision decks.
+     - Rows ``duty_replay`` (duty_in 45 and 55 %, -40 and 105 C, every corner) and ``duty_replay_offset`` (the offset case at ss).
+   * - DR-39
+     - ``cml_clkbuf``, ``cml_latch``, ``cml_mux2``, ``bias_gen``, ``predriver`` and the driver's units passed m without mult, so the clock buffers inside the duty loop drew 2.8 to 3.2 times the sigma that is due.
+     - moderate
+     - Fixed. Every instance with m passes the same mult, in every cell, with no size changed and identical currents with mismatch off. At 50 % input the eight mismatch samples moved from codes 113 to 147 to codes 120 to 136 and their worst residual from 0.2678 to 0.0840 % (the design note "Mismatch of devices scaled by m"). Drawn cells are to keep mult for LVS.
+     - The netlist test of the cells, which fails on any instance whose m and mult differ, and rows ``duty_error_mismatch``, ``termination_p_mismatch`` and ``termination_n_mismatch``.
+   * - DR-40
+     - Override held over one decision of a search made that decision read the written code, and the search finished with no flag (DCC 82 where a clean run finds 100, TERM 23 where it finds 21), and a start written with override set failed both loops silently.
+     - moderate
+     - Fixed. Override in TERM_CAL or DUTY_CAL aborts the calibration with its fail flag and its fallback code, and bring-up goes on as after any failed calibration (the logic document, section 4.3). Two paths of the search were registered to keep the slow corner's setup slack positive (the design note "Step count and tracking rest missing setup at the slow corner").
+     - ``logic`` bench cases ``override_at_start``, ``override_in_term_search`` and ``override_in_duty_search`` (rows ``logic_failures`` and ``logic_cal_fail_flagged``).
+   * - DR-41
+     - With equal trip codes tracking steps to the code below and back for about 2 us of every 35 us (TERM 21 to 20, DCC 101 to 100).
+     - minor
+     - Stated. The logic document gives the toggling and its size, one code of 1.3 ohm or about 0.15 % of duty, inside both rows. A replica code of its own (DR-23) remains the way to remove it.
+     - ``logic`` bench case ``equal_trips``. The case over 40 us that counts the steps is still to be added (listed as open).
+   * - DR-42
+     - Extraction writes one device a finger, so the drawn blocks raise the lane from about 1080 to 1985 transistors, and the whole run would pass the CI limit on the slower machines.
+     - serious
+     - Fixed before layout. The corrector predicts its decisions away from balance and simulates only those near it, and the driver runs its post-code sweep only at the slow corner, where its rows read it (the design notes "Corrector bench over its CPU budget" and "Driver bench runs that no row reads"). The merged extraction of the drawn blocks is DR-50.
+     - The CI report's CPU a bench in units of L, on the same run.
+   * - DR-43
+     - The driver's wire-load table counts each common-source strip at 103.7 aF/um, while a Magic extraction of generated rows gives 131 to 142 aF/um in li1 alone and 296 to 336 aF/um with the generator's default metal1, which would add about 26 fF to the main common source and take the floor to 0.012 to 0.016 dB.
+     - serious for layout
+     - Open. The common-source strips are to be drawn in li1 only, and the table rebuilt from a Magic extraction of a generated group of the driver's own fingers before the driver is drawn.
+     - Row ``deemph_floor`` at ss at both temperature ends with the rebuilt estimates, then on the extracted driver (still to be run).
+   * - DR-44
+     - ``tx_pad`` holds an ideal 100 fF capacitor and the driver five estimated wire capacitors, which LVS refuses, and Magic writes the ESD diodes without ``rs_int=0``, which stalled ngspice at 1.6 ns in a driver-and-pad run at ss.
+     - serious for layout
+     - Open. The output stage with its loads (``tx_driver``) is to be drawn alone, its estimated wire capacitors leave in the commit that adds its layout key, and the pad stays a schematic block.
+     - LVS of the drawn driver in its own configuration (still to be added).
+   * - DR-45
+     - The driver bench reads the pair currents by device names that extraction removes, so every driver row would fail on the extracted cell.
+     - serious for layout
+     - Open. Each tap's current is to be taken at the ports, as the change in the two pad currents between its operating code and code 0 with the pads held at their operating voltages.
+     - The driver rows on the schematic against the probed currents within 1 %, then on the extracted driver (still to be added).
+   * - DR-46
+     - The specification asks for ``signoff run`` on each configuration in ``signoff/``, but CI ran ``signoff/cotbin.toml`` alone while the crossed-corner configuration sat in the same folder.
+     - serious
+     - Fixed. The crossed-corner configuration lives in ``corners/`` as the ``make crossed`` target, and ``make test`` runs ``signoff run`` on every configuration in ``signoff/`` side by side, each into its own folder, and prints one verdict a configuration.
+     - The CI log's verdict lines, one a configuration.
+   * - DR-47
+     - The slice level instances neither the duty detector nor the replica and comparators, so the detector's 5 kohm and 1.17 pF do not load the 2 GHz clock at the selectors and the replica's 0.34 mA is not in the energy.
+     - moderate
+     - Open. The slice level is to hold the detector on its clock nets and the replica and both comparators on the slice's supplies, as in data mode.
+     - The lane's eyes and energy at every corner with them in place (still to be run).
+   * - DR-48
+     - The lane's energy, model agreement and window drift are computed inside the lane bench by code that no test imports, so a flipped current sign or a window past the record would give zero or less, which meets the energy row.
+     - moderate
+     - Open. The measurements are to move into the measurement package with known-answer tests, and a power that is not positive is to stop the bench.
+     - Those tests (still to be added).
+   * - DR-49
+     - The open reason of the tracking dead band quoted the offset case before the gated comparator (trip codes 40 apart) and a mismatch sample before mult, and the 47-code offset that the separation limit accepts had not been run.
+     - moderate
+     - Fixed. The offset case centres its span on the crossing, so its trip codes lie exactly 47 codes apart (73 and 120 at ss, 39.97 mV), and the reason is restated from one run.
+     - Rows ``duty_tracked_error_offset`` and ``duty_replay_offset`` at ss.
+   * - DR-50
+     - With both blocks extracted finger by finger the slice level grows from 1077 to 1985 transistors, and to 2321 with the blocks of DR-47, so the lane alone would take about 6.5 L and the whole run about 17 L against 14 L.
+     - serious
+     - Open. Each drawn block is to be simulated from the project's own Magic extraction with parallel devices merged and ``mult`` equal to ``m``, given to the sign-off tool through the cell's ``extracted`` key.
+     - The lane's CPU a corner in the CI report against its share, and LVS of that netlist in each drawn configuration (still to be added).
+   * - DR-51
+     - L was the schematic lane at tt in the same run, which no longer runs once a block is drawn, and the blocks of DR-47 would move it by 31 %.
+     - serious
+     - Fixed. L is 23 times R, the CPU of a frozen copy of the CMOS block deck at tt as it stood at commit ab6a9a0, with its cells, kept as a test case and timed by CI in every run while the sign-off runs are under way.
+     - ``.ci/run`` prints R, L and each bench's share of L.
+   * - DR-52
+     - Checking every near-balance decision with one long transient of the tree at the loop's wait would cost 4 to 7 L, more than the corrector's share.
+     - serious
+     - Fixed. Each swap state's near-balance decisions are checked in one short transient from its own operating point with the detector preset, and the detector's settling is held by ``duty_det_settle``. A corner point costs about 87 to 129 CPU s, checks included (the design note "Corrector bench over its CPU budget").
+     - The corrector's CPU in the CI report against its 2.5 L, and rows ``duty_replay`` and ``duty_replay_offset``.
+   * - DR-53
+     - The alternation band includes the comparator's own offset, so a 0.05 mV row on it would fail with no memory at all.
+     - moderate
+     - Fixed. The row holds the shift that one decision leaves at the pins before the next, with the swap state's own trip point plus or minus 3 mV held through 10 kohm and 0.5 pF. With the window of DR-37 every point of a scratch sweep from 0.05 to 0.5 mV gave 38 of 38 agreeing decisions at every corner, temperature end and swap state, and the comparator's settling stays within 2.146 ns against 3.5 ns.
+     - Rows ``comparator_kick_shift_high`` and ``comparator_kick_shift_low``, and ``comparator_settle``, at every corner and both temperature ends.
+   * - DR-54
+     - The CPU report read one configuration's folder, so the drawn blocks' share could not be checked.
+     - moderate
+     - Fixed. The report covers every configuration's folder and gives each configuration's time outside its benches (the sign-off tool, Magic, extraction and LVS) a line of its own.
+     - The CI log's CPU table, with a line for each configuration.
+   * - DR-55
+     - At ss and 105 C the 2 GHz clock reaches the selectors at 0.326 V per side with a 109 ps rise, against 0.4 V, and the main tap's selector dips 73 mV where the data hold.
+     - moderate
+     - Open. Less capacitance on the 2 GHz clock net or more drive in its last buffer, sized with the detector in place.
+     - A lane row on the 2 GHz clock swing at the selectors' clock pins, at least 0.4 V per side at every corner (still to be added).
+   * - DR-56
+     - The pre tap reaches the pads 18.6 ps after main at ss, with 11 ps of pattern-dependent spread, because its selector drives twice the predriver gate of the others.
+     - moderate
+     - Open. The pre selector is to get twice the drive, for example two selectors in parallel.
+     - A lane row on the spread of the three taps' 50 % points at the pads, within 3 ps at every corner (still to be added).
+   * - DR-57
+     - The lane's victim idles with every tap low before bit 0, while the model takes the symbols before bit 0 as the middle level, so about 1 mV of start-up tail remains in the compared window.
+     - minor
+     - Open. The model is to start from the lane's idle.
+     - Row ``eye_window_drift`` and the model's agreement at every corner.
+   * - DR-58
+     - The driver pulse bench drives the predrivers with a 67 ps ramp through 400 ohm, while the selectors give about 110 ps at ss, so the model's pulses and aggressors switch about 17 % faster than the slice.
+     - minor, conservative
+     - Open. The pulse bench is to drive the predrivers from a selector.
+     - The model's agreement and the printed edge rate at every corner.
+   * - DR-59
+     - The 4:2 selector's outputs dip by about a quarter of their swing where the data hold, and the selector's inputs are not saved, so the cause is not known.
+     - minor
+     - Open. The inputs are to be saved and the cause found at ss and ff and kept in a note.
+     - The margin rows at every corner.
 
 2 Notes on the findings
 -----------------------
