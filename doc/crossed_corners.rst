@@ -388,7 +388,7 @@ The CML tail headroom is 0.016 V at ff_hot_low. There the amplifier output of ``
 
 The items below were not run at the crossed corners.
 
-- The lane, because a lane run is too long for a one-off sweep. Bit errors, the transistor eyes, the boundary margins, the window drift, energy and the model's agreement are therefore unchecked at these corners.
+- The lane at ss_rc_low and ff_rc_high, because a lane run is too long for a one-off sweep. The lane was run at ss_cold and ff_hot_low (section 7).
 - The logic bench, which runs on RTL that no corner bears on.
 - The corrector bench's mismatch samples and its comparator phase sweep. The corrector rows were run at 45 and 55 % input only.
 - Other crossings, such as sf and fs, or ss at 1.89 V.
@@ -422,3 +422,44 @@ ff_rc_high  1.113, 1.100 ns                      20, 49.56 ohm; 23, 49.17 ohm
 ==========  ===================================  ==========================================
 
 The termination figures at ss_cold equal those at the sign-off corner ss, because the two corners differ only in the temperature, which the bench sweeps. The tracked resistances lay between 49.465 and 51.129 ohm over the eight points and the replica's margin between 9.575 and 14.475 ns. The comparator decided every one of its 60 decisions right at each point. The corrector bench was not run again at the crossed corners with the gated swap and the replay at the comparator pins, so section 5 still gives the comparator before the change, and the lane, driver and budget benches were not run again at the crossed corners after the driver's wire and supply estimates.
+
+7 Comparator with its swap window, the lane and the cut benches
+---------------------------------------------------------------
+
+The comparator's swap gates now conduct only in a window after the reset has equalised both sides (the design note "Comparator swap window after the reset"), and the comparator bench holds the shift that one decision leaves at the pins. The comparator and termination benches were run again at the four crossed corners at commit bc4cfd0 (``signoff sim corners/crossed.toml comparator --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 -j 2``, and the same for ``termination``, schematic). Every row of both benches is met. The figures are given in the table below, each at -40 and 105 C.
+
+==========  ====================  =====================================  =========================================
+Corner      Settling, -40; 105 C  Shift at the pins, +3; -3 mV           Termination code and R a side, -40; 105 C
+==========  ====================  =====================================  =========================================
+ss_cold     2.146; 1.821 ns       -0.0225, +0.0225; -0.0187, +0.0176 mV  21, 50.20 ohm; 24, 49.64 ohm
+ff_hot_low  1.428; 1.277 ns       +0.0064, -0.0061; -0.0190, +0.0092 mV  7, 49.18 ohm; 10, 49.47 ohm
+ss_rc_low   1.557; 1.564 ns       +0.0045, -0.0045; -0.0121, +0.0129 mV  6, 50.03 ohm; 10, 49.57 ohm
+ff_rc_high  1.146; 1.125 ns       +0.0188, -0.0185; -0.0012, +0.0011 mV  20, 49.56 ohm; 23, 49.17 ohm
+==========  ====================  =====================================  =========================================
+
+Each shift is the worse swap state's, and the row holds it within 0.05 mV. The comparator decided every decision right, and the tracked resistances lay between 49.565 and 50.62 ohm, with the replica's margin between 9.475 and 14.475 ns.
+
+The lane and the budget bench were run at ss_cold and ff_hot_low at commit 2bcb845, which carries the comparator's swap window (``signoff sim corners/crossed.toml lane --corner ss_cold,ff_hot_low -j 2``, then ``budget``, schematic, 384 bits simulated, 127 compared), and the driver bench at commit b168519, after its cut (``signoff sim corners/crossed.toml driver --corner ss_cold,ff_hot_low -j 2``, schematic, 416 bits). Every row of the three benches is met at both corners, except the stretch rows, which gate nothing. The figures are given in the table below. The lane, the budget and the driver take their five codes from the logic's bring-up at the corner.
+
+==================================  ========================  ========================
+Figure                              ss_cold                   ff_hot_low
+==================================  ========================  ========================
+Codes (pre, main, post, term, dcc)  25, 27, 31, 21, 129       25, 26, 30, 10, 129
+Bit errors (lane, 127 bits)         0                         0
+Upper eye, lane                     58.95 mV, 0.5259 UI       59.10 mV, 0.5059 UI
+Lower eye, lane                     82.79 mV, 0.3961 UI       82.47 mV, 0.3889 UI
+Upper eye, model                    56.82 mV, 0.5350 UI       59.55 mV, 0.5188 UI
+Lower eye, model                    72.98 mV, 0.3804 UI       75.20 mV, 0.3881 UI
+Model agreement, upper; lower       1.9; 8.1 %                5.9; 5.0 %
+Energy                              30.424 pJ/bit             33.936 pJ/bit
+Window drift                        1.10 %                    2.02 %
+Margins (words, half, CML, 2 GHz)   43.0, 46.4, 35.8, 47.8 %  44.3, 43.6, 45.0, 47.8 %
+Return loss, -40; 105 C             -17.783; -17.616 dB       -17.953; -17.852 dB
+De-emphasis span, -40; 105 C        9.623; 9.1247 dB          9.7318; 9.7744 dB
+De-emphasis floor, -40; 105 C       0.00014; 0.00658 dB       0.00045; 0.00135 dB
+Pad low level, -40; 105 C           0.6517; 0.6799 V          0.6461; 0.6760 V
+Lane CPU                            1217.3 s                  1087.0 s
+==================================  ========================  ========================
+
+The driver rows sweep the temperature, so at ss_cold its 105 C point is the sign-off corner ss, and its figures there equal those of ss. The upper eye at both crossed corners lies about 11 mV below the 70.13 mV that ss gave in the CI rehearsal of commit 09e9a66 and keeps 29 mV over its 30 mV row, and the lower eye's width, the narrowest figure, keeps 0.039 UI over its 0.35 UI row.
+
