@@ -390,7 +390,7 @@ The items below were not run at the crossed corners.
 
 - The lane at ss_rc_low and ff_rc_high, because a lane run is too long for a one-off sweep. The lane was run at ss_cold and ff_hot_low (section 7).
 - The logic bench, which runs on RTL that no corner bears on.
-- The corrector bench's mismatch samples and its comparator phase sweep. The corrector rows were run at 45 and 55 % input only.
+- The corrector bench's mismatch samples and its comparator phase sweep. The corrector rows were run at 45, 50 and 55 % input and at the offset case.
 - Other crossings, such as sf and fs, or ss at 1.89 V.
 
 5 Duty loop with tracking
@@ -463,3 +463,43 @@ Lane CPU                            1217.3 s                  1087.0 s
 
 The driver rows sweep the temperature, so at ss_cold its 105 C point is the sign-off corner ss, and its figures there equal those of ss. The upper eye at both crossed corners lies about 11 mV below the 70.13 mV that ss gave in the CI rehearsal of commit 09e9a66 and keeps 29 mV over its 30 mV row, and the lower eye's width, the narrowest figure, keeps 0.039 UI over its 0.35 UI row.
 
+8 Corrector with the swap window and the cut bench
+--------------------------------------------------
+
+The corrector bench, with the comparator's swap window and the bench that predicts its decisions away from balance and checks every decision within 0.5 mV of balance on transistors, was run at the four crossed corners at commit bc4cfd0 (``signoff sim corners/crossed.toml corrector --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high --samples 0 --at comparator_phases=1 -j 3``, schematic). Every calibration point is given in the table below. Each point was calibrated at its temperature and tracked in DATA to the other end, and the checks are the near-balance decisions that were taken again on transistors.
+
+==========  =====  ========  ====================  ======================  ======  =======
+Corner      Input  Temp (C)  Found code, residual  Tracked code, residual  Checks  CPU
+==========  =====  ========  ====================  ======================  ======  =======
+ss_cold     45 %   -40       167, +0.1253 %        161, -0.1141 %          0 of 6  82.9 s
+ss_cold     45 %   105       161, -0.1141 %        167, +0.1253 %          0 of 6  86.3 s
+ss_cold     55 %   -40       90, +0.0048 %         97, +0.5506 %           0 of 8  100.2 s
+ss_cold     55 %   105       97, +0.5506 %         90, +0.0048 %           0 of 8  97.8 s
+ff_hot_low  45 %   -40       173, -0.0334 %        164, -0.4641 %          0 of 8  95.9 s
+ff_hot_low  45 %   105       164, -0.4641 %        173, -0.0334 %          0 of 8  95.3 s
+ff_hot_low  55 %   -40       84, +0.1207 %         94, +0.7555 %           0 of 8  110.9 s
+ff_hot_low  55 %   105       94, +0.7555 %         84, +0.1207 %           0 of 8  97.3 s
+ss_rc_low   45 %   -40       172, -0.1518 %        161, -0.8198 %          0 of 8  112.2 s
+ss_rc_low   45 %   105       161, -0.8198 %        172, -0.1518 %          0 of 8  103.8 s
+ss_rc_low   55 %   -40       86, +0.3987 %         96, +0.9532 %           0 of 8  108.2 s
+ss_rc_low   55 %   105       96, +0.9532 %         86, +0.3987 %           0 of 8  114.6 s
+ff_rc_high  45 %   -40       170, +0.3897 %        164, -0.0257 %          0 of 6  92.4 s
+ff_rc_high  45 %   105       164, -0.0257 %        170, +0.3897 %          0 of 6  91.3 s
+ff_rc_high  55 %   -40       88, -0.1228 %         93, +0.1543 %           0 of 8  98.7 s
+ff_rc_high  55 %   105       93, +0.1543 %         88, -0.1228 %           0 of 8  107.9 s
+==========  =====  ========  ====================  ======================  ======  =======
+
+Every calibration point meets ``duty_error``, ``duty_cal_ok``, ``duty_det_ripple``, ``duty_det_settle``, ``duty_replay`` and ``duty_tracked_error``. The largest residual is 0.9532 % (ss_rc_low, 55 %, 105 C), and the largest ripple 0.0331 %. ``duty_phase_shift`` was not measured, because ``--at comparator_phases=1`` replaces its eight phases, as in the earlier crossed runs. The 50 % points gave code 129 and residuals of +0.1352 to +0.1584 %.
+
+The offset case (55 % input, calibrated at 105 C with the largest offset that the separation limit accepts, and tracked to -40 C) gave the figures in the table below.
+
+==========  =========  ==========  ====================  =====================  =========================
+Corner      Offset     Trip codes  Found code, residual  Tracked to -40 C       Checks that differ
+==========  =========  ==========  ====================  =====================  =========================
+ss_cold     39.973 mV  73, 120     96, +0.3559 %         96, +1.0407 %          0 of 4
+ff_hot_low  33.647 mV  70, 117     93, +0.5822 %         93, +1.3678 %          2 of 4 (codes 70 and 117)
+ss_rc_low   34.391 mV  72, 119     95, +0.7813 %         95, +1.6439 %, missed  2 of 4 (codes 72 and 119)
+ff_rc_high  42.916 mV  70, 117     93, +0.1543 %         93, +0.7712 %          0 of 4
+==========  =========  ==========  ====================  =====================  =========================
+
+At ss_rc_low the tracked residual misses ``duty_tracked_error_offset`` by 0.14 %, and at ff_hot_low and ss_rc_low two of the four checked decisions differ from the table. The offset case puts the offset exactly at half the detector's change over 47 codes, so the decisions at both ends of the span lie within 0.06 mV of balance (code 70 at ff_hot_low stood 0.027 mV from it), and there the transistor check and the replayed decision each moved the trip code by one. Both misses are listed in ``signoff/pending``. The dead band at the separation limit is the finding DR-35, whose lever, a larger detector gain or a comparator offset trim, is not built. At the sign-off corner ss the same case leaves 1.0407 % and its four checks agree.
