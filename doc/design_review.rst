@@ -203,8 +203,8 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-35
      - A tracking step moves only when the error exceeds the comparator offset, and the separation limits accept larger offsets than the rows can bear. The corrector accepts trip codes 47 apart, an offset of up to about 26 mV, while the case of DR-26 leaves 1.56 % from any offset of 9.6 mV or more.
      - moderate
-     - Partly fixed. On the model both rows hold at the largest accepted offset, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %, and a three-sigma comparator calibrates without a flag. With the transistor sample of the largest mismatch residual (+0.34 %) the duty would reach about 1.59 %. No separation limit that accepts three sigma closes that, so it needs a detector gain of about 34 mV per 1 % of duty with a 10-code limit, or a comparator trimmed to about 1.2 mV of offset sigma, which belongs to the next work on the corrector (the logic document, section 4.4).
-     - ``logic`` bench cases ``track_term_plus``, ``track_term_minus``, ``track_duty_plus`` and ``track_duty_minus`` (row ``logic_failures``), and row ``duty_tracked_error_offset`` of the ``corrector`` bench at ss and 55 % input, calibrated at 105 C and tracked to -40 C, where an offset of 34.93 mV gave trip codes 40 apart and a tracked residual of 1.2156 % without mismatch (the document on duty-cycle calibration, section 5.3).
+     - Fixed at the sign-off corners. On the model both rows hold at the largest accepted offset, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %, and a three-sigma comparator calibrates without a flag. On transistors, in the CI rehearsal of commit 749111a, the offset that puts the trip codes exactly 47 apart (39.97 mV at ss, codes 73 and 120) leaves 1.0407 % after tracking from 105 C to -40 C, and the largest mismatch residual of the same run (+0.3263 %) would bring it to about 1.37 %. At the crossed corner ss_rc_low the same case leaves 1.6439 % with no mismatch, which stands in the pending list (the document on crossed corners, section 8). Closing it needs a detector gain of about 34 mV per 1 % of duty with a 10-code limit, or a comparator trimmed to about 1.2 mV of offset sigma (the logic document, section 4.4), which is not built.
+     - ``logic`` bench cases ``track_term_plus``, ``track_term_minus``, ``track_duty_plus`` and ``track_duty_minus`` (row ``logic_failures``), and rows ``duty_tracked_error_offset`` and ``duty_replay_offset`` of the ``corrector`` bench at ss and 55 % input, calibrated at 105 C and tracked to -40 C, with the trip codes exactly 47 apart (the document on duty-cycle calibration, section 5.3).
    * - DR-36
      - Equal trip codes load the first code past the crossing, where both swap states say down, so tracking flips the code every microsecond. The flip is 1.2 ohm for the termination and over 2 % of duty at the corrector's carry in mismatch sample 3.
      - minor
@@ -223,7 +223,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-39
      - ``cml_clkbuf``, ``cml_latch``, ``cml_mux2``, ``bias_gen``, ``predriver`` and the driver's units passed m without mult, so the clock buffers inside the duty loop drew 2.8 to 3.2 times the sigma that is due.
      - moderate
-     - Fixed. Every instance with m passes the same mult, in every cell, with no size changed and identical currents with mismatch off. At 50 % input the eight mismatch samples moved from codes 113 to 147 to codes 120 to 136 and their worst residual from 0.2678 to 0.0840 % (the design note "Mismatch of devices scaled by m"). Drawn cells are to keep mult for LVS.
+     - Fixed. Every instance with m passes the same mult, in every cell, with no size changed and identical currents with mismatch off. At 50 % input the eight mismatch samples moved from codes 113 to 147 to codes 120 to 136 and their worst residual from 0.2678 to 0.0840 % (the design note "Mismatch of devices scaled by m"). In the CI rehearsal of commit 749111a the 24 samples give at most 0.3263 %, against 0.4176 % in that of commit 09e9a66, and the termination's samples did not move. Drawn cells are to keep mult for LVS.
      - The netlist test of the cells, which fails on any instance whose m and mult differ, and rows ``duty_error_mismatch``, ``termination_p_mismatch`` and ``termination_n_mismatch``.
    * - DR-40
      - Override held over one decision of a search made that decision read the written code, and the search finished with no flag (DCC 82 where a clean run finds 100, TERM 23 where it finds 21), and a start written with override set failed both loops silently.
@@ -288,7 +288,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-52
      - Checking every near-balance decision with one long transient of the tree at the loop's wait would cost 4 to 7 L, more than the corrector's share.
      - serious
-     - Fixed. Each swap state's near-balance decisions are checked in one short transient from its own operating point with the detector preset, and the detector's settling is held by ``duty_det_settle``. A corner point costs about 87 to 129 CPU s, checks included (the design note "Corrector bench over its CPU budget").
+     - Fixed. Each swap state's near-balance decisions are checked in one short transient from its own operating point with the detector preset, and the detector's settling is held by ``duty_det_settle``. In the CI rehearsal of commit 749111a a corner point took 70.0 to 117.9 CPU s, checks included, and the whole corrector bench 2292.7 CPU s, 1.33 L against its 2.5 L (the design note "Corrector bench over its CPU budget"). Its 96 checked decisions, 92 at the corner points and 4 in the offset case, all agreed with the table.
      - The corrector's CPU in the CI report against its 2.5 L, and rows ``duty_replay`` and ``duty_replay_offset``.
    * - DR-53
      - The alternation band includes the comparator's own offset, so a 0.05 mV row on it would fail with no memory at all.

@@ -62,7 +62,7 @@ With ``SETTLE_CYCLES`` of 41, two synchroniser stages and the decision register 
 
 In DATA the duty loop tracks as the termination loop does, with the same wait. Once a microsecond it takes one straight and one swapped decision at its code, and it steps by one code only when two periods in a row agree, so it moves an edge by about 1 ps at most every 2 us. A step down waits 32 periods after a step up or a calibration, so that equal trip codes do not toggle the code. Tracking is frozen under override and stays off after a failed calibration. The transistor loop at ss and 55 % input finds code 90 at -40 C and 97 at 105 C, so without tracking a calibration made at one end leaves 1.2 % at the other (DR-26).
 
-At the largest offset that the separation limit of 47 codes accepts (22.6 to 32.9 mV on the model of the analog side), the dead band spans 2.8 to 4.1 % of duty, wider than that drift, so tracking leaves the code where the calibration put it. The model then gives a residual of at most 1.253 % after the temperature has moved from one end to the other, which holds the 1.5 % row with the model's duty alone. On transistors the point at the limit leaves +1.0407 % at ss after tracking (section 5.3), and the largest residual of the mismatch samples at 50 % input (+0.1636 %, section 4.2) would add up to about 1.20 %, inside the 1.5 % row. The samples at 45 and 55 % input have not been run with the present cells. A narrower dead band needs a separation limit of about 10 codes together with a detector gain of about 34 mV per 1 % of duty, or a comparator offset sigma of about 1.2 mV, so that three sigma still calibrates without a flag (the logic document, section 4.4).
+At the largest offset that the separation limit of 47 codes accepts (22.6 to 32.9 mV on the model of the analog side), the dead band spans 2.8 to 4.1 % of duty, wider than that drift, so tracking leaves the code where the calibration put it. The model then gives a residual of at most 1.253 % after the temperature has moved from one end to the other, which holds the 1.5 % row with the model's duty alone. On transistors the point at the limit leaves +1.0407 % at ss after tracking (section 5.3), and the largest residual of the mismatch samples in the same CI run (+0.3263 %, sample 6 at 55 % input, section 4.2) would add up to about 1.37 %, inside the 1.5 % row. The two were not simulated together. A narrower dead band needs a separation limit of about 10 codes together with a detector gain of about 34 mV per 1 % of duty, or a comparator offset sigma of about 1.2 mV, so that three sigma still calibrates without a flag (the logic document, section 4.4).
 
 3 Bench
 -------
@@ -256,6 +256,21 @@ Sample  Found code  Trip codes  Residual    Own offset (mV)      Decisions  CPU
 
 The largest residual is 0.1636 % (sample 3). The same samples run at commit 62999e1, before the offset was measured, with the comparator's offset bounded at 7.75 mV, found the same codes and residuals at samples 1 to 6 while simulating 9 to 14 decisions a sample in 54 to 78 CPU s. These samples differ from the column of the table above, which was drawn before ``mult`` was passed with ``m``, so the two columns cannot be compared.
 
+The CI rehearsal of commit 749111a, with ``mult`` in every cell, the comparator's swap window and the bench that predicts its decisions away from balance, gave the found codes and residuals in the table below (``bash .ci/run``, ``signoff run signoff/cotbin.toml``, schematic, tt, 27 C, eight samples). No calibration was flagged, and the largest residual is 0.3263 % (sample 6 at 55 % input), against 0.4176 % in the CI rehearsal of commit 09e9a66, before ``mult`` was passed in every cell.
+
+======  ==============  ==============  =============
+Sample  45 % input      50 % input      55 % input
+======  ==============  ==============  =============
+1       175, -0.1206 %  135, -0.0139 %  95, +0.1577 %
+2       167, -0.1307 %  128, +0.2182 %  88, +0.2440 %
+3       162, +0.0227 %  124, +0.0798 %  86, +0.2719 %
+4       169, -0.1152 %  129, +0.0133 %  89, +0.1922 %
+5       161, -0.2880 %  122, -0.0843 %  84, +0.1146 %
+6       169, -0.1581 %  131, +0.1152 %  92, +0.3263 %
+7       168, -0.1848 %  128, -0.0891 %  89, +0.1414 %
+8       166, -0.1739 %  127, +0.0725 %  88, +0.1911 %
+======  ==============  ==============  =============
+
 4.3 Comparator clock phase
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -372,7 +387,7 @@ Tracked code, residual at -40 C   96, +1.0407 %
 Near-balance checks               0 of 4 decisions differ
 ================================  ==================================
 
-The tracked residual meets the 1.5 % row. The dead band of about 23 codes either side of the crossing is far wider than the 7 codes that the crossing moves between 105 C and -40 C, so tracking leaves the calibrated code in place, as the model showed (section 2.5). Before this change the span was centred on the first estimate of the crossing, 5 codes below it, and the offset of 34.93 mV put the trip codes 40 apart, with found code 97 and a tracked residual of +1.2156 %. The found code is the mean of the two trip codes rounded down, so with trips 47 apart around code 96.1 it is 96, and the residual at -40 C is smaller than at code 97. The largest mismatch residual at 50 % input (section 4.2, sample 3, +0.1636 %) added to it would give about 1.20 %. Those samples come from another run at tt and 27 C, and the 45 and 55 % columns have not been run with the present bench.
+The tracked residual meets the 1.5 % row. The dead band of about 23 codes either side of the crossing is far wider than the 7 codes that the crossing moves between 105 C and -40 C, so tracking leaves the calibrated code in place, as the model showed (section 2.5). Before this change the span was centred on the first estimate of the crossing, 5 codes below it, and the offset of 34.93 mV put the trip codes 40 apart, with found code 97 and a tracked residual of +1.2156 %. The found code is the mean of the two trip codes rounded down, so with trips 47 apart around code 96.1 it is 96, and the residual at -40 C is smaller than at code 97. The largest mismatch residual of the same CI run (section 4.2, sample 6 at 55 % input, +0.3263 %) added to it would give about 1.37 %, although no run puts the offset and that sample together.
 
 5.4 CPU time
 ~~~~~~~~~~~~

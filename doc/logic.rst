@@ -143,7 +143,7 @@ corrector    ff      -40, 105        22.61 mV         82           82         92
 corrector    ff      105, -40        22.70 mV         92           92         82         +1.245 %
 ===========  ======  ==============  ===============  ===========  =========  =========  =============
 
-Both rows hold on the model, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %. A three-sigma offset (15 mV) calibrates without a flag at every corner. At these offsets the corrector's dead band (2.8 to 4.1 % of duty) is wider than the whole drift over temperature (1.21 %), so tracking does not move the corrector code at all, and its residual is the calibration residual plus the drift. The transistor sample with the largest mismatch residual (+0.34 %, DR-26) would bring this to about 1.59 %, over the 1.5 % row. No separation limit can close that gap while it still accepts three sigma, because the dead band in codes is set by the limit alone. A limit of 10 codes keeps the dead band within 0.99 % of duty, and accepting three sigma within it needs a detector gain of about 34 mV per 1 % of duty, or a comparator trimmed to an offset sigma of about 1.2 mV at the present 8 mV per 1 %. The untrimmed comparator now measures about that (section 4.1), but 16 samples leave its sigma uncertain by about 18 %, and the limit of 47 codes still rests on 5 mV, so this alone does not close the gap.
+Both rows hold on the model, the termination within 45.70 to 54.00 ohm and the duty within 1.253 %. A three-sigma offset (15 mV) calibrates without a flag at every corner. At these offsets the corrector's dead band (2.8 to 4.1 % of duty) is wider than the whole drift over temperature (1.21 %), so tracking does not move the corrector code at all, and its residual is the calibration residual plus the drift. On transistors the offset at the limit leaves 1.0407 % at ss after tracking, and with the largest mismatch residual of the same CI run (+0.3263 %) the sum would be about 1.37 %, inside the 1.5 % row, while the crossed corner ss_rc_low leaves 1.6439 % with no mismatch at all (the document on crossed corners, section 8). No separation limit can close the gap at that corner while it still accepts three sigma, because the dead band in codes is set by the limit alone. A limit of 10 codes keeps the dead band within 0.99 % of duty, and accepting three sigma within it needs a detector gain of about 34 mV per 1 % of duty, or a comparator trimmed to an offset sigma of about 1.2 mV at the present 8 mV per 1 %. The untrimmed comparator now measures about that (section 4.1), but 16 samples leave its sigma uncertain by about 18 %, and the limit of 47 codes still rests on 5 mV, so this alone does not close the gap.
 
 A decision that settles too late for the first stage's edge reaches the loop one cycle later, as with any asynchronous input, so the counts above do not rely on it.
 
