@@ -36,6 +36,11 @@ LIMIT_PATTERN   = re.compile(r"parameter\s+int\s+SEPARATION_LIMIT\s*=\s*(\d+)")
 
 FIGURE = re.compile(r"([a-z_][a-z0-9_]*) = (-?\d+)")
 
+# figures of a case that tracks at equal trip codes
+TOGGLE_STEPS  = ("term_steps", "dcc_steps")
+TOGGLE_CODES  = ("term_lowest_code", "dcc_lowest_code", "term_highest_code", "dcc_highest_code")
+TOGGLE_VALUES = ("term_worst_milliohm", "dcc_worst_residual_milli_pct")
+
 
 class LogicBenchError(RuntimeError):
     pass
@@ -134,6 +139,7 @@ def cases(limits=None):
         Case("override", "override_held", term(), duty()),
         Case("restart", "restart_sweep", term(), duty()),
         Case("steady", "equal_trips", term(), duty()),
+        Case("toggle", "equal_trips_long", term("ss"), duty("ss", input_error_pct=TRACK_INPUT_PCT)),
     ]
 
     # tracking from one temperature end to the other at the largest accepted offset
@@ -210,10 +216,12 @@ def parse_bench(lines, names):
     codes = {f"{loop}_code_{name}" for name in names for loop in ("term", "dcc")}
     codes |= {f"misses_{name}" for name in names}
     tracked = {f"tracked_code_{name}" for name in names}
+    toggled = {f"{figure}_{name}" for name in names for figure in TOGGLE_STEPS + TOGGLE_CODES + TOGGLE_VALUES}
     counts = ("cases", "failures", "checks", "cal_fail_flagged", "decoded_errors_first_bit",
               "decoded_errors_other_bits")
     figures, passed, misses = figure_lines(lines, BENCH_TOP,
-                                           lambda name: name in counts or name in codes or name in tracked)
+                                           lambda name: name in counts or name in codes or name in tracked
+                                           or name in toggled)
 
     missing = [name for name in counts if name not in figures] + sorted(codes - set(figures))
     if missing:
@@ -232,6 +240,12 @@ def parse_bench(lines, names):
             if not 0 <= figures[name] <= figures["failures"]:
                 raise LogicBenchError(f"{name} = {figures[name]} is not a count of the failures")
         elif not 0 <= figures[name] < limit:
+            raise LogicBenchError(f"{name} = {figures[name]} is not a code")
+    for name in toggled & set(figures):
+        if name.startswith(TOGGLE_STEPS) and figures[name] < 0:
+            raise LogicBenchError(f"{name} = {figures[name]} is not a count")
+        if name.startswith(TOGGLE_CODES) and not 0 <= figures[name] < (term_limit if name.startswith("term")
+                                                                        else duty_limit):
             raise LogicBenchError(f"{name} = {figures[name]} is not a code")
     return figures, misses
 
@@ -307,8 +321,9 @@ def run(folder, rtl_dir=RTL_DIR, listed=None):
         figures[f"term_code_{name}"] = bench[f"term_code_{name}"]
         figures[f"dcc_code_{name}"] = bench[f"dcc_code_{name}"]
         figures[f"misses_{name}"] = bench[f"misses_{name}"]
-        if f"tracked_code_{name}" in bench:
-            figures[f"tracked_code_{name}"] = bench[f"tracked_code_{name}"]
+        for figure in ("tracked_code",) + TOGGLE_STEPS + TOGGLE_CODES + TOGGLE_VALUES:
+            if f"{figure}_{name}" in bench:
+                figures[f"{figure}_{name}"] = bench[f"{figure}_{name}"]
     figures |= dead_band_figures(limits)
     figures["cpu_seconds"] = round(cpu_seconds() - start, 1)
     return figures

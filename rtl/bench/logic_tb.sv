@@ -22,6 +22,7 @@ module logic_tb;
     localparam int  PERIOD_CYCLES  = 250;      // tracking period of both loops
     localparam int  REST_PERIODS   = 32;       // before a step down from a confirmed code
     localparam int  STEADY_CYCLES  = 2500;     // 10 us with no step
+    localparam int  TOGGLE_PERIODS = 40;       // 40 us of tracking at equal trip codes
     localparam int  OVERRIDE_CYCLES = 1000;    // 4 us under override
     localparam int  RELEASE_CYCLES = 1500;     // 6 us after the release
     localparam int  RESTART_SPAN   = 960;      // cycles of TERM_CAL and DUTY_CAL after a start
@@ -364,6 +365,10 @@ module logic_tb;
     int      step_faults;
     int      term_steps;
     int      duty_steps;
+    int      term_lowest;
+    int      term_highest;
+    int      duty_lowest;
+    int      duty_highest;
     string   first_fault;
 
     task automatic start_watch();
@@ -374,6 +379,10 @@ module logic_tb;
         step_faults  = 0;
         term_steps   = 0;
         duty_steps   = 0;
+        term_lowest  = watched_term;
+        term_highest = watched_term;
+        duty_lowest  = watched_duty;
+        duty_highest = watched_duty;
         first_fault  = "";
         watching     = 1'b1;
     endtask
@@ -393,11 +402,15 @@ module logic_tb;
             note_step("TERM", watched_term, thermometer_code(term_legs), term_step_ns);
             watched_term = thermometer_code(term_legs);
             term_steps++;
+            term_lowest  = watched_term < term_lowest ? watched_term : term_lowest;
+            term_highest = watched_term > term_highest ? watched_term : term_highest;
         end
         if (watching && int'(dcc_code) != watched_duty) begin
             note_step("DCC", watched_duty, int'(dcc_code), duty_step_ns);
             watched_duty = int'(dcc_code);
             duty_steps++;
+            duty_lowest  = watched_duty < duty_lowest ? watched_duty : duty_lowest;
+            duty_highest = watched_duty > duty_highest ? watched_duty : duty_highest;
         end
     end
 
@@ -816,18 +829,97 @@ module logic_tb;
         end
     endtask
 
-    // Equal trip codes on both loops, and neither code moves for 10 us.
-    task automatic steady(input string name);
+    task automatic check_equal_trips(input string name);
         check(dut.term_loop.search.trip_straight == dut.term_loop.search.trip_swapped &&
               dut.duty_loop.search.trip_straight == dut.duty_loop.search.trip_swapped,
               $sformatf("%s: trip codes %0d, %0d and %0d, %0d are not equal", name,
                         dut.term_loop.search.trip_straight, dut.term_loop.search.trip_swapped,
                         dut.duty_loop.search.trip_straight, dut.duty_loop.search.trip_swapped));
+    endtask
+
+    // Equal trip codes on both loops, and neither code moves for 10 us.
+    task automatic steady(input string name);
+        check_equal_trips(name);
         start_watch();
         repeat (STEADY_CYCLES) @(posedge clock);
         watching = 1'b0;
         check(term_steps == 0 && duty_steps == 0,
               $sformatf("%s: %0d TERM and %0d DCC steps in 10 us", name, term_steps, duty_steps));
+    endtask
+
+    // Steps of one loop at equal trip codes in its first periods in DATA.
+    // Every period says down at the calibrated code and up below it. A step
+    // needs two agreeing periods, and a step down also waits out the rest of
+    // REST_PERIODS after a calibration or a step up, so the code steps down
+    // at period 32 + 34 k and back up two periods later.
+    function automatic int toggle_steps(input int periods);
+        int steps;
+        int down;
+        steps = 0;
+        down  = REST_PERIODS > 2 ? REST_PERIODS : 2;
+        while (down <= periods) begin
+            steps += down + 2 <= periods ? 2 : 1;
+            down  += REST_PERIODS + 2;
+        end
+        return steps;
+    endfunction
+
+    // Value of the visited code furthest from the middle of the window, and
+    // every visited code within the window.
+    task automatic check_visited(input string name, input bit termination, input int lowest, input int highest,
+                                 output int worst);
+        int middle;
+        int value;
+
+        middle = (table_word(termination, 3) + table_word(termination, 4)) / 2;
+        worst  = table_word(termination, HEADER + 3 * highest + 2);
+        for (int code = lowest; code <= highest; code++) begin
+            value = table_word(termination, HEADER + 3 * code + 2);
+            if (distance(value, middle) > distance(worst, middle))
+                worst = value;
+            check_code($sformatf("%s, visited", name), termination, code, 1'b0, 1'b0);
+        end
+    endtask
+
+    // Equal trip codes on both loops, tracked for 40 us from the calibration.
+    // The window starts in the first period and ends in the 40th, in which
+    // neither loop steps, so its last decisions may fall either side of it.
+    task automatic toggle(input string name, input int term_found, input int duty_found);
+        int expected;
+        int term_worst;
+        int duty_worst;
+
+        check_equal_trips(name);
+        check(int'(dut.term_loop.search.rest) == REST_PERIODS && int'(dut.duty_loop.search.rest) == REST_PERIODS,
+              $sformatf("%s: rest at %0d and %0d when the watch starts, not %0d", name,
+                        dut.term_loop.search.rest, dut.duty_loop.search.rest, REST_PERIODS));
+        start_watch();
+        repeat (TOGGLE_PERIODS * PERIOD_CYCLES) @(posedge clock);
+        watching = 1'b0;
+
+        expected = toggle_steps(TOGGLE_PERIODS);
+        check(term_steps == expected && duty_steps == expected,
+              $sformatf("%s: %0d TERM and %0d DCC steps in %0d us, expected %0d each", name, term_steps, duty_steps,
+                        TOGGLE_PERIODS, expected));
+        check(term_highest == term_found && term_lowest >= term_found - 1,
+              $sformatf("%s: TERM visited %0d to %0d, calibrated %0d", name, term_lowest, term_highest, term_found));
+        check(duty_highest == duty_found && duty_lowest >= duty_found - 1,
+              $sformatf("%s: DCC visited %0d to %0d, calibrated %0d", name, duty_lowest, duty_highest, duty_found));
+        check(step_faults == 0,
+              $sformatf("%s: %0d tracking steps larger than one code or closer than 1 us, first %s",
+                        name, step_faults, first_fault));
+        check_visited(name, 1'b1, term_lowest, term_highest, term_worst);
+        check_visited(name, 1'b0, duty_lowest, duty_highest, duty_worst);
+
+        $display("term_steps_%s = %0d", name, term_steps);
+        $display("dcc_steps_%s = %0d", name, duty_steps);
+        $display("term_lowest_code_%s = %0d", name, term_lowest);
+        $display("dcc_lowest_code_%s = %0d", name, duty_lowest);
+        $display("term_highest_code_%s = %0d", name, term_highest);
+        $display("dcc_highest_code_%s = %0d", name, duty_highest);
+        $display("term_worst_milliohm_%s = %0d", name, term_worst);
+        $display("dcc_worst_residual_milli_pct_%s = %0d", name,
+                 duty_worst - (table_word(1'b0, 3) + table_word(1'b0, 4)) / 2);
     endtask
 
     task automatic restart(input string name, input bit timeout_expected, input int timeout,
@@ -933,7 +1025,7 @@ module logic_tb;
         while (fields == 7) begin
             if (!(kind == "cal" || kind == "track" || kind == "track_term" || kind == "track_duty" || kind == "override" ||
                   kind == "override_start" || kind == "override_term" || kind == "override_duty" ||
-                  kind == "restart" || kind == "steady" || kind == "data") ||
+                  kind == "restart" || kind == "steady" || kind == "toggle" || kind == "data") ||
                 timeout_expected < 0 || timeout_expected > 1 || timeout < 1 || timeout > 16'hffff)
                 $fatal(1, "logic_tb: case %s is garbled", name);
             load_table(term_file, 1'b1);
@@ -960,6 +1052,8 @@ module logic_tb;
                 restart_sweep(name, term_code, duty_code);
             end else if (kind == "steady") begin
                 steady(name);
+            end else if (kind == "toggle") begin
+                toggle(name, term_code, duty_code);
             end else if (kind == "data") begin
                 prbs(name);
                 override(name, duty_code);
