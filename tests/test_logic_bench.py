@@ -107,6 +107,23 @@ def test_parser_rejects_inconsistent_counts():
     assert logic.parse_bench(bench_lines(dcc_code_tt_m40=255), NAMES)[0]["dcc_code_tt_m40"] == 255
 
 
+def test_parser_reads_and_checks_the_toggle_figures():
+    toggle = {"term_steps_timeout": 2, "dcc_steps_timeout": 2, "term_lowest_code_timeout": 20,
+              "dcc_lowest_code_timeout": 99, "term_highest_code_timeout": 21, "dcc_highest_code_timeout": 100,
+              "term_worst_milliohm_timeout": 50494, "dcc_worst_residual_milli_pct_timeout": -167}
+    figures = logic.parse_bench(bench_lines(**toggle), NAMES)[0]
+    assert {name: figures[name] for name in toggle} == toggle
+
+    with pytest.raises(logic.LogicBenchError, match="not a count"):
+        logic.parse_bench(bench_lines(**(toggle | {"dcc_steps_timeout": -1})), NAMES)
+    with pytest.raises(logic.LogicBenchError, match="not a code"):
+        logic.parse_bench(bench_lines(**(toggle | {"term_lowest_code_timeout": 32})), NAMES)
+    with pytest.raises(logic.LogicBenchError, match="not a code"):
+        logic.parse_bench(bench_lines(**(toggle | {"dcc_highest_code_timeout": 256})), NAMES)
+    with pytest.raises(logic.LogicBenchError, match="unparsed line"):
+        logic.parse_bench(bench_lines(term_steps_ff_105=2), NAMES)
+
+
 def test_reset_parser_rejects_missing_and_garbled_lines():
     with pytest.raises(logic.LogicBenchError, match="did not print reset_unknown_outputs"):
         logic.parse_reset(reset_lines()[1:])
@@ -174,6 +191,15 @@ def test_bench_passes_and_prints_every_figure(tmp_path):
         ("15", "128")
     assert (figures["term_code_override_in_duty_search"], figures["dcc_code_override_in_duty_search"]) == \
         ("21", "128")
+
+    # equal trip codes for 40 us visit the calibrated code and the one below
+    for loop in ("term", "dcc"):
+        calibrated = int(figures[f"{loop}_code_equal_trips_long"])
+        assert int(figures[f"{loop}_highest_code_equal_trips_long"]) == calibrated
+        assert int(figures[f"{loop}_lowest_code_equal_trips_long"]) == calibrated - 1
+        assert int(figures[f"{loop}_steps_equal_trips_long"]) > 0
+    assert 45000 <= int(figures["term_worst_milliohm_equal_trips_long"]) <= 55000
+    assert abs(int(figures["dcc_worst_residual_milli_pct_equal_trips_long"])) <= 1500
 
     assert (tmp_path / logic.CASE_FILE).is_file()
     assert (tmp_path / "tt_m40_term.mem").is_file()
@@ -258,6 +284,22 @@ def test_short_settle_count_fails_on_the_clocked_comparator(tmp_path, capsys, fi
     figures = logic.run(tmp_path / "run", rtl_dir=copy, listed=listed)
     assert figures["failures"] > 0
     assert f"check failed: {case}" in capsys.readouterr().err
+
+
+def test_shorter_rest_fails_the_toggle_count(tmp_path, capsys):
+    """A rest of 16 periods steps the termination code four times in 40 us, not twice."""
+    copy = copy_rtl(tmp_path)
+    path = copy / "term_cal.sv"
+    text = path.read_text()
+    old = re.search(r"parameter int REST_PERIODS\s*= 32", text).group(0)
+    path.write_text(text.replace(old, "parameter int REST_PERIODS = 16"))
+
+    listed = [case for case in logic.cases() if case.name == "equal_trips_long"]
+    figures = logic.run(tmp_path / "run", rtl_dir=copy, listed=listed)
+    assert figures["failures"] > 0
+    assert figures["term_steps_equal_trips_long"] == 4 and figures["dcc_steps_equal_trips_long"] == 2
+    assert "check failed: equal_trips_long: 4 TERM and 2 DCC steps in 40 us, expected 2 each" in \
+        capsys.readouterr().err
 
 
 def test_dropped_precoder_carry_errs_only_at_the_first_bit_of_a_word(tmp_path):
