@@ -234,7 +234,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - With equal trip codes tracking steps to the code below and back for about 2 us of every 35 us (TERM 21 to 20, DCC 101 to 100).
      - minor
      - Stated. The logic document gives the toggling and its size, one code of 1.3 ohm or about 0.15 % of duty, inside both rows. A replica code of its own (DR-23) remains the way to remove it.
-     - ``logic`` bench case ``equal_trips``. The case over 40 us that counts the steps is still to be added (listed as open).
+     - ``logic`` bench cases ``equal_trips`` and ``equal_trips_long`` (row ``logic_failures``). The second tracks at ss, 27 C and 55 % input for 40 us in DATA, requires exactly the two steps of each code that the rest and the two-period rule give (TERM 21 to 20 and back, DCC 100 to 99 and back), and holds both rows on the model at every code visited (at worst 50.494 ohm and +0.167 %).
    * - DR-42
      - Extraction writes one device a finger, so the drawn blocks raise the lane from about 1080 to 1985 transistors, and the whole run would pass the CI limit on the slower machines.
      - serious

@@ -157,7 +157,7 @@ The logic bench (``make logic``) brings the whole top up through its register po
 
 The comparators are clocked on the rising edge of the logic clock and settle as the transistor circuits do. A code or swap change reaches the analog side 0.5 ns after its edge, and the comparator input then follows it through one pole, 3.7 ns for the replica and 17.8 ns for the detector, which brings a change from code 0 to code 255 to a quarter code in 123.5 ns. Each comparator decides on its input at its edge, and the decision appears 3.5 ns later, so it reaches the synchroniser's first stage at the next edge. A loop that waited less than section 4.2 gives decides on an input still settling, and the project's tests require the bench to fail with the termination loop at 4 cycles (case ss at 105 C) and the corrector at 16 cycles (case duty after a full step). The bench refuses any table whose comparator inputs, once settled, do not give the table's own decisions.
 
-The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic``, RTL in Icarus, 29 cases, 781 checks, 0 failures, 8 calibrations flagged as expected, 26.2 CPU s).
+The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic`` at commit 8ac10fe, RTL in Icarus, 30 cases, 812 checks, 0 failures, 8 calibrations flagged as expected, 21.5 CPU s).
 
 ======  =============  ==============  ============  =============
 Corner  TERM at -40 C  TERM at 105 C   DCC at -40 C  DCC at 105 C
@@ -198,6 +198,9 @@ restart sweep                   a second start 0 to 938 cycles after the first, 
                                 every 67 cycles, and enable low 60 and 540 cycles
                                 after a start
 equal trips                     tt, no offset, both codes steady for 10 us          14      128       no
+equal trips over 40 us          ss, 27 C, 55 % input, no offset, tracked for 40 us  21      100       no
+                                in DATA, 2 TERM and 2 DCC steps, codes 21 and 20,
+                                100 and 99, worst 50.494 ohm and +0.167 %
 termination tracking at the     ss, +26.85 mV and -26.85 mV, calibrated at -40 C,   19, 20  128       no
 largest offset                  then 105 C (true code 24)
 corrector tracking at the       ss, 55 % input, +32.85 mV and -32.85 mV,            21      96, 96    no
@@ -206,7 +209,7 @@ data mode                       PRBS count 0, then 3 after one inserted error,  
                                 override, restart in DATA
 ==============================  ==================================================  ======  ========  =======
 
-Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. A tracking case with an offset is held to the row alone, since tracking rests anywhere in its dead band, and every tracking step is checked to be one code and at least 1 us after the last. After each start of the restart sweep both searches must be idle in DATA with the codes of the first calibration, and done must have risen exactly once. The bench prints the failed checks of each case as ``misses_`` followed by the case's name, the code each tracking case reached as ``tracked_code_``, and the figures of section 4.4. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The override cases write TERM 7 and DCC 200, check that the pins carry them while override is set, and check after the release that every failed loop holds its fallback code for 4 us. Override is set about two cycles into the wait of the decision it covers and held for that loop's settle count. The RTL of commit ab6a9a0, in which override only froze tracking, gave TERM 23 and DCC 82 with no flag in the two cases held over a decision, where a clean start at the same point gives 21 and 100 (the design note "Override during a calibration loaded a wrong code"). The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
+Each case that must succeed is checked for a result within one code of the true code, a pad resistance of 45 to 55 ohm or a residual duty within 1.5 %, and clear flags. A tracking case with an offset is held to the row alone, since tracking rests anywhere in its dead band, and every tracking step is checked to be one code and at least 1 us after the last. The case over 40 us counts the steps of each code against the count that ``TRACK_CYCLES``, ``REST_PERIODS`` and the two-period rule give (a step down at the 32nd period after the calibration, back up at the 34th and down again only at the 66th, so two steps of each code in 40 us), and holds every code visited to the calibrated code and the one below and to its row on the model. After each start of the restart sweep both searches must be idle in DATA with the codes of the first calibration, and done must have risen exactly once. The bench prints the failed checks of each case as ``misses_`` followed by the case's name, the code each tracking case reached as ``tracked_code_``, the steps, lowest and highest codes and worst values of the case over 40 us (``term_steps_``, ``term_lowest_code_``, ``term_worst_milliohm_``, ``dcc_worst_residual_milli_pct_`` and the like), and the figures of section 4.4. Each case that can't succeed is checked for its flag and the fallback code, and is followed by one that must succeed, so that the flags are seen to clear. The override cases write TERM 7 and DCC 200, check that the pins carry them while override is set, and check after the release that every failed loop holds its fallback code for 4 us. Override is set about two cycles into the wait of the decision it covers and held for that loop's settle count. The RTL of commit ab6a9a0, in which override only froze tracking, gave TERM 23 and DCC 82 with no flag in the two cases held over a decision, where a clean start at the same point gives 21 and 100 (the design note "Override during a calibration loaded a wrong code"). The words on ``word_out`` are compared in every cycle with an independent model of the lane source, and both streams are decoded as the far end decodes them.
 
 A precoder that drops its carry across the word boundary is a planted fault of the sign-off configuration. With it, the bench's word check fails, and every decoded error lies on the first bit of a word (``decoded_errors_first_bit`` above 0, ``decoded_errors_other_bits`` 0).
 
