@@ -847,7 +847,8 @@ module logic_tb;
               $sformatf("%s: %0d TERM and %0d DCC steps in 10 us", name, term_steps, duty_steps));
     endtask
 
-    // Steps of one loop at equal trip codes in its first periods in DATA.
+    // Steps of one loop at equal trip codes in its first periods in DATA,
+    // each of PERIOD_CYCLES (TRACK_CYCLES of the loops).
     // Every period says down at the calibrated code and up below it. A step
     // needs two agreeing periods, and a step down also waits out the rest of
     // REST_PERIODS after a calibration or a step up, so the code steps down
@@ -864,8 +865,8 @@ module logic_tb;
         return steps;
     endfunction
 
-    // Value of the visited code furthest from the middle of the window, and
-    // every visited code within the window.
+    // Every visited code held to its row, and the value furthest from the
+    // middle of the row's window.
     task automatic check_visited(input string name, input bit termination, input int lowest, input int highest,
                                  output int worst);
         int middle;
@@ -882,8 +883,8 @@ module logic_tb;
     endtask
 
     // Equal trip codes on both loops, tracked for 40 us from the calibration.
-    // The window starts in the first period and ends in the 40th, in which
-    // neither loop steps, so its last decisions may fall either side of it.
+    // The watch starts in the first period and ends in the 40th, in which
+    // neither loop steps, so that period's decisions may fall either side.
     task automatic toggle(input string name, input int term_found, input int duty_found);
         int expected;
         int term_worst;
