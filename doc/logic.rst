@@ -157,7 +157,7 @@ The logic bench (``make logic``) brings the whole top up through its register po
 
 The comparators are clocked on the rising edge of the logic clock and settle as the transistor circuits do. A code or swap change reaches the analog side 0.5 ns after its edge, and the comparator input then follows it through one pole, 3.7 ns for the replica and 17.8 ns for the detector, which brings a change from code 0 to code 255 to a quarter code in 123.5 ns. Each comparator decides on its input at its edge, and the decision appears 3.5 ns later, so it reaches the synchroniser's first stage at the next edge. A loop that waited less than section 4.2 gives decides on an input still settling, and the project's tests require the bench to fail with the termination loop at 4 cycles (case ss at 105 C) and the corrector at 16 cycles (case duty after a full step). The bench refuses any table whose comparator inputs, once settled, do not give the table's own decisions.
 
-The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic`` at commit 8ac10fe, RTL in Icarus, 30 cases, 812 checks, 0 failures, 8 calibrations flagged as expected, 21.5 CPU s).
+The codes found at each corner and temperature end, with no comparator offset, are given in the table below (``signoff sim signoff/cotbin.toml logic`` at commit f520bc2, RTL in Icarus, 30 cases, 812 checks, 0 failures, 8 calibrations flagged as expected, 21.7 CPU s).
 
 ======  =============  ==============  ============  =============
 Corner  TERM at -40 C  TERM at 105 C   DCC at -40 C  DCC at 105 C
