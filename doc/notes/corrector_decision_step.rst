@@ -76,3 +76,8 @@ ff      82          0 of 6 differ
 ======  ==========  =========================================================================
 
 At ss the check decided 1 at code 90 in both swap states, and the replay decided 0 in the straight state, so the comparator's threshold in that state lies between the two detector readings, 0.08 mV apart. That is the size of the error that the tree decks' 2 ns of settling leave (section 2), and the row ``duty_replay`` stays in ``signoff/pending`` for it.
+
+5 Outcome
+---------
+
+The difference at code 90 came from the check, not from the replay. The check's swap change inside one transient kicked the detector by about 0.2 mV near balance (the design note "Near-balance check kicked by its own swap change"), and the comparator still carried part of its last decision (the design note "Comparator swap window after the reset"). With the swap window in the comparator and each swap state checked from its own operating point, the CI rehearsal of commit 749111a (``bash .ci/run``, schematic) took 92 near-balance decisions again on transistors at the 12 corner points, code 90 at ss and -40 C among them, and none differed from the table. The row ``duty_replay`` is met and has left the pending list.
