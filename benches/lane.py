@@ -16,7 +16,7 @@ from channel import LANE_DELAY
 from measure.eye import measure_eye
 from measure.margins import DataLine, boundary_margin
 from measure.waveforms import crossing_times, read_raw
-from model import budget
+from model import budget, neighbours
 from model.far_end import far_end_pulses
 from model.superpose import TAPS, FarEndPulses, tap_waveforms
 from stimulus import words
@@ -199,8 +199,8 @@ def evaluate(lane, latency_ui=LATENCY_UI):
     far = table["v(far_victimp)"] - table["v(far_victimn)"]
     clock = CLOCKS.sampling_clock(time)
 
-    def eye(window):
-        return measure_eye(time, far, time, clock, lane.coded["victim"], lane.data, UI, FIRST_CAPTURE, latency_ui,
+    def eye(window, volts=far):
+        return measure_eye(time, volts, time, clock, lane.coded["victim"], lane.data, UI, FIRST_CAPTURE, latency_ui,
                            window, 1, 0.5)
 
     compared, previous = eye(lane.compared), eye(lane.previous)
@@ -227,6 +227,7 @@ def evaluate(lane, latency_ui=LATENCY_UI):
     model = far_end_pulses({tap: lane.chosen.pulse_v[tap][lead:] for tap in TAPS}, 1e-12, UI, LANE_DELAY,
                            output=lane.blocks.output)
     figures |= model_comparison(model, lane, compared)
+    figures |= neighbour_eyes(lane, time, far, model, lambda volts: eye(lane.compared, volts))
     np.savez_compressed(folder / "far_end.npz", time=time, far=far, clock=clock, coded=lane.coded["victim"],
                         data=lane.data, latency_ui=LATENCY_UI, t_ref=FIRST_CAPTURE, window=np.array(lane.compared))
     return figures
@@ -237,6 +238,49 @@ def run_lane(corner, behavioural=()):
     lane = plan(corner)
     cpu = simulate(lane, behavioural)
     return lane.figures | {"lane_cpu_seconds": cpu} | evaluate(lane)
+
+
+def neighbour_eyes(lane, time, far, pulses, measure):
+    """Eyes at the worst of the neighbours' data alignments and skews, by superposition on the transistor far end.
+
+    The cable is linear, so the deck's own neighbours are taken out of the
+    far end with the model's crosstalk at their bits and skews, and every
+    other pair of neighbours is added in their place. The pulses are the
+    driver's at the lane's codes, so each tap weighs one, and the
+    neighbours launch as the deck's sources do, with no duty error.
+    """
+    weights = dict.fromkeys(TAPS, 1)
+    word_count = len(lane.words)
+    bit_count = 16 * word_count
+    folder = lane.corner["folder"] / "neighbours"
+
+    def wave(bits, side):
+        return neighbours.crosstalk_wave(pulses, weights, bits, side, lane.length)
+
+    # the deck's own neighbours taken out
+    skews = {"left": lane.choice.skew_left_ui, "right": lane.choice.skew_right_ui}
+    victim = far - sum(neighbours.at_grid(wave(lane.coded[side], side), time - skews[side] * UI, lane.launch, 1e-12)
+                       for side in neighbours.SIDES)
+
+    # every alignment on each side
+    seeds = neighbours.alignment_seeds(lane.data)
+    crosstalk = {side: {} for side in neighbours.SIDES}
+    for seed in seeds:
+        bits = np.asarray(words.lane_words(seed, word_count, folder / f"words_{seed:02x}").coded_bits[:bit_count])
+        for side in neighbours.SIDES:
+            crosstalk[side][seed] = wave(bits, side)
+    worst, count = neighbours.worst_eyes(time, victim, measure, crosstalk, lane.launch, 1e-12, UI)
+
+    figures = {"neighbour_seeds": len(seeds), "neighbour_pairs": count}
+    for name, digits in (("eye_upper_mv", 2), ("eye_lower_mv", 2), ("eye_upper_ui", 4), ("eye_lower_ui", 4)):
+        found = worst[name]
+        figures[f"neighbour_{name}"] = round(found.value, digits)
+        figures[f"neighbour_{name}_left_seed"] = found.combination.left_seed
+        figures[f"neighbour_{name}_left_skew_ui"] = found.combination.left_skew_ui
+        figures[f"neighbour_{name}_right_seed"] = found.combination.right_seed
+        figures[f"neighbour_{name}_right_skew_ui"] = found.combination.right_skew_ui
+    figures["neighbour_bit_errors"] = max(found.eye.bit_errors for found in worst.values())
+    return figures
 
 
 def model_comparison(pulses, lane, lane_eye):

@@ -1,0 +1,174 @@
+# ------------------------------------------------------------------------------
+# neighbours.py    Eyes over the neighbours' data alignments and skews
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from model.superpose import TAPS, tap_waveforms
+from model.taps import SKEWS_UI
+
+# ------------------------------------------------------------------------------
+# Alignments and search
+# ------------------------------------------------------------------------------
+
+# Seeds of the neighbours' PRBS7 that take the lower eye at ss furthest down
+# at some skew pair, and shifts of the victim's own sequence spread over its
+# period. A seed is the first seven PRBS bits sent, bit k first.
+LISTED_SEEDS   = (0x3A, 0x55, 0x2B, 0x37, 0x11, 0x66)
+SPREAD_SHIFTS  = range(0, 127, 8)
+SEED_BITS      = 7
+
+SIDES          = ("left", "right")
+SCREEN_STEPS   = 100           # phases a UI of the screen, over -1 to +1 UI
+SEARCH_UI      = 0.5           # best phases stay this close to the edge
+EXACT_KEEP     = 3             # screened combinations measured exactly, per figure
+FIGURES        = ("eye_upper_mv", "eye_lower_mv", "eye_upper_ui", "eye_lower_ui")
+
+
+class NeighbourError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Combination:
+    left_seed: int
+    left_skew_ui: float
+    right_seed: int
+    right_skew_ui: float
+
+    def label(self):
+        return (f"left 0x{self.left_seed:02X} at {self.left_skew_ui:+.3f} UI, "
+                f"right 0x{self.right_seed:02X} at {self.right_skew_ui:+.3f} UI")
+
+
+@dataclass(frozen=True)
+class Worst:
+    """The smallest value of one eye figure over every combination, and where it lies."""
+
+    figure: str
+    value: float
+    combination: Combination
+    eye: object
+
+
+# ------------------------------------------------------------------------------
+# Neighbours' data
+# ------------------------------------------------------------------------------
+
+def seed_at(data_bits, shift):
+    """Seed that starts the PRBS7 sequence shift bits after the one that gave data_bits."""
+    bits = np.asarray(data_bits, int)
+    if not 0 <= shift <= bits.size - SEED_BITS:
+        raise NeighbourError(f"shift {shift} lies outside the {bits.size} data bits")
+    seed = int(sum(int(bit) << k for k, bit in enumerate(bits[shift:shift + SEED_BITS])))
+    if seed == 0:
+        raise NeighbourError(f"the data bits at shift {shift} are all zero, which no PRBS7 holds")
+    return seed
+
+
+def alignment_seeds(data_bits):
+    """The listed seeds and the spread shifts of the victim's sequence, each once."""
+    spread = [seed_at(data_bits, shift) for shift in SPREAD_SHIFTS]
+    return tuple(dict.fromkeys([*LISTED_SEEDS, *spread]))
+
+
+def crosstalk_wave(pulses, codes, bits, side, length, duty_shift_ui=0.0):
+    """Victim far end from one neighbour at skew 0, sample 0 at the victim's launch of bit 0."""
+    waves = tap_waveforms(pulses, bits, length, 0, side, duty_shift_ui)
+    return sum(codes[tap] * waves[tap] for tap in TAPS)
+
+
+# ------------------------------------------------------------------------------
+# Screen on a phase grid
+# ------------------------------------------------------------------------------
+
+def screen_eyes(traces, levels, phases):
+    """Heights (V) and widths (UI) of both eyes from traces [..., bit, phase].
+
+    Each eye is taken at its best phase within SEARCH_UI of the edge, with
+    its threshold midway there, and its width is the run of grid phases
+    about that phase in which the threshold clears both levels.
+    """
+    search = np.abs(phases) <= SEARCH_UI
+    step = phases[1] - phases[0]
+    index = np.arange(phases.size)
+    found = []
+    for high, low in ((2, 1), (1, 0)):
+        top = traces[..., levels == high, :].min(axis=-2)
+        bottom = traces[..., levels == low, :].max(axis=-2)
+        opening = np.where(search, top - bottom, -np.inf)
+        best = opening.argmax(axis=-1)[..., None]
+        height = np.take_along_axis(opening, best, -1)[..., 0]
+        threshold = (np.take_along_axis(top, best, -1) + np.take_along_axis(bottom, best, -1)) / 2
+        closed = (top <= threshold) | (bottom >= threshold)
+        first = np.where(closed & (index < best), index, -1).max(axis=-1)
+        stop = np.where(closed & (index > best), index, phases.size).min(axis=-1)
+        width = np.where(height > 0, (stop - first - 1) * step, 0.0)
+        found.append((height, width))
+    (upper, upper_ui), (lower, lower_ui) = found
+    return {"eye_upper_mv": upper * 1e3, "eye_lower_mv": lower * 1e3, "eye_upper_ui": upper_ui,
+            "eye_lower_ui": lower_ui}
+
+
+def at_grid(wave, times, start, dt):
+    """Values of a uniformly sampled wave at the given times, zero outside it."""
+    return np.interp(times, start + np.arange(len(wave)) * dt, wave, left=0.0, right=0.0)
+
+
+# ------------------------------------------------------------------------------
+# Worst over the neighbours
+# ------------------------------------------------------------------------------
+
+def worst_eyes(time, victim, measure, crosstalk, start, dt, ui):
+    """The smallest of each eye figure over every pair of neighbour options.
+
+    victim is the victim's far end alone on the axis time, and measure(volts)
+    returns the project's eye measurement of a waveform on that axis.
+    crosstalk[side][seed] is the victim far end from that neighbour at skew
+    0, sampled every dt from start. An option is a seed and a skew from
+    SKEWS_UI on each side. Every pair is screened on a phase grid, and the
+    EXACT_KEEP worst of each figure are measured exactly.
+    """
+    alone = measure(victim)
+    edges, levels = alone.edge_times, alone.levels
+    phases = np.arange(-SCREEN_STEPS, SCREEN_STEPS) / SCREEN_STEPS
+    times = edges[:, None] + phases[None, :] * ui
+    base = np.interp(times, time, victim)
+
+    options = {side: [(seed, skew) for seed in crosstalk[side] for skew in SKEWS_UI] for side in SIDES}
+    if not options["left"] or not options["right"]:
+        raise NeighbourError("a side has no neighbour data")
+    traces = {side: np.stack([at_grid(crosstalk[side][seed], times - skew * ui, start, dt)
+                              for seed, skew in options[side]]) for side in SIDES}
+
+    # screen, one left option at a time
+    screened = {figure: np.empty((len(options["left"]), len(options["right"]))) for figure in FIGURES}
+    for row, left in enumerate(traces["left"]):
+        eyes = screen_eyes(base + left + traces["right"], levels, phases)
+        for figure in FIGURES:
+            screened[figure][row] = eyes[figure]
+
+    # exact measurement of the worst screened pairs
+    def combination(row, column):
+        (left_seed, left_skew), (right_seed, right_skew) = options["left"][row], options["right"][column]
+        return Combination(left_seed, left_skew, right_seed, right_skew)
+
+    def volts(chosen):
+        return (victim + at_grid(crosstalk["left"][chosen.left_seed], time - chosen.left_skew_ui * ui, start, dt)
+                + at_grid(crosstalk["right"][chosen.right_seed], time - chosen.right_skew_ui * ui, start, dt))
+
+    measured = {}
+    worst = {}
+    for figure in FIGURES:
+        order = np.argsort(screened[figure], axis=None, kind="stable")[:EXACT_KEEP]
+        for flat in order:
+            chosen = combination(*np.unravel_index(flat, screened[figure].shape))
+            if chosen not in measured:
+                measured[chosen] = measure(volts(chosen))
+            value = getattr(measured[chosen], figure)
+            if figure not in worst or value < worst[figure].value:
+                worst[figure] = Worst(figure, float(value), chosen, measured[chosen])
+    return worst, len(options["left"]) * len(options["right"])
+

@@ -1,0 +1,163 @@
+# ------------------------------------------------------------------------------
+# test_neighbours.py    Known answers of the eyes over neighbour alignments
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure.eye import measure_eye
+from model import neighbours
+from model.superpose import FarEndPulses, TAPS
+from stimulus import words
+from tests.patterns import precode, prbs7
+
+DT = 1e-12
+UI = 250e-12
+PER_UI = 250
+DATA = prbs7(381, 0x01)
+CODED = precode(DATA)
+WINDOW = (254, 381)
+FIRST_EDGE = 2 * PER_UI * DT
+
+
+def duobinary(coded, height=0.1):
+    """Far end of an ideal 1 + z^-1 channel with raised-cosine edges, bit n centred at FIRST_EDGE + n UI."""
+    levels = np.concatenate([[0], coded[:-1]]) + coded
+    symbols = (levels - 1.0) * height
+    length = (len(coded) + 6) * PER_UI
+    wave = np.zeros(length)
+    start = int(round(FIRST_EDGE / DT)) - PER_UI // 2
+    for n, value in enumerate(symbols):
+        wave[start + n * PER_UI:start + (n + 1) * PER_UI] = value
+    window = np.hanning(PER_UI // 2)
+    return np.convolve(wave, window / window.sum(), mode="same")
+
+
+def measure(time, clock):
+    def eye(volts):
+        return measure_eye(time, volts, time, clock, CODED, DATA, UI, FIRST_EDGE - UI / 2, 0, WINDOW, 1, 0.5)
+    return eye
+
+
+def bench(victim):
+    time = np.arange(len(victim)) * DT
+    clock = (np.mod(time - FIRST_EDGE, UI) < UI / 2).astype(float)
+    return time, measure(time, clock)
+
+
+# ------------------------------------------------------------------------------
+# Seeds
+# ------------------------------------------------------------------------------
+
+def test_seed_packs_the_first_bits_sent():
+    bits = np.array([1, 0, 1, 1, 0, 0, 0, 1, 1])
+    assert neighbours.seed_at(bits, 0) == 0b0001101
+    assert neighbours.seed_at(bits, 2) == 0b1100011
+
+
+def test_seed_at_a_shift_starts_the_same_sequence_later(tmp_path):
+    victim = words.lane_words(0x01, 24, tmp_path / "victim").data_bits
+    for shift in (8, 42, 119):
+        seed = neighbours.seed_at(victim, shift)
+        later = words.lane_words(seed, 8, tmp_path / f"seed_{seed:02x}").data_bits
+        assert later == victim[shift:shift + len(later)]
+
+
+@pytest.mark.parametrize("bits, shift", [(np.ones(9), 3), (np.ones(9), -1), (np.zeros(9), 0)])
+def test_seed_outside_the_bits_or_all_zero_fails(bits, shift):
+    with pytest.raises(neighbours.NeighbourError):
+        neighbours.seed_at(bits, shift)
+
+
+def test_alignments_hold_the_listed_seeds_and_the_spread_once():
+    seeds = neighbours.alignment_seeds(DATA)
+    assert seeds[:len(neighbours.LISTED_SEEDS)] == neighbours.LISTED_SEEDS
+    assert len(set(seeds)) == len(seeds)
+    spread = {neighbours.seed_at(DATA, shift) for shift in neighbours.SPREAD_SHIFTS}
+    assert len(spread) == len(neighbours.SPREAD_SHIFTS)
+    assert spread <= set(seeds)
+
+
+# ------------------------------------------------------------------------------
+# Screen
+# ------------------------------------------------------------------------------
+
+def test_screen_gives_known_heights_and_widths():
+    """Straight-sided eyes: 100 mV high and 0.5 UI wide above, 60 mV and 0.3 UI below, centred 0.1 UI late."""
+    phases = np.arange(-100, 100) / 100
+    levels = np.array([2, 1, 1, 0])
+    late = np.abs(phases - 0.1)
+    traces = np.stack([0.1 - 0.2 * np.abs(phases), 0.2 * np.abs(phases), -0.2 * late, -0.06 + 0.2 * late])
+    found = neighbours.screen_eyes(traces, levels, phases)
+    assert found["eye_upper_mv"] == pytest.approx(100)
+    assert found["eye_lower_mv"] == pytest.approx(60)
+    assert found["eye_upper_ui"] == pytest.approx(0.49, abs=0.011)
+    assert found["eye_lower_ui"] == pytest.approx(0.29, abs=0.011)
+
+
+def test_screen_reads_a_closed_eye_as_no_width():
+    phases = np.arange(-100, 100) / 100
+    traces = np.stack([np.full(200, -0.01), np.zeros(200), np.zeros(200), np.full(200, -0.1)])
+    found = neighbours.screen_eyes(traces, np.array([2, 1, 1, 0]), phases)
+    assert found["eye_upper_mv"] == pytest.approx(-10)
+    assert found["eye_upper_ui"] == 0
+    assert found["eye_lower_ui"] > 0.9
+
+
+# ------------------------------------------------------------------------------
+# Worst over the neighbours
+# ------------------------------------------------------------------------------
+
+def bump(victim, seed_of_bits, scale):
+    """A neighbour whose far end is its own duo-binary signal times scale."""
+    return scale * duobinary(precode(prbs7(381, seed_of_bits)))[:len(victim)]
+
+
+@pytest.mark.parametrize("order", [(0x11, 0x3A), (0x3A, 0x11)])
+def test_worst_is_the_strongest_neighbour_in_either_order(order):
+    victim = duobinary(CODED)
+    time, eye = bench(victim)
+    strengths = {0x11: 0.05, 0x3A: 0.2}
+    crosstalk = {side: {seed: bump(victim, seed, strengths[seed]) for seed in order} for side in neighbours.SIDES}
+    worst, count = neighbours.worst_eyes(time, victim, eye, crosstalk, 0.0, DT, UI)
+    assert count == (2 * len(neighbours.SKEWS_UI)) ** 2
+    lower = worst["eye_lower_mv"]
+    assert (lower.combination.left_seed, lower.combination.right_seed) == (0x3A, 0x3A)
+    alone = eye(victim)
+    assert lower.value < alone.eye_lower_mv - 10
+    for figure, found in worst.items():
+        assert found.value == pytest.approx(getattr(found.eye, figure))
+
+
+def test_quiet_neighbours_leave_the_eyes_alone():
+    victim = duobinary(CODED)
+    time, eye = bench(victim)
+    crosstalk = {side: {0x11: np.zeros(len(victim))} for side in neighbours.SIDES}
+    worst, _ = neighbours.worst_eyes(time, victim, eye, crosstalk, 0.0, DT, UI)
+    alone = eye(victim)
+    assert worst["eye_upper_mv"].value == pytest.approx(alone.eye_upper_mv)
+    assert worst["eye_lower_ui"].value == pytest.approx(alone.eye_lower_ui)
+
+
+def test_a_side_without_neighbours_fails():
+    victim = duobinary(CODED)
+    time, eye = bench(victim)
+    with pytest.raises(neighbours.NeighbourError):
+        neighbours.worst_eyes(time, victim, eye, {"left": {0x11: np.zeros(10)}, "right": {}}, 0.0, DT, UI)
+
+
+def test_truncated_crosstalk_reads_as_zero_past_its_end():
+    wave = np.arange(5.0)
+    assert list(neighbours.at_grid(wave, np.array([-1e-12, 0.0, 2.5e-12, 9e-12]), 0.0, DT)) == [0, 0, 2.5, 0]
+
+
+def test_crosstalk_wave_weighs_each_tap_by_its_code():
+    pulse = np.zeros(2000)
+    pulse[:PER_UI] = 1.0
+    quiet = {tap: np.zeros(2000) for tap in TAPS}
+    pulses = FarEndPulses(DT, UI, quiet, quiet | {"main": pulse}, quiet)
+    bits = np.array([1, 0, 0, 0])
+    wave = neighbours.crosstalk_wave(pulses, {"pre": 3, "main": 2, "post": 5}, bits, "left", 1000)
+    assert wave[10] == pytest.approx(2 * 0.5)
+    assert wave[PER_UI + 10] == pytest.approx(2 * -0.5)
+    assert np.all(neighbours.crosstalk_wave(pulses, {"pre": 3, "main": 2, "post": 5}, bits, "right", 1000) == 0)
