@@ -75,12 +75,12 @@ While the clock is high the pre selector passes E0, the main selector O1 and the
 6 Driver polarity
 -----------------
 
-The pre and main pairs pull ``txn`` down when their ``p`` input is high, so ``txp - txn`` follows both inputs and the two taps add. The post pair is wired the other way round and subtracts. Codes are static CMOS levels, and a tap's tail current is its code times its step. The tap codes are listed below, with their currents at tt.
+The pre and main pairs pull ``txn`` down when their ``p`` input is high, so ``txp - txn`` follows both inputs and the two taps add. The post pair is wired the other way round and subtracts. Codes are static CMOS levels, and a tap's tail current is its code times its step. The model sets all three codes (the document on the eye budget, section 2.1). The tap codes are listed below, with their currents at tt.
 
 =====  ===========  ========  ==========  ========================================
 Tap    Code         Step      Code 31     Sign at the pads
 =====  ===========  ========  ==========  ========================================
-pre    pre[4:0]     435 uA    13.5 mA     adds, held at 31 in operation
+pre    pre[4:0]     435 uA    13.5 mA     adds
 main   main[4:0]    210 uA    6.5 mA      adds
 post   post[4:0]    274 uA    8.5 mA      subtracts
 =====  ===========  ========  ==========  ========================================
