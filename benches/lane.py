@@ -280,6 +280,14 @@ def neighbour_eyes(lane, time, far, pulses, measure):
         figures[f"neighbour_{name}_right_seed"] = found.combination.right_seed
         figures[f"neighbour_{name}_right_skew_ui"] = found.combination.right_skew_ui
     figures["neighbour_bit_errors"] = max(found.eye.bit_errors for found in worst.values())
+
+    # neighbours at any phase of the UI, printed for the datasheet
+    anywhere, count = neighbours.worst_eyes(time, victim, measure, crosstalk, lane.launch, 1e-12, UI,
+                                            neighbours.WHOLE_UI_SKEWS)
+    figures["neighbour_any_skew_pairs"] = count
+    for name, digits in (("eye_upper_mv", 2), ("eye_lower_mv", 2), ("eye_upper_ui", 4), ("eye_lower_ui", 4)):
+        figures[f"neighbour_any_skew_{name}"] = round(anywhere[name].value, digits)
+    figures["neighbour_any_skew_bit_errors"] = max(found.eye.bit_errors for found in anywhere.values())
     return figures
 
 

@@ -20,6 +20,10 @@ LISTED_SEEDS   = (0x3A, 0x55, 0x2B, 0x37, 0x11, 0x66)
 SPREAD_SHIFTS  = range(0, 127, 8)
 SEED_BITS      = 7
 
+# Skews over a whole UI, for neighbours on another clock phase than the
+# victim's. A skew of -0.5 UI is +0.5 UI on data one bit earlier.
+WHOLE_UI_SKEWS = tuple(step * 0.125 for step in range(-3, 5))
+
 SIDES          = ("left", "right")
 SCREEN_STEPS   = 100           # phases a UI of the screen, over -1 to +1 UI
 SEARCH_UI      = 0.5           # best phases stay this close to the edge
@@ -121,14 +125,14 @@ def at_grid(wave, times, start, dt):
 # Worst over the neighbours
 # ------------------------------------------------------------------------------
 
-def worst_eyes(time, victim, measure, crosstalk, start, dt, ui):
+def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
     """The smallest of each eye figure over every pair of neighbour options.
 
     victim is the victim's far end alone on the axis time, and measure(volts)
     returns the project's eye measurement of a waveform on that axis.
     crosstalk[side][seed] is the victim far end from that neighbour at skew
-    0, sampled every dt from start. An option is a seed and a skew from
-    SKEWS_UI on each side. Every pair is screened on a phase grid, and the
+    0, sampled every dt from start. An option is a seed and one of skews
+    on each side. Every pair is screened on a phase grid, and the
     EXACT_KEEP worst of each figure are measured exactly.
     """
     alone = measure(victim)
@@ -137,7 +141,7 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui):
     times = edges[:, None] + phases[None, :] * ui
     base = np.interp(times, time, victim)
 
-    options = {side: [(seed, skew) for seed in crosstalk[side] for skew in SKEWS_UI] for side in SIDES}
+    options = {side: [(seed, skew) for seed in crosstalk[side] for skew in skews] for side in SIDES}
     if not options["left"] or not options["right"]:
         raise NeighbourError("a side has no neighbour data")
     traces = {side: np.stack([at_grid(crosstalk[side][seed], times - skew * ui, start, dt)

@@ -161,3 +161,16 @@ def test_crosstalk_wave_weighs_each_tap_by_its_code():
     assert wave[10] == pytest.approx(2 * 0.5)
     assert wave[PER_UI + 10] == pytest.approx(2 * -0.5)
     assert np.all(neighbours.crosstalk_wave(pulses, {"pre": 3, "main": 2, "post": 5}, bits, "right", 1000) == 0)
+
+
+def test_whole_ui_skews_cover_one_ui_once():
+    skews = np.array(neighbours.WHOLE_UI_SKEWS)
+    assert len(set(skews)) == 8
+    assert skews.max() - skews.min() == pytest.approx(0.875)
+    victim = duobinary(CODED)
+    time, eye = bench(victim)
+    crosstalk = {side: {0x11: bump(victim, 0x11, 0.1)} for side in neighbours.SIDES}
+    narrow, narrow_count = neighbours.worst_eyes(time, victim, eye, crosstalk, 0.0, DT, UI)
+    wide, wide_count = neighbours.worst_eyes(time, victim, eye, crosstalk, 0.0, DT, UI, neighbours.WHOLE_UI_SKEWS)
+    assert (narrow_count, wide_count) == (25, 64)
+    assert all(wide[figure].value <= narrow[figure].value + 1e-9 for figure in neighbours.FIGURES)
