@@ -9,7 +9,7 @@ import numpy as np
 from benches import block_figures, bringup
 from benches.lane_deck import UI
 from channel import LANE_DELAY
-from model import budget
+from model import budget, neighbours
 from model.superpose import TAPS
 from stimulus import words
 
@@ -38,6 +38,7 @@ class Operating:
     blocks: object              # block figures the model took
     pulses: object              # far-end responses to one code step of each tap
     coded: dict                 # precoded bits of the victim and both aggressors
+    neighbour_bits: dict        # precoded bits of each neighbour alignment, by seed
     data: np.ndarray            # victim data bits
     words: list                 # victim 16-bit words
     previous: tuple
@@ -68,6 +69,10 @@ def choose(corner):
                for name, seed in (("victim", words.SEED_VICTIM), ("left", words.SEED_AGGRESSOR_LEFT),
                                   ("right", words.SEED_AGGRESSOR_RIGHT))}
     coded = {name: np.asarray(stream.coded_bits[:bit_count]) for name, stream in streams.items()}
+    data = np.asarray(streams["victim"].data_bits[:bit_count])
+    neighbour_bits = {seed: np.asarray(words.lane_words(seed, word_count, folder / "neighbours" / f"words_{seed:02x}")
+                                       .coded_bits[:bit_count])
+                      for seed in neighbours.alignment_seeds(data)}
     length = bit_count * int(round(UI / 1e-12)) + int(round(TAIL_S / 1e-12))
 
     # loops on the corner's own tables
@@ -81,16 +86,15 @@ def choose(corner):
     # taps on the block figures at those codes
     blocks, _ = block_figures.measure(corner, found.term, found.dcc)
     pulses = budget.far_end(blocks, delay=LANE_DELAY)
-    choice = budget.choose_codes(pulses, coded, compared, length, blocks.duty_shift_ui)
+    choice = budget.choose_codes(pulses, coded, data, compared, length, blocks.duty_shift_ui, neighbour_bits)
     taps = tuple(int(choice.codes[tap]) for tap in ("pre", "main", "post"))
     dump = bringup.run_logic(logic_folder, tables, taps)
     codes = bringup.check_dump(dump, taps)
     if (codes.term, codes.dcc) != (found.term, found.dcc):
         raise bringup.BringupError(f"the second bring-up found term {codes.term} and dcc {codes.dcc}, "
                                    f"the first {found.term} and {found.dcc}")
-    return Operating(codes, dump, tables.sweep, choice, blocks, pulses, coded,
-                     np.asarray(streams["victim"].data_bits[:bit_count]), streams["victim"].words[:word_count],
-                     previous, compared, length)
+    return Operating(codes, dump, tables.sweep, choice, blocks, pulses, coded, neighbour_bits, data,
+                     streams["victim"].words[:word_count], previous, compared, length)
 
 
 def figures(operating):
@@ -105,7 +109,11 @@ def figures(operating):
             "chosen_model_eye_upper_mv": round(float(choice.eye_upper_mv), 2),
             "chosen_model_eye_lower_mv": round(float(choice.eye_lower_mv), 2),
             "chosen_model_eye_upper_ui": round(float(choice.eye_upper_ui), 4),
-            "chosen_model_eye_lower_ui": round(float(choice.eye_lower_ui), 4)}
+            "chosen_model_eye_lower_ui": round(float(choice.eye_lower_ui), 4),
+            "chosen_random_score": round(found.score, 4),
+            "chosen_neighbour_score": round(choice.neighbour_score, 4),
+            **{f"chosen_model_neighbour_{name}": round(choice.neighbours[name].value, 4)
+               for name in neighbours.FIGURES}}
 
 
 def operating_codes(corner):

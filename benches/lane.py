@@ -142,6 +142,7 @@ class Plan:
 
     corner: dict
     coded: dict
+    neighbour_bits: dict
     data: np.ndarray
     words: list
     previous: tuple
@@ -169,7 +170,7 @@ def plan(corner):
     stop = FIRST_CAPTURE + (LATENCY_UI + chosen_codes.compared[1] + 2) * UI
     figures = {"source": "schematic", "bits_simulated": len(chosen_codes.data)} | operating.figures(chosen_codes)
     figures["launch_ns"] = round(launch * 1e9, 4)
-    return Plan(corner, chosen_codes.coded, chosen_codes.data, chosen_codes.words, chosen_codes.previous,
+    return Plan(corner, chosen_codes.coded, chosen_codes.neighbour_bits, chosen_codes.data, chosen_codes.words, chosen_codes.previous,
                 chosen_codes.compared, chosen_codes.length, chosen_codes.choice, chosen_codes.blocks, codes,
                 chosen_codes.dump, chosen, launch, stop, figures)
 
@@ -250,9 +251,6 @@ def neighbour_eyes(lane, time, far, pulses, measure):
     neighbours launch as the deck's sources do, with no duty error.
     """
     weights = dict.fromkeys(TAPS, 1)
-    word_count = len(lane.words)
-    bit_count = 16 * word_count
-    folder = lane.corner["folder"] / "neighbours"
 
     def wave(bits, side):
         return neighbours.crosstalk_wave(pulses, weights, bits, side, lane.length)
@@ -263,15 +261,11 @@ def neighbour_eyes(lane, time, far, pulses, measure):
                        for side in neighbours.SIDES)
 
     # every alignment on each side
-    seeds = neighbours.alignment_seeds(lane.data)
-    crosstalk = {side: {} for side in neighbours.SIDES}
-    for seed in seeds:
-        bits = np.asarray(words.lane_words(seed, word_count, folder / f"words_{seed:02x}").coded_bits[:bit_count])
-        for side in neighbours.SIDES:
-            crosstalk[side][seed] = wave(bits, side)
+    crosstalk = {side: {seed: wave(bits, side) for seed, bits in lane.neighbour_bits.items()}
+                 for side in neighbours.SIDES}
     worst, count = neighbours.worst_eyes(time, victim, measure, crosstalk, lane.launch, 1e-12, UI)
 
-    figures = {"neighbour_seeds": len(seeds), "neighbour_pairs": count}
+    figures = {"neighbour_seeds": len(lane.neighbour_bits), "neighbour_pairs": count}
     for name, digits in (("eye_upper_mv", 2), ("eye_lower_mv", 2), ("eye_upper_ui", 4), ("eye_lower_ui", 4)):
         found = worst[name]
         figures[f"neighbour_{name}"] = round(found.value, digits)

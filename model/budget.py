@@ -9,7 +9,7 @@ import numpy as np
 
 from channel import LANE_DELAY, UI
 from measure.eye import measure_eye
-from model import taps as tap_search
+from model import neighbours, taps as tap_search
 from model.far_end import far_end_pulses
 from model.statistical import bit_pulses, cursors_at, q_of, statistical_eye
 from model.superpose import TAPS, FarEndPulses, tap_waveforms
@@ -33,6 +33,7 @@ RANGE_ENDS      = (0, 31)
 SCREEN_STEP_S   = 12e-12
 SCREEN_REACH_UI = 0.6          # phases either side of the full-scale centre
 SCREEN_KEEP     = (2, 3)       # candidates judged on the exact distribution, pre held and searched
+NEIGHBOUR_KEEP  = 3            # candidates of the choice with the neighbours judged on the exact random-data eye
 SCREEN_CHUNK    = 1024
 CURSORS         = 240          # cursors of each phase, 60 ns of the 64 ns record
 PRECURSORS      = 4
@@ -45,17 +46,78 @@ def far_end(blocks, variant="18db", delay=LANE_DELAY):
     return far_end_pulses(blocks.launch, blocks.dt, UI, delay, variant, output=blocks.output)
 
 
-def choose_codes(pulses, coded, window, length, duty_shift_ui):
-    """Tap codes chosen on random data, and the worst aggressor skew at them on the lane's own bits."""
-    chosen = statistical_codes(pulses, duty_shift_ui)
+def choose_codes(pulses, coded, data, window, length, duty_shift_ui, neighbour_bits):
+    """Tap codes on the smaller of two scores, and the worst skew of the lane's own neighbours at them.
+
+    One score is that of the eye at TARGET_BER of random data without
+    aggressors, the other that of the PRBS7 eye at the worst of the
+    neighbours' data alignments and skews. Candidates are taken in the order
+    of the random-data screen until that screen falls to the best smaller
+    score found, and the neighbours' eyes of each are screened. The best
+    NEIGHBOUR_KEEP are judged on the exact random-data eye, and the
+    neighbours' eyes at the codes kept are measured exactly.
+    """
+    candidates, random_scores, pre_searched = ranked_codes(pulses)
+    screen = neighbours.CodeScreen(pulses, coded["victim"], neighbour_bits, window, length, duty_shift_ui)
+    kept = []
+    for candidate, random_score in zip(candidates, random_scores):
+        bound = kept[-1][0] if len(kept) == NEIGHBOUR_KEEP else None
+        if bound is not None and random_score <= bound:
+            break
+        neighbour_score = screen.score(candidate, bound)
+        kept.append((min(float(random_score), neighbour_score), neighbour_score,
+                     tuple(int(code) for code in candidate)))
+        kept = sorted(kept, key=lambda item: -item[0])[:NEIGHBOUR_KEEP]
+
+    # random-data eye exact, neighbours' eyes as screened
+    best = None
+    for _, neighbour_score, candidate in kept:
+        codes = dict(zip(TAPS, candidate))
+        eye, random_score = random_eye(pulses, codes, duty_shift_ui)
+        key = (round(min(random_score, neighbour_score), 6), min(eye.eye_upper_mv, eye.eye_lower_mv))
+        if best is None or key > best[0]:
+            best = (key, codes, eye, random_score)
+
+    _, codes, eye, random_score = best
+    worst, _ = neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, neighbour_bits)
+    neighbour_score = float(tap_search.score(*(worst[figure].value for figure in neighbours.FIGURES)))
+    ends = tuple(tap for tap in TAPS if codes[tap] in RANGE_ENDS and (tap != "pre" or pre_searched))
     held = tap_search.choose(pulses, coded["victim"], coded["left"], coded["right"], window, length,
-                             candidates=[tuple(chosen.codes[tap] for tap in TAPS)], duty_shift_ui=duty_shift_ui)
-    return replace(held, statistical=chosen)
+                             candidates=[tuple(codes[tap] for tap in TAPS)], duty_shift_ui=duty_shift_ui)
+    return replace(held, statistical=RandomChoice(codes, eye, random_score, pre_searched, ends),
+                   neighbours=worst, neighbour_score=neighbour_score)
 
 
 # ------------------------------------------------------------------------------
 # Deterministic eye on a finite sequence
 # ------------------------------------------------------------------------------
+
+def victim_far_end(pulses, codes, bits, length, duty_shift_ui):
+    """The victim's far end alone, its time axis and the ideal sampling clock of the model."""
+    victim = tap_waveforms(pulses, bits, length, duty_shift_ui=duty_shift_ui)
+    far = sum(codes[tap] * victim[tap] for tap in TAPS)
+    time = np.arange(length) * pulses.dt
+    first_edge = tap_search.nominal_sample(pulses, codes) * pulses.dt
+    clock = (np.mod(time - first_edge, UI) < UI / 2).astype(float)
+    return far, time, clock, first_edge
+
+
+def neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, neighbour_bits,
+                  skews=tap_search.SKEWS_UI):
+    """Both PRBS7 eyes at the worst of the neighbours' data alignments and skews, measured as the lane's are.
+
+    neighbour_bits holds the precoded bits of each alignment by its seed. The
+    neighbours take the victim's codes and share its clock, so its duty error too.
+    """
+    far, time, clock, first_edge = victim_far_end(pulses, codes, coded["victim"], length, duty_shift_ui)
+
+    def measure(volts):
+        return measure_eye(time, volts, time, clock, coded["victim"], data, UI, first_edge - UI / 2, 0, window, 1, 0.5)
+
+    crosstalk = {side: {seed: neighbours.crosstalk_wave(pulses, codes, bits, side, length, duty_shift_ui)
+                        for seed, bits in neighbour_bits.items()} for side in neighbours.SIDES}
+    return neighbours.worst_eyes(time, far, measure, crosstalk, 0.0, pulses.dt, UI, skews)
+
 
 def sequence_eye(pulses, codes, coded, data, window, length, skews, duty_shift_ui, aggressors=True):
     """Both eyes of the compared window, measured as the lane's far end is, with an ideal sampling clock.
@@ -65,15 +127,11 @@ def sequence_eye(pulses, codes, coded, data, window, length, skews, duty_shift_u
     nominal instant, so the eye centres are reported against them.
     """
     per_ui = pulses.samples_per_ui
-    victim = tap_waveforms(pulses, coded["victim"], length, duty_shift_ui=duty_shift_ui)
-    far = sum(codes[tap] * victim[tap] for tap in TAPS)
+    far, time, clock, first_edge = victim_far_end(pulses, codes, coded["victim"], length, duty_shift_ui)
     if aggressors:
         for side, skew in zip(("left", "right"), skews):
             waves = tap_waveforms(pulses, coded[side], length, int(round(skew * per_ui)), side, duty_shift_ui)
             far = far + sum(codes[tap] * waves[tap] for tap in TAPS)
-    time = np.arange(length) * pulses.dt
-    first_edge = tap_search.nominal_sample(pulses, codes) * pulses.dt
-    clock = (np.mod(time - first_edge, UI) < UI / 2).astype(float)
     return measure_eye(time, far, time, clock, coded["victim"], data, UI, first_edge - UI / 2, 0, window, 1, 0.5)
 
 
@@ -244,7 +302,7 @@ def screen(cursors, candidates):
 
 @dataclass(frozen=True)
 class RandomChoice:
-    """Codes chosen on the statistical eye of random data, and that eye."""
+    """Codes of a choice with the statistical eye of random data at them, and that eye's score."""
 
     codes: dict
     eye: object
@@ -260,31 +318,39 @@ def random_eye(pulses, codes, duty_shift_ui):
     return eye, float(tap_search.score(eye.eye_upper_mv, eye.eye_lower_mv, eye.eye_upper_ui, eye.eye_lower_ui))
 
 
-def statistical_codes(pulses, duty_shift_ui):
-    """Tap codes for the best eye at TARGET_BER without aggressors, on the tap search's score.
+def ranked_codes(pulses):
+    """Every candidate of the random-data screen, best first, its screened score, and whether pre was searched.
 
     Main and post are screened with pre at its top code, because the eye
     scales with the common factor of the codes. When the best of that screen
     has main or post at a range end, the scaling no longer holds, and the
-    screen is taken over every pre code as well. The screen ranks on the
-    estimated score, the best few are judged on the exact distribution, and
-    the best judged is kept. The score is rounded so that the smaller height
-    breaks a tie.
+    screen is taken over every pre code as well. The score is rounded so
+    that the smaller height breaks a tie.
     """
     cursors = screen_cursors(pulses)
 
     def ranked(candidates):
         height, _, margin = screen(cursors, candidates)
-        return candidates[np.lexsort((-height, -np.round(margin, 6)))]
+        order = np.lexsort((-height, -np.round(margin, 6)))
+        return candidates[order], margin[order]
 
-    held = ranked(np.array(list(itertools.product((tap_search.PRE_CODE,), tap_search.MAIN_CODES,
-                                                  tap_search.POST_CODES))))
-    pre_searched = held[0][1] in RANGE_ENDS or held[0][2] in RANGE_ENDS
-    if pre_searched:
-        every = np.array(list(itertools.product(PRE_CODES, tap_search.MAIN_CODES, tap_search.POST_CODES)))
-        finalists = ranked(every)[:SCREEN_KEEP[1]]
-    else:
-        finalists = held[:SCREEN_KEEP[0]]
+    held, scores = ranked(np.array(list(itertools.product((tap_search.PRE_CODE,), tap_search.MAIN_CODES,
+                                                          tap_search.POST_CODES))))
+    if held[0][1] in RANGE_ENDS or held[0][2] in RANGE_ENDS:
+        every, scores = ranked(np.array(list(itertools.product(PRE_CODES, tap_search.MAIN_CODES,
+                                                               tap_search.POST_CODES))))
+        return every, scores, True
+    return held, scores, False
+
+
+def statistical_codes(pulses, duty_shift_ui):
+    """Tap codes for the best eye at TARGET_BER without aggressors, on the tap search's score.
+
+    The screen ranks every candidate on the estimated score, the best few
+    are judged on the exact distribution, and the best judged is kept.
+    """
+    candidates, _, pre_searched = ranked_codes(pulses)
+    finalists = candidates[:SCREEN_KEEP[int(pre_searched)]]
 
     best = None
     for candidate in finalists:

@@ -6,8 +6,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from model import taps as tap_search
 from model.superpose import TAPS, tap_waveforms
-from model.taps import SKEWS_UI
+from model.taps import FULL_SCALE, SKEWS_UI, levels_of
 
 # ------------------------------------------------------------------------------
 # Alignments and search
@@ -26,6 +27,7 @@ WHOLE_UI_SKEWS = tuple(step * 0.125 for step in range(-3, 5))
 
 SIDES          = ("left", "right")
 SCREEN_STEPS   = 100           # phases a UI of the screen, over -1 to +1 UI
+CHOICE_STEPS   = 50            # the same for the tap choice's screen
 SEARCH_UI      = 0.5           # best phases stay this close to the edge
 EXACT_KEEP     = 3             # screened combinations measured exactly, per figure
 FIGURES        = ("eye_upper_mv", "eye_lower_mv", "eye_upper_ui", "eye_lower_ui")
@@ -88,6 +90,11 @@ def crosstalk_wave(pulses, codes, bits, side, length, duty_shift_ui=0.0):
 # Screen on a phase grid
 # ------------------------------------------------------------------------------
 
+def phase_grid(steps):
+    """Phases of a screen in UI, over -1 to +1 UI."""
+    return np.arange(-steps, steps) / steps
+
+
 def screen_eyes(traces, levels, phases):
     """Heights (V) and widths (UI) of both eyes from traces [..., bit, phase].
 
@@ -137,7 +144,7 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
     """
     alone = measure(victim)
     edges, levels = alone.edge_times, alone.levels
-    phases = np.arange(-SCREEN_STEPS, SCREEN_STEPS) / SCREEN_STEPS
+    phases = phase_grid(SCREEN_STEPS)
     times = edges[:, None] + phases[None, :] * ui
     base = np.interp(times, time, victim)
 
@@ -176,3 +183,80 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
                 worst[figure] = Worst(figure, float(value), chosen, measured[chosen])
     return worst, len(options["left"]) * len(options["right"])
 
+
+
+# ------------------------------------------------------------------------------
+# Screen of tap codes
+# ------------------------------------------------------------------------------
+
+class CodeScreen:
+    """Worst screened eyes over the neighbours for any tap codes, on the model's far end.
+
+    The far end is linear in the codes, and the neighbours take the victim's
+    codes, so each tap's samples are taken once. Every code vector is then
+    screened about the full-scale centre on CHOICE_STEPS phases a UI.
+    """
+
+    def __init__(self, pulses, victim_bits, neighbour_bits, window, length, duty_shift_ui, skews=SKEWS_UI):
+        if not neighbour_bits:
+            raise NeighbourError("no neighbour data to screen the codes with")
+        per_ui = pulses.samples_per_ui
+        offsets = np.round(phase_grid(CHOICE_STEPS) * per_ui).astype(int)
+        self.phases = offsets / per_ui
+        grid = (tap_search.nominal_sample(pulses, FULL_SCALE) + np.arange(*window)[:, None] * per_ui
+                + offsets[None, :])
+        shifts = [int(round(skew * per_ui)) for skew in skews]
+        if grid.min() - max(shifts) < 0 or grid.max() - min(shifts) >= length:
+            raise NeighbourError("the synthesised waveform does not cover the window at every skew")
+        self.levels = levels_of(victim_bits)[np.arange(*window)]
+
+        victim = tap_waveforms(pulses, victim_bits, length, duty_shift_ui=duty_shift_ui)
+        self.victim = np.stack([victim[tap][grid] for tap in TAPS])
+        self.crosstalk = {}
+        for side in SIDES:
+            options = []
+            for bits in neighbour_bits.values():
+                waves = tap_waveforms(pulses, bits, length, 0, side, duty_shift_ui)
+                options += [np.stack([waves[tap][grid - shift] for tap in TAPS]) for shift in shifts]
+            self.crosstalk[side] = np.stack(options, axis=1)
+        self.hard = {}
+
+    def eyes(self, codes):
+        """Smallest screened height (mV) and width (UI) of each eye over every pair of options.
+
+        The pair that gives each smallest figure is kept, so that a later
+        bound can try it first.
+        """
+        victim, left, right = self._weighted(codes)
+        worst = dict.fromkeys(FIGURES, np.inf)
+        for row, option in enumerate(left):
+            found = screen_eyes(victim + option + right, self.levels, self.phases)
+            for figure in FIGURES:
+                column = int(found[figure].argmin())
+                if found[figure][column] < worst[figure]:
+                    worst[figure] = float(found[figure][column])
+                    self.hard[figure] = (row, column)
+        return worst
+
+    def score(self, codes, bound=None):
+        """The tap search's score of the worst screened eyes.
+
+        With a bound, the pairs that were worst for earlier codes are tried
+        first, and their score is returned when it is no more than the
+        bound: the score over every pair can only be lower.
+        """
+        if bound is not None and self.hard:
+            victim, left, right = self._weighted(codes)
+            pairs = list(dict.fromkeys(self.hard.values()))
+            traces = np.stack([victim + left[row] + right[column] for row, column in pairs])
+            found = screen_eyes(traces, self.levels, self.phases)
+            early = float(tap_search.score(*(found[figure].min() for figure in FIGURES)))
+            if early <= bound:
+                return early
+        worst = self.eyes(codes)
+        return float(tap_search.score(*(worst[figure] for figure in FIGURES)))
+
+    def _weighted(self, codes):
+        weights = np.asarray(codes, float)
+        return (np.tensordot(weights, self.victim, 1),
+                *(np.tensordot(weights, self.crosstalk[side], 1) for side in SIDES))

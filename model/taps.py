@@ -40,6 +40,8 @@ class Choice:
     eye_lower_ui: float
     score: float
     statistical: object = None      # choice on random data, when the codes came from it
+    neighbours: dict = None         # worst eyes over the neighbours' alignments at the codes
+    neighbour_score: float = None
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ import pytest
 from benches import bringup, codes as operating
 from channel import cable
 from channel.response import far_end_transfer, source_reflection
-from model import budget
+from model import budget, neighbours
 from model import taps as tap_search
 from model.blocks import BlockError, BlockFigures
 from model.statistical import BIN_V, q_of, statistical_eye
@@ -290,10 +290,61 @@ def test_small_codes_on_a_long_record_fit_the_grid():
 
 def test_codes_at_a_range_end_are_printed_per_tap():
     found = budget.RandomChoice({"pre": 20, "main": 31, "post": 20}, None, 1.2, True, ("main",))
-    choice = tap_search.Choice(found.codes, 0.0, 0.0, 60.0, 60.0, 0.5, 0.5, 1.4, statistical=found)
+    worst = {name: SimpleNamespace(value=1.0) for name in neighbours.FIGURES}
+    choice = tap_search.Choice(found.codes, 0.0, 0.0, 60.0, 60.0, 0.5, 0.5, 1.4, statistical=found, neighbours=worst,
+                               neighbour_score=1.1)
     dump = bringup.parse_dump((Path(__file__).parent / "cases" / "bringup_good.log").read_text().splitlines())
     sweep = SimpleNamespace(r_p=np.full(32, 50.0), r_n=np.full(32, 50.0))
     figures = operating.figures(SimpleNamespace(codes=dump.codes, dump=dump, sweep=sweep, choice=choice,
                                                 blocks=blocks()))
     assert [figures[f"code_{tap}_at_range_end"] for tap in TAPS] == [0, 1, 0]
     assert figures["code_pre_searched"] == 1
+    assert figures["chosen_neighbour_score"] == 1.1
+
+
+# ------------------------------------------------------------------------------
+# Tap codes with the neighbours
+# ------------------------------------------------------------------------------
+
+COARSE_LENGTH = 400 * COARSE_PER_UI
+NEIGHBOUR_BITS = {seed: precode(prbs7(381, seed)) for seed in (0x2B, 0x37, 0x3A, 0x11)}
+
+
+def coded_with():
+    return {"victim": CODED, "left": NEIGHBOUR_BITS[0x2B], "right": NEIGHBOUR_BITS[0x37]}
+
+
+def neighbour_score(pulses, codes):
+    worst, _ = budget.neighbour_eye(pulses, codes, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0,
+                                    NEIGHBOUR_BITS)
+    return float(tap_search.score(*(worst[name].value for name in neighbours.FIGURES)))
+
+
+def test_quiet_neighbours_leave_the_random_data_choice():
+    pulses = driver_pulses()
+    quiet = {tap: np.zeros_like(pulses.left[tap]) for tap in TAPS}
+    alone = FarEndPulses(pulses.dt, UI, pulses.victim, quiet, quiet)
+    choice = budget.choose_codes(alone, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, NEIGHBOUR_BITS)
+    assert choice.codes == budget.statistical_codes(alone, 0.0).codes
+    assert choice.neighbour_score > choice.statistical.score
+
+
+def test_strong_neighbours_move_the_codes_to_the_better_smaller_score():
+    """Crosstalk three times the cable's: the choice trades random-data score for the neighbours' eye."""
+    pulses = driver_pulses()
+    strong = {side: {tap: 3 * getattr(pulses, side)[tap] for tap in TAPS} for side in ("left", "right")}
+    pulses = FarEndPulses(pulses.dt, UI, pulses.victim, strong["left"], strong["right"])
+    random_choice = budget.statistical_codes(pulses, 0.0)
+    choice = budget.choose_codes(pulses, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, NEIGHBOUR_BITS)
+    assert choice.codes != random_choice.codes
+    before = min(random_choice.score, neighbour_score(pulses, random_choice.codes))
+    after = min(choice.statistical.score, choice.neighbour_score)
+    assert after > before
+    assert choice.neighbour_score == pytest.approx(neighbour_score(pulses, choice.codes))
+    assert choice.statistical.score == budget.random_eye(pulses, choice.codes, 0.0)[1]
+
+
+def test_choice_without_neighbour_data_fails():
+    pulses = driver_pulses()
+    with pytest.raises(neighbours.NeighbourError):
+        budget.choose_codes(pulses, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, {})
