@@ -31,8 +31,7 @@ xo2  o1p       o1n       ckp ckn o2p       o2n       vbn vdd vss cml_latch
 * Tap selectors, a passed while the clock is high
 * ------------------------------------------------------------------------------
 
-xpre  e0p e0n o0p o0n ckp ckn prep  pren  vbn vdd vss cml_mux2   $ pre drives twice the predriver gate of the others,
-xpre2 e0p e0n o0p o0n ckp ckn prep  pren  vbn vdd vss cml_mux2   $ so two selectors in parallel land it with main
+xpre  e0p e0n o0p o0n ckp ckn prep  pren  vbn vdd vss cml_mux2
 xmain o1p o1n e1p e1n ckp ckn mainp mainn vbn vdd vss cml_mux2
 xpost e2p e2n o2p o2n ckp ckn postp postn vbn vdd vss cml_mux2
 
@@ -60,7 +59,7 @@ cwire_o1n   o1n   vss 15f
 cwire_o2p   o2p   vss 15f
 cwire_o2n   o2n   vss 15f
 
-* clock spine to nine latches and four selectors, about 250 um
+* clock spine to nine latches and three selectors, about 250 um
 cwire_ckp   ckp   vss 40f
 cwire_ckn   ckn   vss 40f
 .ends tap_retime
