@@ -30,7 +30,7 @@ A figure that is missing, not finite or outside a plausible range (edge 5 to 200
 1.2 Far end
 ~~~~~~~~~~~
 
-The launch pulses are carried through the fitted 12-port of the cable with the receiver's 100 ohm and 200 fF per side at the far end. The driver's output is taken as R parallel C on each side, so the waves that the cable and the far end send back are reflected at the near end as they are on the line. Each aggressor is the same driver on its neighbouring pair, with the victim's codes and the worst skew within +-0.25 UI that the tap search finds.
+The launch pulses are carried through the fitted 12-port of the cable with the receiver's 100 ohm and 200 fF per side at the far end. The driver's output is taken as R parallel C on each side, so the waves that the cable and the far end send back are reflected at the near end as they are on the line. Each aggressor is the same driver on its neighbouring pair, with the victim's codes and the worst skew within +-0.25 UI that the tap search finds. The eye rows assume neighbouring slices on the same clock whose pad crossings lie within +-0.25 UI of the victim's, with their data at any alignment. Neighbours further off are not covered, and they take both eye widths at ss below 0.35 UI (section 3).
 
 1.3 Duty error
 ~~~~~~~~~~~~~~
@@ -66,6 +66,8 @@ Figure                           Meaning
 ``ber_*``                        statistical eyes at ``ber_target``, assuming ``rj_ps`` and
                                  ``noise_mv``; ``ber_score`` is the score of the eye without
                                  aggressors
+``chosen_*``                     scores of the choice and the model's eyes at the worst neighbour
+                                 alignment (``chosen_model_neighbour_*``)
 ``xtalk_loss_pct``               loss of the statistical eye height from both aggressors
 ``code_24db_*``, ``eye_24db_*``  codes and statistical eye on the cable lengthened to 24 dB
 ===============================  ====================================================================
@@ -73,13 +75,15 @@ Figure                           Meaning
 2.1 Tap choice
 ~~~~~~~~~~~~~~
 
-A line card carries scrambled data, so the operating codes are chosen on the statistical eye of random precoded bits at 1e-12 without aggressors, with 1 ps rms random jitter and 1 mV rms noise. Codes chosen on the lane's PRBS7 window leave that eye almost closed, because precoded PRBS7 has runs of at most seven equal bits while random data reaches runs of forty and more, over which the cable's skin-effect tail adds up.
+A line card carries scrambled data, so one score of the tap choice is that of the statistical eye of random precoded bits at 1e-12 without aggressors, with 1 ps rms random jitter and 1 mV rms noise. Codes chosen on the lane's PRBS7 window leave that eye almost closed, because precoded PRBS7 has runs of at most seven equal bits while random data reaches runs of forty and more, over which the cable's skin-effect tail adds up.
 
 Every candidate is ranked by the score of the tap search, which is the smallest of both eye heights over 30 mV and both eye widths over 0.35 UI. A tie goes to the larger of the smaller heights. Main and post are searched over codes 0 to 31 with pre at 31, because every term of the eye scales with the common factor of the three codes. When the best main and post pair has either code at 0 or 31, that scaling no longer holds, and all 32 pre codes are searched with main and post.
 
-Each search screens every candidate and judges the best few on the exact distribution. The screen bounds the interference and noise of each level by the Chernoff bound at 1e-12. It takes the 18 cursors nearest the duo-binary pair exactly and the rest of the 240 in four blocks of equal cursors, at phases 12 ps apart within 0.6 UI of the full-scale centre, without jitter or duty error. Its height and width follow the rules of the statistical eye. The best two candidates of the held search, or the best three of the pre search, are then worked out exactly, and the best of those is taken. On 139 codes at ss (model on the block figures of the ss budget run, each code against its exact eye) the screen reads heights 0.2 to 7.1 mV below the exact eye and widths within 0.044 UI of it, with a rank correlation of 0.987.
+The random-data screen covers every candidate. The screen bounds the interference and noise of each level by the Chernoff bound at 1e-12. It takes the 18 cursors nearest the duo-binary pair exactly and the rest of the 240 in four blocks of equal cursors, at phases 12 ps apart within 0.6 UI of the full-scale centre, without jitter or duty error. Its height and width follow the rules of the statistical eye. On 139 codes at ss (model on the block figures of the ss budget run, each code against its exact eye) the screen reads heights 0.2 to 7.1 mV below the exact eye and widths within 0.044 UI of it, with a rank correlation of 0.987.
 
-The worst aggressor skew is then found at the chosen codes, over the 25 skew pairs on the lane's PRBS7 window with both aggressors, so the model's PRBS7 eye rows and the lane are taken at the operating codes. A code at an end of its range is printed as such, because the best code may then lie outside the range. The 24 dB estimate takes its own codes by the same rule.
+The neighbours of a line card carry data at any alignment to the victim's, so the score of the random-data eye is not the only one. Each candidate also has the score of its PRBS7 eye at the worst of the neighbours' alignments and skews: 22 alignments on each side (six listed seeds and the victim's own sequence shifted by every eighth bit) and the 25 skew pairs within +-0.25 UI, by superposition of each neighbour's crosstalk, screened on 50 phases a UI. The operating codes maximise the smaller of the two scores. Candidates are taken in the order of the random-data screen until that screen falls to the best smaller score found, and the best three are judged on the exact random-data eye. A candidate is first tried on the neighbour pairs that were worst for the candidates before it, and is dropped when those alone already rule it out. The neighbours' eyes at the codes kept are then measured exactly with the lane's rule.
+
+The worst aggressor skew of the lane's own neighbours is then found at the chosen codes, over the 25 skew pairs on the lane's PRBS7 window with both aggressors, so the model's PRBS7 eye rows and the lane are taken at the operating codes. A code at an end of its range is printed as such, because the best code may then lie outside the range. The 24 dB estimate takes its own codes on the random-data score alone, judging the best two candidates of the held search, or the best three of the pre search, on the exact distribution.
 
 3 Results
 ---------

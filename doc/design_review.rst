@@ -168,7 +168,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-28
      - The operating taps maximise the 127-bit PRBS7 eye, whose longest run is seven bits. At those codes the 1e-12 eye of random data without aggressors is 9.9 mV at ss and 0 at ff, where codes chosen for random data give 58 to 62 mV.
      - moderate
-     - Fixed. The model chooses the operating codes on the statistical eye of random precoded data at 1e-12 without aggressors, with the stated jitter and noise and both eyes' height and width in one score, and the PRBS7 rows are held at those codes. In the CI run of commit 14feb98 the operating codes give 37.2 to 42.7 mV and 0.388 to 0.396 UI at 1e-12, and PRBS7 eyes of at least 64.3 mV and 0.383 UI in the model and 64.1 mV and 0.382 UI on transistors at ss (the document on the eye budget, section 3).
+     - Fixed. The model chooses the operating codes on the statistical eye of random precoded data at 1e-12 without aggressors, with the stated jitter and noise and both eyes' height and width in one score, and the PRBS7 rows are held at those codes. The choice now also takes the smaller of that score and the neighbours' score (DR-60). In the CI run of commit 14feb98 the operating codes give 37.2 to 42.7 mV and 0.388 to 0.396 UI at 1e-12, and PRBS7 eyes of at least 64.3 mV and 0.383 UI in the model and 64.1 mV and 0.382 UI on transistors at ss (the document on the eye budget, section 3).
      - The ``budget`` bench's figure ``ber_lane_codes_eye_mv``, the 1e-12 eye at the operating codes, which must equal the best eye the search found. The lane's eye rows at ss.
    * - DR-29
      - The driver's common sources carry no wire load. The de-emphasis floor moves 0.2 to 0.36 mdB per fF on the main common source and leaves room for 13 to 23 fF, while a drawn 31-unit DAC bus adds 15 to 40 fF to each common source.
@@ -308,7 +308,7 @@ The plan was reviewed before circuit design, and a second review of it found thr
    * - DR-56
      - The pre tap reaches the pads 18.6 ps after main at ss, with 11 ps of pattern-dependent spread, because its selector drives twice the predriver gate of the others.
      - moderate
-     - Open. The pre selector is to get twice the drive, for example two selectors in parallel.
+     - In part. The pre predriver's input pair stops at two units, so the pre selector carries the gate of the others. A second selector in parallel stopped the 2 GHz clock in the corrector's tree at ss (DR-55). The spread is not measured yet.
      - A lane row on the spread of the three taps' 50 % points at the pads, within 3 ps at every corner (still to be added).
    * - DR-57
      - The lane's victim idles with every tap low before bit 0, while the model takes the symbols before bit 0 as the middle level, so about 1 mV of start-up tail remains in the compared window.
@@ -325,6 +325,11 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - minor
      - Open. The inputs are to be saved and the cause found at ss and ff and kept in a note.
      - The margin rows at every corner.
+   * - DR-60
+     - Neighbours' data at other alignments took the ss eye widths to 0.306 and 0.316 UI.
+     - serious
+     - The tap choice takes the worst neighbour alignment, and the pre predriver's input matches the others'.
+     - Rows ``neighbour_eye_*`` at ss.
 
 2 Notes on the findings
 -----------------------

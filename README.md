@@ -2,7 +2,7 @@
 
 Cotbin is the transmit slice of a switch line card. It is a 4 Gb/s current-mode NRZ transmitter on SKY130 at 1.8 V that drives one 100 ohm twin-ax lane beside two neighbouring lanes. A duo-binary precoder in the logic and a three-tap FFE in the driver shape the pulse so that the FFE and the cable together give the duo-binary response 1 + z^-1 at the far end, where two slicers and an XOR decode the data. Part of the cable's loss near 2 GHz is used rather than undone.
 
-The cable already makes the first post-cursor a large share of the main cursor, so the FFE does not undo it. The pre and main taps add and the post tap subtracts: the pre tap (13.5 mA at its top code) sets the first duo-binary cursor, the main tap (6.5 mA full scale) raises the second to match it, and the post tap (8.5 mA full scale) cancels the third. The slice trains itself at every corner. The logic's bring-up calibrates the termination and the duty-cycle corrector on the decisions of the corner's own transistor comparators, and the model chooses the tap codes for random data at 1e-12 from block simulations on transistors at the found codes: the driver's pulse responses, edge rate and output impedance, and the duty of the 2 GHz clock at the selectors. The pre code stays at its top code unless main or post reaches a range end, and then it is searched too. The taps are written to the logic's TAPS register, and the lane, the eye budget and the driver bench take all five codes from the logic's register dump (the document on bring-up in the benches).
+The cable already makes the first post-cursor a large share of the main cursor, so the FFE does not undo it. The pre and main taps add and the post tap subtracts: the pre tap (13.5 mA at its top code) sets the first duo-binary cursor, the main tap (6.5 mA full scale) raises the second to match it, and the post tap (8.5 mA full scale) cancels the third. The slice trains itself at every corner. The logic's bring-up calibrates the termination and the duty-cycle corrector on the decisions of the corner's own transistor comparators, and the model chooses the tap codes from block simulations on transistors at the found codes: the driver's pulse responses, edge rate and output impedance, and the duty of the 2 GHz clock at the selectors. The codes maximise the smaller of two scores, that of the 1e-12 eye of random data without aggressors and that of the PRBS7 eye at the worst alignment of the neighbours' data. The pre code stays at its top code unless main or post reaches a range end, and then it is searched too. The taps are written to the logic's TAPS register, and the lane, the eye budget and the driver bench take all five codes from the logic's register dump (the document on bring-up in the benches).
 
 ## 1 Block diagram
 
@@ -31,6 +31,8 @@ Every block of the data path is a hand-written SPICE subcircuit on the kit's dev
 ## 2 Results
 
 The table below gives the rows of the specification and of the project's own review as the CI rehearsal of commit c2a6186 printed them (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on every configuration in `signoff/`, which holds `cotbin.toml` alone, SIGNOFF PASS, faults 3 of 3, 1880 s of wall time). The table was generated at a later commit, whose changes since c2a6186 are documents and this table. Each figure comes from the schematic (no block is drawn yet), from the model on schematic blocks, from the RTL in Icarus, from ngspice on the kit's devices alone (the `mult` rows), or from the stock OpenROAD flow on the logic (Source "configured"), as its Source column says, with the bits stated. Every lane, budget and driver figure was taken at the five codes that the logic's bring-up wrote at that corner and temperature. `signoff run signoff/cotbin.toml` ends SIGNOFF PASS because every row that it judges is met. The slice is not finished, though: the layout that the specification asks for (the drawn selectors and output stage, their extraction back in the lane and the layout fault) and the open findings of the design review stand in `signoff/pending` as the project's own items, which a configuration of kind models does not judge.
+
+The eye rows assume neighbouring slices on the same clock whose pad crossings lie within +-0.25 UI of the victim's. The specification's eye rows (`eye_upper_height` to `eye_lower_width`) are taken at one alignment of the neighbours' data, the victim's PRBS7 shifted by 42 and 85 bits, at the worst of the 25 skew pairs within +-0.25 UI that the model finds. The rows `neighbour_eye_upper_height` to `neighbour_eye_lower_width` hold the same eyes at the worst of 22 alignments of each neighbour's data (six listed seeds and the victim's own sequence shifted by every eighth bit) and all 25 skew pairs, by superposition of each neighbour's crosstalk on the transistor far end. Neighbours further off than +-0.25 UI are not covered, and they take both eye widths at ss below 0.35 UI (the lane's figures `neighbour_any_skew_*`).
 
 `make results` writes the table again from the last sign-off run (`python -m reports.results_table build/signoff/cotbin`). Each row's limit, worst value, place and status are taken from the run's own report (`report.json` and `spec/table.md`), the source and the bits from the bench logs, and the commit that was run and whether its tree was clean from the record that `make signoff` takes before the run and puts in the run folder (`source.txt`). A run in which a row has no value, a bench with a data pattern prints no bit count, or no commit is recorded, is refused.
 
@@ -129,8 +131,8 @@ The figures below are committed with their generators, and `make figures` draws 
 | Figure | Shows | Made by |
 |---|---|---|
 | `doc/figures/channel_loss.png` | differential loss and far-end crosstalk of the fitted cable | `python -m channel.plot_loss` |
-| `doc/figures/lane_eye_tt.png` | far-end eye at tt with both aggressors, schematic, 127 compared bits | `python -m reports.plot_eye` on the tt lane run of the CI run of commit 14feb98 |
-| `doc/figures/lane_eye_ss.png` | far-end eye at ss with both aggressors, schematic, 127 compared bits | `python -m reports.plot_eye` on the ss lane run of the CI run of commit 14feb98 |
+| `doc/figures/lane_eye_tt.png` | far-end eye at tt with both aggressors at the same alignment of their data as at ss, schematic, 127 compared bits | `python -m reports.plot_eye` on the tt lane run of the CI run of commit 14feb98 |
+| `doc/figures/lane_eye_ss.png` | far-end eye at ss with both aggressors at one alignment of their data (the victim's PRBS7 shifted by 42 and 85 bits) and the model's worst skew pair, schematic, 127 compared bits | `python -m reports.plot_eye` on the ss lane run of the CI run of commit 14feb98 |
 | `doc/figures/budget_margin_ss.png` | eye opening against phase (PRBS7 sequence and 1e-12) and bathtub at ss, model on schematic blocks | `python -m reports.plot_budget` on the ss budget run of the CI run of commit 14feb98 |
 | `doc/figures/training_ss.png` | bring-up of the ss lane at 105 C: both searches' codes against step in both swap states, the codes loaded and the taps written, logic in Icarus on schematic decision tables | `python -m reports.plot_training` on the ss lane run of the CI run of commit 14feb98 |
 
