@@ -78,8 +78,8 @@ RUN := build/signoff/cotbin/spec
 
 figures: build
 	$(PYTHON) -m channel.plot_loss build/channel doc/figures/channel_loss.png
-	$(PYTHON) -m reports.plot_eye $(RUN)/lane/tt doc/figures/lane_eye_tt.png --title "far-end eye at tt, both aggressors, schematic"
-	$(PYTHON) -m reports.plot_eye $(RUN)/lane/ss doc/figures/lane_eye_ss.png --title "far-end eye at ss, both aggressors, schematic"
+	$(PYTHON) -m reports.plot_eye $(RUN)/lane/tt doc/figures/lane_eye_tt.png --title "far-end eye at tt, one alignment of the aggressors, schematic"
+	$(PYTHON) -m reports.plot_eye $(RUN)/lane/ss doc/figures/lane_eye_ss.png --title "far-end eye at ss, one alignment of the aggressors, schematic"
 	$(PYTHON) -m reports.plot_budget $(RUN)/budget/ss doc/figures/budget_margin_ss.png --title "budget at ss, model on schematic blocks"
 	$(PYTHON) -m reports.plot_training $(RUN)/lane/ss doc/figures/training_ss.png --title "bring-up of the ss lane, 105 C, schematic decision tables"
 

@@ -88,42 +88,44 @@ The worst aggressor skew of the lane's own neighbours is then found at the chose
 3 Results
 ---------
 
-The table below gives the figures of the budget bench at each corner in the CI run of commit 14feb98 (``signoff run signoff/cotbin.toml``, model on schematic blocks taken at the codes of the corner's own bring-up, 384 bits simulated in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise).
+The table below gives the figures of the budget bench at each corner in the CI run of commit 6e9b31c (``signoff run signoff/cotbin.toml``, model on schematic blocks taken at the codes of the corner's own bring-up, 384 bits simulated in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise). The PRBS7 eyes with both aggressors are taken at one alignment of the neighbours' data, the victim's PRBS7 shifted by 42 and 85 bits, at the worst of the 25 skew pairs within +-0.25 UI. The eyes at the worst neighbour alignment are the worst of 22 alignments a side and the same 25 skew pairs.
 
 ================================================  ==============  ==============  ==============
 Figure                                            tt              ss              ff
 ================================================  ==============  ==============  ==============
-operating codes pre/main/post                     26/27/31        25/26/31        25/27/31
-code at a range end                               post            post            post
-termination and corrector codes                   16, 128         24, 128         6, 129
-worst aggressor skew left/right (UI)              -0.25/-0.25     -0.25/-0.25     -0.25/-0.25
-edge rate, 20 to 80 % (ps)                        23.6            31.4            18.6
-output resistance, differential (ohm)             97.5            97.3            97.0
-output capacitance, differential (fF)             196             207             196
-clock duty at the corrector code (%)              49.989          49.992          50.119
+operating codes pre/main/post                     26/30/30        25/31/30        27/30/30
+code at a range end                               none            main            none
+termination and corrector codes                   16, 129         24, 129         6, 129
+worst aggressor skew left/right (UI)              0/-0.25         0/-0.25         -0.125/-0.25
+edge rate, 20 to 80 % (ps)                        25.7            33.8            20.3
+output resistance, differential (ohm)             97.6            97.2            97.2
+output capacitance, differential (fF)             207             216             208
+clock duty at the corrector code (%)              50.156          50.220          50.122
+score of the choice, random data/neighbours       1.074/1.058     1.051/1.028     1.063/1.076
 duo-binary penalty (dB)                           6.0206          6.0206          6.0206
-PRBS7 eyes, both aggressors (mV)                  75.3/82.5       64.3/73.0       71.7/78.6
-PRBS7 eye widths, both aggressors (UI)            0.520/0.393     0.529/0.383     0.533/0.388
-PRBS7 eyes, no aggressor (mV)                     104.6/103.9     93.0/89.7       102.7/101.0
-1e-12 eye at the operating codes, none (mV, UI)   42.7, 0.396     37.2, 0.392     40.8, 0.388
-score of that eye                                 1.131           1.120           1.109
-1e-12 eye, both aggressors (mV, UI)               0.0, 0.000      0.0, 0.000      0.0, 0.000
-loss from aggressors at 1e-12 (%)                 100.0           100.0           100.0
-24 dB cable, codes pre/main/post                  31/5/30         31/4/30         26/13/31
-24 dB cable, 1e-12 eye, no aggressor (mV, UI)     26.4, 0.188     24.3, 0.184     20.5, 0.212
+PRBS7 eyes, both aggressors (mV)                  77.6/98.9       68.7/89.7       93.2/102.5
+PRBS7 eye widths, both aggressors (UI)            0.554/0.467     0.559/0.464     0.523/0.482
+PRBS7 eyes, worst neighbour alignment (mV)        54.2/57.3       47.4/48.9       62.5/67.9
+PRBS7 widths, worst neighbour alignment (UI)      0.374/0.370     0.369/0.360     0.377/0.385
+PRBS7 eyes, no aggressor (mV)                     111.4/112.7     100.9/101.3     121.6/125.1
+1e-12 eye at the operating codes, none (mV, UI)   43.7, 0.376     39.0, 0.368     46.8, 0.372
+1e-12 eye, both aggressors (mV, UI)               0.0, 0.000      0.0, 0.000      0.4, 0.004
+loss from aggressors at 1e-12 (%)                 100.0           100.0           99.15
+24 dB cable, codes pre/main/post                  31/5/30         31/4/30         31/0/28
+24 dB cable, 1e-12 eye, no aggressor (mV, UI)     21.9, 0.180     20.1, 0.172     23.4, 0.184
 24 dB cable, 1e-12 eye, both aggressors (mV)      0.0             0.0             0.0
-CPU of the bench with its bring-up (s)            289.2           284.7           289.4
+CPU of the bench with its bring-up (s)            129.8           122.2           158.6
 ================================================  ==============  ==============  ==============
 
-Post ends at its top code at every corner, so pre was searched each time. The deterministic eyes meet the model rows at ss. The lower eye width at ss, 0.383 UI, is the closest to its row of 0.35 UI, and the lane on transistors gives 0.382 UI there in the same run.
+Pre was searched at every corner, because the best codes of the held search had post at its top code. The deterministic eyes meet the model rows at every corner. The smaller of the two scores of the choice is the neighbours' at tt and ss and the random data's at ff. At ss the lane on transistors gives 0.351 and 0.3514 UI at the worst neighbour alignment in the same run, 0.018 and 0.008 UI below the model, and 0.5371 and 0.4412 UI at the lane's own alignment. Over eight skews a side spanning the whole UI the lane gives 0.2967 and 0.3393 UI at ss, so neighbours further than +-0.25 UI from the victim fail both width rows there.
 
-The codes chosen before on the PRBS7 window were 31/25/23, 31/22/23 and 31/29/22 (budget bench on commit 402bf96, model on schematic blocks, same bits and assumptions). At ss they gave PRBS7 eyes of 103.4 and 91.9 mV and 0.514 and 0.537 UI, and a 1e-12 eye of only 9.9 mV without aggressors (10.8 mV at tt, closed at ff). The choice on random data trades PRBS7 eye for a 1e-12 eye of about 40 mV and 0.39 UI. Without the bring-up the choice on random data costs about as much as the former one, and the CPU of the table above is mostly the bring-up's (the document on bring-up in the benches, section 5). The lane at these codes decodes without error at every corner in the same CI run, with eyes of at least 64.1 mV and 0.382 UI at ss.
+The codes chosen before on the PRBS7 window were 31/25/23, 31/22/23 and 31/29/22 (budget bench on commit 402bf96, model on schematic blocks, same bits and assumptions). At ss they gave PRBS7 eyes of 103.4 and 91.9 mV and 0.514 and 0.537 UI, and a 1e-12 eye of only 9.9 mV without aggressors (10.8 mV at tt, closed at ff). The choice on random data and the neighbours trades PRBS7 eye for a 1e-12 eye of about 40 mV and 0.37 UI. The CPU of the table above is mostly the bring-up's (the document on bring-up in the benches, section 5). The lane at these codes decodes without error at every corner in the same CI run.
 
 4 Stretch estimates
 -------------------
 
 Neither stretch estimate is met. Both gate nothing, and both stay printed with their figures.
 
-The statistical eye is far smaller than the PRBS7 eye, for two reasons. The first is the skin-effect tail. At the former PRBS7 codes at ss (31/22/23, model on the block figures of the ss budget run) the cursors beyond the duo-binary pair add up to 116 mV at each side and 18.8 mV rms, against 177 mV for the smaller duo-binary cursor, so the eye reaches about 1e-6 at best. Three taps at the launch can't cancel a tail that lasts tens of UI. The codes chosen on random data put more weight on the post tap, which takes down the low-frequency gain that feeds the tail, and open a 1e-12 eye of 37 to 43 mV and 0.39 to 0.40 UI without aggressors on the 18 dB cable. The second reason is crosstalk. Two aggressors at the victim's own launch, at -30 dB of far-end crosstalk near 2 GHz, close that eye at 1e-12 at every corner, so the loss from aggressors is 100 %. On the 24 dB cable the eye at 1e-12 is 18 to 27 mV and 0.19 to 0.20 UI without aggressors and closed with them.
+The statistical eye is far smaller than the PRBS7 eye, for two reasons. The first is the skin-effect tail. At the former PRBS7 codes at ss (31/22/23, model on the block figures of the ss budget run) the cursors beyond the duo-binary pair add up to 116 mV at each side and 18.8 mV rms, against 177 mV for the smaller duo-binary cursor, so the eye reaches about 1e-6 at best. Three taps at the launch can't cancel a tail that lasts tens of UI. The operating codes put more weight on the post tap, which takes down the low-frequency gain that feeds the tail, and open a 1e-12 eye of 39.0 to 46.8 mV and 0.368 to 0.376 UI without aggressors on the 18 dB cable (section 3). The second reason is crosstalk. Two aggressors at the victim's own launch, at -30 dB of far-end crosstalk near 2 GHz, close that eye at 1e-12 at tt and ss and leave 0.4 mV of it at ff, so the loss from aggressors is 99.15 to 100 %. On the 24 dB cable the eye at 1e-12 is 20.1 to 23.4 mV and 0.172 to 0.184 UI without aggressors and closed with them.
 
 The attempts and their figures are kept in the design notes on the stretch estimates and on the tap choice on random data. The remedies lie outside the transmit slice: equalisation in the receiver for the tail, and a launch edge or lane spacing that lowers the crosstalk.
