@@ -16,7 +16,7 @@ The sweep adds each neighbour's crosstalk by superposition on the transistor far
 3 Attempts
 ----------
 
-Each attempt was run on the lane at ss, schematic, 127 compared bits, with the neighbour sweep of commit c6305ec. The attempts are listed below.
+Each attempt was run on the lane at ss (``signoff sim signoff/cotbin.toml lane --corner ss``, schematic, 127 compared bits) with the neighbour sweep of commit c6305ec. The first two rows are the tree of commit 33acf7c, the second with its codes written in place of the model's choice. The next two are commit c6305ec with the change, and the last is the CI run of commit 6e9b31c. The attempts are listed below.
 
 ================================================  ===============  ===============  ==============================================
 Change                                            Upper width      Lower width      Result
@@ -30,11 +30,11 @@ choice with the neighbours and the pre            0.3510           0.3514       
 predriver's input at two units (codes 25/31/30)
 ================================================  ===============  ===============  ==============================================
 
-The codes 26/31/30 were the best of a scan of the model over pre 24 to 31 and main and post 16 to 31 on the smaller of the random-data score and the score at the worst neighbour alignment (model on the block figures of the same ss run), and the choice with the neighbours found them too on commit 5cc073c. The second pre selector put its clock pair on the 2 GHz net, which already reaches the selectors at only about 0.33 V per side at ss (DR-55). In the corrector bench at ss and 105 C the clock tree then stopped switching at a range-end code, with 45 % input and in the offset case (``signoff sim signoff/cotbin.toml corrector --corner ss`` on commit 5cc073c), so that change was withdrawn.
+The codes 26/31/30 were the best of a scan of the model over pre 24, 26, 28 and 31 and main and post 16 to 31 on the smaller of the random-data score and the score at the worst neighbour alignment (model on the block figures of the same ss run), and the choice with the neighbours found them too on commit 5cc073c. The second pre selector put its clock pair on the 2 GHz net, which already reaches the selectors at only about 0.33 V per side at ss (DR-55). In the corrector bench at ss and 105 C the clock tree then stopped switching at a range-end code, with 45 % input and in the offset case (``signoff sim signoff/cotbin.toml corrector --corner ss`` on commit 5cc073c), so that change was withdrawn.
 
 A slower launch edge was tried in the model alone. One or two poles of 20 to 60 ps on every launch pulse, with the codes chosen again on random data, gave a worst lower width of 0.287 to 0.311 UI against 0.317 UI without them (model on the block figures of the ss lane run of commit 33acf7c), because the victim's own crossings slow with the neighbours'.
 
 4 Fix
 -----
 
-The model now chooses the tap codes on the smaller of two scores, that of the 1e-12 eye of random data without aggressors and that of the PRBS7 eye at the worst of the neighbours' alignments and skews (the document on the eye budget, section 2.1). The pre predriver's input pair stops at two units, so the pre selector's 400 ohm load carries the same gate as main's and post's. The lane prints the eyes at the worst alignment, and rows ``neighbour_eye_upper_height``, ``neighbour_eye_lower_height``, ``neighbour_eye_upper_width`` and ``neighbour_eye_lower_width`` hold them at ss. The margin on both widths is about 0.001 UI at ss, and the lane's widths at the worst alignment lie 0.008 to 0.018 UI below the model's (0.3685 and 0.3597 UI at the same codes).
+The model now chooses the tap codes on the smaller of two scores, that of the 1e-12 eye of random data without aggressors and that of the PRBS7 eye at the worst of the neighbours' alignments and skews (the document on the eye budget, section 2.1). The pre predriver's input pair stops at two units, so the pre selector's 400 ohm load carries the same gate as main's and post's. In the CI run of commit 6e9b31c the lane at ss gives 0.3510 and 0.3514 UI at the worst alignment and 41.54 and 45.83 mV, and 0.5371 and 0.4412 UI at the deck's own alignment. The lane prints the eyes at the worst alignment, and rows ``neighbour_eye_upper_height``, ``neighbour_eye_lower_height``, ``neighbour_eye_upper_width`` and ``neighbour_eye_lower_width`` hold them at ss. The margin on both widths is about 0.001 UI at ss, and the lane's widths at the worst alignment lie 0.008 to 0.018 UI below the model's (0.3685 and 0.3597 UI at the same codes).
