@@ -503,3 +503,34 @@ ff_rc_high  42.916 mV  70, 117     93, +0.1543 %         93, +0.7712 %          
 ==========  =========  ==========  ====================  =====================  =========================
 
 At ss_rc_low the tracked residual misses ``duty_tracked_error_offset`` by 0.14 %, and at ff_hot_low and ss_rc_low two of the four checked decisions differ from the table. The offset case puts the offset exactly at half the detector's change over 47 codes, so the decisions at both ends of the span lie within 0.06 mV of balance (code 70 at ff_hot_low stood 0.027 mV from it), and there the transistor check and the replayed decision each moved the trip code by one. Both misses are listed in ``signoff/pending``. The dead band at the separation limit is the finding DR-35, whose lever, a larger detector gain or a comparator offset trim, is not built. At the sign-off corner ss the same case leaves 1.0407 % and its four checks agree.
+
+9 Lane with the tap choice on the neighbours
+--------------------------------------------
+
+With the tap choice on the neighbours and the pre predriver's input at two units, the lane, budget, driver and taps benches were run at the crossed corners at commit 1097cd5, whose circuits and benches are those of commit 6e9b31c (``signoff sim corners/crossed.toml lane --corner ss_cold,ff_hot_low -j 2`` and ``--corner ss_rc_low,ff_rc_high -j 2``, ``budget``, ``driver`` and ``taps`` at all four with ``-j 3``, schematic, 384 bits a lane with 127 compared). The lane's figures are given in the table below. The neighbour widths are the worst of 22 alignments a side and 25 skew pairs.
+
+==========  ===========  ======  =============  ============  ===============  ===============  ============
+Corner      Codes        Errors  Eyes (mV)      Widths (UI)   Neighbour eyes   Neighbour        Energy
+                                                              (mV)             widths (UI)      (pJ/bit)
+==========  ===========  ======  =============  ============  ===============  ===============  ============
+ss_cold     25/29/29     0       72.44/95.71    0.553/0.471   46.16/50.35      0.3665/0.3650    30.326
+ff_hot_low  26/28/30     0       78.07/92.49    0.493/0.442   42.69/45.84      0.3434/0.3431    34.083
+ss_rc_low   27/29/31     0       77.54/101.77   0.516/0.452   46.58/49.19      0.3477/0.3433    38.999
+ff_rc_high  27/31/31     0       93.14/107.67   0.521/0.470   51.37/56.71      0.3735/0.3717    33.619
+==========  ===========  ======  =============  ============  ===============  ===============  ============
+
+Every row of the specification that these benches hold is met at the four corners, and so are the project's own rows of the lane, the driver and the taps. The neighbour width rows miss at ff_hot_low and ss_rc_low, where the model's worst lower width at the chosen codes was 0.3517 and 0.3461 UI, and both misses are listed in ``signoff/pending``. At ss_rc_low the smaller score of the choice was the neighbours' (0.989), so the choice found no code that meets both goals in the model there. The driver's span is at least 8.682 dB (ff_hot_low, -40 C), its floor at most 0.00742 dB (ff_rc_high, 105 C), and its return loss at most -17.645 dB. The model's PRBS7 eyes are at least 73.08 mV and 0.4396 UI, and the pre tap leads main by 0.9996 to 1.0013 UI.
+
+The corrector bench was run at the same commit with the same command as in section 8 (``-j 5``). Every calibration point again meets ``duty_error``, ``duty_cal_ok``, ``duty_det_ripple``, ``duty_det_settle``, ``duty_replay`` and ``duty_tracked_error``, with the largest residual 0.9691 % (ss_rc_low, 55 %, 105 C) and the largest ripple 0.0331 %. The offset case gave the figures in the table below.
+
+==========  =========  ==========  ====================  =====================  =========================
+Corner      Offset     Trip codes  Found code, residual  Tracked to -40 C       Checks that differ
+==========  =========  ==========  ====================  =====================  =========================
+ss_cold     40.239 mV  73, 120     96, +0.3635 %         96, +1.0947 %          0 of 4
+ff_hot_low  33.817 mV  70, 117     93, +0.5927 %         93, +1.3754 %          2 of 4
+ss_rc_low   34.614 mV  72, 119     95, +0.7963 %         95, +1.6564 %, missed  0 of 4
+ff_rc_high  43.182 mV  70, 117     93, +0.1768 %         93, +0.8173 %          0 of 3
+==========  =========  ==========  ====================  =====================  =========================
+
+The offset case still misses ``duty_tracked_error_offset`` at ss_rc_low, and two checks differ at ff_hot_low, as in section 8. Both stay listed in ``signoff/pending``.
+
