@@ -507,7 +507,7 @@ At ss_rc_low the tracked residual misses ``duty_tracked_error_offset`` by 0.14 %
 9 Lane with the tap choice on the neighbours
 --------------------------------------------
 
-With the tap choice on the neighbours and the pre predriver's input at two units, the lane, budget, driver and taps benches were run at the crossed corners at commit 1097cd5, whose circuits and benches are those of commit 6e9b31c (``signoff sim corners/crossed.toml lane --corner ss_cold,ff_hot_low -j 2`` and ``--corner ss_rc_low,ff_rc_high -j 2``, ``budget``, ``driver`` and ``taps`` at all four with ``-j 3``, schematic, 384 bits a lane with 127 compared). The lane's figures are given in the table below. The neighbour widths are the worst of 22 alignments a side and 25 skew pairs.
+With the tap choice on the neighbours and the pre predriver's input at two units, the lane, budget, driver and taps benches were run at the crossed corners at commit 5fb165d, whose circuits and benches are those of commit 6e9b31c (``signoff sim corners/crossed.toml lane --corner ss_cold,ff_hot_low -j 2`` and ``--corner ss_rc_low,ff_rc_high -j 2``, ``budget``, ``driver`` and ``taps`` at all four with ``-j 3``, schematic, 384 bits a lane with 127 compared). The lane's figures are given in the table below. The neighbour widths are the worst of 22 alignments a side and 25 skew pairs.
 
 ==========  ===========  ======  =============  ============  ===============  ===============  ============
 Corner      Codes        Errors  Eyes (mV)      Widths (UI)   Neighbour eyes   Neighbour        Energy
