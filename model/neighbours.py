@@ -14,9 +14,9 @@ from model.taps import FULL_SCALE, SKEWS_UI, levels_of
 # Alignments and search
 # ------------------------------------------------------------------------------
 
-# Seeds of the neighbours' PRBS7 that take the lower eye at ss furthest down
-# at some skew pair, and shifts of the victim's own sequence spread over its
-# period. A seed is the first seven PRBS bits sent, bit k first.
+# Six fixed seeds of the neighbours' PRBS7, the deck's own two among them, and
+# shifts of the victim's own sequence spread over its period. A seed is the
+# first seven PRBS bits sent, bit k first.
 LISTED_SEEDS   = (0x3A, 0x55, 0x2B, 0x37, 0x11, 0x66)
 SPREAD_SHIFTS  = range(0, 127, 8)
 SEED_BITS      = 7
@@ -43,10 +43,6 @@ class Combination:
     left_skew_ui: float
     right_seed: int
     right_skew_ui: float
-
-    def label(self):
-        return (f"left 0x{self.left_seed:02X} at {self.left_skew_ui:+.3f} UI, "
-                f"right 0x{self.right_seed:02X} at {self.right_skew_ui:+.3f} UI")
 
 
 @dataclass(frozen=True)
@@ -182,7 +178,6 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
             if figure not in worst or value < worst[figure].value:
                 worst[figure] = Worst(figure, float(value), chosen, measured[chosen])
     return worst, len(options["left"]) * len(options["right"])
-
 
 
 # ------------------------------------------------------------------------------
