@@ -70,22 +70,14 @@ def choose_codes(pulses, coded, data, window, length, duty_shift_ui, neighbour_b
         kept = sorted(kept, key=lambda item: -item[0])[:NEIGHBOUR_KEEP]
 
     # random-data eye exact, neighbours' eyes as screened
-    best = None
-    for _, neighbour_score, candidate in kept:
-        codes = dict(zip(TAPS, candidate))
-        eye, random_score = random_eye(pulses, codes, duty_shift_ui)
-        key = (round(min(random_score, neighbour_score), 6), min(eye.eye_upper_mv, eye.eye_lower_mv))
-        if best is None or key > best[0]:
-            best = (key, codes, eye, random_score)
-
-    _, codes, eye, random_score = best
+    found = judged(pulses, [candidate for *_, candidate in kept], duty_shift_ui, pre_searched,
+                   [neighbour_score for _, neighbour_score, _ in kept])
+    codes = found.codes
     worst, _ = neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, neighbour_bits)
     neighbour_score = float(tap_search.score(*(worst[figure].value for figure in neighbours.FIGURES)))
-    ends = tuple(tap for tap in TAPS if codes[tap] in RANGE_ENDS and (tap != "pre" or pre_searched))
     held = tap_search.choose(pulses, coded["victim"], coded["left"], coded["right"], window, length,
                              candidates=[tuple(codes[tap] for tap in TAPS)], duty_shift_ui=duty_shift_ui)
-    return replace(held, statistical=RandomChoice(codes, eye, random_score, pre_searched, ends),
-                   neighbours=worst, neighbour_score=neighbour_score)
+    return replace(held, statistical=found, neighbours=worst, neighbour_score=neighbour_score)
 
 
 # ------------------------------------------------------------------------------
@@ -350,13 +342,21 @@ def statistical_codes(pulses, duty_shift_ui):
     are judged on the exact distribution, and the best judged is kept.
     """
     candidates, _, pre_searched = ranked_codes(pulses)
-    finalists = candidates[:SCREEN_KEEP[int(pre_searched)]]
+    return judged(pulses, candidates[:SCREEN_KEEP[int(pre_searched)]], duty_shift_ui, pre_searched)
 
+
+def judged(pulses, finalists, duty_shift_ui, pre_searched, ceilings=None):
+    """The finalist with the best exact random-data score, each score capped by its ceiling.
+
+    The score is rounded so that the smaller height breaks a tie, and the
+    first of equal keys is kept.
+    """
     best = None
-    for candidate in finalists:
+    for index, candidate in enumerate(finalists):
         codes = dict(zip(TAPS, (int(code) for code in candidate)))
         eye, found = random_eye(pulses, codes, duty_shift_ui)
-        key = (round(found, 6), min(eye.eye_upper_mv, eye.eye_lower_mv))
+        ceiling = np.inf if ceilings is None else ceilings[index]
+        key = (round(min(found, ceiling), 6), min(eye.eye_upper_mv, eye.eye_lower_mv))
         if best is None or key > best[0]:
             best = (key, codes, eye, found)
 
