@@ -246,33 +246,34 @@ def neighbour_eyes(lane, time, far, pulses, measure):
 
     The cable is linear, so the deck's own neighbours are taken out of the
     far end with the model's crosstalk at their bits and skews, and every
-    other pair of neighbours is added in their place. The pulses are the
-    driver's at the lane's codes, so each tap weighs one, and the
-    neighbours launch as the deck's sources do, with no duty error.
+    pair of neighbours, each at every alignment of its data, is added in
+    their place. The pulses are the driver's at the lane's codes, so each
+    tap weighs one, and the neighbours launch as the deck's sources do,
+    with no duty error.
     """
     weights = dict.fromkeys(TAPS, 1)
 
-    def wave(bits, side):
-        return neighbours.crosstalk_wave(pulses, weights, bits, side, lane.length)
-
     # the deck's own neighbours taken out
     skews = {"left": lane.choice.skew_left_ui, "right": lane.choice.skew_right_ui}
-    victim = far - sum(neighbours.at_grid(wave(lane.coded[side], side), time - skews[side] * UI, lane.launch, 1e-12)
+    own = {side: neighbours.crosstalk_wave(pulses, weights, lane.coded[side], side, lane.length)
+           for side in neighbours.SIDES}
+    victim = far - sum(neighbours.at_grid(own[side], time - skews[side] * UI, lane.launch, 1e-12)
                        for side in neighbours.SIDES)
 
     # every alignment on each side
-    crosstalk = {side: {seed: wave(bits, side) for seed, bits in lane.neighbour_bits.items()}
+    crosstalk = {side: neighbours.alignment_waves(pulses, weights, lane.coded["victim"], side, lane.length)
                  for side in neighbours.SIDES}
     worst, count = neighbours.worst_eyes(time, victim, measure, crosstalk, lane.launch, 1e-12, UI)
 
-    figures = {"neighbour_seeds": len(lane.neighbour_bits), "neighbour_pairs": count}
+    figures = {"neighbour_alignments": len(neighbours.EVERY_ALIGNMENT), "neighbour_pairs": count}
     for name, digits in (("eye_upper_mv", 2), ("eye_lower_mv", 2), ("eye_upper_ui", 4), ("eye_lower_ui", 4)):
         found = worst[name]
         figures[f"neighbour_{name}"] = round(found.value, digits)
-        figures[f"neighbour_{name}_left_seed"] = found.combination.left_seed
-        figures[f"neighbour_{name}_left_skew_ui"] = found.combination.left_skew_ui
-        figures[f"neighbour_{name}_right_seed"] = found.combination.right_seed
-        figures[f"neighbour_{name}_right_skew_ui"] = found.combination.right_skew_ui
+        for side in neighbours.SIDES:
+            alignment = getattr(found.combination, side)
+            figures[f"neighbour_{name}_{side}_shift"] = alignment.shift
+            figures[f"neighbour_{name}_{side}_inverted"] = int(alignment.inverted)
+            figures[f"neighbour_{name}_{side}_skew_ui"] = getattr(found.combination, f"{side}_skew_ui")
     figures["neighbour_bit_errors"] = max(found.eye.bit_errors for found in worst.values())
 
     # neighbours at any phase of the UI, printed for the datasheet

@@ -20,6 +20,7 @@ from model.taps import FULL_SCALE, SKEWS_UI, levels_of
 LISTED_SEEDS   = (0x3A, 0x55, 0x2B, 0x37, 0x11, 0x66)
 SPREAD_SHIFTS  = range(0, 127, 8)
 SEED_BITS      = 7
+PRBS_PERIOD    = 127
 
 # Skews over a whole UI, for neighbours on another clock phase than the
 # victim's. A skew of -0.5 UI is +0.5 UI on data one bit earlier.
@@ -29,19 +30,36 @@ SIDES          = ("left", "right")
 SCREEN_STEPS   = 100           # phases a UI of the screen, over -1 to +1 UI
 CHOICE_STEPS   = 50            # the same for the tap choice's screen
 SEARCH_UI      = 0.5           # best phases stay this close to the edge
+PAIR_BLOCK     = 20            # phases a block of the pair screen's bit pruning
 EXACT_KEEP     = 3             # screened combinations measured exactly, per figure
 FIGURES        = ("eye_upper_mv", "eye_lower_mv", "eye_upper_ui", "eye_lower_ui")
+EYES           = ((2, 1), (1, 0))  # levels above and below the upper eye, then the lower
 
 
 class NeighbourError(ValueError):
     pass
 
 
+@dataclass(frozen=True, order=True)
+class Alignment:
+    """A neighbour's precoded data against the victim's: shift bits ahead, and inverted or not."""
+
+    shift: int
+    inverted: bool
+
+
+# Every alignment of the neighbours' data. The precoded PRBS7 repeats every
+# 127 bits, and a precoder started from its other state sends the inverse,
+# so each is a shift of 0 to 126 bits of the victim's sequence, as sent or
+# inverted.
+EVERY_ALIGNMENT = tuple(Alignment(shift, inverted) for inverted in (False, True) for shift in range(PRBS_PERIOD))
+
+
 @dataclass(frozen=True)
 class Combination:
-    left_seed: int
+    left: object
     left_skew_ui: float
-    right_seed: int
+    right: object
     right_skew_ui: float
 
 
@@ -76,6 +94,49 @@ def alignment_seeds(data_bits):
     return tuple(dict.fromkeys([*LISTED_SEEDS, *spread]))
 
 
+def continued(coded, count):
+    """The victim's precoded bits continued to count bits.
+
+    PRBS7 holds 64 ones in every 127 bits, an even count, so the precoded
+    bit b[n] = d[n] xor b[n-1] repeats b[n-127].
+    """
+    bits = np.asarray(coded, int)
+    if bits.size <= PRBS_PERIOD or np.any(bits[PRBS_PERIOD:] != bits[:-PRBS_PERIOD]):
+        raise NeighbourError("the bits are no precoded PRBS7: they do not repeat every 127 bits")
+    stream = np.empty(max(count, bits.size), int)
+    stream[:bits.size] = bits
+    for index in range(bits.size, count):
+        stream[index] = stream[index - PRBS_PERIOD]
+    return stream[:count]
+
+
+def alignment_waves(pulses, codes, coded, side, length, duty_shift_ui=0.0):
+    """Victim far end from one neighbour at every alignment, skew 0, sample 0 at the victim's launch of bit 0.
+
+    The cable is linear, so one stream serves every shift: the victim's
+    precoded bits continued for another period, whose far end at a shift of
+    s bits is read s UI on. Before its bit 0, each neighbour has sent the
+    bits that precede it in that stream. A duty error rides the launch
+    edges by the parity of the neighbour's own bits, so an odd shift is then
+    read from the stream started one bit on. Symbols are +-1/2 about the
+    middle level, so the inverse data give the negative waveform.
+    """
+    per_ui = pulses.samples_per_ui
+    count = len(coded) + PRBS_PERIOD - 1
+    stream = continued(coded, count + 1)
+    parities = (0, 1) if duty_shift_ui else (0,)
+    longer = length + (PRBS_PERIOD - 1) * per_ui
+    streams = {parity: crosstalk_wave(pulses, codes, stream[parity:parity + count], side, longer, duty_shift_ui)
+               for parity in parities}
+    waves = {}
+    for alignment in EVERY_ALIGNMENT:
+        parity = alignment.shift % len(parities)
+        first = (alignment.shift - parity) * per_ui
+        wave = streams[parity][first:first + length]
+        waves[alignment] = -wave if alignment.inverted else wave
+    return waves
+
+
 def crosstalk_wave(pulses, codes, bits, side, length, duty_shift_ui=0.0):
     """Victim far end from one neighbour at skew 0, sample 0 at the victim's launch of bit 0."""
     waves = tap_waveforms(pulses, bits, length, 0, side, duty_shift_ui)
@@ -91,9 +152,11 @@ def phase_grid(steps):
     return np.arange(-steps, steps) / steps
 
 
-def screen_eyes(traces, levels, phases):
-    """Heights (V) and widths (UI) of both eyes from traces [..., bit, phase].
+def eye_figures(tops, bottoms, phases):
+    """Heights (V) and widths (UI) of both eyes from their bounding levels [..., phase].
 
+    tops and bottoms hold, for the upper eye then the lower, the lowest
+    sample of the level above the eye and the highest of the level below.
     Each eye is taken at its best phase within SEARCH_UI of the edge, with
     its threshold midway there, and its width is the run of grid phases
     about that phase in which the threshold clears both levels.
@@ -102,9 +165,7 @@ def screen_eyes(traces, levels, phases):
     step = phases[1] - phases[0]
     index = np.arange(phases.size)
     found = []
-    for high, low in ((2, 1), (1, 0)):
-        top = traces[..., levels == high, :].min(axis=-2)
-        bottom = traces[..., levels == low, :].max(axis=-2)
+    for top, bottom in zip(tops, bottoms):
         opening = np.where(search, top - bottom, -np.inf)
         best = opening.argmax(axis=-1)[..., None]
         height = np.take_along_axis(opening, best, -1)[..., 0]
@@ -117,6 +178,54 @@ def screen_eyes(traces, levels, phases):
     (upper, upper_ui), (lower, lower_ui) = found
     return {"eye_upper_mv": upper * 1e3, "eye_lower_mv": lower * 1e3, "eye_upper_ui": upper_ui,
             "eye_lower_ui": lower_ui}
+
+
+def screen_eyes(traces, levels, phases):
+    """Heights (V) and widths (UI) of both eyes from traces [..., bit, phase]."""
+    tops = [traces[..., levels == high, :].min(axis=-2) for high, _ in EYES]
+    bottoms = [traces[..., levels == low, :].max(axis=-2) for _, low in EYES]
+    return eye_figures(tops, bottoms, phases)
+
+
+def screen_pairs(base, left, right, levels, phases):
+    """Screened eyes of every pair of a left and a right option, {figure: [left, right]}.
+
+    base is the victim [bit, phase] and left and right the options'
+    crosstalk [option, bit, phase]. With one left option added, a bit can
+    hold the lowest sample of a level at a phase only if, pushed down by the
+    right options' lowest crosstalk there, it falls at or below the lowest
+    of the level's bits pushed up by their highest, and the mirror holds for
+    the highest sample. Over each block of PAIR_BLOCK phases only such bits
+    are summed with every right option, in single precision, so each bound
+    is the one over all bits.
+    """
+    low, high = right.min(axis=0), right.max(axis=0)
+    groups = {level: np.flatnonzero(levels == level) for level in (0, 1, 2)}
+    blocks = [slice(start, min(start + PAIR_BLOCK, phases.size)) for start in range(0, phases.size, PAIR_BLOCK)]
+    by_block = [np.ascontiguousarray(np.swapaxes(right[:, :, block], 0, 1), dtype=np.float32) for block in blocks]
+
+    def bound(victim, bits, lowest):
+        own = victim[bits]
+        if lowest:
+            useful = own + low[bits] <= (own + high[bits]).min(axis=0)
+        else:
+            useful = own + high[bits] >= (own + low[bits]).max(axis=0)
+        extreme = np.empty((len(right), phases.size), np.float32)
+        for block, slabs in zip(blocks, by_block):
+            chosen = bits[useful[:, block].any(axis=1)]
+            summed = slabs[chosen]
+            summed += victim[chosen, block][:, None, :]
+            (np.minimum if lowest else np.maximum).reduce(summed, axis=0, out=extreme[:, block])
+        return extreme
+
+    screened = {figure: np.empty((len(left), len(right))) for figure in FIGURES}
+    for row, option in enumerate(left):
+        victim = base + option
+        found = eye_figures([bound(victim, groups[high], True) for high, _ in EYES],
+                            [bound(victim, groups[low], False) for _, low in EYES], phases)
+        for figure in FIGURES:
+            screened[figure][row] = found[figure]
+    return screened
 
 
 def at_grid(wave, times, start, dt):
@@ -133,9 +242,9 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
 
     victim is the victim's far end alone on the axis time, and measure(volts)
     returns the project's eye measurement of a waveform on that axis.
-    crosstalk[side][seed] is the victim far end from that neighbour at skew
-    0, sampled every dt from start. An option is a seed and one of skews
-    on each side. Every pair is screened on a phase grid, and the
+    crosstalk[side][alignment] is the victim far end from that neighbour at
+    skew 0, sampled every dt from start. An option is an alignment and one
+    of skews on each side. Every pair is screened on a phase grid, and the
     EXACT_KEEP worst of each figure are measured exactly.
     """
     alone = measure(victim)
@@ -144,27 +253,21 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
     times = edges[:, None] + phases[None, :] * ui
     base = np.interp(times, time, victim)
 
-    options = {side: [(seed, skew) for seed in crosstalk[side] for skew in skews] for side in SIDES}
+    options = {side: [(key, skew) for key in crosstalk[side] for skew in skews] for side in SIDES}
     if not options["left"] or not options["right"]:
         raise NeighbourError("a side has no neighbour data")
-    traces = {side: np.stack([at_grid(crosstalk[side][seed], times - skew * ui, start, dt)
-                              for seed, skew in options[side]]) for side in SIDES}
-
-    # screen, one left option at a time
-    screened = {figure: np.empty((len(options["left"]), len(options["right"]))) for figure in FIGURES}
-    for row, left in enumerate(traces["left"]):
-        eyes = screen_eyes(base + left + traces["right"], levels, phases)
-        for figure in FIGURES:
-            screened[figure][row] = eyes[figure]
+    traces = {side: np.stack([at_grid(crosstalk[side][key], times - skew * ui, start, dt)
+                              for key, skew in options[side]]) for side in SIDES}
+    screened = screen_pairs(base, traces["left"], traces["right"], levels, phases)
 
     # exact measurement of the worst screened pairs
     def combination(row, column):
-        (left_seed, left_skew), (right_seed, right_skew) = options["left"][row], options["right"][column]
-        return Combination(left_seed, left_skew, right_seed, right_skew)
+        (left, left_skew), (right, right_skew) = options["left"][row], options["right"][column]
+        return Combination(left, left_skew, right, right_skew)
 
     def volts(chosen):
-        return (victim + at_grid(crosstalk["left"][chosen.left_seed], time - chosen.left_skew_ui * ui, start, dt)
-                + at_grid(crosstalk["right"][chosen.right_seed], time - chosen.right_skew_ui * ui, start, dt))
+        return (victim + at_grid(crosstalk["left"][chosen.left], time - chosen.left_skew_ui * ui, start, dt)
+                + at_grid(crosstalk["right"][chosen.right], time - chosen.right_skew_ui * ui, start, dt))
 
     measured = {}
     worst = {}

@@ -78,6 +78,60 @@ def test_alignments_hold_the_listed_seeds_and_the_spread_once():
     assert spread <= set(seeds)
 
 
+def test_every_alignment_is_each_shift_in_both_polarities_once():
+    assert len(set(neighbours.EVERY_ALIGNMENT)) == 2 * neighbours.PRBS_PERIOD
+    assert {alignment.shift for alignment in neighbours.EVERY_ALIGNMENT} == set(range(127))
+
+
+def test_continued_stream_repeats_the_precoded_period():
+    stream = neighbours.continued(CODED[:200], 500)
+    assert np.array_equal(stream[:200], CODED[:200])
+    assert np.array_equal(stream[127:], stream[:-127])
+    with pytest.raises(neighbours.NeighbourError):
+        neighbours.continued(np.concatenate([CODED[:200], [1 - CODED[200]]]), 500)
+
+
+def test_a_shifted_stream_is_the_logic_started_at_that_seed_in_one_polarity(tmp_path):
+    victim = words.lane_words(0x01, 24, tmp_path / "victim")
+    stream = neighbours.continued(victim.coded_bits, len(victim.coded_bits) + 127)
+    polarities = set()
+    for shift in (1, 8, 42, 119):
+        seed = neighbours.seed_at(victim.data_bits, shift)
+        started = np.asarray(words.lane_words(seed, 8, tmp_path / f"seed_{seed:02x}").coded_bits)
+        shifted = stream[shift:shift + len(started)]
+        assert np.array_equal(started, shifted) or np.array_equal(started, 1 - shifted)
+        polarities.add(bool(np.array_equal(started, shifted)))
+    assert polarities == {False, True}
+
+
+def one_tap_pulses(side="left"):
+    """A one-UI pulse through a slow finite tail on the main tap of one aggressor, nothing else.
+
+    The pulse is a one-UI rectangle through a finite response, so its step
+    response settles to one flat value whatever the launch phase.
+    """
+    tail = np.exp(-np.arange(2500) / 400)
+    pulse = np.convolve(np.ones(PER_UI), tail / tail.sum())
+    quiet = {tap: np.zeros(pulse.size) for tap in TAPS}
+    crosstalk = quiet | {"main": pulse}
+    return FarEndPulses(DT, UI, quiet, crosstalk if side == "left" else quiet, crosstalk if side == "right" else quiet)
+
+
+@pytest.mark.parametrize("duty_shift_ui", [0.0, 0.04])
+def test_alignment_waves_match_each_shifted_stream_once_settled(duty_shift_ui):
+    pulses = one_tap_pulses()
+    codes = {"pre": 3, "main": 2, "post": 5}
+    length = 381 * PER_UI
+    waves = neighbours.alignment_waves(pulses, codes, CODED, "left", length, duty_shift_ui)
+    stream = neighbours.continued(CODED, 381 + 127)
+    settled = slice(20 * PER_UI, length)
+    for shift in (0, 5, 42, 126):
+        alone = neighbours.crosstalk_wave(pulses, codes, stream[shift:shift + 381], "left", length, duty_shift_ui)
+        found = waves[neighbours.Alignment(shift, False)]
+        assert np.allclose(found[settled], alone[settled], atol=1e-9)
+        assert np.allclose(waves[neighbours.Alignment(shift, True)], -found)
+
+
 # ------------------------------------------------------------------------------
 # Screen
 # ------------------------------------------------------------------------------
@@ -93,6 +147,24 @@ def test_screen_gives_known_heights_and_widths():
     assert found["eye_lower_mv"] == pytest.approx(60)
     assert found["eye_upper_ui"] == pytest.approx(0.49, abs=0.011)
     assert found["eye_lower_ui"] == pytest.approx(0.29, abs=0.011)
+
+
+def test_pair_screen_gives_the_screen_of_each_sum():
+    """Every pair in single precision against the screen of each summed trace in double."""
+    rng = np.random.default_rng(7)
+    phases = np.arange(-100, 100) / 100
+    levels = np.array([2, 1, 0, 1, 2, 1, 0, 0, 1, 2, 2, 1])
+    shape = np.where(levels[:, None] == 1, 0.2 * np.abs(phases), 0.0)
+    base = (levels[:, None] - 1) * (0.1 - 0.15 * np.abs(phases)) + shape - 0.03
+    left = rng.normal(0, 0.01, (5, levels.size, phases.size))
+    right = rng.normal(0, 0.01, (7, levels.size, phases.size))
+    screened = neighbours.screen_pairs(base, left, right, levels, phases)
+    for row in range(5):
+        found = neighbours.screen_eyes(base + left[row] + right, levels, phases)
+        for figure in ("eye_upper_mv", "eye_lower_mv"):
+            assert np.allclose(screened[figure][row], found[figure], atol=1e-4)
+        for figure in ("eye_upper_ui", "eye_lower_ui"):
+            assert np.allclose(screened[figure][row], found[figure], atol=0.0101)
 
 
 def test_screen_reads_a_closed_eye_as_no_width():
@@ -122,7 +194,7 @@ def test_worst_is_the_strongest_neighbour_in_either_order(order):
     worst, count = neighbours.worst_eyes(time, victim, eye, crosstalk, 0.0, DT, UI)
     assert count == (2 * len(neighbours.SKEWS_UI)) ** 2
     lower = worst["eye_lower_mv"]
-    assert (lower.combination.left_seed, lower.combination.right_seed) == (0x3A, 0x3A)
+    assert (lower.combination.left, lower.combination.right) == (0x3A, 0x3A)
     alone = eye(victim)
     assert lower.value < alone.eye_lower_mv - 10
     for figure, found in worst.items():
