@@ -38,7 +38,6 @@ class Operating:
     blocks: object              # block figures the model took
     pulses: object              # far-end responses to one code step of each tap
     coded: dict                 # precoded bits of the victim and both aggressors
-    neighbour_bits: dict        # precoded bits of each neighbour alignment, by seed
     data: np.ndarray            # victim data bits
     words: list                 # victim 16-bit words
     previous: tuple
@@ -70,9 +69,6 @@ def choose(corner):
                                   ("right", words.SEED_AGGRESSOR_RIGHT))}
     coded = {name: np.asarray(stream.coded_bits[:bit_count]) for name, stream in streams.items()}
     data = np.asarray(streams["victim"].data_bits[:bit_count])
-    neighbour_bits = {seed: np.asarray(words.lane_words(seed, word_count, folder / "neighbours" / f"words_{seed:02x}")
-                                       .coded_bits[:bit_count])
-                      for seed in neighbours.alignment_seeds(data)}
     length = bit_count * int(round(UI / 1e-12)) + int(round(TAIL_S / 1e-12))
 
     # loops on the corner's own tables
@@ -86,14 +82,14 @@ def choose(corner):
     # taps on the block figures at those codes
     blocks, _ = block_figures.measure(corner, found.term, found.dcc)
     pulses = budget.far_end(blocks, delay=LANE_DELAY)
-    choice = budget.choose_codes(pulses, coded, data, compared, length, blocks.duty_shift_ui, neighbour_bits)
+    choice = budget.choose_codes(pulses, coded, data, compared, length, blocks.duty_shift_ui)
     taps = tuple(int(choice.codes[tap]) for tap in ("pre", "main", "post"))
     dump = bringup.run_logic(logic_folder, tables, taps)
     codes = bringup.check_dump(dump, taps)
     if (codes.term, codes.dcc) != (found.term, found.dcc):
         raise bringup.BringupError(f"the second bring-up found term {codes.term} and dcc {codes.dcc}, "
                                    f"the first {found.term} and {found.dcc}")
-    return Operating(codes, dump, tables.sweep, choice, blocks, pulses, coded, neighbour_bits, data,
+    return Operating(codes, dump, tables.sweep, choice, blocks, pulses, coded, data,
                      streams["victim"].words[:word_count], previous, compared, length)
 
 

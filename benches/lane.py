@@ -142,7 +142,6 @@ class Plan:
 
     corner: dict
     coded: dict
-    neighbour_bits: dict
     data: np.ndarray
     words: list
     previous: tuple
@@ -170,7 +169,7 @@ def plan(corner):
     stop = FIRST_CAPTURE + (LATENCY_UI + chosen_codes.compared[1] + 2) * UI
     figures = {"source": "schematic", "bits_simulated": len(chosen_codes.data)} | operating.figures(chosen_codes)
     figures["launch_ns"] = round(launch * 1e9, 4)
-    return Plan(corner, chosen_codes.coded, chosen_codes.neighbour_bits, chosen_codes.data, chosen_codes.words,
+    return Plan(corner, chosen_codes.coded, chosen_codes.data, chosen_codes.words,
                 chosen_codes.previous, chosen_codes.compared, chosen_codes.length, chosen_codes.choice,
                 chosen_codes.blocks, codes, chosen_codes.dump, chosen, launch, stop, figures)
 

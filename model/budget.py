@@ -46,34 +46,44 @@ def far_end(blocks, variant="18db", delay=LANE_DELAY):
     return far_end_pulses(blocks.launch, blocks.dt, UI, delay, variant, output=blocks.output)
 
 
-def choose_codes(pulses, coded, data, window, length, duty_shift_ui, neighbour_bits):
+def choose_codes(pulses, coded, data, window, length, duty_shift_ui, alignments=neighbours.EVERY_ALIGNMENT):
     """Tap codes on the smaller of two scores, and the worst skew of the lane's own neighbours at them.
 
     One score is that of the eye at TARGET_BER of random data without
     aggressors, the other that of the PRBS7 eye at the worst of the
     neighbours' data alignments and skews. Candidates are taken in the order
     of the random-data screen until that screen falls to the best smaller
-    score found, and the neighbours' eyes of each are screened. The best
-    NEIGHBOUR_KEEP are judged on the exact random-data eye, and the
-    neighbours' eyes at the codes kept are measured exactly.
+    score found. Each candidate's neighbours' eyes are screened on the pairs
+    of options found worst so far, the candidates kept are checked on the
+    pairs of the options worst alone at their own codes, and the walk is
+    taken again while a check adds a pair. The best NEIGHBOUR_KEEP are
+    judged on the exact random-data eye, and the neighbours' eyes at the
+    codes kept are measured as the lane's are, over every pair.
     """
     candidates, random_scores, pre_searched = ranked_codes(pulses)
-    screen = neighbours.CodeScreen(pulses, coded["victim"], neighbour_bits, window, length, duty_shift_ui)
-    kept = []
-    for candidate, random_score in zip(candidates, random_scores):
-        bound = kept[-1][0] if len(kept) == NEIGHBOUR_KEEP else None
-        if bound is not None and random_score <= bound:
+    screen = neighbours.CodeScreen(pulses, coded["victim"], window, length, duty_shift_ui, alignments=alignments)
+    screen.check(candidates[0])
+    while True:
+        kept = []
+        for candidate, random_score in zip(candidates, random_scores):
+            bound = kept[-1][0] if len(kept) == NEIGHBOUR_KEEP else None
+            if bound is not None and random_score <= bound:
+                break
+            neighbour_score = screen.score(candidate, bound)
+            kept.append((min(float(random_score), neighbour_score), neighbour_score,
+                         tuple(int(code) for code in candidate)))
+            kept = sorted(kept, key=lambda item: -item[0])[:NEIGHBOUR_KEEP]
+        pairs = len(screen.pairs)
+        for *_, candidate in kept:
+            screen.check(candidate)
+        if len(screen.pairs) == pairs:
             break
-        neighbour_score = screen.score(candidate, bound)
-        kept.append((min(float(random_score), neighbour_score), neighbour_score,
-                     tuple(int(code) for code in candidate)))
-        kept = sorted(kept, key=lambda item: -item[0])[:NEIGHBOUR_KEEP]
+    checked = [min(screen.check(candidate), neighbour_score) for _, neighbour_score, candidate in kept]
 
-    # random-data eye exact, neighbours' eyes as screened
-    found = judged(pulses, [candidate for *_, candidate in kept], duty_shift_ui, pre_searched,
-                   [neighbour_score for _, neighbour_score, _ in kept])
+    # random-data eye exact, neighbours' eyes as checked
+    found = judged(pulses, [candidate for *_, candidate in kept], duty_shift_ui, pre_searched, checked)
     codes = found.codes
-    worst, _ = neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, neighbour_bits)
+    worst, _ = neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, alignments)
     neighbour_score = float(tap_search.score(*(worst[figure].value for figure in neighbours.FIGURES)))
     held = tap_search.choose(pulses, coded["victim"], coded["left"], coded["right"], window, length,
                              candidates=[tuple(codes[tap] for tap in TAPS)], duty_shift_ui=duty_shift_ui)
@@ -94,20 +104,20 @@ def victim_far_end(pulses, codes, bits, length, duty_shift_ui):
     return far, time, clock, first_edge
 
 
-def neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, neighbour_bits,
+def neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, alignments=neighbours.EVERY_ALIGNMENT,
                   skews=tap_search.SKEWS_UI):
     """Both PRBS7 eyes at the worst of the neighbours' data alignments and skews, measured as the lane's are.
 
-    neighbour_bits holds the precoded bits of each alignment by its seed. The
-    neighbours take the victim's codes and share its clock, so its duty error too.
+    The neighbours take the victim's codes and share its clock, so its duty
+    error too.
     """
     far, time, clock, first_edge = victim_far_end(pulses, codes, coded["victim"], length, duty_shift_ui)
 
     def measure(volts):
         return measure_eye(time, volts, time, clock, coded["victim"], data, UI, first_edge - UI / 2, 0, window, 1, 0.5)
 
-    crosstalk = {side: {seed: neighbours.crosstalk_wave(pulses, codes, bits, side, length, duty_shift_ui)
-                        for seed, bits in neighbour_bits.items()} for side in neighbours.SIDES}
+    crosstalk = {side: neighbours.alignment_waves(pulses, codes, coded["victim"], side, length, duty_shift_ui,
+                                                  alignments) for side in neighbours.SIDES}
     return neighbours.worst_eyes(time, far, measure, crosstalk, 0.0, pulses.dt, UI, skews)
 
 

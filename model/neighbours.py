@@ -14,12 +14,6 @@ from model.taps import FULL_SCALE, SKEWS_UI, levels_of
 # Alignments and search
 # ------------------------------------------------------------------------------
 
-# Six fixed seeds of the neighbours' PRBS7, the deck's own two among them, and
-# shifts of the victim's own sequence spread over its period. A seed is the
-# first seven PRBS bits sent, bit k first.
-LISTED_SEEDS   = (0x3A, 0x55, 0x2B, 0x37, 0x11, 0x66)
-SPREAD_SHIFTS  = range(0, 127, 8)
-SEED_BITS      = 7
 PRBS_PERIOD    = 127
 
 # Skews over a whole UI, for neighbours on another clock phase than the
@@ -29,6 +23,8 @@ WHOLE_UI_SKEWS = tuple(step * 0.125 for step in range(-3, 5))
 SIDES          = ("left", "right")
 SCREEN_STEPS   = 100           # phases a UI of the screen, over -1 to +1 UI
 CHOICE_STEPS   = 50            # the same for the tap choice's screen
+CHOICE_KEEP    = 8             # pairs of each figure the choice's screen keeps from a check
+PREFILTER      = 40            # options a side and figure, worst alone, that the choice's screen pairs
 SEARCH_UI      = 0.5           # best phases stay this close to the edge
 PAIR_BLOCK     = 20            # phases a block of the pair screen's bit pruning
 EXACT_KEEP     = 3             # screened combinations measured exactly, per figure
@@ -77,23 +73,6 @@ class Worst:
 # Neighbours' data
 # ------------------------------------------------------------------------------
 
-def seed_at(data_bits, shift):
-    """Seed that starts the PRBS7 sequence shift bits after the one that gave data_bits."""
-    bits = np.asarray(data_bits, int)
-    if not 0 <= shift <= bits.size - SEED_BITS:
-        raise NeighbourError(f"shift {shift} lies outside the {bits.size} data bits")
-    seed = int(sum(int(bit) << k for k, bit in enumerate(bits[shift:shift + SEED_BITS])))
-    if seed == 0:
-        raise NeighbourError(f"the data bits at shift {shift} are all zero, which no PRBS7 holds")
-    return seed
-
-
-def alignment_seeds(data_bits):
-    """The listed seeds and the spread shifts of the victim's sequence, each once."""
-    spread = [seed_at(data_bits, shift) for shift in SPREAD_SHIFTS]
-    return tuple(dict.fromkeys([*LISTED_SEEDS, *spread]))
-
-
 def continued(coded, count):
     """The victim's precoded bits continued to count bits.
 
@@ -110,30 +89,45 @@ def continued(coded, count):
     return stream[:count]
 
 
-def alignment_waves(pulses, codes, coded, side, length, duty_shift_ui=0.0):
-    """Victim far end from one neighbour at every alignment, skew 0, sample 0 at the victim's launch of bit 0.
+def alignment_streams(pulses, coded, side, length, duty_shift_ui=0.0):
+    """Each tap's victim far end at one code step from one neighbour sending one long stream, by launch parity.
 
-    The cable is linear, so one stream serves every shift: the victim's
+    The cable is linear, so one stream serves every alignment: the victim's
     precoded bits continued for another period, whose far end at a shift of
-    s bits is read s UI on. Before its bit 0, each neighbour has sent the
-    bits that precede it in that stream. A duty error rides the launch
-    edges by the parity of the neighbour's own bits, so an odd shift is then
-    read from the stream started one bit on. Symbols are +-1/2 about the
-    middle level, so the inverse data give the negative waveform.
+    s bits is read s UI on (`placement`). Before its bit 0, each neighbour
+    has then sent the bits that precede it in that stream. A duty error
+    rides the launch edges by the parity of the neighbour's own bits, so an
+    odd shift is then read from the stream started one bit on. Returns
+    {parity: {tap: wave}}, each wave over length plus a period less one bit.
     """
     per_ui = pulses.samples_per_ui
     count = len(coded) + PRBS_PERIOD - 1
     stream = continued(coded, count + 1)
-    parities = (0, 1) if duty_shift_ui else (0,)
     longer = length + (PRBS_PERIOD - 1) * per_ui
-    streams = {parity: crosstalk_wave(pulses, codes, stream[parity:parity + count], side, longer, duty_shift_ui)
-               for parity in parities}
+    parities = (0, 1) if duty_shift_ui else (0,)
+    return {parity: tap_waveforms(pulses, stream[parity:parity + count], longer, 0, side, duty_shift_ui)
+            for parity in parities}
+
+
+def placement(alignment, streams, per_ui):
+    """The stream an alignment is read from, its first sample there, and its sign.
+
+    Symbols are +-1/2 about the middle level, so the inverse data give the
+    negative waveform.
+    """
+    parity = alignment.shift % len(streams)
+    return streams[parity], (alignment.shift - parity) * per_ui, -1.0 if alignment.inverted else 1.0
+
+
+def alignment_waves(pulses, codes, coded, side, length, duty_shift_ui=0.0, alignments=EVERY_ALIGNMENT):
+    """Victim far end from one neighbour at each alignment, skew 0, sample 0 at the victim's launch of bit 0."""
+    streams = alignment_streams(pulses, coded, side, length, duty_shift_ui)
+    combined = {parity: {"far": sum(codes[tap] * waves[tap] for tap in TAPS)} for parity, waves in streams.items()}
     waves = {}
-    for alignment in EVERY_ALIGNMENT:
-        parity = alignment.shift % len(parities)
-        first = (alignment.shift - parity) * per_ui
-        wave = streams[parity][first:first + length]
-        waves[alignment] = -wave if alignment.inverted else wave
+    for alignment in alignments:
+        stream, first, sign = placement(alignment, combined, pulses.samples_per_ui)
+        wave = stream["far"][first:first + length]
+        waves[alignment] = -wave if sign < 0 else wave
     return waves
 
 
@@ -288,16 +282,20 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
 # ------------------------------------------------------------------------------
 
 class CodeScreen:
-    """Worst screened eyes over the neighbours for any tap codes, on the model's far end.
+    """Worst screened eyes over the neighbours' alignments and skews, for any tap codes, on the model's far end.
 
     The far end is linear in the codes, and the neighbours take the victim's
-    codes, so each tap's samples are taken once. Every code vector is then
-    screened about the full-scale centre on CHOICE_STEPS phases a UI.
+    codes, so each tap's samples are taken once, about the full-scale centre
+    on CHOICE_STEPS phases a UI. `check` screens the pairs of the options
+    that are worst alone at one code vector and keeps the worst pairs.
+    `score` screens only the pairs kept so far: for codes not checked it
+    can read high, and for codes checked it reads no higher than the check.
     """
 
-    def __init__(self, pulses, victim_bits, neighbour_bits, window, length, duty_shift_ui, skews=SKEWS_UI):
-        if not neighbour_bits:
-            raise NeighbourError("no neighbour data to screen the codes with")
+    def __init__(self, pulses, victim_bits, window, length, duty_shift_ui, skews=SKEWS_UI,
+                 alignments=EVERY_ALIGNMENT):
+        if not alignments:
+            raise NeighbourError("no neighbour alignment to screen the codes with")
         per_ui = pulses.samples_per_ui
         offsets = np.round(phase_grid(CHOICE_STEPS) * per_ui).astype(int)
         self.phases = offsets / per_ui
@@ -312,49 +310,72 @@ class CodeScreen:
         self.victim = np.stack([victim[tap][grid] for tap in TAPS])
         self.crosstalk = {}
         for side in SIDES:
+            streams = alignment_streams(pulses, victim_bits, side, length, duty_shift_ui)
             options = []
-            for bits in neighbour_bits.values():
-                waves = tap_waveforms(pulses, bits, length, 0, side, duty_shift_ui)
-                options += [np.stack([waves[tap][grid - shift] for tap in TAPS]) for shift in shifts]
-            self.crosstalk[side] = np.stack(options, axis=1)
-        self.hard = {}
+            for alignment in alignments:
+                stream, first, sign = placement(alignment, streams, per_ui)
+                options += [sign * np.stack([stream[tap][grid + first - shift] for tap in TAPS]) for shift in shifts]
+            self.crosstalk[side] = np.stack(options, axis=1).astype(np.float32)
+        self.pairs = []
+        self.hard = []
+        self.traces = {}
+        self.checked = {}
 
-    def eyes(self, codes):
-        """Smallest screened height (mV) and width (UI) of each eye over every pair of options.
+    def check(self, codes):
+        """The score of the worst screened eyes over the pairs of options that are worst alone.
 
-        The pair that gives each smallest figure is kept, so that a later
-        bound can try it first.
+        Each side's options are screened with the victim alone, the union of
+        the PREFILTER worst of each figure on each side is screened in pairs,
+        and the CHOICE_KEEP worst pairs of each figure are kept.
         """
-        victim, left, right = self._weighted(codes)
-        worst = dict.fromkeys(FIGURES, np.inf)
-        for row, option in enumerate(left):
-            found = screen_eyes(victim + option + right, self.levels, self.phases)
+        key = tuple(int(code) for code in codes)
+        if key not in self.checked:
+            victim, left, right = self._weighted(codes)
+            chosen = {}
+            for side, options in (("left", left), ("right", right)):
+                alone = screen_eyes(victim + options, self.levels, self.phases)
+                worst = [np.argsort(alone[figure], kind="stable")[:PREFILTER] for figure in FIGURES]
+                chosen[side] = np.unique(np.concatenate(worst))
+            screened = screen_pairs(victim, left[chosen["left"]], right[chosen["right"]], self.levels, self.phases)
+            self.hard = []
             for figure in FIGURES:
-                column = int(found[figure].argmin())
-                if found[figure][column] < worst[figure]:
-                    worst[figure] = float(found[figure][column])
-                    self.hard[figure] = (row, column)
-        return worst
+                order = np.argsort(screened[figure], axis=None, kind="stable")[:CHOICE_KEEP]
+                for rank, flat in enumerate(order):
+                    row, column = np.unravel_index(flat, screened[figure].shape)
+                    pair = (int(chosen["left"][row]), int(chosen["right"][column]))
+                    if rank == 0 and pair not in self.hard:
+                        self.hard.append(pair)
+                    if pair not in self.pairs:
+                        self.pairs.append(pair)
+            self.traces = {name: self._pair_traces(pairs) for name, pairs in (("hard", self.hard), ("kept", self.pairs))}
+            self.checked[key] = float(tap_search.score(*(screened[figure].min() for figure in FIGURES)))
+        return self.checked[key]
 
     def score(self, codes, bound=None):
-        """The tap search's score of the worst screened eyes.
+        """The score of the worst screened eyes over the pairs kept so far.
 
-        With a bound, the pairs that were worst for earlier codes are tried
-        first, and their score is returned when it is no more than the
-        bound: the score over every pair can only be lower.
+        With a bound, the pairs worst at the last codes checked are tried
+        first, and their score is returned when it is no more than the bound:
+        the score over every kept pair can only be lower.
         """
-        if bound is not None and self.hard:
-            victim, left, right = self._weighted(codes)
-            pairs = list(dict.fromkeys(self.hard.values()))
-            traces = np.stack([victim + left[row] + right[column] for row, column in pairs])
-            found = screen_eyes(traces, self.levels, self.phases)
-            early = float(tap_search.score(*(found[figure].min() for figure in FIGURES)))
-            if early <= bound:
-                return early
-        worst = self.eyes(codes)
-        return float(tap_search.score(*(worst[figure] for figure in FIGURES)))
+        if not self.pairs:
+            return self.check(codes)
+        names = ("hard", "kept") if bound is not None else ("kept",)
+        for name in names:
+            traces = self.traces[name]
+            found = screen_eyes(codes[0] * traces[0] + codes[1] * traces[1] + codes[2] * traces[2], self.levels,
+                                self.phases)
+            found = float(tap_search.score(*(found[figure].min() for figure in FIGURES)))
+            if bound is not None and found <= bound:
+                break
+        return found
+
+    def _pair_traces(self, pairs):
+        rows, columns = (np.array(side) for side in zip(*pairs))
+        return np.ascontiguousarray(self.victim[:, None] + self.crosstalk["left"][:, rows]
+                                    + self.crosstalk["right"][:, columns])
 
     def _weighted(self, codes):
-        weights = np.asarray(codes, float)
-        return (np.tensordot(weights, self.victim, 1),
-                *(np.tensordot(weights, self.crosstalk[side], 1) for side in SIDES))
+        weights = np.asarray(codes, np.float32)
+        return (np.tensordot(np.asarray(codes, float), self.victim, 1),
+                np.tensordot(weights, self.crosstalk["left"], 1), np.tensordot(weights, self.crosstalk["right"], 1))

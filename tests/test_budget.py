@@ -307,16 +307,16 @@ def test_codes_at_a_range_end_are_printed_per_tap():
 # ------------------------------------------------------------------------------
 
 COARSE_LENGTH = 400 * COARSE_PER_UI
-NEIGHBOUR_BITS = {seed: precode(prbs7(381, seed)) for seed in (0x2B, 0x37, 0x3A, 0x11)}
+# A few alignments keep the tests short; the lane screens every one
+ALIGNMENTS = tuple(neighbours.Alignment(shift, inverted) for shift in (0, 37, 64, 101) for inverted in (False, True))
 
 
 def coded_with():
-    return {"victim": CODED, "left": NEIGHBOUR_BITS[0x2B], "right": NEIGHBOUR_BITS[0x37]}
+    return {"victim": CODED, "left": precode(prbs7(381, 0x2B)), "right": precode(prbs7(381, 0x37))}
 
 
 def neighbour_score(pulses, codes):
-    worst, _ = budget.neighbour_eye(pulses, codes, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0,
-                                    NEIGHBOUR_BITS)
+    worst, _ = budget.neighbour_eye(pulses, codes, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, ALIGNMENTS)
     return float(tap_search.score(*(worst[name].value for name in neighbours.FIGURES)))
 
 
@@ -324,7 +324,7 @@ def test_quiet_neighbours_leave_the_random_data_choice():
     pulses = driver_pulses()
     quiet = {tap: np.zeros_like(pulses.left[tap]) for tap in TAPS}
     alone = FarEndPulses(pulses.dt, UI, pulses.victim, quiet, quiet)
-    choice = budget.choose_codes(alone, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, NEIGHBOUR_BITS)
+    choice = budget.choose_codes(alone, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, ALIGNMENTS)
     assert choice.codes == budget.statistical_codes(alone, 0.0).codes
     assert choice.neighbour_score > choice.statistical.score
 
@@ -335,7 +335,7 @@ def test_strong_neighbours_move_the_codes_to_the_better_smaller_score():
     strong = {side: {tap: 3 * getattr(pulses, side)[tap] for tap in TAPS} for side in ("left", "right")}
     pulses = FarEndPulses(pulses.dt, UI, pulses.victim, strong["left"], strong["right"])
     random_choice = budget.statistical_codes(pulses, 0.0)
-    choice = budget.choose_codes(pulses, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, NEIGHBOUR_BITS)
+    choice = budget.choose_codes(pulses, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, ALIGNMENTS)
     assert choice.codes != random_choice.codes
     before = min(random_choice.score, neighbour_score(pulses, random_choice.codes))
     after = min(choice.statistical.score, choice.neighbour_score)
@@ -344,7 +344,8 @@ def test_strong_neighbours_move_the_codes_to_the_better_smaller_score():
     assert choice.statistical.score == budget.random_eye(pulses, choice.codes, 0.0)[1]
 
 
-def test_choice_without_neighbour_data_fails():
+def test_choice_on_data_that_are_no_precoded_prbs7_fails():
     pulses = driver_pulses()
+    coded = coded_with() | {"victim": np.concatenate([CODED[:200], 1 - CODED[200:]])}
     with pytest.raises(neighbours.NeighbourError):
-        budget.choose_codes(pulses, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, {})
+        budget.choose_codes(pulses, coded, DATA, WINDOW, COARSE_LENGTH, 0.0, ALIGNMENTS)

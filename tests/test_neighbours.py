@@ -46,36 +46,12 @@ def bench(victim):
 
 
 # ------------------------------------------------------------------------------
-# Seeds
+# Alignments
 # ------------------------------------------------------------------------------
 
-def test_seed_packs_the_first_bits_sent():
-    bits = np.array([1, 0, 1, 1, 0, 0, 0, 1, 1])
-    assert neighbours.seed_at(bits, 0) == 0b0001101
-    assert neighbours.seed_at(bits, 2) == 0b1100011
-
-
-def test_seed_at_a_shift_starts_the_same_sequence_later(tmp_path):
-    victim = words.lane_words(0x01, 24, tmp_path / "victim").data_bits
-    for shift in (8, 42, 119):
-        seed = neighbours.seed_at(victim, shift)
-        later = words.lane_words(seed, 8, tmp_path / f"seed_{seed:02x}").data_bits
-        assert later == victim[shift:shift + len(later)]
-
-
-@pytest.mark.parametrize("bits, shift", [(np.ones(9), 3), (np.ones(9), -1), (np.zeros(9), 0)])
-def test_seed_outside_the_bits_or_all_zero_fails(bits, shift):
-    with pytest.raises(neighbours.NeighbourError):
-        neighbours.seed_at(bits, shift)
-
-
-def test_alignments_hold_the_listed_seeds_and_the_spread_once():
-    seeds = neighbours.alignment_seeds(DATA)
-    assert seeds[:len(neighbours.LISTED_SEEDS)] == neighbours.LISTED_SEEDS
-    assert len(set(seeds)) == len(seeds)
-    spread = {neighbours.seed_at(DATA, shift) for shift in neighbours.SPREAD_SHIFTS}
-    assert len(spread) == len(neighbours.SPREAD_SHIFTS)
-    assert spread <= set(seeds)
+def seed_at(data_bits, shift):
+    """The logic's PRBS7 seed that starts its data shift bits into data_bits: the first seven bits sent, bit k first."""
+    return int(sum(int(bit) << k for k, bit in enumerate(data_bits[shift:shift + 7])))
 
 
 def test_every_alignment_is_each_shift_in_both_polarities_once():
@@ -96,7 +72,7 @@ def test_a_shifted_stream_is_the_logic_started_at_that_seed_in_one_polarity(tmp_
     stream = neighbours.continued(victim.coded_bits, len(victim.coded_bits) + 127)
     polarities = set()
     for shift in (1, 8, 42, 119):
-        seed = neighbours.seed_at(victim.data_bits, shift)
+        seed = seed_at(victim.data_bits, shift)
         started = np.asarray(words.lane_words(seed, 8, tmp_path / f"seed_{seed:02x}").coded_bits)
         shifted = stream[shift:shift + len(started)]
         assert np.array_equal(started, shifted) or np.array_equal(started, 1 - shifted)
@@ -125,6 +101,7 @@ def test_alignment_waves_match_each_shifted_stream_once_settled(duty_shift_ui):
     waves = neighbours.alignment_waves(pulses, codes, CODED, "left", length, duty_shift_ui)
     stream = neighbours.continued(CODED, 381 + 127)
     settled = slice(20 * PER_UI, length)
+    assert len(waves) == 2 * 127
     for shift in (0, 5, 42, 126):
         alone = neighbours.crosstalk_wave(pulses, codes, stream[shift:shift + 381], "left", length, duty_shift_ui)
         found = waves[neighbours.Alignment(shift, False)]
@@ -246,3 +223,37 @@ def test_whole_ui_skews_cover_one_ui_once():
     wide, wide_count = neighbours.worst_eyes(time, victim, eye, crosstalk, 0.0, DT, UI, neighbours.WHOLE_UI_SKEWS)
     assert (narrow_count, wide_count) == (25, 64)
     assert all(wide[figure].value <= narrow[figure].value + 1e-9 for figure in neighbours.FIGURES)
+
+
+# ------------------------------------------------------------------------------
+# Screen of tap codes
+# ------------------------------------------------------------------------------
+
+FEW = tuple(neighbours.Alignment(shift, inverted) for shift in (3, 40, 90) for inverted in (False, True))
+
+
+def code_screen():
+    pulses = one_tap_pulses()
+    pulses = FarEndPulses(DT, UI, {tap: 4 * pulses.left["main"] for tap in TAPS} | {"pre": -pulses.left["main"]},
+                          pulses.left, pulses.left)
+    return neighbours.CodeScreen(pulses, CODED, WINDOW, 400 * PER_UI, 0.0, alignments=FEW)
+
+
+def test_code_screen_reads_its_checks_on_the_pairs_kept():
+    screen = code_screen()
+    assert screen.crosstalk["left"].shape[1] == len(FEW) * len(neighbours.SKEWS_UI)
+    first, other = (20, 25, 10), (12, 30, 4)
+    screen.check(first)
+    kept = len(screen.pairs)
+    assert 0 < kept <= 4 * neighbours.CHOICE_KEEP
+    assert screen.score(first) == pytest.approx(screen.check(first), rel=1e-6)
+    screen.check(other)
+    assert len(screen.pairs) >= kept
+    for codes in (first, other):
+        assert screen.score(codes) <= screen.check(codes) + 1e-6 * abs(screen.check(codes))
+
+
+def test_code_screen_without_alignments_fails():
+    pulses = one_tap_pulses()
+    with pytest.raises(neighbours.NeighbourError):
+        neighbours.CodeScreen(pulses, CODED, WINDOW, 381 * PER_UI, 0.0, alignments=())
