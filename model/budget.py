@@ -58,7 +58,8 @@ def choose_codes(pulses, coded, data, window, length, duty_shift_ui, alignments=
     pairs of the options worst alone at their own codes, and the walk is
     taken again while a check adds a pair. The best NEIGHBOUR_KEEP are
     judged on the exact random-data eye, and the neighbours' eyes at the
-    codes kept are measured as the lane's are, over every pair.
+    codes kept are measured as the lane's are, at the worst pairs of their
+    check.
     """
     candidates, random_scores, pre_searched = ranked_codes(pulses)
     screen = neighbours.CodeScreen(pulses, coded["victim"], window, length, duty_shift_ui, alignments=alignments)
@@ -83,7 +84,8 @@ def choose_codes(pulses, coded, data, window, length, duty_shift_ui, alignments=
     # random-data eye exact, neighbours' eyes as checked
     found = judged(pulses, [candidate for *_, candidate in kept], duty_shift_ui, pre_searched, checked)
     codes = found.codes
-    worst, _ = neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, alignments)
+    worst = neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, alignments,
+                          screened=screen.combinations(tuple(codes[tap] for tap in TAPS)))
     neighbour_score = float(tap_search.score(*(worst[figure].value for figure in neighbours.FIGURES)))
     held = tap_search.choose(pulses, coded["victim"], coded["left"], coded["right"], window, length,
                              candidates=[tuple(codes[tap] for tap in TAPS)], duty_shift_ui=duty_shift_ui)
@@ -105,20 +107,27 @@ def victim_far_end(pulses, codes, bits, length, duty_shift_ui):
 
 
 def neighbour_eye(pulses, codes, coded, data, window, length, duty_shift_ui, alignments=neighbours.EVERY_ALIGNMENT,
-                  skews=tap_search.SKEWS_UI):
+                  skews=tap_search.SKEWS_UI, screened=None):
     """Both PRBS7 eyes at the worst of the neighbours' data alignments and skews, measured as the lane's are.
 
     The neighbours take the victim's codes and share its clock, so its duty
-    error too.
+    error too. Every pair is screened, or with screened, {figure:
+    [Combination]}, only those combinations are measured. Returns the worst
+    of each figure.
     """
     far, time, clock, first_edge = victim_far_end(pulses, codes, coded["victim"], length, duty_shift_ui)
 
     def measure(volts):
         return measure_eye(time, volts, time, clock, coded["victim"], data, UI, first_edge - UI / 2, 0, window, 1, 0.5)
 
+    if screened is not None:
+        alignments = {getattr(chosen, side) for found in screened.values() for chosen in found
+                      for side in neighbours.SIDES}
     crosstalk = {side: neighbours.alignment_waves(pulses, codes, coded["victim"], side, length, duty_shift_ui,
                                                   alignments) for side in neighbours.SIDES}
-    return neighbours.worst_eyes(time, far, measure, crosstalk, 0.0, pulses.dt, UI, skews)
+    if screened is not None:
+        return neighbours.measure_worst(time, far, measure, crosstalk, 0.0, pulses.dt, UI, screened)
+    return neighbours.worst_eyes(time, far, measure, crosstalk, 0.0, pulses.dt, UI, skews)[0]
 
 
 def sequence_eye(pulses, codes, coded, data, window, length, skews, duty_shift_ui, aggressors=True):

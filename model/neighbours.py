@@ -254,11 +254,19 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
                               for key, skew in options[side]]) for side in SIDES}
     screened = screen_pairs(base, traces["left"], traces["right"], levels, phases)
 
-    # exact measurement of the worst screened pairs
     def combination(row, column):
         (left, left_skew), (right, right_skew) = options["left"][row], options["right"][column]
         return Combination(left, left_skew, right, right_skew)
 
+    candidates = {figure: [combination(*np.unravel_index(flat, screened[figure].shape))
+                           for flat in np.argsort(screened[figure], axis=None, kind="stable")[:EXACT_KEEP]]
+                  for figure in FIGURES}
+    return measure_worst(time, victim, measure, crosstalk, start, dt, ui, candidates), \
+        len(options["left"]) * len(options["right"])
+
+
+def measure_worst(time, victim, measure, crosstalk, start, dt, ui, candidates):
+    """The smallest of each eye figure over its candidates {figure: [Combination]}, each measured exactly."""
     def volts(chosen):
         return (victim + at_grid(crosstalk["left"][chosen.left], time - chosen.left_skew_ui * ui, start, dt)
                 + at_grid(crosstalk["right"][chosen.right], time - chosen.right_skew_ui * ui, start, dt))
@@ -266,15 +274,13 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
     measured = {}
     worst = {}
     for figure in FIGURES:
-        order = np.argsort(screened[figure], axis=None, kind="stable")[:EXACT_KEEP]
-        for flat in order:
-            chosen = combination(*np.unravel_index(flat, screened[figure].shape))
+        for chosen in candidates[figure]:
             if chosen not in measured:
                 measured[chosen] = measure(volts(chosen))
             value = getattr(measured[chosen], figure)
             if figure not in worst or value < worst[figure].value:
                 worst[figure] = Worst(figure, float(value), chosen, measured[chosen])
-    return worst, len(options["left"]) * len(options["right"])
+    return worst
 
 
 # ------------------------------------------------------------------------------
@@ -308,6 +314,7 @@ class CodeScreen:
 
         victim = tap_waveforms(pulses, victim_bits, length, duty_shift_ui=duty_shift_ui)
         self.victim = np.stack([victim[tap][grid] for tap in TAPS])
+        self.options = [(alignment, skew) for alignment in alignments for skew in skews]
         self.crosstalk = {}
         for side in SIDES:
             streams = alignment_streams(pulses, victim_bits, side, length, duty_shift_ui)
@@ -320,6 +327,7 @@ class CodeScreen:
         self.hard = []
         self.traces = {}
         self.checked = {}
+        self.worst = {}
 
     def check(self, codes):
         """The score of the worst screened eyes over the pairs of options that are worst alone.
@@ -338,8 +346,10 @@ class CodeScreen:
                 chosen[side] = np.unique(np.concatenate(worst))
             screened = screen_pairs(victim, left[chosen["left"]], right[chosen["right"]], self.levels, self.phases)
             self.hard = []
+            self.worst[key] = {}
             for figure in FIGURES:
                 order = np.argsort(screened[figure], axis=None, kind="stable")[:CHOICE_KEEP]
+                self.worst[key][figure] = []
                 for rank, flat in enumerate(order):
                     row, column = np.unravel_index(flat, screened[figure].shape)
                     pair = (int(chosen["left"][row]), int(chosen["right"][column]))
@@ -347,9 +357,17 @@ class CodeScreen:
                         self.hard.append(pair)
                     if pair not in self.pairs:
                         self.pairs.append(pair)
-            self.traces = {name: self._pair_traces(pairs) for name, pairs in (("hard", self.hard), ("kept", self.pairs))}
+                    if rank < EXACT_KEEP:
+                        (left, left_skew), (right, right_skew) = self.options[pair[0]], self.options[pair[1]]
+                        self.worst[key][figure].append(Combination(left, left_skew, right, right_skew))
+            self.traces = {"hard": self._pair_traces(self.hard), "kept": self._pair_traces(self.pairs)}
             self.checked[key] = float(tap_search.score(*(screened[figure].min() for figure in FIGURES)))
         return self.checked[key]
+
+    def combinations(self, codes):
+        """The EXACT_KEEP worst combinations of each figure that the check of these codes found."""
+        self.check(codes)
+        return self.worst[tuple(int(code) for code in codes)]
 
     def score(self, codes, bound=None):
         """The score of the worst screened eyes over the pairs kept so far.

@@ -316,7 +316,7 @@ def coded_with():
 
 
 def neighbour_score(pulses, codes):
-    worst, _ = budget.neighbour_eye(pulses, codes, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, ALIGNMENTS)
+    worst = budget.neighbour_eye(pulses, codes, coded_with(), DATA, WINDOW, COARSE_LENGTH, 0.0, ALIGNMENTS)
     return float(tap_search.score(*(worst[name].value for name in neighbours.FIGURES)))
 
 
