@@ -81,7 +81,9 @@ Every candidate is ranked by the score of the tap search, which is the smallest 
 
 The random-data screen covers every candidate. The screen bounds the interference and noise of each level by the Chernoff bound at 1e-12. It takes the 18 cursors nearest the duo-binary pair exactly and the rest of the 240 in four blocks of equal cursors, at phases 12 ps apart within 0.6 UI of the full-scale centre, without jitter or duty error. Its height and width follow the rules of the statistical eye. On 139 codes at ss (model on the block figures of the ss budget run, each code against its exact eye) the screen reads heights 0.2 to 7.1 mV below the exact eye and widths within 0.044 UI of it, with a rank correlation of 0.987.
 
-The neighbours of a line card carry data at any alignment to the victim's, so the score of the random-data eye is not the only one. Each candidate also has the score of its PRBS7 eye at the worst of the neighbours' alignments and skews: 22 alignments on each side (six listed seeds and the victim's own sequence shifted by every eighth bit) and the 25 skew pairs within +-0.25 UI, by superposition of each neighbour's crosstalk, screened on 50 phases a UI. The operating codes maximise the smaller of the two scores. Candidates are taken in the order of the random-data screen until that screen falls to the best smaller score found, and the best three are judged on the exact random-data eye. A candidate is first tried on the neighbour pairs that were worst for the candidates before it, and is dropped when those alone already rule it out. The neighbours' eyes at the codes kept are then measured exactly with the lane's rule.
+The neighbours of a line card carry data at any alignment to the victim's, so the score of the random-data eye is not the only one. Each candidate also has the score of its PRBS7 eye at the worst of the neighbours' alignments and skews. Every neighbour sends the same precoded PRBS7 as the victim, which repeats every 127 bits, so its alignments are the 127 shifts of the victim's sequence, as sent or inverted, 254 a side. The cable is linear, so each neighbour's crosstalk at every alignment is read from the far end of one stream, the victim's precoded bits continued for another period. With the 25 skew pairs within +-0.25 UI that makes 1612900 pairs of neighbours, whose crosstalk the choice adds to the victim by superposition on 50 phases a UI.
+
+The operating codes maximise the smaller of the two scores. Candidates are taken in the order of the random-data screen until that screen falls to the best smaller score found, and the best three are judged on the exact random-data eye. A candidate is screened on the neighbour pairs kept so far, and is dropped when the pairs that were worst at the last codes checked already rule it out. The candidates kept are then checked: each side's options are screened with the victim alone, the 40 worst of each figure on each side are screened in pairs, and the eight worst pairs of each figure join the pairs kept. The walk is taken again until a check adds no pair. The neighbours' eyes at the codes kept are measured exactly with the lane's rule at the three worst pairs of each figure of their check.
 
 The worst aggressor skew of the lane's own neighbours is then found at the chosen codes, over the 25 skew pairs on the lane's PRBS7 window with both aggressors, so the model's PRBS7 eye rows and the lane are taken at the operating codes. A code at an end of its range is printed as such, because the best code may then lie outside the range. The 24 dB estimate takes its own codes on the random-data score alone, judging the best two candidates of the held search, or the best three of the pre search, on the exact distribution.
 
