@@ -30,7 +30,7 @@ A figure that is missing, not finite or outside a plausible range (edge 5 to 200
 1.2 Far end
 ~~~~~~~~~~~
 
-The launch pulses are carried through the fitted 12-port of the cable with the receiver's 100 ohm and 200 fF per side at the far end. The driver's output is taken as R parallel C on each side, so the waves that the cable and the far end send back are reflected at the near end as they are on the line. Each aggressor is the same driver on its neighbouring pair, with the victim's codes and the worst skew within +-0.25 UI that the tap search finds. The eye rows assume neighbouring slices on the same clock whose pad crossings lie within +-0.25 UI of the victim's, with their data at any alignment. Neighbours further off are not covered, and they take both eye widths at ss below 0.35 UI (section 3).
+The launch pulses are carried through the fitted 12-port of the cable with the receiver's 100 ohm and 200 fF per side at the far end. The driver's output is taken as R parallel C on each side, so the waves that the cable and the far end send back are reflected at the near end as they are on the line. Each aggressor is the same driver on its neighbouring pair, with the victim's codes and the worst skew within +-0.25 UI that the tap search finds. The eye rows assume neighbouring slices on the same clock whose pad crossings lie within +-0.25 UI of the victim's. For some alignments of the neighbours' data the upper eye at ss is narrower than 0.35 UI (section 3). Neighbours further off are not covered, and they take both eye widths at ss below 0.35 UI.
 
 1.3 Duty error
 ~~~~~~~~~~~~~~
@@ -90,38 +90,38 @@ The worst aggressor skew of the lane's own neighbours is then found at the chose
 3 Results
 ---------
 
-The table below gives the figures of the budget bench at each corner in the CI run of commit 6e9b31c (``signoff run signoff/cotbin.toml``, model on schematic blocks taken at the codes of the corner's own bring-up, 384 bits simulated in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise). The PRBS7 eyes with both aggressors are taken at one alignment of the neighbours' data, the victim's PRBS7 shifted by 42 and 85 bits, at the worst of the 25 skew pairs within +-0.25 UI. The eyes at the worst neighbour alignment are the worst of 22 alignments a side and the same 25 skew pairs.
+The table below gives the figures of the budget bench at each corner in the CI run of commit dd01da7 (``signoff run signoff/cotbin.toml``, model on schematic blocks taken at the codes of the corner's own bring-up, 384 bits simulated in the deterministic sequence, 127 compared, statistical eyes at 1e-12 with 1 ps rms random jitter and 1 mV rms noise). The PRBS7 eyes with both aggressors are taken at one alignment of the neighbours' data, the victim's PRBS7 shifted by 42 and 85 bits, at the worst of the 25 skew pairs within +-0.25 UI. The eyes at the worst neighbour alignment are measured at the three worst pairs of each figure that the choice's check found over every alignment.
 
 ================================================  ==============  ==============  ==============
 Figure                                            tt              ss              ff
 ================================================  ==============  ==============  ==============
-operating codes pre/main/post                     26/30/30        25/31/30        27/30/30
+operating codes pre/main/post                     27/29/29        24/31/27        22/24/24
 code at a range end                               none            main            none
 termination and corrector codes                   16, 129         24, 129         6, 129
-worst aggressor skew left/right (UI)              0/-0.25         0/-0.25         -0.125/-0.25
+worst aggressor skew left/right (UI)              -0.25/-0.25     -0.25/-0.125    0.25/0.25
 edge rate, 20 to 80 % (ps)                        25.7            33.8            20.3
 output resistance, differential (ohm)             97.6            97.2            97.2
 output capacitance, differential (fF)             207             216             208
 clock duty at the corrector code (%)              50.156          50.220          50.122
-score of the choice, random data/neighbours       1.074/1.058     1.051/1.028     1.063/1.076
+score of the choice, random data/neighbours       1.006/0.981     0.994/0.949     1.006/0.979
 duo-binary penalty (dB)                           6.0206          6.0206          6.0206
-PRBS7 eyes, both aggressors (mV)                  77.6/98.9       68.7/89.7       93.2/102.5
-PRBS7 eye widths, both aggressors (UI)            0.554/0.467     0.559/0.464     0.523/0.482
-PRBS7 eyes, worst neighbour alignment (mV)        54.2/57.3       47.4/48.9       62.5/67.9
-PRBS7 widths, worst neighbour alignment (UI)      0.374/0.370     0.369/0.360     0.377/0.385
-PRBS7 eyes, no aggressor (mV)                     111.4/112.7     100.9/101.3     121.6/125.1
-1e-12 eye at the operating codes, none (mV, UI)   43.7, 0.376     39.0, 0.368     46.8, 0.372
-1e-12 eye, both aggressors (mV, UI)               0.0, 0.000      0.0, 0.000      0.4, 0.004
-loss from aggressors at 1e-12 (%)                 100.0           100.0           99.15
+PRBS7 eyes, both aggressors (mV)                  96.9/97.6       83.7/87.4       63.3/85.5
+PRBS7 eye widths, both aggressors (UI)            0.508/0.488     0.501/0.555     0.521/0.577
+PRBS7 eyes, worst neighbour alignment (mV)        56.9/63.2       49.1/55.9       47.6/53.3
+PRBS7 widths, worst neighbour alignment (UI)      0.344/0.360     0.332/0.389     0.343/0.369
+PRBS7 eyes, no aggressor (mV)                     118.9/122.6     102.2/107.2     99.8/103.1
+1e-12 eye at the operating codes, none (mV, UI)   46.5, 0.352     34.7, 0.348     37.4, 0.352
+1e-12 eye, both aggressors (mV, UI)               0.0, 0.000      0.0, 0.000      0.0, 0.000
+loss from aggressors at 1e-12 (%)                 100.0           100.0           100.0
 24 dB cable, codes pre/main/post                  31/5/30         31/4/30         31/0/28
 24 dB cable, 1e-12 eye, no aggressor (mV, UI)     21.9, 0.180     20.1, 0.172     23.4, 0.184
 24 dB cable, 1e-12 eye, both aggressors (mV)      0.0             0.0             0.0
-CPU of the bench with its bring-up (s)            129.8           122.2           158.6
+CPU of the bench with its bring-up (s)            299.4           291.4           389.9
 ================================================  ==============  ==============  ==============
 
-Pre was searched at every corner, because the best codes of the held search had post at its top code. The deterministic eyes meet the model rows at every corner. The smaller of the two scores of the choice is the neighbours' at tt and ss and the random data's at ff. At ss the lane on transistors gives 0.351 and 0.3514 UI at the worst neighbour alignment in the same run, 0.018 and 0.008 UI below the model, and 0.5371 and 0.4412 UI at the lane's own alignment. Over eight skews a side spanning the whole UI the lane gives 0.2967 and 0.3393 UI at ss, so neighbours further than +-0.25 UI from the victim fail both width rows there.
+Pre was searched at every corner. The deterministic eyes meet the model rows at every corner. The smaller of the two scores of the choice is the neighbours' at every corner, and neither score reaches 1 at ss, so no code found there meets both goals in the model. The upper eye is the narrower at the worst neighbour alignment at every corner. At ss the lane on transistors gives 0.3158 and 0.3691 UI at the worst neighbour alignment in the same run, 0.016 and 0.019 UI below the model, so the upper width misses 0.35 UI for some alignments of the neighbours' data (the design note on the neighbours' alignments). At the lane's own alignment it gives 0.5007 and 0.5074 UI. Over eight skews a side spanning the whole UI the lane gives 0.3053 and 0.3443 UI at ss, so neighbours further than +-0.25 UI from the victim fail both width rows there. The CPU of this run was read while four other lanes ran on the same machine, so it reads high.
 
-The codes chosen before on the PRBS7 window were 31/25/23, 31/22/23 and 31/29/22 (budget bench on commit 402bf96, model on schematic blocks, same bits and assumptions). At ss they gave PRBS7 eyes of 103.4 and 91.9 mV and 0.514 and 0.537 UI, and a 1e-12 eye of only 9.9 mV without aggressors (10.8 mV at tt, closed at ff). The choice on random data and the neighbours trades PRBS7 eye for a 1e-12 eye of about 40 mV and 0.37 UI. The CPU of the table above is mostly the bring-up's (the document on bring-up in the benches, section 5). The lane at these codes decodes without error at every corner in the same CI run.
+The codes chosen before on the PRBS7 window were 31/25/23, 31/22/23 and 31/29/22 (budget bench on commit 402bf96, model on schematic blocks, same bits and assumptions). At ss they gave PRBS7 eyes of 103.4 and 91.9 mV and 0.514 and 0.537 UI, and a 1e-12 eye of only 9.9 mV without aggressors (10.8 mV at tt, closed at ff). The choice on random data and the neighbours trades PRBS7 eye for a 1e-12 eye of 35 to 47 mV and about 0.35 UI. The CPU of the table above is mostly the bring-up's (the document on bring-up in the benches, section 5). The lane at these codes decodes without error at every corner in the same CI run.
 
 4 Stretch estimates
 -------------------

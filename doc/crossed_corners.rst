@@ -534,3 +534,19 @@ ff_rc_high  43.182 mV  70, 117     93, +0.1768 %         93, +0.8173 %          
 
 The offset case still misses ``duty_tracked_error_offset`` at ss_rc_low, and two checks differ at ff_hot_low, as in section 8. Both stay listed in ``signoff/pending``.
 
+10 Lane over every alignment of the neighbours' data
+----------------------------------------------------
+
+With the neighbour rows and the tap choice over every alignment of the neighbours' data, the lane was run again at the crossed corners at commit dd01da7 (``signoff sim corners/crossed.toml lane --corner ss_cold,ff_hot_low,ss_rc_low,ff_rc_high -j 4``, schematic, 384 bits a lane with 127 compared, 254 alignments a side and 25 skew pairs). The budget, driver, taps and corrector benches were not run again. The lane's figures are given in the table below.
+
+==========  ===========  ======  =============  ============  ===============  ===============  ============
+Corner      Codes        Errors  Eyes (mV)      Widths (UI)   Neighbour eyes   Neighbour        Energy
+                                                              (mV)             widths (UI)      (pJ/bit)
+==========  ===========  ======  =============  ============  ===============  ===============  ============
+ss_cold     27/29/29     0       88.42/113.81   0.522/0.509   49.48/56.31      0.3195/0.3401    30.625
+ff_hot_low  27/31/30     0       74.87/98.57    0.536/0.478   43.62/50.40      0.3079/0.3505    34.408
+ss_rc_low   23/26/25     0       70.30/89.52    0.534/0.493   41.72/48.57      0.3157/0.3498    37.530
+ff_rc_high  28/31/31     0       91.68/115.12   0.530/0.483   49.26/56.45      0.3096/0.3400    33.784
+==========  ===========  ======  =============  ============  ===============  ===============  ============
+
+Every row of the specification that the lane holds is met at the four corners, and so are the project's own lane rows but the neighbour widths. The upper width at the worst alignment misses at every crossed corner, and the lower width at all but ff_hot_low, as at ss (the design note on the neighbours' alignments). Both misses are listed in ``signoff/pending``.

@@ -326,9 +326,9 @@ The plan was reviewed before circuit design, and a second review of it found thr
      - Open. The inputs are to be saved and the cause found at ss and ff and kept in a note.
      - The margin rows at every corner.
    * - DR-60
-     - Neighbours' data at other alignments took the ss eye widths to 0.306 and 0.316 UI.
+     - Neighbours' data at other alignments narrow the ss eyes, to 0.285 and 0.322 UI over all 254.
      - serious
-     - The tap choice takes the worst neighbour alignment, and the pre predriver's input matches the others'.
+     - The tap choice takes every alignment. The upper width, 0.316 UI, is listed unmet.
      - Rows ``neighbour_eye_*`` at ss.
 
 2 Notes on the findings

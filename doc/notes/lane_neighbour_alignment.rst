@@ -37,4 +37,41 @@ A slower launch edge was tried in the model alone. One or two poles of 20 to 60 
 4 Fix
 -----
 
-The model now chooses the tap codes on the smaller of two scores, that of the 1e-12 eye of random data without aggressors and that of the PRBS7 eye at the worst of the neighbours' alignments and skews (the document on the eye budget, section 2.1). The pre predriver's input pair stops at two units, so the pre selector's 400 ohm load carries the same gate as main's and post's. In the CI run of commit 6e9b31c the lane at ss gives 0.3510 and 0.3514 UI at the worst alignment and 41.54 and 45.83 mV, and 0.5371 and 0.4412 UI at the deck's own alignment. The lane prints the eyes at the worst alignment, and rows ``neighbour_eye_upper_height``, ``neighbour_eye_lower_height``, ``neighbour_eye_upper_width`` and ``neighbour_eye_lower_width`` hold them at ss. The margin on both widths is about 0.001 UI at ss, and the lane's widths at the worst alignment lie 0.008 to 0.018 UI below the model's (0.3685 and 0.3597 UI at the same codes).
+The model now chooses the tap codes on the smaller of two scores, that of the 1e-12 eye of random data without aggressors and that of the PRBS7 eye at the worst of the neighbours' alignments and skews (the document on the eye budget, section 2.1). The pre predriver's input pair stops at two units, so the pre selector's 400 ohm load carries the same gate as main's and post's. In the CI run of commit 6e9b31c the lane at ss gives 0.3510 and 0.3514 UI at the worst alignment and 41.54 and 45.83 mV, and 0.5371 and 0.4412 UI at the deck's own alignment. The lane prints the eyes at the worst alignment, and rows ``neighbour_eye_upper_height``, ``neighbour_eye_lower_height``, ``neighbour_eye_upper_width`` and ``neighbour_eye_lower_width`` hold them at ss. That fix was made on 22 alignments a side (six listed seeds and the victim's sequence shifted by every eighth bit), and it does not hold over every alignment (section 5).
+
+5 Every alignment
+-----------------
+
+5.1 Failure
+~~~~~~~~~~~
+
+Every neighbour sends the same precoded PRBS7 as the victim, which repeats every 127 bits, and a precoder started from its other state sends the inverse, so each neighbour's data can lie at any of 254 alignments. The 22 alignments of section 4 held about a sixth of the shifts in one polarity, and the codes had been chosen to clear those only. Over every alignment, at the codes 25/31/30 chosen on the 22, the lane at ss (``signoff sim signoff/cotbin.toml lane --corner ss`` at commit 2e4e848, schematic, 127 compared bits, 254 alignments a side and 25 skew pairs) gave an upper eye 0.2847 UI wide, with the left neighbour at shift 114 and -0.25 UI and the right one inverted at shift 72 and +0.25 UI, and a lower eye 0.3217 UI wide, against 0.3510 and 0.3514 UI on the 22. The heights fell to 34.59 and 38.99 mV, and no bit was decoded wrongly.
+
+5.2 Cause
+~~~~~~~~~
+
+The mechanism is that of section 2. The rows and the tap choice took the same 22 alignments, so neither saw the worst ones. The lane now takes every alignment from the far end of one stream, the victim's precoded bits continued for another period, read a whole number of UI on, and screens all 1612900 pairs of options.
+
+5.3 Attempts
+~~~~~~~~~~~~
+
+Each attempt was run on the lane at ss (``signoff sim signoff/cotbin.toml lane --corner ss``, schematic, 127 compared bits, every alignment and 25 skew pairs). The attempts of section 3 were made on 22 alignments and are not repeated.
+
+==================================================  ===============  ===============  ===================================
+Change                                              Upper width      Lower width      Result
+                                                    (UI)             (UI)
+==================================================  ===============  ===============  ===================================
+none, codes 25/31/30 chosen on 22 alignments        0.2847           0.3217           both widths missed
+(commit 2e4e848)
+choice over every alignment, codes 24/31/27         0.3158           0.3691           upper width missed, adopted
+(commit 4a2fb52)
+codes 22/31/25 written in place of the choice       0.3281           0.3825           upper width missed
+(commit 189afaf)
+==================================================  ===============  ===============  ===================================
+
+The choice over every alignment holds the random-data score at 0.9943 (34.7 mV and 0.348 UI at 1e-12) and the neighbours' at 0.9492, and the model's upper width at the worst alignment is 0.3322 UI, 0.016 UI above the lane's. The codes 22/31/25 are the best on the neighbours' screen of a grid of 108 codes (pre and post 16 to 31 in steps of 3, main 25, 28 and 31, model on the block figures of the ss lane of commit 0654bb2), screened at 0.36 UI. No code of that grid screened wider than 0.36 UI at the worst alignment. Written in place of the choice, they gave the model 0.3637 UI at the worst alignment but the lane only 0.3281 UI, and they lowered the random-data score to 0.9029. The lane fell 0.036 UI below the model at these codes, against 0.016 UI at the chosen ones, so the model's ranking does not carry to the lane at this row, and the adopted choice keeps the random-data eye.
+
+5.4 State
+~~~~~~~~~
+
+The lower width is met at ss over every alignment. The upper width is not, and ``signoff/pending`` lists it at 0.3158 UI, the figure of the adopted codes, with the best figure of the attempts, 0.3281 UI. The lane reads 0.016 to 0.036 UI below the model at the worst alignment, and the model's pulses switch faster than the slice's (DR-58), so the model cannot yet rank codes on this row. The levers left are in the slice: the weak 2 GHz clock at the selectors (DR-55) and the pre tap's late arrival at the pads (DR-56).

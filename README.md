@@ -30,40 +30,40 @@ Every block of the data path is a hand-written SPICE subcircuit on the kit's dev
 
 ## 2 Results
 
-The table below gives the rows of the specification and of the project's own review as the CI rehearsal of commit e015726 printed them (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on every configuration in `signoff/`, which holds `cotbin.toml` alone, SIGNOFF PASS, faults 3 of 3, 845 tests passed, 1523 s of wall time). The table was generated at a later commit, whose change since e015726 is this table. The rehearsals of commits 6e9b31c, 777f8aa and 39a9a84, whose circuits and benches give the same codes, printed the same figures. Each figure comes from the schematic (no block is drawn yet), from the model on schematic blocks, from the RTL in Icarus, from ngspice on the kit's devices alone (the `mult` rows), or from the stock OpenROAD flow on the logic (Source "configured"), as its Source column says, with the bits stated. Every lane, budget and driver figure was taken at the five codes that the logic's bring-up wrote at that corner and temperature. `signoff run signoff/cotbin.toml` ends SIGNOFF PASS because every row that it judges is met. The slice is not finished, though: the layout that the specification asks for (the drawn selectors and output stage, their extraction back in the lane and the layout fault) and the open findings of the design review stand in `signoff/pending` as the project's own items, which a configuration of kind models does not judge.
+The table below gives the rows of the specification and of the project's own review as the CI rehearsal of commit dd01da7 printed them (`bash .ci/run` on a clean clone with an empty HOME, `signoff run` on every configuration in `signoff/`, which holds `cotbin.toml` alone, SIGNOFF OPEN, faults 3 of 3, 847 tests passed). The table was generated at a later commit, whose changes since dd01da7 are documents. Each figure comes from the schematic (no block is drawn yet), from the model on schematic blocks, from the RTL in Icarus, from ngspice on the kit's devices alone (the `mult` rows), or from the stock OpenROAD flow on the logic (Source "configured"), as its Source column says, with the bits stated. Every lane, budget and driver figure was taken at the five codes that the logic's bring-up wrote at that corner and temperature. `signoff run signoff/cotbin.toml` ends SIGNOFF OPEN, which is not a sign-off: every row that it judges is met but `neighbour_eye_upper_width`, which stands in `signoff/pending` with its reason. The slice is not finished in other ways too: the layout that the specification asks for (the drawn selectors and output stage, their extraction back in the lane and the layout fault) and the open findings of the design review stand in `signoff/pending` as the project's own items, which a configuration of kind models does not judge.
 
-The eye rows assume neighbouring slices on the same clock whose pad crossings lie within +-0.25 UI of the victim's. The specification's eye rows (`eye_upper_height` to `eye_lower_width`) are taken at one alignment of the neighbours' data, the victim's PRBS7 shifted by 42 and 85 bits, at the worst of the 25 skew pairs within +-0.25 UI that the model finds. The rows `neighbour_eye_upper_height` to `neighbour_eye_lower_width` hold the same eyes at the worst of 22 alignments of each neighbour's data (six listed seeds and the victim's own sequence shifted by every eighth bit) and all 25 skew pairs, by superposition of each neighbour's crosstalk on the transistor far end. Neighbours further off than +-0.25 UI are not covered. Over eight skews a side spanning the whole UI the same run gives 0.2967 and 0.3393 UI at ss, so neighbours further off fail both eye width rows there, while the heights stay at 36.75 and 41.77 mV (the lane's figures `neighbour_any_skew_*`, schematic, 127 compared bits). Both neighbour width rows are met at ss with about 0.001 UI to spare.
+The eye rows assume neighbouring slices on the same clock whose pad crossings lie within +-0.25 UI of the victim's. The specification's eye rows (`eye_upper_height` to `eye_lower_width`) are taken at one alignment of the neighbours' data, the victim's PRBS7 shifted by 42 and 85 bits, at the worst of the 25 skew pairs within +-0.25 UI that the model finds. The rows `neighbour_eye_upper_height` to `neighbour_eye_lower_width` hold the same eyes at the worst of every alignment of each neighbour's data (the 127 shifts of the victim's precoded sequence, as sent or inverted) and all 25 skew pairs, by superposition of each neighbour's crosstalk on the transistor far end. For some alignments of the neighbours' data the upper eye at ss is narrower than 0.35 UI: 0.3158 UI at the worst (`neighbour_eye_upper_width`, missed and listed in `signoff/pending`), while the lower eye is 0.3691 UI wide and the heights are 41.59 and 49.35 mV there. Neighbours further off than +-0.25 UI are not covered. Over eight skews a side spanning the whole UI the same run gives 0.3053 and 0.3443 UI at ss, so neighbours further off fail both eye width rows there, while the heights stay at 37.52 and 45.0 mV (the lane's figures `neighbour_any_skew_*`, schematic, 127 compared bits, every alignment).
 
 `make results` writes the table again from the last sign-off run (`python -m reports.results_table build/signoff/cotbin`). Each row's limit, worst value, place and status are taken from the run's own report (`report.json` and `spec/table.md`), the source and the bits from the bench logs, and the commit that was run and whether its tree was clean from the record that `make signoff` takes before the run and puts in the run folder (`source.txt`). A run in which a row has no value, a bench with a data pattern prints no bit count, or no commit is recorded, is refused.
 
 <!-- results begin -->
 <!-- generated by python -m reports.results_table; do not edit by hand -->
 
-The table was generated from the sign-off run of commit e015726c798945056571ae3db2231c3fea39b55b (SIGNOFF PASS), made on a clean tree.
+The table was generated from the sign-off run of commit dd01da738ebc1d88d58392095ae65ce717918eeb (SIGNOFF OPEN), made on a clean tree.
 
 | Row | Limit | Worst value | Where | Source | Bits | Status |
 |---|---|---|---|---|---|---|
 | lane_errors_tt | at most 0 bits | 0 | tt | schematic | 384 | met on the schematic |
 | lane_errors | at most 0 bits | 0 | tt | schematic | 384 | met on the schematic |
 | lane_bits | at least 127 bits | 127 | tt | schematic | 384 | met on the schematic |
-| eye_upper_height | at least 30 mV | 65.06 | ss | schematic | 384 | met on the schematic |
-| eye_lower_height | at least 30 mV | 88.68 | ss | schematic | 384 | met on the schematic |
-| eye_upper_width | at least 0.35 UI | 0.5371 | ss | schematic | 384 | met on the schematic |
-| eye_lower_width | at least 0.35 UI | 0.4412 | ss | schematic | 384 | met on the schematic |
-| energy | at most 44 pJ/bit | 35.725 | tt | schematic | 384 | met on the schematic |
-| model_agreement_upper | at most 20 % | 11.5 | ss | schematic | 384 | met on the schematic |
-| model_agreement_lower | at most 20 % | 7.6 | ff | schematic | 384 | met on the schematic |
+| eye_upper_height | at least 30 mV | 80.74 | ss | schematic | 384 | met on the schematic |
+| eye_lower_height | at least 30 mV | 89.81 | ss | schematic | 384 | met on the schematic |
+| eye_upper_width | at least 0.35 UI | 0.5007 | ss | schematic | 384 | met on the schematic |
+| eye_lower_width | at least 0.35 UI | 0.5074 | ss | schematic | 384 | met on the schematic |
+| energy | at most 44 pJ/bit | 35.719 | tt | schematic | 384 | met on the schematic |
+| model_agreement_upper | at most 20 % | 9.5 | ff | schematic | 384 | met on the schematic |
+| model_agreement_lower | at most 20 % | 6.6 | tt | schematic | 384 | met on the schematic |
 | model_db_penalty | at least 6.01 and at most 6.03 dB | 6.0206 | tt | model on schematic blocks | 384 | met on the schematic |
-| model_eye_upper | at least 30 mV | 68.7 | ss | model on schematic blocks | 384 | met on the schematic |
-| model_eye_lower | at least 30 mV | 89.66 | ss | model on schematic blocks | 384 | met on the schematic |
-| model_eye_upper_width | at least 0.35 UI | 0.559 | ss | model on schematic blocks | 384 | met on the schematic |
-| model_eye_lower_width | at least 0.35 UI | 0.464 | ss | model on schematic blocks | 384 | met on the schematic |
+| model_eye_upper | at least 30 mV | 83.72 | ss | model on schematic blocks | 384 | met on the schematic |
+| model_eye_lower | at least 30 mV | 87.36 | ss | model on schematic blocks | 384 | met on the schematic |
+| model_eye_upper_width | at least 0.35 UI | 0.5012 | ss | model on schematic blocks | 384 | met on the schematic |
+| model_eye_lower_width | at least 0.35 UI | 0.5552 | ss | model on schematic blocks | 384 | met on the schematic |
 | stretch_cable_24db_height | at least 30 mV | 20.1 | ss | model on schematic blocks | 384 | missed on the schematic, stretch, gates nothing |
 | stretch_cable_24db_width | at least 0.35 UI | 0.172 | ss | model on schematic blocks | 384 | missed on the schematic, stretch, gates nothing |
 | stretch_crosstalk_loss | at most 25 % | 100 | tt | model on schematic blocks | 384 | missed on the schematic, stretch, gates nothing |
-| return_loss | at most -12 dB | -17.645 | ss temp=105 | schematic | 416 | met on the schematic |
-| deemph_span | at least 8 dB | 9.2119 | ss temp=105 | schematic | 416 | met on the schematic |
-| deemph_floor | at most 0.01 dB | 0.00605 | ss temp=105 | schematic | 416 | met on the schematic |
+| return_loss | at most -12 dB | -17.707 | ss temp=105 | schematic | 416 | met on the schematic |
+| deemph_span | at least 8 dB | 8.8471 | ss temp=-40 | schematic | 416 | met on the schematic |
+| deemph_floor | at most 0.01 dB | 0.00646 | ss temp=105 | schematic | 416 | met on the schematic |
 | deemph_steps | at least 16 steps | 31 | ss temp=-40 | schematic | 416 | met on the schematic |
 | deemph_reversals | at most 0 steps | 0 | ss temp=-40 | schematic | 416 | met on the schematic |
 | termination_p | at least 45 and at most 55 ohm | 49.066 | tt temp=105 | schematic | none (no data pattern) | met on the schematic |
@@ -93,12 +93,12 @@ The table was generated from the sign-off run of commit e015726c798945056571ae3d
 | margin_half | at least 25 % | 42.4 | ff | schematic | 384 | met on the schematic |
 | margin_cml | at least 25 % | 34.6 | ss | schematic | 384 | met on the schematic |
 | margin_half_rate | at least 25 % | 47.2 | ff | schematic | 384 | met on the schematic |
-| eye_window_drift | at most 5 % | 1.03 | ff | schematic | 384 | met on the schematic |
-| neighbour_eye_upper_height | at least 30 mV | 41.54 | ss | schematic | 384 | met on the schematic |
-| neighbour_eye_lower_height | at least 30 mV | 45.83 | ss | schematic | 384 | met on the schematic |
-| neighbour_eye_upper_width | at least 0.35 UI | 0.351 | ss | schematic | 384 | met on the schematic |
-| neighbour_eye_lower_width | at least 0.35 UI | 0.3514 | ss | schematic | 384 | met on the schematic |
-| driver_steered_share | at least 0.97 | 0.999 | ss temp=105 | schematic | 416 | met on the schematic |
+| eye_window_drift | at most 5 % | 1.19 | ff | schematic | 384 | met on the schematic |
+| neighbour_eye_upper_height | at least 30 mV | 41.59 | ss | schematic | 384 | met on the schematic |
+| neighbour_eye_lower_height | at least 30 mV | 49.35 | ss | schematic | 384 | met on the schematic |
+| neighbour_eye_upper_width | at least 0.35 UI | 0.3158 | ss | schematic | 384 | missed on the schematic, pending |
+| neighbour_eye_lower_width | at least 0.35 UI | 0.3691 | ss | schematic | 384 | met on the schematic |
+| driver_steered_share | at least 0.97 | 0.99906 | ss temp=105 | schematic | 416 | met on the schematic |
 | driver_pad_low | at least 0.55 V | 0.6517 | ss temp=-40 | schematic | 416 | met on the schematic |
 | cml_swing_ff | at least 0.4 V | 0.46958 | ff | schematic | 16 | met on the schematic |
 | cml_swing_ss | at least 0.4 V | 0.40871 | ss temp=105 | schematic | 16 | met on the schematic |
@@ -130,15 +130,15 @@ The table was generated from the sign-off run of commit e015726c798945056571ae3d
 
 ## 3 Figures
 
-The figures below are committed with their generators, and `make figures` draws them again from the last `signoff run`. The committed lane, budget and training figures were drawn from the CI run of commit 6e9b31c, and the cable's from the channel fit, which no sign-off run makes.
+The figures below are committed with their generators, and `make figures` draws them again from the last `signoff run`. The committed lane, budget and training figures were drawn from the CI run of commit dd01da7, and the cable's from the channel fit, which no sign-off run makes.
 
 | Figure | Shows | Made by |
 |---|---|---|
 | `doc/figures/channel_loss.png` | differential loss and far-end crosstalk of the fitted cable | `python -m channel.plot_loss` |
-| `doc/figures/lane_eye_tt.png` | far-end eye at tt with both aggressors at the same alignment of their data as at ss, schematic, 127 compared bits | `python -m reports.plot_eye` on the tt lane run of the CI run of commit 6e9b31c |
-| `doc/figures/lane_eye_ss.png` | far-end eye at ss with both aggressors at one alignment of their data (the victim's PRBS7 shifted by 42 and 85 bits) and the model's worst skew pair, schematic, 127 compared bits | `python -m reports.plot_eye` on the ss lane run of the CI run of commit 6e9b31c |
-| `doc/figures/budget_margin_ss.png` | eye opening against phase (PRBS7 sequence and 1e-12) and bathtub at ss, model on schematic blocks | `python -m reports.plot_budget` on the ss budget run of the CI run of commit 6e9b31c |
-| `doc/figures/training_ss.png` | bring-up of the ss lane at 105 C: both searches' codes against step in both swap states, the codes loaded and the taps written, logic in Icarus on schematic decision tables | `python -m reports.plot_training` on the ss lane run of the CI run of commit 6e9b31c |
+| `doc/figures/lane_eye_tt.png` | far-end eye at tt with both aggressors at the same alignment of their data as at ss, schematic, 127 compared bits | `python -m reports.plot_eye` on the tt lane run of the CI run of commit dd01da7 |
+| `doc/figures/lane_eye_ss.png` | far-end eye at ss with both aggressors at one alignment of their data (the victim's PRBS7 shifted by 42 and 85 bits) and the model's worst skew pair, schematic, 127 compared bits | `python -m reports.plot_eye` on the ss lane run of the CI run of commit dd01da7 |
+| `doc/figures/budget_margin_ss.png` | eye opening against phase (PRBS7 sequence and 1e-12) and bathtub at ss, model on schematic blocks | `python -m reports.plot_budget` on the ss budget run of the CI run of commit dd01da7 |
+| `doc/figures/training_ss.png` | bring-up of the ss lane at 105 C: both searches' codes against step in both swap states, the codes loaded and the taps written, logic in Icarus on schematic decision tables | `python -m reports.plot_training` on the ss lane run of the CI run of commit dd01da7 |
 
 ## 4 Use
 
