@@ -258,11 +258,16 @@ def worst_eyes(time, victim, measure, crosstalk, start, dt, ui, skews=SKEWS_UI):
         (left, left_skew), (right, right_skew) = options["left"][row], options["right"][column]
         return Combination(left, left_skew, right, right_skew)
 
-    candidates = {figure: [combination(*np.unravel_index(flat, screened[figure].shape))
-                           for flat in np.argsort(screened[figure], axis=None, kind="stable")[:EXACT_KEEP]]
+    candidates = {figure: [combination(*pair) for pair in worst_pairs(screened[figure], EXACT_KEEP)]
                   for figure in FIGURES}
-    return measure_worst(time, victim, measure, crosstalk, start, dt, ui, candidates), \
-        len(options["left"]) * len(options["right"])
+    count = len(options["left"]) * len(options["right"])
+    return measure_worst(time, victim, measure, crosstalk, start, dt, ui, candidates), count
+
+
+def worst_pairs(screened, keep):
+    """The (left, right) indices of the keep smallest screened values, smallest first."""
+    order = np.argsort(screened, axis=None, kind="stable")[:keep]
+    return [tuple(int(index) for index in np.unravel_index(flat, screened.shape)) for flat in order]
 
 
 def measure_worst(time, victim, measure, crosstalk, start, dt, ui, candidates):
@@ -348,10 +353,8 @@ class CodeScreen:
             self.hard = []
             self.worst[key] = {}
             for figure in FIGURES:
-                order = np.argsort(screened[figure], axis=None, kind="stable")[:CHOICE_KEEP]
                 self.worst[key][figure] = []
-                for rank, flat in enumerate(order):
-                    row, column = np.unravel_index(flat, screened[figure].shape)
+                for rank, (row, column) in enumerate(worst_pairs(screened[figure], CHOICE_KEEP)):
                     pair = (int(chosen["left"][row]), int(chosen["right"][column]))
                     if rank == 0 and pair not in self.hard:
                         self.hard.append(pair)
